@@ -1,0 +1,107 @@
+"""Command line: one command per stage, and 'run' for the sample."""
+
+import argparse
+import sys
+import time
+
+from . import geometry, kit
+
+
+def selection_arguments(parser):
+    parser.add_argument("--layers", nargs="+", default=["met5"], choices=sorted(kit.LAYERS))
+    parser.add_argument("--corners", nargs="+", default=["tt"])
+    parser.add_argument("--heldout", default="ci", choices=["ci", "all", "none"],
+                        help="held-out lines drawn and extracted beside the training grid")
+    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core)")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ciwirefit", description="Scalable two-Pi models of sky130 top-metal lines")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    from .pipeline import STAGES
+    for stage in STAGES:
+        command = commands.add_parser(stage, help=f"the {stage} stage on the selected lines")
+        selection_arguments(command)
+        if stage == "scale":
+            command.add_argument("--install", action="store_true", help="also write the coefficients under models/")
+
+    command = commands.add_parser("run", help="Draw to Scale and the report on a sample")
+    selection_arguments(command)
+    command.add_argument("--from", dest="start", default="draw", choices=STAGES)
+    command.add_argument("--install", action="store_true", help="write the coefficients under models/")
+    command.add_argument("--no-report", action="store_true")
+
+    command = commands.add_parser("model", help="print the two-Pi subcircuit of one line")
+    command.add_argument("--layer", required=True, choices=sorted(kit.LAYERS))
+    command.add_argument("--length", type=float, required=True, help="um")
+    command.add_argument("--width", type=float, required=True, help="um")
+    command.add_argument("--corner", default="tt")
+
+    command = commands.add_parser("time", help="held-out timing bench (run inside signoff)")
+    command.add_argument("--driver", required=True)
+    command.add_argument("--load", required=True)
+    command.add_argument("--pin", required=True)
+    command.add_argument("--layers", nargs="+", default=["met5"])
+    command.add_argument("--heldout", default="ci", choices=["ci", "all"])
+    command.add_argument("--corner")
+    command.add_argument("--header")
+    command.add_argument("--netlist")
+    command.add_argument("--workdir")
+
+    command = commands.add_parser("report", help="write reports/report.md from the build and sign-off")
+    command.add_argument("--layers", nargs="+", default=["met5"])
+    command.add_argument("--corners", nargs="+", default=["tt"])
+
+    command = commands.add_parser("compare", help="compare the built coefficients with the committed ones")
+    command.add_argument("--layers", nargs="+", default=["met5"])
+    command.add_argument("--corners", nargs="+", default=["tt"])
+
+    commands.add_parser("pending", help="print signoff/pending and fail if an accuracy gate stands on it")
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    command = arguments.command
+    try:
+        if command == "model":
+            from .emit import main_model
+            return main_model(arguments)
+        if command == "time":
+            from . import timing
+            setup = timing.setup_from_environment(arguments.corner, arguments.header, arguments.netlist,
+                                                  arguments.workdir)
+            _, _, text = timing.bench(arguments.driver, arguments.load, arguments.pin, arguments.layers,
+                                      arguments.heldout, setup)
+            print(text)
+            return 0
+        if command == "pending":
+            from . import pending
+            return pending.main()
+        if command == "report":
+            from . import report
+            print(report.write(arguments.layers, arguments.corners))
+            return 0
+        if command == "compare":
+            from . import pipeline
+            return pipeline.compare_installed(arguments.layers, arguments.corners)
+
+        from . import pipeline
+        if command == "run":
+            stages = pipeline.STAGES[pipeline.STAGES.index(arguments.start):]
+        else:
+            stages = (command,)
+        started = time.monotonic()
+        pipeline.run(stages, arguments.layers, arguments.corners, arguments.heldout,
+                     install=getattr(arguments, "install", False), count=arguments.jobs)
+        if command == "run" and not arguments.no_report:
+            from . import report
+            print(report.write(arguments.layers, arguments.corners))
+        print(f"ciwirefit {command}: {time.monotonic() - started:.1f} s", file=sys.stderr)
+        return 0
+    except Exception as error:
+        if type(error).__module__.startswith("ciwirefit."):
+            print(f"ciwirefit {command}: {error}", file=sys.stderr)
+            return 1
+        raise

@@ -1,0 +1,73 @@
+"""Test and open structures as GDS: a straight line between two landing pads."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+from .geometry import PAD_UM
+
+DBU_UM = 0.001
+
+
+class DrawError(ValueError):
+    pass
+
+
+def to_dbu(value_um, what, line):
+    steps = value_um / DBU_UM
+    rounded = round(steps)
+    if abs(steps - rounded) > 1e-6:
+        raise DrawError(f"{line.name}: {what} {value_um} um is off the {DBU_UM * 1000:g} nm grid")
+    return int(rounded)
+
+
+def check(line):
+    if not line.length > 0 or not line.width > 0:
+        raise DrawError(f"{line.name}: length and width must be positive")
+    if line.width > PAD_UM:
+        raise DrawError(f"{line.name}: width {line.width} um is wider than the {PAD_UM:g} um pads")
+    return to_dbu(line.length, "length", line), to_dbu(line.width, "width", line)
+
+
+def pads(cell, layout, line, length):
+    layer = kit.layer(line.layer)
+    metal = layout.layer(*layer.gds)
+    label = layout.layer(*layer.label)
+    pad = to_dbu(PAD_UM, "pad", line)
+    for name, left in (("p1", 0), ("p2", pad + length)):
+        cell.shapes(metal).insert(db.Box(left, 0, left + pad, pad))
+        cell.shapes(label).insert(db.Text(name, db.Trans(left + pad // 2, pad // 2)))
+    return metal
+
+
+def new_layout(name):
+    layout = db.Layout()
+    layout.dbu = DBU_UM
+    return layout, layout.create_cell(name)
+
+
+def write(layout, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def draw_test(line, path):
+    length, width = check(line)
+    layout, cell = new_layout("test")
+    metal = pads(cell, layout, line, length)
+
+    # An odd number of nanometres puts the spare one above the pad centre line.
+    pad = to_dbu(PAD_UM, "pad", line)
+    bottom = pad // 2 - width // 2
+    cell.shapes(metal).insert(db.Box(pad, bottom, pad + length, bottom + width))
+    return write(layout, path)
+
+
+def draw_open(line, path):
+    length, _ = check(line)
+    layout, cell = new_layout("open")
+    pads(cell, layout, line, length)
+    return write(layout, path)

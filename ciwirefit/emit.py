@@ -1,0 +1,83 @@
+"""Model emission: the two-Pi subcircuit of a line from the scaled forms."""
+
+import math
+import sys
+
+from . import geometry, runs, scale, twopi
+
+
+class EmitError(RuntimeError):
+    pass
+
+
+def pieces(length):
+    """A line past the longest training length is split into equal pieces inside the range."""
+    if length <= 0:
+        raise EmitError(f"length {length:g} um is not positive")
+    return max(1, math.ceil(length / geometry.MAX_SECTION_UM - 1e-9))
+
+
+def coefficients(layer, corner):
+    path = runs.coefficients_path(layer, corner)
+    if not path.is_file():
+        raise EmitError(f"no model for {layer} at {corner}: {path} is missing")
+    return scale.read(path)
+
+
+def range_flags(table, length, width):
+    box = table["training_box"]
+    flags = []
+    for what, value in (("length", length), ("width", width)):
+        low, high = box[f"{what}_um"]
+        if not low <= value <= high:
+            flags.append(f"{what} {value:g} um is outside the training range {low:g} to {high:g} um")
+    return flags
+
+
+def elements(layer, length, width, corner, table=None):
+    table = table or coefficients(layer, corner)
+    count = pieces(length)
+    piece = length / count
+    try:
+        values = scale.evaluate(table, piece, width)
+    except scale.ScaleError as error:
+        raise EmitError(str(error)) from None
+    for name, value in values.items():
+        if value is not None and not value > 0.0:
+            raise EmitError(f"{name} = {value:g} is not positive for {layer} {length:g} x {width:g} um at {corner}")
+    return count, piece, values, range_flags(table, piece, width)
+
+
+def model_text(layer, length, width, corner, name=None, warn=None):
+    line = geometry.Line(layer, length, width)
+    name = name or f"{line.name}_{corner}"
+    count, piece, values, flags = elements(layer, length, width, corner)
+    if warn:
+        for flag in flags:
+            warn(f"ciwirefit model: {name}: {flag}")
+    header = [f"* two-Pi model of {layer} {length:g} x {width:g} um at {corner}, written by ciwirefit model"]
+    header += [f"* range: {flag}" for flag in flags]
+    try:
+        if count == 1:
+            return "\n".join(header) + "\n" + twopi.subckt(name, values)
+        header.append(f"* chained from {count} pieces of {piece:g} um")
+        body = [f".subckt {name} p1 p2 sub"]
+        for index in range(count):
+            start = "p1" if index == 0 else f"c{index}"
+            end = "p2" if index == count - 1 else f"c{index + 1}"
+            body.append(f"X{index + 1} {start} {end} sub {name}_piece")
+        body.append(f".ends {name}")
+        return "\n".join(header + body) + "\n" + twopi.subckt(f"{name}_piece", values)
+    except twopi.ModelError as error:
+        raise EmitError(f"{name}: {error}") from None
+
+
+def main_model(arguments):
+    try:
+        text = model_text(arguments.layer, arguments.length, arguments.width, arguments.corner,
+                          warn=lambda message: print(message, file=sys.stderr))
+    except (EmitError, scale.ScaleError) as error:
+        print(f"ciwirefit model: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0

@@ -1,0 +1,65 @@
+"""A flat list of independent jobs on a process pool, one core each."""
+
+import os
+import sys
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+
+
+class JobError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    name: str
+    function: object
+    args: tuple = ()
+    kwargs: dict = field(default_factory=dict)
+
+
+def workers():
+    value = os.environ.get("CIWIREFIT_JOBS")
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise JobError(f"CIWIREFIT_JOBS must be a positive count, not {value!r}")
+        return int(value)
+    return os.cpu_count() or 1
+
+
+def _call(job):
+    os.environ["OMP_NUM_THREADS"] = "1"
+    try:
+        return job.function(*job.args, **job.kwargs)
+    except Exception:
+        raise JobError(f"{job.name}:\n{traceback.format_exc()}") from None
+
+
+def run(jobs, label="jobs", count=None):
+    """Run every job; raise once all have ended if any failed, naming each one."""
+    jobs = list(jobs)
+    if not jobs:
+        return {}
+    count = count or workers()
+    results = {}
+    failures = []
+    if count == 1:
+        for job in jobs:
+            try:
+                results[job.name] = _call(job)
+            except JobError as error:
+                failures.append(str(error))
+    else:
+        with ProcessPoolExecutor(max_workers=min(count, len(jobs))) as pool:
+            futures = {pool.submit(_call, job): job for job in jobs}
+            for future in as_completed(futures):
+                job = futures[future]
+                try:
+                    results[job.name] = future.result()
+                except Exception as error:
+                    failures.append(str(error))
+    if failures:
+        raise JobError(f"{len(failures)} of {len(jobs)} {label} failed:\n" + "\n".join(failures))
+    print(f"{label}: {len(jobs)} done", file=sys.stderr)
+    return results

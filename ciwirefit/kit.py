@@ -1,0 +1,302 @@
+"""Kit facts: corners, model includes, layer rules and Liberty thresholds."""
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "ciwirefit.limits.toml"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_path():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = os.environ.get("PDK", "sky130A")
+    path = root / kit
+    if not path.is_dir():
+        raise KitError(f"kit {kit} not found under {root}")
+    return path
+
+
+def kit_file(*parts):
+    path = pdk_path().joinpath(*parts)
+    if not path.exists():
+        raise KitError(f"kit file missing: {path}")
+    return path
+
+
+# layers
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    gds: tuple
+    label: tuple
+    rule: str
+    resistor: str
+
+
+LAYERS = {
+    "met4": Layer("met4", (71, 20), (71, 5), "met4.1", "sky130_fd_pr__res_generic_m4"),
+    "met5": Layer("met5", (72, 20), (72, 5), "met5.1", "sky130_fd_pr__res_generic_m5"),
+}
+
+
+def layer(name):
+    if name not in LAYERS:
+        raise KitError(f"unknown layer {name!r}; known: {', '.join(sorted(LAYERS))}")
+    return LAYERS[name]
+
+
+def magic_tech():
+    return kit_file("libs.tech", "magic", "sky130A.tech")
+
+
+def min_width_um(name, tech=None):
+    """Minimum width of a layer in um, from its width rule in the Magic technology file (nm there)."""
+    rule = layer(name).rule
+    path = Path(tech) if tech else magic_tech()
+    if not path.is_file():
+        raise KitError(f"technology file missing: {path}")
+    pattern = re.compile(r"^\s*width\s+\S+\s+(\S+)\s+\".*\(" + re.escape(rule) + r"\)\"")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        if f"({rule})" not in line or not line.strip().startswith("width"):
+            continue
+        match = pattern.match(line)
+        if not match or not match.group(1).isdigit():
+            raise KitError(f"{path}: cannot read rule {rule} from: {line.strip()}")
+        found.append(int(match.group(1)))
+    if not found:
+        raise KitError(f"{path}: no width rule {rule}")
+    if len(set(found)) != 1:
+        raise KitError(f"{path}: rule {rule} has several widths {sorted(set(found))}")
+    return found[0] / 1000.0
+
+
+# corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    vddio: float
+
+
+def load_corners(path=None):
+    path = Path(path) if path else LIMITS
+    if not path.is_file():
+        raise KitError(f"corner table missing: {path}")
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry["res"], entry["cap"], float(entry["params"]["vddio"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise KitError(f"{path}: corner entry {entry.get('name', '?')} lacks {error}") from None
+        corners[corner.name] = corner
+    if not corners:
+        raise KitError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def corner(name, path=None):
+    corners = load_corners(path)
+    if name not in corners:
+        raise KitError(f"corner {name!r} is not in the corner table ({', '.join(corners)})")
+    return corners[name]
+
+
+def limits_var(name, path=None):
+    path = Path(path) if path else LIMITS
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    try:
+        return data["vars"][name]
+    except KeyError:
+        raise KitError(f"{path}: [vars] has no {name}") from None
+
+
+MAGIC_STYLES = {("typ", "typ"): "ngspice()", ("high", "high"): "ngspice(hrhc)", ("low", "low"): "ngspice(lrlc)"}
+RES_FILES = {"typ": "nom", "high": "high", "low": "low"}
+RESCAP_FILES = {"typ": "typical", "high": "high", "low": "low"}
+
+
+def magic_style(corner):
+    try:
+        return MAGIC_STYLES[(corner.res, corner.cap)]
+    except KeyError:
+        raise KitError(f"corner {corner.name}: no Magic style for res {corner.res}, cap {corner.cap}") from None
+
+
+def corner_includes(corner, wires_only=False):
+    """Model include lines for a corner, built as the sign-off header is.
+
+    With wires_only the deck gets only the resistor parameters and models, which load in a
+    fraction of the time of the FET models and give the same metal resistors.
+    """
+    if corner.res not in RES_FILES or corner.cap not in RES_FILES:
+        raise KitError(f"corner {corner.name}: res and cap must be one of {', '.join(RES_FILES)}")
+    base = kit_file("libs.tech", "combined")
+    continuous = base / "continuous"
+    lines = [
+        f"* corner {corner.name}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    res = RES_FILES[corner.res]
+    cap = RES_FILES[corner.cap]
+    if wires_only:
+        # models_global.spice needs the FET parameters, so we take only its scale options
+        lines.append(f".include {continuous / f'parameters_res_{res}.spice'}")
+        lines += scale_options(continuous / "models_global.spice")
+        files = [continuous / "models_resistors.spice"]
+    else:
+        files = [continuous / f"parameters_fet_{corner.process}.spice",
+                 continuous / f"parameters_res_{res}.spice",
+                 continuous / f"parameters_cap_{cap}.spice"]
+        files += [continuous / f"models_{part}.spice"
+                  for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        rescap = f"res_{RESCAP_FILES[corner.res]}__cap_{RESCAP_FILES[corner.cap]}"
+        files += [base / "corners" / f"{corner.process}.spice",
+                  base / "corners" / corner.process / "specialized_cells.spice",
+                  base / "rescap" / f"{rescap}.spice",
+                  base / "rescap" / f"{rescap}__lin.spice"]
+    for path in files:
+        if not path.is_file():
+            raise KitError(f"kit model file missing: {path}")
+        lines.append(f".include {path}")
+    lines.append(f".temp {corner.temp:g}")
+    return lines
+
+
+def scale_options(path):
+    if not path.is_file():
+        raise KitError(f"kit model file missing: {path}")
+    found = [line.strip() for line in path.read_text().splitlines()
+             if re.match(r"\s*\.options?\s+(parser\s+)?scale\s*=", line, re.I)]
+    if not found:
+        raise KitError(f"{path}: no .option scale line")
+    return found
+
+
+# Liberty
+
+THRESHOLD_KEYS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+
+
+def liberty_name(corner, library="sky130_fd_sc_hd"):
+    temp = f"n{abs(corner.temp):02.0f}" if corner.temp < 0 else f"{corner.temp:03.0f}"
+    return f"{library}__{corner.process}_{temp}C_{corner.vdd:.2f}".replace(".", "v") + ".lib"
+
+
+def liberty_path(corner, library="sky130_fd_sc_hd"):
+    return kit_file("libs.ref", library, "lib", liberty_name(corner, library))
+
+
+def read_thresholds(path):
+    """Thresholds and slew derate from a Liberty library header (the text before its first cell)."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"Liberty file missing: {path}")
+    header = []
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            if re.match(r"\s*cell\s*\(", line):
+                break
+            header.append(line)
+    text = re.sub(r"/\*.*?\*/", "", "".join(header), flags=re.S).strip()
+    if not text.startswith("library"):
+        raise KitError(f"{path}: no library group at the top")
+    try:
+        library = parse_liberty(text + "\n}\n")
+    except Exception as error:
+        raise KitError(f"{path}: cannot parse the Liberty header ({error})") from None
+    values = {}
+    for key in THRESHOLD_KEYS:
+        value = library.get(key)
+        if value is None:
+            raise KitError(f"{path}: header has no {key}")
+        if not isinstance(value, (int, float)):
+            raise KitError(f"{path}: {key} is {value!r}, not a number")
+        values[key] = float(value)
+    for key, value in values.items():
+        if key != "slew_derate_from_library" and not 0.0 < value < 100.0:
+            raise KitError(f"{path}: {key} = {value} is not a percentage")
+    if not values["slew_lower_threshold_pct_rise"] < values["slew_upper_threshold_pct_rise"]:
+        raise KitError(f"{path}: slew thresholds out of order")
+    if not values["slew_lower_threshold_pct_fall"] < values["slew_upper_threshold_pct_fall"]:
+        raise KitError(f"{path}: slew thresholds out of order")
+    return values
+
+
+def cell_functions(path, cell):
+    """Output pin functions of one cell, read from a Liberty file without parsing the whole library."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"Liberty file missing: {path}")
+    text = path.read_text(errors="replace")
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise KitError(f"{path}: no cell {cell}")
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            break
+    body = text[start:index + 1]
+    functions = {}
+    for match in re.finditer(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
+        pin_body = body[match.end():match.end() + 4000]
+        direction = re.search(r"direction\s*:\s*\"?(\w+)", pin_body)
+        function = re.search(r'function\s*:\s*"([^"]+)"', pin_body)
+        if direction and direction.group(1) == "output":
+            if not function:
+                raise KitError(f"{path}: output {match.group(1)} of {cell} has no function")
+            functions[match.group(1)] = function.group(1)
+    if not functions:
+        raise KitError(f"{path}: cell {cell} has no output with a function")
+    return functions
+
+
+def evaluate_function(function, values):
+    """A Liberty boolean function (& | ! ^ and parentheses) at the given pin values."""
+    tokens = re.findall(r"\w+|[&|!^()']|\S", function)
+    python = []
+    for token in tokens:
+        if token in values:
+            python.append(str(bool(values[token])))
+        elif token in ("0", "1"):
+            python.append(str(token == "1"))
+        elif token in {"&": "and", "|": "or", "!": "not", "^": "!=", "(": "(", ")": ")"}:
+            python.append({"&": "and", "|": "or", "!": "not", "^": "!="}.get(token, token))
+        else:
+            raise KitError(f"cannot evaluate {function!r}: unknown token {token!r}")
+    try:
+        return bool(eval(" ".join(python), {"__builtins__": {}}, {}))
+    except SyntaxError:
+        raise KitError(f"cannot evaluate {function!r}") from None

@@ -1,0 +1,208 @@
+"""The short Markdown report of a build and its sign-off run."""
+
+import csv
+import datetime
+import json
+import os
+import platform
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, geometry, kit, runs, scale
+
+REPORT = kit.ROOT / "reports" / "report.md"
+SIGNOFF = "ciwirefit"
+BINS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2, 3e-2, 1e-1, np.inf)
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def percent(value):
+    return f"{100.0 * value:.3g}%"
+
+
+def histogram(errors):
+    counts, _ = np.histogram(np.asarray(errors), bins=BINS)
+    return counts
+
+
+def bin_names():
+    names = []
+    for low, high in zip(BINS[:-1], BINS[1:]):
+        names.append(f"< {percent(high)}" if low == 0 else (f"≥ {percent(low)}" if high == np.inf else f"{percent(low)} to {percent(high)}"))
+    return names
+
+
+def fit_section(layer, corner, plots):
+    lines = geometry.training(layer)
+    results = {line.name: fit.read_result(fit.result_path(corner, line)) for line in lines}
+    pins = fit.read_pins(fit.pins_path(layer, corner))
+    out = [f"### {layer} at {corner}", ""]
+
+    out.append("Y-fit error over frequency, |Y_model / Y_line − 1| at each of the 201 points, counted in bins "
+               "(the fit with the layer's pins):")
+    out.append("")
+    rows = []
+    for name, result in results.items():
+        for block in ("y1", "y2"):
+            counts = histogram(result["error"][block])
+            rows.append([name, block.upper(), *counts, percent(max(result["error"][block]))])
+    out.append(table(["line", "block", *bin_names(), "worst"], rows))
+    out.append("")
+
+    out.append(f"Pins, decided over all {len(lines)} training lines (resolution floor {pins['floor']:g} per decade): "
+               f"pinned {', '.join(pins['pinned']) or 'none'}; no effect {', '.join(pins['no_effect']) or 'none'}; "
+               f"free {', '.join(pins['free'])}.")
+    out.append("")
+    rows = []
+    for name, result in results.items():
+        free = result.get("free_fit", {})
+        singular = free.get("singular_values", {})
+        resolution = free.get("resolution", {})
+        lumping = result.get("lumping", {})
+        rows.append([name,
+                     " ".join(f"{value:.2g}" for value in singular.get("series", [])),
+                     " ".join(f"{value:.2g}" for value in singular.get("shunt", [])),
+                     " ".join(f"{key} {resolution[key]:.2g}" for key in ("Ls", "Lsk", "Rsub") if key in resolution),
+                     f"{lumping.get('ls_apparent', float('nan')) * 1e12:.3g}",
+                     f"{lumping.get('rsub_apparent', float('nan')):.3g}",
+                     f"{lumping.get('omega_rc', float('nan')):.3g}"])
+    out.append(table(["line", "series singular values", "shunt singular values", "resolution (free fit)",
+                      "R²C/48 (pH)", "R/12 (Ω)", "ωRC at 25 GHz"], rows))
+    out.append("")
+
+    if plots:
+        plot_errors(results, layer, corner)
+    return out
+
+
+def plot_errors(results, layer, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
+    for axis, block in zip(axes, ("y1", "y2")):
+        values = np.concatenate([np.asarray(result["error"][block]) for result in results.values()])
+        axis.hist(np.log10(np.maximum(values, 1e-9)), bins=40)
+        axis.set_xlabel(f"log10 |{block.upper()} error|")
+    axes[0].set_ylabel("frequency points, all training lines")
+    figure.suptitle(f"Y-fit error, {layer} {corner}")
+    path = kit.ROOT / "reports" / f"yfit_{layer}_{corner}.png"
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def forms_section(layer, corner):
+    path = runs.build_root() / "models" / f"{layer}_{corner}.json"
+    if not path.is_file():
+        path = runs.coefficients_path(layer, corner)
+    table_data = scale.read(path)
+    rows = [[element, form["form"], percent(form["rms_error"]), percent(form["worst_error"]), form["worst_line"]]
+            for element, form in table_data["forms"].items()]
+    return ["Form-fit error over the training lines:", "",
+            table(["element", "form", "rms", "worst", "worst line"], rows), ""]
+
+
+def timing_rows(corner):
+    folder = runs.build_root() / "signoff" / SIGNOFF / "spec"
+    rows = []
+    for path in sorted(folder.glob(f"heldout_*/{corner}/*.csv")):
+        with open(path, newline="") as handle:
+            rows += list(csv.DictReader(handle))
+    return rows
+
+
+def number(value, digits=2):
+    try:
+        return f"{float(value):.{digits}f}"
+    except (TypeError, ValueError):
+        return "no crossing"
+
+
+def timing_section(corners):
+    out = ["## Held-out timing", ""]
+    verdict = runs.build_root() / "signoff" / SIGNOFF / "report.json"
+    if not verdict.is_file():
+        return out + ["signoff has not run on this build, so there is no timing table.", ""], []
+    data = json.loads(verdict.read_text())
+    out.append(f"From `signoff run signoff/{SIGNOFF}.toml`, verdict {data.get('verdict', 'unknown')}. "
+               "Errors are against the dense net. The bound is 5% or 2 ps, whichever is larger. The wire share is "
+               "the dense path's delay less the no-wire path's, as a share of the dense path's.")
+    out.append("")
+    misses = []
+    for corner in corners:
+        rows = timing_rows(corner)
+        if not rows:
+            out += [f"No timing rows for {corner}.", ""]
+            continue
+        body = []
+        for row in rows:
+            path = f"{row['driver'].removeprefix('sky130_fd_sc_hd__')} → {row['load'].removeprefix('sky130_fd_sc_hd__')} {row['pin']}"
+            model = float(row["model_delay_of_bound"])
+            lumped = float(row["lumped_delay_of_bound"])
+            body.append([corner, path, row["line"], row["edge"], number(row["dense_delay_ps"]),
+                         f"{float(row['model_delay_err_pct']):+.3f}", f"{float(row['model_slew_err_pct']):+.3f}",
+                         f"{float(row['lumped_delay_err_pct']):+.3f}", "passes" if lumped <= 1.0 else "misses",
+                         number(row["wire_delay_ps"]), f"{float(row['wire_share_pct']):.1f}"])
+            for what in ("delay", "slew"):
+                if float(row[f"model_{what}_of_bound"]) > 1.0:
+                    misses.append(f"{corner} {path} {row['line']} {row['edge']} {what}: "
+                                  f"{float(row[f'model_{what}_err_pct']):+.2f}% ({float(row[f'model_{what}_of_bound']):.2f} of the bound)")
+        out.append(table(["corner", "path", "line", "edge", "dense delay (ps)", "model delay error (%)",
+                          "model slew error (%)", "lumped-C delay error (%)", "lumped C", "wire (ps)", "wire share (%)"],
+                         body))
+        out.append("")
+    return out, misses
+
+
+def budget_section():
+    path = runs.build_root() / "times.json"
+    if not path.is_file():
+        return []
+    times = json.loads(path.read_text())
+    rows = [[stage, f"{seconds:.1f}"] for stage, seconds in times.items()]
+    return ["## Stage times", "", f"Wall time of each stage of the build on {os.cpu_count()} cores:", "",
+            table(["stage", "seconds"], rows), ""]
+
+
+def write(layers, corners, plots=True, path=REPORT):
+    now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    out = ["# ciwirefit report", "",
+           f"Written by `ciwirefit report` on {now} from the build in build/ at commit {commit()} "
+           f"on {platform.node() or 'this machine'} ({os.cpu_count()} cores). "
+           f"Layers {', '.join(layers)}, corners {', '.join(corners)}. The Y-fit histograms as pictures are "
+           "reports/yfit_*.png, which are not committed.", "",
+           "## Fits", ""]
+    for corner in corners:
+        for layer in layers:
+            out += fit_section(layer, corner, plots)
+            out += forms_section(layer, corner)
+    timing, misses = timing_section(corners)
+    out += timing
+    out += ["## Misses", ""]
+    out += [f"- {miss}" for miss in misses] or ["No held-out line misses its bound in this run."]
+    out.append("")
+    out += budget_section()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(out) + "\n")
+    return path

@@ -1,0 +1,589 @@
+"""Held-out timing bench: driver, wire and load at transistor level, in four copies.
+
+One ngspice session per driver, load pin and corner holds the path four times (dense net,
+two-Pi model, lumped capacitance, no wire) behind one input ramp, and steps through the
+lines with alter. Delay runs from the driver input to the load pin, slew is taken at the
+load pin, both with the thresholds of the corner's kit Liberty header.
+"""
+
+import csv
+import math
+import os
+import re
+import string
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import emit, geometry, kit, runs, twopi
+
+DECK = kit.ROOT / "decks" / "timing.sp"
+COPIES = ("dense", "model", "lumped", "nowire")
+EDGES = ("rise", "fall")
+START_S = 100e-12
+RAMP_S = 100e-12
+WINDOW_S = 4e-9
+WINDOW_GROWTH = 4
+WINDOW_TRIES = 3
+MAX_STEP_S = 1e-12
+DC_CURRENT_A = 1e-3
+SESSION_LIMIT_S = 1800
+
+DRIVERS = {
+    "sky130_fd_sc_hd__buf_8": ("A", "X"),
+}
+
+# side inputs that sensitise each load pin (the pin under test passes to the output)
+LOADS = {
+    ("sky130_fd_sc_hd__mux2_1", "A0"): {"A1": 0, "S": 0},
+}
+
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+# netlists
+
+def read_ports(netlist):
+    path = Path(netlist)
+    if not path.is_file():
+        raise TimingError(f"cell netlist missing: {path}")
+    ports = {}
+    current = None
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if line.lower().startswith(".subckt"):
+            words = line.split()
+            current = words[1]
+            ports[current] = [word for word in words[2:] if "=" not in word]
+        elif line.startswith("+") and current and not ports[current][-1:] == ["..."]:
+            ports[current] += [word for word in line[1:].split() if "=" not in word]
+        else:
+            current = None
+    return ports
+
+
+def instance(name, cell, ports, connections):
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise TimingError(f"{name}: no connection for {cell} pins {', '.join(missing)}")
+    return f"{name} {' '.join(connections[port] for port in ports)} {cell}"
+
+
+@dataclass
+class Section:
+    kind: str
+    name: str
+    values: dict
+
+
+def read_line_net(path):
+    """The dense net of a line.spice file, as (kind, name, values) in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise TimingError(f"dense net missing: {path} (run 'ciwirefit run' first)")
+    lines = path.read_text().splitlines()
+    body = []
+    inside = False
+    for raw in lines:
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            if lower.split()[1:5] != ["line", "p1", "p2", "sub"]:
+                raise TimingError(f"{path}: expected '.subckt line p1 p2 sub', found: {line}")
+            inside = True
+            continue
+        if lower.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            raise TimingError(f"{path}: line outside the subcircuit: {line}")
+        words = line.split()
+        if lower.startswith("r") and len(words) == 6:
+            params = dict(word.split("=", 1) for word in words[4:])
+            try:
+                body.append(Section("r", words[0].lower(), {"w": float(params["w"]), "l": float(params["l"])}))
+            except (KeyError, ValueError):
+                raise TimingError(f"{path}: cannot read resistor: {line}") from None
+        elif lower.startswith("c") and len(words) == 4:
+            try:
+                body.append(Section("c", words[0].lower(), {"capacitance": float(words[3])}))
+            except ValueError:
+                raise TimingError(f"{path}: cannot read capacitor: {line}") from None
+        else:
+            raise TimingError(f"{path}: unexpected element: {line}")
+    if not body or inside:
+        raise TimingError(f"{path}: no complete line subcircuit")
+    return path.read_text(), body
+
+
+def rename_subckt(text, name):
+    return re.sub(r"(?im)^(\s*\.subckt\s+)line\b", rf"\g<1>{name}", text).replace(".ends line", f".ends {name}")
+
+
+def model_elements(text):
+    """Element names and values of a two-Pi subcircuit, for alter."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith((".", "*")):
+            continue
+        kind = words[0][0].lower()
+        if kind not in "rcl" or len(words) != 4:
+            raise TimingError(f"two-Pi model: unexpected line: {line}")
+        quantity = {"r": "resistance", "c": "capacitance", "l": "inductance"}[kind]
+        found.append((kind, words[0].lower(), quantity, float(words[3])))
+    return found
+
+
+def lumped_capacitance(body):
+    return sum(section.values["capacitance"] for section in body if section.kind == "c")
+
+
+def check_sensitised(cell, pin, side, liberty):
+    """The pin under test must move the cell's output with the side inputs held as given."""
+    try:
+        functions = kit.cell_functions(liberty, cell)
+        for output, function in functions.items():
+            low = kit.evaluate_function(function, dict(side, **{pin: 0}))
+            high = kit.evaluate_function(function, dict(side, **{pin: 1}))
+            if low != high:
+                return output
+    except kit.KitError as error:
+        raise TimingError(str(error)) from None
+    raise TimingError(f"{cell} pin {pin} is dead with side inputs {side}: no output follows it")
+
+
+# deck
+
+@dataclass
+class Path_:
+    driver: str
+    load: str
+    pin: str
+
+    @property
+    def bench(self):
+        return f"heldout_{self.driver.removeprefix('sky130_fd_sc_hd__')}_{self.load.removeprefix('sky130_fd_sc_hd__')}_{self.pin}"
+
+
+@dataclass
+class Setup:
+    corner: kit.Corner
+    header: Path
+    netlist: Path
+    workdir: Path
+    thresholds: dict
+    vdd: float
+
+
+def levels(setup, edge):
+    vdd = setup.vdd
+    thresholds = setup.thresholds
+    return {
+        "input": thresholds[f"input_threshold_pct_{edge}"] / 100.0 * vdd,
+        "lower": thresholds[f"slew_lower_threshold_pct_{edge}"] / 100.0 * vdd,
+        "upper": thresholds[f"slew_upper_threshold_pct_{edge}"] / 100.0 * vdd,
+    }
+
+
+def ramp(edge, vdd, stop):
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    return f"[ 0 {low:g} {START_S:.6g} {low:g} {START_S + RAMP_S:.6g} {high:g} {stop:.6g} {high:g} ]"
+
+
+def tag(index, edge, copy, what):
+    return f"m{index}{edge[0]}_{copy}_{what}"
+
+
+def alter_lines(instance_name, body, model_text):
+    steps = []
+    if body is not None:
+        for section in body:
+            for key, value in section.values.items():
+                steps.append(f"alter @{section.kind}.{instance_name}_dense.{section.name}[{key}] = {value:.9g}")
+    if model_text is not None:
+        for kind, name, quantity, value in model_elements(model_text):
+            steps.append(f"alter @{kind}.{instance_name}_model.{name}[{quantity}] = {value:.9e}")
+    return steps
+
+
+def build_deck(path, setup, lines, windows, dc_lines=()):
+    ports = read_ports(setup.netlist)
+    for cell in (path.driver, path.load):
+        if cell not in ports:
+            raise TimingError(f"{setup.netlist} has no subcircuit {cell}")
+    if path.driver not in DRIVERS:
+        raise TimingError(f"no driver entry for {path.driver}")
+    if (path.load, path.pin) not in LOADS:
+        raise TimingError(f"no side-input entry for {path.load} pin {path.pin}")
+    driver_in, driver_out = DRIVERS[path.driver]
+    side = LOADS[(path.load, path.pin)]
+    check_sensitised(path.load, path.pin, side, kit.liberty_path(setup.corner))
+
+    dense_text, dense_body = read_line_net(lines[0]["dense"])
+    model_text = lines[0]["model_text"]
+    model_layout = [(kind, name) for kind, name, _, _ in model_elements(model_text)]
+    subcircuits = [rename_subckt(dense_text, "dense_net"), model_text]
+
+    instances = []
+    for copy in COPIES:
+        out = f"out_{copy}"
+        pin_node = f"ld_{copy}" if copy in ("dense", "model") else out
+        connections = dict(SUPPLIES)
+        connections[driver_in] = "in"
+        connections[driver_out] = out
+        instances.append(instance(f"Xdrv_{copy}", path.driver, ports[path.driver], connections))
+        if copy == "dense":
+            instances.append(f"Xwire_dense {out} {pin_node} 0 dense_net")
+        elif copy == "model":
+            instances.append(f"Xwire_model {out} {pin_node} 0 model_net")
+        elif copy == "lumped":
+            instances.append(f"Cwire_lumped {out} 0 1e-15")
+        connections = dict(SUPPLIES)
+        connections[path.pin] = pin_node
+        for name, value in side.items():
+            connections[name] = "vpwr" if value else "0"
+        outputs = [port for port in ports[path.load] if port not in connections]
+        if len(outputs) != 1:
+            raise TimingError(f"{path.load}: no connection for {', '.join(outputs)} (one output and side values expected)")
+        connections[outputs[0]] = f"nc_{copy}"
+        instances.append(instance(f"Xload_{copy}", path.load, ports[path.load], connections))
+
+    # DC copies: 1 mA into p1 with p2 grounded, so v() reads the resistance in kilohm
+    instances.append("Xdc_dense dcd 0 0 dense_net")
+    instances.append(f"Idc_dense 0 dcd dc {DC_CURRENT_A:g}")
+    instances.append("Xdc_model dcm 0 0 model_net")
+    instances.append(f"Idc_model 0 dcm dc {DC_CURRENT_A:g}")
+
+    steps = []
+    for index, line in enumerate(dc_lines):
+        _, body = read_line_net(line["dense"])
+        if [(section.kind, section.name) for section in body] != [(section.kind, section.name) for section in dense_body]:
+            raise TimingError(f"{line['line'].name}: dense net differs in topology from the first line")
+        steps += alter_lines("xdc", body, line["model_text"])
+        steps.append("op")
+        steps.append(f"let dc{index}_dense = v(dcd)/{DC_CURRENT_A:g}")
+        steps.append(f"let dc{index}_model = v(dcm)/{DC_CURRENT_A:g}")
+        steps.append(f"print dc{index}_dense dc{index}_model")
+    for index, line in enumerate(lines):
+        _, body = read_line_net(line["dense"])
+        if [(section.kind, section.name) for section in body] != [(section.kind, section.name) for section in dense_body]:
+            raise TimingError(f"{line['line'].name}: dense net differs in topology from the first line")
+        layout = [(kind, name) for kind, name, _, _ in model_elements(line["model_text"])]
+        if layout != model_layout:
+            raise TimingError(f"{line['line'].name}: two-Pi differs in topology from the first line")
+        steps.append(f"echo @@line {index} {line['line'].name}")
+        steps += alter_lines("xwire", body, line["model_text"])
+        steps.append(f"alter @cwire_lumped[capacitance] = {lumped_capacitance(body):.9e}")
+        for edge in EDGES:
+            stop = windows[index]
+            level = levels(setup, edge)
+            steps.append(f"alter @vin[pwl] = {ramp(edge, setup.vdd, stop)}")
+            steps.append(f"tran 1p {stop:.6g} 0 {MAX_STEP_S:.6g}")
+            for copy in COPIES:
+                node = f"v(ld_{copy})" if copy in ("dense", "model") else f"v(out_{copy})"
+                steps.append(f"meas tran {tag(index, edge, copy, 'arrive')} when {node}={level['input']:.6g} {edge}=1")
+                steps.append(f"meas tran {tag(index, edge, copy, 'lower')} when {node}={level['lower']:.6g} {edge}=1")
+                steps.append(f"meas tran {tag(index, edge, copy, 'upper')} when {node}={level['upper']:.6g} {edge}=1")
+    text = string.Template(DECK.read_text()).substitute(
+        driver=path.driver, load=path.load, pin=path.pin, corner=setup.corner.name,
+        header=setup.header, cells=setup.netlist, subcircuits="\n".join(subcircuits),
+        vdd=f"{setup.vdd:g}", instances="\n".join(instances), steps="\n".join(steps))
+    return text
+
+
+# run and parse
+
+def run_ngspice(deck_path, log_path):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, env=environment,
+                                capture_output=True, text=True, timeout=SESSION_LIMIT_S)
+    except FileNotFoundError:
+        raise TimingError("ngspice not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise TimingError(f"ngspice session did not end: {deck_path}") from None
+    output = result.stdout + result.stderr
+    Path(log_path).write_text(output)
+    if result.returncode != 0:
+        raise TimingError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
+    for pattern in ("Timestep too small", "simulation(s) aborted", "could not find a valid modelname",
+                    "Unknown parameter", "no such device", "Error on line", "unknown subckt"):
+        if pattern.lower() in output.lower():
+            raise TimingError(f"ngspice reported '{pattern}' on {deck_path}; see {log_path}")
+    return output
+
+
+VALUE = re.compile(r"^\s*(m\d+[rf]_\w+|dc\d+_\w+)\s*=\s*([-+0-9.eE]+)")
+FAILED = re.compile(r"meas\s+tran\s+(m\d+[rf]_\w+)\s.*failed", re.I)
+
+
+def parse(output, expected):
+    values = {}
+    failed = set()
+    for line in output.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+            continue
+        match = FAILED.search(line)
+        if match:
+            failed.add(match.group(1).lower())
+    found = {}
+    for name in expected:
+        if name in values and name in failed:
+            raise TimingError(f"measurement {name} both printed and failed")
+        if name in values:
+            found[name] = values[name]
+        elif name in failed:
+            found[name] = None
+        else:
+            raise TimingError(f"measurement {name} is missing from the ngspice output")
+    return found
+
+
+@dataclass
+class Copy:
+    delay: float = None
+    slew: float = None
+    first: float = None
+    last: float = None
+    arrive: float = None
+
+
+@dataclass
+class Result:
+    line: geometry.Line
+    edge: str
+    stop: float
+    trigger: float
+    copies: dict = field(default_factory=dict)
+
+
+def collect(lines, setup, windows, measured):
+    results = []
+    for index, line in enumerate(lines):
+        for edge in EDGES:
+            level = levels(setup, edge)
+            trigger = START_S + RAMP_S * (level["input"] / setup.vdd if edge == "rise" else 1.0 - level["input"] / setup.vdd)
+            result = Result(line["line"], edge, windows[index], trigger)
+            for copy in COPIES:
+                arrive = measured[tag(index, edge, copy, "arrive")]
+                lower = measured[tag(index, edge, copy, "lower")]
+                upper = measured[tag(index, edge, copy, "upper")]
+                first, last = (lower, upper) if edge == "rise" else (upper, lower)
+                entry = Copy(arrive=arrive, first=first, last=last)
+                if arrive is not None:
+                    entry.delay = arrive - trigger
+                if first is not None and last is not None:
+                    entry.slew = (last - first) / setup.thresholds["slew_derate_from_library"]
+                result.copies[copy] = entry
+            dense = result.copies["dense"]
+            if dense.delay is None or dense.slew is None:
+                raise TimingError(f"{line['line'].name} {edge}: the dense copy never crosses within {windows[index] * 1e9:g} ns")
+            results.append(result)
+    return results
+
+
+def run(path, setup, lines, dc_lines=()):
+    """Simulate every line, growing a line's window until its dense copy settles well inside it."""
+    windows = [WINDOW_S] * len(lines)
+    setup.workdir.mkdir(parents=True, exist_ok=True)
+    for attempt in range(WINDOW_TRIES):
+        deck = setup.workdir / f"{path.bench}.{attempt}.sp"
+        deck.write_text(build_deck(path, setup, lines, windows, dc_lines))
+        output = run_ngspice(deck, deck.with_suffix(".log"))
+        expected = [tag(index, edge, copy, what) for index in range(len(lines)) for edge in EDGES
+                    for copy in COPIES for what in ("arrive", "lower", "upper")]
+        expected += [f"dc{index}_{copy}" for index in range(len(dc_lines)) for copy in ("dense", "model")]
+        measured = parse(output, expected)
+        short = []
+        for index in range(len(lines)):
+            for edge in EDGES:
+                settle = measured[tag(index, edge, "dense", "upper" if edge == "rise" else "lower")]
+                if settle is None or settle > windows[index] / WINDOW_GROWTH:
+                    short.append(index)
+        if not short or attempt == WINDOW_TRIES - 1:
+            break
+        for index in set(short):
+            windows[index] *= WINDOW_GROWTH
+    return collect(lines, setup, windows, measured), collect_dc(dc_lines, measured)
+
+
+def collect_dc(dc_lines, measured):
+    rows = []
+    for index, line in enumerate(dc_lines):
+        dense = measured[f"dc{index}_dense"]
+        model = measured[f"dc{index}_model"]
+        if dense is None or model is None or not dense > 0.0:
+            raise TimingError(f"{line['line'].name}: no DC resistance from ngspice")
+        _, body = read_line_net(line["dense"])
+        dense_c = lumped_capacitance(body)
+        model_c = sum(value for kind, name, _, value in model_elements(line["model_text"])
+                      if kind == "c" and name.startswith("cox"))
+        rows.append({"layer": line["line"].layer, "line": line["line"].name,
+                     "dense_ohm": dense, "model_ohm": model,
+                     "resistance_err_pct": 100.0 * (model - dense) / dense,
+                     "dense_ff": dense_c * 1e15, "model_ff": model_c * 1e15,
+                     "capacitance_err_pct": 100.0 * (model_c - dense_c) / dense_c})
+    return rows
+
+
+# figures
+
+def bound(dense, percent, picoseconds):
+    return max(abs(dense) * percent / 100.0, picoseconds * 1e-12)
+
+
+def error_of(copy, dense, stop, what):
+    """Model error against dense in seconds, and whether it is only a lower bound (no crossing)."""
+    value = getattr(copy, what)
+    if value is not None:
+        return value - getattr(dense, what), False
+    if what == "delay":
+        # no crossing by the stop time, so the copy arrives at least that late
+        return stop - dense.arrive, True
+    # a slew whose first threshold was crossed lasts at least until the stop time
+    if copy.first is not None:
+        return max(stop - copy.first - dense.slew, 0.0), True
+    return 0.0, True
+
+
+def worst(rows, key):
+    """The row with the largest key; the first of equals wins, so the order of rows never hides a miss."""
+    best = None
+    for row in rows:
+        if best is None or key(row) > key(best):
+            best = row
+    return best
+
+
+def dc_figures(rows):
+    summary = {}
+    for layer in sorted({row["layer"] for row in rows}):
+        group = [row for row in rows if row["layer"] == layer]
+        for what in ("resistance", "capacitance"):
+            top = worst(group, lambda row: abs(row[f"{what}_err_pct"]))
+            summary[f"{layer}_dc_{what}_err_abs_pct"] = abs(top[f"{what}_err_pct"])
+    return summary
+
+
+def figures(results, percent, picoseconds):
+    rows = []
+    for result in results:
+        dense = result.copies["dense"]
+        row = {"layer": result.line.layer, "line": result.line.name, "edge": result.edge,
+               "stop_ps": result.stop * 1e12}
+        for copy in COPIES:
+            row[f"{copy}_delay_ps"] = None if result.copies[copy].delay is None else result.copies[copy].delay * 1e12
+            row[f"{copy}_slew_ps"] = None if result.copies[copy].slew is None else result.copies[copy].slew * 1e12
+        for what in ("delay", "slew"):
+            error, lower_bound = error_of(result.copies["model"], dense, result.stop, what)
+            reference = getattr(dense, what)
+            row[f"model_{what}_err_ps"] = error * 1e12
+            row[f"model_{what}_err_pct"] = 100.0 * error / reference
+            row[f"model_{what}_of_bound"] = abs(error) / bound(reference, percent, picoseconds)
+            row[f"model_{what}_miss"] = lower_bound
+            lumped, lumped_bound = error_of(result.copies["lumped"], dense, result.stop, what)
+            row[f"lumped_{what}_err_pct"] = 100.0 * lumped / reference
+            row[f"lumped_{what}_of_bound"] = abs(lumped) / bound(reference, percent, picoseconds)
+        nowire = result.copies["nowire"].delay
+        row["wire_delay_ps"] = (dense.delay - nowire) * 1e12
+        row["wire_share_pct"] = 100.0 * (dense.delay - nowire) / dense.delay
+        rows.append(row)
+
+    summary = {}
+    for layer in sorted({row["layer"] for row in rows}):
+        for edge in EDGES:
+            group = [row for row in rows if row["layer"] == layer and row["edge"] == edge]
+            if not group:
+                raise TimingError(f"no {edge} results for {layer}")
+            for what in ("delay", "slew"):
+                top = worst(group, lambda row: row[f"model_{what}_of_bound"])
+                summary[f"{layer}_{what}_{edge}_of_bound"] = top[f"model_{what}_of_bound"]
+                summary[f"{layer}_{what}_{edge}_err_pct"] = top[f"model_{what}_err_pct"]
+                summary[f"{layer}_{what}_{edge}_err_ps"] = top[f"model_{what}_err_ps"]
+                lumped = worst(group, lambda row: row[f"lumped_{what}_of_bound"])
+                summary[f"{layer}_lumped_{what}_{edge}_err_pct"] = lumped[f"lumped_{what}_err_pct"]
+                summary[f"{layer}_lumped_{what}_{edge}_of_bound"] = lumped[f"lumped_{what}_of_bound"]
+            share = worst(group, lambda row: row["wire_share_pct"])
+            summary[f"{layer}_wire_share_{edge}_max_pct"] = share["wire_share_pct"]
+            least = worst(group, lambda row: -row["wire_share_pct"])
+            summary[f"{layer}_wire_share_{edge}_min_pct"] = least["wire_share_pct"]
+    return rows, summary
+
+
+def write_csv(rows, path):
+    if not rows:
+        raise TimingError("no timing rows to write")
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+# bench entry
+
+def setup_from_environment(corner_name=None, header=None, netlist=None, workdir=None):
+    def need(value, variable):
+        value = value or os.environ.get(variable)
+        if not value:
+            raise TimingError(f"{variable} is not set and no value was given")
+        return value
+
+    corner = kit.corner(need(corner_name, "SIGNOFF_CORNER"))
+    header = Path(need(header, "SIGNOFF_HEADER"))
+    netlist = Path(need(netlist, "SIGNOFF_NETLIST"))
+    workdir = Path(need(workdir, "SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise TimingError(f"missing: {path}")
+    vdd = float(os.environ.get("SIGNOFF_VDD", corner.vdd))
+    if abs(vdd - corner.vdd) > 1e-9:
+        raise TimingError(f"SIGNOFF_VDD {vdd} differs from the corner table's {corner.vdd}")
+    thresholds = kit.read_thresholds(kit.liberty_path(corner))
+    return Setup(corner, header, netlist, workdir, thresholds, vdd)
+
+
+def line_inputs(setup, layers, which):
+    lines = []
+    for layer in layers:
+        chosen = ([line for line in geometry.training(layer) if line.width == kit.min_width_um(layer)]
+                  if which == "minimum" else geometry.heldout_set(layer, which))
+        for line in chosen:
+            folder = runs.line_dir(setup.corner.name, line)
+            model_text = emit.model_text(line.layer, line.length, line.width, setup.corner.name, name="model_net")
+            lines.append({"line": line, "dense": folder / "line.spice", "model_text": model_text})
+    return lines
+
+
+def bench(driver, load, pin, layers, which, setup):
+    path = Path_(driver, load, pin)
+    percent = float(kit.limits_var("heldout_bound_pct"))
+    picoseconds = float(kit.limits_var("heldout_bound_ps"))
+    lines = line_inputs(setup, layers, which)
+    dc_lines = lines + line_inputs(setup, layers, "minimum")
+    results, dc_rows = run(path, setup, lines, dc_lines)
+    rows, summary = figures(results, percent, picoseconds)
+    summary.update(dc_figures(dc_rows))
+    write_csv([dict(row, corner=setup.corner.name, driver=driver, load=load, pin=pin) for row in rows],
+              setup.workdir / f"{path.bench}.csv")
+    write_csv([dict(row, corner=setup.corner.name) for row in dc_rows], setup.workdir / f"{path.bench}.dc.txt")
+    report = []
+    for row in rows:
+        miss = " (no crossing: at least)" if row["model_delay_miss"] else ""
+        report.append(f"# {row['line']} {row['edge']}: dense {row['dense_delay_ps']:.2f} ps, model error "
+                      f"{row['model_delay_err_pct']:+.2f}%{miss}, lumped C {row['lumped_delay_err_pct']:+.2f}%, "
+                      f"wire {row['wire_delay_ps']:.2f} ps ({row['wire_share_pct']:.1f}% of the path)")
+    for row in dc_rows:
+        report.append(f"# {row['line']} DC: dense {row['dense_ohm']:.4g} ohm, model {row['resistance_err_pct']:+.2f}%; "
+                      f"dense {row['dense_ff']:.4g} fF, model {row['capacitance_err_pct']:+.2f}%")
+    for name, value in summary.items():
+        report.append(f"{name} = {value:.6g}")
+    return rows, summary, "\n".join(report)

@@ -1,0 +1,16 @@
+* ciwirefit held-out timing: $driver into $load $pin at $corner
+* Four copies of the path share one input ramp: dense net, two-Pi model, lumped C and no wire.
+* The lines are stepped with alter, so this deck writes no raw file.
+.include $header
+.include $cells
+$subcircuits
+Vsupply vpwr 0 $vdd
+Vin in 0 PWL(0 0 1n 0)
+$instances
+.control
+set noaskquit
+set num_threads=1
+$steps
+quit
+.endc
+.end

@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import pytest
+
+from ciwirefit import jobs
+from ciwirefit.jobs import Job
+
+
+def square(value):
+    return value * value
+
+
+def touch(folder, name, fail=False):
+    Path(folder, name).write_text("ran\n")
+    if fail:
+        raise ValueError(f"job {name} broke on purpose")
+    return name
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_results_by_name(count):
+    work = [Job(f"square_{value}", square, (value,)) for value in range(5)]
+    results = jobs.run(work, label="squares", count=count)
+    assert results == {f"square_{value}": value * value for value in range(5)}
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_failure_named_others_run(tmp_path, count):
+    names = ("first", "broken", "last")
+    work = [Job(name, touch, (tmp_path, name), {"fail": name == "broken"}) for name in names]
+    with pytest.raises(jobs.JobError) as caught:
+        jobs.run(work, label="touches", count=count)
+
+    message = str(caught.value)
+    assert "1 of 3 touches failed" in message
+    assert "broken:" in message and "on purpose" in message
+    assert "first:" not in message and "last:" not in message
+    for name in names:
+        assert (tmp_path / name).is_file(), name
+
+
+def test_no_jobs():
+    assert jobs.run([], count=2) == {}
+
+
+def test_workers_from_environment(monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_JOBS", "2")
+    assert jobs.workers() == 2
+
+
+@pytest.mark.parametrize("value", ["0", "x", "-1"])
+def test_workers_bad_environment(monkeypatch, value):
+    monkeypatch.setenv("CIWIREFIT_JOBS", value)
+    with pytest.raises(jobs.JobError, match="CIWIREFIT_JOBS"):
+        jobs.run([Job("square_3", square, (3,))])

@@ -1,0 +1,200 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ciwirefit import kit
+
+CASES = Path(__file__).parent / "cases"
+TECH = CASES / "tech"
+LIBERTY = CASES / "liberty"
+
+# met4 sheet resistance and width loss from the kit parameter files, tc1 and tc2 from its model
+MET4_TC1 = 3.424e-3
+MET4_TC2 = -7.739e-7
+MET4_TT = {"rsh": 0.046, "dw": 0.0125}
+MET4_HIGH = {"rsh": 0.053, "dw": 0.045}
+RES_HIGH = kit.Corner("hi", "tt", 1.8, 30, "high", "high", 3.3)
+
+
+def met4_resistance(corner, tmp_path, temp=30):
+    """DC resistance of a met4 0.30 x 100 um kit resistor from one ngspice operating point."""
+    includes = [line for line in kit.corner_includes(corner, wires_only=True) if not line.startswith(".temp")]
+    deck = [
+        "* met4 0.30 x 100 um kit resistor",
+        *includes,
+        f".temp {temp}",
+        "V1 a 0 1",
+        "R1 a 0 sky130_fd_pr__res_generic_m4 w=0.3 l=100",
+        ".control",
+        "op",
+        "let rdc = -1/i(v1)",
+        "print rdc",
+        ".endc",
+        ".end",
+    ]
+    path = tmp_path / f"{corner.name}_met4.spice"
+    path.write_text("\n".join(deck) + "\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                            cwd=tmp_path, env=environment, timeout=120)
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"^rdc\s*=\s*(\S+)", result.stdout, re.M)
+    assert match, result.stdout + result.stderr
+    return float(match.group(1))
+
+
+def hand_resistance(rsh, dw, length=100.0, width=0.3, temp=30.0):
+    # ngspice 45 takes 27 C as the reference and ignores tref = 30 in the model card
+    delta = temp - 27.0
+    return rsh * length / (width - 2 * dw) * (1 + MET4_TC1 * delta + MET4_TC2 * delta ** 2)
+
+
+# metal resistor through ngspice
+
+def test_met4_resistor_tt(tmp_path):
+    measured = met4_resistance(kit.corner("tt"), tmp_path)
+    assert measured == pytest.approx(hand_resistance(**MET4_TT), rel=1e-3)
+    assert measured == pytest.approx(16.9, abs=0.1)
+
+
+def test_met4_resistor_res_high(tmp_path):
+    measured = met4_resistance(RES_HIGH, tmp_path)
+    assert measured == pytest.approx(hand_resistance(**MET4_HIGH), rel=1e-3)
+    assert measured == pytest.approx(25.5, abs=0.1)
+
+
+# width rules
+
+def test_min_width_from_kit():
+    assert kit.min_width_um("met5") == 1.6
+    assert kit.min_width_um("met4") == 0.3
+
+
+def test_min_width_from_case():
+    assert kit.min_width_um("met4", TECH / "good.tech") == 0.3
+    assert kit.min_width_um("met5", TECH / "good.tech") == 1.6
+    assert kit.min_width_um("met4", TECH / "same_width_twice.tech") == 0.3
+
+
+@pytest.mark.parametrize("case, layer_name, message", [
+    ("no_rule.tech", "met5", "no width rule met5.1"),
+    ("garbled.tech", "met4", "cannot read rule met4.1"),
+    ("two_widths.tech", "met5", "several widths"),
+    ("missing.tech", "met4", "missing"),
+])
+def test_min_width_bad_tech(case, layer_name, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.min_width_um(layer_name, TECH / case)
+
+
+def test_min_width_unknown_layer():
+    with pytest.raises(kit.KitError, match="unknown layer"):
+        kit.min_width_um("met9", TECH / "good.tech")
+
+
+# Liberty thresholds
+
+def test_thresholds_tt():
+    values = kit.read_thresholds(kit.liberty_path(kit.corner("tt")))
+    for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall"):
+        assert values[key] == 50.0
+    assert values["slew_lower_threshold_pct_rise"] == values["slew_lower_threshold_pct_fall"] == 20.0
+    assert values["slew_upper_threshold_pct_rise"] == values["slew_upper_threshold_pct_fall"] == 80.0
+    assert values["slew_derate_from_library"] == 1.0
+
+
+def test_thresholds_small_header():
+    values = kit.read_thresholds(LIBERTY / "good.lib")
+    assert values["output_threshold_pct_fall"] == 50.0
+    assert values["slew_upper_threshold_pct_rise"] == 80.0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_key.lib", "no input_threshold_pct_rise"),
+    ("not_number.lib", "output_threshold_pct_fall"),
+    ("quoted_text.lib", "slew_derate_from_library"),
+    ("rise_order.lib", "out of order"),
+    ("fall_order.lib", "out of order"),
+    ("full_percent.lib", "not a percentage"),
+    ("no_library.lib", "no library group"),
+    ("missing.lib", "missing"),
+])
+def test_thresholds_bad_header(case, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_thresholds(LIBERTY / case)
+
+
+@pytest.mark.parametrize("process, temp, vdd, name", [
+    ("tt", 25, 1.80, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    ("ss", 100, 1.60, "sky130_fd_sc_hd__ss_100C_1v60.lib"),
+    ("ff", -40, 1.95, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
+])
+def test_liberty_name(process, temp, vdd, name):
+    assert kit.liberty_name(kit.Corner(process, process, vdd, temp, "typ", "typ", 3.3)) == name
+
+
+# corner table
+
+def test_corner_tt():
+    corner = kit.corner("tt")
+    assert (corner.process, corner.vdd, corner.temp, corner.res, corner.cap) == ("tt", 1.8, 25.0, "typ", "typ")
+
+
+def test_corner_table_missing(tmp_path):
+    with pytest.raises(kit.KitError, match="missing"):
+        kit.load_corners(tmp_path / "none.toml")
+
+
+def test_corner_table_empty(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "models"\n\n[vars]\nheldout_bound_pct = "5"\n')
+    with pytest.raises(kit.KitError, match="no \\[\\[corner\\]\\]"):
+        kit.load_corners(path)
+
+
+def test_corner_without_vddio(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n'
+                    'res = "typ"\ncap = "typ"\nparams = {}\n')
+    with pytest.raises(kit.KitError, match="vddio"):
+        kit.load_corners(path)
+
+
+def test_corner_unknown():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.corner("nokit")
+
+
+# Magic extraction styles
+
+@pytest.mark.parametrize("res, style", [
+    ("typ", "ngspice()"),
+    ("high", "ngspice(hrhc)"),
+    ("low", "ngspice(lrlc)"),
+])
+def test_magic_style(res, style):
+    assert kit.magic_style(kit.Corner("c", "tt", 1.8, 25, res, res, 3.3)) == style
+
+
+@pytest.mark.parametrize("res, cap", [("typ", "high"), ("high", "low")])
+def test_magic_style_mixed(res, cap):
+    with pytest.raises(kit.KitError):
+        kit.magic_style(kit.Corner("c", "tt", 1.8, 25, res, cap, 3.3))
+
+
+# kit location
+
+def test_includes_empty_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError):
+        kit.corner_includes(kit.corner("tt"), wires_only=True)
+
+
+def test_includes_unknown_kit(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.corner_includes(kit.corner("tt"), wires_only=True)

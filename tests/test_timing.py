@@ -1,0 +1,262 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ciwirefit import geometry, kit, timing, twopi
+
+CASES = Path(__file__).parent / "cases" / "timing"
+LINE = CASES / "met5_l700_w2_line.spice"
+PATH = timing.Path_("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2_1", "A0")
+
+
+def kit_cells(names, target):
+    """The named subcircuits, cut from the kit's cell netlist at run time."""
+    source = kit.kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    keep, out = False, []
+    for line in source.read_text().splitlines():
+        if line.lower().startswith(".subckt") and line.split()[1] in names:
+            keep = True
+        if keep:
+            out.append(line)
+        if keep and line.lower().startswith(".ends"):
+            keep = False
+    target.write_text("\n".join(out) + "\n")
+    return target
+
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("timing")
+    corner = kit.corner("tt")
+    header = folder / "header.spice"
+    header.write_text("\n".join(kit.corner_includes(corner)) + "\n")
+    cells = kit_cells({PATH.driver, PATH.load}, folder / "cells.spice")
+    thresholds = kit.read_thresholds(kit.liberty_path(corner))
+    return timing.Setup(corner, header, cells, folder / "bench", thresholds, corner.vdd)
+
+
+def line_totals():
+    _, body = timing.read_line_net(LINE)
+    capacitance = timing.lumped_capacitance(body)
+    return body, capacitance
+
+
+def hand_model(name, scale_rs=1.0):
+    body, capacitance = line_totals()
+    # met5 at tt, 27 C reference: rsh 0.0275 ohm/sq, dw 0.045 um, tc1 3.5e-3
+    resistance = 0.0275 * 700 / (2 - 2 * 0.045) * (1 + 3.5e-3 * (25 - 27))
+    return twopi.subckt(name, {"Rs": scale_rs * resistance / 2, "Cox": capacitance / 4})
+
+
+def bench_lines(scale_rs=1.0):
+    return [{"line": geometry.Line("met5", 700, 2), "dense": LINE, "model_text": hand_model("model_net", scale_rs)}]
+
+
+# picking and bounds
+
+def test_bound_is_the_larger_of_percent_and_picoseconds():
+    assert timing.bound(40e-12, 5, 2) == pytest.approx(2e-12)
+    assert timing.bound(30e-12, 5, 2) == pytest.approx(2e-12)
+    assert timing.bound(100e-12, 5, 2) == pytest.approx(5e-12)
+
+
+def test_worst_picks_the_largest_in_both_orders():
+    rows = [{"name": "a", "value": 0.3}, {"name": "b", "value": 0.9}]
+    assert timing.worst(rows, lambda row: row["value"])["name"] == "b"
+    assert timing.worst(rows[::-1], lambda row: row["value"])["name"] == "b"
+
+
+def fake_results(model_delays, dense=100e-12):
+    results = []
+    for (index, model), edge in ((item, edge) for item in enumerate(model_delays) for edge in timing.EDGES):
+        result = timing.Result(geometry.Line("met5", 150 + index, 2), edge, 4e-9, 1.5e-10)
+        base = dict(slew=50e-12, first=1e-10, last=1.5e-10)
+        result.copies["dense"] = timing.Copy(delay=dense, arrive=1.5e-10 + dense, **base)
+        result.copies["model"] = timing.Copy(delay=model, arrive=None if model is None else 1.5e-10 + model, **base)
+        result.copies["lumped"] = timing.Copy(delay=dense, arrive=1.5e-10 + dense, **base)
+        result.copies["nowire"] = timing.Copy(delay=dense / 2, arrive=1.5e-10 + dense / 2, **base)
+        results.append(result)
+    return results
+
+
+def test_figures_just_inside_and_past_the_bound():
+    _, summary = timing.figures(fake_results([104.99e-12]), 5, 2)
+    assert summary["met5_delay_rise_of_bound"] < 1.0
+    _, summary = timing.figures(fake_results([105.01e-12]), 5, 2)
+    assert summary["met5_delay_rise_of_bound"] > 1.0
+    _, summary = timing.figures(fake_results([94.99e-12]), 5, 2)
+    assert summary["met5_delay_rise_of_bound"] > 1.0
+
+
+def test_figures_take_the_worst_line_in_both_orders():
+    for order in ([101e-12, 108e-12], [108e-12, 101e-12]):
+        _, summary = timing.figures(fake_results(order), 5, 2)
+        assert summary["met5_delay_rise_err_ps"] == pytest.approx(8.0)
+        assert summary["met5_wire_share_rise_max_pct"] == pytest.approx(50.0)
+
+
+def test_a_copy_that_never_crosses_is_a_miss_of_at_least_stop_less_dense():
+    rows, summary = timing.figures(fake_results([None]), 5, 2)
+    stop, dense_arrive = 4e-9, 1.5e-10 + 100e-12
+    assert rows[0]["model_delay_miss"]
+    assert rows[0]["model_delay_err_ps"] == pytest.approx((stop - dense_arrive) * 1e12)
+    assert summary["met5_delay_rise_of_bound"] > 1.0
+
+
+def test_a_dense_copy_that_never_crosses_is_an_error(setup):
+    lines = bench_lines()
+    measured = {timing.tag(0, edge, copy, what): 1e-10 for edge in timing.EDGES
+                for copy in timing.COPIES for what in ("arrive", "lower", "upper")}
+    measured[timing.tag(0, "fall", "dense", "arrive")] = None
+    with pytest.raises(timing.TimingError, match="never crosses"):
+        timing.collect(lines, setup, [4e-9], measured)
+
+
+# parsing
+
+def test_parse_reads_values_and_failures():
+    output = "m0r_dense_arrive      =  2.5e-10 at= 2.5e-10\n meas tran m0r_model_arrive when v(x)=0.9 rise=1 failed!\n"
+    found = timing.parse(output, ["m0r_dense_arrive", "m0r_model_arrive"])
+    assert found == {"m0r_dense_arrive": 2.5e-10, "m0r_model_arrive": None}
+
+
+def test_parse_fails_on_a_missing_measurement():
+    with pytest.raises(timing.TimingError, match="missing"):
+        timing.parse("m0r_dense_arrive = 1e-10\n", ["m0r_dense_arrive", "m0r_dense_lower"])
+
+
+@pytest.mark.parametrize("text", [
+    "R1 p1 p2 sky130_fd_pr__res_generic_m5 w=2 l=\n",
+    ".subckt line p1 p2 sub\nR1 p1 p2 sky130_fd_pr__res_generic_m5 w=2\n.ends line\n",
+    ".subckt line p1 p2 sub\nC1 p1 sub 1f 2f\n.ends line\n",
+    ".subckt other p1 p2 sub\n.ends other\n",
+    ".subckt line p1 p2 sub\nR1 p1 p2 sky130_fd_pr__res_generic_m5 w=2 l=5\n",
+])
+def test_garbled_dense_net_fails(tmp_path, text):
+    path = tmp_path / "line.spice"
+    path.write_text(text)
+    with pytest.raises(timing.TimingError):
+        timing.read_line_net(path)
+
+
+def test_missing_dense_net_fails(tmp_path):
+    with pytest.raises(timing.TimingError, match="missing"):
+        timing.read_line_net(tmp_path / "line.spice")
+
+
+def test_a_missing_side_input_is_refused(setup, monkeypatch):
+    monkeypatch.setitem(timing.LOADS, (PATH.load, PATH.pin), {"A1": 0})
+    with pytest.raises(timing.TimingError, match="unknown token 'S'"):
+        timing.build_deck(PATH, setup, bench_lines(), [4e-9])
+
+
+def test_side_inputs_sensitise_every_load_pin(setup):
+    for (cell, pin), side in timing.LOADS.items():
+        timing.check_sensitised(cell, pin, side, kit.liberty_path(setup.corner))
+
+
+def test_a_wrong_side_value_makes_the_pin_dead(setup, monkeypatch):
+    monkeypatch.setitem(timing.LOADS, (PATH.load, PATH.pin), {"A1": 0, "S": 1})
+    with pytest.raises(timing.TimingError, match="dead"):
+        timing.build_deck(PATH, setup, bench_lines(), [4e-9])
+
+
+# second simulation: each path alone, read back from a raw file
+
+def crossing(time, value, level, edge):
+    sign = 1 if edge == "rise" else -1
+    above = sign * (value - level) > 0
+    index = np.argmax(above[1:] & ~above[:-1]) + 1
+    assert above[index] and not above[index - 1], "no crossing"
+    t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def alone(setup, copy, edge, folder):
+    from spicelib import RawRead
+
+    driver_in, driver_out = timing.DRIVERS[PATH.driver]
+    ports = timing.read_ports(setup.netlist)
+    vdd = setup.vdd
+    low, high = (0, vdd) if edge == "rise" else (vdd, 0)
+    wire = {"dense": "Xwire out ld 0 line", "model": "Xwire out ld 0 model_net",
+            "lumped": f"Cwire out 0 {line_totals()[1]:.9e}\nVshort out ld 0", "nowire": "Vshort out ld 0"}[copy]
+    driver = dict(timing.SUPPLIES, **{driver_in: "in", driver_out: "out"})
+    load = dict(timing.SUPPLIES, A0="ld", A1="0", S="0", X="nc")
+    deck = "\n".join([
+        f"* {copy} {edge} alone",
+        f".include {setup.header}", f".include {setup.netlist}", f".include {LINE}", hand_model("model_net"),
+        f"Vsupply vpwr 0 {vdd}",
+        f"Vin in 0 PWL(0 {low} {timing.START_S} {low} {timing.START_S + timing.RAMP_S} {high})",
+        timing.instance("Xdrv", PATH.driver, ports[PATH.driver], driver), wire,
+        timing.instance("Xload", PATH.load, ports[PATH.load], load),
+        ".control", "set num_threads=1", f"tran 1p 1.5n 0 {timing.MAX_STEP_S}", "write alone.raw v(in) v(ld)", ".endc", ".end"])
+    workdir = folder / f"{copy}_{edge}"
+    workdir.mkdir(parents=True)
+    (workdir / "alone.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "alone.sp"], cwd=workdir, check=True, capture_output=True,
+                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+    raw = RawRead(str(workdir / "alone.raw"))
+    time = np.abs(np.asarray(raw.get_trace("time").get_wave()))
+    node = np.asarray(raw.get_trace("v(ld)").get_wave())
+    source = np.asarray(raw.get_trace("v(in)").get_wave())
+    thresholds = timing.levels(setup, edge)
+    delay = crossing(time, node, thresholds["input"], edge) - crossing(time, source, thresholds["input"], edge)
+    first, last = ("lower", "upper") if edge == "rise" else ("upper", "lower")
+    slew = crossing(time, node, thresholds[last], edge) - crossing(time, node, thresholds[first], edge)
+    return delay, slew
+
+
+def test_bench_figures_match_each_path_alone(setup, tmp_path):
+    results, _ = timing.run(PATH, setup, bench_lines())
+    rows, _ = timing.figures(results, 5, 2)
+    for row in rows:
+        edge = row["edge"]
+        alone_values = {copy: alone(setup, copy, edge, tmp_path) for copy in timing.COPIES}
+        for copy in timing.COPIES:
+            delay, slew = alone_values[copy]
+            assert row[f"{copy}_delay_ps"] == pytest.approx(delay * 1e12, abs=0.3)
+            assert row[f"{copy}_slew_ps"] == pytest.approx(slew * 1e12, abs=0.3)
+        dense_delay, dense_slew = alone_values["dense"]
+        model_delay, model_slew = alone_values["model"]
+        assert row["model_delay_err_ps"] == pytest.approx((model_delay - dense_delay) * 1e12, abs=0.3)
+        assert row["model_slew_err_ps"] == pytest.approx((model_slew - dense_slew) * 1e12, abs=0.3)
+        lumped_pct = 100 * (alone_values["lumped"][0] - dense_delay) / dense_delay
+        assert row["lumped_delay_err_pct"] == pytest.approx(lumped_pct, abs=0.3)
+        share = 100 * (dense_delay - alone_values["nowire"][0]) / dense_delay
+        assert row["wire_share_pct"] == pytest.approx(share, abs=0.5)
+
+
+def test_a_model_with_a_thousand_times_the_resistance_misses(setup):
+    results, _ = timing.run(PATH, setup, bench_lines(scale_rs=1000.0))
+    rows, summary = timing.figures(results, 5, 2)
+    assert summary["met5_delay_rise_of_bound"] > 1.0
+    assert summary["met5_delay_fall_of_bound"] > 1.0
+
+
+def test_dc_figures_against_a_hand_calculation(setup):
+    lines = bench_lines()
+    _, dc_rows = timing.run(PATH, setup, lines, dc_lines=lines + bench_lines(scale_rs=0.5))
+    body, capacitance = line_totals()
+    # met5 at 25 C: rsh 0.0275 ohm/sq, dw 0.045 um, tc1 3.5e-3, tc2 -7.5e-7, ngspice's reference 27 C
+    hand = 0.0275 * 700 / (2 - 2 * 0.045) * (1 + 3.5e-3 * (25 - 27) - 7.5e-7 * (25 - 27) ** 2)
+    assert dc_rows[0]["dense_ohm"] == pytest.approx(hand, rel=1e-3)
+    assert dc_rows[0]["dense_ff"] == pytest.approx(capacitance * 1e15, rel=1e-9)
+    assert dc_rows[0]["capacitance_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert dc_rows[1]["resistance_err_pct"] == pytest.approx(dc_rows[0]["resistance_err_pct"] / 2 - 50, abs=0.05)
+    summary = timing.dc_figures(dc_rows)
+    assert summary["met5_dc_resistance_err_abs_pct"] == pytest.approx(abs(dc_rows[1]["resistance_err_pct"]))
+
+
+def test_dc_figures_pick_the_worst_in_both_orders():
+    rows = [{"layer": "met5", "line": "a", "resistance_err_pct": -7.0, "capacitance_err_pct": 1.0},
+            {"layer": "met5", "line": "b", "resistance_err_pct": 3.0, "capacitance_err_pct": -2.0}]
+    for order in (rows, rows[::-1]):
+        summary = timing.dc_figures(order)
+        assert summary["met5_dc_resistance_err_abs_pct"] == 7.0
+        assert summary["met5_dc_capacitance_err_abs_pct"] == 2.0
