@@ -13,7 +13,7 @@ HELDOUT_EXTRA_WIDTHS = {"met4": (0.5,)}
 CI_LENGTHS = (150.0, 700.0)
 CI_WIDTHS = {"met4": (0.5, 15.0), "met5": (2.0, 15.0)}
 LONG_WIDTHS = {"met4": (0.5, 3.0), "met5": (3.0, 10.0)}
-LONG_LENGTHS = (1600.0, 2400.0)
+LONG_LENGTHS = (803.0, 1000.0, 1600.0, 2400.0)
 MAX_SECTION_UM = 800.0
 
 

@@ -107,6 +107,7 @@ def plot_errors(results, layer, corner):
     axes[0].set_ylabel("frequency points, all training lines")
     figure.suptitle(f"Y-fit error, {layer} {corner}")
     path = kit.ROOT / "reports" / f"yfit_{layer}_{corner}.png"
+    path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
     plt.close(figure)
 

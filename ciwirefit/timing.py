@@ -22,10 +22,11 @@ COPIES = ("dense", "model", "lumped", "nowire")
 EDGES = ("rise", "fall")
 START_S = 100e-12
 RAMP_S = 100e-12
-WINDOW_S = 4e-9
+WINDOW_S = 2e-9
 WINDOW_GROWTH = 4
 WINDOW_TRIES = 3
-MAX_STEP_S = 1e-12
+SETTLE_SHARE = 0.5
+MAX_STEP_S = 2e-12
 DC_CURRENT_A = 1e-3
 SESSION_LIMIT_S = 1800
 
@@ -293,7 +294,7 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
                 steps.append(f"meas tran {tag(index, edge, copy, 'upper')} when {node}={level['upper']:.6g} {edge}=1")
     text = string.Template(DECK.read_text()).substitute(
         driver=path.driver, load=path.load, pin=path.pin, corner=setup.corner.name,
-        header=setup.header, cells=setup.netlist, subcircuits="\n".join(subcircuits),
+        header=Path(setup.header).resolve(), cells=Path(setup.netlist).resolve(), subcircuits="\n".join(subcircuits),
         vdd=f"{setup.vdd:g}", instances="\n".join(instances), steps="\n".join(steps))
     return text
 
@@ -395,25 +396,42 @@ def run(path, setup, lines, dc_lines=()):
     """Simulate every line, growing a line's window until its dense copy settles well inside it."""
     windows = [WINDOW_S] * len(lines)
     setup.workdir.mkdir(parents=True, exist_ok=True)
+    todo = list(range(len(lines)))
+    done = {}
+    dc_rows = None
     for attempt in range(WINDOW_TRIES):
+        group = [lines[index] for index in todo]
+        group_windows = [windows[index] for index in todo]
+        group_dc = dc_lines if attempt == 0 else ()
         deck = setup.workdir / f"{path.bench}.{attempt}.sp"
-        deck.write_text(build_deck(path, setup, lines, windows, dc_lines))
+        deck.write_text(build_deck(path, setup, group, group_windows, group_dc))
         output = run_ngspice(deck, deck.with_suffix(".log"))
-        expected = [tag(index, edge, copy, what) for index in range(len(lines)) for edge in EDGES
+        expected = [tag(index, edge, copy, what) for index in range(len(group)) for edge in EDGES
                     for copy in COPIES for what in ("arrive", "lower", "upper")]
-        expected += [f"dc{index}_{copy}" for index in range(len(dc_lines)) for copy in ("dense", "model")]
+        expected += [f"dc{index}_{copy}" for index in range(len(group_dc)) for copy in ("dense", "model")]
         measured = parse(output, expected)
+        if attempt == 0:
+            dc_rows = collect_dc(dc_lines, measured)
         short = []
-        for index in range(len(lines)):
-            for edge in EDGES:
-                settle = measured[tag(index, edge, "dense", "upper" if edge == "rise" else "lower")]
-                if settle is None or settle > windows[index] / WINDOW_GROWTH:
-                    short.append(index)
-        if not short or attempt == WINDOW_TRIES - 1:
+        for position, index in enumerate(todo):
+            settles = [measured[tag(position, edge, "dense", "upper" if edge == "rise" else "lower")] for edge in EDGES]
+            last_try = attempt == WINDOW_TRIES - 1
+            if not last_try and any(value is None or value > windows[index] * SETTLE_SHARE for value in settles):
+                short.append(index)
+                continue
+            done[index] = collect([lines[index]], setup, [windows[index]], rename(measured, position, 0))
+        if not short:
             break
-        for index in set(short):
+        for index in short:
             windows[index] *= WINDOW_GROWTH
-    return collect(lines, setup, windows, measured), collect_dc(dc_lines, measured)
+        todo = short
+    return [result for index in range(len(lines)) for result in done[index]], dc_rows
+
+
+def rename(measured, position, index):
+    prefix, target = f"m{position}", f"m{index}"
+    return {target + name[len(prefix):]: value for name, value in measured.items()
+            if name.startswith(prefix) and name[len(prefix)] in "rf"}
 
 
 def collect_dc(dc_lines, measured):

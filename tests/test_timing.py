@@ -260,3 +260,13 @@ def test_dc_figures_pick_the_worst_in_both_orders():
         summary = timing.dc_figures(order)
         assert summary["met5_dc_resistance_err_abs_pct"] == 7.0
         assert summary["met5_dc_capacitance_err_abs_pct"] == 2.0
+
+
+def test_a_short_window_grows_until_the_dense_copy_settles(setup, monkeypatch):
+    monkeypatch.setattr(timing, "WINDOW_S", 2e-10)
+    results, _ = timing.run(PATH, setup, bench_lines())
+    assert [result.stop for result in results] == pytest.approx([8e-10, 8e-10])
+    monkeypatch.undo()
+    reference, _ = timing.run(PATH, setup, bench_lines())
+    for short, normal in zip(results, reference):
+        assert short.copies["dense"].delay == pytest.approx(normal.copies["dense"].delay, abs=0.2e-12)

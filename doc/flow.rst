@@ -1,0 +1,61 @@
+Flow
+====
+
+A line is a straight strip of met5 (met4 comes next) between two 60 µm landing pads on the same layer. Its open is the same two pads with nothing between them. Every stage reads what the one before wrote in the line's run folder, ``build/<corner>/<layer>/<line>/``, so a stage can be rerun alone. The opens live beside the lines in ``<layer>_l<length>_open/``, shared by every width of that length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Writes
+     - Notes
+   * - draw
+     - ``test.gds``, ``open.gds``
+     - KLayout's Python module. The layer's minimum width comes from the rule in the kit's Magic technology file.
+   * - extract
+     - ``extract/test.json``
+     - Magic with the corner's style (``ngspice()`` at tt). Capacitance to substrate only.
+   * - densify
+     - ``open.spice``, ``test.spice``, ``line.spice``, ``caps.json``
+     - 64 sections of the kit's metal resistor with the line capacitance ``C(test) − C(open)``.
+   * - measure
+     - ``ac/*.raw``, ``*.s2p``, ``*.npz``
+     - One AC run per structure with both excitations, 201 points from 50 MHz to 25 GHz.
+   * - deembed
+     - ``y_line.npz``
+     - ``Y(test) − Y(open)``.
+   * - fit
+     - ``fit.json``, ``pins.json``
+     - See fitting.rst.
+   * - scale
+     - ``build/models/<layer>_<corner>.json``
+     - ``--install`` copies it to models/.
+
+``ciwirefit run`` does all of them on the training grid and draws, extracts and densifies the held-out lines, which never reach measure, fit or scale. Each stage is a flat list of jobs on a process pool with one core per job (``CIWIREFIT_JOBS`` sets the count). reports/report.md gives the stage times of the run that made it.
+
+The AC decks include only the corner's resistor parameters and models, with the kit's ``.option scale`` copied from its global model file, because the resistor models need nothing else. w and l are written in µm without a unit for that reason.
+
+Lines longer than 800 µm are modelled as ``ceil(l / 800)`` equal pieces in series, so a 803 µm line is two pieces of 401.5 µm and every piece lies inside the training range. A query outside the training box is flagged on standard error and in a comment at the top of the subcircuit but never refused. A negative element is an error naming the element and the query.
+
+Held-out timing
+---------------
+
+The bench is a signoff command (``ciwirefit time``). It reads the sign-off header and cell netlist, and one ngspice session holds the path four times behind one ideal input ramp of 100 ps (0 to 100%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Wire
+   * - dense
+     - ``line.spice`` of the line
+   * - model
+     - the two-Π that ``ciwirefit model`` emits for the line
+   * - lumped
+     - the line's total capacitance, no resistance
+   * - nowire
+     - the load pin on the driver output
+
+The lines are stepped with ``alter``, since the topology does not change. Delay runs from the driver input to the load pin and slew is taken at the load pin, both with the thresholds of the corner's kit Liberty header. The side inputs of the load hold the pin under test sensitised, which the bench checks against the cell's Liberty function before it simulates. Each line runs in a 2 ns window, and a line whose dense copy does not settle in the first half of it is run again with four times the window, at most twice more. A dense copy that never crosses is an error. A model copy that has not crossed by the stop time is a miss whose error is at least the stop time less the dense arrival.
+
+The gated figure of each layer and edge is the worst model error as a share of its bound, 5% or 2 ps, whichever is larger, so a row passes at 1.0 or less. Beside it the bench prints the lumped-capacitance error and the wire share (the dense delay less the no-wire delay, as a share of the dense delay). The same session also puts 1 mA into a DC copy of each net, so the model's DC resistance (2 Rs) and total capacitance (4 Cox) are compared with the dense net on the CI-sample and minimum-width lines. Those two rows catch a series resistance that is half its true value, which the timing rows on lines up to 800 µm would not.
