@@ -44,6 +44,7 @@ def parser():
     command.add_argument("--pin", required=True)
     command.add_argument("--layers", nargs="+", default=["met5"])
     command.add_argument("--heldout", default="ci", choices=["ci", "all"])
+    command.add_argument("--dc", action="store_true", help="also compare DC resistance and total capacitance")
     command.add_argument("--corner")
     command.add_argument("--header")
     command.add_argument("--netlist")
@@ -73,7 +74,7 @@ def main(argv=None):
             setup = timing.setup_from_environment(arguments.corner, arguments.header, arguments.netlist,
                                                   arguments.workdir)
             _, _, text = timing.bench(arguments.driver, arguments.load, arguments.pin, arguments.layers,
-                                      arguments.heldout, setup)
+                                      arguments.heldout, setup, dc=arguments.dc)
             print(text)
             return 0
         if command == "pending":

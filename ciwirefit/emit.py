@@ -2,8 +2,9 @@
 
 import math
 import sys
+from pathlib import Path
 
-from . import geometry, runs, scale, twopi
+from . import geometry, kit, runs, scale, twopi
 
 
 class EmitError(RuntimeError):
@@ -17,8 +18,32 @@ def pieces(length):
     return max(1, math.ceil(length / geometry.MAX_SECTION_UM - 1e-9))
 
 
-def coefficients(layer, corner):
-    path = runs.coefficients_path(layer, corner)
+def withdrawn(pending=None):
+    """Layer and corner classes withdrawn for a held-out miss, with the measured error, from signoff/pending."""
+    path = Path(pending) if pending else kit.ROOT / "signoff" / "pending"
+    found = {}
+    if not path.is_file():
+        return found
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if not words or not words[0].startswith("plan:withdrawn:"):
+            continue
+        layer, _, corner = words[0].removeprefix("plan:withdrawn:").partition("_")
+        if not corner or len(words) < 2:
+            raise EmitError(f"{path}: cannot read the withdrawn row: {line}")
+        found[(layer, corner)] = words[1].strip()
+    return found
+
+
+def coefficients(layer, corner, allow_withdrawn=False):
+    classes = withdrawn()
+    if (layer, corner) in classes:
+        if not allow_withdrawn:
+            raise EmitError(f"{layer} at {corner} is withdrawn: {classes[(layer, corner)]}")
+        # the bench keeps measuring a withdrawn class from the build's own coefficients
+        path = runs.build_root() / "models" / f"{layer}_{corner}.json"
+    else:
+        path = runs.coefficients_path(layer, corner)
     if not path.is_file():
         raise EmitError(f"no model for {layer} at {corner}: {path} is missing")
     return scale.read(path)
@@ -34,8 +59,8 @@ def range_flags(table, length, width):
     return flags
 
 
-def elements(layer, length, width, corner, table=None):
-    table = table or coefficients(layer, corner)
+def elements(layer, length, width, corner, table=None, allow_withdrawn=False):
+    table = table or coefficients(layer, corner, allow_withdrawn)
     count = pieces(length)
     piece = length / count
     try:
@@ -48,10 +73,10 @@ def elements(layer, length, width, corner, table=None):
     return count, piece, values, range_flags(table, piece, width)
 
 
-def model_text(layer, length, width, corner, name=None, warn=None):
+def model_text(layer, length, width, corner, name=None, warn=None, allow_withdrawn=False):
     line = geometry.Line(layer, length, width)
     name = name or f"{line.name}_{corner}"
-    count, piece, values, flags = elements(layer, length, width, corner)
+    count, piece, values, flags = elements(layer, length, width, corner, allow_withdrawn=allow_withdrawn)
     if warn:
         for flag in flags:
             warn(f"ciwirefit model: {name}: {flag}")

@@ -6,7 +6,7 @@ import numbers
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import lsq_linear
+from scipy.optimize import lsq_linear, minimize_scalar
 
 from . import fit, geometry, runs, twopi
 
@@ -24,8 +24,8 @@ def _inverse_width_terms(l, w):
     return [np.ones_like(l), l, 1.0 / w, 1.0 / w ** 2]
 
 
-def _resistance_terms(l, w):
-    return [np.ones_like(l), l, 1.0 / w, 1.0 / w ** 2, l / w]
+def _resistance_terms(l, w, offset=0.0):
+    return [np.ones_like(l), l, 1.0 / w, 1.0 / w ** 2, l / (w + offset), l / w ** 2, l / w ** 3]
 
 
 def _capacitance_terms(l, w):
@@ -39,8 +39,8 @@ def _power_terms(l, w):
 LINEAR_FORMS = {
     "Ls": ("a + b*l + c*ln(W) + d*ln(W)**2 + e*l*ln(W)", "abcde", _log_width_terms),
     "Lsk": ("a + b*l + c/W + d/W**2", "abcd", _inverse_width_terms),
-    "Rs": ("a + b*l + c/W + d/W**2 + e*l/W", "abcde", _resistance_terms),
-    "Rsk": ("a + b*l + c/W + d/W**2 + e*l/W", "abcde", _resistance_terms),
+    "Rs": ("a + b*l + c/W + d/W**2 + e*l/(W + h) + f*l/W**2 + g*l/W**3", "abcdefg", _resistance_terms),
+    "Rsk": ("a + b*l + c/W + d/W**2 + e*l/(W + h) + f*l/W**2 + g*l/W**3", "abcdefg", _resistance_terms),
     "Cox": ("a + b*l + c*W + d*W**2 + e*l*W", "abcde", _capacitance_terms),
     "Csub": ("a + b*l + c*W + d*W**2 + e*l*W", "abcde", _capacitance_terms),
 }
@@ -48,7 +48,13 @@ POWER_FORM = ("a * l**b * W**c", "abc", _power_terms)
 FORMS = {**LINEAR_FORMS, "Rsub": POWER_FORM}
 
 # A narrower line never has less resistance, so these stay non-negative.
-NON_NEGATIVE = {"Rs": "cde", "Rsk": "cde"}
+NON_NEGATIVE = {"Rs": "cdefg", "Rsk": "cdefg"}
+
+# The kit's width bias makes the effective width W - 2 dw. Where dw > 0 the l/W**2 and l/W**3
+# terms follow it, where dw < 0 the width offset h >= 0 does, and every term stays positive for
+# any W > 0, so a width in the wrong unit still gives a model that simulates.
+OFFSET = {"Rs": "h", "Rsk": "h"}
+OFFSET_STEPS = 200
 
 GRID_LENGTHS = 141
 GRID_WIDTHS = 101
@@ -65,6 +71,8 @@ def form_value(element, coefficients, length, width):
     values = [coefficients[name] for name in names]
     if element == "Rsub":
         return values[0] * length ** values[1] * width ** values[2]
+    if element in OFFSET:
+        return sum(c * column for c, column in zip(values, columns(length, width, coefficients[OFFSET[element]])))
     return sum(c * column for c, column in zip(values, columns(length, width)))
 
 
@@ -76,12 +84,28 @@ def fit_form(element, length, width, values):
     length = np.asarray(length, dtype=float)
     width = np.asarray(width, dtype=float)
     values = np.asarray(values, dtype=float)
-    if values.size < len(names):
-        raise ScaleError(f"{element}: {values.size} lines cannot fit the {len(names)} coefficients of {expression}")
+    if values.size < len(names) + (element in OFFSET):
+        raise ScaleError(f"{element}: {values.size} lines cannot fit the coefficients of {expression}")
     if not np.all(np.isfinite(values)) or np.any(values <= 0.0):
         raise ScaleError(f"{element}: fitted values must be positive and finite")
+    if element not in OFFSET:
+        coefficients, _ = linear_fit(element, columns(length, width), values)
+        return coefficients
 
-    matrix = np.stack(columns(length, width), axis=1)
+    # width offset by a bounded search, the linear coefficients inside it
+    def cost(offset):
+        return linear_fit(element, columns(length, width, offset), values)[1]
+
+    search = minimize_scalar(cost, bounds=(0.0, float(width.min())), method="bounded",
+                             options={"maxiter": OFFSET_STEPS, "xatol": 1e-6})
+    coefficients, _ = linear_fit(element, columns(length, width, search.x), values)
+    coefficients[OFFSET[element]] = float(search.x)
+    return coefficients
+
+
+def linear_fit(element, columns, values):
+    expression, names, _ = FORMS[element]
+    matrix = np.stack(columns, axis=1)
     if element == "Rsub":
         target = np.log(values)
     else:
@@ -98,9 +122,10 @@ def fit_form(element, length, width, values):
             low[k] = 0.0
     solution = lsq_linear(matrix / scale, target, bounds=(low, np.inf), method="bvls", tol=1e-12)
     coefficients = solution.x / scale
+    residual = float(np.sum((matrix @ coefficients - target) ** 2))
     if element == "Rsub":
         coefficients[0] = math.exp(coefficients[0])
-    return {name: float(value) for name, value in zip(names, coefficients)}
+    return {name: float(value) for name, value in zip(names, coefficients)}, residual
 
 
 def training_box(layer):
@@ -239,6 +264,7 @@ def check(coefficients, source="coefficients"):
         if not isinstance(form, dict) or form.get("form") != expression:
             raise ScaleError(f"{source}: {element} form must be {expression}")
         values = form.get("coefficients")
+        names = names + OFFSET.get(element, "")
         if not isinstance(values, dict) or sorted(values) != sorted(names):
             raise ScaleError(f"{source}: {element} needs coefficients {', '.join(names)}")
         for name, value in values.items():

@@ -32,11 +32,18 @@ SESSION_LIMIT_S = 1800
 
 DRIVERS = {
     "sky130_fd_sc_hd__buf_8": ("A", "X"),
+    "sky130_fd_sc_hd__clkbuf_4": ("A", "X"),
+    "sky130_fd_sc_hd__dlygate4sd3_1": ("A", "X"),
 }
 
 # side inputs that sensitise each load pin (the pin under test passes to the output)
 LOADS = {
     ("sky130_fd_sc_hd__mux2_1", "A0"): {"A1": 0, "S": 0},
+    ("sky130_fd_sc_hd__mux2_1", "A1"): {"A0": 0, "S": 1},
+    ("sky130_fd_sc_hd__mux2_1", "S"): {"A0": 0, "A1": 1},
+    ("sky130_fd_sc_hd__a21oi_2", "A1"): {"A2": 1, "B1": 0},
+    ("sky130_fd_sc_hd__a21oi_2", "A2"): {"A1": 1, "B1": 0},
+    ("sky130_fd_sc_hd__a21oi_2", "B1"): {"A1": 0, "A2": 0},
 }
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -571,32 +578,66 @@ def setup_from_environment(corner_name=None, header=None, netlist=None, workdir=
 
 def line_inputs(setup, layers, which):
     lines = []
+    withdrawn = emit.withdrawn()
     for layer in layers:
         chosen = ([line for line in geometry.training(layer) if line.width == kit.min_width_um(layer)]
                   if which == "minimum" else geometry.heldout_set(layer, which))
         for line in chosen:
             folder = runs.line_dir(setup.corner.name, line)
-            model_text = emit.model_text(line.layer, line.length, line.width, setup.corner.name, name="model_net")
-            lines.append({"line": line, "dense": folder / "line.spice", "model_text": model_text})
+            model_text = emit.model_text(line.layer, line.length, line.width, setup.corner.name, name="model_net",
+                                         allow_withdrawn=True)
+            lines.append({"line": line, "dense": folder / "line.spice", "model_text": model_text,
+                          "withdrawn": (line.layer, setup.corner.name) in withdrawn})
     return lines
 
 
-def bench(driver, load, pin, layers, which, setup):
+def topology(line):
+    return tuple((kind, name) for kind, name, _, _ in model_elements(line["model_text"]))
+
+
+def bench(driver, load, pin, layers, which, setup, dc=False):
     path = Path_(driver, load, pin)
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
     lines = line_inputs(setup, layers, which)
-    dc_lines = lines + line_inputs(setup, layers, "minimum")
-    results, dc_rows = run(path, setup, lines, dc_lines)
-    rows, summary = figures(results, percent, picoseconds)
-    summary.update(dc_figures(dc_rows))
-    write_csv([dict(row, corner=setup.corner.name, driver=driver, load=load, pin=pin) for row in rows],
+    dc_lines = lines + line_inputs(setup, layers, "minimum") if dc else []
+
+    # one session per two-Pi topology, which is one session when every layer has the same pins
+    results, dc_rows = [], []
+    groups = {}
+    for line in lines:
+        groups.setdefault(topology(line), []).append(line)
+    for number, group in enumerate(groups.values()):
+        shape = topology(group[0])
+        group_dc = [line for line in dc_lines if topology(line) == shape]
+        session = Setup(setup.corner, setup.header, setup.netlist, setup.workdir / f"group{number}",
+                        setup.thresholds, setup.vdd)
+        found, found_dc = run(path, session, group, group_dc)
+        results += found
+        dc_rows += found_dc
+
+    withdrawn = {line["line"].name for line in lines if line["withdrawn"]}
+    rows, summary = figures([result for result in results if result.line.name not in withdrawn],
+                            percent, picoseconds)
+    if withdrawn:
+        # measured and listed, but the class is not written, so no gate holds it
+        extra, extra_summary = figures([result for result in results if result.line.name in withdrawn],
+                                       percent, picoseconds)
+        rows += [dict(row, withdrawn=True) for row in extra]
+        summary.update({f"withdrawn_{name}": value for name, value in extra_summary.items()})
+    summary.update(edge_figures(rows))
+    if dc:
+        summary.update(dc_figures([row for row in dc_rows if row["line"] not in withdrawn]))
+        write_csv([dict(row, corner=setup.corner.name) for row in dc_rows], setup.workdir / f"{path.bench}.dc.txt")
+    write_csv([dict(row, corner=setup.corner.name, driver=driver, load=load, pin=pin,
+                    withdrawn=row.get("withdrawn", False)) for row in rows],
               setup.workdir / f"{path.bench}.csv")
-    write_csv([dict(row, corner=setup.corner.name) for row in dc_rows], setup.workdir / f"{path.bench}.dc.txt")
+
     report = []
     for row in rows:
         miss = " (no crossing: at least)" if row["model_delay_miss"] else ""
-        report.append(f"# {row['line']} {row['edge']}: dense {row['dense_delay_ps']:.2f} ps, model error "
+        mark = " [withdrawn class]" if row.get("withdrawn") else ""
+        report.append(f"# {row['line']} {row['edge']}{mark}: dense {row['dense_delay_ps']:.2f} ps, model error "
                       f"{row['model_delay_err_pct']:+.2f}%{miss}, lumped C {row['lumped_delay_err_pct']:+.2f}%, "
                       f"wire {row['wire_delay_ps']:.2f} ps ({row['wire_share_pct']:.1f}% of the path)")
     for row in dc_rows:
@@ -605,3 +646,16 @@ def bench(driver, load, pin, layers, which, setup):
     for name, value in summary.items():
         report.append(f"{name} = {value:.6g}")
     return rows, summary, "\n".join(report)
+
+
+def edge_figures(rows):
+    """The gated figures: worst delay and slew share of the bound per edge, over the written layers."""
+    summary = {}
+    for edge in EDGES:
+        group = [row for row in rows if row["edge"] == edge and not row.get("withdrawn")]
+        if not group:
+            raise TimingError(f"no {edge} results from any written model")
+        for what in ("delay", "slew"):
+            top = worst(group, lambda row: row[f"model_{what}_of_bound"])
+            summary[f"{what}_{edge}_of_bound"] = top[f"model_{what}_of_bound"]
+    return summary

@@ -63,9 +63,10 @@ def test_negative_element_fails_with_a_clear_message(tmp_path, monkeypatch, caps
     assert "Cox" in err and "150" in err and "not positive" in err
 
 
-def test_missing_model_fails(capsys):
+def test_missing_model_fails(tmp_path, monkeypatch, capsys):
     from ciwirefit.cli import main
 
+    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: tmp_path / f"{layer}_{corner}.json")
     assert main(["model", "--layer", "met4", "--length", "150", "--width", "2", "--corner", "tt"]) == 1
     assert "no model for met4 at tt" in capsys.readouterr().err
 

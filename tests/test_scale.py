@@ -15,8 +15,8 @@ WIDTH = np.array([line.width for line in LINES])
 EXACT = {
     "Ls": {"a": 5e-12, "b": 6e-13, "c": -1e-12, "d": 2e-13, "e": -5e-14},
     "Lsk": {"a": 1e-12, "b": 2e-14, "c": 1.6e-11, "d": 2e-11},
-    "Rs": {"a": 0.01, "b": 1e-4, "c": 0.05, "d": 0.001, "e": 0.02},
-    "Rsk": {"a": 0.2, "b": 3e-4, "c": 0.01, "d": 0.002, "e": 0.005},
+    "Rs": {"a": 0.01, "b": 1e-4, "c": 0.05, "d": 0.001, "e": 0.02, "f": 3e-4, "g": 1e-5, "h": 0.0},
+    "Rsk": {"a": 0.2, "b": 3e-4, "c": 0.01, "d": 0.002, "e": 0.005, "f": 0.0, "g": 0.0, "h": 0.04},
     "Cox": {"a": 1e-15, "b": 2e-17, "c": 3e-16, "d": 1e-18, "e": 8e-18},
     "Csub": {"a": 2e-16, "b": 4e-18, "c": 6e-17, "d": 2e-19, "e": 1.6e-18},
     "Rsub": {"a": 1e5, "b": -0.8, "c": -0.5},
@@ -51,6 +51,11 @@ def test_form_fits_its_own_shape(element):
     values = scale.form_value(element, EXACT[element], LENGTH, WIDTH)
     assert np.all(values > 0.0)
     coefficients = scale.fit_form(element, LENGTH, WIDTH, values)
+    if element in scale.OFFSET:
+        # the offset search ends within its tolerance, so the terms near it trade a little
+        assert coefficients["h"] == pytest.approx(EXACT[element]["h"], abs=1e-3)
+        assert np.allclose(scale.form_value(element, coefficients, LENGTH, WIDTH) / values, 1.0, atol=1e-5)
+        return
     for name, value in EXACT[element].items():
         assert coefficients[name] == pytest.approx(value, rel=1e-6), name
     assert np.allclose(scale.form_value(element, coefficients, LENGTH, WIDTH) / values, 1.0, atol=1e-9)
@@ -109,7 +114,8 @@ def rc_coefficients(rs_offset):
         "pins": {"pinned": ["Ls", "Lsk", "Rsub"], "no_effect": {"Rsk": "Lsk", "Csub": "Rsub"}},
         "forms": {
             "Rs": {"form": scale.FORMS["Rs"][0], "unit": "ohm",
-                   "coefficients": {"a": rs_offset, "b": 0.0, "c": 0.0, "d": 0.0, "e": 0.0}},
+                   "coefficients": {"a": rs_offset, "b": 0.0, "c": 0.0, "d": 0.0, "e": 0.0, "f": 0.0, "g": 0.0,
+                                    "h": 0.0}},
             "Cox": {"form": scale.FORMS["Cox"][0], "unit": "F",
                     "coefficients": {"a": 1e-15, "b": 1e-17, "c": 0.0, "d": 0.0, "e": 0.0}},
         },
