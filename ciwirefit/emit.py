@@ -23,13 +23,14 @@ def withdrawn(pending=None):
     path = Path(pending) if pending else kit.ROOT / "signoff" / "pending"
     found = {}
     if not path.is_file():
-        return found
+        raise EmitError(f"pending list missing: {path}")
+    corners = kit.load_corners()
     for line in path.read_text().splitlines():
         words = line.split(None, 1)
         if not words or not words[0].startswith("plan:withdrawn:"):
             continue
         layer, _, corner = words[0].removeprefix("plan:withdrawn:").partition("_")
-        if not corner or len(words) < 2:
+        if layer not in kit.LAYERS or corner not in corners or len(words) < 2 or not words[1].strip():
             raise EmitError(f"{path}: cannot read the withdrawn row: {line}")
         found[(layer, corner)] = words[1].strip()
     return found
@@ -39,7 +40,7 @@ def coefficients(layer, corner, allow_withdrawn=False):
     classes = withdrawn()
     if (layer, corner) in classes:
         if not allow_withdrawn:
-            raise EmitError(f"{layer} at {corner} is withdrawn: {classes[(layer, corner)]}")
+            raise EmitError(f"{layer} at {corner} is withdrawn ({classes[(layer, corner)]})")
         # the bench keeps measuring a withdrawn class from the build's own coefficients
         path = runs.build_root() / "models" / f"{layer}_{corner}.json"
     else:

@@ -175,6 +175,39 @@ def timing_section(corners):
     return out, misses
 
 
+BENCHMARK_ROWS = (
+    ("emit", "model emission"),
+    ("characterise", "re-characterisation from Draw to Fit"),
+    ("transient_twopi", "path transient with the two-Pi model"),
+    ("transient_dense", "path transient with the dense net"),
+)
+
+
+def benchmark_section():
+    path = runs.build_root() / "benchmark.json"
+    out = ["## Benchmark", ""]
+    if not path.is_file():
+        return out + ["The benchmark (tools/benchmark.py) was not run for this report.", ""]
+    try:
+        data = json.loads(path.read_text())
+        line = data["line"]
+        machine = data["machine"]
+        ratios = data["ratios"]
+        rows = [[what, f"{data['measurements'][key]['median_s']:.4g}", data["measurements"][key]["count"]]
+                for key, what in BENCHMARK_ROWS]
+        text = (f"From `tools/benchmark.py`, run on {data['date']} on {machine['node']} ({machine['cpu_count']} cores). "
+                f"The line is {line['layer']} {line['length_um']:g} x {line['width_um']:g} um at {line['corner']}, "
+                "which no stage had seen. The path is "
+                f"{data['path']['driver']} into {data['path']['load']} {data['path']['pin']}, one {data['path']['edge']} "
+                "edge, and each transient is timed as the whole ngspice process on one thread.")
+        summary = (f"Re-characterising the line takes {ratios['characterise_over_emit']:.4g} times as long as "
+                   f"emitting its model. The path with the dense net takes {ratios['dense_over_twopi_wall']:.3g} "
+                   "times as long as with the two-Pi model.")
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{path}: cannot read the benchmark ({type(error).__name__}: {error})") from None
+    return out + [text, "", table(["what", "median wall time (s)", "count"], rows), "", summary, ""]
+
+
 def budget_section():
     path = runs.build_root() / "times.json"
     if not path.is_file():
@@ -202,6 +235,7 @@ def write(layers, corners, plots=True, path=REPORT):
     out += ["## Misses", ""]
     out += [f"- {miss}" for miss in misses] or ["No held-out line misses its bound in this run."]
     out.append("")
+    out += benchmark_section()
     out += budget_section()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -86,6 +86,7 @@ class Section:
     kind: str
     name: str
     values: dict
+    model: str = ""
 
 
 def read_line_net(path):
@@ -115,7 +116,8 @@ def read_line_net(path):
         if lower.startswith("r") and len(words) == 6:
             params = dict(word.split("=", 1) for word in words[4:])
             try:
-                body.append(Section("r", words[0].lower(), {"w": float(params["w"]), "l": float(params["l"])}))
+                body.append(Section("r", words[0].lower(), {"w": float(params["w"]), "l": float(params["l"])},
+                                    words[3].lower()))
             except (KeyError, ValueError):
                 raise TimingError(f"{path}: cannot read resistor: {line}") from None
         elif lower.startswith("c") and len(words) == 4:
@@ -128,6 +130,11 @@ def read_line_net(path):
     if not body or inside:
         raise TimingError(f"{path}: no complete line subcircuit")
     return path.read_text(), body
+
+
+def net_shape(body):
+    """What alter cannot change: element kinds, names and resistor models."""
+    return [(section.kind, section.name, section.model) for section in body]
 
 
 def rename_subckt(text, name):
@@ -272,8 +279,8 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
     steps = []
     for index, line in enumerate(dc_lines):
         _, body = read_line_net(line["dense"])
-        if [(section.kind, section.name) for section in body] != [(section.kind, section.name) for section in dense_body]:
-            raise TimingError(f"{line['line'].name}: dense net differs in topology from the first line")
+        if net_shape(body) != net_shape(dense_body):
+            raise TimingError(f"{line['line'].name}: dense net differs in topology or resistor model from the first line")
         steps += alter_lines("xdc", body, line["model_text"])
         steps.append("op")
         steps.append(f"let dc{index}_dense = v(dcd)/{DC_CURRENT_A:g}")
@@ -281,8 +288,8 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
         steps.append(f"print dc{index}_dense dc{index}_model")
     for index, line in enumerate(lines):
         _, body = read_line_net(line["dense"])
-        if [(section.kind, section.name) for section in body] != [(section.kind, section.name) for section in dense_body]:
-            raise TimingError(f"{line['line'].name}: dense net differs in topology from the first line")
+        if net_shape(body) != net_shape(dense_body):
+            raise TimingError(f"{line['line'].name}: dense net differs in topology or resistor model from the first line")
         layout = [(kind, name) for kind, name, _, _ in model_elements(line["model_text"])]
         if layout != model_layout:
             raise TimingError(f"{line['line'].name}: two-Pi differs in topology from the first line")
@@ -592,7 +599,9 @@ def line_inputs(setup, layers, which):
 
 
 def topology(line):
-    return tuple((kind, name) for kind, name, _, _ in model_elements(line["model_text"]))
+    """Lines that can share one session: the same two-Pi elements and the same dense net."""
+    _, body = read_line_net(line["dense"])
+    return (tuple((kind, name) for kind, name, _, _ in model_elements(line["model_text"])), tuple(net_shape(body)))
 
 
 def bench(driver, load, pin, layers, which, setup, dc=False):
@@ -602,7 +611,7 @@ def bench(driver, load, pin, layers, which, setup, dc=False):
     lines = line_inputs(setup, layers, which)
     dc_lines = lines + line_inputs(setup, layers, "minimum") if dc else []
 
-    # one session per two-Pi topology, which is one session when every layer has the same pins
+    # one session per two-Pi topology and dense resistor model, so one per layer
     results, dc_rows = [], []
     groups = {}
     for line in lines:

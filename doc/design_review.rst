@@ -87,3 +87,13 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - medium
      - A line over 800 µm is split into ``ceil(l / 800)`` equal pieces. The 803 and 1000 µm lines join the long set when it is built.
      - tests/test_emit.py (piece counts and lengths)
+   * - 16
+     - The paper's resistance form cannot follow the kit's width bias. Its best fit was 21.8% off in Rs on met4 0.30 × 800 µm at ss, so the DC rows would fail and the model would carry the error into timing.
+     - high
+     - The Rs form gains :math:`l/W^2` and :math:`l/W^3` terms and a width offset :math:`h \ge 0` in the :math:`l/W` term, all positive for any width. This changes the Scale stage, as fitting.rst says.
+     - rows dc_met4_resistance and dc_met5_resistance at every corner; tests/test_scale.py
+   * - 17
+     - A layer and corner whose held-out lines miss would still be written and emitted.
+     - high
+     - A withdrawn class has a row ``plan:withdrawn:<layer>_<corner>`` in signoff/pending with its measured error. ``ciwirefit model`` refuses it, and the bench measures its lines but keeps them out of the gated figures.
+     - tests/test_withdrawn.py

@@ -162,26 +162,53 @@ Empirical forms
 Each free element is fitted over the training lines of one layer and corner to the forms
 below, with the length :math:`l` and width :math:`W` in µm and natural logarithms.
 
-======== ======================================================= ==========================================
-Element  Form                                                    Paper
-======== ======================================================= ==========================================
-Ls       :math:`a + bl + c\ln W + d(\ln W)^2 + e\,l\ln W`        equation 22, whose last term is garbled
-Lsk      :math:`a + bl + c/W + d/W^2`                            equation 23
-Rs       :math:`a + bl + c/W + d/W^2 + e\,l/W`                   the form of equation 25, see below
-Rsk      :math:`a + bl + c/W + d/W^2 + e\,l/W`                   equation 25
-Cox      :math:`a + bl + cW + dW^2 + e\,lW`                      equation 26, read from the garbled print
-Csub     :math:`a + bl + cW + dW^2 + e\,lW`                      equation 27, read from the garbled print
-Rsub     :math:`a\,l^b W^c`                                      equation 28, garbled, our own reading
-======== ======================================================= ==========================================
+.. list-table::
+   :header-rows: 1
 
-For Rs we use the form of equation 25, because equation 24 has no :math:`l/W` term and
-cannot follow :math:`R = R_\mathrm{sheet}\,l/W`. The paper does not say which logarithm
-equation 22 uses, so we state ours.
+   * - Element
+     - Form
+     - Paper
+   * - Ls
+     - :math:`a + bl + c\ln W + d(\ln W)^2 + e\,l\ln W`
+     - equation 22, whose last term is garbled
+   * - Lsk
+     - :math:`a + bl + c/W + d/W^2`
+     - equation 23
+   * - Rs
+     - :math:`a + bl + c/W + d/W^2 + e\,l/(W+h) + f\,l/W^2 + g\,l/W^3`
+     - equation 25 with width-bias terms, see below
+   * - Rsk
+     - the same form as Rs
+     - equation 25 with width-bias terms
+   * - Cox
+     - :math:`a + bl + cW + dW^2 + e\,lW`
+     - equation 26, read from the garbled print
+   * - Csub
+     - :math:`a + bl + cW + dW^2 + e\,lW`
+     - equation 27, read from the garbled print
+   * - Rsub
+     - :math:`a\,l^b W^c`
+     - equation 28, garbled, our own reading
+
+For Rs we start from the form of equation 25, because equation 24 has no :math:`l/W` term
+and cannot follow :math:`R = R_\mathrm{sheet}\,l/W`. The kit's metal resistors have a
+width bias, so a line conducts as if it were :math:`W - 2\,dw` wide, and equation 25 cannot
+follow that either. On met4 at ss, where :math:`2\,dw = 0.09` µm, its best fit was 21.8%
+off on the 0.30 × 800 µm training line, 8% off on met5 at ss and 6% off on met4 at ff
+(the build of this change, before the form was extended). So we add :math:`f\,l/W^2` and
+:math:`g\,l/W^3`, which follow a positive :math:`dw`, and write the :math:`l/W` term as
+:math:`e\,l/(W+h)` with :math:`h \ge 0`, which follows a negative one (the ff corners,
+where the line is wider than drawn). :math:`h` is found by a bounded search between 0 and
+the narrowest training width (at most 200 steps), with the linear coefficients fitted at
+each step. With these terms the worst Rs form error over the training lines is below 0.3%
+at every layer and corner (reports/report.md lists them). Every term is positive for any
+:math:`W > 0`, so a width given in the wrong unit still gives a model that simulates and
+fails on timing. The paper does not say which logarithm equation 22 uses, so we state ours.
 
 The linear forms are fitted with ``scipy.optimize.lsq_linear`` on relative error, with
 every row divided by the element's value, because plain least squares lets the narrowest
-lines dominate. The coefficients of :math:`1/W`, :math:`1/W^2` and :math:`l/W` in Rs and
-Rsk are held non-negative, since a narrower line never has less resistance. Rsub is fitted as a straight line in
+lines dominate. The coefficients of :math:`1/W`, :math:`1/W^2` and the three :math:`l`
+terms in Rs and Rsk are held non-negative, since a narrower line never has less resistance. Rsub is fitted as a straight line in
 :math:`\ln l` and :math:`\ln W`. Its form is fitted only when no line pins it, because a
 pinned value of zero has no logarithm.
 

@@ -92,6 +92,17 @@ def test_width_in_mm_still_simulates():
         twopi.active(values)
 
 
+@pytest.mark.parametrize("layer", ["met4", "met5"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_width_in_mm_at_every_committed_model(layer, corner):
+    committed = scale.read(runs.coefficients_path(layer, corner))
+    for width in (0.0005, 0.002, 0.015):
+        for length in (150.0, 700.0):
+            count, _, values, flags = emit.elements(layer, length, width, corner, table=committed)
+            assert count == 1 and any(flag.startswith("width") for flag in flags)
+            assert set(twopi.active(values)) >= {"Rs", "Cox"}
+
+
 def test_compare_catches_a_changed_coefficient(tmp_path, monkeypatch):
     data = table()
     built = tmp_path / "build"

@@ -16,6 +16,7 @@ MET4_TC1 = 3.424e-3
 MET4_TC2 = -7.739e-7
 MET4_TT = {"rsh": 0.046, "dw": 0.0125}
 MET4_HIGH = {"rsh": 0.053, "dw": 0.045}
+MET4_LOW = {"rsh": 0.039, "dw": -0.02}
 RES_HIGH = kit.Corner("hi", "tt", 1.8, 30, "high", "high", 3.3)
 
 
@@ -66,6 +67,15 @@ def test_met4_resistor_res_high(tmp_path):
     assert measured == pytest.approx(25.5, abs=0.1)
 
 
+# ss is 31.442 ohm at 100 C and ff is 8.7993 ohm at -40 C; the ff line comes out wider than drawn
+@pytest.mark.parametrize("name, rule", [("ss", MET4_HIGH), ("ff", MET4_LOW)])
+def test_met4_resistor_at_corner(tmp_path, name, rule):
+    corner = kit.corner(name)
+    assert kit.corner_includes(corner, wires_only=True)[-1] == f".temp {corner.temp:g}"
+    measured = met4_resistance(corner, tmp_path, temp=corner.temp)
+    assert measured == pytest.approx(hand_resistance(**rule, temp=corner.temp), rel=1e-3)
+
+
 # width rules
 
 def test_min_width_from_kit():
@@ -97,8 +107,15 @@ def test_min_width_unknown_layer():
 
 # Liberty thresholds
 
-def test_thresholds_tt():
-    values = kit.read_thresholds(kit.liberty_path(kit.corner("tt")))
+@pytest.mark.parametrize("name, library", [
+    ("tt", "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+    ("ss", "sky130_fd_sc_hd__ss_100C_1v60.lib"),
+    ("ff", "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
+])
+def test_thresholds_per_corner(name, library):
+    path = kit.liberty_path(kit.corner(name))
+    assert path == kit.pdk_path() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / library
+    values = kit.read_thresholds(path)
     for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
                 "output_threshold_pct_rise", "output_threshold_pct_fall"):
         assert values[key] == 50.0
@@ -167,6 +184,27 @@ def test_corner_without_vddio(tmp_path):
 def test_corner_unknown():
     with pytest.raises(kit.KitError, match="nokit"):
         kit.corner("nokit")
+
+
+# full model headers
+
+@pytest.mark.parametrize("name, fet, res, cap, rescap", [
+    ("ss", "ss", "high", "high", "res_high__cap_high"),
+    ("ff", "ff", "low", "low", "res_low__cap_low"),
+])
+def test_full_includes(name, fet, res, cap, rescap):
+    lines = kit.corner_includes(kit.corner(name))
+    combined = kit.pdk_path() / "libs.tech" / "combined"
+    included = [Path(line.split(None, 1)[1]) for line in lines if line.startswith(".include")]
+    for path in (combined / "continuous" / f"parameters_fet_{fet}.spice",
+                 combined / "continuous" / f"parameters_res_{res}.spice",
+                 combined / "continuous" / f"parameters_cap_{cap}.spice",
+                 combined / "corners" / f"{fet}.spice",
+                 combined / "rescap" / f"{rescap}.spice"):
+        assert path in included
+    opposite = {"high": "_low", "low": "_high"}[res]
+    assert not any(word in line for line in lines for word in (opposite, "_typical", "_nom", "fet_tt"))
+    assert lines[-1] == f".temp {kit.corner(name).temp:g}"
 
 
 # Magic extraction styles

@@ -270,3 +270,11 @@ def test_a_short_window_grows_until_the_dense_copy_settles(setup, monkeypatch):
     reference, _ = timing.run(PATH, setup, bench_lines())
     for short, normal in zip(results, reference):
         assert short.copies["dense"].delay == pytest.approx(normal.copies["dense"].delay, abs=0.2e-12)
+
+
+def test_lines_of_two_layers_never_share_a_dense_net(setup):
+    met4 = {"line": geometry.Line("met4", 700, 0.5), "dense": CASES / "met4_l700_w0p5_line.spice",
+            "model_text": hand_model("model_net")}
+    with pytest.raises(timing.TimingError, match="resistor model"):
+        timing.build_deck(PATH, setup, bench_lines() + [met4], [4e-9, 4e-9])
+    assert timing.topology(met4) != timing.topology(bench_lines()[0])
