@@ -25,11 +25,11 @@ def test_plan_rows_pass(tmp_path):
 
 
 @pytest.mark.parametrize("key", [
-    "ciwirefit:spec:heldout_met5_buf_8_mux2_1_A0_delay_rise",
+    "ciwirefit:spec:heldout_buf_8_mux2_1_A0_delay_rise",
     "ciwirefit-met4:goals:delay",
-    "plan:timing:heldout_met5_buf_8_mux2_1_A0_slew_fall",
-    "plan:heldout_met5_buf_8_mux2_1_A0_delay_fall",
-    "plan:row:heldout_met5_*",
+    "plan:timing:heldout_buf_8_mux2_1_A0_slew_fall",
+    "plan:heldout_buf_8_mux2_1_A0_delay_fall",
+    "plan:row:heldout_buf_8_*",
     "pathcells:arcs:anything",
 ])
 def test_accuracy_gate_fails(tmp_path, key):

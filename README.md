@@ -17,7 +17,7 @@ Both commands work from the root of a fresh clone. They make a Python virtual en
 | `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes reports/report.md |
 | `tools/check` | prints signoff/pending, runs the unit tests, builds the sample, compares the built coefficients with models/, runs `signoff run signoff/ciwirefit.toml` whole and writes the report |
 
-`tools/main --install` also copies the new coefficients into models/, which is how the committed models are made.
+`tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times. `.venv/bin/python tools/benchmark.py` measures model emission against re-characterisation and the two-Π path against the dense one, and the report shows the ratios.
 
 ## Tools
 
