@@ -139,6 +139,10 @@ def number(value, digits=2):
         return "no crossing"
 
 
+def short(name):
+    return name.removeprefix("sky130_fd_sc_hd__").removeprefix("sky130_fd_io__top_")
+
+
 def timing_section(corners):
     out = ["## Held-out timing", ""]
     verdict = runs.build_root() / "signoff" / SIGNOFF / "report.json"
@@ -146,8 +150,12 @@ def timing_section(corners):
         return out + ["signoff has not run on this build, so there is no timing table.", ""], []
     data = json.loads(verdict.read_text())
     out.append(f"From `signoff run signoff/{SIGNOFF}.toml`, verdict {data.get('verdict', 'unknown')}. "
-               "Errors are against the dense net. The bound is 5% or 2 ps, whichever is larger. The wire share is "
-               "the dense path's delay less the no-wire path's, as a share of the dense path's.")
+               "Each row is one path and edge over its held-out lines. Errors are against the dense net, and the "
+               "worst is the one of largest size. The bound is 5% or 2 ps, whichever is larger. The wire share is "
+               "the dense path's delay less the no-wire path's, as a share of the dense path's. The last two "
+               "columns count the lines on which a lumped capacitance, or no wire at all, would be inside the "
+               "bound too. Where no wire passes on every line, the wire moves that path's delay by less than "
+               "the bound.")
     out.append("")
     misses = []
     for corner in corners:
@@ -155,24 +163,42 @@ def timing_section(corners):
         if not rows:
             out += [f"No timing rows for {corner}.", ""]
             continue
-        body = []
+        groups = {}
         for row in rows:
-            path = f"{row['driver'].removeprefix('sky130_fd_sc_hd__')} → {row['load'].removeprefix('sky130_fd_sc_hd__')} {row['pin']}"
-            model = float(row["model_delay_of_bound"])
-            lumped = float(row["lumped_delay_of_bound"])
-            body.append([corner, path, row["line"], row["edge"], number(row["dense_delay_ps"]),
-                         f"{float(row['model_delay_err_pct']):+.3f}", f"{float(row['model_slew_err_pct']):+.3f}",
-                         f"{float(row['lumped_delay_err_pct']):+.3f}", "passes" if lumped <= 1.0 else "misses",
-                         number(row["wire_delay_ps"]), f"{float(row['wire_share_pct']):.1f}"])
+            key = (short(row["driver"]), f"{short(row['load'])} {row['pin']}", row["edge"])
+            groups.setdefault(key, []).append(row)
             for what in ("delay", "slew"):
                 if float(row[f"model_{what}_of_bound"]) > 1.0:
-                    misses.append(f"{corner} {path} {row['line']} {row['edge']} {what}: "
-                                  f"{float(row[f'model_{what}_err_pct']):+.2f}% ({float(row[f'model_{what}_of_bound']):.2f} of the bound)")
-        out.append(table(["corner", "path", "line", "edge", "dense delay (ps)", "model delay error (%)",
-                          "model slew error (%)", "lumped-C delay error (%)", "lumped C", "wire (ps)", "wire share (%)"],
-                         body))
+                    misses.append(f"{corner} {key[0]} → {key[1]} {row['line']} {row['edge']} {what}: "
+                                  f"{float(row[f'model_{what}_err_pct']):+.2f}% "
+                                  f"({float(row[f'model_{what}_of_bound']):.2f} of the bound)"
+                                  + (", withdrawn class" if row.get("withdrawn") == "True" else ""))
+        body = []
+        for (driver, load, edge), group in groups.items():
+            def worst_of(column):
+                return max((float(row[column]) for row in group), key=abs)
+
+            lumped_pass = sum(float(row["lumped_delay_of_bound"]) <= 1.0 and float(row["lumped_slew_of_bound"]) <= 1.0
+                              for row in group)
+            nowire_pass = sum(abs(float(row["wire_delay_ps"])) * 1e-12
+                              <= timing_bound(float(row["dense_delay_ps"]) * 1e-12) for row in group)
+            shares = [float(row["wire_share_pct"]) for row in group]
+            body.append([corner, driver, load, edge, len(group),
+                         f"{worst_of('model_delay_err_pct'):+.3f}", f"{worst_of('model_slew_err_pct'):+.3f}",
+                         f"{max(float(row['model_delay_of_bound']) for row in group):.3f}",
+                         f"{worst_of('lumped_delay_err_pct'):+.2f}",
+                         f"{min(shares):.0f} to {max(shares):.0f}",
+                         f"{lumped_pass} of {len(group)}", f"{nowire_pass} of {len(group)}"])
+        out.append(table(["corner", "driver", "load pin", "edge", "lines", "model delay error (%)",
+                          "model slew error (%)", "share of bound", "lumped-C delay error (%)", "wire share (%)",
+                          "lumped C passes", "no wire passes"], body))
         out.append("")
     return out, misses
+
+
+def timing_bound(dense):
+    from . import timing
+    return timing.bound(dense, float(kit.limits_var("heldout_bound_pct")), float(kit.limits_var("heldout_bound_ps")))
 
 
 BENCHMARK_ROWS = (

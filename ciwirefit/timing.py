@@ -30,23 +30,44 @@ MAX_STEP_S = 2e-12
 DC_CURRENT_A = 1e-3
 SESSION_LIMIT_S = 1800
 
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+SUPPLY_NODES = {"vpwr": "vdd", "vio": "vddio"}
+
+
+@dataclass(frozen=True)
+class DriverCell:
+    input: str
+    output: str
+    subckt: str = None
+    swing: str = "vdd"
+    supplies: tuple = tuple(SUPPLIES.items())
+    open: tuple = ()
+
+
+@dataclass(frozen=True)
+class LoadPin:
+    side: tuple
+    subckt: str = None
+    supplies: tuple = tuple(SUPPLIES.items())
+    open: tuple = ()
+    liberty: bool = True
+
+
 DRIVERS = {
-    "sky130_fd_sc_hd__buf_8": ("A", "X"),
-    "sky130_fd_sc_hd__clkbuf_4": ("A", "X"),
-    "sky130_fd_sc_hd__dlygate4sd3_1": ("A", "X"),
+    "sky130_fd_sc_hd__buf_8": DriverCell("A", "X"),
+    "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X"),
+    "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X"),
 }
 
 # side inputs that sensitise each load pin (the pin under test passes to the output)
 LOADS = {
-    ("sky130_fd_sc_hd__mux2_1", "A0"): {"A1": 0, "S": 0},
-    ("sky130_fd_sc_hd__mux2_1", "A1"): {"A0": 0, "S": 1},
-    ("sky130_fd_sc_hd__mux2_1", "S"): {"A0": 0, "A1": 1},
-    ("sky130_fd_sc_hd__a21oi_2", "A1"): {"A2": 1, "B1": 0},
-    ("sky130_fd_sc_hd__a21oi_2", "A2"): {"A1": 1, "B1": 0},
-    ("sky130_fd_sc_hd__a21oi_2", "B1"): {"A1": 0, "A2": 0},
+    ("sky130_fd_sc_hd__mux2_1", "A0"): LoadPin((("A1", 0), ("S", 0))),
+    ("sky130_fd_sc_hd__mux2_1", "A1"): LoadPin((("A0", 0), ("S", 1))),
+    ("sky130_fd_sc_hd__mux2_1", "S"): LoadPin((("A0", 0), ("A1", 1))),
+    ("sky130_fd_sc_hd__a21oi_2", "A1"): LoadPin((("A2", 1), ("B1", 0))),
+    ("sky130_fd_sc_hd__a21oi_2", "A2"): LoadPin((("A1", 1), ("B1", 0))),
+    ("sky130_fd_sc_hd__a21oi_2", "B1"): LoadPin((("A1", 0), ("A2", 0))),
 }
-
-SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
 
 class TimingError(RuntimeError):
@@ -207,6 +228,10 @@ def levels(setup, edge):
     }
 
 
+def swing(setup, driver):
+    return setup.vdd if driver.swing == "vdd" else setup.corner.vddio
+
+
 def ramp(edge, vdd, stop):
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     return f"[ 0 {low:g} {START_S:.6g} {low:g} {START_S + RAMP_S:.6g} {high:g} {stop:.6g} {high:g} ]"
@@ -229,17 +254,21 @@ def alter_lines(instance_name, body, model_text):
 
 
 def build_deck(path, setup, lines, windows, dc_lines=()):
-    ports = read_ports(setup.netlist)
-    for cell in (path.driver, path.load):
-        if cell not in ports:
-            raise TimingError(f"{setup.netlist} has no subcircuit {cell}")
     if path.driver not in DRIVERS:
         raise TimingError(f"no driver entry for {path.driver}")
     if (path.load, path.pin) not in LOADS:
         raise TimingError(f"no side-input entry for {path.load} pin {path.pin}")
-    driver_in, driver_out = DRIVERS[path.driver]
-    side = LOADS[(path.load, path.pin)]
-    check_sensitised(path.load, path.pin, side, kit.liberty_path(setup.corner))
+    driver = DRIVERS[path.driver]
+    load = LOADS[(path.load, path.pin)]
+    driver_cell = driver.subckt or path.driver
+    load_cell = load.subckt or path.load
+    ports = read_ports(setup.netlist)
+    for cell in (driver_cell, load_cell):
+        if cell not in ports:
+            raise TimingError(f"{setup.netlist} has no subcircuit {cell}")
+    side = dict(load.side)
+    if load.liberty:
+        check_sensitised(path.load, path.pin, side, kit.liberty_path(setup.corner))
 
     dense_text, dense_body = read_line_net(lines[0]["dense"])
     model_text = lines[0]["model_text"]
@@ -250,25 +279,28 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
     for copy in COPIES:
         out = f"out_{copy}"
         pin_node = f"ld_{copy}" if copy in ("dense", "model") else out
-        connections = dict(SUPPLIES)
-        connections[driver_in] = "in"
-        connections[driver_out] = out
-        instances.append(instance(f"Xdrv_{copy}", path.driver, ports[path.driver], connections))
+        connections = dict(driver.supplies)
+        connections[driver.input] = "in"
+        connections[driver.output] = out
+        connections.update({port: f"nc_{copy}_{port.lower()}" for port in driver.open})
+        instances.append(instance(f"Xdrv_{copy}", driver_cell, ports[driver_cell], connections))
         if copy == "dense":
             instances.append(f"Xwire_dense {out} {pin_node} 0 dense_net")
         elif copy == "model":
             instances.append(f"Xwire_model {out} {pin_node} 0 model_net")
         elif copy == "lumped":
             instances.append(f"Cwire_lumped {out} 0 1e-15")
-        connections = dict(SUPPLIES)
+        connections = dict(load.supplies)
         connections[path.pin] = pin_node
         for name, value in side.items():
             connections[name] = "vpwr" if value else "0"
-        outputs = [port for port in ports[path.load] if port not in connections]
-        if len(outputs) != 1:
-            raise TimingError(f"{path.load}: no connection for {', '.join(outputs)} (one output and side values expected)")
-        connections[outputs[0]] = f"nc_{copy}"
-        instances.append(instance(f"Xload_{copy}", path.load, ports[path.load], connections))
+        connections.update({port: f"nc_{copy}_{port.lower()}" for port in load.open})
+        if load.liberty:
+            outputs = [port for port in ports[load_cell] if port not in connections]
+            if len(outputs) != 1:
+                raise TimingError(f"{path.load}: no connection for {', '.join(outputs)} (one output and side values expected)")
+            connections[outputs[0]] = f"nc_{copy}"
+        instances.append(instance(f"Xload_{copy}", load_cell, ports[load_cell], connections))
 
     # DC copies: 1 mA into p1 with p2 grounded, so v() reads the resistance in kilohm
     instances.append("Xdc_dense dcd 0 0 dense_net")
@@ -299,7 +331,7 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
         for edge in EDGES:
             stop = windows[index]
             level = levels(setup, edge)
-            steps.append(f"alter @vin[pwl] = {ramp(edge, setup.vdd, stop)}")
+            steps.append(f"alter @vin[pwl] = {ramp(edge, swing(setup, driver), stop)}")
             steps.append(f"tran 1p {stop:.6g} 0 {MAX_STEP_S:.6g}")
             for copy in COPIES:
                 node = f"v(ld_{copy})" if copy in ("dense", "model") else f"v(out_{copy})"
@@ -309,7 +341,8 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
     text = string.Template(DECK.read_text()).substitute(
         driver=path.driver, load=path.load, pin=path.pin, corner=setup.corner.name,
         header=Path(setup.header).resolve(), cells=Path(setup.netlist).resolve(), subcircuits="\n".join(subcircuits),
-        vdd=f"{setup.vdd:g}", instances="\n".join(instances), steps="\n".join(steps))
+        vdd=f"{setup.vdd:g}", vddio=f"{setup.corner.vddio:g}", instances="\n".join(instances),
+        steps="\n".join(steps))
     return text
 
 

@@ -5,6 +5,7 @@
 .include $cells
 $subcircuits
 Vsupply vpwr 0 $vdd
+Vio vio 0 $vddio
 Vin in 0 PWL(0 0 1n 0)
 $instances
 .control

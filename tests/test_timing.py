@@ -150,18 +150,19 @@ def test_missing_dense_net_fails(tmp_path):
 
 
 def test_a_missing_side_input_is_refused(setup, monkeypatch):
-    monkeypatch.setitem(timing.LOADS, (PATH.load, PATH.pin), {"A1": 0})
+    monkeypatch.setitem(timing.LOADS, (PATH.load, PATH.pin), timing.LoadPin((("A1", 0),)))
     with pytest.raises(timing.TimingError, match="unknown token 'S'"):
         timing.build_deck(PATH, setup, bench_lines(), [4e-9])
 
 
 def test_side_inputs_sensitise_every_load_pin(setup):
-    for (cell, pin), side in timing.LOADS.items():
-        timing.check_sensitised(cell, pin, side, kit.liberty_path(setup.corner))
+    for (cell, pin), load in timing.LOADS.items():
+        if load.liberty:
+            timing.check_sensitised(cell, pin, dict(load.side), kit.liberty_path(setup.corner))
 
 
 def test_a_wrong_side_value_makes_the_pin_dead(setup, monkeypatch):
-    monkeypatch.setitem(timing.LOADS, (PATH.load, PATH.pin), {"A1": 0, "S": 1})
+    monkeypatch.setitem(timing.LOADS, (PATH.load, PATH.pin), timing.LoadPin((("A1", 0), ("S", 1))))
     with pytest.raises(timing.TimingError, match="dead"):
         timing.build_deck(PATH, setup, bench_lines(), [4e-9])
 
@@ -180,7 +181,7 @@ def crossing(time, value, level, edge):
 def alone(setup, copy, edge, folder):
     from spicelib import RawRead
 
-    driver_in, driver_out = timing.DRIVERS[PATH.driver]
+    driver_in, driver_out = timing.DRIVERS[PATH.driver].input, timing.DRIVERS[PATH.driver].output
     ports = timing.read_ports(setup.netlist)
     vdd = setup.vdd
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)

@@ -132,8 +132,8 @@ def cut_cells(source, cells, target):
 
 def path_deck(title, wire_text, header, cells, corner, level):
     ports = timing.read_ports(cells)
-    driver_in, driver_out = timing.DRIVERS[DRIVER]
-    side = timing.LOADS[(LOAD, PIN)]
+    driver_in, driver_out = timing.DRIVERS[DRIVER].input, timing.DRIVERS[DRIVER].output
+    side = dict(timing.LOADS[(LOAD, PIN)].side)
 
     connections = dict(timing.SUPPLIES)
     connections[driver_in] = "in"
