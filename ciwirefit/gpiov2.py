@@ -38,7 +38,7 @@ class Statement:
 
     @property
     def cell(self):
-        """Subcircuit or model of an X line: its last word that is not a parameter."""
+        """Subcircuit or model: the last word that is not a parameter."""
         names = [word for word in self.words[1:] if "=" not in word]
         return names[-1] if names else ""
 
@@ -187,13 +187,13 @@ ESD_CELL = "sky130_fd_io__signal_5_sym_hv_local_5term"
 CHANGES = (
     Change("XI1", ESD_CELL, ESD_LINE,
            "XI1 IN GATE VGND NBODY sky130_fd_pr__nfet_g5v0d10v5 m=1 w=5.4 l=0.6 mult=1",
-           "the ESD model's one bin starts at w = 17.495 um, so ngspice finds no model for w = 5.4 um; "
-           "the regular 5 V nfet of the same w and l keeps the device's load on the input node"),
+           "The ESD model's only bin starts at w = 17.495 um, so ngspice finds no model for w = 5.4 um. "
+           "The regular 5 V nfet of the same w and l keeps the device's load on the input node."),
 )
 
 # the alternative we measured against, with the device left out (gate grounded, off in operation)
 REMOVED = (
-    Change("XI1", ESD_CELL, ESD_LINE, "", "gate-grounded ESD device, off in normal operation"),
+    Change("XI1", ESD_CELL, ESD_LINE, "", "The device's gate is grounded, so it is off in normal operation."),
 )
 
 
@@ -277,11 +277,11 @@ def net_of(cells, path, port, top=TOP):
         statements.append(statement)
         chain.append(child)
     net = port
-    for level in range(len(path), 0, -1):
-        ports = [entry.lower() for entry in chain[level].ports]
+    for depth in range(len(path), 0, -1):
+        ports = [entry.lower() for entry in chain[depth].ports]
         if net.lower() not in ports:
-            return ".".join([entry.lower() for entry in path[:level]] + [net.lower()])
-        net = statements[level - 1].nodes[ports.index(net.lower())]
+            return ".".join([entry.lower() for entry in path[:depth]] + [net.lower()])
+        net = statements[depth - 1].nodes[ports.index(net.lower())]
     pins = {entry.lower(): entry for entry in chain[0].ports}
     if net.lower() in pins:
         return pins[net.lower()]
@@ -295,8 +295,8 @@ def leaves(cells, top=TOP):
     def walk(cell, path, netmap):
         for statement in cell.statements:
             nets = []
-            for node in statement.nodes:
-                key = node.lower()
+            for name in statement.nodes:
+                key = name.lower()
                 nets.append(netmap.get(key, ".".join([entry.lower() for entry in path] + [key])))
             if statement.cell.lower() in cells:
                 child = cells[statement.cell.lower()]
@@ -318,7 +318,7 @@ SUPPLIES = {
     "VSSD": "0", "VSSIO": "0", "VSSIO_Q": "0", "VSSA": "0",
 }
 
-# pins ending in _H are in the VDDIO domain, the others in the core domain
+# pins ending in _H swing to VDDIO (VDDA and VSWITCH sit there too), the others to the core supply
 COMMON = {
     "ENABLE_H": "vddio", "HLD_H_N": "vddio", "ENABLE_INP_H": "0",
     "ENABLE_VDDA_H": "vddio", "ENABLE_VSWITCH_H": "vddio", "ENABLE_VDDIO": "vdd",
@@ -520,7 +520,7 @@ def block_text(cells, block):
     check_coverage(cells, block)
     control_ties(cells, block)
     lines = [f"* {block.name}: the part of {TOP} that {block.covers} reaches, in {block.mode} mode,",
-             "* with control nets tied to the supplies they sit at; include the pad hierarchy first",
+             "* Control nets are tied to the supplies they sit at. Include the pad hierarchy before this file.",
              f".subckt {block.name} {' '.join(block.ports)}"]
     for part in block.parts:
         cell = part_cell(cells, part)
@@ -556,11 +556,12 @@ def check_ties(cells, block, values, corner):
 
 START_S = 0.2e-9
 RAMP_S = 100e-12
-HALF_S = 5e-9
+HALF_S = 3e-9
 MAX_STEP_S = 2e-12
 CHECK_STEP_S = 20e-12
 LOAD_F = 20e-15
 SETTLE_SHARE = 0.02
+EDGES = ("rise", "fall")
 PAD_INSTANCE = "xpad"
 ERRORS = ("Timestep too small", "simulation(s) aborted", "could not find a valid modelname", "Unknown parameter",
           "no such device", "Error on line", "unknown subckt", "singular matrix")
@@ -570,62 +571,74 @@ def node(pin):
     return re.sub(r"\W", "", pin).lower()
 
 
-def edges():
-    """Start of the rising and the falling ramp, and the stop time."""
-    fall = START_S + RAMP_S + HALF_S
-    return START_S, fall, fall + RAMP_S + HALF_S
+def schedule(edges=EDGES):
+    """Start of each ramp and the stop time. The stimulus starts low, so a fall needs the rise before it."""
+    edges = tuple(edges)
+    if edges not in (("rise",), EDGES):
+        raise Gpiov2Error(f"edges must be ('rise',) or ('rise', 'fall'), not {edges}")
+    starts = {"rise": START_S}
+    if "fall" in edges:
+        starts["fall"] = START_S + RAMP_S + HALF_S
+    return starts, max(starts.values()) + RAMP_S + HALF_S
 
 
-def stimulus(high):
-    rise, fall, stop = edges()
-    points = [(0.0, 0.0), (rise, 0.0), (rise + RAMP_S, high), (fall, high), (fall + RAMP_S, 0.0), (stop, 0.0)]
+def stimulus(high, edges=EDGES):
+    starts, stop = schedule(edges)
+    points = [(0.0, 0.0), (starts["rise"], 0.0), (starts["rise"] + RAMP_S, high)]
+    if "fall" in starts:
+        points += [(starts["fall"], high), (starts["fall"] + RAMP_S, 0.0)]
+    points.append((stop, points[-1][1]))
     return "pwl(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
 
 
-def sources(plan, corner, mode):
+def sources(plan, corner, mode, edges=EDGES):
     lines = []
     for pin, value in plan.items():
         if isinstance(value, float):
             lines.append(f"V{node(pin)} {node(pin)} 0 {value:g}")
         elif value == "stimulus":
-            lines.append(f"V{node(pin)} {node(pin)} 0 {stimulus(level(STIMULUS[mode][1], corner))}")
+            lines.append(f"V{node(pin)} {node(pin)} 0 {stimulus(level(STIMULUS[mode][1], corner), edges)}")
         elif value == "read" and mode == "driver":
             lines.append(f"Cload {node(pin)} 0 {LOAD_F:g}")
     return lines
 
 
-def measures(mode, corner, read=True):
-    """Measure lines and names: 50% crossings, read-pin plateaus, and the stimulus charge per edge."""
+def measures(mode, corner, read=True, edges=EDGES):
+    """Measure lines and names: stimulus charge and 50% crossings per edge, read-pin crossings and plateaus."""
     stimulus_pin, stimulus_level = STIMULUS[mode]
     read_pin, read_level = READ[mode]
-    rise, fall, stop = edges()
-    source = f"v{node(stimulus_pin)}"
-    lines = [f"meas tran charge_rise integ i({source}) from={rise * 0.5:.6g} to={fall:.6g}",
-             f"meas tran charge_fall integ i({source}) from={fall:.6g} to={stop:.6g}"]
-    for edge in ("rise", "fall"):
+    starts, stop = schedule(edges)
+    ends = {"rise": starts.get("fall", stop), "fall": stop}
+    lines = [f"meas tran charge_rise integ i(v{node(stimulus_pin)}) from={starts['rise'] * 0.5:.6g} to={ends['rise']:.6g}"]
+    if "fall" in starts:
+        lines.append(f"meas tran charge_fall integ i(v{node(stimulus_pin)}) from={starts['fall']:.6g} to={stop:.6g}")
+    for edge in starts:
         lines.append(f"meas tran stimulus_{edge} when v({node(stimulus_pin)})="
                      f"{level(stimulus_level, corner) / 2:.6g} {edge}=1")
     if read:
-        for edge in ("rise", "fall"):
+        for edge in starts:
             lines.append(f"meas tran read_{edge} when v({node(read_pin)})={level(read_level, corner) / 2:.6g} {edge}=1")
-        for name, when in (("before", rise * 0.9), ("high", fall), ("after", stop)):
+        # read a picosecond early, since ngspice may stop a hair short of the stop time
+        readings = {"before": starts["rise"] * 0.9, "high": ends["rise"] - 1e-12}
+        if "fall" in starts:
+            readings["after"] = stop - 1e-12
+        for name, when in readings.items():
             lines.append(f"meas tran read_{name} find v({node(read_pin)}) at={when:.6g}")
-    names = [line.split()[2] for line in lines]
-    return lines, names
+    return lines, [line.split()[2] for line in lines]
 
 
-def deck(title, corner, includes, instance, plan, mode, max_step, read=True, print_op=False):
-    _, _, stop = edges()
+def deck(title, corner, includes, instance, plan, mode, max_step, read=True, print_op=False, edges=EDGES):
+    _, stop = schedule(edges)
     lines = [f"* {title}"]
     lines += kit.corner_includes(corner)
     lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += sources(plan, corner, mode)
+    lines += sources(plan, corner, mode, edges)
     lines.append(instance)
     lines += [".control", "set noaskquit", "set num_threads=1"]
     if print_op:
         lines += ["op", "print all"]
     lines.append(f"tran 1p {stop:.6g} 0 {max_step:.6g}")
-    meas, names = measures(mode, corner, read)
+    meas, names = measures(mode, corner, read, edges)
     lines += meas + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -669,7 +682,7 @@ def parse(output, expected, source="ngspice"):
     return values
 
 
-def run_pad(mode, corner, folder, paths, modes=None, max_step=MAX_STEP_S, print_op=False, tag=""):
+def run_pad(mode, corner, folder, paths, modes=None, max_step=MAX_STEP_S, print_op=False, tag="", edges=EDGES):
     """The whole pad in a mode behind the stimulus: measured values and the session's wall time."""
     cells = read_netlist(paths["pad"])
     ports = lookup(cells, TOP).ports
@@ -679,13 +692,13 @@ def run_pad(mode, corner, folder, paths, modes=None, max_step=MAX_STEP_S, print_
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"pad_{mode}{tag}_{corner.name}.sp"
     text, names = deck(f"{TOP} as {mode} at {corner.name}", corner, [paths["pad"]],
-                       f"{PAD_INSTANCE} {' '.join(nodes)} {TOP}", plan, mode, max_step, True, print_op)
+                       f"{PAD_INSTANCE} {' '.join(nodes)} {TOP}", plan, mode, max_step, True, print_op, edges)
     path.write_text(text)
     output, seconds = run_ngspice(path)
     return parse(output, names, str(path)), seconds
 
 
-def run_block(block, corner, folder, paths, max_step=MAX_STEP_S):
+def run_block(block, corner, folder, paths, max_step=MAX_STEP_S, edges=EDGES):
     plan = {pin: level(SUPPLIES[pin], corner) for pin in BLOCK_SUPPLIES}
     plan[STIMULUS[block.mode][0]] = "stimulus"
     read = READ[block.mode][0] in block.signals
@@ -699,7 +712,7 @@ def run_block(block, corner, folder, paths, max_step=MAX_STEP_S):
     path = folder / f"{block.name}_{corner.name}.sp"
     instance = f"Xblock {' '.join(node(pin) for pin in block.ports)} {block.name}"
     text, names = deck(f"{block.name} at {corner.name}", corner, [paths["pad"], paths[block.name]], instance,
-                       plan, block.mode, max_step, read)
+                       plan, block.mode, max_step, read, edges=edges)
     path.write_text(text)
     output, seconds = run_ngspice(path)
     return parse(output, names, str(path)), seconds
@@ -707,9 +720,12 @@ def run_block(block, corner, folder, paths, max_step=MAX_STEP_S):
 
 # checks and comparisons
 
+LIMIT_SHARE = 0.1
+
+
 def plateaus(mode, corner, values):
-    """Read-pin voltage before the rising edge, at the top and at the end, against its rail."""
-    return {"before": values["read_before"], "high": values["read_high"], "after": values["read_after"],
+    """Read-pin voltage before the rise, at the end of the high plateau and at the end (if there is a fall)."""
+    return {"before": values["read_before"], "high": values["read_high"], "after": values.get("read_after"),
             "rail": level(READ[mode][1], corner)}
 
 
@@ -722,86 +738,145 @@ def check_mode(mode, corner, folder=None, modes=None, paths=None):
     stimulus_pin, read_pin = STIMULUS[mode][0], READ[mode][0]
     low, high = 0.1 * reading["rail"], 0.9 * reading["rail"]
     faults = []
-    for name, value, wanted in (("low", reading["before"], "low"), ("high", reading["high"], "high"),
-                                ("low again", reading["after"], "low")):
-        if wanted == "low" and not value <= low:
+    for name, value in (("low", reading["before"]), ("low again", reading["after"])):
+        if not value <= low:
             faults.append(f"{read_pin} at {value:.3g} V with {stimulus_pin} {name}, at most {low:.3g} V expected")
-        if wanted == "high" and not value >= high:
-            faults.append(f"{read_pin} at {value:.3g} V with {stimulus_pin} {name}, at least {high:.3g} V expected")
+    if not reading["high"] >= high:
+        faults.append(f"{read_pin} at {reading['high']:.3g} V with {stimulus_pin} high, "
+                      f"at least {high:.3g} V expected")
     if faults:
         raise Gpiov2Error(f"gpiov2 is not in {mode} mode at {corner.name}: {'; '.join(faults)}")
     return dict(reading, seconds=seconds)
 
 
-LIMIT_SHARE = 0.1
-
-
 def limits():
-    """A tenth of the held-out bound: (percent, picoseconds)."""
-    percent = float(kit.limits_var("heldout_bound_pct"))
-    picoseconds = float(kit.limits_var("heldout_bound_ps"))
-    return LIMIT_SHARE * percent, LIMIT_SHARE * picoseconds
+    """A tenth of the held-out bound, as (percent, picoseconds)."""
+    return (LIMIT_SHARE * float(kit.limits_var("heldout_bound_pct")),
+            LIMIT_SHARE * float(kit.limits_var("heldout_bound_ps")))
+
+
+def delay_limit(pad, percent, picoseconds):
+    return max(percent / 100 * abs(pad), picoseconds * 1e-12)
+
+
+def charge_limit(pad, percent):
+    return percent / 100 * abs(pad)
 
 
 def delays(mode, corner, values, where):
-    """Stimulus 50% to read-pin 50% per edge, once the read pin has settled at each plateau."""
+    """Stimulus 50% to read-pin 50% per edge, once the read pin has settled on every plateau."""
     reading = plateaus(mode, corner, values)
     rail = reading["rail"]
-    if not (reading["high"] >= (1 - SETTLE_SHARE) * rail and reading["after"] <= SETTLE_SHARE * rail
-            and reading["before"] <= SETTLE_SHARE * rail):
+    settled = reading["before"] <= SETTLE_SHARE * rail and reading["high"] >= (1 - SETTLE_SHARE) * rail
+    if reading["after"] is not None:
+        settled = settled and reading["after"] <= SETTLE_SHARE * rail
+    if not settled:
+        after = "" if reading["after"] is None else f", after {reading['after']:.3g} V"
         raise Gpiov2Error(f"{where}: {READ[mode][0]} did not settle within {HALF_S * 1e9:g} ns "
-                          f"(before {reading['before']:.3g} V, high {reading['high']:.3g} V, "
-                          f"after {reading['after']:.3g} V, rail {rail:g} V)")
-    return {edge: values[f"read_{edge}"] - values[f"stimulus_{edge}"] for edge in ("rise", "fall")}
+                          f"(before {reading['before']:.3g} V, high {reading['high']:.3g} V{after}, rail {rail:g} V)")
+    return {edge: values[f"read_{edge}"] - values[f"stimulus_{edge}"] for edge in EDGES if f"read_{edge}" in values}
 
 
-def charges(values):
-    """Charge the stimulus source puts into its pin on the rising edge and takes back on the falling one."""
-    return {"rise": -values["charge_rise"], "fall": values["charge_fall"]}
+def charges(values, where):
+    """Charge the stimulus puts into its pin on the rise, and takes back on the fall."""
+    found = {"rise": -values["charge_rise"]}
+    if "charge_fall" in values:
+        found["fall"] = values["charge_fall"]
+    for edge, charge in found.items():
+        if not charge > 0:
+            raise Gpiov2Error(f"{where}: no {edge} charge into the stimulus pin ({charge:.3g} C)")
+    return found
 
 
-def row(corner, block, figure, edge, pad, reduced, limit, unit):
+def row(corner, block, figure, edge, pad, reduced, limit):
     difference = reduced - pad
-    return {"corner": corner.name, "block": block, "figure": figure, "edge": edge, "unit": unit,
-            "pad": pad, "block_value": reduced, "difference": difference, "limit": limit,
-            "within": abs(difference) <= limit}
+    return {"corner": corner.name, "block": block, "figure": figure, "edge": edge, "pad": pad, "block_value": reduced,
+            "difference": difference, "limit": limit, "within": abs(difference) <= limit}
 
 
-def compare(corner, folder=None, paths=None, blocks=None):
-    """Each block against the whole pad at one corner: IN delay per edge, OUT charge per edge, run times."""
+def compare(corner, folder=None, paths=None, blocks=None, edges=EDGES):
+    """Each block against the whole pad at one corner: IN delay (s) or OUT charge (C) per edge, and run times."""
     folder = Path(folder) if folder else default_folder() / "compare"
     paths = paths or build(folder)
     cells = read_netlist(paths["pad"])
     percent, picoseconds = limits()
     rows, seconds, ties = [], {}, {}
     for block in (blocks or BLOCKS.values()):
-        pad_values, seconds[f"pad_{block.mode}"] = run_pad(block.mode, corner, folder, paths, print_op=True)
+        pad_values, seconds[f"pad_{block.mode}"] = run_pad(block.mode, corner, folder, paths, print_op=True,
+                                                           edges=edges)
         ties[block.name] = check_ties(cells, block, pad_values, corner)
-        block_values, seconds[block.name] = run_block(block, corner, folder, paths)
+        block_values, seconds[block.name] = run_block(block, corner, folder, paths, edges=edges)
+        where = f"{corner.name}, {block.mode}"
         if READ[block.mode][0] in block.signals:
-            pad = delays(block.mode, corner, pad_values, f"pad {block.mode} at {corner.name}")
-            reduced = delays(block.mode, corner, block_values, f"{block.name} at {corner.name}")
-            for edge in ("rise", "fall"):
-                limit = max(percent / 100 * abs(pad[edge]), picoseconds * 1e-12)
-                rows.append(row(corner, block.name, "delay", edge, pad[edge], reduced[edge], limit, "s"))
+            pad = delays(block.mode, corner, pad_values, f"whole pad ({where})")
+            reduced = delays(block.mode, corner, block_values, f"{block.name} ({where})")
+            for edge in pad:
+                limit = delay_limit(pad[edge], percent, picoseconds)
+                rows.append(row(corner, block.name, "delay", edge, pad[edge], reduced[edge], limit))
         else:
-            pad, reduced = charges(pad_values), charges(block_values)
-            for edge in ("rise", "fall"):
-                if not pad[edge] > 0:
-                    raise Gpiov2Error(f"pad {block.mode} at {corner.name}: no {edge} charge into "
-                                      f"{STIMULUS[block.mode][0]} ({pad[edge]:.3g} C)")
-                limit = percent / 100 * pad[edge]
-                rows.append(row(corner, block.name, "charge", edge, pad[edge], reduced[edge], limit, "C"))
+            pad = charges(pad_values, f"whole pad ({where})")
+            reduced = charges(block_values, f"{block.name} ({where})")
+            for edge in pad:
+                limit = charge_limit(pad[edge], percent)
+                rows.append(row(corner, block.name, "charge", edge, pad[edge], reduced[edge], limit))
     return {"corner": corner.name, "rows": rows, "seconds": seconds, "ties": ties}
 
 
 def esd_effect(corner, folder=None):
-    """IN delay of the whole pad with the ESD device as a regular nfet and with it removed."""
+    """IN delay of the whole pad with the ESD device drawn as a regular nfet and with it removed."""
     folder = Path(folder) if folder else default_folder() / "esd"
     results = {}
     for name, changes in (("nfet", CHANGES), ("removed", REMOVED)):
         paths = build(folder / name, changes)
         values, seconds = run_pad("driver", corner, folder / name, paths)
-        results[name] = dict(delays("driver", corner, values, f"pad with the ESD device {name}"), seconds=seconds)
-    results["difference"] = {edge: results["removed"][edge] - results["nfet"][edge] for edge in ("rise", "fall")}
+        results[name] = dict(delays("driver", corner, values, f"whole pad, ESD device {name}"), seconds=seconds)
+    results["difference"] = {edge: results["removed"][edge] - results["nfet"][edge] for edge in EDGES}
     return results
+
+
+# command line
+
+def main(argv=None):
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(prog="python -m ciwirefit.gpiov2", description=__doc__)
+    parser.add_argument("action", choices=("build", "check", "compare", "esd"))
+    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
+    parser.add_argument("--folder", type=Path, default=None)
+    options = parser.parse_args(argv)
+    folder = options.folder or default_folder()
+
+    if options.action == "build":
+        for name, path in build(folder).items():
+            print(f"{name}: {path}")
+        return 0
+
+    for name in options.corners:
+        corner = kit.corner(name)
+        check_supplies(corner)
+        if options.action == "check":
+            for mode in MODES:
+                reading = check_mode(mode, corner, folder / "check" / name)
+                print(f"{name} {mode}: {READ[mode][0]} {reading['before']:.3g} / {reading['high']:.3g} / "
+                      f"{reading['after']:.3g} V ({reading['seconds']:.0f} s)")
+        elif options.action == "compare":
+            result = compare(corner, folder / "compare" / name)
+            (folder / "compare" / name / "compare.json").write_text(json.dumps(result, indent=1, default=str))
+            for entry in result["rows"]:
+                scale, unit = (1e12, "ps") if entry["figure"] == "delay" else (1e15, "fC")
+                print(f"{name} {entry['block']} {entry['figure']} {entry['edge']}: pad {entry['pad'] * scale:.4f} {unit}, "
+                      f"block {entry['block_value'] * scale:.4f} {unit}, difference {entry['difference'] * scale:+.4f} "
+                      f"(limit {entry['limit'] * scale:.4f}) {'within' if entry['within'] else 'OUTSIDE'}")
+            print(f"{name} seconds: " + ", ".join(f"{key} {value:.1f}" for key, value in result["seconds"].items()))
+        else:
+            result = esd_effect(corner, folder / "esd" / name)
+            (folder / "esd" / name / "esd.json").write_text(json.dumps(result, indent=1))
+            for edge in EDGES:
+                print(f"{name} {edge}: nfet {result['nfet'][edge] * 1e12:.3f} ps, removed "
+                      f"{result['removed'][edge] * 1e12:.3f} ps, difference {result['difference'][edge] * 1e12:+.3f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

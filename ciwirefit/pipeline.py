@@ -124,10 +124,12 @@ def run(stages, layers, corners, heldout="ci", install=False, count=None):
         times[stage] = time.monotonic() - started
         print(f"{stage}: {times[stage]:.1f} s", file=sys.stderr)
     record = runs.build_root() / "times.json"
-    known = json.loads(record.read_text()) if record.is_file() else {}
-    known.update(times)
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text(json.dumps(known, indent=1) + "\n")
+    command = "ciwirefit " + " ".join(sys.argv[1:]) if sys.argv and sys.argv[0].endswith(("ciwirefit", "__main__.py")) \
+        else f"pipeline.run({', '.join(stages)})"
+    record.write_text(json.dumps({
+        "command": command, "workers": count or jobs.workers(),
+        "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "stages": times}, indent=1) + "\n")
     return times
 
 

@@ -77,14 +77,12 @@ def fit_section(layer, corner, plots):
         free = result.get("free_fit", {})
         singular = free.get("singular_values", {})
         resolution = free.get("resolution", {})
-        lumping = result.get("lumping", {})
+        lumping = result["lumping"]
         rows.append([name,
                      " ".join(f"{value:.2g}" for value in singular.get("series", [])),
                      " ".join(f"{value:.2g}" for value in singular.get("shunt", [])),
                      " ".join(f"{key} {resolution[key]:.2g}" for key in ("Ls", "Lsk", "Rsub") if key in resolution),
-                     f"{lumping.get('ls_apparent', float('nan')) * 1e12:.3g}",
-                     f"{lumping.get('rsub_apparent', float('nan')):.3g}",
-                     f"{lumping.get('omega_rc', float('nan')):.3g}"])
+                     f"{lumping['Ls'] * 1e12:.3g}", f"{lumping['Rsub']:.3g}", f"{lumping['omega_rc']:.3g}"])
     out.append(table(["line", "series singular values", "shunt singular values", "resolution (free fit)",
                       "R²C/48 (pH)", "R/12 (Ω)", "ωRC at 25 GHz"], rows))
     out.append("")
@@ -149,8 +147,16 @@ def timing_section(corners):
     if not verdict.is_file():
         return out + ["signoff has not run on this build, so there is no timing table.", ""], []
     data = json.loads(verdict.read_text())
-    out.append(f"From `signoff run signoff/{SIGNOFF}.toml`, verdict {data.get('verdict', 'unknown')}. "
-               "Each row is one path and edge over its held-out lines. Errors are against the dense net, and the "
+    lines = {}
+    for corner in corners:
+        for row in timing_rows(corner):
+            lines.setdefault(row["layer"], set()).add(row["line"])
+    whole = {layer: len(geometry.heldout(layer)) for layer in lines}
+    not_run = data.get("not_run") or []
+    out.append(f"From `signoff run signoff/{SIGNOFF}.toml`, verdict {data.get('verdict', 'unknown')}"
+               + (f" (checks not run in it: {', '.join(not_run)})" if not_run else "") + ". It timed "
+               + ", ".join(f"{len(names)} of the {whole[layer]} held-out {layer} lines" for layer, names in sorted(lines.items()))
+               + ". Each row is one path and edge over its held-out lines. Errors are against the dense net, and the "
                "worst is the one of largest size. The bound is 5% or 2 ps, whichever is larger. The wire share is "
                "the dense path's delay less the no-wire path's, as a share of the dense path's. The last two "
                "columns count the lines on which a lumped capacitance, or no wire at all, would be inside the "
@@ -237,11 +243,12 @@ def benchmark_section():
 def budget_section():
     path = runs.build_root() / "times.json"
     if not path.is_file():
-        return []
-    times = json.loads(path.read_text())
-    rows = [[stage, f"{seconds:.1f}"] for stage, seconds in times.items()]
-    return ["## Stage times", "", f"Wall time of each stage of the build on {os.cpu_count()} cores:", "",
-            table(["stage", "seconds"], rows), ""]
+        return ["## Stage times", "", "The build left no stage times.", ""]
+    record = json.loads(path.read_text())
+    rows = [[stage, f"{seconds:.1f}"] for stage, seconds in record["stages"].items()]
+    return ["## Stage times", "",
+            f"Wall time of each stage of `{record['command']}` on {record['workers']} worker processes, "
+            f"{record['date']}:", "", table(["stage", "seconds"], rows), ""]
 
 
 def write(layers, corners, plots=True, path=REPORT):

@@ -115,7 +115,8 @@ def test_compare_catches_a_changed_coefficient(tmp_path, monkeypatch):
     assert pipeline.compare_installed(["met5"], ["tt"]) == 1
 
 
-def test_heldout_lines_never_reach_fit_or_scale(monkeypatch):
+def test_heldout_lines_never_reach_fit_or_scale(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     seen = []
     monkeypatch.setattr(pipeline, "fit_layer", lambda corner, layer, lines: seen.extend(lines))
     monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: seen.extend(lines))
