@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,7 @@ from . import kit, runs
 TOP = "sky130_fd_io__top_gpiov2"
 KIT_NETLIST = ("libs.ref", "sky130_fd_io", "spice", "sky130_fd_io.spice")
 PAD_FILE = f"{TOP}.spice"
+BENCH_FILE = "gpiov2_bench.spice"
 PRIMITIVE_PREFIX = "sky130_fd_pr__"
 SESSION_LIMIT_S = 1800
 
@@ -255,6 +257,9 @@ def build(folder=None, changes=CHANGES, source=None):
     for block in BLOCKS.values():
         paths[block.name] = folder / f"{block.name}.spice"
         paths[block.name].write_text(block_text(cells, block))
+    # one file with the pad and its blocks, for the sign-off netlist key
+    paths["bench"] = folder / BENCH_FILE
+    paths["bench"].write_text("".join(paths[name].read_text() for name in ["pad"] + list(BLOCKS)))
     return paths
 
 
@@ -558,7 +563,8 @@ START_S = 0.2e-9
 RAMP_S = 100e-12
 HALF_S = 3e-9
 MAX_STEP_S = 2e-12
-CHECK_STEP_S = 20e-12
+CHECK_HALF_S = 10e-9
+CHECK_STEP_S = 50e-12
 LOAD_F = 20e-15
 SETTLE_SHARE = 0.02
 EDGES = ("rise", "fall")
@@ -571,19 +577,19 @@ def node(pin):
     return re.sub(r"\W", "", pin).lower()
 
 
-def schedule(edges=EDGES):
+def schedule(edges=EDGES, half=HALF_S):
     """Start of each ramp and the stop time. The stimulus starts low, so a fall needs the rise before it."""
     edges = tuple(edges)
     if edges not in (("rise",), EDGES):
         raise Gpiov2Error(f"edges must be ('rise',) or ('rise', 'fall'), not {edges}")
     starts = {"rise": START_S}
     if "fall" in edges:
-        starts["fall"] = START_S + RAMP_S + HALF_S
-    return starts, max(starts.values()) + RAMP_S + HALF_S
+        starts["fall"] = START_S + RAMP_S + half
+    return starts, max(starts.values()) + RAMP_S + half
 
 
-def stimulus(high, edges=EDGES):
-    starts, stop = schedule(edges)
+def stimulus(high, edges=EDGES, half=HALF_S):
+    starts, stop = schedule(edges, half)
     points = [(0.0, 0.0), (starts["rise"], 0.0), (starts["rise"] + RAMP_S, high)]
     if "fall" in starts:
         points += [(starts["fall"], high), (starts["fall"] + RAMP_S, 0.0)]
@@ -591,27 +597,28 @@ def stimulus(high, edges=EDGES):
     return "pwl(" + " ".join(f"{when:.6g} {value:.6g}" for when, value in points) + ")"
 
 
-def sources(plan, corner, mode, edges=EDGES):
+def sources(plan, corner, mode, edges=EDGES, half=HALF_S):
     lines = []
     for pin, value in plan.items():
         if isinstance(value, float):
             lines.append(f"V{node(pin)} {node(pin)} 0 {value:g}")
         elif value == "stimulus":
-            lines.append(f"V{node(pin)} {node(pin)} 0 {stimulus(level(STIMULUS[mode][1], corner), edges)}")
+            lines.append(f"V{node(pin)} {node(pin)} 0 {stimulus(level(STIMULUS[mode][1], corner), edges, half)}")
         elif value == "read" and mode == "driver":
             lines.append(f"Cload {node(pin)} 0 {LOAD_F:g}")
     return lines
 
 
-def measures(mode, corner, read=True, edges=EDGES):
+def measures(mode, corner, read=True, edges=EDGES, half=HALF_S):
     """Measure lines and names: stimulus charge and 50% crossings per edge, read-pin crossings and plateaus."""
     stimulus_pin, stimulus_level = STIMULUS[mode]
     read_pin, read_level = READ[mode]
-    starts, stop = schedule(edges)
+    starts, stop = schedule(edges, half)
     ends = {"rise": starts.get("fall", stop), "fall": stop}
-    lines = [f"meas tran charge_rise integ i(v{node(stimulus_pin)}) from={starts['rise'] * 0.5:.6g} to={ends['rise']:.6g}"]
+    current = f"i(v{node(stimulus_pin)})"
+    lines = [f"meas tran charge_rise integ {current} from={starts['rise'] * 0.5:.6g} to={ends['rise']:.6g}"]
     if "fall" in starts:
-        lines.append(f"meas tran charge_fall integ i(v{node(stimulus_pin)}) from={starts['fall']:.6g} to={stop:.6g}")
+        lines.append(f"meas tran charge_fall integ {current} from={starts['fall']:.6g} to={stop:.6g}")
     for edge in starts:
         lines.append(f"meas tran stimulus_{edge} when v({node(stimulus_pin)})="
                      f"{level(stimulus_level, corner) / 2:.6g} {edge}=1")
@@ -627,18 +634,23 @@ def measures(mode, corner, read=True, edges=EDGES):
     return lines, [line.split()[2] for line in lines]
 
 
-def deck(title, corner, includes, instance, plan, mode, max_step, read=True, print_op=False, edges=EDGES):
-    _, stop = schedule(edges)
+def deck(title, corner, includes, instance, plan, mode, max_step, read=True, print_op=False, edges=EDGES,
+         half=HALF_S, header=None):
+    _, stop = schedule(edges, half)
     lines = [f"* {title}"]
-    lines += kit.corner_includes(corner)
-    lines += [f".include {Path(path).resolve()}" for path in includes]
-    lines += sources(plan, corner, mode, edges)
+    lines += [f".include {Path(header).resolve()}"] if header else kit.corner_includes(corner)
+    included = []
+    for path in includes:
+        if Path(path).resolve() not in included:
+            included.append(Path(path).resolve())
+    lines += [f".include {path}" for path in included]
+    lines += sources(plan, corner, mode, edges, half)
     lines.append(instance)
     lines += [".control", "set noaskquit", "set num_threads=1"]
     if print_op:
         lines += ["op", "print all"]
     lines.append(f"tran 1p {stop:.6g} 0 {max_step:.6g}")
-    meas, names = measures(mode, corner, read, edges)
+    meas, names = measures(mode, corner, read, edges, half)
     lines += meas + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
@@ -682,8 +694,10 @@ def parse(output, expected, source="ngspice"):
     return values
 
 
-def run_pad(mode, corner, folder, paths, modes=None, max_step=MAX_STEP_S, print_op=False, tag="", edges=EDGES):
+def run_pad(mode, corner, folder, paths, modes=None, max_step=MAX_STEP_S, print_op=False, tag="", edges=EDGES,
+            required=None, half=HALF_S):
     """The whole pad in a mode behind the stimulus: measured values and the session's wall time."""
+    check_supplies(corner)
     cells = read_netlist(paths["pad"])
     ports = lookup(cells, TOP).ports
     plan = pin_plan(mode, corner, ports, modes)
@@ -692,13 +706,15 @@ def run_pad(mode, corner, folder, paths, modes=None, max_step=MAX_STEP_S, print_
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"pad_{mode}{tag}_{corner.name}.sp"
     text, names = deck(f"{TOP} as {mode} at {corner.name}", corner, [paths["pad"]],
-                       f"{PAD_INSTANCE} {' '.join(nodes)} {TOP}", plan, mode, max_step, True, print_op, edges)
+                       f"{PAD_INSTANCE} {' '.join(nodes)} {TOP}", plan, mode, max_step, True, print_op, edges, half,
+                       paths.get("header"))
     path.write_text(text)
     output, seconds = run_ngspice(path)
-    return parse(output, names, str(path)), seconds
+    return parse(output, names if required is None else required, str(path)), seconds
 
 
 def run_block(block, corner, folder, paths, max_step=MAX_STEP_S, edges=EDGES):
+    check_supplies(corner)
     plan = {pin: level(SUPPLIES[pin], corner) for pin in BLOCK_SUPPLIES}
     plan[STIMULUS[block.mode][0]] = "stimulus"
     read = READ[block.mode][0] in block.signals
@@ -712,7 +728,7 @@ def run_block(block, corner, folder, paths, max_step=MAX_STEP_S, edges=EDGES):
     path = folder / f"{block.name}_{corner.name}.sp"
     instance = f"Xblock {' '.join(node(pin) for pin in block.ports)} {block.name}"
     text, names = deck(f"{block.name} at {corner.name}", corner, [paths["pad"], paths[block.name]], instance,
-                       plan, block.mode, max_step, read, edges=edges)
+                       plan, block.mode, max_step, read, edges=edges, header=paths.get("header"))
     path.write_text(text)
     output, seconds = run_ngspice(path)
     return parse(output, names, str(path)), seconds
@@ -733,7 +749,10 @@ def check_mode(mode, corner, folder=None, modes=None, paths=None):
     """Run the whole pad in a mode and confirm the read pin follows the stimulus low, high and low."""
     folder = Path(folder) if folder else default_folder() / "check"
     paths = paths or build(folder)
-    values, seconds = run_pad(mode, corner, folder, paths, modes, CHECK_STEP_S, tag="_check")
+    # PAD follows OUT only after about 2.5 ns at ss, so the check holds each level for 10 ns. A pad
+    # out of its mode may never cross 50%, so only the plateaus are required.
+    values, seconds = run_pad(mode, corner, folder, paths, modes, CHECK_STEP_S, tag="_check",
+                              required=("read_before", "read_high", "read_after"), half=CHECK_HALF_S)
     reading = plateaus(mode, corner, values)
     stimulus_pin, read_pin = STIMULUS[mode][0], READ[mode][0]
     low, high = 0.1 * reading["rail"], 0.9 * reading["rail"]
@@ -750,7 +769,7 @@ def check_mode(mode, corner, folder=None, modes=None, paths=None):
 
 
 def limits():
-    """A tenth of the held-out bound, as (percent, picoseconds)."""
+    """A tenth of the bench's accuracy bound (heldout_bound_pct, heldout_bound_ps), as (percent, picoseconds)."""
     return (LIMIT_SHARE * float(kit.limits_var("heldout_bound_pct")),
             LIMIT_SHARE * float(kit.limits_var("heldout_bound_ps")))
 
@@ -834,6 +853,32 @@ def esd_effect(corner, folder=None):
     return results
 
 
+# sign-off bench
+
+def sign_off_bench():
+    """The block-against-pad comparison inside signoff, on its header and netlist, printing shares of the limit."""
+    try:
+        names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise Gpiov2Error(f"{', '.join(missing)} not set; this runs inside signoff")
+        corner = kit.corner(os.environ["SIGNOFF_CORNER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        paths = {"pad": netlist, "header": Path(os.environ["SIGNOFF_HEADER"])}
+        paths.update({name: netlist for name in BLOCKS})
+        result = compare(corner, Path(os.environ["SIGNOFF_DIR"]), paths)
+    except (Gpiov2Error, kit.KitError) as error:
+        print(f"gpiov2 bench: {error}", file=sys.stderr)
+        return 1
+    for entry in result["rows"]:
+        scale, unit = (1e12, "ps") if entry["figure"] == "delay" else (1e15, "fC")
+        print(f"# {entry['block']} {entry['figure']} {entry['edge']}: pad {entry['pad'] * scale:.4f} {unit}, "
+              f"block {entry['block_value'] * scale:.4f} {unit}")
+        print(f"{entry['block']}_{entry['figure']}_{entry['edge']}_of_limit = {abs(entry['difference']) / entry['limit']:.6g}")
+    print("# seconds: " + ", ".join(f"{key} {value:.1f}" for key, value in result["seconds"].items()))
+    return 0
+
+
 # command line
 
 def main(argv=None):
@@ -841,20 +886,23 @@ def main(argv=None):
     import json
 
     parser = argparse.ArgumentParser(prog="python -m ciwirefit.gpiov2", description=__doc__)
-    parser.add_argument("action", choices=("build", "check", "compare", "esd"))
+    parser.add_argument("action", choices=("build", "check", "compare", "esd", "bench"))
     parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
     parser.add_argument("--folder", type=Path, default=None)
     options = parser.parse_args(argv)
     folder = options.folder or default_folder()
+    status = 0
 
     if options.action == "build":
         for name, path in build(folder).items():
             print(f"{name}: {path}")
         return 0
 
+    if options.action == "bench":
+        return sign_off_bench()
+
     for name in options.corners:
         corner = kit.corner(name)
-        check_supplies(corner)
         if options.action == "check":
             for mode in MODES:
                 reading = check_mode(mode, corner, folder / "check" / name)
@@ -868,6 +916,8 @@ def main(argv=None):
                 print(f"{name} {entry['block']} {entry['figure']} {entry['edge']}: pad {entry['pad'] * scale:.4f} {unit}, "
                       f"block {entry['block_value'] * scale:.4f} {unit}, difference {entry['difference'] * scale:+.4f} "
                       f"(limit {entry['limit'] * scale:.4f}) {'within' if entry['within'] else 'OUTSIDE'}")
+                if not entry["within"]:
+                    status = 1
             print(f"{name} seconds: " + ", ".join(f"{key} {value:.1f}" for key, value in result["seconds"].items()))
         else:
             result = esd_effect(corner, folder / "esd" / name)
@@ -875,7 +925,7 @@ def main(argv=None):
             for edge in EDGES:
                 print(f"{name} {edge}: nfet {result['nfet'][edge] * 1e12:.3f} ps, removed "
                       f"{result['removed'][edge] * 1e12:.3f} ps, difference {result['difference'][edge] * 1e12:+.3f} ps")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

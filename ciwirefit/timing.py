@@ -15,7 +15,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import emit, geometry, kit, runs, twopi
+from . import emit, geometry, gpiov2, kit, runs, twopi
 
 DECK = kit.ROOT / "decks" / "timing.sp"
 COPIES = ("dense", "model", "lumped", "nowire")
@@ -25,7 +25,7 @@ RAMP_S = 100e-12
 WINDOW_S = 2e-9
 WINDOW_GROWTH = 4
 WINDOW_TRIES = 3
-SETTLE_SHARE = 0.5
+SETTLE_SHARE = 0.75
 MAX_STEP_S = 2e-12
 DC_CURRENT_A = 1e-3
 SESSION_LIMIT_S = 1800
@@ -42,6 +42,8 @@ class DriverCell:
     swing: str = "vdd"
     supplies: tuple = tuple(SUPPLIES.items())
     open: tuple = ()
+    window: tuple = ()
+    max_step: float = None
 
 
 @dataclass(frozen=True)
@@ -53,10 +55,19 @@ class LoadPin:
     liberty: bool = True
 
 
+# the pad's blocks take its supplies at the levels of the operating point table
+PAD_SUPPLIES = tuple((port, {"vdd": "vpwr", "vddio": "vio", "0": "0"}[gpiov2.SUPPLIES[port]])
+                     for port in gpiov2.BLOCK_SUPPLIES)
+PAD = "sky130_fd_io__top_gpiov2"
+
 DRIVERS = {
     "sky130_fd_sc_hd__buf_8": DriverCell("A", "X"),
     "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X"),
     "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X"),
+    # PAD to IN takes 0.5 to 1.4 ns through the input buffer, so the first window follows the corner.
+    # Its edges are 60 to 120 ps, which 5 ps steps sample as finely as 2 ps steps do the cells'.
+    PAD: DriverCell("PAD", "IN", subckt="gpiov2_in_block", swing="vddio", supplies=PAD_SUPPLIES,
+                    window=(("tt", 2e-9), ("ss", 2.5e-9), ("ff", 1.6e-9)), max_step=5e-12),
 }
 
 # side inputs that sensitise each load pin (the pin under test passes to the output)
@@ -67,6 +78,8 @@ LOADS = {
     ("sky130_fd_sc_hd__a21oi_2", "A1"): LoadPin((("A2", 1), ("B1", 0))),
     ("sky130_fd_sc_hd__a21oi_2", "A2"): LoadPin((("A1", 1), ("B1", 0))),
     ("sky130_fd_sc_hd__a21oi_2", "B1"): LoadPin((("A1", 0), ("A2", 0))),
+    # the pad's mode is proved on the whole pad by gpiov2.check_mode, not by a Liberty function
+    (PAD, "OUT"): LoadPin((), subckt="gpiov2_out_block", supplies=PAD_SUPPLIES, liberty=False),
 }
 
 
@@ -197,6 +210,10 @@ def check_sensitised(cell, pin, side, liberty):
 
 # deck
 
+def short_name(cell):
+    return cell.removeprefix("sky130_fd_sc_hd__").removeprefix("sky130_fd_io__top_")
+
+
 @dataclass
 class Path_:
     driver: str
@@ -205,7 +222,7 @@ class Path_:
 
     @property
     def bench(self):
-        return f"heldout_{self.driver.removeprefix('sky130_fd_sc_hd__')}_{self.load.removeprefix('sky130_fd_sc_hd__')}_{self.pin}"
+        return f"heldout_{short_name(self.driver)}_{short_name(self.load)}_{self.pin}"
 
 
 @dataclass
@@ -332,7 +349,7 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
             stop = windows[index]
             level = levels(setup, edge)
             steps.append(f"alter @vin[pwl] = {ramp(edge, swing(setup, driver), stop)}")
-            steps.append(f"tran 1p {stop:.6g} 0 {MAX_STEP_S:.6g}")
+            steps.append(f"tran 1p {stop:.6g} 0 {driver.max_step or MAX_STEP_S:.6g}")
             for copy in COPIES:
                 node = f"v(ld_{copy})" if copy in ("dense", "model") else f"v(out_{copy})"
                 steps.append(f"meas tran {tag(index, edge, copy, 'arrive')} when {node}={level['input']:.6g} {edge}=1")
@@ -441,7 +458,7 @@ def collect(lines, setup, windows, measured):
 
 def run(path, setup, lines, dc_lines=()):
     """Simulate every line, growing a line's window until its dense copy settles well inside it."""
-    windows = [WINDOW_S] * len(lines)
+    windows = [dict(DRIVERS[path.driver].window).get(setup.corner.process, WINDOW_S)] * len(lines)
     setup.workdir.mkdir(parents=True, exist_ok=True)
     todo = list(range(len(lines)))
     done = {}

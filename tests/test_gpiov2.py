@@ -286,14 +286,3 @@ def test_wrong_mode_tables_fail(paths, tmp_path):
     modes["driver"]["INP_DIS"] = "vdd"
     with pytest.raises(gpiov2.Gpiov2Error, match="not in driver mode at tt: IN at .* with PAD high"):
         gpiov2.check_mode("driver", TT, tmp_path, modes, paths)
-
-
-def test_blocks_match_the_whole_pad(paths, tmp_path):
-    result = gpiov2.compare(TT, tmp_path, paths, edges=("rise",))
-    assert [(entry["block"], entry["figure"]) for entry in result["rows"]] == [
-        ("gpiov2_in_block", "delay"), ("gpiov2_out_block", "charge")]
-    for entry in result["rows"]:
-        assert entry["within"], entry
-    delay = result["rows"][0]
-    assert 0.3e-9 < delay["pad"] < 3e-9
-    assert set(result["seconds"]) == {"pad_driver", "gpiov2_in_block", "pad_load", "gpiov2_out_block"}

@@ -279,3 +279,20 @@ def test_lines_of_two_layers_never_share_a_dense_net(setup):
     with pytest.raises(timing.TimingError, match="resistor model"):
         timing.build_deck(PATH, setup, bench_lines() + [met4], [4e-9, 4e-9])
     assert timing.topology(met4) != timing.topology(bench_lines()[0])
+
+
+def test_pad_paths_build_their_decks(setup, tmp_path):
+    from ciwirefit import gpiov2
+
+    paths = gpiov2.build(tmp_path / "gpiov2")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(setup.netlist.read_text() + paths["bench"].read_text())
+    pad_setup = timing.Setup(setup.corner, setup.header, cells, tmp_path / "bench", setup.thresholds, setup.vdd)
+    driver = timing.Path_(timing.PAD, PATH.load, PATH.pin)
+    deck = timing.build_deck(driver, pad_setup, bench_lines(), [2e-9])
+    assert "Xdrv_dense in out_dense vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_in_block" in deck
+    assert f"alter @vin[pwl] = [ 0 0 {timing.START_S:.6g} 0" in deck and f" {setup.corner.vddio:g} " in deck
+    assert "tran 1p 2e-09 0 5e-12" in deck
+    load = timing.Path_(PATH.driver, timing.PAD, "OUT")
+    deck = timing.build_deck(load, pad_setup, bench_lines(), [2e-9])
+    assert "Xload_model ld_model vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_out_block" in deck

@@ -30,12 +30,15 @@ def benches():
     for driver, load, pin in pairs():
         name = timing.Path_(driver, load, pin).bench
         dc = " --dc" if (driver, load, pin) == DC_BENCH else ""
+        cells = [driver] if driver == load else [driver, load]
+        # the pad's input block is the slow one, 70 to 85 s a corner on one idle core
+        minutes = 10 if driver == timing.PAD else 5
         out += ["[[bench]]",
                 f'name = "{name}"',
                 f'command = "python3 -m ciwirefit time --driver {driver} --load {load} --pin {pin} '
                 f'--layers {" ".join(LAYERS)} --heldout $heldout{dc}"',
-                f'cell = ["{driver}", "{load}"]',
-                "minutes = 10",
+                "cell = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
+                f"minutes = {minutes}",
                 ""]
     return out
 

@@ -1,0 +1,257 @@
+gpiov2 pad
+==========
+
+The user's pad ring ties ``sky130_fd_io__top_gpiov2`` to the core, so the timing bench uses
+the pad twice: as a driver, where a ramp on PAD comes through the input buffer to IN, and as
+a load, where the core drives the pad's OUT pin. The kit's netlist of the pad holds 1258
+devices (transistors and resistors, with no wiring parasitics), which is far too much to
+place in every bench. Since PAD and the mode pins are ideal sources in the bench, only two
+small parts of the pad ever see a signal. We cut those out as blocks with their static
+controls at DC and compare each block with the whole pad at every corner and edge.
+
+Everything here lives in ``ciwirefit/gpiov2.py``. The build copy of the netlist and the
+blocks are written into ``build/gpiov2/`` by
+
+::
+
+   python -m ciwirefit.gpiov2 build
+
+which reads the kit's ``libs.ref/sky130_fd_io/spice/sky130_fd_io.spice`` at run time. The
+build folder is never committed and nothing in it is edited by hand.
+
+======================================== ===========================================================
+File                                     Contents
+======================================== ===========================================================
+``sky130_fd_io__top_gpiov2.spice``       the pad and the 94 subcircuits below it, kit lines copied as
+                                         they are, apart from the one change below
+``gpiov2_in_block.spice``                the input-path block, a wrapper around the kit subcircuit
+``gpiov2_out_block.spice``               the OUT block, a wrapper around two kit subcircuits
+======================================== ===========================================================
+
+The ESD device in the input path
+--------------------------------
+
+The kit netlist does not run in ngspice as shipped. Behind the 250 Ω PAD resistor, the input
+buffer's node ``in_h`` is clamped by two gate-grounded ESD nfets, ``Xggnfet1_q0`` (``in_h`` to
+VSSD) and ``Xggnfet6_q0`` (VDDIO_Q to ``in_h``) under ``Xipath_q0/XI120``. Both are instance
+``XI1`` of ``sky130_fd_io__signal_5_sym_hv_local_5term``, a ``sky130_fd_pr__esd_nfet_g5v0d10v5``
+with w = 5.4 µm and l = 0.6 µm. The kit model of that device has one bin, w from 17.495 to
+105 µm, so the first run of the unchanged netlist with the tt header stops with
+
+::
+
+   could not find a valid modelname
+
+on ``m.xpad.xipath_q0.xi120.xggnfet6_q0.xi1``. These two are the only ESD nfets in the pad's
+hierarchy.
+
+We draw the device as the regular ``sky130_fd_pr__nfet_g5v0d10v5`` of the same w and l,
+whose bins cover it. Its gate is at VSSD, so in normal operation it is off and all a timing
+run sees of it is its load on ``in_h``. Note that the kit line gives no drain area or
+perimeter (ad, as, pd and ps stay 0 in the model subcircuit), so there is no junction
+capacitance in either version. The regular nfet keeps the overlap capacitance to the grounded
+gate and the off-state leakage of the same geometry. The other choice a timing engineer could
+defend is to leave the device out, which drops that load. Neither version models snapback in
+an ESD event, which a timing run never reaches.
+
+We measured both with ``python -m ciwirefit.gpiov2 esd tt ss ff``: the whole pad in driver
+mode, a 100 ps ramp on PAD, 20 fF on IN, 2 ps maximum step, delay from PAD's 50% crossing to
+IN's 50% crossing.
+
+====== ====== ================== ============== ============
+Corner Edge   Regular nfet (ps)  Removed (ps)   Difference
+====== ====== ================== ============== ============
+tt     rise   798.16             797.26         −0.90 ps (−0.11%)
+tt     fall   912.77             911.48         −1.29 ps (−0.14%)
+ss     rise   1098.36            1097.17        −1.18 ps (−0.11%)
+ss     fall   1271.10            1270.01        −1.10 ps (−0.09%)
+ff     rise   491.45             490.84         −0.61 ps (−0.12%)
+ff     fall   596.38             595.51         −0.88 ps (−0.15%)
+====== ====== ================== ============== ============
+
+Removing the device makes IN at most 1.3 ps earlier, less than a thirtieth of the bench's
+bound on these delays (5%, which is 25 to 64 ps here). The choice does not move any timing
+figure, and we keep the version that keeps the load.
+
+Every change from the kit netlist is a row of ``CHANGES`` in the module, with the instance,
+its subcircuit, the kit line, the build line and the reason. There is no change other than
+the one above. ``tests/test_gpiov2.py`` compares every line of the build copy with the kit's
+and fails on any difference that is not in that table.
+
+Operating point
+---------------
+
+The pad runs at the corner's core supply and its VDDIO, which are the levels of the kit's
+gpiov2 Liberty for the same corner (``sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib``
+and its ss and ff siblings). Those libraries put VDDA and VSWITCH at VDDIO too, and
+``check_supplies`` reads their ``voltage_map`` before every run and fails on any difference.
+
+=========================== ============== ============== ==============
+Supply                      tt             ss             ff
+=========================== ============== ============== ==============
+VCCD, VCCHIB (vdd)          1.80 V         1.60 V         1.95 V
+VDDIO, VDDIO_Q (vddio)      3.30 V         3.00 V         5.50 V
+VDDA, VSWITCH               vddio          vddio          vddio
+VSSD, VSSIO, VSSIO_Q, VSSA  0              0              0
+=========================== ============== ============== ==============
+
+The mode pins are held by ideal sources at the levels below. Pins whose name ends in _H
+swing to VDDIO, the others to the core supply. As a driver the pad is an input-only pin
+(DM = 001) with its CMOS input buffer on. As a load it is a strong push-pull output
+(DM = 110) with the input buffer off.
+
+================================== ==================== ====================
+Pin                                Driver               Load
+================================== ==================== ====================
+DM[2], DM[1], DM[0]                0, 0, vdd            vdd, vdd, 0
+OE_N                               vdd                  0
+INP_DIS                            0                    vdd
+IB_MODE_SEL, VTRIP_SEL             0                    0
+ENABLE_H, HLD_H_N                  vddio                vddio
+ENABLE_VDDA_H, ENABLE_VSWITCH_H    vddio                vddio
+ENABLE_INP_H                       0                    0
+ENABLE_VDDIO                       vdd                  vdd
+HLD_OVR, SLOW                      0                    0
+ANALOG_EN, ANALOG_SEL, ANALOG_POL  0                    0
+AMUXBUS_A, AMUXBUS_B               0                    0
+PAD                                ramp, 0 to vddio     read
+OUT                                0                    ramp, 0 to vdd
+IN                                 read, 20 fF          open
+IN_H, TIE_HI_ESD, TIE_LO_ESD       open                 open
+PAD_A_NOESD_H, PAD_A_ESD_0_H/1_H   open                 open
+================================== ==================== ====================
+
+``check_mode(mode, corner)`` runs the whole pad with the stimulus held low, high and low
+again for 10 ns each (50 ps maximum step) and fails unless the read pin is below 10% of its
+rail while the stimulus is low and above 90% while it is high. The hold is long because PAD
+follows OUT only about 2.5 ns later at ss. ``python -m ciwirefit.gpiov2 check`` runs both
+modes at the three corners, each session in about 45 s.
+
+============ ===================================== =====================================
+Corner       Driver: IN low, high, low (V)          Load: PAD low, high, low (V)
+============ ===================================== =====================================
+tt           0.000, 1.800, 0.000                   0.000, 3.300, 0.000
+ss           0.000, 1.600, 0.000                   0.000, 3.000, 0.001
+ff           0.000, 1.950, 0.000                   0.000, 5.499, 0.000
+============ ===================================== =====================================
+
+With OE_N high in the load table, PAD floats at 0.95 V whatever OUT does, and with INP_DIS
+high in the driver table IN stays at 0 V. Both make ``check_mode`` fail, and the tests keep
+those two cases.
+
+Reduced blocks
+--------------
+
+IN is driven by the input path alone, and with PAD an ideal source nothing else in the pad
+can reach it. OUT goes to the gates of four transistors: the input inverter of the output
+data level shifter and the first inverter of the amux decoder. The blocks hold exactly
+those subcircuits.
+
+================== =================== ================================================= =======
+Block              Ports               Kit subcircuit (instance in the pad)              Devices
+================== =================== ================================================= =======
+gpiov2_in_block    PAD IN + supplies   ``sky130_fd_io__gpiov2_ipath``                     138
+                                       (``Xipath_q0``)
+gpiov2_out_block   OUT + supplies      ``sky130_fd_io__gpio_dat_ls``                      20 + 134
+                                       (``Xopath_q0/Xopath_q0/Xdatoe_q0/Xdat_ls_q0``),
+                                       ``sky130_fd_io__gpiov2_amux_decoder``
+                                       (``Xamux_q0/XBBM_logic/Xamux_lv_decoder_q0``)
+================== =================== ================================================= =======
+
+The supply ports follow the pad's own order: VCCD VCCHIB VDDA VDDIO VDDIO_Q VSSA VSSD VSSIO
+VSSIO_Q VSWITCH. A block file holds only its wrapper subcircuit, so a deck includes the pad
+hierarchy first and then any blocks it needs, for example
+
+::
+
+   .include build/gpiov2/sky130_fd_io__top_gpiov2.spice
+   .include build/gpiov2/gpiov2_in_block.spice
+   Xgpio pad in vccd vccd vddio vddio vddio 0 0 0 0 vddio gpiov2_in_block
+
+Inside a block, every control input of a kit subcircuit is tied to the supply port its net
+sits at in the block's mode. These are the level-shifted controls from
+``sky130_fd_io__gpiov2_ctl`` (``dm_h_n<2:0>``, ``inp_dis_h_n``, ``ib_mode_sel_h``,
+``vtrip_sel_h_n`` and their partners), the amux switch-driver nets and the analog mode pins.
+Because the ties go to supply ports rather than DC sources, one block file serves every
+corner. Building a block fails if a device on IN (or OUT) lies outside it, if a kit input is
+neither tied nor an output, or if a tie on a signal or supply port differs from the pad's own
+net. The comparison run prints the whole pad's operating point and fails if a tied net is
+more than 10 mV from its supply. Outputs of the kit subcircuits are left unconnected inside
+the block, which unloads the two level-shifter outputs that drive the output latch in the
+pad.
+
+Comparison with the whole pad
+-----------------------------
+
+``python -m ciwirefit.gpiov2 compare tt ss ff`` runs, at each corner, the whole pad and each
+block behind the same stimulus: a 100 ps ramp up, 3 ns high, a 100 ps ramp down and 3 ns low,
+with the corner's sign-off model header and a 2 ps maximum step. For the driver it takes the
+delay from PAD's 50% crossing to IN's 50% crossing with 20 fF on IN, after checking that IN
+has settled on each plateau. For the load it takes the charge that the OUT source delivers
+over each edge, which over a full swing is the pin's effective capacitance times vdd. The
+limit is a tenth of the bench's bound, so the delay must agree within 0.5% or 0.2 ps,
+whichever is larger, and the charge within 0.5%.
+
+====== ========== ====== ============ ============ ============ ===========
+Corner Figure     Edge   Whole pad    Block        Difference   Limit
+====== ========== ====== ============ ============ ============ ===========
+tt     IN delay   rise   798.156 ps   798.157 ps   +0.001 ps    3.99 ps
+tt     IN delay   fall   912.774 ps   912.775 ps   +0.001 ps    4.56 ps
+tt     OUT charge rise   20.1826 fC   20.1825 fC   −0.0001 fC   0.101 fC
+tt     OUT charge fall   20.1666 fC   20.1666 fC   0            0.101 fC
+ss     IN delay   rise   1098.355 ps  1098.363 ps  +0.008 ps    5.49 ps
+ss     IN delay   fall   1271.101 ps  1271.102 ps  +0.001 ps    6.36 ps
+ss     OUT charge rise   17.4135 fC   17.4134 fC   −0.0001 fC   0.087 fC
+ss     OUT charge fall   17.3943 fC   17.3943 fC   0            0.087 fC
+ff     IN delay   rise   491.449 ps   491.452 ps   +0.002 ps    2.46 ps
+ff     IN delay   fall   596.384 ps   596.384 ps   0            2.98 ps
+ff     OUT charge rise   22.3936 fC   22.3937 fC   +0.0001 fC   0.112 fC
+ff     OUT charge fall   22.3691 fC   22.3691 fC   0            0.112 fC
+====== ========== ====== ============ ============ ============ ===========
+
+Each session's wall time, in seconds:
+
+====== =================== =============== ================= ================
+Corner Whole pad, driver   gpiov2_in_block Whole pad, load   gpiov2_out_block
+====== =================== =============== ================= ================
+tt     106.8               5.4             93.9              4.6
+ss     107.9               4.5             107.3             5.3
+ff     119.7               5.5             114.1             5.7
+====== =================== =============== ================= ================
+
+The blocks reproduce the pad to a few femtoseconds, which is the print resolution of
+ngspice's measures, and to a few parts per million of charge. The only differences are the
+glitches that the signal couples onto the control nets of the whole pad and, for OUT, the
+unloaded level-shifter outputs, and neither shows. The OUT charge is an effective 11 fF at
+every corner. Note that the kit's Liberty gives 37 fF for OUT and about 1.16 ns from PAD to
+IN at its smallest slew and 20 fF at tt, against our 11 fF and 0.80 ns, and that the kit
+netlist holds no wiring capacitance.
+
+The run times were taken on an otherwise idle machine, one ngspice process on one thread. A
+whole-pad session spends about 35 s expanding the model subcircuits of its 1258 devices
+before it simulates anything, and about 25 ms per time point after that, so a block is
+about twenty times cheaper.
+
+Sign-off
+--------
+
+The comparison runs inside signoff as the bench ``gpiov2_blocks`` (``python -m ciwirefit.gpiov2 bench``), with
+the sign-off header and netlist of each corner. Its rows ``gpiov2_in_block_delay_rise`` and ``_fall`` and
+``gpiov2_out_block_charge_rise`` and ``_fall`` hold each difference as a share of its limit, at most 1, at
+every corner, so CI fails if a block stops standing for the pad. The held-out benches reach the pad
+through ``build/gpiov2/gpiov2_bench.spice``, the pad hierarchy followed by both blocks, which the sign-off
+configuration names as the pad's netlist.
+
+Tests
+-----
+
+``tests/test_gpiov2.py`` holds 27 quick tests (under 2 s in all) of the reader, the build
+copy, the tables, the blocks and the limits, and three simulations at tt:
+
+================================================= ==========
+Test                                              Time
+================================================= ==========
+the unchanged kit netlist stops ngspice           1.5 s
+both modes hold the pad                           97 s
+OE_N reversed and INP_DIS high fail check_mode    86 s
+================================================= ==========
