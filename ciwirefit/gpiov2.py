@@ -2,13 +2,11 @@
 
 import os
 import re
-import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, runs
+from . import kit, runs, spice
 
 TOP = "sky130_fd_io__top_gpiov2"
 KIT_NETLIST = ("libs.ref", "sky130_fd_io", "spice", "sky130_fd_io.spice")
@@ -382,8 +380,7 @@ def pin_plan(mode, corner, ports, modes=None):
 
 
 def liberty_name(corner):
-    temp = f"n{abs(corner.temp):02.0f}" if corner.temp < 0 else f"{corner.temp:03.0f}"
-    return (f"{TOP}_{corner.process}_{corner.process}_{temp}C_"
+    return (f"{TOP}_{corner.process}_{corner.process}_{kit.temperature_label(corner)}_"
             f"{corner.vdd:.2f}_{corner.vddio:.2f}".replace(".", "v") + ".lib")
 
 
@@ -569,8 +566,6 @@ LOAD_F = 20e-15
 SETTLE_SHARE = 0.02
 EDGES = ("rise", "fall")
 PAD_INSTANCE = "xpad"
-ERRORS = ("Timestep too small", "simulation(s) aborted", "could not find a valid modelname", "Unknown parameter",
-          "no such device", "Error on line", "unknown subckt", "singular matrix")
 
 
 def node(pin):
@@ -657,26 +652,10 @@ def deck(title, corner, includes, instance, plan, mode, max_step, read=True, pri
 
 def run_ngspice(path):
     """One batch ngspice session on one thread; its output and wall time."""
-    path = Path(path)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    began = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, env=environment,
-                                capture_output=True, text=True, timeout=SESSION_LIMIT_S)
-    except FileNotFoundError:
-        raise Gpiov2Error("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise Gpiov2Error(f"ngspice did not finish {path} in {SESSION_LIMIT_S} s") from None
-    seconds = time.monotonic() - began
-    output = result.stdout + result.stderr
-    log = path.with_suffix(".log")
-    log.write_text(output)
-    for pattern in ERRORS:
-        if pattern.lower() in output.lower():
-            raise Gpiov2Error(f"ngspice reported '{pattern}' on {path}; see {log}")
-    if result.returncode != 0:
-        raise Gpiov2Error(f"ngspice exited {result.returncode} on {path}; see {log}")
-    return output, seconds
+        return spice.run(path, limit_s=SESSION_LIMIT_S)
+    except spice.SpiceError as error:
+        raise Gpiov2Error(str(error)) from None
 
 
 VALUE = re.compile(r"^\s*([\w.<>\[\]#]+)\s*=\s*([-+0-9.eE]+)(\s|$)")
@@ -863,10 +842,14 @@ def sign_off_bench():
         if missing:
             raise Gpiov2Error(f"{', '.join(missing)} not set; this runs inside signoff")
         corner = kit.corner(os.environ["SIGNOFF_CORNER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        # the sign-off netlist includes the pad's file, and the reader needs the subcircuits themselves
+        netlist = folder / "netlist.spice"
+        netlist.write_text(kit.netlist_text(os.environ["SIGNOFF_NETLIST"]))
         paths = {"pad": netlist, "header": Path(os.environ["SIGNOFF_HEADER"])}
         paths.update({name: netlist for name in BLOCKS})
-        result = compare(corner, Path(os.environ["SIGNOFF_DIR"]), paths)
+        result = compare(corner, folder, paths)
     except (Gpiov2Error, kit.KitError) as error:
         print(f"gpiov2 bench: {error}", file=sys.stderr)
         return 1

@@ -79,6 +79,33 @@ def min_width_um(name, tech=None):
     return found[0] / 1000.0
 
 
+# netlists
+
+INCLUDE_DEPTH = 8
+
+
+def netlist_text(path, depth=0):
+    """A SPICE netlist with its .include lines replaced by the files they name."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"netlist missing: {path}")
+    if depth > INCLUDE_DEPTH:
+        raise KitError(f"{path}: includes nest deeper than {INCLUDE_DEPTH}")
+    lines = []
+    for raw in path.read_text(errors="replace").splitlines():
+        words = raw.split(None, 1)
+        if words and words[0].lower() == ".include":
+            if len(words) < 2:
+                raise KitError(f"{path}: .include without a file")
+            target = Path(words[1].strip().strip("'\""))
+            if not target.is_absolute():
+                target = path.parent / target
+            lines.append(netlist_text(target, depth + 1))
+        else:
+            lines.append(raw)
+    return "\n".join(lines) + "\n"
+
+
 # corners
 
 @dataclass(frozen=True)
@@ -205,9 +232,13 @@ THRESHOLD_KEYS = (
 )
 
 
+def temperature_label(corner):
+    """The temperature as the kit writes it in Liberty names (025C, 100C, n40C)."""
+    return (f"n{abs(corner.temp):02.0f}" if corner.temp < 0 else f"{corner.temp:03.0f}") + "C"
+
+
 def liberty_name(corner, library="sky130_fd_sc_hd"):
-    temp = f"n{abs(corner.temp):02.0f}" if corner.temp < 0 else f"{corner.temp:03.0f}"
-    return f"{library}__{corner.process}_{temp}C_{corner.vdd:.2f}".replace(".", "v") + ".lib"
+    return f"{library}__{corner.process}_{temperature_label(corner)}_{corner.vdd:.2f}".replace(".", "v") + ".lib"
 
 
 def liberty_path(corner, library="sky130_fd_sc_hd"):

@@ -1,16 +1,13 @@
 """Measure stage: an ngspice AC sweep of one structure, read back as S and Y."""
 
-import os
 import re
-import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
-from . import kit
+from . import kit, spice
 from .kit import ROOT
 
 DECK = ROOT / "decks" / "ac.sp"
@@ -68,32 +65,10 @@ def write_deck(netlist_path, subckt_name, corner, deck_path):
 
 def run_ngspice(deck_path, raw_path, log_path=None):
     """Run one batch ngspice job on one thread and return its wall time in seconds."""
-    deck_path = Path(deck_path)
-    raw_path = Path(raw_path)
-    log_path = Path(log_path) if log_path else deck_path.with_suffix(".log")
-
-    # a raw file left from an earlier run must never be read as this one's
-    raw_path.unlink(missing_ok=True)
-
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    command = ["ngspice", "-b", "-r", str(raw_path.resolve()), str(deck_path.resolve())]
-    start = time.perf_counter()
     try:
-        result = subprocess.run(command, cwd=deck_path.parent, env=env, capture_output=True,
-                                text=True, errors="replace", timeout=HANG_GUARD_S)
-    except FileNotFoundError:
-        raise MeasureError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice did not finish {deck_path} within {HANG_GUARD_S} s") from None
-    seconds = time.perf_counter() - start
-
-    output = result.stdout + result.stderr
-    log_path.write_text(output)
-    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or errors:
-        detail = "; ".join(errors[:3]) or (output.strip().splitlines() or ["no output"])[-1]
-        raise MeasureError(f"ngspice failed on {deck_path} (exit {result.returncode}): {detail}; "
-                           f"log in {log_path}")
+        _, seconds = spice.run(deck_path, log_path, raw_path, HANG_GUARD_S, error_lines=True)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
     return seconds
 
 

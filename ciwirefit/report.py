@@ -199,6 +199,11 @@ def timing_section(corners):
                           "model slew error (%)", "share of bound", "lumped-C delay error (%)", "wire share (%)",
                           "lumped C passes", "no wire passes"], body))
         out.append("")
+        small = [f"{driver} → {load} {edge}" for _, driver, load, edge, count, *rest in body
+                 if rest[-1] == f"{count} of {count}"]
+        out.append(f"At {corner}, the wire moves the delay by less than the bound on every line of "
+                   + (", ".join(small) if small else "no path") + ", so there a model with no wire would pass too.")
+        out.append("")
     return out, misses
 
 

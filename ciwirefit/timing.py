@@ -7,15 +7,13 @@ load pin, both with the thresholds of the corner's kit Liberty header.
 """
 
 import csv
-import math
 import os
 import re
 import string
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import emit, geometry, gpiov2, kit, runs, twopi
+from . import emit, geometry, gpiov2, kit, runs, spice, twopi
 
 DECK = kit.ROOT / "decks" / "timing.sp"
 COPIES = ("dense", "model", "lumped", "nowire")
@@ -90,12 +88,13 @@ class TimingError(RuntimeError):
 # netlists
 
 def read_ports(netlist):
-    path = Path(netlist)
-    if not path.is_file():
-        raise TimingError(f"cell netlist missing: {path}")
+    try:
+        text = kit.netlist_text(netlist)
+    except kit.KitError as error:
+        raise TimingError(f"cell netlist: {error}") from None
     ports = {}
     current = None
-    for raw in path.read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.strip()
         if line.lower().startswith(".subckt"):
             words = line.split()
@@ -366,22 +365,10 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
 # run and parse
 
 def run_ngspice(deck_path, log_path):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, env=environment,
-                                capture_output=True, text=True, timeout=SESSION_LIMIT_S)
-    except FileNotFoundError:
-        raise TimingError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TimingError(f"ngspice session did not end: {deck_path}") from None
-    output = result.stdout + result.stderr
-    Path(log_path).write_text(output)
-    if result.returncode != 0:
-        raise TimingError(f"ngspice exited {result.returncode} on {deck_path}; see {log_path}")
-    for pattern in ("Timestep too small", "simulation(s) aborted", "could not find a valid modelname",
-                    "Unknown parameter", "no such device", "Error on line", "unknown subckt"):
-        if pattern.lower() in output.lower():
-            raise TimingError(f"ngspice reported '{pattern}' on {deck_path}; see {log_path}")
+        output, _ = spice.run(deck_path, log_path, limit_s=SESSION_LIMIT_S)
+    except spice.SpiceError as error:
+        raise TimingError(str(error)) from None
     return output
 
 
@@ -460,12 +447,12 @@ def run(path, setup, lines, dc_lines=()):
     """Simulate every line, growing a line's window until its dense copy settles well inside it."""
     windows = [dict(DRIVERS[path.driver].window).get(setup.corner.process, WINDOW_S)] * len(lines)
     setup.workdir.mkdir(parents=True, exist_ok=True)
-    todo = list(range(len(lines)))
+    remaining = list(range(len(lines)))
     done = {}
     dc_rows = None
     for attempt in range(WINDOW_TRIES):
-        group = [lines[index] for index in todo]
-        group_windows = [windows[index] for index in todo]
+        group = [lines[index] for index in remaining]
+        group_windows = [windows[index] for index in remaining]
         group_dc = dc_lines if attempt == 0 else ()
         deck = setup.workdir / f"{path.bench}.{attempt}.sp"
         deck.write_text(build_deck(path, setup, group, group_windows, group_dc))
@@ -477,7 +464,7 @@ def run(path, setup, lines, dc_lines=()):
         if attempt == 0:
             dc_rows = collect_dc(dc_lines, measured)
         short = []
-        for position, index in enumerate(todo):
+        for position, index in enumerate(remaining):
             settles = [measured[tag(position, edge, "dense", "upper" if edge == "rise" else "lower")] for edge in EDGES]
             last_try = attempt == WINDOW_TRIES - 1
             if not last_try and any(value is None or value > windows[index] * SETTLE_SHARE for value in settles):
@@ -488,7 +475,7 @@ def run(path, setup, lines, dc_lines=()):
             break
         for index in short:
             windows[index] *= WINDOW_GROWTH
-        todo = short
+        remaining = short
     return [result for index in range(len(lines)) for result in done[index]], dc_rows
 
 

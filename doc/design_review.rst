@@ -45,8 +45,8 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 7
      - The mm fault runs for hours because the stop time follows the slowest copy, and 72 gpiov2 copies need 37 GB.
      - high
-     - The window follows the dense copy, and a model copy that has not crossed is a miss. The gpiov2 blocks are not built yet.
-     - tests/test_timing.py (a model with 1000 times the resistance misses); the width_in_mm fault
+     - The window follows the dense copy, and a model copy that has not crossed is a miss. The gpiov2 benches simulate the input-path block (138 devices) or the blocks that OUT reaches (154 devices), each compared with the whole pad at every corner and edge.
+     - tests/test_timing.py (a model with 1000 times the resistance misses); the width_in_mm fault; rows gpiov2_in_block_delay_* and gpiov2_out_block_charge_*
    * - 8
      - Held-out timing runs four times and breaks the CI limit.
      - high
@@ -97,3 +97,14 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - high
      - A withdrawn class has a row ``plan:withdrawn:<layer>_<corner>`` in signoff/pending with its measured error. ``ciwirefit model`` refuses it, and the bench measures its lines but keeps them out of the gated figures.
      - tests/test_withdrawn.py
+   * - 18
+     - The kit's gpiov2 netlist stops ngspice, because two gate-grounded ESD nfets in the input path (w = 5.4 µm) lie below the only model bin (17.495 µm and up).
+     - high
+     - The build copy draws them as the regular nfet_g5v0d10v5 of the same size, and doc/gpiov2.rst gives the effect of leaving them out instead (at most 1.3 ps of IN delay).
+     - tests/test_gpiov2.py (the unchanged netlist fails, the build differs from the kit only in the change table)
+   * - 19
+     - With the cells' 2 ns window rule grown to 6 ns and 2 ps steps, one pad-driver bench took 8.5 minutes per corner on one core, so the seven pad-driver benches alone would take three core-hours.
+     - high
+     - The pad's first window follows the corner (1.6 to 2.5 ns), its 60 to 120 ps edges are stepped at 5 ps, and a copy counts as settled at three quarters of the window. One bench now takes 70 to 85 s per corner.
+     - measured CI time in the closing note
+

@@ -236,3 +236,21 @@ def test_includes_unknown_kit(monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(kit.KitError, match="nokit"):
         kit.corner_includes(kit.corner("tt"), wires_only=True)
+
+
+def test_netlist_text_follows_includes(tmp_path):
+    (tmp_path / "inner").mkdir()
+    (tmp_path / "inner" / "cell.spice").write_text(".subckt cell a b\nR1 a b 1\n.ends cell\n")
+    (tmp_path / "middle.spice").write_text('.include "inner/cell.spice"\n')
+    (tmp_path / "top.spice").write_text(f".include {tmp_path / 'middle.spice'}\n* top\n")
+    text = kit.netlist_text(tmp_path / "top.spice")
+    assert ".subckt cell a b" in text and "* top" in text and ".include" not in text
+
+
+def test_netlist_text_fails_on_a_missing_or_looping_include(tmp_path):
+    (tmp_path / "top.spice").write_text(".include gone.spice\n")
+    with pytest.raises(kit.KitError, match="netlist missing"):
+        kit.netlist_text(tmp_path / "top.spice")
+    (tmp_path / "loop.spice").write_text(".include loop.spice\n")
+    with pytest.raises(kit.KitError, match="nest deeper"):
+        kit.netlist_text(tmp_path / "loop.spice")

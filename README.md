@@ -6,7 +6,7 @@ ciwirefit builds a scalable two-section (two-Π) model of straight top-metal lin
 python3 -m ciwirefit model --layer met5 --length 700 --width 2 --corner tt
 ```
 
-The models are proved in transient runs with the kit's transistor netlists at both ends, against the dense extracted net, on lines that no fit has seen. The design is in doc/, starting with doc/flow.rst.
+The models are proved in transient runs with the kit's transistor netlists at both ends, against the dense extracted net, on lines that no fit has seen. The drivers and loads are sky130_fd_sc_hd cells and the sky130_fd_io__top_gpiov2 pad, which the flow takes from the kit's netlist through a build copy (doc/gpiov2.rst). The design is in doc/, starting with doc/flow.rst.
 
 ## Set up and run
 
@@ -15,7 +15,7 @@ Both commands work from the root of a fresh clone. They make a Python virtual en
 | Command | What it does |
 |---|---|
 | `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes reports/report.md |
-| `tools/check` | prints signoff/pending, runs the unit tests, builds the sample, compares the built coefficients with models/, runs `signoff run signoff/ciwirefit.toml` whole and writes the report |
+| `tools/check` | prints signoff/pending, runs the unit tests, builds met4 and met5 at tt, ss and ff, compares the built coefficients with models/, builds the gpiov2 pad netlist, runs `signoff run signoff/ciwirefit.toml` whole and writes the report |
 
 `tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times. `.venv/bin/python tools/benchmark.py` measures model emission against re-characterisation and the two-Π path against the dense one, and the report shows the ratios.
 
