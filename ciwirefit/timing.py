@@ -58,14 +58,15 @@ PAD_SUPPLIES = tuple((port, {"vdd": "vpwr", "vddio": "vio", "0": "0"}[gpiov2.SUP
                      for port in gpiov2.BLOCK_SUPPLIES)
 PAD = "sky130_fd_io__top_gpiov2"
 
+# First windows per corner, about 1.5 times the latest dense settling of the CI sample (the last
+# slew threshold at the load pin), so that most lines run once. A line that needs more grows.
 DRIVERS = {
-    "sky130_fd_sc_hd__buf_8": DriverCell("A", "X"),
-    "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X"),
-    "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X"),
-    # PAD to IN takes 0.5 to 1.4 ns through the input buffer, so the first window follows the corner.
-    # Its edges are 60 to 120 ps, which 5 ps steps sample as finely as 2 ps steps do the cells'.
+    "sky130_fd_sc_hd__buf_8": DriverCell("A", "X", window=(("tt", 0.7e-9), ("ss", 1.0e-9), ("ff", 0.6e-9))),
+    "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X", window=(("tt", 1.0e-9), ("ss", 1.6e-9), ("ff", 0.9e-9))),
+    "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X", window=(("tt", 3.5e-9), ("ss", 5.4e-9), ("ff", 2.7e-9))),
+    # The pad's edges are 60 to 120 ps, which 5 ps steps sample as finely as 2 ps steps do the cells'.
     PAD: DriverCell("PAD", "IN", subckt="gpiov2_in_block", swing="vddio", supplies=PAD_SUPPLIES,
-                    window=(("tt", 2e-9), ("ss", 2.5e-9), ("ff", 1.6e-9)), max_step=5e-12),
+                    window=(("tt", 1.7e-9), ("ss", 2.2e-9), ("ff", 1.2e-9)), max_step=5e-12),
 }
 
 # side inputs that sensitise each load pin (the pin under test passes to the output)

@@ -264,7 +264,7 @@ def test_dc_figures_pick_the_worst_in_both_orders():
 
 
 def test_a_short_window_grows_until_the_dense_copy_settles(setup, monkeypatch):
-    monkeypatch.setattr(timing, "WINDOW_S", 2e-10)
+    monkeypatch.setitem(timing.DRIVERS, PATH.driver, timing.DriverCell("A", "X", window=(("tt", 2e-10),)))
     results, _ = timing.run(PATH, setup, bench_lines())
     assert [result.stop for result in results] == pytest.approx([8e-10, 8e-10])
     monkeypatch.undo()
