@@ -264,6 +264,10 @@ def write(layers, corners, plots=True, path=REPORT):
            f"Layers {', '.join(layers)}, corners {', '.join(corners)}. The Y-fit histograms as pictures are "
            "reports/yfit_*.png, which are not committed.", "",
            "## Fits", ""]
+    other = kit.ROOT / "reports" / "heldout_all.md"
+    if other.is_file() and Path(path).resolve() != other.resolve():
+        out[4:4] = [f"reports/heldout_all.md is the report of a run over the whole held-out set "
+                    f"(`signoff run signoff/{SIGNOFF}.toml -D heldout=all`).", ""]
     for corner in corners:
         for layer in layers:
             out += fit_section(layer, corner, plots)

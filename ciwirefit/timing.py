@@ -63,8 +63,11 @@ PAD = "sky130_fd_io__top_gpiov2"
 DRIVERS = {
     "sky130_fd_sc_hd__buf_8": DriverCell("A", "X", window=(("tt", 0.7e-9), ("ss", 1.0e-9), ("ff", 0.6e-9))),
     "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X", window=(("tt", 1.0e-9), ("ss", 1.6e-9), ("ff", 0.9e-9))),
-    "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X", window=(("tt", 3.5e-9), ("ss", 5.4e-9), ("ff", 2.7e-9))),
-    # The pad's edges are 60 to 120 ps, which 5 ps steps sample as finely as 2 ps steps do the cells'.
+    # its slews at the load are 54 ps and up on the CI sample, so 5 ps steps sample them as 2 ps do buf_8's
+    "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X", window=(("tt", 3.5e-9), ("ss", 5.4e-9), ("ff", 2.7e-9)),
+                                                 max_step=5e-12),
+    # The pad runs at 5 ps steps to fit the CI time. On met5 150 x 15 um at ff (a 27 ps slew at the load)
+    # they read the slew 0.9% and the delay 0.05% above 1 ps steps, and the model's error not at all.
     PAD: DriverCell("PAD", "IN", subckt="gpiov2_in_block", swing="vddio", supplies=PAD_SUPPLIES,
                     window=(("tt", 1.7e-9), ("ss", 2.2e-9), ("ff", 1.2e-9)), max_step=5e-12),
 }

@@ -31,8 +31,8 @@ def benches():
         name = timing.Path_(driver, load, pin).bench
         dc = " --dc" if (driver, load, pin) == DC_BENCH else ""
         cells = [driver] if driver == load else [driver, load]
-        # the pad's input block is the slow one, 70 to 85 s a corner on one idle core
-        minutes = 10 if driver == timing.PAD else 5
+        # a bench with the pad at either end took 2 to 5 minutes a corner on a loaded core
+        minutes = 15 if timing.PAD in (driver, load) else 5
         out += ["[[bench]]",
                 f'name = "{name}"',
                 f'command = "python3 -m ciwirefit time --driver {driver} --load {load} --pin {pin} '
