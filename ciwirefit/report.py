@@ -199,10 +199,18 @@ def timing_section(corners):
                           "model slew error (%)", "share of bound", "lumped-C delay error (%)", "wire share (%)",
                           "lumped C passes", "no wire passes"], body))
         out.append("")
-        small = [f"{driver} → {load} {edge}" for _, driver, load, edge, count, *rest in body
-                 if rest[-1] == f"{count} of {count}"]
-        out.append(f"At {corner}, the wire moves the delay by less than the bound on every line of "
-                   + (", ".join(small) if small else "no path") + ", so there a model with no wire would pass too.")
+        passing = {}
+        for (driver, load, edge), group in groups.items():
+            names = tuple(sorted(row["line"] for row in group if abs(float(row["wire_delay_ps"])) * 1e-12
+                                 <= timing_bound(float(row["dense_delay_ps"]) * 1e-12)))
+            if names:
+                passing.setdefault(names, []).append(f"{driver} → {load} {edge}")
+        if not passing:
+            out.append(f"At {corner}, the wire moves the delay by more than the bound on every line of every path, "
+                       "so a model with no wire would miss everywhere.")
+        for names, paths in passing.items():
+            out.append(f"At {corner}, the wire moves the delay by less than the bound on {', '.join(names)} for "
+                       f"{', '.join(paths)}, so there a model with no wire would pass too.")
         out.append("")
     return out, misses
 
