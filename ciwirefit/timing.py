@@ -29,7 +29,8 @@ DC_CURRENT_A = 1e-3
 SESSION_LIMIT_S = 1800
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-SUPPLY_NODES = {"vpwr": "vdd", "vio": "vddio"}
+# deck nodes of the supply levels
+LEVEL_NODES = {"vdd": "vpwr", "vddio": "vio", "0": "0"}
 
 
 @dataclass(frozen=True)
@@ -54,7 +55,7 @@ class LoadPin:
 
 
 # the pad's blocks take its supplies at the levels of the operating point table
-PAD_SUPPLIES = tuple((port, {"vdd": "vpwr", "vddio": "vio", "0": "0"}[gpiov2.SUPPLIES[port]])
+PAD_SUPPLIES = tuple((port, LEVEL_NODES[gpiov2.SUPPLIES[port]])
                      for port in gpiov2.BLOCK_SUPPLIES)
 PAD = "sky130_fd_io__top_gpiov2"
 

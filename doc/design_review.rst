@@ -105,6 +105,6 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 19
      - With the cells' 2 ns window rule grown to 6 ns and 2 ps steps, one pad-driver bench took 8.5 minutes per corner on one core, so the seven pad-driver benches alone would take three core-hours.
      - high
-     - Every driver's first window follows the corner and the measured settling of the CI sample (1.2 to 2.2 ns for the pad), the pad and dlygate4sd3_1 paths are stepped at 5 ps, and a copy counts as settled at three quarters of the window. gpiov2 into mux2_1 A0 now takes 69 s at tt and 82 s at ss on an idle core.
+     - Every driver's first window follows the corner and the measured settling of the CI sample (1.2 to 2.2 ns for the pad), the pad and dlygate4sd3_1 paths are stepped at 5 ps, and a copy counts as settled at three quarters of the window. gpiov2 into mux2_1 A0 took 69 s at tt and 82 s at ss when run alone on an idle core during this change, and the seven pad-driver benches took 486, 1233 and 388 s at tt, ss and ff in the 2-core CI run of the same commit.
      - measured CI time in the closing note
 

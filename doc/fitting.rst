@@ -54,7 +54,7 @@ that ends on its lower bound must stay below the resolution threshold, even on t
 short met5 lines that have the smallest Rs. If Rs or Cox ends on a bound, the line lies
 outside the search box and the fit stops with an error.
 
-A fit with every element free takes 0.2 to 0.35 s of one core, and a fit with only Rs and
+On the synthetic lines of tests/test_fit.py, a fit with every element free takes 0.2 to 0.35 s of one core, and a fit with only Rs and
 Cox free takes about 0.07 s, so one line costs well under a second.
 
 Pins
