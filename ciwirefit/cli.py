@@ -7,12 +7,23 @@ import time
 from . import geometry, kit
 
 
+def job_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"must be a positive count, not {text!r}")
+    return count
+
+
 def selection_arguments(parser):
     parser.add_argument("--layers", nargs="+", default=["met5"], choices=sorted(kit.LAYERS))
     parser.add_argument("--corners", nargs="+", default=["tt"])
     parser.add_argument("--heldout", default="ci", choices=["ci", "all", "none"],
                         help="held-out lines drawn and extracted beside the training grid")
-    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: every core)")
+    parser.add_argument("--jobs", type=job_count, default=None,
+                        help="worker processes (default: the cores this process may run on)")
 
 
 def parser():
@@ -50,9 +61,10 @@ def parser():
     command.add_argument("--netlist")
     command.add_argument("--workdir")
 
-    command = commands.add_parser("report", help="write reports/report.md from the build and sign-off")
+    command = commands.add_parser("report", help="write the report of the build and its sign-off (build/report.md)")
     command.add_argument("--layers", nargs="+", default=["met5"])
     command.add_argument("--corners", nargs="+", default=["tt"])
+    command.add_argument("--output", help="report file, for example reports/report.md for the committed one")
 
     command = commands.add_parser("compare", help="compare the built coefficients with the committed ones")
     command.add_argument("--layers", nargs="+", default=["met5"])
@@ -82,7 +94,7 @@ def main(argv=None):
             return pending.main()
         if command == "report":
             from . import report
-            print(report.write(arguments.layers, arguments.corners))
+            print(report.write(arguments.layers, arguments.corners, path=arguments.output))
             return 0
         if command == "compare":
             from . import pipeline
@@ -95,7 +107,8 @@ def main(argv=None):
             stages = (command,)
         started = time.monotonic()
         pipeline.run(stages, arguments.layers, arguments.corners, arguments.heldout,
-                     install=getattr(arguments, "install", False), count=arguments.jobs)
+                     install=getattr(arguments, "install", False), count=arguments.jobs,
+                     command=" ".join(["ciwirefit", *(sys.argv[1:] if argv is None else argv)]))
         if command == "run" and not arguments.no_report:
             from . import report
             print(report.write(arguments.layers, arguments.corners))

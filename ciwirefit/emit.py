@@ -13,9 +13,23 @@ class EmitError(RuntimeError):
 
 def pieces(length):
     """A line past the longest training length is split into equal pieces inside the range."""
-    if length <= 0:
-        raise EmitError(f"length {length:g} um is not positive")
+    if not scale.is_number(length) or length <= 0:
+        raise EmitError(f"length {length!r} um is not a positive finite number")
     return max(1, math.ceil(length / geometry.MAX_SECTION_UM - 1e-9))
+
+
+def check_query(layer, length, width):
+    """Refuse what no one can draw: a length or width that is not a positive number, or a width below the rule."""
+    for what, value in (("length", length), ("width", width)):
+        if not scale.is_number(value) or value <= 0:
+            raise EmitError(f"{what} {value!r} um is not a positive finite number")
+    try:
+        minimum = kit.min_width_um(layer)
+    except kit.KitError as error:
+        raise EmitError(str(error)) from None
+    if width < minimum:
+        raise EmitError(f"width {width:g} um is below the {layer} minimum of {minimum:g} um "
+                        f"(rule {kit.layer(layer).rule} in {kit.magic_tech().name})")
 
 
 def withdrawn(pending=None):
@@ -47,7 +61,13 @@ def coefficients(layer, corner, allow_withdrawn=False):
         path = runs.coefficients_path(layer, corner)
     if not path.is_file():
         raise EmitError(f"no model for {layer} at {corner}: {path} is missing")
-    return scale.read(path)
+    return check_class(scale.read(path), layer, corner, path)
+
+
+def check_class(table, layer, corner, source="the coefficient table"):
+    if (table["layer"], table["corner"]) != (layer, corner):
+        raise EmitError(f"{source} holds the {table['layer']} model at {table['corner']}, not {layer} at {corner}")
+    return table
 
 
 def range_flags(table, length, width):
@@ -61,7 +81,10 @@ def range_flags(table, length, width):
 
 
 def elements(layer, length, width, corner, table=None, allow_withdrawn=False):
-    table = table or coefficients(layer, corner, allow_withdrawn)
+    check_query(layer, length, width)
+    if table is None:
+        table = coefficients(layer, corner, allow_withdrawn)
+    check_class(table, layer, corner)
     count = pieces(length)
     piece = length / count
     try:

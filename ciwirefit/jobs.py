@@ -25,7 +25,12 @@ def workers():
         if not value.isdigit() or int(value) < 1:
             raise JobError(f"CIWIREFIT_JOBS must be a positive count, not {value!r}")
         return int(value)
-    return os.cpu_count() or 1
+    return usable_cores()
+
+
+def usable_cores():
+    """Cores this process may run on, which taskset and cpusets narrow, not the machine's count."""
+    return len(os.sched_getaffinity(0))
 
 
 def _call(job):
@@ -39,9 +44,12 @@ def _call(job):
 def run(jobs, label="jobs", count=None):
     """Run every job; raise once all have ended if any failed, naming each one."""
     jobs = list(jobs)
+    if count is None:
+        count = workers()
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise JobError(f"the worker count must be a positive integer, not {count!r}")
     if not jobs:
         return {}
-    count = count or workers()
     results = {}
     failures = []
     if count == 1:

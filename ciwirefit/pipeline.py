@@ -1,9 +1,11 @@
 """The build stages from Draw to Scale, each a flat list of jobs over run folders."""
 
-import json
+import os
 import shutil
 import sys
 import time
+
+import numpy as np
 
 from . import (deembed, densify, draw, extract, fit, geometry, jobs, kit, measure, runs, scale)
 
@@ -96,8 +98,14 @@ def scale_layer(corner, layer, lines, install):
 
 # driver
 
-def run(stages, layers, corners, heldout="ci", install=False, count=None):
+def run(stages, layers, corners, heldout="ci", install=False, count=None, command=None):
     plan = selection(layers, corners, heldout)
+    if count is None:
+        count = jobs.workers()
+    # tools/main and tools/check keep one log for their whole run, and a stage run by hand starts its own
+    if "CIWIREFIT_RUN" not in os.environ:
+        runs.begin_run(command or f"pipeline.run({', '.join(stages)})", jobs.usable_cores())
+    selected = f"{count} workers, layers {' '.join(layers)}, corners {' '.join(corners)}, held-out {heldout}"
     times = {}
     for stage in stages:
         if stage not in STAGES:
@@ -122,19 +130,19 @@ def run(stages, layers, corners, heldout="ci", install=False, count=None):
                 work.append(jobs.Job(f"scale {corner} {layer}", scale_layer, (corner, layer, training, install)))
         jobs.run(work, label=stage, count=count)
         times[stage] = time.monotonic() - started
+        runs.log_step("stage", stage, times[stage], selected)
         print(f"{stage}: {times[stage]:.1f} s", file=sys.stderr)
-    record = runs.build_root() / "times.json"
-    record.parent.mkdir(parents=True, exist_ok=True)
-    command = "ciwirefit " + " ".join(sys.argv[1:]) if sys.argv and sys.argv[0].endswith(("ciwirefit", "__main__.py")) \
-        else f"pipeline.run({', '.join(stages)})"
-    record.write_text(json.dumps({
-        "command": command, "workers": count or jobs.workers(),
-        "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "stages": times}, indent=1) + "\n")
     return times
 
 
 def compare_installed(layers, corners, tolerance=1e-6):
-    """The coefficients under models/ must equal the ones just built, to a relative tolerance."""
+    """The models under models/ must give the element values of the ones just built, to a relative tolerance.
+
+    Element values are compared on the dense grid of the training box, not the coefficients, because the
+    resistance form has nearly flat directions (the width offset h against the l/W**2 and l/W**3 terms).
+    The committed met4 tt model and a clean-clone build of the same commit have h of 6.0e-5 and 7.7e-5 um
+    and element values within 1e-10 of each other.
+    """
     failures = []
     for corner in corners:
         for layer in layers:
@@ -148,13 +156,22 @@ def compare_installed(layers, corners, tolerance=1e-6):
             if set(new["forms"]) != set(old["forms"]) or new["pins"]["pinned"] != old["pins"]["pinned"]:
                 failures.append(f"{layer} {corner}: pins or forms differ from {committed}")
                 continue
-            for element, form in new["forms"].items():
-                for name, value in form["coefficients"].items():
-                    other = old["forms"][element]["coefficients"][name]
-                    if abs(value - other) > tolerance * max(abs(value), abs(other), 1e-300):
-                        failures.append(f"{layer} {corner}: {element} coefficient {name} is {value:.9g} built "
-                                        f"and {other:.9g} committed")
-            print(f"compare: {layer} {corner}: {len(new['forms'])} forms checked", file=sys.stderr)
+            if new["training_box"] != old["training_box"]:
+                failures.append(f"{layer} {corner}: training box {new['training_box']} built and "
+                                f"{old['training_box']} committed")
+                continue
+            length, width = scale.dense_grid(new["training_box"], geometry.training(layer))
+            for element in new["forms"]:
+                built_value = scale.form_value(element, new["forms"][element]["coefficients"], length, width)
+                committed_value = scale.form_value(element, old["forms"][element]["coefficients"], length, width)
+                difference = np.abs(built_value / committed_value - 1.0)
+                worst = int(np.argmax(np.where(np.isfinite(difference), difference, np.inf)))
+                if not difference.flat[worst] <= tolerance:
+                    failures.append(f"{layer} {corner}: {element} is {built_value.flat[worst]:.9g} built and "
+                                    f"{committed_value.flat[worst]:.9g} committed at l = {length.flat[worst]:g} um, "
+                                    f"W = {width.flat[worst]:g} um")
+            print(f"compare: {layer} {corner}: {len(new['forms'])} forms checked on "
+                  f"{length.size} points", file=sys.stderr)
     for failure in failures:
         print(f"compare: {failure}", file=sys.stderr)
     if failures:

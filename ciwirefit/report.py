@@ -10,9 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, geometry, kit, runs, scale
+from . import fit, geometry, jobs, kit, runs, scale
 
-REPORT = kit.ROOT / "reports" / "report.md"
 SIGNOFF = "ciwirefit"
 BINS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2, 3e-2, 1e-1, np.inf)
 
@@ -51,7 +50,7 @@ def bin_names():
     return names
 
 
-def fit_section(layer, corner, plots):
+def fit_section(layer, corner, plots, folder):
     lines = geometry.training(layer)
     results = {line.name: fit.read_result(fit.result_path(corner, line)) for line in lines}
     pins = fit.read_pins(fit.pins_path(layer, corner))
@@ -88,11 +87,11 @@ def fit_section(layer, corner, plots):
     out.append("")
 
     if plots:
-        plot_errors(results, layer, corner)
+        plot_errors(results, layer, corner, folder)
     return out
 
 
-def plot_errors(results, layer, corner):
+def plot_errors(results, layer, corner, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -104,7 +103,7 @@ def plot_errors(results, layer, corner):
         axis.set_xlabel(f"log10 |{block.upper()} error|")
     axes[0].set_ylabel("frequency points, all training lines")
     figure.suptitle(f"Y-fit error, {layer} {corner}")
-    path = kit.ROOT / "reports" / f"yfit_{layer}_{corner}.png"
+    path = Path(folder) / f"yfit_{layer}_{corner}.png"
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -253,32 +252,49 @@ def benchmark_section():
     return out + [text, "", table(["what", "median wall time (s)", "count"], rows), "", summary, ""]
 
 
-def budget_section():
-    path = runs.build_root() / "times.json"
-    if not path.is_file():
-        return ["## Stage times", "", "The build left no stage times.", ""]
-    record = json.loads(path.read_text())
-    rows = [[stage, f"{seconds:.1f}"] for stage, seconds in record["stages"].items()]
+def shown(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(kit.ROOT))
+    except ValueError:
+        return str(path)
+
+
+def budget_section(now):
+    run = runs.read_run_log()
+    started = datetime.datetime.fromtimestamp(run["started"], datetime.timezone.utc)
+    rows = [[step["kind"], step["name"], f"{step['seconds']:.1f}", step["detail"].replace("|", "\\|")]
+            for step in run["steps"]]
+    elapsed = (now - started).total_seconds() / 60.0
     return ["## Stage times", "",
-            f"Wall time of each stage of `{record['command']}` on {record['workers']} worker processes, "
-            f"{record['date']}:", "", table(["stage", "seconds"], rows), ""]
+            f"Wall time of every step of the run `{run['name']}` that made this build, started "
+            f"{started:%Y-%m-%d %H:%M UTC} with {run['cores']} usable cores, in the order the steps ended "
+            "(a build's stages come before the step that holds them). This report was written "
+            f"{elapsed:.1f} min after the run started.", "",
+            table(["kind", "name", "seconds", "command or selection"], rows), ""]
 
 
-def write(layers, corners, plots=True, path=REPORT):
-    now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+def default_path():
+    return runs.build_root() / "report.md"
+
+
+def write(layers, corners, plots=True, path=None):
+    path = Path(path) if path else default_path()
+    now = datetime.datetime.now(datetime.timezone.utc)
+    stages = budget_section(now)
     out = ["# ciwirefit report", "",
-           f"Written by `ciwirefit report` on {now} from the build in build/ at commit {commit()} "
-           f"on {platform.node() or 'this machine'} ({os.cpu_count()} cores). "
-           f"Layers {', '.join(layers)}, corners {', '.join(corners)}. The Y-fit histograms as pictures are "
-           "reports/yfit_*.png, which are not committed.", "",
+           f"Written by `ciwirefit report` on {now:%Y-%m-%d %H:%M UTC} from the build in {shown(runs.build_root())} "
+           f"at commit {commit()} on {platform.node() or 'this machine'} ({jobs.usable_cores()} usable of "
+           f"{os.cpu_count()} cores). Layers {', '.join(layers)}, corners {', '.join(corners)}. The Y-fit "
+           f"histograms as pictures are {shown(path.parent)}/yfit_*.png, which are not committed.", "",
            "## Fits", ""]
     other = kit.ROOT / "reports" / "heldout_all.md"
-    if other.is_file() and Path(path).resolve() != other.resolve():
+    if other.is_file() and path.resolve() != other.resolve():
         out[4:4] = [f"reports/heldout_all.md is the report of a run over the whole held-out set "
                     f"(`signoff run signoff/{SIGNOFF}.toml -D heldout=all`).", ""]
     for corner in corners:
         for layer in layers:
-            out += fit_section(layer, corner, plots)
+            out += fit_section(layer, corner, plots, path.parent)
             out += forms_section(layer, corner)
     timing, misses = timing_section(corners)
     out += timing
@@ -286,8 +302,7 @@ def write(layers, corners, plots=True, path=REPORT):
     out += [f"- {miss}" for miss in misses] or ["No held-out line misses its bound in this run."]
     out.append("")
     out += benchmark_section()
-    out += budget_section()
-    path = Path(path)
+    out += stages
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(out) + "\n")
     return path

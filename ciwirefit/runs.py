@@ -1,9 +1,14 @@
 """Run folders: one per structure and corner, so each stage can be rerun alone."""
 
 import os
+import time
 from pathlib import Path
 
 from .kit import ROOT
+
+
+class RunLogError(RuntimeError):
+    pass
 
 
 def build_root():
@@ -28,3 +33,49 @@ def models_dir():
 
 def coefficients_path(layer, corner):
     return models_dir() / f"{layer}_{corner}.json"
+
+
+# run log
+
+# tools/main and tools/check write the same rows from bash (tools/setup.sh) and set CIWIREFIT_RUN
+RUN_LOG = "run.tsv"
+
+
+def run_log():
+    return build_root() / RUN_LOG
+
+
+def begin_run(name, cores):
+    path = run_log()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"run\t{name}\t{int(time.time())}\t{cores}\n")
+
+
+def log_step(kind, name, seconds, detail):
+    with open(run_log(), "a") as handle:
+        handle.write(f"{kind}\t{name}\t{seconds:.1f}\t{detail}\n")
+
+
+def read_run_log(path=None):
+    """The run that made the build, and each of its steps and build stages with its wall time."""
+    path = Path(path) if path else run_log()
+    if not path.is_file():
+        raise RunLogError(f"no run log {path}: build with tools/main, tools/check or ciwirefit run")
+    rows = [line.split("\t") for line in path.read_text().splitlines() if line.strip()]
+    if not rows or rows[0][0] != "run" or len(rows[0]) != 4:
+        raise RunLogError(f"{path}: the first row must name the run")
+    try:
+        run = {"name": rows[0][1], "started": int(rows[0][2]), "cores": int(rows[0][3]), "steps": []}
+    except ValueError:
+        raise RunLogError(f"{path}: cannot read the run row {rows[0]}") from None
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 4 or row[0] not in ("step", "stage"):
+            raise RunLogError(f"{path}: cannot read row {number}: {row}")
+        try:
+            seconds = float(row[2])
+        except ValueError:
+            seconds = -1.0
+        if not 0.0 <= seconds < float("inf"):
+            raise RunLogError(f"{path}: row {number} has no time: {row}")
+        run["steps"].append({"kind": row[0], "name": row[1], "seconds": seconds, "detail": row[3]})
+    return run

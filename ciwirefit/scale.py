@@ -251,6 +251,10 @@ def check(coefficients, source="coefficients"):
     forms, pins = coefficients["forms"], coefficients["pins"]
     if not isinstance(forms, dict) or not isinstance(pins, dict):
         raise ScaleError(f"{source}: forms and pins must be objects")
+    for key in ("layer", "corner"):
+        if not isinstance(coefficients[key], str) or not coefficients[key]:
+            raise ScaleError(f"{source}: {key} must be a name, not {coefficients[key]!r}")
+    check_box(coefficients["training_box"], source)
     pinned = set(pins.get("pinned", [])) | set(pins.get("no_effect", {}))
     for element in twopi.ALWAYS_FREE:
         if element not in forms:
@@ -271,6 +275,16 @@ def check(coefficients, source="coefficients"):
             if not is_number(value):
                 raise ScaleError(f"{source}: {element} coefficient {name} = {value!r} is not a number")
     return coefficients
+
+
+def check_box(box, source="coefficients"):
+    if not isinstance(box, dict):
+        raise ScaleError(f"{source}: training_box must be an object")
+    for key in ("length_um", "width_um"):
+        span = box.get(key)
+        if (not isinstance(span, list) or len(span) != 2 or not all(is_number(value) for value in span)
+                or not 0.0 < span[0] < span[1]):
+            raise ScaleError(f"{source}: training_box {key} must be two increasing positive numbers, not {span!r}")
 
 
 def write(coefficients, path):

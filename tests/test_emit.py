@@ -1,11 +1,17 @@
 import json
+import os
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ciwirefit import emit, fit, geometry, kit, pipeline, runs, scale, twopi
+
+
+CASES = Path(__file__).parent / "cases"
 
 
 def table():
@@ -78,11 +84,76 @@ def test_long_lines_split_into_equal_pieces_in_range(length, count):
     assert length / count <= geometry.MAX_SECTION_UM
 
 
+def subcircuit_totals(text):
+    """Series resistance and total capacitance of an emitted model, with its pieces expanded."""
+    blocks, current, top = {}, None, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = blocks.setdefault(words[1], {"R": 0.0, "C": 0.0, "X": []})
+            top = top or words[1]
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            kind = words[0][0].upper()
+            if kind == "X":
+                current["X"].append(words[-1])
+            else:
+                current[kind] += float(words[3])
+
+    def total(name):
+        block = blocks[name]
+        r, c = block["R"], block["C"]
+        for child in block["X"]:
+            child_r, child_c = total(child)
+            r, c = r + child_r, c + child_c
+        return r, c
+
+    return total(top)
+
+
 def test_chained_model_keeps_the_totals():
     count, piece, values, flags = emit.elements("met5", 1000.0, 3.0, "tt")
     assert (count, piece, flags) == (2, 500.0, [])
-    text = emit.model_text("met5", 1000.0, 3.0, "tt")
-    assert text.count("X") >= 2 and "_piece" in text
+    resistance, capacitance = subcircuit_totals(emit.model_text("met5", 1000.0, 3.0, "tt"))
+
+    # two pieces of the 500 um forms, and about one 1000 um evaluation, whose forms are linear in l
+    assert resistance == pytest.approx(2 * 2 * values["Rs"], rel=1e-8)
+    assert capacitance == pytest.approx(2 * 4 * values["Cox"], rel=1e-8)
+    whole = scale.evaluate(table(), 1000.0, 3.0)
+    assert resistance == pytest.approx(2 * whole["Rs"], rel=0.01)
+    assert capacitance == pytest.approx(4 * whole["Cox"], rel=0.01)
+
+    # hand values: rsh l / (W - 2 dw) with the kit's met5 tt terms (rsh 0.0275, dw 0.045 um, tc1 3.5e-3, ngspice
+    # at 27 C against 25 C), and Magic's met5 area and side fringe (6.32 aF/um2, 38.85 aF/um) per open-de-embedded
+    # piece, which loses the fringe of the two pad edges it covers
+    hand_resistance = 0.0275 * 1000.0 / (3.0 - 0.09) * (1 + 3.5e-3 * (25 - 27) - 7.5e-7 * 4)
+    hand_capacitance = 2 * (6.32 * 500.0 * 3.0 + 38.85 * (2 * 500.0 - 2 * 3.0)) * 1e-18
+    assert resistance == pytest.approx(hand_resistance, rel=0.01)
+    assert capacitance == pytest.approx(hand_capacitance, rel=0.01)
+
+
+def test_chain_evaluated_at_the_whole_length_is_caught(tmp_path):
+    # a copy with each piece evaluated at the whole length must fail the totals test
+    copy = tmp_path / "copy"
+    for folder in ("ciwirefit", "models", "signoff"):
+        shutil.copytree(kit.ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / "tests").mkdir()
+    shutil.copy(Path(__file__), copy / "tests" / "test_emit.py")
+    mutation = CASES / "mutations" / "chain_whole_length.patch"
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(mutation)], cwd=copy,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    imported = subprocess.run([sys.executable, "-c", "import ciwirefit; print(ciwirefit.__file__)"], cwd=copy,
+                              env=environment, capture_output=True, text=True)
+    assert imported.stdout.strip() == str(copy / "ciwirefit" / "__init__.py"), imported.stdout + imported.stderr
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                             "tests/test_emit.py::test_chained_model_keeps_the_totals"],
+                            cwd=copy, env=environment, capture_output=True, text=True, timeout=300)
+    assert "1 failed" in result.stdout, result.stdout + result.stderr
 
 
 def test_width_in_mm_still_simulates():
@@ -95,11 +166,12 @@ def test_width_in_mm_still_simulates():
 @pytest.mark.parametrize("layer", ["met4", "met5"])
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_width_in_mm_at_every_committed_model(layer, corner):
+    # the query is refused below the width rule, so the forms are evaluated as the mm fault reaches them
     committed = scale.read(runs.coefficients_path(layer, corner))
     for width in (0.0005, 0.002, 0.015):
         for length in (150.0, 700.0):
-            count, _, values, flags = emit.elements(layer, length, width, corner, table=committed)
-            assert count == 1 and any(flag.startswith("width") for flag in flags)
+            values = scale.evaluate(committed, length, width)
+            assert any(flag.startswith("width") for flag in emit.range_flags(committed, length, width))
             assert set(twopi.active(values)) >= {"Rs", "Cox"}
 
 
@@ -115,6 +187,38 @@ def test_compare_catches_a_changed_coefficient(tmp_path, monkeypatch):
     assert pipeline.compare_installed(["met5"], ["tt"]) == 1
 
 
+def test_compare_takes_element_values_not_coefficients(tmp_path, monkeypatch):
+    # two builds of one commit whose Rs coefficients differ by up to 28% (h) and whose values agree to 1e-10
+    cases = CASES / "compare"
+    built = tmp_path / "build"
+    (built / "models").mkdir(parents=True)
+    shutil.copy(cases / "met4_tt_second_build.json", built / "models" / "met4_tt.json")
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(built))
+    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: cases / f"{layer}_{corner}_committed.json")
+    first = scale.read(cases / "met4_tt_committed.json")["forms"]["Rs"]["coefficients"]
+    second = scale.read(built / "models" / "met4_tt.json")["forms"]["Rs"]["coefficients"]
+    assert abs(second["h"] / first["h"] - 1) > 0.2
+    assert pipeline.compare_installed(["met4"], ["tt"]) == 0
+    assert pipeline.compare_installed(["met4"], ["tt"], tolerance=1e-11) == 1
+
+
+@pytest.mark.parametrize("change", ["box", "pins", "garbled"])
+def test_compare_fails_on_a_changed_class(tmp_path, monkeypatch, change):
+    data = table()
+    if change == "box":
+        data["training_box"]["width_um"] = [1.5, 20.0]
+    elif change == "pins":
+        data["pins"]["pinned"] = data["pins"]["pinned"][1:]
+    built = tmp_path / "build"
+    (built / "models").mkdir(parents=True)
+    if change == "garbled":
+        (built / "models" / "met5_tt.json").write_text("{")
+    else:
+        scale.write(data, built / "models" / "met5_tt.json")
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(built))
+    assert pipeline.compare_installed(["met5"], ["tt"]) == 1
+
+
 def test_heldout_lines_never_reach_fit_or_scale(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     seen = []
@@ -127,3 +231,95 @@ def test_heldout_lines_never_reach_fit_or_scale(tmp_path, monkeypatch):
     assert seen and not held & set(seen)
     with pytest.raises(fit.FitError):
         fit.check_training([geometry.heldout("met5")[0]])
+
+
+# queries and files that must be refused
+
+def model_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "ciwirefit", "model", *arguments], capture_output=True, text=True,
+                          cwd=kit.ROOT)
+
+
+def one_line_error(result):
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr, result.stderr
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    return lines[0]
+
+
+@pytest.mark.parametrize("source, target", [("met4_tt", "met5_tt"), ("met5_ss", "met5_tt"), ("met5_tt", "met4_tt"),
+                                            ("met5_tt", "met5_ff")])
+def test_coefficient_file_of_another_class(tmp_path, monkeypatch, capsys, source, target):
+    shutil.copy(kit.ROOT / "models" / f"{source}.json", tmp_path / f"{target}.json")
+    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: tmp_path / f"{layer}_{corner}.json")
+    from ciwirefit.cli import main
+
+    layer, corner = target.split("_")
+    assert main(["model", "--layer", layer, "--length", "700", "--width", "2", "--corner", corner]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    held_layer, held_corner = source.split("_")
+    assert f"holds the {held_layer} model at {held_corner}, not {layer} at {corner}" in out.err
+
+
+def test_bench_table_of_another_class():
+    with pytest.raises(emit.EmitError, match="holds the met5 model at tt, not met4 at tt"):
+        emit.elements("met4", 700.0, 2.0, "tt", table=table())
+
+
+@pytest.mark.parametrize("layer, width, refused", [("met4", 0.30, False), ("met4", 0.29, True),
+                                                   ("met5", 1.60, False), ("met5", 1.59, True),
+                                                   ("met4", 0.20, True), ("met5", 1.0, True)])
+def test_width_rule(layer, width, refused):
+    result = model_command("--layer", layer, "--length", "400", "--width", str(width), "--corner", "tt")
+    if refused:
+        rule, minimum = {"met4": ("met4.1", "0.3"), "met5": ("met5.1", "1.6")}[layer]
+        message = one_line_error(result)
+        assert f"below the {layer} minimum of {minimum} um (rule {rule}" in message
+        assert result.stdout == ""
+    else:
+        assert result.returncode == 0, result.stderr
+        assert f".subckt {layer}_l400_w{geometry.number(width)}_tt p1 p2 sub" in result.stdout
+
+
+def test_width_rule_follows_the_kit(monkeypatch):
+    monkeypatch.setattr(kit, "min_width_um", lambda layer, tech=None: 2.5)
+    with pytest.raises(emit.EmitError, match="below the met5 minimum of 2.5 um"):
+        emit.elements("met5", 400.0, 2.0, "tt")
+
+
+@pytest.mark.parametrize("length, width", [("nan", "2"), ("inf", "2"), ("-inf", "2"), ("0", "2"), ("-700", "2"),
+                                           ("700", "nan"), ("700", "inf")])
+def test_numbers_that_are_no_line(length, width):
+    message = one_line_error(model_command("--layer", "met5", f"--length={length}", f"--width={width}"))
+    assert "is not a positive finite number" in message
+
+
+@pytest.mark.parametrize("box", [{"length_um": [], "width_um": [1.6, 20.0]},
+                                 {"length_um": [100.0, 800.0], "width_um": [20.0, 1.6]},
+                                 {"length_um": [100.0, 100.0], "width_um": [1.6, 20.0]},
+                                 {"length_um": [0.0, 800.0], "width_um": [1.6, 20.0]},
+                                 {"length_um": [100.0, "800"], "width_um": [1.6, 20.0]},
+                                 {"width_um": [1.6, 20.0]}, {}])
+def test_empty_training_box(tmp_path, monkeypatch, box):
+    data = table()
+    data["training_box"] = box
+    path = tmp_path / "met5_tt.json"
+    path.write_text(json.dumps(data))
+    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: path)
+    with pytest.raises(scale.ScaleError, match="training_box"):
+        emit.elements("met5", 700.0, 2.0, "tt")
+
+
+def test_empty_training_box_from_the_command_line(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in ("ciwirefit", "models", "signoff"):
+        shutil.copytree(kit.ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    data = json.loads((copy / "models" / "met5_tt.json").read_text())
+    data["training_box"]["length_um"] = []
+    (copy / "models" / "met5_tt.json").write_text(json.dumps(data))
+    result = subprocess.run([sys.executable, "-m", "ciwirefit", "model", "--layer", "met5", "--length", "700",
+                             "--width", "2"], capture_output=True, text=True, cwd=copy,
+                            env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert "training_box length_um must be two increasing positive numbers" in one_line_error(result)

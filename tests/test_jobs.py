@@ -1,3 +1,6 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -53,3 +56,39 @@ def test_workers_bad_environment(monkeypatch, value):
     monkeypatch.setenv("CIWIREFIT_JOBS", value)
     with pytest.raises(jobs.JobError, match="CIWIREFIT_JOBS"):
         jobs.run([Job("square_3", square, (3,))])
+
+
+def test_default_follows_the_usable_cores(monkeypatch):
+    monkeypatch.delenv("CIWIREFIT_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 3})
+    monkeypatch.setattr(os, "cpu_count", lambda: 64)
+    assert jobs.workers() == 2
+
+
+def test_default_under_taskset():
+    environment = {key: value for key, value in os.environ.items() if key != "CIWIREFIT_JOBS"}
+    result = subprocess.run(["taskset", "-c", "0", sys.executable, "-c",
+                             "from ciwirefit import jobs; print(jobs.workers())"],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "1"
+
+
+@pytest.mark.parametrize("count", [0, -3, True, 1.5, "2"])
+def test_bad_worker_count(count):
+    with pytest.raises(jobs.JobError, match="worker count must be a positive integer"):
+        jobs.run([Job("square_3", square, (3,))], count=count)
+    with pytest.raises(jobs.JobError, match="worker count"):
+        jobs.run([], count=count)
+
+
+@pytest.mark.parametrize("value", ["-3", "0", "x", "1.5"])
+def test_bad_jobs_option(tmp_path, value):
+    environment = dict(os.environ, CIWIREFIT_BUILD=str(tmp_path / "build"))
+    result = subprocess.run([sys.executable, "-m", "ciwirefit", "run", f"--jobs={value}"], capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr
+    assert result.stderr.strip().splitlines()[-1] == \
+        f"ciwirefit run: error: argument --jobs: must be a positive count, not '{value}'"
+    assert not (tmp_path / "build").exists()

@@ -1,9 +1,11 @@
 import math
+import os
+import subprocess
 
 import numpy as np
 import pytest
 
-from ciwirefit import fit, report
+from ciwirefit import fit, kit, pipeline, report, runs
 
 
 def exact_rc_line(r_total, c_total, freq):
@@ -42,3 +44,105 @@ def test_histogram_counts_every_point_once():
     assert counts.sum() == len(values)
     assert list(counts) == [2, 1, 1, 1, 1, 1, 1]
     assert len(report.bin_names()) == len(counts)
+
+
+# where the report goes, and the run it describes
+
+def stub_sections(monkeypatch):
+    monkeypatch.setattr(report, "fit_section", lambda layer, corner, plots, folder: [f"fits {layer} {corner}"])
+    monkeypatch.setattr(report, "forms_section", lambda layer, corner: [f"forms {layer} {corner}"])
+    monkeypatch.setattr(report, "timing_section", lambda corners: (["timing"], []))
+    monkeypatch.setattr(report, "benchmark_section", lambda: ["benchmark"])
+
+
+def test_report_goes_under_build_and_names_it(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(build))
+    stub_sections(monkeypatch)
+    runs.begin_run("tools/check", 2)
+    runs.log_step("stage", "draw", 1.25, "2 workers, layers met5")
+    runs.log_step("step", "build", 3.0, "python3 -m ciwirefit run --no-report")
+    committed = kit.ROOT / "reports" / "report.md"
+    before = committed.read_bytes()
+
+    from ciwirefit.cli import main
+    assert main(["report", "--layers", "met5", "--corners", "tt"]) == 0
+    assert committed.read_bytes() == before
+    text = (build / "report.md").read_text()
+    assert f"from the build in {build.resolve()}" in text
+    assert "the run `tools/check`" in text and "with 2 usable cores" in text
+    assert "| stage | draw | 1.2 | 2 workers, layers met5 |" in text
+    assert "| step | build | 3.0 | python3 -m ciwirefit run --no-report |" in text
+
+
+def test_report_to_a_named_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
+    stub_sections(monkeypatch)
+    runs.begin_run("tools/main", 1)
+    path = report.write(["met5"], ["tt"], path=tmp_path / "out" / "report.md")
+    assert path == tmp_path / "out" / "report.md" and path.is_file()
+    assert "out/yfit_*.png" in path.read_text()
+
+
+def test_report_without_a_run_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
+    stub_sections(monkeypatch)
+    with pytest.raises(runs.RunLogError, match="no run log"):
+        report.write(["met5"], ["tt"])
+    assert not (tmp_path / "build" / "report.md").exists()
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "first row must name the run"),
+    ("step\tbuild\t1.0\tx\n", "first row must name the run"),
+    ("run\ttools/check\tnoon\t2\n", "cannot read the run row"),
+    ("run\ttools/check\t1766200000\t2\nstep\tbuild\t1.0\n", "cannot read row 2"),
+    ("run\ttools/check\t1766200000\t2\nlap\tbuild\t1.0\tx\n", "cannot read row 2"),
+    ("run\ttools/check\t1766200000\t2\nstep\tbuild\tlong\tx\n", "row 2 has no time"),
+    ("run\ttools/check\t1766200000\t2\nstep\tbuild\tnan\tx\n", "row 2 has no time"),
+    ("run\ttools/check\t1766200000\t2\nstep\tbuild\t-1\tx\n", "row 2 has no time"),
+])
+def test_garbled_run_log(tmp_path, text, message):
+    path = tmp_path / "run.tsv"
+    path.write_text(text)
+    with pytest.raises(runs.RunLogError, match=message):
+        runs.read_run_log(path)
+
+
+def test_pipeline_starts_its_own_log_outside_the_tools(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    monkeypatch.delenv("CIWIREFIT_RUN", raising=False)
+    (tmp_path / "run.tsv").write_text("run\tolder\t1\t1\nstep\tstale\t9.0\tx\n")
+    monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: None)
+    pipeline.run(["scale"], ["met5"], ["tt"], heldout="none", count=1)
+    run = runs.read_run_log()
+    assert run["name"].startswith("pipeline.run(")
+    assert [(step["kind"], step["name"]) for step in run["steps"]] == [("stage", "scale")]
+
+
+def test_pipeline_appends_inside_a_tools_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    monkeypatch.setenv("CIWIREFIT_RUN", "tools/check")
+    runs.begin_run("tools/check", 2)
+    monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: None)
+    pipeline.run(["scale"], ["met5"], ["tt"], heldout="none", count=1)
+    run = runs.read_run_log()
+    assert run["name"] == "tools/check"
+    assert run["steps"][-1]["name"] == "scale" and "1 workers" in run["steps"][-1]["detail"]
+
+
+def test_step_times_from_the_setup_script(tmp_path):
+    # the bash helpers against a known sleep
+    script = "source tools/setup.sh; begin_run probe; step nothing true; step nap sleep 0.4"
+    environment = dict(os.environ, CIWIREFIT_BUILD=str(tmp_path))
+    result = subprocess.run(["bash", "-c", script], cwd=kit.ROOT, env=environment, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stderr
+    run = runs.read_run_log(tmp_path / "run.tsv")
+    assert run["name"] == "probe" and run["cores"] == len(os.sched_getaffinity(0))
+    names = [step["name"] for step in run["steps"]]
+    assert names == ["setup", "nothing", "nap"]
+    seconds = {step["name"]: step["seconds"] for step in run["steps"]}
+    assert seconds["nothing"] < 0.3
+    assert 0.4 <= seconds["nap"] < 1.0
+    assert run["steps"][-1]["detail"] == "sleep 0.4"
