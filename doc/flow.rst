@@ -1,7 +1,7 @@
 Flow
 ====
 
-A line is a straight strip of met5 (met4 comes next) between two 60 µm landing pads on the same layer. Its open is the same two pads with nothing between them. Every stage reads what the one before wrote in the line's run folder, ``build/<corner>/<layer>/<line>/``, so a stage can be rerun alone. The opens live beside the lines in ``<layer>_l<length>_open/``, shared by every width of that length.
+A line is a straight strip of met4 or met5 between two 60 µm landing pads on the same layer. Its open is the same two pads with nothing between them. Every stage reads what the one before wrote in the line's run folder, ``build/<corner>/<layer>/<line>/``, so a stage can be rerun alone. The opens live beside the lines in ``<layer>_l<length>_open/``, shared by every width of that length.
 
 .. list-table::
    :header-rows: 1
@@ -31,11 +31,11 @@ A line is a straight strip of met5 (met4 comes next) between two 60 µm landing 
      - ``build/models/<layer>_<corner>.json``
      - ``--install`` copies it to models/.
 
-``ciwirefit run`` does all of them on the training grid and draws, extracts and densifies the held-out lines, which never reach measure, fit or scale. Each stage is a flat list of jobs on a process pool with one core per job (``CIWIREFIT_JOBS`` sets the count). reports/report.md gives the stage times of the run that made it.
+``ciwirefit run`` does all of them on the training grid and draws, extracts and densifies the held-out lines, which never reach measure, fit or scale. Each stage is a flat list of jobs on a process pool with one core per job. The pool takes as many workers as the cores the process may run on (taskset narrows them), and ``--jobs`` or ``CIWIREFIT_JOBS`` sets another count. Every stage, and every step of tools/main and tools/check, adds its wall time to ``build/run.tsv``. ``ciwirefit report`` writes ``build/report.md``, whose stage table covers that whole run, and only ``--output`` writes a committed report.
 
 The AC decks include only the corner's resistor parameters and models, with the kit's ``.option scale`` copied from its global model file, because the resistor models need nothing else. w and l are written in µm without a unit for that reason.
 
-Lines longer than 800 µm are modelled as ``ceil(l / 800)`` equal pieces in series, so a 803 µm line is two pieces of 401.5 µm and every piece lies inside the training range. A query outside the training box is flagged on standard error and in a comment at the top of the subcircuit but never refused. A negative element is an error naming the element and the query.
+Lines longer than 800 µm are modelled as ``ceil(l / 800)`` equal pieces in series, so a 803 µm line is two pieces of 401.5 µm and every piece lies inside the training range. A query outside the training box is flagged on standard error and in a comment at the top of the subcircuit but never refused for range alone. A width below the layer's minimum (rules met4.1 and met5.1, read from the kit's Magic technology file) is refused, because no such line can be drawn, and so is a length or width that is not a positive finite number. The coefficient file must name the layer and corner that were asked for. A negative element is an error naming the element and the query.
 
 Held-out timing
 ---------------

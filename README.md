@@ -1,27 +1,66 @@
 # ciwirefit
 
-ciwirefit builds a scalable two-section (two-Π) model of straight top-metal lines on sky130, by the method of "Equivalent Circuit Model of On-Wafer CMOS Interconnects for RFICs" (Shi, Ma, Yeo, Do and Li, IEEE Transactions on VLSI Systems, 2005). Where the paper probed fabricated lines with a network analyser, we draw each line and its open with KLayout, extract them with Magic, and let ngspice measure S and Y from 50 MHz to 25 GHz. The line's Y-parameters are de-embedded, fitted element by element to the two-Π, and the elements are fitted again to the paper's forms in length and width. A designer asks for a line by layer, length, width and corner and gets a SPICE subcircuit:
-
-```
-python3 -m ciwirefit model --layer met5 --length 700 --width 2 --corner tt
-```
+ciwirefit builds a scalable two-section (two-Π) model of straight top-metal lines on sky130, by the method of "Equivalent Circuit Model of On-Wafer CMOS Interconnects for RFICs" (Shi, Ma, Yeo, Do and Li, IEEE Transactions on VLSI Systems, 2005). Where the paper probed fabricated lines with a network analyser, we draw each line and its open with KLayout, extract them with Magic, and let ngspice measure S and Y from 50 MHz to 25 GHz. The line's Y-parameters are de-embedded, fitted element by element to the two-Π, and the elements are fitted again to the paper's forms in length and width. A designer asks for a line by layer, length, width and corner and gets a SPICE subcircuit.
 
 The models are proved in transient runs with the kit's transistor netlists at both ends, against the dense extracted net, on lines that no fit has seen. The drivers and loads are sky130_fd_sc_hd cells and the sky130_fd_io__top_gpiov2 pad, which the flow takes from the kit's netlist through a build copy (doc/gpiov2.rst). The design is in doc/, starting with doc/flow.rst.
 
 ## Set up and run
 
-Both commands work from the root of a fresh clone. They make a Python virtual environment in `.venv` and keep every cache inside the clone.
+Both commands work from the root of a fresh clone. They make a Python virtual environment in `.venv` from wheels at the versions in tools/requirements.txt, and keep every cache inside the clone, so HOME is left as it was.
 
 | Command | What it does |
 |---|---|
-| `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes reports/report.md |
-| `tools/check` | prints signoff/pending, runs the unit tests, builds met4 and met5 at tt, ss and ff, compares the built coefficients with models/, builds the gpiov2 pad netlist, runs `signoff run signoff/ciwirefit.toml` whole and writes the report |
+| `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes build/report.md |
+| `tools/check` | prints signoff/pending, runs the unit tests, builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, runs `signoff run signoff/ciwirefit.toml` whole and writes build/report.md |
 
-`tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times. `.venv/bin/python tools/benchmark.py` measures model emission against re-characterisation and the two-Π path against the dense one, and the report shows the ratios.
+Every step's wall time goes to build/run.tsv, and the report's stage table gives the whole run that made the build. `tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times.
+
+The committed reports are written only by `ciwirefit report` with `--output`, after the run they describe:
+
+| Report | Command, after the run |
+|---|---|
+| reports/report.md | `tools/check`, then `.venv/bin/ciwirefit report --layers met4 met5 --corners tt ss ff --output reports/report.md` |
+| reports/heldout_all.md | the build with `--heldout all` and `signoff run signoff/ciwirefit.toml -D heldout=all`, then the same report command with `--output reports/heldout_all.md` |
+
+`.venv/bin/python tools/benchmark.py` measures model emission against re-characterisation and the two-Π path against the dense one, and the report shows the ratios.
+
+## Using a model
+
+After either command has set up `.venv`, the `ciwirefit` command is installed there:
+
+```
+.venv/bin/ciwirefit model --layer met5 --length 700 --width 2 --corner tt > met5_l700_w2_tt.sp
+```
+
+It prints one subcircuit, named after the line and corner, with the ports `p1 p2 sub`. p1 and p2 are the line's two ends, and sub is the substrate, which must be tied to ground, as it is in every deck the models were fitted and timed in. Length and width are in µm, and the elements are in Ω and F. A deck that drives the line through 1 kΩ into 10 fF:
+
+```
+* met5 700 x 2 um at tt, driven through 1 kOhm into 10 fF
+.include met5_l700_w2_tt.sp
+Vin in 0 pulse(0 1.8 0 10p 10p 1n 2n)
+Rdrive in near 1k
+Xwire near far 0 met5_l700_w2_tt
+Cload far 0 10f
+.tran 1p 1n
+.meas tran delay trig v(in) val=0.9 rise=1 targ v(far) val=0.9 rise=1
+.end
+```
+
+| Item | Value |
+|---|---|
+| Layers | met4 and met5 |
+| Corners | tt (tt FETs, 1.80 V, 25 °C, typical R and C), ss (ss FETs, 1.60 V, 100 °C, high R and C), ff (ff FETs, 1.95 V, −40 °C, low R and C), from the kit's combined model set (doc/model_sets.rst) |
+| Training box, met4 | length 100 to 800 µm, width 0.30 to 20 µm |
+| Training box, met5 | length 100 to 800 µm, width 1.60 to 20 µm |
+| Narrowest width | the layer's minimum from rule met4.1 or met5.1 in the kit's Magic technology file; a narrower line is refused |
+
+A query outside the training box still gets a model. The subcircuit then starts with a `* range:` comment and the command warns on standard error, because the forms are extrapolated there and no run has checked them. A width below the layer's minimum, a length or width that is not a positive number, and a coefficient file of another layer or corner are refused with a one-line error.
+
+Today's models are RC only, with Rs in series and Cox to sub in each section. The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm). For those lines the unit tests hold the piece count and the chain's total R and C against the single-piece forms and a hand value, but no long line has yet been timed against its own dense net. SPEF is not written yet. Both items are listed in signoff/pending.
 
 ## Tools
 
-The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another.
+The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another. All come as wheels except liberty-parser, which has no wheel after 0.0.4 and is packed from its pure-Python source, so nothing is compiled.
 
 ## Layout
 
@@ -29,8 +68,9 @@ The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /o
 |---|---|
 | ciwirefit/ | the stages (draw, extract, densify, measure, deembed, fit, scale, emit), the timing bench and the report |
 | decks/ | SPICE deck templates for the AC sweep and the timing bench |
-| models/ | generated coefficient files, one per layer and corner, made by `ciwirefit run --install` |
+| models/ | generated coefficient files, one per layer and corner, made by `tools/main --install` |
 | signoff/ | the sign-off configuration, its limits file (which holds the corner table) and the pending list |
 | tests/ | unit tests, test inputs (cases/), planted faults (faults/) |
+| tools/ | the two commands, their set-up and pinned package versions, the sign-off table writer and the benchmark |
 | doc/ | the design notes and the design review table |
-| reports/ | the committed report of the last full run |
+| reports/ | the committed reports of the last full runs |
