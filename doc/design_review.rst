@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, and rows 20 to 28 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -107,4 +107,48 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - high
      - Every driver's first window follows the corner and the measured settling of the CI sample (1.2 to 2.2 ns for the pad), the pad and dlygate4sd3_1 paths are stepped at 5 ps, and a copy counts as settled at three quarters of the window. gpiov2 into mux2_1 A0 took 69 s at tt and 82 s at ss when run alone on an idle core during this change, and the seven pad-driver benches took 486, 1233 and 388 s at tt, ss and ff in the 2-core CI run of the same commit.
      - measured CI time in the closing note
-
+   * - 20
+     - A coefficient file of another class is emitted: models/met4_tt.json copied over met5_tt.json gave a met5 subcircuit with met4 values and exit code 0.
+     - high
+     - Emission checks the file's own layer and corner against the query, for the command and for the bench, and stops with a one-line error.
+     - tests/test_emit.py (test_coefficient_file_of_another_class, both layers and corners swapped)
+   * - 21
+     - A width below the layer's minimum (met4 0.20 µm, met5 1.0 µm) got a model with only the range note, although no such line can be drawn.
+     - high
+     - A width below rule met4.1 or met5.1, read from the kit's Magic technology file, is refused with the rule and the minimum. The mm fault is still caught on timing, because it changes the width after the query is checked.
+     - tests/test_emit.py (test_width_rule at 0.30 and 0.29 µm on met4, 1.60 and 1.59 µm on met5); the width_in_mm fault
+   * - 22
+     - ``--length nan`` or ``inf``, ``run --jobs -3`` and a coefficient file with an empty training box ended in a Python traceback, and ``run --jobs 0`` used every core of the machine.
+     - medium
+     - Lengths and widths must be positive finite numbers, the training box must hold two increasing positive numbers per axis, and a worker count below 1 is refused, each with a one-line error. The default count is the cores the process may run on, not the machine's count.
+     - tests/test_emit.py, tests/test_jobs.py (a count under taskset -c 0 is 1)
+   * - 23
+     - The chained-model test checked the piece count only, so pieces evaluated at the whole length (R and C doubled on a 1000 µm line) passed every test.
+     - medium
+     - The test holds the chain's total R and C to the single-piece forms, to one evaluation at the whole length and to a hand value from the kit's rsh and Magic's capacitance terms. The mutation is kept as a patch that a test applies to a copy.
+     - tests/test_emit.py (test_chained_model_keeps_the_totals, test_chain_evaluated_at_the_whole_length_is_caught)
+   * - 24
+     - The README's model command (``python3 -m ciwirefit model``) failed on a fresh clone after set-up, because the system Python has no scipy, and the README did not say how to use a model.
+     - medium
+     - The README names ``.venv/bin/ciwirefit`` and gives the ports, units, training boxes, corners, range notes, why the models are RC only, how long lines are built and what of them is proved, and that SPEF is not written yet, with one example deck.
+     - tests/test_readme.py (the command and deck as written, in a shell without .venv on PATH, against an Elmore hand value)
+   * - 25
+     - ``tools/main`` and ``tools/check`` overwrote the committed reports/report.md, and its stage table could come from another run than the one it reported.
+     - medium
+     - The report goes to build/report.md, and only ``ciwirefit report --output`` writes a committed one. Every step of tools/main and tools/check and every build stage adds its wall time to build/run.tsv, and the report gives that whole run and names the build folder it read.
+     - tests/test_report.py; .ci/run fails if the run changed the clone
+   * - 26
+     - The kit holds two model sets whose metal-resistor corners differ by up to 10%, and the docs did not say which one the wires use.
+     - low
+     - doc/model_sets.rst gives both sets' sheet resistances, width offsets and temperature terms at each corner, with the measured difference, and says the combined set is used, as by the transistor models and the sign-off header.
+     - tests/test_model_sets.py (the note's tables against the kit, and one ngspice run per set and corner against the hand formula)
+   * - 27
+     - With an empty HOME the set-up wrote $HOME/.rustup/settings.toml. Every pip session, ensurepip's too, runs ``rustc --version`` for its user agent, and the rustup proxy writes its settings there. No package called rustup, and nothing was compiled, but liberty-parser 0.0.29 was built from its source distribution.
+     - low
+     - pip runs with RUSTUP_HOME inside the clone, installs wheels only at pinned versions (tools/requirements.txt), and liberty-parser, which has no wheel after 0.0.4, alone is packed from its pure-Python source.
+     - .ci/run fails if the run wrote into HOME
+   * - 28
+     - On a clean clone, CI failed at the compare step. The rebuilt Rs coefficients differed from the committed ones by up to 66% (the width offset h of met4 at ss) along nearly flat directions of the form, while the element values agreed within 1.1e-10.
+     - high
+     - The compare step checks the element values of the built and committed models on the dense grid of the training box at the same relative 1e-6, with the pins, forms and training box equal.
+     - tests/test_emit.py (test_compare_takes_element_values_not_coefficients, on the two builds; a 1e-5 change in one coefficient still fails)
