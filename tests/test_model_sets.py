@@ -1,11 +1,9 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from ciwirefit import kit
+from ciwirefit import kit, spice
 
 DOC = Path(__file__).resolve().parent.parent / "doc" / "model_sets.rst"
 CORNERS = ("tt", "ss", "ff")
@@ -49,14 +47,11 @@ def measure(tmp_path_factory):
                  "print " + " ".join(f"r{index}" for index in range(len(QUOTED))), ".endc", ".end"]
         path = folder / f"{model_set}_{corner_name}.spice"
         path.write_text("\n".join(deck) + "\n")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                                cwd=folder, env=environment, timeout=120)
-        assert result.returncode == 0, result.stderr
+        output, _ = spice.run(path, limit_s=120)
         values = {}
         for index, name in enumerate(QUOTED):
-            match = re.search(rf"^r{index}\s*=\s*(\S+)", result.stdout, re.M)
-            assert match, result.stdout + result.stderr
+            match = re.search(rf"^r{index}\s*=\s*(\S+)", output, re.M)
+            assert match, output
             values[name] = float(match.group(1))
         return values
 

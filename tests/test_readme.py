@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from ciwirefit import kit
+from ciwirefit import kit, spice
 
 README = kit.ROOT / "README.md"
 
@@ -40,10 +40,8 @@ def test_model_command_and_deck_as_written(plain_shell):
     assert ".subckt met5_l700_w2_tt p1 p2 sub" in (folder / included).read_text()
 
     (folder / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(environment, OMP_NUM_THREADS="1"),
-                         capture_output=True, text=True, timeout=120)
-    assert run.returncode == 0, run.stdout + run.stderr
-    delay = float(re.search(r"^delay\s*=\s*(\S+)", run.stdout, re.M).group(1))
+    output, _ = spice.run(folder / "deck.sp", limit_s=120, error_lines=True)
+    delay = float(re.search(r"^delay\s*=\s*(\S+)", output, re.M).group(1))
 
     # by hand: met5 2 x 700 um at tt is 0.0275 * 700 / (2 - 0.09) ohm and Magic's area and side fringe
     # (6.32 aF/um2, 38.85 aF/um, less the two pad edges of the open); 0.693 of the Elmore time from mid-ramp
