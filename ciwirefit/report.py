@@ -255,9 +255,9 @@ def benchmark_section():
 def shown(path):
     path = Path(path).resolve()
     try:
-        return str(path.relative_to(kit.ROOT))
+        return f"{path.relative_to(kit.ROOT)}/"
     except ValueError:
-        return str(path)
+        return f"{path}/"
 
 
 def budget_section(now):
@@ -286,7 +286,7 @@ def write(layers, corners, plots=True, path=None):
            f"Written by `ciwirefit report` on {now:%Y-%m-%d %H:%M UTC} from the build in {shown(runs.build_root())} "
            f"at commit {commit()} on {platform.node() or 'this machine'} ({jobs.usable_cores()} usable of "
            f"{os.cpu_count()} cores). Layers {', '.join(layers)}, corners {', '.join(corners)}. The Y-fit "
-           f"histograms as pictures are {shown(path.parent)}/yfit_*.png, which are not committed.", "",
+           f"histograms as pictures are {shown(path.parent)}yfit_*.png, which are not committed.", "",
            "## Fits", ""]
     other = kit.ROOT / "reports" / "heldout_all.md"
     if other.is_file() and path.resolve() != other.resolve():

@@ -69,7 +69,7 @@ def test_report_goes_under_build_and_names_it(tmp_path, monkeypatch):
     assert main(["report", "--layers", "met5", "--corners", "tt"]) == 0
     assert committed.read_bytes() == before
     text = (build / "report.md").read_text()
-    assert f"from the build in {build.resolve()}" in text
+    assert f"from the build in {build.resolve()}/ at commit" in text
     assert "the run `tools/check`" in text and "with 2 usable cores" in text
     assert "| stage | draw | 1.2 | 2 workers, layers met5 |" in text
     assert "| step | build | 3.0 | python3 -m ciwirefit run --no-report |" in text
