@@ -160,7 +160,8 @@ def timing_section(corners):
                "the dense path's delay less the no-wire path's, as a share of the dense path's. The last two "
                "columns count the lines on which a lumped capacitance, or no wire at all, would be inside the "
                "bound too. Where no wire passes on every line, the wire moves that path's delay by less than "
-               "the bound.")
+               "the bound. The CI sample runs the dense and model copies only, so there the lumped and "
+               "no-wire columns read 'not run'.")
     out.append("")
     misses = []
     for corner in corners:
@@ -183,28 +184,41 @@ def timing_section(corners):
             def worst_of(column):
                 return max((float(row[column]) for row in group), key=abs)
 
-            lumped_pass = sum(float(row["lumped_delay_of_bound"]) <= 1.0 and float(row["lumped_slew_of_bound"]) <= 1.0
-                              for row in group)
-            nowire_pass = sum(abs(float(row["wire_delay_ps"])) * 1e-12
-                              <= timing_bound(float(row["dense_delay_ps"]) * 1e-12) for row in group)
-            shares = [float(row["wire_share_pct"]) for row in group]
-            body.append([corner, driver, load, edge, len(group),
-                         f"{worst_of('model_delay_err_pct'):+.3f}", f"{worst_of('model_slew_err_pct'):+.3f}",
-                         f"{max(float(row['model_delay_of_bound']) for row in group):.3f}",
-                         f"{worst_of('lumped_delay_err_pct'):+.2f}",
-                         f"{min(shares):.0f} to {max(shares):.0f}",
-                         f"{lumped_pass} of {len(group)}", f"{nowire_pass} of {len(group)}"])
+            cells = [corner, driver, load, edge, len(group),
+                     f"{worst_of('model_delay_err_pct'):+.3f}", f"{worst_of('model_slew_err_pct'):+.3f}",
+                     f"{max(float(row['model_delay_of_bound']) for row in group):.3f}"]
+            lumped_ran, nowire_ran = ran(group, "lumped_delay_err_pct"), ran(group, "wire_delay_ps")
+            if lumped_ran:
+                lumped_pass = sum(float(row["lumped_delay_of_bound"]) <= 1.0
+                                  and float(row["lumped_slew_of_bound"]) <= 1.0 for row in group)
+                cells.append(f"{worst_of('lumped_delay_err_pct'):+.2f}")
+            else:
+                cells.append("not run")
+            if nowire_ran:
+                nowire_pass = sum(abs(float(row["wire_delay_ps"])) * 1e-12
+                                  <= timing_bound(float(row["dense_delay_ps"]) * 1e-12) for row in group)
+                shares = [float(row["wire_share_pct"]) for row in group]
+                cells.append(f"{min(shares):.0f} to {max(shares):.0f}")
+            else:
+                cells.append("not run")
+            cells.append(f"{lumped_pass} of {len(group)}" if lumped_ran else "not run")
+            cells.append(f"{nowire_pass} of {len(group)}" if nowire_ran else "not run")
+            body.append(cells)
         out.append(table(["corner", "driver", "load pin", "edge", "lines", "model delay error (%)",
                           "model slew error (%)", "share of bound", "lumped-C delay error (%)", "wire share (%)",
                           "lumped C passes", "no wire passes"], body))
         out.append("")
         passing = {}
         for (driver, load, edge), group in groups.items():
+            if not ran(group, "wire_delay_ps"):
+                continue
             names = tuple(sorted(row["line"] for row in group if abs(float(row["wire_delay_ps"])) * 1e-12
                                  <= timing_bound(float(row["dense_delay_ps"]) * 1e-12)))
             if names:
                 passing.setdefault(names, []).append(f"{driver} → {load} {edge}")
-        if not passing:
+        if not any(ran(group, "wire_delay_ps") for group in groups.values()):
+            out.append(f"At {corner} no bench ran the no-wire copy.")
+        elif not passing:
             out.append(f"At {corner}, the wire moves the delay by more than the bound on every line of every path, "
                        "so a model with no wire would miss everywhere.")
         for names, paths in passing.items():
@@ -212,6 +226,14 @@ def timing_section(corners):
                        f"{', '.join(paths)}, so there a model with no wire would pass too.")
         out.append("")
     return out, misses
+
+
+def ran(group, column):
+    """Whether the bench ran the copy behind a column; a bench runs it on every line or on none."""
+    filled = {row[column] not in ("", None) for row in group}
+    if len(filled) != 1:
+        raise ReportError(f"column {column} is filled on some lines of a path and empty on others")
+    return filled.pop()
 
 
 def timing_bound(dense):

@@ -1,9 +1,10 @@
-"""Held-out timing bench: driver, wire and load at transistor level, in four copies.
+"""Held-out timing bench: driver, wire and load at transistor level, in up to four copies.
 
 One ngspice session per driver, load pin and corner holds the path four times (dense net,
 two-Pi model, lumped capacitance, no wire) behind one input ramp, and steps through the
-lines with alter. Delay runs from the driver input to the load pin, slew is taken at the
-load pin, both with the thresholds of the corner's kit Liberty header.
+lines with alter. The CI sample runs the dense and model copies only. Delay runs from the
+driver input to the load pin, slew is taken at the load pin, both with the thresholds of the
+corner's kit Liberty header.
 """
 
 import csv
@@ -17,6 +18,7 @@ from . import emit, geometry, gpiov2, kit, runs, spice, twopi
 
 DECK = kit.ROOT / "decks" / "timing.sp"
 COPIES = ("dense", "model", "lumped", "nowire")
+GATED_COPIES = ("dense", "model")
 EDGES = ("rise", "fall")
 START_S = 100e-12
 RAMP_S = 100e-12
@@ -223,6 +225,7 @@ class Path_:
     driver: str
     load: str
     pin: str
+    copies: tuple = COPIES
 
     @property
     def bench(self):
@@ -297,7 +300,7 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
     subcircuits = [rename_subckt(dense_text, "dense_net"), model_text]
 
     instances = []
-    for copy in COPIES:
+    for copy in path.copies:
         out = f"out_{copy}"
         pin_node = f"ld_{copy}" if copy in ("dense", "model") else out
         connections = dict(driver.supplies)
@@ -348,13 +351,14 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
             raise TimingError(f"{line['line'].name}: two-Pi differs in topology from the first line")
         steps.append(f"echo @@line {index} {line['line'].name}")
         steps += alter_lines("xwire", body, line["model_text"])
-        steps.append(f"alter @cwire_lumped[capacitance] = {lumped_capacitance(body):.9e}")
+        if "lumped" in path.copies:
+            steps.append(f"alter @cwire_lumped[capacitance] = {lumped_capacitance(body):.9e}")
         for edge in EDGES:
             stop = windows[index]
             level = levels(setup, edge)
             steps.append(f"alter @vin[pwl] = {ramp(edge, swing(setup, driver), stop)}")
             steps.append(f"tran 1p {stop:.6g} 0 {driver.max_step or MAX_STEP_S:.6g}")
-            for copy in COPIES:
+            for copy in path.copies:
                 node = f"v(ld_{copy})" if copy in ("dense", "model") else f"v(out_{copy})"
                 steps.append(f"meas tran {tag(index, edge, copy, 'arrive')} when {node}={level['input']:.6g} {edge}=1")
                 steps.append(f"meas tran {tag(index, edge, copy, 'lower')} when {node}={level['lower']:.6g} {edge}=1")
@@ -423,14 +427,14 @@ class Result:
     copies: dict = field(default_factory=dict)
 
 
-def collect(lines, setup, windows, measured):
+def collect(lines, setup, windows, measured, copies=COPIES):
     results = []
     for index, line in enumerate(lines):
         for edge in EDGES:
             level = levels(setup, edge)
             trigger = START_S + RAMP_S * (level["input"] / setup.vdd if edge == "rise" else 1.0 - level["input"] / setup.vdd)
             result = Result(line["line"], edge, windows[index], trigger)
-            for copy in COPIES:
+            for copy in copies:
                 arrive = measured[tag(index, edge, copy, "arrive")]
                 lower = measured[tag(index, edge, copy, "lower")]
                 upper = measured[tag(index, edge, copy, "upper")]
@@ -463,7 +467,7 @@ def run(path, setup, lines, dc_lines=()):
         deck.write_text(build_deck(path, setup, group, group_windows, group_dc))
         output = run_ngspice(deck, deck.with_suffix(".log"))
         expected = [tag(index, edge, copy, what) for index in range(len(group)) for edge in EDGES
-                    for copy in COPIES for what in ("arrive", "lower", "upper")]
+                    for copy in path.copies for what in ("arrive", "lower", "upper")]
         expected += [f"dc{index}_{copy}" for index in range(len(group_dc)) for copy in ("dense", "model")]
         measured = parse(output, expected)
         if attempt == 0:
@@ -475,7 +479,8 @@ def run(path, setup, lines, dc_lines=()):
             if not last_try and any(value is None or value > windows[index] * SETTLE_SHARE for value in settles):
                 short.append(index)
                 continue
-            done[index] = collect([lines[index]], setup, [windows[index]], rename(measured, position, 0))
+            done[index] = collect([lines[index]], setup, [windows[index]], rename(measured, position, 0),
+                                  path.copies)
         if not short:
             break
         for index in short:
@@ -555,8 +560,9 @@ def figures(results, percent, picoseconds):
         row = {"layer": result.line.layer, "line": result.line.name, "edge": result.edge,
                "stop_ps": result.stop * 1e12}
         for copy in COPIES:
-            row[f"{copy}_delay_ps"] = None if result.copies[copy].delay is None else result.copies[copy].delay * 1e12
-            row[f"{copy}_slew_ps"] = None if result.copies[copy].slew is None else result.copies[copy].slew * 1e12
+            entry = result.copies.get(copy, Copy())
+            row[f"{copy}_delay_ps"] = None if entry.delay is None else entry.delay * 1e12
+            row[f"{copy}_slew_ps"] = None if entry.slew is None else entry.slew * 1e12
         for what in ("delay", "slew"):
             error, lower_bound = error_of(result.copies["model"], dense, result.stop, what)
             reference = getattr(dense, what)
@@ -564,12 +570,16 @@ def figures(results, percent, picoseconds):
             row[f"model_{what}_err_pct"] = 100.0 * error / reference
             row[f"model_{what}_of_bound"] = abs(error) / bound(reference, percent, picoseconds)
             row[f"model_{what}_miss"] = lower_bound
-            lumped, lumped_bound = error_of(result.copies["lumped"], dense, result.stop, what)
-            row[f"lumped_{what}_err_pct"] = 100.0 * lumped / reference
-            row[f"lumped_{what}_of_bound"] = abs(lumped) / bound(reference, percent, picoseconds)
-        nowire = result.copies["nowire"].delay
-        row["wire_delay_ps"] = (dense.delay - nowire) * 1e12
-        row["wire_share_pct"] = 100.0 * (dense.delay - nowire) / dense.delay
+            row[f"lumped_{what}_err_pct"] = row[f"lumped_{what}_of_bound"] = None
+            if "lumped" in result.copies:
+                lumped, _ = error_of(result.copies["lumped"], dense, result.stop, what)
+                row[f"lumped_{what}_err_pct"] = 100.0 * lumped / reference
+                row[f"lumped_{what}_of_bound"] = abs(lumped) / bound(reference, percent, picoseconds)
+        row["wire_delay_ps"] = row["wire_share_pct"] = None
+        if "nowire" in result.copies:
+            nowire = result.copies["nowire"].delay
+            row["wire_delay_ps"] = (dense.delay - nowire) * 1e12
+            row["wire_share_pct"] = 100.0 * (dense.delay - nowire) / dense.delay
         rows.append(row)
 
     summary = {}
@@ -583,13 +593,15 @@ def figures(results, percent, picoseconds):
                 summary[f"{layer}_{what}_{edge}_of_bound"] = top[f"model_{what}_of_bound"]
                 summary[f"{layer}_{what}_{edge}_err_pct"] = top[f"model_{what}_err_pct"]
                 summary[f"{layer}_{what}_{edge}_err_ps"] = top[f"model_{what}_err_ps"]
-                lumped = worst(group, lambda row: row[f"lumped_{what}_of_bound"])
-                summary[f"{layer}_lumped_{what}_{edge}_err_pct"] = lumped[f"lumped_{what}_err_pct"]
-                summary[f"{layer}_lumped_{what}_{edge}_of_bound"] = lumped[f"lumped_{what}_of_bound"]
-            share = worst(group, lambda row: row["wire_share_pct"])
-            summary[f"{layer}_wire_share_{edge}_max_pct"] = share["wire_share_pct"]
-            least = worst(group, lambda row: -row["wire_share_pct"])
-            summary[f"{layer}_wire_share_{edge}_min_pct"] = least["wire_share_pct"]
+                if group[0][f"lumped_{what}_of_bound"] is not None:
+                    lumped = worst(group, lambda row: row[f"lumped_{what}_of_bound"])
+                    summary[f"{layer}_lumped_{what}_{edge}_err_pct"] = lumped[f"lumped_{what}_err_pct"]
+                    summary[f"{layer}_lumped_{what}_{edge}_of_bound"] = lumped[f"lumped_{what}_of_bound"]
+            if group[0]["wire_share_pct"] is not None:
+                share = worst(group, lambda row: row["wire_share_pct"])
+                summary[f"{layer}_wire_share_{edge}_max_pct"] = share["wire_share_pct"]
+                least = worst(group, lambda row: -row["wire_share_pct"])
+                summary[f"{layer}_wire_share_{edge}_min_pct"] = least["wire_share_pct"]
     return rows, summary
 
 
@@ -646,8 +658,13 @@ def topology(line):
     return (tuple((kind, name) for kind, name, _, _ in model_elements(line["model_text"])), tuple(net_shape(body)))
 
 
+def copies_for(which):
+    """All four copies for the whole held-out set, and the two that the gated rows read for the CI sample."""
+    return COPIES if which == "all" else GATED_COPIES
+
+
 def bench(driver, load, pin, layers, which, setup, dc=False):
-    path = Path_(driver, load, pin)
+    path = Path_(driver, load, pin, copies_for(which))
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
     lines = line_inputs(setup, layers, which)
@@ -688,9 +705,13 @@ def bench(driver, load, pin, layers, which, setup, dc=False):
     for row in rows:
         miss = " (no crossing: at least)" if row["model_delay_miss"] else ""
         mark = " [withdrawn class]" if row.get("withdrawn") else ""
-        report.append(f"# {row['line']} {row['edge']}{mark}: dense {row['dense_delay_ps']:.2f} ps, model error "
-                      f"{row['model_delay_err_pct']:+.2f}%{miss}, lumped C {row['lumped_delay_err_pct']:+.2f}%, "
-                      f"wire {row['wire_delay_ps']:.2f} ps ({row['wire_share_pct']:.1f}% of the path)")
+        text = f"# {row['line']} {row['edge']}{mark}: dense {row['dense_delay_ps']:.2f} ps, model error " \
+               f"{row['model_delay_err_pct']:+.2f}%{miss}"
+        if row["lumped_delay_err_pct"] is not None:
+            text += f", lumped C {row['lumped_delay_err_pct']:+.2f}%"
+        if row["wire_delay_ps"] is not None:
+            text += f", wire {row['wire_delay_ps']:.2f} ps ({row['wire_share_pct']:.1f}% of the path)"
+        report.append(text)
     for row in dc_rows:
         report.append(f"# {row['line']} DC: dense {row['dense_ohm']:.4g} ohm, model {row['resistance_err_pct']:+.2f}%; "
                       f"dense {row['dense_ff']:.4g} fF, model {row['capacitance_err_pct']:+.2f}%")

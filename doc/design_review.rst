@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, and rows 20 to 28 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, and rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 2
      - The timing gate cannot tell the two-Π from a lumped capacitance on lines up to 800 µm.
      - high
-     - Four copies per bench, with the lumped-C error and the wire share printed beside the gate. The long-line rows and their fault are not built yet.
+     - Four copies per bench in the whole held-out run (the CI sample runs two, row 29), with the lumped-C error and the wire share printed beside the gate. The long-line rows and their fault are not built yet.
      - heldout bench in signoff/ciwirefit.toml; tests/test_timing.py (each copy against its own deck)
    * - 3
      - Per-line pins flip across the grid and the Ls form goes negative between grid points.
@@ -152,3 +152,8 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - high
      - The compare step checks the element values of the built and committed models on the dense grid of the training box at the same relative 1e-6, with the pins, forms and training box equal.
      - tests/test_emit.py (test_compare_takes_element_values_not_coefficients, on the two builds; a 1e-5 change in one coefficient still fails)
+   * - 29
+     - CI on a clean clone, alone on 2 cores of this host, took 80 min (signoff's spec group 4094 s). Of 7868 bench-corner seconds, the seven pad-driver benches took 4102, the three cell-into-OUT benches 1966, the block-against-pad bench 950 and the 18 sc_hd benches 870. Half the transistors of the pad benches were the lumped and no-wire copies, which no gated row reads.
+     - high
+     - The CI sample runs the dense and model copies only, and the whole held-out run (``-D heldout=all``) runs all four. gpiov2 into mux2_1 A0 at tt took 36 s with two copies and 102 s with four, one after the other on one idle core. The rows, bounds and faults are unchanged.
+     - tests/test_timing.py (the two-copy deck, and figures equal to the four-copy ones); measured CI minutes in the closing note

@@ -40,7 +40,7 @@ Lines longer than 800 µm are modelled as ``ceil(l / 800)`` equal pieces in seri
 Held-out timing
 ---------------
 
-The bench is a signoff command (``ciwirefit time``). It reads the sign-off header and cell netlist, and one ngspice session holds the path four times behind one ideal input ramp of 100 ps (0 to 100%):
+The bench is a signoff command (``ciwirefit time``). It reads the sign-off header and cell netlist, and one ngspice session holds the path up to four times behind one ideal input ramp of 100 ps (0 to 100%). The whole held-out set (``-D heldout=all``, the run behind reports/heldout_all.md) runs all four copies. The CI sample runs only the dense and model copies, which the gated rows read, because the other two doubled the transistor count of the pad benches and took CI past 60 minutes on 2 cores.
 
 .. list-table::
    :header-rows: 1
@@ -58,4 +58,4 @@ The bench is a signoff command (``ciwirefit time``). It reads the sign-off heade
 
 The lines are stepped with ``alter``, since the topology does not change. Delay runs from the driver input to the load pin and slew is taken at the load pin, both with the thresholds of the corner's kit Liberty header. The side inputs of the load hold the pin under test sensitised, which the bench checks against the cell's Liberty function before it simulates. The gpiov2 pad takes part through its two reduced blocks (doc/gpiov2.rst): as a driver the input block, with a ramp from 0 to VDDIO on PAD, and as a load the blocks that OUT reaches. Each driver has a first window per corner, about 1.5 times the latest settling of a dense copy on the CI sample (from 0.6 ns for buf_8 at ff to 5.4 ns for dlygate4sd3_1 at ss), and a line whose dense copy has not settled by three quarters of its window is run again with four times the window, at most twice more. A dense copy that never crosses is an error. A model copy that has not crossed by the stop time is a miss whose error is at least the stop time less the dense arrival.
 
-The gated figure of each layer and edge is the worst model error as a share of its bound, 5% or 2 ps, whichever is larger, so a row passes at 1.0 or less. Beside it the bench prints the lumped-capacitance error and the wire share (the dense delay less the no-wire delay, as a share of the dense delay). The same session also puts 1 mA into a DC copy of each net, so the model's DC resistance (2 Rs) and total capacitance (4 Cox) are compared with the dense net on the CI-sample and minimum-width lines. Those two rows catch a series resistance that is half its true value, which the timing rows on lines up to 800 µm would not.
+The gated figure of each layer and edge is the worst model error as a share of its bound, 5% or 2 ps, whichever is larger, so a row passes at 1.0 or less. Where the lumped and no-wire copies run, the bench prints beside it the lumped-capacitance error and the wire share (the dense delay less the no-wire delay, as a share of the dense delay). The same session also puts 1 mA into a DC copy of each net, so the model's DC resistance (2 Rs) and total capacitance (4 Cox) are compared with the dense net on the CI-sample and minimum-width lines. Those two rows catch a series resistance that is half its true value, which the timing rows on lines up to 800 µm would not.

@@ -146,3 +146,28 @@ def test_step_times_from_the_setup_script(tmp_path):
     assert seconds["nothing"] < 0.3
     assert 0.4 <= seconds["nap"] < 1.0
     assert run["steps"][-1]["detail"] == "sleep 0.4"
+
+
+def timing_row(line, lumped, wire):
+    return {"layer": "met5", "line": line, "edge": "rise", "driver": "sky130_fd_sc_hd__buf_8",
+            "load": "sky130_fd_sc_hd__mux2_1", "pin": "A0", "withdrawn": "False", "dense_delay_ps": "100",
+            "model_delay_err_pct": "0.5", "model_slew_err_pct": "-0.2", "model_delay_of_bound": "0.1",
+            "model_slew_of_bound": "0.04", "lumped_delay_err_pct": lumped, "lumped_delay_of_bound": lumped,
+            "lumped_slew_of_bound": lumped, "wire_delay_ps": wire, "wire_share_pct": wire}
+
+
+def test_timing_table_reads_not_run_for_the_copies_ci_leaves_out(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    folder = tmp_path / "signoff" / "ciwirefit"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text('{"verdict": "PASS"}')
+    monkeypatch.setattr(report, "timing_rows", lambda corner: [timing_row("met5_l150_w2", "", ""),
+                                                                timing_row("met5_l700_w2", "", "")])
+    text = "\n".join(report.timing_section(["tt"])[0])
+    assert "| 0.100 | not run | not run | not run | not run |" in text
+    assert "At tt no bench ran the no-wire copy." in text
+
+    monkeypatch.setattr(report, "timing_rows", lambda corner: [timing_row("met5_l150_w2", "", ""),
+                                                                timing_row("met5_l700_w2", "0.4", "3")])
+    with pytest.raises(report.ReportError, match="filled on some lines"):
+        report.timing_section(["tt"])

@@ -296,3 +296,33 @@ def test_pad_paths_build_their_decks(setup, tmp_path):
     load = timing.Path_(PATH.driver, timing.PAD, "OUT")
     deck = timing.build_deck(load, pad_setup, bench_lines(), [2e-9])
     assert "Xload_model ld_model vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_out_block" in deck
+
+
+# the gated copies of the CI sample
+
+def test_ci_sample_runs_the_gated_copies_and_the_whole_set_all_four():
+    assert timing.copies_for("ci") == ("dense", "model")
+    assert timing.copies_for("all") == timing.COPIES
+
+
+def test_deck_with_the_gated_copies_only(setup):
+    path = timing.Path_(PATH.driver, PATH.load, PATH.pin, timing.GATED_COPIES)
+    deck = timing.build_deck(path, setup, bench_lines(), [4e-9])
+    for copy in ("dense", "model"):
+        assert f"Xdrv_{copy} " in deck and f"Xload_{copy} " in deck and f"_{copy}_arrive when" in deck
+    for copy in ("lumped", "nowire"):
+        assert f"_{copy}" not in deck
+    assert "cwire_lumped" not in deck.lower()
+
+
+def test_figures_without_lumped_and_nowire_keep_the_gated_ones():
+    four = fake_results([101e-12, 108e-12])
+    two = fake_results([101e-12, 108e-12])
+    for result in two:
+        del result.copies["lumped"], result.copies["nowire"]
+    rows_four, summary_four = timing.figures(four, 5, 2)
+    rows_two, summary_two = timing.figures(two, 5, 2)
+    assert all(row["lumped_delay_err_pct"] is None and row["wire_share_pct"] is None for row in rows_two)
+    assert not [name for name in summary_two if "lumped" in name or "wire_share" in name]
+    assert summary_two == {name: value for name, value in summary_four.items()
+                           if "lumped" not in name and "wire_share" not in name}
