@@ -155,5 +155,5 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 29
      - CI on a clean clone, alone on 2 cores of this host, took 80 min (signoff's spec group 4094 s). Of 7868 bench-corner seconds, the seven pad-driver benches took 4102, the three cell-into-OUT benches 1966, the block-against-pad bench 950 and the 18 sc_hd benches 870. Half the transistors of the pad benches were the lumped and no-wire copies, which no gated row reads.
      - high
-     - The CI sample runs the dense and model copies only, and the whole held-out run (``-D heldout=all``) runs all four. gpiov2 into mux2_1 A0 at tt took 36 s with two copies and 102 s with four, one after the other on one idle core. The rows, bounds and faults are unchanged.
-     - tests/test_timing.py (the two-copy deck, and figures equal to the four-copy ones); measured CI minutes in the closing note
+     - The CI sample runs the dense and model copies only, and the whole held-out run (``-D heldout=all``) runs all four. gpiov2 into mux2_1 A0 at tt took 36 s with two copies and 102 s with four, one after the other on one idle core. Its gated figures moved by at most 2.7e-4 of the bound, because ngspice shares one time step among the copies. The rows, bounds and faults are unchanged.
+     - tests/test_timing.py (the two-copy deck, and the same gated figures from results with and without the other two copies); measured CI minutes in the closing note
