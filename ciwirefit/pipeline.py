@@ -140,7 +140,7 @@ def compare_installed(layers, corners, tolerance=1e-6):
 
     Element values are compared on the dense grid of the training box, not the coefficients, because the
     resistance form has nearly flat directions (the width offset h against the l/W**2 and l/W**3 terms).
-    The committed met4 tt model and a clean-clone build of the same commit have h of 6.0e-5 and 7.7e-5 um
+    The committed met4 tt model and a clean-clone build of ee2010b have h of 6.0e-5 and 7.7e-5 um
     and element values within 1e-10 of each other.
     """
     failures = []

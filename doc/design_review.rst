@@ -148,12 +148,12 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - pip runs with RUSTUP_HOME inside the clone, installs wheels only at pinned versions (tools/requirements.txt), and liberty-parser, which has no wheel after 0.0.4, alone is packed from its pure-Python source.
      - .ci/run fails if the run wrote into HOME
    * - 28
-     - On a clean clone, CI failed at the compare step. The rebuilt Rs coefficients differed from the committed ones by up to 66% (the width offset h of met4 at ss) along nearly flat directions of the form, while the element values agreed within 1.1e-10.
+     - On a clean clone of ee2010b, CI failed at the compare step. The rebuilt Rs coefficients differed from the committed ones by up to 66% (the width offset h of met4 at ss) along nearly flat directions of the form, while the element values agreed within 1.1e-10.
      - high
      - The compare step checks the element values of the built and committed models on the dense grid of the training box at the same relative 1e-6, with the pins, forms and training box equal.
      - tests/test_emit.py (test_compare_takes_element_values_not_coefficients, on the two builds; a 1e-5 change in one coefficient still fails)
    * - 29
-     - CI on a clean clone, alone on 2 cores of this host, took 80 min (signoff's spec group 4094 s). Of 7868 bench-corner seconds, the seven pad-driver benches took 4102, the three cell-into-OUT benches 1966, the block-against-pad bench 950 and the 18 sc_hd benches 870. Half the transistors of the pad benches were the lumped and no-wire copies, which no gated row reads.
+     - CI on a clean clone of fadd8de, alone on 2 cores of this host, took 80 min (signoff's spec group 4094 s). Of 7868 bench-corner seconds, the seven pad-driver benches took 4102, the three cell-into-OUT benches 1966, the block-against-pad bench 950 and the 18 sc_hd benches 870. Half the transistors of the pad benches were the lumped and no-wire copies, which no gated row reads.
      - high
-     - The CI sample runs the dense and model copies only, and the whole held-out run (``-D heldout=all``) runs all four. gpiov2 into mux2_1 A0 at tt took 36 s with two copies and 102 s with four, one after the other on one idle core. Its gated figures moved by at most 2.7e-4 of the bound, because ngspice shares one time step among the copies. The rows, bounds and faults are unchanged.
+     - The CI sample runs the dense and model copies only, and the whole held-out run (``-D heldout=all``) runs all four. On that run's build, ``ciwirefit time`` for gpiov2 into mux2_1 A0 at tt took 36 s with two copies and 102 s with four, one after the other on one idle core. Its gated figures moved by at most 2.7e-4 of the bound, because ngspice shares one time step among the copies. The rows, bounds and faults are unchanged.
      - tests/test_timing.py (the two-copy deck, and the same gated figures from results with and without the other two copies); measured CI minutes in the closing note

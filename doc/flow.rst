@@ -40,7 +40,7 @@ Lines longer than 800 µm are modelled as ``ceil(l / 800)`` equal pieces in seri
 Held-out timing
 ---------------
 
-The bench is a signoff command (``ciwirefit time``). It reads the sign-off header and cell netlist, and one ngspice session holds the path up to four times behind one ideal input ramp of 100 ps (0 to 100%). The whole held-out set (``-D heldout=all``, the run behind reports/heldout_all.md) runs all four copies. The CI sample runs only the dense and model copies, which the gated rows read, because the other two doubled the transistor count of the pad benches and took CI past 60 minutes on 2 cores.
+The bench is a signoff command (``ciwirefit time``). It reads the sign-off header and cell netlist, and one ngspice session holds the path up to four times behind one ideal input ramp of 100 ps (0 to 100%). The whole held-out set (``-D heldout=all``, the run behind reports/heldout_all.md) runs all four copies. The CI sample runs only the dense and model copies, which the gated rows read, because the other two doubled the transistor count of the pad benches and took CI past 60 minutes on 2 cores (design review row 29).
 
 .. list-table::
    :header-rows: 1
