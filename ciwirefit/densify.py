@@ -66,8 +66,22 @@ def write_subckt(path, name, title, elements):
     return path
 
 
-def densify(line, open_extraction, test_extraction, folder):
-    """Write open.spice, test.spice, line.spice and caps.json for one line into folder."""
+def bare_capacitance(line, bare_extraction, style):
+    """Capacitance to substrate of the line drawn alone, which must be one node joining p1 and p2."""
+    nodes, ports, _ = port_caps(bare_extraction, f"{line.name} bare")
+    if ports["p1"] != ports["p2"] or set(nodes) != {ports["p1"]}:
+        raise DensifyError(f"{line.name}: the bare line is not one node joining p1 and p2 (nodes {sorted(nodes)})")
+    if bare_extraction.get("style") != style:
+        raise DensifyError(f"{line.name}: bare style {bare_extraction.get('style')} and test style {style} differ")
+    return nodes[ports["p1"]]
+
+
+def densify(line, open_extraction, test_extraction, bare_extraction, folder):
+    """Write open.spice, test.spice, line.spice, bare.spice and caps.json for one line into folder.
+
+    line.spice carries the test structure's capacitance less the open's, the Y-fit's input;
+    bare.spice carries the capacitance of the line drawn alone, the timing and DC reference.
+    """
     open_nodes, open_ports, open_coupling = port_caps(open_extraction, f"{line.open_name} open")
     if open_ports["p1"] == open_ports["p2"]:
         raise DensifyError(f"{line.open_name}: p1 and p2 of the open are one node")
@@ -90,6 +104,11 @@ def densify(line, open_extraction, test_extraction, folder):
         raise DensifyError(f"{line.name}: line capacitance {c_line:.6g} F is not positive "
                            f"(test {c_test:.6g} F, open {c_open:.6g} F)")
 
+    c_bare = bare_capacitance(line, bare_extraction, test_extraction.get("style"))
+    if not c_bare > c_line:
+        raise DensifyError(f"{line.name}: the bare line's capacitance {c_bare:.6g} F is not above the "
+                           f"de-embedded line's {c_line:.6g} F, so its two ends carry no fringe")
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pads = pad_elements(open_nodes, open_ports, open_coupling)
@@ -99,6 +118,8 @@ def densify(line, open_extraction, test_extraction, folder):
     write_subckt(folder / "test.spice", "test", f"test structure {line.name}, style {style}", pads + sections)
     write_subckt(folder / "line.spice", "line", f"line {line.name} in {SECTIONS} sections, style {style}",
                  sections)
+    write_subckt(folder / "bare.spice", "bare", f"bare line {line.name} in {SECTIONS} sections, style {style}",
+                 section_elements(line, c_bare))
 
     caps = {
         "layer": line.layer,
@@ -112,6 +133,7 @@ def densify(line, open_extraction, test_extraction, folder):
         "C_pad2": open_nodes[open_ports["p2"]],
         "C_pads": pad_coupling(open_ports, open_coupling),
         "C_line": c_line,
+        "C_bare": c_bare,
     }
     (folder / CAPS_FILE).write_text(json.dumps(caps, indent=2) + "\n")
     return caps
@@ -125,10 +147,11 @@ def read_caps(folder):
         caps = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DensifyError(f"{path}: not JSON ({error})") from None
-    keys = ("layer", "length", "width", "sections", "C_test", "C_open", "C_pad1", "C_pad2", "C_line")
+    keys = ("layer", "length", "width", "sections", "C_test", "C_open", "C_pad1", "C_pad2", "C_line", "C_bare")
     missing = [key for key in keys if key not in caps]
     if missing:
         raise DensifyError(f"{path}: no {', '.join(missing)}")
-    if not caps["C_line"] > 0:
-        raise DensifyError(f"{path}: C_line {caps['C_line']} is not positive")
+    for key in ("C_line", "C_bare"):
+        if not isinstance(caps[key], (int, float)) or not caps[key] > 0:
+            raise DensifyError(f"{path}: {key} {caps[key]!r} is not positive")
     return caps

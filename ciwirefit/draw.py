@@ -1,4 +1,5 @@
-"""Test and open structures as GDS: a straight line between two landing pads."""
+"""Test, open and bare structures as GDS: a straight line between two landing pads, the pads
+alone, and the line alone with its two ends free."""
 
 from pathlib import Path
 
@@ -70,4 +71,20 @@ def draw_open(line, path):
     length, _ = check(line)
     layout, cell = new_layout("open")
     pads(cell, layout, line, length)
+    return write(layout, path)
+
+
+def draw_bare(line, path):
+    """The line as a designer draws it between two cells: no pads, both ends open, a port label
+    1 um inside each end (or at the quarter points of a line shorter than 4 um)."""
+    length, width = check(line)
+    layout, cell = new_layout("bare")
+    layer = kit.layer(line.layer)
+    metal = layout.layer(*layer.gds)
+    label = layout.layer(*layer.label)
+    bottom = -(width // 2)
+    cell.shapes(metal).insert(db.Box(0, bottom, length, bottom + width))
+    inset = min(to_dbu(1.0, "label inset", line), length // 4)
+    for name, x in (("p1", inset), ("p2", length - inset)):
+        cell.shapes(label).insert(db.Text(name, db.Trans(x, 0)))
     return write(layout, path)

@@ -94,27 +94,44 @@ def elements(layer, length, width, corner, table=None, allow_withdrawn=False):
     for name, value in values.items():
         if value is not None and not value > 0.0:
             raise EmitError(f"{name} = {value:g} is not positive for {layer} {length:g} x {width:g} um at {corner}")
-    return count, piece, values, range_flags(table, piece, width)
+    try:
+        end = scale.end_capacitance(table, width)
+    except scale.ScaleError as error:
+        raise EmitError(str(error)) from None
+    return count, piece, values, end, range_flags(table, piece, width)
+
+
+def total_capacitance(layer, length, width, corner, table=None):
+    """The emitted model's capacitance at DC (F): four Cox per piece (Csub and Rsub stand behind Cox), the end
+    correction at both ends and the same value at each joint of a chain."""
+    count, _, values, end, _ = elements(layer, length, width, corner, table=table)
+    return count * 4.0 * values["Cox"] + (count + 1) * end
 
 
 def model_text(layer, length, width, corner, name=None, warn=None, allow_withdrawn=False):
     line = geometry.Line(layer, length, width)
     name = name or f"{line.name}_{corner}"
-    count, piece, values, flags = elements(layer, length, width, corner, allow_withdrawn=allow_withdrawn)
+    count, piece, values, end, flags = elements(layer, length, width, corner, allow_withdrawn=allow_withdrawn)
     if warn:
         for flag in flags:
             warn(f"ciwirefit model: {name}: {flag}")
     header = [f"* two-Pi model of {layer} {length:g} x {width:g} um at {corner}, written by ciwirefit model"]
     header += [f"* range: {flag}" for flag in flags]
     try:
+        # The end correction stands at the line's two outer ends only. Each piece is fitted to a de-embedded
+        # line, which lacks the fringe W f of the pad edge at each of its ends; at a joint the line runs on,
+        # so the joint gets back those two pad-edge fringes, 2 W f, which is one end correction's value.
         if count == 1:
-            return "\n".join(header) + "\n" + twopi.subckt(name, values)
-        header.append(f"* chained from {count} pieces of {piece:g} um")
+            return "\n".join(header) + "\n" + twopi.subckt(name, values, end=end)
+        header.append(f"* chained from {count} pieces of {piece:g} um, end correction at p1 and p2, "
+                      f"the pad-edge fringe of two piece ends at each joint")
         body = [f".subckt {name} p1 p2 sub"]
         for index in range(count):
             start = "p1" if index == 0 else f"c{index}"
-            end = "p2" if index == count - 1 else f"c{index + 1}"
-            body.append(f"X{index + 1} {start} {end} sub {name}_piece")
+            stop = "p2" if index == count - 1 else f"c{index + 1}"
+            body.append(f"X{index + 1} {start} {stop} sub {name}_piece")
+        body += twopi.end_lines(end)
+        body += [f"Cjoint{index} c{index} sub {end:.9e}" for index in range(1, count)]
         body.append(f".ends {name}")
         return "\n".join(header + body) + "\n" + twopi.subckt(f"{name}_piece", values)
     except twopi.ModelError as error:

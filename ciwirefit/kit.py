@@ -40,11 +40,12 @@ class Layer:
     label: tuple
     rule: str
     resistor: str
+    magic_types: str
 
 
 LAYERS = {
-    "met4": Layer("met4", (71, 20), (71, 5), "met4.1", "sky130_fd_pr__res_generic_m4"),
-    "met5": Layer("met5", (72, 20), (72, 5), "met5.1", "sky130_fd_pr__res_generic_m5"),
+    "met4": Layer("met4", (71, 20), (71, 5), "met4.1", "sky130_fd_pr__res_generic_m4", "allm4"),
+    "met5": Layer("met5", (72, 20), (72, 5), "met5.1", "sky130_fd_pr__res_generic_m5", "allm5"),
 }
 
 
@@ -78,6 +79,58 @@ def min_width_um(name, tech=None):
     if len(set(found)) != 1:
         raise KitError(f"{path}: rule {rule} has several widths {sorted(set(found))}")
     return found[0] / 1000.0
+
+
+STYLE = re.compile(r"^\s*style\s+([A-Za-z0-9_]+)(?:\s+variants\s+(\S+))?\s*$")
+VARIANTS = re.compile(r"^\s*variants\s+(\S+)\s*$")
+
+
+def fringe_af_per_um(name, style, tech=None):
+    """Magic's fringe (perimeter) capacitance to substrate of a layer in aF/um under one extraction style,
+    from the defaultperimeter line of the style's variant in the technology file."""
+    types = layer(name).magic_types
+    base, _, variant = style.partition("(")
+    variant = f"({variant}"
+    if not base or not variant.endswith(")"):
+        raise KitError(f"cannot read the extraction style {style!r} (expected a name and a variant, as ngspice())")
+    path = Path(tech) if tech else magic_tech()
+    if not path.is_file():
+        raise KitError(f"technology file missing: {path}")
+    inside = False
+    current = "*"
+    found = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        match = STYLE.match(line)
+        if words[0] == "style":
+            inside = bool(match) and match.group(1) == base and variant in (match.group(2) or "()").split(",")
+            current = "*"
+            continue
+        if not inside:
+            continue
+        if words[0] == "end" and not line.startswith((" ", "\t")):
+            inside = False
+            continue
+        match = VARIANTS.match(line)
+        if match:
+            current = match.group(1)
+            continue
+        if words[0] == "defaultperimeter" and len(words) >= 2 and words[1] == types:
+            if current != "*" and variant not in current.split(","):
+                continue
+            try:
+                if len(words) != 4:
+                    raise ValueError
+                found.append(float(words[3]))
+            except ValueError:
+                raise KitError(f"{path}:{number}: cannot read defaultperimeter: {line.strip()}") from None
+    if not found:
+        raise KitError(f"{path}: no defaultperimeter for {types} in extraction style {style}")
+    if len(set(found)) != 1:
+        raise KitError(f"{path}: {types} has several defaultperimeter values {sorted(set(found))} in style {style}")
+    return found[0]
 
 
 # netlists

@@ -41,24 +41,29 @@ def opens(lines):
 
 # per-structure jobs
 
-def draw_job(corner, line, is_open):
-    if is_open:
-        folder = runs.open_dir(corner, line)
-        return draw.draw_open(line, folder / "open.gds")
-    folder = runs.line_dir(corner, line)
-    return draw.draw_test(line, folder / "test.gds")
+STRUCTURES = ("test", "bare")
+DRAW = {"open": draw.draw_open, "test": draw.draw_test, "bare": draw.draw_bare}
 
 
-def extract_job(corner, line, is_open):
-    cell = "open" if is_open else "test"
-    folder = runs.open_dir(corner, line) if is_open else runs.line_dir(corner, line)
-    extract.extract(folder / f"{cell}.gds", cell, kit.corner(corner), folder / "extract")
+def structure_dir(corner, line, structure):
+    return runs.open_dir(corner, line) if structure == "open" else runs.line_dir(corner, line)
+
+
+def draw_job(corner, line, structure):
+    return DRAW[structure](line, structure_dir(corner, line, structure) / f"{structure}.gds")
+
+
+def extract_job(corner, line, structure):
+    folder = structure_dir(corner, line, structure)
+    extract.extract(folder / f"{structure}.gds", structure, kit.corner(corner), folder / "extract")
 
 
 def densify_job(corner, line):
     open_extraction = extract.read_extraction(runs.open_dir(corner, line) / "extract" / "open.json")
-    test_extraction = extract.read_extraction(runs.line_dir(corner, line) / "extract" / "test.json")
-    return densify.densify(line, open_extraction, test_extraction, runs.line_dir(corner, line))
+    folder = runs.line_dir(corner, line)
+    test_extraction = extract.read_extraction(folder / "extract" / "test.json")
+    bare_extraction = extract.read_extraction(folder / "extract" / "bare.json")
+    return densify.densify(line, open_extraction, test_extraction, bare_extraction, folder)
 
 
 def measure_job(corner, line):
@@ -86,7 +91,8 @@ def fit_layer(corner, layer, lines):
 def scale_layer(corner, layer, lines, install):
     command = f"ciwirefit scale --layers {layer} --corners {corner}"
     results = {line.name: fit.read_result(fit.result_path(corner, line)) for line in lines}
-    table = scale.fit_forms(results, lines, layer, corner, command)
+    caps = {line.name: densify.read_caps(runs.line_dir(corner, line)) for line in lines}
+    table = scale.fit_forms(results, lines, layer, corner, command, caps)
     built = runs.build_root() / "models" / f"{layer}_{corner}.json"
     built.parent.mkdir(parents=True, exist_ok=True)
     scale.write(table, built)
@@ -116,8 +122,10 @@ def run(stages, layers, corners, heldout="ci", install=False, count=None, comman
             lines = training + ([] if stage in TRAINING_ONLY else held)
             if stage in ("draw", "extract"):
                 function = draw_job if stage == "draw" else extract_job
-                work += [jobs.Job(f"{stage} {corner} {line.open_name}", function, (corner, line, True)) for line in opens(lines)]
-                work += [jobs.Job(f"{stage} {corner} {line.name}", function, (corner, line, False)) for line in lines]
+                work += [jobs.Job(f"{stage} {corner} {line.open_name}", function, (corner, line, "open"))
+                         for line in opens(lines)]
+                work += [jobs.Job(f"{stage} {corner} {line.name} {structure}", function, (corner, line, structure))
+                         for line in lines for structure in STRUCTURES]
             elif stage == "densify":
                 work += [jobs.Job(f"densify {corner} {line.name}", densify_job, (corner, line)) for line in lines]
             elif stage == "measure":
@@ -161,16 +169,18 @@ def compare_installed(layers, corners, tolerance=1e-6):
                                 f"{old['training_box']} committed")
                 continue
             length, width = scale.dense_grid(new["training_box"], geometry.training(layer))
-            for element in new["forms"]:
-                built_value = scale.form_value(element, new["forms"][element]["coefficients"], length, width)
-                committed_value = scale.form_value(element, old["forms"][element]["coefficients"], length, width)
+            values = {element: [scale.form_value(element, table["forms"][element]["coefficients"], length, width)
+                                for table in (new, old)] for element in new["forms"]}
+            values["end correction"] = [scale.end_value(table["end_correction"]["coefficients"], width)
+                                        for table in (new, old)]
+            for element, (built_value, committed_value) in values.items():
                 difference = np.abs(built_value / committed_value - 1.0)
                 worst = int(np.argmax(np.where(np.isfinite(difference), difference, np.inf)))
                 if not difference.flat[worst] <= tolerance:
                     failures.append(f"{layer} {corner}: {element} is {built_value.flat[worst]:.9g} built and "
                                     f"{committed_value.flat[worst]:.9g} committed at l = {length.flat[worst]:g} um, "
                                     f"W = {width.flat[worst]:g} um")
-            print(f"compare: {layer} {corner}: {len(new['forms'])} forms checked on "
+            print(f"compare: {layer} {corner}: {len(new['forms'])} forms and the end correction checked on "
                   f"{length.size} points", file=sys.stderr)
     for failure in failures:
         print(f"compare: {failure}", file=sys.stderr)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, geometry, jobs, kit, runs, scale
+from . import densify, emit, fit, geometry, jobs, kit, runs, scale
 
 SIGNOFF = "ciwirefit"
 BINS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2, 3e-2, 1e-1, np.inf)
@@ -109,15 +109,46 @@ def plot_errors(results, layer, corner, folder):
     plt.close(figure)
 
 
-def forms_section(layer, corner):
+def model_table(layer, corner):
     path = runs.build_root() / "models" / f"{layer}_{corner}.json"
     if not path.is_file():
         path = runs.coefficients_path(layer, corner)
-    table_data = scale.read(path)
+    return scale.read(path)
+
+
+def forms_section(layer, corner):
+    table_data = model_table(layer, corner)
     rows = [[element, form["form"], percent(form["rms_error"]), percent(form["worst_error"]), form["worst_line"]]
             for element, form in table_data["forms"].items()]
+    end = table_data["end_correction"]
+    rows.append(["end correction, each end", end["form"], percent(end["rms_error"]), percent(end["worst_error"]),
+                 end["worst_line"]])
     return ["Form-fit error over the training lines:", "",
             table(["element", "form", "rms", "worst", "worst line"], rows), ""]
+
+
+def capacitance_section(layer, corner):
+    """De-embedded, bare-line and modelled capacitance of every built training and held-out line."""
+    table_data = model_table(layer, corner)
+    style = kit.magic_style(kit.corner(corner))
+    fringe = kit.fringe_af_per_um(layer, style) * 1e-18
+    rows = []
+    for kind, lines in (("training", geometry.training(layer)), ("held-out", geometry.heldout(layer))):
+        for line in lines:
+            folder = runs.line_dir(corner, line)
+            if kind == "held-out" and not (folder / densify.CAPS_FILE).is_file():
+                continue
+            caps = densify.read_caps(folder)
+            model = emit.total_capacitance(layer, line.length, line.width, corner, table=table_data)
+            rows.append([line.name, kind, f"{caps['C_line'] * 1e15:.4f}", f"{caps['C_bare'] * 1e15:.4f}",
+                         f"{(caps['C_bare'] - caps['C_line']) * 1e15:.4f}", f"{4 * line.width * fringe * 1e15:.4f}",
+                         f"{model * 1e15:.4f}", f"{100.0 * (model / caps['C_bare'] - 1.0):+.3f}"])
+    return [f"Capacitance of each built line at {corner}: the de-embedded line (test structure less open, the "
+            "Y-fit's input), the bare line drawn alone (the timing and DC reference), their difference beside "
+            f"4 W f with Magic's {layer} fringe f = {fringe * 1e18:g} aF/um of style {style} from the kit's "
+            "technology file, and the model's total with its end correction:", "",
+            table(["line", "set", "de-embedded (fF)", "bare line (fF)", "bare less de-embedded (fF)", "4 W f (fF)",
+                   "model (fF)", "model against bare (%)"], rows), ""]
 
 
 def timing_rows(corner):
@@ -155,7 +186,7 @@ def timing_section(corners):
     out.append(f"From `signoff run signoff/{SIGNOFF}.toml`, verdict {data.get('verdict', 'unknown')}"
                + (f" (checks not run in it: {', '.join(not_run)})" if not_run else "") + ". It timed "
                + ", ".join(f"{len(names)} of the {whole[layer]} held-out {layer} lines" for layer, names in sorted(lines.items()))
-               + ". Each row is one path and edge over its held-out lines. Errors are against the dense net, and the "
+               + ". Each row is one path and edge over its held-out lines. Errors are against the bare line's dense net, and the "
                "worst is the one of largest size. The bound is 5% or 2 ps, whichever is larger. The wire share is "
                "the dense path's delay less the no-wire path's, as a share of the dense path's. The last two "
                "columns count the lines on which a lumped capacitance, or no wire at all, would be inside the "
@@ -318,6 +349,7 @@ def write(layers, corners, plots=True, path=None):
         for layer in layers:
             out += fit_section(layer, corner, plots, path.parent)
             out += forms_section(layer, corner)
+            out += capacitance_section(layer, corner)
     timing, misses = timing_section(corners)
     out += timing
     out += ["## Misses", ""]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import lsq_linear, minimize_scalar
 
-from . import fit, geometry, runs, twopi
+from . import densify, fit, geometry, runs, twopi
 
 
 class ScaleError(ValueError):
@@ -55,6 +55,11 @@ NON_NEGATIVE = {"Rs": "cdefg", "Rsk": "cdefg"}
 # any W > 0, so a width in the wrong unit still gives a model that simulates.
 OFFSET = {"Rs": "h", "Rsk": "h"}
 OFFSET_STEPS = 200
+
+# End correction: the capacitance the open de-embedding takes from the line as drawn (the fringe of
+# the two pad edges that the line covers and of the line's own two ends), per end of the line.
+END_FORM = ("a + b*W", "ab")
+END_UNIT = "F"
 
 GRID_LENGTHS = 141
 GRID_WIDTHS = 101
@@ -169,7 +174,50 @@ def line_pins(name, elements):
     return pinned
 
 
-def fit_forms(results, lines, layer, corner, command):
+def end_value(coefficients, width):
+    a, b = (coefficients[name] for name in END_FORM[1])
+    return a + b * np.asarray(width, dtype=float)
+
+
+def fit_end_correction(caps, lines, box):
+    """The per-end capacitance (C_bare - C_line) / 2 of the training lines, fitted in W on relative error."""
+    missing = [line.name for line in lines if line.name not in caps]
+    if missing:
+        raise ScaleError(f"no bare-line capacitance for {', '.join(missing)}")
+    values = []
+    for line in lines:
+        entry = caps[line.name]
+        bare, deembedded = entry.get("C_bare"), entry.get("C_line")
+        if not is_number(bare) or not is_number(deembedded):
+            raise ScaleError(f"{line.name}: C_bare and C_line must be numbers, not {bare!r} and {deembedded!r}")
+        values.append((bare - deembedded) / 2.0)
+    values = np.array(values)
+    if np.any(values <= 0.0):
+        bad = [line.name for line, value in zip(lines, values) if value <= 0.0]
+        raise ScaleError(f"the bare line is not above the de-embedded line on {', '.join(bad)}")
+    width = np.array([line.width for line in lines])
+    if np.unique(width).size < len(END_FORM[1]):
+        raise ScaleError(f"end correction: the training lines do not span the form {END_FORM[0]}")
+    matrix = np.stack([np.ones_like(width), width], axis=1) / values[:, None]
+    solution, *_ = np.linalg.lstsq(matrix, np.ones_like(values), rcond=None)
+    coefficients = {name: float(value) for name, value in zip(END_FORM[1], solution)}
+    grid = np.union1d(np.geomspace(*box["width_um"], GRID_WIDTHS), width)
+    if np.any(~(end_value(coefficients, grid) > 0.0)):
+        raise ScaleError(f"end correction form {END_FORM[0]} is not positive over widths {box['width_um']} um")
+    error = end_value(coefficients, width) / values - 1.0
+    worst = int(np.argmax(np.abs(error)))
+    return {
+        "form": END_FORM[0],
+        "unit": END_UNIT,
+        "per": "end",
+        "coefficients": coefficients,
+        "worst_error": float(abs(error[worst])),
+        "worst_line": lines[worst].name,
+        "rms_error": float(np.sqrt(np.mean(error ** 2))),
+    }
+
+
+def fit_forms(results, lines, layer, corner, command, caps):
     """Forms of the free elements of one layer and corner, from the per-line fit results."""
     lines = sorted(lines)
     if not lines:
@@ -232,6 +280,7 @@ def fit_forms(results, lines, layer, corner, command):
         "pins": {"pinned": pinned, "no_effect": no_effect,
                  "lines": {element: names for element, names in pinned_by.items() if names}},
         "forms": forms,
+        "end_correction": fit_end_correction(caps, lines, box),
     }
 
 
@@ -241,7 +290,7 @@ def is_number(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
-REQUIRED = ("generated", "command", "layer", "corner", "training_box", "pins", "forms")
+REQUIRED = ("generated", "command", "layer", "corner", "training_box", "pins", "forms", "end_correction")
 
 
 def check(coefficients, source="coefficients"):
@@ -274,6 +323,13 @@ def check(coefficients, source="coefficients"):
         for name, value in values.items():
             if not is_number(value):
                 raise ScaleError(f"{source}: {element} coefficient {name} = {value!r} is not a number")
+    end = coefficients["end_correction"]
+    if not isinstance(end, dict) or end.get("form") != END_FORM[0] or end.get("per") != "end":
+        raise ScaleError(f"{source}: end_correction must be the per-end form {END_FORM[0]}")
+    values = end.get("coefficients")
+    if (not isinstance(values, dict) or sorted(values) != sorted(END_FORM[1])
+            or not all(is_number(value) for value in values.values())):
+        raise ScaleError(f"{source}: end_correction needs numeric coefficients {', '.join(END_FORM[1])}")
     return coefficients
 
 
@@ -323,6 +379,17 @@ def evaluate(coefficients, length, width):
     return values
 
 
+def end_capacitance(coefficients, width):
+    """The end correction at one width (F), the shunt capacitance at each outer end of the line."""
+    query = f"W = {width!r} um ({coefficients.get('layer')} {coefficients.get('corner')})"
+    if not is_number(width) or width <= 0.0:
+        raise ScaleError(f"width must be a positive number, not {query}")
+    value = float(end_value(coefficients["end_correction"]["coefficients"], width))
+    if not math.isfinite(value) or value <= 0.0:
+        raise ScaleError(f"end correction = {value:.4g} F is not positive at {query}")
+    return value
+
+
 def scale_lines(lines, corner, command, path=None):
     """Forms from the stored fit results of the training lines, written to the models folder."""
     lines = list(lines)
@@ -332,8 +399,9 @@ def scale_lines(lines, corner, command, path=None):
     layer = layers.pop()
     try:
         results = {line.name: fit.read_result(fit.result_path(corner, line)) for line in lines}
-    except fit.FitError as problem:
+        caps = {line.name: densify.read_caps(runs.line_dir(corner, line)) for line in lines}
+    except (fit.FitError, densify.DensifyError) as problem:
         raise ScaleError(str(problem)) from None
-    coefficients = fit_forms(results, lines, layer, corner, command)
+    coefficients = fit_forms(results, lines, layer, corner, command, caps)
     write(coefficients, path or runs.coefficients_path(layer, corner))
     return coefficients

@@ -1,8 +1,9 @@
 """Held-out timing bench: driver, wire and load at transistor level, in up to four copies.
 
-One ngspice session per driver, load pin and corner holds the path four times (dense net,
-two-Pi model, lumped capacitance, no wire) behind one input ramp, and steps through the
-lines with alter. The CI sample runs the dense and model copies only. Delay runs from the
+One ngspice session per driver, load pin and corner holds the path four times (dense net of
+the bare line, two-Pi model, lumped capacitance, no wire) behind one input ramp, and steps
+through the lines with alter. The reference is bare.spice, the line drawn alone with both its
+ends, as a designer's wire between two cells is extracted. The CI sample runs the dense and model copies only. Delay runs from the
 driver input to the load pin, slew is taken at the load pin, both with the thresholds of the
 corner's kit Liberty header.
 """
@@ -129,8 +130,11 @@ class Section:
     model: str = ""
 
 
+DENSE_NAMES = ("bare", "line")
+
+
 def read_line_net(path):
-    """The dense net of a line.spice file, as (kind, name, values) in file order."""
+    """The dense net of a bare.spice or line.spice file, as (kind, name, values) in file order."""
     path = Path(path)
     if not path.is_file():
         raise TimingError(f"dense net missing: {path} (run 'ciwirefit run' first)")
@@ -143,8 +147,10 @@ def read_line_net(path):
             continue
         lower = line.lower()
         if lower.startswith(".subckt"):
-            if lower.split()[1:5] != ["line", "p1", "p2", "sub"]:
-                raise TimingError(f"{path}: expected '.subckt line p1 p2 sub', found: {line}")
+            words = lower.split()
+            if len(words) != 5 or words[1] not in DENSE_NAMES or words[2:5] != ["p1", "p2", "sub"]:
+                raise TimingError(f"{path}: expected '.subckt bare p1 p2 sub' or '.subckt line p1 p2 sub', "
+                                  f"found: {line}")
             inside = True
             continue
         if lower.startswith(".ends"):
@@ -178,7 +184,8 @@ def net_shape(body):
 
 
 def rename_subckt(text, name):
-    return re.sub(r"(?im)^(\s*\.subckt\s+)line\b", rf"\g<1>{name}", text).replace(".ends line", f".ends {name}")
+    text = re.sub(r"(?im)^(\s*\.subckt\s+)(bare|line)\b", rf"\g<1>{name}", text)
+    return re.sub(r"(?im)^(\s*\.ends\s+)(bare|line)\b", rf"\g<1>{name}", text)
 
 
 def model_elements(text):
@@ -194,6 +201,12 @@ def model_elements(text):
         quantity = {"r": "resistance", "c": "capacitance", "l": "inductance"}[kind]
         found.append((kind, words[0].lower(), quantity, float(words[3])))
     return found
+
+
+def model_capacitance(model_text):
+    """The model's total capacitance at DC: every Cox (Csub is in series behind it) and the end correction."""
+    return sum(value for kind, name, _, value in model_elements(model_text)
+               if kind == "c" and name.startswith(("cox", "cend")))
 
 
 def lumped_capacitance(body):
@@ -504,8 +517,7 @@ def collect_dc(dc_lines, measured):
             raise TimingError(f"{line['line'].name}: no DC resistance from ngspice")
         _, body = read_line_net(line["dense"])
         dense_c = lumped_capacitance(body)
-        model_c = sum(value for kind, name, _, value in model_elements(line["model_text"])
-                      if kind == "c" and name.startswith("cox"))
+        model_c = model_capacitance(line["model_text"])
         rows.append({"layer": line["line"].layer, "line": line["line"].name,
                      "dense_ohm": dense, "model_ohm": model,
                      "resistance_err_pct": 100.0 * (model - dense) / dense,
@@ -647,7 +659,7 @@ def line_inputs(setup, layers, which):
             folder = runs.line_dir(setup.corner.name, line)
             model_text = emit.model_text(line.layer, line.length, line.width, setup.corner.name, name="model_net",
                                          allow_withdrawn=True)
-            lines.append({"line": line, "dense": folder / "line.spice", "model_text": model_text,
+            lines.append({"line": line, "dense": folder / "bare.spice", "model_text": model_text,
                           "withdrawn": (line.layer, setup.corner.name) in withdrawn})
     return lines
 

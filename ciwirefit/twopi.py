@@ -99,8 +99,17 @@ def back_solve(y):
     return y1, y11 - y12 - y1
 
 
-def subckt(name, elements, ports=("p1", "p2", "sub")):
-    """SPICE text of the two-Pi, with pinned elements left out (L pinned: a short)."""
+def end_lines(end, ports=("p1", "p2", "sub")):
+    """The end correction: one shunt capacitor at each outer end of a line."""
+    if not np.isfinite(end) or end <= 0.0:
+        raise ModelError(f"end correction = {end:g} F is not positive")
+    first, second, ground = ports
+    return [f"Cend1 {first} {ground} {end:.9e}", f"Cend2 {second} {ground} {end:.9e}"]
+
+
+def subckt(name, elements, ports=("p1", "p2", "sub"), end=None):
+    """SPICE text of the two-Pi, with pinned elements left out (L pinned: a short), and the end
+    correction at both ports when it is given."""
     used = active(elements)
     first, second, ground = ports
     lines = [f".subckt {name} {first} {second} {ground}"]
@@ -139,5 +148,7 @@ def subckt(name, elements, ports=("p1", "p2", "sub")):
     shunt("m", "mid", 2.0)
     series(2, "mid", second)
     shunt("2", second, 1.0)
+    if end is not None:
+        lines += end_lines(end, ports)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

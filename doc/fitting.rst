@@ -221,6 +221,42 @@ geometrically from the layer minimum to 20 µm, along with the box edges and the
 points. If a form is zero or negative anywhere on the grid, Scale stops with an error
 naming the element and the point.
 
+End correction
+--------------
+
+The line that the Y-fit sees is the test structure less its open, and that difference lacks
+part of the capacitance of the line as drawn. In Magic's extraction a metal shape carries an
+area term and a fringe term :math:`f` per µm of its outline (``defaultperimeter`` in the
+kit's technology file, 38.85 aF/µm for met5 in style ``ngspice()``). Where the line joins a
+pad, the pad loses :math:`Wf` of outline and the line has no end of its own, so subtracting
+the full open takes :math:`Wf` too much at each pad edge and never adds the :math:`Wf` of
+each line end. The de-embedded line is therefore :math:`4Wf` short of the bare line, the
+line drawn alone with both ends free, which is what a designer's wire between two cells
+extracts to. The model carries this back as an end correction, one shunt capacitor
+``Cend`` from each end to ``sub``, fitted per layer and corner over the training lines to
+:math:`C_\mathrm{end} = a + bW` with the target :math:`(C_\mathrm{bare} - C_\mathrm{line})/2`
+on relative error, where :math:`C_\mathrm{bare}` comes from a third extraction of every line
+(``bare.gds``). A hand calculation at one point: met5 150 × 15 µm at tt has
+:math:`4 \times 15 \times 38.85` aF = 2.331 fF, which is 9.4% of its de-embedded 24.71 fF, and
+the committed model gives :math:`a + 15b` = 1.166 fF at each end (models/met5_tt.json,
+:math:`b` = 77.70 aF/µm, twice :math:`f`). In the build of this change the form's worst error
+over the 20 training lines is 0.46% on met4 at tt (0.3 µm wide, where the end correction is
+22 aF and Magic prints its totals to about 0.1 aF) and at most 0.13% elsewhere, so no length
+term is needed: at one width the difference moves with length only in Magic's last printed
+digit. The report gives, per line, the de-embedded, bare-line and modelled capacitance
+and :math:`4Wf` beside them, and ``tests/test_emit.py`` holds the correction at met5
+150 × 15 µm against :math:`4Wf` read from the kit's technology file.
+
+A chained line (over 800 µm) has ``Cend`` only at its two outer ends. Each of its pieces is
+evaluated from forms fitted to de-embedded lines, so each piece end lacks the :math:`Wf` of a
+covered pad edge. At a joint the line runs on, with no end and no pad, so a joint gets back
+the pad-edge fringe of the two piece ends that meet there, :math:`2Wf`, which is the value
+of one ``Cend``, as ``Cjoint``. A chain of :math:`n` pieces then holds the capacitance of the
+line as drawn, :math:`n` de-embedded pieces plus :math:`(n+1) \cdot 2Wf`, which the unit
+tests hold against a hand sum for 1000 and 2400 µm. This split of :math:`4Wf` into equal
+pad-edge and line-end halves is Magic's (one fringe coefficient for every edge), and a field
+solver would split it otherwise.
+
 Coefficient files
 -----------------
 
@@ -240,6 +276,8 @@ Key                     Contents
 ``pins``                pinned elements, shorted elements, and the lines that pin each
 ``forms``               per free element: form, unit, coefficients, and the worst and rms
                         relative error over the training lines (with the worst line)
+``end_correction``      the per-end form :math:`a + bW` in F, its coefficients, and its worst
+                        and rms relative error over the training lines (with the worst line)
 ======================= ====================================================================
 
 ``scale.evaluate`` gives the free elements at one length and width. A value that comes out

@@ -60,6 +60,28 @@ def test_open_has_pads_only(tmp_path):
     assert labels(path, "open", (71, 5)) == [("p1", 30000, 30000), ("p2", 240000, 30000)]
 
 
+def test_bare_line_read_back(tmp_path):
+    path = draw.draw_bare(Line("met5", 400.0, 5.0), tmp_path / "bare.gds")
+    assert boxes(path, "bare", (72, 20)) == [(0, -2500, 400000, 2500)]
+    assert labels(path, "bare", (72, 5)) == [("p1", 1000, 0), ("p2", 399000, 0)]
+
+
+def test_bare_line_labels_of_a_short_line(tmp_path):
+    # 1 um inside each end, but never past the quarter points
+    path = draw.draw_bare(Line("met4", 2.0, 0.3), tmp_path / "bare.gds")
+    assert boxes(path, "bare", (71, 20)) == [(0, -150, 2000, 150)]
+    assert labels(path, "bare", (71, 5)) == [("p1", 500, 0), ("p2", 1500, 0)]
+    path = draw.draw_bare(Line("met4", 4.004, 0.3), tmp_path / "bare4.gds")
+    assert labels(path, "bare", (71, 5)) == [("p1", 1000, 0), ("p2", 3004, 0)]
+
+
+def test_bare_line_refuses_what_the_test_structure_refuses(tmp_path):
+    with pytest.raises(draw.DrawError, match="off the 1 nm grid"):
+        draw.draw_bare(Line("met4", 100.0, 0.3005), tmp_path / "bare.gds")
+    with pytest.raises(draw.DrawError, match="positive"):
+        draw.draw_bare(Line("met5", 100.0, 0.0), tmp_path / "bare.gds")
+
+
 def test_narrow_width_on_grid(tmp_path):
     path = draw.draw_test(Line("met4", 100.0, 0.3), tmp_path / "test.gds")
     assert (60000, 29850, 160000, 30150) in boxes(path, "test", (71, 20))
@@ -90,11 +112,12 @@ def met5_400x5(tmp_path_factory):
     corner = kit.corner("tt")
     test = extract.extract(draw.draw_test(line, folder / "test.gds"), "test", corner, folder / "test")
     opened = extract.extract(draw.draw_open(line, folder / "open.gds"), "open", corner, folder / "open")
-    return folder, test, opened
+    bare = extract.extract(draw.draw_bare(line, folder / "bare.gds"), "bare", corner, folder / "bare")
+    return folder, test, opened, bare
 
 
 def test_pad_against_hand_sum(met5_400x5):
-    _, _, opened = met5_400x5
+    _, _, opened, _ = met5_400x5
     pad = (AREA_AF_UM2 * 60 * 60 + PERIMETER_AF_UM * 4 * 60) * 1e-18
     assert opened["ports"] == {"p1": "p1", "p2": "p2"}
     for port in ("p1", "p2"):
@@ -102,13 +125,26 @@ def test_pad_against_hand_sum(met5_400x5):
 
 
 def test_line_against_hand_sum(met5_400x5):
-    folder, test, opened = met5_400x5
+    folder, test, opened, _ = met5_400x5
     length, width = 400.0, 5.0
     hand = (AREA_AF_UM2 * length * width + PERIMETER_AF_UM * (2 * length - 2 * width)) * 1e-18
     assert test["ports"] == {"p1": "p1", "p2": "p1"}
     c_line = sum(test["nodes"].values()) - sum(opened["nodes"].values())
     assert c_line == pytest.approx(hand, rel=5e-3)
     assert extract.read_extraction(folder / "test" / "test.json")["nodes"] == test["nodes"]
+
+
+def test_bare_line_against_hand_sum(met5_400x5):
+    _, test, opened, bare = met5_400x5
+    length, width = 400.0, 5.0
+    assert bare["ports"] == {"p1": "p1", "p2": "p1"}
+    hand = (AREA_AF_UM2 * length * width + PERIMETER_AF_UM * (2 * length + 2 * width)) * 1e-18
+    assert sum(bare["nodes"].values()) == pytest.approx(hand, rel=5e-3)
+    # What the open de-embedding takes from the line as drawn is 4 W f, with f read from the kit's
+    # technology file: 4 x 5 um x 38.85 aF/um = 777 aF, and the bare line carries it, not the other way.
+    fringe = kit.fringe_af_per_um("met5", bare["style"]) * 1e-18
+    c_line = sum(test["nodes"].values()) - sum(opened["nodes"].values())
+    assert sum(bare["nodes"].values()) - c_line == pytest.approx(4 * width * fringe, rel=2e-3)
 
 
 def test_magic_without_ext_fails(tmp_path):

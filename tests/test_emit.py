@@ -115,24 +115,78 @@ def subcircuit_totals(text):
 
 
 def test_chained_model_keeps_the_totals():
-    count, piece, values, flags = emit.elements("met5", 1000.0, 3.0, "tt")
+    count, piece, values, end, flags = emit.elements("met5", 1000.0, 3.0, "tt")
     assert (count, piece, flags) == (2, 500.0, [])
     resistance, capacitance = subcircuit_totals(emit.model_text("met5", 1000.0, 3.0, "tt"))
 
-    # two pieces of the 500 um forms, and about one 1000 um evaluation, whose forms are linear in l
+    # two pieces of the 500 um forms with the end correction at both ends and at the one joint, and about
+    # one 1000 um evaluation, whose forms are linear in l
     assert resistance == pytest.approx(2 * 2 * values["Rs"], rel=1e-8)
-    assert capacitance == pytest.approx(2 * 4 * values["Cox"], rel=1e-8)
+    assert capacitance == pytest.approx(2 * 4 * values["Cox"] + 3 * end, rel=1e-8)
     whole = scale.evaluate(table(), 1000.0, 3.0)
     assert resistance == pytest.approx(2 * whole["Rs"], rel=0.01)
-    assert capacitance == pytest.approx(4 * whole["Cox"], rel=0.01)
+    assert capacitance == pytest.approx(4 * whole["Cox"] + 2 * end, rel=0.01)
 
     # hand values: rsh l / (W - 2 dw) with the kit's met5 tt terms (rsh 0.0275, dw 0.045 um, tc1 3.5e-3, ngspice
-    # at 27 C against 25 C), and Magic's met5 area and side fringe (6.32 aF/um2, 38.85 aF/um) per open-de-embedded
-    # piece, which loses the fringe of the two pad edges it covers
+    # at 27 C against 25 C), and Magic's met5 area and fringe (6.32 aF/um2, 38.85 aF/um) of the line as drawn,
+    # with both its sides and both its ends
     hand_resistance = 0.0275 * 1000.0 / (3.0 - 0.09) * (1 + 3.5e-3 * (25 - 27) - 7.5e-7 * 4)
-    hand_capacitance = 2 * (6.32 * 500.0 * 3.0 + 38.85 * (2 * 500.0 - 2 * 3.0)) * 1e-18
+    hand_capacitance = (6.32 * 1000.0 * 3.0 + 38.85 * (2 * 1000.0 + 2 * 3.0)) * 1e-18
     assert resistance == pytest.approx(hand_resistance, rel=0.01)
     assert capacitance == pytest.approx(hand_capacitance, rel=0.01)
+
+
+def element_lines(text):
+    """Element lines of each subcircuit of a model, by subcircuit name."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = found.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        else:
+            current.append(words)
+    return found
+
+
+def test_end_correction_against_the_tech_file():
+    # met5 150 x 15 um at tt: the bare line less the de-embedded line is 4 W f, with f = 38.85 aF/um read
+    # from the kit's technology file, so 2.331 fF in all, 1.166 fF at each end, added to the line
+    fringe = kit.fringe_af_per_um("met5", kit.magic_style(kit.corner("tt"))) * 1e-18
+    _, _, values, end, _ = emit.elements("met5", 150.0, 15.0, "tt")
+    assert 2 * end == pytest.approx(4 * 15.0 * fringe, rel=0.005)
+    assert 2 * end == pytest.approx(2.331e-15, rel=0.005)
+    blocks = element_lines(emit.model_text("met5", 150.0, 15.0, "tt"))
+    ends = [words for words in blocks["met5_l150_w15_tt"] if words[0].startswith("Cend")]
+    assert [words[:3] for words in ends] == [["Cend1", "p1", "sub"], ["Cend2", "p2", "sub"]]
+    assert all(float(words[3]) == pytest.approx(end, rel=1e-9) for words in ends)
+    _, capacitance = subcircuit_totals(emit.model_text("met5", 150.0, 15.0, "tt"))
+    assert capacitance == pytest.approx(4 * values["Cox"] + 4 * 15.0 * fringe, rel=1e-3)
+    # and the line as drawn by hand: 6.32 aF/um2 over the area, 38.85 aF/um round the whole outline
+    assert capacitance == pytest.approx((6.32 * 150 * 15 + 38.85 * (2 * 150 + 2 * 15)) * 1e-18, rel=0.01)
+
+
+def test_chain_of_three_has_the_end_correction_twice():
+    text = emit.model_text("met5", 2400.0, 10.0, "tt")
+    _, _, values, end, _ = emit.elements("met5", 2400.0, 10.0, "tt")
+    blocks = element_lines(text)
+    top, piece = blocks["met5_l2400_w10_tt"], blocks["met5_l2400_w10_tt_piece"]
+    assert [words[:3] for words in top if words[0].startswith("Cend")] == [["Cend1", "p1", "sub"],
+                                                                             ["Cend2", "p2", "sub"]]
+    assert [words[:3] for words in top if words[0].startswith("Cjoint")] == [["Cjoint1", "c1", "sub"],
+                                                                               ["Cjoint2", "c2", "sub"]]
+    assert not any(words[0].startswith(("Cend", "Cjoint")) for words in piece)
+    assert len([words for words in top if words[0].startswith("X")]) == 3
+    # the line as drawn: 6.32 aF/um2 over the area and 38.85 aF/um round the outline, so neither six end
+    # corrections (one pair per piece) nor two alone (the joints short of their pad-edge fringe)
+    _, capacitance = subcircuit_totals(text)
+    hand = (6.32 * 2400 * 10 + 38.85 * (2 * 2400 + 2 * 10)) * 1e-18
+    assert capacitance == pytest.approx(hand, rel=0.01)
+    assert abs(capacitance - 2 * end - hand) > 0.01 * hand / 4
+    assert capacitance - (3 * 4 * values["Cox"] + 6 * end) < -end
 
 
 def test_chain_evaluated_at_the_whole_length_is_caught(tmp_path):
@@ -188,7 +242,8 @@ def test_compare_catches_a_changed_coefficient(tmp_path, monkeypatch):
 
 
 def test_compare_takes_element_values_not_coefficients(tmp_path, monkeypatch):
-    # two builds of one commit whose Rs coefficients differ by up to 28% (h) and whose values agree to 1e-10
+    # two builds of one commit whose Rs coefficients differ by up to 28% (h) and whose values agree to 1e-10;
+    # both files carry the end correction of the met4 tt build of this change, which is a linear fit
     cases = CASES / "compare"
     built = tmp_path / "build"
     (built / "models").mkdir(parents=True)
@@ -202,10 +257,12 @@ def test_compare_takes_element_values_not_coefficients(tmp_path, monkeypatch):
     assert pipeline.compare_installed(["met4"], ["tt"], tolerance=1e-11) == 1
 
 
-@pytest.mark.parametrize("change", ["box", "pins", "garbled"])
+@pytest.mark.parametrize("change", ["box", "pins", "garbled", "end"])
 def test_compare_fails_on_a_changed_class(tmp_path, monkeypatch, change):
     data = table()
-    if change == "box":
+    if change == "end":
+        data["end_correction"]["coefficients"]["b"] *= 1 + 1e-5
+    elif change == "box":
         data["training_box"]["width_um"] = [1.5, 20.0]
     elif change == "pins":
         data["pins"]["pinned"] = data["pins"]["pinned"][1:]

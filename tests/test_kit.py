@@ -254,3 +254,31 @@ def test_netlist_text_fails_on_a_missing_or_looping_include(tmp_path):
     (tmp_path / "loop.spice").write_text(".include loop.spice\n")
     with pytest.raises(kit.KitError, match="nest deeper"):
         kit.netlist_text(tmp_path / "loop.spice")
+
+
+# Magic's fringe capacitance per extraction style
+
+@pytest.mark.parametrize("style, met4, met5", [
+    ("ngspice()", 36.68, 38.85), ("ngspice(hrhc)", 42.40, 44.91), ("ngspice(lrlc)", 32.39, 34.65)])
+def test_fringe_per_variant(style, met4, met5):
+    assert kit.fringe_af_per_um("met4", style, TECH / "fringe.tech") == met4
+    assert kit.fringe_af_per_um("met5", style, TECH / "fringe.tech") == met5
+
+
+def test_fringe_of_the_kit():
+    # the values the flow's extractions use, read from the installed technology file
+    assert kit.fringe_af_per_um("met5", kit.magic_style(kit.corner("tt"))) == 38.85
+    assert kit.fringe_af_per_um("met4", kit.magic_style(kit.corner("ss"))) == 42.40
+
+
+@pytest.mark.parametrize("case, style, message", [
+    ("fringe.tech", "ngspice(orig)", r"no defaultperimeter for allm5 in extraction style ngspice\(orig\)"),
+    ("fringe.tech", "pnm", "cannot read the extraction style"),
+    ("fringe.tech", "nokit()", "no defaultperimeter"),
+    ("fringe_garbled.tech", "ngspice(hrhc)", "cannot read defaultperimeter"),
+    ("fringe_two.tech", "ngspice(hrhc)", "several defaultperimeter values"),
+    ("missing.tech", "ngspice()", "missing"),
+])
+def test_fringe_bad_tech_or_style(case, style, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.fringe_af_per_um("met5", style, TECH / case)

@@ -44,9 +44,9 @@ def test_model_command_and_deck_as_written(plain_shell):
     delay = float(re.search(r"^delay\s*=\s*(\S+)", output, re.M).group(1))
 
     # by hand: met5 2 x 700 um at tt is 0.0275 * 700 / (2 - 0.09) ohm and Magic's area and side fringe
-    # (6.32 aF/um2, 38.85 aF/um, less the two pad edges of the open); 0.693 of the Elmore time from mid-ramp
+    # (6.32 aF/um2, 38.85 aF/um round the line as drawn, ends too); 0.693 of the Elmore time from mid-ramp
     wire_r = 0.0275 * 700 / (2 - 0.09) * (1 + 3.5e-3 * (25 - 27))
-    wire_c = (6.32 * 700 * 2 + 38.85 * (2 * 700 - 2 * 2)) * 1e-18
+    wire_c = (6.32 * 700 * 2 + 38.85 * (2 * 700 + 2 * 2)) * 1e-18
     elmore = 1e3 * (wire_c + 10e-15) + wire_r * (wire_c / 2 + 10e-15)
     assert delay == pytest.approx(0.693 * elmore, rel=0.03)
 

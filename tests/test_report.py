@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -5,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ciwirefit import fit, kit, pipeline, report, runs
+from ciwirefit import densify, fit, geometry, kit, pipeline, report, runs
 
 
 def exact_rc_line(r_total, c_total, freq):
@@ -51,6 +52,7 @@ def test_histogram_counts_every_point_once():
 def stub_sections(monkeypatch):
     monkeypatch.setattr(report, "fit_section", lambda layer, corner, plots, folder: [f"fits {layer} {corner}"])
     monkeypatch.setattr(report, "forms_section", lambda layer, corner: [f"forms {layer} {corner}"])
+    monkeypatch.setattr(report, "capacitance_section", lambda layer, corner: [f"capacitance {layer} {corner}"])
     monkeypatch.setattr(report, "timing_section", lambda corners: (["timing"], []))
     monkeypatch.setattr(report, "benchmark_section", lambda: ["benchmark"])
 
@@ -171,3 +173,47 @@ def test_timing_table_reads_not_run_for_the_copies_ci_leaves_out(tmp_path, monke
                                                                 timing_row("met5_l700_w2", "0.4", "3")])
     with pytest.raises(report.ReportError, match="filled on some lines"):
         report.timing_section(["tt"])
+
+
+# the capacitance table
+
+def magic_caps(line):
+    """Magic's met5 tt terms by hand: 6.32 aF/um2 and 38.85 aF/um of outline; the de-embedded line lacks 4 W f."""
+    area = 6.32e-18 * line.length * line.width
+    return {"C_line": area + 38.85e-18 * (2 * line.length - 2 * line.width),
+            "C_bare": area + 38.85e-18 * (2 * line.length + 2 * line.width)}
+
+
+def write_caps(line, caps):
+    folder = runs.line_dir("tt", line)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / densify.CAPS_FILE).write_text(json.dumps(dict(
+        caps, layer=line.layer, length=line.length, width=line.width, sections=64,
+        C_test=1e-13, C_open=5e-14, C_pad1=2.5e-14, C_pad2=2.5e-14)))
+
+
+def test_capacitance_table_against_a_hand_calculation(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
+    for line in geometry.training("met5"):
+        write_caps(line, magic_caps(line))
+    held = geometry.Line("met5", 150.0, 15.0)
+    write_caps(held, magic_caps(held))
+    text = "\n".join(report.capacitance_section("met5", "tt"))
+    rows = {row.split("|")[1].strip(): [cell.strip() for cell in row.split("|")[2:-1]]
+            for row in text.splitlines() if row.startswith("| met5_")}
+    # held-out lines appear only where the build made them
+    assert len(rows) == 21 and "met5_l700_w2" not in rows
+    # 150 x 15 um by hand: 6.32 x 2250 + 38.85 x 270 = 24.7095 fF de-embedded, 27.0405 fF bare, 2.331 fF apart,
+    # and the committed model (4 Cox and two end corrections) within 0.01% of the bare line
+    kind, deembedded, bare, difference, four_wf, model, against = rows["met5_l150_w15"]
+    assert (kind, deembedded, bare, difference, four_wf) == ("held-out", "24.7095", "27.0405", "2.3310", "2.3310")
+    assert float(model) == pytest.approx(27.0405, rel=1e-4) and abs(float(against)) < 0.01
+    assert "f = 38.85 aF/um of style ngspice()" in text
+
+
+def test_capacitance_table_without_a_training_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
+    for line in geometry.training("met5")[1:]:
+        write_caps(line, magic_caps(line))
+    with pytest.raises(densify.DensifyError, match="capacitance file missing"):
+        report.capacitance_section("met5", "tt")

@@ -326,3 +326,30 @@ def test_figures_without_lumped_and_nowire_keep_the_gated_ones():
     assert not [name for name in summary_two if "lumped" in name or "wire_share" in name]
     assert summary_two == {name: value for name, value in summary_four.items()
                            if "lumped" not in name and "wire_share" not in name}
+
+
+# the bare line as the reference
+
+def test_bare_net_is_read_and_renamed(tmp_path):
+    text = LINE.read_text().replace(".subckt line", ".subckt bare").replace(".ends line", ".ends bare")
+    bare = tmp_path / "bare.spice"
+    bare.write_text(text)
+    read, body = timing.read_line_net(bare)
+    assert timing.net_shape(body) == timing.net_shape(timing.read_line_net(LINE)[1])
+    renamed = timing.rename_subckt(read, "dense_net")
+    assert ".subckt dense_net p1 p2 sub" in renamed and ".ends dense_net" in renamed
+    assert "bare" not in renamed.split("*", 1)[0]
+
+
+def test_line_inputs_take_the_bare_net(setup, tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    lines = timing.line_inputs(setup, ["met5"], "ci")
+    assert [line["dense"].name for line in lines] == ["bare.spice"] * len(geometry.ci_sample("met5"))
+
+
+def test_model_capacitance_holds_the_end_correction():
+    # 4 Cox in the two sections and one end correction at each end
+    text = twopi.subckt("model_net", {"Rs": 1.0, "Cox": 5e-15}, end=0.7e-15)
+    assert timing.model_capacitance(text) == pytest.approx(4 * 5e-15 + 2 * 0.7e-15, rel=1e-12)
+    assert timing.model_capacitance(twopi.subckt("model_net", {"Rs": 1.0, "Cox": 5e-15})) == \
+        pytest.approx(20e-15, rel=1e-12)

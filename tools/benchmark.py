@@ -73,6 +73,7 @@ def characterise(folder, pins):
     started = time.perf_counter()
     step("draw test", draw.draw_test, LINE, line_folder / "test.gds")
     step("draw open", draw.draw_open, LINE, open_folder / "open.gds")
+    step("draw bare", draw.draw_bare, LINE, line_folder / "bare.gds")
     seconds["draw"] = time.perf_counter() - started
 
     started = time.perf_counter()
@@ -80,10 +81,12 @@ def characterise(folder, pins):
                            line_folder / "extract")
     open_extraction = step("extract open", extract.extract, open_folder / "open.gds", "open", corner,
                            open_folder / "extract")
+    bare_extraction = step("extract bare", extract.extract, line_folder / "bare.gds", "bare", corner,
+                           line_folder / "extract")
     seconds["extract"] = time.perf_counter() - started
 
     started = time.perf_counter()
-    step("densify", densify.densify, LINE, open_extraction, test_extraction, line_folder)
+    step("densify", densify.densify, LINE, open_extraction, test_extraction, bare_extraction, line_folder)
     seconds["densify"] = time.perf_counter() - started
 
     started = time.perf_counter()
@@ -102,7 +105,8 @@ def characterise(folder, pins):
     step("fit", fit.fit_line, freq, y, pins=pins)
     seconds["fit"] = time.perf_counter() - started
 
-    return seconds, line_folder / "line.spice"
+    # the bare line's dense net, the reference of the timing benches
+    return seconds, line_folder / "bare.spice"
 
 
 # transient decks

@@ -53,18 +53,18 @@ def rows():
                         f'name = "{bench}_{what}_{edge}"',
                         f'figure = "{bench}.{what}_{edge}_of_bound"',
                         "max = 1.0",
-                        f'about = "worst {edge} {what} error of the two-Pi against the dense net, met4 and met5, '
+                        f'about = "worst {edge} {what} error of the two-Pi against the bare line\'s dense net, met4 and met5, '
                         f'as a share of 5% or 2 ps"',
                         ""]
     bench = timing.Path_(*DC_BENCH).bench
     for layer in LAYERS:
-        for what, model in (("resistance", "2 Rs"), ("capacitance", "4 Cox")):
+        for what, model in (("resistance", "2 Rs"), ("capacitance", "4 Cox and two Cend")):
             out += ["[[spec]]",
                     f'name = "dc_{layer}_{what}"',
                     f'figure = "{bench}.{layer}_dc_{what}_err_abs_pct"',
                     "max = 5",
                     'unit = "%"',
-                    f'about = "worst {what} error of the two-Pi ({model}) against the dense net, '
+                    f'about = "worst {what} error of the two-Pi ({model}) against the bare line\'s dense net, '
                     f'CI-sample and minimum-width {layer} lines"',
                     ""]
     return out

@@ -2,7 +2,7 @@
 
 ciwirefit builds a scalable two-section (two-Π) model of straight top-metal lines on sky130, by the method of "Equivalent Circuit Model of On-Wafer CMOS Interconnects for RFICs" (Shi, Ma, Yeo, Do and Li, IEEE Transactions on VLSI Systems, 2005). Where the paper probed fabricated lines with a network analyser, we draw each line and its open with KLayout, extract them with Magic, and let ngspice measure S and Y from 50 MHz to 25 GHz. The line's Y-parameters are de-embedded, fitted element by element to the two-Π, and the elements are fitted again to the paper's forms in length and width. A designer asks for a line by layer, length, width and corner and gets a SPICE subcircuit.
 
-The models are proved in transient runs with the kit's transistor netlists at both ends, against the dense extracted net, on lines that no fit has seen. The drivers and loads are sky130_fd_sc_hd cells and the sky130_fd_io__top_gpiov2 pad, which the flow takes from the kit's netlist through a build copy (doc/gpiov2.rst). The design is in doc/, starting with doc/flow.rst.
+The models are proved in transient runs with the kit's transistor netlists at both ends, against the dense extracted net of the line drawn alone (the bare line, with both its ends, as a wire between two cells is drawn), on lines that no fit has seen. The drivers and loads are sky130_fd_sc_hd cells and the sky130_fd_io__top_gpiov2 pad, which the flow takes from the kit's netlist through a build copy (doc/gpiov2.rst). The design is in doc/, starting with doc/flow.rst.
 
 ## Set up and run
 
@@ -56,7 +56,7 @@ Cload far 0 10f
 
 A query outside the training box still gets a model. The subcircuit then starts with a `* range:` comment and the command warns on standard error, because the forms are extrapolated there and no run has checked them. A width below the layer's minimum, a length or width that is not a positive number, and a coefficient file of another layer or corner are refused with a one-line error.
 
-Today's models are RC only, with Rs in series and Cox to sub in each section. The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm). For those lines the unit tests hold the piece count and the chain's total R and C against the single-piece forms and a hand value, but no long line has yet been timed against its own dense net. SPEF is not written yet. Both items are listed in signoff/pending.
+Today's models are RC only, with Rs in series and Cox to sub in each section, and an end correction Cend from each end to sub: the fringe capacitance that de-embedding with the open takes from the line as drawn, 4 W f in all (doc/fitting.rst). The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm), with Cend at its two outer ends and a capacitor of the same value at each joint, which gives back the pad-edge fringe of the two piece ends that meet there. For those lines the unit tests hold the piece count and the chain's total R and C against the single-piece forms and a hand value of the line as drawn, but no long line has yet been timed against its own dense net. SPEF is not written yet. Both items are listed in signoff/pending.
 
 ## Tools
 
