@@ -90,12 +90,8 @@ def fit_layer(corner, layer, lines):
 
 def scale_layer(corner, layer, lines, install):
     command = f"ciwirefit scale --layers {layer} --corners {corner}"
-    results = {line.name: fit.read_result(fit.result_path(corner, line)) for line in lines}
-    caps = {line.name: densify.read_caps(runs.line_dir(corner, line)) for line in lines}
-    table = scale.fit_forms(results, lines, layer, corner, command, caps)
     built = runs.build_root() / "models" / f"{layer}_{corner}.json"
-    built.parent.mkdir(parents=True, exist_ok=True)
-    scale.write(table, built)
+    scale.scale_lines(lines, corner, command, built)
     if install:
         target = runs.coefficients_path(layer, corner)
         shutil.copyfile(built, target)

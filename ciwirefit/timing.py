@@ -3,9 +3,9 @@
 One ngspice session per driver, load pin and corner holds the path four times (dense net of
 the bare line, two-Pi model, lumped capacitance, no wire) behind one input ramp, and steps
 through the lines with alter. The reference is bare.spice, the line drawn alone with both its
-ends, as a designer's wire between two cells is extracted. The CI sample runs the dense and model copies only. Delay runs from the
-driver input to the load pin, slew is taken at the load pin, both with the thresholds of the
-corner's kit Liberty header.
+ends, as a designer's wire between two cells is extracted. The CI sample runs the dense and
+model copies only. Delay runs from the driver input to the load pin, slew is taken at the
+load pin, both with the thresholds of the corner's kit Liberty header.
 """
 
 import csv

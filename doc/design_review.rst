@@ -158,12 +158,12 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - The CI sample runs the dense and model copies only, and the whole held-out run (``-D heldout=all``) runs all four. On that run's build, ``ciwirefit time`` for gpiov2 into mux2_1 A0 at tt took 36 s with two copies and 102 s with four, one after the other on one idle core. Its gated figures moved by at most 2.7e-4 of the bound, because ngspice shares one time step among the copies. The rows, bounds and faults are unchanged.
      - tests/test_timing.py (the two-copy deck, and the same gated figures from results with and without the other two copies); measured CI minutes in the closing note
    * - 30
-     - The held-out rows compared each model with the de-embedded line (test structure less open), which the model is fitted to, so they could not see what open de-embedding takes from the line: 4 W f of the drawn line's capacitance (the fringe of the two pad edges the line covers and of the line's own two ends). Against an extraction of the line drawn alone, in its own 64-section ladder, buf_8 into mux2_1 A0 at tt, the model missed met5 150 × 15 µm by 1.34 times the bound (rise slew, −2.98 ps, capacitance 9% low) and met4 150 × 15 µm by 1.14, while the rows read 0.00.
+     - The held-out rows compared each model with the de-embedded line (test structure less open), which the model is fitted to, so they could not see what open de-embedding takes from the line: 4 W f of the drawn line's capacitance (the fringe of the two pad edges the line covers and of the line's own two ends). In the second review's probe, against an extraction of the line drawn alone in its own 64-section ladder, buf_8 into mux2_1 A0 at tt, the model missed met5 150 × 15 µm by 1.34 times the bound (rise slew, −2.98 ps, capacitance 9% low) and met4 150 × 15 µm by 1.14, while the rows read 0.00.
      - high
      - Every line also gets a bare structure (the line alone, drawn and extracted at the corner's style), whose dense net bare.spice is the reference of the held-out and DC rows. The model gains an end correction, (bare less de-embedded) / 2 fitted per layer and corner to a + bW, emitted as one shunt capacitor at each end. The de-embedded line stays the Y-fit's input.
      - held-out and DC rows against bare.spice in signoff/ciwirefit.toml; fault end_correction_dropped (on the buf_8 into mux2_1 A0 rise slew row, which holds met5 150 × 15 µm); tests/test_emit.py and tests/test_draw_extract.py (the correction against 4 W f from the kit's technology file)
    * - 31
-     - A chain with the end correction at its two outer ends only still lacks 2 W f at each joint, because each piece comes from forms fitted to de-embedded lines, whose ends lack the covered pad edge's W f. On met5 2400 × 10 µm (three pieces) that is 1.55 fF of 338 fF; on 803 × 10 µm, 0.78 fF of 114 fF.
+     - A chain with the end correction at its two outer ends only still lacks 2 W f at each joint, because each piece comes from forms fitted to de-embedded lines, whose ends lack the covered pad edge's W f. By hand from Magic's met5 terms at tt (6.32 aF/µm², 38.85 aF/µm), on met5 2400 × 10 µm (three pieces) that is 1.55 fF of 338 fF, and on 803 × 10 µm 0.78 fF of 114 fF.
      - low
      - Each joint of a chain gets one capacitor of the end correction's value (Cjoint), the pad-edge fringe of the two piece ends that meet there, so a chain of n pieces holds n de-embedded pieces and (n + 1) end corrections, the capacitance of the line as drawn. Cend stays at the two outer ends only. The long-line benches that will time chains against their own bare nets are not built yet.
      - tests/test_emit.py (a 1000 µm and a 2400 µm chain against the hand sum of the line as drawn; two Cend and two Cjoint in the three-piece chain)

@@ -239,7 +239,7 @@ on relative error, where :math:`C_\mathrm{bare}` comes from a third extraction o
 (``bare.gds``). A hand calculation at one point: met5 150 × 15 µm at tt has
 :math:`4 \times 15 \times 38.85` aF = 2.331 fF, which is 9.4% of its de-embedded 24.71 fF, and
 the committed model gives :math:`a + 15b` = 1.166 fF at each end (models/met5_tt.json,
-:math:`b` = 77.70 aF/µm, twice :math:`f`). In the build of this change the form's worst error
+:math:`b` = 77.70 aF/µm, twice :math:`f`). In the CI build of 9b2ec9c (the run behind reports/report.md) the form's worst error
 over the 20 training lines is 0.46% on met4 at tt (0.3 µm wide, where the end correction is
 22 aF and Magic prints its totals to about 0.1 aF) and at most 0.13% elsewhere, so no length
 term is needed: at one width the difference moves with length only in Magic's last printed
