@@ -49,10 +49,9 @@ def parser():
     command.add_argument("--width", type=float, required=True, help="um")
     command.add_argument("--corner", default="tt")
 
-    command = commands.add_parser("time", help="held-out timing bench (run inside signoff)")
+    command = commands.add_parser("time", help="held-out timing bench of one driver into every load pin "
+                                               "(run inside signoff)")
     command.add_argument("--driver", required=True)
-    command.add_argument("--load", required=True)
-    command.add_argument("--pin", required=True)
     command.add_argument("--layers", nargs="+", default=["met5"])
     command.add_argument("--heldout", default="ci", choices=["ci", "all"])
     command.add_argument("--dc", action="store_true", help="also compare DC resistance and total capacitance")
@@ -85,8 +84,7 @@ def main(argv=None):
             from . import timing
             setup = timing.setup_from_environment(arguments.corner, arguments.header, arguments.netlist,
                                                   arguments.workdir)
-            _, _, text = timing.bench(arguments.driver, arguments.load, arguments.pin, arguments.layers,
-                                      arguments.heldout, setup, dc=arguments.dc)
+            _, _, text = timing.bench(arguments.driver, arguments.layers, arguments.heldout, setup, dc=arguments.dc)
             print(text)
             return 0
         if command == "pending":

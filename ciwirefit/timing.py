@@ -1,11 +1,16 @@
 """Held-out timing bench: driver, wire and load at transistor level, in up to four copies.
 
-One ngspice session per driver, load pin and corner holds the path four times (dense net of
-the bare line, two-Pi model, lumped capacitance, no wire) behind one input ramp, and steps
-through the lines with alter. The reference is bare.spice, the line drawn alone with both its
-ends, as a designer's wire between two cells is extracted. The CI sample runs the dense and
-model copies only. Delay runs from the driver input to the load pin, slew is taken at the
-load pin, both with the thresholds of the corner's kit Liberty header.
+One bench per driver and corner times every load pin. A session (one ngspice run) can hold
+the paths to several load pins, each in up to four copies (dense net of the bare line, two-Pi
+model, lumped capacitance, no wire), behind one input ramp, and steps through the lines with
+alter. The bench gives each load pin and layer a session of its own, because one session
+holding every load pin ran longer than the sessions apart (doc/flow.rst, Sessions). The
+layers need a session each anyway: their dense nets use different kit resistor models, which
+alter cannot change.
+The reference is bare.spice, the line drawn alone with both its ends, as a designer's wire
+between two cells is extracted. The CI sample runs the dense and model copies only. Delay
+runs from the driver input to the load pin, slew is taken at the load pin, both with the
+thresholds of the corner's kit Liberty header. Every figure is printed per load pin.
 """
 
 import csv
@@ -29,7 +34,11 @@ WINDOW_TRIES = 3
 SETTLE_SHARE = 0.75
 MAX_STEP_S = 2e-12
 DC_CURRENT_A = 1e-3
-SESSION_LIMIT_S = 1800
+# A hang guard on each ngspice session, by the work it holds: a fixed part and a part for each
+# line, load pin and copy. The slowest of these measured on the CI sample, the pad driver at ss,
+# took about 2.5 s for each; the guard allows twenty times that.
+SESSION_BASE_S = 600
+SESSION_PER_RUN_S = 50
 
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 # deck nodes of the supply levels
@@ -62,18 +71,20 @@ PAD_SUPPLIES = tuple((port, LEVEL_NODES[gpiov2.SUPPLIES[port]])
                      for port in gpiov2.BLOCK_SUPPLIES)
 PAD = "sky130_fd_io__top_gpiov2"
 
-# First windows per corner, about 1.5 times the latest dense settling of the CI sample (the last
-# slew threshold at the load pin), so that most lines run once. A line that needs more grows.
+# First windows per corner, 1.45 times the latest settling of a dense copy into any load pin on
+# the CI sample with the extracted cells (the last slew threshold at the load pin, in the signoff
+# run of the held-out benches while this table was made), rounded up to 50 ps, so that every line
+# of the sample settles within three quarters of its first window. A line that needs more grows.
 DRIVERS = {
-    "sky130_fd_sc_hd__buf_8": DriverCell("A", "X", window=(("tt", 0.7e-9), ("ss", 1.0e-9), ("ff", 0.6e-9))),
-    "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X", window=(("tt", 1.0e-9), ("ss", 1.6e-9), ("ff", 0.9e-9))),
+    "sky130_fd_sc_hd__buf_8": DriverCell("A", "X", window=(("tt", 0.75e-9), ("ss", 1.05e-9), ("ff", 0.65e-9))),
+    "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X", window=(("tt", 1.15e-9), ("ss", 1.75e-9), ("ff", 0.95e-9))),
     # its slews at the load are 54 ps and up on the CI sample, so 5 ps steps sample them as 2 ps do buf_8's
-    "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X", window=(("tt", 3.5e-9), ("ss", 5.4e-9), ("ff", 2.7e-9)),
+    "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X", window=(("tt", 4.05e-9), ("ss", 5.95e-9), ("ff", 3.15e-9)),
                                                  max_step=5e-12),
     # The pad runs at 5 ps steps to fit the CI time. On met5 150 x 15 um at ff (a 27 ps slew at the load)
     # they read the slew 0.9% and the delay 0.05% above 1 ps steps, and the model's error not at all.
     PAD: DriverCell("PAD", "IN", subckt="gpiov2_in_block", swing="vddio", supplies=PAD_SUPPLIES,
-                    window=(("tt", 1.7e-9), ("ss", 2.2e-9), ("ff", 1.2e-9)), max_step=5e-12),
+                    window=(("tt", 1.8e-9), ("ss", 2.5e-9), ("ff", 1.25e-9)), max_step=5e-12),
 }
 
 # side inputs that sensitise each load pin (the pin under test passes to the output)
@@ -233,16 +244,33 @@ def short_name(cell):
     return cell.removeprefix("sky130_fd_sc_hd__").removeprefix("sky130_fd_io__top_")
 
 
+def bench_name(driver):
+    return f"heldout_{short_name(driver)}"
+
+
+def pin_name(load, pin):
+    """The prefix of a load pin's figures in its driver's bench, as in mux2_1_A0_delay_rise_of_bound."""
+    return f"{short_name(load)}_{pin}"
+
+
 @dataclass
-class Path_:
+class Bench:
+    """One driver with every load pin it times, and the copies each path is built in."""
     driver: str
-    load: str
-    pin: str
+    pins: tuple = tuple(LOADS)
     copies: tuple = COPIES
 
     @property
-    def bench(self):
-        return f"heldout_{short_name(self.driver)}_{short_name(self.load)}_{self.pin}"
+    def name(self):
+        return bench_name(self.driver)
+
+    @property
+    def deck_name(self):
+        return "_".join([self.name] + [pin_name(load, pin) for load, pin in self.pins])
+
+
+def session_limit(lines, pins, copies):
+    return SESSION_BASE_S + SESSION_PER_RUN_S * lines * pins * copies
 
 
 @dataclass
@@ -274,8 +302,9 @@ def ramp(edge, vdd, stop):
     return f"[ 0 {low:g} {START_S:.6g} {low:g} {START_S + RAMP_S:.6g} {high:g} {stop:.6g} {high:g} ]"
 
 
-def tag(index, edge, copy, what):
-    return f"m{index}{edge[0]}_{copy}_{what}"
+def tag(index, edge, pin, copy, what):
+    """A measurement's name: line index, edge, load pin index, copy and what it reads."""
+    return f"m{index}{edge[0]}_p{pin}_{copy}_{what}"
 
 
 def alter_lines(instance_name, body, model_text):
@@ -290,22 +319,26 @@ def alter_lines(instance_name, body, model_text):
     return steps
 
 
-def build_deck(path, setup, lines, windows, dc_lines=()):
-    if path.driver not in DRIVERS:
-        raise TimingError(f"no driver entry for {path.driver}")
-    if (path.load, path.pin) not in LOADS:
-        raise TimingError(f"no side-input entry for {path.load} pin {path.pin}")
-    driver = DRIVERS[path.driver]
-    load = LOADS[(path.load, path.pin)]
-    driver_cell = driver.subckt or path.driver
-    load_cell = load.subckt or path.load
+def pin_node(pin, copy):
+    """The load pin's node; the lumped and no-wire copies drive it straight from the driver."""
+    return f"ld_p{pin}_{copy}" if copy in ("dense", "model") else f"out_p{pin}_{copy}"
+
+
+def build_deck(bench, setup, lines, windows, dc_lines=()):
+    if bench.driver not in DRIVERS:
+        raise TimingError(f"no driver entry for {bench.driver}")
+    if not bench.pins:
+        raise TimingError(f"{bench.name}: no load pin to time")
+    for load, pin in bench.pins:
+        if (load, pin) not in LOADS:
+            raise TimingError(f"no side-input entry for {load} pin {pin}")
+    driver = DRIVERS[bench.driver]
+    driver_cell = driver.subckt or bench.driver
     ports = read_ports(setup.netlist)
-    for cell in (driver_cell, load_cell):
+    cells = [driver_cell] + [LOADS[key].subckt or key[0] for key in bench.pins]
+    for cell in cells:
         if cell not in ports:
             raise TimingError(f"{setup.netlist} has no subcircuit {cell}")
-    side = dict(load.side)
-    if load.liberty:
-        check_sensitised(path.load, path.pin, side, kit.liberty_path(setup.corner))
 
     dense_text, dense_body = read_line_net(lines[0]["dense"])
     model_text = lines[0]["model_text"]
@@ -313,31 +346,40 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
     subcircuits = [rename_subckt(dense_text, "dense_net"), model_text]
 
     instances = []
-    for copy in path.copies:
-        out = f"out_{copy}"
-        pin_node = f"ld_{copy}" if copy in ("dense", "model") else out
-        connections = dict(driver.supplies)
-        connections[driver.input] = "in"
-        connections[driver.output] = out
-        connections.update({port: f"nc_{copy}_{port.lower()}" for port in driver.open})
-        instances.append(instance(f"Xdrv_{copy}", driver_cell, ports[driver_cell], connections))
-        if copy == "dense":
-            instances.append(f"Xwire_dense {out} {pin_node} 0 dense_net")
-        elif copy == "model":
-            instances.append(f"Xwire_model {out} {pin_node} 0 model_net")
-        elif copy == "lumped":
-            instances.append(f"Cwire_lumped {out} 0 1e-15")
-        connections = dict(load.supplies)
-        connections[path.pin] = pin_node
-        for name, value in side.items():
-            connections[name] = "vpwr" if value else "0"
-        connections.update({port: f"nc_{copy}_{port.lower()}" for port in load.open})
+    for number, (load_name, pin) in enumerate(bench.pins):
+        load = LOADS[(load_name, pin)]
+        load_cell = load.subckt or load_name
+        side = dict(load.side)
         if load.liberty:
-            outputs = [port for port in ports[load_cell] if port not in connections]
-            if len(outputs) != 1:
-                raise TimingError(f"{path.load}: no connection for {', '.join(outputs)} (one output and side values expected)")
-            connections[outputs[0]] = f"nc_{copy}"
-        instances.append(instance(f"Xload_{copy}", load_cell, ports[load_cell], connections))
+            check_sensitised(load_name, pin, side, kit.liberty_path(setup.corner))
+        instances.append(f"* load pin p{number}: {load_name} {pin}")
+        for copy in bench.copies:
+            label = f"p{number}_{copy}"
+            out = f"out_{label}"
+            node = pin_node(number, copy)
+            connections = dict(driver.supplies)
+            connections[driver.input] = "in"
+            connections[driver.output] = out
+            connections.update({port: f"nc_{label}_{port.lower()}" for port in driver.open})
+            instances.append(instance(f"Xdrv_{label}", driver_cell, ports[driver_cell], connections))
+            if copy == "dense":
+                instances.append(f"Xwire_p{number}_dense {out} {node} 0 dense_net")
+            elif copy == "model":
+                instances.append(f"Xwire_p{number}_model {out} {node} 0 model_net")
+            elif copy == "lumped":
+                instances.append(f"Cwire_p{number}_lumped {out} 0 1e-15")
+            connections = dict(load.supplies)
+            connections[pin] = node
+            for name, value in side.items():
+                connections[name] = "vpwr" if value else "0"
+            connections.update({port: f"nc_{label}_{port.lower()}" for port in load.open})
+            if load.liberty:
+                outputs = [port for port in ports[load_cell] if port not in connections]
+                if len(outputs) != 1:
+                    raise TimingError(f"{load_name}: no connection for {', '.join(outputs)} "
+                                      "(one output and side values expected)")
+                connections[outputs[0]] = f"nc_{label}"
+            instances.append(instance(f"Xload_{label}", load_cell, ports[load_cell], connections))
 
     # DC copies: 1 mA into p1 with p2 grounded, so v() reads the resistance in kilohm
     instances.append("Xdc_dense dcd 0 0 dense_net")
@@ -363,21 +405,24 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
         if layout != model_layout:
             raise TimingError(f"{line['line'].name}: two-Pi differs in topology from the first line")
         steps.append(f"echo @@line {index} {line['line'].name}")
-        steps += alter_lines("xwire", body, line["model_text"])
-        if "lumped" in path.copies:
-            steps.append(f"alter @cwire_lumped[capacitance] = {lumped_capacitance(body):.9e}")
+        for number in range(len(bench.pins)):
+            steps += alter_lines(f"xwire_p{number}", body if "dense" in bench.copies else None,
+                                 line["model_text"] if "model" in bench.copies else None)
+            if "lumped" in bench.copies:
+                steps.append(f"alter @cwire_p{number}_lumped[capacitance] = {lumped_capacitance(body):.9e}")
         for edge in EDGES:
             stop = windows[index]
             level = levels(setup, edge)
             steps.append(f"alter @vin[pwl] = {ramp(edge, swing(setup, driver), stop)}")
             steps.append(f"tran 1p {stop:.6g} 0 {driver.max_step or MAX_STEP_S:.6g}")
-            for copy in path.copies:
-                node = f"v(ld_{copy})" if copy in ("dense", "model") else f"v(out_{copy})"
-                steps.append(f"meas tran {tag(index, edge, copy, 'arrive')} when {node}={level['input']:.6g} {edge}=1")
-                steps.append(f"meas tran {tag(index, edge, copy, 'lower')} when {node}={level['lower']:.6g} {edge}=1")
-                steps.append(f"meas tran {tag(index, edge, copy, 'upper')} when {node}={level['upper']:.6g} {edge}=1")
+            for number in range(len(bench.pins)):
+                for copy in bench.copies:
+                    node = f"v({pin_node(number, copy)})"
+                    for what in ("input", "lower", "upper"):
+                        name = tag(index, edge, number, copy, "arrive" if what == "input" else what)
+                        steps.append(f"meas tran {name} when {node}={level[what]:.6g} {edge}=1")
     text = string.Template(DECK.read_text()).substitute(
-        driver=path.driver, load=path.load, pin=path.pin, corner=setup.corner.name,
+        driver=bench.driver, pins=", ".join(f"{load} {pin}" for load, pin in bench.pins), corner=setup.corner.name,
         header=Path(setup.header).resolve(), cells=Path(setup.netlist).resolve(), subcircuits="\n".join(subcircuits),
         vdd=f"{setup.vdd:g}", vddio=f"{setup.corner.vddio:g}", instances="\n".join(instances),
         steps="\n".join(steps))
@@ -386,16 +431,16 @@ def build_deck(path, setup, lines, windows, dc_lines=()):
 
 # run and parse
 
-def run_ngspice(deck_path, log_path):
+def run_ngspice(deck_path, log_path, limit_s):
     try:
-        output, _ = spice.run(deck_path, log_path, limit_s=SESSION_LIMIT_S)
+        output, _ = spice.run(deck_path, log_path, limit_s=limit_s)
     except spice.SpiceError as error:
         raise TimingError(str(error)) from None
     return output
 
 
-VALUE = re.compile(r"^\s*(m\d+[rf]_\w+|dc\d+_\w+)\s*=\s*([-+0-9.eE]+)")
-FAILED = re.compile(r"meas\s+tran\s+(m\d+[rf]_\w+)\s.*failed", re.I)
+VALUE = re.compile(r"^\s*(m\d+[rf]_p\d+_\w+|dc\d+_\w+)\s*=\s*([-+0-9.eE]+)")
+FAILED = re.compile(r"meas\s+tran\s+(m\d+[rf]_p\d+_\w+)\s.*failed", re.I)
 
 
 def parse(output, expected):
@@ -438,62 +483,75 @@ class Result:
     stop: float
     trigger: float
     copies: dict = field(default_factory=dict)
+    pin: tuple = None
 
 
-def collect(lines, setup, windows, measured, copies=COPIES):
+def collect(lines, setup, windows, measured, copies=COPIES, pins=(None,)):
+    """Results per line, load pin and edge; pins are the bench's (load, pin) pairs in deck order."""
     results = []
     for index, line in enumerate(lines):
-        for edge in EDGES:
-            level = levels(setup, edge)
-            trigger = START_S + RAMP_S * (level["input"] / setup.vdd if edge == "rise" else 1.0 - level["input"] / setup.vdd)
-            result = Result(line["line"], edge, windows[index], trigger)
-            for copy in copies:
-                arrive = measured[tag(index, edge, copy, "arrive")]
-                lower = measured[tag(index, edge, copy, "lower")]
-                upper = measured[tag(index, edge, copy, "upper")]
-                first, last = (lower, upper) if edge == "rise" else (upper, lower)
-                entry = Copy(arrive=arrive, first=first, last=last)
-                if arrive is not None:
-                    entry.delay = arrive - trigger
-                if first is not None and last is not None:
-                    entry.slew = (last - first) / setup.thresholds["slew_derate_from_library"]
-                result.copies[copy] = entry
-            dense = result.copies["dense"]
-            if dense.delay is None or dense.slew is None:
-                raise TimingError(f"{line['line'].name} {edge}: the dense copy never crosses within {windows[index] * 1e9:g} ns")
-            results.append(result)
+        for number, pin in enumerate(pins):
+            results += collect_pin(index, line, number, pin, setup, windows[index], measured, copies)
     return results
 
 
-def run(path, setup, lines, dc_lines=()):
-    """Simulate every line, growing a line's window until its dense copy settles well inside it."""
-    windows = [dict(DRIVERS[path.driver].window).get(setup.corner.process, WINDOW_S)] * len(lines)
+def collect_pin(index, line, number, pin, setup, window, measured, copies):
+    results = []
+    for edge in EDGES:
+        level = levels(setup, edge)
+        trigger = START_S + RAMP_S * (level["input"] / setup.vdd if edge == "rise" else 1.0 - level["input"] / setup.vdd)
+        result = Result(line["line"], edge, window, trigger, pin=pin)
+        for copy in copies:
+            arrive = measured[tag(index, edge, number, copy, "arrive")]
+            lower = measured[tag(index, edge, number, copy, "lower")]
+            upper = measured[tag(index, edge, number, copy, "upper")]
+            first, last = (lower, upper) if edge == "rise" else (upper, lower)
+            entry = Copy(arrive=arrive, first=first, last=last)
+            if arrive is not None:
+                entry.delay = arrive - trigger
+            if first is not None and last is not None:
+                entry.slew = (last - first) / setup.thresholds["slew_derate_from_library"]
+            result.copies[copy] = entry
+        dense = result.copies["dense"]
+        if dense.delay is None or dense.slew is None:
+            into = f" into {pin[0]} {pin[1]}" if pin else ""
+            raise TimingError(f"{line['line'].name} {edge}{into}: the dense copy never crosses within {window * 1e9:g} ns")
+        results.append(result)
+    return results
+
+
+def run(bench, setup, lines, dc_lines=()):
+    """Simulate every line, growing a line's window until the dense copies of every load pin settle well inside it."""
+    windows = [dict(DRIVERS[bench.driver].window).get(setup.corner.process, WINDOW_S)] * len(lines)
     setup.workdir.mkdir(parents=True, exist_ok=True)
     remaining = list(range(len(lines)))
     done = {}
     dc_rows = None
+    pins = range(len(bench.pins))
     for attempt in range(WINDOW_TRIES):
         group = [lines[index] for index in remaining]
         group_windows = [windows[index] for index in remaining]
         group_dc = dc_lines if attempt == 0 else ()
-        deck = setup.workdir / f"{path.bench}.{attempt}.sp"
-        deck.write_text(build_deck(path, setup, group, group_windows, group_dc))
-        output = run_ngspice(deck, deck.with_suffix(".log"))
-        expected = [tag(index, edge, copy, what) for index in range(len(group)) for edge in EDGES
-                    for copy in path.copies for what in ("arrive", "lower", "upper")]
+        deck = setup.workdir / f"{bench.deck_name}.{attempt}.sp"
+        deck.write_text(build_deck(bench, setup, group, group_windows, group_dc))
+        output = run_ngspice(deck, deck.with_suffix(".log"),
+                             session_limit(len(group), len(bench.pins), len(bench.copies)))
+        expected = [tag(index, edge, number, copy, what) for index in range(len(group)) for edge in EDGES
+                    for number in pins for copy in bench.copies for what in ("arrive", "lower", "upper")]
         expected += [f"dc{index}_{copy}" for index in range(len(group_dc)) for copy in ("dense", "model")]
         measured = parse(output, expected)
         if attempt == 0:
             dc_rows = collect_dc(dc_lines, measured)
         short = []
         for position, index in enumerate(remaining):
-            settles = [measured[tag(position, edge, "dense", "upper" if edge == "rise" else "lower")] for edge in EDGES]
+            settles = [measured[tag(position, edge, number, "dense", "upper" if edge == "rise" else "lower")]
+                       for edge in EDGES for number in pins]
             last_try = attempt == WINDOW_TRIES - 1
             if not last_try and any(value is None or value > windows[index] * SETTLE_SHARE for value in settles):
                 short.append(index)
                 continue
             done[index] = collect([lines[index]], setup, [windows[index]], rename(measured, position, 0),
-                                  path.copies)
+                                  bench.copies, bench.pins)
         if not short:
             break
         for index in short:
@@ -570,7 +628,7 @@ def figures(results, percent, picoseconds):
     for result in results:
         dense = result.copies["dense"]
         row = {"layer": result.line.layer, "line": result.line.name, "edge": result.edge,
-               "stop_ps": result.stop * 1e12}
+               "stop_ps": result.stop * 1e12, "dense_settle_ps": dense.last * 1e12}
         for copy in COPIES:
             entry = result.copies.get(copy, Copy())
             row[f"{copy}_delay_ps"] = None if entry.delay is None else entry.delay * 1e12
@@ -675,14 +733,15 @@ def copies_for(which):
     return COPIES if which == "all" else GATED_COPIES
 
 
-def bench(driver, load, pin, layers, which, setup, dc=False):
-    path = Path_(driver, load, pin, copies_for(which))
+def bench(driver, layers, which, setup, dc=False, pins=None):
+    """Time every load pin of one driver at one corner; figures are printed per pin, prefixed by pin_name."""
+    timed = Bench(driver, tuple(pins) if pins else tuple(LOADS), copies_for(which))
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
     lines = line_inputs(setup, layers, which)
     dc_lines = lines + line_inputs(setup, layers, "minimum") if dc else []
 
-    # one session per two-Pi topology and dense resistor model, so one per layer
+    # one session per two-Pi topology and dense resistor model (so one per layer) and per load pin
     results, dc_rows = [], []
     groups = {}
     for line in lines:
@@ -690,46 +749,80 @@ def bench(driver, load, pin, layers, which, setup, dc=False):
     for number, group in enumerate(groups.values()):
         shape = topology(group[0])
         group_dc = [line for line in dc_lines if topology(line) == shape]
-        session = Setup(setup.corner, setup.header, setup.netlist, setup.workdir / f"group{number}",
-                        setup.thresholds, setup.vdd)
-        found, found_dc = run(path, session, group, group_dc)
-        results += found
-        dc_rows += found_dc
+        for key in timed.pins:
+            part = Bench(driver, (key,), timed.copies)
+            session = Setup(setup.corner, setup.header, setup.netlist, setup.workdir / f"group{number}",
+                            setup.thresholds, setup.vdd)
+            found, found_dc = run(part, session, group, group_dc)
+            group_dc = []
+            results += found
+            dc_rows += found_dc
 
     withdrawn = {line["line"].name for line in lines if line["withdrawn"]}
-    rows, summary = figures([result for result in results if result.line.name not in withdrawn],
-                            percent, picoseconds)
-    if withdrawn:
-        # measured and listed, but the class is not written, so no gate holds it
-        extra, extra_summary = figures([result for result in results if result.line.name in withdrawn],
-                                       percent, picoseconds)
-        rows += [dict(row, withdrawn=True) for row in extra]
-        summary.update({f"withdrawn_{name}": value for name, value in extra_summary.items()})
-    summary.update(edge_figures(rows))
+    rows, summary = pin_figures(results, timed.pins, withdrawn, percent, picoseconds)
     if dc:
         summary.update(dc_figures([row for row in dc_rows if row["line"] not in withdrawn]))
-        write_csv([dict(row, corner=setup.corner.name) for row in dc_rows], setup.workdir / f"{path.bench}.dc.txt")
-    write_csv([dict(row, corner=setup.corner.name, driver=driver, load=load, pin=pin,
-                    withdrawn=row.get("withdrawn", False)) for row in rows],
-              setup.workdir / f"{path.bench}.csv")
+        write_csv([dict(row, corner=setup.corner.name) for row in dc_rows], setup.workdir / f"{timed.name}.dc.txt")
+    write_csv([dict(row, corner=setup.corner.name, driver=driver) for row in rows],
+              setup.workdir / f"{timed.name}.csv")
+    return rows, summary, printout(rows, dc_rows, summary, timed.copies)
 
+
+def pin_figures(results, pins, withdrawn, percent, picoseconds):
+    """Rows and figures of every load pin apart: a pin's worst is taken over its own paths only."""
+    rows, summary = [], {}
+    for load, pin in pins:
+        prefix = pin_name(load, pin) + "_"
+        mine = [result for result in results if result.pin == (load, pin)]
+        if not mine:
+            raise TimingError(f"no results for load {load} pin {pin}")
+        kept, found = figures([result for result in mine if result.line.name not in withdrawn], percent, picoseconds)
+        if withdrawn & {result.line.name for result in mine}:
+            # measured and listed, but the class is not written, so no gate holds it
+            extra, extra_summary = figures([result for result in mine if result.line.name in withdrawn],
+                                           percent, picoseconds)
+            kept += [dict(row, withdrawn=True) for row in extra]
+            found.update({f"withdrawn_{name}": value for name, value in extra_summary.items()})
+        found.update(edge_figures(kept))
+        rows += [dict(row, load=load, pin=pin, withdrawn=row.get("withdrawn", False)) for row in kept]
+        summary.update({prefix + name: value for name, value in found.items()})
+    return rows, summary
+
+
+NOT_RUN = "not run"
+
+
+def printout(rows, dc_rows, summary, copies):
+    """The bench's text: a comment line per path and edge, then every figure as name = value.
+
+    A copy that the bench left out is written as not run, never as a number.
+    """
     report = []
+    if "lumped" not in copies or "nowire" not in copies:
+        left = [copy for copy in ("lumped", "nowire") if copy not in copies]
+        report.append(f"# copies {NOT_RUN}: {', '.join(left)} (this set runs {', '.join(copies)} only)")
     for row in rows:
         miss = " (no crossing: at least)" if row["model_delay_miss"] else ""
         mark = " [withdrawn class]" if row.get("withdrawn") else ""
-        text = f"# {row['line']} {row['edge']}{mark}: dense {row['dense_delay_ps']:.2f} ps, model error " \
-               f"{row['model_delay_err_pct']:+.2f}%{miss}"
+        text = f"# {pin_name(row['load'], row['pin'])} {row['line']} {row['edge']}{mark}: dense " \
+               f"{row['dense_delay_ps']:.2f} ps, model error {row['model_delay_err_pct']:+.2f}%{miss}"
         if row["lumped_delay_err_pct"] is not None:
             text += f", lumped C {row['lumped_delay_err_pct']:+.2f}%"
+        else:
+            text += f", lumped C {NOT_RUN}"
         if row["wire_delay_ps"] is not None:
             text += f", wire {row['wire_delay_ps']:.2f} ps ({row['wire_share_pct']:.1f}% of the path)"
+        else:
+            text += f", wire share {NOT_RUN}"
         report.append(text)
     for row in dc_rows:
         report.append(f"# {row['line']} DC: dense {row['dense_ohm']:.4g} ohm, model {row['resistance_err_pct']:+.2f}%; "
                       f"dense {row['dense_ff']:.4g} fF, model {row['capacitance_err_pct']:+.2f}%")
     for name, value in summary.items():
+        if value is None:
+            raise TimingError(f"figure {name} has no value")
         report.append(f"{name} = {value:.6g}")
-    return rows, summary, "\n".join(report)
+    return "\n".join(report)
 
 
 def edge_figures(rows):

@@ -1,5 +1,6 @@
-* ciwirefit held-out timing: $driver into $load $pin at $corner
-* Four copies of the path share one input ramp: dense net, two-Pi model, lumped C and no wire.
+* ciwirefit held-out timing: $driver at $corner into $pins
+* Every load pin's path, in up to four copies, shares one input ramp: dense net, two-Pi model,
+* lumped C and no wire.
 * The lines are stepped with alter, so this deck writes no raw file.
 .include $header
 .include $cells

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, and rows 30 and 31 from comparing the models with an independent extraction of the line as drawn. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), and row 35 from the benchmark of the bench's sessions. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,23 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - low
      - Each joint of a chain gets one capacitor of the end correction's value (Cjoint), the pad-edge fringe of the two piece ends that meet there, so a chain of n pieces holds n de-embedded pieces and (n + 1) end corrections, the capacitance of the line as drawn. Cend stays at the two outer ends only. The long-line benches that will time chains against their own bare nets are not built yet.
      - tests/test_emit.py (a 1000 µm and a 2400 µm chain against the hand sum of the line as drawn; two Cend and two Cjoint in the three-piece chain)
+   * - 32
+     - The benches simulated the sc_hd cells from the kit's schematic netlists, which carry no diffusion areas and no wiring capacitance, so every path ran faster than the cells do. From the CI run of 5438ce3 to a signoff run of the same commit on the extracted netlists, the dense path delays of the CI sample rose by 5.4 to 23.7% behind buf_8 and clkbuf_4 and by 8.7 to 45.9% behind dlygate4sd3_1; a library characterised on the schematic netlists would miss the kit's tables, which come from extracted layouts.
+     - high
+     - ``parasitics = "c"`` for the sc_hd cells in signoff/ciwirefit.toml, so every bench simulates the netlists that signoff extracts from the kit's layouts; the pad stays its build copy. The model's worst error moved from 0.0228 to 0.0223 of the bound (ss) on that change. The path-cell library, which will be characterised on the same netlists, is not built yet.
+     - signoff run of signoff/ciwirefit.toml (no bench is noted as simulated from a schematic netlist); doc/flow.rst (Cell netlists), from tools/compare_runs.py, which tests/test_compare_runs.py covers
+   * - 33
+     - The held-out benches took 72 core-minutes of a 45-minute CI run on 2 cores, which left too little of the 60 minutes for the path-cell library, OpenSTA, the pad's Liberty and the long lines.
+     - high
+     - One bench per driver that times every load pin (4 benches where there were 28); first windows made from the settling of the extracted cells, since second runs of lines that had not settled took 6.0 of 25.8 ngspice core-minutes with the windows of the schematic cells; only the dense and model copies in CI (row 29). Rows, bounds and faults are unchanged: the rows now read a load pin's figure from its driver's bench.
+     - measured CI minutes per step in the closing note; doc/flow.rst (Sessions) for the benchmark; tests/test_signoff_tables.py (every driver and load pin keeps its four rows)
+   * - 34
+     - The whole held-out run would time out: the pad-driver bench at ss took 370 s on the 8-line sample, about 1,665 s on the 36-line set, against a 15-minute bench limit.
+     - medium
+     - signoff/ciwirefit.toml includes signoff/heldout.$heldout.toml, so ``-D heldout=all`` brings that set's benches, whose limits tools/signoff_tables.py makes from the set's lines, load pins and copies (283 minutes for the pad driver on the whole set, 32 on the CI sample). signoff reads a bench's minutes as a number, so a variable cannot set it. Each ngspice session's hang guard grows the same way.
+     - tests/test_signoff_tables.py (limits against the set sizes, a stale file found); the whole held-out run behind reports/heldout_all.md
+   * - 35
+     - The plan put every load pin of a driver into one ngspice session per corner to read the kit's models once, but reading them takes about 0.9 s a session on this host, and ngspice's time per transistor grows with the circuit: every pin of buf_8 in one session per layer took 1.51 times as long as a session per pin (median of 3 pairs on one pinned core, peak 769 MiB against 344).
+     - medium
+     - A session per load pin and layer, one after the other inside the driver's bench. The bench still builds a session of several pins where asked.
+     - doc/flow.rst (Sessions); tests/test_timing.py (two load pins in one session against each pin alone, each pin's worst in both orders)

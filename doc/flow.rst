@@ -40,7 +40,7 @@ Lines longer than 800 µm are modelled as ``ceil(l / 800)`` equal pieces in seri
 Held-out timing
 ---------------
 
-The bench is a signoff command (``ciwirefit time``). It reads the sign-off header and cell netlist, and one ngspice session holds the path up to four times behind one ideal input ramp of 100 ps (0 to 100%). The whole held-out set (``-D heldout=all``, the run behind reports/heldout_all.md) runs all four copies. The CI sample runs only the dense and model copies, which the gated rows read, because the other two doubled the transistor count of the pad benches and took CI past 60 minutes on 2 cores (design review row 29).
+The bench is a signoff command (``ciwirefit time --driver``), one per driver, which signoff runs once per corner. It reads the sign-off header and cell netlist and times every load pin of the table below: one ngspice session per load pin and layer holds the path up to four times behind one ideal input ramp of 100 ps (0 to 100%), and the bench prints each pin's figures under its own name (``mux2_1_A0_delay_rise_of_bound``), so every row reads one pin of one driver. The whole held-out set (``-D heldout=all``, the run behind reports/heldout_all.md) runs all four copies. The CI sample runs only the dense and model copies, which the gated rows read, because the other two doubled the transistor count of the pad benches and took CI past 60 minutes on 2 cores (design review row 29); the bench then prints the other two as not run, never as a number.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +56,73 @@ The bench is a signoff command (``ciwirefit time``). It reads the sign-off heade
    * - nowire
      - the load pin on the driver output
 
-The lines are stepped with ``alter``, since the topology does not change. Delay runs from the driver input to the load pin and slew is taken at the load pin, both with the thresholds of the corner's kit Liberty header. The side inputs of the load hold the pin under test sensitised, which the bench checks against the cell's Liberty function before it simulates. The gpiov2 pad takes part through its two reduced blocks (doc/gpiov2.rst): as a driver the input block, with a ramp from 0 to VDDIO on PAD, and as a load the blocks that OUT reaches. Each driver has a first window per corner, about 1.5 times the latest settling of a dense copy on the CI sample (from 0.6 ns for buf_8 at ff to 5.4 ns for dlygate4sd3_1 at ss), and a line whose dense copy has not settled by three quarters of its window is run again with four times the window, at most twice more. A dense copy that never crosses is an error. A model copy that has not crossed by the stop time is a miss whose error is at least the stop time less the dense arrival.
+The lines are stepped with ``alter``, since the topology does not change. Delay runs from the driver input to the load pin and slew is taken at the load pin, both with the thresholds of the corner's kit Liberty header. The side inputs of the load hold the pin under test sensitised, which the bench checks against the cell's Liberty function before it simulates. The gpiov2 pad takes part through its two reduced blocks (doc/gpiov2.rst): as a driver the input block, with a ramp from 0 to VDDIO on PAD, and as a load the blocks that OUT reaches. Each driver has a first window per corner, 1.45 times the latest settling of a dense copy into any load pin on the CI sample with the extracted cells (from 0.65 ns for buf_8 at ff to 5.95 ns for dlygate4sd3_1 at ss), and a line whose dense copy has not settled by three quarters of its window is run again with four times the window, at most twice more. With the windows made for the schematic cells, such second runs took 6.0 of the 25.8 ngspice core-minutes of a signoff run of the CI sample on the extracted cells (commit 5438ce3 with ``parasitics = "c"``). A dense copy that never crosses is an error. A model copy that has not crossed by the stop time is a miss whose error is at least the stop time less the dense arrival.
 
 The gated figure of each layer and edge is the worst model error as a share of its bound, 5% or 2 ps, whichever is larger, so a row passes at 1.0 or less. Where the lumped and no-wire copies run, the bench prints beside it the lumped-capacitance error and the wire share (the dense delay less the no-wire delay, as a share of the dense delay). The same session also puts 1 mA into a DC copy of each net, so the model's DC resistance (2 Rs) and total capacitance (4 Cox and the two end corrections) are compared with the bare line's dense net on the CI-sample and minimum-width lines. Those two rows catch a series resistance that is half its true value, which the timing rows on lines up to 800 µm would not.
+
+Cell netlists
+-------------
+
+Every sky130_fd_sc_hd cell in the benches is the kit's layout extracted with capacitance, the netlist that signoff writes for ``parasitics = "c"`` in signoff/ciwirefit.toml, because the kit's schematic netlists carry no diffusion areas and no wiring capacitance and so run faster than the cells do. The gpiov2 pad stays its build copy (doc/gpiov2.rst), since signoff extracts no layout of it. ``tools/compare_runs.py`` pairs every path, line and edge of two held-out runs; from the CI run of 5438ce3 on a clean clone (schematic cells) to a signoff run of the same commit with ``parasitics = "c"`` added and nothing else changed, the dense path's delay and slew moved as follows, over the CI sample, all load pins and both edges, at tt, ss and ff together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - dense delay change (%)
+     - dense slew change (%)
+   * - buf_8
+     - +5.6 to +18.7
+     - +2.2 to +27.8
+   * - clkbuf_4
+     - +5.4 to +23.7
+     - +1.2 to +28.1
+   * - dlygate4sd3_1
+     - +8.7 to +45.9
+     - +0.6 to +33.8
+   * - gpiov2 (only the loads are extracted)
+     - +0.0 to +0.3
+     - +0.0 to +6.6
+
+The fall delays moved most (buf_8 into mux2_1 A0 at tt: +11.3 to +16.1% fall, +6.4 to +16.3% rise). The model's worst error stayed where it was, because the wire sees the same driver and load in both copies: 0.0162, 0.0223 and 0.0114 of the bound at tt, ss and ff on the extracted cells against 0.0162, 0.0228 and 0.0115 on the schematic ones. The kit's sc_hd tables were made from extracted layouts, so the path-cell library (not built yet) is characterised on these netlists too.
+
+Sessions
+--------
+
+The plan put every load pin of a driver into one ngspice session per corner, so that the kit's models would be read once. Measured on this host, setting up a session takes about 0.9 s (the buf_8 into mux2_1 A0 deck of the CI sample with no analysis, on one idle core), while ngspice's time and memory per transistor grow with the size of the circuit: the deck holding all seven load pins of buf_8 at tt took 57 to 63 s on one idle core against about 29 s for seven one-pin decks (six times the 2.5 s of the mux2_1 A0 deck and the 14.4 s of the OUT deck), and peaked at 783 MB. So the bench gives each load pin and layer a session of its own, and one bench per driver runs them one after the other. Whole-process figures of the CI sample's bench at tt, A and B run in turn on one pinned core of an 8-core host while nothing else ran on it, the ratio taken pair by pair (median of 3 pairs, of 2 for the pad); the old benches are the seven per-pin benches of commit 5438ce3, on the same builds and extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - A
+     - B
+     - A wall (s)
+     - B wall (s)
+     - A / B wall
+     - A / B peak memory (MiB)
+   * - this bench, buf_8
+     - the seven old benches, buf_8
+     - 63.3
+     - 65.4
+     - 0.84
+     - 344 / 342
+   * - every load pin in one session per layer, buf_8
+     - this bench, buf_8
+     - 90.5
+     - 59.8
+     - 1.51
+     - 769 / 344
+   * - this bench, gpiov2
+     - the seven old benches, gpiov2
+     - 177.0
+     - 195.5
+     - 0.91
+     - 535 / 532
+
+The gain over the old benches is the Python start-up and kit reading of six processes; the larger gain is in the windows above, which spare the second runs. tests/test_timing.py still holds two load pins in one session against each pin alone, so the bench can group pins again where a host loads models slowly.
+
+Bench time limits
+-----------------
+
+signoff/ciwirefit.toml includes the benches of the held-out set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: at ss, with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy.
+

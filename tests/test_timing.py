@@ -11,7 +11,9 @@ from ciwirefit import geometry, kit, timing, twopi
 
 CASES = Path(__file__).parent / "cases" / "timing"
 LINE = CASES / "met5_l700_w2_line.spice"
-PATH = timing.Path_("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2_1", "A0")
+DRIVER, LOAD, PIN = "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2_1", "A0"
+OTHER = ("sky130_fd_sc_hd__a21oi_2", "A1")
+BENCH = timing.Bench(DRIVER, ((LOAD, PIN),))
 
 
 def kit_cells(names, target):
@@ -35,7 +37,7 @@ def setup(tmp_path_factory):
     corner = kit.corner("tt")
     header = folder / "header.spice"
     header.write_text("\n".join(kit.corner_includes(corner)) + "\n")
-    cells = kit_cells({PATH.driver, PATH.load}, folder / "cells.spice")
+    cells = kit_cells({DRIVER, LOAD, OTHER[0]}, folder / "cells.spice")
     thresholds = kit.read_thresholds(kit.liberty_path(corner))
     return timing.Setup(corner, header, cells, folder / "bench", thresholds, corner.vdd)
 
@@ -110,9 +112,9 @@ def test_a_copy_that_never_crosses_is_a_miss_of_at_least_stop_less_dense():
 
 def test_a_dense_copy_that_never_crosses_is_an_error(setup):
     lines = bench_lines()
-    measured = {timing.tag(0, edge, copy, what): 1e-10 for edge in timing.EDGES
+    measured = {timing.tag(0, edge, 0, copy, what): 1e-10 for edge in timing.EDGES
                 for copy in timing.COPIES for what in ("arrive", "lower", "upper")}
-    measured[timing.tag(0, "fall", "dense", "arrive")] = None
+    measured[timing.tag(0, "fall", 0, "dense", "arrive")] = None
     with pytest.raises(timing.TimingError, match="never crosses"):
         timing.collect(lines, setup, [4e-9], measured)
 
@@ -120,14 +122,21 @@ def test_a_dense_copy_that_never_crosses_is_an_error(setup):
 # parsing
 
 def test_parse_reads_values_and_failures():
-    output = "m0r_dense_arrive      =  2.5e-10 at= 2.5e-10\n meas tran m0r_model_arrive when v(x)=0.9 rise=1 failed!\n"
-    found = timing.parse(output, ["m0r_dense_arrive", "m0r_model_arrive"])
-    assert found == {"m0r_dense_arrive": 2.5e-10, "m0r_model_arrive": None}
+    output = ("m0r_p1_dense_arrive      =  2.5e-10 at= 2.5e-10\n"
+              " meas tran m0r_p1_model_arrive when v(x)=0.9 rise=1 failed!\n")
+    found = timing.parse(output, ["m0r_p1_dense_arrive", "m0r_p1_model_arrive"])
+    assert found == {"m0r_p1_dense_arrive": 2.5e-10, "m0r_p1_model_arrive": None}
 
 
 def test_parse_fails_on_a_missing_measurement():
     with pytest.raises(timing.TimingError, match="missing"):
-        timing.parse("m0r_dense_arrive = 1e-10\n", ["m0r_dense_arrive", "m0r_dense_lower"])
+        timing.parse("m0r_p0_dense_arrive = 1e-10\n", ["m0r_p0_dense_arrive", "m0r_p0_dense_lower"])
+
+
+def test_parse_fails_on_a_measurement_both_printed_and_failed():
+    output = "m0r_p0_dense_arrive = 1e-10\nmeas tran m0r_p0_dense_arrive when v(x)=0.9 rise=1 failed!\n"
+    with pytest.raises(timing.TimingError, match="both"):
+        timing.parse(output, ["m0r_p0_dense_arrive"])
 
 
 @pytest.mark.parametrize("text", [
@@ -150,9 +159,9 @@ def test_missing_dense_net_fails(tmp_path):
 
 
 def test_a_missing_side_input_is_refused(setup, monkeypatch):
-    monkeypatch.setitem(timing.LOADS, (PATH.load, PATH.pin), timing.LoadPin((("A1", 0),)))
+    monkeypatch.setitem(timing.LOADS, (LOAD, PIN), timing.LoadPin((("A1", 0),)))
     with pytest.raises(timing.TimingError, match="unknown token 'S'"):
-        timing.build_deck(PATH, setup, bench_lines(), [4e-9])
+        timing.build_deck(BENCH, setup, bench_lines(), [4e-9])
 
 
 def test_side_inputs_sensitise_every_load_pin(setup):
@@ -162,9 +171,9 @@ def test_side_inputs_sensitise_every_load_pin(setup):
 
 
 def test_a_wrong_side_value_makes_the_pin_dead(setup, monkeypatch):
-    monkeypatch.setitem(timing.LOADS, (PATH.load, PATH.pin), timing.LoadPin((("A1", 0), ("S", 1))))
+    monkeypatch.setitem(timing.LOADS, (LOAD, PIN), timing.LoadPin((("A1", 0), ("S", 1))))
     with pytest.raises(timing.TimingError, match="dead"):
-        timing.build_deck(PATH, setup, bench_lines(), [4e-9])
+        timing.build_deck(BENCH, setup, bench_lines(), [4e-9])
 
 
 # second simulation: each path alone, read back from a raw file
@@ -181,7 +190,7 @@ def crossing(time, value, level, edge):
 def alone(setup, copy, edge, folder):
     from spicelib import RawRead
 
-    driver_in, driver_out = timing.DRIVERS[PATH.driver].input, timing.DRIVERS[PATH.driver].output
+    driver_in, driver_out = timing.DRIVERS[DRIVER].input, timing.DRIVERS[DRIVER].output
     ports = timing.read_ports(setup.netlist)
     vdd = setup.vdd
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
@@ -194,8 +203,8 @@ def alone(setup, copy, edge, folder):
         f".include {setup.header}", f".include {setup.netlist}", f".include {LINE}", hand_model("model_net"),
         f"Vsupply vpwr 0 {vdd}",
         f"Vin in 0 PWL(0 {low} {timing.START_S} {low} {timing.START_S + timing.RAMP_S} {high})",
-        timing.instance("Xdrv", PATH.driver, ports[PATH.driver], driver), wire,
-        timing.instance("Xload", PATH.load, ports[PATH.load], load),
+        timing.instance("Xdrv", DRIVER, ports[DRIVER], driver), wire,
+        timing.instance("Xload", LOAD, ports[LOAD], load),
         ".control", "set num_threads=1", f"tran 1p 1.5n 0 {timing.MAX_STEP_S}", "write alone.raw v(in) v(ld)", ".endc", ".end"])
     workdir = folder / f"{copy}_{edge}"
     workdir.mkdir(parents=True)
@@ -214,7 +223,7 @@ def alone(setup, copy, edge, folder):
 
 
 def test_bench_figures_match_each_path_alone(setup, tmp_path):
-    results, _ = timing.run(PATH, setup, bench_lines())
+    results, _ = timing.run(BENCH, setup, bench_lines())
     rows, _ = timing.figures(results, 5, 2)
     for row in rows:
         edge = row["edge"]
@@ -234,7 +243,7 @@ def test_bench_figures_match_each_path_alone(setup, tmp_path):
 
 
 def test_a_model_with_a_thousand_times_the_resistance_misses(setup):
-    results, _ = timing.run(PATH, setup, bench_lines(scale_rs=1000.0))
+    results, _ = timing.run(BENCH, setup, bench_lines(scale_rs=1000.0))
     rows, summary = timing.figures(results, 5, 2)
     assert summary["met5_delay_rise_of_bound"] > 1.0
     assert summary["met5_delay_fall_of_bound"] > 1.0
@@ -242,7 +251,7 @@ def test_a_model_with_a_thousand_times_the_resistance_misses(setup):
 
 def test_dc_figures_against_a_hand_calculation(setup):
     lines = bench_lines()
-    _, dc_rows = timing.run(PATH, setup, lines, dc_lines=lines + bench_lines(scale_rs=0.5))
+    _, dc_rows = timing.run(BENCH, setup, lines, dc_lines=lines + bench_lines(scale_rs=0.5))
     body, capacitance = line_totals()
     # met5 at 25 C: rsh 0.0275 ohm/sq, dw 0.045 um, tc1 3.5e-3, tc2 -7.5e-7, ngspice's reference 27 C
     hand = 0.0275 * 700 / (2 - 2 * 0.045) * (1 + 3.5e-3 * (25 - 27) - 7.5e-7 * (25 - 27) ** 2)
@@ -264,11 +273,11 @@ def test_dc_figures_pick_the_worst_in_both_orders():
 
 
 def test_a_short_window_grows_until_the_dense_copy_settles(setup, monkeypatch):
-    monkeypatch.setitem(timing.DRIVERS, PATH.driver, timing.DriverCell("A", "X", window=(("tt", 2e-10),)))
-    results, _ = timing.run(PATH, setup, bench_lines())
+    monkeypatch.setitem(timing.DRIVERS, DRIVER, timing.DriverCell("A", "X", window=(("tt", 2e-10),)))
+    results, _ = timing.run(BENCH, setup, bench_lines())
     assert [result.stop for result in results] == pytest.approx([8e-10, 8e-10])
     monkeypatch.undo()
-    reference, _ = timing.run(PATH, setup, bench_lines())
+    reference, _ = timing.run(BENCH, setup, bench_lines())
     for short, normal in zip(results, reference):
         assert short.copies["dense"].delay == pytest.approx(normal.copies["dense"].delay, abs=0.2e-12)
 
@@ -277,7 +286,7 @@ def test_lines_of_two_layers_never_share_a_dense_net(setup):
     met4 = {"line": geometry.Line("met4", 700, 0.5), "dense": CASES / "met4_l700_w0p5_line.spice",
             "model_text": hand_model("model_net")}
     with pytest.raises(timing.TimingError, match="resistor model"):
-        timing.build_deck(PATH, setup, bench_lines() + [met4], [4e-9, 4e-9])
+        timing.build_deck(BENCH, setup, bench_lines() + [met4], [4e-9, 4e-9])
     assert timing.topology(met4) != timing.topology(bench_lines()[0])
 
 
@@ -288,14 +297,14 @@ def test_pad_paths_build_their_decks(setup, tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(setup.netlist.read_text() + paths["bench"].read_text())
     pad_setup = timing.Setup(setup.corner, setup.header, cells, tmp_path / "bench", setup.thresholds, setup.vdd)
-    driver = timing.Path_(timing.PAD, PATH.load, PATH.pin)
+    driver = timing.Bench(timing.PAD, ((LOAD, PIN),))
     deck = timing.build_deck(driver, pad_setup, bench_lines(), [2e-9])
-    assert "Xdrv_dense in out_dense vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_in_block" in deck
+    assert "Xdrv_p0_dense in out_p0_dense vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_in_block" in deck
     assert f"alter @vin[pwl] = [ 0 0 {timing.START_S:.6g} 0" in deck and f" {setup.corner.vddio:g} " in deck
     assert "tran 1p 2e-09 0 5e-12" in deck
-    load = timing.Path_(PATH.driver, timing.PAD, "OUT")
+    load = timing.Bench(DRIVER, ((timing.PAD, "OUT"),))
     deck = timing.build_deck(load, pad_setup, bench_lines(), [2e-9])
-    assert "Xload_model ld_model vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_out_block" in deck
+    assert "Xload_p0_model ld_p0_model vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_out_block" in deck
 
 
 # the gated copies of the CI sample
@@ -306,13 +315,13 @@ def test_ci_sample_runs_the_gated_copies_and_the_whole_set_all_four():
 
 
 def test_deck_with_the_gated_copies_only(setup):
-    path = timing.Path_(PATH.driver, PATH.load, PATH.pin, timing.GATED_COPIES)
-    deck = timing.build_deck(path, setup, bench_lines(), [4e-9])
+    bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES)
+    deck = timing.build_deck(bench, setup, bench_lines(), [4e-9])
     for copy in ("dense", "model"):
-        assert f"Xdrv_{copy} " in deck and f"Xload_{copy} " in deck and f"_{copy}_arrive when" in deck
+        assert f"Xdrv_p0_{copy} " in deck and f"Xload_p0_{copy} " in deck and f"_p0_{copy}_arrive when" in deck
     for copy in ("lumped", "nowire"):
         assert f"_{copy}" not in deck
-    assert "cwire_lumped" not in deck.lower()
+    assert "cwire_p0_lumped" not in deck.lower()
 
 
 def test_figures_without_lumped_and_nowire_keep_the_gated_ones():
@@ -353,3 +362,117 @@ def test_model_capacitance_holds_the_end_correction():
     assert timing.model_capacitance(text) == pytest.approx(4 * 5e-15 + 2 * 0.7e-15, rel=1e-12)
     assert timing.model_capacitance(twopi.subckt("model_net", {"Rs": 1.0, "Cox": 5e-15})) == \
         pytest.approx(20e-15, rel=1e-12)
+
+
+# every load pin of a driver in one session
+
+def test_one_session_holds_two_load_pins_and_reports_each_apart(setup, tmp_path):
+    both = timing.Bench(DRIVER, ((LOAD, PIN), OTHER), timing.GATED_COPIES)
+    session = timing.Setup(setup.corner, setup.header, setup.netlist, tmp_path / "both", setup.thresholds, setup.vdd)
+    results, _ = timing.run(both, session, bench_lines())
+    assert [deck.name for deck in (tmp_path / "both").glob("*.sp")] == ["heldout_buf_8_mux2_1_A0_a21oi_2_A1.0.sp"]
+    delays = {}
+    for number, pin in enumerate(both.pins):
+        single = timing.Setup(setup.corner, setup.header, setup.netlist, tmp_path / f"p{number}", setup.thresholds,
+                              setup.vdd)
+        alone_results, _ = timing.run(timing.Bench(DRIVER, (pin,), timing.GATED_COPIES), single, bench_lines())
+        mine = [result for result in results if result.pin == pin]
+        assert [result.edge for result in mine] == [result.edge for result in alone_results] == list(timing.EDGES)
+        for together, apart in zip(mine, alone_results):
+            for copy in timing.GATED_COPIES:
+                assert together.copies[copy].delay == pytest.approx(apart.copies[copy].delay, abs=0.1e-12)
+                assert together.copies[copy].slew == pytest.approx(apart.copies[copy].slew, abs=0.1e-12)
+        delays[pin] = mine[0].copies["dense"].delay
+    # the two loads differ, so neither pin's figures are the other's
+    assert abs(delays[(LOAD, PIN)] - delays[OTHER]) > 1e-12
+
+
+def pin_results(pin, model_delays):
+    results = fake_results(model_delays)
+    for result in results:
+        result.pin = pin
+    return results
+
+
+def test_each_load_pin_takes_its_own_worst_in_both_orders():
+    first = pin_results((LOAD, PIN), [101e-12, 108e-12])
+    second = pin_results(OTHER, [103e-12, 102e-12])
+    for pins in (((LOAD, PIN), OTHER), (OTHER, (LOAD, PIN))):
+        for results in (first + second, second + first):
+            rows, summary = timing.pin_figures(results, pins, set(), 5, 2)
+            # the bound is 5% of the 100 ps dense delay: 8 ps is 1.6 of it, 3 ps is 0.6
+            assert summary["mux2_1_A0_delay_rise_of_bound"] == pytest.approx(1.6)
+            assert summary["mux2_1_A0_met5_delay_rise_err_ps"] == pytest.approx(8.0)
+            assert summary["a21oi_2_A1_delay_rise_of_bound"] == pytest.approx(0.6)
+            assert summary["a21oi_2_A1_met5_delay_rise_err_ps"] == pytest.approx(3.0)
+            assert {(row["load"], row["pin"]) for row in rows} == {(LOAD, PIN), OTHER}
+
+
+def test_a_load_pin_without_results_fails():
+    with pytest.raises(timing.TimingError, match="no results for load sky130_fd_sc_hd__a21oi_2 pin A1"):
+        timing.pin_figures(pin_results((LOAD, PIN), [101e-12]), ((LOAD, PIN), OTHER), set(), 5, 2)
+
+
+def test_a_withdrawn_line_stays_out_of_its_pins_gated_figures():
+    results = pin_results((LOAD, PIN), [101e-12, 108e-12])
+    _, summary = timing.pin_figures(results, ((LOAD, PIN),), {"met5_l151_w2"}, 5, 2)
+    assert summary["mux2_1_A0_delay_rise_of_bound"] == pytest.approx(0.2)
+    assert summary["mux2_1_A0_withdrawn_met5_delay_rise_of_bound"] == pytest.approx(1.6)
+
+
+def test_copies_left_out_are_printed_as_not_run():
+    results = pin_results((LOAD, PIN), [101e-12])
+    for result in results:
+        del result.copies["lumped"], result.copies["nowire"]
+    rows, summary = timing.pin_figures(results, ((LOAD, PIN),), set(), 5, 2)
+    text = timing.printout(rows, [], summary, timing.GATED_COPIES)
+    assert text.splitlines()[0] == "# copies not run: lumped, nowire (this set runs dense, model only)"
+    for line in text.splitlines()[1:3]:
+        assert line.endswith("lumped C not run, wire share not run")
+    figures = [line for line in text.splitlines() if not line.startswith("#")]
+    assert figures and not [line for line in figures if "lumped" in line or "wire_share" in line]
+
+
+def test_all_four_copies_print_their_numbers():
+    rows, summary = timing.pin_figures(pin_results((LOAD, PIN), [101e-12]), ((LOAD, PIN),), set(), 5, 2)
+    text = timing.printout(rows, [], summary, timing.COPIES)
+    assert "not run" not in text
+    assert "mux2_1_A0_met5_lumped_delay_rise_err_pct = 0" in text
+    assert "wire 50.00 ps (50.0% of the path)" in text
+
+
+def test_the_session_limit_follows_the_work_it_holds():
+    assert timing.session_limit(36, 7, 4) > timing.session_limit(8, 7, 2) > timing.session_limit(1, 1, 1)
+    assert timing.session_limit(2, 1, 1) - timing.session_limit(1, 1, 1) == timing.SESSION_PER_RUN_S
+
+
+def test_the_bench_runs_one_session_per_layer_and_load_pin(setup, tmp_path, monkeypatch):
+    met4 = {"line": geometry.Line("met4", 700, 0.5), "dense": CASES / "met4_l700_w0p5_line.spice",
+            "model_text": hand_model("model_net"), "withdrawn": False}
+    met5 = dict(bench_lines()[0], withdrawn=False)
+    monkeypatch.setattr(timing, "line_inputs", lambda setup, layers, which: [met5, met4])
+    calls = []
+
+    def fake_run(bench, session, group, group_dc):
+        calls.append((bench.pins, bench.copies, tuple(line["line"].layer for line in group), len(group_dc)))
+        results = []
+        for pin in bench.pins:
+            for line in group:
+                for result in fake_results([101e-12]):
+                    result.line, result.pin = line["line"], pin
+                    results.append(result)
+        dc_rows = [{"layer": line["line"].layer, "line": line["line"].name, "dense_ohm": 1.0, "model_ohm": 1.0,
+                    "resistance_err_pct": 0.0, "dense_ff": 1.0, "model_ff": 1.0, "capacitance_err_pct": 0.0}
+                   for line in group_dc]
+        return results, dc_rows
+
+    monkeypatch.setattr(timing, "run", fake_run)
+    session = timing.Setup(setup.corner, setup.header, setup.netlist, tmp_path, setup.thresholds, setup.vdd)
+    rows, summary, text = timing.bench(DRIVER, ["met4", "met5"], "ci", session, dc=True)
+    # the DC copies run once per layer, in the first load pin's session
+    assert calls == [((key,), timing.GATED_COPIES, (layer,), 2 if key == next(iter(timing.LOADS)) else 0)
+                     for layer in ("met5", "met4") for key in timing.LOADS]
+    assert summary["met4_dc_resistance_err_abs_pct"] == 0.0 and summary["met5_dc_capacitance_err_abs_pct"] == 0.0
+    for load, pin in timing.LOADS:
+        assert f"{timing.pin_name(load, pin)}_delay_rise_of_bound" in summary
+    assert (tmp_path / "heldout_buf_8.csv").is_file()

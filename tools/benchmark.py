@@ -191,11 +191,11 @@ def run_transient(deck):
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
                                     stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=timing.SESSION_LIMIT_S)
+                                    timeout=timing.session_limit(1, 1, 1))
         except FileNotFoundError:
             raise BenchmarkError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
-            raise BenchmarkError(f"ngspice did not finish {deck} within {timing.SESSION_LIMIT_S} s") from None
+            raise BenchmarkError(f"ngspice did not finish {deck} within {timing.session_limit(1, 1, 1)} s") from None
     wall = time.perf_counter() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

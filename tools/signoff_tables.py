@@ -1,22 +1,37 @@
 #!/usr/bin/env python3
-"""Writes the held-out benches of signoff/ciwirefit.toml and the rows of signoff/ciwirefit.limits.toml.
+"""Writes the held-out benches and rows of the wire-model sign-off from the tables in ciwirefit/timing.py.
 
-Both are written between their BEGIN and END marker lines from the driver and load tables in
-ciwirefit/timing.py, so every pair has its bench and its four rows. Run with --check to compare.
+The rows go into signoff/ciwirefit.limits.toml between its BEGIN and END marker lines. The
+benches go into one file per held-out set, signoff/heldout.ci.toml and signoff/heldout.all.toml,
+which signoff/ciwirefit.toml includes by its heldout variable, so each set's benches carry time
+limits that follow its size. Every driver has one bench that times every load pin, and every
+driver and load pin has its four rows. Run with --check to compare.
 """
 
+import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ciwirefit import timing  # noqa: E402
+from ciwirefit import geometry, timing  # noqa: E402
 
 LAYERS = ("met4", "met5")
-DC_BENCH = ("sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2_1", "A0")
+SETS = ("ci", "all")
+DC_DRIVER = "sky130_fd_sc_hd__buf_8"
+DC_PIN = ("sky130_fd_sc_hd__mux2_1", "A0")
 BEGIN = "# BEGIN held-out {what}, written by tools/signoff_tables.py from the tables in ciwirefit/timing.py"
 END = "# END held-out {what}"
+
+# Minutes of one run (one line, one load pin, one copy) at the slowest corner, ss, from the session
+# logs of a signoff run of the CI sample on the extracted cells with five benches running at once:
+# 200 s for 48 runs behind the pad, 35.5 s for 48 behind buf_8, rounded up. The limit allows
+# LIMIT_FACTOR times the estimate of a set, and never less than LEAST_MINUTES.
+RUN_MINUTES = {timing.PAD: 0.07}
+RUN_MINUTES_CELL = 0.015
+LIMIT_FACTOR = 4
+LEAST_MINUTES = 5
 
 
 def pairs():
@@ -25,43 +40,62 @@ def pairs():
             yield driver, load, pin
 
 
-def benches():
-    out = []
-    for driver, load, pin in pairs():
-        name = timing.Path_(driver, load, pin).bench
-        dc = " --dc" if (driver, load, pin) == DC_BENCH else ""
-        cells = [driver] if driver == load else [driver, load]
-        # a bench with the pad at either end took 2 to 5 minutes a corner on a loaded core
-        minutes = 15 if timing.PAD in (driver, load) else 5
+def cells_of(driver):
+    cells = [driver]
+    for load, _ in timing.LOADS:
+        if load not in cells:
+            cells.append(load)
+    return cells
+
+
+def set_size(which):
+    return sum(len(geometry.heldout_set(layer, which)) for layer in LAYERS)
+
+
+def minutes(driver, which):
+    """The bench's time limit: the estimate for its set's lines, load pins and copies, times LIMIT_FACTOR."""
+    runs = set_size(which) * len(timing.LOADS) * len(timing.copies_for(which))
+    estimate = runs * RUN_MINUTES.get(driver, RUN_MINUTES_CELL)
+    return max(LEAST_MINUTES, math.ceil(LIMIT_FACTOR * estimate))
+
+
+def benches(which):
+    out = [f"# Held-out benches of the {which} set ({set_size(which)} lines over {' and '.join(LAYERS)}), "
+           "written by tools/signoff_tables.py;",
+           "# signoff/ciwirefit.toml includes this file when heldout is " + f'"{which}".', ""]
+    for driver in timing.DRIVERS:
+        dc = " --dc" if driver == DC_DRIVER else ""
         out += ["[[bench]]",
-                f'name = "{name}"',
-                f'command = "python3 -m ciwirefit time --driver {driver} --load {load} --pin {pin} '
-                f'--layers {" ".join(LAYERS)} --heldout $heldout{dc}"',
-                "cell = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
-                f"minutes = {minutes}",
+                f'name = "{timing.bench_name(driver)}"',
+                f'command = "python3 -m ciwirefit time --driver {driver} '
+                f'--layers {" ".join(LAYERS)} --heldout {which}{dc}"',
+                "cell = [" + ", ".join(f'"{cell}"' for cell in cells_of(driver)) + "]",
+                f"minutes = {minutes(driver, which)}",
                 ""]
     return out
+
+
+def row_name(driver, load, pin):
+    return f"{timing.bench_name(driver)}_{timing.pin_name(load, pin)}"
 
 
 def rows():
     out = []
     for driver, load, pin in pairs():
-        bench = timing.Path_(driver, load, pin).bench
         for what in ("delay", "slew"):
             for edge in timing.EDGES:
                 out += ["[[spec]]",
-                        f'name = "{bench}_{what}_{edge}"',
-                        f'figure = "{bench}.{what}_{edge}_of_bound"',
+                        f'name = "{row_name(driver, load, pin)}_{what}_{edge}"',
+                        f'figure = "{timing.bench_name(driver)}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"',
                         "max = 1.0",
                         f'about = "worst {edge} {what} error of the two-Pi against the bare line\'s dense net, met4 and met5, '
                         f'as a share of 5% or 2 ps"',
                         ""]
-    bench = timing.Path_(*DC_BENCH).bench
     for layer in LAYERS:
         for what, model in (("resistance", "2 Rs"), ("capacitance", "4 Cox and two Cend")):
             out += ["[[spec]]",
                     f'name = "dc_{layer}_{what}"',
-                    f'figure = "{bench}.{layer}_dc_{what}_err_abs_pct"',
+                    f'figure = "{timing.bench_name(DC_DRIVER)}.{layer}_dc_{what}_err_abs_pct"',
                     "max = 5",
                     'unit = "%"',
                     f'about = "worst {what} error of the two-Pi ({model}) against the bare line\'s dense net, '
@@ -79,14 +113,19 @@ def splice(path, what, lines):
     return "\n".join(text[:start + 1] + lines + text[stop:]) + "\n"
 
 
+def whole(path, lines):
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
 def main(check=False):
-    targets = {ROOT / "signoff" / "ciwirefit.toml": ("benches", benches()),
-               ROOT / "signoff" / "ciwirefit.limits.toml": ("rows", rows())}
+    targets = {ROOT / "signoff" / "ciwirefit.limits.toml": splice(ROOT / "signoff" / "ciwirefit.limits.toml", "rows", rows())}
+    for which in SETS:
+        path = ROOT / "signoff" / f"heldout.{which}.toml"
+        targets[path] = whole(path, benches(which))
     stale = []
-    for path, (what, lines) in targets.items():
-        text = splice(path, what, lines)
+    for path, text in targets.items():
         if check:
-            if text != path.read_text():
+            if not path.is_file() or text != path.read_text():
                 stale.append(str(path.relative_to(ROOT)))
         else:
             path.write_text(text)

@@ -69,8 +69,8 @@ The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /o
 | ciwirefit/ | the stages (draw, extract, densify, measure, deembed, fit, scale, emit), the timing bench and the report |
 | decks/ | SPICE deck templates for the AC sweep and the timing bench |
 | models/ | generated coefficient files, one per layer and corner, made by `tools/main --install` |
-| signoff/ | the sign-off configuration, its limits file (which holds the corner table) and the pending list |
+| signoff/ | the sign-off configuration, its limits file (which holds the corner table), the held-out benches of each set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py) and the pending list |
 | tests/ | unit tests, test inputs (cases/), planted faults (faults/) |
-| tools/ | the two commands, their set-up and pinned package versions, the sign-off table writer and the benchmark |
+| tools/ | the two commands, their set-up and pinned package versions, the sign-off table writer, the benchmark and the comparison of two held-out runs (compare_runs.py) |
 | doc/ | the design notes and the design review table |
 | reports/ | the committed reports of the last full runs |
