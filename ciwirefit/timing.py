@@ -406,8 +406,7 @@ def build_deck(bench, setup, lines, windows, dc_lines=()):
             raise TimingError(f"{line['line'].name}: two-Pi differs in topology from the first line")
         steps.append(f"echo @@line {index} {line['line'].name}")
         for number in range(len(bench.pins)):
-            steps += alter_lines(f"xwire_p{number}", body if "dense" in bench.copies else None,
-                                 line["model_text"] if "model" in bench.copies else None)
+            steps += alter_lines(f"xwire_p{number}", body, line["model_text"])
             if "lumped" in bench.copies:
                 steps.append(f"alter @cwire_p{number}_lumped[capacitance] = {lumped_capacitance(body):.9e}")
         for edge in EDGES:
@@ -733,9 +732,9 @@ def copies_for(which):
     return COPIES if which == "all" else GATED_COPIES
 
 
-def bench(driver, layers, which, setup, dc=False, pins=None):
+def bench(driver, layers, which, setup, dc=False):
     """Time every load pin of one driver at one corner; figures are printed per pin, prefixed by pin_name."""
-    timed = Bench(driver, tuple(pins) if pins else tuple(LOADS), copies_for(which))
+    timed = Bench(driver, tuple(LOADS), copies_for(which))
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
     lines = line_inputs(setup, layers, which)

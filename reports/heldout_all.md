@@ -1,6 +1,6 @@
 # ciwirefit report
 
-Written by `ciwirefit report` on 2026-12-19 20:32 UTC from the build in build/ at commit e4644b7 on vm (8 cores). Layers met4, met5, corners tt, ss, ff. The Y-fit histograms as pictures are reports/yfit_*.png, which are not committed.
+Written by `ciwirefit report` on 2026-12-20 20:52 UTC from the build in build/ at commit 335432c on vm (8 usable of 8 cores). Layers met4, met5, corners tt, ss, ff. The Y-fit histograms as pictures are reports/yfit_*.png, which are not committed.
 
 ## Fits
 
@@ -82,6 +82,52 @@ Form-fit error over the training lines:
 |---|---|---|---|---|
 | Rs | a + b*l + c/W + d/W**2 + e*l/(W + h) + f*l/W**2 + g*l/W**3 | 0.0124% | 0.0479% | met4_l800_w0p3 |
 | Cox | a + b*l + c*W + d*W**2 + e*l*W | 0.00508% | 0.0184% | met4_l800_w0p3 |
+| end correction, each end | a + b*W | 0.148% | 0.462% | met4_l400_w0p3 |
+
+Capacitance of each built line at tt: the de-embedded line (test structure less open, the Y-fit's input), the bare line drawn alone (the timing and DC reference), their difference beside 4 W f with Magic's met4 fringe f = 36.68 aF/um of style ngspice() from the kit's technology file, and the model's total with its end correction:
+
+| line | set | de-embedded (fF) | bare line (fF) | bare less de-embedded (fF) | 4 W f (fF) | model (fF) | model against bare (%) |
+|---|---|---|---|---|---|---|---|
+| met4_l100_w0p3 | training | 7.5666 | 7.6106 | 0.0440 | 0.0440 | 7.6108 | +0.002 |
+| met4_l100_w3 | training | 9.6419 | 10.0821 | 0.4402 | 0.4402 | 10.0823 | +0.002 |
+| met4_l100_w5 | training | 11.1792 | 11.9128 | 0.7336 | 0.7336 | 11.9130 | +0.002 |
+| met4_l100_w10 | training | 15.0224 | 16.4896 | 1.4672 | 1.4672 | 16.4897 | +0.001 |
+| met4_l100_w20 | training | 22.7086 | 25.6432 | 2.9346 | 2.9344 | 25.6426 | -0.002 |
+| met4_l200_w0p3 | training | 15.1552 | 15.1992 | 0.0440 | 0.0440 | 15.1985 | -0.005 |
+| met4_l200_w3 | training | 19.5039 | 19.9441 | 0.4402 | 0.4402 | 19.9437 | -0.002 |
+| met4_l200_w5 | training | 22.7256 | 23.4588 | 0.7332 | 0.7336 | 23.4586 | -0.001 |
+| met4_l200_w10 | training | 30.7786 | 32.2456 | 1.4670 | 1.4672 | 32.2458 | +0.001 |
+| met4_l200_w20 | training | 46.8846 | 49.8192 | 2.9346 | 2.9344 | 49.8196 | +0.001 |
+| met4_l400_w0p3 | training | 30.3326 | 30.3764 | 0.0438 | 0.0440 | 30.3739 | -0.008 |
+| met4_l400_w3 | training | 39.2276 | 39.6681 | 0.4405 | 0.4402 | 39.6664 | -0.004 |
+| met4_l400_w5 | training | 45.8176 | 46.5508 | 0.7332 | 0.7336 | 46.5497 | -0.002 |
+| met4_l400_w10 | training | 62.2906 | 63.7576 | 1.4670 | 1.4672 | 63.7579 | +0.000 |
+| met4_l400_w20 | training | 95.2366 | 98.1712 | 2.9346 | 2.9344 | 98.1736 | +0.002 |
+| met4_l800_w0p3 | training | 60.6866 | 60.7308 | 0.0442 | 0.0440 | 60.7248 | -0.010 |
+| met4_l800_w3 | training | 78.6756 | 79.1161 | 0.4405 | 0.4402 | 79.1119 | -0.005 |
+| met4_l800_w5 | training | 92.0016 | 92.7348 | 0.7332 | 0.7336 | 92.7320 | -0.003 |
+| met4_l800_w10 | training | 125.3146 | 126.7820 | 1.4674 | 1.4672 | 126.7820 | +0.000 |
+| met4_l800_w20 | training | 191.9406 | 194.8750 | 2.9344 | 2.9344 | 194.8816 | +0.003 |
+| met4_l150_w0p5 | held-out | 11.5988 | 11.6722 | 0.0734 | 0.0734 | 11.6719 | -0.003 |
+| met4_l150_w2 | held-out | 13.3833 | 13.6767 | 0.2934 | 0.2934 | 13.6765 | -0.001 |
+| met4_l150_w4 | held-out | 15.7626 | 16.3494 | 0.5868 | 0.5869 | 16.3494 | -0.000 |
+| met4_l150_w7 | held-out | 19.3315 | 20.3585 | 1.0270 | 1.0270 | 20.3586 | +0.000 |
+| met4_l150_w15 | held-out | 28.8486 | 31.0494 | 2.2008 | 2.2008 | 31.0495 | +0.000 |
+| met4_l300_w0p5 | held-out | 23.2346 | 23.3077 | 0.0731 | 0.0734 | 23.3061 | -0.007 |
+| met4_l300_w2 | held-out | 26.9136 | 27.2067 | 0.2931 | 0.2934 | 27.2055 | -0.005 |
+| met4_l300_w4 | held-out | 31.8186 | 32.4054 | 0.5868 | 0.5869 | 32.4046 | -0.002 |
+| met4_l300_w7 | held-out | 39.1766 | 40.2035 | 1.0269 | 1.0270 | 40.2032 | -0.001 |
+| met4_l300_w15 | held-out | 58.7976 | 60.9984 | 2.2008 | 2.2008 | 60.9993 | +0.001 |
+| met4_l600_w0p5 | held-out | 46.5056 | 46.5787 | 0.0731 | 0.0734 | 46.5745 | -0.009 |
+| met4_l600_w2 | held-out | 53.9736 | 54.2667 | 0.2931 | 0.2934 | 54.2633 | -0.006 |
+| met4_l600_w4 | held-out | 63.9306 | 64.5174 | 0.5868 | 0.5869 | 64.5150 | -0.004 |
+| met4_l600_w7 | held-out | 78.8666 | 79.8935 | 1.0269 | 1.0270 | 79.8925 | -0.001 |
+| met4_l600_w15 | held-out | 118.6956 | 120.8960 | 2.2004 | 2.2008 | 120.8989 | +0.002 |
+| met4_l700_w0p5 | held-out | 54.2626 | 54.3357 | 0.0731 | 0.0734 | 54.3306 | -0.009 |
+| met4_l700_w2 | held-out | 62.9936 | 63.2867 | 0.2931 | 0.2934 | 63.2826 | -0.007 |
+| met4_l700_w4 | held-out | 74.6346 | 75.2214 | 0.5868 | 0.5869 | 75.2185 | -0.004 |
+| met4_l700_w7 | held-out | 92.0966 | 93.1235 | 1.0269 | 1.0270 | 93.1223 | -0.001 |
+| met4_l700_w15 | held-out | 138.6616 | 140.8620 | 2.2004 | 2.2008 | 140.8654 | +0.002 |
 
 ### met5 at tt
 
@@ -161,6 +207,48 @@ Form-fit error over the training lines:
 |---|---|---|---|---|
 | Rs | a + b*l + c/W + d/W**2 + e*l/(W + h) + f*l/W**2 + g*l/W**3 | 0.000237% | 0.000769% | met5_l800_w1p6 |
 | Cox | a + b*l + c*W + d*W**2 + e*l*W | 0.000304% | 0.000932% | met5_l400_w5 |
+| end correction, each end | a + b*W | 0.0311% | 0.0917% | met5_l800_w1p6 |
+
+Capacitance of each built line at tt: the de-embedded line (test structure less open, the Y-fit's input), the bare line drawn alone (the timing and DC reference), their difference beside 4 W f with Magic's met5 fringe f = 38.85 aF/um of style ngspice() from the kit's technology file, and the model's total with its end correction:
+
+| line | set | de-embedded (fF) | bare line (fF) | bare less de-embedded (fF) | 4 W f (fF) | model (fF) | model against bare (%) |
+|---|---|---|---|---|---|---|---|
+| met5_l100_w1p6 | training | 8.6569 | 8.9055 | 0.2486 | 0.2486 | 8.9056 | +0.001 |
+| met5_l100_w3 | training | 9.4329 | 9.8991 | 0.4662 | 0.4662 | 9.8992 | +0.001 |
+| met5_l100_w5 | training | 10.5415 | 11.3185 | 0.7770 | 0.7770 | 11.3186 | +0.001 |
+| met5_l100_w10 | training | 13.3130 | 14.8670 | 1.5540 | 1.5540 | 14.8671 | +0.000 |
+| met5_l100_w20 | training | 18.8560 | 21.9640 | 3.1080 | 3.1080 | 21.9641 | +0.001 |
+| met5_l200_w1p6 | training | 17.4381 | 17.6867 | 0.2486 | 0.2486 | 17.6867 | +0.000 |
+| met5_l200_w3 | training | 19.0989 | 19.5651 | 0.4662 | 0.4662 | 19.5651 | +0.000 |
+| met5_l200_w5 | training | 21.4715 | 22.2485 | 0.7770 | 0.7770 | 22.2485 | +0.000 |
+| met5_l200_w10 | training | 27.4030 | 28.9570 | 1.5540 | 1.5540 | 28.9570 | +0.000 |
+| met5_l200_w20 | training | 39.2660 | 42.3740 | 3.1080 | 3.1080 | 42.3741 | +0.000 |
+| met5_l400_w1p6 | training | 35.0005 | 35.2491 | 0.2486 | 0.2486 | 35.2491 | -0.000 |
+| met5_l400_w3 | training | 38.4310 | 38.8971 | 0.4661 | 0.4662 | 38.8970 | -0.000 |
+| met5_l400_w5 | training | 43.3310 | 44.1085 | 0.7775 | 0.7770 | 44.1085 | -0.000 |
+| met5_l400_w10 | training | 55.5830 | 57.1370 | 1.5540 | 1.5540 | 57.1370 | -0.000 |
+| met5_l400_w20 | training | 80.0860 | 83.1940 | 3.1080 | 3.1080 | 83.1941 | +0.000 |
+| met5_l800_w1p6 | training | 70.1250 | 70.3739 | 0.2489 | 0.2486 | 70.3737 | -0.000 |
+| met5_l800_w3 | training | 77.0950 | 77.5611 | 0.4661 | 0.4662 | 77.5609 | -0.000 |
+| met5_l800_w5 | training | 87.0510 | 87.8285 | 0.7775 | 0.7770 | 87.8283 | -0.000 |
+| met5_l800_w10 | training | 111.9430 | 113.4970 | 1.5540 | 1.5540 | 113.4969 | -0.000 |
+| met5_l800_w20 | training | 161.7260 | 164.8340 | 3.1080 | 3.1080 | 164.8341 | +0.000 |
+| met5_l150_w2 | held-out | 13.3956 | 13.7064 | 0.3108 | 0.3108 | 13.7064 | +0.000 |
+| met5_l150_w4 | held-out | 15.1362 | 15.7578 | 0.6216 | 0.6216 | 15.7578 | +0.000 |
+| met5_l150_w7 | held-out | 17.7471 | 18.8349 | 1.0878 | 1.0878 | 18.8349 | +0.000 |
+| met5_l150_w15 | held-out | 24.7095 | 27.0405 | 2.3310 | 2.3310 | 27.0406 | +0.000 |
+| met5_l300_w2 | held-out | 26.9466 | 27.2574 | 0.3108 | 0.3108 | 27.2574 | -0.000 |
+| met5_l300_w4 | held-out | 30.5832 | 31.2048 | 0.6216 | 0.6216 | 31.2048 | -0.000 |
+| met5_l300_w7 | held-out | 36.0380 | 37.1259 | 1.0879 | 1.0878 | 37.1259 | -0.000 |
+| met5_l300_w15 | held-out | 50.5840 | 52.9155 | 2.3315 | 2.3310 | 52.9156 | +0.000 |
+| met5_l600_w2 | held-out | 54.0490 | 54.3594 | 0.3104 | 0.3108 | 54.3593 | -0.000 |
+| met5_l600_w4 | held-out | 61.4770 | 62.0988 | 0.6218 | 0.6216 | 62.0987 | -0.000 |
+| met5_l600_w7 | held-out | 72.6200 | 73.7079 | 1.0879 | 1.0878 | 73.7078 | -0.000 |
+| met5_l600_w15 | held-out | 102.3340 | 104.6650 | 2.3310 | 2.3310 | 104.6655 | +0.000 |
+| met5_l700_w2 | held-out | 63.0830 | 63.3934 | 0.3104 | 0.3108 | 63.3932 | -0.000 |
+| met5_l700_w4 | held-out | 71.7750 | 72.3968 | 0.6218 | 0.6216 | 72.3966 | -0.000 |
+| met5_l700_w7 | held-out | 84.8140 | 85.9019 | 1.0879 | 1.0878 | 85.9018 | -0.000 |
+| met5_l700_w15 | held-out | 119.5840 | 121.9150 | 2.3310 | 2.3310 | 121.9155 | +0.000 |
 
 ### met4 at ss
 
@@ -240,6 +328,52 @@ Form-fit error over the training lines:
 |---|---|---|---|---|
 | Rs | a + b*l + c/W + d/W**2 + e*l/(W + h) + f*l/W**2 + g*l/W**3 | 0.0597% | 0.231% | met4_l800_w0p3 |
 | Cox | a + b*l + c*W + d*W**2 + e*l*W | 0.0237% | 0.0857% | met4_l800_w0p3 |
+| end correction, each end | a + b*W | 0.0216% | 0.0593% | met4_l100_w0p3 |
+
+Capacitance of each built line at ss: the de-embedded line (test structure less open, the Y-fit's input), the bare line drawn alone (the timing and DC reference), their difference beside 4 W f with Magic's met4 fringe f = 42.4 aF/um of style ngspice(hrhc) from the kit's technology file, and the model's total with its end correction:
+
+| line | set | de-embedded (fF) | bare line (fF) | bare less de-embedded (fF) | 4 W f (fF) | model (fF) | model against bare (%) |
+|---|---|---|---|---|---|---|---|
+| met4_l100_w0p3 | training | 8.7760 | 8.8264 | 0.0504 | 0.0509 | 8.8274 | +0.011 |
+| met4_l100_w3 | training | 11.4360 | 11.9444 | 0.5084 | 0.5088 | 11.9454 | +0.008 |
+| met4_l100_w5 | training | 13.4060 | 14.2540 | 0.8480 | 0.8480 | 14.2549 | +0.006 |
+| met4_l100_w10 | training | 18.3320 | 20.0280 | 1.6960 | 1.6960 | 20.0284 | +0.002 |
+| met4_l100_w20 | training | 28.1840 | 31.5760 | 3.3920 | 3.3920 | 31.5741 | -0.006 |
+| met4_l200_w0p3 | training | 17.5770 | 17.6274 | 0.0504 | 0.0509 | 17.6233 | -0.023 |
+| met4_l200_w3 | training | 23.1260 | 23.6344 | 0.5084 | 0.5088 | 23.6317 | -0.011 |
+| met4_l200_w5 | training | 27.2360 | 28.0840 | 0.8480 | 0.8480 | 28.0824 | -0.006 |
+| met4_l200_w10 | training | 37.5120 | 39.2080 | 1.6960 | 1.6960 | 39.2086 | +0.001 |
+| met4_l200_w20 | training | 58.0640 | 61.4560 | 3.3920 | 3.3920 | 61.4597 | +0.006 |
+| met4_l400_w0p3 | training | 35.1790 | 35.2294 | 0.0504 | 0.0509 | 35.2152 | -0.040 |
+| met4_l400_w3 | training | 46.5060 | 47.0144 | 0.5084 | 0.5088 | 47.0045 | -0.021 |
+| met4_l400_w5 | training | 54.8960 | 55.7440 | 0.8480 | 0.8480 | 55.7373 | -0.012 |
+| met4_l400_w10 | training | 75.8720 | 77.5680 | 1.6960 | 1.6960 | 77.5689 | +0.001 |
+| met4_l400_w20 | training | 117.8240 | 121.2160 | 3.3920 | 3.3920 | 121.2308 | +0.012 |
+| met4_l800_w0p3 | training | 70.3830 | 70.4334 | 0.0504 | 0.0509 | 70.3988 | -0.049 |
+| met4_l800_w3 | training | 93.2660 | 93.7744 | 0.5084 | 0.5088 | 93.7500 | -0.026 |
+| met4_l800_w5 | training | 110.2160 | 111.0640 | 0.8480 | 0.8480 | 111.0471 | -0.015 |
+| met4_l800_w10 | training | 152.5920 | 154.2880 | 1.6960 | 1.6960 | 154.2895 | +0.001 |
+| met4_l800_w20 | training | 237.3440 | 240.7360 | 3.3920 | 3.3920 | 240.7731 | +0.015 |
+| met4_l150_w0p5 | held-out | 13.4800 | 13.5649 | 0.0849 | 0.0848 | 13.5634 | -0.011 |
+| met4_l150_w2 | held-out | 15.7600 | 16.0996 | 0.3396 | 0.3392 | 16.0985 | -0.007 |
+| met4_l150_w4 | held-out | 18.8010 | 19.4792 | 0.6782 | 0.6784 | 19.4786 | -0.003 |
+| met4_l150_w7 | held-out | 23.3610 | 24.5486 | 1.1876 | 1.1872 | 24.5486 | +0.000 |
+| met4_l150_w15 | held-out | 35.5230 | 38.0670 | 2.5440 | 2.5440 | 38.0679 | +0.002 |
+| met4_l300_w0p5 | held-out | 27.0030 | 27.0874 | 0.0844 | 0.0848 | 27.0784 | -0.033 |
+| met4_l300_w2 | held-out | 31.6900 | 32.0296 | 0.3396 | 0.3392 | 32.0223 | -0.023 |
+| met4_l300_w4 | held-out | 37.9410 | 38.6192 | 0.6782 | 0.6784 | 38.6140 | -0.014 |
+| met4_l300_w7 | held-out | 47.3160 | 48.5036 | 1.1876 | 1.1872 | 48.5014 | -0.004 |
+| met4_l300_w15 | held-out | 72.3180 | 74.8620 | 2.5440 | 2.5440 | 74.8672 | +0.007 |
+| met4_l600_w0p5 | held-out | 54.0480 | 54.1324 | 0.0844 | 0.0848 | 54.1085 | -0.044 |
+| met4_l600_w2 | held-out | 63.5500 | 63.8896 | 0.3396 | 0.3392 | 63.8698 | -0.031 |
+| met4_l600_w4 | held-out | 76.2210 | 76.8992 | 0.6782 | 0.6784 | 76.8847 | -0.019 |
+| met4_l600_w7 | held-out | 95.2260 | 96.4136 | 1.1876 | 1.1872 | 96.4071 | -0.007 |
+| met4_l600_w15 | held-out | 145.9080 | 148.4520 | 2.5440 | 2.5440 | 148.4658 | +0.009 |
+| met4_l700_w0p5 | held-out | 63.0630 | 63.1474 | 0.0844 | 0.0848 | 63.1185 | -0.046 |
+| met4_l700_w2 | held-out | 74.1700 | 74.5096 | 0.3396 | 0.3392 | 74.4856 | -0.032 |
+| met4_l700_w4 | held-out | 88.9810 | 89.6592 | 0.6782 | 0.6784 | 89.6416 | -0.020 |
+| met4_l700_w7 | held-out | 111.1960 | 112.3840 | 1.1880 | 1.1872 | 112.3756 | -0.007 |
+| met4_l700_w15 | held-out | 170.4380 | 172.9820 | 2.5440 | 2.5440 | 172.9987 | +0.010 |
 
 ### met5 at ss
 
@@ -319,6 +453,48 @@ Form-fit error over the training lines:
 |---|---|---|---|---|
 | Rs | a + b*l + c/W + d/W**2 + e*l/(W + h) + f*l/W**2 + g*l/W**3 | 0.00346% | 0.00591% | met5_l800_w5 |
 | Cox | a + b*l + c*W + d*W**2 + e*l*W | 0.000542% | 0.00109% | met5_l200_w5 |
+| end correction, each end | a + b*W | 0.0453% | 0.132% | met5_l400_w1p6 |
+
+Capacitance of each built line at ss: the de-embedded line (test structure less open, the Y-fit's input), the bare line drawn alone (the timing and DC reference), their difference beside 4 W f with Magic's met5 fringe f = 44.91 aF/um of style ngspice(hrhc) from the kit's technology file, and the model's total with its end correction:
+
+| line | set | de-embedded (fF) | bare line (fF) | bare less de-embedded (fF) | 4 W f (fF) | model (fF) | model against bare (%) |
+|---|---|---|---|---|---|---|---|
+| met5_l100_w1p6 | training | 10.0799 | 10.3673 | 0.2874 | 0.2874 | 10.3674 | +0.001 |
+| met5_l100_w3 | training | 11.0405 | 11.5795 | 0.5390 | 0.5389 | 11.5795 | +0.000 |
+| met5_l100_w5 | training | 12.4129 | 13.3111 | 0.8982 | 0.8982 | 13.3112 | +0.001 |
+| met5_l100_w10 | training | 15.8438 | 17.6402 | 1.7964 | 1.7964 | 17.6402 | -0.000 |
+| met5_l100_w20 | training | 22.7052 | 26.2984 | 3.5932 | 3.5928 | 26.2976 | -0.003 |
+| met5_l200_w1p6 | training | 20.3035 | 20.5909 | 0.2874 | 0.2874 | 20.5909 | -0.000 |
+| met5_l200_w3 | training | 22.3505 | 22.8895 | 0.5390 | 0.5389 | 22.8895 | -0.000 |
+| met5_l200_w5 | training | 25.2752 | 26.1731 | 0.8979 | 0.8982 | 26.1731 | +0.000 |
+| met5_l200_w10 | training | 32.5862 | 34.3822 | 1.7960 | 1.7964 | 34.3822 | -0.000 |
+| met5_l200_w20 | training | 47.2072 | 50.8004 | 3.5932 | 3.5928 | 50.7998 | -0.001 |
+| met5_l400_w1p6 | training | 40.7502 | 41.0381 | 0.2879 | 0.2874 | 41.0379 | -0.000 |
+| met5_l400_w3 | training | 44.9702 | 45.5095 | 0.5393 | 0.5389 | 45.5093 | -0.000 |
+| met5_l400_w5 | training | 50.9992 | 51.8971 | 0.8979 | 0.8982 | 51.8970 | -0.000 |
+| met5_l400_w10 | training | 66.0702 | 67.8662 | 1.7960 | 1.7964 | 67.8662 | +0.000 |
+| met5_l400_w20 | training | 96.2112 | 99.8044 | 3.5932 | 3.5928 | 99.8041 | -0.000 |
+| met5_l800_w1p6 | training | 81.6452 | 81.9325 | 0.2873 | 0.2874 | 81.9319 | -0.001 |
+| met5_l800_w3 | training | 90.2102 | 90.7495 | 0.5393 | 0.5389 | 90.7490 | -0.001 |
+| met5_l800_w5 | training | 102.4472 | 103.3450 | 0.8978 | 0.8982 | 103.3449 | -0.000 |
+| met5_l800_w10 | training | 133.0382 | 134.8340 | 1.7958 | 1.7964 | 134.8343 | +0.000 |
+| met5_l800_w20 | training | 194.2192 | 197.8120 | 3.5928 | 3.5928 | 197.8127 | +0.000 |
+| met5_l150_w2 | held-out | 15.6214 | 15.9806 | 0.3592 | 0.3593 | 15.9807 | +0.000 |
+| met5_l150_w4 | held-out | 17.7697 | 18.4883 | 0.7186 | 0.7186 | 18.4883 | +0.000 |
+| met5_l150_w7 | held-out | 20.9923 | 22.2497 | 1.2574 | 1.2575 | 22.2498 | +0.000 |
+| met5_l150_w15 | held-out | 29.5852 | 32.2803 | 2.6951 | 2.6946 | 32.2800 | -0.001 |
+| met5_l300_w2 | held-out | 31.4222 | 31.7816 | 0.3594 | 0.3593 | 31.7815 | -0.000 |
+| met5_l300_w4 | held-out | 35.8992 | 36.6173 | 0.7181 | 0.7186 | 36.6172 | -0.000 |
+| met5_l300_w7 | held-out | 42.6132 | 43.8707 | 1.2575 | 1.2575 | 43.8708 | +0.000 |
+| met5_l300_w15 | held-out | 60.5182 | 63.2133 | 2.6951 | 2.6946 | 63.2131 | -0.000 |
+| met5_l600_w2 | held-out | 63.0242 | 63.3836 | 0.3594 | 0.3593 | 63.3833 | -0.000 |
+| met5_l600_w4 | held-out | 72.1572 | 72.8753 | 0.7181 | 0.7186 | 72.8751 | -0.000 |
+| met5_l600_w7 | held-out | 85.8552 | 87.1127 | 1.2575 | 1.2575 | 87.1127 | +0.000 |
+| met5_l600_w15 | held-out | 122.3842 | 125.0790 | 2.6948 | 2.6946 | 125.0794 | +0.000 |
+| met5_l700_w2 | held-out | 73.5582 | 73.9176 | 0.3594 | 0.3593 | 73.9172 | -0.001 |
+| met5_l700_w4 | held-out | 84.2432 | 84.9613 | 0.7181 | 0.7186 | 84.9610 | -0.000 |
+| met5_l700_w7 | held-out | 100.2692 | 101.5270 | 1.2578 | 1.2575 | 101.5267 | -0.000 |
+| met5_l700_w15 | held-out | 143.0062 | 145.7010 | 2.6948 | 2.6946 | 145.7015 | +0.000 |
 
 ### met4 at ff
 
@@ -398,6 +574,52 @@ Form-fit error over the training lines:
 |---|---|---|---|---|
 | Rs | a + b*l + c/W + d/W**2 + e*l/(W + h) + f*l/W**2 + g*l/W**3 | 0.00271% | 0.0105% | met4_l800_w0p3 |
 | Cox | a + b*l + c*W + d*W**2 + e*l*W | 0.0011% | 0.0038% | met4_l800_w0p3 |
+| end correction, each end | a + b*W | 0.028% | 0.0587% | met4_l100_w0p3 |
+
+Capacitance of each built line at ff: the de-embedded line (test structure less open, the Y-fit's input), the bare line drawn alone (the timing and DC reference), their difference beside 4 W f with Magic's met4 fringe f = 32.39 aF/um of style ngspice(lrlc) from the kit's technology file, and the model's total with its end correction:
+
+| line | set | de-embedded (fF) | bare line (fF) | bare less de-embedded (fF) | 4 W f (fF) | model (fF) | model against bare (%) |
+|---|---|---|---|---|---|---|---|
+| met4_l100_w0p3 | training | 6.6770 | 6.7158 | 0.0388 | 0.0389 | 6.7159 | +0.000 |
+| met4_l100_w3 | training | 8.4677 | 8.8563 | 0.3886 | 0.3887 | 8.8564 | +0.000 |
+| met4_l100_w5 | training | 9.7941 | 10.4419 | 0.6478 | 0.6478 | 10.4419 | +0.000 |
+| met4_l100_w10 | training | 13.1102 | 14.4058 | 1.2956 | 1.2956 | 14.4059 | +0.000 |
+| met4_l100_w20 | training | 19.7424 | 22.3336 | 2.5912 | 2.5912 | 22.3338 | +0.001 |
+| met4_l200_w0p3 | training | 13.3734 | 13.4122 | 0.0388 | 0.0389 | 13.4121 | -0.001 |
+| met4_l200_w3 | training | 17.1297 | 17.5183 | 0.3886 | 0.3887 | 17.5182 | -0.000 |
+| met4_l200_w5 | training | 19.9121 | 20.5599 | 0.6478 | 0.6478 | 20.5598 | -0.000 |
+| met4_l200_w10 | training | 26.8682 | 28.1638 | 1.2956 | 1.2956 | 28.1639 | +0.000 |
+| met4_l200_w20 | training | 40.7808 | 43.3716 | 2.5908 | 2.5912 | 43.3720 | +0.001 |
+| met4_l400_w0p3 | training | 26.7662 | 26.8050 | 0.0388 | 0.0389 | 26.8045 | -0.002 |
+| met4_l400_w3 | training | 34.4538 | 34.8423 | 0.3885 | 0.3887 | 34.8420 | -0.001 |
+| met4_l400_w5 | training | 40.1478 | 40.7959 | 0.6481 | 0.6478 | 40.7956 | -0.001 |
+| met4_l400_w10 | training | 54.3838 | 55.6798 | 1.2960 | 1.2956 | 55.6799 | +0.000 |
+| met4_l400_w20 | training | 82.8568 | 85.4476 | 2.5908 | 2.5912 | 85.4483 | +0.001 |
+| met4_l800_w0p3 | training | 53.5518 | 53.5906 | 0.0388 | 0.0389 | 53.5894 | -0.002 |
+| met4_l800_w3 | training | 69.1018 | 69.4903 | 0.3885 | 0.3887 | 69.4894 | -0.001 |
+| met4_l800_w5 | training | 80.6198 | 81.2679 | 0.6481 | 0.6478 | 81.2673 | -0.001 |
+| met4_l800_w10 | training | 109.4158 | 110.7120 | 1.2962 | 1.2956 | 110.7118 | -0.000 |
+| met4_l800_w20 | training | 167.0088 | 169.6000 | 2.5912 | 2.5912 | 169.6011 | +0.001 |
+| met4_l150_w0p5 | held-out | 10.2306 | 10.2954 | 0.0648 | 0.0648 | 10.2953 | -0.001 |
+| met4_l150_w2 | held-out | 11.7714 | 12.0306 | 0.2592 | 0.2591 | 12.0305 | -0.001 |
+| met4_l150_w4 | held-out | 13.8259 | 14.3441 | 0.5182 | 0.5182 | 14.3441 | -0.000 |
+| met4_l150_w7 | held-out | 16.9075 | 17.8145 | 0.9070 | 0.9069 | 17.8145 | -0.000 |
+| met4_l150_w15 | held-out | 25.1253 | 27.0687 | 1.9434 | 1.9434 | 27.0689 | +0.001 |
+| met4_l300_w0p5 | held-out | 20.4936 | 20.5584 | 0.0648 | 0.0648 | 20.5580 | -0.002 |
+| met4_l300_w2 | held-out | 23.6724 | 23.9316 | 0.2592 | 0.2591 | 23.9313 | -0.001 |
+| met4_l300_w4 | held-out | 27.9109 | 28.4291 | 0.5182 | 0.5182 | 28.4289 | -0.001 |
+| met4_l300_w7 | held-out | 34.2688 | 35.1755 | 0.9067 | 0.9069 | 35.1754 | -0.000 |
+| met4_l300_w15 | held-out | 51.2218 | 53.1657 | 1.9439 | 1.9434 | 53.1660 | +0.001 |
+| met4_l600_w0p5 | held-out | 41.0198 | 41.0844 | 0.0646 | 0.0648 | 41.0835 | -0.002 |
+| met4_l600_w2 | held-out | 47.4748 | 47.7336 | 0.2588 | 0.2591 | 47.7328 | -0.002 |
+| met4_l600_w4 | held-out | 56.0808 | 56.5991 | 0.5183 | 0.5182 | 56.5986 | -0.001 |
+| met4_l600_w7 | held-out | 68.9908 | 69.8975 | 0.9067 | 0.9069 | 69.8972 | -0.000 |
+| met4_l600_w15 | held-out | 103.4158 | 105.3600 | 1.9442 | 1.9434 | 105.3603 | +0.000 |
+| met4_l700_w0p5 | held-out | 47.8618 | 47.9264 | 0.0646 | 0.0648 | 47.9253 | -0.002 |
+| met4_l700_w2 | held-out | 55.4088 | 55.6676 | 0.2588 | 0.2591 | 55.6667 | -0.002 |
+| met4_l700_w4 | held-out | 65.4708 | 65.9891 | 0.5183 | 0.5182 | 65.9885 | -0.001 |
+| met4_l700_w7 | held-out | 80.5648 | 81.4715 | 0.9067 | 0.9069 | 81.4712 | -0.000 |
+| met4_l700_w15 | held-out | 120.8138 | 122.7580 | 1.9442 | 1.9434 | 122.7584 | +0.000 |
 
 ### met5 at ff
 
@@ -477,127 +699,247 @@ Form-fit error over the training lines:
 |---|---|---|---|---|
 | Rs | a + b*l + c/W + d/W**2 + e*l/(W + h) + f*l/W**2 + g*l/W**3 | 5.07e-05% | 0.000182% | met5_l800_w1p6 |
 | Cox | a + b*l + c*W + d*W**2 + e*l*W | 0.000145% | 0.000571% | met5_l800_w5 |
+| end correction, each end | a + b*W | 0.0181% | 0.0667% | met5_l800_w5 |
+
+Capacitance of each built line at ff: the de-embedded line (test structure less open, the Y-fit's input), the bare line drawn alone (the timing and DC reference), their difference beside 4 W f with Magic's met5 fringe f = 34.65 aF/um of style ngspice(lrlc) from the kit's technology file, and the model's total with its end correction:
+
+| line | set | de-embedded (fF) | bare line (fF) | bare less de-embedded (fF) | 4 W f (fF) | model (fF) | model against bare (%) |
+|---|---|---|---|---|---|---|---|
+| met5_l100_w1p6 | training | 7.7087 | 7.9305 | 0.2218 | 0.2218 | 7.9305 | +0.000 |
+| met5_l100_w3 | training | 8.3901 | 8.8059 | 0.4158 | 0.4158 | 8.8059 | +0.000 |
+| met5_l100_w5 | training | 9.3635 | 10.0565 | 0.6930 | 0.6930 | 10.0565 | +0.000 |
+| met5_l100_w10 | training | 11.7970 | 13.1830 | 1.3860 | 1.3860 | 13.1831 | +0.001 |
+| met5_l100_w20 | training | 16.6640 | 19.4360 | 2.7720 | 2.7720 | 19.4361 | +0.001 |
+| met5_l200_w1p6 | training | 15.5283 | 15.7501 | 0.2218 | 0.2218 | 15.7501 | -0.000 |
+| met5_l200_w3 | training | 16.9881 | 17.4039 | 0.4158 | 0.4158 | 17.4039 | +0.000 |
+| met5_l200_w5 | training | 19.0735 | 19.7665 | 0.6930 | 0.6930 | 19.7665 | +0.000 |
+| met5_l200_w10 | training | 24.2870 | 25.6730 | 1.3860 | 1.3860 | 25.6731 | +0.000 |
+| met5_l200_w20 | training | 34.7140 | 37.4860 | 2.7720 | 2.7720 | 37.4861 | +0.000 |
+| met5_l400_w1p6 | training | 31.1675 | 31.3893 | 0.2218 | 0.2218 | 31.3893 | -0.000 |
+| met5_l400_w3 | training | 34.1841 | 34.5999 | 0.4158 | 0.4158 | 34.5999 | -0.000 |
+| met5_l400_w5 | training | 38.4935 | 39.1865 | 0.6930 | 0.6930 | 39.1865 | +0.000 |
+| met5_l400_w10 | training | 49.2670 | 50.6530 | 1.3860 | 1.3860 | 50.6530 | +0.000 |
+| met5_l400_w20 | training | 70.8140 | 73.5860 | 2.7720 | 2.7720 | 73.5861 | +0.000 |
+| met5_l800_w1p6 | training | 62.4460 | 62.6677 | 0.2217 | 0.2218 | 62.6676 | -0.000 |
+| met5_l800_w3 | training | 68.5760 | 68.9919 | 0.4159 | 0.4158 | 68.9918 | -0.000 |
+| met5_l800_w5 | training | 77.3330 | 78.0265 | 0.6935 | 0.6930 | 78.0265 | -0.000 |
+| met5_l800_w10 | training | 99.2270 | 100.6130 | 1.3860 | 1.3860 | 100.6130 | +0.000 |
+| met5_l800_w20 | training | 143.0140 | 145.7860 | 2.7720 | 2.7720 | 145.7861 | +0.000 |
+| met5_l150_w2 | held-out | 11.9244 | 12.2016 | 0.2772 | 0.2772 | 12.2016 | +0.000 |
+| met5_l150_w4 | held-out | 13.4538 | 14.0082 | 0.5544 | 0.5544 | 14.0082 | +0.000 |
+| met5_l150_w7 | held-out | 15.7479 | 16.7181 | 0.9702 | 0.9702 | 16.7181 | +0.000 |
+| met5_l150_w15 | held-out | 21.8655 | 23.9445 | 2.0790 | 2.0790 | 23.9446 | +0.000 |
+| met5_l300_w2 | held-out | 23.9874 | 24.2646 | 0.2772 | 0.2772 | 24.2646 | -0.000 |
+| met5_l300_w4 | held-out | 27.1848 | 27.7392 | 0.5544 | 0.5544 | 27.7392 | +0.000 |
+| met5_l300_w7 | held-out | 31.9809 | 32.9511 | 0.9702 | 0.9702 | 32.9511 | +0.000 |
+| met5_l300_w15 | held-out | 44.7700 | 46.8495 | 2.0795 | 2.0790 | 46.8496 | +0.000 |
+| met5_l600_w2 | held-out | 48.1130 | 48.3906 | 0.2776 | 0.2772 | 48.3906 | -0.000 |
+| met5_l600_w4 | held-out | 54.6470 | 55.2012 | 0.5542 | 0.5544 | 55.2012 | -0.000 |
+| met5_l600_w7 | held-out | 64.4470 | 65.4171 | 0.9701 | 0.9702 | 65.4171 | +0.000 |
+| met5_l600_w15 | held-out | 90.5800 | 92.6595 | 2.0795 | 2.0790 | 92.6596 | +0.000 |
+| met5_l700_w2 | held-out | 56.1550 | 56.4326 | 0.2776 | 0.2772 | 56.4325 | -0.000 |
+| met5_l700_w4 | held-out | 63.8010 | 64.3552 | 0.5542 | 0.5544 | 64.3552 | -0.000 |
+| met5_l700_w7 | held-out | 75.2690 | 76.2391 | 0.9701 | 0.9702 | 76.2391 | -0.000 |
+| met5_l700_w15 | held-out | 105.8500 | 107.9290 | 2.0790 | 2.0790 | 107.9296 | +0.001 |
 
 ## Held-out timing
 
-From `signoff run signoff/ciwirefit.toml`, verdict PARTIAL (checks not run in it: lock, logic, liberty, arcs, reference, rebuilt, goals, faults). It timed 20 of the 20 held-out met4 lines, 16 of the 16 held-out met5 lines. Each row is one path and edge over its held-out lines. Errors are against the dense net, and the worst is the one of largest size. The bound is 5% or 2 ps, whichever is larger. The wire share is the dense path's delay less the no-wire path's, as a share of the dense path's. The last two columns count the lines on which a lumped capacitance, or no wire at all, would be inside the bound too. Where no wire passes on every line, the wire moves that path's delay by less than the bound.
+From `signoff run signoff/ciwirefit.toml`, verdict PASS. It timed 20 of the 20 held-out met4 lines, 16 of the 16 held-out met5 lines. Each row is one path and edge over its held-out lines. Errors are against the bare line's dense net, and the worst is the one of largest size. The bound is 5% or 2 ps, whichever is larger. The wire share is the dense path's delay less the no-wire path's, as a share of the dense path's. The last two columns count the lines on which a lumped capacitance, or no wire at all, would be inside the bound too. Where no wire passes on every line, the wire moves that path's delay by less than the bound. The CI sample runs the dense and model copies only, so there the lumped and no-wire columns read 'not run'.
 
 | corner | driver | load pin | edge | lines | model delay error (%) | model slew error (%) | share of bound | lumped-C delay error (%) | wire share (%) | lumped C passes | no wire passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | buf_8 | a21oi_2 A1 | rise | 36 | +0.042 | -0.065 | 0.008 | -0.81 | 17 to 67 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | a21oi_2 A1 | fall | 36 | +0.037 | -0.060 | 0.007 | -0.79 | 10 to 44 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | a21oi_2 A2 | rise | 36 | +0.041 | -0.060 | 0.008 | -0.83 | 17 to 67 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | a21oi_2 A2 | fall | 36 | +0.037 | -0.060 | 0.007 | -0.79 | 10 to 44 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | a21oi_2 B1 | rise | 36 | +0.040 | -0.055 | 0.008 | -0.85 | 17 to 67 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | a21oi_2 B1 | fall | 36 | +0.038 | -0.062 | 0.008 | -0.79 | 10 to 44 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | mux2_1 A0 | rise | 36 | +0.045 | -0.063 | 0.009 | -0.76 | 18 to 68 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | mux2_1 A0 | fall | 36 | +0.040 | -0.063 | 0.008 | -0.74 | 12 to 45 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | mux2_1 A1 | rise | 36 | +0.045 | -0.063 | 0.009 | -0.76 | 18 to 68 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | mux2_1 A1 | fall | 36 | +0.040 | -0.063 | 0.008 | -0.74 | 12 to 45 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | mux2_1 S | rise | 36 | +0.044 | -0.061 | 0.009 | -0.79 | 18 to 68 | 36 of 36 | 0 of 36 |
-| tt | buf_8 | mux2_1 S | fall | 36 | +0.039 | -0.058 | 0.008 | -0.76 | 11 to 44 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | a21oi_2 A1 | rise | 36 | +0.023 | -0.034 | 0.005 | -0.49 | 22 to 74 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | a21oi_2 A1 | fall | 36 | +0.026 | -0.034 | 0.005 | -0.46 | 17 to 63 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | a21oi_2 A2 | rise | 36 | +0.022 | -0.034 | 0.004 | -0.50 | 22 to 74 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | a21oi_2 A2 | fall | 36 | +0.026 | -0.033 | 0.005 | -0.46 | 17 to 63 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | a21oi_2 B1 | rise | 36 | +0.021 | -0.034 | 0.004 | -0.51 | 23 to 74 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | a21oi_2 B1 | fall | 36 | +0.026 | -0.035 | 0.005 | -0.46 | 17 to 63 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | mux2_1 A0 | rise | 36 | +0.025 | -0.039 | 0.005 | -0.46 | 26 to 76 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | mux2_1 A0 | fall | 36 | +0.027 | -0.034 | 0.005 | -0.43 | 20 to 65 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | mux2_1 A1 | rise | 36 | +0.025 | -0.039 | 0.005 | -0.46 | 26 to 76 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | mux2_1 A1 | fall | 36 | +0.027 | -0.034 | 0.005 | -0.43 | 20 to 65 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | mux2_1 S | rise | 36 | +0.024 | -0.037 | 0.005 | -0.48 | 25 to 75 | 36 of 36 | 0 of 36 |
-| tt | clkbuf_4 | mux2_1 S | fall | 36 | +0.027 | -0.034 | 0.005 | -0.44 | 19 to 64 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | a21oi_2 A1 | rise | 36 | +0.002 | -0.016 | 0.000 | -0.12 | 18 to 72 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | a21oi_2 A1 | fall | 36 | +0.007 | -0.019 | 0.001 | -0.14 | 12 to 54 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | a21oi_2 A2 | rise | 36 | +0.002 | -0.016 | 0.000 | -0.12 | 18 to 72 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | a21oi_2 A2 | fall | 36 | +0.007 | -0.019 | 0.001 | -0.14 | 12 to 54 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | a21oi_2 B1 | rise | 36 | -0.002 | -0.016 | 0.000 | -0.13 | 18 to 72 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | a21oi_2 B1 | fall | 36 | +0.007 | -0.018 | 0.001 | -0.14 | 13 to 54 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | mux2_1 A0 | rise | 36 | +0.003 | -0.017 | 0.001 | -0.11 | 20 to 73 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | mux2_1 A0 | fall | 36 | +0.007 | -0.019 | 0.001 | -0.13 | 15 to 56 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | mux2_1 A1 | rise | 36 | +0.003 | -0.017 | 0.001 | -0.11 | 20 to 73 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | mux2_1 A1 | fall | 36 | +0.007 | -0.019 | 0.001 | -0.13 | 15 to 56 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | mux2_1 S | rise | 36 | +0.002 | -0.017 | 0.000 | -0.11 | 19 to 73 | 36 of 36 | 0 of 36 |
-| tt | dlygate4sd3_1 | mux2_1 S | fall | 36 | +0.007 | -0.019 | 0.001 | -0.14 | 14 to 55 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | mux2_1 A0 | rise | 36 | +0.039 | -0.055 | 0.008 | -0.75 | 15 to 64 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | mux2_1 A0 | fall | 36 | +0.032 | -0.053 | 0.006 | -0.72 | 10 to 42 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | mux2_1 A1 | rise | 36 | +0.038 | -0.055 | 0.008 | -0.75 | 15 to 64 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | mux2_1 A1 | fall | 36 | +0.032 | -0.049 | 0.006 | -0.72 | 9 to 41 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | mux2_1 S | rise | 36 | +0.037 | -0.054 | 0.007 | -0.78 | 14 to 64 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | mux2_1 S | fall | 36 | +0.031 | -0.046 | 0.006 | -0.75 | 9 to 41 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | a21oi_2 A1 | rise | 36 | +0.036 | -0.052 | 0.007 | -0.80 | 14 to 63 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | a21oi_2 A1 | fall | 36 | +0.030 | -0.048 | 0.006 | -0.76 | 9 to 40 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | a21oi_2 A2 | rise | 36 | +0.035 | -0.051 | 0.007 | -0.81 | 14 to 63 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | a21oi_2 A2 | fall | 36 | +0.030 | -0.048 | 0.006 | -0.77 | 9 to 40 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | a21oi_2 B1 | rise | 36 | +0.035 | -0.047 | 0.007 | -0.82 | 14 to 63 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | a21oi_2 B1 | fall | 36 | +0.030 | -0.048 | 0.006 | -0.76 | 9 to 40 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | gpiov2 OUT | rise | 36 | +0.031 | -0.043 | 0.006 | -0.90 | 12 to 61 | 36 of 36 | 0 of 36 |
+| tt | buf_8 | gpiov2 OUT | fall | 36 | +0.027 | -0.041 | 0.005 | -0.86 | 7 to 38 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | mux2_1 A0 | rise | 36 | +0.021 | -0.035 | 0.004 | -0.43 | 21 to 71 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | mux2_1 A0 | fall | 36 | +0.023 | -0.031 | 0.005 | -0.40 | 17 to 60 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | mux2_1 A1 | rise | 36 | +0.021 | -0.035 | 0.004 | -0.43 | 21 to 71 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | mux2_1 A1 | fall | 36 | +0.022 | -0.030 | 0.004 | -0.40 | 17 to 60 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | mux2_1 S | rise | 36 | +0.020 | -0.033 | 0.004 | -0.46 | 20 to 70 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | mux2_1 S | fall | 36 | +0.022 | -0.030 | 0.004 | -0.42 | 15 to 59 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | a21oi_2 A1 | rise | 36 | +0.020 | -0.032 | 0.004 | -0.46 | 19 to 70 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | a21oi_2 A1 | fall | 36 | +0.021 | -0.029 | 0.004 | -0.43 | 15 to 59 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | a21oi_2 A2 | rise | 36 | +0.019 | -0.032 | 0.004 | -0.47 | 19 to 70 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | a21oi_2 A2 | fall | 36 | +0.021 | -0.029 | 0.004 | -0.43 | 15 to 58 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | a21oi_2 B1 | rise | 36 | +0.019 | -0.031 | 0.004 | -0.48 | 19 to 70 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | a21oi_2 B1 | fall | 36 | +0.021 | -0.031 | 0.004 | -0.43 | 15 to 59 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | gpiov2 OUT | rise | 36 | +0.016 | -0.028 | 0.003 | -0.52 | 16 to 67 | 36 of 36 | 0 of 36 |
+| tt | clkbuf_4 | gpiov2 OUT | fall | 36 | +0.019 | -0.026 | 0.004 | -0.48 | 12 to 56 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | mux2_1 A0 | rise | 36 | +0.002 | -0.016 | 0.000 | -0.09 | 14 to 64 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | mux2_1 A0 | fall | 36 | +0.005 | -0.017 | 0.001 | -0.10 | 11 to 47 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | mux2_1 A1 | rise | 36 | +0.002 | -0.016 | 0.000 | -0.09 | 14 to 64 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | mux2_1 A1 | fall | 36 | +0.005 | -0.017 | 0.001 | -0.11 | 11 to 47 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | mux2_1 S | rise | 36 | +0.002 | -0.015 | 0.000 | -0.10 | 14 to 64 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | mux2_1 S | fall | 36 | +0.005 | -0.017 | 0.001 | -0.11 | 10 to 46 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | a21oi_2 A1 | rise | 36 | +0.002 | -0.015 | 0.000 | -0.10 | 13 to 63 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | a21oi_2 A1 | fall | 36 | +0.005 | -0.017 | 0.001 | -0.11 | 10 to 45 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | a21oi_2 A2 | rise | 36 | +0.002 | -0.014 | 0.000 | -0.10 | 13 to 63 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | a21oi_2 A2 | fall | 36 | +0.005 | -0.016 | 0.001 | -0.11 | 10 to 45 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | a21oi_2 B1 | rise | 36 | +0.002 | -0.015 | 0.000 | -0.11 | 13 to 63 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | a21oi_2 B1 | fall | 36 | +0.005 | -0.018 | 0.001 | -0.11 | 10 to 45 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | gpiov2 OUT | rise | 36 | +0.002 | -0.012 | 0.000 | -0.11 | 12 to 61 | 36 of 36 | 0 of 36 |
+| tt | dlygate4sd3_1 | gpiov2 OUT | fall | 36 | +0.004 | -0.015 | 0.001 | -0.13 | 8 to 43 | 36 of 36 | 0 of 36 |
+| tt | gpiov2 | mux2_1 A0 | rise | 36 | +0.007 | -0.079 | 0.001 | -0.11 | 2 to 12 | 36 of 36 | 16 of 36 |
+| tt | gpiov2 | mux2_1 A0 | fall | 36 | +0.006 | -0.024 | 0.001 | -0.10 | 2 to 14 | 36 of 36 | 11 of 36 |
+| tt | gpiov2 | mux2_1 A1 | rise | 36 | +0.007 | -0.076 | 0.001 | -0.11 | 2 to 12 | 36 of 36 | 16 of 36 |
+| tt | gpiov2 | mux2_1 A1 | fall | 36 | +0.005 | -0.026 | 0.001 | -0.10 | 2 to 14 | 36 of 36 | 11 of 36 |
+| tt | gpiov2 | mux2_1 S | rise | 36 | +0.007 | -0.072 | 0.001 | -0.11 | 2 to 12 | 36 of 36 | 16 of 36 |
+| tt | gpiov2 | mux2_1 S | fall | 36 | +0.005 | -0.026 | 0.001 | -0.10 | 2 to 13 | 36 of 36 | 13 of 36 |
+| tt | gpiov2 | a21oi_2 A1 | rise | 36 | +0.007 | -0.070 | 0.001 | -0.11 | 2 to 12 | 36 of 36 | 16 of 36 |
+| tt | gpiov2 | a21oi_2 A1 | fall | 36 | +0.005 | -0.026 | 0.001 | -0.10 | 2 to 13 | 36 of 36 | 14 of 36 |
+| tt | gpiov2 | a21oi_2 A2 | rise | 36 | +0.007 | -0.069 | 0.001 | -0.12 | 2 to 12 | 36 of 36 | 16 of 36 |
+| tt | gpiov2 | a21oi_2 A2 | fall | 36 | +0.005 | -0.027 | 0.001 | -0.10 | 2 to 13 | 36 of 36 | 14 of 36 |
+| tt | gpiov2 | a21oi_2 B1 | rise | 36 | +0.007 | -0.061 | 0.001 | -0.12 | 2 to 12 | 36 of 36 | 16 of 36 |
+| tt | gpiov2 | a21oi_2 B1 | fall | 36 | +0.005 | -0.026 | 0.001 | -0.10 | 2 to 13 | 36 of 36 | 14 of 36 |
+| tt | gpiov2 | gpiov2 OUT | rise | 36 | +0.006 | -0.058 | 0.001 | -0.13 | 1 to 12 | 36 of 36 | 17 of 36 |
+| tt | gpiov2 | gpiov2 OUT | fall | 36 | +0.005 | -0.022 | 0.001 | -0.12 | 2 to 13 | 36 of 36 | 14 of 36 |
+
+At tt, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met4_l300_w7, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4, met5_l300_w7 for gpiov2 → mux2_1 A0 rise, gpiov2 → mux2_1 A1 rise, gpiov2 → mux2_1 S rise, gpiov2 → a21oi_2 A1 rise, gpiov2 → a21oi_2 A2 rise, gpiov2 → a21oi_2 B1 rise, so there a model with no wire would pass too.
+At tt, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2 for gpiov2 → mux2_1 A0 fall, gpiov2 → mux2_1 A1 fall, so there a model with no wire would pass too.
+At tt, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4 for gpiov2 → mux2_1 S fall, so there a model with no wire would pass too.
+At tt, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4 for gpiov2 → a21oi_2 A1 fall, gpiov2 → a21oi_2 A2 fall, gpiov2 → a21oi_2 B1 fall, gpiov2 → gpiov2 OUT fall, so there a model with no wire would pass too.
+At tt, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met4_l300_w7, met4_l600_w0p5, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4, met5_l300_w7 for gpiov2 → gpiov2 OUT rise, so there a model with no wire would pass too.
 
 | corner | driver | load pin | edge | lines | model delay error (%) | model slew error (%) | share of bound | lumped-C delay error (%) | wire share (%) | lumped C passes | no wire passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | buf_8 | a21oi_2 A1 | rise | 36 | +0.048 | -0.097 | 0.010 | -0.99 | 19 to 71 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | a21oi_2 A1 | fall | 36 | +0.051 | -0.094 | 0.010 | -1.02 | 12 to 50 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | a21oi_2 A2 | rise | 36 | +0.047 | -0.092 | 0.009 | -1.00 | 19 to 71 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | a21oi_2 A2 | fall | 36 | +0.051 | -0.095 | 0.010 | -1.02 | 12 to 50 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | a21oi_2 B1 | rise | 36 | +0.047 | -0.088 | 0.009 | -1.01 | 20 to 71 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | a21oi_2 B1 | fall | 36 | +0.051 | -0.097 | 0.010 | -1.01 | 12 to 50 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | mux2_1 A0 | rise | 36 | +0.051 | -0.099 | 0.010 | -0.93 | 21 to 72 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | mux2_1 A0 | fall | 36 | +0.053 | -0.101 | 0.011 | -0.96 | 14 to 52 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | mux2_1 A1 | rise | 36 | +0.051 | -0.099 | 0.010 | -0.93 | 21 to 72 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | mux2_1 A1 | fall | 36 | +0.053 | -0.101 | 0.011 | -0.96 | 14 to 52 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | mux2_1 S | rise | 36 | +0.050 | -0.098 | 0.010 | -0.96 | 20 to 72 | 36 of 36 | 0 of 36 |
-| ss | buf_8 | mux2_1 S | fall | 36 | +0.052 | -0.098 | 0.010 | -0.98 | 13 to 51 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | a21oi_2 A1 | rise | 36 | +0.015 | -0.068 | 0.003 | -0.58 | 24 to 76 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | a21oi_2 A1 | fall | 36 | +0.020 | -0.066 | 0.004 | -0.55 | 21 to 70 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | a21oi_2 A2 | rise | 36 | +0.014 | -0.068 | 0.003 | -0.58 | 24 to 76 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | a21oi_2 A2 | fall | 36 | +0.020 | -0.065 | 0.004 | -0.55 | 21 to 70 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | a21oi_2 B1 | rise | 36 | +0.014 | -0.068 | 0.003 | -0.59 | 25 to 76 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | a21oi_2 B1 | fall | 36 | +0.020 | -0.068 | 0.004 | -0.55 | 21 to 70 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | mux2_1 A0 | rise | 36 | +0.017 | -0.074 | 0.003 | -0.54 | 28 to 78 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | mux2_1 A0 | fall | 36 | +0.021 | -0.068 | 0.004 | -0.52 | 24 to 72 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | mux2_1 A1 | rise | 36 | +0.017 | -0.074 | 0.003 | -0.54 | 28 to 78 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | mux2_1 A1 | fall | 36 | +0.021 | -0.068 | 0.004 | -0.52 | 24 to 72 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | mux2_1 S | rise | 36 | +0.016 | -0.072 | 0.003 | -0.56 | 27 to 77 | 36 of 36 | 0 of 36 |
-| ss | clkbuf_4 | mux2_1 S | fall | 36 | +0.021 | -0.068 | 0.004 | -0.53 | 23 to 71 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | a21oi_2 A1 | rise | 36 | -0.018 | -0.050 | 0.004 | -0.17 | 29 to 83 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | a21oi_2 A1 | fall | 36 | -0.010 | -0.054 | 0.002 | -0.22 | 17 to 67 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | a21oi_2 A2 | rise | 36 | -0.018 | -0.049 | 0.004 | -0.17 | 29 to 83 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | a21oi_2 A2 | fall | 36 | -0.010 | -0.054 | 0.002 | -0.22 | 17 to 67 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | a21oi_2 B1 | rise | 36 | -0.018 | -0.050 | 0.004 | -0.18 | 29 to 83 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | a21oi_2 B1 | fall | 36 | -0.010 | -0.052 | 0.002 | -0.22 | 17 to 67 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | mux2_1 A0 | rise | 36 | -0.019 | -0.052 | 0.004 | -0.16 | 32 to 84 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | mux2_1 A0 | fall | 36 | -0.010 | -0.056 | 0.002 | -0.21 | 20 to 69 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | mux2_1 A1 | rise | 36 | -0.019 | -0.052 | 0.004 | -0.16 | 32 to 84 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | mux2_1 A1 | fall | 36 | -0.010 | -0.056 | 0.002 | -0.21 | 20 to 69 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | mux2_1 S | rise | 36 | -0.018 | -0.051 | 0.004 | -0.17 | 31 to 84 | 36 of 36 | 0 of 36 |
-| ss | dlygate4sd3_1 | mux2_1 S | fall | 36 | -0.010 | -0.055 | 0.002 | -0.21 | 19 to 68 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | mux2_1 A0 | rise | 36 | +0.043 | -0.089 | 0.009 | -0.91 | 17 to 68 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | mux2_1 A0 | fall | 36 | +0.042 | -0.086 | 0.008 | -0.92 | 11 to 47 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | mux2_1 A1 | rise | 36 | +0.043 | -0.088 | 0.009 | -0.92 | 17 to 68 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | mux2_1 A1 | fall | 36 | +0.042 | -0.086 | 0.008 | -0.92 | 11 to 47 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | mux2_1 S | rise | 36 | +0.041 | -0.087 | 0.008 | -0.94 | 16 to 68 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | mux2_1 S | fall | 36 | +0.041 | -0.081 | 0.008 | -0.95 | 10 to 46 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | a21oi_2 A1 | rise | 36 | +0.041 | -0.085 | 0.008 | -0.96 | 16 to 67 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | a21oi_2 A1 | fall | 36 | +0.041 | -0.078 | 0.008 | -0.97 | 10 to 46 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | a21oi_2 A2 | rise | 36 | +0.040 | -0.083 | 0.008 | -0.97 | 16 to 67 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | a21oi_2 A2 | fall | 36 | +0.040 | -0.079 | 0.008 | -0.97 | 10 to 46 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | a21oi_2 B1 | rise | 36 | +0.040 | -0.078 | 0.008 | -0.97 | 16 to 67 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | a21oi_2 B1 | fall | 36 | +0.041 | -0.080 | 0.008 | -0.97 | 10 to 46 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | gpiov2 OUT | rise | 36 | +0.036 | -0.073 | 0.007 | -1.06 | 14 to 65 | 36 of 36 | 0 of 36 |
+| ss | buf_8 | gpiov2 OUT | fall | 36 | +0.037 | -0.068 | 0.007 | -1.07 | 9 to 44 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | mux2_1 A0 | rise | 36 | +0.014 | -0.069 | 0.003 | -0.51 | 23 to 73 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | mux2_1 A0 | fall | 36 | +0.017 | -0.063 | 0.003 | -0.48 | 20 to 67 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | mux2_1 A1 | rise | 36 | +0.013 | -0.069 | 0.003 | -0.51 | 22 to 73 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | mux2_1 A1 | fall | 36 | +0.017 | -0.062 | 0.003 | -0.49 | 19 to 67 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | mux2_1 S | rise | 36 | +0.013 | -0.068 | 0.003 | -0.53 | 21 to 72 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | mux2_1 S | fall | 36 | +0.016 | -0.061 | 0.003 | -0.50 | 18 to 66 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | a21oi_2 A1 | rise | 36 | +0.012 | -0.068 | 0.002 | -0.53 | 20 to 72 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | a21oi_2 A1 | fall | 36 | +0.016 | -0.061 | 0.003 | -0.51 | 18 to 66 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | a21oi_2 A2 | rise | 36 | +0.012 | -0.066 | 0.002 | -0.54 | 20 to 71 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | a21oi_2 A2 | fall | 36 | +0.016 | -0.060 | 0.003 | -0.51 | 17 to 66 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | a21oi_2 B1 | rise | 36 | +0.012 | -0.063 | 0.002 | -0.54 | 20 to 72 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | a21oi_2 B1 | fall | 36 | +0.016 | -0.062 | 0.003 | -0.51 | 18 to 66 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | gpiov2 OUT | rise | 36 | +0.010 | -0.059 | 0.002 | -0.59 | 17 to 69 | 36 of 36 | 0 of 36 |
+| ss | clkbuf_4 | gpiov2 OUT | fall | 36 | +0.013 | -0.055 | 0.003 | -0.56 | 15 to 64 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | mux2_1 A0 | rise | 36 | -0.016 | -0.051 | 0.003 | -0.14 | 23 to 77 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | mux2_1 A0 | fall | 36 | -0.008 | -0.051 | 0.002 | -0.17 | 15 to 60 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | mux2_1 A1 | rise | 36 | -0.016 | -0.051 | 0.003 | -0.14 | 23 to 77 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | mux2_1 A1 | fall | 36 | -0.008 | -0.051 | 0.002 | -0.17 | 15 to 60 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | mux2_1 S | rise | 36 | -0.016 | -0.048 | 0.003 | -0.15 | 22 to 77 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | mux2_1 S | fall | 36 | -0.008 | -0.050 | 0.002 | -0.17 | 14 to 59 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | a21oi_2 A1 | rise | 36 | -0.016 | -0.048 | 0.003 | -0.15 | 21 to 76 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | a21oi_2 A1 | fall | 36 | -0.008 | -0.051 | 0.002 | -0.18 | 14 to 59 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | a21oi_2 A2 | rise | 36 | -0.016 | -0.048 | 0.003 | -0.15 | 21 to 76 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | a21oi_2 A2 | fall | 36 | -0.008 | -0.050 | 0.002 | -0.18 | 13 to 59 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | a21oi_2 B1 | rise | 36 | -0.016 | -0.048 | 0.003 | -0.15 | 22 to 76 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | a21oi_2 B1 | fall | 36 | -0.008 | -0.050 | 0.002 | -0.18 | 14 to 59 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | gpiov2 OUT | rise | 36 | -0.016 | -0.043 | 0.003 | -0.17 | 19 to 74 | 36 of 36 | 0 of 36 |
+| ss | dlygate4sd3_1 | gpiov2 OUT | fall | 36 | -0.008 | -0.046 | 0.002 | -0.19 | 12 to 57 | 36 of 36 | 0 of 36 |
+| ss | gpiov2 | mux2_1 A0 | rise | 36 | +0.009 | -0.111 | 0.002 | -0.14 | 2 to 14 | 36 of 36 | 14 of 36 |
+| ss | gpiov2 | mux2_1 A0 | fall | 36 | +0.007 | -0.057 | 0.001 | -0.13 | 3 to 16 | 36 of 36 | 8 of 36 |
+| ss | gpiov2 | mux2_1 A1 | rise | 36 | +0.009 | -0.110 | 0.002 | -0.15 | 2 to 14 | 36 of 36 | 14 of 36 |
+| ss | gpiov2 | mux2_1 A1 | fall | 36 | +0.007 | -0.054 | 0.001 | -0.13 | 3 to 16 | 36 of 36 | 8 of 36 |
+| ss | gpiov2 | mux2_1 S | rise | 36 | +0.009 | -0.108 | 0.002 | -0.15 | 2 to 14 | 36 of 36 | 15 of 36 |
+| ss | gpiov2 | mux2_1 S | fall | 36 | +0.006 | -0.055 | 0.001 | -0.13 | 3 to 15 | 36 of 36 | 8 of 36 |
+| ss | gpiov2 | a21oi_2 A1 | rise | 36 | +0.009 | -0.106 | 0.002 | -0.15 | 2 to 14 | 36 of 36 | 15 of 36 |
+| ss | gpiov2 | a21oi_2 A1 | fall | 36 | +0.006 | -0.055 | 0.001 | -0.13 | 3 to 15 | 36 of 36 | 8 of 36 |
+| ss | gpiov2 | a21oi_2 A2 | rise | 36 | +0.008 | -0.104 | 0.002 | -0.16 | 2 to 14 | 36 of 36 | 15 of 36 |
+| ss | gpiov2 | a21oi_2 A2 | fall | 36 | +0.006 | -0.057 | 0.001 | -0.14 | 3 to 15 | 36 of 36 | 8 of 36 |
+| ss | gpiov2 | a21oi_2 B1 | rise | 36 | +0.008 | -0.108 | 0.002 | -0.16 | 2 to 14 | 36 of 36 | 15 of 36 |
+| ss | gpiov2 | a21oi_2 B1 | fall | 36 | +0.006 | -0.055 | 0.001 | -0.13 | 3 to 15 | 36 of 36 | 8 of 36 |
+| ss | gpiov2 | gpiov2 OUT | rise | 36 | +0.008 | -0.092 | 0.002 | -0.18 | 2 to 13 | 36 of 36 | 16 of 36 |
+| ss | gpiov2 | gpiov2 OUT | fall | 36 | +0.006 | -0.049 | 0.001 | -0.15 | 2 to 15 | 36 of 36 | 11 of 36 |
+
+At ss, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4 for gpiov2 → mux2_1 A0 rise, gpiov2 → mux2_1 A1 rise, so there a model with no wire would pass too.
+At ss, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met5_l150_w2, met5_l150_w4, met5_l150_w7 for gpiov2 → mux2_1 A0 fall, gpiov2 → mux2_1 A1 fall, gpiov2 → mux2_1 S fall, gpiov2 → a21oi_2 A1 fall, gpiov2 → a21oi_2 A2 fall, gpiov2 → a21oi_2 B1 fall, so there a model with no wire would pass too.
+At ss, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4, met5_l300_w7 for gpiov2 → mux2_1 S rise, gpiov2 → a21oi_2 A1 rise, gpiov2 → a21oi_2 A2 rise, gpiov2 → a21oi_2 B1 rise, so there a model with no wire would pass too.
+At ss, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met4_l300_w7, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4, met5_l300_w7 for gpiov2 → gpiov2 OUT rise, so there a model with no wire would pass too.
+At ss, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2 for gpiov2 → gpiov2 OUT fall, so there a model with no wire would pass too.
 
 | corner | driver | load pin | edge | lines | model delay error (%) | model slew error (%) | share of bound | lumped-C delay error (%) | wire share (%) | lumped C passes | no wire passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | buf_8 | a21oi_2 A1 | rise | 36 | +0.027 | -0.032 | 0.005 | -0.58 | 16 to 67 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | a21oi_2 A1 | fall | 36 | +0.022 | -0.033 | 0.004 | -0.56 | 9 to 39 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | a21oi_2 A2 | rise | 36 | +0.027 | -0.033 | 0.005 | -0.59 | 16 to 67 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | a21oi_2 A2 | fall | 36 | +0.022 | -0.034 | 0.004 | -0.56 | 9 to 39 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | a21oi_2 B1 | rise | 36 | +0.025 | -0.031 | 0.005 | -0.61 | 17 to 68 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | a21oi_2 B1 | fall | 36 | +0.022 | -0.035 | 0.004 | -0.56 | 9 to 39 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | mux2_1 A0 | rise | 36 | +0.030 | -0.037 | 0.006 | -0.53 | 18 to 69 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | mux2_1 A0 | fall | 36 | +0.023 | -0.036 | 0.005 | -0.51 | 11 to 40 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | mux2_1 A1 | rise | 36 | +0.030 | -0.037 | 0.006 | -0.53 | 18 to 69 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | mux2_1 A1 | fall | 36 | +0.023 | -0.037 | 0.005 | -0.51 | 11 to 40 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | mux2_1 S | rise | 36 | +0.028 | -0.036 | 0.006 | -0.57 | 17 to 68 | 36 of 36 | 0 of 36 |
-| ff | buf_8 | mux2_1 S | fall | 36 | +0.023 | -0.037 | 0.005 | -0.53 | 10 to 40 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | a21oi_2 A1 | rise | 36 | +0.016 | -0.018 | 0.003 | -0.35 | 22 to 75 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | a21oi_2 A1 | fall | 36 | +0.017 | -0.020 | 0.003 | -0.33 | 15 to 56 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | a21oi_2 A2 | rise | 36 | +0.016 | -0.018 | 0.003 | -0.35 | 22 to 75 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | a21oi_2 A2 | fall | 36 | +0.017 | -0.019 | 0.003 | -0.33 | 15 to 56 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | a21oi_2 B1 | rise | 36 | +0.015 | -0.018 | 0.003 | -0.37 | 23 to 75 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | a21oi_2 B1 | fall | 36 | +0.017 | -0.021 | 0.003 | -0.33 | 15 to 56 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | mux2_1 A0 | rise | 36 | +0.018 | -0.021 | 0.004 | -0.32 | 26 to 77 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | mux2_1 A0 | fall | 36 | +0.019 | -0.022 | 0.004 | -0.31 | 18 to 58 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | mux2_1 A1 | rise | 36 | +0.018 | -0.021 | 0.004 | -0.32 | 26 to 77 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | mux2_1 A1 | fall | 36 | +0.019 | -0.022 | 0.004 | -0.31 | 18 to 58 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | mux2_1 S | rise | 36 | +0.017 | -0.020 | 0.003 | -0.33 | 24 to 76 | 36 of 36 | 0 of 36 |
-| ff | clkbuf_4 | mux2_1 S | fall | 36 | +0.018 | -0.021 | 0.004 | -0.32 | 17 to 57 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | a21oi_2 A1 | rise | 36 | +0.003 | -0.006 | 0.001 | -0.09 | 20 to 74 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | a21oi_2 A1 | fall | 36 | +0.006 | -0.010 | 0.001 | -0.12 | 11 to 51 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | a21oi_2 A2 | rise | 36 | +0.003 | -0.006 | 0.001 | -0.09 | 20 to 74 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | a21oi_2 A2 | fall | 36 | +0.006 | -0.010 | 0.001 | -0.12 | 11 to 51 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | a21oi_2 B1 | rise | 36 | +0.003 | -0.006 | 0.001 | -0.09 | 20 to 74 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | a21oi_2 B1 | fall | 36 | +0.006 | -0.010 | 0.001 | -0.12 | 11 to 51 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | mux2_1 A0 | rise | 36 | +0.004 | -0.007 | 0.001 | -0.08 | 22 to 76 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | mux2_1 A0 | fall | 36 | +0.007 | -0.010 | 0.001 | -0.11 | 14 to 53 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | mux2_1 A1 | rise | 36 | +0.004 | -0.007 | 0.001 | -0.08 | 22 to 76 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | mux2_1 A1 | fall | 36 | +0.007 | -0.010 | 0.001 | -0.11 | 14 to 53 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | mux2_1 S | rise | 36 | +0.004 | -0.007 | 0.001 | -0.08 | 21 to 75 | 36 of 36 | 0 of 36 |
-| ff | dlygate4sd3_1 | mux2_1 S | fall | 36 | +0.007 | -0.010 | 0.001 | -0.11 | 13 to 52 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | mux2_1 A0 | rise | 36 | +0.025 | -0.031 | 0.005 | -0.53 | 15 to 65 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | mux2_1 A0 | fall | 36 | +0.019 | -0.030 | 0.004 | -0.50 | 9 to 37 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | mux2_1 A1 | rise | 36 | +0.025 | -0.031 | 0.005 | -0.53 | 15 to 65 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | mux2_1 A1 | fall | 36 | +0.019 | -0.031 | 0.004 | -0.51 | 8 to 37 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | mux2_1 S | rise | 36 | +0.024 | -0.031 | 0.005 | -0.56 | 14 to 64 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | mux2_1 S | fall | 36 | +0.018 | -0.028 | 0.004 | -0.53 | 8 to 36 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | a21oi_2 A1 | rise | 36 | +0.023 | -0.032 | 0.005 | -0.57 | 14 to 64 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | a21oi_2 A1 | fall | 36 | +0.018 | -0.028 | 0.004 | -0.54 | 8 to 36 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | a21oi_2 A2 | rise | 36 | +0.023 | -0.030 | 0.005 | -0.58 | 14 to 63 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | a21oi_2 A2 | fall | 36 | +0.018 | -0.025 | 0.004 | -0.54 | 8 to 36 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | a21oi_2 B1 | rise | 36 | +0.022 | -0.027 | 0.004 | -0.59 | 14 to 64 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | a21oi_2 B1 | fall | 36 | +0.018 | -0.028 | 0.004 | -0.54 | 8 to 36 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | gpiov2 OUT | rise | 36 | +0.020 | -0.025 | 0.004 | -0.65 | 12 to 61 | 36 of 36 | 0 of 36 |
+| ff | buf_8 | gpiov2 OUT | fall | 36 | +0.016 | -0.025 | 0.003 | -0.62 | 6 to 34 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | mux2_1 A0 | rise | 36 | +0.016 | -0.019 | 0.003 | -0.31 | 21 to 73 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | mux2_1 A0 | fall | 36 | +0.015 | -0.019 | 0.003 | -0.29 | 15 to 54 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | mux2_1 A1 | rise | 36 | +0.015 | -0.019 | 0.003 | -0.31 | 21 to 72 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | mux2_1 A1 | fall | 36 | +0.015 | -0.018 | 0.003 | -0.29 | 15 to 54 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | mux2_1 S | rise | 36 | +0.015 | -0.018 | 0.003 | -0.33 | 20 to 71 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | mux2_1 S | fall | 36 | +0.015 | -0.017 | 0.003 | -0.30 | 13 to 53 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | a21oi_2 A1 | rise | 36 | +0.014 | -0.016 | 0.003 | -0.33 | 19 to 71 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | a21oi_2 A1 | fall | 36 | +0.014 | -0.018 | 0.003 | -0.31 | 13 to 52 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | a21oi_2 A2 | rise | 36 | +0.014 | -0.016 | 0.003 | -0.33 | 19 to 71 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | a21oi_2 A2 | fall | 36 | +0.014 | -0.017 | 0.003 | -0.31 | 13 to 52 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | a21oi_2 B1 | rise | 36 | +0.013 | -0.016 | 0.003 | -0.35 | 19 to 71 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | a21oi_2 B1 | fall | 36 | +0.014 | -0.018 | 0.003 | -0.31 | 13 to 52 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | gpiov2 OUT | rise | 36 | +0.011 | -0.014 | 0.002 | -0.38 | 16 to 68 | 36 of 36 | 0 of 36 |
+| ff | clkbuf_4 | gpiov2 OUT | fall | 36 | +0.012 | -0.015 | 0.002 | -0.35 | 10 to 49 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | mux2_1 A0 | rise | 36 | +0.003 | -0.006 | 0.001 | -0.07 | 16 to 68 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | mux2_1 A0 | fall | 36 | +0.005 | -0.008 | 0.001 | -0.08 | 11 to 45 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | mux2_1 A1 | rise | 36 | +0.003 | -0.006 | 0.001 | -0.07 | 16 to 68 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | mux2_1 A1 | fall | 36 | +0.005 | -0.009 | 0.001 | -0.09 | 11 to 45 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | mux2_1 S | rise | 36 | +0.003 | -0.006 | 0.001 | -0.08 | 15 to 67 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | mux2_1 S | fall | 36 | +0.005 | -0.008 | 0.001 | -0.09 | 10 to 44 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | a21oi_2 A1 | rise | 36 | +0.003 | -0.006 | 0.001 | -0.08 | 15 to 67 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | a21oi_2 A1 | fall | 36 | +0.005 | -0.009 | 0.001 | -0.09 | 9 to 43 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | a21oi_2 A2 | rise | 36 | +0.003 | -0.006 | 0.001 | -0.08 | 15 to 66 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | a21oi_2 A2 | fall | 36 | +0.005 | -0.008 | 0.001 | -0.09 | 9 to 43 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | a21oi_2 B1 | rise | 36 | +0.002 | -0.006 | 0.000 | -0.08 | 15 to 67 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | a21oi_2 B1 | fall | 36 | +0.005 | -0.009 | 0.001 | -0.09 | 9 to 43 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | gpiov2 OUT | rise | 36 | +0.002 | -0.005 | 0.000 | -0.09 | 13 to 64 | 36 of 36 | 0 of 36 |
+| ff | dlygate4sd3_1 | gpiov2 OUT | fall | 36 | +0.004 | -0.007 | 0.001 | -0.11 | 7 to 41 | 36 of 36 | 0 of 36 |
+| ff | gpiov2 | mux2_1 A0 | rise | 36 | +0.006 | -0.057 | 0.001 | -0.09 | 2 to 14 | 36 of 36 | 14 of 36 |
+| ff | gpiov2 | mux2_1 A0 | fall | 36 | +0.004 | -0.016 | 0.001 | -0.08 | 2 to 14 | 36 of 36 | 11 of 36 |
+| ff | gpiov2 | mux2_1 A1 | rise | 36 | +0.006 | -0.053 | 0.001 | -0.09 | 2 to 14 | 36 of 36 | 15 of 36 |
+| ff | gpiov2 | mux2_1 A1 | fall | 36 | +0.004 | -0.011 | 0.001 | -0.08 | 2 to 14 | 36 of 36 | 11 of 36 |
+| ff | gpiov2 | mux2_1 S | rise | 36 | +0.006 | -0.053 | 0.001 | -0.10 | 2 to 14 | 36 of 36 | 15 of 36 |
+| ff | gpiov2 | mux2_1 S | fall | 36 | +0.004 | -0.014 | 0.001 | -0.08 | 2 to 14 | 36 of 36 | 13 of 36 |
+| ff | gpiov2 | a21oi_2 A1 | rise | 36 | +0.006 | -0.049 | 0.001 | -0.10 | 2 to 13 | 36 of 36 | 15 of 36 |
+| ff | gpiov2 | a21oi_2 A1 | fall | 36 | +0.004 | -0.015 | 0.001 | -0.08 | 2 to 14 | 36 of 36 | 13 of 36 |
+| ff | gpiov2 | a21oi_2 A2 | rise | 36 | +0.006 | -0.047 | 0.001 | -0.10 | 2 to 13 | 36 of 36 | 16 of 36 |
+| ff | gpiov2 | a21oi_2 A2 | fall | 36 | +0.004 | -0.015 | 0.001 | -0.09 | 2 to 14 | 36 of 36 | 14 of 36 |
+| ff | gpiov2 | a21oi_2 B1 | rise | 36 | +0.005 | -0.041 | 0.001 | -0.10 | 2 to 14 | 36 of 36 | 15 of 36 |
+| ff | gpiov2 | a21oi_2 B1 | fall | 36 | +0.004 | -0.016 | 0.001 | -0.08 | 2 to 14 | 36 of 36 | 13 of 36 |
+| ff | gpiov2 | gpiov2 OUT | rise | 36 | +0.005 | -0.039 | 0.001 | -0.11 | 2 to 13 | 36 of 36 | 16 of 36 |
+| ff | gpiov2 | gpiov2 OUT | fall | 36 | +0.004 | -0.012 | 0.001 | -0.10 | 2 to 13 | 36 of 36 | 14 of 36 |
+
+At ff, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4 for gpiov2 → mux2_1 A0 rise, gpiov2 → a21oi_2 A2 fall, gpiov2 → gpiov2 OUT fall, so there a model with no wire would pass too.
+At ff, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2 for gpiov2 → mux2_1 A0 fall, gpiov2 → mux2_1 A1 fall, so there a model with no wire would pass too.
+At ff, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4, met5_l300_w7 for gpiov2 → mux2_1 A1 rise, gpiov2 → mux2_1 S rise, gpiov2 → a21oi_2 A1 rise, gpiov2 → a21oi_2 B1 rise, so there a model with no wire would pass too.
+At ff, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4 for gpiov2 → mux2_1 S fall, gpiov2 → a21oi_2 A1 fall, gpiov2 → a21oi_2 B1 fall, so there a model with no wire would pass too.
+At ff, the wire moves the delay by less than the bound on met4_l150_w0p5, met4_l150_w15, met4_l150_w2, met4_l150_w4, met4_l150_w7, met4_l300_w0p5, met4_l300_w2, met4_l300_w4, met4_l300_w7, met5_l150_w15, met5_l150_w2, met5_l150_w4, met5_l150_w7, met5_l300_w2, met5_l300_w4, met5_l300_w7 for gpiov2 → a21oi_2 A2 rise, gpiov2 → gpiov2 OUT rise, so there a model with no wire would pass too.
 
 ## Misses
 
@@ -605,28 +947,21 @@ No held-out line misses its bound in this run.
 
 ## Benchmark
 
-From `tools/benchmark.py`, run on 2026-12-19 20:30 UTC on vm (8 cores). The line is met5 333 x 7 um at tt, which no stage had seen. The path is sky130_fd_sc_hd__buf_8 into sky130_fd_sc_hd__mux2_1 A0, one rise edge, and each transient is timed as the whole ngspice process on one thread.
-
-| what | median wall time (s) | count |
-|---|---|---|
-| model emission | 0.005283 | 20 |
-| re-characterisation from Draw to Fit | 1.074 | 3 |
-| path transient with the two-Pi model | 0.7194 | 5 |
-| path transient with the dense net | 0.8194 | 5 |
-
-Re-characterising the line takes 203.4 times as long as emitting its model. The path with the dense net takes 1.14 times as long as with the two-Pi model.
+The benchmark (tools/benchmark.py) was not run for this report.
 
 ## Stage times
 
-Wall time of each stage of `ciwirefit run --layers met4 met5 --corners tt ss ff --heldout all --no-report` on 8 worker processes, 2026-12-19 20:31 UTC:
+Wall time of every step of the run `tools/main --layers met4 met5 --corners tt ss ff --heldout all` that made this build, started 2026-12-20 19:21 UTC with 8 usable cores, in the order the steps ended (a build's stages come before the step that holds them). This report was written 91.0 min after the run started.
 
-| stage | seconds |
-|---|---|
-| draw | 0.2 |
-| extract | 25.9 |
-| densify | 0.3 |
-| measure | 1.4 |
-| deembed | 0.2 |
-| fit | 11.6 |
-| scale | 0.1 |
+| kind | name | seconds | command or selection |
+|---|---|---|---|
+| step | setup | 55.4 | tools/setup.sh |
+| stage | draw | 0.2 | 8 workers, layers met4 met5, corners tt ss ff, held-out all |
+| stage | extract | 39.9 | 8 workers, layers met4 met5, corners tt ss ff, held-out all |
+| stage | densify | 0.2 | 8 workers, layers met4 met5, corners tt ss ff, held-out all |
+| stage | measure | 1.1 | 8 workers, layers met4 met5, corners tt ss ff, held-out all |
+| stage | deembed | 0.1 | 8 workers, layers met4 met5, corners tt ss ff, held-out all |
+| stage | fit | 8.9 | 8 workers, layers met4 met5, corners tt ss ff, held-out all |
+| stage | scale | 0.1 | 8 workers, layers met4 met5, corners tt ss ff, held-out all |
+| step | build | 54.2 | python3 -m ciwirefit run --layers met4 met5 --corners tt ss ff --heldout all |
 
