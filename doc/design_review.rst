@@ -175,7 +175,7 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 33
      - The held-out benches took 72 core-minutes of a 45-minute CI run on 2 cores, which left too little of the 60 minutes for the path-cell library, OpenSTA, the pad's Liberty and the long lines.
      - high
-     - One bench per driver that times every load pin (4 benches where there were 28); first windows made from the settling of the extracted cells, since second runs of lines that had not settled took 6.0 of 25.8 ngspice core-minutes with the windows of the schematic cells; only the dense and model copies in CI (row 29). Rows, bounds and faults are unchanged: the rows now read a load pin's figure from its driver's bench.
+     - One bench per driver that times every load pin (4 benches where there were 28); first windows made from the settling of the extracted cells, since second runs of lines that had not settled took 6.0 of 25.8 ngspice core-minutes with the windows of the schematic cells; only the dense and model copies in CI (row 29). Rows, bounds and faults are unchanged: the rows now read a load pin's figure from its driver's bench. In the CI run of d68b14c the held-out benches took 19.2 core-minutes on the extracted cells; the faults took 389 s where they took 60, since a fault reruns its driver's whole bench.
      - measured CI minutes per step in the closing note; doc/flow.rst (Sessions) for the benchmark; tests/test_signoff_tables.py (every driver and load pin keeps its four rows)
    * - 34
      - The whole held-out run would time out: the pad-driver bench at ss took 370 s on the 8-line sample, about 1,665 s on the 36-line set, against a 15-minute bench limit.

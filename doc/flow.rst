@@ -119,7 +119,7 @@ The plan put every load pin of a driver into one ngspice session per corner, so 
      - 0.91
      - 535 / 532
 
-The gain over the old benches is the Python start-up and kit reading of six processes; the larger gain is in the windows above, which spare the second runs. tests/test_timing.py still holds two load pins in one session against each pin alone, so the bench can group pins again where a host loads models slowly.
+The gain over the old benches is the Python start-up and kit reading of six processes; the larger gain is in the windows above, which spare the second runs. In the CI run of d68b14c on a clean clone (2 cores, empty HOME), the held-out benches took 19.2 core-minutes with no second run, against 19.4 in the CI run of 5438ce3, which had 28 benches on the schematic cells; the four faults took 389 s against 60 s, because each fault now reruns the whole bench of its driver, every load pin at every corner. tests/test_timing.py still holds two load pins in one session against each pin alone, so the bench can group pins again where a host loads models slowly.
 
 Bench time limits
 -----------------

@@ -1,6 +1,6 @@
 # ciwirefit report
 
-Written by `ciwirefit report` on 2026-12-20 17:27 UTC from the build in build/ at commit 9b2ec9c on vm (8 usable of 8 cores). Layers met4, met5, corners tt, ss, ff. The Y-fit histograms as pictures are reports/yfit_*.png, which are not committed.
+Written by `ciwirefit report` on 2026-12-20 21:22 UTC from the build in build/ at commit d68b14c on vm (8 usable of 8 cores). Layers met4, met5, corners tt, ss, ff. The Y-fit histograms as pictures are reports/yfit_*.png, which are not committed.
 
 reports/heldout_all.md is the report of a run over the whole held-out set (`signoff run signoff/ciwirefit.toml -D heldout=all`).
 
@@ -666,184 +666,184 @@ From `signoff run signoff/ciwirefit.toml`, verdict PASS. It timed 4 of the 20 he
 
 | corner | driver | load pin | edge | lines | model delay error (%) | model slew error (%) | share of bound | lumped-C delay error (%) | wire share (%) | lumped C passes | no wire passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | buf_8 | a21oi_2 A1 | rise | 8 | +0.043 | -0.065 | 0.009 | not run | not run | not run | not run |
-| tt | buf_8 | a21oi_2 A1 | fall | 8 | +0.038 | -0.061 | 0.008 | not run | not run | not run | not run |
-| tt | buf_8 | a21oi_2 A2 | rise | 8 | +0.042 | -0.061 | 0.008 | not run | not run | not run | not run |
-| tt | buf_8 | a21oi_2 A2 | fall | 8 | +0.038 | -0.059 | 0.008 | not run | not run | not run | not run |
-| tt | buf_8 | a21oi_2 B1 | rise | 8 | +0.041 | -0.055 | 0.008 | not run | not run | not run | not run |
-| tt | buf_8 | a21oi_2 B1 | fall | 8 | +0.038 | -0.061 | 0.008 | not run | not run | not run | not run |
-| tt | buf_8 | gpiov2 OUT | rise | 8 | +0.036 | -0.049 | 0.007 | not run | not run | not run | not run |
-| tt | buf_8 | gpiov2 OUT | fall | 8 | +0.033 | -0.047 | 0.007 | not run | not run | not run | not run |
-| tt | buf_8 | mux2_1 A0 | rise | 8 | +0.046 | -0.063 | 0.009 | not run | not run | not run | not run |
-| tt | buf_8 | mux2_1 A0 | fall | 8 | +0.040 | -0.064 | 0.008 | not run | not run | not run | not run |
-| tt | buf_8 | mux2_1 A1 | rise | 8 | +0.046 | -0.063 | 0.009 | not run | not run | not run | not run |
-| tt | buf_8 | mux2_1 A1 | fall | 8 | +0.040 | -0.064 | 0.008 | not run | not run | not run | not run |
-| tt | buf_8 | mux2_1 S | rise | 8 | +0.044 | -0.061 | 0.009 | not run | not run | not run | not run |
-| tt | buf_8 | mux2_1 S | fall | 8 | +0.039 | -0.059 | 0.008 | not run | not run | not run | not run |
-| tt | clkbuf_4 | a21oi_2 A1 | rise | 8 | +0.023 | -0.034 | 0.005 | not run | not run | not run | not run |
-| tt | clkbuf_4 | a21oi_2 A1 | fall | 8 | +0.026 | -0.034 | 0.005 | not run | not run | not run | not run |
-| tt | clkbuf_4 | a21oi_2 A2 | rise | 8 | +0.022 | -0.034 | 0.004 | not run | not run | not run | not run |
-| tt | clkbuf_4 | a21oi_2 A2 | fall | 8 | +0.026 | -0.033 | 0.005 | not run | not run | not run | not run |
-| tt | clkbuf_4 | a21oi_2 B1 | rise | 8 | +0.022 | -0.034 | 0.004 | not run | not run | not run | not run |
-| tt | clkbuf_4 | a21oi_2 B1 | fall | 8 | +0.026 | -0.035 | 0.005 | not run | not run | not run | not run |
-| tt | clkbuf_4 | gpiov2 OUT | rise | 8 | +0.019 | -0.029 | 0.004 | not run | not run | not run | not run |
-| tt | clkbuf_4 | gpiov2 OUT | fall | 8 | +0.022 | -0.028 | 0.004 | not run | not run | not run | not run |
-| tt | clkbuf_4 | mux2_1 A0 | rise | 8 | +0.025 | -0.039 | 0.005 | not run | not run | not run | not run |
-| tt | clkbuf_4 | mux2_1 A0 | fall | 8 | +0.028 | -0.034 | 0.006 | not run | not run | not run | not run |
-| tt | clkbuf_4 | mux2_1 A1 | rise | 8 | +0.025 | -0.039 | 0.005 | not run | not run | not run | not run |
-| tt | clkbuf_4 | mux2_1 A1 | fall | 8 | +0.028 | -0.034 | 0.006 | not run | not run | not run | not run |
-| tt | clkbuf_4 | mux2_1 S | rise | 8 | +0.024 | -0.037 | 0.005 | not run | not run | not run | not run |
-| tt | clkbuf_4 | mux2_1 S | fall | 8 | +0.027 | -0.034 | 0.005 | not run | not run | not run | not run |
+| tt | buf_8 | mux2_1 A0 | rise | 8 | +0.039 | -0.055 | 0.008 | not run | not run | not run | not run |
+| tt | buf_8 | mux2_1 A0 | fall | 8 | +0.032 | -0.053 | 0.006 | not run | not run | not run | not run |
+| tt | buf_8 | mux2_1 A1 | rise | 8 | +0.038 | -0.055 | 0.008 | not run | not run | not run | not run |
+| tt | buf_8 | mux2_1 A1 | fall | 8 | +0.032 | -0.049 | 0.006 | not run | not run | not run | not run |
+| tt | buf_8 | mux2_1 S | rise | 8 | +0.037 | -0.054 | 0.007 | not run | not run | not run | not run |
+| tt | buf_8 | mux2_1 S | fall | 8 | +0.031 | -0.047 | 0.006 | not run | not run | not run | not run |
+| tt | buf_8 | a21oi_2 A1 | rise | 8 | +0.036 | -0.052 | 0.007 | not run | not run | not run | not run |
+| tt | buf_8 | a21oi_2 A1 | fall | 8 | +0.030 | -0.048 | 0.006 | not run | not run | not run | not run |
+| tt | buf_8 | a21oi_2 A2 | rise | 8 | +0.035 | -0.051 | 0.007 | not run | not run | not run | not run |
+| tt | buf_8 | a21oi_2 A2 | fall | 8 | +0.030 | -0.048 | 0.006 | not run | not run | not run | not run |
+| tt | buf_8 | a21oi_2 B1 | rise | 8 | +0.035 | -0.047 | 0.007 | not run | not run | not run | not run |
+| tt | buf_8 | a21oi_2 B1 | fall | 8 | +0.030 | -0.048 | 0.006 | not run | not run | not run | not run |
+| tt | buf_8 | gpiov2 OUT | rise | 8 | +0.031 | -0.043 | 0.006 | not run | not run | not run | not run |
+| tt | buf_8 | gpiov2 OUT | fall | 8 | +0.027 | -0.041 | 0.005 | not run | not run | not run | not run |
+| tt | clkbuf_4 | mux2_1 A0 | rise | 8 | +0.021 | -0.035 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | mux2_1 A0 | fall | 8 | +0.023 | -0.031 | 0.005 | not run | not run | not run | not run |
+| tt | clkbuf_4 | mux2_1 A1 | rise | 8 | +0.021 | -0.035 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | mux2_1 A1 | fall | 8 | +0.022 | -0.030 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | mux2_1 S | rise | 8 | +0.020 | -0.033 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | mux2_1 S | fall | 8 | +0.022 | -0.030 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | a21oi_2 A1 | rise | 8 | +0.020 | -0.032 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | a21oi_2 A1 | fall | 8 | +0.021 | -0.029 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | a21oi_2 A2 | rise | 8 | +0.019 | -0.032 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | a21oi_2 A2 | fall | 8 | +0.021 | -0.029 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | a21oi_2 B1 | rise | 8 | +0.019 | -0.031 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | a21oi_2 B1 | fall | 8 | +0.021 | -0.031 | 0.004 | not run | not run | not run | not run |
+| tt | clkbuf_4 | gpiov2 OUT | rise | 8 | +0.016 | -0.028 | 0.003 | not run | not run | not run | not run |
+| tt | clkbuf_4 | gpiov2 OUT | fall | 8 | +0.019 | -0.026 | 0.004 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | mux2_1 A0 | rise | 8 | +0.002 | -0.016 | 0.000 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | mux2_1 A0 | fall | 8 | +0.005 | -0.017 | 0.001 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | mux2_1 A1 | rise | 8 | +0.002 | -0.016 | 0.000 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | mux2_1 A1 | fall | 8 | +0.005 | -0.017 | 0.001 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | mux2_1 S | rise | 8 | +0.002 | -0.015 | 0.000 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | mux2_1 S | fall | 8 | +0.005 | -0.017 | 0.001 | not run | not run | not run | not run |
 | tt | dlygate4sd3_1 | a21oi_2 A1 | rise | 8 | +0.002 | -0.015 | 0.000 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | a21oi_2 A1 | fall | 8 | +0.007 | -0.019 | 0.001 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | a21oi_2 A1 | fall | 8 | +0.005 | -0.017 | 0.001 | not run | not run | not run | not run |
 | tt | dlygate4sd3_1 | a21oi_2 A2 | rise | 8 | +0.002 | -0.015 | 0.000 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | a21oi_2 A2 | fall | 8 | +0.007 | -0.019 | 0.001 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | a21oi_2 A2 | fall | 8 | +0.005 | -0.017 | 0.001 | not run | not run | not run | not run |
 | tt | dlygate4sd3_1 | a21oi_2 B1 | rise | 8 | +0.002 | -0.015 | 0.000 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | a21oi_2 B1 | fall | 8 | +0.007 | -0.018 | 0.001 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | gpiov2 OUT | rise | 8 | +0.002 | -0.013 | 0.000 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | gpiov2 OUT | fall | 8 | +0.006 | -0.017 | 0.001 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | mux2_1 A0 | rise | 8 | +0.003 | -0.017 | 0.001 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | mux2_1 A0 | fall | 8 | +0.008 | -0.019 | 0.002 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | mux2_1 A1 | rise | 8 | +0.003 | -0.017 | 0.001 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | mux2_1 A1 | fall | 8 | +0.008 | -0.019 | 0.002 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | mux2_1 S | rise | 8 | +0.003 | -0.016 | 0.001 | not run | not run | not run | not run |
-| tt | dlygate4sd3_1 | mux2_1 S | fall | 8 | +0.007 | -0.019 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | a21oi_2 A1 | rise | 8 | +0.007 | -0.074 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | a21oi_2 A1 | fall | 8 | +0.005 | -0.027 | 0.001 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | a21oi_2 B1 | fall | 8 | +0.005 | -0.018 | 0.001 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | gpiov2 OUT | rise | 8 | +0.002 | -0.012 | 0.000 | not run | not run | not run | not run |
+| tt | dlygate4sd3_1 | gpiov2 OUT | fall | 8 | +0.004 | -0.015 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | mux2_1 A0 | rise | 8 | +0.007 | -0.081 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | mux2_1 A0 | fall | 8 | +0.006 | -0.025 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | mux2_1 A1 | rise | 8 | +0.007 | -0.075 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | mux2_1 A1 | fall | 8 | +0.006 | -0.025 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | mux2_1 S | rise | 8 | +0.007 | -0.071 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | mux2_1 S | fall | 8 | +0.005 | -0.026 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | a21oi_2 A1 | rise | 8 | +0.007 | -0.070 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | a21oi_2 A1 | fall | 8 | +0.005 | -0.026 | 0.001 | not run | not run | not run | not run |
 | tt | gpiov2 | a21oi_2 A2 | rise | 8 | +0.007 | -0.069 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | a21oi_2 A2 | fall | 8 | +0.005 | -0.026 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | a21oi_2 B1 | rise | 8 | +0.007 | -0.066 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | a21oi_2 B1 | fall | 8 | +0.005 | -0.026 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | a21oi_2 A2 | fall | 8 | +0.005 | -0.027 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | a21oi_2 B1 | rise | 8 | +0.007 | -0.063 | 0.001 | not run | not run | not run | not run |
+| tt | gpiov2 | a21oi_2 B1 | fall | 8 | +0.005 | -0.027 | 0.001 | not run | not run | not run | not run |
 | tt | gpiov2 | gpiov2 OUT | rise | 8 | +0.006 | -0.058 | 0.001 | not run | not run | not run | not run |
 | tt | gpiov2 | gpiov2 OUT | fall | 8 | +0.005 | -0.023 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | mux2_1 A0 | rise | 8 | +0.007 | -0.081 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | mux2_1 A0 | fall | 8 | +0.006 | -0.031 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | mux2_1 A1 | rise | 8 | +0.007 | -0.081 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | mux2_1 A1 | fall | 8 | +0.006 | -0.031 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | mux2_1 S | rise | 8 | +0.007 | -0.079 | 0.001 | not run | not run | not run | not run |
-| tt | gpiov2 | mux2_1 S | fall | 8 | +0.006 | -0.026 | 0.001 | not run | not run | not run | not run |
 
 At tt no bench ran the no-wire copy.
 
 | corner | driver | load pin | edge | lines | model delay error (%) | model slew error (%) | share of bound | lumped-C delay error (%) | wire share (%) | lumped C passes | no wire passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | buf_8 | a21oi_2 A1 | rise | 8 | +0.049 | -0.097 | 0.010 | not run | not run | not run | not run |
-| ss | buf_8 | a21oi_2 A1 | fall | 8 | +0.051 | -0.095 | 0.010 | not run | not run | not run | not run |
-| ss | buf_8 | a21oi_2 A2 | rise | 8 | +0.048 | -0.093 | 0.010 | not run | not run | not run | not run |
-| ss | buf_8 | a21oi_2 A2 | fall | 8 | +0.051 | -0.096 | 0.010 | not run | not run | not run | not run |
-| ss | buf_8 | a21oi_2 B1 | rise | 8 | +0.047 | -0.089 | 0.009 | not run | not run | not run | not run |
-| ss | buf_8 | a21oi_2 B1 | fall | 8 | +0.051 | -0.098 | 0.010 | not run | not run | not run | not run |
-| ss | buf_8 | gpiov2 OUT | rise | 8 | +0.042 | -0.080 | 0.008 | not run | not run | not run | not run |
-| ss | buf_8 | gpiov2 OUT | fall | 8 | +0.046 | -0.080 | 0.009 | not run | not run | not run | not run |
-| ss | buf_8 | mux2_1 A0 | rise | 8 | +0.052 | -0.100 | 0.010 | not run | not run | not run | not run |
-| ss | buf_8 | mux2_1 A0 | fall | 8 | +0.054 | -0.101 | 0.011 | not run | not run | not run | not run |
-| ss | buf_8 | mux2_1 A1 | rise | 8 | +0.052 | -0.100 | 0.010 | not run | not run | not run | not run |
-| ss | buf_8 | mux2_1 A1 | fall | 8 | +0.054 | -0.101 | 0.011 | not run | not run | not run | not run |
-| ss | buf_8 | mux2_1 S | rise | 8 | +0.051 | -0.098 | 0.010 | not run | not run | not run | not run |
-| ss | buf_8 | mux2_1 S | fall | 8 | +0.053 | -0.099 | 0.011 | not run | not run | not run | not run |
-| ss | clkbuf_4 | a21oi_2 A1 | rise | 8 | +0.015 | -0.068 | 0.003 | not run | not run | not run | not run |
-| ss | clkbuf_4 | a21oi_2 A1 | fall | 8 | +0.020 | -0.067 | 0.004 | not run | not run | not run | not run |
-| ss | clkbuf_4 | a21oi_2 A2 | rise | 8 | +0.015 | -0.069 | 0.003 | not run | not run | not run | not run |
-| ss | clkbuf_4 | a21oi_2 A2 | fall | 8 | +0.020 | -0.066 | 0.004 | not run | not run | not run | not run |
-| ss | clkbuf_4 | a21oi_2 B1 | rise | 8 | +0.014 | -0.068 | 0.003 | not run | not run | not run | not run |
-| ss | clkbuf_4 | a21oi_2 B1 | fall | 8 | +0.020 | -0.068 | 0.004 | not run | not run | not run | not run |
-| ss | clkbuf_4 | gpiov2 OUT | rise | 8 | +0.012 | -0.062 | 0.002 | not run | not run | not run | not run |
-| ss | clkbuf_4 | gpiov2 OUT | fall | 8 | +0.017 | -0.059 | 0.003 | not run | not run | not run | not run |
-| ss | clkbuf_4 | mux2_1 A0 | rise | 8 | +0.017 | -0.074 | 0.003 | not run | not run | not run | not run |
-| ss | clkbuf_4 | mux2_1 A0 | fall | 8 | +0.022 | -0.069 | 0.004 | not run | not run | not run | not run |
-| ss | clkbuf_4 | mux2_1 A1 | rise | 8 | +0.017 | -0.074 | 0.003 | not run | not run | not run | not run |
-| ss | clkbuf_4 | mux2_1 A1 | fall | 8 | +0.022 | -0.069 | 0.004 | not run | not run | not run | not run |
-| ss | clkbuf_4 | mux2_1 S | rise | 8 | +0.016 | -0.072 | 0.003 | not run | not run | not run | not run |
-| ss | clkbuf_4 | mux2_1 S | fall | 8 | +0.021 | -0.068 | 0.004 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | a21oi_2 A1 | rise | 8 | -0.017 | -0.050 | 0.003 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | a21oi_2 A1 | fall | 8 | +0.007 | -0.054 | 0.001 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | a21oi_2 A2 | rise | 8 | -0.017 | -0.050 | 0.003 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | a21oi_2 A2 | fall | 8 | +0.007 | -0.054 | 0.001 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | a21oi_2 B1 | rise | 8 | -0.017 | -0.049 | 0.003 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | a21oi_2 B1 | fall | 8 | +0.007 | -0.053 | 0.001 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | gpiov2 OUT | rise | 8 | -0.017 | -0.043 | 0.003 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | gpiov2 OUT | fall | 8 | +0.007 | -0.049 | 0.001 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | mux2_1 A0 | rise | 8 | -0.017 | -0.053 | 0.003 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | mux2_1 A0 | fall | 8 | +0.007 | -0.056 | 0.001 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | mux2_1 A1 | rise | 8 | -0.017 | -0.053 | 0.003 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | mux2_1 A1 | fall | 8 | +0.007 | -0.056 | 0.001 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | mux2_1 S | rise | 8 | -0.017 | -0.052 | 0.003 | not run | not run | not run | not run |
-| ss | dlygate4sd3_1 | mux2_1 S | fall | 8 | +0.007 | -0.055 | 0.001 | not run | not run | not run | not run |
-| ss | gpiov2 | a21oi_2 A1 | rise | 8 | +0.009 | -0.109 | 0.002 | not run | not run | not run | not run |
+| ss | buf_8 | mux2_1 A0 | rise | 8 | +0.043 | -0.089 | 0.009 | not run | not run | not run | not run |
+| ss | buf_8 | mux2_1 A0 | fall | 8 | +0.042 | -0.086 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | mux2_1 A1 | rise | 8 | +0.043 | -0.088 | 0.009 | not run | not run | not run | not run |
+| ss | buf_8 | mux2_1 A1 | fall | 8 | +0.042 | -0.086 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | mux2_1 S | rise | 8 | +0.041 | -0.087 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | mux2_1 S | fall | 8 | +0.041 | -0.081 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | a21oi_2 A1 | rise | 8 | +0.041 | -0.085 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | a21oi_2 A1 | fall | 8 | +0.041 | -0.078 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | a21oi_2 A2 | rise | 8 | +0.040 | -0.083 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | a21oi_2 A2 | fall | 8 | +0.040 | -0.079 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | a21oi_2 B1 | rise | 8 | +0.040 | -0.078 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | a21oi_2 B1 | fall | 8 | +0.041 | -0.081 | 0.008 | not run | not run | not run | not run |
+| ss | buf_8 | gpiov2 OUT | rise | 8 | +0.036 | -0.073 | 0.007 | not run | not run | not run | not run |
+| ss | buf_8 | gpiov2 OUT | fall | 8 | +0.037 | -0.068 | 0.007 | not run | not run | not run | not run |
+| ss | clkbuf_4 | mux2_1 A0 | rise | 8 | +0.014 | -0.069 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | mux2_1 A0 | fall | 8 | +0.017 | -0.063 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | mux2_1 A1 | rise | 8 | +0.013 | -0.069 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | mux2_1 A1 | fall | 8 | +0.017 | -0.062 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | mux2_1 S | rise | 8 | +0.013 | -0.068 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | mux2_1 S | fall | 8 | +0.016 | -0.061 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | a21oi_2 A1 | rise | 8 | +0.012 | -0.068 | 0.002 | not run | not run | not run | not run |
+| ss | clkbuf_4 | a21oi_2 A1 | fall | 8 | +0.016 | -0.061 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | a21oi_2 A2 | rise | 8 | +0.012 | -0.066 | 0.002 | not run | not run | not run | not run |
+| ss | clkbuf_4 | a21oi_2 A2 | fall | 8 | +0.016 | -0.060 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | a21oi_2 B1 | rise | 8 | +0.012 | -0.063 | 0.002 | not run | not run | not run | not run |
+| ss | clkbuf_4 | a21oi_2 B1 | fall | 8 | +0.016 | -0.062 | 0.003 | not run | not run | not run | not run |
+| ss | clkbuf_4 | gpiov2 OUT | rise | 8 | +0.010 | -0.059 | 0.002 | not run | not run | not run | not run |
+| ss | clkbuf_4 | gpiov2 OUT | fall | 8 | +0.013 | -0.055 | 0.003 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | mux2_1 A0 | rise | 8 | -0.014 | -0.051 | 0.003 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | mux2_1 A0 | fall | 8 | +0.006 | -0.052 | 0.001 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | mux2_1 A1 | rise | 8 | -0.014 | -0.051 | 0.003 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | mux2_1 A1 | fall | 8 | +0.006 | -0.051 | 0.001 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | mux2_1 S | rise | 8 | -0.014 | -0.048 | 0.003 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | mux2_1 S | fall | 8 | +0.006 | -0.050 | 0.001 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | a21oi_2 A1 | rise | 8 | -0.014 | -0.048 | 0.003 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | a21oi_2 A1 | fall | 8 | +0.006 | -0.051 | 0.001 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | a21oi_2 A2 | rise | 8 | -0.014 | -0.048 | 0.003 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | a21oi_2 A2 | fall | 8 | +0.006 | -0.050 | 0.001 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | a21oi_2 B1 | rise | 8 | -0.015 | -0.048 | 0.003 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | a21oi_2 B1 | fall | 8 | +0.006 | -0.050 | 0.001 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | gpiov2 OUT | rise | 8 | -0.014 | -0.042 | 0.003 | not run | not run | not run | not run |
+| ss | dlygate4sd3_1 | gpiov2 OUT | fall | 8 | +0.006 | -0.046 | 0.001 | not run | not run | not run | not run |
+| ss | gpiov2 | mux2_1 A0 | rise | 8 | +0.009 | -0.111 | 0.002 | not run | not run | not run | not run |
+| ss | gpiov2 | mux2_1 A0 | fall | 8 | +0.007 | -0.057 | 0.001 | not run | not run | not run | not run |
+| ss | gpiov2 | mux2_1 A1 | rise | 8 | +0.009 | -0.112 | 0.002 | not run | not run | not run | not run |
+| ss | gpiov2 | mux2_1 A1 | fall | 8 | +0.007 | -0.054 | 0.001 | not run | not run | not run | not run |
+| ss | gpiov2 | mux2_1 S | rise | 8 | +0.009 | -0.108 | 0.002 | not run | not run | not run | not run |
+| ss | gpiov2 | mux2_1 S | fall | 8 | +0.006 | -0.055 | 0.001 | not run | not run | not run | not run |
+| ss | gpiov2 | a21oi_2 A1 | rise | 8 | +0.009 | -0.106 | 0.002 | not run | not run | not run | not run |
 | ss | gpiov2 | a21oi_2 A1 | fall | 8 | +0.006 | -0.055 | 0.001 | not run | not run | not run | not run |
-| ss | gpiov2 | a21oi_2 A2 | rise | 8 | +0.009 | -0.102 | 0.002 | not run | not run | not run | not run |
-| ss | gpiov2 | a21oi_2 A2 | fall | 8 | +0.006 | -0.055 | 0.001 | not run | not run | not run | not run |
-| ss | gpiov2 | a21oi_2 B1 | rise | 8 | +0.008 | -0.099 | 0.002 | not run | not run | not run | not run |
+| ss | gpiov2 | a21oi_2 A2 | rise | 8 | +0.008 | -0.104 | 0.002 | not run | not run | not run | not run |
+| ss | gpiov2 | a21oi_2 A2 | fall | 8 | +0.006 | -0.056 | 0.001 | not run | not run | not run | not run |
+| ss | gpiov2 | a21oi_2 B1 | rise | 8 | +0.008 | -0.108 | 0.002 | not run | not run | not run | not run |
 | ss | gpiov2 | a21oi_2 B1 | fall | 8 | +0.006 | -0.057 | 0.001 | not run | not run | not run | not run |
 | ss | gpiov2 | gpiov2 OUT | rise | 8 | +0.008 | -0.092 | 0.002 | not run | not run | not run | not run |
 | ss | gpiov2 | gpiov2 OUT | fall | 8 | +0.006 | -0.049 | 0.001 | not run | not run | not run | not run |
-| ss | gpiov2 | mux2_1 A0 | rise | 8 | +0.009 | -0.113 | 0.002 | not run | not run | not run | not run |
-| ss | gpiov2 | mux2_1 A0 | fall | 8 | +0.007 | -0.057 | 0.001 | not run | not run | not run | not run |
-| ss | gpiov2 | mux2_1 A1 | rise | 8 | +0.009 | -0.114 | 0.002 | not run | not run | not run | not run |
-| ss | gpiov2 | mux2_1 A1 | fall | 8 | +0.007 | -0.057 | 0.001 | not run | not run | not run | not run |
-| ss | gpiov2 | mux2_1 S | rise | 8 | +0.009 | -0.111 | 0.002 | not run | not run | not run | not run |
-| ss | gpiov2 | mux2_1 S | fall | 8 | +0.007 | -0.055 | 0.001 | not run | not run | not run | not run |
 
 At ss no bench ran the no-wire copy.
 
 | corner | driver | load pin | edge | lines | model delay error (%) | model slew error (%) | share of bound | lumped-C delay error (%) | wire share (%) | lumped C passes | no wire passes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | buf_8 | a21oi_2 A1 | rise | 8 | +0.028 | -0.032 | 0.006 | not run | not run | not run | not run |
-| ff | buf_8 | a21oi_2 A1 | fall | 8 | +0.022 | -0.034 | 0.004 | not run | not run | not run | not run |
-| ff | buf_8 | a21oi_2 A2 | rise | 8 | +0.027 | -0.033 | 0.005 | not run | not run | not run | not run |
-| ff | buf_8 | a21oi_2 A2 | fall | 8 | +0.022 | -0.034 | 0.004 | not run | not run | not run | not run |
-| ff | buf_8 | a21oi_2 B1 | rise | 8 | +0.025 | -0.032 | 0.005 | not run | not run | not run | not run |
-| ff | buf_8 | a21oi_2 B1 | fall | 8 | +0.023 | -0.036 | 0.005 | not run | not run | not run | not run |
-| ff | buf_8 | gpiov2 OUT | rise | 8 | +0.022 | -0.028 | 0.004 | not run | not run | not run | not run |
-| ff | buf_8 | gpiov2 OUT | fall | 8 | +0.019 | -0.026 | 0.004 | not run | not run | not run | not run |
-| ff | buf_8 | mux2_1 A0 | rise | 8 | +0.030 | -0.037 | 0.006 | not run | not run | not run | not run |
-| ff | buf_8 | mux2_1 A0 | fall | 8 | +0.024 | -0.037 | 0.005 | not run | not run | not run | not run |
-| ff | buf_8 | mux2_1 A1 | rise | 8 | +0.030 | -0.037 | 0.006 | not run | not run | not run | not run |
-| ff | buf_8 | mux2_1 A1 | fall | 8 | +0.024 | -0.036 | 0.005 | not run | not run | not run | not run |
-| ff | buf_8 | mux2_1 S | rise | 8 | +0.029 | -0.036 | 0.006 | not run | not run | not run | not run |
-| ff | buf_8 | mux2_1 S | fall | 8 | +0.023 | -0.037 | 0.005 | not run | not run | not run | not run |
-| ff | clkbuf_4 | a21oi_2 A1 | rise | 8 | +0.016 | -0.018 | 0.003 | not run | not run | not run | not run |
-| ff | clkbuf_4 | a21oi_2 A1 | fall | 8 | +0.018 | -0.020 | 0.004 | not run | not run | not run | not run |
-| ff | clkbuf_4 | a21oi_2 A2 | rise | 8 | +0.016 | -0.018 | 0.003 | not run | not run | not run | not run |
-| ff | clkbuf_4 | a21oi_2 A2 | fall | 8 | +0.018 | -0.019 | 0.004 | not run | not run | not run | not run |
-| ff | clkbuf_4 | a21oi_2 B1 | rise | 8 | +0.016 | -0.018 | 0.003 | not run | not run | not run | not run |
-| ff | clkbuf_4 | a21oi_2 B1 | fall | 8 | +0.018 | -0.021 | 0.004 | not run | not run | not run | not run |
-| ff | clkbuf_4 | gpiov2 OUT | rise | 8 | +0.013 | -0.015 | 0.003 | not run | not run | not run | not run |
-| ff | clkbuf_4 | gpiov2 OUT | fall | 8 | +0.015 | -0.017 | 0.003 | not run | not run | not run | not run |
-| ff | clkbuf_4 | mux2_1 A0 | rise | 8 | +0.018 | -0.021 | 0.004 | not run | not run | not run | not run |
-| ff | clkbuf_4 | mux2_1 A0 | fall | 8 | +0.019 | -0.021 | 0.004 | not run | not run | not run | not run |
-| ff | clkbuf_4 | mux2_1 A1 | rise | 8 | +0.018 | -0.021 | 0.004 | not run | not run | not run | not run |
-| ff | clkbuf_4 | mux2_1 A1 | fall | 8 | +0.019 | -0.021 | 0.004 | not run | not run | not run | not run |
-| ff | clkbuf_4 | mux2_1 S | rise | 8 | +0.018 | -0.020 | 0.004 | not run | not run | not run | not run |
-| ff | clkbuf_4 | mux2_1 S | fall | 8 | +0.018 | -0.021 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | mux2_1 A0 | rise | 8 | +0.025 | -0.031 | 0.005 | not run | not run | not run | not run |
+| ff | buf_8 | mux2_1 A0 | fall | 8 | +0.019 | -0.030 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | mux2_1 A1 | rise | 8 | +0.025 | -0.031 | 0.005 | not run | not run | not run | not run |
+| ff | buf_8 | mux2_1 A1 | fall | 8 | +0.019 | -0.031 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | mux2_1 S | rise | 8 | +0.024 | -0.031 | 0.005 | not run | not run | not run | not run |
+| ff | buf_8 | mux2_1 S | fall | 8 | +0.018 | -0.028 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | a21oi_2 A1 | rise | 8 | +0.023 | -0.032 | 0.005 | not run | not run | not run | not run |
+| ff | buf_8 | a21oi_2 A1 | fall | 8 | +0.018 | -0.028 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | a21oi_2 A2 | rise | 8 | +0.023 | -0.030 | 0.005 | not run | not run | not run | not run |
+| ff | buf_8 | a21oi_2 A2 | fall | 8 | +0.018 | -0.025 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | a21oi_2 B1 | rise | 8 | +0.022 | -0.027 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | a21oi_2 B1 | fall | 8 | +0.018 | -0.029 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | gpiov2 OUT | rise | 8 | +0.019 | -0.024 | 0.004 | not run | not run | not run | not run |
+| ff | buf_8 | gpiov2 OUT | fall | 8 | +0.016 | -0.025 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | mux2_1 A0 | rise | 8 | +0.016 | -0.019 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | mux2_1 A0 | fall | 8 | +0.015 | -0.019 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | mux2_1 A1 | rise | 8 | +0.015 | -0.019 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | mux2_1 A1 | fall | 8 | +0.015 | -0.018 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | mux2_1 S | rise | 8 | +0.014 | -0.018 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | mux2_1 S | fall | 8 | +0.015 | -0.017 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | a21oi_2 A1 | rise | 8 | +0.014 | -0.016 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | a21oi_2 A1 | fall | 8 | +0.014 | -0.018 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | a21oi_2 A2 | rise | 8 | +0.014 | -0.016 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | a21oi_2 A2 | fall | 8 | +0.014 | -0.017 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | a21oi_2 B1 | rise | 8 | +0.013 | -0.016 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | a21oi_2 B1 | fall | 8 | +0.014 | -0.018 | 0.003 | not run | not run | not run | not run |
+| ff | clkbuf_4 | gpiov2 OUT | rise | 8 | +0.011 | -0.014 | 0.002 | not run | not run | not run | not run |
+| ff | clkbuf_4 | gpiov2 OUT | fall | 8 | +0.012 | -0.015 | 0.002 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | mux2_1 A0 | rise | 8 | +0.003 | -0.006 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | mux2_1 A0 | fall | 8 | +0.005 | -0.008 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | mux2_1 A1 | rise | 8 | +0.003 | -0.006 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | mux2_1 A1 | fall | 8 | +0.005 | -0.008 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | mux2_1 S | rise | 8 | +0.003 | -0.006 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | mux2_1 S | fall | 8 | +0.005 | -0.008 | 0.001 | not run | not run | not run | not run |
 | ff | dlygate4sd3_1 | a21oi_2 A1 | rise | 8 | +0.003 | -0.006 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | a21oi_2 A1 | fall | 8 | +0.006 | -0.010 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | a21oi_2 A2 | rise | 8 | +0.004 | -0.006 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | a21oi_2 A2 | fall | 8 | +0.006 | -0.010 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | a21oi_2 B1 | rise | 8 | +0.003 | -0.006 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | a21oi_2 B1 | fall | 8 | +0.006 | -0.009 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | gpiov2 OUT | rise | 8 | +0.003 | -0.005 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | gpiov2 OUT | fall | 8 | +0.005 | -0.008 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | mux2_1 A0 | rise | 8 | +0.004 | -0.007 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | mux2_1 A0 | fall | 8 | +0.007 | -0.009 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | mux2_1 A1 | rise | 8 | +0.004 | -0.007 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | mux2_1 A1 | fall | 8 | +0.007 | -0.009 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | mux2_1 S | rise | 8 | +0.004 | -0.007 | 0.001 | not run | not run | not run | not run |
-| ff | dlygate4sd3_1 | mux2_1 S | fall | 8 | +0.007 | -0.009 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | a21oi_2 A1 | rise | 8 | +0.006 | -0.053 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | a21oi_2 A1 | fall | 8 | +0.005 | -0.009 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | a21oi_2 A2 | rise | 8 | +0.003 | -0.006 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | a21oi_2 A2 | fall | 8 | +0.005 | -0.008 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | a21oi_2 B1 | rise | 8 | +0.002 | -0.006 | 0.000 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | a21oi_2 B1 | fall | 8 | +0.005 | -0.009 | 0.001 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | gpiov2 OUT | rise | 8 | +0.002 | -0.005 | 0.000 | not run | not run | not run | not run |
+| ff | dlygate4sd3_1 | gpiov2 OUT | fall | 8 | +0.004 | -0.007 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | mux2_1 A0 | rise | 8 | +0.006 | -0.057 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | mux2_1 A0 | fall | 8 | +0.004 | -0.016 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | mux2_1 A1 | rise | 8 | +0.006 | -0.053 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | mux2_1 A1 | fall | 8 | +0.004 | -0.011 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | mux2_1 S | rise | 8 | +0.006 | -0.053 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | mux2_1 S | fall | 8 | +0.004 | -0.014 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | a21oi_2 A1 | rise | 8 | +0.006 | -0.049 | 0.001 | not run | not run | not run | not run |
 | ff | gpiov2 | a21oi_2 A1 | fall | 8 | +0.004 | -0.015 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | a21oi_2 A2 | rise | 8 | +0.006 | -0.052 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | a21oi_2 A2 | fall | 8 | +0.004 | -0.015 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | a21oi_2 B1 | rise | 8 | +0.005 | -0.052 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | a21oi_2 A2 | rise | 8 | +0.006 | -0.047 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | a21oi_2 A2 | fall | 8 | +0.004 | -0.016 | 0.001 | not run | not run | not run | not run |
+| ff | gpiov2 | a21oi_2 B1 | rise | 8 | +0.005 | -0.040 | 0.001 | not run | not run | not run | not run |
 | ff | gpiov2 | a21oi_2 B1 | fall | 8 | +0.004 | -0.016 | 0.001 | not run | not run | not run | not run |
 | ff | gpiov2 | gpiov2 OUT | rise | 8 | +0.005 | -0.039 | 0.001 | not run | not run | not run | not run |
 | ff | gpiov2 | gpiov2 OUT | fall | 8 | +0.004 | -0.012 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | mux2_1 A0 | rise | 8 | +0.006 | -0.057 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | mux2_1 A0 | fall | 8 | +0.005 | -0.016 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | mux2_1 A1 | rise | 8 | +0.006 | -0.057 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | mux2_1 A1 | fall | 8 | +0.005 | -0.016 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | mux2_1 S | rise | 8 | +0.006 | -0.052 | 0.001 | not run | not run | not run | not run |
-| ff | gpiov2 | mux2_1 S | fall | 8 | +0.004 | -0.012 | 0.001 | not run | not run | not run | not run |
 
 At ff no bench ran the no-wire copy.
 
@@ -857,24 +857,24 @@ The benchmark (tools/benchmark.py) was not run for this report.
 
 ## Stage times
 
-Wall time of every step of the run `tools/check` that made this build, started 2026-12-20 17:00 UTC with 2 usable cores, in the order the steps ended (a build's stages come before the step that holds them). This report was written 26.7 min after the run started.
+Wall time of every step of the run `tools/check` that made this build, started 2026-12-20 20:55 UTC with 2 usable cores, in the order the steps ended (a build's stages come before the step that holds them). This report was written 27.1 min after the run started.
 
 | kind | name | seconds | command or selection |
 |---|---|---|---|
-| step | setup | 51.0 | tools/setup.sh |
+| step | setup | 44.4 | tools/setup.sh |
 | step | pending | 0.9 | python3 -m ciwirefit pending |
-| step | tests | 191.3 | python3 -m pytest -q tests |
-| step | tables | 0.6 | python3 tools/signoff_tables.py --check |
-| stage | draw | 0.2 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | extract | 79.3 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| step | tests | 202.8 | python3 -m pytest -q tests |
+| step | tables | 0.8 | python3 tools/signoff_tables.py --check |
+| stage | draw | 0.3 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | extract | 94.9 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
 | stage | densify | 0.1 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | measure | 3.3 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | measure | 3.1 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
 | stage | deembed | 0.2 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | fit | 25.7 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | fit | 24.5 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
 | stage | scale | 0.2 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| step | build | 110.2 | python3 -m ciwirefit run --layers met4 met5 --corners tt ss ff --no-report |
-| step | gpiov2 | 0.2 | python3 -m ciwirefit.gpiov2 build |
-| step | compare | 1.2 | python3 -m ciwirefit compare --layers met4 met5 --corners tt ss ff |
-| step | signoff | 916.1 | signoff run signoff/ciwirefit.toml |
-| step | report | 3.5 | python3 -m ciwirefit report --layers met4 met5 --corners tt ss ff |
+| step | build | 124.4 | python3 -m ciwirefit run --layers met4 met5 --corners tt ss ff --no-report |
+| step | gpiov2 | 0.1 | python3 -m ciwirefit.gpiov2 build |
+| step | compare | 1.0 | python3 -m ciwirefit compare --layers met4 met5 --corners tt ss ff |
+| step | signoff | 1203.3 | signoff run signoff/ciwirefit.toml |
+| step | report | 3.8 | python3 -m ciwirefit report --layers met4 met5 --corners tt ss ff |
 
