@@ -72,8 +72,9 @@ PAD_SUPPLIES = tuple((port, LEVEL_NODES[gpiov2.SUPPLIES[port]])
 PAD = "sky130_fd_io__top_gpiov2"
 
 # First windows per corner, 1.45 times the latest settling of a dense copy into any load pin on
-# the CI sample with the extracted cells (the last slew threshold at the load pin, in the signoff
-# run of the held-out benches while this table was made), rounded up to 50 ps, so that every line
+# the CI sample with the extracted cells (the last slew threshold at the load pin, from the bench
+# tables and session logs of a signoff run of the CI sample on the working tree before 335432c,
+# whose bench held a driver's six sc_hd load pins in one session per layer and the pad's OUT in another), rounded up to 50 ps, so that every line
 # of the sample settles within three quarters of its first window. A line that needs more grows.
 DRIVERS = {
     "sky130_fd_sc_hd__buf_8": DriverCell("A", "X", window=(("tt", 0.75e-9), ("ss", 1.05e-9), ("ff", 0.65e-9))),

@@ -56,7 +56,7 @@ The bench is a signoff command (``ciwirefit time --driver``), one per driver, wh
    * - nowire
      - the load pin on the driver output
 
-The lines are stepped with ``alter``, since the topology does not change. Delay runs from the driver input to the load pin and slew is taken at the load pin, both with the thresholds of the corner's kit Liberty header. The side inputs of the load hold the pin under test sensitised, which the bench checks against the cell's Liberty function before it simulates. The gpiov2 pad takes part through its two reduced blocks (doc/gpiov2.rst): as a driver the input block, with a ramp from 0 to VDDIO on PAD, and as a load the blocks that OUT reaches. Each driver has a first window per corner, 1.45 times the latest settling of a dense copy into any load pin on the CI sample with the extracted cells (from 0.65 ns for buf_8 at ff to 5.95 ns for dlygate4sd3_1 at ss), and a line whose dense copy has not settled by three quarters of its window is run again with four times the window, at most twice more. With the windows made for the schematic cells, such second runs took 6.0 of the 25.8 ngspice core-minutes of a signoff run of the CI sample on the extracted cells (commit 5438ce3 with ``parasitics = "c"``). A dense copy that never crosses is an error. A model copy that has not crossed by the stop time is a miss whose error is at least the stop time less the dense arrival.
+The lines are stepped with ``alter``, since the topology does not change. Delay runs from the driver input to the load pin and slew is taken at the load pin, both with the thresholds of the corner's kit Liberty header. The side inputs of the load hold the pin under test sensitised, which the bench checks against the cell's Liberty function before it simulates. The gpiov2 pad takes part through its two reduced blocks (doc/gpiov2.rst): as a driver the input block, with a ramp from 0 to VDDIO on PAD, and as a load the blocks that OUT reaches. Each driver has a first window per corner, 1.45 times the latest settling of a dense copy into any load pin on the CI sample with the extracted cells, read from a signoff run of the CI sample on the working tree before 335432c, whose bench held a driver's six sc_hd load pins in one session per layer and the pad's OUT in another (from 0.65 ns for buf_8 at ff to 5.95 ns for dlygate4sd3_1 at ss), and a line whose dense copy has not settled by three quarters of its window is run again with four times the window, at most twice more. With the windows made for the schematic cells, such second runs took 6.0 of the 25.8 ngspice core-minutes of a signoff run of the CI sample on the extracted cells (commit 5438ce3 with ``parasitics = "c"``). A dense copy that never crosses is an error. A model copy that has not crossed by the stop time is a miss whose error is at least the stop time less the dense arrival.
 
 The gated figure of each layer and edge is the worst model error as a share of its bound, 5% or 2 ps, whichever is larger, so a row passes at 1.0 or less. Where the lumped and no-wire copies run, the bench prints beside it the lumped-capacitance error and the wire share (the dense delay less the no-wire delay, as a share of the dense delay). The same session also puts 1 mA into a DC copy of each net, so the model's DC resistance (2 Rs) and total capacitance (4 Cox and the two end corrections) are compared with the bare line's dense net on the CI-sample and minimum-width lines. Those two rows catch a series resistance that is half its true value, which the timing rows on lines up to 800 µm would not.
 
@@ -124,5 +124,5 @@ The gain over the old benches is the Python start-up and kit reading of six proc
 Bench time limits
 -----------------
 
-signoff/ciwirefit.toml includes the benches of the held-out set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: at ss, with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), the longest bench, the pad driver at ss, took 48.5 minutes of its 283, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6 of its 61; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
+signoff/ciwirefit.toml includes the benches of the held-out set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: in that same signoff run, at ss with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), the longest bench, the pad driver at ss, took 48.5 minutes of its 283, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6 of its 61; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
 

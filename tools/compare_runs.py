@@ -14,16 +14,16 @@ import csv
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ciwirefit.timing import short_name as short  # noqa: E402
+
 FIELDS = ("driver", "load", "pin", "line", "edge", "dense_delay_ps", "dense_slew_ps",
           "model_delay_of_bound", "model_slew_of_bound")
 
 
 class CompareError(RuntimeError):
     pass
-
-
-def short(name):
-    return name.removeprefix("sky130_fd_sc_hd__").removeprefix("sky130_fd_io__top_")
 
 
 def read(folder):

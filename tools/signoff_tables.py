@@ -25,7 +25,8 @@ BEGIN = "# BEGIN held-out {what}, written by tools/signoff_tables.py from the ta
 END = "# END held-out {what}"
 
 # Minutes of one run (one line, one load pin, one copy) at the slowest corner, ss, from the session
-# logs of a signoff run of the CI sample on the extracted cells with five benches running at once:
+# logs of a signoff run of the CI sample on the extracted cells (the working tree before 335432c, whose
+# bench held a driver's six sc_hd load pins in one session per layer and the pad's OUT in another) with five benches running at once:
 # 200 s for 48 runs behind the pad, 35.5 s for 48 behind buf_8, rounded up. The limit allows
 # LIMIT_FACTOR times the estimate of a set, and never less than LEAST_MINUTES.
 RUN_MINUTES = {timing.PAD: 0.07}
