@@ -1,9 +1,11 @@
 """Dense RC netlists of the open, the test structure and the bare line."""
 
 import json
+import math
 from pathlib import Path
 
 from . import kit
+from .geometry import MAX_SECTION_UM
 
 SECTIONS = 64
 CAPS_FILE = "caps.json"
@@ -44,17 +46,23 @@ def pad_elements(nodes, ports, coupling):
     return lines
 
 
-def section_elements(line, c_line):
+def sections(length):
+    """SECTIONS for every 800 um of the line or part of it, so a long line is as finely cut as a training line."""
+    return SECTIONS * max(1, math.ceil(length / MAX_SECTION_UM - 1e-9))
+
+
+def section_elements(line, c_line, count=None):
+    count = count or sections(line.length)
     resistor = kit.layer(line.layer).resistor
-    names = ["p1"] + [f"n{k}" for k in range(1, SECTIONS)] + ["p2"]
-    piece = line.length / SECTIONS
+    names = ["p1"] + [f"n{k}" for k in range(1, count)] + ["p2"]
+    piece = line.length / count
     lines = []
-    for k in range(1, SECTIONS + 1):
+    for k in range(1, count + 1):
         lines.append(f"R{k} {names[k - 1]} {names[k]} {resistor} w={number(line.width)} l={number(piece)}")
 
     # half a share at each end, so the ladder is symmetric
     for k, name in enumerate(names):
-        share = c_line / (2 * SECTIONS) if k in (0, SECTIONS) else c_line / SECTIONS
+        share = c_line / (2 * count) if k in (0, count) else c_line / count
         lines.append(f"C{k} {name} sub {number(share)}")
     return lines
 
@@ -112,20 +120,20 @@ def densify(line, open_extraction, test_extraction, bare_extraction, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pads = pad_elements(open_nodes, open_ports, open_coupling)
-    sections = section_elements(line, c_line)
+    ladder = section_elements(line, c_line)
     style = test_extraction.get("style")
     write_subckt(folder / "open.spice", "open", f"open pads of {line.name}, style {style}", pads)
-    write_subckt(folder / "test.spice", "test", f"test structure {line.name}, style {style}", pads + sections)
-    write_subckt(folder / "line.spice", "line", f"line {line.name} in {SECTIONS} sections, style {style}",
-                 sections)
-    write_subckt(folder / "bare.spice", "bare", f"bare line {line.name} in {SECTIONS} sections, style {style}",
+    write_subckt(folder / "test.spice", "test", f"test structure {line.name}, style {style}", pads + ladder)
+    count = sections(line.length)
+    write_subckt(folder / "line.spice", "line", f"line {line.name} in {count} sections, style {style}", ladder)
+    write_subckt(folder / "bare.spice", "bare", f"bare line {line.name} in {count} sections, style {style}",
                  section_elements(line, c_bare))
 
     caps = {
         "layer": line.layer,
         "length": line.length,
         "width": line.width,
-        "sections": SECTIONS,
+        "sections": count,
         "style": style,
         "C_test": c_test,
         "C_open": c_open,
@@ -135,6 +143,22 @@ def densify(line, open_extraction, test_extraction, bare_extraction, folder):
         "C_line": c_line,
         "C_bare": c_bare,
     }
+    (folder / CAPS_FILE).write_text(json.dumps(caps, indent=2) + "\n")
+    return caps
+
+
+def densify_bare(line, bare_extraction, style, folder, count=None):
+    """bare.spice and caps.json of a line that is timed only, from its bare extraction alone."""
+    c_bare = bare_capacitance(line, bare_extraction, style)
+    if not c_bare > 0:
+        raise DensifyError(f"{line.name}: the bare line's capacitance {c_bare:.6g} F is not positive")
+    count = count or sections(line.length)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_subckt(folder / "bare.spice", "bare", f"bare line {line.name} in {count} sections, style {style}",
+                 section_elements(line, c_bare, count))
+    caps = {"layer": line.layer, "length": line.length, "width": line.width, "sections": count, "style": style,
+            "C_bare": c_bare}
     (folder / CAPS_FILE).write_text(json.dumps(caps, indent=2) + "\n")
     return caps
 

@@ -13,7 +13,10 @@ HELDOUT_EXTRA_WIDTHS = {"met4": (0.5,)}
 CI_LENGTHS = (150.0, 700.0)
 CI_WIDTHS = {"met4": (0.5, 15.0), "met5": (2.0, 15.0)}
 LONG_WIDTHS = {"met4": (0.5, 3.0), "met5": (3.0, 10.0)}
-LONG_LENGTHS = (803.0, 1000.0, 1600.0, 2400.0)
+LONG_LENGTHS = (803.0, 1000.0, 1600.0, 2400.0, 4000.0)
+# The narrow met4 lines are where the series resistance shows, so CI times three of their lengths. The met5
+# line is the one on which a first probe found the largest chained-model error.
+LONG_CI = {"met4": ((1600.0, 0.5), (2400.0, 0.5), (4000.0, 0.5)), "met5": ((2400.0, 10.0),)}
 MAX_SECTION_UM = 800.0
 
 
@@ -55,6 +58,14 @@ def ci_sample(layer):
 
 def long_lines(layer):
     return [Line(layer, length, width) for length in LONG_LENGTHS for width in LONG_WIDTHS[layer]]
+
+
+def long_set(layer, which):
+    if which == "ci":
+        return [Line(layer, length, width) for length, width in LONG_CI[layer]]
+    if which == "all":
+        return long_lines(layer)
+    raise ValueError(f"long set must be 'ci' or 'all', not {which!r}")
 
 
 def heldout_set(layer, which):

@@ -21,6 +21,7 @@ class PipelineError(RuntimeError):
 # selection
 
 def selection(layers, corners, heldout="ci"):
+    """Per corner and layer: the training lines, the held-out lines and the long lines of the chosen set."""
     plan = []
     for corner in corners:
         kit.corner(corner)
@@ -28,7 +29,8 @@ def selection(layers, corners, heldout="ci"):
             geometry.check_disjoint(layer)
             training = geometry.training(layer)
             held = geometry.heldout_set(layer, heldout) if heldout != "none" else []
-            plan.append((corner, layer, training, held))
+            long = geometry.long_set(layer, heldout) if heldout != "none" else []
+            plan.append((corner, layer, training, held, long))
     return plan
 
 
@@ -56,6 +58,12 @@ def draw_job(corner, line, structure):
 def extract_job(corner, line, structure):
     folder = structure_dir(corner, line, structure)
     extract.extract(folder / f"{structure}.gds", structure, kit.corner(corner), folder / "extract")
+
+
+def densify_long_job(corner, line):
+    folder = runs.line_dir(corner, line)
+    bare_extraction = extract.read_extraction(folder / "extract" / "bare.json")
+    return densify.densify_bare(line, bare_extraction, kit.magic_style(kit.corner(corner)), folder)
 
 
 def densify_job(corner, line):
@@ -114,16 +122,20 @@ def run(stages, layers, corners, heldout="ci", install=False, count=None, comman
             raise PipelineError(f"unknown stage {stage!r}; stages are {', '.join(STAGES)}")
         started = time.monotonic()
         work = []
-        for corner, layer, training, held in plan:
+        for corner, layer, training, held, long in plan:
             lines = training + ([] if stage in TRAINING_ONLY else held)
+            # the long lines are timed only, so they need the bare line alone
             if stage in ("draw", "extract"):
                 function = draw_job if stage == "draw" else extract_job
                 work += [jobs.Job(f"{stage} {corner} {line.open_name}", function, (corner, line, "open"))
                          for line in opens(lines)]
                 work += [jobs.Job(f"{stage} {corner} {line.name} {structure}", function, (corner, line, structure))
                          for line in lines for structure in STRUCTURES]
+                work += [jobs.Job(f"{stage} {corner} {line.name} bare", function, (corner, line, "bare"))
+                         for line in long]
             elif stage == "densify":
                 work += [jobs.Job(f"densify {corner} {line.name}", densify_job, (corner, line)) for line in lines]
+                work += [jobs.Job(f"densify {corner} {line.name}", densify_long_job, (corner, line)) for line in long]
             elif stage == "measure":
                 work += [jobs.Job(f"measure {corner} {line.name}", measure_job, (corner, line)) for line in lines]
             elif stage == "deembed":

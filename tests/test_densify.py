@@ -210,3 +210,47 @@ def test_read_caps_without_bare_fails(tmp_path):
     (tmp_path / densify.CAPS_FILE).write_text(json.dumps(caps))
     with pytest.raises(densify.DensifyError, match="C_bare 'lots' is not positive"):
         densify.read_caps(tmp_path)
+
+
+# long lines
+
+@pytest.mark.parametrize("length, count", [(100.0, 64), (800.0, 64), (800.5, 128), (803.0, 128), (1600.0, 128),
+                                           (1600.5, 192), (2400.0, 192), (4000.0, 320)])
+def test_sections_follow_the_length(length, count):
+    assert densify.sections(length) == count
+    assert length / count <= 800.0 / 64
+
+
+def test_a_long_line_has_its_bare_net_alone(tmp_path):
+    line = Line("met5", 2400.0, 10.0)
+    total = (6.32 * 2400 * 10 + 38.85 * (2 * 2400 + 2 * 10)) * 1e-18
+    caps = densify.densify_bare(line, bare(total), "ngspice()", tmp_path)
+    assert caps["sections"] == 192 and caps["C_bare"] == total
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bare.spice", "caps.json"]
+    header, net = elements(tmp_path / "bare.spice")
+    assert header == [".subckt", "bare", "p1", "p2", "sub"]
+    resistors = {name: fields for name, fields in net.items() if name.startswith("R")}
+    assert len(resistors) == 192 and resistors["R192"] == ["n191", "p2", "sky130_fd_pr__res_generic_m5", "w=10",
+                                                           "l=12.5"]
+    shares = capacitors(net)
+    assert len(shares) == 193 and sum(shares.values()) == pytest.approx(total, rel=1e-9)
+    assert shares["C0"] == pytest.approx(total / 384, rel=1e-9)
+
+    # twice the sections where asked
+    densify.densify_bare(line, bare(total), "ngspice()", tmp_path / "double", 384)
+    _, net = elements(tmp_path / "double" / "bare.spice")
+    assert len([name for name in net if name.startswith("R")]) == 384
+
+
+@pytest.mark.parametrize("extraction, message", [
+    (bare(style="ngspice(hrhc)"), "style"),
+    ({"nodes": {"p1": 1e-13, "p2": 1e-13}, "ports": {"p1": "p1", "p2": "p2"}, "coupling": {}, "style": "ngspice()"},
+     "not one node"),
+    ({"nodes": {}, "style": "ngspice()"}, "no nodes or ports"),
+    ({"nodes": {"p1": -1e-13}, "ports": {"p1": "p1", "p2": "p1"}, "coupling": {}, "style": "ngspice()"},
+     "not positive"),
+])
+def test_a_garbled_long_line_extraction_fails(tmp_path, extraction, message):
+    with pytest.raises(densify.DensifyError, match=message):
+        densify.densify_bare(Line("met4", 4000.0, 0.5), extraction, "ngspice()", tmp_path)
+    assert not (tmp_path / "bare.spice").exists()

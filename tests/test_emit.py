@@ -380,3 +380,27 @@ def test_empty_training_box_from_the_command_line(tmp_path):
                              "--width", "2"], capture_output=True, text=True, cwd=copy,
                             env=dict(os.environ, PYTHONPATH=str(copy)))
     assert "training_box length_um must be two increasing positive numbers" in one_line_error(result)
+
+
+def test_long_lines_never_reach_fit_or_scale(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    seen, drawn, extracted, densified = [], [], [], []
+    monkeypatch.setattr(pipeline, "fit_layer", lambda corner, layer, lines: seen.extend(lines))
+    monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: seen.extend(lines))
+    monkeypatch.setattr(pipeline, "deembed_job", lambda corner, line: seen.append(line))
+    monkeypatch.setattr(pipeline, "measure_job", lambda corner, line: seen.append(line))
+    monkeypatch.setattr(pipeline, "draw_job", lambda corner, line, structure: drawn.append((line, structure)))
+    monkeypatch.setattr(pipeline, "extract_job", lambda corner, line, structure: extracted.append((line, structure)))
+    monkeypatch.setattr(pipeline, "densify_job", lambda corner, line: densified.append((line, "whole")))
+    monkeypatch.setattr(pipeline, "densify_long_job", lambda corner, line: densified.append((line, "bare")))
+    pipeline.run(list(pipeline.STAGES), ["met4", "met5"], ["tt"], heldout="all", count=1)
+    long = set(geometry.long_set("met4", "all") + geometry.long_set("met5", "all"))
+    assert seen and not long & set(seen)
+
+    # the bare line alone is drawn, extracted and densified, once, and no open of a long length
+    for done in (drawn, extracted):
+        assert sorted(pair for pair in done if pair[0] in long) == sorted((line, "bare") for line in long)
+        assert not [line for line, structure in done if structure == "open" and line.length > 800]
+    assert sorted(pair for pair in densified if pair[0] in long) == sorted((line, "bare") for line in long)
+    with pytest.raises(fit.FitError):
+        fit.check_training([geometry.long_set("met4", "ci")[0]])

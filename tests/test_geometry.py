@@ -56,3 +56,19 @@ def test_line_names():
     assert Line("met4", 150, 0.5).name == "met4_l150_w0p5"
     assert Line("met5", 800, 20).name == "met5_l800_w20"
     assert Line("met4", 150, 0.5).open_name == "met4_l150_open"
+
+
+# long lines
+
+def test_long_set():
+    for layer, widths in (("met4", (0.5, 3.0)), ("met5", (3.0, 10.0))):
+        lines = geometry.long_set(layer, "all")
+        assert {(line.length, line.width) for line in lines} == {
+            (length, width) for length in (803.0, 1000.0, 1600.0, 2400.0, 4000.0) for width in widths}
+        assert all(line.length > geometry.MAX_SECTION_UM for line in lines)
+        assert set(geometry.long_set(layer, "ci")) <= set(lines)
+    assert [(line.length, line.width) for line in geometry.long_set("met4", "ci")] == [
+        (1600.0, 0.5), (2400.0, 0.5), (4000.0, 0.5)]
+    assert [(line.length, line.width) for line in geometry.long_set("met5", "ci")] == [(2400.0, 10.0)]
+    with pytest.raises(ValueError, match="nope"):
+        geometry.long_set("met5", "nope")
