@@ -55,6 +55,7 @@ def parser():
     command.add_argument("--layers", nargs="+", default=["met5"])
     command.add_argument("--heldout", default="ci", choices=["ci", "all"])
     command.add_argument("--dc", action="store_true", help="also compare DC resistance and total capacitance")
+    command.add_argument("--long", action="store_true", help="time the long lines, whose models are chains")
     command.add_argument("--corner")
     command.add_argument("--header")
     command.add_argument("--netlist")
@@ -84,7 +85,8 @@ def main(argv=None):
             from . import timing
             setup = timing.setup_from_environment(arguments.corner, arguments.header, arguments.netlist,
                                                   arguments.workdir)
-            _, _, text = timing.bench(arguments.driver, arguments.layers, arguments.heldout, setup, dc=arguments.dc)
+            _, _, text = timing.bench(arguments.driver, arguments.layers, arguments.heldout, setup, dc=arguments.dc,
+                                      kind="long" if arguments.long else "heldout")
             print(text)
             return 0
         if command == "pending":

@@ -1,16 +1,19 @@
-"""Held-out timing bench: driver, wire and load at transistor level, in up to four copies.
+"""Held-out and long-line timing benches: driver, wire and load at transistor level, in up to four copies.
 
-One bench per driver and corner times every load pin. A session (one ngspice run) can hold
-the paths to several load pins, each in up to four copies (dense net of the bare line, two-Pi
-model, lumped capacitance, no wire), behind one input ramp, and steps through the lines with
-alter. The bench gives each load pin and layer a session of its own, because one session
-holding every load pin ran longer than the sessions apart (doc/flow.rst, Sessions). The
-layers need a session each anyway: their dense nets use different kit resistor models, which
-alter cannot change.
+One bench per driver and corner times every load pin (on the long lines' CI sample, two). A
+session (one ngspice run) can hold the paths to several load pins, each in up to four copies
+(dense net of the bare line, two-Pi model, lumped capacitance, no wire), behind one input ramp,
+and steps through the lines with alter. The bench gives each load pin and layer a session of
+its own, because one session holding every load pin ran longer than the sessions apart
+(doc/flow.rst, Sessions). The layers need a session each anyway: their dense nets use
+different kit resistor models, which alter cannot change, and so do long lines of different
+piece counts, whose nets differ in size.
 The reference is bare.spice, the line drawn alone with both its ends, as a designer's wire
 between two cells is extracted. The CI sample runs the dense and model copies only. Delay
 runs from the driver input to the load pin, slew is taken at the load pin, both with the
 thresholds of the corner's kit Liberty header. Every figure is printed per load pin.
+A long line's model is a chain of two-Pi pieces, whose elements alter reaches through the
+piece instances.
 """
 
 import csv
@@ -54,6 +57,7 @@ class DriverCell:
     supplies: tuple = tuple(SUPPLIES.items())
     open: tuple = ()
     window: tuple = ()
+    long_window: tuple = ()
     max_step: float = None
 
 
@@ -76,16 +80,22 @@ PAD = "sky130_fd_io__top_gpiov2"
 # tables and session logs of a signoff run of the CI sample on the working tree before 335432c,
 # whose bench held a driver's six sc_hd load pins in one session per layer and the pad's OUT in another), rounded up to 50 ps, so that every line
 # of the sample settles within three quarters of its first window. A line that needs more grows.
+# The long windows follow the same rule over the whole long set and every load pin (Flow, section Long
+# lines), so every long line settles in its first window.
 DRIVERS = {
-    "sky130_fd_sc_hd__buf_8": DriverCell("A", "X", window=(("tt", 0.75e-9), ("ss", 1.05e-9), ("ff", 0.65e-9))),
-    "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X", window=(("tt", 1.15e-9), ("ss", 1.75e-9), ("ff", 0.95e-9))),
+    "sky130_fd_sc_hd__buf_8": DriverCell("A", "X", window=(("tt", 0.75e-9), ("ss", 1.05e-9), ("ff", 0.65e-9)),
+                                         long_window=(("tt", 1.75e-9), ("ss", 2.7e-9), ("ff", 1.45e-9))),
+    "sky130_fd_sc_hd__clkbuf_4": DriverCell("A", "X", window=(("tt", 1.15e-9), ("ss", 1.75e-9), ("ff", 0.95e-9)),
+                                            long_window=(("tt", 3.2e-9), ("ss", 5.05e-9), ("ff", 2.6e-9))),
     # its slews at the load are 54 ps and up on the CI sample, so 5 ps steps sample them as 2 ps do buf_8's
     "sky130_fd_sc_hd__dlygate4sd3_1": DriverCell("A", "X", window=(("tt", 4.05e-9), ("ss", 5.95e-9), ("ff", 3.15e-9)),
+                                                 long_window=(("tt", 12.2e-9), ("ss", 19.0e-9), ("ff", 9.65e-9)),
                                                  max_step=5e-12),
     # The pad runs at 5 ps steps to fit the CI time. On met5 150 x 15 um at ff (a 27 ps slew at the load)
     # they read the slew 0.9% and the delay 0.05% above 1 ps steps, and the model's error not at all.
     PAD: DriverCell("PAD", "IN", subckt="gpiov2_in_block", swing="vddio", supplies=PAD_SUPPLIES,
-                    window=(("tt", 1.8e-9), ("ss", 2.5e-9), ("ff", 1.25e-9)), max_step=5e-12),
+                    window=(("tt", 1.8e-9), ("ss", 2.5e-9), ("ff", 1.25e-9)),
+                    long_window=(("tt", 2.4e-9), ("ss", 3.35e-9), ("ff", 1.65e-9)), max_step=5e-12),
 }
 
 # side inputs that sensitise each load pin (the pin under test passes to the output)
@@ -99,6 +109,9 @@ LOADS = {
     # the pad's mode is proved on the whole pad by gpiov2.check_mode, not by a Liberty function
     (PAD, "OUT"): LoadPin((), subckt="gpiov2_out_block", supplies=PAD_SUPPLIES, liberty=False),
 }
+
+# the long lines' CI sample times one pin of each sc_hd load cell
+LONG_CI_PINS = (("sky130_fd_sc_hd__mux2_1", "A0"), ("sky130_fd_sc_hd__a21oi_2", "A1"))
 
 
 class TimingError(RuntimeError):
@@ -201,24 +214,56 @@ def rename_subckt(text, name):
 
 
 def model_elements(text):
-    """Element names and values of a two-Pi subcircuit, for alter."""
-    found = []
+    """Element names and values of a two-Pi subcircuit, for alter.
+
+    The first subcircuit is the model. In a chain it holds one instance per piece, and each piece's
+    elements are named through their instance (x2.rs1), as alter reaches them.
+    """
+    bodies, order, current = {}, [], None
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0].startswith((".", "*")):
+        if not words or words[0].startswith("*"):
             continue
-        kind = words[0][0].lower()
-        if kind not in "rcl" or len(words) != 4:
+        head = words[0].lower()
+        if head == ".subckt" and len(words) >= 2 and current is None:
+            current = words[1].lower()
+            bodies[current] = []
+            order.append(current)
+        elif head == ".ends" and current is not None:
+            current = None
+        elif current is None or head.startswith("."):
             raise TimingError(f"two-Pi model: unexpected line: {line}")
-        quantity = {"r": "resistance", "c": "capacitance", "l": "inductance"}[kind]
-        found.append((kind, words[0].lower(), quantity, float(words[3])))
-    return found
+        else:
+            bodies[current].append(line)
+    if not order or current is not None:
+        raise TimingError("two-Pi model: no complete subcircuit")
+
+    def flatten(name, prefix):
+        found = []
+        for line in bodies[name]:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind == "x" and not prefix and len(words) == 5 and words[4].lower() in order[1:]:
+                found += flatten(words[4].lower(), f"{words[0].lower()}.")
+                continue
+            if kind not in "rcl" or len(words) != 4:
+                raise TimingError(f"two-Pi model: unexpected line: {line}")
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise TimingError(f"two-Pi model: cannot read the value: {line}") from None
+            quantity = {"r": "resistance", "c": "capacitance", "l": "inductance"}[kind]
+            found.append((kind, prefix + words[0].lower(), quantity, value))
+        return found
+
+    return flatten(order[0], "")
 
 
 def model_capacitance(model_text):
-    """The model's total capacitance at DC: every Cox (Csub is in series behind it) and the end correction."""
+    """The model's total capacitance at DC: every Cox (Csub is in series behind it), the end correction and,
+    in a chain, the capacitor at each joint."""
     return sum(value for kind, name, _, value in model_elements(model_text)
-               if kind == "c" and name.startswith(("cox", "cend")))
+               if kind == "c" and name.rpartition(".")[2].startswith(("cox", "cend", "cjoint")))
 
 
 def lumped_capacitance(body):
@@ -245,8 +290,11 @@ def short_name(cell):
     return cell.removeprefix("sky130_fd_sc_hd__").removeprefix("sky130_fd_io__top_")
 
 
-def bench_name(driver):
-    return f"heldout_{short_name(driver)}"
+KINDS = {"heldout": "held-out", "long": "long-line"}
+
+
+def bench_name(driver, kind="heldout"):
+    return f"{kind}_{short_name(driver)}"
 
 
 def pin_name(load, pin):
@@ -256,14 +304,19 @@ def pin_name(load, pin):
 
 @dataclass
 class Bench:
-    """One driver with every load pin it times, and the copies each path is built in."""
+    """One driver with every load pin it times, the copies each path is built in, and its line set."""
     driver: str
     pins: tuple = tuple(LOADS)
     copies: tuple = COPIES
+    kind: str = "heldout"
 
     @property
     def name(self):
-        return bench_name(self.driver)
+        return bench_name(self.driver, self.kind)
+
+    def first_window(self, corner):
+        driver = DRIVERS[self.driver]
+        return dict(driver.long_window if self.kind == "long" else driver.window).get(corner.process, WINDOW_S)
 
     @property
     def deck_name(self):
@@ -422,7 +475,8 @@ def build_deck(bench, setup, lines, windows, dc_lines=()):
                         name = tag(index, edge, number, copy, "arrive" if what == "input" else what)
                         steps.append(f"meas tran {name} when {node}={level[what]:.6g} {edge}=1")
     text = string.Template(DECK.read_text()).substitute(
-        driver=bench.driver, pins=", ".join(f"{load} {pin}" for load, pin in bench.pins), corner=setup.corner.name,
+        kind=KINDS[bench.kind], driver=bench.driver, pins=", ".join(f"{load} {pin}" for load, pin in bench.pins),
+        corner=setup.corner.name,
         header=Path(setup.header).resolve(), cells=Path(setup.netlist).resolve(), subcircuits="\n".join(subcircuits),
         vdd=f"{setup.vdd:g}", vddio=f"{setup.corner.vddio:g}", instances="\n".join(instances),
         steps="\n".join(steps))
@@ -522,7 +576,7 @@ def collect_pin(index, line, number, pin, setup, window, measured, copies):
 
 def run(bench, setup, lines, dc_lines=()):
     """Simulate every line, growing a line's window until the dense copies of every load pin settle well inside it."""
-    windows = [dict(DRIVERS[bench.driver].window).get(setup.corner.process, WINDOW_S)] * len(lines)
+    windows = [bench.first_window(setup.corner)] * len(lines)
     setup.workdir.mkdir(parents=True, exist_ok=True)
     remaining = list(range(len(lines)))
     done = {}
@@ -707,12 +761,16 @@ def setup_from_environment(corner_name=None, header=None, netlist=None, workdir=
     return Setup(corner, header, netlist, workdir, thresholds, vdd)
 
 
-def line_inputs(setup, layers, which):
+def line_inputs(setup, layers, which, kind="heldout"):
     lines = []
     withdrawn = emit.withdrawn()
     for layer in layers:
-        chosen = ([line for line in geometry.training(layer) if line.width == kit.min_width_um(layer)]
-                  if which == "minimum" else geometry.heldout_set(layer, which))
+        if which == "minimum":
+            chosen = [line for line in geometry.training(layer) if line.width == kit.min_width_um(layer)]
+        elif kind == "long":
+            chosen = geometry.long_set(layer, which)
+        else:
+            chosen = geometry.heldout_set(layer, which)
         for line in chosen:
             folder = runs.line_dir(setup.corner.name, line)
             model_text = emit.model_text(line.layer, line.length, line.width, setup.corner.name, name="model_net",
@@ -733,15 +791,33 @@ def copies_for(which):
     return COPIES if which == "all" else GATED_COPIES
 
 
-def bench(driver, layers, which, setup, dc=False):
-    """Time every load pin of one driver at one corner; figures are printed per pin, prefixed by pin_name."""
-    timed = Bench(driver, tuple(LOADS), copies_for(which))
+def pins_for(kind, which):
+    """The load pins a bench times: the long lines' CI sample times two, every other set all of them."""
+    return LONG_CI_PINS if kind == "long" and which == "ci" else tuple(LOADS)
+
+
+def drivers_for(kind, which):
+    """The drivers that get a bench: the long lines' CI sample leaves out the pad."""
+    return tuple(driver for driver in DRIVERS if not (kind == "long" and which == "ci" and driver == PAD))
+
+
+def bench(driver, layers, which, setup, dc=False, kind="heldout"):
+    """Time the load pins of one driver at one corner; figures are printed per pin, prefixed by pin_name.
+
+    The held-out DC rows also cover the minimum-width training lines; the long ones cover their own set.
+    """
+    if kind not in KINDS:
+        raise TimingError(f"no line set {kind!r}; the sets are {', '.join(KINDS)}")
+    timed = Bench(driver, pins_for(kind, which), copies_for(which), kind)
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
-    lines = line_inputs(setup, layers, which)
-    dc_lines = lines + line_inputs(setup, layers, "minimum") if dc else []
+    lines = line_inputs(setup, layers, which, kind)
+    dc_lines = []
+    if dc:
+        dc_lines = lines + (line_inputs(setup, layers, "minimum") if kind == "heldout" else [])
 
-    # one session per two-Pi topology and dense resistor model (so one per layer) and per load pin
+    # one session per two-Pi topology and dense net shape (so one per layer, and per piece count of the
+    # long lines) and per load pin
     results, dc_rows = [], []
     groups = {}
     for line in lines:
@@ -750,7 +826,7 @@ def bench(driver, layers, which, setup, dc=False):
         shape = topology(group[0])
         group_dc = [line for line in dc_lines if topology(line) == shape]
         for key in timed.pins:
-            part = Bench(driver, (key,), timed.copies)
+            part = Bench(driver, (key,), timed.copies, kind)
             session = Setup(setup.corner, setup.header, setup.netlist, setup.workdir / f"group{number}",
                             setup.thresholds, setup.vdd)
             found, found_dc = run(part, session, group, group_dc)

@@ -1,4 +1,4 @@
-* ciwirefit held-out timing: $driver at $corner into $pins
+* ciwirefit $kind timing: $driver at $corner into $pins
 * Every load pin's path, in up to four copies, shares one input ramp: dense net, two-Pi model,
 * lumped C and no wire.
 * The lines are stepped with alter, so this deck writes no raw file.

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -32,7 +33,7 @@ def test_bench_time_limits_follow_the_size_of_the_line_set():
 def test_each_set_has_one_bench_per_driver_with_every_load():
     for which in tables.SETS:
         text = "\n".join(tables.benches(which))
-        assert text.count("[[bench]]") == len(timing.DRIVERS)
+        assert text.count("[[bench]]") == len(timing.DRIVERS) + len(timing.drivers_for("long", which))
         assert f"--heldout {which}" in text and "$heldout" not in text
         for driver in timing.DRIVERS:
             assert f'name = "{timing.bench_name(driver)}"' in text
@@ -66,3 +67,58 @@ def test_missing_marker_lines_fail(tmp_path):
     path.write_text("kind = \"models\"\n")
     with pytest.raises(SystemExit, match="marker lines"):
         tables.splice(path, "rows", [])
+
+
+# long lines
+
+def set_file(which):
+    return tomllib.loads("\n".join(tables.benches(which)))
+
+
+def test_long_bench_limits_follow_the_size_of_the_long_set():
+    assert tables.long_size("ci") == 4 and tables.long_size("all") == 20
+    for driver in timing.DRIVERS:
+        for which in tables.SETS:
+            runs = tables.long_size(which) * len(timing.pins_for("long", which)) * len(timing.copies_for(which))
+            estimate = runs * tables.LONG_RUN_MINUTES.get(driver, tables.LONG_RUN_MINUTES_CELL)
+            assert tables.minutes(driver, which, "long") == max(tables.LEAST_MINUTES,
+                                                                math.ceil(tables.LIMIT_FACTOR * estimate))
+    # the whole set runs 35 times the work of the CI sample: 20 lines, 7 load pins and 4 copies against 4, 2 and 2
+    cell = "sky130_fd_sc_hd__buf_8"
+    assert tables.minutes(cell, "all", "long") >= 35 * tables.minutes(cell, "ci", "long") - 35
+    assert tables.minutes(timing.PAD, "all", "long") > tables.minutes(cell, "all", "long")
+
+
+def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
+    data = set_file("ci")
+    long = {bench["name"]: bench for bench in data["bench"] if bench["name"].startswith("long_")}
+    assert sorted(long) == ["long_buf_8", "long_clkbuf_4", "long_dlygate4sd3_1"]
+    for name, bench in long.items():
+        assert "--heldout ci --long" in bench["command"]
+        assert ("--dc" in bench["command"]) == (name == "long_buf_8")
+        assert bench["cell"][1:] == ["sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]
+    rows = {row["name"]: row for row in data["spec"]}
+    assert len(rows) == 3 * 2 * 4 + 4
+    for driver in timing.drivers_for("long", "ci"):
+        for load, pin in timing.LONG_CI_PINS:
+            for what in ("delay", "slew"):
+                for edge in timing.EDGES:
+                    row = rows[f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_{what}_{edge}"]
+                    assert row["figure"] == (f"long_{timing.short_name(driver)}.{timing.pin_name(load, pin)}_"
+                                             f"{what}_{edge}_of_bound")
+                    assert row["max"] == 1.0
+    for layer in tables.LAYERS:
+        for what in ("resistance", "capacitance"):
+            assert rows[f"long_dc_{layer}_{what}"]["figure"] == f"long_buf_8.{layer}_dc_{what}_err_abs_pct"
+            assert rows[f"long_dc_{layer}_{what}"]["max"] == 5
+
+
+def test_the_whole_long_set_times_every_driver_and_load_pin():
+    data = set_file("all")
+    long = [bench for bench in data["bench"] if bench["name"].startswith("long_")]
+    assert [bench["name"] for bench in long] == [timing.bench_name(driver, "long") for driver in timing.DRIVERS]
+    assert long[-1]["cell"] == ["sky130_fd_io__top_gpiov2", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]
+    names = {row["name"] for row in data["spec"]}
+    assert len(names) == len(timing.DRIVERS) * len(timing.LOADS) * 4 + 4
+    for driver, load, pin in tables.pairs():
+        assert f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_slew_fall" in names

@@ -2,12 +2,13 @@ import math
 import os
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ciwirefit import geometry, kit, timing, twopi
+from ciwirefit import densify, draw, emit, extract, geometry, kit, timing, twopi
 
 CASES = Path(__file__).parent / "cases" / "timing"
 LINE = CASES / "met5_l700_w2_line.spice"
@@ -450,7 +451,7 @@ def test_the_bench_runs_one_session_per_layer_and_load_pin(setup, tmp_path, monk
     met4 = {"line": geometry.Line("met4", 700, 0.5), "dense": CASES / "met4_l700_w0p5_line.spice",
             "model_text": hand_model("model_net"), "withdrawn": False}
     met5 = dict(bench_lines()[0], withdrawn=False)
-    monkeypatch.setattr(timing, "line_inputs", lambda setup, layers, which: [met5, met4])
+    monkeypatch.setattr(timing, "line_inputs", lambda setup, layers, which, kind="heldout": [met5, met4])
     calls = []
 
     def fake_run(bench, session, group, group_dc):
@@ -476,3 +477,173 @@ def test_the_bench_runs_one_session_per_layer_and_load_pin(setup, tmp_path, monk
     for load, pin in timing.LOADS:
         assert f"{timing.pin_name(load, pin)}_delay_rise_of_bound" in summary
     assert (tmp_path / "heldout_buf_8.csv").is_file()
+
+
+# long lines: chained models, their own dense nets and longer windows
+
+def test_a_chain_is_read_through_its_pieces():
+    text = emit.model_text("met5", 2400.0, 10.0, "tt", name="model_net")
+    count, _, values, end, _ = emit.elements("met5", 2400.0, 10.0, "tt")
+    found = {name: (kind, value) for kind, name, _, value in timing.model_elements(text)}
+    assert count == 3
+    assert found["x3.rs2"] == ("r", pytest.approx(values["Rs"], rel=1e-8))
+    assert found["cjoint2"] == ("c", pytest.approx(end, rel=1e-8))
+    assert not [name for name in found if name.startswith("x4.")]
+    assert timing.model_capacitance(text) == pytest.approx(emit.total_capacitance("met5", 2400.0, 10.0, "tt"),
+                                                           rel=1e-8)
+    steps = timing.alter_lines("xwire_p0", None, text)
+    assert f"alter @r.xwire_p0_model.x3.rs2[resistance] = {values['Rs']:.9e}" in steps
+    assert f"alter @c.xwire_p0_model.cjoint1[capacitance] = {end:.9e}" in steps
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".subckt model_net_piece", ".subckt other_piece"),
+    lambda text: text.rstrip("\n").rsplit("\n", 1)[0] + "\n",
+    lambda text: text.replace("Cjoint1 c1 sub ", "Cjoint1 c1 sub x"),
+    lambda text: text.replace("Cjoint1 c1 sub", ".param a=1\nCjoint1 c1 sub"),
+    lambda text: "Rstray p1 p2 1\n" + text,
+])
+def test_a_garbled_chain_fails(change):
+    text = emit.model_text("met4", 1600.0, 0.5, "tt", name="model_net")
+    timing.model_elements(text)
+    with pytest.raises(timing.TimingError, match="two-Pi model"):
+        timing.model_elements(change(text))
+
+
+def test_the_long_ci_sample_times_two_pins_behind_the_sc_hd_drivers():
+    assert timing.pins_for("long", "ci") == timing.LONG_CI_PINS == (("sky130_fd_sc_hd__mux2_1", "A0"),
+                                                                     ("sky130_fd_sc_hd__a21oi_2", "A1"))
+    assert timing.pins_for("long", "all") == timing.pins_for("heldout", "ci") == tuple(timing.LOADS)
+    assert timing.drivers_for("long", "ci") == tuple(driver for driver in timing.DRIVERS if driver != timing.PAD)
+    assert timing.drivers_for("long", "all") == timing.drivers_for("heldout", "ci") == tuple(timing.DRIVERS)
+    assert timing.Bench(DRIVER, kind="long").name == "long_buf_8"
+
+
+def test_every_driver_has_a_longer_long_window_at_every_corner():
+    for name, driver in timing.DRIVERS.items():
+        long, short = dict(driver.long_window), dict(driver.window)
+        assert set(long) == set(short) == set(kit.load_corners()), name
+        for corner in long:
+            assert long[corner] > short[corner], (name, corner)
+            assert timing.Bench(name, kind="long").first_window(kit.corner(corner)) == long[corner]
+            assert timing.Bench(name).first_window(kit.corner(corner)) == short[corner]
+
+
+@pytest.mark.parametrize("share, grows", [(0.7499, False), (0.7501, True)])
+def test_a_window_grows_just_past_three_quarters_settled(setup, tmp_path, monkeypatch, share, grows):
+    bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES, "long")
+    first = bench.first_window(setup.corner)
+
+    # every threshold is crossed at the same time, a share of the first window
+    def session(deck, log, limit):
+        names = re.findall(r"^meas tran (\S+) when", Path(deck).read_text(), re.M)
+        return "\n".join(f"{name} = {share * first:.12g}" for name in names)
+
+    monkeypatch.setattr(timing, "run_ngspice", session)
+    results, _ = timing.run(bench, replace(setup, workdir=tmp_path), bench_lines())
+    assert [result.stop for result in results] == pytest.approx([first * (4 if grows else 1)] * 2)
+    assert len(list(tmp_path.glob("*.sp"))) == (2 if grows else 1)
+
+
+def test_the_long_bench_times_its_pins_and_compares_its_own_lines_at_dc(setup, tmp_path, monkeypatch):
+    chosen = []
+
+    def inputs(setup, layers, which, kind="heldout"):
+        chosen.append((which, kind))
+        return [dict(bench_lines()[0], withdrawn=False)]
+
+    calls = []
+
+    def fake_run(bench, session, group, group_dc):
+        calls.append((bench.name, bench.pins, bench.kind, len(group_dc)))
+        results = []
+        for result in fake_results([101e-12]):
+            result.pin = bench.pins[0]
+            results.append(result)
+        return results, [{"layer": "met5", "line": line["line"].name, "dense_ohm": 1.0, "model_ohm": 1.0,
+                          "resistance_err_pct": 0.0, "dense_ff": 1.0, "model_ff": 1.0, "capacitance_err_pct": 0.0}
+                         for line in group_dc]
+
+    monkeypatch.setattr(timing, "line_inputs", inputs)
+    monkeypatch.setattr(timing, "run", fake_run)
+    rows, summary, text = timing.bench(DRIVER, ["met5"], "ci", replace(setup, workdir=tmp_path), dc=True, kind="long")
+    # no minimum-width training line joins the long DC rows
+    assert chosen == [("ci", "long")]
+    assert calls == [("long_buf_8", (pin,), "long", 1 if pin == timing.LONG_CI_PINS[0] else 0)
+                     for pin in timing.LONG_CI_PINS]
+    assert sorted(name for name in summary if name.endswith("_of_bound") and "met5" not in name) == sorted(
+        f"{timing.pin_name(load, pin)}_{what}_{edge}_of_bound" for load, pin in timing.LONG_CI_PINS
+        for what in ("delay", "slew") for edge in timing.EDGES)
+    assert "met5_dc_resistance_err_abs_pct" in summary
+    assert (tmp_path / "long_buf_8.csv").is_file() and (tmp_path / "long_buf_8.dc.txt").is_file()
+    with pytest.raises(timing.TimingError, match="no line set"):
+        timing.bench(DRIVER, ["met5"], "ci", replace(setup, workdir=tmp_path), kind="longer")
+
+
+# The longest lines, drawn alone and extracted by Magic at tt as the build does. The benches below run
+# buf_8 into mux2_1 A0 from the kit's schematic cell netlist (libs.ref/sky130_fd_sc_hd/spice, the setup
+# fixture), not the extracted cells of the signoff benches; buf_8 gives the sharpest edge of the drivers.
+LONGEST = max(geometry.LONG_LENGTHS)
+
+
+@pytest.fixture(scope="module")
+def longest(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("long")
+    corner = kit.corner("tt")
+    found = {}
+    for layer, widths in sorted(geometry.LONG_WIDTHS.items()):
+        for width in widths:
+            line = geometry.Line(layer, LONGEST, width)
+            gds = draw.draw_bare(line, folder / line.name / "bare.gds")
+            found[line] = extract.extract(gds, "bare", corner, folder / line.name / "extract")
+    return folder, found
+
+
+def long_inputs(longest, layer, count):
+    folder, extractions = longest
+    lines = []
+    for line, extraction in extractions.items():
+        if line.layer == layer:
+            target = folder / str(count) / line.name
+            densify.densify_bare(line, extraction, kit.magic_style(kit.corner("tt")), target, count)
+            lines.append({"line": line, "dense": target / "bare.spice",
+                          "model_text": emit.model_text(layer, line.length, line.width, "tt", name="model_net")})
+    return lines
+
+
+@pytest.mark.parametrize("layer", sorted(geometry.LONG_WIDTHS))
+def test_doubling_the_sections_of_the_longest_lines_moves_no_delay(setup, longest, tmp_path, layer):
+    bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES, "long")
+    found = {}
+    for count in (densify.sections(LONGEST), 2 * densify.sections(LONGEST)):
+        # both widths in one session, so the second line's chain is set by alter alone
+        found[count], _ = timing.run(bench, replace(setup, workdir=tmp_path / str(count)),
+                                     long_inputs(longest, layer, count))
+    coarse, fine = found.values()
+    assert len(coarse) == len(fine) == 2 * len(geometry.LONG_WIDTHS[layer])
+    for first, second in zip(coarse, fine):
+        assert (first.line, first.edge) == (second.line, second.edge)
+        moved = abs(first.copies["dense"].delay - second.copies["dense"].delay)
+        assert moved < 0.1e-12, f"{first.line.name} {first.edge}: {moved * 1e12:.4f} ps"
+    rows, _ = timing.figures(coarse, 5, 2)
+    for row in rows:
+        assert row["model_delay_of_bound"] < 1.0 and row["model_slew_of_bound"] < 1.0, row
+
+
+def test_a_long_line_whose_first_window_is_too_short_grows(setup, longest, tmp_path, monkeypatch):
+    lines = [line for line in long_inputs(longest, "met4", densify.sections(LONGEST)) if line["line"].width == 0.5]
+    bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES, "long")
+    normal, _ = timing.run(bench, replace(setup, workdir=tmp_path / "normal"), lines)
+    assert [result.stop for result in normal] == [bench.first_window(setup.corner)] * 2
+
+    # half the settling of the dense copy: the first run is too short and the second, four times longer, settles
+    short = max(result.copies["dense"].last for result in normal) / 2
+    monkeypatch.setitem(timing.DRIVERS, DRIVER, replace(timing.DRIVERS[DRIVER], long_window=(("tt", short),)))
+    grown, _ = timing.run(bench, replace(setup, workdir=tmp_path / "short"), lines)
+    assert [result.stop for result in grown] == pytest.approx([4 * short] * 2)
+    assert sorted(path.name for path in (tmp_path / "short").glob("*.sp")) == [
+        "long_buf_8_mux2_1_A0.0.sp", "long_buf_8_mux2_1_A0.1.sp"]
+    for first, second in zip(grown, normal):
+        for copy in timing.GATED_COPIES:
+            assert first.copies[copy].delay == pytest.approx(second.copies[copy].delay, abs=0.2e-12)
+            assert first.copies[copy].slew == pytest.approx(second.copies[copy].slew, abs=0.2e-12)

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Writes the held-out benches and rows of the wire-model sign-off from the tables in ciwirefit/timing.py.
+"""Writes the held-out and long-line benches and rows of the wire-model sign-off from the tables in ciwirefit/timing.py.
 
-The rows go into signoff/ciwirefit.limits.toml between its BEGIN and END marker lines. The
-benches go into one file per held-out set, signoff/heldout.ci.toml and signoff/heldout.all.toml,
-which signoff/ciwirefit.toml includes by its heldout variable, so each set's benches carry time
-limits that follow its size. Every driver has one bench that times every load pin, and every
-driver and load pin has its four rows. Run with --check to compare.
+The held-out rows go into signoff/ciwirefit.limits.toml between its BEGIN and END marker lines. The
+benches go into one file per set, signoff/heldout.ci.toml and signoff/heldout.all.toml, which
+signoff/ciwirefit.toml includes by its heldout variable, so each set's benches carry time limits
+that follow its size. Every driver has one held-out bench that times every load pin, and every
+driver and load pin has its four rows. The long-line benches and rows stand in the set's own file,
+because the CI sample of the long lines times fewer drivers and load pins than the whole set.
+Run with --check to compare.
 """
 
 import math
@@ -34,6 +36,12 @@ RUN_MINUTES_CELL = 0.015
 LIMIT_FACTOR = 4
 LEAST_MINUTES = 5
 
+# The same for a long-line run, from the ngspice sessions of the whole long set at ss (560 runs a bench,
+# four benches at once on four cores, Flow, section Long lines): 5719.7 s behind the pad and 3893.4 s
+# behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run alone with today's first windows, rounded up.
+LONG_RUN_MINUTES = {timing.PAD: 0.2}
+LONG_RUN_MINUTES_CELL = 0.125
+
 
 def pairs():
     for driver in timing.DRIVERS:
@@ -53,16 +61,24 @@ def set_size(which):
     return sum(len(geometry.heldout_set(layer, which)) for layer in LAYERS)
 
 
-def minutes(driver, which):
+def long_size(which):
+    return sum(len(geometry.long_set(layer, which)) for layer in LAYERS)
+
+
+def minutes(driver, which, kind="heldout"):
     """The bench's time limit: the estimate for its set's lines, load pins and copies, times LIMIT_FACTOR."""
-    runs = set_size(which) * len(timing.LOADS) * len(timing.copies_for(which))
-    estimate = runs * RUN_MINUTES.get(driver, RUN_MINUTES_CELL)
+    if kind == "long":
+        runs = long_size(which) * len(timing.pins_for(kind, which)) * len(timing.copies_for(which))
+        estimate = runs * LONG_RUN_MINUTES.get(driver, LONG_RUN_MINUTES_CELL)
+    else:
+        runs = set_size(which) * len(timing.LOADS) * len(timing.copies_for(which))
+        estimate = runs * RUN_MINUTES.get(driver, RUN_MINUTES_CELL)
     return max(LEAST_MINUTES, math.ceil(LIMIT_FACTOR * estimate))
 
 
 def benches(which):
-    out = [f"# Held-out benches of the {which} set ({set_size(which)} lines over {' and '.join(LAYERS)}), "
-           "written by tools/signoff_tables.py;",
+    out = [f"# Held-out benches of the {which} set ({set_size(which)} lines over {' and '.join(LAYERS)}) and "
+           f"long-line benches and rows ({long_size(which)} lines), written by tools/signoff_tables.py;",
            "# signoff/ciwirefit.toml includes this file when heldout is " + f'"{which}".', ""]
     for driver in timing.DRIVERS:
         dc = " --dc" if driver == DC_DRIVER else ""
@@ -73,36 +89,67 @@ def benches(which):
                 "cell = [" + ", ".join(f'"{cell}"' for cell in cells_of(driver)) + "]",
                 f"minutes = {minutes(driver, which)}",
                 ""]
+    for driver in timing.drivers_for("long", which):
+        dc = " --dc" if driver == DC_DRIVER else ""
+        cells = list(dict.fromkeys([driver] + [load for load, _ in timing.pins_for("long", which)]))
+        out += ["[[bench]]",
+                f'name = "{timing.bench_name(driver, "long")}"',
+                f'command = "python3 -m ciwirefit time --driver {driver} '
+                f'--layers {" ".join(LAYERS)} --heldout {which} --long{dc}"',
+                "cell = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
+                f"minutes = {minutes(driver, which, 'long')}",
+                ""]
+    return out + long_rows(which)
+
+
+def row_name(driver, load, pin, kind="heldout"):
+    return f"{timing.bench_name(driver, kind)}_{timing.pin_name(load, pin)}"
+
+
+def timing_rows(driver, load, pin, kind, model):
+    out = []
+    for what in ("delay", "slew"):
+        for edge in timing.EDGES:
+            out += ["[[spec]]",
+                    f'name = "{row_name(driver, load, pin, kind)}_{what}_{edge}"',
+                    f'figure = "{timing.bench_name(driver, kind)}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"',
+                    "max = 1.0",
+                    f'about = "worst {edge} {what} error of the {model} against the bare line\'s dense net, met4 and met5, '
+                    f'as a share of 5% or 2 ps"',
+                    ""]
     return out
 
 
-def row_name(driver, load, pin):
-    return f"{timing.bench_name(driver)}_{timing.pin_name(load, pin)}"
+def dc_rows(kind, prefix, model, lines):
+    out = []
+    for layer in LAYERS:
+        for what, elements in (("resistance", model[0]), ("capacitance", model[1])):
+            out += ["[[spec]]",
+                    f'name = "{prefix}dc_{layer}_{what}"',
+                    f'figure = "{timing.bench_name(DC_DRIVER, kind)}.{layer}_dc_{what}_err_abs_pct"',
+                    "max = 5",
+                    'unit = "%"',
+                    f'about = "worst {what} error of the {elements} against the bare line\'s dense net, '
+                    f'{lines.format(layer=layer)}"',
+                    ""]
+    return out
 
 
 def rows():
     out = []
     for driver, load, pin in pairs():
-        for what in ("delay", "slew"):
-            for edge in timing.EDGES:
-                out += ["[[spec]]",
-                        f'name = "{row_name(driver, load, pin)}_{what}_{edge}"',
-                        f'figure = "{timing.bench_name(driver)}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"',
-                        "max = 1.0",
-                        f'about = "worst {edge} {what} error of the two-Pi against the bare line\'s dense net, met4 and met5, '
-                        f'as a share of 5% or 2 ps"',
-                        ""]
-    for layer in LAYERS:
-        for what, model in (("resistance", "2 Rs"), ("capacitance", "4 Cox and two Cend")):
-            out += ["[[spec]]",
-                    f'name = "dc_{layer}_{what}"',
-                    f'figure = "{timing.bench_name(DC_DRIVER)}.{layer}_dc_{what}_err_abs_pct"',
-                    "max = 5",
-                    'unit = "%"',
-                    f'about = "worst {what} error of the two-Pi ({model}) against the bare line\'s dense net, '
-                    f'CI-sample and minimum-width {layer} lines"',
-                    ""]
-    return out
+        out += timing_rows(driver, load, pin, "heldout", "two-Pi")
+    return out + dc_rows("heldout", "", ("two-Pi (2 Rs)", "two-Pi (4 Cox and two Cend)"),
+                         "CI-sample and minimum-width {layer} lines")
+
+
+def long_rows(which):
+    out = []
+    for driver in timing.drivers_for("long", which):
+        for load, pin in timing.pins_for("long", which):
+            out += timing_rows(driver, load, pin, "long", "chained two-Pi")
+    return out + dc_rows("long", "long_", ("chain (2 Rs a piece)", "chain (4 Cox a piece, Cend and Cjoint)"),
+                         f"long {{layer}} lines of the {which} set")
 
 
 def splice(path, what, lines):
