@@ -122,3 +122,16 @@ def test_the_whole_long_set_times_every_driver_and_load_pin():
     assert len(names) == len(timing.DRIVERS) * len(timing.LOADS) * 4 + 4
     for driver, load, pin in tables.pairs():
         assert f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_slew_fall" in names
+
+
+def test_the_long_faults_point_at_rows_of_both_sets():
+    with open(ROOT / "signoff" / "ciwirefit.toml", "rb") as handle:
+        faults = {fault["name"]: fault for fault in tomllib.load(handle)["fault"]}
+    assert faults["single_800_model"]["fails"] == "spec:long_buf_8_mux2_1_A0_delay_rise"
+    assert faults["series_resistance_dropped"]["fails"] == "spec:long_buf_8_mux2_1_A0_delay_fall"
+    for which in tables.SETS:
+        names = {row["name"] for row in set_file(which)["spec"]}
+        for name in ("single_800_model", "series_resistance_dropped"):
+            assert faults[name]["fails"].removeprefix("spec:") in names
+            patch = ROOT / faults[name]["patch"]
+            assert patch.read_text().lower().startswith("deliberate test bug")
