@@ -17,7 +17,7 @@ A line is a straight strip of met4 or met5 between two 60 µm landing pads on th
      - Magic with the corner's style (``ngspice()`` at tt). Capacitance to substrate only.
    * - densify
      - ``open.spice``, ``test.spice``, ``line.spice``, ``bare.spice``, ``caps.json``
-     - 64 sections of the kit's metal resistor, with the line capacitance ``C(test) − C(open)`` in ``line.spice`` (the Y-fit's input) and the bare line's capacitance in ``bare.spice`` (the timing and DC reference).
+     - 64 sections of the kit's metal resistor for every 800 µm of the line or part of it, with the line capacitance ``C(test) − C(open)`` in ``line.spice`` (the Y-fit's input) and the bare line's capacitance in ``bare.spice`` (the timing and DC reference).
    * - measure
      - ``ac/*.raw``, ``*.s2p``, ``*.npz``
      - One AC run per structure with both excitations, 201 points from 50 MHz to 25 GHz.
@@ -31,7 +31,7 @@ A line is a straight strip of met4 or met5 between two 60 µm landing pads on th
      - ``build/models/<layer>_<corner>.json``
      - The forms and the end correction (fitting.rst). ``--install`` copies it to models/.
 
-``ciwirefit run`` does all of them on the training grid and draws, extracts and densifies the held-out lines, which never reach measure, fit or scale. Each stage is a flat list of jobs on a process pool with one core per job. The pool takes as many workers as the cores the process may run on (taskset narrows them), and ``--jobs`` or ``CIWIREFIT_JOBS`` sets another count. Every stage, and every step of tools/main and tools/check, adds its wall time to ``build/run.tsv``. ``ciwirefit report`` writes ``build/report.md``, whose stage table covers that whole run, and only ``--output`` writes a committed report.
+``ciwirefit run`` does all of them on the training grid and draws, extracts and densifies the held-out lines and the long lines (section Long lines), which never reach measure, fit or scale. A long line is timed only, so only its bare line is drawn and extracted, and densify writes its ``bare.spice`` and ``caps.json`` alone. ``--heldout`` picks the CI sample of both sets (``ci``, the default), the whole of both (``all``) or neither (``none``). Each stage is a flat list of jobs on a process pool with one core per job. The pool takes as many workers as the cores the process may run on (taskset narrows them), and ``--jobs`` or ``CIWIREFIT_JOBS`` sets another count. Every stage, and every step of tools/main and tools/check, adds its wall time to ``build/run.tsv``. ``ciwirefit report`` writes ``build/report.md``, whose stage table covers that whole run, and only ``--output`` writes a committed report.
 
 The AC decks include only the corner's resistor parameters and models, with the kit's ``.option scale`` copied from its global model file, because the resistor models need nothing else. w and l are written in µm without a unit for that reason.
 
@@ -59,6 +59,126 @@ The bench is a signoff command (``ciwirefit time --driver``), one per driver, wh
 The lines are stepped with ``alter``, since the topology does not change. Delay runs from the driver input to the load pin and slew is taken at the load pin, both with the thresholds of the corner's kit Liberty header. The side inputs of the load hold the pin under test sensitised, which the bench checks against the cell's Liberty function before it simulates. The gpiov2 pad takes part through its two reduced blocks (doc/gpiov2.rst): as a driver the input block, with a ramp from 0 to VDDIO on PAD, and as a load the blocks that OUT reaches. Each driver has a first window per corner, 1.45 times the latest settling of a dense copy into any load pin on the CI sample with the extracted cells, read from a signoff run of the CI sample on the working tree before 335432c, whose bench held a driver's six sc_hd load pins in one session per layer and the pad's OUT in another (from 0.65 ns for buf_8 at ff to 5.95 ns for dlygate4sd3_1 at ss), and a line whose dense copy has not settled by three quarters of its window is run again with four times the window, at most twice more. With the windows made for the schematic cells, such second runs took 6.0 of the 25.8 ngspice core-minutes of a signoff run of the CI sample on the extracted cells (commit 5438ce3 with ``parasitics = "c"``). A dense copy that never crosses is an error. A model copy that has not crossed by the stop time is a miss whose error is at least the stop time less the dense arrival.
 
 The gated figure of each layer and edge is the worst model error as a share of its bound, 5% or 2 ps, whichever is larger, so a row passes at 1.0 or less. Where the lumped and no-wire copies run, the bench prints beside it the lumped-capacitance error and the wire share (the dense delay less the no-wire delay, as a share of the dense delay). The same session also puts 1 mA into a DC copy of each net, so the model's DC resistance (2 Rs) and total capacitance (4 Cox and the two end corrections) are compared with the bare line's dense net on the CI-sample and minimum-width lines. Those two rows catch a series resistance that is half its true value, which the timing rows on lines up to 800 µm would not.
+
+Long lines
+----------
+
+A line longer than 800 µm is emitted as a chain of ``ceil(l / 800)`` equal pieces, so no piece leaves the training box (Fitting and scaling, section End correction). The long set proves those chains against each line's own dense net. It is where the two-Π earns its keep, because on a long narrow line the wire's resistance moves the delay by more than the bound and a lumped capacitance no longer passes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Lines
+   * - long set
+     - 803, 1000, 1600, 2400 and 4000 µm, met4 0.5 and 3 µm, met5 3 and 10 µm (20 lines)
+   * - CI sample
+     - met4 0.5 × 1600, 2400 and 4000 µm, met5 10 × 2400 µm
+
+A long line is drawn alone, as the bare line of a held-out line is, and extracted whole by Magic at the corner's style. Densify cuts it into 64 kit-resistor sections for every 800 µm or part of it (128 up to 1600 µm, 192 at 2400 µm and 320 at 4000 µm), so each section is no longer than a training line's. It has no test or open structure and no AC run, and it never reaches measure, de-embed, fit or scale. That section count is enough: tests/test_timing.py doubles the sections of the four 4000 µm lines to 640 behind buf_8 into mux2_1 A0 at tt, on the kit's schematic cells, and holds every dense delay to 0.1 ps. In a run of that test's sessions on the tree of 525b73d, printing each move, the largest was 0.0001 ps on either layer, the last digit that ngspice prints, and the slews moved no more.
+
+The long-line benches (``ciwirefit time --long``, one per driver, named ``long_buf_8`` and so on) are the held-out bench run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with the dense and model copies, and the whole long set (``-D heldout=all``) behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes the long-line rows into each set's own file beside its benches: four rows a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
+
+Each edge is a transient of its own that starts from its DC operating point, so no edge can carry the tail of the one before. The window has to hold the dense copy's last slew threshold with a quarter to spare, as for the held-out lines, and a line that needs more runs again with four times the window. The long lines have their own first windows, 1.45 times the latest settling of a dense copy over the whole long set and every load pin, rounded up to 50 ps. Those settlings come from the whole-set run below, where the slowest line was met5 10 × 4000 µm into gpiov2 OUT on every driver and corner. With the first windows of the CI sample, which that run used, 14 of the 56 sessions of a bench and corner had to run again, all of them on 4000 µm lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - first window (ns)
+     - tt
+     - ss
+     - ff
+   * - buf_8
+     - 1.75
+     - 2.7
+     - 1.45
+   * - clkbuf_4
+     - 3.2
+     - 5.05
+     - 2.6
+   * - dlygate4sd3_1
+     - 12.2
+     - 19.0
+     - 9.65
+   * - gpiov2
+     - 2.4
+     - 3.35
+     - 1.65
+
+The whole long set was timed with ``signoff sim`` of the four long benches and ``-D heldout=all`` on the tree after 086bdea, four benches at once on four cores, with the CI sample's first windows (3.35 h wall, 659 ngspice core-minutes). Its dlygate4sd3_1 bench at ss ran past the 68 minutes it then had, and was run again alone with today's first windows (4065 s, no second run), which set the long limits below. Over the 20 lines, 7 load pins, 4 drivers, 3 corners and both edges (3360 paths), no model copy missed a crossing, and the worst model error was 0.0144 of the bound (met4 0.5 × 1600 µm, gpiov2 into mux2_1 A0, rise slew at ss). On the met5 lines it stayed at 0.0015 or less. The long DC rows read at most 0.48% in resistance (met4 0.5 × 2400 µm at ss) and 0.05% in capacitance.
+
+Only the narrow met4 lines need the two-Π. A lumped capacitance reached 2.97 times the bound there (met4 0.5 × 4000 µm, buf_8 into gpiov2 OUT, fall slew at ss), 0.99 behind clkbuf_4 and 0.41 behind dlygate4sd3_1, whose slower stages make the wire a smaller share, and at most 0.40 on any other line. Behind buf_8 into mux2_1 A0, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - corner
+     - edge
+     - lumped C, delay (of bound)
+     - lumped C, slew (of bound)
+     - wire share (%)
+     - two-Π, worst (of bound)
+   * - met4 0.5 × 2400 µm
+     - tt
+     - fall
+     - 0.94
+     - 1.17
+     - 49.5
+     - 0.0066
+   * - met4 0.5 × 2400 µm
+     - ss
+     - fall
+     - 1.17
+     - 1.48
+     - 54.6
+     - 0.0108
+   * - met4 0.5 × 2400 µm
+     - ff
+     - fall
+     - 0.67
+     - 0.76
+     - 44.3
+     - 0.0045
+   * - met4 0.5 × 4000 µm
+     - tt
+     - fall
+     - 1.91
+     - 2.33
+     - 61.5
+     - 0.0049
+   * - met4 0.5 × 4000 µm
+     - ss
+     - fall
+     - 2.31
+     - 2.83
+     - 66.8
+     - 0.0130
+   * - met4 0.5 × 4000 µm
+     - ff
+     - fall
+     - 1.41
+     - 1.59
+     - 55.6
+     - 0.0037
+   * - met4 0.5 × 4000 µm
+     - tt
+     - rise
+     - 1.44
+     - 1.23
+     - 81.0
+     - 0.0041
+   * - met4 0.5 × 4000 µm
+     - ss
+     - rise
+     - 1.73
+     - 1.47
+     - 83.0
+     - 0.0063
+
+The wire share counts the wire's load on the driver as well as its own delay, so it is large even where the lumped capacitance passes. The rise edges of the 2400 µm line and the ff rise of the 4000 µm line pass with a lumped capacitance (at most 0.97).
+
+@@FAULTS@@
 
 Cell netlists
 -------------
@@ -125,4 +245,6 @@ Bench time limits
 -----------------
 
 signoff/ciwirefit.toml includes the benches of the held-out set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: in that same signoff run, at ss with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), the longest bench, the pad driver at ss, took 48.5 minutes of its 283, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6 of its 61; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
+
+The long-line benches follow the same rule with their own minutes of a run, 0.2 for the pad driver and 0.125 for the sc_hd drivers, from the whole-set run of section Long lines at ss (560 runs a bench: 5719.7 s behind the pad and 3893.4 s behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run again with today's first windows), rounded up. That gives 8 minutes to an sc_hd driver on the CI sample and 280 on the whole long set, and 448 to the pad driver, which only the whole set runs. Their sessions have the same hang guard. The longest long-line session measured, six lines into gpiov2 OUT behind dlygate4sd3_1 at ss with today's first windows, took 808 s of its 1800.
 
