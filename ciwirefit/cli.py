@@ -17,9 +17,28 @@ def job_count(text):
     return count
 
 
-def selection_arguments(parser):
+def corner_name(text):
+    """A corner of the corner table that signoff reads, refused with the known ones named."""
+    try:
+        return kit.corner(text).name
+    except kit.KitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def driver_name(text):
+    from . import timing
+    if text not in timing.DRIVERS:
+        raise argparse.ArgumentTypeError(f"the bench has no driver {text!r}; known: {', '.join(timing.DRIVERS)}")
+    return text
+
+
+def class_arguments(parser):
     parser.add_argument("--layers", nargs="+", default=["met5"], choices=sorted(kit.LAYERS))
-    parser.add_argument("--corners", nargs="+", default=["tt"])
+    parser.add_argument("--corners", nargs="+", default=["tt"], type=corner_name)
+
+
+def selection_arguments(parser):
+    class_arguments(parser)
     parser.add_argument("--heldout", default="ci", choices=["ci", "all", "none"],
                         help="held-out lines drawn and extracted beside the training grid")
     parser.add_argument("--jobs", type=job_count, default=None,
@@ -47,27 +66,25 @@ def parser():
     command.add_argument("--layer", required=True, choices=sorted(kit.LAYERS))
     command.add_argument("--length", type=float, required=True, help="um")
     command.add_argument("--width", type=float, required=True, help="um")
-    command.add_argument("--corner", default="tt")
+    command.add_argument("--corner", default="tt", type=corner_name)
 
     command = commands.add_parser("time", help="held-out timing bench of one driver into every load pin "
                                                "(run inside signoff)")
-    command.add_argument("--driver", required=True)
-    command.add_argument("--layers", nargs="+", default=["met5"])
+    command.add_argument("--driver", required=True, type=driver_name)
+    command.add_argument("--layers", nargs="+", default=["met5"], choices=sorted(kit.LAYERS))
     command.add_argument("--heldout", default="ci", choices=["ci", "all"])
     command.add_argument("--dc", action="store_true", help="also compare DC resistance and total capacitance")
-    command.add_argument("--corner")
+    command.add_argument("--corner", type=corner_name)
     command.add_argument("--header")
     command.add_argument("--netlist")
     command.add_argument("--workdir")
 
     command = commands.add_parser("report", help="write the report of the build and its sign-off (build/report.md)")
-    command.add_argument("--layers", nargs="+", default=["met5"])
-    command.add_argument("--corners", nargs="+", default=["tt"])
+    class_arguments(command)
     command.add_argument("--output", help="report file, for example reports/report.md for the committed one")
 
     command = commands.add_parser("compare", help="compare the built coefficients with the committed ones")
-    command.add_argument("--layers", nargs="+", default=["met5"])
-    command.add_argument("--corners", nargs="+", default=["tt"])
+    class_arguments(command)
 
     commands.add_parser("pending", help="print signoff/pending and fail if an accuracy gate stands on it")
     return top

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit
+from . import geometry, kit
 from .geometry import PAD_UM
 
 DBU_UM = 0.001
@@ -24,8 +24,14 @@ def to_dbu(value_um, what, line):
 
 
 def check(line):
+    # the name needs grid values, so the query is spelled out until the grid is checked
+    query = f"{line.layer} {line.length!r} x {line.width!r} um"
     if not line.length > 0 or not line.width > 0:
-        raise DrawError(f"{line.name}: length and width must be positive")
+        raise DrawError(f"{query}: length and width must be positive")
+    grid = kit.manufacturing_grid_um()
+    for what, value in (("length", line.length), ("width", line.width)):
+        if geometry.snap(value, grid) != value:
+            raise DrawError(f"{query}: {what} {value!r} um is off the kit's {grid} um manufacturing grid")
     if line.width > PAD_UM:
         raise DrawError(f"{line.name}: width {line.width} um is wider than the {PAD_UM:g} um pads")
     return to_dbu(line.length, "length", line), to_dbu(line.width, "width", line)

@@ -15,21 +15,49 @@ def pieces(length):
     """A line past the longest training length is split into equal pieces inside the range."""
     if not scale.is_number(length) or length <= 0:
         raise EmitError(f"length {length!r} um is not a positive finite number")
-    return max(1, math.ceil(length / geometry.MAX_SECTION_UM - 1e-9))
+    count = max(1, math.ceil(length / geometry.MAX_SECTION_UM - 1e-9))
+    if count > geometry.MAX_PIECES:
+        longest = geometry.MAX_PIECES * geometry.MAX_SECTION_UM
+        raise EmitError(f"length {geometry.exact(length)} um needs {count} pieces of {geometry.MAX_SECTION_UM:g} um, "
+                        f"more than the {geometry.MAX_PIECES} ({longest:g} um) that a die can hold")
+    return count
 
 
-def check_query(layer, length, width):
-    """Refuse what no one can draw: a length or width that is not a positive number, or a width below the rule."""
+def shown(given, snapped):
+    """A query value as given, with its grid value where snapping moved it."""
+    if given == snapped:
+        return f"{geometry.exact(snapped)} um"
+    return f"{given!r} um ({geometry.exact(snapped)} um on the kit's {kit.manufacturing_grid_um()} um grid)"
+
+
+def snap_query(layer, length, width):
+    """Length and width on the kit's manufacturing grid, checked as drawn; the notes say what snapping moved."""
     for what, value in (("length", length), ("width", width)):
         if not scale.is_number(value) or value <= 0:
             raise EmitError(f"{what} {value!r} um is not a positive finite number")
     try:
+        grid = kit.manufacturing_grid_um()
         minimum = kit.min_width_um(layer)
     except kit.KitError as error:
         raise EmitError(str(error)) from None
-    if width < minimum:
-        raise EmitError(f"width {width:g} um is below the {layer} minimum of {minimum:g} um "
+    snapped = {}
+    notes = []
+    for what, value in (("length", length), ("width", width)):
+        snapped[what] = geometry.snap(value, grid)
+        if not snapped[what] > 0.0:
+            raise EmitError(f"{what} {value!r} um is 0 on the kit's {grid} um grid, so no line can be drawn")
+        if snapped[what] != value:
+            notes.append(f"{what} {value!r} um snapped to {geometry.exact(snapped[what])} um on the kit's {grid} um grid")
+    if snapped["width"] < minimum:
+        raise EmitError(f"width {shown(width, snapped['width'])} is below the {layer} minimum of {minimum:g} um "
                         f"(rule {kit.layer(layer).rule} in {kit.magic_tech().name})")
+    pieces(snapped["length"])
+    return snapped["length"], snapped["width"], notes
+
+
+def check_query(layer, length, width):
+    """Refuse what no one can draw: a length or width that is not a positive number, or a width below the rule."""
+    snap_query(layer, length, width)
 
 
 def withdrawn(pending=None):
@@ -50,15 +78,22 @@ def withdrawn(pending=None):
     return found
 
 
-def coefficients(layer, corner, allow_withdrawn=False):
+def coefficient_path(layer, corner, allow_withdrawn=False):
+    try:
+        kit.corner(corner)
+    except kit.KitError as error:
+        raise EmitError(str(error)) from None
     classes = withdrawn()
     if (layer, corner) in classes:
         if not allow_withdrawn:
             raise EmitError(f"{layer} at {corner} is withdrawn ({classes[(layer, corner)]})")
         # the bench keeps measuring a withdrawn class from the build's own coefficients
-        path = runs.build_root() / "models" / f"{layer}_{corner}.json"
-    else:
-        path = runs.coefficients_path(layer, corner)
+        return runs.build_root() / "models" / f"{layer}_{corner}.json"
+    return runs.coefficients_path(layer, corner)
+
+
+def coefficients(layer, corner, allow_withdrawn=False):
+    path = coefficient_path(layer, corner, allow_withdrawn)
     if not path.is_file():
         raise EmitError(f"no model for {layer} at {corner}: {path} is missing")
     return check_class(scale.read(path), layer, corner, path)
@@ -70,35 +105,42 @@ def check_class(table, layer, corner, source="the coefficient table"):
     return table
 
 
-def range_flags(table, length, width):
+def range_flags(table, length, width, whole=None):
     box = table["training_box"]
     flags = []
     for what, value in (("length", length), ("width", width)):
         low, high = box[f"{what}_um"]
         if not low <= value <= high:
             flags.append(f"{what} {value:g} um is outside the training range {low:g} to {high:g} um")
+    if whole is not None and whole > geometry.LONGEST_TIMED_UM:
+        flags.append(f"length {geometry.exact(whole)} um is past the longest line timed against its own dense net "
+                     f"({geometry.LONGEST_TIMED_UM:g} um)")
     return flags
 
 
+def box_text(table):
+    box = table["training_box"]
+    return (f"the forms were fitted over lengths of {box['length_um'][0]:g} to {box['length_um'][1]:g} um and "
+            f"widths of {box['width_um'][0]:g} to {box['width_um'][1]:g} um")
+
+
 def elements(layer, length, width, corner, table=None, allow_withdrawn=False):
-    check_query(layer, length, width)
+    length, width, _ = snap_query(layer, length, width)
     if table is None:
         table = coefficients(layer, corner, allow_withdrawn)
     check_class(table, layer, corner)
     count = pieces(length)
     piece = length / count
+    query = f"{layer} {geometry.exact(length)} x {geometry.exact(width)} um at {corner}"
     try:
         values = scale.evaluate(table, piece, width)
-    except scale.ScaleError as error:
-        raise EmitError(str(error)) from None
-    for name, value in values.items():
-        if value is not None and not value > 0.0:
-            raise EmitError(f"{name} = {value:g} is not positive for {layer} {length:g} x {width:g} um at {corner}")
-    try:
         end = scale.end_capacitance(table, width)
     except scale.ScaleError as error:
-        raise EmitError(str(error)) from None
-    return count, piece, values, end, range_flags(table, piece, width)
+        raise EmitError(f"{query}: {error}; {box_text(table)}") from None
+    for name, value in values.items():
+        if value is not None and not value > 0.0:
+            raise EmitError(f"{query}: {name} = {value:g} is not positive; {box_text(table)}")
+    return count, piece, values, end, range_flags(table, piece, width, length)
 
 
 def total_capacitance(layer, length, width, corner, table=None):
@@ -108,14 +150,28 @@ def total_capacitance(layer, length, width, corner, table=None):
     return count * 4.0 * values["Cox"] + (count + 1) * end
 
 
+def source_text(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(kit.ROOT))
+    except ValueError:
+        return str(path)
+
+
 def model_text(layer, length, width, corner, name=None, warn=None, allow_withdrawn=False):
+    length, width, notes = snap_query(layer, length, width)
     line = geometry.Line(layer, length, width)
     name = name or f"{line.name}_{corner}"
-    count, piece, values, end, flags = elements(layer, length, width, corner, allow_withdrawn=allow_withdrawn)
+    path = coefficient_path(layer, corner, allow_withdrawn)
+    table = coefficients(layer, corner, allow_withdrawn)
+    count, piece, values, end, flags = elements(layer, length, width, corner, table=table)
     if warn:
-        for flag in flags:
-            warn(f"ciwirefit model: {name}: {flag}")
-    header = [f"* two-Pi model of {layer} {length:g} x {width:g} um at {corner}, written by ciwirefit model"]
+        for message in notes + flags:
+            warn(f"ciwirefit model: {name}: {message}")
+    header = [f"* two-Pi model of {layer} {geometry.exact(length)} x {geometry.exact(width)} um at {corner}, "
+              "written by ciwirefit model",
+              f"* coefficients {source_text(path)}, {table[scale.DIGEST]}"]
+    header += [f"* grid: {note}" for note in notes]
     header += [f"* range: {flag}" for flag in flags]
     try:
         # The end correction stands at the line's two outer ends only. Each piece is fitted to a de-embedded

@@ -1,5 +1,6 @@
 """Reference lines and the geometry sets."""
 
+import decimal
 from dataclasses import dataclass
 
 from . import kit
@@ -17,8 +18,40 @@ LONG_LENGTHS = (803.0, 1000.0, 1600.0, 2400.0)
 MAX_SECTION_UM = 800.0
 
 
+# A chain of more pieces is refused. 41 pieces of 800 um make 32.8 mm, just inside the 33 mm long side of a
+# 4x scanner's 26 x 33 mm exposure field, which bounds a die and every straight line on it.
+MAX_PIECES = 41
+# Lines past one piece have not been timed against their own dense net yet, so longer queries are flagged.
+LONGEST_TIMED_UM = MAX_SECTION_UM
+
+
+class GridError(ValueError):
+    pass
+
+
+def on_grid(value, grid=None):
+    """A length or width in um rounded to the kit's manufacturing grid, as an exact decimal."""
+    grid = kit.manufacturing_grid_um() if grid is None else grid
+    steps = (decimal.Decimal(repr(float(value))) / grid).to_integral_value(rounding=decimal.ROUND_HALF_EVEN)
+    return steps * grid
+
+
+def snap(value, grid=None):
+    return float(on_grid(value, grid))
+
+
+def exact(value):
+    """The shortest decimal of a value on the grid, as 1234.565 or 0.3."""
+    text = format(on_grid(value).normalize(), "f")
+    return text.rstrip("0").rstrip(".") if "." in text else text
+
+
 def number(value):
-    return f"{value:g}".replace(".", "p")
+    """A grid value as it stands in names, with p for the point; a value off the grid has no name."""
+    grid_value = on_grid(value)
+    if abs(float(grid_value) - value) > 1e-9 * max(1.0, abs(value)):
+        raise GridError(f"{value!r} um is not on the kit's {kit.manufacturing_grid_um()} um grid")
+    return exact(value).replace(".", "p")
 
 
 @dataclass(frozen=True, order=True)

@@ -37,7 +37,10 @@ def _call(job):
     os.environ["OMP_NUM_THREADS"] = "1"
     try:
         return job.function(*job.args, **job.kwargs)
-    except Exception:
+    except Exception as error:
+        # the project's own errors name what is wrong, and a traceback is kept for the rest
+        if type(error).__module__.startswith("ciwirefit."):
+            raise JobError(f"{job.name}: {error}") from None
         raise JobError(f"{job.name}:\n{traceback.format_exc()}") from None
 
 

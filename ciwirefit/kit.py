@@ -1,6 +1,8 @@
 """Kit facts: corners, model includes, layer rules and Liberty thresholds."""
 
 import ast
+import decimal
+import functools
 import os
 import re
 import tomllib
@@ -79,6 +81,41 @@ def min_width_um(name, tech=None):
     if len(set(found)) != 1:
         raise KitError(f"{path}: rule {rule} has several widths {sorted(set(found))}")
     return found[0] / 1000.0
+
+
+def tech_lef():
+    return kit_file("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
+
+
+def manufacturing_grid_um(path=None):
+    """The kit's manufacturing grid in um, from MANUFACTURINGGRID in the technology LEF, as an exact decimal."""
+    path = Path(path) if path else tech_lef()
+    if not path.is_file():
+        raise KitError(f"technology LEF missing: {path}")
+    return read_grid(path.resolve(), path.stat().st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=8)
+def read_grid(path, stamp):
+    found = set()
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.replace(";", " ; ").split()
+        if not words or words[0].upper() != "MANUFACTURINGGRID":
+            continue
+        try:
+            if len(words) != 3 or words[2] != ";":
+                raise decimal.InvalidOperation
+            grid = decimal.Decimal(words[1])
+        except decimal.InvalidOperation:
+            raise KitError(f"{path}: cannot read MANUFACTURINGGRID from: {line.strip()}") from None
+        if not grid.is_finite() or grid <= 0:
+            raise KitError(f"{path}: MANUFACTURINGGRID {words[1]} is not a positive length")
+        found.add(grid)
+    if not found:
+        raise KitError(f"{path}: no MANUFACTURINGGRID")
+    if len(found) != 1:
+        raise KitError(f"{path}: several MANUFACTURINGGRID values {sorted(found)}")
+    return found.pop()
 
 
 STYLE = re.compile(r"^\s*style\s+([A-Za-z0-9_]+)(?:\s+variants\s+(\S+))?\s*$")

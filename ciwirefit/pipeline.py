@@ -98,6 +98,46 @@ def scale_layer(corner, layer, lines, install):
     return str(built)
 
 
+# stage inputs
+
+def stage_inputs(stage, corner, layer, training, held):
+    """The files that a stage reads, which the stage before it writes."""
+    lines = training + ([] if stage in TRAINING_ONLY else held)
+    if stage == "draw":
+        return []
+    if stage == "extract":
+        return ([structure_dir(corner, line, "open") / "open.gds" for line in opens(lines)]
+                + [structure_dir(corner, line, structure) / f"{structure}.gds"
+                   for line in lines for structure in STRUCTURES])
+    if stage == "densify":
+        return ([runs.open_dir(corner, line) / "extract" / "open.json" for line in opens(lines)]
+                + [runs.line_dir(corner, line) / "extract" / f"{structure}.json"
+                   for line in lines for structure in STRUCTURES])
+    if stage == "measure":
+        return [runs.line_dir(corner, line) / f"{structure}.spice" for line in lines for structure in ("open", "test")]
+    if stage == "deembed":
+        return [runs.line_dir(corner, line) / "ac" / f"{structure}.npz" for line in lines
+                for structure in ("test", "open")]
+    if stage == "fit":
+        return [runs.line_dir(corner, line) / fit.Y_NAME for line in lines]
+    if stage == "scale":
+        return ([fit.result_path(corner, line) for line in lines]
+                + [runs.line_dir(corner, line) / densify.CAPS_FILE for line in lines])
+    raise PipelineError(f"unknown stage {stage!r}; stages are {', '.join(STAGES)}")
+
+
+def check_inputs(stage, plan):
+    """A run that starts at a later stage needs the files of the stages before it."""
+    needed = [path for corner, layer, training, held in plan
+              for path in stage_inputs(stage, corner, layer, training, held)]
+    missing = [path for path in needed if not path.is_file()]
+    if missing:
+        before = STAGES[STAGES.index(stage) - 1]
+        raise PipelineError(f"{stage}: {len(missing)} of {len(needed)} inputs are missing under {runs.build_root()}, "
+                            f"the first {missing[0]}; run the stages up to {before} first "
+                            f"(ciwirefit run --from draw)")
+
+
 # driver
 
 def run(stages, layers, corners, heldout="ci", install=False, count=None, command=None):
@@ -108,6 +148,8 @@ def run(stages, layers, corners, heldout="ci", install=False, count=None, comman
     if "CIWIREFIT_RUN" not in os.environ:
         runs.begin_run(command or f"pipeline.run({', '.join(stages)})", jobs.usable_cores())
     selected = f"{count} workers, layers {' '.join(layers)}, corners {' '.join(corners)}, held-out {heldout}"
+    if stages:
+        check_inputs(stages[0], plan)
     times = {}
     for stage in stages:
         if stage not in STAGES:

@@ -171,11 +171,16 @@ def short(name):
     return name.removeprefix("sky130_fd_sc_hd__").removeprefix("sky130_fd_io__top_")
 
 
+def signoff_report():
+    return runs.build_root() / "signoff" / SIGNOFF / "report.json"
+
+
 def timing_section(corners):
+    """The timing tables, the misses, and the corners that have no timing rows."""
     out = ["## Held-out timing", ""]
-    verdict = runs.build_root() / "signoff" / SIGNOFF / "report.json"
+    verdict = signoff_report()
     if not verdict.is_file():
-        return out + ["signoff has not run on this build, so there is no timing table.", ""], []
+        return out + ["signoff has not run on this build, so there is no timing table.", ""], [], list(corners)
     data = json.loads(verdict.read_text())
     lines = {}
     for corner in corners:
@@ -187,7 +192,8 @@ def timing_section(corners):
                + (f" (checks not run in it: {', '.join(not_run)})" if not_run else "") + ". It timed "
                + ", ".join(f"{len(names)} of the {whole[layer]} held-out {layer} lines" for layer, names in sorted(lines.items()))
                + ". Each row is one path and edge over its held-out lines. Errors are against the bare line's dense net, and the "
-               "worst is the one of largest size. The bound is 5% or 2 ps, whichever is larger. The wire share is "
+               "worst is the one of largest size. The bound is 5% or 2 ps, whichever is larger, and the two share "
+               "columns give the path's worst model delay and slew error as a share of it. The wire share is "
                "the dense path's delay less the no-wire path's, as a share of the dense path's. The last two "
                "columns count the lines on which a lumped capacitance, or no wire at all, would be inside the "
                "bound too. Where no wire passes on every line, the wire moves that path's delay by less than "
@@ -195,10 +201,12 @@ def timing_section(corners):
                "no-wire columns read 'not run'.")
     out.append("")
     misses = []
+    untimed = []
     for corner in corners:
         rows = timing_rows(corner)
         if not rows:
             out += [f"No timing rows for {corner}.", ""]
+            untimed.append(corner)
             continue
         groups = {}
         for row in rows:
@@ -217,7 +225,8 @@ def timing_section(corners):
 
             cells = [corner, driver, load, edge, len(group),
                      f"{worst_of('model_delay_err_pct'):+.3f}", f"{worst_of('model_slew_err_pct'):+.3f}",
-                     f"{max(float(row['model_delay_of_bound']) for row in group):.3f}"]
+                     f"{max(float(row['model_delay_of_bound']) for row in group):.3f}",
+                     f"{max(float(row['model_slew_of_bound']) for row in group):.3f}"]
             lumped_ran, nowire_ran = ran(group, "lumped_delay_err_pct"), ran(group, "wire_delay_ps")
             if lumped_ran:
                 lumped_pass = sum(float(row["lumped_delay_of_bound"]) <= 1.0
@@ -236,7 +245,8 @@ def timing_section(corners):
             cells.append(f"{nowire_pass} of {len(group)}" if nowire_ran else "not run")
             body.append(cells)
         out.append(table(["corner", "driver", "load pin", "edge", "lines", "model delay error (%)",
-                          "model slew error (%)", "share of bound", "lumped-C delay error (%)", "wire share (%)",
+                          "model slew error (%)", "delay share of bound", "slew share of bound",
+                          "lumped-C delay error (%)", "wire share (%)",
                           "lumped C passes", "no wire passes"], body))
         out.append("")
         passing = {}
@@ -256,7 +266,26 @@ def timing_section(corners):
             out.append(f"At {corner}, the wire moves the delay by less than the bound on {', '.join(names)} for "
                        f"{', '.join(paths)}, so there a model with no wire would pass too.")
         out.append("")
-    return out, misses
+    return out, misses, untimed
+
+
+def misses_section(corners, misses, untimed):
+    """A pass is claimed only at the corners that signoff timed."""
+    out = ["## Misses", ""]
+    if not signoff_report().is_file():
+        return out + ["signoff has not run on this build, so no held-out line was timed and no miss could be seen.",
+                      ""]
+    timed = [corner for corner in corners if corner not in untimed]
+    text = []
+    if misses:
+        out += [f"- {miss}" for miss in misses] + [""]
+    elif timed and untimed:
+        text.append(f"No held-out line timed at {', '.join(timed)} misses its bound.")
+    elif timed:
+        text.append("No held-out line misses its bound in this run.")
+    if untimed:
+        text.append(f"There are no timing rows for {', '.join(untimed)}, so a miss there could not be seen.")
+    return out + ([" ".join(text), ""] if text else [])
 
 
 def ran(group, column):
@@ -350,11 +379,9 @@ def write(layers, corners, plots=True, path=None):
             out += fit_section(layer, corner, plots, path.parent)
             out += forms_section(layer, corner)
             out += capacitance_section(layer, corner)
-    timing, misses = timing_section(corners)
+    timing, misses, untimed = timing_section(corners)
     out += timing
-    out += ["## Misses", ""]
-    out += [f"- {miss}" for miss in misses] or ["No held-out line misses its bound in this run."]
-    out.append("")
+    out += misses_section(corners, misses, untimed)
     out += benchmark_section()
     out += stages
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,6 @@
 """Scale stage: empirical forms in length and width for every free element."""
 
+import hashlib
 import json
 import math
 import numbers
@@ -343,11 +344,23 @@ def check_box(box, source="coefficients"):
             raise ScaleError(f"{source}: training_box {key} must be two increasing positive numbers, not {span!r}")
 
 
+DIGEST = "digest"
+
+
+def digest(coefficients):
+    """SHA-256 of a coefficient table without its digest, over canonical JSON (sorted keys, no spaces)."""
+    content = {key: value for key, value in coefficients.items() if key != DIGEST}
+    text = json.dumps(content, sort_keys=True, separators=(",", ":"), allow_nan=False)
+    return "sha256:" + hashlib.sha256(text.encode()).hexdigest()
+
+
 def write(coefficients, path):
     check(coefficients)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(coefficients, indent=1) + "\n")
+    data = {key: value for key, value in coefficients.items() if key != DIGEST}
+    data[DIGEST] = digest(data)
+    path.write_text(json.dumps(data, indent=1) + "\n")
     return path
 
 
@@ -361,7 +374,16 @@ def read(path):
         raise ScaleError(f"{path}: not readable JSON ({problem})") from None
     if not isinstance(data, dict):
         raise ScaleError(f"{path}: expected a JSON object")
-    return check(data, str(path))
+    check(data, str(path))
+
+    # A hand edit keeps the structure, so only the digest written by the build can show it.
+    if not isinstance(data.get(DIGEST), str):
+        raise ScaleError(f"{path}: no digest, so the file cannot be told from a hand edit; rebuild it with "
+                         "'ciwirefit run --install'")
+    if data[DIGEST] != digest(data):
+        raise ScaleError(f"{path}: content does not match its digest {data[DIGEST]}; the file was changed after "
+                         "the build wrote it")
+    return data
 
 
 def evaluate(coefficients, length, width):

@@ -497,6 +497,7 @@ def collect(lines, setup, windows, measured, copies=COPIES, pins=(None,)):
 
 def collect_pin(index, line, number, pin, setup, window, measured, copies):
     results = []
+    into = f" into {pin[0]} {pin[1]}" if pin else ""
     for edge in EDGES:
         level = levels(setup, edge)
         trigger = START_S + RAMP_S * (level["input"] / setup.vdd if edge == "rise" else 1.0 - level["input"] / setup.vdd)
@@ -510,11 +511,15 @@ def collect_pin(index, line, number, pin, setup, window, measured, copies):
             if arrive is not None:
                 entry.delay = arrive - trigger
             if first is not None and last is not None:
+                # A load pin that passes its slew thresholds out of order points at swapped levels, not a fast edge.
+                if not last > first:
+                    raise TimingError(f"{line['line'].name} {edge}{into}, {copy} copy: slew "
+                                      f"{(last - first) * 1e12:.4g} ps is not positive (lower threshold crossed at "
+                                      f"{lower * 1e12:.4g} ps, upper at {upper * 1e12:.4g} ps)")
                 entry.slew = (last - first) / setup.thresholds["slew_derate_from_library"]
             result.copies[copy] = entry
         dense = result.copies["dense"]
         if dense.delay is None or dense.slew is None:
-            into = f" into {pin[0]} {pin[1]}" if pin else ""
             raise TimingError(f"{line['line'].name} {edge}{into}: the dense copy never crosses within {window * 1e9:g} ns")
         results.append(result)
     return results
@@ -735,6 +740,11 @@ def copies_for(which):
 
 def bench(driver, layers, which, setup, dc=False):
     """Time every load pin of one driver at one corner; figures are printed per pin, prefixed by pin_name."""
+    if driver not in DRIVERS:
+        raise TimingError(f"the bench has no driver {driver!r}; known: {', '.join(DRIVERS)}")
+    unknown = [layer for layer in layers if layer not in kit.LAYERS]
+    if unknown:
+        raise TimingError(f"unknown layer {', '.join(unknown)}; known: {', '.join(sorted(kit.LAYERS))}")
     timed = Bench(driver, tuple(LOADS), copies_for(which))
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), and row 35 from the benchmark of the bench's sessions. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, and row 45 from comparing the capacitance with a second extractor. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,53 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - medium
      - A session per load pin and layer, one after the other inside the driver's bench. The bench still builds a session of several pins where asked.
      - doc/flow.rst (Sessions); tests/test_timing.py (two load pins in one session against each pin alone, each pin's worst in both orders)
+   * - 36
+     - Bad names ended in tracebacks: ``ciwirefit time --driver sky130_fd_sc_hd__inv_1`` in a KeyError at the driver table, ``time --layers met3`` in a KeyError in the CI sample, and ``ciwirefit fit`` or ``run --from deembed`` on a folder with no build in one worker traceback per line (20 for deembed).
+     - medium
+     - ``time`` takes only the bench's drivers and the known layers, and the bench refuses others too. A run checks the files that its first stage reads before it starts any job and names the first missing one. A worker whose stage raises one of the project's errors reports that one line, and a traceback is kept only for other exceptions.
+     - tests/test_cli.py (each name and stage ends in one line and a non-zero exit; the inputs check one file short)
+   * - 37
+     - ``ciwirefit model --corner ../x`` went into a file path and ended in "models/met5_../x.json is missing", and ``TT`` or ``xx`` were refused only because no file had that name. ``report --corners xx`` said "fit.json: file missing" and ``compare --corners xx`` advised a rebuild.
+     - medium
+     - Every corner argument, and every coefficient lookup, is checked against the corner table that signoff reads, and the error names the known corners.
+     - tests/test_cli.py (model, time, report, compare and run; emit.coefficients from the API)
+   * - 38
+     - ``--length 1e9`` gave exit 0 with 1,250,000 chained pieces (117 MB), no word on standard error, and a '+' in the subcircuit name. Chains were emitted with no warning although none had been timed against its own dense net, and 0.0001, 1 or 1e-300 µm ended in "Cox = -3.9e-17 F is not positive".
+     - medium
+     - A chain of more than 41 pieces (32.8 mm, inside the 33 mm side of a scanner's exposure field) is refused. A line past the longest one timed against its own dense net (800 µm today) gets a ``* range:`` note and a warning. A length that is 0 on the grid is refused as such, and a form that is not positive is refused with the query and the box the forms were fitted over.
+     - tests/test_query.py (41 pieces and one grid step more, 800 and 800.005 µm, 0.0001, 0.002, 1e-300, 0.005 and 1 µm)
+   * - 39
+     - 1234.567 and 1234.568 µm both gave ``met5_l1234p57_w2_tt`` with different elements, so a deck holding both lines ran the second with the first one's model after one "redefinition ignored" warning. 0.29999999999999993 µm (0.7 − 0.4) was refused as "width 0.3 um is below the met4 minimum of 0.3 um".
+     - medium
+     - Lengths and widths are put on the kit's manufacturing grid (0.005 µm, read from the technology LEF) before they are checked, named and evaluated, names carry the grid value in full, and a moved value is printed. A name of a value off the grid, and a drawing off it, are refused.
+     - tests/test_query.py (the two lengths, the float noise, a refusal showing both values, a distinct name for each of 4,124 grid values up to 2 mm); tests/test_draw_extract.py
+   * - 40
+     - A coefficient file with Rs times 1000, one digit changed or the end correction halved was read and emitted with exit 0, and only ``compare`` against a fresh build could see it.
+     - medium
+     - The build writes a SHA-256 digest of each file's content into it, every read checks it, and each subcircuit names its file and digest in its second line. A file without a digest is refused. The committed models were rebuilt with ``ciwirefit run --install`` to carry theirs.
+     - tests/test_query.py (the three edits refused by read and by the command; a reindented file still reads)
+   * - 41
+     - Four mutants passed the unit tests: slew thresholds swapped in timing.levels (the test took its expected levels from timing.levels), Cend halved in the subcircuit text only, a signed difference in ``compare``, and the fall trigger computed as for the rise, which only the kit's 50% thresholds hid. pytest.approx adds an absolute 1e-12 unless told otherwise, which is larger than every capacitance here, so several capacitance checks could not fail.
+     - high
+     - Expected levels are the kit header's values written by hand, and a slew that is not positive fails the bench. The printed Cend and Cjoint are held to 2 W f from the kit's technology file, compare is tested in both directions, and the trigger times are checked with unequal input thresholds. Every relative approx in the tests now sets abs=0. Each mutant is a patch in tests/cases/mutations/ that tests/mutants.py applies to a copy with no fuzz.
+     - tests/test_mutants.py, tests/test_emit.py, tests/test_timing.py
+   * - 42
+     - build/report.md said "No held-out line misses its bound in this run." when signoff had not run on the build, and its stage table left out the build step, because the report was written inside it.
+     - medium
+     - Without a signoff report the report says that nothing was timed, and a corner with no timing rows is named. tools/main runs the report as a step of its own after the build.
+     - tests/test_report.py (both cases; tools/main run in a copy with a stand-in build)
+   * - 43
+     - The held-out table's share of the bound gave only the delay's. In the CI run of 0db3ed5 it read 0.001 for gpiov2 into mux2_1 A0 rise at tt, while that row's slew was 0.022, the worst of the run.
+     - medium
+     - One column for the delay's share and one for the slew's, each the worst over the path's lines.
+     - tests/test_report.py (slew above delay and the other way round, rows in both orders)
+   * - 44
+     - The README's Tools section left out OpenSTA, which tools/setup.sh requires, and tests/test_jobs.py pinned itself to core 0 whatever cores the run was given.
+     - low
+     - The README names ``sta``, and a test holds every tool of setup.sh's check to the Tools section. The taskset test takes a core from its own affinity.
+     - tests/test_readme.py, tests/test_jobs.py
+   * - 45
+     - The dense reference and the model both take their capacitance from Magic's ngspice() style, so the timing rows check the model's resistance and ladder but not Magic's capacitance. A second extractor (OpenRCX with the kit's calibrated rules) reads 6% (met5, 1.6 µm) and 14.5% (met4, 0.3 µm) above Magic at its rules' own widths, but its rules hold one width per layer and keep the minimum-width values on wider lines.
+     - low
+     - None in this release. The method prescribes Magic, and no second extractor on this machine follows the width. The difference at the minimum widths is recorded here.
+     - none; no run of this project compares the two extractors

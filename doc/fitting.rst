@@ -278,8 +278,34 @@ Key                     Contents
                         relative error over the training lines (with the worst line)
 ``end_correction``      the per-end form :math:`a + bW` in F, its coefficients, and its worst
                         and rms relative error over the training lines (with the worst line)
+``digest``              ``sha256:`` and the SHA-256 of the rest of the file, as JSON with sorted
+                        keys and no spaces
 ======================= ====================================================================
+
+Every read checks the digest, so a file edited after the build (Rs times 1000, one digit
+changed, the end correction halved) is refused with its path, while a file only reindented
+still reads. A file with no digest is refused too, because it cannot be told from a hand edit.
 
 ``scale.evaluate`` gives the free elements at one length and width. A value that comes out
 zero or negative is an error naming the element and the query. It is never clipped. Range
 flags for queries outside the training box are raised when the model is emitted.
+
+Emission
+--------
+
+``ciwirefit model`` first puts the length and width on the kit's manufacturing grid
+(MANUFACTURINGGRID in the sky130_fd_sc_hd technology LEF, 0.005 µm), so that a subcircuit
+name stands for exactly one set of elements. Names carry the grid value in full with ``p``
+for the point, so 1234.567 µm becomes ``met5_l1234p565_w2_tt`` and 1234.568 µm
+``met5_l1234p57_w2_tt``. A value moved by the grid is printed on standard error and in a
+``* grid:`` comment. The width rule is checked on the grid value, so 0.29999999999999993 µm
+(0.7 − 0.4) is the 0.30 µm minimum of met4, and a refusal prints the value as given beside
+its grid value.
+
+The second comment line of every subcircuit names the coefficient file and its digest. A
+``* range:`` comment, repeated on standard error, flags a width or piece length outside the
+training box and a line longer than the longest one timed against its own dense net (800 µm
+today). A length that is 0 on the grid, a chain of more than 41 pieces (32.8 mm, the longest
+straight line that fits the 33 mm side of a scanner's exposure field), and a query at which a
+form is not positive are refused with a one-line error that names the query and the box the
+forms were fitted over.

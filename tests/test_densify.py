@@ -43,7 +43,7 @@ def capacitors(parts, prefix="C"):
 def test_three_netlists(tmp_path):
     caps = densify.densify(LINE, split_open(), joined_test(), bare(), tmp_path)
     c_line = TEST_TOTAL - 2 * PAD
-    assert caps["C_line"] == pytest.approx(c_line, rel=1e-12)
+    assert caps["C_line"] == pytest.approx(c_line, rel=1e-12, abs=0)
 
     header, line = elements(tmp_path / "line.spice")
     assert header == [".subckt", "line", "p1", "p2", "sub"]
@@ -55,9 +55,9 @@ def test_three_netlists(tmp_path):
 
     shares = capacitors(line)
     assert len(shares) == 65
-    assert sum(shares.values()) == pytest.approx(c_line, rel=1e-9)
-    assert shares["C0"] == shares["C64"] == pytest.approx(c_line / 128, rel=1e-9)
-    assert shares["C32"] == pytest.approx(c_line / 64, rel=1e-9)
+    assert sum(shares.values()) == pytest.approx(c_line, rel=1e-9, abs=0)
+    assert shares["C0"] == shares["C64"] == pytest.approx(c_line / 128, rel=1e-9, abs=0)
+    assert shares["C32"] == pytest.approx(c_line / 64, rel=1e-9, abs=0)
 
     header, pads = elements(tmp_path / "open.spice")
     assert header == [".subckt", "open", "p1", "p2", "sub"]
@@ -66,7 +66,7 @@ def test_three_netlists(tmp_path):
     header, test = elements(tmp_path / "test.spice")
     assert header == [".subckt", "test", "p1", "p2", "sub"]
     assert test == {**pads, **line}
-    assert sum(capacitors(test, "Cpad").values()) == pytest.approx(2 * PAD, rel=1e-12)
+    assert sum(capacitors(test, "Cpad").values()) == pytest.approx(2 * PAD, rel=1e-12, abs=0)
 
 
 def test_unequal_pads_follow_ports(tmp_path):
@@ -75,7 +75,7 @@ def test_unequal_pads_follow_ports(tmp_path):
         _, pads = elements(tmp_path / "open.spice")
         assert pads["Cpad1"][:2] == ["p1", "sub"] and float(pads["Cpad1"][2]) == first
         assert pads["Cpad2"][:2] == ["p2", "sub"] and float(pads["Cpad2"][2]) == second
-        assert densify.read_caps(tmp_path)["C_line"] == pytest.approx(TEST_TOTAL - first - second)
+        assert densify.read_caps(tmp_path)["C_line"] == pytest.approx(TEST_TOTAL - first - second, rel=1e-6, abs=0)
 
 
 def test_pad_coupling_kept(tmp_path):
@@ -110,7 +110,7 @@ def test_line_capacitance_not_positive_fails(tmp_path, total):
 
 def test_line_capacitance_just_positive(tmp_path):
     caps = densify.densify(LINE, split_open(), joined_test(2 * PAD + 1e-18), bare(2e-18), tmp_path)
-    assert caps["C_line"] == pytest.approx(1e-18, rel=1e-3)
+    assert caps["C_line"] == pytest.approx(1e-18, rel=1e-3, abs=0)
 
 
 def test_pads_joined_in_open_fails(tmp_path):
@@ -160,7 +160,7 @@ def test_bare_net(tmp_path):
     caps = densify.densify(LINE, split_open(), joined_test(), bare(), tmp_path)
     assert caps["C_bare"] == BARE_TOTAL
     # the bare line's ends: 4 W f more than the de-embedded line, 0.777 fF at 5 um on met5
-    assert caps["C_bare"] - caps["C_line"] == pytest.approx(777e-18, rel=1e-9)
+    assert caps["C_bare"] - caps["C_line"] == pytest.approx(777e-18, rel=1e-9, abs=0)
     header, net = elements(tmp_path / "bare.spice")
     assert header == [".subckt", "bare", "p1", "p2", "sub"]
     _, line = elements(tmp_path / "line.spice")
@@ -169,8 +169,8 @@ def test_bare_net(tmp_path):
         {name: fields for name, fields in line.items() if name.startswith("R")}
     shares = capacitors(net)
     assert len(shares) == 65
-    assert sum(shares.values()) == pytest.approx(BARE_TOTAL, rel=1e-9)
-    assert shares["C0"] == pytest.approx(BARE_TOTAL / 128, rel=1e-9)
+    assert sum(shares.values()) == pytest.approx(BARE_TOTAL, rel=1e-9, abs=0)
+    assert shares["C0"] == pytest.approx(BARE_TOTAL / 128, rel=1e-9, abs=0)
     assert densify.read_caps(tmp_path)["C_bare"] == BARE_TOTAL
 
 
@@ -182,7 +182,7 @@ def test_bare_not_above_line_fails(tmp_path, total):
 
 def test_bare_just_above_line(tmp_path):
     caps = densify.densify(LINE, split_open(), joined_test(), bare(TEST_TOTAL - 2 * PAD + 1e-18), tmp_path)
-    assert caps["C_bare"] - caps["C_line"] == pytest.approx(1e-18, rel=1e-3)
+    assert caps["C_bare"] - caps["C_line"] == pytest.approx(1e-18, rel=1e-3, abs=0)
 
 
 def test_bare_split_or_stray_fails(tmp_path):

@@ -71,12 +71,12 @@ def test_bare_line_labels_of_a_short_line(tmp_path):
     path = draw.draw_bare(Line("met4", 2.0, 0.3), tmp_path / "bare.gds")
     assert boxes(path, "bare", (71, 20)) == [(0, -150, 2000, 150)]
     assert labels(path, "bare", (71, 5)) == [("p1", 500, 0), ("p2", 1500, 0)]
-    path = draw.draw_bare(Line("met4", 4.004, 0.3), tmp_path / "bare4.gds")
-    assert labels(path, "bare", (71, 5)) == [("p1", 1000, 0), ("p2", 3004, 0)]
+    path = draw.draw_bare(Line("met4", 4.005, 0.3), tmp_path / "bare4.gds")
+    assert labels(path, "bare", (71, 5)) == [("p1", 1000, 0), ("p2", 3005, 0)]
 
 
 def test_bare_line_refuses_what_the_test_structure_refuses(tmp_path):
-    with pytest.raises(draw.DrawError, match="off the 1 nm grid"):
+    with pytest.raises(draw.DrawError, match="width 0.3005 um is off the kit's 0.005 um manufacturing grid"):
         draw.draw_bare(Line("met4", 100.0, 0.3005), tmp_path / "bare.gds")
     with pytest.raises(draw.DrawError, match="positive"):
         draw.draw_bare(Line("met5", 100.0, 0.0), tmp_path / "bare.gds")
@@ -88,14 +88,16 @@ def test_narrow_width_on_grid(tmp_path):
 
 
 def test_off_grid_width_fails(tmp_path):
-    with pytest.raises(draw.DrawError, match="off the 1 nm grid"):
+    with pytest.raises(draw.DrawError, match="width 0.3005 um is off the kit's 0.005 um manufacturing grid"):
         draw.draw_test(Line("met4", 100.0, 0.3005), tmp_path / "test.gds")
+    with pytest.raises(draw.DrawError, match="length 100.001 um is off"):
+        draw.draw_open(Line("met4", 100.001, 0.3), tmp_path / "open.gds")
 
 
 def test_width_limit_at_pad(tmp_path):
     draw.draw_test(Line("met5", 100.0, 60.0), tmp_path / "wide.gds")
     with pytest.raises(draw.DrawError, match="wider than"):
-        draw.draw_test(Line("met5", 100.0, 60.001), tmp_path / "wider.gds")
+        draw.draw_test(Line("met5", 100.0, 60.005), tmp_path / "wider.gds")
 
 
 def test_zero_length_fails(tmp_path):
@@ -121,7 +123,7 @@ def test_pad_against_hand_sum(met5_400x5):
     pad = (AREA_AF_UM2 * 60 * 60 + PERIMETER_AF_UM * 4 * 60) * 1e-18
     assert opened["ports"] == {"p1": "p1", "p2": "p2"}
     for port in ("p1", "p2"):
-        assert opened["nodes"][port] == pytest.approx(pad, rel=1e-3)
+        assert opened["nodes"][port] == pytest.approx(pad, rel=1e-3, abs=0)
 
 
 def test_line_against_hand_sum(met5_400x5):
@@ -130,7 +132,7 @@ def test_line_against_hand_sum(met5_400x5):
     hand = (AREA_AF_UM2 * length * width + PERIMETER_AF_UM * (2 * length - 2 * width)) * 1e-18
     assert test["ports"] == {"p1": "p1", "p2": "p1"}
     c_line = sum(test["nodes"].values()) - sum(opened["nodes"].values())
-    assert c_line == pytest.approx(hand, rel=5e-3)
+    assert c_line == pytest.approx(hand, rel=5e-3, abs=0)
     assert extract.read_extraction(folder / "test" / "test.json")["nodes"] == test["nodes"]
 
 
@@ -139,12 +141,12 @@ def test_bare_line_against_hand_sum(met5_400x5):
     length, width = 400.0, 5.0
     assert bare["ports"] == {"p1": "p1", "p2": "p1"}
     hand = (AREA_AF_UM2 * length * width + PERIMETER_AF_UM * (2 * length + 2 * width)) * 1e-18
-    assert sum(bare["nodes"].values()) == pytest.approx(hand, rel=5e-3)
+    assert sum(bare["nodes"].values()) == pytest.approx(hand, rel=5e-3, abs=0)
     # What the open de-embedding takes from the line as drawn is 4 W f, with f read from the kit's
     # technology file: 4 x 5 um x 38.85 aF/um = 777 aF, and the bare line carries it, not the other way.
     fringe = kit.fringe_af_per_um("met5", bare["style"]) * 1e-18
     c_line = sum(test["nodes"].values()) - sum(opened["nodes"].values())
-    assert sum(bare["nodes"].values()) - c_line == pytest.approx(4 * width * fringe, rel=2e-3)
+    assert sum(bare["nodes"].values()) - c_line == pytest.approx(4 * width * fringe, rel=2e-3, abs=0)
 
 
 def test_magic_without_ext_fails(tmp_path):
@@ -186,13 +188,13 @@ def test_magic_not_on_path(tmp_path, monkeypatch):
 
 def test_read_coupled_open():
     result = extract.read_ext(CASES / "open_short.ext", "ngspice()")
-    assert result["nodes"] == pytest.approx({"p1": 30439.6e-18, "p2": 30439.6e-18})
-    assert result["coupling"] == pytest.approx({"p1 p2": 2066.67e-18})
+    assert result["nodes"] == pytest.approx({"p1": 30439.6e-18, "p2": 30439.6e-18}, rel=1e-6, abs=0)
+    assert result["coupling"] == pytest.approx({"p1 p2": 2066.67e-18}, rel=1e-6, abs=0)
 
 
 def test_read_joined_test():
     result = extract.read_ext(CASES / "test_met5.ext")
-    assert result["nodes"] == pytest.approx({"p1": 107483e-18})
+    assert result["nodes"] == pytest.approx({"p1": 107483e-18}, rel=1e-6, abs=0)
     assert result["ports"] == {"p1": "p1", "p2": "p1"}
     assert result["equiv"] == [["p1", "p2"]]
 

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from ciwirefit import emit, fit, geometry, kit, pipeline, runs, scale, twopi
+from mutants import assert_caught
 
 
 CASES = Path(__file__).parent / "cases"
@@ -116,24 +117,25 @@ def subcircuit_totals(text):
 
 def test_chained_model_keeps_the_totals():
     count, piece, values, end, flags = emit.elements("met5", 1000.0, 3.0, "tt")
-    assert (count, piece, flags) == (2, 500.0, [])
+    assert (count, piece, flags) == (2, 500.0, ["length 1000 um is past the longest line timed against its own "
+                                                "dense net (800 um)"])
     resistance, capacitance = subcircuit_totals(emit.model_text("met5", 1000.0, 3.0, "tt"))
 
     # two pieces of the 500 um forms with the end correction at both ends and at the one joint, and about
     # one 1000 um evaluation, whose forms are linear in l
-    assert resistance == pytest.approx(2 * 2 * values["Rs"], rel=1e-8)
-    assert capacitance == pytest.approx(2 * 4 * values["Cox"] + 3 * end, rel=1e-8)
+    assert resistance == pytest.approx(2 * 2 * values["Rs"], rel=1e-8, abs=0)
+    assert capacitance == pytest.approx(2 * 4 * values["Cox"] + 3 * end, rel=1e-8, abs=0)
     whole = scale.evaluate(table(), 1000.0, 3.0)
-    assert resistance == pytest.approx(2 * whole["Rs"], rel=0.01)
-    assert capacitance == pytest.approx(4 * whole["Cox"] + 2 * end, rel=0.01)
+    assert resistance == pytest.approx(2 * whole["Rs"], rel=0.01, abs=0)
+    assert capacitance == pytest.approx(4 * whole["Cox"] + 2 * end, rel=0.01, abs=0)
 
     # hand values: rsh l / (W - 2 dw) with the kit's met5 tt terms (rsh 0.0275, dw 0.045 um, tc1 3.5e-3, ngspice
     # at 27 C against 25 C), and Magic's met5 area and fringe (6.32 aF/um2, 38.85 aF/um) of the line as drawn,
     # with both its sides and both its ends
     hand_resistance = 0.0275 * 1000.0 / (3.0 - 0.09) * (1 + 3.5e-3 * (25 - 27) - 7.5e-7 * 4)
     hand_capacitance = (6.32 * 1000.0 * 3.0 + 38.85 * (2 * 1000.0 + 2 * 3.0)) * 1e-18
-    assert resistance == pytest.approx(hand_resistance, rel=0.01)
-    assert capacitance == pytest.approx(hand_capacitance, rel=0.01)
+    assert resistance == pytest.approx(hand_resistance, rel=0.01, abs=0)
+    assert capacitance == pytest.approx(hand_capacitance, rel=0.01, abs=0)
 
 
 def element_lines(text):
@@ -157,16 +159,16 @@ def test_end_correction_against_the_tech_file():
     # from the kit's technology file, so 2.331 fF in all, 1.166 fF at each end, added to the line
     fringe = kit.fringe_af_per_um("met5", kit.magic_style(kit.corner("tt"))) * 1e-18
     _, _, values, end, _ = emit.elements("met5", 150.0, 15.0, "tt")
-    assert 2 * end == pytest.approx(4 * 15.0 * fringe, rel=0.005)
-    assert 2 * end == pytest.approx(2.331e-15, rel=0.005)
+    assert 2 * end == pytest.approx(4 * 15.0 * fringe, rel=0.005, abs=0)
+    assert 2 * end == pytest.approx(2.331e-15, rel=0.005, abs=0)
     blocks = element_lines(emit.model_text("met5", 150.0, 15.0, "tt"))
     ends = [words for words in blocks["met5_l150_w15_tt"] if words[0].startswith("Cend")]
     assert [words[:3] for words in ends] == [["Cend1", "p1", "sub"], ["Cend2", "p2", "sub"]]
-    assert all(float(words[3]) == pytest.approx(end, rel=1e-9) for words in ends)
+    assert all(float(words[3]) == pytest.approx(end, rel=1e-9, abs=0) for words in ends)
     _, capacitance = subcircuit_totals(emit.model_text("met5", 150.0, 15.0, "tt"))
-    assert capacitance == pytest.approx(4 * values["Cox"] + 4 * 15.0 * fringe, rel=1e-3)
+    assert capacitance == pytest.approx(4 * values["Cox"] + 4 * 15.0 * fringe, rel=1e-3, abs=0)
     # and the line as drawn by hand: 6.32 aF/um2 over the area, 38.85 aF/um round the whole outline
-    assert capacitance == pytest.approx((6.32 * 150 * 15 + 38.85 * (2 * 150 + 2 * 15)) * 1e-18, rel=0.01)
+    assert capacitance == pytest.approx((6.32 * 150 * 15 + 38.85 * (2 * 150 + 2 * 15)) * 1e-18, rel=0.01, abs=0)
 
 
 def test_chain_of_three_has_the_end_correction_twice():
@@ -184,30 +186,41 @@ def test_chain_of_three_has_the_end_correction_twice():
     # corrections (one pair per piece) nor two alone (the joints short of their pad-edge fringe)
     _, capacitance = subcircuit_totals(text)
     hand = (6.32 * 2400 * 10 + 38.85 * (2 * 2400 + 2 * 10)) * 1e-18
-    assert capacitance == pytest.approx(hand, rel=0.01)
+    assert capacitance == pytest.approx(hand, rel=0.01, abs=0)
     assert abs(capacitance - 2 * end - hand) > 0.01 * hand / 4
     assert capacitance - (3 * 4 * values["Cox"] + 6 * end) < -end
 
 
 def test_chain_evaluated_at_the_whole_length_is_caught(tmp_path):
-    # a copy with each piece evaluated at the whole length must fail the totals test
-    copy = tmp_path / "copy"
-    for folder in ("ciwirefit", "models", "signoff"):
-        shutil.copytree(kit.ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    (copy / "tests").mkdir()
-    shutil.copy(Path(__file__), copy / "tests" / "test_emit.py")
-    mutation = CASES / "mutations" / "chain_whole_length.patch"
-    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(mutation)], cwd=copy,
-                             capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    environment = dict(os.environ, PYTHONPATH=str(copy))
-    imported = subprocess.run([sys.executable, "-c", "import ciwirefit; print(ciwirefit.__file__)"], cwd=copy,
-                              env=environment, capture_output=True, text=True)
-    assert imported.stdout.strip() == str(copy / "ciwirefit" / "__init__.py"), imported.stdout + imported.stderr
-    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                             "tests/test_emit.py::test_chained_model_keeps_the_totals"],
-                            cwd=copy, env=environment, capture_output=True, text=True, timeout=300)
-    assert "1 failed" in result.stdout, result.stdout + result.stderr
+    assert_caught("chain_whole_length", ["tests/test_emit.py::test_chained_model_keeps_the_totals"], tmp_path)
+
+
+def test_printed_end_corrections_are_two_fringes():
+    # Each Cend and Cjoint is 2 W f, with f the met5 fringe of the kit's technology file (38.85 aF/um), so
+    # 1.1655 fF at 15 um and 0.777 fF at 10 um. The fitted form stays within 0.5% of its training lines
+    # (Fitting and scaling, End correction), so 1% holds the committed model and a halved value misses by far.
+    # Values are compared in fF because approx adds an absolute 1e-12 that would swallow any value in farads.
+    fringe_ff = kit.fringe_af_per_um("met5", kit.magic_style(kit.corner("tt"))) * 1e-3
+    assert fringe_ff == pytest.approx(38.85e-3, rel=1e-9, abs=0)
+    assert 2 * 15 * fringe_ff == pytest.approx(1.1655, rel=1e-9, abs=0)
+    for length, width, joints in ((150, 15, 0), (2400, 10, 2)):
+        result = model_command("--layer", "met5", "--length", str(length), "--width", str(width), "--corner", "tt")
+        assert result.returncode == 0, result.stderr
+        blocks = element_lines(result.stdout)
+        name = f"met5_l{length}_w{width}_tt"
+        expected = {"Cend1": "p1", "Cend2": "p2"} | {f"Cjoint{index}": f"c{index}" for index in range(1, joints + 1)}
+        found = {words[0]: words for words in blocks[name] if words[0].startswith(("Cend", "Cjoint"))}
+        assert sorted(found) == sorted(expected)
+        for element, node in expected.items():
+            assert found[element][1:3] == [node, "sub"]
+            assert float(found[element][3]) * 1e15 == pytest.approx(2 * width * fringe_ff, rel=0.01, abs=0), element
+        assert not [words for other, lines in blocks.items() if other != name for words in lines
+                    if words[0].startswith(("Cend", "Cjoint"))]
+
+
+@pytest.mark.parametrize("mutation", ["end_halved_single", "end_halved_chain"])
+def test_halved_end_correction_is_caught(tmp_path, mutation):
+    assert_caught(mutation, ["tests/test_emit.py::test_printed_end_corrections_are_two_fringes"], tmp_path)
 
 
 def test_width_in_mm_still_simulates():
@@ -229,16 +242,23 @@ def test_width_in_mm_at_every_committed_model(layer, corner):
             assert set(twopi.active(values)) >= {"Rs", "Cox"}
 
 
-def test_compare_catches_a_changed_coefficient(tmp_path, monkeypatch):
+@pytest.mark.parametrize("factor", [1.00001, 0.99999], ids=["raised", "lowered"])
+def test_compare_catches_a_changed_coefficient(tmp_path, monkeypatch, factor):
+    # e scales the l/(W + h) term of Rs, so the built Rs moves in the same direction everywhere on the grid
     data = table()
     built = tmp_path / "build"
     (built / "models").mkdir(parents=True)
     scale.write(data, built / "models" / "met5_tt.json")
     monkeypatch.setenv("CIWIREFIT_BUILD", str(built))
     assert pipeline.compare_installed(["met5"], ["tt"]) == 0
-    data["forms"]["Rs"]["coefficients"]["e"] *= 1.00001
+    data["forms"]["Rs"]["coefficients"]["e"] *= factor
     scale.write(data, built / "models" / "met5_tt.json")
     assert pipeline.compare_installed(["met5"], ["tt"]) == 1
+
+
+def test_signed_compare_is_caught(tmp_path):
+    assert_caught("compare_signed", ["tests/test_emit.py::test_compare_catches_a_changed_coefficient[lowered]"],
+                  tmp_path)
 
 
 def test_compare_takes_element_values_not_coefficients(tmp_path, monkeypatch):
@@ -283,6 +303,7 @@ def test_heldout_lines_never_reach_fit_or_scale(tmp_path, monkeypatch):
     monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: seen.extend(lines))
     monkeypatch.setattr(pipeline, "deembed_job", lambda corner, line: seen.append(line))
     monkeypatch.setattr(pipeline, "measure_job", lambda corner, line: seen.append(line))
+    monkeypatch.setattr(pipeline, "check_inputs", lambda stage, plan: None)
     pipeline.run(["measure", "deembed", "fit", "scale"], ["met5"], ["tt"], heldout="all", count=1)
     held = set(geometry.heldout("met5"))
     assert seen and not held & set(seen)

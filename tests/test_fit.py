@@ -31,7 +31,7 @@ def test_recovers_two_pi_elements():
              "Cox": 50e-15, "Csub": 100e-15, "Rsub": 100.0}
     result = fit.fit_line(FREQ, twopi.y_matrix(known, OMEGA))
     for name, value in known.items():
-        assert result["elements"][name] == pytest.approx(value, rel=0.01), name
+        assert result["elements"][name] == pytest.approx(value, rel=0.01, abs=0), name
     assert result["worst_error"]["y1"] < 1e-6
     assert result["worst_error"]["y2"] < 1e-6
 
@@ -42,7 +42,7 @@ def test_recovers_with_pins():
     assert result["elements"]["Ls"] is None
     assert result["elements"]["Lsk"] is None and result["elements"]["Rsk"] is None
     for name, value in known.items():
-        assert result["elements"][name] == pytest.approx(value, rel=0.01), name
+        assert result["elements"][name] == pytest.approx(value, rel=0.01, abs=0), name
 
 
 def test_unknown_pin_fails():
@@ -71,11 +71,11 @@ def test_rc_grid_reports_no_inductance():
     assert decision["no_effect"] == {"Rsk": "Lsk", "Csub": "Rsub"}
     narrow = results["narrow"]
     assert narrow["elements"]["Ls"] is None and narrow["elements"]["Lsk"] is None
-    assert narrow["elements"]["Rs"] == pytest.approx(125.0, rel=0.01)
+    assert narrow["elements"]["Rs"] == pytest.approx(125.0, rel=0.01, abs=0)
 
     # The residual is the lumping term: omega R C / 24 in Y1 at the top frequency.
-    assert narrow["worst_error"]["y1"] == pytest.approx(2.75 / 24.0, rel=0.1)
-    assert narrow["lumping"]["omega_rc"] == pytest.approx(2.75, rel=0.02)
+    assert narrow["worst_error"]["y1"] == pytest.approx(2.75 / 24.0, rel=0.1, abs=0)
+    assert narrow["lumping"]["omega_rc"] == pytest.approx(2.75, rel=0.02, abs=0)
 
     # Alone, the narrow line keeps Ls (second series singular value 0.15). Rsub is resolved
     # there too, but Csub is not, so the substrate pair is pinned even on this line.
@@ -102,7 +102,7 @@ def test_resolution_rule():
     # a column below the floor cannot stand in for a live one
     rho, _ = fit.resolution(np.stack([column, 1e-7 * column, other], axis=1))
     assert rho[0] > fit.RESOLUTION_FLOOR
-    assert rho[1] == pytest.approx(1e-7 * np.linalg.norm(column))
+    assert rho[1] == pytest.approx(1e-7 * np.linalg.norm(column), rel=1e-6, abs=0)
 
 
 # pin decision

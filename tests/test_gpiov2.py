@@ -233,7 +233,7 @@ def test_delays_need_a_settled_read_pin():
     values = {"read_before": 0.0, "read_high": 1.8, "read_after": 0.01, "stimulus_rise": 0.25e-9,
               "read_rise": 1.05e-9, "stimulus_fall": 3.45e-9, "read_fall": 4.4e-9}
     found = gpiov2.delays("driver", TT, values, "case")
-    assert found["rise"] == pytest.approx(0.8e-9, rel=1e-9) and found["fall"] == pytest.approx(0.95e-9, rel=1e-9)
+    assert found["rise"] == pytest.approx(0.8e-9, rel=1e-9, abs=0) and found["fall"] == pytest.approx(0.95e-9, rel=1e-9, abs=0)
     with pytest.raises(gpiov2.Gpiov2Error, match="IN did not settle"):
         gpiov2.delays("driver", TT, dict(values, read_high=1.75), "case")
     with pytest.raises(gpiov2.Gpiov2Error, match="IN did not settle"):

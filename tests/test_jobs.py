@@ -66,8 +66,10 @@ def test_default_follows_the_usable_cores(monkeypatch):
 
 
 def test_default_under_taskset():
+    # Pin to a core this run may use, because a cpuset without core 0 refuses 'taskset -c 0'.
+    core = max(os.sched_getaffinity(0))
     environment = {key: value for key, value in os.environ.items() if key != "CIWIREFIT_JOBS"}
-    result = subprocess.run(["taskset", "-c", "0", sys.executable, "-c",
+    result = subprocess.run(["taskset", "-c", str(core), sys.executable, "-c",
                              "from ciwirefit import jobs; print(jobs.workers())"],
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 0, result.stderr

@@ -57,13 +57,13 @@ def hand_resistance(rsh, dw, length=100.0, width=0.3, temp=30.0):
 
 def test_met4_resistor_tt(tmp_path):
     measured = met4_resistance(kit.corner("tt"), tmp_path)
-    assert measured == pytest.approx(hand_resistance(**MET4_TT), rel=1e-3)
+    assert measured == pytest.approx(hand_resistance(**MET4_TT), rel=1e-3, abs=0)
     assert measured == pytest.approx(16.9, abs=0.1)
 
 
 def test_met4_resistor_res_high(tmp_path):
     measured = met4_resistance(RES_HIGH, tmp_path)
-    assert measured == pytest.approx(hand_resistance(**MET4_HIGH), rel=1e-3)
+    assert measured == pytest.approx(hand_resistance(**MET4_HIGH), rel=1e-3, abs=0)
     assert measured == pytest.approx(25.5, abs=0.1)
 
 
@@ -73,7 +73,7 @@ def test_met4_resistor_at_corner(tmp_path, name, rule):
     corner = kit.corner(name)
     assert kit.corner_includes(corner, wires_only=True)[-1] == f".temp {corner.temp:g}"
     measured = met4_resistance(corner, tmp_path, temp=corner.temp)
-    assert measured == pytest.approx(hand_resistance(**rule, temp=corner.temp), rel=1e-3)
+    assert measured == pytest.approx(hand_resistance(**rule, temp=corner.temp), rel=1e-3, abs=0)
 
 
 # width rules

@@ -70,7 +70,7 @@ def test_parameter_table_matches_kit():
         older = kit.resistor_card(name, corner, "ngspice")
         kit_numbers = (combined.rsh, combined.dw, older.rsh, older.dw)
         for text, value in zip(numbers, kit_numbers, strict=True):
-            assert float(text) == pytest.approx(value, rel=1e-9), (name, corner_name, text)
+            assert float(text) == pytest.approx(value, rel=1e-9, abs=0), (name, corner_name, text)
 
 
 def test_temperature_table_matches_kit():
@@ -81,7 +81,7 @@ def test_temperature_table_matches_kit():
         for corner_name in CORNERS:
             card = kit.resistor_card(name, kit.corner(corner_name), model_set)
             kit_numbers = (card.tc1, card.tc2, card.tnom)
-            assert (float(tc1), float(tc2), float(tnom)) == pytest.approx(kit_numbers, rel=1e-9)
+            assert (float(tc1), float(tc2), float(tnom)) == pytest.approx(kit_numbers, rel=1e-9, abs=0)
 
 
 # ngspice against the hand formula and the note
@@ -96,7 +96,7 @@ def test_measured_resistance(measure, corner_name):
         for model_set in kit.MODEL_SETS:
             results[model_set] = measure(model_set, corner_name)[name]
             hand = kit.resistor_card(name, corner, model_set).resistance(width, length, corner.temp)
-            assert results[model_set] == pytest.approx(hand, rel=1e-3), (model_set, name)
+            assert results[model_set] == pytest.approx(hand, rel=1e-3, abs=0), (model_set, name)
         _, _, combined, older, difference = rows[name]
         assert float(combined) == pytest.approx(results["combined"], abs=0.0051)
         assert float(older) == pytest.approx(results["ngspice"], abs=0.0051)

@@ -48,7 +48,7 @@ def test_model_command_and_deck_as_written(plain_shell):
     wire_r = 0.0275 * 700 / (2 - 0.09) * (1 + 3.5e-3 * (25 - 27))
     wire_c = (6.32 * 700 * 2 + 38.85 * (2 * 700 + 2 * 2)) * 1e-18
     elmore = 1e3 * (wire_c + 10e-15) + wire_r * (wire_c / 2 + 10e-15)
-    assert delay == pytest.approx(0.693 * elmore, rel=0.03)
+    assert delay == pytest.approx(0.693 * elmore, rel=0.03, abs=0)
 
 
 def test_readme_names_what_a_user_needs():
@@ -58,6 +58,47 @@ def test_readme_names_what_a_user_needs():
                    "--output reports/report.md"):
         assert needed in text, needed
     assert "python3 -m ciwirefit model" not in text
+
+
+def required_tools(setup):
+    """The tools of the 'for tool in ...' check in tools/setup.sh."""
+    found = re.findall(r"^for tool in ([^;]+); do$", setup, re.M)
+    if len(found) != 1 or not found[0].split():
+        raise ValueError(f"tools/setup.sh has {len(found)} tool checks, so its required tools cannot be read")
+    return found[0].split()
+
+
+def tools_section(readme):
+    found = re.findall(r"^## Tools\n(.*?)(?=^## |\Z)", readme, re.M | re.S)
+    if len(found) != 1 or not found[0].strip():
+        raise ValueError(f"README has {len(found)} Tools sections with text")
+    return found[0]
+
+
+def unnamed_tools(readme, setup):
+    section = tools_section(readme)
+    return [tool for tool in required_tools(setup)
+            if not re.search(rf"(?<![\w-]){re.escape(tool)}(?![\w-])", section, re.I)]
+
+
+def test_readme_names_every_tool_setup_requires():
+    setup = (kit.ROOT / "tools" / "setup.sh").read_text()
+    assert "sta" in required_tools(setup)
+    assert unnamed_tools(README.read_text(), setup) == []
+
+
+def test_unnamed_tool_check_on_made_up_files():
+    setup = "set -e\nfor tool in ngspice magic sta patch; do\n    command -v \"$tool\"\ndone\n"
+    readme = "# x\n\n## Tools\n\nngspice 45, Magic 8.3, OpenSTA and `patch`.\n\n## Layout\n\n`sta` is here.\n"
+    # OpenSTA is not the command, and a name outside the Tools section does not count
+    assert unnamed_tools(readme, setup) == ["sta"]
+    assert unnamed_tools(readme.replace("OpenSTA", "OpenSTA (`sta`)"), setup) == []
+    with pytest.raises(ValueError, match="0 tool checks"):
+        unnamed_tools(readme, "set -e\ncommand -v ngspice\n")
+    with pytest.raises(ValueError, match="2 tool checks"):
+        unnamed_tools(readme, setup + setup)
+    with pytest.raises(ValueError, match="0 Tools sections"):
+        unnamed_tools(readme.replace("## Tools", "## Tooling"), setup)
 
 
 def test_flow_names_every_built_layer():

@@ -32,11 +32,11 @@ def test_yfit_error_against_a_hand_calculation():
     y1 = np.sqrt(2 * y12 * (y12 - y11))
     y1 = -y1 if y1.real < 0 else y1
     y2 = y11 - y12 - y1
-    assert result["error"]["y1"][k] == pytest.approx(abs((1 / rs) / y1 - 1), rel=1e-9)
-    assert result["error"]["y2"][k] == pytest.approx(abs((1j * omega * cox) / y2 - 1), rel=1e-9)
+    assert result["error"]["y1"][k] == pytest.approx(abs((1 / rs) / y1 - 1), rel=1e-9, abs=0)
+    assert result["error"]["y2"][k] == pytest.approx(abs((1j * omega * cox) / y2 - 1), rel=1e-9, abs=0)
 
     # a two-section lumping of this line leaves about wRC/24 in Y1 at the top
-    assert result["error"]["y1"][k] == pytest.approx(omega * r_total * c_total / 24, rel=0.25)
+    assert result["error"]["y1"][k] == pytest.approx(omega * r_total * c_total / 24, rel=0.25, abs=0)
 
 
 def test_histogram_counts_every_point_once():
@@ -49,12 +49,16 @@ def test_histogram_counts_every_point_once():
 
 # where the report goes, and the run it describes
 
-def stub_sections(monkeypatch):
+def stub_fits(monkeypatch):
     monkeypatch.setattr(report, "fit_section", lambda layer, corner, plots, folder: [f"fits {layer} {corner}"])
     monkeypatch.setattr(report, "forms_section", lambda layer, corner: [f"forms {layer} {corner}"])
     monkeypatch.setattr(report, "capacitance_section", lambda layer, corner: [f"capacitance {layer} {corner}"])
-    monkeypatch.setattr(report, "timing_section", lambda corners: (["timing"], []))
     monkeypatch.setattr(report, "benchmark_section", lambda: ["benchmark"])
+
+
+def stub_sections(monkeypatch):
+    stub_fits(monkeypatch)
+    monkeypatch.setattr(report, "timing_section", lambda corners: (["timing"], [], []))
 
 
 def test_report_goes_under_build_and_names_it(tmp_path, monkeypatch):
@@ -111,11 +115,17 @@ def test_garbled_run_log(tmp_path, text, message):
         runs.read_run_log(path)
 
 
+def stub_scale(monkeypatch):
+    # no fit results in these builds, so the scale stage and the check of its inputs are stubbed
+    monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: None)
+    monkeypatch.setattr(pipeline, "check_inputs", lambda stage, plan: None, raising=False)
+
+
 def test_pipeline_starts_its_own_log_outside_the_tools(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     monkeypatch.delenv("CIWIREFIT_RUN", raising=False)
     (tmp_path / "run.tsv").write_text("run\tolder\t1\t1\nstep\tstale\t9.0\tx\n")
-    monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: None)
+    stub_scale(monkeypatch)
     pipeline.run(["scale"], ["met5"], ["tt"], heldout="none", count=1)
     run = runs.read_run_log()
     assert run["name"].startswith("pipeline.run(")
@@ -126,7 +136,7 @@ def test_pipeline_appends_inside_a_tools_run(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     monkeypatch.setenv("CIWIREFIT_RUN", "tools/check")
     runs.begin_run("tools/check", 2)
-    monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: None)
+    stub_scale(monkeypatch)
     pipeline.run(["scale"], ["met5"], ["tt"], heldout="none", count=1)
     run = runs.read_run_log()
     assert run["name"] == "tools/check"
@@ -150,29 +160,189 @@ def test_step_times_from_the_setup_script(tmp_path):
     assert run["steps"][-1]["detail"] == "sleep 0.4"
 
 
-def timing_row(line, lumped, wire):
+# tools/main with a stand-in build: its own script and set-up, and a python3 that runs 'ciwirefit run' with
+# pipeline.run and the fit sections of the report replaced, so no stage runs
+
+STAND_IN = """
+import sys
+from ciwirefit import cli, pipeline, report, runs
+
+
+def build(stages, layers, corners, heldout="ci", install=False, count=None, command=None):
+    runs.log_step("stage", "scale", 0.5, f"layers {' '.join(layers)}, corners {' '.join(corners)}")
+
+
+pipeline.run = build
+report.fit_section = lambda layer, corner, plots, folder: [f"fits {layer} {corner}"]
+report.forms_section = lambda layer, corner: []
+report.capacitance_section = lambda layer, corner: []
+sys.exit(cli.main(sys.argv[1:]))
+"""
+
+
+@pytest.fixture
+def stand_in_clone(tmp_path):
+    clone = tmp_path / "clone"
+    (clone / "tools").mkdir(parents=True)
+    for name in ("main", "setup.sh"):
+        (clone / "tools" / name).write_text((kit.ROOT / "tools" / name).read_text())
+    (clone / "tools" / "main").chmod(0o755)
+    python = kit.ROOT / ".venv" / "bin" / "python"
+    assert python.is_file(), "set up the clone with tools/main or tools/check first"
+    (tmp_path / "stand_in.py").write_text(STAND_IN)
+    commands = {"python": f'exec {python} "$@"\n',
+                "python3": f'if [ "$1 $2" = "-m ciwirefit" ]; then\n    shift 2\n'
+                           f'    exec {python} {tmp_path / "stand_in.py"} "$@"\nfi\nexec {python} "$@"\n'}
+    (clone / ".venv" / "bin").mkdir(parents=True)
+    for name, body in commands.items():
+        (clone / ".venv" / "bin" / name).write_text("#!/bin/sh\n" + body)
+        (clone / ".venv" / "bin" / name).chmod(0o755)
+    return clone
+
+
+def run_main(clone, *arguments):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("CIWIREFIT_")}
+    environment["CIWIREFIT_BUILD"] = str(clone / "build")
+    return subprocess.run(["tools/main", *arguments], cwd=clone, env=environment, capture_output=True, text=True,
+                          timeout=600)
+
+
+@pytest.mark.parametrize("arguments, selection", [
+    ((), "--layers met5 --corners tt"),
+    (("--lay", "met4", "met5", "--corn=ss", "--jobs", "1", "--heldout", "none"), "--layers met4 met5 --corners ss"),
+])
+def test_main_logs_the_build_before_its_report(stand_in_clone, arguments, selection):
+    result = run_main(stand_in_clone, *arguments)
+    assert result.returncode == 0, result.stderr
+    run = runs.read_run_log(stand_in_clone / "build" / "run.tsv")
+    assert [(step["kind"], step["name"]) for step in run["steps"]] == \
+        [("step", "setup"), ("stage", "scale"), ("step", "build"), ("step", "report")]
+    assert run["name"] == " ".join(["tools/main", *arguments])
+    build, report_step = run["steps"][2:]
+    assert build["detail"] == " ".join(["python3 -m ciwirefit run --no-report", *arguments])
+    assert report_step["detail"] == f"python3 -m ciwirefit report {selection}"
+
+    text = (stand_in_clone / "build" / "report.md").read_text()
+    layers, corners = selection.removeprefix("--layers ").split(" --corners ")
+    assert f"Layers {', '.join(layers.split())}, corners {', '.join(corners.split())}." in text
+    stages = text.split("## Stage times")[1]
+    assert "| stage | scale | 0.5 |" in stages
+    assert f"| step | build | {build['seconds']:.1f} | {build['detail']} |" in stages
+    assert "| step | report |" not in stages
+
+
+def test_main_refuses_a_bad_argument_before_the_run_starts(stand_in_clone):
+    result = run_main(stand_in_clone, "--layers", "met9")
+    assert result.returncode == 2
+    assert "ciwirefit run: error: argument --layers: invalid choice: 'met9'" in result.stderr
+    assert not (stand_in_clone / "build" / "run.tsv").exists()
+
+
+def test_main_without_a_report(stand_in_clone):
+    result = run_main(stand_in_clone, "--no-report")
+    assert result.returncode == 0, result.stderr
+    run = runs.read_run_log(stand_in_clone / "build" / "run.tsv")
+    assert [step["name"] for step in run["steps"]] == ["setup", "scale", "build"]
+    assert not (stand_in_clone / "build" / "report.md").exists()
+
+
+def timing_row(line, lumped, wire, delay_share="0.1", slew_share="0.04"):
     return {"layer": "met5", "line": line, "edge": "rise", "driver": "sky130_fd_sc_hd__buf_8",
             "load": "sky130_fd_sc_hd__mux2_1", "pin": "A0", "withdrawn": "False", "dense_delay_ps": "100",
-            "model_delay_err_pct": "0.5", "model_slew_err_pct": "-0.2", "model_delay_of_bound": "0.1",
-            "model_slew_of_bound": "0.04", "lumped_delay_err_pct": lumped, "lumped_delay_of_bound": lumped,
+            "model_delay_err_pct": "0.5", "model_slew_err_pct": "-0.2", "model_delay_of_bound": delay_share,
+            "model_slew_of_bound": slew_share, "lumped_delay_err_pct": lumped, "lumped_delay_of_bound": lumped,
             "lumped_slew_of_bound": lumped, "wire_delay_ps": wire, "wire_share_pct": wire}
+
+
+def signoff_ran(build):
+    folder = build / "signoff" / "ciwirefit"
+    folder.mkdir(parents=True)
+    (folder / "report.json").write_text('{"verdict": "PASS"}')
 
 
 def test_timing_table_reads_not_run_for_the_copies_ci_leaves_out(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
-    folder = tmp_path / "signoff" / "ciwirefit"
-    folder.mkdir(parents=True)
-    (folder / "report.json").write_text('{"verdict": "PASS"}')
+    signoff_ran(tmp_path)
     monkeypatch.setattr(report, "timing_rows", lambda corner: [timing_row("met5_l150_w2", "", ""),
                                                                 timing_row("met5_l700_w2", "", "")])
     text = "\n".join(report.timing_section(["tt"])[0])
-    assert "| 0.100 | not run | not run | not run | not run |" in text
+    assert "| 0.100 | 0.040 | not run | not run | not run | not run |" in text
     assert "At tt no bench ran the no-wire copy." in text
 
     monkeypatch.setattr(report, "timing_rows", lambda corner: [timing_row("met5_l150_w2", "", ""),
                                                                 timing_row("met5_l700_w2", "0.4", "3")])
     with pytest.raises(report.ReportError, match="filled on some lines"):
         report.timing_section(["tt"])
+
+
+
+def share_cells(text):
+    """The delay and slew share of bound of the one path row of a timing table."""
+    lines = text.splitlines()
+    header = next(line for line in lines if line.startswith("| corner |"))
+    row = next(line for line in lines if line.startswith("| tt |"))
+    cells = dict(zip([cell.strip() for cell in header.split("|")[1:-1]],
+                     [cell.strip() for cell in row.split("|")[1:-1]]))
+    return cells["delay share of bound"], cells["slew share of bound"]
+
+
+@pytest.mark.parametrize("shares, expected", [
+    # the gpiov2 → mux2_1 A0 rise row at tt of the CI run of 0db3ed5: slew 0.022 of the bound, delay 0.001
+    ([("0.001", "0.022"), ("0.0008", "0.019")], ("0.001", "0.022")),
+    ([("0.0008", "0.019"), ("0.001", "0.022")], ("0.001", "0.022")),
+    # delay above slew, its worst on another line than the slew's worst
+    ([("0.31", "0.05"), ("0.12", "0.07")], ("0.310", "0.070")),
+    ([("0.12", "0.07"), ("0.31", "0.05")], ("0.310", "0.070")),
+])
+def test_timing_table_gives_the_worst_delay_and_slew_share(tmp_path, monkeypatch, shares, expected):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    signoff_ran(tmp_path)
+    rows = [timing_row(name, "", "", delay, slew)
+            for name, (delay, slew) in zip(("met5_l150_w2", "met5_l700_w2"), shares)]
+    monkeypatch.setattr(report, "timing_rows", lambda corner: rows)
+    section = report.timing_section(["tt"])
+    assert share_cells("\n".join(section[0])) == expected
+    assert section[1] == []
+
+
+# the misses section
+
+def write_with_timing(build, monkeypatch, rows):
+    """The whole report with the fit sections stubbed and the timing rows of each corner given."""
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(build))
+    stub_fits(monkeypatch)
+    monkeypatch.setattr(report, "timing_rows", lambda corner: rows.get(corner, []))
+    runs.begin_run("tools/main", 1)
+    text = report.write(["met5"], list(rows)).read_text()
+    return text.split("## Misses\n\n")[1].split("\nbenchmark\n")[0].strip()
+
+
+def test_misses_without_a_signoff_run_say_nothing_was_timed(tmp_path, monkeypatch):
+    misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": [timing_row("met5_l150_w2", "", "")]})
+    assert misses == "signoff has not run on this build, so no held-out line was timed and no miss could be seen."
+
+
+def test_misses_after_a_signoff_run_that_passed(tmp_path, monkeypatch):
+    signoff_ran(tmp_path / "build")
+    misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": [timing_row("met5_l150_w2", "", "")]})
+    assert misses == "No held-out line misses its bound in this run."
+
+
+def test_misses_list_each_line_past_its_bound(tmp_path, monkeypatch):
+    signoff_ran(tmp_path / "build")
+    rows = [timing_row("met5_l150_w2", "", "", "1.0", "0.5"), timing_row("met5_l700_w2", "", "", "0.2", "1.01")]
+    misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": rows})
+    assert misses == "- tt buf_8 → mux2_1 A0 met5_l700_w2 rise slew: -0.20% (1.01 of the bound)"
+
+
+def test_misses_name_the_corners_without_timing_rows(tmp_path, monkeypatch):
+    signoff_ran(tmp_path / "build")
+    misses = write_with_timing(tmp_path / "build", monkeypatch,
+                               {"tt": [timing_row("met5_l150_w2", "", "")], "ss": []})
+    assert misses == ("No held-out line timed at tt misses its bound. There are no timing rows for ss, "
+                      "so a miss there could not be seen.")
+    misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": [], "ss": []})
+    assert misses == "There are no timing rows for tt, ss, so a miss there could not be seen."
 
 
 # the capacitance table
@@ -207,7 +377,7 @@ def test_capacitance_table_against_a_hand_calculation(tmp_path, monkeypatch):
     # and the committed model (4 Cox and two end corrections) within 0.01% of the bare line
     kind, deembedded, bare, difference, four_wf, model, against = rows["met5_l150_w15"]
     assert (kind, deembedded, bare, difference, four_wf) == ("held-out", "24.7095", "27.0405", "2.3310", "2.3310")
-    assert float(model) == pytest.approx(27.0405, rel=1e-4) and abs(float(against)) < 0.01
+    assert float(model) == pytest.approx(27.0405, rel=1e-4, abs=0) and abs(float(against)) < 0.01
     assert "f = 38.85 aF/um of style ngspice()" in text
 
 

@@ -68,7 +68,7 @@ def test_form_fits_its_own_shape(element):
         assert np.allclose(scale.form_value(element, coefficients, LENGTH, WIDTH) / values, 1.0, atol=1e-5)
         return
     for name, value in EXACT[element].items():
-        assert coefficients[name] == pytest.approx(value, rel=1e-6), name
+        assert coefficients[name] == pytest.approx(value, rel=1e-6, abs=0), name
     assert np.allclose(scale.form_value(element, coefficients, LENGTH, WIDTH) / values, 1.0, atol=1e-9)
 
 
@@ -198,7 +198,7 @@ def test_write_and_read(tmp_path):
     results = {line.name: realistic(line, pinned=("Ls",)) for line in LINES}
     coefficients = scale.fit_forms(results, LINES, "met4", "tt", COMMAND, CAPS)
     path = scale.write(coefficients, tmp_path / "models" / "met4_tt.json")
-    assert scale.read(path) == json.loads(json.dumps(coefficients))
+    assert scale.read(path) == dict(json.loads(json.dumps(coefficients)), digest=scale.digest(coefficients))
 
 
 def test_missing_or_garbled_coefficients_fail(tmp_path):
@@ -232,7 +232,7 @@ def test_scale_lines_reads_stored_fits(tmp_path, monkeypatch):
             C_test=2e-13, C_open=1e-13, C_pad1=5e-14, C_pad2=5e-14)))
     path = tmp_path / "models" / "met4_tt.json"
     coefficients = scale.scale_lines(LINES, "tt", COMMAND, path)
-    assert coefficients["end_correction"]["coefficients"]["b"] == pytest.approx(2.0 * FRINGE, rel=1e-9)
+    assert coefficients["end_correction"]["coefficients"]["b"] == pytest.approx(2.0 * FRINGE, rel=1e-9, abs=0)
     assert scale.read(path)["forms"].keys() == coefficients["forms"].keys() == {"Rs", "Cox"}
 
     fit.result_path("tt", LINES[2]).write_text("{")
@@ -245,11 +245,11 @@ def test_scale_lines_reads_stored_fits(tmp_path, monkeypatch):
 def test_end_correction_is_two_fringes_per_end():
     correction = scale.fit_end_correction(CAPS, LINES, scale.training_box("met4"))
     assert correction["form"] == "a + b*W" and correction["per"] == "end" and correction["unit"] == "F"
-    assert correction["coefficients"]["b"] == pytest.approx(2.0 * FRINGE, rel=1e-9)
+    assert correction["coefficients"]["b"] == pytest.approx(2.0 * FRINGE, rel=1e-9, abs=0)
     assert abs(correction["coefficients"]["a"]) < 1e-24
     assert correction["worst_error"] < 1e-9
     # at W = 15 um: 2 x 15 x 36.68 aF = 1.1004 fF at each end
-    assert scale.end_value(correction["coefficients"], 15.0) == pytest.approx(1.1004e-15, rel=1e-9)
+    assert scale.end_value(correction["coefficients"], 15.0) == pytest.approx(1.1004e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(0.03, -0.01), (-0.01, 0.03)])
@@ -290,7 +290,7 @@ def test_end_correction_just_above_the_line_is_kept():
     # 1e-22 F per um of width at each end: every bare line a hair above its de-embedded line
     caps = caps_for(LINES, lambda line: 1e-22 * line.width)
     correction = scale.fit_end_correction(caps, LINES, scale.training_box("met4"))
-    assert correction["coefficients"]["b"] == pytest.approx(1e-22, rel=1e-6)
+    assert correction["coefficients"]["b"] == pytest.approx(1e-22, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -310,7 +310,7 @@ def test_garbled_end_correction_fails(tmp_path, change, message):
 def test_end_capacitance_just_below_zero_fails():
     table = rc_coefficients(1.0)
     table["end_correction"]["coefficients"] = {"a": -1e-18, "b": 1e-18}
-    assert scale.end_capacitance(table, 1.001) == pytest.approx(1e-21, rel=1e-6)
+    assert scale.end_capacitance(table, 1.001) == pytest.approx(1e-21, rel=1e-6, abs=0)
     with pytest.raises(scale.ScaleError, match="end correction = -1e-21 F is not positive at W = 0.999"):
         scale.end_capacitance(table, 0.999)
     with pytest.raises(scale.ScaleError, match="positive number"):

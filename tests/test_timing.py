@@ -8,12 +8,22 @@ import numpy as np
 import pytest
 
 from ciwirefit import geometry, kit, timing, twopi
+from mutants import assert_caught
 
 CASES = Path(__file__).parent / "cases" / "timing"
 LINE = CASES / "met5_l700_w2_line.spice"
 DRIVER, LOAD, PIN = "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2_1", "A0"
 OTHER = ("sky130_fd_sc_hd__a21oi_2", "A1")
 BENCH = timing.Bench(DRIVER, ((LOAD, PIN),))
+
+# Read by hand from the kit's sky130_fd_sc_hd Liberty header at tt, 25 C and 1.80 V (sky130_fd_sc_hd__tt_025C_1v80):
+# input thresholds 50% on both edges, slew thresholds 20% and 80% on both edges, slew derate 1.0.
+HEADER_VDD = 1.80
+HEADER_LEVELS = {"input": 0.90, "lower": 0.36, "upper": 1.44}
+HEADER_SLEW_DERATE = 1.0
+
+# the slew thresholds in the order an edge passes them
+CROSSING_ORDER = {"rise": ("lower", "upper"), "fall": ("upper", "lower")}
 
 
 def kit_cells(names, target):
@@ -62,9 +72,9 @@ def bench_lines(scale_rs=1.0):
 # picking and bounds
 
 def test_bound_is_the_larger_of_percent_and_picoseconds():
-    assert timing.bound(40e-12, 5, 2) == pytest.approx(2e-12)
-    assert timing.bound(30e-12, 5, 2) == pytest.approx(2e-12)
-    assert timing.bound(100e-12, 5, 2) == pytest.approx(5e-12)
+    assert timing.bound(40e-12, 5, 2) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert timing.bound(30e-12, 5, 2) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert timing.bound(100e-12, 5, 2) == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 def test_worst_picks_the_largest_in_both_orders():
@@ -110,13 +120,75 @@ def test_a_copy_that_never_crosses_is_a_miss_of_at_least_stop_less_dense():
     assert summary["met5_delay_rise_of_bound"] > 1.0
 
 
+def measured_set(arrive=200e-12, first=180e-12, last=240e-12):
+    """Every copy of line 0 and load pin 0 crossing the input level at arrive and its slew thresholds at first and
+    last, in the order of each edge."""
+    measured = {}
+    for edge in timing.EDGES:
+        for copy in timing.COPIES:
+            earlier, later = CROSSING_ORDER[edge]
+            measured[timing.tag(0, edge, 0, copy, "arrive")] = arrive
+            measured[timing.tag(0, edge, 0, copy, earlier)] = first
+            measured[timing.tag(0, edge, 0, copy, later)] = last
+    return measured
+
+
 def test_a_dense_copy_that_never_crosses_is_an_error(setup):
     lines = bench_lines()
-    measured = {timing.tag(0, edge, 0, copy, what): 1e-10 for edge in timing.EDGES
-                for copy in timing.COPIES for what in ("arrive", "lower", "upper")}
+    measured = measured_set()
     measured[timing.tag(0, "fall", 0, "dense", "arrive")] = None
     with pytest.raises(timing.TimingError, match="never crosses"):
         timing.collect(lines, setup, [4e-9], measured)
+
+
+@pytest.mark.parametrize("edge", timing.EDGES)
+@pytest.mark.parametrize("copy", ["dense", "model"])
+def test_slew_thresholds_crossed_out_of_order_fail(setup, edge, copy):
+    measured = measured_set()
+    lower, upper = (timing.tag(0, edge, 0, copy, what) for what in ("lower", "upper"))
+    measured[lower], measured[upper] = measured[upper], measured[lower]
+    with pytest.raises(timing.TimingError, match=f"^met5_l700_w2 {edge} into {LOAD} {PIN}, {copy} copy: "
+                                                 "slew -60 ps is not positive"):
+        timing.collect(bench_lines(), setup, [4e-9], measured, pins=((LOAD, PIN),))
+
+
+@pytest.mark.parametrize("edge", timing.EDGES)
+def test_a_zero_slew_fails_and_one_femtosecond_is_kept(setup, edge):
+    measured = measured_set()
+    earlier, later = (timing.tag(0, edge, 0, "model", what) for what in CROSSING_ORDER[edge])
+    measured[later] = measured[earlier]
+    with pytest.raises(timing.TimingError, match=f"met5_l700_w2 {edge}, model copy: slew 0 ps is not positive"):
+        timing.collect(bench_lines(), setup, [4e-9], measured)
+    measured[later] = measured[earlier] + 1e-15
+    results = timing.collect(bench_lines(), setup, [4e-9], measured)
+    slews = {result.edge: result.copies["model"].slew for result in results}
+    assert slews[edge] * 1e15 == pytest.approx(1.0, rel=1e-3, abs=0)
+    assert slews[{"rise": "fall", "fall": "rise"}[edge]] * 1e12 == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("rise_pct, fall_pct, rise_ps, fall_ps", [(40, 60, 140, 140), (60, 40, 160, 160),
+                                                                   (40, 30, 140, 170)])
+def test_trigger_times_follow_each_edge_input_threshold(tmp_path, rise_pct, fall_pct, rise_ps, fall_ps):
+    # The input ramp holds from 0 to 100 ps and moves over 100 ps, so it passes p% of vdd at 100 + p ps on the
+    # rise and, falling from vdd, at 100 + (100 - p) ps on the fall.
+    assert timing.ramp("rise", 1.8, 4e-9) == "[ 0 0 1e-10 0 2e-10 1.8 4e-09 1.8 ]"
+    assert timing.ramp("fall", 1.8, 4e-9) == "[ 0 1.8 1e-10 1.8 2e-10 0 4e-09 0 ]"
+    thresholds = {"input_threshold_pct_rise": rise_pct, "input_threshold_pct_fall": fall_pct,
+                  "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+                  "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+                  "slew_derate_from_library": 1.0}
+    setup = timing.Setup(kit.corner("tt"), None, None, tmp_path, thresholds, 1.8)
+    line = {"line": geometry.Line("met5", 700, 2)}
+    results = timing.collect([line], setup, [4e-9], measured_set(arrive=250e-12))
+    assert [result.edge for result in results] == ["rise", "fall"]
+    assert [result.trigger * 1e12 for result in results] == pytest.approx([rise_ps, fall_ps], abs=1e-6)
+    delays = [result.copies["dense"].delay * 1e12 for result in results]
+    assert delays == pytest.approx([250 - rise_ps, 250 - fall_ps], abs=1e-6)
+
+
+def test_fall_trigger_taken_as_on_the_rise_is_caught(tmp_path):
+    assert_caught("fall_trigger_as_rise",
+                  ["tests/test_timing.py::test_trigger_times_follow_each_edge_input_threshold"], tmp_path)
 
 
 # parsing
@@ -215,11 +287,25 @@ def alone(setup, copy, edge, folder):
     time = np.abs(np.asarray(raw.get_trace("time").get_wave()))
     node = np.asarray(raw.get_trace("v(ld)").get_wave())
     source = np.asarray(raw.get_trace("v(in)").get_wave())
-    thresholds = timing.levels(setup, edge)
-    delay = crossing(time, node, thresholds["input"], edge) - crossing(time, source, thresholds["input"], edge)
-    first, last = ("lower", "upper") if edge == "rise" else ("upper", "lower")
-    slew = crossing(time, node, thresholds[last], edge) - crossing(time, node, thresholds[first], edge)
-    return delay, slew
+    assert vdd == HEADER_VDD
+    level = HEADER_LEVELS["input"]
+    delay = crossing(time, node, level, edge) - crossing(time, source, level, edge)
+    first, last = CROSSING_ORDER[edge]
+    slew = crossing(time, node, HEADER_LEVELS[last], edge) - crossing(time, node, HEADER_LEVELS[first], edge)
+    return delay, slew / HEADER_SLEW_DERATE
+
+
+def test_levels_are_the_liberty_header_values(setup):
+    assert setup.vdd == HEADER_VDD
+    assert setup.thresholds["slew_derate_from_library"] == HEADER_SLEW_DERATE
+    for edge in timing.EDGES:
+        assert timing.levels(setup, edge) == pytest.approx(HEADER_LEVELS, abs=1e-9)
+
+
+def test_swapped_slew_thresholds_are_caught(tmp_path):
+    assert_caught("slew_thresholds_swapped", ["tests/test_timing.py::test_levels_are_the_liberty_header_values",
+                                              "tests/test_timing.py::test_bench_figures_match_each_path_alone"],
+                  tmp_path)
 
 
 def test_bench_figures_match_each_path_alone(setup, tmp_path):
@@ -255,8 +341,8 @@ def test_dc_figures_against_a_hand_calculation(setup):
     body, capacitance = line_totals()
     # met5 at 25 C: rsh 0.0275 ohm/sq, dw 0.045 um, tc1 3.5e-3, tc2 -7.5e-7, ngspice's reference 27 C
     hand = 0.0275 * 700 / (2 - 2 * 0.045) * (1 + 3.5e-3 * (25 - 27) - 7.5e-7 * (25 - 27) ** 2)
-    assert dc_rows[0]["dense_ohm"] == pytest.approx(hand, rel=1e-3)
-    assert dc_rows[0]["dense_ff"] == pytest.approx(capacitance * 1e15, rel=1e-9)
+    assert dc_rows[0]["dense_ohm"] == pytest.approx(hand, rel=1e-3, abs=0)
+    assert dc_rows[0]["dense_ff"] == pytest.approx(capacitance * 1e15, rel=1e-9, abs=0)
     assert dc_rows[0]["capacitance_err_pct"] == pytest.approx(0.0, abs=1e-6)
     assert dc_rows[1]["resistance_err_pct"] == pytest.approx(dc_rows[0]["resistance_err_pct"] / 2 - 50, abs=0.05)
     summary = timing.dc_figures(dc_rows)
@@ -275,7 +361,7 @@ def test_dc_figures_pick_the_worst_in_both_orders():
 def test_a_short_window_grows_until_the_dense_copy_settles(setup, monkeypatch):
     monkeypatch.setitem(timing.DRIVERS, DRIVER, timing.DriverCell("A", "X", window=(("tt", 2e-10),)))
     results, _ = timing.run(BENCH, setup, bench_lines())
-    assert [result.stop for result in results] == pytest.approx([8e-10, 8e-10])
+    assert [result.stop for result in results] == pytest.approx([8e-10, 8e-10], rel=1e-9, abs=0)
     monkeypatch.undo()
     reference, _ = timing.run(BENCH, setup, bench_lines())
     for short, normal in zip(results, reference):
@@ -359,9 +445,9 @@ def test_line_inputs_take_the_bare_net(setup, tmp_path, monkeypatch):
 def test_model_capacitance_holds_the_end_correction():
     # 4 Cox in the two sections and one end correction at each end
     text = twopi.subckt("model_net", {"Rs": 1.0, "Cox": 5e-15}, end=0.7e-15)
-    assert timing.model_capacitance(text) == pytest.approx(4 * 5e-15 + 2 * 0.7e-15, rel=1e-12)
+    assert timing.model_capacitance(text) == pytest.approx(4 * 5e-15 + 2 * 0.7e-15, rel=1e-12, abs=0)
     assert timing.model_capacitance(twopi.subckt("model_net", {"Rs": 1.0, "Cox": 5e-15})) == \
-        pytest.approx(20e-15, rel=1e-12)
+        pytest.approx(20e-15, rel=1e-12, abs=0)
 
 
 # every load pin of a driver in one session

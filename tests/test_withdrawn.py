@@ -102,7 +102,7 @@ def test_bench_reads_the_build_copy(listed, tmp_path, monkeypatch):
     scale.write(data, build / "models" / "met4_ss.json")
     committed = scale.evaluate(scale.read(runs.coefficients_path("met4", "ss")), 150.0, 2.0)
     _, _, values, _, _ = emit.elements("met4", 150.0, 2.0, "ss", allow_withdrawn=True)
-    assert values["Cox"] == pytest.approx(2.0 * committed["Cox"], rel=1e-12)
+    assert values["Cox"] == pytest.approx(2.0 * committed["Cox"], rel=1e-12, abs=0)
     assert ".subckt model_net p1 p2 sub" in emit.model_text("met4", 150.0, 2.0, "ss", name="model_net",
                                                             allow_withdrawn=True)
 

@@ -1,0 +1,128 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from ciwirefit import geometry, jobs, kit, pipeline, runs, timing
+from ciwirefit.jobs import Job
+
+
+def ciwirefit(*arguments, build=None):
+    environment = dict(os.environ)
+    if build is not None:
+        environment["CIWIREFIT_BUILD"] = str(build)
+    return subprocess.run([sys.executable, "-m", "ciwirefit", *arguments], capture_output=True, text=True,
+                          env=environment, timeout=120)
+
+
+def last_line(result):
+    lines = result.stderr.strip().splitlines()
+    assert lines, result.stdout
+    assert "Traceback" not in result.stderr, result.stderr
+    return lines[-1]
+
+
+# unknown names end in one line
+
+@pytest.mark.parametrize("arguments, named", [
+    (["time", "--driver", "sky130_fd_sc_hd__inv_1"], "'sky130_fd_sc_hd__inv_1'; known: sky130_fd_sc_hd__buf_8"),
+    (["time", "--driver", "sky130_fd_sc_hd__buf_8", "--layers", "met3"], "invalid choice: 'met3'"),
+    (["time", "--driver", "sky130_fd_sc_hd__buf_8", "--corner", "TT"], "corner 'TT' is not in the corner table (tt, ss, ff)"),
+    (["model", "--layer", "met5", "--length", "700", "--width", "2", "--corner", "../x"],
+     "corner '../x' is not in the corner table (tt, ss, ff)"),
+    (["model", "--layer", "met5", "--length", "700", "--width", "2", "--corner", "TT"], "corner 'TT'"),
+    (["model", "--layer", "met5", "--length", "700", "--width", "2", "--corner", "xx"], "corner 'xx'"),
+    (["report", "--corners", "tt", "xx"], "corner 'xx' is not in the corner table (tt, ss, ff)"),
+    (["compare", "--corners", "xx"], "corner 'xx' is not in the corner table (tt, ss, ff)"),
+    (["compare", "--layers", "met3"], "invalid choice: 'met3'"),
+    (["run", "--corners", "xx"], "corner 'xx'"),
+])
+def test_unknown_name_is_one_line(arguments, named):
+    result = ciwirefit(*arguments)
+    assert result.returncode == 2
+    assert named in last_line(result)
+
+
+def test_bench_refuses_unknown_driver_and_layer():
+    with pytest.raises(timing.TimingError, match="no driver 'sky130_fd_sc_hd__inv_1'"):
+        timing.bench("sky130_fd_sc_hd__inv_1", ["met5"], "ci", setup=None)
+    with pytest.raises(timing.TimingError, match="unknown layer met3"):
+        timing.bench("sky130_fd_sc_hd__buf_8", ["met5", "met3"], "ci", setup=None)
+
+
+def test_corner_from_the_table_reaches_no_file(tmp_path, monkeypatch):
+    from ciwirefit import emit
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    with pytest.raises(emit.EmitError, match=r"corner '\.\./x' is not in the corner table \(tt, ss, ff\)"):
+        emit.coefficients("met5", "../x")
+
+
+# stages on a folder with no build
+
+@pytest.mark.parametrize("arguments, stage", [
+    (["fit"], "fit"),
+    (["run", "--from", "deembed"], "deembed"),
+    (["scale", "--layers", "met4"], "scale"),
+    (["densify"], "densify"),
+])
+def test_stage_without_a_build_is_one_line(tmp_path, arguments, stage):
+    result = ciwirefit(*arguments, build=tmp_path / "build")
+    assert result.returncode == 1
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    assert last_line(result).startswith(f"ciwirefit {arguments[0]}: {stage}: ")
+    assert "inputs are missing" in last_line(result)
+
+
+def test_inputs_one_short(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    plan = pipeline.selection(["met5"], ["tt"], "none")
+    needed = [path for corner, layer, training, held in plan
+              for path in pipeline.stage_inputs("deembed", corner, layer, training, held)]
+    assert len(needed) == 40
+    for path in needed:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(b"")
+    pipeline.check_inputs("deembed", plan)
+    needed[-1].unlink()
+    with pytest.raises(pipeline.PipelineError, match=f"1 of 40 inputs are missing .* the first {needed[-1]}"):
+        pipeline.check_inputs("deembed", plan)
+    pipeline.check_inputs("draw", plan)
+
+
+def test_every_stage_names_its_inputs(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    (corner, layer, training, held), = pipeline.selection(["met4"], ["ss"], "ci")
+    for stage in pipeline.STAGES[1:]:
+        paths = pipeline.stage_inputs(stage, corner, layer, training, held)
+        assert paths and all(str(path).startswith(str(runs.build_root())) for path in paths)
+    with pytest.raises(pipeline.PipelineError, match="unknown stage 'time'"):
+        pipeline.stage_inputs("time", corner, layer, training, held)
+
+
+# worker errors
+
+def fails_plainly():
+    raise kit.KitError("kit file missing: nokit/libs.tech")
+
+
+def fails_inside():
+    return {}["missing"]
+
+
+def test_project_error_in_a_worker_is_one_line():
+    with pytest.raises(jobs.JobError) as caught:
+        jobs.run([Job("first", fails_plainly), Job("second", fails_plainly)], count=1)
+    text = str(caught.value)
+    assert text.splitlines() == ["2 of 2 jobs failed:", "first: kit file missing: nokit/libs.tech",
+                                 "second: kit file missing: nokit/libs.tech"]
+
+
+def test_other_error_in_a_worker_keeps_its_traceback():
+    with pytest.raises(jobs.JobError, match=r"(?s)only:\nTraceback.*KeyError: 'missing'"):
+        jobs.run([Job("only", fails_inside)], count=1)
+
+
+def test_geometry_sets_of_every_layer():
+    for layer in kit.LAYERS:
+        assert geometry.heldout_set(layer, "ci")

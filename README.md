@@ -32,7 +32,7 @@ After either command has set up `.venv`, the `ciwirefit` command is installed th
 .venv/bin/ciwirefit model --layer met5 --length 700 --width 2 --corner tt > met5_l700_w2_tt.sp
 ```
 
-It prints one subcircuit, named after the line and corner, with the ports `p1 p2 sub`. p1 and p2 are the line's two ends, and sub is the substrate, which must be tied to ground, as it is in every deck the models were fitted and timed in. Length and width are in µm, and the elements are in Ω and F. A deck that drives the line through 1 kΩ into 10 fF:
+It prints one subcircuit, named after the line and corner, with the ports `p1 p2 sub`. Length and width are first put on the kit's 0.005 µm manufacturing grid, so a name always stands for one set of elements (1234.567 µm is `met5_l1234p565_w2_tt`), and a value that the grid moved is printed on standard error. The second comment line names the coefficient file and its SHA-256 digest, which every read checks, so a coefficient file edited by hand is refused. p1 and p2 are the line's two ends, and sub is the substrate, which must be tied to ground, as it is in every deck the models were fitted and timed in. Length and width are in µm, and the elements are in Ω and F. A deck that drives the line through 1 kΩ into 10 fF:
 
 ```
 * met5 700 x 2 um at tt, driven through 1 kOhm into 10 fF
@@ -54,13 +54,13 @@ Cload far 0 10f
 | Training box, met5 | length 100 to 800 µm, width 1.60 to 20 µm |
 | Narrowest width | the layer's minimum from rule met4.1 or met5.1 in the kit's Magic technology file; a narrower line is refused |
 
-A query outside the training box still gets a model. The subcircuit then starts with a `* range:` comment and the command warns on standard error, because the forms are extrapolated there and no run has checked them. A width below the layer's minimum, a length or width that is not a positive number, and a coefficient file of another layer or corner are refused with a one-line error.
+A query outside the training box still gets a model. The subcircuit then starts with a `* range:` comment and the command warns on standard error, because the forms are extrapolated there and no run has checked them. A line longer than 800 µm, the longest one timed against its own dense net so far, is flagged the same way. A width below the layer's minimum, a length or width that is not a positive number or is 0 on the grid, a length past 41 pieces of 800 µm (32.8 mm, the longest straight line that fits a scanner's 33 mm exposure field), a query at which a form is not positive, a corner that is not in the corner table and a coefficient file of another layer or corner are refused with a one-line error.
 
 Today's models are RC only, with Rs in series and Cox to sub in each section, and an end correction Cend from each end to sub: the fringe capacitance that de-embedding with the open takes from the line as drawn, 4 W f in all (doc/fitting.rst). The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm), with Cend at its two outer ends and a capacitor of the same value at each joint, which gives back the pad-edge fringe of the two piece ends that meet there. For those lines the unit tests hold the piece count and the chain's total R and C against the single-piece forms and a hand value of the line as drawn, but no long line has yet been timed against its own dense net. SPEF is not written yet. Both items are listed in signoff/pending.
 
 ## Tools
 
-The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another. All come as wheels except liberty-parser, which has no wheel after 0.0.4 and is packed from its pure-Python source, so nothing is compiled.
+The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. tools/setup.sh also requires OpenSTA 3.1.0 as `sta`, although no stage runs it yet. The comparison that will run it, SPEF arrivals against ngspice with one OpenSTA session per corner, is listed in signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another. All come as wheels except liberty-parser, which has no wheel after 0.0.4 and is packed from its pure-Python source, so nothing is compiled.
 
 ## Layout
 
