@@ -1,19 +1,25 @@
+import contextlib
+import io
 import os
 import subprocess
 import sys
+import types
 
 import pytest
 
-from ciwirefit import geometry, jobs, kit, pipeline, runs, timing
+from ciwirefit import cli, geometry, jobs, kit, pipeline, runs, timing
 from ciwirefit.jobs import Job
 
 
-def ciwirefit(*arguments, build=None):
-    environment = dict(os.environ)
-    if build is not None:
-        environment["CIWIREFIT_BUILD"] = str(build)
-    return subprocess.run([sys.executable, "-m", "ciwirefit", *arguments], capture_output=True, text=True,
-                          env=environment, timeout=120)
+def ciwirefit(*arguments):
+    """The command run in this process, as python -m ciwirefit runs it: exit code, standard output and error."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        try:
+            code = cli.main(list(arguments))
+        except SystemExit as end:
+            code = end.code
+    return types.SimpleNamespace(returncode=code, stdout=out.getvalue(), stderr=err.getvalue())
 
 
 def last_line(result):
@@ -44,6 +50,21 @@ def test_unknown_name_is_one_line(arguments, named):
     assert named in last_line(result)
 
 
+def test_unknown_driver_from_the_shell():
+    result = subprocess.run([sys.executable, "-m", "ciwirefit", "time", "--driver", "sky130_fd_sc_hd__inv_1"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2
+    assert "'sky130_fd_sc_hd__inv_1'; known: sky130_fd_sc_hd__buf_8" in last_line(result)
+
+
+def test_missing_build_from_the_shell(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "ciwirefit", "run", "--from", "deembed"], capture_output=True,
+                            text=True, timeout=120, env=dict(os.environ, CIWIREFIT_BUILD=str(tmp_path)))
+    assert result.returncode == 1
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    assert "deembed: 40 of 40 inputs are missing" in last_line(result)
+
+
 def test_bench_refuses_unknown_driver_and_layer():
     with pytest.raises(timing.TimingError, match="no driver 'sky130_fd_sc_hd__inv_1'"):
         timing.bench("sky130_fd_sc_hd__inv_1", ["met5"], "ci", setup=None)
@@ -66,8 +87,9 @@ def test_corner_from_the_table_reaches_no_file(tmp_path, monkeypatch):
     (["scale", "--layers", "met4"], "scale"),
     (["densify"], "densify"),
 ])
-def test_stage_without_a_build_is_one_line(tmp_path, arguments, stage):
-    result = ciwirefit(*arguments, build=tmp_path / "build")
+def test_stage_without_a_build_is_one_line(tmp_path, monkeypatch, arguments, stage):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
+    result = ciwirefit(*arguments)
     assert result.returncode == 1
     assert len(result.stderr.strip().splitlines()) == 1, result.stderr
     assert last_line(result).startswith(f"ciwirefit {arguments[0]}: {stage}: ")

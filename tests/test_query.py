@@ -1,22 +1,31 @@
+import contextlib
 import decimal
+import io
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import types
 from pathlib import Path
 
 import pytest
 
-from ciwirefit import emit, geometry, kit, runs, scale
+from ciwirefit import cli, emit, geometry, kit, runs, scale
 
 TECH = Path(__file__).parent / "cases" / "tech"
 
 
 def model(*arguments):
-    return subprocess.run([sys.executable, "-m", "ciwirefit", "model", *arguments], capture_output=True, text=True,
-                          env=dict(os.environ), timeout=120)
+    """ciwirefit model run in this process, as the command runs it: exit code, standard output and error."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        try:
+            code = cli.main(["model", *arguments])
+        except SystemExit as end:
+            code = end.code
+    return types.SimpleNamespace(returncode=code, stdout=out.getvalue(), stderr=err.getvalue())
 
 
 def elements(text):
