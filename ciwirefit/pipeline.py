@@ -108,19 +108,21 @@ def scale_layer(corner, layer, lines, install):
 
 # stage inputs
 
-def stage_inputs(stage, corner, layer, training, held):
-    """The files that a stage reads, which the stage before it writes."""
+def stage_inputs(stage, corner, layer, training, held, long=()):
+    """The files that a stage reads, which the stage before it writes; the long lines have a bare line only."""
     lines = training + ([] if stage in TRAINING_ONLY else held)
     if stage == "draw":
         return []
     if stage == "extract":
         return ([structure_dir(corner, line, "open") / "open.gds" for line in opens(lines)]
                 + [structure_dir(corner, line, structure) / f"{structure}.gds"
-                   for line in lines for structure in STRUCTURES])
+                   for line in lines for structure in STRUCTURES]
+                + [runs.line_dir(corner, line) / "bare.gds" for line in long])
     if stage == "densify":
         return ([runs.open_dir(corner, line) / "extract" / "open.json" for line in opens(lines)]
                 + [runs.line_dir(corner, line) / "extract" / f"{structure}.json"
-                   for line in lines for structure in STRUCTURES])
+                   for line in lines for structure in STRUCTURES]
+                + [runs.line_dir(corner, line) / "extract" / "bare.json" for line in long])
     if stage == "measure":
         return [runs.line_dir(corner, line) / f"{structure}.spice" for line in lines for structure in ("open", "test")]
     if stage == "deembed":
@@ -136,8 +138,8 @@ def stage_inputs(stage, corner, layer, training, held):
 
 def check_inputs(stage, plan):
     """A run that starts at a later stage needs the files of the stages before it."""
-    needed = [path for corner, layer, training, held in plan
-              for path in stage_inputs(stage, corner, layer, training, held)]
+    needed = [path for corner, layer, training, held, long in plan
+              for path in stage_inputs(stage, corner, layer, training, held, long)]
     missing = [path for path in needed if not path.is_file()]
     if missing:
         before = STAGES[STAGES.index(stage) - 1]

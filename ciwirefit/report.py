@@ -151,10 +151,10 @@ def capacitance_section(layer, corner):
                    "model (fF)", "model against bare (%)"], rows), ""]
 
 
-def timing_rows(corner):
+def timing_rows(corner, kind="heldout"):
     folder = runs.build_root() / "signoff" / SIGNOFF / "spec"
     rows = []
-    for path in sorted(folder.glob(f"heldout_*/{corner}/*.csv")):
+    for path in sorted(folder.glob(f"{kind}_*/{corner}/*.csv")):
         with open(path, newline="") as handle:
             rows += list(csv.DictReader(handle))
     return rows
@@ -269,22 +269,95 @@ def timing_section(corners):
     return out, misses, untimed
 
 
-def misses_section(corners, misses, untimed):
-    """A pass is claimed only at the corners that signoff timed."""
+def long_rows(corner):
+    return timing_rows(corner, "long")
+
+
+def share(value):
+    return "not run" if value in ("", None) else f"{float(value):.3f}"
+
+
+def long_section(corners):
+    """Per long line, corner and path: the chained model's error, the lumped capacitance's and the wire share."""
+    out = ["## Long lines", ""]
+    if not signoff_report().is_file():
+        return out + ["signoff has not run on this build, so no long line was timed.", ""], [], list(corners)
+    out += ["Each long line's chained model, and its lumped capacitance (the whole line's capacitance at the "
+            "driver's output with no resistance), against the line's own dense net, from the same signoff run. "
+            "Errors are given as a share of the bound (5% or 2 ps), so 1.0 is the limit, and the wire share is "
+            "the dense path's delay less the no-wire path's, as a share of the dense path's.", ""]
+    misses, untimed, lumped_misses, paths, worst_model = [], [], [], 0, None
+    for corner in corners:
+        rows = long_rows(corner)
+        if not rows:
+            out += [f"No long-line rows for {corner}.", ""]
+            untimed.append(corner)
+            continue
+        body = []
+        for row in rows:
+            path = f"{short(row['driver'])} → {short(row['load'])} {row['pin']}"
+            model = max(float(row["model_delay_of_bound"]), float(row["model_slew_of_bound"]))
+            paths += 1
+            if worst_model is None or model > worst_model[0]:
+                worst_model = (model, corner, row["line"], path, row["edge"])
+            for what in ("delay", "slew"):
+                if float(row[f"model_{what}_of_bound"]) > 1.0:
+                    misses.append(f"{corner} {path} {row['line']} {row['edge']} {what}: "
+                                  f"{float(row[f'model_{what}_err_pct']):+.2f}% "
+                                  f"({float(row[f'model_{what}_of_bound']):.2f} of the bound)")
+            lumped = [row[f"lumped_{what}_of_bound"] for what in ("delay", "slew")]
+            if "" not in lumped and None not in lumped and max(map(float, lumped)) > 1.0:
+                lumped_misses.append((max(map(float, lumped)), corner, row["line"], path, row["edge"]))
+            wire = row["wire_share_pct"]
+            body.append([corner, row["line"], path, row["edge"], share(row["model_delay_of_bound"]),
+                         share(row["model_slew_of_bound"]), share(lumped[0]), share(lumped[1]),
+                         "not run" if wire in ("", None) else f"{float(wire):.1f}"])
+        out += [table(["corner", "line", "path", "edge", "model delay", "model slew", "lumped C delay",
+                       "lumped C slew", "wire share (%)"], body), ""]
+    if paths:
+        out += [long_reading(paths, worst_model, lumped_misses), ""]
+    return out, misses, untimed
+
+
+def long_reading(paths, worst_model, lumped_misses):
+    model = (f"The chained two-Π stayed within {worst_model[0]:.3f} of the bound on all {paths} timed paths and "
+             f"edges (worst {worst_model[2]}, {worst_model[3]} {worst_model[4]} at {worst_model[1]}).")
+    if not lumped_misses:
+        return (model + " A lumped capacitance passed on every one of them too, so on these lines the wire's "
+                "resistance moves no delay or slew past the bound.")
+    top = max(lumped_misses)
+    lines = sorted({miss[2] for miss in lumped_misses})
+    return (model + f" A lumped capacitance missed on {len(lumped_misses)} of them, on {', '.join(lines)}, and "
+            f"reached {top[0]:.2f} of the bound ({top[2]}, {top[3]} {top[4]} at {top[1]}). A lumped "
+            "capacitance puts the whole line on the driver's output and leaves out its resistance, so the load "
+            "pin switches with the driver. An Elmore delay added to that arrival moves the delay but not the "
+            "slew, so the lumped slew error above is also the slew error of a lumped capacitance with an Elmore "
+            "delay. Its delay is wrong both ways at once: the driver sees less than the whole capacitance where "
+            "the resistance shields the far end, and the Elmore term, the first moment of the response, is "
+            "about 0.5 RC where the far end of a distributed line crosses half swing after about 0.38 RC. Both "
+            "errors grow with the square of the length, so they show on the narrow long lines first. The "
+            "two-Π keeps each piece's series resistance between two halves of its capacitance, so it carries "
+            "the shielding and the far end's RC, and it stays inside the bound on the same paths.")
+
+
+def misses_section(corners, misses, untimed, long_untimed=()):
+    """A pass is claimed only at the corners that signoff timed, for each set on its own."""
     out = ["## Misses", ""]
     if not signoff_report().is_file():
-        return out + ["signoff has not run on this build, so no held-out line was timed and no miss could be seen.",
-                      ""]
-    timed = [corner for corner in corners if corner not in untimed]
-    text = []
+        return out + ["signoff has not run on this build, so no held-out or long line was timed and no miss "
+                      "could be seen.", ""]
     if misses:
         out += [f"- {miss}" for miss in misses] + [""]
-    elif timed and untimed:
-        text.append(f"No held-out line timed at {', '.join(timed)} misses its bound.")
-    elif timed:
-        text.append("No held-out line misses its bound in this run.")
-    if untimed:
-        text.append(f"There are no timing rows for {', '.join(untimed)}, so a miss there could not be seen.")
+    text = []
+    for kind, skipped in (("held-out", untimed), ("long", long_untimed)):
+        timed = [corner for corner in corners if corner not in skipped]
+        if not misses and timed and skipped:
+            text.append(f"No {kind} line timed at {', '.join(timed)} misses its bound.")
+        elif not misses and timed:
+            text.append(f"No {kind} line misses its bound in this run.")
+        if skipped:
+            text.append(f"There are no {kind} timing rows for {', '.join(skipped)}, so a miss there could not be "
+                        "seen.")
     return out + ([" ".join(text), ""] if text else [])
 
 
@@ -381,7 +454,9 @@ def write(layers, corners, plots=True, path=None):
             out += capacitance_section(layer, corner)
     timing, misses, untimed = timing_section(corners)
     out += timing
-    out += misses_section(corners, misses, untimed)
+    long, long_misses, long_untimed = long_section(corners)
+    out += long
+    out += misses_section(corners, misses + long_misses, untimed, long_untimed)
     out += benchmark_section()
     out += stages
     path.parent.mkdir(parents=True, exist_ok=True)

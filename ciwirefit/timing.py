@@ -791,9 +791,10 @@ def topology(line):
     return (tuple((kind, name) for kind, name, _, _ in model_elements(line["model_text"])), tuple(net_shape(body)))
 
 
-def copies_for(which):
-    """All four copies for the whole held-out set, and the two that the gated rows read for the CI sample."""
-    return COPIES if which == "all" else GATED_COPIES
+def copies_for(which, kind="heldout"):
+    """The copies a bench runs: all four for a whole set and for the long lines' CI sample, where the report
+    sets the lumped capacitance and the wire share beside the gate, and the two gated ones otherwise."""
+    return COPIES if which == "all" or kind == "long" else GATED_COPIES
 
 
 def pins_for(kind, which):
@@ -818,7 +819,7 @@ def bench(driver, layers, which, setup, dc=False, kind="heldout"):
     unknown = [layer for layer in layers if layer not in kit.LAYERS]
     if unknown:
         raise TimingError(f"unknown layer {', '.join(unknown)}; known: {', '.join(sorted(kit.LAYERS))}")
-    timed = Bench(driver, pins_for(kind, which), copies_for(which), kind)
+    timed = Bench(driver, pins_for(kind, which), copies_for(which, kind), kind)
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
     lines = line_inputs(setup, layers, which, kind)

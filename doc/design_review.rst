@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, and row 45 from comparing the capacitance with a second extractor. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, and rows 47 and 48 from timing the long set. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 38
      - ``--length 1e9`` gave exit 0 with 1,250,000 chained pieces (117 MB), no word on standard error, and a '+' in the subcircuit name. Chains were emitted with no warning although none had been timed against its own dense net, and 0.0001, 1 or 1e-300 µm ended in "Cox = -3.9e-17 F is not positive".
      - medium
-     - A chain of more than 41 pieces (32.8 mm, inside the 33 mm side of a scanner's exposure field) is refused. A line past the longest one timed against its own dense net (800 µm today) gets a ``* range:`` note and a warning. A length that is 0 on the grid is refused as such, and a form that is not positive is refused with the query and the box the forms were fitted over.
+     - A chain of more than 41 pieces (32.8 mm, inside the 33 mm side of a scanner's exposure field) is refused. A line past the longest one timed against its own dense net (4000 µm since the long set was timed, 800 µm before) gets a ``* range:`` note and a warning. A length that is 0 on the grid is refused as such, and a form that is not positive is refused with the query and the box the forms were fitted over.
      - tests/test_query.py (41 pieces and one grid step more, 800 and 800.005 µm, 0.0001, 0.002, 1e-300, 0.005 and 1 µm)
    * - 39
      - 1234.567 and 1234.568 µm both gave ``met5_l1234p57_w2_tt`` with different elements, so a deck holding both lines ran the second with the first one's model after one "redefinition ignored" warning. 0.29999999999999993 µm (0.7 − 0.4) was refused as "width 0.3 um is below the met4 minimum of 0.3 um".
@@ -237,3 +237,18 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - low
      - None in this release. The method prescribes Magic, and no second extractor on this machine follows the width. The difference at the minimum widths is recorded here.
      - none; no run of this project compares the two extractors
+   * - 46
+     - Dropping the series resistance from the model, which leaves the same circuit as a lumped capacitance, was caught on lines up to 800 µm only on met4 0.5 × 2400 µm behind buf_8 into mux2_1 A0 on the fall edge, by 1.25 times the bound in delay and 1.58 in slew at ss and by 0.997 (a pass) in delay at tt. clkbuf_4 and dlygate4sd3_1 never caught it, and half the resistance was caught by no timing row.
+     - medium
+     - 4000 µm lines join the long set, ``series_resistance_dropped`` points at the long-line fall delay row of buf_8 into mux2_1 A0 (met4 0.5 × 2400 and 4000 µm), and the DC rows cover every long line. Half the resistance stays with the DC rows (``half_series_resistance``).
+     - fault series_resistance_dropped, caught at 1.41 to 2.32 times the bound, and the long DC rows, in the signoff run of doc/flow.rst (section Long lines)
+   * - 47
+     - With the held-out first windows, 14 of the 56 sessions of a long bench and corner ran a second time, every one on a 4000 µm line, and the dlygate4sd3_1 bench at ss overran its limit on the whole long set.
+     - low
+     - The long lines get first windows of their own per driver and corner, 1.45 times the latest settling over the whole long set, and limits from the minutes of a long run.
+     - tests/test_timing.py (a long line whose first window is too short grows, every driver's long window is longer at every corner, growth just inside and just past three quarters settled); the whole-set run of doc/flow.rst (section Long lines)
+   * - 48
+     - The CI sample runs the dense and model copies only, so the report could not show, on the lines where it matters, that a lumped capacitance misses and the two-Π does not.
+     - medium
+     - The long CI sample runs all four copies (6.8 bench minutes for the nine long benches against 33.9 for the 12 held-out ones), and the report gives per line, corner and path the model's and the lumped capacitance's error and the wire share, with a reading of where the lumped capacitance fails.
+     - tests/test_report.py (the long-line section, worst lumped miss and model in both orders, a model just past the bound, copies not run, a garbled row); tests/test_timing.py (the copies of each set)

@@ -304,8 +304,8 @@ its grid value.
 
 The second comment line of every subcircuit names the coefficient file and its digest. A
 ``* range:`` comment, repeated on standard error, flags a width or piece length outside the
-training box and a line longer than the longest one timed against its own dense net (800 µm
-today). A length that is 0 on the grid, a chain of more than 41 pieces (32.8 mm, the longest
+training box and a line longer than the longest one timed against its own dense net (4000 µm,
+the longest line of the long set). A length that is 0 on the grid, a chain of more than 41 pieces (32.8 mm, the longest
 straight line that fits the 33 mm side of a scanner's exposure field), and a query at which a
 form is not positive are refused with a one-line error that names the query and the box the
 forms were fitted over.

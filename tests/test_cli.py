@@ -99,8 +99,8 @@ def test_stage_without_a_build_is_one_line(tmp_path, monkeypatch, arguments, sta
 def test_inputs_one_short(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     plan = pipeline.selection(["met5"], ["tt"], "none")
-    needed = [path for corner, layer, training, held in plan
-              for path in pipeline.stage_inputs("deembed", corner, layer, training, held)]
+    needed = [path for corner, layer, training, held, long in plan
+              for path in pipeline.stage_inputs("deembed", corner, layer, training, held, long)]
     assert len(needed) == 40
     for path in needed:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -114,10 +114,16 @@ def test_inputs_one_short(tmp_path, monkeypatch):
 
 def test_every_stage_names_its_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
-    (corner, layer, training, held), = pipeline.selection(["met4"], ["ss"], "ci")
+    (corner, layer, training, held, long), = pipeline.selection(["met4"], ["ss"], "ci")
+    assert len(long) == 3
     for stage in pipeline.STAGES[1:]:
-        paths = pipeline.stage_inputs(stage, corner, layer, training, held)
+        paths = pipeline.stage_inputs(stage, corner, layer, training, held, long)
         assert paths and all(str(path).startswith(str(runs.build_root())) for path in paths)
+    # a long line is drawn and extracted as its bare line only
+    for stage, name in (("extract", "bare.gds"), ("densify", "extract/bare.json")):
+        paths = pipeline.stage_inputs(stage, corner, layer, training, held, long)
+        assert all(runs.line_dir(corner, line) / name in paths for line in long)
+        assert not any(str(runs.line_dir(corner, long[0]) / "test") in str(path) for path in paths)
     with pytest.raises(pipeline.PipelineError, match="unknown stage 'time'"):
         pipeline.stage_inputs("time", corner, layer, training, held)
 

@@ -307,42 +307,120 @@ def test_timing_table_gives_the_worst_delay_and_slew_share(tmp_path, monkeypatch
 
 # the misses section
 
-def write_with_timing(build, monkeypatch, rows):
-    """The whole report with the fit sections stubbed and the timing rows of each corner given."""
+def write_with_timing(build, monkeypatch, rows, long=None):
+    """The whole report with the fit sections stubbed and the timing rows of each corner and set given."""
     monkeypatch.setenv("CIWIREFIT_BUILD", str(build))
     stub_fits(monkeypatch)
     monkeypatch.setattr(report, "timing_rows", lambda corner: rows.get(corner, []))
+    long = rows if long is None else long
+    monkeypatch.setattr(report, "long_rows", lambda corner: [long_row(row) for row in long.get(corner, [])])
     runs.begin_run("tools/main", 1)
     text = report.write(["met5"], list(rows)).read_text()
     return text.split("## Misses\n\n")[1].split("\nbenchmark\n")[0].strip()
 
 
+def long_row(row, **changes):
+    """A held-out row moved onto a long line of the same layer."""
+    return dict(row, line=row["line"].replace("_l150_", "_l2400_").replace("_l700_", "_l4000_"), **changes)
+
+
 def test_misses_without_a_signoff_run_say_nothing_was_timed(tmp_path, monkeypatch):
     misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": [timing_row("met5_l150_w2", "", "")]})
-    assert misses == "signoff has not run on this build, so no held-out line was timed and no miss could be seen."
+    assert misses == ("signoff has not run on this build, so no held-out or long line was timed and no miss "
+                      "could be seen.")
 
 
 def test_misses_after_a_signoff_run_that_passed(tmp_path, monkeypatch):
     signoff_ran(tmp_path / "build")
     misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": [timing_row("met5_l150_w2", "", "")]})
-    assert misses == "No held-out line misses its bound in this run."
+    assert misses == "No held-out line misses its bound in this run. No long line misses its bound in this run."
 
 
 def test_misses_list_each_line_past_its_bound(tmp_path, monkeypatch):
     signoff_ran(tmp_path / "build")
     rows = [timing_row("met5_l150_w2", "", "", "1.0", "0.5"), timing_row("met5_l700_w2", "", "", "0.2", "1.01")]
     misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": rows})
-    assert misses == "- tt buf_8 → mux2_1 A0 met5_l700_w2 rise slew: -0.20% (1.01 of the bound)"
+    assert misses == ("- tt buf_8 → mux2_1 A0 met5_l700_w2 rise slew: -0.20% (1.01 of the bound)\n"
+                      "- tt buf_8 → mux2_1 A0 met5_l4000_w2 rise slew: -0.20% (1.01 of the bound)")
 
 
 def test_misses_name_the_corners_without_timing_rows(tmp_path, monkeypatch):
     signoff_ran(tmp_path / "build")
     misses = write_with_timing(tmp_path / "build", monkeypatch,
                                {"tt": [timing_row("met5_l150_w2", "", "")], "ss": []})
-    assert misses == ("No held-out line timed at tt misses its bound. There are no timing rows for ss, "
-                      "so a miss there could not be seen.")
-    misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": [], "ss": []})
-    assert misses == "There are no timing rows for tt, ss, so a miss there could not be seen."
+    assert misses == ("No held-out line timed at tt misses its bound. There are no held-out timing rows for ss, "
+                      "so a miss there could not be seen. No long line timed at tt misses its bound. There are no "
+                      "long timing rows for ss, so a miss there could not be seen.")
+    misses = write_with_timing(tmp_path / "build", monkeypatch, {"tt": [], "ss": []},
+                               {"tt": [timing_row("met5_l150_w2", "", "")], "ss": []})
+    assert misses == ("There are no held-out timing rows for tt, ss, so a miss there could not be seen. No long "
+                      "line timed at tt misses its bound. There are no long timing rows for ss, so a miss there "
+                      "could not be seen.")
+
+
+# the long-line section
+
+def long_text(tmp_path, monkeypatch, rows):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    signoff_ran(tmp_path)
+    monkeypatch.setattr(report, "long_rows", lambda corner: rows)
+    return report.long_section(["tt"])
+
+
+def long_cells(text, line):
+    lines = text.splitlines()
+    header = next(row for row in lines if row.startswith("| corner |"))
+    row = next(row for row in lines if f"| {line} |" in row)
+    return dict(zip([cell.strip() for cell in header.split("|")[1:-1]],
+                    [cell.strip() for cell in row.split("|")[1:-1]]))
+
+
+def lumped_row(line, model, lumped_delay, lumped_slew, wire="61.5"):
+    return dict(timing_row(line, "", wire, model, "0.001"), lumped_delay_of_bound=lumped_delay,
+                lumped_slew_of_bound=lumped_slew, model_delay_err_pct="0.2")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_long_section_names_the_worst_lumped_miss_and_model(tmp_path, monkeypatch, order):
+    rows = [lumped_row("met4_l4000_w0p5", "0.0049", "1.91", "2.33"),
+            lumped_row("met4_l2400_w0p5", "0.0108", "1.17", "0.99"),
+            lumped_row("met5_l2400_w10", "0.0015", "0.10", "0.12", "3.2")][::order]
+    out, misses, untimed = long_text(tmp_path, monkeypatch, rows)
+    text = "\n".join(out)
+    assert (misses, untimed) == ([], [])
+    cells = long_cells(text, "met4_l4000_w0p5")
+    assert (cells["model delay"], cells["lumped C delay"], cells["lumped C slew"], cells["wire share (%)"]) == (
+        "0.005", "1.910", "2.330", "61.5")
+    assert ("stayed within 0.011 of the bound on all 3 timed paths and edges (worst met4_l2400_w0p5, "
+            "buf_8 → mux2_1 A0 rise at tt)") in text
+    assert ("missed on 2 of them, on met4_l2400_w0p5, met4_l4000_w0p5, and reached 2.33 of the bound "
+            "(met4_l4000_w0p5, buf_8 → mux2_1 A0 rise at tt)") in text
+
+
+def test_long_section_just_past_the_bound(tmp_path, monkeypatch):
+    rows = [lumped_row("met4_l2400_w0p5", "1.0001", "1.0", "1.0")]
+    out, misses, _ = long_text(tmp_path, monkeypatch, rows)
+    assert misses == ["tt buf_8 → mux2_1 A0 met4_l2400_w0p5 rise delay: +0.20% (1.00 of the bound)"]
+    assert "A lumped capacitance passed on every one of them too" in "\n".join(out)
+
+
+def test_long_section_reads_not_run_for_copies_left_out(tmp_path, monkeypatch):
+    out, _, _ = long_text(tmp_path, monkeypatch, [timing_row("met4_l2400_w0p5", "", "")])
+    cells = long_cells("\n".join(out), "met4_l2400_w0p5")
+    assert (cells["lumped C delay"], cells["lumped C slew"], cells["wire share (%)"]) == ("not run",) * 3
+
+
+def test_long_section_without_signoff_or_rows(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    assert report.long_section(["tt"]) == (
+        ["## Long lines", "", "signoff has not run on this build, so no long line was timed.", ""], [], ["tt"])
+    out, misses, untimed = long_text(tmp_path, monkeypatch, [])
+    assert "No long-line rows for tt." in out and untimed == ["tt"]
+
+
+def test_long_section_garbled_row_fails(tmp_path, monkeypatch):
+    with pytest.raises(ValueError):
+        long_text(tmp_path, monkeypatch, [lumped_row("met4_l2400_w0p5", "garbled", "1.0", "1.0")])
 
 
 # the capacitance table

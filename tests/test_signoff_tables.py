@@ -79,13 +79,14 @@ def test_long_bench_limits_follow_the_size_of_the_long_set():
     assert tables.long_size("ci") == 4 and tables.long_size("all") == 20
     for driver in timing.DRIVERS:
         for which in tables.SETS:
-            runs = tables.long_size(which) * len(timing.pins_for("long", which)) * len(timing.copies_for(which))
+            runs = tables.long_size(which) * len(timing.pins_for("long", which)) * len(timing.copies_for(which, "long"))
             estimate = runs * tables.LONG_RUN_MINUTES.get(driver, tables.LONG_RUN_MINUTES_CELL)
             assert tables.minutes(driver, which, "long") == max(tables.LEAST_MINUTES,
                                                                 math.ceil(tables.LIMIT_FACTOR * estimate))
-    # the whole set runs 35 times the work of the CI sample: 20 lines, 7 load pins and 4 copies against 4, 2 and 2
+    # the whole set runs 17.5 times the work of the CI sample: 20 lines and 7 load pins against 4 and 2, both
+    # with all four copies
     cell = "sky130_fd_sc_hd__buf_8"
-    assert tables.minutes(cell, "all", "long") >= 35 * tables.minutes(cell, "ci", "long") - 35
+    assert tables.minutes(cell, "all", "long") >= 17.5 * tables.minutes(cell, "ci", "long") - 17.5
     assert tables.minutes(timing.PAD, "all", "long") > tables.minutes(cell, "all", "long")
 
 

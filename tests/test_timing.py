@@ -399,6 +399,7 @@ def test_pad_paths_build_their_decks(setup, tmp_path):
 def test_ci_sample_runs_the_gated_copies_and_the_whole_set_all_four():
     assert timing.copies_for("ci") == ("dense", "model")
     assert timing.copies_for("all") == timing.COPIES
+    assert timing.copies_for("ci", "long") == timing.copies_for("all", "long") == timing.COPIES
 
 
 def test_deck_with_the_gated_copies_only(setup):
@@ -620,10 +621,15 @@ def test_a_window_grows_just_past_three_quarters_settled(setup, tmp_path, monkey
     bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES, "long")
     first = bench.first_window(setup.corner)
 
-    # every threshold is crossed at the same time, a share of the first window
+    # the last slew threshold is crossed at a share of the first window, and every earlier one 10 ps before
+    def crossing(name):
+        edge = re.match(r"m\d+([rf])_", name).group(1)
+        last = name.endswith("_upper" if edge == "r" else "_lower")
+        return share * first - (0 if last else 10e-12)
+
     def session(deck, log, limit):
         names = re.findall(r"^meas tran (\S+) when", Path(deck).read_text(), re.M)
-        return "\n".join(f"{name} = {share * first:.12g}" for name in names)
+        return "\n".join(f"{name} = {crossing(name):.12g}" for name in names)
 
     monkeypatch.setattr(timing, "run_ngspice", session)
     results, _ = timing.run(bench, replace(setup, workdir=tmp_path), bench_lines())

@@ -68,7 +68,7 @@ def long_size(which):
 def minutes(driver, which, kind="heldout"):
     """The bench's time limit: the estimate for its set's lines, load pins and copies, times LIMIT_FACTOR."""
     if kind == "long":
-        runs = long_size(which) * len(timing.pins_for(kind, which)) * len(timing.copies_for(which))
+        runs = long_size(which) * len(timing.pins_for(kind, which)) * len(timing.copies_for(which, kind))
         estimate = runs * LONG_RUN_MINUTES.get(driver, LONG_RUN_MINUTES_CELL)
     else:
         runs = set_size(which) * len(timing.LOADS) * len(timing.copies_for(which))

@@ -54,9 +54,9 @@ Cload far 0 10f
 | Training box, met5 | length 100 to 800 µm, width 1.60 to 20 µm |
 | Narrowest width | the layer's minimum from rule met4.1 or met5.1 in the kit's Magic technology file; a narrower line is refused |
 
-A query outside the training box still gets a model. The subcircuit then starts with a `* range:` comment and the command warns on standard error, because the forms are extrapolated there and no run has checked them. A line longer than 800 µm, the longest one timed against its own dense net so far, is flagged the same way. A width below the layer's minimum, a length or width that is not a positive number or is 0 on the grid, a length past 41 pieces of 800 µm (32.8 mm, the longest straight line that fits a scanner's 33 mm exposure field), a query at which a form is not positive, a corner that is not in the corner table and a coefficient file of another layer or corner are refused with a one-line error.
+A query outside the training box still gets a model. The subcircuit then starts with a `* range:` comment and the command warns on standard error, because the forms are extrapolated there and no run has checked them. A line longer than 4000 µm, the longest one timed against its own dense net (the long set), is flagged the same way. A width below the layer's minimum, a length or width that is not a positive number or is 0 on the grid, a length past 41 pieces of 800 µm (32.8 mm, the longest straight line that fits a scanner's 33 mm exposure field), a query at which a form is not positive, a corner that is not in the corner table and a coefficient file of another layer or corner are refused with a one-line error.
 
-Today's models are RC only, with Rs in series and Cox to sub in each section, and an end correction Cend from each end to sub: the fringe capacitance that de-embedding with the open takes from the line as drawn, 4 W f in all (doc/fitting.rst). The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm), with Cend at its two outer ends and a capacitor of the same value at each joint, which gives back the pad-edge fringe of the two piece ends that meet there. For those lines the unit tests hold the piece count and the chain's total R and C against the single-piece forms and a hand value of the line as drawn, but no long line has yet been timed against its own dense net. SPEF is not written yet. Both items are listed in signoff/pending.
+Today's models are RC only, with Rs in series and Cox to sub in each section, and an end correction Cend from each end to sub: the fringe capacitance that de-embedding with the open takes from the line as drawn, 4 W f in all (doc/fitting.rst). The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm), with Cend at its two outer ends and a capacitor of the same value at each joint, which gives back the pad-edge fringe of the two piece ends that meet there. The long set (803 to 4000 µm) times those chains against each line's own dense net in signoff, and the report sets a lumped capacitance beside them (doc/flow.rst, section Long lines). SPEF is not written yet, and is listed in signoff/pending.
 
 ## Tools
 
