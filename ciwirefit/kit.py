@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ciwirefit.limits.toml"
+CORNERS = ROOT / "signoff" / "corners.toml"
 
 
 class KitError(RuntimeError):
@@ -211,7 +212,7 @@ class Corner:
 
 
 def load_corners(path=None):
-    path = Path(path) if path else LIMITS
+    path = Path(path) if path else CORNERS
     if not path.is_file():
         raise KitError(f"corner table missing: {path}")
     with open(path, "rb") as handle:
