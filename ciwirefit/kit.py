@@ -337,8 +337,8 @@ def liberty_path(corner, library="sky130_fd_sc_hd"):
     return kit_file("libs.ref", library, "lib", liberty_name(corner, library))
 
 
-def read_thresholds(path):
-    """Thresholds and slew derate from a Liberty library header (the text before its first cell)."""
+def read_header(path):
+    """The library group of a Liberty file's header (the text before its first cell), parsed."""
     from liberty.parser import parse_liberty
 
     path = Path(path)
@@ -354,9 +354,14 @@ def read_thresholds(path):
     if not text.startswith("library"):
         raise KitError(f"{path}: no library group at the top")
     try:
-        library = parse_liberty(text + "\n}\n")
+        return parse_liberty(text + "\n}\n")
     except Exception as error:
         raise KitError(f"{path}: cannot parse the Liberty header ({error})") from None
+
+
+def read_thresholds(path):
+    """Thresholds and slew derate from a Liberty library header."""
+    library = read_header(path)
     values = {}
     for key in THRESHOLD_KEYS:
         value = library.get(key)
@@ -373,6 +378,40 @@ def read_thresholds(path):
     if not values["slew_lower_threshold_pct_fall"] < values["slew_upper_threshold_pct_fall"]:
         raise KitError(f"{path}: slew thresholds out of order")
     return values
+
+
+UNIT_KEYS = {"time_unit": "s", "voltage_unit": "V", "current_unit": "A", "leakage_power_unit": "W",
+             "pulling_resistance_unit": "ohm"}
+UNIT_PREFIXES = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def unit_size(key, text):
+    """The size in SI units of a Liberty unit attribute's text, as 1ns for time_unit."""
+    match = re.fullmatch(rf"(1|10|100)([kmunpf]?){UNIT_KEYS[key]}", str(text or "").strip('"'))
+    if not match:
+        raise KitError(f"cannot read {key} {text!r}")
+    return float(match.group(1)) * UNIT_PREFIXES[match.group(2)]
+
+
+def read_units(path):
+    """The header's units, each as (its text in the header, its size in SI units)."""
+    library = read_header(path)
+    units = {}
+    for key in UNIT_KEYS:
+        text = str(library.get(key) or "").strip('"')
+        try:
+            units[key] = (text, unit_size(key, text))
+        except KitError as error:
+            raise KitError(f"{path}: {error}") from None
+    value = library.get("capacitive_load_unit")
+    try:
+        scale, name = float(value[0]), str(value[1]).strip('"').lower()
+        if name not in ("ff", "pf") or scale <= 0:
+            raise ValueError
+    except (TypeError, ValueError, IndexError):
+        raise KitError(f"{path}: cannot read capacitive_load_unit {value!r}") from None
+    units["capacitive_load_unit"] = (f"{scale:g},{name}", scale * UNIT_PREFIXES[name[0]])
+    return units
 
 
 def cell_functions(path, cell):

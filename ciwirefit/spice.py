@@ -15,13 +15,18 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck_path, log_path=None, raw_path=None, limit_s=1800, error_lines=False):
+def run(deck_path, log_path=None, raw_path=None, limit_s=1800, error_lines=False, init=None):
     """Output and wall seconds of `ngspice -b` on a deck; raises SpiceError on any failure it can see.
 
     With error_lines, any output line that starts with 'error' fails the run too. Timing decks
     leave that off, because a measure that never crosses prints such a line and is a result.
+    With init, those lines become the session's .spiceinit, written beside the deck.
     """
     deck_path = Path(deck_path)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    if init is not None:
+        (deck_path.parent / ".spiceinit").write_text("\n".join(init) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(deck_path.parent.resolve())
     log_path = Path(log_path) if log_path else deck_path.with_suffix(".log")
     command = ["ngspice", "-b"]
     if raw_path:
@@ -32,7 +37,7 @@ def run(deck_path, log_path=None, raw_path=None, limit_s=1800, error_lines=False
 
     started = time.perf_counter()
     try:
-        result = subprocess.run(command, cwd=deck_path.parent, env=dict(os.environ, OMP_NUM_THREADS="1"),
+        result = subprocess.run(command, cwd=deck_path.parent, env=environment,
                                 capture_output=True, text=True, errors="replace", timeout=limit_s)
     except FileNotFoundError:
         raise SpiceError("ngspice is not on PATH") from None

@@ -145,6 +145,54 @@ def test_thresholds_bad_header(case, message):
         kit.read_thresholds(LIBERTY / case)
 
 
+# Liberty units
+
+UNITS_HEADER = """library (units) {
+    time_unit : "TIME";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit (CAP);
+    cell (one) {
+    }
+}
+"""
+
+
+def test_units_of_the_kit_header():
+    units = kit.read_units(kit.liberty_path(kit.corner("tt")))
+    # read by hand from sky130_fd_sc_hd__tt_025C_1v80: 1ns, 1V, 1mA, 1nW, 1kohm and (1.0, "pf")
+    assert {key: size for key, (_, size) in units.items()} == {
+        "time_unit": 1e-9, "voltage_unit": 1.0, "current_unit": 1e-3, "leakage_power_unit": 1e-9,
+        "pulling_resistance_unit": 1e3, "capacitive_load_unit": 1e-12}
+
+
+@pytest.mark.parametrize("time, cap, time_size, cap_size", [
+    ("10ps", '1, "ff"', 1e-11, 1e-15),
+    ("100ps", "1, pf", 1e-10, 1e-12),
+])
+def test_units_off_the_kit(tmp_path, time, cap, time_size, cap_size):
+    path = tmp_path / "units.lib"
+    path.write_text(UNITS_HEADER.replace("TIME", time).replace("CAP", cap))
+    units = kit.read_units(path)
+    assert units["time_unit"][1] == pytest.approx(time_size, rel=1e-12, abs=0)
+    assert units["capacitive_load_unit"][1] == pytest.approx(cap_size, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("time, cap, message", [
+    ("1 ns", "1, pf", "time_unit"),
+    ("1nss", "1, pf", "time_unit"),
+    ("1ns", "1, pfarad", "capacitive_load_unit"),
+    ("1ns", "0, pf", "capacitive_load_unit"),
+])
+def test_units_garbled(tmp_path, time, cap, message):
+    path = tmp_path / "units.lib"
+    path.write_text(UNITS_HEADER.replace("TIME", time).replace("CAP", cap))
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_units(path)
+
+
 @pytest.mark.parametrize("process, temp, vdd, name", [
     ("tt", 25, 1.80, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
     ("ss", 100, 1.60, "sky130_fd_sc_hd__ss_100C_1v60.lib"),
