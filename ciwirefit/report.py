@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import densify, emit, fit, geometry, jobs, kit, runs, scale
+from . import densify, emit, fit, geometry, jobs, kit, pathcells, runs, scale
 
 SIGNOFF = "ciwirefit"
 BINS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2, 3e-2, 1e-1, np.inf)
@@ -301,6 +301,106 @@ def timing_bound(dense):
     return timing.bound(dense, float(kit.limits_var("heldout_bound_pct")), float(kit.limits_var("heldout_bound_ps")))
 
 
+# path-cell library
+
+PATHCELLS = "pathcells"
+
+
+def pathcells_report():
+    return runs.build_root() / "signoff" / PATHCELLS / "report.json"
+
+
+def reference_medians(path, median_pct):
+    """Median error of each cell's entries against the kit's tables, from signoff's reference CSV of a corner,
+    whose rows must give back signoff's own median of the corner."""
+    if not Path(path).is_file():
+        raise ReportError(f"{path} is missing, though signoff compared that corner with the kit's tables")
+    errors = {}
+    with open(path, newline="") as handle:
+        for number, row in enumerate(csv.DictReader(handle), 2):
+            try:
+                own, theirs = float(row["own_ps"]), float(row["kit_ps"])
+                cell = row["cell"]
+            except (KeyError, TypeError, ValueError):
+                raise ReportError(f"{path}:{number}: cannot read the row {row}") from None
+            errors.setdefault(cell, []).append(abs(own - theirs) / max(abs(theirs), 1e-3))
+    every = [error for values in errors.values() for error in values]
+    # the table's entries are rounded to six digits, which moves the median by far less than this
+    if not every or abs(100.0 * float(np.median(every)) - median_pct) > 0.01:
+        raise ReportError(f"{path} does not give back signoff's median error of {median_pct:.4g}%")
+    return {cell: (100.0 * float(np.median(values)), len(values)) for cell, values in errors.items()}
+
+
+def worst_arcs(items):
+    """Per cell and corner, the arcs item whose table lies furthest from signoff's fresh ngspice runs, as a share
+    of the arc bound (5% or 2 ps)."""
+    worst = {}
+    for item in items:
+        if "table_ps" not in item:
+            continue
+        try:
+            cell, corner, *arc = item["name"].split("/")
+            table = float(item["table_ps"])
+            fresh = [float(value) for value in item["ngspice_ps"]]
+            if not fresh:
+                raise ValueError
+        except (KeyError, TypeError, ValueError):
+            raise ReportError(f"cannot read the arcs item {item}") from None
+        value = max(fresh, key=lambda value: abs(table - value))
+        share = abs(table - value) * 1e-12 / pathcells.bound(value * 1e-12)
+        entry = {"arc": "/".join(arc), "error_pct": 100.0 * (table - value) / value, "share": share,
+                 "status": item.get("status")}
+        if (cell, corner) not in worst or share > worst[(cell, corner)]["share"]:
+            worst[(cell, corner)] = entry
+    return worst
+
+
+def pathcells_section(corners):
+    out = ["## Path-cell library", ""]
+    path = pathcells_report()
+    if not path.is_file():
+        return out + ["signoff has not judged the path-cell library in this build.", ""]
+    try:
+        data = json.loads(path.read_text())
+        figures = data["figures"]
+        items = data["checks"]["arcs"]["items"]
+        verdict = data["verdict"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ReportError(f"{path}: cannot read signoff's report ({type(error).__name__}: {error})") from None
+    worst = worst_arcs(items)
+    out.append(f"From `signoff run signoff/{PATHCELLS}.toml`, verdict {verdict}. The median error is signoff's, of "
+               "the delays and slews that lie inside the kit's own tables of that corner, and a cell's median is "
+               "taken over its rows of signoff's reference table. The worst arc is the table entry that lies "
+               "furthest from signoff's fresh ngspice run of it, as a share of 5% or 2 ps. A corner whose "
+               "library is not named in the configuration is left out and stands on signoff/pending.")
+    out.append("")
+    rows, cells = [], []
+    for corner in corners:
+        summary = runs.build_root() / "lib" / corner / f"pathcells_{corner}.json"
+        minutes = f"{json.loads(summary.read_text())['core_s'] / 60:.2f}" if summary.is_file() else "not built"
+        key = f"kit_median_error_{corner}_extracted_pct"
+        if key not in figures:
+            rows.append([corner, minutes, "left out", "not compared"])
+            continue
+        failed = [item["name"] for check in ("liberty", "arcs", "reference")
+                  for item in data["checks"].get(check, {}).get("items", [])
+                  if (item["name"].startswith(f"{corner}/") or f"/{corner}/" in item["name"])
+                  and item.get("status") != "pass"]
+        rows.append([corner, minutes, f"misses {len(failed)} items" if failed else "passes",
+                     f"{figures[key]:.2f}"])
+        medians = reference_medians(path.parent / "models" / f"reference.{corner}.csv", figures[key])
+        for cell, (median, count) in sorted(medians.items()):
+            arc = worst.get((cell, corner))
+            cells.append([corner, short(cell), f"{median:.2f}", count,
+                          arc["arc"] if arc else "none", f"{arc['error_pct']:+.2f}" if arc else "",
+                          f"{arc['share']:.3f}" if arc else ""])
+    out += [table(["corner", "ngspice core-minutes", "library", "median error against the kit (%)"], rows), ""]
+    if cells:
+        out += [table(["corner", "cell", "median error against the kit (%)", "entries", "worst arc",
+                       "its error (%)", "share of the bound"], cells), ""]
+    return out
+
+
 BENCHMARK_ROWS = (
     ("emit", "model emission"),
     ("characterise", "re-characterisation from Draw to Fit"),
@@ -382,6 +482,7 @@ def write(layers, corners, plots=True, path=None):
     timing, misses, untimed = timing_section(corners)
     out += timing
     out += misses_section(corners, misses, untimed)
+    out += pathcells_section(corners)
     out += benchmark_section()
     out += stages
     path.parent.mkdir(parents=True, exist_ok=True)

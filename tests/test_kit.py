@@ -209,6 +209,33 @@ def test_corner_tt():
     assert (corner.process, corner.vdd, corner.temp, corner.res, corner.cap) == ("tt", 1.8, 25.0, "typ", "typ")
 
 
+def included(path, seen=None):
+    """A sign-off configuration and every file it includes, each once."""
+    import tomllib
+    seen = seen if seen is not None else []
+    if path in seen:
+        return seen
+    seen.append(path)
+    data = tomllib.loads(path.read_text())
+    for other in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        included(kit.ROOT / other.replace("$heldout", "ci"), seen)
+    return seen
+
+
+def test_both_configurations_take_the_corner_table_from_one_file():
+    import tomllib
+    for name in ("ciwirefit.toml", "pathcells.toml"):
+        files = included(kit.ROOT / "signoff" / name)
+        assert kit.CORNERS in files, name
+        for path in files:
+            corners = tomllib.loads(path.read_text()).get("corner", [])
+            if path == kit.CORNERS:
+                assert [entry["name"] for entry in corners] == list(kit.load_corners())
+            else:
+                # another file may only name a corner's libraries
+                assert all(set(entry) <= {"name", "lib"} for entry in corners), path
+
+
 def test_corner_table_missing(tmp_path):
     with pytest.raises(kit.KitError, match="missing"):
         kit.load_corners(tmp_path / "none.toml")

@@ -314,7 +314,7 @@ def write_with_timing(build, monkeypatch, rows):
     monkeypatch.setattr(report, "timing_rows", lambda corner: rows.get(corner, []))
     runs.begin_run("tools/main", 1)
     text = report.write(["met5"], list(rows)).read_text()
-    return text.split("## Misses\n\n")[1].split("\nbenchmark\n")[0].strip()
+    return text.split("## Misses\n\n")[1].split("\n## Path-cell library")[0].strip()
 
 
 def test_misses_without_a_signoff_run_say_nothing_was_timed(tmp_path, monkeypatch):
@@ -387,3 +387,88 @@ def test_capacitance_table_without_a_training_line_fails(tmp_path, monkeypatch):
         write_caps(line, magic_caps(line))
     with pytest.raises(densify.DensifyError, match="capacitance file missing"):
         report.capacitance_section("met5", "tt")
+
+
+# path-cell library
+
+def pathcells_build(tmp_path, monkeypatch, items, rows, figures=None):
+    build = tmp_path / "build"
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(build))
+    folder = build / "signoff" / "pathcells"
+    (folder / "models").mkdir(parents=True)
+    # the median of the five rows below: 2%, 3%, 10%, 20% and 40%
+    figures = figures if figures is not None else {"kit_median_error_tt_extracted_pct": 10.0}
+    data = {"verdict": "OPEN", "figures": figures,
+            "checks": {"arcs": {"items": items}, "reference": {"items": [{"name": "tt/extracted", "status": "pass"}]}}}
+    (folder / "report.json").write_text(json.dumps(data))
+    with open(folder / "models" / "reference.tt.csv", "w") as handle:
+        handle.write("cell,arc,timing_type,table,index,own_ps,kit_ps\n")
+        handle.writelines(f"{cell},A-X,combinational,cell_rise,0 0,{own},{theirs}\n" for cell, own, theirs in rows)
+    (build / "lib" / "tt").mkdir(parents=True)
+    (build / "lib" / "tt" / "pathcells_tt.json").write_text(json.dumps({"core_s": 90.0}))
+    return build
+
+
+MUX_ROWS = [("sky130_fd_sc_hd__mux2_1", 110, 100), ("sky130_fd_sc_hd__mux2_1", 80, 100),
+            ("sky130_fd_sc_hd__mux2_1", 140, 100), ("sky130_fd_sc_hd__buf_8", 102, 100),
+            ("sky130_fd_sc_hd__buf_8", 97, 100)]
+ARC_ITEMS = [
+    {"name": "sky130_fd_sc_hd__mux2_1/tt/delay/S-X~neg/rise", "status": "pass", "table_ps": 100.0,
+     "ngspice_ps": [104.0, 104.0]},
+    {"name": "sky130_fd_sc_hd__mux2_1/tt/slew/A0-X/fall/between", "status": "pass", "table_ps": 50.0,
+     "ngspice_ps": [49.0, 49.5]},
+    {"name": "sky130_fd_sc_hd__mux2_1/tt/capacitance/S", "status": "pass", "text": "no table here"},
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pathcells_section_by_hand(tmp_path, monkeypatch, order):
+    pathcells_build(tmp_path, monkeypatch, ARC_ITEMS[::order], MUX_ROWS)
+    text = "\n".join(report.pathcells_section(["tt", "ss"]))
+    assert "verdict OPEN" in text
+    assert "| tt | 1.50 | passes | 10.00 |" in text
+    assert "| ss | not built | left out | not compared |" in text
+    # 10%, 20% and 40% give 20%; 2% and 3% give 2.5%. 100 ps against 104 ps is -3.85%, 4 ps of a 5.2 ps bound.
+    assert "| tt | mux2_1 | 20.00 | 3 | delay/S-X~neg/rise | -3.85 | 0.769 |" in text
+    assert "| tt | buf_8 | 2.50 | 2 | none |  |  |" in text
+
+
+def test_worst_arc_takes_the_farthest_fresh_run():
+    worst = report.worst_arcs([{"name": "cell/tt/delay/A-X/rise", "table_ps": 103.0, "ngspice_ps": [100.0, 107.0]}])
+    # 4 ps from 107 ps, against 5.35 ps
+    assert worst[("cell", "tt")]["share"] == pytest.approx(4.0 / 5.35, rel=1e-12, abs=0)
+    assert worst[("cell", "tt")]["error_pct"] == pytest.approx(-400.0 / 107.0, rel=1e-12, abs=0)
+
+
+def test_pathcells_section_without_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
+    assert "signoff has not judged the path-cell library in this build." in report.pathcells_section(["tt"])
+
+
+def test_pathcells_section_fails_on_a_garbled_report(tmp_path, monkeypatch):
+    build = pathcells_build(tmp_path, monkeypatch, ARC_ITEMS, MUX_ROWS)
+    (build / "signoff" / "pathcells" / "report.json").write_text('{"verdict": "PASS"')
+    with pytest.raises(report.ReportError, match="cannot read signoff's report"):
+        report.pathcells_section(["tt"])
+
+
+def test_pathcells_section_fails_on_a_missing_or_garbled_reference_table(tmp_path, monkeypatch):
+    build = pathcells_build(tmp_path, monkeypatch, ARC_ITEMS, MUX_ROWS)
+    path = build / "signoff" / "pathcells" / "models" / "reference.tt.csv"
+    path.write_text(path.read_text().replace(",102,", ",1o2,"))
+    with pytest.raises(report.ReportError, match="cannot read the row"):
+        report.pathcells_section(["tt"])
+    path.unlink()
+    with pytest.raises(report.ReportError, match="reference.tt.csv is missing"):
+        report.pathcells_section(["tt"])
+
+
+def test_a_reference_table_that_does_not_give_signoffs_median_fails(tmp_path, monkeypatch):
+    pathcells_build(tmp_path, monkeypatch, ARC_ITEMS, MUX_ROWS, {"kit_median_error_tt_extracted_pct": 10.02})
+    with pytest.raises(report.ReportError, match="does not give back signoff's median error of 10.02%"):
+        report.pathcells_section(["tt"])
+
+
+def test_an_arcs_item_without_fresh_runs_fails():
+    with pytest.raises(report.ReportError, match="cannot read the arcs item"):
+        report.worst_arcs([{"name": "cell/tt/delay/A-X/rise", "table_ps": 103.0, "ngspice_ps": []}])
