@@ -24,6 +24,11 @@ def test_plan_rows_pass(tmp_path):
     assert pending.main(path, SIGNOFF) == 0
 
 
+def test_a_left_out_corner_may_stand(tmp_path):
+    path = write_list(tmp_path, [f"pathcells:liberty:ss/present left out: {REASON}"])
+    assert pending.main(path, SIGNOFF) == 0
+
+
 @pytest.mark.parametrize("key", [
     "ciwirefit:spec:heldout_buf_8_mux2_1_A0_delay_rise",
     "ciwirefit-met4:goals:delay",
@@ -31,6 +36,7 @@ def test_plan_rows_pass(tmp_path):
     "plan:heldout_buf_8_mux2_1_A0_delay_fall",
     "plan:row:heldout_buf_8_*",
     "pathcells:arcs:anything",
+    "pathcells:reference:ss/extracted",
 ])
 def test_accuracy_gate_fails(tmp_path, key):
     path = write_list(tmp_path, [f"plan:corner:ss {REASON}", f"{key} {REASON}"])
