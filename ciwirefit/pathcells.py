@@ -73,30 +73,30 @@ class CellSpec:
         return tuple(sorted(set(re.findall(r"[A-Za-z_]\w*", self.function))))
 
 
-# The slews run from 10 ps past the bench ramp (60 ps) to 2.5 ns, above every held-out line's slew at its load pin,
+# The slews run from 10 ps past the bench ramp (60 ps) to 3 ns, above every held-out line's slew at its load pin,
 # and the loads from 1 fF, below the smallest input pin, to 650 fF, above met5 10 x 4000 um with its load. Points
 # stand where the grid command found a midpoint that missed by more than GRID_SHARE of the bound (doc/pathcells.rst).
 # settle_ohms sizes the first window: about twice the time to the last threshold per farad of load at ss.
 CELLS = {
     "sky130_fd_sc_hd__buf_8": CellSpec(
         "A", "X", 5e3,
-        picoseconds(10, 60, 120, 180, 250, 375, 500, 750, 1000, 1500, 2000, 2500),
-        femtofarads(1, 10, 20, 30, 60, 160, 320, 650)),
+        picoseconds(10, 60, 120, 180, 250, 375, 500, 750, 1000, 1500, 2000, 2500, 2750, 3000),
+        femtofarads(1, 10, 20, 30, 60, 110, 160, 320, 650)),
     "sky130_fd_sc_hd__clkbuf_4": CellSpec(
         "A", "X", 9e3,
-        picoseconds(10, 60, 120, 250, 375, 750, 1500, 2500),
+        picoseconds(10, 60, 120, 250, 375, 750, 1500, 2500, 3000),
         femtofarads(1, 10, 30, 60, 120, 240, 650)),
     "sky130_fd_sc_hd__dlygate4sd3_1": CellSpec(
         "A", "X", 36e3,
-        picoseconds(10, 60, 375, 750, 1500, 2500),
+        picoseconds(10, 60, 375, 750, 1500, 2500, 3000),
         femtofarads(1, 3, 7.5, 80, 650)),
     "sky130_fd_sc_hd__mux2_1": CellSpec(
         "(A0&!S) | (A1&S)", "X", 36e3,
-        picoseconds(10, 60, 180, 375, 500, 750, 1250, 2000, 2500),
+        picoseconds(10, 60, 180, 375, 500, 750, 1250, 2000, 2500, 2750, 3000),
         femtofarads(1, 3, 5, 10, 20, 80, 160, 650)),
     "sky130_fd_sc_hd__a21oi_2": CellSpec(
         "!((A1&A2) | B1)", "Y", 36e3,
-        picoseconds(10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500),
+        picoseconds(10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 3000),
         femtofarads(1, 3, 5, 7.5, 10, 15, 20, 25, 30, 40, 60, 80, 120, 240, 320, 650)),
 }
 

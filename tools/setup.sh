@@ -13,6 +13,8 @@ mkdir -p "$HOME" "$root/build/cache"
 export PIP_CACHE_DIR="$root/build/cache/pip"
 export MPLCONFIGDIR="$root/build/cache/matplotlib"
 export XDG_CACHE_HOME="$root/build/cache"
+# Yosys, which signoff runs on the Liberty files, keeps its history under the state folder
+export XDG_STATE_HOME="$root/build/state"
 export OMP_NUM_THREADS=1
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 export PDK="${PDK:-sky130A}"
