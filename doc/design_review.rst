@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, and rows 47 and 48 from timing the long set. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), and rows 51 and 52 from building the path-cell library and its clean-clone CI run. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 32
      - The benches simulated the sc_hd cells from the kit's schematic netlists, which carry no diffusion areas and no wiring capacitance, so every path ran faster than the cells do. From the CI run of 5438ce3 to a signoff run of the same commit on the extracted netlists, the dense path delays of the CI sample rose by 5.4 to 23.7% behind buf_8 and clkbuf_4 and by 8.7 to 45.9% behind dlygate4sd3_1; a library characterised on the schematic netlists would miss the kit's tables, which come from extracted layouts.
      - high
-     - ``parasitics = "c"`` for the sc_hd cells in signoff/ciwirefit.toml, so every bench simulates the netlists that signoff extracts from the kit's layouts; the pad stays its build copy. The model's worst error moved from 0.0228 to 0.0223 of the bound (ss) on that change. The path-cell library, which will be characterised on the same netlists, is not built yet.
+     - ``parasitics = "c"`` for the sc_hd cells in signoff/ciwirefit.toml, so every bench simulates the netlists that signoff extracts from the kit's layouts; the pad stays its build copy. The model's worst error moved from 0.0228 to 0.0223 of the bound (ss) on that change. The path-cell library is characterised on the same netlists (row 50).
      - signoff run of signoff/ciwirefit.toml (no bench is noted as simulated from a schematic netlist); doc/flow.rst (Cell netlists), from tools/compare_runs.py, which tests/test_compare_runs.py covers
    * - 33
      - The held-out benches took 72 core-minutes of a 45-minute CI run on 2 cores, which left too little of the 60 minutes for the path-cell library, OpenSTA, the pad's Liberty and the long lines.
@@ -252,3 +252,23 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - medium
      - The long CI sample runs all four copies (6.8 bench minutes for the nine long benches against 33.9 for the 12 held-out ones), and the report gives per line, corner and path the model's and the lumped capacitance's error and the wire share, with a reading of where the lumped capacitance fails.
      - tests/test_report.py (the long-line section, worst lumped miss and model in both orders, a model just past the bound, copies not run, a garbled row); tests/test_timing.py (the copies of each set)
+   * - 49
+     - One timing group for an arc whose delay depends on a side input must hold the slowest state, and OpenSTA then times the bench's state late. On the kit's schematic cells at tt (60 ps, 2 fF), mux2_1 S to X rising took 94.4 ps with A0 = 0 and A1 = 1 but 145.4 ps with A0 = 1 and A1 = 0, and with one non-unate S table holding the slower state the arrival at X came out 32% late; a21oi_2 B1 about 14% late.
+     - high
+     - Every allowed side state of a pin gets a group with its full ``when``, unless all the pin's states lie within a quarter of the bound of each other, when one group holds the slowest. On the extracted cells every pin with more than one state is split: mux2_1 S (a positive-unate and a negative-unate group), A0 and A1 (with the other data input at 1 their fall is 14.7% slower at tt, 60 ps and 1 fF), and a21oi_2 B1 (three groups). At tt (60 ps, 3 fF) the sides step reads mux2_1 S to X rising as 142.5 ps with A0 = 0 and A1 = 1 and 218.8 ps with A0 = 1 and A1 = 0, and a21oi_2 B1 to Y rising as 66.1 ps with A1 = A2 = 0 and 98.5 ps with A1 = 1.
+     - tests/test_pathcells.py (OpenSTA picks each group of a hand-written library with the side inputs tied, and catches two groups whose ``when`` are swapped; the slowest state in both orders; the quarter-bound rule just inside and just past); the sides step of tools/check on the built libraries (doc/pathcells.rst)
+   * - 50
+     - A path-cell library characterised on the kit's schematic netlists fails signoff's reference check, since those cells run 17 to 50% faster than the kit's tables (made from extracted layouts), and the paths it times would not be the ones the benches simulate.
+     - high
+     - The characteriser runs on the netlists that ``signoff extract`` writes with ``parasitics = "c"``, the ones that signoff simulates in both configurations, and the netlists step holds them byte for byte to those of the sign-off run. The tt library's median error against the kit's tables is 6.2% (at most 10), dlygate4sd3_1 furthest at 9.45%.
+     - signoff's reference check in signoff/pathcells.toml; the netlists step of tools/check; tests/test_pathcells.py (one point against a hand-built deck of the extracted mux2_1)
+   * - 51
+     - At ss and ff the path-cell library misses signoff's reference bar, although every arc passes against signoff's fresh runs: 13.3% and 11.8% at the median. ngspice with the combined models puts the cells away from the kit's ss and ff tables (buf_8 at 60 ps and 10 fF rises in 121.8 ps at ss against the kit's 155.1 ps).
+     - medium
+     - The ss and ff libraries are built and checked in OpenSTA but left out of signoff/pathcells.toml, and each stands on signoff/pending with its median. No bound is widened and no corner is marked unlike the kit's.
+     - signoff run of all three libraries (doc/pathcells.rst); rows pathcells:liberty:ss/present and pathcells:liberty:ff/present
+   * - 52
+     - On a clean clone of efc69fa with an empty HOME, .ci/run failed after tools/check had passed: signoff's liberty check reads every path-cell library with Yosys, which keeps its history in ``~/.local/state/yosys``.
+     - low
+     - tools/setup.sh points XDG_STATE_HOME into the clone's build folder, as it does the caches.
+     - .ci/run fails if the run wrote into HOME

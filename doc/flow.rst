@@ -204,7 +204,7 @@ Every sky130_fd_sc_hd cell in the benches is the kit's layout extracted with cap
      - +0.0 to +0.3
      - +0.0 to +6.6
 
-The fall delays moved most (buf_8 into mux2_1 A0 at tt: +11.3 to +16.1% fall, +6.4 to +16.3% rise). The model's worst error stayed where it was, because the wire sees the same driver and load in both copies: 0.0162, 0.0223 and 0.0114 of the bound at tt, ss and ff on the extracted cells against 0.0162, 0.0228 and 0.0115 on the schematic ones. The kit's sc_hd tables were made from extracted layouts, so the path-cell library (not built yet) is characterised on these netlists too.
+The fall delays moved most (buf_8 into mux2_1 A0 at tt: +11.3 to +16.1% fall, +6.4 to +16.3% rise). The model's worst error stayed where it was, because the wire sees the same driver and load in both copies: 0.0162, 0.0223 and 0.0114 of the bound at tt, ss and ff on the extracted cells against 0.0162, 0.0228 and 0.0115 on the schematic ones. The kit's sc_hd tables were made from extracted layouts, so the path-cell library (doc/pathcells.rst) is characterised on these netlists too.
 
 Sessions
 --------

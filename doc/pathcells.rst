@@ -1,0 +1,264 @@
+Path-cell library
+=================
+
+OpenSTA times our paths with a Liberty of our own for the five sky130_fd_sc_hd path cells, made
+from ngspice runs of the very netlists that the held-out benches simulate. The kit's tables come
+from another simulator, and the second review's probe found OpenSTA with them 17 to 44% late on
+buf_8 into mux2_1 paths against ngspice (design review row 50), so no table, value or attribute is
+taken from the kit's Liberty. Only its header's thresholds, slew derate and units are read, and the areas come
+from the kit's LEF. ``ciwirefit/pathcells.py`` characterises the cells and writes one library per
+corner, and ``signoff run signoff/pathcells.toml`` judges them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Function written in the library
+   * - buf_8, clkbuf_4, dlygate4sd3_1
+     - A to X
+     - ``A``
+   * - mux2_1
+     - A0, A1 and S to X
+     - ``(A0&!S) | (A1&S)``
+   * - a21oi_2
+     - A1, A2 and B1 to Y
+     - ``!((A1&A2) | B1)``
+
+tools/check makes the libraries in three steps:
+
+::
+
+   signoff extract signoff/pathcells.toml --to build/lib/extracted
+   python3 -m ciwirefit.pathcells build --corners tt ss ff
+   python3 -m ciwirefit.pathcells sides --corners tt ss ff
+
+which write ``build/lib/<corner>/pathcells_<corner>.lib``, a summary with each session's
+ngspice seconds beside it, and the decks and logs in ``build/lib/<corner>/<cell>/``.
+``build --install`` also copies the tt library to ``models/pathcells_tt.lib``, the committed
+sample that the ``[[rebuilt]]`` entry of signoff/pathcells.toml holds equal to the one just
+built.
+
+Netlists
+--------
+
+signoff/pathcells.toml asks for ``parasitics = "c"``, so signoff simulates the kit's layouts
+extracted with capacitance, as signoff/ciwirefit.toml does in the benches. We get the same files
+from ``signoff extract`` with that configuration, because it writes the netlist through the same
+function that the checks use. Running the characteriser as a signoff command bench would also
+hand it that netlist, but a bench runs inside one sign-off run and leaves nothing for the next, so
+every run would characterise again, and a library is a build product that signoff should judge
+rather than make. After the sign-off run, ``python3 -m ciwirefit.pathcells netlists`` holds every
+characterised netlist byte for byte to the one that signoff simulated, and fails otherwise.
+
+Characterisation
+----------------
+
+Each cell and corner is one ngspice session on one thread. The session first takes a DC
+operating point at every input vector for the leakage, and then runs one transient for each edge
+of each table point. In a transient the related pin ramps straight from the DC state before it,
+the other inputs hold one side state, and a capacitor of the table's load hangs on the output.
+Pins, states, slews and loads are stepped with ``alter``. The ramp runs from 0 to 100% in the
+table slew times the slew derate over the span of the slew thresholds (100 ps for 60 ps with the
+kit's 20 and 80%), which is also how signoff drives its fresh runs. The session takes signoff's
+transient options (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and signoff's start-up
+lines for the kit (``ngbehavior=hsa``), so both read the same figure from the same edge. At a
+grid point signoff's runs agree with the tables to about 0.01 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty entry
+     - Measured as
+   * - ``cell_rise``, ``cell_fall``
+     - the output's crossing of its output threshold less the input's crossing of its input
+       threshold
+   * - ``rise_transition``, ``fall_transition``
+     - the time between the output's slew thresholds, over the slew derate
+   * - ``rise_power``, ``fall_power``
+     - the energy that the supply gave over the window, less the leakage of the new state and, on
+       a rising output, the charge that the load took from the supply
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - the charge that the input source gave over the window, over the supply, at the lightest
+       load and the 60 ps slew, the mean over the pin's side states
+   * - ``leakage_power``, ``cell_leakage_power``
+     - the supply's DC power at each input vector, and their mean
+   * - ``area``
+     - SIZE of the cell's macro in the kit's LEF
+
+Each transient's window is the ramp and a settling allowance that grows with the load (about
+twice what the slowest corner needs). A run whose output passes its last slew threshold after 60%
+of its window is run again with four times the allowance, at most twice, and an output that never
+crosses a threshold is an error that names the cell, pin, state, slew and load.
+
+Side states
+-----------
+
+Where a side input changes an arc's delay, the arc gets one timing group per allowed side state,
+each with its full ``when`` (``sdf_cond`` the same). A single table would have to hold the
+slowest state, and OpenSTA would then time the bench's faster state late. Only when every state
+of a pin lies within a quarter of the bound of the others at every point does the pin keep one
+group, which then holds the slowest state. None of today's pins qualifies: with A1 = 1, mux2_1's
+A0 falls 14.7% later at tt (60 ps, 1 fF) than with A1 = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Groups
+   * - mux2_1
+     - A0
+     - ``!A1&!S`` and ``A1&!S``, positive unate
+   * - mux2_1
+     - A1
+     - ``!A0&S`` and ``A0&S``, positive unate
+   * - mux2_1
+     - S
+     - ``!A0&A1`` positive unate, ``A0&!A1`` negative unate
+   * - a21oi_2
+     - A1, A2
+     - one group each, negative unate (A1 moves Y only with A2 = 1 and B1 = 0)
+   * - a21oi_2
+     - B1
+     - ``!A1&!A2``, ``!A1&A2`` and ``A1&!A2``, negative unate
+
+The ``sides`` step ties the side inputs of one instance per group to the constants of its
+``when`` in a Verilog netlist and runs OpenSTA 3.1.0 on it. Each instance must show the arcs of
+its group's sense and no other, each with its group's table value at the grid slew nearest 60 ps
+and the second grid load. It fails on a library whose groups OpenSTA does not pick, for example
+one whose two S groups carry each other's ``when``. At tt (60 ps, 3 fF) it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Side inputs
+     - Delay (ps)
+   * - mux2_1 S rising to X rising
+     - A0 = 0, A1 = 1
+     - 142.5
+   * - mux2_1 S falling to X rising
+     - A0 = 1, A1 = 0
+     - 218.8
+   * - mux2_1 S falling to X falling
+     - A0 = 0, A1 = 1
+     - 327.1
+   * - mux2_1 S rising to X falling
+     - A0 = 1, A1 = 0
+     - 324.3
+   * - a21oi_2 B1 falling to Y rising
+     - A1 = 0, A2 = 0
+     - 66.1
+   * - a21oi_2 B1 falling to Y rising
+     - A1 = 0, A2 = 1
+     - 76.9
+   * - a21oi_2 B1 falling to Y rising
+     - A1 = 1, A2 = 0
+     - 98.5
+   * - a21oi_2 B1 rising to Y falling
+     - each of the three
+     - 32.4, 32.7 and 33.0
+
+Tables
+------
+
+The slews run from 10 ps, past the bench ramp, to 3 ns, above the slew that every held-out line
+gives at its load pin (at most 2.60 ns, dlygate4sd3_1 through met4 15 × 700 µm into a21oi_2 A2 at
+ss, in the CI run of efc69fa). The loads run from 1 fF, below the smallest input pin, to 650 fF,
+above met5 10 × 4000 µm with its load.
+
+The long lines give more. In the whole long-set run of doc/flow.rst (section Long lines) the
+slowest edge at a path-cell load pin was 9.78 ns (dlygate4sd3_1 through met5 10 × 4000 µm into
+a21oi_2 A2 at ss), and in the CI sample 10 of the 1296 slews at mux2_1 and a21oi_2 pins lie
+past 3 ns, up to 5.91 ns. We carried the index of those two cells to 10 ns with points at 4,
+5.5, 7.5 and 10 ns, and the grid command found midpoints there that missed by up to 3.93
+(mux2_1) and 5.30 (a21oi_2) times the bound at ff, all of them rise delays under slow inputs, so
+the index needs more points than the characterisation budget holds today. It stays at 3 ns and
+the gap stands on signoff/pending as ``plan:pathcells:slew_index``. The covers step of
+tools/check (``python3 -m ciwirefit.pathcells covers``) reads the dense slew at every path-cell
+load pin from the benches of the sign-off run. It fails on a slew outside its cell's index
+unless that row stands, when it prints the slews outside as a listed miss, and it fails if the
+row stands with nothing outside.
+
+OpenSTA reads a table bilinearly between its points, and signoff checks one point halfway
+between grid points of each arc and edge. ``python3 -m ciwirefit.pathcells grid`` simulates every
+midpoint of every cell's grid, in either axis and in both, and prints the worst interpolation
+misses as a share of the bound (5% or 2 ps). A midpoint that misses by more than three quarters
+of the bound asks for a point there. The points below were grown that way, and in the grid runs
+of this grid at tt, ss and ff the worst midpoint missed by 0.742 of the bound (clkbuf_4's rise
+delay at ff, 1125 ps and 5.5 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Slews (ps)
+     - Loads (fF)
+   * - buf_8
+     - 10, 60, 120, 180, 250, 375, 500, 750, 1000, 1500, 2000, 2500, 2750, 3000
+     - 1, 10, 20, 30, 60, 110, 160, 320, 650
+   * - clkbuf_4
+     - 10, 60, 120, 250, 375, 750, 1500, 2500, 3000
+     - 1, 10, 30, 60, 120, 240, 650
+   * - dlygate4sd3_1
+     - 10, 60, 375, 750, 1500, 2500, 3000
+     - 1, 3, 7.5, 80, 650
+   * - mux2_1
+     - 10, 60, 180, 375, 500, 750, 1250, 2000, 2500, 2750, 3000
+     - 1, 3, 5, 10, 20, 80, 160, 650
+   * - a21oi_2
+     - 10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 3000
+     - 1, 3, 5, 7.5, 10, 15, 20, 25, 30, 40, 60, 80, 120, 240, 320, 650
+
+Under a slow input the delay of a fast cell shrinks towards zero, where the bound is 2 ps, so the
+slow end of a fast cell's index needs points closer together than its fast end.
+
+Corners and the kit's tables
+----------------------------
+
+signoff compares every delay and slew that lies inside the kit's own tables of that corner with
+them, and the median error may be at most 10%. At tt our library passes. At ss and ff it does
+not, although every arc passes against signoff's fresh runs, because ngspice with the combined
+models puts these cells away from the kit's ss and ff tables: buf_8 at 60 ps and 10 fF rises in
+121.8 ps at ss against the kit's 155.1 ps, and a deck of the same extracted buf_8 on the ss
+section of the older ngspice model set gives 138.8 ps (doc/model_sets.rst). So the ss and ff libraries are built and checked in OpenSTA, but
+signoff/pathcells.toml names no library at those corners, and each stands on signoff/pending
+with its median.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Median error against the kit (%)
+     - Furthest cell
+     - Library
+   * - tt
+     - 6.2
+     - dlygate4sd3_1, 9.45%
+     - signed off
+   * - ss
+     - 13.3
+     - dlygate4sd3_1, 33.2%
+     - left out
+   * - ff
+     - 11.8
+     - mux2_1, 22.3%
+     - left out
+
+The ss and ff figures come from a signoff run of a configuration that named all three libraries
+built at 7650284, whose arcs all passed at every corner; the tt figures come from
+``signoff run signoff/pathcells.toml`` on the libraries of the budget run below (SIGNOFF OPEN,
+with the ss and ff rows open and every check else passed, 5048 table entries compared). build/report.md gives each cell's median and its worst arc
+against signoff's fresh runs, read from signoff's report.
+
+Budget
+------
+
+The characterisation of the three corners took 9.02 ngspice core-minutes (2.99, 3.01 and 3.02
+for tt, ss and ff), within the 10 that the specification allows, in a run of
+``python3 -m ciwirefit.pathcells build --corners tt ss ff`` on 2 cores (320 s wall, with a test
+run on two other cores of the machine). Each library's summary prints its own figure. The
+library's sign-off, ``signoff run signoff/pathcells.toml``, then took 17.4 s wall on the same 2
+cores, far inside its 17 core-minutes, because signoff simulates one point of each arc and
+edge rather than the whole table (143 arc items).

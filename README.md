@@ -2,7 +2,7 @@
 
 ciwirefit builds a scalable two-section (two-Π) model of straight top-metal lines on sky130, by the method of "Equivalent Circuit Model of On-Wafer CMOS Interconnects for RFICs" (Shi, Ma, Yeo, Do and Li, IEEE Transactions on VLSI Systems, 2005). Where the paper probed fabricated lines with a network analyser, we draw each line and its open with KLayout, extract them with Magic, and let ngspice measure S and Y from 50 MHz to 25 GHz. The line's Y-parameters are de-embedded, fitted element by element to the two-Π, and the elements are fitted again to the paper's forms in length and width. A designer asks for a line by layer, length, width and corner and gets a SPICE subcircuit.
 
-The models are proved in transient runs with the kit's transistor netlists at both ends, against the dense extracted net of the line drawn alone (the bare line, with both its ends, as a wire between two cells is drawn), on lines that no fit has seen. The drivers and loads are sky130_fd_sc_hd cells and the sky130_fd_io__top_gpiov2 pad, which the flow takes from the kit's netlist through a build copy (doc/gpiov2.rst). The design is in doc/, starting with doc/flow.rst.
+The models are proved in transient runs with the kit's transistor netlists at both ends, against the dense extracted net of the line drawn alone (the bare line, with both its ends, as a wire between two cells is drawn), on lines that no fit has seen. The drivers and loads are sky130_fd_sc_hd cells and the sky130_fd_io__top_gpiov2 pad, which the flow takes from the kit's netlist through a build copy (doc/gpiov2.rst). The sc_hd path cells get a Liberty of our own, characterised in ngspice on the same extracted netlists that the benches simulate (doc/pathcells.rst). The design is in doc/, starting with doc/flow.rst.
 
 ## Set up and run
 
@@ -11,7 +11,7 @@ Both commands work from the root of a fresh clone. They make a Python virtual en
 | Command | What it does |
 |---|---|
 | `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes build/report.md |
-| `tools/check` | prints signoff/pending, runs the unit tests, builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, runs `signoff run signoff/ciwirefit.toml` whole and writes build/report.md |
+| `tools/check` | prints signoff/pending, runs the unit tests, builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty at tt, ss and ff and checks its side states in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` whole and writes build/report.md |
 
 Every step's wall time goes to build/run.tsv, and the report's stage table gives the whole run that made the build. `tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times.
 
@@ -60,17 +60,17 @@ Today's models are RC only, with Rs in series and Cox to sub in each section, an
 
 ## Tools
 
-The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. tools/setup.sh also requires OpenSTA 3.1.0 as `sta`, although no stage runs it yet. The comparison that will run it, SPEF arrivals against ngspice with one OpenSTA session per corner, is listed in signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another. All come as wheels except liberty-parser, which has no wheel after 0.0.4 and is packed from its pure-Python source, so nothing is compiled.
+The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. OpenSTA 3.1.0 runs as `sta`, which tools/setup.sh requires, to check that the path-cell Liberty's side-state groups are the ones OpenSTA picks (doc/pathcells.rst). The comparison of SPEF arrivals against ngspice, with one OpenSTA session per corner, is listed in signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers and our own libraries), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another. All come as wheels except liberty-parser, which has no wheel after 0.0.4 and is packed from its pure-Python source, so nothing is compiled.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| ciwirefit/ | the stages (draw, extract, densify, measure, deembed, fit, scale, emit), the timing bench and the report |
-| decks/ | SPICE deck templates for the AC sweep and the timing bench |
-| models/ | generated coefficient files, one per layer and corner, made by `tools/main --install` |
-| signoff/ | the sign-off configuration, its limits file (which holds the corner table), the held-out benches of each set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py) and the pending list |
-| tests/ | unit tests, test inputs (cases/), planted faults (faults/) |
+| ciwirefit/ | the stages (draw, extract, densify, measure, deembed, fit, scale, emit), the timing bench, the path-cell characteriser and the report |
+| decks/ | SPICE deck templates for the AC sweep, the timing bench and the path-cell characterisation |
+| models/ | generated coefficient files, one per layer and corner, made by `tools/main --install`, and the path-cell Liberty at tt, made by `python3 -m ciwirefit.pathcells build --install` |
+| signoff/ | the sign-off configurations of the wire models (ciwirefit.toml, with its limits file) and of the path-cell Liberty (pathcells.toml), the corner table that both include (corners.toml), the held-out benches of each set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py) and the pending list |
+| tests/ | unit tests, test inputs (cases/), files from elsewhere (fixtures/), planted faults (faults/) |
 | tools/ | the two commands, their set-up and pinned package versions, the sign-off table writer, the benchmark and the comparison of two held-out runs (compare_runs.py) |
 | doc/ | the design notes and the design review table |
 | reports/ | the committed reports of the last full runs |
