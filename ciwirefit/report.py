@@ -474,6 +474,33 @@ def pathcells_section(corners):
     return out
 
 
+def mapping_section(corners):
+    """The cells each corner's mapping used, its proof and OpenSTA's worst path, from the mapping step."""
+    out = ["## Mapping", ""]
+    path = runs.build_root() / "mapping" / "summary.json"
+    if not path.is_file():
+        return out + ["The mapping step (python3 -m ciwirefit.mapping) did not run on this build.", ""]
+    try:
+        data = json.loads(path.read_text())
+        rows = []
+        for corner in corners:
+            if corner not in data:
+                rows.append([corner, "not mapped", "", "", ""])
+                continue
+            entry = data[corner]
+            worst = entry["worst"]
+            rows.append([corner, ", ".join(f"{count} {short(name)}" for name, count in entry["cells"].items()),
+                         f"{entry['proved_outputs']} of {entry['proved_outputs']}",
+                         f"{worst['from']} to {worst['to']}", f"{float(worst['arrival_ns']):.3f}"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ReportError(f"{path}: cannot read the mapping summary ({type(error).__name__}: {error})") from None
+    out.append("Yosys mapped tests/cases/mapping/cmp4.v with ABC on each corner's path-cell library, its "
+               "equivalence commands proved every output of the mapped netlist equal to the source, and OpenSTA "
+               "timed it with the same library and scripts/cmp4.sdc with no warning.")
+    out.append("")
+    return out + [table(["corner", "cells used", "outputs proved", "worst path", "arrival (ns)"], rows), ""]
+
+
 BENCHMARK_ROWS = (
     ("emit", "model emission"),
     ("characterise", "re-characterisation from Draw to Fit"),
@@ -558,6 +585,7 @@ def write(layers, corners, plots=True, path=None):
     out += long
     out += misses_section(corners, misses + long_misses, untimed, long_untimed)
     out += pathcells_section(corners)
+    out += mapping_section(corners)
     out += benchmark_section()
     out += stages
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), and rows 51 and 52 from building the path-cell library and its clean-clone CI run. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, and row 53 from mapping a design on it. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -260,10 +260,10 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 50
      - A path-cell library characterised on the kit's schematic netlists fails signoff's reference check, since those cells run 17 to 50% faster than the kit's tables (made from extracted layouts), and the paths it times would not be the ones the benches simulate.
      - high
-     - The characteriser runs on the netlists that ``signoff extract`` writes with ``parasitics = "c"``, the ones that signoff simulates in both configurations, and the netlists step holds them byte for byte to those of the sign-off run. The tt library's median error against the kit's tables is 6.2% (at most 10), dlygate4sd3_1 furthest at 9.45%.
+     - The characteriser runs on the netlists that ``signoff extract`` writes with ``parasitics = "c"``, the ones that signoff simulates in both configurations, and the netlists step holds them byte for byte to those of the sign-off run. The tt library's median error against the kit's tables is 6.9% (at most 10), dlygate4sd3_1 furthest at 9.45%.
      - signoff's reference check in signoff/pathcells.toml; the netlists step of tools/check; tests/test_pathcells.py (one point against a hand-built deck of the extracted mux2_1)
    * - 51
-     - At ss and ff the path-cell library misses signoff's reference bar, although every arc passes against signoff's fresh runs: 13.3% and 11.8% at the median. ngspice with the combined models puts the cells away from the kit's ss and ff tables (buf_8 at 60 ps and 10 fF rises in 121.8 ps at ss against the kit's 155.1 ps).
+     - At ss and ff the path-cell library misses signoff's reference bar, although every arc passes against signoff's fresh runs: 13.5% and 14.4% at the median (13.3% and 11.8% before inv_1 and nand2_1 joined). ngspice with the combined models puts the cells away from the kit's ss and ff tables (buf_8 at 60 ps and 10 fF rises in 121.8 ps at ss against the kit's 155.1 ps).
      - medium
      - The ss and ff libraries are built and checked in OpenSTA but left out of signoff/pathcells.toml, and each stands on signoff/pending with its median. No bound is widened and no corner is marked unlike the kit's.
      - signoff run of all three libraries (doc/pathcells.rst); rows pathcells:liberty:ss/present and pathcells:liberty:ff/present
@@ -272,3 +272,8 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - low
      - tools/setup.sh points XDG_STATE_HOME into the clone's build folder, as it does the caches.
      - .ci/run fails if the run wrote into HOME
+   * - 53
+     - Yosys could not map a design on the path-cell library. ABC stopped on an internal assertion with an inverter added to the five path cells, and failed with a two-input NAND and no inverter, in a trial on copies of the tt library; an assertion says nothing of the missing cell.
+     - medium
+     - inv_1 and nand2_1 join the library, characterised and judged as the path cells are. The mapping step checks each library for an inverter and a two-input gate first and names what is missing, maps tests/cases/mapping/cmp4.v, proves the result equal to its source and times it in OpenSTA with no warning.
+     - tests/test_mapping.py (a library without inv_1 or without nand2_1 fails with the name of what is missing, one mux with its data inputs swapped fails the proof, a cell left unmapped, an OpenSTA warning, garbled arrivals); the mapping step of tools/check

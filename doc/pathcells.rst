@@ -1,7 +1,8 @@
 Path-cell library
 =================
 
-OpenSTA times our paths with a Liberty of our own for the five sky130_fd_sc_hd path cells, made
+OpenSTA times our paths with a Liberty of our own for the five sky130_fd_sc_hd path cells, and for
+inv_1 and nand2_1, which Yosys needs to map a design on it (section Mapping), made
 from ngspice runs of the very netlists that the held-out benches simulate. The kit's tables come
 from another simulator, and the second review's probe found OpenSTA with them 17 to 44% late on
 buf_8 into mux2_1 paths against ngspice (design review row 50), so no table, value or attribute is
@@ -24,6 +25,12 @@ corner, and ``signoff run signoff/pathcells.toml`` judges them.
    * - a21oi_2
      - A1, A2 and B1 to Y
      - ``!((A1&A2) | B1)``
+   * - inv_1
+     - A to Y
+     - ``!A``
+   * - nand2_1
+     - A and B to Y
+     - ``!(A&B)``
 
 tools/check makes the libraries in three steps:
 
@@ -187,7 +194,8 @@ midpoint of every cell's grid, in either axis and in both, and prints the worst 
 misses as a share of the bound (5% or 2 ps). A midpoint that misses by more than three quarters
 of the bound asks for a point there. The points below were grown that way, and in the grid runs
 of this grid at tt, ss and ff the worst midpoint missed by 0.742 of the bound (clkbuf_4's rise
-delay at ff, 1125 ps and 5.5 fF).
+delay at ff, 1125 ps and 5.5 fF). For inv_1 and nand2_1 the grid runs of their final indexes found
+at most 0.548 (inv_1) and 0.690 (nand2_1) of the bound, both at ff.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +218,36 @@ delay at ff, 1125 ps and 5.5 fF).
    * - a21oi_2
      - 10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 3000
      - 1, 3, 5, 7.5, 10, 15, 20, 25, 30, 40, 60, 80, 120, 240, 320, 650
+   * - inv_1
+     - 10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 2750, 3000
+     - 1, 2, 3, 4, 5, 7.5, 10, 12.5, 15, 20, 30, 40, 80, 160
+   * - nand2_1
+     - 10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 2750, 3000
+     - 1, 2, 3, 5, 7.5, 10, 15, 20, 40, 80, 160
 
 Under a slow input the delay of a fast cell shrinks towards zero, where the bound is 2 ps, so the
 slow end of a fast cell's index needs points closer together than its fast end.
+
+Mapping
+-------
+
+The path cells alone cannot carry a mapped design. In a trial on copies of the tt library, ABC
+stopped on an internal assertion with an inverter added to the path cells, and failed as well
+with a two-input NAND and no inverter, while both together mapped, so the library
+holds inv_1, the inverter, and nand2_1, the two-input gate, and nothing more. Both are
+characterised as the path cells are, on their extracted netlists, at every corner, and
+signoff/pathcells.toml judges them with the rest.
+
+``python3 -m ciwirefit.mapping`` (the mapping step of tools/check) then takes each corner's
+library in turn. It first checks that the library has an inverter and a two-input NAND, NOR, AND
+or OR, and names what is missing, because ABC's own failure on such a library is an assertion.
+Yosys maps tests/cases/mapping/cmp4.v, a 4-bit comparator whose greater or lesser flag selects
+the larger word through a mux, with ``scripts/map.ys``, and every cell of the result must be a
+cell of the library. ``scripts/prove.ys`` reads the cells' functions from the same Liberty and
+proves every output of the mapped netlist equal to the source with Yosys's equivalence commands.
+OpenSTA times the mapped netlist with ``scripts/time_mapped.tcl`` and ``scripts/cmp4.sdc`` (the
+bench's 60 ps input edge, and 2.5 fF, about an inverter's input, on each output), and any warning fails the
+step. The report gives the cells each mapping used and its worst path.
 
 Corners and the kit's tables
 ----------------------------
@@ -234,31 +269,32 @@ with its median.
      - Furthest cell
      - Library
    * - tt
-     - 6.2
+     - 6.9
      - dlygate4sd3_1, 9.45%
      - signed off
    * - ss
-     - 13.3
+     - 13.5
      - dlygate4sd3_1, 33.2%
      - left out
    * - ff
-     - 11.8
-     - mux2_1, 22.3%
+     - 14.4
+     - inv_1, 25.2%
      - left out
 
-The ss and ff figures come from a signoff run of a configuration that named all three libraries
-built at 7650284, whose arcs all passed at every corner; the tt figures come from
-``signoff run signoff/pathcells.toml`` on the libraries of the budget run below (SIGNOFF OPEN,
-with the ss and ff rows open and every check else passed, 5048 table entries compared). build/report.md gives each cell's median and its worst arc
+All three rows come from one signoff run of a configuration that named the three libraries of
+the seven cells (the path cells, inv_1 and nand2_1, section Mapping), built together on 4 cores;
+its arcs all passed at every corner (536 items). With the five path cells alone the medians were
+6.2, 13.3 and 11.8%. build/report.md gives each cell's median and its worst arc
 against signoff's fresh runs, read from signoff's report.
 
 Budget
 ------
 
-The characterisation of the three corners took 9.02 ngspice core-minutes (2.99, 3.01 and 3.02
-for tt, ss and ff), within the 10 that the specification allows, in a run of
-``python3 -m ciwirefit.pathcells build --corners tt ss ff`` on 2 cores (320 s wall, with a test
-run on two other cores of the machine). Each library's summary prints its own figure. The
-library's sign-off, ``signoff run signoff/pathcells.toml``, then took 17.4 s wall on the same 2
-cores, far inside its 17 core-minutes, because signoff simulates one point of each arc and
-edge rather than the whole table (143 arc items).
+In the CI run of 85d8dc0 on a clean clone (2 cores, other runs on the machine's other cores) the
+five path cells took 8.84 ngspice core-minutes for the three corners (2.93, 2.90 and 3.01 at tt,
+ss and ff), within the 10 that the specification allows, and the characterisation step 318 s
+wall. inv_1 and nand2_1 add about 0.9 core-minutes over the three corners (0.31, 0.27 and 0.31
+in a build of all seven cells on 4 cores, which took 9.58 in all). Each library's summary prints
+its own figure. The library's sign-off, ``signoff run signoff/pathcells.toml``, took 17.4 s wall
+on 2 cores for the five cells, far inside its 17 core-minutes, because signoff simulates one
+point of each arc and edge rather than the whole table.

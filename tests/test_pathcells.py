@@ -63,7 +63,7 @@ def test_states_of_the_mux_and_the_aoi():
 
 def test_unknown_cell_is_refused():
     with pytest.raises(pathcells.PathcellError, match="no path cell"):
-        pathcells.states("sky130_fd_sc_hd__inv_1")
+        pathcells.states("sky130_fd_sc_hd__nor2_1")
 
 
 def figures(delay):

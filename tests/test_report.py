@@ -550,3 +550,20 @@ def test_a_reference_table_that_does_not_give_signoffs_median_fails(tmp_path, mo
 def test_an_arcs_item_without_fresh_runs_fails():
     with pytest.raises(report.ReportError, match="cannot read the arcs item"):
         report.worst_arcs([{"name": "cell/tt/delay/A-X/rise", "table_ps": 103.0, "ngspice_ps": []}])
+
+
+# the mapping section
+
+def test_mapping_section_reads_the_summary(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    assert report.mapping_section(["tt"])[2].startswith("The mapping step")
+    summary = {"tt": {"cells": {"sky130_fd_sc_hd__inv_1": 15, "sky130_fd_sc_hd__mux2_1": 5}, "proved_outputs": 7,
+                      "worst": {"from": "b[2]", "to": "y[3]", "arrival_ns": 1.2984}}}
+    (tmp_path / "mapping").mkdir()
+    (tmp_path / "mapping" / "summary.json").write_text(json.dumps(summary))
+    text = "\n".join(report.mapping_section(["tt", "ss"]))
+    assert "| tt | 15 inv_1, 5 mux2_1 | 7 of 7 | b[2] to y[3] | 1.298 |" in text
+    assert "| ss | not mapped |" in text
+    (tmp_path / "mapping" / "summary.json").write_text('{"tt": {"cells": {}}}')
+    with pytest.raises(report.ReportError, match="cannot read the mapping summary"):
+        report.mapping_section(["tt"])

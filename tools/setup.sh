@@ -19,7 +19,7 @@ export OMP_NUM_THREADS=1
 export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 export PDK="${PDK:-sky130A}"
 
-for tool in ngspice magic sta patch; do
+for tool in ngspice magic sta yosys patch; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "$PDK_ROOT/$PDK" ] || { echo "setup: kit $PDK not found under $PDK_ROOT" >&2; exit 1; }

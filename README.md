@@ -11,7 +11,7 @@ Both commands work from the root of a fresh clone. They make a Python virtual en
 | Command | What it does |
 |---|---|
 | `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes build/report.md |
-| `tools/check` | prints signoff/pending, runs the unit tests, builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty at tt, ss and ff and checks its side states in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` whole and writes build/report.md |
+| `tools/check` | prints signoff/pending, runs the unit tests, builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty at tt, ss and ff, checks its side states in OpenSTA, maps a small design on each corner's library with Yosys, proves it and times it in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` whole and writes build/report.md |
 
 Every step's wall time goes to build/run.tsv, and the report's stage table gives the whole run that made the build. `tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times.
 
@@ -60,7 +60,7 @@ Today's models are RC only, with Rs in series and Cox to sub in each section, an
 
 ## Tools
 
-The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. OpenSTA 3.1.0 runs as `sta`, which tools/setup.sh requires, to check that the path-cell Liberty's side-state groups are the ones OpenSTA picks (doc/pathcells.rst). The comparison of SPEF arrivals against ngspice, with one OpenSTA session per corner, is listed in signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers and our own libraries), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another. All come as wheels except liberty-parser, which has no wheel after 0.0.4 and is packed from its pure-Python source, so nothing is compiled.
+The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. OpenSTA 3.1.0 runs as `sta`, which tools/setup.sh requires, to check that the path-cell Liberty's side-state groups are the ones OpenSTA picks and to time the mapped design (doc/pathcells.rst). Yosys 0.69 (`yosys`) maps that design with ABC on each corner's library and proves the mapping equal to its source with its equivalence commands. The comparison of SPEF arrivals against ngspice, with one OpenSTA session per corner, is listed in signoff/pending. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers and our own libraries), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another. All come as wheels except liberty-parser, which has no wheel after 0.0.4 and is packed from its pure-Python source, so nothing is compiled.
 
 ## Layout
 
@@ -71,6 +71,7 @@ The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /o
 | models/ | generated coefficient files, one per layer and corner, made by `tools/main --install`, and the path-cell Liberty at tt, made by `python3 -m ciwirefit.pathcells build --install` |
 | signoff/ | the sign-off configurations of the wire models (ciwirefit.toml, with its limits file) and of the path-cell Liberty (pathcells.toml), the corner table that both include (corners.toml), the held-out benches of each set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py) and the pending list |
 | tests/ | unit tests, test inputs (cases/), files from elsewhere (fixtures/), planted faults (faults/) |
+| scripts/ | the Yosys scripts, OpenSTA Tcl and SDC of the mapping step |
 | tools/ | the two commands, their set-up and pinned package versions, the sign-off table writer, the benchmark and the comparison of two held-out runs (compare_runs.py) |
 | doc/ | the design notes and the design review table |
 | reports/ | the committed reports of the last full runs |
