@@ -68,6 +68,24 @@ def parser():
     command.add_argument("--width", type=float, required=True, help="um")
     command.add_argument("--corner", default="tt", type=corner_name)
 
+    command = commands.add_parser("spef", help="print the SPEF of one line's RC network from a driver pin to a "
+                                               "load pin")
+    command.add_argument("--layer", choices=sorted(kit.LAYERS))
+    command.add_argument("--length", type=float, help="um")
+    command.add_argument("--width", type=float, help="um")
+    command.add_argument("--dense", help="a dense net (bare.spice or line.spice) instead of the model")
+    command.add_argument("--corner", default="tt", type=corner_name)
+    driver = command.add_mutually_exclusive_group(required=True)
+    driver.add_argument("--driver", help="CELL:PIN, a bench driver's output, e.g. sky130_fd_sc_hd__buf_8:X")
+    driver.add_argument("--driver-port", help="an input port of the design that drives the net")
+    load = command.add_mutually_exclusive_group(required=True)
+    load.add_argument("--load", help="CELL:PIN, a bench load pin, e.g. sky130_fd_sc_hd__mux2_1:A0")
+    load.add_argument("--load-port", help="an output port of the design that the net ends at")
+    command.add_argument("--driver-instance", default="d")
+    command.add_argument("--load-instance", default="l")
+    command.add_argument("--net", default="line")
+    command.add_argument("--design", default="path")
+
     command = commands.add_parser("time", help="held-out timing bench of one driver into every load pin "
                                                "(run inside signoff)")
     command.add_argument("--driver", required=True, type=driver_name)
@@ -98,6 +116,10 @@ def main(argv=None):
         if command == "model":
             from .emit import main_model
             return main_model(arguments)
+        if command == "spef":
+            from . import spef
+            sys.stdout.write(spef.main_spef(arguments, lambda message: print(message, file=sys.stderr)))
+            return 0
         if command == "time":
             from . import timing
             setup = timing.setup_from_environment(arguments.corner, arguments.header, arguments.netlist,

@@ -1,0 +1,8 @@
+* two-Pi with its ports in another order
+.subckt ports sub p1 p2
+Cox1 p1 sub 1.0e-14
+Rs1 p1 mid 5.0
+Coxm mid sub 2.0e-14
+Rs2 mid p2 5.0
+Cox2 p2 sub 1.0e-14
+.ends ports

@@ -1,0 +1,413 @@
+import contextlib
+import io
+import re
+
+import pytest
+from liberty.parser import parse_liberty
+
+from ciwirefit import cli, emit, kit, pathcells, spef, spice, timing
+
+CASES = kit.ROOT / "tests" / "cases" / "spef"
+DENSE = kit.ROOT / "tests" / "cases" / "timing" / "met5_l700_w2_line.spice"
+BUF = "sky130_fd_sc_hd__buf_8"
+MUX = "sky130_fd_sc_hd__mux2_1"
+DRIVER = spef.driver_pin(BUF, "X")
+LOAD = spef.load_pin(MUX, "A0")
+
+
+@pytest.fixture(scope="module")
+def pin_capacitance():
+    """mux2_1 A0's rise and fall capacitance in F, from the tt path-cell Liberty."""
+    path = pathcells.sample_path()
+    unit = kit.read_units(path)["capacitive_load_unit"][1]
+    library = parse_liberty(path.read_text())
+    cell = next(group for group in library.get_groups("cell") if group.args[0] == MUX)
+    pin = next(group for group in cell.get_groups("pin") if group.args[0] == "A0")
+    return {"rise": float(pin["rise_capacitance"]) * unit, "fall": float(pin["fall_capacitance"]) * unit}
+
+
+def spef_file(folder, built, name="line.spef", driver=DRIVER, load=LOAD, net="line"):
+    path = folder / name
+    path.write_text(spef.net_text(built, driver, load, net))
+    return path
+
+
+def sections(text, start, stop):
+    lines = text.splitlines()
+    return [line.split() for line in lines[lines.index(start) + 1:lines.index(stop)]]
+
+
+# one two-Pi read back
+
+def test_two_pi_total_capacitance_in_opensta(tmp_path):
+    _, _, values, end, _ = emit.elements("met5", 700, 2, "tt")
+    expected = 4 * values["Cox"] + 2 * end
+    path = spef_file(tmp_path, spef.from_model("met5", 700, 2, "tt"))
+    text = path.read_text()
+    total = float(re.search(r"^\*D_NET line (\S+)$", text, re.M).group(1))
+    assert total == pytest.approx(expected * 1e15, rel=1e-9, abs=0)
+    for unit in ("*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY"):
+        assert unit in text.splitlines()
+
+    found = spef.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
+    low, high = found.wire_capacitance
+    assert low == pytest.approx(expected, rel=1e-3, abs=0) and high == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_two_pi_elmore_against_hand(tmp_path, pin_capacitance):
+    _, _, values, end, _ = emit.elements("met5", 700, 2, "tt")
+    rs, cox = values["Rs"], values["Cox"]
+    path = spef_file(tmp_path, spef.from_model("met5", 700, 2, "tt"))
+    found = spef.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
+    for edge in timing.EDGES:
+        # each Rs times everything downstream of it, the load pin included
+        far = cox + end + pin_capacitance[edge]
+        hand = rs * (2 * cox + far) + rs * far
+        assert found.elmore[edge] == pytest.approx(hand, rel=1e-3, abs=0), edge
+        assert found.wire_delay[edge] == pytest.approx(hand, rel=0.01, abs=0), edge
+
+
+# chains
+
+@pytest.mark.parametrize("length, count", [(1600, 2), (2400, 3)])
+def test_chain_is_flattened(tmp_path, length, count):
+    pieces, _, values, end, _ = emit.elements("met5", length, 2, "tt")
+    assert pieces == count
+    built = spef.from_model("met5", length, 2, "tt")
+    text = spef.net_text(built, DRIVER, LOAD)
+    capacitors = sections(text, "*CAP", "*RES")
+    resistors = sections(text, "*RES", "*END")
+    internal = {word for row in resistors for word in row[1:3] if word.startswith("line:")}
+    # a middle node per piece and a joint between pieces
+    assert internal == {f"line:{k}" for k in range(1, 2 * count)}
+    assert len(resistors) == 2 * count
+    assert len(capacitors) == 3 * count + 2 + (count - 1)
+    assert sum(float(row[3]) for row in resistors) == pytest.approx(2 * count * values["Rs"], rel=1e-9, abs=0)
+    expected = count * 4 * values["Cox"] + (count + 1) * end
+    assert sum(float(row[2]) for row in capacitors) * 1e-15 == pytest.approx(expected, rel=1e-9, abs=0)
+    total = float(re.search(r"^\*D_NET line (\S+)$", text, re.M).group(1))
+    assert total * 1e-15 == pytest.approx(expected, rel=1e-9, abs=0)
+
+    path = spef_file(tmp_path, built)
+    low, high = spef.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta").wire_capacitance
+    assert low == pytest.approx(expected, rel=1e-3, abs=0) and high == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+# the dense net
+
+def test_dense_net_against_ngspice_and_opensta(tmp_path, pin_capacitance):
+    corner = kit.corner("tt")
+    built = spef.from_dense(DENSE, "tt")
+    assert len(built.resistors) == 64 and len(built.capacitors) == 65
+    resistance = sum(value for *_, value in built.resistors)
+    _, body = timing.read_line_net(DENSE)
+    capacitance = timing.lumped_capacitance(body)
+    assert built.capacitance == pytest.approx(capacitance, rel=1e-12, abs=0)
+
+    # ngspice's DC resistance of the same net, 1 mA into p1 with p2 grounded
+    deck = tmp_path / "dc.sp"
+    deck.write_text("\n".join(["* dense net DC resistance", *kit.resistor_includes(corner), f".include {DENSE}",
+                               "Xline a 0 0 line", "Idc 0 a dc 1m", ".control", "op", "print v(a)", ".endc",
+                               ".end", ""]))
+    output, _ = spice.run(deck, limit_s=120)
+    measured = float(re.search(r"^v\(a\)\s*=\s*(\S+)", output, re.M).group(1)) / 1e-3
+    assert resistance == pytest.approx(measured, rel=1e-3, abs=0)
+
+    path = spef_file(tmp_path, built)
+    found = spef.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
+    assert found.wire_capacitance[0] == pytest.approx(capacitance, rel=1e-3, abs=0)
+    for edge in timing.EDGES:
+        # equal sections with half a share of capacitance at each end give exactly R C / 2
+        hand = resistance * (capacitance / 2 + pin_capacitance[edge])
+        assert found.elmore[edge] == pytest.approx(hand, rel=1e-3, abs=0), edge
+
+
+def test_dense_net_of_another_corner_fails(tmp_path):
+    with pytest.raises(spef.SpefError, match=r"extracted in style ngspice\(\), not the ngspice\(hrhc\) of corner ss"):
+        spef.from_dense(DENSE, "ss")
+    untitled = tmp_path / "line.spice"
+    untitled.write_text(DENSE.read_text().replace(", style ngspice()", ""))
+    with pytest.raises(spef.SpefError, match="names no extraction style"):
+        spef.from_dense(untitled, "tt")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("C5 n5 sub ", "C5 n5 sub -", "capacitor c5 = -.* F is negative"),
+    ("w=2 l=10.9375\nR3 ", "w=-2 l=10.9375\nR3 ", "resistor r2 has w = -2"),
+    ("R7 n6 n7 sky130_fd_pr__res_generic_m5", "R7 n6 n7 sky130_fd_pr__res_generic_m3", "res_generic_m3 is not a metal"),
+    ("R7 n6 n7 sky130_fd_pr__res_generic_m5 w=2 l=10.9375", "R7 n6 n7 sky130_fd_pr__res_generic_m5 w=2 l=ten",
+     "cannot read resistor"),
+    ("R9 n8 n9", "R9 n8 n99", "p2, n9, n10, n11 and 52 more not joined to p1"),
+    ("w=2 l=10.9375\nR3 ", "w=0.09 l=10.9375\nR3 ", "no wider than the card's width offset of 0.045 um"),
+    ("R9 n8 n9", "R8 n8 n9", "element r8 is named twice"),
+])
+def test_garbled_dense_net_fails(tmp_path, old, new, message):
+    text = DENSE.read_text()
+    assert old in text
+    path = tmp_path / "line.spice"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(spef.SpefError, match=message):
+        spef.from_dense(path, "tt")
+
+
+def test_resistor_just_wider_than_the_width_offset(tmp_path):
+    card = kit.resistor_card("met5", kit.corner("tt"))
+    path = tmp_path / "line.spice"
+    path.write_text(DENSE.read_text().replace("w=2 l=10.9375\nR3 ", f"w={2 * card.dw + 0.005:g} l=10.9375\nR3 ", 1))
+    narrow = spef.from_dense(path, "tt").resistors[1]
+    assert narrow[0] == "r2" and narrow[3] == pytest.approx(card.resistance(0.095, 10.9375, 25.0), rel=1e-12, abs=0)
+
+
+def test_missing_dense_net_fails(tmp_path):
+    with pytest.raises(spef.SpefError, match="dense net missing"):
+        spef.from_dense(tmp_path / "bare.spice", "tt")
+
+
+# what SPEF can and cannot carry
+
+def test_zero_inductors_and_substrate_are_shorts():
+    built = spef.from_model_text((CASES / "shorts.sp").read_text())
+    assert [name for name, *_ in built.resistors] == ["rs1", "rs2"]
+    assert [(name, value) for name, _, value in built.capacitors] == [("cox1", 1e-14), ("coxm", 2e-14),
+                                                                      ("cox2", 1e-14)]
+    assert built.capacitors[0][1] == "p1"
+    text = spef.net_text(built, DRIVER, LOAD)
+    assert sections(text, "*RES", "*END") == [["1", "d:X", "line:1", "5"], ["2", "line:1", "l:A0", "5"]]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("inductor.sp", r"inductor ls1 = 2e-12 H; SPEF carries resistance and capacitance only"),
+    ("substrate.sp", r"capacitor cox1 joins p1 and b1, two nodes of the line"),
+    ("to_sub.sp", r"resistor rleak = 1e\+06 ohm runs to sub"),
+    ("stray.sp", r"q not joined to p1 through resistors"),
+    ("open.sp", r"p2 not joined to p1 through resistors"),
+    ("negative.sp", r"resistor rs1 = -5 ohm is negative"),
+    ("garbled.sp", r"cannot read the value: Rs1 p1 mid 5.0ohmx"),
+    ("unended.sp", r"no complete subcircuit"),
+    ("ports.sp", r"ports p1 p2 sub"),
+    ("shorted_ends.sp", r"p1 and p2 are shorted"),
+])
+def test_model_text_that_spef_cannot_carry_fails(case, message):
+    with pytest.raises(spef.SpefError, match=message):
+        spef.from_model_text((CASES / case).read_text())
+
+
+@pytest.mark.parametrize("text", ["", "* nothing but a comment\n"])
+def test_missing_model_text_fails(text):
+    with pytest.raises(spef.SpefError, match="no complete subcircuit"):
+        spef.from_model_text(text)
+
+
+@pytest.mark.parametrize("value, fails", [(-1e-30, True), (0.0, False), (1e-30, False)])
+def test_capacitance_just_past_zero(value, fails):
+    elements = [("r", "r1", "p1", "p2", 5.0), ("c", "c1", "p2", "sub", value)]
+    if fails:
+        with pytest.raises(spef.SpefError, match="capacitor c1 = -1e-30 F is negative"):
+            spef.network(elements, "case")
+    else:
+        assert spef.network(elements, "case").capacitance == value
+
+
+def test_resistance_just_past_zero():
+    tiny = spef.network([("r", "r1", "p1", "p2", 1e-9), ("c", "c1", "p2", "sub", 1e-15)], "case")
+    assert tiny.resistors == [("r1", "p1", "p2", 1e-9)]
+    with pytest.raises(spef.SpefError, match="p1 and p2 are shorted"):
+        spef.network([("r", "r1", "p1", "p2", 0.0), ("c", "c1", "p2", "sub", 1e-15)], "case")
+    with pytest.raises(spef.SpefError, match="resistor r1 = -1e-09 ohm is negative"):
+        spef.network([("r", "r1", "p1", "p2", -1e-9), ("c", "c1", "p2", "sub", 1e-15)], "case")
+
+
+# pins
+
+@pytest.mark.parametrize("make, message", [
+    (lambda: spef.driver_pin(BUF, "A"), "sky130_fd_sc_hd__buf_8 has no driver pin 'A'; its output is X"),
+    (lambda: spef.driver_pin("sky130_fd_sc_hd__inv_1", "Y"), "no driver cell 'sky130_fd_sc_hd__inv_1'"),
+    (lambda: spef.load_pin(MUX, "X"), "sky130_fd_sc_hd__mux2_1 has no load pin 'X'; its load pins are A0, A1, S"),
+    (lambda: spef.load_pin("nokit__mux2_1", "A0"), "no load cell 'nokit__mux2_1'"),
+    (lambda: spef.load_pin(MUX, "A0", "l/1"), "instance 'l/1' is not a plain name"),
+    (lambda: spef.parse_pin(BUF, "driver", "d"), "driver 'sky130_fd_sc_hd__buf_8' is not CELL:PIN"),
+    (lambda: spef.port("driver", "in:1"), "port 'in:1' is not a plain name"),
+])
+def test_unknown_pin_fails(make, message):
+    with pytest.raises(spef.SpefError, match=re.escape(message)):
+        make()
+
+
+def test_pins_in_conn():
+    built = spef.from_model_text((CASES / "shorts.sp").read_text())
+    text = spef.net_text(built, DRIVER, LOAD)
+    assert sections(text, "*CONN", "*CAP") == [["*I", "d:X", "O", "*D", BUF], ["*I", "l:A0", "I", "*D", MUX]]
+    text = spef.net_text(built, spef.port("driver", "line"), LOAD)
+    assert sections(text, "*CONN", "*CAP")[0] == ["*P", "line", "I"]
+    text = spef.net_text(built, DRIVER, spef.port("load", "line"))
+    assert sections(text, "*CONN", "*CAP")[1] == ["*P", "line", "O"]
+    with pytest.raises(spef.SpefError, match="port out must carry the net's own name, line"):
+        spef.net_text(built, DRIVER, spef.port("load", "out"))
+    with pytest.raises(spef.SpefError, match="first pin must be the driver"):
+        spef.net_text(built, LOAD, DRIVER)
+
+
+@pytest.mark.parametrize("driver, load", [(spef.port("driver", "line"), LOAD), (DRIVER, spef.port("load", "line"))])
+def test_port_ends_read_back(tmp_path, driver, load):
+    _, _, values, end, _ = emit.elements("met5", 700, 2, "tt")
+    path = spef_file(tmp_path, spef.from_model("met5", 700, 2, "tt"), driver=driver, load=load)
+    found = spef.read_back(path, driver, load, "line", tmp_path / "sta")
+    assert found.wire_capacitance[1] == pytest.approx(4 * values["Cox"] + 2 * end, rel=1e-3, abs=0)
+
+
+# read-back failures
+
+@pytest.fixture
+def written(tmp_path):
+    return spef_file(tmp_path, spef.from_model("met5", 700, 2, "tt"))
+
+
+@pytest.mark.parametrize("old, new", [("line:1", "n1"), ("line:1", "other:1"), ("l:A0", "l:A1")])
+def test_node_outside_the_net_fails(tmp_path, written, old, new):
+    written.write_text(written.read_text().replace(old, new))
+    with pytest.raises(spef.SpefError, match="OpenSTA on .*Warning"):
+        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+
+
+@pytest.mark.parametrize("drop", [("T", "C", "R", "L"), ("C",)])
+def test_spef_without_units_fails(tmp_path, written, drop):
+    lines = [line for line in written.read_text().splitlines()
+             if not any(line.startswith(f"*{unit}_UNIT") for unit in drop)]
+    written.write_text("\n".join(lines) + "\n")
+    with pytest.raises(spef.SpefError, match="OpenSTA on .*Error.*syntax error"):
+        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+
+
+def test_spef_of_another_net_fails(tmp_path, written):
+    written.write_text(written.read_text().replace("*D_NET line", "*D_NET other"))
+    with pytest.raises(spef.SpefError, match="OpenSTA on .*Warning"):
+        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+
+
+def test_spef_of_the_input_net_leaves_the_driver_unannotated(tmp_path, written):
+    # a correct SPEF of the design's input net alone, which OpenSTA reads without a word
+    text = written.read_text()
+    written.write_text(text[:text.index("*D_NET")] + "\n".join(
+        ["*D_NET in 1", "*CONN", "*P in I", f"*I d:A I *D {BUF}", "*CAP", "1 in:1 1", "*RES", "1 in in:1 1",
+         "2 in:1 d:A 1", "*END", ""]))
+    with pytest.raises(spef.SpefError, match="left the net of driver d/X unannotated"):
+        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+
+
+def test_missing_inputs_and_tools_fail(tmp_path, written, monkeypatch):
+    with pytest.raises(spef.SpefError, match="SPEF missing"):
+        spef.read_back(tmp_path / "none.spef", DRIVER, LOAD, "line", tmp_path / "sta")
+    with pytest.raises(spef.SpefError, match="Liberty missing"):
+        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta", liberty=tmp_path / "none.lib")
+    # the side-state case library holds mux2_1 alone
+    with pytest.raises(spef.SpefError, match="no cell sky130_fd_sc_hd__a21oi_2"):
+        spef.read_back(written, DRIVER, spef.load_pin("sky130_fd_sc_hd__a21oi_2", "A1"), "line", tmp_path / "sta",
+                       liberty=kit.ROOT / "tests" / "cases" / "pathcells" / "sides.lib")
+    monkeypatch.setattr(spef, "STA_LIMIT_S", 1e-3)
+    with pytest.raises(spef.SpefError, match="did not finish within"):
+        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+    (tmp_path / "empty").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(spef.SpefError, match="sta is not on PATH"):
+        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+
+
+# OpenSTA's output
+
+GOOD = """Found 2 unannotated drivers.
+ in
+ l/X
+Found 1 partially unannotated drivers.
+ x/Y
+  l/A1
+Net line
+ Pin capacitance: 1.798230-1.801040
+ Wire capacitance: 63.393219
+ Total capacitance: 65.191452-65.194260
+ELMORE rise 3.35e-13
+ARRIVAL rise in 0.000000
+ARRIVAL rise d/X 139.042801
+ARRIVAL rise l/A0 139.377960
+ELMORE fall 3.36e-13
+ARRIVAL fall in 0.000000
+ARRIVAL fall d/X 150.507477
+ARRIVAL fall l/A0 150.842514
+READ_SPEF DONE
+"""
+
+
+def test_read_back_output_is_parsed():
+    found = spef.parse_read_back(GOOD, DRIVER, LOAD, "line", "log")
+    assert found.wire_capacitance == pytest.approx((63.393219e-15, 63.393219e-15), rel=1e-12, abs=0)
+    assert found.elmore == {"rise": 3.35e-13, "fall": 3.36e-13}
+    assert found.wire_delay["rise"] == pytest.approx(0.335159e-12, rel=1e-5, abs=0)
+    assert found.wire_delay["fall"] == pytest.approx(0.335037e-12, rel=1e-5, abs=0)
+    assert spef.unannotated(GOOD) == ["in", "l/X", "x/Y"]
+
+
+@pytest.mark.parametrize("text", ["63.39-63.41", "63.41-63.39"])
+def test_capacitance_range_in_either_order(text):
+    assert spef.capacitance_range(text) == (63.39, 63.41)
+    found = spef.parse_read_back(GOOD.replace("63.393219", text), DRIVER, LOAD, "line", "log")
+    assert found.wire_capacitance == pytest.approx((63.39e-15, 63.41e-15), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("READ_SPEF DONE", "", "stopped before the end"),
+    ("Found 1 partially unannotated drivers.", "", "no parasitic annotation report"),
+    (" x/Y\n", " d/X\n", "left the net of driver d/X unannotated or partly annotated"),
+    (" in\n", " d/X\n", "left the net of driver d/X unannotated"),
+    (" Wire capacitance: 63.393219", "", "no wire capacitance for net line"),
+    ("Wire capacitance: 63.393219", "Wire capacitance: 0.000000", "no wire capacitance$"),
+    ("Wire capacitance: 63.393219", "Wire capacitance: 63.39x", "cannot read the capacitance"),
+    ("Net line", "Net other", "no wire capacitance for net line"),
+    ("ELMORE rise 3.35e-13", "ELMORE rise 0.0", "no Elmore delay from d/X to l/A0 \\(rise\\)"),
+    ("ELMORE fall 3.36e-13", "ELMORE fall", "cannot read OpenSTA's line: ELMORE fall"),
+    ("ARRIVAL fall l/A0 150.842514", "ARRIVAL fall none", "cannot read OpenSTA's line: ARRIVAL fall none"),
+    ("ARRIVAL rise l/A0 139.377960", "", "timed no rise path from d/X to l/A0"),
+    ("ARRIVAL fall l/A0 150.842514", "ARRIVAL fall l/A0 150.0", "fall wire delay from d/X to l/A0 as -0.507"),
+])
+def test_garbled_read_back_output_fails(old, new, message):
+    assert old in GOOD
+    with pytest.raises(spef.SpefError, match=message):
+        spef.parse_read_back(GOOD.replace(old, new), DRIVER, LOAD, "line", "log")
+
+
+# the command
+
+def ciwirefit(*arguments):
+    """Exit code, standard output and standard error of the command run in this process."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = cli.main(list(arguments))
+    return code, out.getvalue(), err.getvalue()
+
+
+def test_spef_command_prints_the_net():
+    code, out, err = ciwirefit("spef", "--layer", "met5", "--length", "700", "--width", "2", "--corner", "tt",
+                               "--driver", f"{BUF}:X", "--load", f"{MUX}:A0")
+    assert code == 0, err
+    assert out == spef.net_text(spef.from_model("met5", 700, 2, "tt"), DRIVER, LOAD)
+    code, out, err = ciwirefit("spef", "--dense", str(DENSE), "--driver-port", "line", "--load", f"{MUX}:A0")
+    assert code == 0, err
+    assert "*P line I" in out.splitlines() and len(sections(out, "*RES", "*END")) == 64
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--layer", "met5", "--length", "700", "--width", "2", "--driver", f"{BUF}:A", "--load", f"{MUX}:A0"],
+     "ciwirefit spef: sky130_fd_sc_hd__buf_8 has no driver pin 'A'; its output is X"),
+    (["--layer", "met5", "--length", "700", "--width", "2", "--driver", f"{BUF}:X", "--load", f"{MUX}:Y"],
+     "ciwirefit spef: sky130_fd_sc_hd__mux2_1 has no load pin 'Y'"),
+    (["--layer", "met5", "--length", "700", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0"],
+     "ciwirefit spef: the model needs --width (or give --dense)"),
+    (["--dense", str(DENSE), "--layer", "met5", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0"],
+     "ciwirefit spef: --dense takes the line from the dense net, so --layer must not be given"),
+    (["--dense", str(CASES / "none.spice"), "--driver", f"{BUF}:X", "--load", f"{MUX}:A0"],
+     "ciwirefit spef: dense net missing"),
+    (["--layer", "met5", "--length", "700", "--width", "-2", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0"],
+     "ciwirefit spef: width -2.0 um is not a positive finite number"),
+])
+def test_spef_command_errors_are_one_line(arguments, message):
+    code, out, err = ciwirefit("spef", *arguments)
+    assert code == 1 and out == ""
+    assert len(err.strip().splitlines()) == 1 and err.startswith(message), err

@@ -46,6 +46,13 @@ Cload far 0 10f
 .end
 ```
 
+For OpenSTA the same line goes into SPEF as one net from a driver pin to a load pin, with the chain of a long line flattened and its inner nodes named `NET:k`:
+
+```
+.venv/bin/ciwirefit spef --layer met5 --length 700 --width 2 --corner tt \
+    --driver sky130_fd_sc_hd__buf_8:X --load sky130_fd_sc_hd__mux2_1:A0 > met5_l700_w2_tt.spef
+```
+
 | Item | Value |
 |---|---|
 | Layers | met4 and met5 |
@@ -56,7 +63,7 @@ Cload far 0 10f
 
 A query outside the training box still gets a model. The subcircuit then starts with a `* range:` comment and the command warns on standard error, because the forms are extrapolated there and no run has checked them. A line longer than 4000 µm, the longest one timed against its own dense net (the long set), is flagged the same way. A width below the layer's minimum, a length or width that is not a positive number or is 0 on the grid, a length past 41 pieces of 800 µm (32.8 mm, the longest straight line that fits a scanner's 33 mm exposure field), a query at which a form is not positive, a corner that is not in the corner table and a coefficient file of another layer or corner are refused with a one-line error.
 
-Today's models are RC only, with Rs in series and Cox to sub in each section, and an end correction Cend from each end to sub: the fringe capacitance that de-embedding with the open takes from the line as drawn, 4 W f in all (doc/fitting.rst). The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm), with Cend at its two outer ends and a capacitor of the same value at each joint, which gives back the pad-edge fringe of the two piece ends that meet there. The long set (803 to 4000 µm) times those chains against each line's own dense net in signoff, and the report sets a lumped capacitance beside them (doc/flow.rst, section Long lines). SPEF is not written yet, and is listed in signoff/pending.
+Today's models are RC only, with Rs in series and Cox to sub in each section, and an end correction Cend from each end to sub: the fringe capacitance that de-embedding with the open takes from the line as drawn, 4 W f in all (doc/fitting.rst). The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm), with Cend at its two outer ends and a capacitor of the same value at each joint, which gives back the pad-edge fringe of the two piece ends that meet there. The long set (803 to 4000 µm) times those chains against each line's own dense net in signoff, and the report sets a lumped capacitance beside them (doc/flow.rst, section Long lines). `ciwirefit spef` writes the SPEF of a line's model, or of its dense net, from a driver pin to a load pin, and reads it back in OpenSTA in its tests; OpenSTA timing the benches' paths on it is listed in signoff/pending.
 
 ## Tools
 
@@ -71,7 +78,7 @@ The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /o
 | models/ | generated coefficient files, one per layer and corner, made by `tools/main --install`, and the path-cell Liberty at tt, made by `python3 -m ciwirefit.pathcells build --install` |
 | signoff/ | the sign-off configurations of the wire models (ciwirefit.toml, with its limits file) and of the path-cell Liberty (pathcells.toml), the corner table that both include (corners.toml), the held-out benches of each set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py) and the pending list |
 | tests/ | unit tests, test inputs (cases/), files from elsewhere (fixtures/), planted faults (faults/) |
-| scripts/ | the Yosys scripts, OpenSTA Tcl and SDC of the mapping step |
+| scripts/ | the Yosys scripts, OpenSTA Tcl and SDC of the mapping step, and the OpenSTA Tcl that reads a SPEF back |
 | tools/ | the two commands, their set-up and pinned package versions, the sign-off table writer, the benchmark and the comparison of two held-out runs (compare_runs.py) |
 | doc/ | the design notes and the design review table |
 | reports/ | the committed reports of the last full runs |
