@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, and row 53 from mapping a design on it. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, and row 54 from the clean-clone CI runs of this release. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - medium
      - inv_1 and nand2_1 join the library, characterised and judged as the path cells are. The mapping step checks each library for an inverter and a two-input gate first and names what is missing, maps tests/cases/mapping/cmp4.v, proves the result equal to its source and times it in OpenSTA with no warning.
      - tests/test_mapping.py (a library without inv_1 or without nand2_1 fails with the name of what is missing, one mux with its data inputs swapped fails the proof, a cell left unmapped, an OpenSTA warning, garbled arrivals); the mapping step of tools/check
+   * - 54
+     - The long lines, the path cells and the mapping brought CI on 2 cores to 53.1 minutes on a clean clone of 9a78e84 with the machine otherwise idle (tests 427 s on one of the two cores, signoff 2176 s of which the faults 630 s), and to 69 minutes in a run of 85d8dc0 beside other work on the machine, too close to the 60 that CI allows.
+     - medium
+     - tools/check runs the pad's whole-netlist tests, about half the suite's time, beside the rest on the second core, and half_series_resistance points at the long met4 DC row, whose bench signoff reruns for it in less time than the held-out buf_8 bench. No bench, line, corner or bound was taken out.
+     - the CI run of the commit that made this change (closing note of this release)

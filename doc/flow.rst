@@ -77,7 +77,7 @@ A line longer than 800 µm is emitted as a chain of ``ceil(l / 800)`` equal piec
 
 A long line is drawn alone, as the bare line of a held-out line is, and extracted whole by Magic at the corner's style. Densify cuts it into 64 kit-resistor sections for every 800 µm or part of it (128 up to 1600 µm, 192 at 2400 µm and 320 at 4000 µm), so each section is no longer than a training line's. It has no test or open structure and no AC run, and it never reaches measure, de-embed, fit or scale. That section count is enough: tests/test_timing.py doubles the sections of the four 4000 µm lines to 640 behind buf_8 into mux2_1 A0 at tt, on the kit's schematic cells, and holds every dense delay to 0.1 ps. In a run of that test's sessions on the tree of 525b73d, printing each move, the largest was 0.0001 ps on either layer, the last digit that ngspice prints, and the slews moved no more.
 
-The long-line benches (``ciwirefit time --long``, one per driver, named ``long_buf_8`` and so on) are the held-out bench run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes the long-line rows into each set's own file beside its benches: four rows a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
+The long-line benches (``ciwirefit time --long``, one per driver, named ``long_buf_8`` and so on) are the held-out bench run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) is timed behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes the long-line rows into each set's own file beside its benches: four rows a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
 
 Each edge is a transient of its own that starts from its DC operating point, so no edge can carry the tail of the one before. The window has to hold the dense copy's last slew threshold with a quarter to spare, as for the held-out lines, and a line that needs more runs again with four times the window. The long lines have their own first windows, 1.45 times the latest settling of a dense copy over the whole long set and every load pin, rounded up to 50 ps. Those settlings come from the whole-set run below, where the slowest line was met5 10 × 4000 µm into gpiov2 OUT on every driver and corner. With the first windows of the CI sample, which that run used, 14 of the 56 sessions of a bench and corner had to run again, all of them on 4000 µm lines.
 
@@ -178,7 +178,7 @@ Only the narrow met4 lines need the two-Π. A lumped capacitance reached 2.97 ti
 
 The wire share counts the wire's load on the driver as well as its own delay, so it is large even where the lumped capacitance passes. The rise edges of the 2400 µm line and the ff rise of the 4000 µm line pass with a lumped capacitance (at most 0.97).
 
-Two planted faults guard the chains, each caught on a long-line timing value, never on a simulator error. ``single_800_model`` emits a line of two pieces as its first piece alone, so met4 0.5 × 1600 µm gets one 800 µm model, and the rise delay row of buf_8 into mux2_1 A0 fails at 6.12 to 6.40 times the bound over the three corners. ``series_resistance_dropped`` writes every series resistance of the model, in each piece, as a short, so the model keeps its capacitance alone in two halves, and the fall delay row of buf_8 into mux2_1 A0, which holds met4 0.5 × 2400 and 4000 µm, fails at 1.41 to 2.32 times the bound. Both figures come from ``signoff run signoff/ciwirefit.toml`` on the working tree that became the commit of this section, on 4 cores (SIGNOFF PASS, spec 148 of 148 in 916 s, faults 6 of 6 in 517 s). The resistance at half its value stays a matter for the DC rows, which catch it at 50% (``half_series_resistance``).
+Two planted faults guard the chains, each caught on a long-line timing value, never on a simulator error. ``single_800_model`` emits a line of two pieces as its first piece alone, so met4 0.5 × 1600 µm gets one 800 µm model, and the rise delay row of buf_8 into mux2_1 A0 fails at 6.12 to 6.40 times the bound over the three corners. ``series_resistance_dropped`` writes every series resistance of the model, in each piece, as a short, so the model keeps its capacitance alone in two halves, and the fall delay row of buf_8 into mux2_1 A0, which holds met4 0.5 × 2400 and 4000 µm, fails at 1.41 to 2.32 times the bound. Both figures come from ``signoff run signoff/ciwirefit.toml`` on the working tree that became the commit of this section, on 4 cores (SIGNOFF PASS, spec 148 of 148 in 916 s, faults 6 of 6 in 517 s). The resistance at half its value stays a matter for the DC rows, which catch it at 50% (``half_series_resistance``). That fault points at the long met4 DC row, because signoff runs a fault's bench again at every corner and the long buf_8 bench is the cheaper of the two that print DC rows.
 
 Cell netlists
 -------------

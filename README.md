@@ -11,7 +11,7 @@ Both commands work from the root of a fresh clone. They make a Python virtual en
 | Command | What it does |
 |---|---|
 | `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes build/report.md |
-| `tools/check` | prints signoff/pending, runs the unit tests, builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty at tt, ss and ff, checks its side states in OpenSTA, maps a small design on each corner's library with Yosys, proves it and times it in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` whole and writes build/report.md |
+| `tools/check` | prints signoff/pending, runs the unit tests (the pad's whole-netlist tests beside the rest), builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty at tt, ss and ff, checks its side states in OpenSTA, maps a small design on each corner's library with Yosys, proves it and times it in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` whole and writes build/report.md |
 
 Every step's wall time goes to build/run.tsv, and the report's stage table gives the whole run that made the build. `tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times.
 
