@@ -258,7 +258,39 @@ def build(folder=None, changes=CHANGES, source=None):
     # one file with the pad and its blocks, for the sign-off netlist key
     paths["bench"] = folder / BENCH_FILE
     paths["bench"].write_text("".join(paths[name].read_text() for name in ["pad"] + list(BLOCKS)))
+    paths["cell"] = folder / CELL_FILE
+    paths["cell"].write_text(cell_text(cells, changes, source))
     return paths
+
+
+CELL_FILE = "gpiov2_cell.spice"
+
+
+def cell_text(cells, changes, source):
+    """The pad as its two reduced blocks, for signoff's judgement of the pad's Liberty: a subcircuit with the pad's
+    name and every port of the pad, which holds the input block on PAD and IN and the OUT block on OUT, and no
+    other device. Only the subcircuits that the blocks use are copied."""
+    top = lookup(cells, TOP)
+    order, seen = [], set()
+    for block in BLOCKS.values():
+        for part in block.parts:
+            for cell in closure(cells, part_cell(cells, part).name):
+                if cell.name.lower() not in seen:
+                    seen.add(cell.name.lower())
+                    order.append(cell)
+    parts = [f"* {TOP} as its two reduced blocks, written by ciwirefit.gpiov2.build from {source}",
+             "* for signoff's judgement of the pad's own Liberty; lines changed from the kit are listed in "
+             "ciwirefit.gpiov2.CHANGES"]
+    parts += notice(source) + [""]
+    for cell in order:
+        parts += apply_changes(cell, changes) + [""]
+    for block in BLOCKS.values():
+        parts.append(block_text(cells, block))
+    parts.append(f".subckt {TOP} {' '.join(top.ports)}")
+    for block in BLOCKS.values():
+        parts.append(f"X{block.name} {' '.join(block.ports)} {block.name}")
+    parts += [f".ends {TOP}", ""]
+    return "\n".join(parts)
 
 
 def default_folder():
@@ -560,6 +592,9 @@ START_S = 0.2e-9
 RAMP_S = 100e-12
 HALF_S = 3e-9
 MAX_STEP_S = 2e-12
+# The comparison of blocks and whole pad reads both at 5 ps steps, to fit CI: at ss in driver mode 5 ps moved the
+# pad's IN delay 0.05 ps from 2 ps, with the block within 0.001 ps of the pad at either step (doc/gpiov2.rst).
+COMPARE_STEP_S = 5e-12
 CHECK_HALF_S = 10e-9
 CHECK_STEP_S = 50e-12
 LOAD_F = 20e-15
@@ -761,7 +796,7 @@ def charge_limit(pad, percent):
     return percent / 100 * abs(pad)
 
 
-def delays(mode, corner, values, where):
+def delays(mode, corner, values, where, half=HALF_S):
     """Stimulus 50% to read-pin 50% per edge, once the read pin has settled on every plateau."""
     reading = plateaus(mode, corner, values)
     rail = reading["rail"]
@@ -770,7 +805,7 @@ def delays(mode, corner, values, where):
         settled = settled and reading["after"] <= SETTLE_SHARE * rail
     if not settled:
         after = "" if reading["after"] is None else f", after {reading['after']:.3g} V"
-        raise Gpiov2Error(f"{where}: {READ[mode][0]} did not settle within {HALF_S * 1e9:g} ns "
+        raise Gpiov2Error(f"{where}: {READ[mode][0]} did not settle within {half * 1e9:g} ns "
                           f"(before {reading['before']:.3g} V, high {reading['high']:.3g} V{after}, rail {rail:g} V)")
     return {edge: values[f"read_{edge}"] - values[f"stimulus_{edge}"] for edge in EDGES if f"read_{edge}" in values}
 
@@ -801,9 +836,10 @@ def compare(corner, folder=None, paths=None, blocks=None, edges=EDGES):
     rows, seconds, ties = [], {}, {}
     for block in (blocks or BLOCKS.values()):
         pad_values, seconds[f"pad_{block.mode}"] = run_pad(block.mode, corner, folder, paths, print_op=True,
-                                                           edges=edges)
+                                                           edges=edges, max_step=COMPARE_STEP_S)
         ties[block.name] = check_ties(cells, block, pad_values, corner)
-        block_values, seconds[block.name] = run_block(block, corner, folder, paths, edges=edges)
+        block_values, seconds[block.name] = run_block(block, corner, folder, paths, edges=edges,
+                                                      max_step=COMPARE_STEP_S)
         where = f"{corner.name}, {block.mode}"
         if READ[block.mode][0] in block.signals:
             pad = delays(block.mode, corner, pad_values, f"whole pad ({where})")

@@ -169,8 +169,15 @@ def network(elements, where, notes=()):
     for end in ENDS:
         if joined.find(end) == joined.find(GROUND):
             raise SpefError(f"{where}: {end} is shorted to {GROUND}")
-    if joined.find(ENDS[0]) == joined.find(ENDS[1]):
-        raise SpefError(f"{where}: p1 and p2 are shorted, so the line has no resistance")
+    # A net whose ends are joined by shorts has no resistance: its capacitors all hang on one node, and a
+    # resistor of 0 ohm joins the load pin to it, so the SPEF still carries what the model holds (a model
+    # that lost its series resistance is then timed as the lumped capacitance it is, and the timing rows
+    # judge it).
+    ends_joined = joined.find(ENDS[0]) == joined.find(ENDS[1])
+    notes = list(notes)
+    if ends_joined:
+        notes.append("p1 and p2 are joined by shorts, so the net has no resistance and a 0 ohm resistor joins "
+                     "the load pin to it")
 
     resistors, capacitors = [], []
     for kind, name, first, second, value in elements:
@@ -189,6 +196,9 @@ def network(elements, where, notes=()):
                                 f"SPEF grounds a net's capacitors")
             capacitors.append((name, first if second == GROUND else second, value))
 
+    if ends_joined:
+        resistors.append(("ends", joined.find(ENDS[0]), ENDS[1] if joined.find(ENDS[0]) == ENDS[0] else ENDS[0],
+                          0.0))
     # every node must hang on p1 through resistors, or OpenSTA would see a floating piece of the net
     reached, frontier = {ENDS[0]}, [ENDS[0]]
     while frontier:
@@ -340,10 +350,18 @@ def number(value):
     return f"{value:.10g}"
 
 
-def net_text(built, driver, load, net="line", design="path"):
-    """The SPEF of the network as one *D_NET from driver to load, in ohm and fF."""
-    identifier(net, "net")
+def header_lines(design):
+    """The SPEF header, with its units stated (OpenSTA reads no net of a file without them)."""
     identifier(design, "design")
+    return ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE ""', '*VENDOR "ciwirefit"',
+            '*PROGRAM "ciwirefit spef"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
+            "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+            "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", ""]
+
+
+def net_lines(built, driver, load, net):
+    """One *D_NET from driver to load, in ohm and fF, its inner nodes named NET:k."""
+    identifier(net, "net")
     if driver.role != "driver" or load.role != "load":
         raise SpefError("the first pin must be the driver and the second the load")
     for pin in (driver, load):
@@ -357,19 +375,22 @@ def net_text(built, driver, load, net="line", design="path"):
         if node not in names:
             names[node] = f"{net}:{len(names) - 1}"
     total = built.capacitance * 1e15
-    lines = [f"// {note}" for note in built.notes]
-    lines += ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE ""', '*VENDOR "ciwirefit"',
-              '*PROGRAM "ciwirefit spef"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
-              "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
-              "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
-              f"*D_NET {net} {number(total)}", "*CONN", driver.conn, load.conn, "*CAP"]
+    lines = [f"*D_NET {net} {number(total)}", "*CONN", driver.conn, load.conn, "*CAP"]
     lines += [f"{index} {names[node]} {number(value * 1e15)}"
               for index, (_, node, value) in enumerate(built.capacitors, 1)]
     lines.append("*RES")
     lines += [f"{index} {names[first]} {names[second]} {number(value)}"
               for index, (_, first, second, value) in enumerate(built.resistors, 1)]
     lines += ["*END", ""]
-    return "\n".join(lines)
+    return lines
+
+
+def net_text(built, driver, load, net="line", design="path"):
+    """The SPEF of the network as one *D_NET from driver to load, in ohm and fF."""
+    identifier(net, "net")
+    identifier(design, "design")
+    body = net_lines(built, driver, load, net)
+    return "\n".join([f"// {note}" for note in built.notes] + header_lines(design) + body)
 
 
 # read-back in OpenSTA

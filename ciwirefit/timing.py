@@ -28,7 +28,10 @@ from . import emit, geometry, gpiov2, kit, runs, spice, twopi
 DECK = kit.ROOT / "decks" / "timing.sp"
 COPIES = ("dense", "model", "lumped", "nowire")
 GATED_COPIES = ("dense", "model")
+# copies whose load output is measured too, for the whole-path arrival that OpenSTA is held to
+OUTPUT_COPIES = GATED_COPIES
 EDGES = ("rise", "fall")
+OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 START_S = 100e-12
 RAMP_S = 100e-12
 WINDOW_S = 2e-9
@@ -112,6 +115,15 @@ LOADS = {
 
 # the long lines' CI sample times one pin of each sc_hd load cell
 LONG_CI_PINS = (("sky130_fd_sc_hd__mux2_1", "A0"), ("sky130_fd_sc_hd__a21oi_2", "A1"))
+
+# A capacitance on the load's output, in the deck and in OpenSTA's SDC alike, by driver and load pin. The long
+# bench behind dlygate4sd3_1 ends a21oi_2's output on one inside the last load interval of its delay tables
+# (0.32 to 0.65 pF), so that its long paths whose slew at the pin lies in the last slew interval (2.5 to 3 ns)
+# are looked up in the table's last cell, off the grid in both axes. Only that driver's slow edges reach the
+# last slew interval, and its first windows already hold a21oi_2's output crossing into 0.45 pF (at most
+# 9.5 ns at ss against 19 ns); behind buf_8 and clkbuf_4 that crossing came after the first window on every
+# line and ran each session twice. Every other load output is open.
+LONG_OUTPUT_LOADS = {("sky130_fd_sc_hd__dlygate4sd3_1", ("sky130_fd_sc_hd__a21oi_2", "A1")): 0.45e-12}
 
 
 class TimingError(RuntimeError):
@@ -272,16 +284,27 @@ def lumped_capacitance(body):
 
 def check_sensitised(cell, pin, side, liberty):
     """The pin under test must move the cell's output with the side inputs held as given."""
+    return load_sense(cell, pin, side, liberty)[0]
+
+
+def load_sense(cell, pin, side, liberty):
+    """The output that the pin moves with the side inputs held as given, and whether it follows the pin (True)
+    or inverts it (False)."""
     try:
         functions = kit.cell_functions(liberty, cell)
         for output, function in functions.items():
             low = kit.evaluate_function(function, dict(side, **{pin: 0}))
             high = kit.evaluate_function(function, dict(side, **{pin: 1}))
             if low != high:
-                return output
+                return output, bool(high)
     except kit.KitError as error:
         raise TimingError(str(error)) from None
     raise TimingError(f"{cell} pin {pin} is dead with side inputs {side}: no output follows it")
+
+
+def output_edge(edge, positive):
+    """The load output's edge for an edge at its input pin."""
+    return edge if positive else OTHER_EDGE[edge]
 
 
 # deck
@@ -318,6 +341,10 @@ class Bench:
         driver = DRIVERS[self.driver]
         return dict(driver.long_window if self.kind == "long" else driver.window).get(corner.process, WINDOW_S)
 
+    def output_load(self, key):
+        """The capacitance on the output of the load at this (load, pin), in F."""
+        return LONG_OUTPUT_LOADS.get((self.driver, key), 0.0) if self.kind == "long" else 0.0
+
     @property
     def deck_name(self):
         return "_".join([self.name] + [pin_name(load, pin) for load, pin in self.pins])
@@ -345,6 +372,11 @@ def levels(setup, edge):
         "lower": thresholds[f"slew_lower_threshold_pct_{edge}"] / 100.0 * vdd,
         "upper": thresholds[f"slew_upper_threshold_pct_{edge}"] / 100.0 * vdd,
     }
+
+
+def output_level(setup, edge):
+    """The load output's threshold for its edge, from the same Liberty header."""
+    return setup.thresholds[f"output_threshold_pct_{edge}"] / 100.0 * setup.vdd
 
 
 def swing(setup, driver):
@@ -400,12 +432,11 @@ def build_deck(bench, setup, lines, windows, dc_lines=()):
     subcircuits = [rename_subckt(dense_text, "dense_net"), model_text]
 
     instances = []
+    senses = output_senses(bench, setup)
     for number, (load_name, pin) in enumerate(bench.pins):
         load = LOADS[(load_name, pin)]
         load_cell = load.subckt or load_name
         side = dict(load.side)
-        if load.liberty:
-            check_sensitised(load_name, pin, side, kit.liberty_path(setup.corner))
         instances.append(f"* load pin p{number}: {load_name} {pin}")
         for copy in bench.copies:
             label = f"p{number}_{copy}"
@@ -433,6 +464,8 @@ def build_deck(bench, setup, lines, windows, dc_lines=()):
                     raise TimingError(f"{load_name}: no connection for {', '.join(outputs)} "
                                       "(one output and side values expected)")
                 connections[outputs[0]] = f"nc_{label}"
+                if bench.output_load((load_name, pin)):
+                    instances.append(f"Cout_{label} nc_{label} 0 {bench.output_load((load_name, pin)):.6g}")
             instances.append(instance(f"Xload_{label}", load_cell, ports[load_cell], connections))
 
     # DC copies: 1 mA into p1 with p2 grounded, so v() reads the resistance in kilohm
@@ -474,6 +507,11 @@ def build_deck(bench, setup, lines, windows, dc_lines=()):
                     for what in ("input", "lower", "upper"):
                         name = tag(index, edge, number, copy, "arrive" if what == "input" else what)
                         steps.append(f"meas tran {name} when {node}={level[what]:.6g} {edge}=1")
+                    if number in senses and copy in OUTPUT_COPIES:
+                        # the whole path ends where the load's output crosses its output threshold
+                        out = output_edge(edge, senses[number])
+                        steps.append(f"meas tran {tag(index, edge, number, copy, 'out')} when v(nc_p{number}_{copy})="
+                                     f"{output_level(setup, out):.6g} {out}=1")
     text = string.Template(DECK.read_text()).substitute(
         kind=KINDS[bench.kind], driver=bench.driver, pins=", ".join(f"{load} {pin}" for load, pin in bench.pins),
         corner=setup.corner.name,
@@ -481,6 +519,28 @@ def build_deck(bench, setup, lines, windows, dc_lines=()):
         vdd=f"{setup.vdd:g}", vddio=f"{setup.corner.vddio:g}", instances="\n".join(instances),
         steps="\n".join(steps))
     return text
+
+
+def output_senses(bench, setup):
+    """Per load pin number of the bench, whether the load's output follows the pin (True) or inverts it (False);
+    a load without Liberty (the pad's OUT) has no output in the path, which ends at its pin."""
+    senses = {}
+    for number, key in enumerate(bench.pins):
+        load = LOADS[key]
+        if load.liberty:
+            _, senses[number] = load_sense(key[0], key[1], dict(load.side), kit.liberty_path(setup.corner))
+    return senses
+
+
+def has_output(pin):
+    """Whether the path through a (load, pin) pair runs on to the load's output."""
+    return pin is not None and LOADS[pin].liberty
+
+
+def output_names(bench, setup, count):
+    """The names of the load-output measurements of count lines."""
+    return [tag(index, edge, number, copy, "out") for index in range(count) for edge in EDGES
+            for number in output_senses(bench, setup) for copy in bench.copies if copy in OUTPUT_COPIES]
 
 
 # run and parse
@@ -528,6 +588,8 @@ class Copy:
     first: float = None
     last: float = None
     arrive: float = None
+    out: float = None
+    path: float = None
 
 
 @dataclass
@@ -571,10 +633,17 @@ def collect_pin(index, line, number, pin, setup, window, measured, copies):
                                       f"{(last - first) * 1e12:.4g} ps is not positive (lower threshold crossed at "
                                       f"{lower * 1e12:.4g} ps, upper at {upper * 1e12:.4g} ps)")
                 entry.slew = (last - first) / setup.thresholds["slew_derate_from_library"]
+            if has_output(pin) and copy in OUTPUT_COPIES:
+                entry.out = measured.get(tag(index, edge, number, copy, "out"))
+                if entry.out is not None:
+                    entry.path = entry.out - trigger
             result.copies[copy] = entry
         dense = result.copies["dense"]
         if dense.delay is None or dense.slew is None:
             raise TimingError(f"{line['line'].name} {edge}{into}: the dense copy never crosses within {window * 1e9:g} ns")
+        if has_output(pin) and dense.path is None:
+            raise TimingError(f"{line['line'].name} {edge}{into}: the dense copy's load output never crosses within "
+                              f"{window * 1e9:g} ns")
         results.append(result)
     return results
 
@@ -597,16 +666,22 @@ def run(bench, setup, lines, dc_lines=()):
                              session_limit(len(group), len(bench.pins), len(bench.copies)))
         expected = [tag(index, edge, number, copy, what) for index in range(len(group)) for edge in EDGES
                     for number in pins for copy in bench.copies for what in ("arrive", "lower", "upper")]
+        expected += output_names(bench, setup, len(group))
         expected += [f"dc{index}_{copy}" for index in range(len(group_dc)) for copy in ("dense", "model")]
         measured = parse(output, expected)
         if attempt == 0:
             dc_rows = collect_dc(dc_lines, measured)
         short = []
+        outputs = output_senses(bench, setup)
         for position, index in enumerate(remaining):
             settles = [measured[tag(position, edge, number, "dense", "upper" if edge == "rise" else "lower")]
                        for edge in EDGES for number in pins]
+            # the load output must cross inside the window too, or the whole path has no ngspice arrival
+            crossed = all(measured[tag(position, edge, number, "dense", "out")] is not None
+                          for edge in EDGES for number in outputs)
             last_try = attempt == WINDOW_TRIES - 1
-            if not last_try and any(value is None or value > windows[index] * SETTLE_SHARE for value in settles):
+            if not last_try and (not crossed or any(value is None or value > windows[index] * SETTLE_SHARE
+                                                    for value in settles)):
                 short.append(index)
                 continue
             done[index] = collect([lines[index]], setup, [windows[index]], rename(measured, position, 0),
@@ -692,6 +767,9 @@ def figures(results, percent, picoseconds):
             entry = result.copies.get(copy, Copy())
             row[f"{copy}_delay_ps"] = None if entry.delay is None else entry.delay * 1e12
             row[f"{copy}_slew_ps"] = None if entry.slew is None else entry.slew * 1e12
+        for copy in OUTPUT_COPIES:
+            entry = result.copies.get(copy, Copy())
+            row[f"{copy}_path_ps"] = None if entry.path is None else entry.path * 1e12
         for what in ("delay", "slew"):
             error, lower_bound = error_of(result.copies["model"], dense, result.stop, what)
             reference = getattr(dense, what)
@@ -852,7 +930,105 @@ def bench(driver, layers, which, setup, dc=False, kind="heldout"):
         write_csv([dict(row, corner=setup.corner.name) for row in dc_rows], setup.workdir / f"{timed.name}.dc.txt")
     write_csv([dict(row, corner=setup.corner.name, driver=driver) for row in rows],
               setup.workdir / f"{timed.name}.csv")
-    return rows, summary, printout(rows, dc_rows, summary, timed.copies)
+    sta_rows, sta_summary, sta_notes = sta_figures(timed, setup, lines, results, withdrawn)
+    summary.update(sta_summary)
+    if sta_rows:
+        write_csv([dict(row, corner=setup.corner.name, driver=driver) for row in sta_rows],
+                  setup.workdir / f"{timed.name}.sta.txt")
+    return rows, summary, printout(rows, dc_rows, summary, timed.copies, sta_rows, sta_notes)
+
+
+# whole paths in OpenSTA
+
+STA_FOLDER = "sta"
+
+
+def sta_library(corner):
+    """The Liberty files of the corner that OpenSTA reads, as the build writes them: the path cells' and the
+    pad's."""
+    from . import padlib, pathcells
+
+    return [pathcells.library_path(kit.ROOT / pathcells.OUT, corner.name),
+            padlib.library_path(kit.ROOT / padlib.OUT, corner.name)]
+
+
+def sta_figures(timed, setup, lines, results, withdrawn):
+    """OpenSTA times every path of the bench on the model's SPEF, and each path's arrival at the load output is
+    set against the dense copy's in ngspice. A path into the pad's OUT ends at that pin, in OpenSTA and in
+    ngspice alike, because the pad's Liberty has no arc from OUT."""
+    from . import spef, sta
+
+    notes = []
+    pins = list(timed.pins)
+    by_path = {(result.line.name, result.pin, result.edge): result for result in results}
+    paths, ngspice = [], {}
+    for line in lines:
+        if line["line"].name in withdrawn:
+            continue
+        try:
+            model = spef.from_model_text(line["model_text"])
+        except spef.SpefError as error:
+            raise TimingError(f"{line['line'].name}: {error}") from None
+        for load, pin in pins:
+            key = sta.path_key(len(paths))
+            paths.append(sta.TimedPath(key, timed.driver, load, pin, line["line"].name, model,
+                                       output_load=timed.output_load((load, pin))))
+            for edge in EDGES:
+                result = by_path.get((line["line"].name, (load, pin), edge))
+                if result is None:
+                    raise TimingError(f"no ngspice result for {line['line'].name} {edge} into {load} {pin}")
+                ngspice[(key, edge)] = result
+    if not paths:
+        notes.append(f"OpenSTA {NOT_RUN}: every line of the bench is withdrawn")
+        return [], {}, notes
+    liberty = sta_library(setup.corner)
+    try:
+        found = sta.time_paths(paths, setup.workdir / STA_FOLDER, liberty)
+        indexes = sta.table_indexes(liberty)
+    except (sta.StaError, spef.SpefError) as error:
+        raise TimingError(str(error)) from None
+
+    rows = []
+    for path in paths:
+        for edge in EDGES:
+            result = ngspice[(path.key, edge)]
+            timed_path = found[("model", sta.GATED_CALCULATOR, path.key, edge)]
+            dense, model = result.copies["dense"], result.copies["model"]
+            pin_point = timed_path.point(f"l{path.key}/{path.pin}")
+            # ngspice's arrival at the path's end: the load output, or the load pin where the path ends there
+            reference = dense.delay if path.ends_at_pin else dense.path
+            modelled = model.delay if path.ends_at_pin else model.path
+            row = {"layer": result.line.layer, "line": path.line, "length_um": result.line.length,
+                   "width_um": result.line.width, "load": path.load, "pin": path.pin, "edge": edge,
+                   "key": path.key, "ends_at_pin": path.ends_at_pin, "output_load_ff": path.output_load * 1e15,
+                   "ngspice_dense_ps": reference * 1e12,
+                   "ngspice_model_ps": None if modelled is None else modelled * 1e12,
+                   "sta_ps": timed_path.arrival * 1e12,
+                   "sta_err_pct": 100.0 * (timed_path.arrival - reference) / reference,
+                   "ngspice_pin_ps": dense.delay * 1e12, "sta_pin_ps": pin_point.arrival * 1e12,
+                   "ngspice_pin_slew_ps": dense.slew * 1e12, "sta_pin_slew_ps": pin_point.slew * 1e12,
+                   "last_cell": False}
+            for arc, cell, pin in (("d", path.driver, DRIVERS[path.driver].input), ("l", path.load, path.pin)):
+                if arc not in timed_path.arcs:
+                    row[f"{arc}_slew_interval"] = row[f"{arc}_load_interval"] = "no arc"
+                    continue
+                lookup = timed_path.arcs[arc]
+                slews, loads = indexes.get((cell, pin), (None, None))
+                if slews is None:
+                    raise TimingError(f"{liberty}: no delay table of {cell} from {pin}")
+                row[f"{arc}_slew_interval"] = sta.place_text(sta.axis_place(lookup.slew, slews), slews)
+                row[f"{arc}_load_interval"] = sta.place_text(sta.axis_place(lookup.load, loads), loads)
+                row["last_cell"] = row["last_cell"] or sta.last_cell(lookup, slews, loads)
+            rows.append(row)
+
+    summary = {}
+    for load, pin in pins:
+        for edge in EDGES:
+            group = [row for row in rows if (row["load"], row["pin"], row["edge"]) == (load, pin, edge)]
+            top = worst(group, lambda row: abs(row["sta_err_pct"]))
+            summary[f"{pin_name(load, pin)}_sta_{edge}_err_abs_pct"] = abs(top["sta_err_pct"])
+    summary["sta_last_cell_paths"] = sum(1 for row in rows if row["last_cell"])
+    return rows, summary, notes
 
 
 def pin_figures(results, pins, withdrawn, percent, picoseconds):
@@ -879,12 +1055,12 @@ def pin_figures(results, pins, withdrawn, percent, picoseconds):
 NOT_RUN = "not run"
 
 
-def printout(rows, dc_rows, summary, copies):
+def printout(rows, dc_rows, summary, copies, sta_rows=(), sta_notes=()):
     """The bench's text: a comment line per path and edge, then every figure as name = value.
 
     A copy that the bench left out is written as not run, never as a number.
     """
-    report = []
+    report = [f"# {note}" for note in sta_notes]
     if "lumped" not in copies or "nowire" not in copies:
         left = [copy for copy in ("lumped", "nowire") if copy not in copies]
         report.append(f"# copies {NOT_RUN}: {', '.join(left)} (this set runs {', '.join(copies)} only)")
@@ -905,6 +1081,13 @@ def printout(rows, dc_rows, summary, copies):
     for row in dc_rows:
         report.append(f"# {row['line']} DC: dense {row['dense_ohm']:.4g} ohm, model {row['resistance_err_pct']:+.2f}%; "
                       f"dense {row['dense_ff']:.4g} fF, model {row['capacitance_err_pct']:+.2f}%")
+    for row in sta_rows:
+        end = (f"the path ends at {row['pin']}" if row["ends_at_pin"] else
+               f"load arc at slew {row['l_slew_interval']}, load {row['l_load_interval']}")
+        report.append(f"# OpenSTA {pin_name(row['load'], row['pin'])} {row['line']} {row['edge']}: ngspice "
+                      f"{row['ngspice_dense_ps']:.2f} ps, OpenSTA on the model's SPEF {row['sta_ps']:.2f} ps "
+                      f"({row['sta_err_pct']:+.2f}%); driver arc at slew {row['d_slew_interval']}, load "
+                      f"{row['d_load_interval']}; {end}")
     for name, value in summary.items():
         if value is None:
             raise TimingError(f"figure {name} has no value")

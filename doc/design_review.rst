@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, and row 54 from the clean-clone CI runs of this release. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, and rows 62 to 64 from characterising and judging the pad's own Liberty. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,54 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - medium
      - tools/check runs the pad's whole-netlist tests, about half the suite's time, beside the rest on the second core, and half_series_resistance points at the long met4 DC row, whose bench signoff reruns for it in less time than the held-out buf_8 bench. No bench, line, corner or bound was taken out.
      - the CI run of the commit that made this change (closing note of this release)
+   * - 55
+     - A separate OpenSTA bench per corner has no ngspice arrivals to compare with: signoff runs each bench in its own emptied folder, in parallel, and a row's figure is what one bench prints, so such a bench could not run or would simulate every path again.
+     - medium
+     - Each bench times its own paths in OpenSTA after its ngspice session and prints each path's whole-path error, so both sides of a row come from one corner and run. The report's session per corner serves the report only, and fails unless each bench's arrival equals its own.
+     - the whole-path rows of signoff/ciwirefit.toml (``heldout_buf_8_mux2_1_A0_sta_rise`` and the like); tests/test_sta.py (the corner's session gives each bench's arrival back, and a bench arrival 0.01 ps off fails it)
+   * - 56
+     - dmp_ceff_two_pole gives no wire delay: OpenSTA 3.1.0 put the arrival at mux2_1 A0 equal to buf_8's output on met4 0.5 × 2400 µm, 21 ps (8%) short, on the dense and the two-Π SPEF alike.
+     - medium
+     - dmp_ceff_elmore is gated and arnoldi is reported beside it; ``ciwirefit.sta`` refuses any other calculator by name. The defect is known upstream and fixed after OpenSTA 3.1.0.
+     - tests/test_sta.py (dmp_ceff_two_pole is refused); the calculator columns of the report's section Whole paths in OpenSTA
+   * - 57
+     - No gated path read a delay table inside its last cell: the bench ramp of 60 ps is a point of every slew index, so the driver's arc was read on the grid in slew, and the load outputs are open, so the load's arc was read below the first load point. An error in the last interval of a table would not show.
+     - medium
+     - The long bench behind dlygate4sd3_1 ends a21oi_2's output on 0.45 pF, inside the last interval of its load index, in the deck and in the SDC alike, and the long CI sample gains met4 0.5 × 3200 µm, which gives a21oi_2 A1 a slew in the last interval of its slew index at tt. Each bench counts the paths that OpenSTA read in a last cell off the grid in both axes, on a cell whose four corners differ.
+     - the row ``long_sta_last_cell`` (at least one at each corner); tests/test_sta.py (buf_8 read at 2.9 ns and about 0.5 pF against a hand interpolation of its table; the last-cell test just inside and past each limit)
+   * - 58
+     - The report's session was to time every path with the path-cell Liberty and with the kit's in one OpenSTA session, one library to each of its corners: OpenSTA warned (Warning 1111) for every mux2_1 and a21oi_2 arc, because the two libraries hold different timing groups for them.
+     - low
+     - The report times each corner in one session per Liberty, each on both SPEF files with both calculators. A SPEF read again replaces the nets of the one before, which a trial showed to give the arrivals of a fresh session to the last digit.
+     - the report step of tools/check; tests/test_sta.py (the corner's session)
+   * - 59
+     - OpenSTA 3.1.0's JSON path report prints four significant digits, so an arrival of 3 ns came out to the nearest picosecond and a hand comparison could not be tight.
+     - low
+     - scripts/time_paths.tcl prints each point's arrival and slew from the path's own properties, to a millionth of a picosecond.
+     - tests/test_sta.py (the path parser on a good report and on garbled, missing and failing ones)
+   * - 60
+     - Paths into gpiov2 OUT have no load output: the pad's Liberty holds no OUT to PAD arc, and the OUT-side block of the benches has no PAD, so their whole-path rows would have no figure and fail as checks that cannot run.
+     - medium
+     - A path into OUT ends at the OUT pin, in OpenSTA (the path's end is that pin, with no output port) and in ngspice (the arrival at the pin), and the report and the rows' wording say so.
+     - the whole-path rows into OUT (``heldout_buf_8_gpiov2_OUT_sta_rise`` and the like); tests/test_sta.py (a path into OUT ends there, its wire adding the hand Elmore delay of one ohm into 50 fF and OUT's own capacitance)
+   * - 61
+     - The SPEF writer refused a net whose ends are joined by shorts ("the line has no resistance"), so the series_resistance_dropped fault made every long buf_8 bench stop before its figures, and a crash is no catch.
+     - high
+     - The writer carries such a net as it is: its capacitors on one node and a 0 ohm resistor to the load pin, which OpenSTA times as the lumped capacitance it is. The timing rows then judge the fault.
+     - tests/test_spef.py (a model with no series resistance is written as its capacitance); tests/test_sta.py (OpenSTA times it as a lumped net); the series_resistance_dropped fault
+   * - 62
+     - Judged on the whole pad, the pad's Liberty took signoff 178 s (logic) and 474 s (arcs) at tt alone, about half an hour for three corners, which CI on 2 cores cannot spare.
+     - medium
+     - signoff judges the pad as its two reduced blocks (build/gpiov2/gpiov2_cell.spice), which the gpiov2_blocks rows hold to the whole pad; its three corners took 99 s on 2 cores. PAD's capacitance, which needs the output stage, stays the whole pad's, and on the blocks signoff's charge holds the input path alone (233 to 256 fF against 604 to 620 fF), so capacitance is listed under ``differs`` with that reason and held by hand integrals in tests/test_padlib.py instead.
+     - signoff run signoff/gpiov2.toml in tools/check; tests/test_padlib.py (PAD and OUT against a hand integral of their runs)
+   * - 63
+     - A PAD slew of 10 ps stopped ngspice at ss and ff on the input block (timestep too small on VDDIO_Q at the ramp's start).
+     - low
+     - The pad's slew index starts at 30 ps, still below the bench's 60 ps.
+     - the padlib step of tools/check at three corners
+   * - 64
+     - report_dcalc prints the pad's PAD to IN arc twice, once more with no input slew, as PAD is bidirectional, and a reader that took every block found two brackets for one lookup.
+     - low
+     - The reader keeps only the lookups at the path's own slew at the arc's input pin.
+     - tests/test_sta.py (the pad drives a path to the load output, its IN arrival against a hand interpolation of its table)
+

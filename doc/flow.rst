@@ -71,9 +71,9 @@ A line longer than 800 µm is emitted as a chain of ``ceil(l / 800)`` equal piec
    * - Set
      - Lines
    * - long set
-     - 803, 1000, 1600, 2400 and 4000 µm, met4 0.5 and 3 µm, met5 3 and 10 µm (20 lines)
+     - 803, 1000, 1600, 2400, 3200 and 4000 µm, met4 0.5 and 3 µm, met5 3 and 10 µm (24 lines; 3200 µm joined with the OpenSTA rows, section Whole paths in OpenSTA)
    * - CI sample
-     - met4 0.5 × 1600, 2400 and 4000 µm, met5 10 × 2400 µm
+     - met4 0.5 × 1600, 2400, 3200 and 4000 µm, met5 10 × 2400 µm
 
 A long line is drawn alone, as the bare line of a held-out line is, and extracted whole by Magic at the corner's style. Densify cuts it into 64 kit-resistor sections for every 800 µm or part of it (128 up to 1600 µm, 192 at 2400 µm and 320 at 4000 µm), so each section is no longer than a training line's. It has no test or open structure and no AC run, and it never reaches measure, de-embed, fit or scale. That section count is enough: tests/test_timing.py doubles the sections of the four 4000 µm lines to 640 behind buf_8 into mux2_1 A0 at tt, on the kit's schematic cells, and holds every dense delay to 0.1 ps. In a run of that test's sessions on the tree of 525b73d, printing each move, the largest was 0.0001 ps on either layer, the last digit that ngspice prints, and the slews moved no more.
 
@@ -105,7 +105,7 @@ Each edge is a transient of its own that starts from its DC operating point, so 
      - 3.35
      - 1.65
 
-The whole long set was timed with ``signoff sim`` of the four long benches and ``-D heldout=all`` on the tree after 086bdea, four benches at once on four cores, with the CI sample's first windows (3.35 h wall, 659 ngspice core-minutes). Its dlygate4sd3_1 bench at ss ran past the 68 minutes it then had, and was run again alone with today's first windows (4065 s, no second run), which set the long limits below. Over the 20 lines, 7 load pins, 4 drivers, 3 corners and both edges (3360 paths), no model copy missed a crossing, and the worst model error was 0.0144 of the bound (met4 0.5 × 1600 µm, gpiov2 into mux2_1 A0, rise slew at ss). On the met5 lines it stayed at 0.0015 or less. The long DC rows read at most 0.48% in resistance (met4 0.5 × 2400 µm at ss) and 0.05% in capacitance.
+The whole long set was timed with ``signoff sim`` of the four long benches and ``-D heldout=all`` on the tree after 086bdea, four benches at once on four cores, with the CI sample's first windows (3.35 h wall, 659 ngspice core-minutes). Its dlygate4sd3_1 bench at ss ran past the 68 minutes it then had, and was run again alone with today's first windows (4065 s, no second run), which set the long limits below. Over the 20 lines that the set then held (3200 µm joined later), 7 load pins, 4 drivers, 3 corners and both edges (3360 paths), no model copy missed a crossing, and the worst model error was 0.0144 of the bound (met4 0.5 × 1600 µm, gpiov2 into mux2_1 A0, rise slew at ss). On the met5 lines it stayed at 0.0015 or less. The long DC rows read at most 0.48% in resistance (met4 0.5 × 2400 µm at ss) and 0.05% in capacitance.
 
 Only the narrow met4 lines need the two-Π. A lumped capacitance reached 2.97 times the bound there (met4 0.5 × 4000 µm, buf_8 into gpiov2 OUT, fall slew at ss), 0.99 behind clkbuf_4 and 0.41 behind dlygate4sd3_1, whose slower stages make the wire a smaller share, and at most 0.40 on any other line. Behind buf_8 into mux2_1 A0, from the same run:
 
@@ -179,6 +179,19 @@ Only the narrow met4 lines need the two-Π. A lumped capacitance reached 2.97 ti
 The wire share counts the wire's load on the driver as well as its own delay, so it is large even where the lumped capacitance passes. The rise edges of the 2400 µm line and the ff rise of the 4000 µm line pass with a lumped capacitance (at most 0.97).
 
 Two planted faults guard the chains, each caught on a long-line timing value, never on a simulator error. ``single_800_model`` emits a line of two pieces as its first piece alone, so met4 0.5 × 1600 µm gets one 800 µm model, and the rise delay row of buf_8 into mux2_1 A0 fails at 6.12 to 6.40 times the bound over the three corners. ``series_resistance_dropped`` writes every series resistance of the model, in each piece, as a short, so the model keeps its capacitance alone in two halves, and the fall delay row of buf_8 into mux2_1 A0, which holds met4 0.5 × 2400 and 4000 µm, fails at 1.41 to 2.32 times the bound. Both figures come from ``signoff run signoff/ciwirefit.toml`` on the working tree that became the commit of this section, on 4 cores (SIGNOFF PASS, spec 148 of 148 in 916 s, faults 6 of 6 in 517 s). The resistance at half its value stays a matter for the DC rows, which catch it at 50% (``half_series_resistance``). That fault points at the long met4 DC row, because signoff runs a fault's bench again at every corner and the long buf_8 bench is the cheaper of the two that print DC rows.
+
+Whole paths in OpenSTA
+----------------------
+
+Each bench ends by timing its own paths in OpenSTA, so that the ngspice and OpenSTA sides of a row are the same corner, run and lines (design review row 55). The ngspice session measures, beside the delay and slew at the load pin, the time at which the load's output crosses its output threshold (50%, from the corner's kit Liberty header) on the edge that the cell's function gives with the side inputs tied: mux2_1 passes the edge on, a21oi_2 inverts it. A line whose dense copy's load output has not crossed by the end of its window runs again with a longer one, as for the pin. ``ciwirefit.sta`` then writes one design of all the bench's paths, each with its own input port ``i<key>``, driver ``d<key>``, net ``w<key>``, load ``l<key>`` with its side inputs tied to the bench's constants, and output port ``o<key>``; one SPEF with a net for each path, written from the model that the bench simulated (``ciwirefit spef``'s writer); and one SDC with the input transition of the bench ramp in the library's slew terms (60 ps between 20 and 80%) and each output's load as the deck has it. ``scripts/time_paths.tcl`` reads them with our Liberty of the corner (``build/lib/<corner>/pathcells_<corner>.lib`` and the pad's ``gpiov2_<corner>.lib``), times every path and input edge with dmp_ceff_elmore, and prints each point's arrival and slew with full precision (OpenSTA 3.1.0's JSON path report gives four digits, 1 ps at 3 ns), and report_dcalc of the driver's and the load's arc. A warning or error, a driver pin that report_parasitic_annotation lists, a path that OpenSTA does not find with the expected output edge, or a missing library fails the bench.
+
+The row figure is the whole-path arrival, driver input to load output, of OpenSTA on the model's SPEF against ngspice on the bare line's dense net, as a share of the latter; each driver, load pin and input edge has a row (``heldout_buf_8_mux2_1_A0_sta_rise``) that holds its worst line within 10%. The pad's paths are timed with its own Liberty (doc/gpiov2.rst, section The pad's own Liberty): the pad-driver bench's paths start at the pad's PAD port with the bench's PAD ramp in the same slew terms, and a path into gpiov2 OUT ends at the OUT pin, in OpenSTA and in ngspice alike, because that Liberty has no arc from OUT (design review row 60). The ss and ff path-cell libraries time these paths though they stand on signoff/pending against the kit's tables, because the figure holds our library to our own ngspice runs, which signoff's arcs check passes at every corner.
+
+The bench's load outputs are open, and the bench ramp of 60 ps is a point of every slew index, so the driver's arc is read on the grid in slew and the load's arc below the first load point, and no lookup of the CI sample fell inside a table's last cell. The long bench behind dlygate4sd3_1 therefore ends a21oi_2's output on 0.45 pF (``timing.LONG_OUTPUT_LOADS``), inside the last interval of its load index (0.32 to 0.65 pF), in the deck and in the SDC alike (behind buf_8 and clkbuf_4 that load put the output's crossing past the first window on every line and ran each session twice, in a trial run), and the long CI sample gained met4 0.5 × 3200 µm, which gives a21oi_2 A1 a slew in the last interval of its slew index (2.5 to 3 ns) behind dlygate4sd3_1 at tt (design review row 57). Each bench prints how many of its paths OpenSTA read in a table's last cell, off the grid in both axes, inside the last interval of each, on a cell whose four corners differ in every timing group of the arc, and the row ``long_sta_last_cell`` asks for at least one from long_dlygate4sd3_1 at each corner.
+
+In ``signoff run signoff/ciwirefit.toml`` on the working tree that became this release (6 cores, SIGNOFF PASS on its spec, 217 of 217 rows), 508 paths and edges were timed at each corner, 160 of them the pad's (the pad driving every sc_hd load pin, and every driver into OUT). The worst whole-path error was −4.17% at tt (dlygate4sd3_1, met4 0.5 × 1600 µm into a21oi_2 A1 with its 0.45 pF, rise), −5.78% at ss (buf_8, met4 0.5 × 4000 µm into mux2_1 A0, fall) and −3.45% at ff (as at tt); OpenSTA is early on the long narrow lines, and not at the load pin: on the ss path above it reaches mux2_1 A0 7.5 ps early with a slew 20 ps larger than ngspice's, but gives the load cell 539 ps against ngspice's 592 ps, because the cell's table was made with straight ramps and the line's edge at the pin has a long rounded tail. The pad's paths stayed within 1.64%. The last-cell row counted one path at tt (met4 0.5 × 3200 µm, rise), one at ss (met5 10 × 2400 µm, fall) and two at ff, all into a21oi_2 A1 behind dlygate4sd3_1.
+
+The report (section Whole paths in OpenSTA of build/report.md) times every path of every bench of a corner again in one OpenSTA session per Liberty: on the model's SPEF and the dense net's, each with dmp_ceff_elmore and arnoldi, once with our libraries and once with the kit's sky130_fd_sc_hd and gpiov2 Liberty of the corner, read from the kit. OpenSTA warns once on the kit's gpiov2 file (default_fanout_load is 0.0), and that session lets that one warning pass, matched in full. The two libraries cannot share one session: their mux2_1 and a21oi_2 hold different timing groups, and OpenSTA warns when a session's corners link cells whose arcs differ (design review row 58). The report's step fails unless each bench's own arrival equals the session's and the first path timed alone equals it too. dmp_ceff_two_pole is refused, because OpenSTA 3.1.0 gives these nets no wire delay with it (design review row 56). For each arc it counts the lookups by the interval of the slew and load index that they fell in.
 
 Cell netlists
 -------------

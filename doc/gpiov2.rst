@@ -232,6 +232,65 @@ whole-pad session spends about 35 s expanding the model subcircuits of its 1258 
 before it simulates anything, and about 25 ms per time point after that, so a block is
 about twenty times cheaper.
 
+The table above was made at a 2 ps maximum step. Since the pad's own Liberty and the OpenSTA
+runs joined CI, the comparison (``compare`` and the sign-off bench alike) reads both sides at
+5 ps steps, which halves the whole pad's sessions. At ss in driver mode, on the working tree
+of that change, the whole pad's IN delay read 1098.409 and 1271.160 ps at 5 ps against
+1098.355 and 1271.101 ps at 2 ps, and the block stayed within 0.001 ps of the pad at either
+step; the pad's session took 70 s against 136 s, both beside a signoff run on six other cores.
+
+The pad's own Liberty
+---------------------
+
+OpenSTA times the pad's paths with a small Liberty of our own, one per corner, written by
+``python3 -m ciwirefit.padlib build`` into ``build/lib/<corner>/gpiov2_<corner>.lib`` (the tt one is
+committed as ``models/gpiov2_tt.lib``, which signoff holds to the build). It names only the
+pins that the paths use, PAD, IN and OUT, with the supplies as pg_pins at the corner's levels
+(the voltage_map of the kit's gpiov2 Liberty); every mode pin stays at its level of the driver
+column above and is signoff's bias.
+
+* PAD to IN, positive unate, on the input block: one ngspice session per corner steps PAD's
+  slew (30, 60, 250 and 1000 ps between 20 and 80% of VDDIO; the bench's PAD ramp is 60 ps in
+  those terms) and IN's load (1, 10, 40, 160 and 650 fF) with ``alter``, with the thresholds and
+  units of the path cells' library. A PAD slew of 10 ps stopped ngspice at ss and ff (timestep
+  too small on VDDIO_Q at the ramp's start), so the index starts at 30 ps.
+* OUT's capacitance is the charge into the OUT block over a 100 ps swing to VCCD, divided by
+  the swing, per edge.
+* PAD's capacitance is the charge into the whole pad over a 100 ps swing to VDDIO in driver
+  mode, with the output driver off (OE_N high), divided by the swing, per edge, as a
+  bidirectional pin's capacitance is given; PAD is an inout pin. The same run checks that IN
+  follows PAD low, high and low, so a mode that leaves IN undriven fails the build by name.
+
+In the build of the working tree that became this release (one job per corner on three
+cores), the three libraries took 1.65, 1.64 and 1.73 ngspice core-minutes at tt, ss and ff:
+
+====== ================= ================= ================== ==================
+Corner PAD (fF, rise)    OUT (fF, rise)    PAD to IN, rise    PAD to IN, fall
+====== ================= ================= ================== ==================
+tt     615.2             11.23             813.4 ps           935.6 ps
+ss     610.5             10.92             1120.5 ps          1301.7 ps
+ff     623.4             11.49             500.7 ps           610.6 ps
+====== ================= ================= ================== ==================
+
+The delays are read at 60 ps on PAD and 40 fF on IN. The kit's gpiov2 Liberty gives PAD
+1117 fF at tt; it was made by another flow from the pad's layout, whose wiring our netlist
+does not hold.
+
+``signoff/gpiov2.toml`` judges the libraries as signoff/pathcells.toml judges the path cells,
+with the same corner table, on the pad as its two reduced blocks
+(``build/gpiov2/gpiov2_cell.spice``: a subcircuit with the pad's name and every port of the pad,
+which holds the input block on PAD and IN and the OUT block on OUT). The whole pad costs too
+much there: a trial of signoff's logic and arcs checks on the whole pad at tt alone took 178 s
+and 474 s, on the tt library of a first, denser grid (five slews from 10 ps and seven loads):
+all ten items passed, PAD at 610.9 fF against 606.1 to 615.5 fF in signoff's own runs. On the blocks, PAD's charge holds only the input
+path (233 to 256 fF), so the configuration lists capacitance under ``differs`` with that
+reason: signoff prints it as not compared. PAD and OUT are held instead by
+``tests/test_padlib.py``, each against a hand integral of its source's current from the same
+run, and OUT by the gpiov2_blocks rows below. In the run of this release's working tree on
+2 cores, signoff gave SIGNOFF PASS in 99 s: liberty 24 of 24, logic 3 of 3, arcs 36 of 36
+(delays and slews at a grid point and between points at every corner); the kit ships no
+gpiov2 Liberty that signoff's reference check knows, so that check is not applicable.
+
 Sign-off
 --------
 
@@ -255,3 +314,12 @@ the unchanged kit netlist stops ngspice           1.5 s
 both modes hold the pad                           97 s
 OE_N reversed and INP_DIS high fail check_mode    86 s
 ================================================= ==========
+
+``tests/test_padlib.py`` holds the pad's Liberty: the sign-off bias against the driver column
+of the operating point, the cell netlist's ports and blocks, the library text on made-up
+tables (a missing point fails, and a planted bug that writes cell_fall from the rise runs is
+caught), one point of the arc against the comparison bench's run of the same block, a mode
+with the input buffer disabled that fails the characterisation by name ("IN never crosses"),
+and OUT's and PAD's capacitance against a hand trapezoid integral of the source's current
+written by the same deck (PAD on the whole pad, about a minute). tools/check runs it beside
+tests/test_gpiov2.py.

@@ -177,8 +177,9 @@ above met5 10 × 4000 µm with its load.
 
 The long lines give more. In the whole long-set run of doc/flow.rst (section Long lines) the
 slowest edge at a path-cell load pin was 9.78 ns (dlygate4sd3_1 through met5 10 × 4000 µm into
-a21oi_2 A2 at ss), and in the CI sample 10 of the 1296 slews at mux2_1 and a21oi_2 pins lie
-past 3 ns, up to 5.91 ns. We carried the index of those two cells to 10 ns with points at 4,
+a21oi_2 A2 at ss), and in the CI sample 12 of the 1332 slews at mux2_1 and a21oi_2 pins lie
+past 3 ns, up to 5.90 ns (the covers step on the signoff run of the working tree that added
+met4 0.5 × 3200 µm to the sample; before it, 10 of 1296, up to 5.91 ns). We carried the index of those two cells to 10 ns with points at 4,
 5.5, 7.5 and 10 ns, and the grid command found midpoints there that missed by up to 3.93
 (mux2_1) and 5.30 (a21oi_2) times the bound at ff, all of them rise delays under slow inputs, so
 the index needs more points than the characterisation budget holds today. It stays at 3 ns and

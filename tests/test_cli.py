@@ -115,7 +115,7 @@ def test_inputs_one_short(tmp_path, monkeypatch):
 def test_every_stage_names_its_inputs(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     (corner, layer, training, held, long), = pipeline.selection(["met4"], ["ss"], "ci")
-    assert len(long) == 3
+    assert len(long) == 4
     for stage in pipeline.STAGES[1:]:
         paths = pipeline.stage_inputs(stage, corner, layer, training, held, long)
         assert paths and all(str(path).startswith(str(runs.build_root())) for path in paths)

@@ -64,11 +64,11 @@ def test_long_set():
     for layer, widths in (("met4", (0.5, 3.0)), ("met5", (3.0, 10.0))):
         lines = geometry.long_set(layer, "all")
         assert {(line.length, line.width) for line in lines} == {
-            (length, width) for length in (803.0, 1000.0, 1600.0, 2400.0, 4000.0) for width in widths}
+            (length, width) for length in (803.0, 1000.0, 1600.0, 2400.0, 3200.0, 4000.0) for width in widths}
         assert all(line.length > geometry.MAX_SECTION_UM for line in lines)
         assert set(geometry.long_set(layer, "ci")) <= set(lines)
     assert [(line.length, line.width) for line in geometry.long_set("met4", "ci")] == [
-        (1600.0, 0.5), (2400.0, 0.5), (4000.0, 0.5)]
+        (1600.0, 0.5), (2400.0, 0.5), (3200.0, 0.5), (4000.0, 0.5)]
     assert [(line.length, line.width) for line in geometry.long_set("met5", "ci")] == [(2400.0, 10.0)]
     with pytest.raises(ValueError, match="nope"):
         geometry.long_set("met5", "nope")

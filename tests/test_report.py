@@ -314,6 +314,8 @@ def write_with_timing(build, monkeypatch, rows, long=None):
     monkeypatch.setattr(report, "timing_rows", lambda corner: rows.get(corner, []))
     long = rows if long is None else long
     monkeypatch.setattr(report, "long_rows", lambda corner: [long_row(row) for row in long.get(corner, [])])
+    # the OpenSTA section reads benches that these rows never ran; tests/test_sta.py holds its session
+    monkeypatch.setattr(report, "sta_section", lambda corners: [])
     runs.begin_run("tools/main", 1)
     text = report.write(["met5"], list(rows)).read_text()
     return text.split("## Misses\n\n")[1].split("\n## Path-cell library")[0].strip()
@@ -567,3 +569,23 @@ def test_mapping_section_reads_the_summary(tmp_path, monkeypatch):
     (tmp_path / "mapping" / "summary.json").write_text('{"tt": {"cells": {}}}')
     with pytest.raises(report.ReportError, match="cannot read the mapping summary"):
         report.mapping_section(["tt"])
+
+
+def test_the_pad_library_section_reads_the_built_library(tmp_path, monkeypatch):
+    from ciwirefit import padlib
+
+    sample = kit.ROOT / "models" / "gpiov2_tt.lib"
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    monkeypatch.setattr(padlib, "library_path", lambda out, corner: sample if corner == "tt" else tmp_path / "none.lib")
+    text = "\n".join(report.padlib_section(["tt", "ss"]))
+    assert "gave the verdict not run on this build" in text
+    # 60 ps and 40 fF are points of the tt library's index, so its rows give the table's own values
+    block = sample.read_text().split("cell_rise (delay_gpiov2) {")[1].split("}")[0]
+    rows = [row.split(",") for row in block.split('"')[1::2]]
+    assert f"| {float(rows[1][2]) * 1e3:.1f} |" in text.split("| tt |")[1].split("\n")[0]
+    assert "| ss | not built |" in text
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(sample.read_text().replace("pin (OUT)", "pin (OUTPUT)"))
+    monkeypatch.setattr(padlib, "library_path", lambda out, corner: garbled)
+    with pytest.raises(report.ReportError, match="cannot read the pad's library"):
+        report.padlib_section(["tt"])

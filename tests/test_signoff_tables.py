@@ -76,17 +76,17 @@ def set_file(which):
 
 
 def test_long_bench_limits_follow_the_size_of_the_long_set():
-    assert tables.long_size("ci") == 4 and tables.long_size("all") == 20
+    assert tables.long_size("ci") == 5 and tables.long_size("all") == 24
     for driver in timing.DRIVERS:
         for which in tables.SETS:
             runs = tables.long_size(which) * len(timing.pins_for("long", which)) * len(timing.copies_for(which, "long"))
             estimate = runs * tables.LONG_RUN_MINUTES.get(driver, tables.LONG_RUN_MINUTES_CELL)
             assert tables.minutes(driver, which, "long") == max(tables.LEAST_MINUTES,
                                                                 math.ceil(tables.LIMIT_FACTOR * estimate))
-    # the whole set runs 17.5 times the work of the CI sample: 20 lines and 7 load pins against 4 and 2, both
+    # the whole set runs 16.8 times the work of the CI sample: 24 lines and 7 load pins against 5 and 2, both
     # with all four copies
     cell = "sky130_fd_sc_hd__buf_8"
-    assert tables.minutes(cell, "all", "long") >= 17.5 * tables.minutes(cell, "ci", "long") - 17.5
+    assert tables.minutes(cell, "all", "long") >= 16.8 * tables.minutes(cell, "ci", "long") - 16.8
     assert tables.minutes(timing.PAD, "all", "long") > tables.minutes(cell, "all", "long")
 
 
@@ -99,7 +99,10 @@ def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
         assert ("--dc" in bench["command"]) == (name == "long_buf_8")
         assert bench["cell"][1:] == ["sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]
     rows = {row["name"]: row for row in data["spec"]}
-    assert len(rows) == 3 * 2 * 4 + 4
+    # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
+    assert len(rows) == 3 * 2 * (4 + 2) + 4 + 1
+    assert rows["long_sta_last_cell"]["figure"] == "long_dlygate4sd3_1.sta_last_cell_paths"
+    assert rows["long_sta_last_cell"]["min"] == 1
     for driver in timing.drivers_for("long", "ci"):
         for load, pin in timing.LONG_CI_PINS:
             for what in ("delay", "slew"):
@@ -108,6 +111,10 @@ def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
                     assert row["figure"] == (f"long_{timing.short_name(driver)}.{timing.pin_name(load, pin)}_"
                                              f"{what}_{edge}_of_bound")
                     assert row["max"] == 1.0
+            for edge in timing.EDGES:
+                row = rows[f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_sta_{edge}"]
+                assert row["figure"] == f"long_{timing.short_name(driver)}.{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct"
+                assert row["max"] == 10 and row["unit"] == "%"
     for layer in tables.LAYERS:
         for what in ("resistance", "capacitance"):
             assert rows[f"long_dc_{layer}_{what}"]["figure"] == f"long_buf_8.{layer}_dc_{what}_err_abs_pct"
@@ -120,7 +127,9 @@ def test_the_whole_long_set_times_every_driver_and_load_pin():
     assert [bench["name"] for bench in long] == [timing.bench_name(driver, "long") for driver in timing.DRIVERS]
     assert long[-1]["cell"] == ["sky130_fd_io__top_gpiov2", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]
     names = {row["name"] for row in data["spec"]}
-    assert len(names) == len(timing.DRIVERS) * len(timing.LOADS) * 4 + 4
+    # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
+    assert len(names) == len(timing.DRIVERS) * len(timing.LOADS) * (4 + 2) + 4 + 1
+    assert f"long_gpiov2_gpiov2_OUT_sta_fall" in names and "long_buf_8_gpiov2_OUT_sta_rise" in names
     for driver, load, pin in tables.pairs():
         assert f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_slew_fall" in names
 

@@ -185,11 +185,21 @@ def test_zero_inductors_and_substrate_are_shorts():
     ("garbled.sp", r"cannot read the value: Rs1 p1 mid 5.0ohmx"),
     ("unended.sp", r"no complete subcircuit"),
     ("ports.sp", r"ports p1 p2 sub"),
-    ("shorted_ends.sp", r"p1 and p2 are shorted"),
 ])
 def test_model_text_that_spef_cannot_carry_fails(case, message):
     with pytest.raises(spef.SpefError, match=message):
         spef.from_model_text((CASES / case).read_text())
+
+
+def test_a_model_without_series_resistance_is_written_as_its_capacitance():
+    # a model that lost its series resistance must still reach OpenSTA, so the timing rows judge it
+    built = spef.from_model_text((CASES / "shorted_ends.sp").read_text())
+    assert built.capacitance == pytest.approx(4e-14, rel=1e-12, abs=0)
+    assert [value for _, _, _, value in built.resistors] == [0.0]
+    assert {built.resistors[0][1], built.resistors[0][2]} == {"p1", "p2"}
+    assert any("no resistance" in note for note in built.notes)
+    text = spef.net_text(built, DRIVER, LOAD)
+    assert "1 d:X l:A0 0" in text.splitlines() or "1 l:A0 d:X 0" in text.splitlines()
 
 
 @pytest.mark.parametrize("text", ["", "* nothing but a comment\n"])
@@ -211,8 +221,9 @@ def test_capacitance_just_past_zero(value, fails):
 def test_resistance_just_past_zero():
     tiny = spef.network([("r", "r1", "p1", "p2", 1e-9), ("c", "c1", "p2", "sub", 1e-15)], "case")
     assert tiny.resistors == [("r1", "p1", "p2", 1e-9)]
-    with pytest.raises(spef.SpefError, match="p1 and p2 are shorted"):
-        spef.network([("r", "r1", "p1", "p2", 0.0), ("c", "c1", "p2", "sub", 1e-15)], "case")
+    # zero is a short: the capacitor joins the one node, and a 0 ohm resistor joins the load pin to it
+    shorted = spef.network([("r", "r1", "p1", "p2", 0.0), ("c", "c1", "p2", "sub", 1e-15)], "case")
+    assert [value for _, _, _, value in shorted.resistors] == [0.0] and shorted.capacitance == 1e-15
     with pytest.raises(spef.SpefError, match="resistor r1 = -1e-09 ohm is negative"):
         spef.network([("r", "r1", "p1", "p2", -1e-9), ("c", "c1", "p2", "sub", 1e-15)], "case")
 

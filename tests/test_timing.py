@@ -121,9 +121,9 @@ def test_a_copy_that_never_crosses_is_a_miss_of_at_least_stop_less_dense():
     assert summary["met5_delay_rise_of_bound"] > 1.0
 
 
-def measured_set(arrive=200e-12, first=180e-12, last=240e-12):
+def measured_set(arrive=200e-12, first=180e-12, last=240e-12, out=300e-12):
     """Every copy of line 0 and load pin 0 crossing the input level at arrive and its slew thresholds at first and
-    last, in the order of each edge."""
+    last, in the order of each edge, and the gated copies' load output crossing at out."""
     measured = {}
     for edge in timing.EDGES:
         for copy in timing.COPIES:
@@ -131,6 +131,8 @@ def measured_set(arrive=200e-12, first=180e-12, last=240e-12):
             measured[timing.tag(0, edge, 0, copy, "arrive")] = arrive
             measured[timing.tag(0, edge, 0, copy, earlier)] = first
             measured[timing.tag(0, edge, 0, copy, later)] = last
+            if copy in timing.OUTPUT_COPIES:
+                measured[timing.tag(0, edge, 0, copy, "out")] = out
     return measured
 
 
@@ -555,6 +557,8 @@ def test_the_bench_runs_one_session_per_layer_and_load_pin(setup, tmp_path, monk
         return results, dc_rows
 
     monkeypatch.setattr(timing, "run", fake_run)
+    # the OpenSTA part has tests of its own in tests/test_sta.py
+    monkeypatch.setattr(timing, "sta_figures", lambda *arguments: ([], {}, []))
     session = timing.Setup(setup.corner, setup.header, setup.netlist, tmp_path, setup.thresholds, setup.vdd)
     rows, summary, text = timing.bench(DRIVER, ["met4", "met5"], "ci", session, dc=True)
     # the DC copies run once per layer, in the first load pin's session
@@ -658,6 +662,8 @@ def test_the_long_bench_times_its_pins_and_compares_its_own_lines_at_dc(setup, t
 
     monkeypatch.setattr(timing, "line_inputs", inputs)
     monkeypatch.setattr(timing, "run", fake_run)
+    # the OpenSTA part has tests of its own in tests/test_sta.py
+    monkeypatch.setattr(timing, "sta_figures", lambda *arguments: ([], {}, []))
     rows, summary, text = timing.bench(DRIVER, ["met5"], "ci", replace(setup, workdir=tmp_path), dc=True, kind="long")
     # no minimum-width training line joins the long DC rows
     assert chosen == [("ci", "long")]
@@ -739,3 +745,21 @@ def test_a_long_line_whose_first_window_is_too_short_grows(setup, longest, tmp_p
         for copy in timing.GATED_COPIES:
             assert first.copies[copy].delay == pytest.approx(second.copies[copy].delay, abs=0.2e-12)
             assert first.copies[copy].slew == pytest.approx(second.copies[copy].slew, abs=0.2e-12)
+
+
+def test_only_the_long_dlygate_bench_ends_a21oi_2_on_a_load(setup, monkeypatch):
+    aoi = ("sky130_fd_sc_hd__a21oi_2", "A1")
+    assert timing.Bench("sky130_fd_sc_hd__dlygate4sd3_1", (aoi,), kind="long").output_load(aoi) == 0.45e-12
+    assert timing.Bench("sky130_fd_sc_hd__dlygate4sd3_1", (aoi,), kind="heldout").output_load(aoi) == 0.0
+    assert timing.Bench(DRIVER, (aoi,), kind="long").output_load(aoi) == 0.0
+    assert timing.Bench("sky130_fd_sc_hd__dlygate4sd3_1", ((LOAD, PIN),), kind="long").output_load((LOAD, PIN)) == 0.0
+    deck = timing.build_deck(timing.Bench(DRIVER, (aoi,), kind="long"), setup, bench_lines(), [4e-9])
+    assert "Cout_" not in deck
+    monkeypatch.setitem(timing.LONG_OUTPUT_LOADS, (DRIVER, aoi), 0.45e-12)
+    deck = timing.build_deck(timing.Bench(DRIVER, (aoi,), kind="long"), setup, bench_lines(), [4e-9])
+    for copy in timing.COPIES:
+        assert f"Cout_p0_{copy} nc_p0_{copy} 0 4.5e-13" in deck.splitlines()
+    # a21oi_2 inverts, so its output is read falling on the rising input edge, at the output threshold
+    assert "meas tran m0r_p0_dense_out when v(nc_p0_dense)=0.9 fall=1" in deck.splitlines()
+    assert "meas tran m0f_p0_model_out when v(nc_p0_model)=0.9 rise=1" in deck.splitlines()
+    assert "_p0_lumped_out" not in deck

@@ -23,6 +23,10 @@ LAYERS = ("met4", "met5")
 SETS = ("ci", "all")
 DC_DRIVER = "sky130_fd_sc_hd__buf_8"
 DC_PIN = ("sky130_fd_sc_hd__mux2_1", "A0")
+# the whole-path bound of the specification, OpenSTA against ngspice
+STA_BOUND_PCT = 10
+# the driver whose long paths give a21oi_2 A1 slews in the last interval of its slew index at every corner
+LAST_CELL_DRIVER = "sky130_fd_sc_hd__dlygate4sd3_1"
 BEGIN = "# BEGIN held-out {what}, written by tools/signoff_tables.py from the tables in ciwirefit/timing.py"
 END = "# END held-out {what}"
 
@@ -120,6 +124,23 @@ def timing_rows(driver, load, pin, kind, model):
     return out
 
 
+def sta_rows(driver, load, pin, kind):
+    """The whole-path rows: OpenSTA on the model's SPEF against ngspice on the dense net, per input edge. A path
+    into the pad's OUT ends at that pin, because the pad's Liberty has no arc from OUT."""
+    out = []
+    end = "the OUT pin" if not timing.LOADS[(load, pin)].liberty else "the load output"
+    for edge in timing.EDGES:
+        out += ["[[spec]]",
+                f'name = "{row_name(driver, load, pin, kind)}_sta_{edge}"',
+                f'figure = "{timing.bench_name(driver, kind)}.{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct"',
+                f"max = {STA_BOUND_PCT}",
+                'unit = "%"',
+                f'about = "worst whole-path arrival error, driver input {edge} to {end}, of OpenSTA '
+                f'(dmp_ceff_elmore, our Liberty) on the model\'s SPEF against ngspice on the bare line\'s dense net"',
+                ""]
+    return out
+
+
 def dc_rows(kind, prefix, model, lines):
     out = []
     for layer in LAYERS:
@@ -139,6 +160,8 @@ def rows():
     out = []
     for driver, load, pin in pairs():
         out += timing_rows(driver, load, pin, "heldout", "two-Pi")
+    for driver, load, pin in pairs():
+        out += sta_rows(driver, load, pin, "heldout")
     return out + dc_rows("heldout", "", ("two-Pi (2 Rs)", "two-Pi (4 Cox and two Cend)"),
                          "CI-sample and minimum-width {layer} lines")
 
@@ -148,6 +171,16 @@ def long_rows(which):
     for driver in timing.drivers_for("long", which):
         for load, pin in timing.pins_for("long", which):
             out += timing_rows(driver, load, pin, "long", "chained two-Pi")
+    for driver in timing.drivers_for("long", which):
+        for load, pin in timing.pins_for("long", which):
+            out += sta_rows(driver, load, pin, "long")
+    out += ["[[spec]]",
+            'name = "long_sta_last_cell"',
+            f'figure = "{timing.bench_name(LAST_CELL_DRIVER, "long")}.sta_last_cell_paths"',
+            "min = 1",
+            'about = "gated paths that OpenSTA looks up in a delay table\'s last cell, off the grid in both axes, '
+            'inside the last interval of each, on a cell whose four corners differ"',
+            ""]
     return out + dc_rows("long", "long_", ("chain (2 Rs a piece)", "chain (4 Cox a piece, Cend and Cjoint)"),
                          f"long {{layer}} lines of the {which} set")
 
