@@ -195,6 +195,9 @@ def capacitances(corner, paths, workdir):
     """OUT's capacitance on the OUT block and PAD's on the whole pad in driver mode, per edge, in F: the charge
     that the 100 ps stimulus puts into the pin over its swing, divided by the swing."""
     workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    # the start-up lines of the arc's session and of signoff's runs, which ngspice reads from the run's folder
+    (workdir / ".spiceinit").write_text("\n".join(pathcells.INIT) + "\n")
     block = gpiov2.BLOCKS["gpiov2_out_block"]
     try:
         out_values, out_seconds = gpiov2.run_block(block, corner, workdir, paths)
@@ -305,17 +308,25 @@ def built_paths(folder=None):
     return paths
 
 
-def characterise(corner_name, out, paths):
+PARTS = ("arc", "capacitances")
+
+
+def characterise(corner_name, out, paths, part):
+    """One part of a corner's library: the PAD to IN arc, or the capacitances; each with its sessions' seconds."""
     corner = kit.corner(corner_name)
     gpiov2.check_supplies(corner)
-    workdir = Path(out) / corner_name / "gpiov2"
-    arcs, arc_seconds = characterise_arc(corner, paths, workdir)
-    caps, cap_seconds = capacitances(corner, paths, workdir)
-    return arcs, caps, arc_seconds + cap_seconds
+    # a folder of its own per part, since each session writes its start-up lines (.spiceinit) into its folder
+    workdir = Path(out) / corner_name / "gpiov2" / part
+    if part == "arc":
+        return characterise_arc(corner, paths, workdir)
+    if part == "capacitances":
+        return capacitances(corner, paths, workdir)
+    raise PadlibError(f"no part {part!r} of the pad's library; the parts are {', '.join(PARTS)}")
 
 
 def build(corners, out=None, count=None, command="python3 -m ciwirefit.padlib build"):
-    """One job per corner: the arc on the input block, then the capacitances; one Liberty per corner."""
+    """Two jobs per corner, the arc on the input block and the capacitances, which take about as long as each
+    other; one Liberty per corner."""
     out = Path(out) if out else kit.ROOT / OUT
     for corner in corners:
         kit.corner(corner)
@@ -325,12 +336,14 @@ def build(corners, out=None, count=None, command="python3 -m ciwirefit.padlib bu
     work = []
     for corner in corners:
         paths = dict(built, header=pathcells.header_file(kit.corner(corner), header_folder))
-        work.append(jobs.Job(f"gpiov2 at {corner}", characterise, (corner, out, paths)))
+        work += [jobs.Job(f"gpiov2 {part} at {corner}", characterise, (corner, out, paths, part)) for part in PARTS]
     started = time.monotonic()
     done = jobs.run(work, "pad sessions", count)
     written = []
     for corner in corners:
-        arcs, caps, seconds = done[f"gpiov2 at {corner}"]
+        arcs, arc_seconds = done[f"gpiov2 arc at {corner}"]
+        caps, cap_seconds = done[f"gpiov2 capacitances at {corner}"]
+        seconds = list(arc_seconds) + list(cap_seconds)
         path = library_path(out, corner)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(library_text(kit.corner(corner), arcs, caps, command))

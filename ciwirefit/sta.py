@@ -1,7 +1,8 @@
 """Whole paths timed by OpenSTA on the SPEF of each line's model or dense net, against ngspice's arrivals.
 
 A path runs from a driver cell's input port through the driver, the line and the load cell to the load's
-output port, with the load's side inputs tied to the bench's constants. One design holds many paths, each
+output port, with the load's side inputs tied to the bench's constants; a path into the pad's OUT ends at that
+pin, because the pad's Liberty has no arc from OUT. One design holds many paths, each
 with its own ports (i<key>, o<key>), instances (d<key>, l<key>) and net (w<key>), so one OpenSTA session
 times them all (scripts/time_paths.tcl). The SDC gives every input the bench ramp in the library's slew
 terms. The gated figure is the arrival at the load output from dmp_ceff_elmore on the model's SPEF against

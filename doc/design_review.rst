@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, and rows 62 to 64 from characterising and judging the pad's own Liberty. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, and row 65 from the CI budget of this release. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
    * - 62
      - Judged on the whole pad, the pad's Liberty took signoff 178 s (logic) and 474 s (arcs) at tt alone, about half an hour for three corners, which CI on 2 cores cannot spare.
      - medium
-     - signoff judges the pad as its two reduced blocks (build/gpiov2/gpiov2_cell.spice), which the gpiov2_blocks rows hold to the whole pad; its three corners took 99 s on 2 cores. PAD's capacitance, which needs the output stage, stays the whole pad's, and on the blocks signoff's charge holds the input path alone (233 to 256 fF against 604 to 620 fF), so capacitance is listed under ``differs`` with that reason and held by hand integrals in tests/test_padlib.py instead.
+     - signoff judges the pad as its two reduced blocks (build/gpiov2/gpiov2_cell.spice), which the gpiov2_blocks rows hold to the whole pad; its three corners took 71 s on 2 cores in the CI run of 680d4a0. PAD's capacitance, which needs the output stage, stays the whole pad's, and on the blocks signoff's charge holds the input path alone (233 to 256 fF against 604 to 620 fF), so capacitance is listed under ``differs`` with that reason and held by hand integrals in tests/test_padlib.py instead.
      - signoff run signoff/gpiov2.toml in tools/check; tests/test_padlib.py (PAD and OUT against a hand integral of their runs)
    * - 63
      - A PAD slew of 10 ps stopped ngspice at ss and ff on the input block (timestep too small on VDDIO_Q at the ramp's start).
@@ -332,4 +332,9 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - low
      - The reader keeps only the lookups at the path's own slew at the arc's input pin.
      - tests/test_sta.py (the pad drives a path to the load output, its IN arrival against a hand interpolation of its table)
+   * - 65
+     - The whole-path rows, the 3200 µm line, the pad's Liberty and its sign-off were estimated, from the steps of the CI run of a0be00e (51.0 minutes) and the runs of this release's working tree, to bring CI on 2 cores to about 60 minutes.
+     - medium
+     - The comparison of the pad's blocks with the whole pad reads both at 5 ps steps, which halves its whole-pad sessions (doc/gpiov2.rst), and the pad's characterisation runs each corner's arc and capacitances as two jobs. No bench, line, row or bound was taken out.
+     - the CI run of 680d4a0 (49.2 minutes, the block comparison at 5 ps) and the final CI run of this release (closing note)
 

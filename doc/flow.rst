@@ -189,7 +189,7 @@ The row figure is the whole-path arrival, driver input to load output, of OpenST
 
 The bench's load outputs are open, and the bench ramp of 60 ps is a point of every slew index, so the driver's arc is read on the grid in slew and the load's arc below the first load point, and no lookup of the CI sample fell inside a table's last cell. The long bench behind dlygate4sd3_1 therefore ends a21oi_2's output on 0.45 pF (``timing.LONG_OUTPUT_LOADS``), inside the last interval of its load index (0.32 to 0.65 pF), in the deck and in the SDC alike (behind buf_8 and clkbuf_4 that load put the output's crossing past the first window on every line and ran each session twice, in a trial run), and the long CI sample gained met4 0.5 × 3200 µm, which gives a21oi_2 A1 a slew in the last interval of its slew index (2.5 to 3 ns) behind dlygate4sd3_1 at tt (design review row 57). Each bench prints how many of its paths OpenSTA read in a table's last cell, off the grid in both axes, inside the last interval of each, on a cell whose four corners differ in every timing group of the arc, and the row ``long_sta_last_cell`` asks for at least one from long_dlygate4sd3_1 at each corner.
 
-In ``signoff run signoff/ciwirefit.toml`` on the working tree that became this release (6 cores, SIGNOFF PASS on its spec, 217 of 217 rows), 508 paths and edges were timed at each corner, 160 of them the pad's (the pad driving every sc_hd load pin, and every driver into OUT). The worst whole-path error was −4.17% at tt (dlygate4sd3_1, met4 0.5 × 1600 µm into a21oi_2 A1 with its 0.45 pF, rise), −5.78% at ss (buf_8, met4 0.5 × 4000 µm into mux2_1 A0, fall) and −3.45% at ff (as at tt); OpenSTA is early on the long narrow lines, and not at the load pin: on the ss path above it reaches mux2_1 A0 7.5 ps early with a slew 20 ps larger than ngspice's, but gives the load cell 539 ps against ngspice's 592 ps, because the cell's table was made with straight ramps and the line's edge at the pin has a long rounded tail. The pad's paths stayed within 1.64%. The last-cell row counted one path at tt (met4 0.5 × 3200 µm, rise), one at ss (met5 10 × 2400 µm, fall) and two at ff, all into a21oi_2 A1 behind dlygate4sd3_1.
+In the CI run of 680d4a0 (2 cores, ``signoff run signoff/ciwirefit.toml`` SIGNOFF PASS, spec 217 of 217 in 1292 s, faults 6 of 6 in 611 s), 508 paths and edges were timed at each corner, 160 of them the pad's (the pad driving every sc_hd load pin, and every driver into OUT). The worst whole-path error was −4.17% at tt (dlygate4sd3_1, met4 0.5 × 1600 µm into a21oi_2 A1 with its 0.45 pF, rise), −5.78% at ss (buf_8, met4 0.5 × 4000 µm into mux2_1 A0, fall) and −3.45% at ff (as at tt); OpenSTA is early on the long narrow lines, and not at the load pin: on the ss path above it reaches mux2_1 A0 7.5 ps early with a slew 20 ps larger than ngspice's, but gives the load cell 539 ps against ngspice's 592 ps, because the cell's table was made with straight ramps and the line's edge at the pin has a long rounded tail. The pad's paths stayed within 1.64%. The last-cell row counted one path at tt (met4 0.5 × 3200 µm, rise), one at ss (met5 10 × 2400 µm, fall) and two at ff, all into a21oi_2 A1 behind dlygate4sd3_1.
 
 The report (section Whole paths in OpenSTA of build/report.md) times every path of every bench of a corner again in one OpenSTA session per Liberty: on the model's SPEF and the dense net's, each with dmp_ceff_elmore and arnoldi, once with our libraries and once with the kit's sky130_fd_sc_hd and gpiov2 Liberty of the corner, read from the kit. OpenSTA warns once on the kit's gpiov2 file (default_fanout_load is 0.0), and that session lets that one warning pass, matched in full. The two libraries cannot share one session: their mux2_1 and a21oi_2 hold different timing groups, and OpenSTA warns when a session's corners link cells whose arcs differ (design review row 58). The report's step fails unless each bench's own arrival equals the session's and the first path timed alone equals it too. dmp_ceff_two_pole is refused, because OpenSTA 3.1.0 gives these nets no wire delay with it (design review row 56). For each arc it counts the lookups by the interval of the slew and load index that they fell in.
 

@@ -261,8 +261,10 @@ column above and is signoff's bias.
   bidirectional pin's capacitance is given; PAD is an inout pin. The same run checks that IN
   follows PAD low, high and low, so a mode that leaves IN undriven fails the build by name.
 
-In the build of the working tree that became this release (one job per corner on three
-cores), the three libraries took 1.65, 1.64 and 1.73 ngspice core-minutes at tt, ss and ff:
+In the CI run of 680d4a0 on 2 cores the three libraries took 1.59, 1.65 and 1.90 ngspice
+core-minutes at tt, ss and ff, 214 s of wall time with one job per corner; each corner now
+runs its arc and its capacitances as two jobs, which took 133 s on the same two cores beside
+a test run. The figures, from that CI run:
 
 ====== ================= ================= ================== ==================
 Corner PAD (fF, rise)    OUT (fF, rise)    PAD to IN, rise    PAD to IN, fall
@@ -286,8 +288,8 @@ all ten items passed, PAD at 610.9 fF against 606.1 to 615.5 fF in signoff's own
 path (233 to 256 fF), so the configuration lists capacitance under ``differs`` with that
 reason: signoff prints it as not compared. PAD and OUT are held instead by
 ``tests/test_padlib.py``, each against a hand integral of its source's current from the same
-run, and OUT by the gpiov2_blocks rows below. In the run of this release's working tree on
-2 cores, signoff gave SIGNOFF PASS in 99 s: liberty 24 of 24, logic 3 of 3, arcs 36 of 36
+run, and OUT by the gpiov2_blocks rows below. In the CI run of 680d4a0 on 2 cores, signoff
+gave SIGNOFF PASS in 71 s: liberty 24 of 24, logic 3 of 3, arcs 36 of 36
 (delays and slews at a grid point and between points at every corner); the kit ships no
 gpiov2 Liberty that signoff's reference check knows, so that check is not applicable.
 

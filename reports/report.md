@@ -1,6 +1,6 @@
 # ciwirefit report
 
-Written by `ciwirefit report` on 2026-12-21 07:58 UTC from the build in build/ at commit 9a78e84 on vm (8 usable of 8 cores). Layers met4, met5, corners tt, ss, ff. The Y-fit histograms as pictures are reports/yfit_*.png, which are not committed.
+Written by `ciwirefit report` on 2026-12-21 11:38 UTC from the build in build/ at commit 680d4a0 on vm (2 usable of 8 cores). Layers met4, met5, corners tt, ss, ff. The Y-fit histograms as pictures are reports/yfit_*.png, which are not committed.
 
 reports/heldout_all.md is the report of a run over the whole held-out set (`signoff run signoff/ciwirefit.toml -D heldout=all`).
 
@@ -857,6 +857,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | tt | met4_l1600_w0p5 | buf_8 → mux2_1 A0 | fall | 0.008 | 0.008 | 0.514 | 0.661 | 40.7 |
 | tt | met4_l2400_w0p5 | buf_8 → mux2_1 A0 | rise | 0.005 | 0.006 | 0.780 | 0.706 | 71.3 |
 | tt | met4_l2400_w0p5 | buf_8 → mux2_1 A0 | fall | 0.007 | 0.005 | 0.939 | 1.171 | 49.5 |
+| tt | met4_l3200_w0p5 | buf_8 → mux2_1 A0 | rise | 0.004 | 0.005 | 1.111 | 0.965 | 77.0 |
+| tt | met4_l3200_w0p5 | buf_8 → mux2_1 A0 | fall | 0.006 | 0.004 | 1.410 | 1.732 | 56.2 |
 | tt | met4_l4000_w0p5 | buf_8 → mux2_1 A0 | rise | 0.003 | 0.004 | 1.444 | 1.225 | 81.0 |
 | tt | met4_l4000_w0p5 | buf_8 → mux2_1 A0 | fall | 0.005 | 0.003 | 1.906 | 2.332 | 61.5 |
 | tt | met5_l2400_w10 | buf_8 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.026 | 0.020 | 80.9 |
@@ -865,6 +867,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | tt | met4_l1600_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.007 | 0.007 | 0.530 | 0.693 | 39.7 |
 | tt | met4_l2400_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.005 | 0.006 | 0.797 | 0.711 | 70.4 |
 | tt | met4_l2400_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.006 | 0.005 | 0.957 | 1.212 | 48.5 |
+| tt | met4_l3200_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.004 | 0.005 | 1.130 | 0.966 | 76.3 |
+| tt | met4_l3200_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.006 | 0.004 | 1.430 | 1.790 | 55.3 |
 | tt | met4_l4000_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.003 | 0.004 | 1.463 | 1.226 | 80.3 |
 | tt | met4_l4000_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.005 | 0.003 | 1.927 | 2.404 | 60.8 |
 | tt | met5_l2400_w10 | buf_8 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.027 | 0.020 | 80.2 |
@@ -873,6 +877,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | tt | met4_l1600_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.004 | 0.005 | 0.267 | 0.230 | 58.0 |
 | tt | met4_l2400_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.002 | 0.004 | 0.438 | 0.359 | 77.0 |
 | tt | met4_l2400_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.003 | 0.004 | 0.462 | 0.365 | 66.7 |
+| tt | met4_l3200_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.001 | 0.004 | 0.615 | 0.482 | 81.7 |
+| tt | met4_l3200_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.002 | 0.003 | 0.667 | 0.505 | 72.6 |
 | tt | met4_l4000_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.001 | 0.003 | 0.794 | 0.607 | 84.9 |
 | tt | met4_l4000_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.002 | 0.003 | 0.877 | 0.652 | 76.7 |
 | tt | met5_l2400_w10 | clkbuf_4 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.014 | 0.010 | 85.4 |
@@ -881,6 +887,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | tt | met4_l1600_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.004 | 0.005 | 0.274 | 0.254 | 56.4 |
 | tt | met4_l2400_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.002 | 0.004 | 0.447 | 0.360 | 75.7 |
 | tt | met4_l2400_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.003 | 0.004 | 0.470 | 0.395 | 65.4 |
+| tt | met4_l3200_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.001 | 0.003 | 0.626 | 0.484 | 80.6 |
+| tt | met4_l3200_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.002 | 0.003 | 0.677 | 0.538 | 71.4 |
 | tt | met4_l4000_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.001 | 0.003 | 0.805 | 0.610 | 83.9 |
 | tt | met4_l4000_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.002 | 0.003 | 0.887 | 0.684 | 75.7 |
 | tt | met5_l2400_w10 | clkbuf_4 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.014 | 0.010 | 84.5 |
@@ -889,17 +897,21 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | tt | met4_l1600_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.001 | 0.003 | 0.079 | 0.089 | 44.3 |
 | tt | met4_l2400_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.001 | 0.002 | 0.103 | 0.090 | 70.5 |
 | tt | met4_l2400_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.000 | 0.003 | 0.146 | 0.139 | 53.3 |
+| tt | met4_l3200_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.001 | 0.002 | 0.149 | 0.120 | 76.1 |
+| tt | met4_l3200_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.000 | 0.003 | 0.221 | 0.189 | 59.8 |
 | tt | met4_l4000_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.001 | 0.002 | 0.195 | 0.151 | 80.0 |
 | tt | met4_l4000_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.000 | 0.002 | 0.300 | 0.239 | 64.7 |
 | tt | met5_l2400_w10 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.003 | 0.003 | 81.1 |
 | tt | met5_l2400_w10 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.000 | 0.000 | 0.005 | 0.004 | 66.1 |
-| tt | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.003 | 0.063 | 0.060 | 60.5 |
-| tt | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.003 | 0.082 | 0.101 | 42.9 |
-| tt | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.001 | 0.002 | 0.107 | 0.091 | 69.6 |
-| tt | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.003 | 0.149 | 0.145 | 52.0 |
-| tt | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.001 | 0.002 | 0.203 | 0.152 | 79.3 |
-| tt | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.002 | 0.304 | 0.243 | 63.7 |
-| tt | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.004 | 0.003 | 80.5 |
+| tt | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.003 | 0.062 | 0.060 | 60.4 |
+| tt | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.003 | 0.082 | 0.092 | 42.8 |
+| tt | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.001 | 0.002 | 0.105 | 0.091 | 69.5 |
+| tt | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.003 | 0.149 | 0.141 | 52.0 |
+| tt | met4_l3200_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.001 | 0.002 | 0.150 | 0.122 | 75.3 |
+| tt | met4_l3200_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.003 | 0.224 | 0.191 | 58.6 |
+| tt | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.001 | 0.002 | 0.196 | 0.152 | 79.2 |
+| tt | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.002 | 0.304 | 0.242 | 63.7 |
+| tt | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.003 | 0.003 | 80.4 |
 | tt | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.000 | 0.005 | 0.004 | 65.1 |
 
 | corner | line | path | edge | model delay | model slew | lumped C delay | lumped C slew | wire share (%) |
@@ -908,6 +920,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ss | met4_l1600_w0p5 | buf_8 → mux2_1 A0 | fall | 0.011 | 0.011 | 0.650 | 0.866 | 45.4 |
 | ss | met4_l2400_w0p5 | buf_8 → mux2_1 A0 | rise | 0.006 | 0.009 | 0.947 | 0.839 | 74.0 |
 | ss | met4_l2400_w0p5 | buf_8 → mux2_1 A0 | fall | 0.011 | 0.004 | 1.168 | 1.482 | 54.6 |
+| ss | met4_l3200_w0p5 | buf_8 → mux2_1 A0 | rise | 0.006 | 0.006 | 1.338 | 1.152 | 79.3 |
+| ss | met4_l3200_w0p5 | buf_8 → mux2_1 A0 | fall | 0.012 | 0.002 | 1.732 | 2.143 | 61.5 |
 | ss | met4_l4000_w0p5 | buf_8 → mux2_1 A0 | rise | 0.006 | 0.004 | 1.725 | 1.471 | 83.0 |
 | ss | met4_l4000_w0p5 | buf_8 → mux2_1 A0 | fall | 0.013 | 0.008 | 2.313 | 2.834 | 66.8 |
 | ss | met5_l2400_w10 | buf_8 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.028 | 0.021 | 83.0 |
@@ -916,6 +930,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ss | met4_l1600_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.011 | 0.010 | 0.665 | 0.898 | 44.4 |
 | ss | met4_l2400_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.006 | 0.009 | 0.962 | 0.851 | 73.1 |
 | ss | met4_l2400_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.011 | 0.004 | 1.186 | 1.525 | 53.8 |
+| ss | met4_l3200_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.006 | 0.006 | 1.354 | 1.158 | 78.6 |
+| ss | met4_l3200_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.012 | 0.002 | 1.751 | 2.202 | 60.7 |
 | ss | met4_l4000_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.006 | 0.004 | 1.742 | 1.474 | 82.4 |
 | ss | met4_l4000_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.013 | 0.008 | 2.333 | 2.908 | 66.2 |
 | ss | met5_l2400_w10 | buf_8 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.029 | 0.021 | 82.4 |
@@ -924,6 +940,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ss | met4_l1600_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.002 | 0.011 | 0.309 | 0.252 | 64.2 |
 | ss | met4_l2400_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.000 | 0.010 | 0.514 | 0.427 | 77.8 |
 | ss | met4_l2400_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.001 | 0.009 | 0.523 | 0.395 | 72.5 |
+| ss | met4_l3200_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.001 | 0.008 | 0.721 | 0.575 | 82.4 |
+| ss | met4_l3200_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.000 | 0.008 | 0.743 | 0.545 | 77.8 |
 | ss | met4_l4000_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.001 | 0.007 | 0.928 | 0.723 | 85.4 |
 | ss | met4_l4000_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.001 | 0.007 | 0.965 | 0.699 | 81.4 |
 | ss | met5_l2400_w10 | clkbuf_4 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.015 | 0.011 | 86.1 |
@@ -932,6 +950,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ss | met4_l1600_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.002 | 0.011 | 0.316 | 0.277 | 62.7 |
 | ss | met4_l2400_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.000 | 0.009 | 0.523 | 0.426 | 76.5 |
 | ss | met4_l2400_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.001 | 0.009 | 0.530 | 0.423 | 71.3 |
+| ss | met4_l3200_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.001 | 0.008 | 0.731 | 0.575 | 81.3 |
+| ss | met4_l3200_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.001 | 0.008 | 0.751 | 0.575 | 76.8 |
 | ss | met4_l4000_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.000 | 0.007 | 0.938 | 0.726 | 84.5 |
 | ss | met4_l4000_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.001 | 0.007 | 0.973 | 0.724 | 80.6 |
 | ss | met5_l2400_w10 | clkbuf_4 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.015 | 0.011 | 85.2 |
@@ -940,18 +960,22 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ss | met4_l1600_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.002 | 0.010 | 0.116 | 0.115 | 56.5 |
 | ss | met4_l2400_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.006 | 0.009 | 0.137 | 0.105 | 81.2 |
 | ss | met4_l2400_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.003 | 0.009 | 0.204 | 0.177 | 65.5 |
+| ss | met4_l3200_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.006 | 0.009 | 0.192 | 0.141 | 85.2 |
+| ss | met4_l3200_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.003 | 0.009 | 0.297 | 0.240 | 71.4 |
 | ss | met4_l4000_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.006 | 0.009 | 0.247 | 0.176 | 87.8 |
 | ss | met4_l4000_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.003 | 0.008 | 0.394 | 0.303 | 75.7 |
 | ss | met5_l2400_w10 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.004 | 0.003 | 88.8 |
 | ss | met5_l2400_w10 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.000 | 0.000 | 0.006 | 0.004 | 77.1 |
-| ss | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.005 | 0.010 | 0.086 | 0.070 | 72.9 |
-| ss | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.002 | 0.010 | 0.119 | 0.126 | 55.1 |
-| ss | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.006 | 0.009 | 0.140 | 0.106 | 80.1 |
-| ss | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.003 | 0.009 | 0.207 | 0.182 | 64.3 |
-| ss | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.006 | 0.009 | 0.251 | 0.177 | 87.0 |
-| ss | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.003 | 0.008 | 0.398 | 0.307 | 74.8 |
-| ss | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.004 | 0.003 | 88.1 |
-| ss | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.000 | 0.006 | 0.005 | 76.3 |
+| ss | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.005 | 0.010 | 0.085 | 0.070 | 72.8 |
+| ss | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.002 | 0.010 | 0.119 | 0.117 | 55.1 |
+| ss | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.006 | 0.009 | 0.139 | 0.106 | 80.0 |
+| ss | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.003 | 0.009 | 0.207 | 0.179 | 64.3 |
+| ss | met4_l3200_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.006 | 0.009 | 0.193 | 0.141 | 84.2 |
+| ss | met4_l3200_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.003 | 0.009 | 0.301 | 0.242 | 70.4 |
+| ss | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.006 | 0.009 | 0.248 | 0.177 | 87.0 |
+| ss | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.003 | 0.008 | 0.398 | 0.305 | 74.8 |
+| ss | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.004 | 0.003 | 88.0 |
+| ss | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.000 | 0.006 | 0.004 | 76.3 |
 
 | corner | line | path | edge | model delay | model slew | lumped C delay | lumped C slew | wire share (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -959,6 +983,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ff | met4_l1600_w0p5 | buf_8 → mux2_1 A0 | fall | 0.005 | 0.005 | 0.364 | 0.416 | 36.5 |
 | ff | met4_l2400_w0p5 | buf_8 → mux2_1 A0 | rise | 0.004 | 0.003 | 0.527 | 0.435 | 71.7 |
 | ff | met4_l2400_w0p5 | buf_8 → mux2_1 A0 | fall | 0.004 | 0.003 | 0.673 | 0.763 | 44.3 |
+| ff | met4_l3200_w0p5 | buf_8 → mux2_1 A0 | rise | 0.003 | 0.002 | 0.748 | 0.587 | 77.2 |
+| ff | met4_l3200_w0p5 | buf_8 → mux2_1 A0 | fall | 0.004 | 0.002 | 1.027 | 1.158 | 50.5 |
 | ff | met4_l4000_w0p5 | buf_8 → mux2_1 A0 | rise | 0.002 | 0.002 | 0.974 | 0.741 | 81.0 |
 | ff | met4_l4000_w0p5 | buf_8 → mux2_1 A0 | fall | 0.004 | 0.002 | 1.408 | 1.592 | 55.6 |
 | ff | met5_l2400_w10 | buf_8 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.018 | 0.013 | 81.5 |
@@ -967,6 +993,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ff | met4_l1600_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.005 | 0.005 | 0.377 | 0.441 | 35.3 |
 | ff | met4_l2400_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.004 | 0.003 | 0.541 | 0.434 | 70.7 |
 | ff | met4_l2400_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.004 | 0.003 | 0.690 | 0.796 | 43.3 |
+| ff | met4_l3200_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.003 | 0.002 | 0.763 | 0.588 | 76.4 |
+| ff | met4_l3200_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.004 | 0.002 | 1.045 | 1.201 | 49.6 |
 | ff | met4_l4000_w0p5 | buf_8 → a21oi_2 A1 | rise | 0.002 | 0.002 | 0.990 | 0.744 | 80.3 |
 | ff | met4_l4000_w0p5 | buf_8 → a21oi_2 A1 | fall | 0.004 | 0.002 | 1.427 | 1.648 | 54.8 |
 | ff | met5_l2400_w10 | buf_8 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.019 | 0.013 | 80.8 |
@@ -975,6 +1003,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ff | met4_l1600_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.003 | 0.003 | 0.199 | 0.173 | 52.1 |
 | ff | met4_l2400_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.002 | 0.002 | 0.299 | 0.220 | 78.1 |
 | ff | met4_l2400_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.003 | 0.002 | 0.353 | 0.279 | 60.8 |
+| ff | met4_l3200_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.001 | 0.001 | 0.419 | 0.295 | 82.7 |
+| ff | met4_l3200_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.002 | 0.002 | 0.520 | 0.388 | 66.9 |
 | ff | met4_l4000_w0p5 | clkbuf_4 → mux2_1 A0 | rise | 0.001 | 0.001 | 0.541 | 0.371 | 85.7 |
 | ff | met4_l4000_w0p5 | clkbuf_4 → mux2_1 A0 | fall | 0.002 | 0.001 | 0.694 | 0.501 | 71.4 |
 | ff | met5_l2400_w10 | clkbuf_4 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.010 | 0.007 | 86.4 |
@@ -983,6 +1013,8 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ff | met4_l1600_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.003 | 0.003 | 0.206 | 0.192 | 50.3 |
 | ff | met4_l2400_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.002 | 0.002 | 0.307 | 0.221 | 76.7 |
 | ff | met4_l2400_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.003 | 0.002 | 0.361 | 0.304 | 59.2 |
+| ff | met4_l3200_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.001 | 0.001 | 0.429 | 0.297 | 81.5 |
+| ff | met4_l3200_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.002 | 0.002 | 0.529 | 0.413 | 65.5 |
 | ff | met4_l4000_w0p5 | clkbuf_4 → a21oi_2 A1 | rise | 0.001 | 0.001 | 0.552 | 0.373 | 84.7 |
 | ff | met4_l4000_w0p5 | clkbuf_4 → a21oi_2 A1 | fall | 0.002 | 0.001 | 0.703 | 0.530 | 70.2 |
 | ff | met5_l2400_w10 | clkbuf_4 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.010 | 0.007 | 85.4 |
@@ -991,20 +1023,24 @@ Each long line's chained model, and its lumped capacitance (the whole line's cap
 | ff | met4_l1600_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.001 | 0.001 | 0.064 | 0.061 | 42.8 |
 | ff | met4_l2400_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.000 | 0.001 | 0.073 | 0.055 | 73.8 |
 | ff | met4_l2400_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.001 | 0.001 | 0.118 | 0.097 | 51.6 |
+| ff | met4_l3200_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.000 | 0.001 | 0.103 | 0.074 | 79.0 |
+| ff | met4_l3200_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.001 | 0.001 | 0.179 | 0.131 | 58.1 |
 | ff | met4_l4000_w0p5 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.000 | 0.001 | 0.134 | 0.093 | 82.4 |
 | ff | met4_l4000_w0p5 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.001 | 0.001 | 0.245 | 0.166 | 63.1 |
 | ff | met5_l2400_w10 | dlygate4sd3_1 → mux2_1 A0 | rise | 0.000 | 0.000 | 0.002 | 0.002 | 83.6 |
 | ff | met5_l2400_w10 | dlygate4sd3_1 → mux2_1 A0 | fall | 0.000 | 0.000 | 0.005 | 0.003 | 64.6 |
-| ff | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.001 | 0.047 | 0.037 | 64.2 |
-| ff | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.001 | 0.066 | 0.072 | 41.2 |
-| ff | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.001 | 0.078 | 0.056 | 72.8 |
-| ff | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.001 | 0.121 | 0.103 | 50.2 |
-| ff | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.001 | 0.135 | 0.093 | 81.7 |
-| ff | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.001 | 0.249 | 0.170 | 62.0 |
+| ff | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.001 | 0.044 | 0.037 | 64.0 |
+| ff | met4_l1600_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.001 | 0.066 | 0.064 | 41.1 |
+| ff | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.001 | 0.073 | 0.056 | 72.7 |
+| ff | met4_l2400_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.001 | 0.121 | 0.098 | 50.2 |
+| ff | met4_l3200_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.001 | 0.104 | 0.075 | 78.0 |
+| ff | met4_l3200_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.001 | 0.183 | 0.133 | 56.8 |
+| ff | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.001 | 0.135 | 0.094 | 81.6 |
+| ff | met4_l4000_w0p5 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.001 | 0.001 | 0.249 | 0.168 | 61.9 |
 | ff | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | rise | 0.000 | 0.000 | 0.002 | 0.002 | 82.9 |
 | ff | met5_l2400_w10 | dlygate4sd3_1 → a21oi_2 A1 | fall | 0.000 | 0.000 | 0.005 | 0.003 | 63.5 |
 
-The chained two-Π stayed within 0.013 of the bound on all 144 timed paths and edges (worst met4_l1600_w0p5, buf_8 → mux2_1 A0 rise at ss). A lumped capacitance missed on 14 of them, on met4_l2400_w0p5, met4_l4000_w0p5, and reached 2.91 of the bound (met4_l4000_w0p5, buf_8 → a21oi_2 A1 fall at ss). A lumped capacitance puts the whole line on the driver's output and leaves out its resistance, so the load pin switches with the driver. An Elmore delay added to that arrival moves the delay but not the slew, so the lumped slew error above is also the slew error of a lumped capacitance with an Elmore delay. Its delay is wrong both ways at once: the driver sees less than the whole capacitance where the resistance shields the far end, and the Elmore term, the first moment of the response, is about 0.5 RC where the far end of a distributed line crosses half swing after about 0.38 RC. Both errors grow with the square of the length, so they show on the narrow long lines first. The two-Π keeps each piece's series resistance between two halves of its capacitance, so it carries the shielding and the far end's RC, and it stays inside the bound on the same paths.
+The chained two-Π stayed within 0.013 of the bound on all 180 timed paths and edges (worst met4_l1600_w0p5, buf_8 → mux2_1 A0 rise at ss). A lumped capacitance missed on 24 of them, on met4_l2400_w0p5, met4_l3200_w0p5, met4_l4000_w0p5, and reached 2.91 of the bound (met4_l4000_w0p5, buf_8 → a21oi_2 A1 fall at ss). A lumped capacitance puts the whole line on the driver's output and leaves out its resistance, so the load pin switches with the driver. An Elmore delay added to that arrival moves the delay but not the slew, so the lumped slew error above is also the slew error of a lumped capacitance with an Elmore delay. Its delay is wrong both ways at once: the driver sees less than the whole capacitance where the resistance shields the far end, and the Elmore term, the first moment of the response, is about 0.5 RC where the far end of a distributed line crosses half swing after about 0.38 RC. Both errors grow with the square of the length, so they show on the narrow long lines first. The two-Π keeps each piece's series resistance between two halves of its capacitance, so it carries the shielding and the far end's RC, and it stays inside the bound on the same paths.
 
 ## Misses
 
@@ -1016,9 +1052,9 @@ From `signoff run signoff/pathcells.toml`, verdict OPEN. The median error is sig
 
 | corner | ngspice core-minutes | library | median error against the kit (%) |
 |---|---|---|---|
-| tt | 2.64 | passes | 6.87 |
-| ss | 2.37 | left out | not compared |
-| ff | 2.71 | left out | not compared |
+| tt | 2.82 | passes | 6.87 |
+| ss | 2.07 | left out | not compared |
+| ff | 2.33 | left out | not compared |
 
 | corner | cell | median error against the kit (%) | entries | worst arc | its error (%) | share of the bound |
 |---|---|---|---|---|---|---|
@@ -1029,6 +1065,448 @@ From `signoff run signoff/pathcells.toml`, verdict OPEN. The median error is sig
 | tt | inv_1 | 9.42 | 672 | delay/A-Y/fall/between | -1.48 | 0.296 |
 | tt | mux2_1 | 9.25 | 1176 | slew/A0-X@A1&!S/fall/between | -1.44 | 0.288 |
 | tt | nand2_1 | 8.41 | 1056 | delay/A-Y/fall/between | -1.82 | 0.364 |
+
+## Pad library
+
+From `python3 -m ciwirefit.padlib build` (doc/gpiov2.rst, section The pad's own Liberty); `signoff run signoff/gpiov2.toml` gave the verdict PASS. PAD's capacitance is the whole pad's with the output driver off; OUT's and the PAD to IN arc come from the reduced blocks. The delays are the library's at 60 ps on PAD (the bench's PAD ramp) and 40 fF on IN.
+
+| corner | PAD rise (fF) | PAD fall (fF) | OUT (fF) | PAD to IN rise (ps) | PAD to IN fall (ps) |
+|---|---|---|---|---|---|
+| tt | 615.2 | 605.6 | 11.23 | 813.4 | 935.6 |
+| ss | 610.5 | 596.7 | 10.91 | 1120.5 | 1301.7 |
+| ff | 623.4 | 617.6 | 11.49 | 500.7 | 610.6 |
+
+## Whole paths in OpenSTA
+
+Each bench of `signoff run signoff/ciwirefit.toml` timed its own paths in OpenSTA after its ngspice session, on the model's SPEF with dmp_ceff_elmore and our Liberty of its corner (the path cells' and the pad's), and its whole-path rows hold that arrival within 10% of ngspice's on the bare line's dense net. A path runs from the driver's input to the load's output, except into gpiov2 OUT, where it ends at the OUT pin because the pad's Liberty has no arc from OUT. Here one OpenSTA session per corner and Liberty times every path of those benches again on the model's SPEF and on the dense net's, with dmp_ceff_elmore and arnoldi, once with our libraries and once with the kit's (its sky130_fd_sc_hd and gpiov2 Liberty of the corner, read from the kit, never copied): the two hold different timing groups for mux2_1 and a21oi_2, and OpenSTA warns when one session's corners link cells whose arcs differ. Errors are against ngspice on the dense net, in %. dmp_ceff_two_pole is not used, because OpenSTA 3.1.0 gives these nets no wire delay with it.
+
+| corner | Liberty | SPEF | calculator | paths | median size (%) | worst (%) | worst path |
+|---|---|---|---|---|---|---|---|
+| tt | ours (gated) | model | dmp_ceff_elmore | 508 | 0.38 | -4.17 | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| tt | ours | model | arnoldi | 508 | 0.32 | +7.36 | buf_8 met4_l4000_w0p5 a21oi_2 A1 fall |
+| tt | ours | dense | dmp_ceff_elmore | 508 | 0.37 | -4.17 | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| tt | ours | dense | arnoldi | 508 | 0.33 | +7.36 | buf_8 met4_l4000_w0p5 a21oi_2 A1 fall |
+| tt | kit | model | dmp_ceff_elmore | 508 | 7.78 | +84.69 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| tt | kit | model | arnoldi | 508 | 7.90 | +84.70 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| tt | kit | dense | dmp_ceff_elmore | 508 | 7.78 | +84.69 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| tt | kit | dense | arnoldi | 508 | 7.90 | +84.70 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| ss | ours (gated) | model | dmp_ceff_elmore | 508 | 0.54 | -5.78 | buf_8 met4_l4000_w0p5 mux2_1 A0 fall |
+| ss | ours | model | arnoldi | 508 | 0.49 | -4.81 | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| ss | ours | dense | dmp_ceff_elmore | 508 | 0.54 | -5.82 | buf_8 met4_l4000_w0p5 mux2_1 A0 fall |
+| ss | ours | dense | arnoldi | 508 | 0.49 | -4.79 | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| ss | kit | model | dmp_ceff_elmore | 508 | 35.30 | +127.99 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| ss | kit | model | arnoldi | 508 | 35.34 | +128.00 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| ss | kit | dense | dmp_ceff_elmore | 508 | 35.29 | +127.99 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| ss | kit | dense | arnoldi | 508 | 35.33 | +128.00 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| ff | ours (gated) | model | dmp_ceff_elmore | 508 | 0.35 | -3.45 | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| ff | ours | model | arnoldi | 508 | 0.36 | +5.57 | buf_8 met4_l4000_w0p5 a21oi_2 A1 fall |
+| ff | ours | dense | dmp_ceff_elmore | 508 | 0.35 | -3.45 | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| ff | ours | dense | arnoldi | 508 | 0.36 | +5.57 | buf_8 met4_l4000_w0p5 a21oi_2 A1 fall |
+| ff | kit | model | dmp_ceff_elmore | 508 | 10.82 | +102.31 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| ff | kit | model | arnoldi | 508 | 10.79 | +102.31 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| ff | kit | dense | dmp_ceff_elmore | 508 | 10.82 | +102.31 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+| ff | kit | dense | arnoldi | 508 | 10.79 | +102.31 | gpiov2 met4_l150_w0p5 gpiov2 OUT rise |
+
+The kit's tables were made from the same layouts with another simulator and flow, and at ss and ff ngspice with the kit's combined models runs these cells faster than those tables (the path-cell section above gives the medians); its gpiov2 Liberty times PAD to IN over every mode that its when conditions allow, since the Verilog ties none of the pad's mode pins, so the kit's rows lie later than ngspice and are shown, not gated.
+
+At tt, buf_8 met4_l150_w0p5 mux2_1 A0 rise timed alone arrived at 187.527908 ps, as in the corner's session, and every bench's own arrival equals the session's. Paths read in a table's last cell (off the grid in both axes, inside the last interval of each, four different corners): dlygate4sd3_1 met4_l3200_w0p5 a21oi_2 A1 rise.
+At ss, buf_8 met4_l150_w0p5 mux2_1 A0 rise timed alone arrived at 304.462189 ps, as in the corner's session, and every bench's own arrival equals the session's. Paths read in a table's last cell (off the grid in both axes, inside the last interval of each, four different corners): dlygate4sd3_1 met5_l2400_w10 a21oi_2 A1 fall.
+At ff, buf_8 met4_l150_w0p5 mux2_1 A0 rise timed alone arrived at 133.110947 ps, as in the corner's session, and every bench's own arrival equals the session's. Paths read in a table's last cell (off the grid in both axes, inside the last interval of each, four different corners): dlygate4sd3_1 met4_l4000_w0p5 a21oi_2 A1 rise; dlygate4sd3_1 met5_l2400_w10 a21oi_2 A1 rise.
+
+### Table lookups
+
+For each arc of the path-cell library in these paths (the driver's, and the load's from its pin), the interval of its delay table's slew and load index in which OpenSTA looked it up (dmp_ceff_elmore, the model's SPEF; the driver's load is its effective capacitance), with the number of paths and edges there and one of them. A load below the first point or a slew above the last is read off the table's edge. The load outputs are open except a21oi_2's on the long lines behind dlygate4sd3_1, which ends on 0.45 pF.
+
+| corner | cell | pin | edge | slew (ns) | load (pF) | paths | last cell | one of them |
+|---|---|---|---|---|---|---|---|---|
+| tt | a21oi_2 | A1 | fall | 0.01-0.03 | below 0.001 | 2 |  | buf_8 met4_l150_w0p5 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.03-0.06 | below 0.001 | 10 |  | buf_8 met4_l150_w15 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.06-0.12 | below 0.001 | 9 |  | buf_8 met4_l700_w15 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.12-0.18 | below 0.001 | 7 |  | clkbuf_4 met5_l700_w2 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.18-0.25 | below 0.001 | 5 |  | clkbuf_4 met5_l700_w15 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.25-0.375 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.375-0.5 | below 0.001 | 1 |  | clkbuf_4 met4_l3200_w0p5 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.5-0.75 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.5-0.75 | below 0.001 | 4 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 0.75-1 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l2400_w0p5 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 1-1.25 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l3200_w0p5 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | fall | 1.25-1.5 | 0.32-0.65 (last) | 2 |  | dlygate4sd3_1 met4_l4000_w0p5 a21oi_2 A1 fall |
+| tt | a21oi_2 | A1 | rise | 0.01-0.03 | below 0.001 | 2 |  | gpiov2 met4_l150_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 0.03-0.06 | below 0.001 | 7 |  | buf_8 met4_l150_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 0.06-0.12 | below 0.001 | 7 |  | buf_8 met4_l700_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 0.12-0.18 | below 0.001 | 4 |  | buf_8 met5_l700_w15 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 0.18-0.25 | below 0.001 | 5 |  | buf_8 met4_l700_w15 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 0.25-0.375 | below 0.001 | 5 |  | clkbuf_4 met5_l700_w15 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 0.375-0.5 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 0.5-0.75 | below 0.001 | 4 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 0.75-1 | below 0.001 | 2 |  | clkbuf_4 met4_l4000_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 1.25-1.5 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 1.25-1.5 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 1.5-1.75 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 2-2.25 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l2400_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | 2.5-3 (last) | 0.32-0.65 (last) | 1 | yes | dlygate4sd3_1 met4_l3200_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A1 | rise | above 3 | 0.32-0.65 (last) | 2 |  | dlygate4sd3_1 met4_l4000_w0p5 a21oi_2 A1 rise |
+| tt | a21oi_2 | A2 | fall | 0.01-0.03 | below 0.001 | 2 |  | buf_8 met4_l150_w0p5 a21oi_2 A2 fall |
+| tt | a21oi_2 | A2 | fall | 0.03-0.06 | below 0.001 | 10 |  | buf_8 met4_l150_w15 a21oi_2 A2 fall |
+| tt | a21oi_2 | A2 | fall | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l700_w15 a21oi_2 A2 fall |
+| tt | a21oi_2 | A2 | fall | 0.12-0.18 | below 0.001 | 4 |  | clkbuf_4 met5_l700_w2 a21oi_2 A2 fall |
+| tt | a21oi_2 | A2 | fall | 0.18-0.25 | below 0.001 | 3 |  | clkbuf_4 met5_l700_w15 a21oi_2 A2 fall |
+| tt | a21oi_2 | A2 | fall | 0.25-0.375 | below 0.001 | 3 |  | clkbuf_4 met4_l700_w15 a21oi_2 A2 fall |
+| tt | a21oi_2 | A2 | fall | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A2 fall |
+| tt | a21oi_2 | A2 | rise | 0.01-0.03 | below 0.001 | 2 |  | gpiov2 met4_l150_w0p5 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 0.03-0.06 | below 0.001 | 6 |  | buf_8 met4_l150_w0p5 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l150_w15 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 0.12-0.18 | below 0.001 | 4 |  | buf_8 met5_l700_w15 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 0.18-0.25 | below 0.001 | 4 |  | buf_8 met4_l700_w15 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 0.25-0.375 | below 0.001 | 2 |  | clkbuf_4 met5_l700_w15 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 0.375-0.5 | below 0.001 | 2 |  | clkbuf_4 met4_l700_w15 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 1.25-1.5 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 A2 rise |
+| tt | a21oi_2 | A2 | rise | 1.5-1.75 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A2 rise |
+| tt | a21oi_2 | B1 | fall | 0.01-0.03 | below 0.001 | 2 |  | buf_8 met4_l150_w0p5 a21oi_2 B1 fall |
+| tt | a21oi_2 | B1 | fall | 0.03-0.06 | below 0.001 | 10 |  | buf_8 met4_l150_w15 a21oi_2 B1 fall |
+| tt | a21oi_2 | B1 | fall | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l700_w15 a21oi_2 B1 fall |
+| tt | a21oi_2 | B1 | fall | 0.12-0.18 | below 0.001 | 5 |  | clkbuf_4 met5_l700_w2 a21oi_2 B1 fall |
+| tt | a21oi_2 | B1 | fall | 0.18-0.25 | below 0.001 | 2 |  | clkbuf_4 met5_l700_w15 a21oi_2 B1 fall |
+| tt | a21oi_2 | B1 | fall | 0.25-0.375 | below 0.001 | 3 |  | clkbuf_4 met4_l700_w15 a21oi_2 B1 fall |
+| tt | a21oi_2 | B1 | fall | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 B1 fall |
+| tt | a21oi_2 | B1 | rise | 0.01-0.03 | below 0.001 | 2 |  | gpiov2 met4_l150_w0p5 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 0.03-0.06 | below 0.001 | 6 |  | buf_8 met4_l150_w0p5 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l150_w15 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 0.12-0.18 | below 0.001 | 4 |  | buf_8 met5_l700_w15 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 0.18-0.25 | below 0.001 | 4 |  | buf_8 met4_l700_w15 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 0.25-0.375 | below 0.001 | 2 |  | clkbuf_4 met5_l700_w15 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 0.375-0.5 | below 0.001 | 2 |  | clkbuf_4 met4_l700_w15 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 1.25-1.5 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 B1 rise |
+| tt | a21oi_2 | B1 | rise | 1.5-1.75 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 B1 rise |
+| tt | buf_8 | A | fall | on 0.06 | 0.01-0.02 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 A0 fall |
+| tt | buf_8 | A | fall | on 0.06 | 0.02-0.03 | 4 |  | buf_8 met4_l150_w0p5 gpiov2 OUT fall |
+| tt | buf_8 | A | fall | on 0.06 | 0.03-0.06 | 18 |  | buf_8 met4_l150_w15 mux2_1 A0 fall |
+| tt | buf_8 | A | fall | on 0.06 | 0.06-0.11 | 8 |  | buf_8 met4_l700_w0p5 gpiov2 OUT fall |
+| tt | buf_8 | A | fall | on 0.06 | 0.11-0.16 | 16 |  | buf_8 met4_l700_w15 mux2_1 A0 fall |
+| tt | buf_8 | A | fall | on 0.06 | 0.16-0.32 | 6 |  | buf_8 met4_l2400_w0p5 mux2_1 A0 fall |
+| tt | buf_8 | A | fall | on 0.06 | 0.32-0.65 (last) | 2 |  | buf_8 met5_l2400_w10 mux2_1 A0 fall |
+| tt | buf_8 | A | rise | on 0.06 | 0.01-0.02 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 A0 rise |
+| tt | buf_8 | A | rise | on 0.06 | 0.02-0.03 | 4 |  | buf_8 met4_l150_w0p5 gpiov2 OUT rise |
+| tt | buf_8 | A | rise | on 0.06 | 0.03-0.06 | 18 |  | buf_8 met4_l150_w15 mux2_1 A0 rise |
+| tt | buf_8 | A | rise | on 0.06 | 0.06-0.11 | 8 |  | buf_8 met4_l700_w0p5 gpiov2 OUT rise |
+| tt | buf_8 | A | rise | on 0.06 | 0.11-0.16 | 16 |  | buf_8 met4_l700_w15 mux2_1 A0 rise |
+| tt | buf_8 | A | rise | on 0.06 | 0.16-0.32 | 6 |  | buf_8 met4_l2400_w0p5 mux2_1 A0 rise |
+| tt | buf_8 | A | rise | on 0.06 | 0.32-0.65 (last) | 2 |  | buf_8 met5_l2400_w10 mux2_1 A0 rise |
+| tt | clkbuf_4 | A | fall | on 0.06 | 0.01-0.03 | 16 |  | clkbuf_4 met4_l150_w0p5 mux2_1 A0 fall |
+| tt | clkbuf_4 | A | fall | on 0.06 | 0.03-0.06 | 18 |  | clkbuf_4 met4_l150_w15 mux2_1 A0 fall |
+| tt | clkbuf_4 | A | fall | on 0.06 | 0.06-0.12 | 8 |  | clkbuf_4 met4_l700_w0p5 gpiov2 OUT fall |
+| tt | clkbuf_4 | A | fall | on 0.06 | 0.12-0.24 | 20 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 fall |
+| tt | clkbuf_4 | A | fall | on 0.06 | 0.24-0.65 (last) | 4 |  | clkbuf_4 met4_l4000_w0p5 mux2_1 A0 fall |
+| tt | clkbuf_4 | A | rise | on 0.06 | 0.01-0.03 | 16 |  | clkbuf_4 met4_l150_w0p5 mux2_1 A0 rise |
+| tt | clkbuf_4 | A | rise | on 0.06 | 0.03-0.06 | 18 |  | clkbuf_4 met4_l150_w15 mux2_1 A0 rise |
+| tt | clkbuf_4 | A | rise | on 0.06 | 0.06-0.12 | 8 |  | clkbuf_4 met4_l700_w0p5 gpiov2 OUT rise |
+| tt | clkbuf_4 | A | rise | on 0.06 | 0.12-0.24 | 19 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 rise |
+| tt | clkbuf_4 | A | rise | on 0.06 | 0.24-0.65 (last) | 5 |  | clkbuf_4 met4_l3200_w0p5 a21oi_2 A1 rise |
+| tt | dlygate4sd3_1 | A | fall | on 0.06 | 0.0075-0.08 | 42 |  | dlygate4sd3_1 met4_l150_w0p5 mux2_1 A0 fall |
+| tt | dlygate4sd3_1 | A | fall | on 0.06 | 0.08-0.65 (last) | 24 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 fall |
+| tt | dlygate4sd3_1 | A | rise | on 0.06 | 0.0075-0.08 | 42 |  | dlygate4sd3_1 met4_l150_w0p5 mux2_1 A0 rise |
+| tt | dlygate4sd3_1 | A | rise | on 0.06 | 0.08-0.65 (last) | 24 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 rise |
+| tt | gpiov2 | PAD | fall | on 0.06 | 0.01-0.04 | 27 |  | gpiov2 met4_l150_w0p5 mux2_1 A0 fall |
+| tt | gpiov2 | PAD | fall | on 0.06 | 0.04-0.16 | 29 |  | gpiov2 met4_l150_w15 gpiov2 OUT fall |
+| tt | gpiov2 | PAD | rise | on 0.06 | 0.01-0.04 | 27 |  | gpiov2 met4_l150_w0p5 mux2_1 A0 rise |
+| tt | gpiov2 | PAD | rise | on 0.06 | 0.04-0.16 | 29 |  | gpiov2 met4_l150_w15 gpiov2 OUT rise |
+| tt | mux2_1 | A0 | fall | 0.01-0.06 | below 0.001 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 A0 fall |
+| tt | mux2_1 | A0 | fall | 0.06-0.18 | below 0.001 | 16 |  | buf_8 met4_l700_w15 mux2_1 A0 fall |
+| tt | mux2_1 | A0 | fall | 0.18-0.375 | below 0.001 | 9 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 fall |
+| tt | mux2_1 | A0 | fall | 0.375-0.5 | below 0.001 | 1 |  | clkbuf_4 met4_l3200_w0p5 mux2_1 A0 fall |
+| tt | mux2_1 | A0 | fall | 0.5-0.75 | below 0.001 | 5 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 fall |
+| tt | mux2_1 | A0 | fall | 0.75-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l2400_w0p5 mux2_1 A0 fall |
+| tt | mux2_1 | A0 | fall | 1.25-2 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l4000_w0p5 mux2_1 A0 fall |
+| tt | mux2_1 | A0 | rise | 0.01-0.06 | below 0.001 | 10 |  | buf_8 met4_l150_w0p5 mux2_1 A0 rise |
+| tt | mux2_1 | A0 | rise | 0.06-0.18 | below 0.001 | 12 |  | buf_8 met4_l700_w0p5 mux2_1 A0 rise |
+| tt | mux2_1 | A0 | rise | 0.18-0.375 | below 0.001 | 9 |  | buf_8 met4_l700_w15 mux2_1 A0 rise |
+| tt | mux2_1 | A0 | rise | 0.375-0.5 | below 0.001 | 3 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 rise |
+| tt | mux2_1 | A0 | rise | 0.5-0.75 | below 0.001 | 4 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 A0 rise |
+| tt | mux2_1 | A0 | rise | 0.75-1.25 | below 0.001 | 2 |  | clkbuf_4 met4_l4000_w0p5 mux2_1 A0 rise |
+| tt | mux2_1 | A0 | rise | 1.25-2 | below 0.001 | 4 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 rise |
+| tt | mux2_1 | A0 | rise | 2.5-2.75 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l3200_w0p5 mux2_1 A0 rise |
+| tt | mux2_1 | A0 | rise | above 3 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l4000_w0p5 mux2_1 A0 rise |
+| tt | mux2_1 | A1 | fall | 0.01-0.06 | below 0.001 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 A1 fall |
+| tt | mux2_1 | A1 | fall | 0.06-0.18 | below 0.001 | 13 |  | buf_8 met4_l700_w15 mux2_1 A1 fall |
+| tt | mux2_1 | A1 | fall | 0.18-0.375 | below 0.001 | 5 |  | clkbuf_4 met4_l700_w15 mux2_1 A1 fall |
+| tt | mux2_1 | A1 | fall | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A1 fall |
+| tt | mux2_1 | A1 | rise | 0.01-0.06 | below 0.001 | 10 |  | buf_8 met4_l150_w0p5 mux2_1 A1 rise |
+| tt | mux2_1 | A1 | rise | 0.06-0.18 | below 0.001 | 11 |  | buf_8 met4_l700_w0p5 mux2_1 A1 rise |
+| tt | mux2_1 | A1 | rise | 0.18-0.375 | below 0.001 | 6 |  | buf_8 met4_l700_w15 mux2_1 A1 rise |
+| tt | mux2_1 | A1 | rise | 0.375-0.5 | below 0.001 | 1 |  | clkbuf_4 met4_l700_w15 mux2_1 A1 rise |
+| tt | mux2_1 | A1 | rise | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 A1 rise |
+| tt | mux2_1 | A1 | rise | 1.25-2 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A1 rise |
+| tt | mux2_1 | S | fall | 0.01-0.06 | below 0.001 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 S fall |
+| tt | mux2_1 | S | fall | 0.06-0.18 | below 0.001 | 13 |  | buf_8 met4_l700_w15 mux2_1 S fall |
+| tt | mux2_1 | S | fall | 0.18-0.375 | below 0.001 | 5 |  | clkbuf_4 met4_l700_w15 mux2_1 S fall |
+| tt | mux2_1 | S | fall | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 S fall |
+| tt | mux2_1 | S | rise | 0.01-0.06 | below 0.001 | 9 |  | buf_8 met4_l150_w0p5 mux2_1 S rise |
+| tt | mux2_1 | S | rise | 0.06-0.18 | below 0.001 | 11 |  | buf_8 met4_l700_w0p5 mux2_1 S rise |
+| tt | mux2_1 | S | rise | 0.18-0.375 | below 0.001 | 6 |  | buf_8 met4_l700_w15 mux2_1 S rise |
+| tt | mux2_1 | S | rise | 0.375-0.5 | below 0.001 | 2 |  | clkbuf_4 met4_l700_w15 mux2_1 S rise |
+| tt | mux2_1 | S | rise | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 S rise |
+| tt | mux2_1 | S | rise | 1.25-2 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 S rise |
+| ss | a21oi_2 | A1 | fall | 0.03-0.06 | below 0.001 | 5 |  | buf_8 met4_l150_w0p5 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l700_w0p5 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 0.12-0.18 | below 0.001 | 7 |  | buf_8 met4_l700_w15 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 0.18-0.25 | below 0.001 | 6 |  | clkbuf_4 met4_l700_w0p5 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 0.25-0.375 | below 0.001 | 4 |  | dlygate4sd3_1 met4_l150_w15 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 0.375-0.5 | below 0.001 | 4 |  | clkbuf_4 met5_l700_w15 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 0.5-0.75 | below 0.001 | 3 |  | clkbuf_4 met4_l700_w15 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 0.75-1 | below 0.001 | 1 |  | clkbuf_4 met4_l3200_w0p5 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 1-1.25 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 1-1.25 | below 0.001 | 4 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 1.25-1.5 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l2400_w0p5 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 1.75-2 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l3200_w0p5 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 2.25-2.5 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l4000_w0p5 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | fall | 2.5-3 (last) | 0.32-0.65 (last) | 1 | yes | dlygate4sd3_1 met5_l2400_w10 a21oi_2 A1 fall |
+| ss | a21oi_2 | A1 | rise | 0.03-0.06 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l150_w15 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 0.12-0.18 | below 0.001 | 4 |  | buf_8 met4_l700_w0p5 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 0.18-0.25 | below 0.001 | 2 |  | gpiov2 met4_l700_w15 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 0.25-0.375 | below 0.001 | 7 |  | buf_8 met4_l700_w15 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 0.375-0.5 | below 0.001 | 1 |  | buf_8 met4_l2400_w0p5 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 0.5-0.75 | below 0.001 | 8 |  | clkbuf_4 met4_l700_w15 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 0.75-1 | below 0.001 | 1 |  | clkbuf_4 met4_l2400_w0p5 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 1-1.25 | below 0.001 | 3 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 1.25-1.5 | below 0.001 | 2 |  | clkbuf_4 met4_l4000_w0p5 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 2-2.25 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 2-2.25 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | 2.5-3 (last) | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A1 rise |
+| ss | a21oi_2 | A1 | rise | above 3 | 0.32-0.65 (last) | 4 |  | dlygate4sd3_1 met4_l2400_w0p5 a21oi_2 A1 rise |
+| ss | a21oi_2 | A2 | fall | 0.03-0.06 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 a21oi_2 A2 fall |
+| ss | a21oi_2 | A2 | fall | 0.06-0.12 | below 0.001 | 9 |  | buf_8 met4_l150_w15 a21oi_2 A2 fall |
+| ss | a21oi_2 | A2 | fall | 0.12-0.18 | below 0.001 | 6 |  | buf_8 met4_l700_w15 a21oi_2 A2 fall |
+| ss | a21oi_2 | A2 | fall | 0.18-0.25 | below 0.001 | 5 |  | clkbuf_4 met4_l700_w0p5 a21oi_2 A2 fall |
+| ss | a21oi_2 | A2 | fall | 0.25-0.375 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l150_w15 a21oi_2 A2 fall |
+| ss | a21oi_2 | A2 | fall | 0.375-0.5 | below 0.001 | 2 |  | clkbuf_4 met5_l700_w15 a21oi_2 A2 fall |
+| ss | a21oi_2 | A2 | fall | 0.5-0.75 | below 0.001 | 2 |  | clkbuf_4 met4_l700_w15 a21oi_2 A2 fall |
+| ss | a21oi_2 | A2 | fall | 1-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A2 fall |
+| ss | a21oi_2 | A2 | rise | 0.03-0.06 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 a21oi_2 A2 rise |
+| ss | a21oi_2 | A2 | rise | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l150_w15 a21oi_2 A2 rise |
+| ss | a21oi_2 | A2 | rise | 0.12-0.18 | below 0.001 | 4 |  | buf_8 met4_l700_w0p5 a21oi_2 A2 rise |
+| ss | a21oi_2 | A2 | rise | 0.18-0.25 | below 0.001 | 2 |  | gpiov2 met4_l700_w15 a21oi_2 A2 rise |
+| ss | a21oi_2 | A2 | rise | 0.25-0.375 | below 0.001 | 6 |  | buf_8 met4_l700_w15 a21oi_2 A2 rise |
+| ss | a21oi_2 | A2 | rise | 0.5-0.75 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 a21oi_2 A2 rise |
+| ss | a21oi_2 | A2 | rise | 1-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 A2 rise |
+| ss | a21oi_2 | A2 | rise | 2-2.25 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 A2 rise |
+| ss | a21oi_2 | A2 | rise | 2.5-3 (last) | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A2 rise |
+| ss | a21oi_2 | B1 | fall | 0.03-0.06 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 a21oi_2 B1 fall |
+| ss | a21oi_2 | B1 | fall | 0.06-0.12 | below 0.001 | 9 |  | buf_8 met4_l150_w15 a21oi_2 B1 fall |
+| ss | a21oi_2 | B1 | fall | 0.12-0.18 | below 0.001 | 6 |  | buf_8 met4_l700_w15 a21oi_2 B1 fall |
+| ss | a21oi_2 | B1 | fall | 0.18-0.25 | below 0.001 | 5 |  | clkbuf_4 met4_l700_w0p5 a21oi_2 B1 fall |
+| ss | a21oi_2 | B1 | fall | 0.25-0.375 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l150_w15 a21oi_2 B1 fall |
+| ss | a21oi_2 | B1 | fall | 0.375-0.5 | below 0.001 | 2 |  | clkbuf_4 met5_l700_w15 a21oi_2 B1 fall |
+| ss | a21oi_2 | B1 | fall | 0.5-0.75 | below 0.001 | 2 |  | clkbuf_4 met4_l700_w15 a21oi_2 B1 fall |
+| ss | a21oi_2 | B1 | fall | 1-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 B1 fall |
+| ss | a21oi_2 | B1 | rise | 0.03-0.06 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 a21oi_2 B1 rise |
+| ss | a21oi_2 | B1 | rise | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l150_w15 a21oi_2 B1 rise |
+| ss | a21oi_2 | B1 | rise | 0.12-0.18 | below 0.001 | 4 |  | buf_8 met4_l700_w0p5 a21oi_2 B1 rise |
+| ss | a21oi_2 | B1 | rise | 0.18-0.25 | below 0.001 | 2 |  | gpiov2 met4_l700_w15 a21oi_2 B1 rise |
+| ss | a21oi_2 | B1 | rise | 0.25-0.375 | below 0.001 | 6 |  | buf_8 met4_l700_w15 a21oi_2 B1 rise |
+| ss | a21oi_2 | B1 | rise | 0.5-0.75 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 a21oi_2 B1 rise |
+| ss | a21oi_2 | B1 | rise | 1-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 B1 rise |
+| ss | a21oi_2 | B1 | rise | 2-2.25 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 B1 rise |
+| ss | a21oi_2 | B1 | rise | 2.5-3 (last) | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 B1 rise |
+| ss | buf_8 | A | fall | on 0.06 | 0.01-0.02 | 9 |  | buf_8 met4_l150_w0p5 mux2_1 A0 fall |
+| ss | buf_8 | A | fall | on 0.06 | 0.02-0.03 | 5 |  | buf_8 met4_l150_w0p5 gpiov2 OUT fall |
+| ss | buf_8 | A | fall | on 0.06 | 0.03-0.06 | 14 |  | buf_8 met4_l150_w15 mux2_1 A0 fall |
+| ss | buf_8 | A | fall | on 0.06 | 0.06-0.11 | 14 |  | buf_8 met4_l700_w0p5 mux2_1 A0 fall |
+| ss | buf_8 | A | fall | on 0.06 | 0.11-0.16 | 9 |  | buf_8 met5_l700_w15 mux2_1 A0 fall |
+| ss | buf_8 | A | fall | on 0.06 | 0.16-0.32 | 13 |  | buf_8 met4_l700_w15 mux2_1 A0 fall |
+| ss | buf_8 | A | fall | on 0.06 | 0.32-0.65 (last) | 2 |  | buf_8 met5_l2400_w10 mux2_1 A0 fall |
+| ss | buf_8 | A | rise | on 0.06 | 0.01-0.02 | 9 |  | buf_8 met4_l150_w0p5 mux2_1 A0 rise |
+| ss | buf_8 | A | rise | on 0.06 | 0.02-0.03 | 5 |  | buf_8 met4_l150_w0p5 gpiov2 OUT rise |
+| ss | buf_8 | A | rise | on 0.06 | 0.03-0.06 | 14 |  | buf_8 met4_l150_w15 mux2_1 A0 rise |
+| ss | buf_8 | A | rise | on 0.06 | 0.06-0.11 | 14 |  | buf_8 met4_l700_w0p5 mux2_1 A0 rise |
+| ss | buf_8 | A | rise | on 0.06 | 0.11-0.16 | 9 |  | buf_8 met5_l700_w15 mux2_1 A0 rise |
+| ss | buf_8 | A | rise | on 0.06 | 0.16-0.32 | 13 |  | buf_8 met4_l700_w15 mux2_1 A0 rise |
+| ss | buf_8 | A | rise | on 0.06 | 0.32-0.65 (last) | 2 |  | buf_8 met5_l2400_w10 mux2_1 A0 rise |
+| ss | clkbuf_4 | A | fall | on 0.06 | 0.01-0.03 | 14 |  | clkbuf_4 met4_l150_w0p5 mux2_1 A0 fall |
+| ss | clkbuf_4 | A | fall | on 0.06 | 0.03-0.06 | 14 |  | clkbuf_4 met4_l150_w15 mux2_1 A0 fall |
+| ss | clkbuf_4 | A | fall | on 0.06 | 0.06-0.12 | 14 |  | clkbuf_4 met4_l700_w0p5 mux2_1 A0 fall |
+| ss | clkbuf_4 | A | fall | on 0.06 | 0.12-0.24 | 18 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 fall |
+| ss | clkbuf_4 | A | fall | on 0.06 | 0.24-0.65 (last) | 6 |  | clkbuf_4 met4_l3200_w0p5 mux2_1 A0 fall |
+| ss | clkbuf_4 | A | rise | on 0.06 | 0.01-0.03 | 14 |  | clkbuf_4 met4_l150_w0p5 mux2_1 A0 rise |
+| ss | clkbuf_4 | A | rise | on 0.06 | 0.03-0.06 | 14 |  | clkbuf_4 met4_l150_w15 mux2_1 A0 rise |
+| ss | clkbuf_4 | A | rise | on 0.06 | 0.06-0.12 | 14 |  | clkbuf_4 met4_l700_w0p5 mux2_1 A0 rise |
+| ss | clkbuf_4 | A | rise | on 0.06 | 0.12-0.24 | 18 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 rise |
+| ss | clkbuf_4 | A | rise | on 0.06 | 0.24-0.65 (last) | 6 |  | clkbuf_4 met4_l3200_w0p5 mux2_1 A0 rise |
+| ss | dlygate4sd3_1 | A | fall | on 0.06 | 0.0075-0.08 | 41 |  | dlygate4sd3_1 met4_l150_w0p5 mux2_1 A0 fall |
+| ss | dlygate4sd3_1 | A | fall | on 0.06 | 0.08-0.65 (last) | 25 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 fall |
+| ss | dlygate4sd3_1 | A | rise | on 0.06 | 0.0075-0.08 | 41 |  | dlygate4sd3_1 met4_l150_w0p5 mux2_1 A0 rise |
+| ss | dlygate4sd3_1 | A | rise | on 0.06 | 0.08-0.65 (last) | 25 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 rise |
+| ss | gpiov2 | PAD | fall | on 0.06 | 0.01-0.04 | 21 |  | gpiov2 met4_l150_w0p5 mux2_1 A0 fall |
+| ss | gpiov2 | PAD | fall | on 0.06 | 0.04-0.16 | 28 |  | gpiov2 met4_l150_w15 mux2_1 A1 fall |
+| ss | gpiov2 | PAD | fall | on 0.06 | 0.16-0.65 (last) | 7 |  | gpiov2 met4_l700_w15 mux2_1 A0 fall |
+| ss | gpiov2 | PAD | rise | on 0.06 | 0.01-0.04 | 21 |  | gpiov2 met4_l150_w0p5 mux2_1 A0 rise |
+| ss | gpiov2 | PAD | rise | on 0.06 | 0.04-0.16 | 28 |  | gpiov2 met4_l150_w15 mux2_1 A1 rise |
+| ss | gpiov2 | PAD | rise | on 0.06 | 0.16-0.65 (last) | 7 |  | gpiov2 met4_l700_w15 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | fall | 0.01-0.06 | below 0.001 | 6 |  | buf_8 met4_l150_w0p5 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | fall | 0.06-0.18 | below 0.001 | 15 |  | buf_8 met4_l700_w0p5 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | fall | 0.18-0.375 | below 0.001 | 9 |  | clkbuf_4 met4_l700_w0p5 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | fall | 0.375-0.5 | below 0.001 | 4 |  | clkbuf_4 met5_l700_w15 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | fall | 0.5-0.75 | below 0.001 | 3 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | fall | 0.75-1.25 | below 0.001 | 6 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | fall | 1.25-2 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l2400_w0p5 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | fall | 2-2.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l4000_w0p5 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | fall | 2.5-2.75 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l2400_w10 mux2_1 A0 fall |
+| ss | mux2_1 | A0 | rise | 0.01-0.06 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | 0.06-0.18 | below 0.001 | 12 |  | buf_8 met4_l150_w15 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | 0.18-0.375 | below 0.001 | 9 |  | buf_8 met4_l700_w15 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | 0.375-0.5 | below 0.001 | 1 |  | buf_8 met4_l2400_w0p5 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | 0.5-0.75 | below 0.001 | 8 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | 0.75-1.25 | below 0.001 | 4 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | 1.25-2 | below 0.001 | 2 |  | clkbuf_4 met4_l4000_w0p5 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | 2-2.5 | below 0.001 | 2 |  | dlygate4sd3_1 met5_l700_w15 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | 2.5-2.75 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 rise |
+| ss | mux2_1 | A0 | rise | above 3 | below 0.001 | 4 |  | dlygate4sd3_1 met4_l2400_w0p5 mux2_1 A0 rise |
+| ss | mux2_1 | A1 | fall | 0.01-0.06 | below 0.001 | 6 |  | buf_8 met4_l150_w0p5 mux2_1 A1 fall |
+| ss | mux2_1 | A1 | fall | 0.06-0.18 | below 0.001 | 14 |  | buf_8 met4_l700_w0p5 mux2_1 A1 fall |
+| ss | mux2_1 | A1 | fall | 0.18-0.375 | below 0.001 | 6 |  | clkbuf_4 met4_l700_w0p5 mux2_1 A1 fall |
+| ss | mux2_1 | A1 | fall | 0.375-0.5 | below 0.001 | 2 |  | clkbuf_4 met5_l700_w15 mux2_1 A1 fall |
+| ss | mux2_1 | A1 | fall | 0.5-0.75 | below 0.001 | 2 |  | clkbuf_4 met4_l700_w15 mux2_1 A1 fall |
+| ss | mux2_1 | A1 | fall | 0.75-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A1 fall |
+| ss | mux2_1 | A1 | rise | 0.01-0.06 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 mux2_1 A1 rise |
+| ss | mux2_1 | A1 | rise | 0.06-0.18 | below 0.001 | 12 |  | buf_8 met4_l150_w15 mux2_1 A1 rise |
+| ss | mux2_1 | A1 | rise | 0.18-0.375 | below 0.001 | 8 |  | buf_8 met4_l700_w15 mux2_1 A1 rise |
+| ss | mux2_1 | A1 | rise | 0.5-0.75 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 mux2_1 A1 rise |
+| ss | mux2_1 | A1 | rise | 0.75-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 A1 rise |
+| ss | mux2_1 | A1 | rise | 2-2.5 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 mux2_1 A1 rise |
+| ss | mux2_1 | A1 | rise | 2.5-2.75 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A1 rise |
+| ss | mux2_1 | S | fall | 0.01-0.06 | below 0.001 | 5 |  | buf_8 met4_l150_w0p5 mux2_1 S fall |
+| ss | mux2_1 | S | fall | 0.06-0.18 | below 0.001 | 15 |  | buf_8 met4_l700_w0p5 mux2_1 S fall |
+| ss | mux2_1 | S | fall | 0.18-0.375 | below 0.001 | 6 |  | clkbuf_4 met4_l700_w0p5 mux2_1 S fall |
+| ss | mux2_1 | S | fall | 0.375-0.5 | below 0.001 | 2 |  | clkbuf_4 met5_l700_w15 mux2_1 S fall |
+| ss | mux2_1 | S | fall | 0.5-0.75 | below 0.001 | 2 |  | clkbuf_4 met4_l700_w15 mux2_1 S fall |
+| ss | mux2_1 | S | fall | 0.75-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 S fall |
+| ss | mux2_1 | S | rise | 0.01-0.06 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 mux2_1 S rise |
+| ss | mux2_1 | S | rise | 0.06-0.18 | below 0.001 | 12 |  | buf_8 met4_l150_w15 mux2_1 S rise |
+| ss | mux2_1 | S | rise | 0.18-0.375 | below 0.001 | 8 |  | buf_8 met4_l700_w15 mux2_1 S rise |
+| ss | mux2_1 | S | rise | 0.5-0.75 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 mux2_1 S rise |
+| ss | mux2_1 | S | rise | 0.75-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 S rise |
+| ss | mux2_1 | S | rise | 2-2.5 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 mux2_1 S rise |
+| ss | mux2_1 | S | rise | 2.5-2.75 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 S rise |
+| ff | a21oi_2 | A1 | fall | 0.01-0.03 | below 0.001 | 6 |  | buf_8 met4_l150_w0p5 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.03-0.06 | below 0.001 | 13 |  | buf_8 met4_l700_w0p5 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.06-0.12 | below 0.001 | 9 |  | clkbuf_4 met4_l700_w0p5 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.12-0.18 | below 0.001 | 6 |  | clkbuf_4 met4_l700_w15 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.18-0.25 | below 0.001 | 3 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.25-0.375 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.25-0.375 | below 0.001 | 4 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.375-0.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.5-0.75 | 0.32-0.65 (last) | 2 |  | dlygate4sd3_1 met4_l2400_w0p5 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | fall | 0.75-1 | 0.32-0.65 (last) | 2 |  | dlygate4sd3_1 met4_l4000_w0p5 a21oi_2 A1 fall |
+| ff | a21oi_2 | A1 | rise | 0.01-0.03 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 0.03-0.06 | below 0.001 | 8 |  | buf_8 met4_l150_w15 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 0.06-0.12 | below 0.001 | 6 |  | buf_8 met4_l700_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 0.12-0.18 | below 0.001 | 7 |  | buf_8 met4_l700_w15 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 0.18-0.25 | below 0.001 | 1 |  | buf_8 met4_l2400_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 0.25-0.375 | below 0.001 | 8 |  | clkbuf_4 met4_l700_w15 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 0.375-0.5 | below 0.001 | 1 |  | clkbuf_4 met4_l2400_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 0.5-0.75 | below 0.001 | 5 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 1-1.25 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l1600_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 1-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 1.5-1.75 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l2400_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 2-2.25 | 0.32-0.65 (last) | 1 |  | dlygate4sd3_1 met4_l3200_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A1 | rise | 2.5-3 (last) | 0.32-0.65 (last) | 2 | yes | dlygate4sd3_1 met4_l4000_w0p5 a21oi_2 A1 rise |
+| ff | a21oi_2 | A2 | fall | 0.01-0.03 | below 0.001 | 6 |  | buf_8 met4_l150_w0p5 a21oi_2 A2 fall |
+| ff | a21oi_2 | A2 | fall | 0.03-0.06 | below 0.001 | 11 |  | buf_8 met4_l700_w0p5 a21oi_2 A2 fall |
+| ff | a21oi_2 | A2 | fall | 0.06-0.12 | below 0.001 | 8 |  | buf_8 met4_l700_w15 a21oi_2 A2 fall |
+| ff | a21oi_2 | A2 | fall | 0.12-0.18 | below 0.001 | 3 |  | clkbuf_4 met4_l700_w15 a21oi_2 A2 fall |
+| ff | a21oi_2 | A2 | fall | 0.18-0.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 A2 fall |
+| ff | a21oi_2 | A2 | fall | 0.25-0.375 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 A2 fall |
+| ff | a21oi_2 | A2 | fall | 0.375-0.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A2 fall |
+| ff | a21oi_2 | A2 | rise | 0.01-0.03 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 a21oi_2 A2 rise |
+| ff | a21oi_2 | A2 | rise | 0.03-0.06 | below 0.001 | 8 |  | buf_8 met4_l150_w15 a21oi_2 A2 rise |
+| ff | a21oi_2 | A2 | rise | 0.06-0.12 | below 0.001 | 6 |  | buf_8 met4_l700_w0p5 a21oi_2 A2 rise |
+| ff | a21oi_2 | A2 | rise | 0.12-0.18 | below 0.001 | 5 |  | buf_8 met4_l700_w15 a21oi_2 A2 rise |
+| ff | a21oi_2 | A2 | rise | 0.18-0.25 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l150_w2 a21oi_2 A2 rise |
+| ff | a21oi_2 | A2 | rise | 0.25-0.375 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 a21oi_2 A2 rise |
+| ff | a21oi_2 | A2 | rise | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 A2 rise |
+| ff | a21oi_2 | A2 | rise | 1-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 A2 rise |
+| ff | a21oi_2 | B1 | fall | 0.01-0.03 | below 0.001 | 6 |  | buf_8 met4_l150_w0p5 a21oi_2 B1 fall |
+| ff | a21oi_2 | B1 | fall | 0.03-0.06 | below 0.001 | 12 |  | buf_8 met4_l700_w0p5 a21oi_2 B1 fall |
+| ff | a21oi_2 | B1 | fall | 0.06-0.12 | below 0.001 | 7 |  | clkbuf_4 met4_l700_w0p5 a21oi_2 B1 fall |
+| ff | a21oi_2 | B1 | fall | 0.12-0.18 | below 0.001 | 3 |  | clkbuf_4 met4_l700_w15 a21oi_2 B1 fall |
+| ff | a21oi_2 | B1 | fall | 0.18-0.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 B1 fall |
+| ff | a21oi_2 | B1 | fall | 0.25-0.375 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w15 a21oi_2 B1 fall |
+| ff | a21oi_2 | B1 | fall | 0.375-0.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 B1 fall |
+| ff | a21oi_2 | B1 | rise | 0.01-0.03 | below 0.001 | 4 |  | buf_8 met4_l150_w0p5 a21oi_2 B1 rise |
+| ff | a21oi_2 | B1 | rise | 0.03-0.06 | below 0.001 | 8 |  | buf_8 met4_l150_w15 a21oi_2 B1 rise |
+| ff | a21oi_2 | B1 | rise | 0.06-0.12 | below 0.001 | 6 |  | buf_8 met4_l700_w0p5 a21oi_2 B1 rise |
+| ff | a21oi_2 | B1 | rise | 0.12-0.18 | below 0.001 | 6 |  | buf_8 met4_l700_w15 a21oi_2 B1 rise |
+| ff | a21oi_2 | B1 | rise | 0.25-0.375 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 a21oi_2 B1 rise |
+| ff | a21oi_2 | B1 | rise | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 a21oi_2 B1 rise |
+| ff | a21oi_2 | B1 | rise | 1-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 a21oi_2 B1 rise |
+| ff | buf_8 | A | fall | on 0.06 | 0.01-0.02 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 A0 fall |
+| ff | buf_8 | A | fall | on 0.06 | 0.02-0.03 | 10 |  | buf_8 met4_l150_w0p5 gpiov2 OUT fall |
+| ff | buf_8 | A | fall | on 0.06 | 0.03-0.06 | 15 |  | buf_8 met4_l150_w15 mux2_1 S fall |
+| ff | buf_8 | A | fall | on 0.06 | 0.06-0.11 | 8 |  | buf_8 met5_l700_w2 mux2_1 S fall |
+| ff | buf_8 | A | fall | on 0.06 | 0.11-0.16 | 15 |  | buf_8 met4_l700_w15 mux2_1 A0 fall |
+| ff | buf_8 | A | fall | on 0.06 | 0.16-0.32 | 6 |  | buf_8 met4_l3200_w0p5 mux2_1 A0 fall |
+| ff | buf_8 | A | rise | on 0.06 | 0.01-0.02 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 A0 rise |
+| ff | buf_8 | A | rise | on 0.06 | 0.02-0.03 | 10 |  | buf_8 met4_l150_w0p5 gpiov2 OUT rise |
+| ff | buf_8 | A | rise | on 0.06 | 0.03-0.06 | 15 |  | buf_8 met4_l150_w15 mux2_1 S rise |
+| ff | buf_8 | A | rise | on 0.06 | 0.06-0.11 | 7 |  | buf_8 met5_l700_w2 mux2_1 S rise |
+| ff | buf_8 | A | rise | on 0.06 | 0.11-0.16 | 15 |  | buf_8 met4_l700_w15 mux2_1 A0 rise |
+| ff | buf_8 | A | rise | on 0.06 | 0.16-0.32 | 7 |  | buf_8 met4_l2400_w0p5 a21oi_2 A1 rise |
+| ff | clkbuf_4 | A | fall | on 0.06 | 0.01-0.03 | 22 |  | clkbuf_4 met4_l150_w0p5 mux2_1 A0 fall |
+| ff | clkbuf_4 | A | fall | on 0.06 | 0.03-0.06 | 15 |  | clkbuf_4 met4_l150_w15 mux2_1 S fall |
+| ff | clkbuf_4 | A | fall | on 0.06 | 0.06-0.12 | 14 |  | clkbuf_4 met5_l700_w2 mux2_1 S fall |
+| ff | clkbuf_4 | A | fall | on 0.06 | 0.12-0.24 | 11 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 fall |
+| ff | clkbuf_4 | A | fall | on 0.06 | 0.24-0.65 (last) | 4 |  | clkbuf_4 met4_l4000_w0p5 mux2_1 A0 fall |
+| ff | clkbuf_4 | A | rise | on 0.06 | 0.01-0.03 | 22 |  | clkbuf_4 met4_l150_w0p5 mux2_1 A0 rise |
+| ff | clkbuf_4 | A | rise | on 0.06 | 0.03-0.06 | 15 |  | clkbuf_4 met4_l150_w15 mux2_1 S rise |
+| ff | clkbuf_4 | A | rise | on 0.06 | 0.06-0.12 | 14 |  | clkbuf_4 met5_l700_w2 mux2_1 S rise |
+| ff | clkbuf_4 | A | rise | on 0.06 | 0.12-0.24 | 11 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 rise |
+| ff | clkbuf_4 | A | rise | on 0.06 | 0.24-0.65 (last) | 4 |  | clkbuf_4 met4_l4000_w0p5 mux2_1 A0 rise |
+| ff | dlygate4sd3_1 | A | fall | on 0.06 | 0.0075-0.08 | 42 |  | dlygate4sd3_1 met4_l150_w0p5 mux2_1 A0 fall |
+| ff | dlygate4sd3_1 | A | fall | on 0.06 | 0.08-0.65 (last) | 24 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 fall |
+| ff | dlygate4sd3_1 | A | rise | on 0.06 | 0.0075-0.08 | 42 |  | dlygate4sd3_1 met4_l150_w0p5 mux2_1 A0 rise |
+| ff | dlygate4sd3_1 | A | rise | on 0.06 | 0.08-0.65 (last) | 24 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 rise |
+| ff | gpiov2 | PAD | fall | on 0.06 | 0.01-0.04 | 28 |  | gpiov2 met4_l150_w0p5 mux2_1 A0 fall |
+| ff | gpiov2 | PAD | fall | on 0.06 | 0.04-0.16 | 28 |  | gpiov2 met4_l700_w0p5 mux2_1 A0 fall |
+| ff | gpiov2 | PAD | rise | on 0.06 | 0.01-0.04 | 28 |  | gpiov2 met4_l150_w0p5 mux2_1 A0 rise |
+| ff | gpiov2 | PAD | rise | on 0.06 | 0.04-0.16 | 28 |  | gpiov2 met4_l700_w0p5 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | fall | 0.01-0.06 | below 0.001 | 19 |  | buf_8 met4_l150_w0p5 mux2_1 A0 fall |
+| ff | mux2_1 | A0 | fall | 0.06-0.18 | below 0.001 | 16 |  | clkbuf_4 met4_l700_w0p5 mux2_1 A0 fall |
+| ff | mux2_1 | A0 | fall | 0.18-0.375 | below 0.001 | 7 |  | dlygate4sd3_1 met5_l700_w2 mux2_1 A0 fall |
+| ff | mux2_1 | A0 | fall | 0.375-0.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 fall |
+| ff | mux2_1 | A0 | fall | 0.5-0.75 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l2400_w0p5 mux2_1 A0 fall |
+| ff | mux2_1 | A0 | fall | 0.75-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l4000_w0p5 mux2_1 A0 fall |
+| ff | mux2_1 | A0 | rise | 0.01-0.06 | below 0.001 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 0.06-0.18 | below 0.001 | 13 |  | buf_8 met4_l700_w0p5 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 0.18-0.375 | below 0.001 | 9 |  | clkbuf_4 met4_l700_w15 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 0.375-0.5 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 0.5-0.75 | below 0.001 | 4 |  | dlygate4sd3_1 met5_l700_w2 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 0.75-1.25 | below 0.001 | 3 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 1.25-2 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l2400_w0p5 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 2-2.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l3200_w0p5 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 2.5-2.75 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l4000_w0p5 mux2_1 A0 rise |
+| ff | mux2_1 | A0 | rise | 2.75-3 (last) | below 0.001 | 1 |  | dlygate4sd3_1 met5_l2400_w10 mux2_1 A0 rise |
+| ff | mux2_1 | A1 | fall | 0.01-0.06 | below 0.001 | 18 |  | buf_8 met4_l150_w0p5 mux2_1 A1 fall |
+| ff | mux2_1 | A1 | fall | 0.06-0.18 | below 0.001 | 10 |  | clkbuf_4 met4_l700_w0p5 mux2_1 A1 fall |
+| ff | mux2_1 | A1 | fall | 0.18-0.375 | below 0.001 | 3 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 A1 fall |
+| ff | mux2_1 | A1 | fall | 0.375-0.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A1 fall |
+| ff | mux2_1 | A1 | rise | 0.01-0.06 | below 0.001 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 A1 rise |
+| ff | mux2_1 | A1 | rise | 0.06-0.18 | below 0.001 | 12 |  | buf_8 met4_l700_w0p5 mux2_1 A1 rise |
+| ff | mux2_1 | A1 | rise | 0.18-0.375 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 mux2_1 A1 rise |
+| ff | mux2_1 | A1 | rise | 0.375-0.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 A1 rise |
+| ff | mux2_1 | A1 | rise | 0.5-0.75 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w2 mux2_1 A1 rise |
+| ff | mux2_1 | A1 | rise | 0.75-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 A1 rise |
+| ff | mux2_1 | S | fall | 0.01-0.06 | below 0.001 | 18 |  | buf_8 met4_l150_w0p5 mux2_1 S fall |
+| ff | mux2_1 | S | fall | 0.06-0.18 | below 0.001 | 10 |  | clkbuf_4 met4_l700_w0p5 mux2_1 S fall |
+| ff | mux2_1 | S | fall | 0.18-0.375 | below 0.001 | 3 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 S fall |
+| ff | mux2_1 | S | fall | 0.375-0.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 S fall |
+| ff | mux2_1 | S | rise | 0.01-0.06 | below 0.001 | 12 |  | buf_8 met4_l150_w0p5 mux2_1 S rise |
+| ff | mux2_1 | S | rise | 0.06-0.18 | below 0.001 | 12 |  | buf_8 met4_l700_w0p5 mux2_1 S rise |
+| ff | mux2_1 | S | rise | 0.18-0.375 | below 0.001 | 4 |  | clkbuf_4 met4_l700_w15 mux2_1 S rise |
+| ff | mux2_1 | S | rise | 0.375-0.5 | below 0.001 | 1 |  | dlygate4sd3_1 met4_l700_w0p5 mux2_1 S rise |
+| ff | mux2_1 | S | rise | 0.5-0.75 | below 0.001 | 1 |  | dlygate4sd3_1 met5_l700_w2 mux2_1 S rise |
+| ff | mux2_1 | S | rise | 0.75-1.25 | below 0.001 | 2 |  | dlygate4sd3_1 met4_l700_w15 mux2_1 S rise |
 
 ## Mapping
 
@@ -1046,32 +1524,35 @@ The benchmark (tools/benchmark.py) was not run for this report.
 
 ## Stage times
 
-Wall time of every step of the run `tools/check` that made this build, started 2026-12-21 07:03 UTC with 2 usable cores, in the order the steps ended (a build's stages come before the step that holds them). This report was written 54.8 min after the run started.
+Wall time of every step of the run `tools/check` that made this build, started 2026-12-21 10:45 UTC with 2 usable cores, in the order the steps ended (a build's stages come before the step that holds them). This report was written 53.2 min after the run started.
 
 | kind | name | seconds | command or selection |
 |---|---|---|---|
-| step | setup | 72.9 | tools/setup.sh |
-| step | pending | 1.8 | python3 -m ciwirefit pending |
-| step | tests | 427.1 | python3 -m pytest -q tests |
-| step | tables | 0.8 | python3 tools/signoff_tables.py --check |
-| stage | draw | 0.7 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | extract | 140.2 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | densify | 0.8 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | measure | 4.6 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | deembed | 0.5 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | fit | 55.0 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| stage | scale | 1.0 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
-| step | build | 204.4 | python3 -m ciwirefit run --layers met4 met5 --corners tt ss ff --no-report |
+| step | setup | 51.6 | tools/setup.sh |
+| step | pending | 1.1 | python3 -m ciwirefit pending |
+| step | tests | 201.5 | unit_tests |
+| step | tables | 0.7 | python3 tools/signoff_tables.py --check |
+| stage | draw | 0.6 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | extract | 118.4 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | densify | 0.6 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | measure | 3.8 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | deembed | 0.4 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | fit | 47.2 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| stage | scale | 1.2 | 2 workers, layers met4 met5, corners tt ss ff, held-out ci |
+| step | build | 173.4 | python3 -m ciwirefit run --layers met4 met5 --corners tt ss ff --no-report |
 | step | gpiov2 | 0.3 | python3 -m ciwirefit.gpiov2 build |
-| step | compare | 1.5 | python3 -m ciwirefit compare --layers met4 met5 --corners tt ss ff |
-| step | extract | 5.2 | signoff extract signoff/pathcells.toml --to build/lib/extracted |
-| stage | pathcells | 256.2 | tt ss ff |
-| step | pathcells | 257.6 | python3 -m ciwirefit.pathcells build --corners tt ss ff |
-| step | sides | 3.9 | python3 -m ciwirefit.pathcells sides --corners tt ss ff |
-| step | mapping | 5.7 | python3 -m ciwirefit.mapping --corners tt ss ff |
-| step | signoff | 2175.7 | signoff run signoff/ciwirefit.toml |
-| step | covers | 1.3 | python3 -m ciwirefit.pathcells covers |
-| step | signoff-pathcells | 17.2 | signoff run signoff/pathcells.toml |
-| step | netlists | 0.9 | python3 -m ciwirefit.pathcells netlists |
-| step | report | 7.6 | python3 -m ciwirefit report --layers met4 met5 --corners tt ss ff |
+| step | compare | 1.6 | python3 -m ciwirefit compare --layers met4 met5 --corners tt ss ff |
+| step | extract | 5.0 | signoff extract signoff/pathcells.toml --to build/lib/extracted |
+| stage | pathcells | 255.3 | tt ss ff |
+| step | pathcells | 256.7 | python3 -m ciwirefit.pathcells build --corners tt ss ff |
+| stage | padlib | 212.4 | tt ss ff |
+| step | padlib | 214.1 | python3 -m ciwirefit.padlib build --corners tt ss ff |
+| step | sides | 3.2 | python3 -m ciwirefit.pathcells sides --corners tt ss ff |
+| step | mapping | 5.8 | python3 -m ciwirefit.mapping --corners tt ss ff |
+| step | signoff | 1904.5 | signoff run signoff/ciwirefit.toml |
+| step | covers | 1.2 | python3 -m ciwirefit.pathcells covers |
+| step | signoff-pathcells | 13.5 | signoff run signoff/pathcells.toml |
+| step | signoff-gpiov2 | 71.3 | signoff run signoff/gpiov2.toml |
+| step | netlists | 1.2 | python3 -m ciwirefit.pathcells netlists |
+| step | report | 42.2 | python3 -m ciwirefit report --layers met4 met5 --corners tt ss ff |
 
