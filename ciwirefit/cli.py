@@ -93,6 +93,8 @@ def parser():
     command.add_argument("--heldout", default="ci", choices=["ci", "all"])
     command.add_argument("--dc", action="store_true", help="also compare DC resistance and total capacitance")
     command.add_argument("--long", action="store_true", help="time the long lines, whose models are chains")
+    command.add_argument("--part", choices=["cells", "pad"],
+                         help="time only the sc_hd load pins (cells) or only the pad's OUT (pad)")
     command.add_argument("--corner", type=corner_name)
     command.add_argument("--header")
     command.add_argument("--netlist")
@@ -125,7 +127,7 @@ def main(argv=None):
             setup = timing.setup_from_environment(arguments.corner, arguments.header, arguments.netlist,
                                                   arguments.workdir)
             _, _, text = timing.bench(arguments.driver, arguments.layers, arguments.heldout, setup, dc=arguments.dc,
-                                      kind="long" if arguments.long else "heldout")
+                                      kind="long" if arguments.long else "heldout", part=arguments.part)
             print(text)
             return 0
         if command == "pending":

@@ -316,8 +316,21 @@ def short_name(cell):
 KINDS = {"heldout": "held-out", "long": "long-line"}
 
 
-def bench_name(driver, kind="heldout"):
-    return f"{kind}_{short_name(driver)}"
+# A driver's paths are timed in two benches of signoff: into the sc_hd load pins ("cells"), and into the pad's
+# OUT ("pad"), whose two block copies made its sessions take half or more of a held-out sc_hd driver's bench in
+# the CI run of c6469cc. A row on an sc_hd pin then runs without the pad's sessions, as the planted faults on
+# the heldout_buf_8 rows do. With no part named, a bench times every pin of its set.
+PARTS = {"cells": "the sc_hd load pins", "pad": "the pad's OUT"}
+PART_SUFFIX = {"cells": "", "pad": "_out"}
+
+
+def part_of(key):
+    """The part of a driver's paths that a (load, pin) belongs to."""
+    return "pad" if key[0] == PAD else "cells"
+
+
+def bench_name(driver, kind="heldout", part=None):
+    return f"{kind}_{short_name(driver)}{PART_SUFFIX[part] if part else ''}"
 
 
 def pin_name(load, pin):
@@ -332,10 +345,11 @@ class Bench:
     pins: tuple = tuple(LOADS)
     copies: tuple = COPIES
     kind: str = "heldout"
+    part: str = None
 
     @property
     def name(self):
-        return bench_name(self.driver, self.kind)
+        return bench_name(self.driver, self.kind, self.part)
 
     def first_window(self, corner):
         driver = DRIVERS[self.driver]
@@ -512,6 +526,10 @@ def build_deck(bench, setup, lines, windows, dc_lines=()):
                         out = output_edge(edge, senses[number])
                         steps.append(f"meas tran {tag(index, edge, number, copy, 'out')} when v(nc_p{number}_{copy})="
                                      f"{output_level(setup, out):.6g} {out}=1")
+    # ngspice keeps only the nodes that the steps read, so a session's transients do not store every node of
+    # the pad's blocks and the dense nets at every time point; the time points, and so every measure, are the
+    # same with or without it
+    steps.insert(0, "save " + " ".join(sorted(set(re.findall(r"\bv\((\w+)\)", "\n".join(steps))))))
     text = string.Template(DECK.read_text()).substitute(
         kind=KINDS[bench.kind], driver=bench.driver, pins=", ".join(f"{load} {pin}" for load, pin in bench.pins),
         corner=setup.corner.name,
@@ -875,9 +893,18 @@ def copies_for(which, kind="heldout"):
     return COPIES if which == "all" or kind == "long" else GATED_COPIES
 
 
-def pins_for(kind, which):
-    """The load pins a bench times: the long lines' CI sample times two, every other set all of them."""
-    return LONG_CI_PINS if kind == "long" and which == "ci" else tuple(LOADS)
+def pins_for(kind, which, part=None):
+    """The load pins a bench times: the long lines' CI sample times two, every other set all of them, and of
+    those only the part's when a part is named."""
+    if part is not None and part not in PARTS:
+        raise TimingError(f"no part {part!r} of a driver's paths; the parts are {', '.join(PARTS)}")
+    pins = LONG_CI_PINS if kind == "long" and which == "ci" else tuple(LOADS)
+    return pins if part is None else tuple(key for key in pins if part_of(key) == part)
+
+
+def parts_for(kind, which):
+    """The parts that get a bench of their own in a set: those with a load pin in it."""
+    return tuple(part for part in PARTS if pins_for(kind, which, part))
 
 
 def drivers_for(kind, which):
@@ -885,8 +912,9 @@ def drivers_for(kind, which):
     return tuple(driver for driver in DRIVERS if not (kind == "long" and which == "ci" and driver == PAD))
 
 
-def bench(driver, layers, which, setup, dc=False, kind="heldout"):
-    """Time the load pins of one driver at one corner; figures are printed per pin, prefixed by pin_name.
+def bench(driver, layers, which, setup, dc=False, kind="heldout", part=None):
+    """Time the load pins of one driver at one corner, or of one part of them; figures are printed per pin,
+    prefixed by pin_name.
 
     The held-out DC rows also cover the minimum-width training lines; the long ones cover their own set.
     """
@@ -897,7 +925,9 @@ def bench(driver, layers, which, setup, dc=False, kind="heldout"):
     unknown = [layer for layer in layers if layer not in kit.LAYERS]
     if unknown:
         raise TimingError(f"unknown layer {', '.join(unknown)}; known: {', '.join(sorted(kit.LAYERS))}")
-    timed = Bench(driver, pins_for(kind, which), copies_for(which, kind), kind)
+    timed = Bench(driver, pins_for(kind, which, part), copies_for(which, kind), kind, part)
+    if not timed.pins:
+        raise TimingError(f"the {which} set of {KINDS[kind]} benches times none of {PARTS[part]}")
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
     lines = line_inputs(setup, layers, which, kind)

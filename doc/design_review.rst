@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, and row 65 from the CI budget of this release. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, and rows 65 and 66 from the CI budget of this release. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -338,3 +338,8 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - The comparison of the pad's blocks with the whole pad reads both at 5 ps steps, which halves its whole-pad sessions (doc/gpiov2.rst), and the pad's characterisation runs each corner's arc and capacitances as two jobs. No bench, line, row or bound was taken out.
      - the CI run of 680d4a0 (49.2 minutes, the block comparison at 5 ps) and the final CI run of this release (closing note)
 
+   * - 66
+     - The CI run of c6469cc on a clean clone took 60.1 minutes on 2 cores, past the 60 that CI allows, on a tree that differs from that of 680d4a0 (49.2 minutes) only in the pad's characterisation, which ran faster: every other step ran 9 to 78% slower on that host (signoff 2432 s against 1904), so a run near 50 minutes leaves no room for a slow host. The pad's OUT sessions took half or more of each sc_hd driver's held-out bench, and the three planted faults on buf_8's mux2_1 A0 rows ran them again at every corner.
+     - medium
+     - Each driver's paths are two signoff benches, the sc_hd pins' and the pad's OUT (``ciwirefit time --part``), so a row on an sc_hd pin runs only its own pins, and each session saves only the nodes that it measures. The rows, figures, bound and lines are those of before, and every figure of the buf_8 benches came out equal to the last digit (doc/flow.rst, section Sessions).
+     - tests/test_signoff_tables.py (two benches a driver, every load pin in one part, each row's figure read from its pin's bench); tests/test_timing.py (a part with no pin fails); the final CI run of this release (closing note)

@@ -77,7 +77,7 @@ A line longer than 800 µm is emitted as a chain of ``ceil(l / 800)`` equal piec
 
 A long line is drawn alone, as the bare line of a held-out line is, and extracted whole by Magic at the corner's style. Densify cuts it into 64 kit-resistor sections for every 800 µm or part of it (128 up to 1600 µm, 192 at 2400 µm and 320 at 4000 µm), so each section is no longer than a training line's. It has no test or open structure and no AC run, and it never reaches measure, de-embed, fit or scale. That section count is enough: tests/test_timing.py doubles the sections of the four 4000 µm lines to 640 behind buf_8 into mux2_1 A0 at tt, on the kit's schematic cells, and holds every dense delay to 0.1 ps. In a run of that test's sessions on the tree of 525b73d, printing each move, the largest was 0.0001 ps on either layer, the last digit that ngspice prints, and the slews moved no more.
 
-The long-line benches (``ciwirefit time --long``, one per driver, named ``long_buf_8`` and so on) are the held-out bench run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) is timed behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes the long-line rows into each set's own file beside its benches: four rows a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
+The long-line benches (``ciwirefit time --long``, named ``long_buf_8`` and so on, with a second bench per driver into the pad's OUT, ``long_buf_8_out``, on the whole long set only, section Sessions) are the held-out benches run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) is timed behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes the long-line rows into each set's own file beside its benches: four rows a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
 
 Each edge is a transient of its own that starts from its DC operating point, so no edge can carry the tail of the one before. The window has to hold the dense copy's last slew threshold with a quarter to spare, as for the held-out lines, and a line that needs more runs again with four times the window. The long lines have their own first windows, 1.45 times the latest settling of a dense copy over the whole long set and every load pin, rounded up to 50 ps. Those settlings come from the whole-set run below, where the slowest line was met5 10 × 4000 µm into gpiov2 OUT on every driver and corner. With the first windows of the CI sample, which that run used, 14 of the 56 sessions of a bench and corner had to run again, all of them on 4000 µm lines.
 
@@ -254,10 +254,14 @@ The plan put every load pin of a driver into one ngspice session per corner, so 
 
 The gain over the old benches is the Python start-up and kit reading of six processes; the larger gain is in the windows above, which spare the second runs. In the CI run of d68b14c on a clean clone (2 cores, empty HOME), the held-out benches took 19.2 core-minutes with no second run, against 19.4 in the CI run of 5438ce3, which had 28 benches on the schematic cells; the four faults took 389 s against 60 s, because each fault now reruns the whole bench of its driver, every load pin at every corner. tests/test_timing.py still holds two load pins in one session against each pin alone, so the bench can group pins again where a host loads models slowly.
 
+Each driver's paths are now two benches of signoff, chosen by ``ciwirefit time --part``: one into the six sc_hd load pins (``heldout_buf_8``, with the DC copies where the driver has them) and one into the pad's OUT (``heldout_buf_8_out``). In the CI run of c6469cc (2 cores, empty HOME, 60.1 minutes, past the 60 that CI allows), the OUT sessions, whose two copies each hold the pad's output block, took 53 to 78 s of the 106 to 144 s of the buf_8 bench at each corner, and 75 to 145 s of the clkbuf_4 and dlygate4sd3_1 benches, and the three planted faults on ``heldout_buf_8_mux2_1_A0`` rows ran them again at every corner, though no such row reads them. A row on an sc_hd pin now runs only its pins' bench. Each part keeps the time limit of the driver's whole bench (section Bench time limits), the rows, figures and bound are those of before, and the long CI sample, which times no OUT, keeps one bench per driver (``--part cells``).
+
+Each session also names in a ``save`` line the nodes that its measures and DC lines read, so ngspice no longer stores every node of the dense nets and the pad's blocks at every time point. That gains little: buf_8 into OUT at tt, one session of the CI run of c6469cc run alone with and without the line, A and B in turn on one pinned core (farm-bench, 5 pairs), took 12.4 s against 12.8 s, a median ratio of 0.968, and 300 MiB against 344 at peak. The time points are the same: in a signoff run of the two buf_8 benches on the build of that CI run, with both changes, every figure of ``heldout_buf_8.csv``, ``heldout_buf_8.dc.txt``, ``heldout_buf_8.sta.txt`` and the OUT rows at tt, ss and ff equalled the CI run's to the last digit (the path keys of the OpenSTA design are numbered within each bench, so they differ).
+
 Bench time limits
 -----------------
 
 signoff/ciwirefit.toml includes the benches of the held-out set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: in that same signoff run, at ss with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), the longest bench, the pad driver at ss, took 48.5 minutes of its 283, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6 of its 61; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
 
-The long-line benches follow the same rule with their own minutes of a run, 0.2 for the pad driver and 0.125 for the sc_hd drivers, from the whole-set run of section Long lines at ss (560 runs a bench: 5719.7 s behind the pad and 3893.4 s behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run again with today's first windows), rounded up. That gives 8 minutes to an sc_hd driver on the CI sample and 280 on the whole long set, and 448 to the pad driver, which only the whole set runs. Their sessions have the same hang guard. The longest long-line session measured, six lines into gpiov2 OUT behind dlygate4sd3_1 at ss with today's first windows, took 808 s of its 1800.
+The long-line benches follow the same rule with their own minutes of a run, 0.2 for the pad driver and 0.125 for the sc_hd drivers, from the whole-set run of section Long lines at ss (560 runs a bench: 5719.7 s behind the pad and 3893.4 s behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run again with today's first windows), rounded up. That gives 8 minutes to an sc_hd driver on the CI sample and 280 on the whole long set, and 448 to the pad driver, which only the whole set runs. Their sessions have the same hang guard. Where a driver's paths are split into the sc_hd pins' bench and the OUT bench (section Sessions), each keeps the whole bench's limit, since either part does less than the whole. The longest long-line session measured, six lines into gpiov2 OUT behind dlygate4sd3_1 at ss with today's first windows, took 808 s of its 1800.
 

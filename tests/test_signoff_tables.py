@@ -30,13 +30,33 @@ def test_bench_time_limits_follow_the_size_of_the_line_set():
     assert tables.minutes(timing.PAD, "all") >= 9 * tables.minutes(timing.PAD, "ci") - 9
 
 
-def test_each_set_has_one_bench_per_driver_with_every_load():
+def test_each_set_has_two_benches_per_driver_that_share_every_load():
     for which in tables.SETS:
-        text = "\n".join(tables.benches(which))
-        assert text.count("[[bench]]") == len(timing.DRIVERS) + len(timing.drivers_for("long", which))
-        assert f"--heldout {which}" in text and "$heldout" not in text
+        data = set_file(which)
+        held = [bench for bench in data["bench"] if bench["name"].startswith("heldout_")]
+        assert len(data["bench"]) == (2 * len(timing.DRIVERS)
+                                      + len(timing.drivers_for("long", which)) * len(timing.parts_for("long", which)))
+        assert all(f"--heldout {which}" in bench["command"] and "$heldout" not in bench["command"]
+                   for bench in data["bench"])
         for driver in timing.DRIVERS:
-            assert f'name = "{timing.bench_name(driver)}"' in text
+            cells = next(bench for bench in held if bench["name"] == timing.bench_name(driver))
+            pad = next(bench for bench in held if bench["name"] == timing.bench_name(driver) + "_out")
+            assert cells["command"].endswith("--part cells" + (" --dc" if driver == tables.DC_DRIVER else ""))
+            assert pad["command"].endswith("--part pad")
+            assert cells["cell"] == list(dict.fromkeys([driver, "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]))
+            assert pad["cell"] == list(dict.fromkeys([driver, timing.PAD]))
+            # either part keeps the limit of the driver's whole bench
+            assert cells["minutes"] == pad["minutes"] == tables.minutes(driver, which)
+
+
+def test_the_parts_split_every_load_pin_once():
+    for kind, which in (("heldout", "ci"), ("long", "ci"), ("long", "all")):
+        parts = [timing.pins_for(kind, which, part) for part in timing.parts_for(kind, which)]
+        assert sorted(key for pins in parts for key in pins) == sorted(timing.pins_for(kind, which))
+    assert timing.pins_for("heldout", "ci", "pad") == ((timing.PAD, "OUT"),)
+    assert timing.parts_for("long", "ci") == ("cells",)
+    with pytest.raises(timing.TimingError, match="no part 'wires'"):
+        timing.pins_for("heldout", "ci", "wires")
 
 
 def test_every_driver_and_load_pin_keeps_its_four_rows():
@@ -45,7 +65,8 @@ def test_every_driver_and_load_pin_keeps_its_four_rows():
         for what in ("delay", "slew"):
             for edge in timing.EDGES:
                 name = f"heldout_{timing.short_name(driver)}_{timing.short_name(load)}_{pin}_{what}_{edge}"
-                figure = f"{timing.bench_name(driver)}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"
+                bench = timing.bench_name(driver) + ("_out" if load == timing.PAD else "")
+                figure = f"{bench}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"
                 assert f'name = "{name}"\nfigure = "{figure}"' in text
 
 
@@ -124,8 +145,13 @@ def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
 def test_the_whole_long_set_times_every_driver_and_load_pin():
     data = set_file("all")
     long = [bench for bench in data["bench"] if bench["name"].startswith("long_")]
-    assert [bench["name"] for bench in long] == [timing.bench_name(driver, "long") for driver in timing.DRIVERS]
-    assert long[-1]["cell"] == ["sky130_fd_io__top_gpiov2", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]
+    assert [bench["name"] for bench in long] == ([timing.bench_name(driver, "long") for driver in timing.DRIVERS]
+                                                 + [timing.bench_name(driver, "long", "pad") for driver in timing.DRIVERS])
+    assert long[3]["cell"] == ["sky130_fd_io__top_gpiov2", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]
+    assert long[-1]["cell"] == ["sky130_fd_io__top_gpiov2"] and long[-1]["name"] == "long_gpiov2_out"
+    rows = {row["name"]: row for row in data["spec"]}
+    assert rows["long_buf_8_gpiov2_OUT_sta_rise"]["figure"] == "long_buf_8_out.gpiov2_OUT_sta_rise_err_abs_pct"
+    assert rows["long_buf_8_mux2_1_A0_slew_fall"]["figure"] == "long_buf_8.mux2_1_A0_slew_fall_of_bound"
     names = {row["name"] for row in data["spec"]}
     # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
     assert len(names) == len(timing.DRIVERS) * len(timing.LOADS) * (4 + 2) + 4 + 1

@@ -610,6 +610,14 @@ def test_the_long_ci_sample_times_two_pins_behind_the_sc_hd_drivers():
     assert timing.Bench(DRIVER, kind="long").name == "long_buf_8"
 
 
+def test_a_part_names_its_bench_and_an_empty_part_is_refused(setup):
+    assert timing.Bench(DRIVER, part="pad").name == "heldout_buf_8_out"
+    assert timing.Bench(DRIVER, kind="long", part="cells").name == "long_buf_8"
+    assert timing.part_of((timing.PAD, "OUT")) == "pad" and timing.part_of((LOAD, PIN)) == "cells"
+    with pytest.raises(timing.TimingError, match="ci set of long-line benches times none of the pad.s OUT"):
+        timing.bench(DRIVER, ["met5"], "ci", setup, kind="long", part="pad")
+
+
 def test_every_driver_has_a_longer_long_window_at_every_corner():
     for name, driver in timing.DRIVERS.items():
         long, short = dict(driver.long_window), dict(driver.window)

@@ -4,8 +4,9 @@
 The held-out rows go into signoff/ciwirefit.limits.toml between its BEGIN and END marker lines. The
 benches go into one file per set, signoff/heldout.ci.toml and signoff/heldout.all.toml, which
 signoff/ciwirefit.toml includes by its heldout variable, so each set's benches carry time limits
-that follow its size. Every driver has one held-out bench that times every load pin, and every
-driver and load pin has its four rows. The long-line benches and rows stand in the set's own file,
+that follow its size. Every driver has two held-out benches, one that times its sc_hd load pins and one that times the pad's OUT
+(timing.PARTS), and every driver and load pin has its four rows, whose figure is read from the bench that
+times that pin. The long-line benches and rows stand in the set's own file,
 because the CI sample of the long lines times fewer drivers and load pins than the whole set.
 Run with --check to compare.
 """
@@ -53,9 +54,9 @@ def pairs():
             yield driver, load, pin
 
 
-def cells_of(driver):
+def cells_of(driver, pins=tuple(timing.LOADS)):
     cells = [driver]
-    for load, _ in timing.LOADS:
+    for load, _ in pins:
         if load not in cells:
             cells.append(load)
     return cells
@@ -70,7 +71,9 @@ def long_size(which):
 
 
 def minutes(driver, which, kind="heldout"):
-    """The bench's time limit: the estimate for its set's lines, load pins and copies, times LIMIT_FACTOR."""
+    """The time limit of a driver's bench: the estimate for its set's lines, load pins and copies, times
+    LIMIT_FACTOR. Each part of the driver's paths has a bench of its own with this limit, since either part
+    does less than the whole."""
     if kind == "long":
         runs = long_size(which) * len(timing.pins_for(kind, which)) * len(timing.copies_for(which, kind))
         estimate = runs * LONG_RUN_MINUTES.get(driver, LONG_RUN_MINUTES_CELL)
@@ -84,30 +87,28 @@ def benches(which):
     out = [f"# Held-out benches of the {which} set ({set_size(which)} lines over {' and '.join(LAYERS)}) and "
            f"long-line benches and rows ({long_size(which)} lines), written by tools/signoff_tables.py;",
            "# signoff/ciwirefit.toml includes this file when heldout is " + f'"{which}".', ""]
-    for driver in timing.DRIVERS:
-        dc = " --dc" if driver == DC_DRIVER else ""
-        out += ["[[bench]]",
-                f'name = "{timing.bench_name(driver)}"',
-                f'command = "python3 -m ciwirefit time --driver {driver} '
-                f'--layers {" ".join(LAYERS)} --heldout {which}{dc}"',
-                "cell = [" + ", ".join(f'"{cell}"' for cell in cells_of(driver)) + "]",
-                f"minutes = {minutes(driver, which)}",
-                ""]
-    for driver in timing.drivers_for("long", which):
-        dc = " --dc" if driver == DC_DRIVER else ""
-        cells = list(dict.fromkeys([driver] + [load for load, _ in timing.pins_for("long", which)]))
-        out += ["[[bench]]",
-                f'name = "{timing.bench_name(driver, "long")}"',
-                f'command = "python3 -m ciwirefit time --driver {driver} '
-                f'--layers {" ".join(LAYERS)} --heldout {which} --long{dc}"',
-                "cell = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
-                f"minutes = {minutes(driver, which, 'long')}",
-                ""]
+    for kind, drivers, flag in (("heldout", timing.DRIVERS, ""), ("long", timing.drivers_for("long", which), " --long")):
+        for part in timing.parts_for(kind, which):
+            for driver in drivers:
+                dc = " --dc" if driver == DC_DRIVER and part == "cells" else ""
+                out += ["[[bench]]",
+                        f'name = "{timing.bench_name(driver, kind, part)}"',
+                        f'command = "python3 -m ciwirefit time --driver {driver} '
+                        f'--layers {" ".join(LAYERS)} --heldout {which}{flag} --part {part}{dc}"',
+                        "cell = [" + ", ".join(f'"{cell}"' for cell in cells_of(driver, timing.pins_for(kind, which, part)))
+                        + "]",
+                        f"minutes = {minutes(driver, which, kind)}",
+                        ""]
     return out + long_rows(which)
 
 
 def row_name(driver, load, pin, kind="heldout"):
     return f"{timing.bench_name(driver, kind)}_{timing.pin_name(load, pin)}"
+
+
+def figure_bench(driver, load, pin, kind="heldout"):
+    """The bench that prints a driver and load pin's figures: the one of that pin's part."""
+    return timing.bench_name(driver, kind, timing.part_of((load, pin)))
 
 
 def timing_rows(driver, load, pin, kind, model):
@@ -116,7 +117,7 @@ def timing_rows(driver, load, pin, kind, model):
         for edge in timing.EDGES:
             out += ["[[spec]]",
                     f'name = "{row_name(driver, load, pin, kind)}_{what}_{edge}"',
-                    f'figure = "{timing.bench_name(driver, kind)}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"',
+                    f'figure = "{figure_bench(driver, load, pin, kind)}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"',
                     "max = 1.0",
                     f'about = "worst {edge} {what} error of the {model} against the bare line\'s dense net, met4 and met5, '
                     f'as a share of 5% or 2 ps"',
@@ -132,7 +133,7 @@ def sta_rows(driver, load, pin, kind):
     for edge in timing.EDGES:
         out += ["[[spec]]",
                 f'name = "{row_name(driver, load, pin, kind)}_sta_{edge}"',
-                f'figure = "{timing.bench_name(driver, kind)}.{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct"',
+                f'figure = "{figure_bench(driver, load, pin, kind)}.{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct"',
                 f"max = {STA_BOUND_PCT}",
                 'unit = "%"',
                 f'about = "worst whole-path arrival error, driver input {edge} to {end}, of OpenSTA '
