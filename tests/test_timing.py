@@ -771,3 +771,17 @@ def test_only_the_long_dlygate_bench_ends_a21oi_2_on_a_load(setup, monkeypatch):
     assert "meas tran m0r_p0_dense_out when v(nc_p0_dense)=0.9 fall=1" in deck.splitlines()
     assert "meas tran m0f_p0_model_out when v(nc_p0_model)=0.9 rise=1" in deck.splitlines()
     assert "_p0_lumped_out" not in deck
+
+
+def test_a_session_saves_every_node_that_it_reads_and_no_other(setup):
+    aoi = ("sky130_fd_sc_hd__a21oi_2", "A1")
+    deck = timing.build_deck(timing.Bench(DRIVER, (aoi, (LOAD, PIN)), timing.GATED_COPIES), setup, bench_lines(),
+                             [4e-9], dc_lines=bench_lines())
+    saves = [line for line in deck.splitlines() if line.startswith("save ")]
+    assert len(saves) == 1
+    read = {node for line in deck.splitlines() if line.startswith(("meas ", "let "))
+            for node in re.findall(r"\bv\((\w+)\)", line)}
+    assert set(saves[0].split()[1:]) == read
+    assert {"dcd", "dcm", "ld_p0_dense", "nc_p1_model"} <= read
+    control = deck.split(".control", 1)[1]
+    assert control.index("save ") < control.index("op") < control.index("tran ")
