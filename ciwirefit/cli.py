@@ -93,8 +93,8 @@ def parser():
     command.add_argument("--heldout", default="ci", choices=["ci", "all"])
     command.add_argument("--dc", action="store_true", help="also compare DC resistance and total capacitance")
     command.add_argument("--long", action="store_true", help="time the long lines, whose models are chains")
-    command.add_argument("--part", choices=["cells", "pad"],
-                         help="time only the sc_hd load pins (cells) or only the pad's OUT (pad)")
+    command.add_argument("--part", choices=["mux2_1", "a21oi_2", "pad"],
+                         help="time only one load cell's pins: mux2_1's, a21oi_2's or the pad's OUT")
     command.add_argument("--corner", type=corner_name)
     command.add_argument("--header")
     command.add_argument("--netlist")

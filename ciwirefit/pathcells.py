@@ -408,6 +408,18 @@ class Characterised:
     seconds: list
 
 
+def run_count(cell):
+    """The transients of one cell at one corner: every side state, slew, load and edge."""
+    cell_spec = spec(cell)
+    return len(states(cell)) * len(cell_spec.slews) * len(cell_spec.loads) * len(EDGES)
+
+
+def job_order(cells):
+    """The cells with the most runs start first, so that no long job is left alone on a core at the end; cells
+    with as many runs keep their order."""
+    return sorted(cells, key=run_count, reverse=True)
+
+
 def characterise(cell, corner_name, netlist, workdir, slews=None, loads=None, only=None, header=None):
     """Every run of one cell at one corner: results[state name][(slew, load)][input edge] is a Figures.
     header replaces the corner's model includes, for decks whose cells need no kit models."""
@@ -895,7 +907,7 @@ def build(corners, netlists=None, out=None, count=None, cells=None, command="pyt
         spec(cell)
     work = [jobs.Job(f"{cell} at {corner}", characterise,
                      (cell, corner, netlists / f"{cell}.spice", out / corner / cell))
-            for corner in corners for cell in cells]
+            for cell in job_order(cells) for corner in corners]
     started = time.monotonic()
     done = jobs.run(work, "path-cell sessions", count)
     paths = []

@@ -316,21 +316,22 @@ def short_name(cell):
 KINDS = {"heldout": "held-out", "long": "long-line"}
 
 
-# A driver's paths are timed in two benches of signoff: into the sc_hd load pins ("cells"), and into the pad's
-# OUT ("pad"), whose two block copies made its sessions take half or more of a held-out sc_hd driver's bench in
-# the CI run of c6469cc. A row on an sc_hd pin then runs without the pad's sessions, as the planted faults on
-# the heldout_buf_8 rows do. With no part named, a bench times every pin of its set.
-PARTS = {"cells": "the sc_hd load pins", "pad": "the pad's OUT"}
-PART_SUFFIX = {"cells": "", "pad": "_out"}
-
-
+# A driver's paths are timed in one bench of signoff per load cell: into mux2_1's pins, into a21oi_2's, and
+# into the pad's OUT, whose two block copies made its sessions take half or more of a held-out sc_hd driver's
+# bench in the CI run of c6469cc. A row runs only the bench of its own load cell, as the planted faults on the
+# buf_8 benches' mux2_1 A0 and DC rows do. With no part named, a bench times every pin of its set.
 def part_of(key):
-    """The part of a driver's paths that a (load, pin) belongs to."""
-    return "pad" if key[0] == PAD else "cells"
+    """The part of a driver's paths that a (load, pin) belongs to: its load cell's short name, or pad."""
+    return "pad" if key[0] == PAD else short_name(key[0])
+
+
+PARTS = tuple(dict.fromkeys(part_of(key) for key in LOADS))
+PART_SUFFIX = {"pad": "_out"}
 
 
 def bench_name(driver, kind="heldout", part=None):
-    return f"{kind}_{short_name(driver)}{PART_SUFFIX[part] if part else ''}"
+    suffix = "" if part is None else PART_SUFFIX.get(part, f"_{part}")
+    return f"{kind}_{short_name(driver)}{suffix}"
 
 
 def pin_name(load, pin):
@@ -927,7 +928,7 @@ def bench(driver, layers, which, setup, dc=False, kind="heldout", part=None):
         raise TimingError(f"unknown layer {', '.join(unknown)}; known: {', '.join(sorted(kit.LAYERS))}")
     timed = Bench(driver, pins_for(kind, which, part), copies_for(which, kind), kind, part)
     if not timed.pins:
-        raise TimingError(f"the {which} set of {KINDS[kind]} benches times none of {PARTS[part]}")
+        raise TimingError(f"the {which} set of {KINDS[kind]} benches times no load pin of part {part}")
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
     lines = line_inputs(setup, layers, which, kind)

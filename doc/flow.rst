@@ -77,7 +77,7 @@ A line longer than 800 µm is emitted as a chain of ``ceil(l / 800)`` equal piec
 
 A long line is drawn alone, as the bare line of a held-out line is, and extracted whole by Magic at the corner's style. Densify cuts it into 64 kit-resistor sections for every 800 µm or part of it (128 up to 1600 µm, 192 at 2400 µm and 320 at 4000 µm), so each section is no longer than a training line's. It has no test or open structure and no AC run, and it never reaches measure, de-embed, fit or scale. That section count is enough: tests/test_timing.py doubles the sections of the four 4000 µm lines to 640 behind buf_8 into mux2_1 A0 at tt, on the kit's schematic cells, and holds every dense delay to 0.1 ps. In a run of that test's sessions on the tree of 525b73d, printing each move, the largest was 0.0001 ps on either layer, the last digit that ngspice prints, and the slews moved no more.
 
-The long-line benches (``ciwirefit time --long``, named ``long_buf_8`` and so on, with a second bench per driver into the pad's OUT, ``long_buf_8_out``, on the whole long set only, section Sessions) are the held-out benches run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) is timed behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes the long-line rows into each set's own file beside its benches: four rows a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
+The long-line benches (``ciwirefit time --long``, one per driver and load cell, named ``long_buf_8_mux2_1``, ``long_buf_8_a21oi_2`` and, on the whole long set only, ``long_buf_8_out``, section Sessions) are the held-out benches run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) is timed behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes the long-line rows into each set's own file beside its benches: four rows a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
 
 Each edge is a transient of its own that starts from its DC operating point, so no edge can carry the tail of the one before. The window has to hold the dense copy's last slew threshold with a quarter to spare, as for the held-out lines, and a line that needs more runs again with four times the window. The long lines have their own first windows, 1.45 times the latest settling of a dense copy over the whole long set and every load pin, rounded up to 50 ps. Those settlings come from the whole-set run below, where the slowest line was met5 10 × 4000 µm into gpiov2 OUT on every driver and corner. With the first windows of the CI sample, which that run used, 14 of the 56 sessions of a bench and corner had to run again, all of them on 4000 µm lines.
 
@@ -187,7 +187,7 @@ Each bench ends by timing its own paths in OpenSTA, so that the ngspice and Open
 
 The row figure is the whole-path arrival, driver input to load output, of OpenSTA on the model's SPEF against ngspice on the bare line's dense net, as a share of the latter; each driver, load pin and input edge has a row (``heldout_buf_8_mux2_1_A0_sta_rise``) that holds its worst line within 10%. The pad's paths are timed with its own Liberty (doc/gpiov2.rst, section The pad's own Liberty): the pad-driver bench's paths start at the pad's PAD port with the bench's PAD ramp in the same slew terms, and a path into gpiov2 OUT ends at the OUT pin, in OpenSTA and in ngspice alike, because that Liberty has no arc from OUT (design review row 60). The ss and ff path-cell libraries time these paths though they stand on signoff/pending against the kit's tables, because the figure holds our library to our own ngspice runs, which signoff's arcs check passes at every corner.
 
-The bench's load outputs are open, and the bench ramp of 60 ps is a point of every slew index, so the driver's arc is read on the grid in slew and the load's arc below the first load point, and no lookup of the CI sample fell inside a table's last cell. The long bench behind dlygate4sd3_1 therefore ends a21oi_2's output on 0.45 pF (``timing.LONG_OUTPUT_LOADS``), inside the last interval of its load index (0.32 to 0.65 pF), in the deck and in the SDC alike (behind buf_8 and clkbuf_4 that load put the output's crossing past the first window on every line and ran each session twice, in a trial run), and the long CI sample gained met4 0.5 × 3200 µm, which gives a21oi_2 A1 a slew in the last interval of its slew index (2.5 to 3 ns) behind dlygate4sd3_1 at tt (design review row 57). Each bench prints how many of its paths OpenSTA read in a table's last cell, off the grid in both axes, inside the last interval of each, on a cell whose four corners differ in every timing group of the arc, and the row ``long_sta_last_cell`` asks for at least one from long_dlygate4sd3_1 at each corner.
+The bench's load outputs are open, and the bench ramp of 60 ps is a point of every slew index, so the driver's arc is read on the grid in slew and the load's arc below the first load point, and no lookup of the CI sample fell inside a table's last cell. The long bench behind dlygate4sd3_1 therefore ends a21oi_2's output on 0.45 pF (``timing.LONG_OUTPUT_LOADS``), inside the last interval of its load index (0.32 to 0.65 pF), in the deck and in the SDC alike (behind buf_8 and clkbuf_4 that load put the output's crossing past the first window on every line and ran each session twice, in a trial run), and the long CI sample gained met4 0.5 × 3200 µm, which gives a21oi_2 A1 a slew in the last interval of its slew index (2.5 to 3 ns) behind dlygate4sd3_1 at tt (design review row 57). Each bench prints how many of its paths OpenSTA read in a table's last cell, off the grid in both axes, inside the last interval of each, on a cell whose four corners differ in every timing group of the arc, and the row ``long_sta_last_cell`` asks for at least one from long_dlygate4sd3_1_a21oi_2 at each corner.
 
 In the CI run of 680d4a0 (2 cores, ``signoff run signoff/ciwirefit.toml`` SIGNOFF PASS, spec 217 of 217 in 1292 s, faults 6 of 6 in 611 s), 508 paths and edges were timed at each corner, 160 of them the pad's (the pad driving every sc_hd load pin, and every driver into OUT). The worst whole-path error was −4.17% at tt (dlygate4sd3_1, met4 0.5 × 1600 µm into a21oi_2 A1 with its 0.45 pF, rise), −5.78% at ss (buf_8, met4 0.5 × 4000 µm into mux2_1 A0, fall) and −3.45% at ff (as at tt); OpenSTA is early on the long narrow lines, and not at the load pin: on the ss path above it reaches mux2_1 A0 7.5 ps early with a slew 20 ps larger than ngspice's, but gives the load cell 539 ps against ngspice's 592 ps, because the cell's table was made with straight ramps and the line's edge at the pin has a long rounded tail. The pad's paths stayed within 1.64%. The last-cell row counted one path at tt (met4 0.5 × 3200 µm, rise), one at ss (met5 10 × 2400 µm, fall) and two at ff, all into a21oi_2 A1 behind dlygate4sd3_1.
 
@@ -254,9 +254,9 @@ The plan put every load pin of a driver into one ngspice session per corner, so 
 
 The gain over the old benches is the Python start-up and kit reading of six processes; the larger gain is in the windows above, which spare the second runs. In the CI run of d68b14c on a clean clone (2 cores, empty HOME), the held-out benches took 19.2 core-minutes with no second run, against 19.4 in the CI run of 5438ce3, which had 28 benches on the schematic cells; the four faults took 389 s against 60 s, because each fault now reruns the whole bench of its driver, every load pin at every corner. tests/test_timing.py still holds two load pins in one session against each pin alone, so the bench can group pins again where a host loads models slowly.
 
-Each driver's paths are now two benches of signoff, chosen by ``ciwirefit time --part``: one into the six sc_hd load pins (``heldout_buf_8``, with the DC copies where the driver has them) and one into the pad's OUT (``heldout_buf_8_out``). In the CI run of c6469cc (2 cores, empty HOME, 60.1 minutes, past the 60 that CI allows), the OUT sessions, whose two copies each hold the pad's output block, took 53 to 78 s of the 106 to 144 s of the buf_8 bench at each corner, and 75 to 145 s of the clkbuf_4 and dlygate4sd3_1 benches, and the three planted faults on ``heldout_buf_8_mux2_1_A0`` rows ran them again at every corner, though no such row reads them. A row on an sc_hd pin now runs only its pins' bench. Each part keeps the time limit of the driver's whole bench (section Bench time limits), the rows, figures and bound are those of before, and the long CI sample, which times no OUT, keeps one bench per driver (``--part cells``).
+Each driver's paths are now one bench of signoff per load cell, chosen by ``ciwirefit time --part``: into mux2_1's three pins (``heldout_buf_8_mux2_1``, with the DC copies where the driver has them), into a21oi_2's three (``heldout_buf_8_a21oi_2``) and into the pad's OUT (``heldout_buf_8_out``). In the CI run of c6469cc (2 cores, empty HOME, 60.1 minutes, past the 60 that CI allows), the OUT sessions, whose two copies each hold the pad's output block, took 53 to 78 s of the 106 to 144 s of the buf_8 bench at each corner, and 75 to 145 s of the clkbuf_4 and dlygate4sd3_1 benches, and the three planted faults on ``heldout_buf_8_mux2_1_A0`` rows ran them again at every corner, though no such row reads them; the three long faults, on the long buf_8 bench's mux2_1 A0 and DC rows, ran its a21oi_2 A1 sessions likewise. A row now runs only the bench of its load cell. Each part keeps the time limit of the driver's whole bench (section Bench time limits), the rows, figures and bound are those of before, and the long CI sample, which times no OUT, has the mux2_1 and a21oi_2 benches only.
 
-Each session also names in a ``save`` line the nodes that its measures and DC lines read, so ngspice no longer stores every node of the dense nets and the pad's blocks at every time point. That gains little: buf_8 into OUT at tt, one session of the CI run of c6469cc run alone with and without the line, A and B in turn on one pinned core (farm-bench, 5 pairs), took 12.4 s against 12.8 s, a median ratio of 0.968, and 300 MiB against 344 at peak. The time points are the same: in a signoff run of the two buf_8 benches on the build of that CI run, with both changes, every figure of ``heldout_buf_8.csv``, ``heldout_buf_8.dc.txt``, ``heldout_buf_8.sta.txt`` and the OUT rows at tt, ss and ff equalled the CI run's to the last digit (the path keys of the OpenSTA design are numbered within each bench, so they differ).
+Each session also names in a ``save`` line the nodes that its measures and DC lines read, so ngspice no longer stores every node of the dense nets and the pad's blocks at every time point. That gains little: buf_8 into OUT at tt, one session of the CI run of c6469cc run alone with and without the line, A and B in turn on one pinned core (farm-bench, 5 pairs), took 12.4 s against 12.8 s, a median ratio of 0.968, and 300 MiB against 344 at peak. The time points are the same: in a signoff run of buf_8's benches on the build of that CI run, with the save line and split then in two, the sc_hd pins' (``heldout_buf_8``) and OUT's, every figure of ``heldout_buf_8.csv``, ``heldout_buf_8.dc.txt``, ``heldout_buf_8.sta.txt`` and the OUT rows at tt, ss and ff equalled the CI run's to the last digit (the path keys of the OpenSTA design are numbered within each bench, so they differ).
 
 Bench time limits
 -----------------

@@ -518,3 +518,18 @@ def test_bench_slews_missing_or_garbled(tmp_path):
     bench_csv(tmp_path, [("met4_l2400_w0p5", "rise", MUX, "A0", "")])
     with pytest.raises(pathcells.PathcellError, match="line 2: no dense slew"):
         pathcells.bench_slews(tmp_path)
+
+
+def test_the_cells_with_most_runs_start_first(monkeypatch):
+    counts = {cell: pathcells.run_count(cell) for cell in pathcells.CELLS}
+    spec = pathcells.spec("sky130_fd_sc_hd__inv_1")
+    assert counts["sky130_fd_sc_hd__inv_1"] == len(pathcells.states("sky130_fd_sc_hd__inv_1")) * len(spec.slews) * len(spec.loads) * 2
+    order = pathcells.job_order(list(pathcells.CELLS))
+    assert [counts[cell] for cell in order] == sorted(counts.values(), reverse=True)
+    assert order[0] == "sky130_fd_sc_hd__a21oi_2" and order[-1] == "sky130_fd_sc_hd__dlygate4sd3_1"
+    # unequal counts in both orders
+    two = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2_1"]
+    assert pathcells.job_order(two) == pathcells.job_order(two[::-1]) == two[::-1]
+    # equal counts keep their order
+    monkeypatch.setattr(pathcells, "run_count", lambda cell: 1)
+    assert pathcells.job_order(two) == two and pathcells.job_order(two[::-1]) == two[::-1]

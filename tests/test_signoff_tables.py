@@ -30,31 +30,34 @@ def test_bench_time_limits_follow_the_size_of_the_line_set():
     assert tables.minutes(timing.PAD, "all") >= 9 * tables.minutes(timing.PAD, "ci") - 9
 
 
-def test_each_set_has_two_benches_per_driver_that_share_every_load():
+def test_each_set_has_a_bench_per_driver_and_load_cell():
     for which in tables.SETS:
         data = set_file(which)
-        held = [bench for bench in data["bench"] if bench["name"].startswith("heldout_")]
-        assert len(data["bench"]) == (2 * len(timing.DRIVERS)
+        held = {bench["name"]: bench for bench in data["bench"] if bench["name"].startswith("heldout_")}
+        assert len(data["bench"]) == (3 * len(timing.DRIVERS)
                                       + len(timing.drivers_for("long", which)) * len(timing.parts_for("long", which)))
         assert all(f"--heldout {which}" in bench["command"] and "$heldout" not in bench["command"]
                    for bench in data["bench"])
         for driver in timing.DRIVERS:
-            cells = next(bench for bench in held if bench["name"] == timing.bench_name(driver))
-            pad = next(bench for bench in held if bench["name"] == timing.bench_name(driver) + "_out")
-            assert cells["command"].endswith("--part cells" + (" --dc" if driver == tables.DC_DRIVER else ""))
-            assert pad["command"].endswith("--part pad")
-            assert cells["cell"] == list(dict.fromkeys([driver, "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]))
+            short = timing.short_name(driver)
+            mux, aoi, pad = (held[f"heldout_{short}_{suffix}"] for suffix in ("mux2_1", "a21oi_2", "out"))
+            assert mux["command"].endswith("--part mux2_1" + (" --dc" if driver == tables.DC_DRIVER else ""))
+            assert aoi["command"].endswith("--part a21oi_2") and pad["command"].endswith("--part pad")
+            assert mux["cell"] == [driver, "sky130_fd_sc_hd__mux2_1"]
+            assert aoi["cell"] == [driver, "sky130_fd_sc_hd__a21oi_2"]
             assert pad["cell"] == list(dict.fromkeys([driver, timing.PAD]))
-            # either part keeps the limit of the driver's whole bench
-            assert cells["minutes"] == pad["minutes"] == tables.minutes(driver, which)
+            # each part keeps the limit of the driver's whole bench
+            assert mux["minutes"] == aoi["minutes"] == pad["minutes"] == tables.minutes(driver, which)
 
 
 def test_the_parts_split_every_load_pin_once():
+    assert timing.PARTS == ("mux2_1", "a21oi_2", "pad")
     for kind, which in (("heldout", "ci"), ("long", "ci"), ("long", "all")):
         parts = [timing.pins_for(kind, which, part) for part in timing.parts_for(kind, which)]
         assert sorted(key for pins in parts for key in pins) == sorted(timing.pins_for(kind, which))
     assert timing.pins_for("heldout", "ci", "pad") == ((timing.PAD, "OUT"),)
-    assert timing.parts_for("long", "ci") == ("cells",)
+    assert timing.pins_for("long", "ci", "a21oi_2") == (("sky130_fd_sc_hd__a21oi_2", "A1"),)
+    assert timing.parts_for("long", "ci") == ("mux2_1", "a21oi_2")
     with pytest.raises(timing.TimingError, match="no part 'wires'"):
         timing.pins_for("heldout", "ci", "wires")
 
@@ -65,7 +68,7 @@ def test_every_driver_and_load_pin_keeps_its_four_rows():
         for what in ("delay", "slew"):
             for edge in timing.EDGES:
                 name = f"heldout_{timing.short_name(driver)}_{timing.short_name(load)}_{pin}_{what}_{edge}"
-                bench = timing.bench_name(driver) + ("_out" if load == timing.PAD else "")
+                bench = timing.bench_name(driver) + ("_out" if load == timing.PAD else f"_{timing.short_name(load)}")
                 figure = f"{bench}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"
                 assert f'name = "{name}"\nfigure = "{figure}"' in text
 
@@ -114,44 +117,46 @@ def test_long_bench_limits_follow_the_size_of_the_long_set():
 def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
     data = set_file("ci")
     long = {bench["name"]: bench for bench in data["bench"] if bench["name"].startswith("long_")}
-    assert sorted(long) == ["long_buf_8", "long_clkbuf_4", "long_dlygate4sd3_1"]
+    assert sorted(long) == sorted(f"long_{driver}_{cell}" for driver in ("buf_8", "clkbuf_4", "dlygate4sd3_1")
+                                  for cell in ("mux2_1", "a21oi_2"))
     for name, bench in long.items():
         assert "--heldout ci --long" in bench["command"]
-        assert ("--dc" in bench["command"]) == (name == "long_buf_8")
-        assert bench["cell"][1:] == ["sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]
+        assert ("--dc" in bench["command"]) == (name == "long_buf_8_mux2_1")
+        assert bench["cell"][1:] == ["sky130_fd_sc_hd__" + name.rsplit("_", 2)[-2] + "_" + name.rsplit("_", 1)[-1]]
     rows = {row["name"]: row for row in data["spec"]}
     # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
     assert len(rows) == 3 * 2 * (4 + 2) + 4 + 1
-    assert rows["long_sta_last_cell"]["figure"] == "long_dlygate4sd3_1.sta_last_cell_paths"
+    assert rows["long_sta_last_cell"]["figure"] == "long_dlygate4sd3_1_a21oi_2.sta_last_cell_paths"
     assert rows["long_sta_last_cell"]["min"] == 1
     for driver in timing.drivers_for("long", "ci"):
         for load, pin in timing.LONG_CI_PINS:
             for what in ("delay", "slew"):
                 for edge in timing.EDGES:
                     row = rows[f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_{what}_{edge}"]
-                    assert row["figure"] == (f"long_{timing.short_name(driver)}.{timing.pin_name(load, pin)}_"
-                                             f"{what}_{edge}_of_bound")
+                    assert row["figure"] == (f"long_{timing.short_name(driver)}_{timing.short_name(load)}."
+                                             f"{timing.pin_name(load, pin)}_{what}_{edge}_of_bound")
                     assert row["max"] == 1.0
             for edge in timing.EDGES:
                 row = rows[f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_sta_{edge}"]
-                assert row["figure"] == f"long_{timing.short_name(driver)}.{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct"
+                assert row["figure"] == (f"long_{timing.short_name(driver)}_{timing.short_name(load)}."
+                                         f"{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct")
                 assert row["max"] == 10 and row["unit"] == "%"
     for layer in tables.LAYERS:
         for what in ("resistance", "capacitance"):
-            assert rows[f"long_dc_{layer}_{what}"]["figure"] == f"long_buf_8.{layer}_dc_{what}_err_abs_pct"
+            assert rows[f"long_dc_{layer}_{what}"]["figure"] == f"long_buf_8_mux2_1.{layer}_dc_{what}_err_abs_pct"
             assert rows[f"long_dc_{layer}_{what}"]["max"] == 5
 
 
 def test_the_whole_long_set_times_every_driver_and_load_pin():
     data = set_file("all")
     long = [bench for bench in data["bench"] if bench["name"].startswith("long_")]
-    assert [bench["name"] for bench in long] == ([timing.bench_name(driver, "long") for driver in timing.DRIVERS]
-                                                 + [timing.bench_name(driver, "long", "pad") for driver in timing.DRIVERS])
-    assert long[3]["cell"] == ["sky130_fd_io__top_gpiov2", "sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__a21oi_2"]
+    assert [bench["name"] for bench in long] == [timing.bench_name(driver, "long", part) for part in timing.PARTS
+                                                 for driver in timing.DRIVERS]
+    assert long[3]["cell"] == ["sky130_fd_io__top_gpiov2", "sky130_fd_sc_hd__mux2_1"]
     assert long[-1]["cell"] == ["sky130_fd_io__top_gpiov2"] and long[-1]["name"] == "long_gpiov2_out"
     rows = {row["name"]: row for row in data["spec"]}
     assert rows["long_buf_8_gpiov2_OUT_sta_rise"]["figure"] == "long_buf_8_out.gpiov2_OUT_sta_rise_err_abs_pct"
-    assert rows["long_buf_8_mux2_1_A0_slew_fall"]["figure"] == "long_buf_8.mux2_1_A0_slew_fall_of_bound"
+    assert rows["long_buf_8_mux2_1_A0_slew_fall"]["figure"] == "long_buf_8_mux2_1.mux2_1_A0_slew_fall_of_bound"
     names = {row["name"] for row in data["spec"]}
     # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
     assert len(names) == len(timing.DRIVERS) * len(timing.LOADS) * (4 + 2) + 4 + 1

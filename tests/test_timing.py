@@ -612,9 +612,10 @@ def test_the_long_ci_sample_times_two_pins_behind_the_sc_hd_drivers():
 
 def test_a_part_names_its_bench_and_an_empty_part_is_refused(setup):
     assert timing.Bench(DRIVER, part="pad").name == "heldout_buf_8_out"
-    assert timing.Bench(DRIVER, kind="long", part="cells").name == "long_buf_8"
-    assert timing.part_of((timing.PAD, "OUT")) == "pad" and timing.part_of((LOAD, PIN)) == "cells"
-    with pytest.raises(timing.TimingError, match="ci set of long-line benches times none of the pad.s OUT"):
+    assert timing.Bench(DRIVER, kind="long", part="mux2_1").name == "long_buf_8_mux2_1"
+    assert timing.Bench(DRIVER).name == "heldout_buf_8"
+    assert timing.part_of((timing.PAD, "OUT")) == "pad" and timing.part_of((LOAD, PIN)) == "mux2_1"
+    with pytest.raises(timing.TimingError, match="ci set of long-line benches times no load pin of part pad"):
         timing.bench(DRIVER, ["met5"], "ci", setup, kind="long", part="pad")
 
 

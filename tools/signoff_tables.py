@@ -4,9 +4,8 @@
 The held-out rows go into signoff/ciwirefit.limits.toml between its BEGIN and END marker lines. The
 benches go into one file per set, signoff/heldout.ci.toml and signoff/heldout.all.toml, which
 signoff/ciwirefit.toml includes by its heldout variable, so each set's benches carry time limits
-that follow its size. Every driver has two held-out benches, one that times its sc_hd load pins and one that times the pad's OUT
-(timing.PARTS), and every driver and load pin has its four rows, whose figure is read from the bench that
-times that pin. The long-line benches and rows stand in the set's own file,
+that follow its size. Every driver has one held-out bench per load cell (timing.PARTS: mux2_1's pins, a21oi_2's and the pad's OUT), and
+every driver and load pin has its four rows, whose figure is read from the bench that times that pin. The long-line benches and rows stand in the set's own file,
 because the CI sample of the long lines times fewer drivers and load pins than the whole set.
 Run with --check to compare.
 """
@@ -28,6 +27,7 @@ DC_PIN = ("sky130_fd_sc_hd__mux2_1", "A0")
 STA_BOUND_PCT = 10
 # the driver whose long paths give a21oi_2 A1 slews in the last interval of its slew index at every corner
 LAST_CELL_DRIVER = "sky130_fd_sc_hd__dlygate4sd3_1"
+LAST_CELL_PIN = ("sky130_fd_sc_hd__a21oi_2", "A1")
 BEGIN = "# BEGIN held-out {what}, written by tools/signoff_tables.py from the tables in ciwirefit/timing.py"
 END = "# END held-out {what}"
 
@@ -72,7 +72,7 @@ def long_size(which):
 
 def minutes(driver, which, kind="heldout"):
     """The time limit of a driver's bench: the estimate for its set's lines, load pins and copies, times
-    LIMIT_FACTOR. Each part of the driver's paths has a bench of its own with this limit, since either part
+    LIMIT_FACTOR. Each part of the driver's paths has a bench of its own with this limit, since each part
     does less than the whole."""
     if kind == "long":
         runs = long_size(which) * len(timing.pins_for(kind, which)) * len(timing.copies_for(which, kind))
@@ -90,7 +90,7 @@ def benches(which):
     for kind, drivers, flag in (("heldout", timing.DRIVERS, ""), ("long", timing.drivers_for("long", which), " --long")):
         for part in timing.parts_for(kind, which):
             for driver in drivers:
-                dc = " --dc" if driver == DC_DRIVER and part == "cells" else ""
+                dc = " --dc" if driver == DC_DRIVER and part == timing.part_of(DC_PIN) else ""
                 out += ["[[bench]]",
                         f'name = "{timing.bench_name(driver, kind, part)}"',
                         f'command = "python3 -m ciwirefit time --driver {driver} '
@@ -148,7 +148,7 @@ def dc_rows(kind, prefix, model, lines):
         for what, elements in (("resistance", model[0]), ("capacitance", model[1])):
             out += ["[[spec]]",
                     f'name = "{prefix}dc_{layer}_{what}"',
-                    f'figure = "{timing.bench_name(DC_DRIVER, kind)}.{layer}_dc_{what}_err_abs_pct"',
+                    f'figure = "{figure_bench(DC_DRIVER, *DC_PIN, kind)}.{layer}_dc_{what}_err_abs_pct"',
                     "max = 5",
                     'unit = "%"',
                     f'about = "worst {what} error of the {elements} against the bare line\'s dense net, '
@@ -177,7 +177,7 @@ def long_rows(which):
             out += sta_rows(driver, load, pin, "long")
     out += ["[[spec]]",
             'name = "long_sta_last_cell"',
-            f'figure = "{timing.bench_name(LAST_CELL_DRIVER, "long")}.sta_last_cell_paths"',
+            f'figure = "{figure_bench(LAST_CELL_DRIVER, *LAST_CELL_PIN, "long")}.sta_last_cell_paths"',
             "min = 1",
             'about = "gated paths that OpenSTA looks up in a delay table\'s last cell, off the grid in both axes, '
             'inside the last interval of each, on a cell whose four corners differ"',
