@@ -193,7 +193,7 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - ``time`` takes only the bench's drivers and the known layers, and the bench refuses others too. A run checks the files that its first stage reads before it starts any job and names the first missing one. A worker whose stage raises one of the project's errors reports that one line, and a traceback is kept only for other exceptions.
      - tests/test_cli.py (each name and stage ends in one line and a non-zero exit; the inputs check one file short)
    * - 37
-     - ``ciwirefit model --corner ../x`` went into a file path and ended in "models/met5_../x.json is missing", and ``TT`` or ``xx`` were refused only because no file had that name. ``report --corners xx`` said "fit.json: file missing" and ``compare --corners xx`` advised a rebuild.
+     - ``ciwirefit model --corner ../x`` went into a file path and ended in "``models/met5_../x.json`` is missing", and ``TT`` or ``xx`` were refused only because no file had that name. ``report --corners xx`` said "fit.json: file missing" and ``compare --corners xx`` advised a rebuild.
      - medium
      - Every corner argument, and every coefficient lookup, is checked against the corner table that signoff reads, and the error names the known corners.
      - tests/test_cli.py (model, time, report, compare and run; emit.coefficients from the API)
