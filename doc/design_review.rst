@@ -336,10 +336,10 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - The whole-path rows, the 3200 µm line, the pad's Liberty and its sign-off were estimated, from the steps of the CI run of a0be00e (51.0 minutes) and the runs of this release's working tree, to bring CI on 2 cores to about 60 minutes.
      - medium
      - The comparison of the pad's blocks with the whole pad reads both at 5 ps steps, which halves its whole-pad sessions (doc/gpiov2.rst), and the pad's characterisation runs each corner's arc and capacitances as two jobs. No bench, line, row or bound was taken out.
-     - the CI run of 680d4a0 (49.2 minutes, the block comparison at 5 ps) and the final CI run of this release (closing note)
+     - the CI run of 680d4a0 (49.2 minutes, the block comparison at 5 ps) and the CI run of 3464c44 (29.3 minutes)
 
    * - 66
      - The CI run of c6469cc on a clean clone took 60.1 minutes on 2 cores, past the 60 that CI allows, on a tree that differs from that of 680d4a0 (49.2 minutes) only in the pad's characterisation, which ran faster: every other step ran 9 to 78% slower on that host (signoff 2432 s against 1904), so a run near 50 minutes leaves no room for a slow host. The pad's OUT sessions took half or more of each sc_hd driver's held-out bench, and the three planted faults on buf_8's mux2_1 A0 rows ran them again at every corner.
      - medium
      - Each driver's paths are one signoff bench per load cell, mux2_1's, a21oi_2's and the pad's OUT (``ciwirefit time --part``), so a row runs only its load cell's pins, each session saves only the nodes that it measures, and the path cells' characterisation starts the cells with most runs first. The rows, figures, bound and lines are those of before, and every figure of the buf_8 benches came out equal to the last digit (doc/flow.rst, section Sessions).
-     - tests/test_signoff_tables.py (three benches a driver, every load pin in one part, each row's figure read from its pin's bench); tests/test_timing.py (a part with no pin fails, the save line names every node read); tests/test_pathcells.py (the job order); the final CI run of this release (closing note)
+     - tests/test_signoff_tables.py (three benches a driver, every load pin in one part, each row's figure read from its pin's bench); tests/test_timing.py (a part with no pin fails, the save line names every node read); tests/test_pathcells.py (the job order); the CI run of 3464c44 (29.3 minutes, faults 158 s, every timing, DC, pad and fault figure as in the CI run of 680d4a0)

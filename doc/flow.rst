@@ -254,7 +254,7 @@ The plan put every load pin of a driver into one ngspice session per corner, so 
 
 The gain over the old benches is the Python start-up and kit reading of six processes; the larger gain is in the windows above, which spare the second runs. In the CI run of d68b14c on a clean clone (2 cores, empty HOME), the held-out benches took 19.2 core-minutes with no second run, against 19.4 in the CI run of 5438ce3, which had 28 benches on the schematic cells; the four faults took 389 s against 60 s, because each fault now reruns the whole bench of its driver, every load pin at every corner. tests/test_timing.py still holds two load pins in one session against each pin alone, so the bench can group pins again where a host loads models slowly.
 
-Each driver's paths are now one bench of signoff per load cell, chosen by ``ciwirefit time --part``: into mux2_1's three pins (``heldout_buf_8_mux2_1``, with the DC copies where the driver has them), into a21oi_2's three (``heldout_buf_8_a21oi_2``) and into the pad's OUT (``heldout_buf_8_out``). In the CI run of c6469cc (2 cores, empty HOME, 60.1 minutes, past the 60 that CI allows), the OUT sessions, whose two copies each hold the pad's output block, took 53 to 78 s of the 106 to 144 s of the buf_8 bench at each corner, and 75 to 145 s of the clkbuf_4 and dlygate4sd3_1 benches, and the three planted faults on ``heldout_buf_8_mux2_1_A0`` rows ran them again at every corner, though no such row reads them; the three long faults, on the long buf_8 bench's mux2_1 A0 and DC rows, ran its a21oi_2 A1 sessions likewise. A row now runs only the bench of its load cell. Each part keeps the time limit of the driver's whole bench (section Bench time limits), the rows, figures and bound are those of before, and the long CI sample, which times no OUT, has the mux2_1 and a21oi_2 benches only.
+Each driver's paths are now one bench of signoff per load cell, chosen by ``ciwirefit time --part``: into mux2_1's three pins (``heldout_buf_8_mux2_1``, with the DC copies where the driver has them), into a21oi_2's three (``heldout_buf_8_a21oi_2``) and into the pad's OUT (``heldout_buf_8_out``). In the CI run of c6469cc (2 cores, empty HOME, 60.1 minutes, past the 60 that CI allows), the OUT sessions, whose two copies each hold the pad's output block, took 53 to 78 s of the 106 to 144 s of the buf_8 bench at each corner, and 75 to 145 s of the clkbuf_4 and dlygate4sd3_1 benches, and the three planted faults on ``heldout_buf_8_mux2_1_A0`` rows ran them again at every corner, though no such row reads them; the three long faults, on the long buf_8 bench's mux2_1 A0 and DC rows, ran its a21oi_2 A1 sessions likewise. A row now runs only the bench of its load cell. In the CI run of 3464c44 on a clean clone (2 cores, empty HOME, 29.3 minutes on a host that ran the unchanged steps 1.8 to 3.0 times as fast as in the CI run of 82de4fc), the six faults took 158 s and the spec rows 1002 s, and every timing, DC, pad and fault figure came out as in the CI run of 680d4a0. Each part keeps the time limit of the driver's whole bench (section Bench time limits), the rows, figures and bound are those of before, and the long CI sample, which times no OUT, has the mux2_1 and a21oi_2 benches only.
 
 Each session also names in a ``save`` line the nodes that its measures and DC lines read, so ngspice no longer stores every node of the dense nets and the pad's blocks at every time point. That gains little: buf_8 into OUT at tt, one session of the CI run of c6469cc run alone with and without the line, A and B in turn on one pinned core (farm-bench, 5 pairs), took 12.4 s against 12.8 s, a median ratio of 0.968, and 300 MiB against 344 at peak. The time points are the same: in a signoff run of buf_8's benches on the build of that CI run, with the save line and split then in two, the sc_hd pins' (``heldout_buf_8``) and OUT's, every figure of ``heldout_buf_8.csv``, ``heldout_buf_8.dc.txt``, ``heldout_buf_8.sta.txt`` and the OUT rows at tt, ss and ff equalled the CI run's to the last digit (the path keys of the OpenSTA design are numbered within each bench, so they differ).
 
@@ -263,5 +263,5 @@ Bench time limits
 
 signoff/ciwirefit.toml includes the benches of the held-out set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: in that same signoff run, at ss with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), the longest bench, the pad driver at ss, took 48.5 minutes of its 283, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6 of its 61; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
 
-The long-line benches follow the same rule with their own minutes of a run, 0.2 for the pad driver and 0.125 for the sc_hd drivers, from the whole-set run of section Long lines at ss (560 runs a bench: 5719.7 s behind the pad and 3893.4 s behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run again with today's first windows), rounded up. That gives 8 minutes to an sc_hd driver on the CI sample and 280 on the whole long set, and 448 to the pad driver, which only the whole set runs. Their sessions have the same hang guard. Where a driver's paths are split into the sc_hd pins' bench and the OUT bench (section Sessions), each keeps the whole bench's limit, since either part does less than the whole. The longest long-line session measured, six lines into gpiov2 OUT behind dlygate4sd3_1 at ss with today's first windows, took 808 s of its 1800.
+The long-line benches follow the same rule with their own minutes of a run, 0.2 for the pad driver and 0.125 for the sc_hd drivers, from the whole-set run of section Long lines at ss (560 runs a bench: 5719.7 s behind the pad and 3893.4 s behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run again with today's first windows), rounded up. That gives 8 minutes to an sc_hd driver on the CI sample and 280 on the whole long set, and 448 to the pad driver, which only the whole set runs. Their sessions have the same hang guard. Where a driver's paths are split into one bench per load cell (section Sessions), each keeps the whole bench's limit, since each part does less than the whole. The longest long-line session measured, six lines into gpiov2 OUT behind dlygate4sd3_1 at ss with today's first windows, took 808 s of its 1800.
 
