@@ -20,6 +20,19 @@ DIRECTIONS = {"driver": "I", "load": "O"}
 # the bench's 100 ps ramp from 0 to 100%, between the path-cell library's 20 and 80% slew thresholds
 SLEW_PS = 60.0
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+# IEEE 1364-2005 reserved words: a netlist can carry these only as escaped names, and OpenSTA stops on the
+# unescaped ones it parses (wire, input, module)
+KEYWORDS = frozenset("""
+    always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config deassign default
+    defparam design disable edge else end endcase endconfig endfunction endgenerate endmodule endprimitive
+    endspecify endtable endtask event for force forever fork function generate genvar highz0 highz1 if ifnone
+    incdir include initial inout input instance integer join large liblist library localparam macromodule medium
+    module nand negedge nmos nor noshowcancelled not notif0 notif1 or output parameter pmos posedge primitive
+    pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent rcmos real realtime reg release repeat
+    rnmos rpmos rtran rtranif0 rtranif1 scalared showcancelled signed small specify specparam strong0 strong1
+    supply0 supply1 table task time tran tranif0 tranif1 tri tri0 tri1 triand trior trireg unsigned use uwire
+    vectored wait wand weak0 weak1 while wire wor xnor xor
+    """.split())
 KINDS = {"r": "resistor", "c": "capacitor", "l": "inductor"}
 UNITS = {"r": "ohm", "c": "F", "l": "H"}
 
@@ -62,7 +75,30 @@ class Pin:
 def identifier(text, what):
     if not isinstance(text, str) or not NAME.match(text):
         raise SpefError(f"{what} {text!r} is not a plain name (letters, digits and _)")
+    if text in KEYWORDS:
+        raise SpefError(f"{what} {text!r} is a Verilog keyword, which the design's netlist could carry only escaped")
     return text
+
+
+def check_names(driver, load, net, design=None):
+    """Refuse names that OpenSTA or the design's Verilog would take for one another.
+
+    OpenSTA 3.1.0 is case-sensitive here, and it keeps the design's name apart from its instances and nets, so
+    neither of those is refused.
+    """
+    instances = [pin for pin in (driver, load) if not pin.port]
+    if len(instances) == 2 and driver.instance == load.instance:
+        raise SpefError(f"driver and load instances are both named {driver.instance}, so the SPEF would declare "
+                        f"{driver.instance} as both {driver.cell} and {load.cell}")
+    for pin in instances:
+        if pin.instance == net:
+            named = "net and port" if driver.port or load.port else "net"
+            raise SpefError(f"{pin.role} instance {net} has the name of the {named}, so OpenSTA would read the "
+                            f"net's inner nodes {net}:k as pins of instance {net}")
+    for pin in instances:
+        if design == pin.cell:
+            raise SpefError(f"design {design} has the name of the {pin.role} cell, so its Verilog module would "
+                            f"hold an instance of itself")
 
 
 def driver_pin(cell, pin, instance="d"):
@@ -369,6 +405,7 @@ def net_lines(built, driver, load, net):
             raise SpefError(f"port {pin.name} must carry the net's own name, {net}")
     if driver.node == load.node:
         raise SpefError(f"driver and load are the same node {driver.node}")
+    check_names(driver, load, net)
 
     names = {ENDS[0]: driver.node, ENDS[1]: load.node}
     for node in built.nodes():
@@ -390,6 +427,7 @@ def net_text(built, driver, load, net="line", design="path"):
     identifier(net, "net")
     identifier(design, "design")
     body = net_lines(built, driver, load, net)
+    check_names(driver, load, net, design)
     return "\n".join([f"// {note}" for note in built.notes] + header_lines(design) + body)
 
 
@@ -409,17 +447,14 @@ def path_verilog(driver, load, net, design, liberty):
     """A design of the driver, the net and the load, with the load's side inputs at the bench's levels."""
     if driver.port and load.port:
         raise SpefError("a net between two ports has no cell for OpenSTA to time")
-    inputs = [net if driver.port else "in"]
-    outputs = [net if load.port else "out"]
-    names = inputs + outputs + [pin.instance for pin in (driver, load) if not pin.port]
-    if not (driver.port or load.port):
-        names.append(net)
-    if len(set(names)) < len(names):
-        raise SpefError(f"net, ports and instances must have names of their own, not {', '.join(names)}")
+    check_names(driver, load, net, design)
+    taken = {net} | {pin.instance for pin in (driver, load) if not pin.port}
+    inputs = [net if driver.port else unused("in", taken)]
+    outputs = [net if load.port else unused("out", taken)]
     body = []
     if not driver.port:
         cell = timing.DRIVERS[driver.cell]
-        body.append(f"  {driver.cell} {driver.instance} (.{cell.input}(in), .{cell.output}({net}));")
+        body.append(f"  {driver.cell} {driver.instance} (.{cell.input}({inputs[0]}), .{cell.output}({net}));")
     if not load.port:
         side = dict(timing.LOADS[(load.cell, load.name)].side)
         try:
@@ -427,11 +462,20 @@ def path_verilog(driver, load, net, design, liberty):
         except timing.TimingError as error:
             raise SpefError(f"{liberty}: {error}") from None
         connections = [f".{load.name}({net})"] + [f".{name}(1'b{value})" for name, value in side.items()]
-        body.append(f"  {load.cell} {load.instance} ({', '.join(connections + [f'.{output}(out)'])});")
+        body.append(f"  {load.cell} {load.instance} ({', '.join(connections + [f'.{output}({outputs[0]})'])});")
     wires = [] if driver.port or load.port else [f"  wire {net};"]
     return "\n".join([f"module {design} ({', '.join(inputs + outputs)});",
                       *[f"  input {name};" for name in inputs], *[f"  output {name};" for name in outputs],
                       *wires, *body, "endmodule", ""])
+
+
+def unused(name, taken):
+    """name, or name followed by the least count that makes it free."""
+    found, count = name, 0
+    while found in taken:
+        count += 1
+        found = f"{name}{count}"
+    return found
 
 
 def read_back(spef, driver, load, net, folder, liberty=None, design="path", slew_ps=SLEW_PS):

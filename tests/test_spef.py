@@ -266,6 +266,122 @@ def test_port_ends_read_back(tmp_path, driver, load):
     assert found.wire_capacitance[1] == pytest.approx(4 * values["Cox"] + 2 * end, rel=1e-3, abs=0)
 
 
+# names
+
+def shorts_text(driver=DRIVER, load=LOAD, net="line", design="path"):
+    return spef.net_text(spef.from_model_text((CASES / "shorts.sp").read_text()), driver, load, net, design)
+
+
+def twins():
+    return spef.driver_pin(BUF, "X", "u1"), spef.load_pin(MUX, "A0", "u1")
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda: shorts_text(*twins()),
+     f"driver and load instances are both named u1, so the SPEF would declare u1 as both {BUF} and {MUX}"),
+    (lambda: spef.net_lines(spef.from_model_text((CASES / "shorts.sp").read_text()), *twins(), "w0"),
+     "driver and load instances are both named u1"),
+    (lambda: shorts_text(load=spef.load_pin(MUX, "A0", "line")),
+     "load instance line has the name of the net, so OpenSTA would read the net's inner nodes line:k as pins of "
+     "instance line"),
+    (lambda: shorts_text(driver=spef.driver_pin(BUF, "X", "bus"), net="bus"),
+     "driver instance bus has the name of the net, so"),
+    (lambda: shorts_text(spef.port("driver", "line"), spef.load_pin(MUX, "A0", "line")),
+     "load instance line has the name of the net and port, so"),
+    (lambda: shorts_text(spef.driver_pin(BUF, "X", "line"), spef.port("load", "line")),
+     "driver instance line has the name of the net and port, so"),
+    (lambda: shorts_text(design=BUF),
+     f"design {BUF} has the name of the driver cell, so its Verilog module would hold an instance of itself"),
+    (lambda: shorts_text(design=MUX), f"design {MUX} has the name of the load cell"),
+    (lambda: spef.path_verilog(*twins(), "line", "path", pathcells.sample_path()),
+     "driver and load instances are both named u1"),
+    (lambda: spef.path_verilog(DRIVER, LOAD, "line", MUX, pathcells.sample_path()),
+     f"design {MUX} has the name of the load cell"),
+    (lambda: spef.driver_pin(BUF, "X", "buf"),
+     "instance 'buf' is a Verilog keyword, which the design's netlist could carry only escaped"),
+    (lambda: spef.load_pin(MUX, "A0", "module"), "instance 'module' is a Verilog keyword"),
+    (lambda: spef.port("load", "input"), "port 'input' is a Verilog keyword"),
+    (lambda: shorts_text(net="wire"), "net 'wire' is a Verilog keyword"),
+    (lambda: shorts_text(design="endmodule"), "design 'endmodule' is a Verilog keyword"),
+], ids=["twins", "twins_net_lines", "load_is_net", "driver_is_net", "load_is_port", "driver_is_port",
+        "design_is_driver_cell", "design_is_load_cell", "twins_read_back", "design_is_cell_read_back",
+        "keyword_driver", "keyword_load", "keyword_port", "keyword_net", "keyword_design"])
+def test_names_that_collide_fail(make, message):
+    with pytest.raises(spef.SpefError, match=re.escape(message)):
+        make()
+
+
+# names that OpenSTA 3.1.0 keeps apart, each a step past a refused one
+APART = [
+    ("U1", "u1", "line", "path"),
+    ("d", "Line", "line", "path"),
+    ("line1", "l", "line", "path"),
+    ("d", "l", "line", "d"),
+    ("d", "l", "path", "path"),
+    ("d", "l", "line", BUF.upper()),
+    ("Wire", "buf1", "Module", "Input"),
+    ("in", "out", "in1", "path"),
+]
+
+
+@pytest.mark.parametrize("driver, load, net, design", APART)
+def test_names_just_apart_are_written(driver, load, net, design):
+    text = shorts_text(spef.driver_pin(BUF, "X", driver), spef.load_pin(MUX, "A0", load), net, design)
+    lines = text.splitlines()
+    assert f'*DESIGN "{design}"' in lines and any(line.startswith(f"*D_NET {net} ") for line in lines)
+    assert sections(text, "*RES", "*END") == [["1", f"{driver}:X", f"{net}:1", "5"],
+                                              ["2", f"{net}:1", f"{load}:A0", "5"]]
+
+
+def test_read_back_ports_keep_clear_of_the_names():
+    text = spef.path_verilog(spef.driver_pin(BUF, "X", "in"), spef.load_pin(MUX, "A0", "out"), "in1", "path",
+                             pathcells.sample_path())
+    lines = text.splitlines()
+    assert lines[0] == "module path (in2, out1);"
+    assert f"  {BUF} in (.A(in2), .X(in1));" in lines
+    assert f"  {MUX} out (.A0(in1), .A1(1'b0), .S(1'b0), .X(out1));" in lines
+
+
+def test_names_of_our_own_read_back_in_full(tmp_path):
+    built = spef.from_model("met5", 700, 2, "tt")
+    driver, load = spef.driver_pin(BUF, "X", "u_drive"), spef.load_pin(MUX, "A0", "u_sink")
+    text = spef.net_text(built, driver, load, "bus7", "top_level")
+    assert '*DESIGN "top_level"' in text.splitlines()
+    assert f"*D_NET bus7 {spef.number(built.capacitance * 1e15)}" in text.splitlines()
+    assert sections(text, "*CONN", "*CAP") == [["*I", "u_drive:X", "O", "*D", BUF],
+                                               ["*I", "u_sink:A0", "I", "*D", MUX]]
+    inner = {word for row in sections(text, "*RES", "*END") for word in row[1:3]} - {"u_drive:X", "u_sink:A0"}
+    assert inner and all(re.fullmatch(r"bus7:\d+", word) for word in inner)
+
+    path = tmp_path / "bus7.spef"
+    path.write_text(text)
+    found = spef.read_back(path, driver, load, "bus7", tmp_path / "sta", design="top_level")
+    assert not re.search(r"warning|error", found.log.read_text(), re.I)
+    assert found.wire_capacitance == pytest.approx((built.capacitance, built.capacitance), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("driver, load", [(spef.port("driver", "bus7"), spef.load_pin(MUX, "A0", "u_sink")),
+                                          (spef.driver_pin(BUF, "X", "u_drive"), spef.port("load", "bus7"))])
+def test_port_names_of_our_own_read_back_in_full(tmp_path, driver, load):
+    built = spef.from_model("met5", 700, 2, "tt")
+    path = tmp_path / "bus7.spef"
+    path.write_text(spef.net_text(built, driver, load, "bus7", "top_level"))
+    found = spef.read_back(path, driver, load, "bus7", tmp_path / "sta", design="top_level")
+    assert not re.search(r"warning|error", found.log.read_text(), re.I)
+    assert found.wire_capacitance == pytest.approx((built.capacitance, built.capacitance), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("driver, load, net, design", APART)
+def test_names_just_apart_read_back_in_full(tmp_path, driver, load, net, design):
+    built = spef.from_model("met5", 700, 2, "tt")
+    driver, load = spef.driver_pin(BUF, "X", driver), spef.load_pin(MUX, "A0", load)
+    path = tmp_path / "line.spef"
+    path.write_text(spef.net_text(built, driver, load, net, design))
+    found = spef.read_back(path, driver, load, net, tmp_path / "sta", design=design)
+    assert not re.search(r"warning|error", found.log.read_text(), re.I)
+    assert found.wire_capacitance == pytest.approx((built.capacitance, built.capacitance), rel=1e-6, abs=0)
+
+
 # read-back failures
 
 @pytest.fixture
@@ -402,6 +518,12 @@ def test_spef_command_prints_the_net():
     code, out, err = ciwirefit("spef", "--dense", str(DENSE), "--driver-port", "line", "--load", f"{MUX}:A0")
     assert code == 0, err
     assert "*P line I" in out.splitlines() and len(sections(out, "*RES", "*END")) == 64
+    code, out, err = ciwirefit("spef", "--layer", "met5", "--length", "700", "--width", "2", "--driver", f"{BUF}:X",
+                               "--load", f"{MUX}:A0", "--driver-instance", "u_drive", "--load-instance", "u_sink",
+                               "--net", "bus7", "--design", "top_level")
+    assert code == 0, err
+    assert out == spef.net_text(spef.from_model("met5", 700, 2, "tt"), spef.driver_pin(BUF, "X", "u_drive"),
+                                spef.load_pin(MUX, "A0", "u_sink"), "bus7", "top_level")
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -417,6 +539,23 @@ def test_spef_command_prints_the_net():
      "ciwirefit spef: dense net missing"),
     (["--layer", "met5", "--length", "700", "--width", "-2", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0"],
      "ciwirefit spef: width -2.0 um is not a positive finite number"),
+    (["--layer", "met5", "--length", "700", "--width", "2", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0",
+      "--driver-instance", "u1", "--load-instance", "u1"],
+     "ciwirefit spef: driver and load instances are both named u1, so the SPEF would declare u1 as both"),
+    (["--layer", "met5", "--length", "700", "--width", "2", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0",
+      "--load-instance", "line"],
+     "ciwirefit spef: load instance line has the name of the net, so OpenSTA would read"),
+    (["--dense", str(DENSE), "--driver-port", "bus", "--net", "bus", "--load", f"{MUX}:A0", "--load-instance", "bus"],
+     "ciwirefit spef: load instance bus has the name of the net and port"),
+    (["--layer", "met5", "--length", "700", "--width", "2", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0",
+      "--design", MUX],
+     f"ciwirefit spef: design {MUX} has the name of the load cell"),
+    (["--layer", "met5", "--length", "700", "--width", "2", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0",
+      "--net", "wire"],
+     "ciwirefit spef: net 'wire' is a Verilog keyword"),
+    (["--layer", "met5", "--length", "700", "--width", "2", "--driver", f"{BUF}:X", "--load", f"{MUX}:A0",
+      "--driver-instance", "buf"],
+     "ciwirefit spef: instance 'buf' is a Verilog keyword"),
 ])
 def test_spef_command_errors_are_one_line(arguments, message):
     code, out, err = ciwirefit("spef", *arguments)
