@@ -66,3 +66,14 @@ def test_a_missing_or_unlabelled_patch_fails(tmp_path, name):
     mutations = write_patch(tmp_path / "mutations", "unlabelled", SWAPPED_PORT, opening="A change of end_lines.")
     with pytest.raises(AssertionError, match="does not open as a deliberate test bug|mutation missing"):
         mutants.planted_copy(name, tmp_path / "copy", mutations)
+
+
+# planted bugs of the product, each with the tests that must all fail on it
+CAUGHT = {
+    "dense_resistance_at_25c": ["tests/test_spef.py::test_dense_net_resistance_at_the_corner_temperature"],
+}
+
+
+@pytest.mark.parametrize("name", sorted(CAUGHT))
+def test_a_planted_bug_is_caught(tmp_path, name):
+    mutants.assert_caught(name, CAUGHT[name], tmp_path)

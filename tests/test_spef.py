@@ -163,6 +163,85 @@ def test_missing_dense_net_fails(tmp_path):
         spef.from_dense(tmp_path / "bare.spice", "tt")
 
 
+# the dense net at ss and ff
+
+MET4_DENSE = kit.ROOT / "tests" / "cases" / "timing" / "met4_l700_w0p5_line.spice"
+MET4_CARD = ('tc1 = {tc1sky130_fd_pr__res_generic_m4} tc2 = {tc2sky130_fd_pr__res_generic_m4} '
+             'rsh = {sw_sky130_fd_pr__res_generic_m4_rs} dw = {"-sw_m4_dw/2-m4_dw/2"} tref = 30')
+
+
+def kit_parameter(path, name):
+    """The value of one parameter of a kit file, as written, from its .param or continuation line."""
+    found = re.findall(rf"^(?:\.param\s+|\+\s*){name}\s*=\s*(\S+)", path.read_text(), re.M)
+    assert len(found) == 1, f"{path}: {name} set {len(found)} times"
+    return found[0]
+
+
+def stepped(text):
+    # a corner file writes {base+corner_factor*step}, and our decks hold corner_factor at 1
+    match = re.fullmatch(r"\{([-+.\de]+)\+corner_factor\*([-+.\de]+)\}", text)
+    assert match, text
+    return float(match.group(1)) + float(match.group(2))
+
+
+def met4_by_hand(corner_file):
+    """rsh (ohm/sq), dw (um per edge), tc1 and tc2 of the combined set's met4 card, read here apart from
+    kit.resistor_card."""
+    continuous = kit.pdk_path() / "libs.tech" / "combined" / "continuous"
+    models = continuous / "models_resistors.spice"
+    card = re.findall(r"^\.model sky130_fd_pr__res_generic_m4 r (.*)$", models.read_text(), re.M)
+    assert [line.split() for line in card] == [MET4_CARD.split()]
+    corner = continuous / corner_file
+    rsh = stepped(kit_parameter(corner, "sw_sky130_fd_pr__res_generic_m4_rs"))
+    edge = kit_parameter(models, "m4_dw")
+    assert edge.endswith("u"), edge
+    dw = -stepped(kit_parameter(corner, "sw_m4_dw")) / 2 * 1e6 - float(edge[:-1]) / 2
+    tc1 = float(kit_parameter(models, "tc1sky130_fd_pr__res_generic_m4"))
+    tc2 = float(kit_parameter(models, "tc2sky130_fd_pr__res_generic_m4"))
+    return rsh, dw, tc1, tc2
+
+
+@pytest.mark.parametrize("name, temp, corner_file", [("ss", 100.0, "parameters_res_high.spice"),
+                                                     ("ff", -40.0, "parameters_res_low.spice")])
+def test_dense_net_resistance_at_the_corner_temperature(tmp_path, name, temp, corner_file):
+    corner = kit.corner(name)
+    assert corner.temp == temp
+
+    # The case net was extracted at tt. The densifier writes each resistor from the drawn width and section
+    # length, which no extraction style changes, so a copy titled with the corner's style is read at ss or ff.
+    path = tmp_path / "line.spice"
+    original = MET4_DENSE.read_text()
+    assert original.startswith("* line met4_l700_w0p5 in 64 sections, style ngspice()\n")
+    path.write_text(original.replace("style ngspice()", f"style {kit.magic_style(corner)}", 1))
+    built = spef.from_dense(path, corner)
+    text = spef_file(tmp_path, built).read_text()
+    resistors = sections(text, "*RES", "*END")
+    assert len(resistors) == 64
+    total = sum(float(row[3]) for row in resistors)
+
+    # ngspice 45 ignores the card's tref = 30, so the reference is its default 27 C
+    rsh, dw, tc1, tc2 = met4_by_hand(corner_file)
+    geometry = rsh * 700.0 / (0.5 - 2 * dw)
+
+    def hand(delta, factor=1.0):
+        return geometry * (1 + factor * (tc1 * delta + tc2 * delta ** 2))
+
+    assert total == pytest.approx(hand(temp - 27.0), rel=1e-6, abs=0)
+
+    # ngspice's DC resistance of the same net at the corner, 1 mA into p1 with p2 grounded
+    deck = tmp_path / "dc.sp"
+    deck.write_text("\n".join([f"* met4 dense net DC resistance at {name}", *kit.resistor_includes(corner),
+                               f".include {path}", "Xline a 0 0 line", "Idc 0 a dc 1m", ".control", "op",
+                               "print v(a)", ".endc", ".end", ""]))
+    output, _ = spice.run(deck, limit_s=120)
+    assert total == pytest.approx(float(re.search(r"^v\(a\)\s*=\s*(\S+)", output, re.M).group(1)) / 1e-3,
+                                  rel=1e-3, abs=0)
+
+    # the tolerance tells apart 25 C, a doubled temperature term and one of the wrong sign
+    for wrong in (hand(25.0 - 27.0), hand(temp - 27.0, 2.0), hand(temp - 27.0, -1.0)):
+        assert abs(wrong / total - 1) > 0.1
+
+
 # what SPEF can and cannot carry
 
 def test_zero_inductors_and_substrate_are_shorts():
