@@ -238,12 +238,25 @@ def grid(arcs, slews, loads, edge, what):
     return rows
 
 
+def check_index(what, values, unit):
+    """Liberty reads an index as rising from point to point, and IN's max_capacitance is the last load, so the
+    written values must increase."""
+    written = [pathcells.number_text(value / unit) for value in values]
+    if not written:
+        raise PadlibError(f"the {what} index is empty")
+    numbers = [float(value) for value in written]
+    if not all(later > earlier for earlier, later in zip(numbers, numbers[1:])):
+        raise PadlibError(f"the {what} index ({', '.join(written)}) is not increasing")
+
+
 def library_text(corner, arcs, caps, command, slews=SLEWS, loads=LOADS, area=None):
     """The pad's Liberty at one corner, with the path cells' header (the kit's sc_hd thresholds and units)."""
     kit_liberty = kit.liberty_path(corner)
     thresholds = kit.read_thresholds(kit_liberty)
     units = kit.read_units(kit_liberty)
     time_unit, cap_unit = units["time_unit"][1], units["capacitive_load_unit"][1]
+    check_index("PAD slew", slews, time_unit)
+    check_index("IN load", loads, cap_unit)
     scale, name = units["capacitive_load_unit"][0].split(",")
     area = lef_area() if area is None else area
     levels = corner_levels(corner)

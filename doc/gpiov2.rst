@@ -253,7 +253,9 @@ column above and is signoff's bias.
   slew (30, 60, 250 and 1000 ps between 20 and 80% of VDDIO; the bench's PAD ramp is 60 ps in
   those terms) and IN's load (1, 10, 40, 160 and 650 fF) with ``alter``, with the thresholds and
   units of the path cells' library. A PAD slew of 10 ps stopped ngspice at ss and ff (timestep
-  too small on VDDIO_Q at the ramp's start), so the index starts at 30 ps.
+  too small on VDDIO_Q at the ramp's start), so the index starts at 30 ps. IN's
+  max_capacitance is the last and largest load (650 fF), and the writer refuses a slew or load
+  index whose written values do not increase.
 * OUT's capacitance is the charge into the OUT block over a 100 ps swing to VCCD, divided by
   the swing, per edge.
 * PAD's capacitance is the charge into the whole pad over a 100 ps swing to VDDIO in driver

@@ -71,6 +71,7 @@ def test_a_missing_or_unlabelled_patch_fails(tmp_path, name):
 # planted bugs of the product, each with the tests that must all fail on it
 CAUGHT = {
     "dense_resistance_at_25c": ["tests/test_spef.py::test_dense_net_resistance_at_the_corner_temperature"],
+    "pad_max_capacitance_first_load": ["tests/test_padlib.py::test_max_capacitance_on_in_is_the_last_load"],
 }
 
 

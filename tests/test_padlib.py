@@ -61,6 +61,43 @@ def test_the_library_holds_three_pins_and_one_arc():
     assert fall.split('values ("')[1].split(",")[0] == "1.131"
 
 
+
+def written_library(loads, slews=padlib.SLEWS):
+    caps = {"PAD": {"rise": 0.61e-12, "fall": 0.60e-12}, "OUT": {"rise": 11e-15, "fall": 12e-15}}
+    return padlib.library_text(kit.corner("tt"), fake_arcs(slews, loads), caps, "test", slews=slews, loads=loads,
+                               area=16000)
+
+
+@pytest.mark.parametrize("loads, largest", [(padlib.LOADS, "0.65"), (pathcells.femtofarads(2, 25, 300), "0.3")],
+                         ids=["build_index", "short_index"])
+def test_max_capacitance_on_in_is_the_last_load(loads, largest):
+    text = written_library(loads)
+    index = text.split("lu_table_template (delay_gpiov2) {")[1].split("index_2 (\"")[1].split('"')[0].split(", ")
+    pin = text.split("pin (IN) {")[1].split("timing ()")[0]
+    found = [line.split(":")[1].strip(" ;") for line in pin.splitlines() if "max_capacitance" in line]
+    assert found == [largest] == index[-1:]
+    assert float(index[0]) < float(largest)
+
+
+@pytest.mark.parametrize("loads, slews, message", [
+    ((1, 650, 10, 40, 160), (30, 60, 250, 1000), r"IN load index \(0.001, 0.65, 0.01, 0.04, 0.16\) is not increasing"),
+    ((650, 160, 40, 10, 1), (30, 60, 250, 1000), r"IN load index \(0.65, 0.16, 0.04, 0.01, 0.001\) is not increasing"),
+    ((1, 10, 10, 650), (30, 60, 250, 1000), r"IN load index \(0.001, 0.01, 0.01, 0.65\) is not increasing"),
+    # apart by less than the six digits that are written
+    ((1, 10, 10.0000001, 650), (30, 60, 250, 1000), r"IN load index \(0.001, 0.01, 0.01, 0.65\) is not increasing"),
+    ((), (30, 60, 250, 1000), "the IN load index is empty"),
+    ((1, 10, 40, 160, 650), (30, 250, 60, 1000), r"PAD slew index \(0.03, 0.25, 0.06, 1\) is not increasing"),
+])
+def test_an_index_that_does_not_increase_fails(loads, slews, message):
+    with pytest.raises(padlib.PadlibError, match=message):
+        written_library(pathcells.femtofarads(*loads), pathcells.picoseconds(*slews))
+
+
+def test_loads_apart_in_the_last_written_digit_pass():
+    loads = pathcells.femtofarads(1, 10, 10.0001, 650)
+    assert "index_2 (\"0.001, 0.01, 0.0100001, 0.65\");" in written_library(loads)
+
+
 def test_a_missing_point_fails():
     arcs = fake_arcs(padlib.SLEWS, padlib.LOADS)
     del arcs[(padlib.SLEWS[1], padlib.LOADS[2])]
