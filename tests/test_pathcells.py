@@ -267,6 +267,44 @@ def test_one_point_against_a_hand_built_deck(tmp_path):
         assert point[edge].transition == pytest.approx(hand[f"slew_{edge}"], rel=0.01, abs=0)
 
 
+# The tightest setting we tried. At reltol 1e-5, or at 20 times as many steps, neither point below moves by more
+# than 0.01 ps.
+CONVERGED = "klu method=gear reltol=1e-6 chgtol=1e-18 trtol=0.15 abstol=1e-15"
+CONVERGED_STEPS = 1000
+SOLVER_MISS = ("signoff/pending plan:pathcells:solver_tolerance: inv_1 cell_fall at tt, 2 ns and 2 fF, is 0.743 ps "
+               "at the characteriser's tolerances and 0.903 ps converged")
+
+
+# where raising abstol to 1e-9 moves each cell's cell_fall most at tt, over the whole grid
+@pytest.mark.parametrize("cell, state, slew, load", [
+    pytest.param("sky130_fd_sc_hd__inv_1", "A", 2000 * PS, 2 * FF,
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=SOLVER_MISS)),
+    (MUX, "S_A0_nA1", 1250 * PS, 650 * FF),
+])
+def test_cell_fall_against_a_converged_run(tmp_path, monkeypatch, cell, state, slew, load):
+    header = pathcells.header_file(kit.corner("tt"), tmp_path)
+    netlist = FIXTURES / f"{cell}.spice"
+    found = pathcells.characterise(cell, "tt", netlist, tmp_path / "work", [slew], [load], only={state},
+                                   header=header)
+    monkeypatch.setattr(pathcells, "OPTIONS", CONVERGED)
+    monkeypatch.setattr(pathcells, "STEPS_PER_WINDOW", CONVERGED_STEPS)
+    converged = pathcells.characterise(cell, "tt", netlist, tmp_path / "converged", [slew], [load], only={state},
+                                       header=header)
+
+    # the same deck but for its options and the transients' largest step
+    decks = [(folder / f"{cell}_tt.0.sp").read_text().splitlines() for folder in (tmp_path / "work",
+                                                                                    tmp_path / "converged")]
+    assert len(decks[0]) == len(decks[1])
+    changed = [(first, second) for first, second in zip(*decks) if first != second]
+    assert [first.split()[0] for first, _ in changed] == [".option", "tran", "tran"]
+    assert changed[0][1] == f".option {CONVERGED}"
+
+    figures = [[entry for entry in result.results[state][(slew, load)].values() if entry.output == "fall"]
+               for result in (found, converged)]
+    assert [len(entries) for entries in figures] == [1, 1]
+    assert figures[0][0].delay == pytest.approx(figures[1][0].delay, rel=0.01, abs=0)
+
+
 # interpolation
 
 SLEWS = [10 * PS, 60 * PS, 250 * PS]
