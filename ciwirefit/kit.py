@@ -208,7 +208,7 @@ class Corner:
     temp: float
     res: str
     cap: str
-    vddio: float
+    vddio: float = None
 
 
 def load_corners(path=None):
@@ -359,6 +359,58 @@ def read_header(path):
         raise KitError(f"{path}: cannot parse the Liberty header ({error})") from None
 
 
+# The cells' decks hold no metal resistors or kit capacitors, so the wire corner of a Liberty corner does not
+# matter to them. We pair each process with the wires that the corner table pairs it with.
+PROCESS_WIRES = {"tt": "typ", "ss": "high", "ff": "low", "sf": "typ", "fs": "typ"}
+CONDITION = re.compile(r"(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)")
+
+
+def header_number(library, key, path, where="header"):
+    value = library.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitError(f"{path}: {where} gives {key} as {value!r}, not a number")
+    return float(value)
+
+
+def liberty_corner(path, library="sky130_fd_sc_hd"):
+    """The corner of a kit Liberty file, from its header's nominal and operating conditions.
+
+    The process letters come from the name of the default operating conditions, since nom_process is 1 in
+    every file of the kit. The name, the nominal figures, the operating conditions and the file's own name
+    must all agree.
+    """
+    path = Path(path)
+    header = read_header(path)
+    vdd = header_number(header, "nom_voltage", path)
+    temp = header_number(header, "nom_temperature", path)
+    process = header_number(header, "nom_process", path)
+    name = str(header.get("default_operating_conditions") or "").strip('"')
+    match = CONDITION.fullmatch(name)
+    if not match:
+        raise KitError(f"{path}: default_operating_conditions {name!r} does not name a process, temperature "
+                       "and supply")
+    groups = [group for group in header.get_groups("operating_conditions") if str(group.args[0]).strip('"') == name]
+    if len(groups) != 1:
+        raise KitError(f"{path}: {len(groups)} operating_conditions groups named {name}")
+    for key, nominal in (("voltage", vdd), ("temperature", temp), ("process", process)):
+        value = header_number(groups[0], key, path, f"operating_conditions {name}")
+        if abs(value - nominal) > 1e-6 * max(1.0, abs(nominal)):
+            raise KitError(f"{path}: operating_conditions {name} gives {key} {value:g}, the header "
+                           f"nom_{key} {nominal:g}")
+    letters, minus, degrees, volts, hundredths = match.groups()
+    labelled = (-1 if minus else 1) * int(degrees), int(volts) + int(hundredths) / 10 ** len(hundredths)
+    if abs(labelled[0] - temp) > 1e-6 or abs(labelled[1] - vdd) > 1e-6:
+        raise KitError(f"{path}: operating conditions {name} disagree with nom_temperature {temp:g} and "
+                       f"nom_voltage {vdd:g}")
+    found = Corner(name, letters, vdd, temp, PROCESS_WIRES[letters], PROCESS_WIRES[letters])
+    stated = str(header.args[0]).strip('"') if header.args else ""
+    if stated != f"{library}__{name}":
+        raise KitError(f"{path}: the library is named {stated!r}, not {library}__{name}")
+    if path.name not in (liberty_name(found, library), liberty_name(found, library).replace(".lib", "_ccsnoise.lib")):
+        raise KitError(f"{path}: the header gives corner {name}, which the kit names {liberty_name(found, library)}")
+    return found
+
+
 def read_thresholds(path):
     """Thresholds and slew derate from a Liberty library header."""
     library = read_header(path)
@@ -414,8 +466,8 @@ def read_units(path):
     return units
 
 
-def cell_functions(path, cell):
-    """Output pin functions of one cell, read from a Liberty file without parsing the whole library."""
+def cell_group_text(path, cell):
+    """The text of one cell's group in a Liberty file, found without parsing the whole library."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"Liberty file missing: {path}")
@@ -425,12 +477,18 @@ def cell_functions(path, cell):
         start = text.find(f"cell ({cell})")
     if start < 0:
         raise KitError(f"{path}: no cell {cell}")
+    opening = text.find("{", start)
     depth = 0
-    for index in range(text.index("{", start), len(text)):
+    for index in range(opening, len(text)) if opening >= 0 else ():
         depth += {"{": 1, "}": -1}.get(text[index], 0)
         if depth == 0:
-            break
-    body = text[start:index + 1]
+            return text[start:index + 1]
+    raise KitError(f"{path}: the group of cell {cell} is not closed")
+
+
+def cell_functions(path, cell):
+    """Output pin functions of one cell, read from a Liberty file without parsing the whole library."""
+    body = cell_group_text(path, cell)
     functions = {}
     for match in re.finditer(r'pin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
         pin_body = body[match.end():match.end() + 4000]
@@ -506,6 +564,20 @@ def resistor_includes(corner, model_set="combined"):
         raise KitError(f"kit model file missing: {rescap}")
     return [f"* corner {corner.name}, older ngspice set", *scale_options(base / "all.spice"),
             f".include {rescap}", f".temp {corner.temp:g}"]
+
+
+def model_includes(corner, model_set="combined"):
+    """Deck lines that load one model set's devices at a corner. The older ngspice set is for comparison only,
+    and its sections pair every process with typical resistors and capacitors."""
+    if model_set == "combined":
+        return corner_includes(corner)
+    if model_set != "ngspice":
+        raise KitError(f"unknown model set {model_set!r}; known: {', '.join(MODEL_SETS)}")
+    path = kit_file("libs.tech", "ngspice", "sky130.lib.spice")
+    sections = re.findall(r"^\.lib\s+(\w+)\s*$", path.read_text(errors="replace"), re.M)
+    if corner.process not in sections:
+        raise KitError(f"{path} has no section {corner.process} for corner {corner.name}")
+    return [f"* corner {corner.name}, older ngspice set", f".lib {path} {corner.process}", f".temp {corner.temp:g}"]
 
 
 def resistor_card(layer_name, corner, model_set="combined"):

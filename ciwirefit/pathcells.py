@@ -420,10 +420,11 @@ def job_order(cells):
     return sorted(cells, key=run_count, reverse=True)
 
 
-def characterise(cell, corner_name, netlist, workdir, slews=None, loads=None, only=None, header=None):
+def characterise(cell, corner, netlist, workdir, slews=None, loads=None, only=None, header=None):
     """Every run of one cell at one corner: results[state name][(slew, load)][input edge] is a Figures.
-    header replaces the corner's model includes, for decks whose cells need no kit models."""
-    corner = kit.corner(corner_name)
+    corner is a name in the corner table or a kit.Corner, as one read from a kit Liberty's header. header
+    replaces the corner's model includes, for another model set or for decks whose cells need no kit models."""
+    corner = corner if isinstance(corner, kit.Corner) else kit.corner(corner)
     cell_spec = spec(cell)
     slews = tuple(slews or cell_spec.slews)
     loads = tuple(loads or cell_spec.loads)
