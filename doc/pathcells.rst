@@ -260,7 +260,7 @@ models puts these cells away from the kit's ss and ff tables: buf_8 at 60 ps and
 121.8 ps at ss against the kit's 155.1 ps, and a deck of the same extracted buf_8 on the ss
 section of the older ngspice model set gives 138.8 ps (doc/model_sets.rst). So the ss and ff libraries are built and checked in OpenSTA, but
 signoff/pathcells.toml names no library at those corners, and each stands on signoff/pending
-with its median.
+with its median. The next section gives the cause.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +287,350 @@ the seven cells (the path cells, inv_1 and nand2_1, section Mapping), built toge
 its arcs all passed at every corner (536 items). With the five path cells alone the medians were
 6.2, 13.3 and 11.8%. build/report.md gives each cell's median and its worst arc
 against signoff's fresh runs, read from signoff's report.
+
+The kit's ss and ff tables
+--------------------------
+
+The ss and ff libraries miss because the kit's ss and ff tables carry a wider process spread than
+the ss and ff sections of the combined model set. They follow the spread of the older ngspice set
+instead. We measured this in three steps of ``python3 -m ciwirefit.kitcorners`` on the netlists of
+``signoff extract signoff/pathcells.toml``, run on 2026-12-21 at commit 229917f on 2 cores:
+
+::
+
+   python3 -m ciwirefit.kitcorners spread --jobs 2
+   python3 -m ciwirefit.kitcorners current --jobs 2
+   python3 -m ciwirefit.kitcorners libraries --jobs 2
+
+Each step prints its tables and writes its rows to ``build/kitcorners/<step>.json``. The three took
+6.49 ngspice core-minutes (1.62, 1.26 and 3.61) and 5.3 minutes wall.
+
+The spread step characterises the extracted buf_8 at the kit's own table points (7 slews from
+10 ps to 5 ns, 7 loads from 0.5 fF to 5 pF) at tt, ss and ff, once with our includes and once
+with the tt, ss and ff sections of the older set, and divides each corner's delay by the tt delay
+at the same point. The kit's ratios come from its tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95
+files, whose conditions are those of our corner table. Nine cell_rise points under the two
+slowest slews are left out, because some corner gives a delay of zero or less there.
+
+.. list-table:: buf_8 delay at ss and ff over its delay at tt
+   :header-rows: 1
+
+   * - Table
+     - Slew (ps)
+     - Load (fF)
+     - Kit ss/tt
+     - Combined ss/tt
+     - Older ss/tt
+     - Kit ff/tt
+     - Combined ff/tt
+     - Older ff/tt
+   * - cell_rise
+     - 10
+     - 0.5
+     - 1.791
+     - 1.525
+     - 1.886
+     - 0.690
+     - 0.728
+     - 0.674
+   * - cell_rise
+     - 223.6
+     - 50
+     - 1.660
+     - 1.419
+     - 1.737
+     - 0.619
+     - 0.734
+     - 0.578
+   * - cell_rise
+     - 1775
+     - 1077
+     - 1.780
+     - 1.496
+     - 1.924
+     - 0.610
+     - 0.781
+     - 0.548
+   * - cell_rise
+     - median
+     - 40 points
+     - 1.669
+     - 1.424
+     - 1.746
+     - 0.696
+     - 0.773
+     - 0.674
+   * - cell_fall
+     - 10
+     - 0.5
+     - 1.812
+     - 1.461
+     - 1.903
+     - 0.659
+     - 0.810
+     - 0.636
+   * - cell_fall
+     - 223.6
+     - 50
+     - 1.462
+     - 1.286
+     - 1.481
+     - 0.774
+     - 0.830
+     - 0.764
+   * - cell_fall
+     - 1775
+     - 1077
+     - 1.525
+     - 1.367
+     - 1.554
+     - 0.794
+     - 0.777
+     - 0.787
+   * - cell_fall
+     - median
+     - 49 points
+     - 1.616
+     - 1.367
+     - 1.658
+     - 0.754
+     - 0.804
+     - 0.738
+
+At the median the kit's buf_8 slows by 1.67 (rise) and 1.62 (fall) from tt to ss. The older set
+gives 1.75 and 1.66, within 5% of the kit, and the combined set only 1.42 and 1.37, about 15%
+less. At ff the combined set stays 11% (rise) and 7% (fall) above the kit's ratio, and the older
+set within 4%.
+
+The current step takes one operating point per set and corner of nfet_01v8 (W = 0.65 µm) and
+pfet_01v8_hvt (W = 1 µm), both with L = 0.15 µm, with gate and drain at the corner's supply and
+at its temperature (``decks/oncurrent.sp``). These are the sizes that the kit's sky130_fd_sc_hd
+CDL uses most for each device, and the ones in inv_1 and buf_8.
+
+.. list-table:: On-current
+   :header-rows: 1
+
+   * - Set
+     - Corner
+     - nfet_01v8 (µA)
+     - Over tt
+     - pfet_01v8_hvt (µA)
+     - Over tt
+   * - combined
+     - tt
+     - 296.2
+     - 1.000
+     - 133.7
+     - 1.000
+   * - combined
+     - ss
+     - 172.9
+     - 0.584
+     - 84.9
+     - 0.635
+   * - combined
+     - ff
+     - 457.4
+     - 1.544
+     - 164.0
+     - 1.227
+   * - older
+     - tt
+     - 335.7
+     - 1.000
+     - 148.3
+     - 1.000
+   * - older
+     - ss
+     - 161.8
+     - 0.482
+     - 78.0
+     - 0.526
+   * - older
+     - ff
+     - 520.4
+     - 1.550
+     - 222.7
+     - 1.502
+
+The currents tell the same story. The combined set's ss FETs keep 58% (nfet) and 64% (pfet) of
+their tt current where the older set's keep 48% and 53%. Its ff pfet_01v8_hvt gains only 1.23
+times its tt current against 1.50 in the older set, while both sets give the ff nfet about 1.55.
+
+Note that the older set does not match the kit's delays either. Over the same points its buf_8
+is 18% (rise) and 10% (fall) faster than the kit at tt and 24% and 12% faster at ff, where the
+combined set is within 10% and 5% at tt and 4% and 2% at ff. It comes closer only at ss (13% and
+7% fast, against 24% and 19%). The kit's tables therefore follow the older set's corner spread on
+a typical level that neither set gives, so a change of model set would not bring ss and ff inside
+the bound, and signoff simulates with the combined set in any case.
+
+The libraries step looks at every corner that the kit ships. Its sky130_fd_sc_hd folder holds 18
+Liberty files for 16 corners, since ff_n40C_1v95 and ss_n40C_1v60 come a second time as
+``_ccsnoise`` files. nom_process is 1 in every file, so ``kit.liberty_corner`` takes the process
+from the name of the default operating conditions and holds it to nom_voltage, nom_temperature,
+the operating conditions group and the file's name. The wire corner does not matter to the
+cells, and it is paired with the process as in our corner table. inv_1 and buf_8 are
+characterised at each corner on the points of their committed index that lie within 1% of the
+ends of the kit's index, which are the entries that signoff compares. buf_8 keeps its whole
+index there, and inv_1 keeps 12 or 18 slews and 13 or 14 loads. signoff then runs
+``--only reference`` on a configuration in build/kitcorners/ that names every corner and its
+library, once for each cell and once for both. signoff accepted corners that are not in our corner table,
+so each median below is signoff's ``kit_median_error_<corner>_extracted_pct`` from
+``build/signoff/kitcorners_<cells>/report.json``, and the last column is its verdict on both cells
+(bound 10%). The files are named ``sky130_fd_sc_hd__<corner>.lib``.
+
+.. list-table:: Median error against each of the kit's Liberty files
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - inv_1 (%)
+     - buf_8 (%)
+     - Both (%)
+     - Passes
+   * - ff_100C_1v65
+     - ff
+     - 1.65
+     - 100
+     - 25.2
+     - 8.9
+     - 12.8
+     - no
+   * - ff_100C_1v95
+     - ff
+     - 1.95
+     - 100
+     - 16.0
+     - 8.4
+     - 10.9
+     - no
+   * - ff_n40C_1v56
+     - ff
+     - 1.56
+     - −40
+     - 21.5
+     - 5.9
+     - 9.2
+     - yes
+   * - ff_n40C_1v65
+     - ff
+     - 1.65
+     - −40
+     - 23.0
+     - 6.2
+     - 10.5
+     - no
+   * - ff_n40C_1v76
+     - ff
+     - 1.76
+     - −40
+     - 24.7
+     - 5.4
+     - 11.8
+     - no
+   * - ff_n40C_1v95
+     - ff
+     - 1.95
+     - −40
+     - 25.2
+     - 6.3
+     - 12.3
+     - no
+   * - ss_100C_1v40
+     - ss
+     - 1.40
+     - 100
+     - 21.1
+     - 21.4
+     - 21.2
+     - no
+   * - ss_100C_1v60
+     - ss
+     - 1.60
+     - 100
+     - 17.9
+     - 21.1
+     - 18.7
+     - no
+   * - ss_n40C_1v28
+     - ss
+     - 1.28
+     - −40
+     - 25.9
+     - 19.6
+     - 22.0
+     - no
+   * - ss_n40C_1v35
+     - ss
+     - 1.35
+     - −40
+     - 22.2
+     - 20.4
+     - 21.4
+     - no
+   * - ss_n40C_1v40
+     - ss
+     - 1.40
+     - −40
+     - 20.5
+     - 20.8
+     - 20.6
+     - no
+   * - ss_n40C_1v44
+     - ss
+     - 1.44
+     - −40
+     - 19.6
+     - 20.8
+     - 20.0
+     - no
+   * - ss_n40C_1v60
+     - ss
+     - 1.60
+     - −40
+     - 14.6
+     - 21.4
+     - 16.8
+     - no
+   * - ss_n40C_1v76
+     - ss
+     - 1.76
+     - −40
+     - 12.3
+     - 21.0
+     - 16.2
+     - no
+   * - tt_025C_1v80
+     - tt
+     - 1.80
+     - 25
+     - 9.4
+     - 6.6
+     - 8.1
+     - yes
+   * - tt_100C_1v80
+     - tt
+     - 1.80
+     - 100
+     - 9.8
+     - 6.5
+     - 8.0
+     - yes
+
+The miss does not come from the temperature or the supply. Every one of the eight ss corners
+misses, at −40 and at 100 °C and from 1.28 to 1.76 V, and buf_8 lies 19.6 to 21.4% off at each
+of them. At ff buf_8 stays within 9% everywhere, and inv_1 misses by 16 to 25%. The step also
+prints the median of ``(ours - kit) / abs(kit)`` for each table from signoff's reference pairs.
+There inv_1's rise delay runs 29 to 42% late at the six ff corners (26% at tt_025C_1v80 already),
+which fits the combined set's weaker ff pfet_01v8_hvt.
+
+The corners whose libraries would pass are tt_100C_1v80 (8.0%, each cell within 10%) beside
+tt_025C_1v80, so tt_100C_1v80 is the next corner to characterise. ff_n40C_1v56 passes at 9.2% as
+well, but only on the mix of the two cells, because inv_1 alone lies 21.5% off. How it fares with
+all seven cells is open. The ss and ff libraries stay left out, and no corner is marked unlike the
+kit.
 
 Budget
 ------

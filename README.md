@@ -24,6 +24,8 @@ The committed reports are written only by `ciwirefit report` with `--output`, af
 
 `.venv/bin/python tools/benchmark.py` measures model emission against re-characterisation and the two-Π path against the dense one, and the report shows the ratios.
 
+`python3 -m ciwirefit.kitcorners spread`, `current` and `libraries` measure why the path-cell libraries meet the kit's tables at tt and miss them at ss and ff, on the netlists of `signoff extract signoff/pathcells.toml --to build/lib/extracted` (Path-cell library, section The kit's ss and ff tables).
+
 ## Using a model
 
 After either command has set up `.venv`, the `ciwirefit` command is installed there:
@@ -74,7 +76,7 @@ The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /o
 | Folder | Contents |
 |---|---|
 | ciwirefit/ | the stages (draw, extract, densify, measure, deembed, fit, scale, emit), the timing bench and its OpenSTA runs, the path-cell and pad characterisers, the SPEF writer and the report |
-| decks/ | SPICE deck templates for the AC sweep, the timing bench, the path-cell characterisation and the pad's |
+| decks/ | SPICE deck templates for the AC sweep, the timing bench, the path-cell characterisation, the pad's, and the FET on-current of the kit-corner study |
 | models/ | generated coefficient files, one per layer and corner, made by `tools/main --install`, the path-cell Liberty at tt, made by `python3 -m ciwirefit.pathcells build --install`, and the pad's Liberty at tt, made by `python3 -m ciwirefit.padlib build --install` |
 | signoff/ | the sign-off configurations of the wire models (ciwirefit.toml, with its limits file) of the path-cell Liberty (pathcells.toml) and of the pad's Liberty (gpiov2.toml), the corner table that all three include (corners.toml), the held-out benches of each set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py) and the pending list |
 | tests/ | unit tests, test inputs (cases/), files from elsewhere (fixtures/), planted faults (faults/) |
