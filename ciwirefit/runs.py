@@ -1,6 +1,8 @@
 """Run folders: one per structure and corner, so each stage can be rerun alone."""
 
+import contextlib
 import os
+import sys
 import time
 from pathlib import Path
 
@@ -8,6 +10,10 @@ from .kit import ROOT
 
 
 class RunLogError(RuntimeError):
+    pass
+
+
+class OutputError(RuntimeError):
     pass
 
 
@@ -33,6 +39,51 @@ def models_dir():
 
 def coefficients_path(layer, corner):
     return models_dir() / f"{layer}_{corner}.json"
+
+
+# outputs
+
+def cause(error):
+    return error.strerror or str(error)
+
+
+def make_folder(path):
+    path = Path(path)
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except FileExistsError:
+        raise OutputError(f"cannot make the folder {path}: it exists and is not a folder") from None
+    except OSError as error:
+        raise OutputError(f"cannot make the folder {path}: {cause(error)}") from None
+    return path
+
+
+def write_out(text, path=None):
+    """Text to a file, or to standard output without a path; a failed write is one OutputError."""
+    if path is None:
+        try:
+            sys.stdout.write(text)
+            sys.stdout.flush()
+        except OSError as error:
+            # The interpreter flushes what is left in the buffer once more at exit and would print a second
+            # error there, so standard output is pointed at /dev/null first.
+            with contextlib.suppress(OSError, ValueError):
+                null = os.open(os.devnull, os.O_WRONLY)
+                os.dup2(null, sys.stdout.fileno())
+                os.close(null)
+            raise OutputError(f"cannot write standard output: {cause(error)}") from None
+        return None
+    path = Path(path)
+    try:
+        with open(path, "w") as handle:
+            handle.write(text)
+    except OSError as error:
+        # a file cut short must not pass for a whole one
+        if path.is_file():
+            with contextlib.suppress(OSError):
+                path.unlink()
+        raise OutputError(f"cannot write {path}: {cause(error)}") from None
+    return path
 
 
 # run log
