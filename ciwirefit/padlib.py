@@ -330,25 +330,24 @@ def build(corners, out=None, count=None, command="python3 -m ciwirefit.padlib bu
     out = Path(out) if out else kit.ROOT / OUT
     for corner in corners:
         kit.corner(corner)
-    header_folder = out / "gpiov2_headers"
-    header_folder.mkdir(parents=True, exist_ok=True)
+    header_folder = runs.make_folder(out / "gpiov2_headers")
     built = built_paths()
     work = []
     for corner in corners:
         paths = dict(built, header=pathcells.header_file(kit.corner(corner), header_folder))
         work += [jobs.Job(f"gpiov2 {part} at {corner}", characterise, (corner, out, paths, part)) for part in PARTS]
     started = time.monotonic()
-    done = jobs.run(work, "pad sessions", count)
+    done = jobs.run(work, "pad sessions", count, first=True)
     written = []
     for corner in corners:
         arcs, arc_seconds = done[f"gpiov2 arc at {corner}"]
         caps, cap_seconds = done[f"gpiov2 capacitances at {corner}"]
         seconds = list(arc_seconds) + list(cap_seconds)
         path = library_path(out, corner)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(library_text(kit.corner(corner), arcs, caps, command))
-        path.with_suffix(".json").write_text(json.dumps({"corner": corner, "core_s": sum(seconds),
-                                                         "sessions_s": seconds}, indent=1) + "\n")
+        runs.make_folder(path.parent)
+        runs.write_out(library_text(kit.corner(corner), arcs, caps, command), path)
+        runs.write_out(json.dumps({"corner": corner, "core_s": sum(seconds), "sessions_s": seconds}, indent=1) + "\n",
+                       path.with_suffix(".json"))
         print(f"{path}: {sum(seconds) / 60:.2f} ngspice core-minutes", file=sys.stderr)
         written.append(path)
     if runs.run_log().is_file():
@@ -371,7 +370,7 @@ def main(argv=None):
     command = "python3 -m ciwirefit.padlib build --corners " + " ".join(options.corners)
     try:
         paths = build(options.corners, options.out, options.jobs, command)
-    except (PadlibError, kit.KitError, gpiov2.Gpiov2Error, jobs.JobError) as error:
+    except (PadlibError, kit.KitError, gpiov2.Gpiov2Error, jobs.JobError, runs.OutputError) as error:
         print(f"ciwirefit.padlib: {error}", file=sys.stderr)
         return 1
     if options.install:
@@ -383,4 +382,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # the package's own copy, whose error classes main and the workers know
+    from ciwirefit import padlib
+    sys.exit(padlib.main())

@@ -448,20 +448,23 @@ def characterise(cell, corner_name, netlist, workdir, slews=None, loads=None, on
         except spice.SpiceError as error:
             raise PathcellError(str(error)) from None
         seconds.append(wall)
-        values = parse(output, names)
-        if leakage is None:
-            leakage = [vdd * values[f"leak{number}"] for number in range(len(vectors(cell)))]
-        short = []
-        for position, index in enumerate(remaining):
-            run = transients[index]
-            if attempt < WINDOW_TRIES - 1 and not settled(run, position, values, thresholds):
-                short.append(index)
-                continue
-            found = figures(cell, run, position, values, thresholds, vdd, leakage)
-            if not settled(run, position, values, thresholds):
-                raise PathcellError(f"{run.where(cell)}: the output has not settled within "
-                                    f"{run.settle * 1e9:.4g} ns after {WINDOW_TRIES} windows")
-            results.setdefault(run.state.name, {}).setdefault((run.slew, run.load), {})[run.edge] = found
+        try:
+            values = parse(output, names)
+            if leakage is None:
+                leakage = [vdd * values[f"leak{number}"] for number in range(len(vectors(cell)))]
+            short = []
+            for position, index in enumerate(remaining):
+                run = transients[index]
+                if attempt < WINDOW_TRIES - 1 and not settled(run, position, values, thresholds):
+                    short.append(index)
+                    continue
+                found = figures(cell, run, position, values, thresholds, vdd, leakage)
+                if not settled(run, position, values, thresholds):
+                    raise PathcellError(f"{run.where(cell)}: the output has not settled within "
+                                        f"{run.settle * 1e9:.4g} ns after {WINDOW_TRIES} windows")
+                results.setdefault(run.state.name, {}).setdefault((run.slew, run.load), {})[run.edge] = found
+        except PathcellError as error:
+            raise PathcellError(f"{error}; log in {deck.with_suffix('.log')}") from None
         if not short:
             break
         for index in short:
@@ -751,6 +754,18 @@ class SideGroup:
     time_unit: float
 
 
+def table_numbers(path, group, name):
+    """The rows of a table attribute as lists of floats; a garbled or ragged one is an error."""
+    try:
+        rows = [[float(value) for value in row] for row in group.get_array(name)]
+    except (ValueError, TypeError, KeyError):
+        rows = []
+    if not rows or not rows[0]:
+        raise PathcellError(f"{path}: {name} of {group.group_name} ({', '.join(map(str, group.args))}) is not "
+                            "a list of numbers")
+    return rows
+
+
 def read_side_groups(path):
     """Every timing group that has a when, with its cell_rise and cell_fall, and the delay index of its cell."""
     from liberty.parser import parse_liberty
@@ -766,7 +781,7 @@ def read_side_groups(path):
         time_unit = kit.unit_size("time_unit", library.get("time_unit"))
     except kit.KitError as error:
         raise PathcellError(f"{path}: {error}") from None
-    indexes = {group.args[0]: (list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0]))
+    indexes = {group.args[0]: (table_numbers(path, group, "index_1")[0], table_numbers(path, group, "index_2")[0])
                for group in library.get_groups("lu_table_template")}
     found = []
     for cell in library.get_groups("cell"):
@@ -777,13 +792,18 @@ def read_side_groups(path):
                 when = timing.get("when")
                 if when is None:
                     continue
+                when = str(when).strip('"')
                 tables = {}
                 for edge in EDGES:
-                    table = timing.get_group(f"cell_{edge}")
+                    found_tables = timing.get_groups(f"cell_{edge}")
+                    if len(found_tables) != 1 or not found_tables[0].args or found_tables[0].args[0] not in indexes:
+                        raise PathcellError(f"{path}: the timing group of {cell.args[0]} pin {pin.args[0]} with "
+                                            f"when {when} has no cell_{edge} table on a known template")
+                    table = found_tables[0]
                     slews, loads = indexes[table.args[0]]
-                    tables[edge] = (slews, loads, [list(row) for row in table.get_array("values")])
+                    tables[edge] = (slews, loads, table_numbers(path, table, "values"))
                 found.append(SideGroup(cell.args[0], str(timing["related_pin"]).strip('"'), pin.args[0],
-                                       str(timing["timing_sense"]), str(when).strip('"'), inputs, tables, time_unit))
+                                       str(timing["timing_sense"]), when, inputs, tables, time_unit))
     return found
 
 
@@ -905,21 +925,23 @@ def build(corners, netlists=None, out=None, count=None, cells=None, command="pyt
         kit.corner(corner)
     for cell in cells:
         spec(cell)
+    for corner in corners:
+        runs.make_folder(out / corner)
     work = [jobs.Job(f"{cell} at {corner}", characterise,
                      (cell, corner, netlists / f"{cell}.spice", out / corner / cell))
             for cell in job_order(cells) for corner in corners]
     started = time.monotonic()
-    done = jobs.run(work, "path-cell sessions", count)
+    done = jobs.run(work, "path-cell sessions", count, first=True)
     paths = []
     for corner in corners:
         found = [done[f"{cell} at {corner}"] for cell in cells]
         path = library_path(out, corner)
-        path.write_text(library_text(kit.corner(corner), found, command))
+        runs.write_out(library_text(kit.corner(corner), found, command), path)
         summary = {"corner": corner, "core_s": sum(sum(entry.seconds) for entry in found),
                    "cells": {entry.cell: {"sessions_s": entry.seconds,
                                           "runs": len(entry.slews) * len(entry.loads) * len(EDGES)
                                           * len(entry.results)} for entry in found}}
-        path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
+        runs.write_out(json.dumps(summary, indent=1) + "\n", path.with_suffix(".json"))
         paths.append(path)
         print(f"{path}: {summary['core_s'] / 60:.2f} ngspice core-minutes", file=sys.stderr)
     if runs.run_log().is_file():
@@ -1009,9 +1031,14 @@ def covered(slews, listed=False):
 def grid_report(cells, corners, netlists=None, out=None, count=None):
     netlists = Path(netlists) if netlists else kit.ROOT / NETLISTS
     out = Path(out)
+    for cell in cells:
+        spec(cell)
+    for corner in corners:
+        kit.corner(corner)
+        runs.make_folder(out / corner)
     work = [jobs.Job(f"{cell} at {corner}", grid_check, (cell, corner, netlists / f"{cell}.spice", out / corner / cell))
             for corner in corners for cell in cells]
-    done = jobs.run(work, "grid sessions", count)
+    done = jobs.run(work, "grid sessions", count, first=True)
     worst = 0.0
     for name, (misses, characterised) in done.items():
         over = [entry for entry in misses if entry[0] > GRID_SHARE]
@@ -1030,6 +1057,7 @@ def main(argv=None):
     command.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     command.add_argument("--netlists", help=f"folder of the extracted cells (default {NETLISTS})")
     command.add_argument("--out", help=f"folder of the libraries (default {OUT})")
+    command.add_argument("--cells", nargs="+", default=list(CELLS))
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--install", action="store_true",
                          help=f"also copy the {SAMPLE_CORNER} library to models/ as the committed sample")
@@ -1050,10 +1078,13 @@ def main(argv=None):
     command.add_argument("--out", default=str(Path("build") / "lib" / "grid"))
     command.add_argument("--jobs", type=int, default=None)
     arguments = parser.parse_args(argv)
+    if arguments.command == "build" and arguments.install and sorted(arguments.cells) != sorted(CELLS):
+        parser.error("--install takes the library of every path cell, so --cells must be left out")
     try:
         if arguments.command == "build":
             command = " ".join(["python3 -m ciwirefit.pathcells", *(sys.argv[1:] if argv is None else argv)])
-            for path in build(arguments.corners, arguments.netlists, arguments.out, arguments.jobs, command=command):
+            for path in build(arguments.corners, arguments.netlists, arguments.out, arguments.jobs, arguments.cells,
+                              command):
                 print(path)
                 if arguments.install and path.name == sample_path().name:
                     shutil.copyfile(path, sample_path())
@@ -1068,10 +1099,13 @@ def main(argv=None):
         elif arguments.command == "grid":
             return grid_report(arguments.cells, arguments.corners, arguments.netlists, arguments.out, arguments.jobs)
         return 0
-    except (PathcellError, kit.KitError, jobs.JobError, pending.PendingError) as error:
+    except (PathcellError, kit.KitError, jobs.JobError, pending.PendingError, runs.OutputError) as error:
         print(f"pathcells {arguments.command}: {error}", file=sys.stderr)
         return 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's own copy of this module. The copy that runs as __main__ has error classes of its own,
+    # which neither main nor the workers would take for the package's.
+    from ciwirefit import pathcells
+    sys.exit(pathcells.main())

@@ -46,6 +46,12 @@ ngspice seconds beside it, and the decks and logs in ``build/lib/<corner>/<cell>
 sample that the ``[[rebuilt]]`` entry of signoff/pathcells.toml holds equal to the one just
 built.
 
+The first session that fails ends the build. Sessions not yet started are dropped, the running
+ones are stopped along with their ngspice, and one line names the cell and corner, the cause and,
+where ngspice ran, the session's log. ``build --cells`` characterises only the cells it names,
+which we use to rerun one cell after such a failure, and it is refused together with
+``--install`` because the committed sample must hold every cell.
+
 Netlists
 --------
 
