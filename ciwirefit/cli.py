@@ -4,7 +4,7 @@ import argparse
 import sys
 import time
 
-from . import geometry, kit
+from . import geometry, kit, runs
 
 
 def job_count(text):
@@ -120,7 +120,7 @@ def main(argv=None):
             return main_model(arguments)
         if command == "spef":
             from . import spef
-            sys.stdout.write(spef.main_spef(arguments, lambda message: print(message, file=sys.stderr)))
+            runs.write_out(spef.main_spef(arguments, lambda message: print(message, file=sys.stderr)))
             return 0
         if command == "time":
             from . import timing
@@ -135,7 +135,7 @@ def main(argv=None):
             return pending.main()
         if command == "report":
             from . import report
-            print(report.write(arguments.layers, arguments.corners, path=arguments.output))
+            runs.write_out(f"{report.write(arguments.layers, arguments.corners, path=arguments.output)}\n")
             return 0
         if command == "compare":
             from . import pipeline

@@ -11,6 +11,17 @@ class EmitError(RuntimeError):
     pass
 
 
+# past this the exact decimal of a double runs to hundreds of digits, few of which mean anything
+READABLE_UM = 1e12
+
+
+def readable(value):
+    """A length or count for messages: its exact decimal, or six digits and an exponent when huge (1e+308)."""
+    if abs(value) < READABLE_UM:
+        return geometry.exact(value)
+    return f"{value:.6g}"
+
+
 def pieces(length):
     """A line past the longest training length is split into equal pieces inside the range."""
     if not scale.is_number(length) or length <= 0:
@@ -18,8 +29,9 @@ def pieces(length):
     count = max(1, math.ceil(length / geometry.MAX_SECTION_UM - 1e-9))
     if count > geometry.MAX_PIECES:
         longest = geometry.MAX_PIECES * geometry.MAX_SECTION_UM
-        raise EmitError(f"length {geometry.exact(length)} um needs {count} pieces of {geometry.MAX_SECTION_UM:g} um, "
-                        f"more than the {geometry.MAX_PIECES} ({longest:g} um) that a die can hold")
+        raise EmitError(f"length {readable(length)} um needs {readable(count)} pieces of "
+                        f"{geometry.MAX_SECTION_UM:g} um, more than the {geometry.MAX_PIECES} ({longest:g} um) "
+                        "that a die can hold")
     return count
 
 
@@ -198,8 +210,8 @@ def main_model(arguments):
     try:
         text = model_text(arguments.layer, arguments.length, arguments.width, arguments.corner,
                           warn=lambda message: print(message, file=sys.stderr))
-    except (EmitError, scale.ScaleError) as error:
+        runs.write_out(text)
+    except (EmitError, scale.ScaleError, runs.OutputError) as error:
         print(f"ciwirefit model: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(text)
     return 0

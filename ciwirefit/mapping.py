@@ -21,6 +21,8 @@ OUT = Path("build") / "mapping"
 YOSYS_LIMIT_S = 300
 STA_LIMIT_S = 120
 OUTPUT_LINE = re.compile(r"^OUTPUT (\S+) (\S+)(?: (\S+))?$")
+# Yosys writes its readline history under XDG_STATE_HOME, or under HOME without it, even when it runs a script
+STATE = kit.ROOT / "build" / "state"
 
 
 class MappingError(RuntimeError):
@@ -88,7 +90,8 @@ def run_tool(command, cwd, limit, what, env=None):
 def yosys(script, values, folder, what):
     text = Template((SCRIPTS / script).read_text()).substitute({key: str(value) for key, value in values.items()})
     (folder / script).write_text(text)
-    code, output = run_tool(["yosys", "-q", "-s", script], folder, YOSYS_LIMIT_S, what)
+    code, output = run_tool(["yosys", "-q", "-s", script], folder, YOSYS_LIMIT_S, what,
+                            dict(os.environ, XDG_STATE_HOME=str(STATE)))
     errors = [line.strip() for line in output.splitlines() if "ERROR" in line or "Assertion" in line]
     if code != 0 or errors:
         raise MappingError(f"{what} failed: {'; '.join(errors[:2]) or 'exit ' + str(code)}")
@@ -180,7 +183,7 @@ def check(corners, libraries=None, out=None):
     for corner in corners:
         kit.corner(corner)
         liberty = pathcells.library_path(libraries, corner)
-        folder = out / corner
+        folder = runs.make_folder(out / corner)
         mapped, used = map_design(liberty, folder)
         proved = prove(liberty, mapped, folder)
         found = time_mapped(liberty, mapped, folder)
@@ -189,8 +192,7 @@ def check(corners, libraries=None, out=None):
                            "worst": {"from": start, "to": port, "arrival_ns": arrival}}
         print(f"{corner}: {sum(used.values())} cells ({', '.join(f'{count} {name}' for name, count in used.items())}), "
               f"{proved} outputs proved equal, worst path {start} to {port} {arrival:.3f} ns")
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    runs.write_out(json.dumps(summary, indent=1) + "\n", runs.make_folder(out) / "summary.json")
     return summary
 
 
@@ -202,7 +204,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         check(arguments.corners, arguments.libraries, arguments.out)
-    except (MappingError, kit.KitError) as error:
+    except (MappingError, kit.KitError, runs.OutputError) as error:
         print(f"mapping: {error}", file=sys.stderr)
         return 1
     return 0

@@ -92,6 +92,8 @@ def fit_section(layer, corner, plots, folder):
 
 
 def plot_errors(results, layer, corner, folder):
+    # matplotlib keeps its font cache and settings under HOME unless MPLCONFIGDIR names a folder
+    os.environ["MPLCONFIGDIR"] = str(kit.ROOT / "build" / "cache" / "matplotlib")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -103,10 +105,13 @@ def plot_errors(results, layer, corner, folder):
         axis.set_xlabel(f"log10 |{block.upper()} error|")
     axes[0].set_ylabel("frequency points, all training lines")
     figure.suptitle(f"Y-fit error, {layer} {corner}")
-    path = Path(folder) / f"yfit_{layer}_{corner}.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    path = runs.make_folder(folder) / f"yfit_{layer}_{corner}.png"
+    try:
+        figure.savefig(path, dpi=80)
+    except OSError as error:
+        raise runs.OutputError(f"cannot write {path}: {runs.cause(error)}") from None
+    finally:
+        plt.close(figure)
 
 
 def model_table(layer, corner):
@@ -721,6 +726,9 @@ def write(layers, corners, plots=True, path=None):
     path = Path(path) if path else default_path()
     now = datetime.datetime.now(datetime.timezone.utc)
     stages = budget_section(now)
+    if path.is_dir():
+        raise runs.OutputError(f"cannot write {path}: it is a folder")
+    runs.make_folder(path.parent)
     out = ["# ciwirefit report", "",
            f"Written by `ciwirefit report` on {now:%Y-%m-%d %H:%M UTC} from the build in {shown(runs.build_root())} "
            f"at commit {commit()} on {platform.node() or 'this machine'} ({jobs.usable_cores()} usable of "
@@ -747,6 +755,4 @@ def write(layers, corners, plots=True, path=None):
     out += mapping_section(corners)
     out += benchmark_section()
     out += stages
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(out) + "\n")
-    return path
+    return runs.write_out("\n".join(out) + "\n", path)

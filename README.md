@@ -6,7 +6,7 @@ The models are proved in transient runs with the kit's transistor netlists at bo
 
 ## Set up and run
 
-Both commands work from the root of a fresh clone. They make a Python virtual environment in `.venv` from wheels at the versions in tools/requirements.txt, and keep every cache inside the clone, so HOME is left as it was.
+Both commands work from the root of a fresh clone. They make a Python virtual environment in `.venv` from wheels at the versions in tools/requirements.txt, and keep every cache inside the clone, so HOME is left as it was. `ciwirefit report` and `python3 -m ciwirefit.mapping` also put matplotlib's cache and Yosys's history under build/ themselves, so they leave HOME alone when run by hand.
 
 | Command | What it does |
 |---|---|
