@@ -143,7 +143,7 @@ def elements(layer, length, width, corner, table=None, allow_withdrawn=False):
     check_class(table, layer, corner)
     count = pieces(length)
     piece = length / count
-    query = f"{layer} {geometry.exact(length)} x {geometry.exact(width)} um at {corner}"
+    query = f"{layer} {readable(length)} x {readable(width)} um at {corner}"
     try:
         values = scale.evaluate(table, piece, width)
         end = scale.end_capacitance(table, width)

@@ -901,10 +901,23 @@ def sign_off_bench():
 # command line
 
 def main(argv=None):
+    try:
+        return run_action(argv)
+    except OSError as error:
+        print(f"python3 -m ciwirefit.gpiov2: {error.filename or 'output'}: {runs.cause(error)}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        if type(error).__module__.startswith("ciwirefit."):
+            print(f"python3 -m ciwirefit.gpiov2: {error}", file=sys.stderr)
+            return 1
+        raise
+
+
+def run_action(argv=None):
     import argparse
     import json
 
-    parser = argparse.ArgumentParser(prog="python -m ciwirefit.gpiov2", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m ciwirefit.gpiov2", description=__doc__)
     parser.add_argument("action", choices=("build", "check", "compare", "esd", "bench"))
     parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
     parser.add_argument("--folder", type=Path, default=None)
@@ -948,4 +961,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    # the package's own copy of this module, whose error classes main knows
+    from ciwirefit import gpiov2
+    raise SystemExit(gpiov2.main())

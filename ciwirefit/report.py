@@ -728,6 +728,9 @@ def write(layers, corners, plots=True, path=None):
     stages = budget_section(now)
     if path.is_dir():
         raise runs.OutputError(f"cannot write {path}: it is a folder")
+    # the pictures go beside the report, so a device such as /dev/full is refused before they are drawn
+    if path.exists() and not path.is_file():
+        raise runs.OutputError(f"cannot write {path}: it is not a regular file")
     runs.make_folder(path.parent)
     out = ["# ciwirefit report", "",
            f"Written by `ciwirefit report` on {now:%Y-%m-%d %H:%M UTC} from the build in {shown(runs.build_root())} "

@@ -394,7 +394,9 @@ def evaluate(coefficients, length, width):
             raise ScaleError(f"length and width must be positive numbers, not {query}")
     values = {}
     for element, form in coefficients["forms"].items():
-        value = float(form_value(element, form["coefficients"], length, width))
+        # an overflow far outside the box is refused below as a value that is not finite
+        with np.errstate(over="ignore", divide="ignore", invalid="ignore"):
+            value = float(form_value(element, form["coefficients"], length, width))
         if not math.isfinite(value) or value <= 0.0:
             raise ScaleError(f"{element} = {value:.4g} {twopi.UNITS[element]} is not positive at {query}")
         values[element] = value

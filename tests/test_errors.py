@@ -166,7 +166,7 @@ def test_an_output_folder_that_cannot_be_made(tmp_path, blocked, command, case, 
 
 REPORT_CAUSES = {"folder": "cannot write {path}: it is a folder",
                  "under a file": "cannot make the folder {parent}: it exists and is not a folder",
-                 "full": "cannot write {path}: No space left on device"}
+                 "full": "cannot write {path}: it is not a regular file"}
 
 
 @pytest.mark.parametrize("case", ["folder", "under a file", "full"])
@@ -244,6 +244,13 @@ def test_a_huge_length_is_printed_with_an_exponent(tmp_path):
     assert result.stdout == ""
 
 
+def test_a_huge_width_is_printed_with_an_exponent(tmp_path):
+    result = shell(tmp_path, "-m", "ciwirefit", "model", "--layer", "met5", "--length", "700", "--width", "1e308")
+    line = one_line(result)
+    assert line.startswith("ciwirefit model: met5 700 x 1e+308 um at tt: Rs = ") and "is not positive" in line
+    assert "RuntimeWarning" not in result.stderr and result.stdout == ""
+
+
 @pytest.mark.parametrize("value, text", [(33000.0, "33000"), (1234.565, "1234.565"), (999999999999.995,
                                           "999999999999.995"), (1e12, "1e+12"), (1e308, "1e+308"), (42, "42"),
                                          (125000000000000002152008074592056853603885978126654872791111502, "1.25e+62")])
@@ -283,3 +290,19 @@ def test_mapping_leaves_home_alone(tmp_path):
     assert (tmp_path / "mapping" / "summary.json").is_file()
     assert list(home.iterdir()) == []
     assert (kit.ROOT / "build" / "state" / "yosys" / "history").is_file()
+
+
+# the pad's netlist command
+
+@pytest.mark.parametrize("case", ["device", "under_a_file"])
+def test_gpiov2_folder_that_cannot_be_made(tmp_path, case):
+    blocker = tmp_path / "file"
+    blocker.write_text("x\n")
+    folder = {"device": "/dev/full", "under_a_file": str(blocker / "sub")}[case]
+    line = one_line(shell(tmp_path, "-m", "ciwirefit.gpiov2", "build", "--folder", folder))
+    assert line.startswith(f"python3 -m ciwirefit.gpiov2: {folder}: ")
+
+
+def test_gpiov2_unknown_corner_is_one_line(tmp_path):
+    line = one_line(shell(tmp_path, "-m", "ciwirefit.gpiov2", "check", "nocorner"))
+    assert line == "python3 -m ciwirefit.gpiov2: corner 'nocorner' is not in the corner table (tt, ss, ff)"
