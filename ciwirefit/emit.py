@@ -1,6 +1,5 @@
 """Model emission: the two-Pi subcircuit of a line from the scaled forms."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ def pieces(length):
     """A line past the longest training length is split into equal pieces inside the range."""
     if not scale.is_number(length) or length <= 0:
         raise EmitError(f"length {length!r} um is not a positive finite number")
-    count = max(1, math.ceil(length / geometry.MAX_SECTION_UM - 1e-9))
+    count = geometry.piece_count(length)
     if count > geometry.MAX_PIECES:
         longest = geometry.MAX_PIECES * geometry.MAX_SECTION_UM
         raise EmitError(f"length {geometry.exact(length)} um needs {count} pieces of {geometry.MAX_SECTION_UM:g} um, "
