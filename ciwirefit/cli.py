@@ -37,12 +37,47 @@ def class_arguments(parser):
     parser.add_argument("--corners", nargs="+", default=["tt"], type=corner_name)
 
 
+def set_arguments(parser, choices):
+    chosen = parser.add_mutually_exclusive_group()
+    chosen.add_argument("--heldout", default="ci", choices=choices,
+                        help="a built-in set of held-out and long lines")
+    chosen.add_argument("--lines", help="a line list, one 'layer length width' in um a row, timed as a set of its "
+                                        "own named after the file")
+
+
 def selection_arguments(parser):
-    class_arguments(parser)
-    parser.add_argument("--heldout", default="ci", choices=["ci", "all", "none"],
-                        help="held-out lines drawn and extracted beside the training grid")
+    parser.add_argument("--layers", nargs="+", default=None, choices=sorted(kit.LAYERS),
+                        help="default: met5, or the layers that --lines names")
+    parser.add_argument("--corners", nargs="+", default=["tt"], type=corner_name)
+    set_arguments(parser, ["ci", "all", "none"])
     parser.add_argument("--jobs", type=job_count, default=None,
                         help="worker processes (default: the cores this process may run on)")
+
+
+def chosen_set(arguments, kind=None):
+    """The layers and the line set that the arguments choose: the list's own layers unless --layers names
+    others, which must hold every layer of the list."""
+    if arguments.lines is None:
+        return arguments.layers or ["met5"], arguments.heldout
+    lines = geometry.read_lines(arguments.lines)
+    named = lines.layers(kind)
+    if arguments.layers is None:
+        if not named:
+            raise geometry.LineListError(f"{arguments.lines}: no line of it is timed on the "
+                                         f"{'long-line' if kind == 'long' else 'held-out'} benches")
+        return named, lines
+    left = [layer for layer in named if layer not in arguments.layers]
+    if left:
+        raise geometry.LineListError(f"{arguments.lines}: it lists {' and '.join(left)} lines, which --layers "
+                                     f"{' '.join(arguments.layers)} leaves out")
+    return arguments.layers, lines
+
+
+def run_arguments(argv):
+    """The 'run' command's arguments with the layers and set resolved, as tools/main needs them."""
+    arguments = parser().parse_args(["run", *argv])
+    arguments.layers, arguments.chosen = chosen_set(arguments)
+    return arguments
 
 
 def parser():
@@ -89,8 +124,9 @@ def parser():
     command = commands.add_parser("time", help="held-out timing bench of one driver into every load pin "
                                                "(run inside signoff)")
     command.add_argument("--driver", required=True, type=driver_name)
-    command.add_argument("--layers", nargs="+", default=["met5"], choices=sorted(kit.LAYERS))
-    command.add_argument("--heldout", default="ci", choices=["ci", "all"])
+    command.add_argument("--layers", nargs="+", default=None, choices=sorted(kit.LAYERS),
+                         help="default: met5, or the layers of the list's lines of the bench's kind")
+    set_arguments(command, ["ci", "all"])
     command.add_argument("--dc", action="store_true", help="also compare DC resistance and total capacitance")
     command.add_argument("--long", action="store_true", help="time the long lines, whose models are chains")
     command.add_argument("--part", choices=["mux2_1", "a21oi_2", "pad"],
@@ -124,10 +160,12 @@ def main(argv=None):
             return 0
         if command == "time":
             from . import timing
+            kind = "long" if arguments.long else "heldout"
+            layers, chosen = chosen_set(arguments, kind)
             setup = timing.setup_from_environment(arguments.corner, arguments.header, arguments.netlist,
                                                   arguments.workdir)
-            _, _, text = timing.bench(arguments.driver, arguments.layers, arguments.heldout, setup, dc=arguments.dc,
-                                      kind="long" if arguments.long else "heldout", part=arguments.part)
+            _, _, text = timing.bench(arguments.driver, layers, chosen, setup, dc=arguments.dc, kind=kind,
+                                      part=arguments.part)
             print(text)
             return 0
         if command == "pending":
@@ -146,8 +184,9 @@ def main(argv=None):
             stages = pipeline.STAGES[pipeline.STAGES.index(arguments.start):]
         else:
             stages = (command,)
+        arguments.layers, chosen = chosen_set(arguments)
         started = time.monotonic()
-        pipeline.run(stages, arguments.layers, arguments.corners, arguments.heldout,
+        pipeline.run(stages, arguments.layers, arguments.corners, chosen,
                      install=getattr(arguments, "install", False), count=arguments.jobs,
                      command=" ".join(["ciwirefit", *(sys.argv[1:] if argv is None else argv)]))
         if command == "run" and not arguments.no_report:

@@ -21,17 +21,26 @@ class PipelineError(RuntimeError):
 # selection
 
 def selection(layers, corners, heldout="ci"):
-    """Per corner and layer: the training lines, the held-out lines and the long lines of the chosen set."""
+    """Per corner and layer: the training lines, the held-out lines and the long lines of the chosen set, a
+    built-in one by name or a listed one."""
+    chosen = None if heldout == "none" else geometry.line_set(heldout)
     plan = []
     for corner in corners:
         kit.corner(corner)
         for layer in layers:
-            geometry.check_disjoint(layer)
             training = geometry.training(layer)
-            held = geometry.heldout_set(layer, heldout) if heldout != "none" else []
-            long = geometry.long_set(layer, heldout) if heldout != "none" else []
+            held = chosen.heldout(layer) if chosen else []
+            long = chosen.long(layer) if chosen else []
+            if chosen and not chosen.listed:
+                geometry.check_disjoint(layer, held)
+            # a listed line on the grid is built once, as a training line, and timed from there
+            held = [line for line in held if line not in training]
             plan.append((corner, layer, training, held, long))
     return plan
+
+
+def set_label(heldout):
+    return heldout if isinstance(heldout, str) else f"{heldout.name} ({heldout.path})"
 
 
 def opens(lines):
@@ -157,7 +166,8 @@ def run(stages, layers, corners, heldout="ci", install=False, count=None, comman
     # tools/main and tools/check keep one log for their whole run, and a stage run by hand starts its own
     if "CIWIREFIT_RUN" not in os.environ:
         runs.begin_run(command or f"pipeline.run({', '.join(stages)})", jobs.usable_cores())
-    selected = f"{count} workers, layers {' '.join(layers)}, corners {' '.join(corners)}, held-out {heldout}"
+    selected = (f"{count} workers, layers {' '.join(layers)}, corners {' '.join(corners)}, "
+                f"held-out {set_label(heldout)}")
     if stages:
         check_inputs(stages[0], plan)
     times = {}

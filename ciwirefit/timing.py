@@ -365,8 +365,14 @@ class Bench:
         return "_".join([self.name] + [pin_name(load, pin) for load, pin in self.pins])
 
 
-def session_limit(lines, pins, copies):
-    return SESSION_BASE_S + SESSION_PER_RUN_S * lines * pins * copies
+def session_limit(lines, pins, copies, weight=1.0):
+    return SESSION_BASE_S + SESSION_PER_RUN_S * lines * pins * copies * weight
+
+
+def run_weight(line):
+    """How many runs of the long set's longest lines one run of this line counts for: 1 up to their piece count,
+    and more pieces in proportion, because the dense net grows with the line."""
+    return max(1.0, geometry.piece_count(line.length) / geometry.piece_count(geometry.LONGEST_TIMED_UM))
 
 
 @dataclass
@@ -682,7 +688,8 @@ def run(bench, setup, lines, dc_lines=()):
         deck = setup.workdir / f"{bench.deck_name}.{attempt}.sp"
         deck.write_text(build_deck(bench, setup, group, group_windows, group_dc))
         output = run_ngspice(deck, deck.with_suffix(".log"),
-                             session_limit(len(group), len(bench.pins), len(bench.copies)))
+                             session_limit(len(group), len(bench.pins), len(bench.copies),
+                                           max(run_weight(line["line"]) for line in group)))
         expected = [tag(index, edge, number, copy, what) for index in range(len(group)) for edge in EDGES
                     for number in pins for copy in bench.copies for what in ("arrive", "lower", "upper")]
         expected += output_names(bench, setup, len(group))
@@ -888,10 +895,15 @@ def topology(line):
     return (tuple((kind, name) for kind, name, _, _ in model_elements(line["model_text"])), tuple(net_shape(body)))
 
 
+def is_sample(which):
+    """Whether a set is the CI sample, which runs fewer copies and, on the long lines, fewer pins and drivers."""
+    return not isinstance(which, geometry.LineSet) and which == "ci"
+
+
 def copies_for(which, kind="heldout"):
-    """The copies a bench runs: all four for a whole set and for the long lines' CI sample, where the report
-    sets the lumped capacitance and the wire share beside the gate, and the two gated ones otherwise."""
-    return COPIES if which == "all" or kind == "long" else GATED_COPIES
+    """The copies a bench runs: all four for a whole or listed set and for the long lines' CI sample, where the
+    report sets the lumped capacitance and the wire share beside the gate, and the two gated ones otherwise."""
+    return COPIES if not is_sample(which) or kind == "long" else GATED_COPIES
 
 
 def pins_for(kind, which, part=None):
@@ -899,7 +911,7 @@ def pins_for(kind, which, part=None):
     those only the part's when a part is named."""
     if part is not None and part not in PARTS:
         raise TimingError(f"no part {part!r} of a driver's paths; the parts are {', '.join(PARTS)}")
-    pins = LONG_CI_PINS if kind == "long" and which == "ci" else tuple(LOADS)
+    pins = LONG_CI_PINS if kind == "long" and is_sample(which) else tuple(LOADS)
     return pins if part is None else tuple(key for key in pins if part_of(key) == part)
 
 
@@ -910,7 +922,7 @@ def parts_for(kind, which):
 
 def drivers_for(kind, which):
     """The drivers that get a bench: the long lines' CI sample leaves out the pad."""
-    return tuple(driver for driver in DRIVERS if not (kind == "long" and which == "ci" and driver == PAD))
+    return tuple(driver for driver in DRIVERS if not (kind == "long" and is_sample(which) and driver == PAD))
 
 
 def bench(driver, layers, which, setup, dc=False, kind="heldout", part=None):
@@ -927,11 +939,14 @@ def bench(driver, layers, which, setup, dc=False, kind="heldout", part=None):
     if unknown:
         raise TimingError(f"unknown layer {', '.join(unknown)}; known: {', '.join(sorted(kit.LAYERS))}")
     timed = Bench(driver, pins_for(kind, which, part), copies_for(which, kind), kind, part)
+    name = geometry.line_set(which).name
     if not timed.pins:
-        raise TimingError(f"the {which} set of {KINDS[kind]} benches times no load pin of part {part}")
+        raise TimingError(f"the {name} set of {KINDS[kind]} benches times no load pin of part {part}")
     percent = float(kit.limits_var("heldout_bound_pct"))
     picoseconds = float(kit.limits_var("heldout_bound_ps"))
     lines = line_inputs(setup, layers, which, kind)
+    if not lines:
+        raise TimingError(f"the {name} set has no line for the {KINDS[kind]} benches on {', '.join(layers)}")
     dc_lines = []
     if dc:
         dc_lines = lines + (line_inputs(setup, layers, "minimum") if kind == "heldout" else [])

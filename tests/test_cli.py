@@ -154,3 +154,69 @@ def test_other_error_in_a_worker_keeps_its_traceback():
 def test_geometry_sets_of_every_layer():
     for layer in kit.LAYERS:
         assert geometry.heldout_set(layer, "ci")
+
+
+# a designer's line list
+
+LISTS = kit.ROOT / "tests" / "cases" / "lines"
+MIXED = str(LISTS / "mixed.txt")
+BUF_8 = "sky130_fd_sc_hd__buf_8"
+
+
+def test_a_line_list_brings_its_own_layers():
+    arguments = cli.run_arguments(["--lines", MIXED])
+    assert arguments.layers == ["met4", "met5"] and arguments.chosen.name == "mixed"
+    arguments = cli.run_arguments(["--lines", str(LISTS / "met4_pair.txt"), "--layers", "met4", "met5"])
+    assert arguments.layers == ["met4", "met5"]
+    assert cli.run_arguments([]).layers == ["met5"] and cli.run_arguments([]).chosen == "ci"
+    time = cli.parser().parse_args(["time", "--driver", BUF_8, "--lines", MIXED, "--long"])
+    assert cli.chosen_set(time, "long")[0] == ["met5", "met4"]
+    assert cli.chosen_set(time, "heldout")[0] == ["met4"]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["run", "--lines", str(LISTS / "refused" / "layer.txt")], "layer.txt:1: unknown layer 'met3'"),
+    (["run", "--lines", MIXED, "--layers", "met4"], "mixed.txt: it lists met5 lines, which --layers met4 leaves out"),
+    (["draw", "--lines", str(LISTS / "absent.txt")], "absent.txt: no such line list"),
+    (["time", "--driver", BUF_8, "--lines", MIXED, "--layers", "met5"], "it lists met4 lines, which --layers met5"),
+])
+def test_a_bad_line_list_ends_in_one_line(tmp_path, monkeypatch, arguments, message):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    result = ciwirefit(*arguments)
+    assert result.returncode == 1
+    assert len(result.stderr.strip().splitlines()) == 1 and message in last_line(result)
+    assert last_line(result).startswith(f"ciwirefit {arguments[0]}: ")
+
+
+def test_a_list_without_long_lines_has_no_long_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    path = tmp_path / "short.txt"
+    path.write_text("met4 350 1.2\n")
+    result = ciwirefit("time", "--driver", BUF_8, "--lines", str(path), "--long")
+    assert result.returncode == 1
+    assert "short.txt: no line of it is timed on the long-line benches" in last_line(result)
+
+
+@pytest.mark.parametrize("command", [["run"], ["draw"], ["time", "--driver", BUF_8]])
+def test_heldout_and_lines_do_not_go_together(command):
+    result = ciwirefit(*command, "--heldout", "all", "--lines", MIXED)
+    assert result.returncode == 2
+    assert "argument --lines: not allowed with argument --heldout" in last_line(result)
+
+
+def test_the_build_of_a_list_holds_the_grid_and_the_listed_lines():
+    chosen = geometry.read_lines(MIXED)
+    plan = pipeline.selection(["met4", "met5"], ["tt"], chosen)
+    (_, _, training4, held4, long4), (_, _, training5, held5, long5) = plan
+    assert training4 == geometry.training("met4") and training5 == geometry.training("met5")
+    # the training line of the list is built once, on the grid
+    assert [line.name for line in held4] == ["met4_l350_w1p2", "met4_l400_w1p2", "met4_l350_w3"]
+    assert [line.name for line in long4] == ["met4_l1700_w0p5", "met4_l2300_w0p5", "met4_l2300p005_w0p5"]
+    assert (held5, [line.name for line in long5]) == ([], ["met5_l1600_w1p6"])
+    assert pipeline.selection(["met5"], ["tt"], "none") == [("tt", "met5", training5, [], [])]
+
+
+def test_a_built_in_set_on_the_grid_is_refused(monkeypatch):
+    monkeypatch.setattr(geometry, "CI_LENGTHS", (150.0, 400.0))
+    with pytest.raises(ValueError, match="held-out line met5_l400_w2 lies on the training grid"):
+        pipeline.selection(["met5"], ["tt"], "ci")

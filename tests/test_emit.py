@@ -430,3 +430,65 @@ def test_long_lines_never_reach_fit_or_scale(tmp_path, monkeypatch):
     assert sorted(pair for pair in densified if pair[0] in long) == sorted((line, "bare") for line in long)
     with pytest.raises(fit.FitError):
         fit.check_training([geometry.long_set("met4", "ci")[0]])
+
+
+def test_listed_lines_are_drawn_and_densified_but_never_fitted(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    seen, drawn, densified = [], [], []
+    monkeypatch.setattr(pipeline, "fit_layer", lambda corner, layer, lines: seen.extend(lines))
+    monkeypatch.setattr(pipeline, "scale_layer", lambda corner, layer, lines, install: seen.extend(lines))
+    monkeypatch.setattr(pipeline, "deembed_job", lambda corner, line: seen.append(line))
+    monkeypatch.setattr(pipeline, "measure_job", lambda corner, line: seen.append(line))
+    monkeypatch.setattr(pipeline, "draw_job", lambda corner, line, structure: drawn.append((line, structure)))
+    monkeypatch.setattr(pipeline, "extract_job", lambda corner, line, structure: None)
+    monkeypatch.setattr(pipeline, "densify_job", lambda corner, line: densified.append((line, "whole")))
+    monkeypatch.setattr(pipeline, "densify_long_job", lambda corner, line: densified.append((line, "bare")))
+    chosen = geometry.read_lines(kit.ROOT / "tests" / "cases" / "lines" / "mixed.txt")
+    pipeline.run(list(pipeline.STAGES), ["met4", "met5"], ["tt"], heldout=chosen, count=1)
+    training = set(geometry.training("met4") + geometry.training("met5"))
+    listed = set(chosen.lines) - training
+    assert seen and not listed & set(seen)
+    # the list's training line is drawn once, as the grid's
+    assert len(drawn) == len(set(drawn))
+    short = {line for line in listed if line.length <= geometry.MAX_SECTION_UM}
+    assert sorted(pair for pair in drawn if pair[0] in short and pair[1] != "open") == sorted(
+        (line, structure) for line in short for structure in ("test", "bare"))
+    opens = {line.open_name for line, structure in drawn if structure == "open"}
+    assert {line.open_name for line in short} <= opens and not [name for name in opens if "_l1700_" in name]
+    assert sorted(pair for pair in densified if pair[0] in listed) == sorted(
+        (line, "whole" if line in short else "bare") for line in listed)
+
+
+# piece subcircuits in one deck
+
+def subcircuits(text):
+    """Every subcircuit definition of a deck, by name, with its element lines."""
+    found, current = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found.setdefault(current, []).append([])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current][-1].append(line)
+    return found
+
+
+def test_two_chains_whose_pieces_differ_never_share_a_piece_name():
+    # 2300 um is three pieces of 766.667 um, off the grid, and 2300.005 um three of 766.668 um
+    texts = [emit.model_text("met4", length, 0.5, "tt") for length in (2300.0, 2300.005)]
+    found = subcircuits("\n".join(texts))
+    assert sorted(found) == ["met4_l2300_w0p5_tt", "met4_l2300_w0p5_tt_piece", "met4_l2300p005_w0p5_tt",
+                             "met4_l2300p005_w0p5_tt_piece"]
+    pieces = [found[f"{name}_piece"][0] for name in ("met4_l2300_w0p5_tt", "met4_l2300p005_w0p5_tt")]
+    assert pieces[0] != pieces[1]
+    # a query that the grid moves onto 2300 um gives back the same subcircuits, so including both is harmless
+    again = subcircuits("\n".join(texts + [emit.model_text("met4", 2300.001, 0.5, "tt")]))
+    assert {name: bodies for name, bodies in again.items() if len(bodies) > 1} == {
+        name: [found[name][0]] * 2 for name in ("met4_l2300_w0p5_tt", "met4_l2300_w0p5_tt_piece")}
+    for name, bodies in again.items():
+        assert all(body == bodies[0] for body in bodies), name

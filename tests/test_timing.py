@@ -786,3 +786,30 @@ def test_a_session_saves_every_node_that_it_reads_and_no_other(setup):
     assert {"dcd", "dcm", "ld_p0_dense", "nc_p1_model"} <= read
     control = deck.split(".control", 1)[1]
     assert control.index("save ") < control.index("op") < control.index("tran ")
+
+
+def test_one_session_of_two_chains_whose_pieces_differ_defines_each_subcircuit_once(setup):
+    # 2300 and 2300.005 um share a topology, so one session holds both: the first line's chain is defined and
+    # the second line's piece values come in by alter
+    lines = [{"line": geometry.Line("met4", length, 0.5), "dense": LINE,
+              "model_text": emit.model_text("met4", length, 0.5, "tt", name="model_net")} for length in (2300.0, 2300.005)]
+    deck = timing.build_deck(timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES), setup, lines, [4e-9, 4e-9])
+    names = [line.split()[1].lower() for line in deck.splitlines() if line.lower().startswith(".subckt")]
+    assert sorted(names) == ["dense_net", "model_net", "model_net_piece"]
+    second = deck.split("echo @@line 1 ")[1]
+    for length, text in ((2300.0, deck.split("echo @@line 1 ")[0].split("echo @@line 0 ")[1]), (2300.005, second)):
+        _, _, values, _, _ = emit.elements("met4", length, 0.5, "tt")
+        assert f"alter @r.xwire_p0_model.x2.rs1[resistance] = {values['Rs']:.9e}" in text
+    assert emit.elements("met4", 2300.0, 0.5, "tt")[2]["Rs"] != emit.elements("met4", 2300.005, 0.5, "tt")[2]["Rs"]
+
+
+def test_a_listed_set_times_every_driver_and_pin_in_four_copies(setup, tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("met4 350 1.2\n")
+    chosen = geometry.read_lines(path)
+    for kind in timing.KINDS:
+        assert timing.copies_for(chosen, kind) == timing.COPIES
+        assert timing.pins_for(kind, chosen) == tuple(timing.LOADS)
+        assert timing.drivers_for(kind, chosen) == tuple(timing.DRIVERS)
+    with pytest.raises(timing.TimingError, match="the short set has no line for the long-line benches on met4"):
+        timing.bench(DRIVER, ["met4"], chosen, replace(setup, workdir=tmp_path), kind="long")
