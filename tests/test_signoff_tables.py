@@ -1,11 +1,12 @@
 import importlib.util
 import math
+import shlex
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from ciwirefit import geometry, timing
+from ciwirefit import cli, emit, geometry, kit, timing
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("signoff_tables", ROOT / "tools" / "signoff_tables.py")
@@ -63,7 +64,7 @@ def test_the_parts_split_every_load_pin_once():
 
 
 def test_every_driver_and_load_pin_keeps_its_four_rows():
-    text = "\n".join(tables.rows())
+    text = "\n".join(tables.heldout_rows())
     for driver, load, pin in tables.pairs():
         for what in ("delay", "slew"):
             for edge in timing.EDGES:
@@ -74,7 +75,7 @@ def test_every_driver_and_load_pin_keeps_its_four_rows():
 
 
 def test_a_stale_bench_file_is_found(tmp_path, monkeypatch):
-    for name in ("ciwirefit.limits.toml", "heldout.ci.toml", "heldout.all.toml"):
+    for name in ("heldout.ci.toml", "heldout.all.toml"):
         (tmp_path / "signoff").mkdir(exist_ok=True)
         (tmp_path / "signoff" / name).write_text((ROOT / "signoff" / name).read_text())
     monkeypatch.setattr(tables, "ROOT", tmp_path)
@@ -86,17 +87,22 @@ def test_a_stale_bench_file_is_found(tmp_path, monkeypatch):
     assert tables.main(check=True) == 1
 
 
-def test_missing_marker_lines_fail(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text("kind = \"models\"\n")
-    with pytest.raises(SystemExit, match="marker lines"):
-        tables.splice(path, "rows", [])
+def test_the_timing_rows_stand_in_each_sets_own_file():
+    with open(ROOT / "signoff" / "ciwirefit.limits.toml", "rb") as handle:
+        limits = tomllib.load(handle)
+    assert all(row["figure"].startswith("gpiov2_blocks.") for row in limits["spec"])
+    for which in tables.SETS:
+        data = set_file(which)
+        benches = {bench["name"] for bench in data["bench"]}
+        assert data["include"] == [tables.FAULTS]
+        assert all(row["figure"].rpartition(".")[0] in benches for row in data["spec"])
+        assert "heldout_gpiov2_gpiov2_OUT_sta_fall" in {row["name"] for row in data["spec"]}
 
 
 # long lines
 
-def set_file(which):
-    return tomllib.loads("\n".join(tables.benches(which)))
+def set_file(which, drivers=tuple(timing.DRIVERS), corners=None):
+    return tomllib.loads(tables.whole(tables.set_file(which, drivers, corners)))
 
 
 def test_long_bench_limits_follow_the_size_of_the_long_set():
@@ -123,7 +129,7 @@ def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
         assert "--heldout ci --long" in bench["command"]
         assert ("--dc" in bench["command"]) == (name == "long_buf_8_mux2_1")
         assert bench["cell"][1:] == ["sky130_fd_sc_hd__" + name.rsplit("_", 2)[-2] + "_" + name.rsplit("_", 1)[-1]]
-    rows = {row["name"]: row for row in data["spec"]}
+    rows = {row["name"]: row for row in data["spec"] if row["name"].startswith("long_")}
     # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
     assert len(rows) == 3 * 2 * (4 + 2) + 4 + 1
     assert rows["long_sta_last_cell"]["figure"] == "long_dlygate4sd3_1_a21oi_2.sta_last_cell_paths"
@@ -157,7 +163,7 @@ def test_the_whole_long_set_times_every_driver_and_load_pin():
     rows = {row["name"]: row for row in data["spec"]}
     assert rows["long_buf_8_gpiov2_OUT_sta_rise"]["figure"] == "long_buf_8_out.gpiov2_OUT_sta_rise_err_abs_pct"
     assert rows["long_buf_8_mux2_1_A0_slew_fall"]["figure"] == "long_buf_8_mux2_1.mux2_1_A0_slew_fall_of_bound"
-    names = {row["name"] for row in data["spec"]}
+    names = {row["name"] for row in data["spec"] if row["name"].startswith("long_")}
     # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
     assert len(names) == len(timing.DRIVERS) * len(timing.LOADS) * (4 + 2) + 4 + 1
     assert f"long_gpiov2_gpiov2_OUT_sta_fall" in names and "long_buf_8_gpiov2_OUT_sta_rise" in names
@@ -165,14 +171,178 @@ def test_the_whole_long_set_times_every_driver_and_load_pin():
         assert f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_slew_fall" in names
 
 
-def test_the_long_faults_point_at_rows_of_both_sets():
-    with open(ROOT / "signoff" / "ciwirefit.toml", "rb") as handle:
+def test_every_fault_points_at_a_row_of_both_sets():
+    with open(ROOT / tables.FAULTS, "rb") as handle:
         faults = {fault["name"]: fault for fault in tomllib.load(handle)["fault"]}
     assert faults["single_800_model"]["fails"] == "spec:long_buf_8_mux2_1_A0_delay_rise"
     assert faults["series_resistance_dropped"]["fails"] == "spec:long_buf_8_mux2_1_A0_delay_fall"
+    assert len(faults) == 6
     for which in tables.SETS:
         names = {row["name"] for row in set_file(which)["spec"]}
-        for name in ("single_800_model", "series_resistance_dropped"):
-            assert faults[name]["fails"].removeprefix("spec:") in names
-            patch = ROOT / faults[name]["patch"]
-            assert patch.read_text().lower().startswith("deliberate test bug")
+        for fault in faults.values():
+            assert fault["fails"].removeprefix("spec:") in names
+            assert (ROOT / fault["patch"]).read_text().lower().startswith("deliberate test bug")
+    with open(ROOT / "signoff" / "ciwirefit.toml", "rb") as handle:
+        assert "fault" not in tomllib.load(handle)
+
+
+# a designer's line list
+
+LISTS = ROOT / "tests" / "cases" / "lines"
+MIXED = LISTS / "mixed.txt"
+BUF_8 = "sky130_fd_sc_hd__buf_8"
+
+
+def test_a_listed_set_runs_four_copies_of_every_driver_into_every_pin():
+    chosen = geometry.read_lines(MIXED)
+    data = set_file(chosen)
+    rows = {row["name"]: row for row in data["spec"]}
+    benches = {bench["name"]: bench for bench in data["bench"]}
+    assert "long_sta_last_cell" not in rows and "include" not in data
+    assert timing.copies_for(chosen) == timing.copies_for(chosen, "long") == timing.COPIES
+    assert sorted(benches) == sorted(timing.bench_name(driver, kind, part) for kind in timing.KINDS
+                                     for part in timing.PARTS for driver in timing.DRIVERS)
+    for bench in benches.values():
+        words = bench["command"].split()
+        assert words[words.index("--lines") + 1] == "tests/cases/lines/mixed.txt"
+        assert "--heldout" not in words and "--layers" not in words
+        kind = "long" if "--long" in words else "heldout"
+        assert bench["minutes"] == tables.minutes(words[words.index("--driver") + 1], chosen, kind)
+    for driver, load, pin in tables.pairs():
+        for kind in timing.KINDS:
+            for what in ("delay_rise", "slew_fall", "sta_rise"):
+                assert f"{kind}_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_{what}" in rows
+    # the held-out lines are all met4, the long ones met4 and met5
+    assert sorted(name for name in rows if name.startswith(("dc_", "long_dc_"))) == sorted(
+        ["dc_met4_resistance", "dc_met4_capacitance"]
+        + [f"long_dc_{layer}_{what}" for layer in ("met4", "met5") for what in ("resistance", "capacitance")])
+    assert rows["heldout_buf_8_mux2_1_A0_delay_rise"]["about"].endswith(", met4, as a share of 5% or 2 ps")
+
+
+def test_the_copies_and_limits_of_a_listed_set():
+    chosen = geometry.read_lines(MIXED)
+    # four short lines into seven pins in four copies, and four long ones with 2, 3, 3 and 3 pieces
+    assert tables.set_size(chosen) == 4 and tables.long_size(chosen) == 4
+    assert tables.minutes(BUF_8, chosen) == math.ceil(4 * 4 * 7 * 4 * tables.RUN_MINUTES_CELL)
+    assert tables.minutes(timing.PAD, chosen, "long") == math.ceil(4 * 4 * 7 * 4 * 0.2)
+
+
+def test_a_line_past_the_long_sets_pieces_counts_for_more_runs(tmp_path):
+    path = tmp_path / "longest.txt"
+    path.write_text("met4 4000 0.5\nmet4 4000.005 0.5\nmet4 8000 0.5\n")
+    chosen = geometry.read_lines(path)
+    weights = [timing.run_weight(line) for line in chosen.lines]
+    assert weights == [1.0, 6 / 5, 2.0]
+    assert tables.minutes(BUF_8, chosen, "long") == math.ceil(4 * 4.2 * 7 * 4 * tables.LONG_RUN_MINUTES_CELL)
+    assert timing.session_limit(1, 1, 4, 2.0) - timing.SESSION_BASE_S == 2 * 4 * timing.SESSION_PER_RUN_S
+
+
+@pytest.mark.parametrize("drivers", [(BUF_8,), ("sky130_fd_sc_hd__dlygate4sd3_1", timing.PAD),
+                                     (timing.PAD, "sky130_fd_sc_hd__dlygate4sd3_1")])
+def test_a_listed_set_for_some_drivers(drivers):
+    data = set_file(geometry.read_lines(MIXED), drivers)
+    shorts = {timing.short_name(driver) for driver in drivers}
+    assert {bench["command"].split()[5] for bench in data["bench"]} == set(drivers)
+    assert len(data["bench"]) == len(drivers) * 2 * len(timing.PARTS)
+    dc_rows = [row for row in data["spec"] if row["name"].startswith(("dc_", "long_dc_"))]
+    for row in data["spec"]:
+        if row not in dc_rows:
+            assert row["name"].split("_", 1)[1].startswith(tuple(f"{short}_" for short in shorts)), row["name"]
+    # the DC rows come from the first chosen driver in the table's order, whatever the order asked
+    first = timing.short_name(next(driver for driver in timing.DRIVERS if driver in drivers))
+    dc = {row["figure"].split(".")[0] for row in dc_rows}
+    assert dc == {f"heldout_{first}_mux2_1", f"long_{first}_mux2_1"}
+    assert sum("--dc" in bench["command"] for bench in data["bench"]) == 2
+
+
+def fake_inputs(setup, layers, which, kind="heldout"):
+    """Each line of the set with a dense net from the test cases and its committed model at tt."""
+    if which == "minimum":
+        chosen = [line for layer in layers for line in geometry.training(layer) if line.width == kit.min_width_um(layer)]
+    else:
+        chosen = [line for layer in layers for line in (geometry.long_set(layer, which) if kind == "long"
+                                                         else geometry.heldout_set(layer, which))]
+    dense = ROOT / "tests" / "cases" / "timing" / "met4_l700_w0p5_line.spice"
+    return [{"line": line, "dense": dense, "withdrawn": False,
+             "model_text": emit.model_text(line.layer, line.length, line.width, "tt", name="model_net")}
+            for line in chosen]
+
+
+def fake_run(bench, session, group, group_dc):
+    results = []
+    for line in group:
+        for edge in timing.EDGES:
+            result = timing.Result(line["line"], edge, 4e-9, 1.5e-10, pin=bench.pins[0])
+            for copy, delay in zip(timing.COPIES, (100e-12, 101e-12, 100e-12, 50e-12)):
+                result.copies[copy] = timing.Copy(delay=delay, arrive=1.5e-10 + delay, slew=50e-12, first=1e-10,
+                                                  last=1.5e-10)
+            results.append(result)
+    dc = [{"layer": line["line"].layer, "line": line["line"].name, "dense_ohm": 1.0, "model_ohm": 1.0,
+           "resistance_err_pct": 0.0, "dense_ff": 1.0, "model_ff": 1.0, "capacitance_err_pct": 0.0}
+          for line in group_dc]
+    return results, dc
+
+
+def fake_sta(timed, setup, lines, results, withdrawn):
+    # the figure names of timing.sta_figures, which tests/test_sta.py holds
+    summary = {f"{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct": 1.0 for load, pin in timed.pins
+               for edge in timing.EDGES}
+    return [], dict(summary, sta_last_cell_paths=0), []
+
+
+@pytest.mark.parametrize("drivers", [tuple(timing.DRIVERS), (BUF_8,)])
+def test_every_row_of_a_listed_set_is_printed_by_a_bench_of_its_file(tmp_path, monkeypatch, drivers):
+    monkeypatch.setattr(timing, "line_inputs", fake_inputs)
+    monkeypatch.setattr(timing, "run", fake_run)
+    monkeypatch.setattr(timing, "sta_figures", fake_sta)
+    corner = kit.corner("tt")
+    data = set_file(geometry.read_lines(MIXED), drivers)
+    printed = {}
+    for number, bench in enumerate(data["bench"]):
+        words = shlex.split(bench["command"])
+        assert words[:4] == ["python3", "-m", "ciwirefit", "time"]
+        arguments = cli.parser().parse_args(words[3:])
+        kind = "long" if arguments.long else "heldout"
+        layers, chosen = cli.chosen_set(arguments, kind)
+        (tmp_path / str(number)).mkdir()
+        setup = timing.Setup(corner, tmp_path / "header", tmp_path / "cells", tmp_path / str(number), {}, corner.vdd)
+        _, _, text = timing.bench(arguments.driver, layers, chosen, setup, dc=arguments.dc, kind=kind,
+                                  part=arguments.part)
+        printed[bench["name"]] = {line.split(" = ")[0] for line in text.splitlines() if " = " in line
+                                  and not line.startswith("#")}
+    for row in data["spec"]:
+        source, _, quantity = row["figure"].rpartition(".")
+        assert quantity in printed[source], row["name"]
+
+
+def test_the_writer_puts_a_listed_set_beside_the_built_in_ones(tmp_path, monkeypatch, capsys):
+    (tmp_path / "signoff").mkdir()
+    monkeypatch.setattr(tables, "ROOT", tmp_path)
+    assert tables.run(["--lines", str(MIXED), "--drivers", BUF_8, "--corners", "tt"]) == 0
+    path = tmp_path / "signoff" / "heldout.mixed.toml"
+    assert capsys.readouterr().out.strip() == "signoff/heldout.mixed.toml"
+    data = tomllib.loads(path.read_text())
+    assert all(row["corners"] == ["tt"] and "tt only" in row["reason"] for row in data["spec"])
+    assert "not committed" in path.read_text().splitlines()[1]
+    assert sorted(path.parent.iterdir()) == [path]
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--lines", str(LISTS / "refused" / "layer.txt")], "layer.txt:1: unknown layer 'met3'"),
+    (["--lines", str(MIXED), "--corners", "tt", "hot"], "no corner hot in the corner table"),
+])
+def test_the_writer_refuses_a_bad_list_in_one_line(tmp_path, monkeypatch, capsys, argv, message):
+    (tmp_path / "signoff").mkdir()
+    monkeypatch.setattr(tables, "ROOT", tmp_path)
+    assert tables.run(argv) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and message in error and error.startswith("tools/signoff_tables.py: ")
+    assert not list((tmp_path / "signoff").iterdir())
+
+
+@pytest.mark.parametrize("argv", [["--drivers", BUF_8], ["--corners", "tt"], ["--check", "--lines", str(MIXED)],
+                                  ["--lines", str(MIXED), "--drivers", "sky130_fd_sc_hd__inv_1"]])
+def test_the_writers_options_that_do_not_go_together(argv):
+    with pytest.raises(SystemExit) as stopped:
+        tables.arguments(argv)
+    assert stopped.value.code == 2

@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
-"""Writes the held-out and long-line benches and rows of the wire-model sign-off from the tables in ciwirefit/timing.py.
+"""Writes the benches and rows of each line set of the wire-model sign-off from the tables in ciwirefit/timing.py.
 
-The held-out rows go into signoff/ciwirefit.limits.toml between its BEGIN and END marker lines. The
-benches go into one file per set, signoff/heldout.ci.toml and signoff/heldout.all.toml, which
-signoff/ciwirefit.toml includes by its heldout variable, so each set's benches carry time limits
-that follow its size. Every driver has one held-out bench per load cell (timing.PARTS: mux2_1's pins, a21oi_2's and the pad's OUT), and
-every driver and load pin has its four rows, whose figure is read from the bench that times that pin. The long-line benches and rows stand in the set's own file,
-because the CI sample of the long lines times fewer drivers and load pins than the whole set.
-Run with --check to compare.
+Every set has one file, signoff/heldout.NAME.toml, which signoff/ciwirefit.toml includes by its heldout variable:
+the held-out and long-line benches, with time limits that follow the set's size, and every row whose figure
+those benches print. Every driver has one bench per load cell and kind (timing.PARTS: mux2_1's pins, a21oi_2's
+and the pad's OUT), and every driver and load pin has its rows, read from the bench that times that pin. The
+built-in sets ci and all are committed, and --check compares them. With --lines, the file of a designer's line
+list is written beside them, for the drivers and corners asked for.
 """
 
+import argparse
+import json
 import math
 import sys
 from pathlib import Path
@@ -17,10 +18,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ciwirefit import geometry, timing  # noqa: E402
+from ciwirefit import geometry, kit, timing  # noqa: E402
 
 LAYERS = ("met4", "met5")
-SETS = ("ci", "all")
+SETS = geometry.BUILT_IN_SETS
+FAULTS = "signoff/ciwirefit.faults.toml"
 DC_DRIVER = "sky130_fd_sc_hd__buf_8"
 DC_PIN = ("sky130_fd_sc_hd__mux2_1", "A0")
 # the whole-path bound of the specification, OpenSTA against ngspice
@@ -28,8 +30,6 @@ STA_BOUND_PCT = 10
 # the driver whose long paths give a21oi_2 A1 slews in the last interval of its slew index at every corner
 LAST_CELL_DRIVER = "sky130_fd_sc_hd__dlygate4sd3_1"
 LAST_CELL_PIN = ("sky130_fd_sc_hd__a21oi_2", "A1")
-BEGIN = "# BEGIN held-out {what}, written by tools/signoff_tables.py from the tables in ciwirefit/timing.py"
-END = "# END held-out {what}"
 
 # Minutes of one run (one line, one load pin, one copy) at the slowest corner, ss, from the session
 # logs of a signoff run of the CI sample on the extracted cells (the working tree before 335432c, whose
@@ -48,8 +48,12 @@ LONG_RUN_MINUTES = {timing.PAD: 0.2}
 LONG_RUN_MINUTES_CELL = 0.125
 
 
-def pairs():
-    for driver in timing.DRIVERS:
+class TableError(ValueError):
+    pass
+
+
+def pairs(drivers=tuple(timing.DRIVERS)):
+    for driver in drivers:
         for load, pin in timing.LOADS:
             yield driver, load, pin
 
@@ -62,44 +66,129 @@ def cells_of(driver, pins=tuple(timing.LOADS)):
     return cells
 
 
+def kind_lines(which, kind):
+    chosen = geometry.line_set(which)
+    layers = LAYERS if not chosen.listed else chosen.layers(kind)
+    if kind == "long":
+        return [line for layer in layers for line in geometry.long_set(layer, which)]
+    return [line for layer in layers for line in geometry.heldout_set(layer, which)]
+
+
 def set_size(which):
-    return sum(len(geometry.heldout_set(layer, which)) for layer in LAYERS)
+    return len(kind_lines(which, "heldout"))
 
 
 def long_size(which):
-    return sum(len(geometry.long_set(layer, which)) for layer in LAYERS)
+    return len(kind_lines(which, "long"))
+
+
+def kind_layers(which, kind):
+    chosen = geometry.line_set(which)
+    return LAYERS if not chosen.listed else tuple(chosen.layers(kind))
 
 
 def minutes(driver, which, kind="heldout"):
     """The time limit of a driver's bench: the estimate for its set's lines, load pins and copies, times
     LIMIT_FACTOR. Each part of the driver's paths has a bench of its own with this limit, since each part
     does less than the whole."""
+    lines = sum(timing.run_weight(line) for line in kind_lines(which, kind))
+    runs = lines * len(timing.pins_for(kind, which)) * len(timing.copies_for(which, kind))
     if kind == "long":
-        runs = long_size(which) * len(timing.pins_for(kind, which)) * len(timing.copies_for(which, kind))
         estimate = runs * LONG_RUN_MINUTES.get(driver, LONG_RUN_MINUTES_CELL)
     else:
-        runs = set_size(which) * len(timing.LOADS) * len(timing.copies_for(which))
         estimate = runs * RUN_MINUTES.get(driver, RUN_MINUTES_CELL)
     return max(LEAST_MINUTES, math.ceil(LIMIT_FACTOR * estimate))
 
 
-def benches(which):
-    out = [f"# Held-out benches of the {which} set ({set_size(which)} lines over {' and '.join(LAYERS)}) and "
-           f"long-line benches and rows ({long_size(which)} lines), written by tools/signoff_tables.py;",
-           "# signoff/ciwirefit.toml includes this file when heldout is " + f'"{which}".', ""]
-    for kind, drivers, flag in (("heldout", timing.DRIVERS, ""), ("long", timing.drivers_for("long", which), " --long")):
-        for part in timing.parts_for(kind, which):
-            for driver in drivers:
-                dc = " --dc" if driver == DC_DRIVER and part == timing.part_of(DC_PIN) else ""
-                out += ["[[bench]]",
-                        f'name = "{timing.bench_name(driver, kind, part)}"',
-                        f'command = "python3 -m ciwirefit time --driver {driver} '
-                        f'--layers {" ".join(LAYERS)} --heldout {which}{flag} --part {part}{dc}"',
-                        "cell = [" + ", ".join(f'"{cell}"' for cell in cells_of(driver, timing.pins_for(kind, which, part)))
-                        + "]",
-                        f"minutes = {minutes(driver, which, kind)}",
-                        ""]
-    return out + long_rows(which)
+def dc_driver(drivers):
+    """The driver whose mux2_1 benches also print the DC rows: buf_8 where it is timed, else the first."""
+    return DC_DRIVER if DC_DRIVER in drivers else drivers[0]
+
+
+def shown_path(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path.resolve())
+
+
+def set_option(which):
+    chosen = geometry.line_set(which)
+    return f"--lines {shown_path(chosen.path)}" if chosen.listed else f"--heldout {which}"
+
+
+def kind_benches(which, kind, drivers):
+    out = []
+    flag = " --long" if kind == "long" else ""
+    layers = "" if geometry.line_set(which).listed else f" --layers {' '.join(LAYERS)}"
+    chosen = [driver for driver in (timing.drivers_for(kind, which)) if driver in drivers]
+    for part in timing.parts_for(kind, which):
+        for driver in chosen:
+            dc = " --dc" if driver == dc_driver(chosen) and part == timing.part_of(DC_PIN) else ""
+            command = (f"python3 -m ciwirefit time --driver {driver}{layers} {set_option(which)}{flag} "
+                       f"--part {part}{dc}")
+            out += ["[[bench]]",
+                    f'name = "{timing.bench_name(driver, kind, part)}"',
+                    f"command = {json.dumps(command)}",
+                    "cell = [" + ", ".join(f'"{cell}"' for cell in cells_of(driver, timing.pins_for(kind, which, part)))
+                    + "]",
+                    f"minutes = {minutes(driver, which, kind)}",
+                    ""]
+    return out
+
+
+def header(which, drivers, corners):
+    chosen = geometry.line_set(which)
+    sizes = f"{set_size(which)} held-out and {long_size(which)} long lines"
+    if not chosen.listed:
+        return [f"# Benches and rows of the {which} set ({sizes} over {' and '.join(LAYERS)}), written by "
+                "tools/signoff_tables.py;",
+                f'# signoff/ciwirefit.toml includes this file when heldout is "{which}".',
+                f"include = [{json.dumps(FAULTS)}]", ""]
+    return [f"# Benches and rows of the line set {chosen.name} ({sizes}) listed in {shown_path(chosen.path)}, written "
+            "by tools/signoff_tables.py",
+            f"# for {', '.join(timing.short_name(driver) for driver in drivers)} at {', '.join(corners)}; "
+            f"signoff/ciwirefit.toml includes it with -D heldout={chosen.name}. It is not committed.", ""]
+
+
+def set_file(which, drivers=tuple(timing.DRIVERS), corners=None):
+    """The lines of a set's file: its benches of each kind it has lines for, then their rows."""
+    corners = list(corners or kit.load_corners())
+    drivers = tuple(driver for driver in timing.DRIVERS if driver in drivers)
+    if not drivers:
+        raise TableError("no driver is chosen")
+    out = header(which, drivers, corners)
+    kinds = [kind for kind in ("heldout", "long") if kind_lines(which, kind)]
+    for kind in kinds:
+        out += kind_benches(which, kind, drivers)
+    rows = []
+    if "heldout" in kinds:
+        rows += heldout_rows(which, drivers)
+    if "long" in kinds:
+        rows += long_rows(which, drivers)
+    if not rows:
+        raise TableError(f"the {geometry.line_set(which).name} set gives no bench for "
+                         f"{', '.join(timing.short_name(driver) for driver in drivers)}")
+    return out + limited(rows, which, corners)
+
+
+def limited(rows, which, corners):
+    """Each row limited to the corners asked for, where those are fewer than the corner table's."""
+    every = list(kit.load_corners())
+    if corners == every:
+        return rows
+    unknown = [corner for corner in corners if corner not in every]
+    if unknown:
+        raise TableError(f"no corner {', '.join(unknown)} in the corner table; known: {', '.join(every)}")
+    reason = json.dumps(f"the line set {geometry.line_set(which).name} was built and is timed at "
+                        f"{', '.join(corners)} only")
+    out = []
+    for line in rows:
+        out.append(line)
+        if line.startswith("name = "):
+            out += ["corners = [" + ", ".join(json.dumps(corner) for corner in corners) + "]", f"reason = {reason}"]
+    return out
 
 
 def row_name(driver, load, pin, kind="heldout"):
@@ -111,7 +200,7 @@ def figure_bench(driver, load, pin, kind="heldout"):
     return timing.bench_name(driver, kind, timing.part_of((load, pin)))
 
 
-def timing_rows(driver, load, pin, kind, model):
+def timing_rows(driver, load, pin, kind, model, layers=LAYERS):
     out = []
     for what in ("delay", "slew"):
         for edge in timing.EDGES:
@@ -119,8 +208,8 @@ def timing_rows(driver, load, pin, kind, model):
                     f'name = "{row_name(driver, load, pin, kind)}_{what}_{edge}"',
                     f'figure = "{figure_bench(driver, load, pin, kind)}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"',
                     "max = 1.0",
-                    f'about = "worst {edge} {what} error of the {model} against the bare line\'s dense net, met4 and met5, '
-                    f'as a share of 5% or 2 ps"',
+                    f'about = "worst {edge} {what} error of the {model} against the bare line\'s dense net, '
+                    f'{" and ".join(layers)}, as a share of 5% or 2 ps"',
                     ""]
     return out
 
@@ -142,13 +231,13 @@ def sta_rows(driver, load, pin, kind):
     return out
 
 
-def dc_rows(kind, prefix, model, lines):
+def dc_rows(kind, prefix, model, lines, driver=DC_DRIVER, layers=LAYERS):
     out = []
-    for layer in LAYERS:
+    for layer in layers:
         for what, elements in (("resistance", model[0]), ("capacitance", model[1])):
             out += ["[[spec]]",
                     f'name = "{prefix}dc_{layer}_{what}"',
-                    f'figure = "{figure_bench(DC_DRIVER, *DC_PIN, kind)}.{layer}_dc_{what}_err_abs_pct"',
+                    f'figure = "{figure_bench(driver, *DC_PIN, kind)}.{layer}_dc_{what}_err_abs_pct"',
                     "max = 5",
                     'unit = "%"',
                     f'about = "worst {what} error of the {elements} against the bare line\'s dense net, '
@@ -157,55 +246,57 @@ def dc_rows(kind, prefix, model, lines):
     return out
 
 
-def rows():
+def heldout_rows(which="ci", drivers=tuple(timing.DRIVERS)):
+    chosen = geometry.line_set(which)
+    layers = kind_layers(which, "heldout")
     out = []
-    for driver, load, pin in pairs():
-        out += timing_rows(driver, load, pin, "heldout", "two-Pi")
-    for driver, load, pin in pairs():
+    for driver, load, pin in pairs(drivers):
+        out += timing_rows(driver, load, pin, "heldout", "two-Pi", layers)
+    for driver, load, pin in pairs(drivers):
         out += sta_rows(driver, load, pin, "heldout")
-    return out + dc_rows("heldout", "", ("two-Pi (2 Rs)", "two-Pi (4 Cox and two Cend)"),
-                         "CI-sample and minimum-width {layer} lines")
+    lines = ("CI-sample and minimum-width {layer} lines" if not chosen.listed else
+             f"held-out {{layer}} lines of the {chosen.name} set and the minimum-width {{layer}} training lines")
+    return out + dc_rows("heldout", "", ("two-Pi (2 Rs)", "two-Pi (4 Cox and two Cend)"), lines, dc_driver(drivers),
+                         layers)
 
 
-def long_rows(which):
+def long_rows(which, drivers=tuple(timing.DRIVERS)):
+    chosen = geometry.line_set(which)
+    layers = kind_layers(which, "long")
+    timed = [driver for driver in timing.drivers_for("long", which) if driver in drivers]
     out = []
-    for driver in timing.drivers_for("long", which):
+    for driver in timed:
         for load, pin in timing.pins_for("long", which):
-            out += timing_rows(driver, load, pin, "long", "chained two-Pi")
-    for driver in timing.drivers_for("long", which):
+            out += timing_rows(driver, load, pin, "long", "chained two-Pi", layers)
+    for driver in timed:
         for load, pin in timing.pins_for("long", which):
             out += sta_rows(driver, load, pin, "long")
-    out += ["[[spec]]",
-            'name = "long_sta_last_cell"',
-            f'figure = "{figure_bench(LAST_CELL_DRIVER, *LAST_CELL_PIN, "long")}.sta_last_cell_paths"',
-            "min = 1",
-            'about = "gated paths that OpenSTA looks up in a delay table\'s last cell, off the grid in both axes, '
-            'inside the last interval of each, on a cell whose four corners differ"',
-            ""]
+    # A built-in set is made to reach a table's last cell; a listed one need not, so it carries no such row.
+    if not chosen.listed:
+        out += ["[[spec]]",
+                'name = "long_sta_last_cell"',
+                f'figure = "{figure_bench(LAST_CELL_DRIVER, *LAST_CELL_PIN, "long")}.sta_last_cell_paths"',
+                "min = 1",
+                'about = "gated paths that OpenSTA looks up in a delay table\'s last cell, off the grid in both axes, '
+                'inside the last interval of each, on a cell whose four corners differ"',
+                ""]
     return out + dc_rows("long", "long_", ("chain (2 Rs a piece)", "chain (4 Cox a piece, Cend and Cjoint)"),
-                         f"long {{layer}} lines of the {which} set")
+                         f"long {{layer}} lines of the {chosen.name} set", dc_driver(timed), layers)
 
 
-def splice(path, what, lines):
-    text = path.read_text().splitlines()
-    begin, end = BEGIN.format(what=what), END.format(what=what)
-    if begin not in text or end not in text:
-        raise SystemExit(f"{path}: marker lines for {what} are missing")
-    start, stop = text.index(begin), text.index(end)
-    return "\n".join(text[:start + 1] + lines + text[stop:]) + "\n"
+def set_path(name):
+    return ROOT / "signoff" / f"heldout.{name}.toml"
 
 
-def whole(path, lines):
+def whole(lines):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
 def main(check=False):
-    targets = {ROOT / "signoff" / "ciwirefit.limits.toml": splice(ROOT / "signoff" / "ciwirefit.limits.toml", "rows", rows())}
-    for which in SETS:
-        path = ROOT / "signoff" / f"heldout.{which}.toml"
-        targets[path] = whole(path, benches(which))
     stale = []
-    for path, text in targets.items():
+    for which in SETS:
+        path = set_path(which)
+        text = whole(set_file(which))
         if check:
             if not path.is_file() or text != path.read_text():
                 stale.append(str(path.relative_to(ROOT)))
@@ -217,5 +308,40 @@ def main(check=False):
     return 0
 
 
+def write_listed(lines, drivers=None, corners=None):
+    """The file of a listed set, written beside the built-in ones; its path."""
+    chosen = geometry.read_lines(lines)
+    path = set_path(chosen.name)
+    path.write_text(whole(set_file(chosen, tuple(drivers or timing.DRIVERS), corners)))
+    return path
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="tools/signoff_tables.py", description=__doc__.split("\n")[0])
+    parser.add_argument("--check", action="store_true", help="compare the committed ci and all files")
+    parser.add_argument("--lines", help="a line list, written as signoff/heldout.NAME.toml for its file's name")
+    parser.add_argument("--drivers", nargs="+", choices=list(timing.DRIVERS), help="with --lines: only these drivers")
+    parser.add_argument("--corners", nargs="+", help="with --lines: only these corners of the corner table")
+    chosen = parser.parse_args(argv)
+    if (chosen.drivers or chosen.corners) and not chosen.lines:
+        parser.error("--drivers and --corners go with --lines only")
+    if chosen.check and chosen.lines:
+        parser.error("--check compares the committed sets and takes no --lines")
+    return chosen
+
+
+def run(argv):
+    chosen = arguments(argv)
+    if not chosen.lines:
+        return main(chosen.check)
+    try:
+        path = write_listed(chosen.lines, chosen.drivers, chosen.corners)
+    except (geometry.LineListError, TableError) as error:
+        print(f"tools/signoff_tables.py: {error}", file=sys.stderr)
+        return 1
+    print(path.relative_to(ROOT))
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(main("--check" in sys.argv[1:]))
+    sys.exit(run(sys.argv[1:]))
