@@ -1,10 +1,13 @@
 """The short Markdown report of a build and its sign-off run."""
 
+import contextlib
 import csv
 import datetime
+import io
 import json
 import os
 import platform
+import shlex
 import subprocess
 from pathlib import Path
 
@@ -175,6 +178,104 @@ def signoff_report():
     return runs.build_root() / "signoff" / SIGNOFF / "report.json"
 
 
+# the set that signoff timed
+
+def bench_folder():
+    return runs.build_root() / "signoff" / SIGNOFF / "spec"
+
+
+def bench_command(path):
+    """The ciwirefit time arguments of a bench run, from the command line that signoff records beside its log."""
+    try:
+        words = shlex.split(path.read_text())
+        command = shlex.split(words[words.index("-c") + 1])
+        start = command.index("ciwirefit") + 1
+    except (OSError, ValueError, IndexError):
+        raise ReportError(f"{path}: cannot read the bench's command line") from None
+    from .cli import parser
+
+    if command[start:start + 1] != ["time"]:
+        raise ReportError(f"{path}: the bench runs {' '.join(command)}, not ciwirefit time")
+    try:
+        with contextlib.redirect_stderr(io.StringIO()):
+            return parser().parse_args(command[start:])
+    except SystemExit:
+        raise ReportError(f"{path}: cannot read the bench's command line: {' '.join(command)}") from None
+
+
+def timed_set():
+    """The line set that the held-out and long benches of signoff's run timed, a built-in one or a listed one,
+    or None where no such bench ran. Every bench must name the same set."""
+    named = {}
+    for path in sorted(bench_folder().glob("*/*/command.log.cmd")):
+        if not path.parent.parent.name.startswith(tuple(f"{kind}_" for kind in timing.KINDS)):
+            continue
+        arguments = bench_command(path)
+        named.setdefault(arguments.lines or arguments.heldout, path)
+    if len(named) > 1:
+        raise ReportError(f"the benches under {bench_folder()} timed different sets: {', '.join(named)}")
+    if not named:
+        return None
+    which = next(iter(named))
+    if which in geometry.BUILT_IN_SETS:
+        return geometry.line_set(which)
+    try:
+        return geometry.read_lines(kit.ROOT / which if not Path(which).is_absolute() else which)
+    except geometry.LineListError as error:
+        raise ReportError(f"the benches timed the line list {which}, which cannot be read again: {error}") from None
+
+
+def set_counts(chosen, kind, timed):
+    """Per layer, how many of the set's lines of a kind were timed, as 'N of the M held-out met4 lines'."""
+    words = {"heldout": "held-out", "long": "long"}[kind]
+    out = []
+    for layer, names in sorted(timed.items()):
+        if chosen.listed:
+            whole = len(chosen.heldout(layer) if kind == "heldout" else chosen.long(layer))
+        else:
+            whole = len(geometry.heldout(layer) if kind == "heldout" else geometry.long_lines(layer))
+        out.append(f"{len(names)} of the {whole} {words} {layer} lines")
+    return ", ".join(out)
+
+
+def set_text(chosen):
+    if chosen.listed:
+        return f"the line set {chosen.name}, listed in {shown_file(chosen.path)},"
+    return f"the {chosen.name} set,"
+
+
+def shown_file(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(kit.ROOT))
+    except ValueError:
+        return str(path)
+
+
+def grid_section(chosen):
+    """Each line of a listed set against the training grid, since a designer's line may lie on it."""
+    rows = []
+    for line in chosen.lines:
+        check = geometry.grid_check(line)
+        kind = "long" if line.length > geometry.MAX_SECTION_UM else "held-out"
+        rows.append([line.name, kind, check.text()])
+    return ["Each line of the set against its layer's training grid. A training line was fitted, so it is timed "
+            "but it is not held out, and a chain of training lines tests the chaining and not the forms.", "",
+            table(["line", "benches", "training grid"], rows), ""]
+
+
+def chain_note(chosen, names):
+    """A sentence on the timed long lines that are chains of training lines, or nothing."""
+    checks = [geometry.grid_check(line) for line in chosen.lines if line.name in names]
+    fitted = [check for check in checks if check.pieces > 1 and check.fitted]
+    if not fitted:
+        return ""
+    chains = "; ".join(f"{check.line.name} is chained from {check.pieces} pieces of {check.piece_length:.6g} um"
+                       for check in fitted)
+    return (f" Of these, {chains}. Those pieces are training lines, so such a line tests the chaining and not "
+            "the forms.")
+
+
 def timing_section(corners):
     """The timing tables, the misses, and the corners that have no timing rows."""
     out = ["## Held-out timing", ""]
@@ -186,11 +287,14 @@ def timing_section(corners):
     for corner in corners:
         for row in timing_rows(corner):
             lines.setdefault(row["layer"], set()).add(row["line"])
-    whole = {layer: len(geometry.heldout(layer)) for layer in lines}
+    chosen = timed_set()
+    if lines and chosen is None:
+        raise ReportError(f"no bench under {bench_folder()} names the set it timed, though it wrote timing rows")
     not_run = data.get("not_run") or []
     out.append(f"From `signoff run signoff/{SIGNOFF}.toml`, verdict {data.get('verdict', 'unknown')}"
-               + (f" (checks not run in it: {', '.join(not_run)})" if not_run else "") + ". It timed "
-               + ", ".join(f"{len(names)} of the {whole[layer]} held-out {layer} lines" for layer, names in sorted(lines.items()))
+               + (f" (checks not run in it: {', '.join(not_run)})" if not_run else "") + ". "
+               + (f"It timed {set_text(chosen)} {set_counts(chosen, 'heldout', lines)}" if lines else
+                  "It timed no held-out line")
                + ". Each row is one path and edge over its held-out lines. Errors are against the bare line's dense net, and the "
                "worst is the one of largest size. The bound is 5% or 2 ps, whichever is larger, and the two share "
                "columns give the path's worst model delay and slew error as a share of it. The wire share is "
@@ -200,6 +304,8 @@ def timing_section(corners):
                "the bound. The CI sample runs the dense and model copies only, so there the lumped and "
                "no-wire columns read 'not run'.")
     out.append("")
+    if chosen is not None and chosen.listed:
+        out += grid_section(chosen)
     misses = []
     untimed = []
     for corner in corners:
@@ -282,10 +388,21 @@ def long_section(corners):
     out = ["## Long lines", ""]
     if not signoff_report().is_file():
         return out + ["signoff has not run on this build, so no long line was timed.", ""], [], list(corners)
+    timed = {}
+    for corner in corners:
+        for row in long_rows(corner):
+            timed.setdefault(row["layer"], set()).add(row["line"])
+    chosen = timed_set() if timed else None
+    if timed and chosen is None:
+        raise ReportError(f"no bench under {bench_folder()} names the set it timed, though it wrote long-line rows")
+    counts = ""
+    if timed:
+        counts = (f" It timed {set_counts(chosen, 'long', timed)} of {set_text(chosen).rstrip(',')}."
+                  + chain_note(chosen, set().union(*timed.values())))
     out += ["Each long line's chained model, and its lumped capacitance (the whole line's capacitance at the "
             "driver's output with no resistance), against the line's own dense net, from the same signoff run. "
             "Errors are given as a share of the bound (5% or 2 ps), so 1.0 is the limit, and the wire share is "
-            "the dense path's delay less the no-wire path's, as a share of the dense path's.", ""]
+            "the dense path's delay less the no-wire path's, as a share of the dense path's." + counts, ""]
     misses, untimed, lumped_misses, paths, worst_model = [], [], [], 0, None
     for corner in corners:
         rows = long_rows(corner)

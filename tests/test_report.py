@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import shlex
 import subprocess
 
 import numpy as np
@@ -238,6 +239,24 @@ def test_main_refuses_a_bad_argument_before_the_run_starts(stand_in_clone):
     assert not (stand_in_clone / "build" / "run.tsv").exists()
 
 
+def test_main_takes_the_layers_of_a_line_list(stand_in_clone):
+    lines = str(kit.ROOT / "tests" / "cases" / "lines" / "mixed.txt")
+    result = run_main(stand_in_clone, "--lines", lines, "--corners", "tt", "ss")
+    assert result.returncode == 0, result.stderr
+    run = runs.read_run_log(stand_in_clone / "build" / "run.tsv")
+    assert run["steps"][1]["detail"] == "layers met4 met5, corners tt ss"
+    assert run["steps"][-1]["detail"] == "python3 -m ciwirefit report --layers met4 met5 --corners tt ss"
+
+
+def test_main_refuses_a_bad_line_list_in_one_line(stand_in_clone):
+    lines = str(kit.ROOT / "tests" / "cases" / "lines" / "refused" / "narrow.txt")
+    result = run_main(stand_in_clone, "--lines", lines)
+    assert result.returncode == 1
+    assert result.stderr.strip() == (f"tools/main: {lines}:1: width 0.295 um is below the met4 minimum of 0.3 um "
+                                     f"(rule met4.1 in sky130A.tech)")
+    assert not (stand_in_clone / "build" / "run.tsv").exists()
+
+
 def test_main_without_a_report(stand_in_clone):
     result = run_main(stand_in_clone, "--no-report")
     assert result.returncode == 0, result.stderr
@@ -254,10 +273,20 @@ def timing_row(line, lumped, wire, delay_share="0.1", slew_share="0.04"):
             "lumped_slew_of_bound": lumped, "wire_delay_ps": wire, "wire_share_pct": wire}
 
 
-def signoff_ran(build):
+def bench_ran(build, name, command, corner="tt"):
+    """A bench's run folder as signoff leaves it, with the command line it records beside the log."""
+    folder = build / "signoff" / "ciwirefit" / "spec" / name / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    words = ["bash", "-e", "-o", "pipefail", "-c", f"python3 -m ciwirefit time {command}"]
+    (folder / "command.log.cmd").write_text(f"cd {shlex.quote(str(kit.ROOT))} && {shlex.join(words)}\n")
+    return folder
+
+
+def signoff_ran(build, command="--driver sky130_fd_sc_hd__buf_8 --layers met4 met5 --heldout ci --part mux2_1"):
     folder = build / "signoff" / "ciwirefit"
     folder.mkdir(parents=True)
     (folder / "report.json").write_text('{"verdict": "PASS"}')
+    bench_ran(build, "heldout_buf_8_mux2_1", command)
 
 
 def test_timing_table_reads_not_run_for_the_copies_ci_leaves_out(tmp_path, monkeypatch):
@@ -589,3 +618,88 @@ def test_the_pad_library_section_reads_the_built_library(tmp_path, monkeypatch):
     monkeypatch.setattr(padlib, "library_path", lambda out, corner: garbled)
     with pytest.raises(report.ReportError, match="cannot read the pad's library"):
         report.padlib_section(["tt"])
+
+
+# the set that signoff timed, from the command lines that it records
+
+HELDOUT_CI = "--driver sky130_fd_sc_hd__buf_8 --layers met4 met5 --heldout ci --part mux2_1"
+MIXED = "tests/cases/lines/mixed.txt"
+
+
+def set_sentence(tmp_path, monkeypatch, rows, command=HELDOUT_CI, benches=()):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    signoff_ran(tmp_path, command)
+    for name, other in benches:
+        bench_ran(tmp_path, name, other)
+    monkeypatch.setattr(report, "timing_rows", lambda corner: rows)
+    out = "\n".join(report.timing_section(["tt"])[0])
+    return out, out.split(". It timed ")[1].split(". Each row")[0]
+
+
+def test_the_report_names_a_built_in_set_and_its_counts(tmp_path, monkeypatch):
+    rows = [dict(timing_row(name, "", ""), layer=name[:4]) for name in
+            ("met5_l150_w2", "met5_l700_w15", "met4_l150_w0p5")]
+    _, sentence = set_sentence(tmp_path, monkeypatch, rows)
+    assert sentence == "the ci set, 1 of the 20 held-out met4 lines, 2 of the 16 held-out met5 lines"
+
+
+def test_the_report_names_the_whole_set(tmp_path, monkeypatch):
+    rows = [timing_row("met5_l300_w4", "0.1", "20")]
+    _, sentence = set_sentence(tmp_path, monkeypatch, rows, HELDOUT_CI.replace("--heldout ci", "--heldout all"))
+    assert sentence == "the all set, 1 of the 16 held-out met5 lines"
+
+
+def test_the_report_names_a_listed_set_and_checks_each_line_against_the_grid(tmp_path, monkeypatch):
+    rows = [dict(timing_row(name, "0.1", "20"), layer="met4") for name in ("met4_l350_w1p2", "met4_l400_w3")]
+    command = f"--driver sky130_fd_sc_hd__buf_8 --lines {MIXED} --part mux2_1 --dc"
+    out, sentence = set_sentence(tmp_path, monkeypatch, rows, command,
+                                 [("long_buf_8_mux2_1", f"--driver sky130_fd_sc_hd__buf_8 --lines {MIXED} --long "
+                                                        "--part mux2_1")])
+    assert sentence == f"the line set mixed, listed in {MIXED}, 2 of the 4 held-out met4 lines"
+    grid = {row.split("|")[1].strip(): [cell.strip() for cell in row.split("|")[2:-1]]
+            for row in out.splitlines() if row.startswith("| met")}
+    assert len(grid) == 8
+    assert grid["met4_l350_w1p2"] == ["held-out", "off the training grid in both axes"]
+    assert grid["met4_l400_w3"] == ["held-out", "a training line, so a fit has seen it and it is not held out"]
+    assert grid["met4_l400_w1p2"][1] == "shares its length with the training grid"
+    assert grid["met5_l1600_w1p6"][0] == "long" and grid["met5_l1600_w1p6"][1].endswith(
+        "chained from 2 pieces of 800 um, which are training lines, so it tests the chaining and not the forms")
+
+
+def test_the_long_section_names_the_set_and_its_chains_of_training_lines(tmp_path, monkeypatch):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    signoff_ran(tmp_path, HELDOUT_CI.replace("--part mux2_1", "--long --part mux2_1"))
+    rows = [dict(lumped_row(name, "0.01", "0.5", "0.5"), layer=name[:4])
+            for name in ("met4_l1600_w0p5", "met4_l4000_w0p5", "met5_l2400_w10")]
+    monkeypatch.setattr(report, "long_rows", lambda corner: rows)
+    text = "\n".join(report.long_section(["tt"])[0])
+    assert ("It timed 2 of the 12 long met4 lines, 1 of the 12 long met5 lines of the ci set. Of these, "
+            "met5_l2400_w10 is chained from 3 pieces of 800 um. Those pieces are training lines, so such a line "
+            "tests the chaining and not the forms.") in text
+
+
+def test_benches_of_two_sets_or_no_set_fail(tmp_path, monkeypatch):
+    rows = [timing_row("met5_l150_w2", "", "")]
+    with pytest.raises(report.ReportError, match="timed different sets: all, ci"):
+        set_sentence(tmp_path / "two", monkeypatch, rows,
+                     benches=[("heldout_buf_8_a21oi_2", HELDOUT_CI.replace("ci", "all"))])
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "none"))
+    (tmp_path / "none" / "signoff" / "ciwirefit").mkdir(parents=True)
+    (tmp_path / "none" / "signoff" / "ciwirefit" / "report.json").write_text('{"verdict": "PASS"}')
+    with pytest.raises(report.ReportError, match="no bench .* names the set it timed"):
+        report.timing_section(["tt"])
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: "", "cannot read the bench's command line"),
+    (lambda text: text.replace(" time ", " model "), "not ciwirefit time"),
+    (lambda text: text.replace("--heldout ci", "--heldout some"), "cannot read the bench's command line: python3"),
+    (lambda text: text.replace("--heldout ci", f"--lines tests/cases/lines/gone.txt"), "gone.txt: no such line list"),
+])
+def test_a_garbled_or_stale_command_line_fails(tmp_path, monkeypatch, garble, message):
+    monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
+    signoff_ran(tmp_path)
+    path = tmp_path / "signoff" / "ciwirefit" / "spec" / "heldout_buf_8_mux2_1" / "tt" / "command.log.cmd"
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(report.ReportError, match=message):
+        report.timed_set()
