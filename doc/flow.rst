@@ -31,7 +31,7 @@ A line is a straight strip of met4 or met5 between two 60 µm landing pads on th
      - ``build/models/<layer>_<corner>.json``
      - The forms and the end correction (fitting.rst). ``--install`` copies it to models/.
 
-``ciwirefit run`` does all of them on the training grid and draws, extracts and densifies the held-out lines and the long lines (section Long lines), which never reach measure, fit or scale. A long line is timed only, so only its bare line is drawn and extracted, and densify writes its ``bare.spice`` and ``caps.json`` alone. ``--heldout`` picks the CI sample of both sets (``ci``, the default), the whole of both (``all``) or neither (``none``). Each stage is a flat list of jobs on a process pool with one core per job. The pool takes as many workers as the cores the process may run on (taskset narrows them), and ``--jobs`` or ``CIWIREFIT_JOBS`` sets another count. Every stage, and every step of tools/main and tools/check, adds its wall time to ``build/run.tsv``. ``ciwirefit report`` writes ``build/report.md``, whose stage table covers that whole run, and only ``--output`` writes a committed report.
+``ciwirefit run`` does all of them on the training grid and draws, extracts and densifies the held-out lines and the long lines (section Long lines), which never reach measure, fit or scale. A long line is timed only, so only its bare line is drawn and extracted, and densify writes its ``bare.spice`` and ``caps.json`` alone. ``--heldout`` picks the CI sample of both sets (``ci``, the default), the whole of both (``all``) or neither (``none``), and ``--lines`` takes a list of one's own instead (section Listed lines). Each stage is a flat list of jobs on a process pool with one core per job. The pool takes as many workers as the cores the process may run on (taskset narrows them), and ``--jobs`` or ``CIWIREFIT_JOBS`` sets another count. Every stage, and every step of tools/main and tools/check, adds its wall time to ``build/run.tsv``. ``ciwirefit report`` writes ``build/report.md``, whose stage table covers that whole run, and only ``--output`` writes a committed report.
 
 The AC decks include only the corner's resistor parameters and models, with the kit's ``.option scale`` copied from its global model file, because the resistor models need nothing else. w and l are written in µm without a unit for that reason.
 
@@ -75,9 +75,11 @@ A line longer than 800 µm is emitted as a chain of ``ceil(l / 800)`` equal piec
    * - CI sample
      - met4 0.5 × 1600, 2400, 3200 and 4000 µm, met5 10 × 2400 µm
 
+Many long lines are chains of training lines, because 1600 µm and longer is a whole number of 800 µm pieces. That holds for 14 of the 24 (every met5 line from 1600 µm up and every met4 3 µm line from 1600 µm up) and for met5 10 × 2400 µm in the CI sample, so those lines test the chaining and not the forms. The forms are tested through a chain by the met4 0.5 µm lines, whose width is off the grid, and by the 803 and 1000 µm lines, whose pieces are off it in length. The report names such chains in its long-line section.
+
 A long line is drawn alone, as the bare line of a held-out line is, and extracted whole by Magic at the corner's style. Densify cuts it into 64 kit-resistor sections for every 800 µm or part of it (128 up to 1600 µm, 192 at 2400 µm and 320 at 4000 µm), so each section is no longer than a training line's. It has no test or open structure and no AC run, and it never reaches measure, de-embed, fit or scale. That section count is enough: tests/test_timing.py doubles the sections of the four 4000 µm lines to 640 behind buf_8 into mux2_1 A0 at tt, on the kit's schematic cells, and holds every dense delay to 0.1 ps. In a run of that test's sessions on the tree of 525b73d, printing each move, the largest was 0.0001 ps on either layer, the last digit that ngspice prints, and the slews moved no more.
 
-The long-line benches (``ciwirefit time --long``, one per driver and load cell, named ``long_buf_8_mux2_1``, ``long_buf_8_a21oi_2`` and, on the whole long set only, ``long_buf_8_out``, section Sessions) are the held-out benches run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) is timed behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes the long-line rows into each set's own file beside its benches: four rows a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
+The long-line benches (``ciwirefit time --long``, one per driver and load cell, named ``long_buf_8_mux2_1``, ``long_buf_8_a21oi_2`` and, on the whole long set only, ``long_buf_8_out``, section Sessions) are the held-out benches run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) is timed behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes every timing row into each set's own file beside its benches. The long-line rows are four a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
 
 Each edge is a transient of its own that starts from its DC operating point, so no edge can carry the tail of the one before. The window has to hold the dense copy's last slew threshold with a quarter to spare, as for the held-out lines, and a line that needs more runs again with four times the window. The long lines have their own first windows, 1.45 times the latest settling of a dense copy over the whole long set and every load pin, rounded up to 50 ps. Those settlings come from the whole-set run below, where the slowest line was met5 10 × 4000 µm into gpiov2 OUT on every driver and corner. With the first windows of the CI sample, which that run used, 14 of the 56 sessions of a bench and corner had to run again, all of them on 4000 µm lines.
 
@@ -261,7 +263,19 @@ Each session also names in a ``save`` line the nodes that its measures and DC li
 Bench time limits
 -----------------
 
-signoff/ciwirefit.toml includes the benches of the held-out set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: in that same signoff run, at ss with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), the longest bench, the pad driver at ss, took 48.5 minutes of its 283, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6 of its 61; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
+signoff/ciwirefit.toml includes the benches and rows of the set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: in that same signoff run, at ss with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), the longest bench, the pad driver at ss, took 48.5 minutes of its 283, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6 of its 61; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
 
 The long-line benches follow the same rule with their own minutes of a run, 0.2 for the pad driver and 0.125 for the sc_hd drivers, from the whole-set run of section Long lines at ss (560 runs a bench: 5719.7 s behind the pad and 3893.4 s behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run again with today's first windows), rounded up. That gives 8 minutes to an sc_hd driver on the CI sample and 280 on the whole long set, and 448 to the pad driver, which only the whole set runs. Their sessions have the same hang guard. Where a driver's paths are split into one bench per load cell (section Sessions), each keeps the whole bench's limit, since each part does less than the whole. The longest long-line session measured, six lines into gpiov2 OUT behind dlygate4sd3_1 at ss with today's first windows, took 808 s of its 1800.
 
+Listed lines
+------------
+
+A designer can time lines of their own against their own dense nets with the same benches. The list is a text file with one line a row (``met4 350 1.2``, layer, length and width in µm) and ``#`` comments, and the set takes the file's stem as its name. ``geometry.read_lines`` puts each length and width on the kit's grid as ``ciwirefit model`` does and refuses, with the file and row number, a row of the wrong field count, an unknown layer, a number that is not positive or that the grid makes 0, a width below the layer's minimum, a length past 41 pieces and a line that another row gives on the grid. An empty list, a name that is not plain (letters, digits and ``_``) and the names ci, all, none and minimum are refused too.
+
+``ciwirefit run --lines FILE`` builds the training grid of the list's layers (or of ``--layers``, which must hold them) and draws, extracts and densifies the listed lines as the built-in sets' are built. A line up to 800 µm gets its test, open and bare structures and a line past it only its bare line. A listed line that is a training line is built once, on the grid. ``tools/signoff_tables.py --lines FILE`` writes signoff/heldout.NAME.toml with the benches of the kinds that the list has. Their commands read the same file (``ciwirefit time --driver ... --lines FILE --part mux2_1``), so the benches time exactly the lines that the rows were written for. ``--drivers`` keeps some drivers, so a question about buf_8 does not pay for the pad's benches, and ``--corners`` limits every row to the corners that were built, with that reason written in the row. Every listed line runs all four copies into every load pin. The DC rows come from the first chosen driver's mux2_1 benches, buf_8 where it is chosen.
+
+The time limits follow the rule of section Bench time limits over the listed lines. A line longer than the long set's 4000 µm counts as its pieces over five runs of those lines, because its dense net grows with it, and its sessions' hang guards grow in the same proportion (``timing.run_weight``). For example, an 8000 µm line counts twice.
+
+A listed set carries no ``long_sta_last_cell`` row, because only the built-in sets are chosen to reach a table's last cell, and no planted fault, because the faults (signoff/ciwirefit.faults.toml, which the built-in sets' files include) name rows and builds of the built-in sets. The report learns the set from the bench command lines that signoff keeps beside each run's log (``command.log.cmd``), fails if two benches name different sets, and for a listed set gives each line's place on the training grid. A training line was fitted, so it is timed but not held out. A chain's pieces are checked too: met5 1600 × 1.6 µm is two 800 µm training lines at the met5 minimum width, so it tests the chaining and not the forms.
+
+A chain's pieces may lie off the 0.005 µm grid (2300 µm is three pieces of 766.667 µm), but the piece subcircuit is named after the whole line on the grid and its corner (``met4_l2300_w0p5_tt_piece`` against ``met4_l2300p005_w0p5_tt_piece``), so two lines whose pieces differ never share a name. A bench session defines its model once and sets each line's elements with ``alter``. tests/test_emit.py reads the subcircuits of both lines' models in one deck, and tests/test_timing.py reads one session's deck of the two.

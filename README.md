@@ -12,6 +12,9 @@ Both commands work from the root of a fresh clone. They make a Python virtual en
 |---|---|
 | `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes build/report.md |
 | `tools/check` | prints signoff/pending, runs the unit tests (the pad's whole-netlist tests beside the rest), builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty and the pad's own Liberty at tt, ss and ff, checks the path cells' side states in OpenSTA, maps a small design on each corner's library with Yosys, proves it and times it in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` and `signoff run signoff/gpiov2.toml` whole and writes build/report.md |
+| `tools/main --lines FILE` | builds the training grid and the lines of a list of one's own (section Timing your own lines) at the layers that the list names |
+| `python3 tools/signoff_tables.py --lines FILE` | writes signoff/heldout.NAME.toml, the benches and rows of that list, named after the file; `--drivers` and `--corners` narrow it |
+| `signoff run signoff/ciwirefit.toml -D heldout=NAME` | times the list's lines against their own dense nets with all four copies, and `ciwirefit report` then names the set |
 
 Every step's wall time goes to build/run.tsv, and the report's stage table gives the whole run that made the build. `tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times.
 
@@ -65,6 +68,26 @@ A query outside the training box still gets a model. The subcircuit then starts 
 
 Today's models are RC only, with Rs in series and Cox to sub in each section, and an end correction Cend from each end to sub: the fringe capacitance that de-embedding with the open takes from the line as drawn, 4 W f in all (doc/fitting.rst). The dense reference nets hold no inductance or substrate loss, and the little that lumping a distributed line into two sections lends Ls and Rsub is not resolved on every training line, so Ls, Lsk, Rsk, Csub and Rsub are pinned for the whole layer and corner (doc/fitting.rst). A line longer than 800 µm is split into ceil(l / 800) equal pieces inside the training box and emitted as a chain of piece subcircuits (1000 µm is two pieces of 500 µm), with Cend at its two outer ends and a capacitor of the same value at each joint, which gives back the pad-edge fringe of the two piece ends that meet there. The long set (803 to 4000 µm) times those chains against each line's own dense net in signoff, and the report sets a lumped capacitance beside them (doc/flow.rst, section Long lines). `ciwirefit spef` writes the SPEF of a line's model, or of its dense net, from a driver pin to a load pin. Each bench times its own paths in OpenSTA on the model's SPEF with our Liberty of its corner (the path cells' and the pad's), and signoff holds each whole path (driver input to load output) within 10% of ngspice on the bare line's dense net; the pad's paths are timed with a Liberty of the pad's own, and a path into the pad's OUT ends at that pin (doc/flow.rst, section Whole paths in OpenSTA; doc/gpiov2.rst, section The pad's own Liberty).
 
+## Timing your own lines
+
+A list of one's own lines is timed as a set of its own, beside the training grid. The list is a text file with one line a row, as layer, length and width in µm, and `#` starts a comment:
+
+```
+# tests/cases/lines/met4_pair.txt
+met4 350 1.2
+met4 1700 0.5
+```
+
+The set is named after the file (`met4_pair`), so the name must be letters, digits and `_` only, and ci, all, none and minimum are taken. Each length and width is put on the kit's grid as `ciwirefit model` does, and a row that `ciwirefit model` would refuse, a row with the wrong number of fields, an unknown layer and a line that another row already gives on the grid are refused with the file, the row number and the cause. A line up to 800 µm is timed on the held-out benches and a longer one, as a chain, on the long-line benches:
+
+```
+tools/main --lines tests/cases/lines/met4_pair.txt --corners tt
+.venv/bin/python tools/signoff_tables.py --lines tests/cases/lines/met4_pair.txt --drivers sky130_fd_sc_hd__buf_8 --corners tt
+signoff run signoff/ciwirefit.toml -D heldout=met4_pair
+```
+
+The table writer puts signoff/heldout.met4_pair.toml beside the built-in sets' files, for the drivers and corners that it was given (every driver and corner by default), with time limits from the list's size. That file is not committed (.gitignore keeps it out), and it must be written again after the list changes. The sign-off needs what `tools/check` builds before its own sign-off run at those corners: the gpiov2 build, the extracted cells, the path-cell Liberty and the pad's Liberty. A listed set runs all four copies and carries no planted fault and no last-cell row, because both belong to the built-in sets. The report names the set, counts its timed lines, and says for each line whether it lies on the training grid: a training line was fitted, so it is timed but is not held out, and a chain whose pieces are training lines (met5 1600 × 1.6 µm is two 800 µm ones) tests the chaining, not the forms.
+
 ## Tools
 
 The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /opt/pdk), `patch`, and `signoff`, the project's sign-off command. OpenSTA 3.1.0 runs as `sta`, which tools/setup.sh requires, to check that the path-cell Liberty's side-state groups are the ones OpenSTA picks and to time the mapped design (doc/pathcells.rst). Yosys 0.69 (`yosys`) maps that design with ABC on each corner's library and proves the mapping equal to its source with its equivalence commands. Each bench times its paths in OpenSTA on the model's SPEF, and the report times every path of a corner again in one session per Liberty, on the model's and the dense net's SPEF with dmp_ceff_elmore and arnoldi. Only a run whose last line is SIGNOFF PASS is signed off. What is not built or not met yet is listed in signoff/pending, which CI prints. The Python packages are numpy, scipy, spicelib (raw files), scikit-rf (S to Y and Touchstone), matplotlib, liberty-parser (the kit's Liberty headers and our own libraries), KLayout's Python module and pytest. Each named package is served as it is, so none stands in for another. All come as wheels except liberty-parser, which has no wheel after 0.0.4 and is packed from its pure-Python source, so nothing is compiled.
@@ -76,7 +99,7 @@ The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /o
 | ciwirefit/ | the stages (draw, extract, densify, measure, deembed, fit, scale, emit), the timing bench and its OpenSTA runs, the path-cell and pad characterisers, the SPEF writer and the report |
 | decks/ | SPICE deck templates for the AC sweep, the timing bench, the path-cell characterisation and the pad's |
 | models/ | generated coefficient files, one per layer and corner, made by `tools/main --install`, the path-cell Liberty at tt, made by `python3 -m ciwirefit.pathcells build --install`, and the pad's Liberty at tt, made by `python3 -m ciwirefit.padlib build --install` |
-| signoff/ | the sign-off configurations of the wire models (ciwirefit.toml, with its limits file) of the path-cell Liberty (pathcells.toml) and of the pad's Liberty (gpiov2.toml), the corner table that all three include (corners.toml), the held-out benches of each set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py) and the pending list |
+| signoff/ | the sign-off configurations of the wire models (ciwirefit.toml, with its limits file) of the path-cell Liberty (pathcells.toml) and of the pad's Liberty (gpiov2.toml), the corner table that all three include (corners.toml), the benches and timing rows of each line set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py, which bring the planted faults of ciwirefit.faults.toml) and the pending list |
 | tests/ | unit tests, test inputs (cases/), files from elsewhere (fixtures/), planted faults (faults/) |
 | scripts/ | the Yosys scripts, OpenSTA Tcl and SDC of the mapping step, the OpenSTA Tcl that reads a SPEF back, and the one that times the benches' whole paths (time_paths.tcl) |
 | tools/ | the two commands, their set-up and pinned package versions, the sign-off table writer, the benchmark and the comparison of two held-out runs (compare_runs.py) |
