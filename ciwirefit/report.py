@@ -231,10 +231,15 @@ def set_counts(chosen, kind, timed):
     out = []
     for layer, names in sorted(timed.items()):
         if chosen.listed:
-            whole = len(chosen.heldout(layer) if kind == "heldout" else chosen.long(layer))
+            lines = chosen.heldout(layer) if kind == "heldout" else chosen.long(layer)
+            # the list is read again here, and it may have changed since the run
+            stale = sorted(names - {line.name for line in lines})
+            if stale:
+                raise ReportError(f"the {words} benches timed {', '.join(stale)}, which the {chosen.name} set does "
+                                  "not hold now")
         else:
-            whole = len(geometry.heldout(layer) if kind == "heldout" else geometry.long_lines(layer))
-        out.append(f"{len(names)} of the {whole} {words} {layer} lines")
+            lines = geometry.heldout(layer) if kind == "heldout" else geometry.long_lines(layer)
+        out.append(f"{len(names)} of the {len(lines)} {words} {layer} lines")
     return ", ".join(out)
 
 

@@ -703,3 +703,10 @@ def test_a_garbled_or_stale_command_line_fails(tmp_path, monkeypatch, garble, me
     path.write_text(garble(path.read_text()))
     with pytest.raises(report.ReportError, match=message):
         report.timed_set()
+
+
+def test_a_timed_line_that_the_set_no_longer_holds_fails(tmp_path, monkeypatch):
+    rows = [dict(timing_row("met4_l350_w1p5", "0.1", "20"), layer="met4")]
+    command = f"--driver sky130_fd_sc_hd__buf_8 --lines {MIXED} --part mux2_1"
+    with pytest.raises(report.ReportError, match="timed met4_l350_w1p5, which the mixed set does not hold now"):
+        set_sentence(tmp_path, monkeypatch, rows, command)
