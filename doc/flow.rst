@@ -274,8 +274,10 @@ A designer can time lines of their own against their own dense nets with the sam
 
 ``ciwirefit run --lines FILE`` builds the training grid of the list's layers (or of ``--layers``, which must hold them) and draws, extracts and densifies the listed lines as the built-in sets' are built. A line up to 800 µm gets its test, open and bare structures and a line past it only its bare line. A listed line that is a training line is built once, on the grid. ``tools/signoff_tables.py --lines FILE`` writes signoff/heldout.NAME.toml with the benches of the kinds that the list has. Their commands read the same file (``ciwirefit time --driver ... --lines FILE --part mux2_1``), so the benches time exactly the lines that the rows were written for. ``--drivers`` keeps some drivers, so a question about buf_8 does not pay for the pad's benches, and ``--corners`` limits every row to the corners that were built, with that reason written in the row. Every listed line runs all four copies into every load pin. The DC rows come from the first chosen driver's mux2_1 benches, buf_8 where it is chosen.
 
-The time limits follow the rule of section Bench time limits over the listed lines. A line longer than the long set's 4000 µm counts as its pieces over five runs of those lines, because its dense net grows with it, and its sessions' hang guards grow in the same proportion (``timing.run_weight``). For example, an 8000 µm line counts twice.
+The time limits follow the rule of section Bench time limits over the listed lines. A line of more than five pieces (past 4000 µm, the long set's longest) counts as its pieces over five runs, because its dense net grows with it, and its sessions' hang guards grow in the same proportion (``timing.run_weight``). For example, an 8000 µm line of ten pieces counts as two runs.
 
 A listed set carries no ``long_sta_last_cell`` row, because only the built-in sets are chosen to reach a table's last cell, and no planted fault, because the faults (signoff/ciwirefit.faults.toml, which the built-in sets' files include) name rows and builds of the built-in sets. The report learns the set from the bench command lines that signoff keeps beside each run's log (``command.log.cmd``), fails if two benches name different sets, and for a listed set gives each line's place on the training grid. A training line was fitted, so it is timed but not held out. A chain's pieces are checked too: met5 1600 × 1.6 µm is two 800 µm training lines at the met5 minimum width, so it tests the chaining and not the forms.
+
+On the tree of 0cb4a3e, on one core, ``tools/main --lines tests/cases/lines/met4_pair.txt --corners tt`` (met4 350 × 1.2 and 1700 × 0.5 µm) took 45 s, the table writer with ``--drivers sky130_fd_sc_hd__buf_8 --corners tt`` wrote six benches and 88 rows, and ``signoff run signoff/ciwirefit.toml -D heldout=met4_pair`` gave SIGNOFF PASS, spec 92 of 92 in 294 s (the six benches at tt and gpiov2_blocks at three corners). The worst model error was 0.0046 of the bound (the 1700 µm line into mux2_1 A0, rise slew), and the lumped capacitance reached 0.82 of it on that line.
 
 A chain's pieces may lie off the 0.005 µm grid (2300 µm is three pieces of 766.667 µm), but the piece subcircuit is named after the whole line on the grid and its corner (``met4_l2300_w0p5_tt_piece`` against ``met4_l2300p005_w0p5_tt_piece``), so two lines whose pieces differ never share a name. A bench session defines its model once and sets each line's elements with ``alter``. tests/test_emit.py reads the subcircuits of both lines' models in one deck, and tests/test_timing.py reads one session's deck of the two.
