@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, and rows 65 and 66 from the CI budget of this release. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, rows 65 and 66 from the CI budget of this release, and rows 67 to 73 from the fourth review of main at 385484b, which used every command as a new user would, planted small changes in copies and timed a designer's own lines. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +343,38 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - medium
      - Each driver's paths are one signoff bench per load cell, mux2_1's, a21oi_2's and the pad's OUT (``ciwirefit time --part``), so a row runs only its load cell's pins, each session saves only the nodes that it measures, and the path cells' characterisation starts the cells with most runs first. The rows, figures, bound and lines are those of before, and every figure of the buf_8 benches came out equal to the last digit (doc/flow.rst, section Sessions).
      - tests/test_signoff_tables.py (three benches a driver, every load pin in one part, each row's figure read from its pin's bench); tests/test_timing.py (a part with no pin fails, the save line names every node read); tests/test_pathcells.py (the job order); the CI run of 3464c44 (29.3 minutes, faults 158 s, every timing, DC, pad and fault figure as in the CI run of 680d4a0)
+   * - 67
+     - ``ciwirefit spef`` accepted names that OpenSTA or Yosys read as other things: two instances of one name (OpenSTA 3.1.0 read the met5 700 × 2 µm tt wire as 45.67 of its 63.39 fF, with warnings 1647 and 1652), an instance named as the net or as the port that carries it (the inner nodes ``line:k`` read as pins of that instance, 14.12 fF), a design named as one of its cells (Yosys refuses the Verilog) and Verilog keywords (OpenSTA stops with error 171).
+     - medium
+     - The SPEF writer refuses each of these with one line naming the names and the cause, and the read-back Verilog picks port names clear of the user's. Names that differ only in case, and a design named as an instance or the net, are accepted, because OpenSTA and Yosys keep them apart. The writer cannot see names in the user's own Verilog.
+     - tests/test_spef.py (each refusal through the writer and the command line; accepted sets, one step past each refusal and one of our own, read back in OpenSTA with no warning and the whole capacitance)
+   * - 68
+     - Tracebacks where a user needs one line: the path-cell build on a missing or truncated netlist folder printed seven worker tracebacks (106 lines), because under ``python3 -m`` the module's error classes belonged to ``__main__``; so did the grid command on an unknown cell, the sides step on a Liberty with a garbled index, an output that cannot be written (a folder, a path under a file, /dev/full) for the path-cell and pad builds, mapping, the report, ``model``, ``spef`` and the pad's netlist command, and ``model --length 1e308`` printed a 309-digit length.
+     - medium
+     - The ``__main__`` blocks run the package's own module. A build stops at its first failed session, kills the tools of the running ones and names the cell, corner, cause and ngspice log in one line. Outputs go through one writer that turns a failed write into one line with the path and the cause, and the report refuses an output that is not a regular file before it draws its pictures. Lengths and widths of 1e12 µm or more are printed with an exponent.
+     - tests/test_errors.py (each case exits non-zero with one line naming the input and the cause, and no traceback); tests/test_jobs.py (the first failure alone is named, the running jobs' children are killed)
+   * - 69
+     - Three planted changes passed every unit test: the dense SPEF's resistance taken at 25 °C instead of the corner's temperature (−20.3% at ss and +29.5% at ff on met4 0.5 × 700 µm), the pad's IN max_capacitance written from the first load of its index, and the path-cell characterisation's abstol raised from 1e-12 to 1e-9.
+     - medium
+     - The first two are now caught, each kept as a patch that a test applies to a copy. The pad's writer also refuses a slew or load index that does not increase as written, which would have made max_capacitance a middle load. The third is not caught: at its largest move, inv_1 cell_fall at tt (2 ns, 2 fF), the characteriser gives 0.743 ps, a converged run of the same deck 0.903 ps and abstol 1e-9 0.900 ps, so the planted change moves the point onto the converged value and no comparison with a converged run can catch it. That point stands as a listed miss (``plan:pathcells:solver_tolerance``). The whole tt library at the characteriser's reltol of 1e-3 lies within 0.45% of one built at 1e-5, and the points more than 1% apart are delays under 5 ps, at most 0.34 ps apart, so the tolerance stays.
+     - tests/test_spef.py (dense resistance at ss and ff against a hand value from the kit's met4 card and against ngspice); tests/test_padlib.py (max_capacitance is the index's last load, an index that does not increase fails); tests/test_mutants.py (both patches caught); tests/test_pathcells.py (one mux2_1 point within 1% of a converged run, the inv_1 point a strict xfail); builds of the tt library at reltol 1e-3 and 1e-5 on 2026-12-21 (tree of 9f1dec4, 1.76 and 6.40 ngspice core-minutes)
+   * - 70
+     - Run by hand with an empty HOME, ``ciwirefit report`` wrote matplotlib's font cache and settings into HOME, and ``python3 -m ciwirefit.mapping`` wrote Yosys's history into ``~/.local/state``, because only tools/main and tools/check set the cache folders.
+     - low
+     - The report sets matplotlib's settings folder and mapping runs Yosys with its state folder, both inside build/, whoever starts them.
+     - tests/test_errors.py (the report's pictures and the mapping step with an empty HOME and no cache variables leave HOME empty)
+   * - 71
+     - A designer's own lines took four source edits to time, any set but all ran only two copies, the report spoke of "the 20 held-out met4 lines" whatever the set, and the coverage row ``long_sta_last_cell`` failed a user's set at ff although no path missed.
+     - medium
+     - A line list read from a file (``--lines``) for the build, the bench, tools/main and the table writer, which can limit the set to some drivers and corners. A listed set runs all four copies and carries no last-cell row. The report names the set and its counts from the benches' command lines, and gives each listed line's place on the training grid.
+     - tests/test_geometry.py (each refused list, the set names, the grid check); tests/test_signoff_tables.py; tests/test_report.py; tests/test_timing.py; tests/test_emit.py (2300 and 2300.005 µm in one deck define no name twice); the signoff run of the listed set met4_pair (met4 350 × 1.2 and 1700 × 0.5 µm, buf_8, tt) on the tree of 0cb4a3e, SIGNOFF PASS
+   * - 72
+     - With a set of fewer drivers or no short lines, the held-out rows in the limits file and the faults in signoff/ciwirefit.toml would name benches and rows that the set does not have, so its run would fail on checks that cannot run, and ``open_added`` would rebuild three corners for nothing.
+     - medium
+     - Every timing row stands in its set's own file beside its benches, and the faults move unchanged to signoff/ciwirefit.faults.toml, which only the ci and all sets include. The ci and all sets keep their 217 and 349 rows, 19 and 25 benches and 6 faults, compared key by key through signoff's own reading of the configuration before and after.
+     - tests/test_signoff_tables.py (rows in each set's file, every fault points at a row of both built-in sets); ``tools/signoff_tables.py --check`` in CI
+   * - 73
+     - Only the all set's held-out lines were checked against the training grid. 14 of the 24 long lines of the all set, and met5 10 × 2400 µm of the CI sample, are chains of 800 µm training lines, so they test the chaining and not the forms.
+     - low
+     - Every line of every set is checked against the grid, the built-in held-out sets must lie off it, and the report names a chain whose pieces are training lines. The sets are unchanged, because met4 0.5 µm and the 803 and 1000 µm lines still test the forms through a chain.
+     - tests/test_geometry.py (every built-in set off the grid, the CI sample's one chain of training lines, the grid place in each axis)
