@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .kit import ROOT
+from .run.folders import ROOT
 
 PENDING = ROOT / "signoff" / "pending"
 CONFIGS = ("ciwirefit", "pathcells")

@@ -1,6 +1,6 @@
 # OpenSTA times whole paths, each from its input port i<key> to its output port o<key> (or to the load pin
 # where the load has no arc in the path), on every SPEF given.
-# ciwirefit.sta writes the design, the SDC, the SPEF files and the paths file, and reads what this prints:
+# ciwirefit.sta.paths writes the design, the SDC, the SPEF files and the paths file, and reads what this prints:
 #   PATH spef calculator key edge count  then a POINT line per pin of the path: pin, arrival, rise and fall slew
 #   DCALC spef calculator key edge arc  then report_dcalc of the driver (arc d) or load (arc l) for that edge
 # A SPEF read again replaces the nets of the one before, so one session times every SPEF in turn.

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from ciwirefit import report
+from ciwirefit import report, report_tables
 
 FAKE = {
     "date": "2000-01-02 03:04 UTC",
@@ -50,11 +50,11 @@ def test_section_says_when_the_benchmark_was_not_run(tmp_path, monkeypatch):
 def test_garbled_or_incomplete_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     write_fake(tmp_path, "{not json")
-    with pytest.raises(report.ReportError, match="cannot read the benchmark"):
+    with pytest.raises(report_tables.ReportError, match="cannot read the benchmark"):
         report.benchmark_section()
 
     incomplete = json.loads(json.dumps(FAKE))
     del incomplete["measurements"]["transient_dense"]
     write_fake(tmp_path, incomplete)
-    with pytest.raises(report.ReportError, match="transient_dense"):
+    with pytest.raises(report_tables.ReportError, match="transient_dense"):
         report.benchmark_section()

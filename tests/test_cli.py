@@ -7,8 +7,12 @@ import types
 
 import pytest
 
-from ciwirefit import cli, geometry, jobs, kit, pipeline, runs, timing
-from ciwirefit.jobs import Job
+from ciwirefit import cli, options
+from ciwirefit.bench import deck, timing
+from ciwirefit.kits import kit
+from ciwirefit.line import geometry, linesets, pipeline
+from ciwirefit.run import folders, jobs
+from ciwirefit.run.jobs import Job
 
 
 def ciwirefit(*arguments):
@@ -66,17 +70,17 @@ def test_missing_build_from_the_shell(tmp_path):
 
 
 def test_bench_refuses_unknown_driver_and_layer():
-    with pytest.raises(timing.TimingError, match="no driver 'sky130_fd_sc_hd__inv_1'"):
+    with pytest.raises(deck.TimingError, match="no driver 'sky130_fd_sc_hd__inv_1'"):
         timing.bench("sky130_fd_sc_hd__inv_1", ["met5"], "ci", setup=None)
-    with pytest.raises(timing.TimingError, match="unknown layer met3"):
+    with pytest.raises(deck.TimingError, match="unknown layer met3"):
         timing.bench("sky130_fd_sc_hd__buf_8", ["met5", "met3"], "ci", setup=None)
 
 
 def test_corner_from_the_table_reaches_no_file(tmp_path, monkeypatch):
-    from ciwirefit import emit
+    from ciwirefit.line import model
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
-    with pytest.raises(emit.EmitError, match=r"corner '\.\./x' is not in the corner table \(tt, ss, ff\)"):
-        emit.coefficients("met5", "../x")
+    with pytest.raises(model.EmitError, match=r"corner '\.\./x' is not in the corner table \(tt, ss, ff\)"):
+        model.Model.read("met5", "../x")
 
 
 # stages on a folder with no build
@@ -118,12 +122,12 @@ def test_every_stage_names_its_inputs(tmp_path, monkeypatch):
     assert len(long) == 4
     for stage in pipeline.STAGES[1:]:
         paths = pipeline.stage_inputs(stage, corner, layer, training, held, long)
-        assert paths and all(str(path).startswith(str(runs.build_root())) for path in paths)
+        assert paths and all(str(path).startswith(str(folders.build_root())) for path in paths)
     # a long line is drawn and extracted as its bare line only
     for stage, name in (("extract", "bare.gds"), ("densify", "extract/bare.json")):
         paths = pipeline.stage_inputs(stage, corner, layer, training, held, long)
-        assert all(runs.line_dir(corner, line) / name in paths for line in long)
-        assert not any(str(runs.line_dir(corner, long[0]) / "test") in str(path) for path in paths)
+        assert all(folders.line_dir(corner, line) / name in paths for line in long)
+        assert not any(str(folders.line_dir(corner, long[0]) / "test") in str(path) for path in paths)
     with pytest.raises(pipeline.PipelineError, match="unknown stage 'time'"):
         pipeline.stage_inputs("time", corner, layer, training, held)
 
@@ -153,7 +157,7 @@ def test_other_error_in_a_worker_keeps_its_traceback():
 
 def test_geometry_sets_of_every_layer():
     for layer in kit.LAYERS:
-        assert geometry.heldout_set(layer, "ci")
+        assert linesets.heldout_set(layer, "ci")
 
 
 # a designer's line list
@@ -164,14 +168,14 @@ BUF_8 = "sky130_fd_sc_hd__buf_8"
 
 
 def test_a_line_list_brings_its_own_layers():
-    arguments = cli.run_arguments(["--lines", MIXED])
+    arguments = options.run_arguments(["--lines", MIXED])
     assert arguments.layers == ["met4", "met5"] and arguments.chosen.name == "mixed"
-    arguments = cli.run_arguments(["--lines", str(LISTS / "met4_pair.txt"), "--layers", "met4", "met5"])
+    arguments = options.run_arguments(["--lines", str(LISTS / "met4_pair.txt"), "--layers", "met4", "met5"])
     assert arguments.layers == ["met4", "met5"]
-    assert cli.run_arguments([]).layers == ["met5"] and cli.run_arguments([]).chosen == "ci"
-    time = cli.parser().parse_args(["time", "--driver", BUF_8, "--lines", MIXED, "--long"])
-    assert cli.chosen_set(time, "long")[0] == ["met5", "met4"]
-    assert cli.chosen_set(time, "heldout")[0] == ["met4"]
+    assert options.run_arguments([]).layers == ["met5"] and options.run_arguments([]).chosen == "ci"
+    time = options.parser().parse_args(["time", "--driver", BUF_8, "--lines", MIXED, "--long"])
+    assert options.chosen_set(time, "long")[0] == ["met5", "met4"]
+    assert options.chosen_set(time, "heldout")[0] == ["met4"]
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -205,7 +209,7 @@ def test_heldout_and_lines_do_not_go_together(command):
 
 
 def test_the_build_of_a_list_holds_the_grid_and_the_listed_lines():
-    chosen = geometry.read_lines(MIXED)
+    chosen = linesets.read_lines(MIXED)
     plan = pipeline.selection(["met4", "met5"], ["tt"], chosen)
     (_, _, training4, held4, long4), (_, _, training5, held5, long5) = plan
     assert training4 == geometry.training("met4") and training5 == geometry.training("met5")

@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from ciwirefit import densify
-from ciwirefit.geometry import Line
+from ciwirefit.line import densify
+from ciwirefit.line.geometry import Line
 
 LINE = Line("met5", 400.0, 5.0)
 PAD = 32076e-18

@@ -3,8 +3,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ciwirefit import draw, extract, kit
-from ciwirefit.geometry import Line
+from ciwirefit.kits import kit
+from ciwirefit.line import draw, extract
+from ciwirefit.line.geometry import Line
 
 CASES = Path(__file__).parent / "cases" / "extract"
 

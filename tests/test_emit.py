@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwirefit import emit, fit, geometry, kit, pipeline, runs, scale, twopi
+from ciwirefit.kits import kit
+from ciwirefit.line import coefficients, emit, fit, geometry, linesets, model, pipeline, scale, twopi
+from ciwirefit.run import folders
 from mutants import assert_caught
 
 
@@ -16,7 +18,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def table():
-    return scale.read(runs.coefficients_path("met5", "tt"))
+    return coefficients.read(folders.coefficients_path("met5", "tt"))
 
 
 def test_model_prints_a_subcircuit(capsys):
@@ -40,7 +42,7 @@ def test_python_m_entry_point():
     (99.9, 5.0, "length"), (800.1, 5.0, "length"), (400.0, 20.01, "width"), (400.0, 1.59, "width"),
 ])
 def test_range_edges(length, width, flagged):
-    flags = emit.range_flags(table(), length, width)
+    flags = model.Model(table()).range_flags(length, width)
     if flagged is None:
         assert flags == []
     else:
@@ -62,7 +64,7 @@ def test_negative_element_fails_with_a_clear_message(tmp_path, monkeypatch, caps
     data["forms"]["Cox"]["coefficients"]["a"] = -1e-12
     path = tmp_path / "met5_tt.json"
     scale.write(data, path)
-    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: path)
+    monkeypatch.setattr(folders, "coefficients_path", lambda layer, corner: path)
     from ciwirefit.cli import main
 
     assert main(["model", "--layer", "met5", "--length", "150", "--width", "2", "--corner", "tt"]) == 1
@@ -73,7 +75,7 @@ def test_negative_element_fails_with_a_clear_message(tmp_path, monkeypatch, caps
 def test_missing_model_fails(tmp_path, monkeypatch, capsys):
     from ciwirefit.cli import main
 
-    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: tmp_path / f"{layer}_{corner}.json")
+    monkeypatch.setattr(folders, "coefficients_path", lambda layer, corner: tmp_path / f"{layer}_{corner}.json")
     assert main(["model", "--layer", "met4", "--length", "150", "--width", "2", "--corner", "tt"]) == 1
     assert "no model for met4 at tt" in capsys.readouterr().err
 
@@ -81,7 +83,7 @@ def test_missing_model_fails(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("length, count", [(800.0, 1), (800.5, 2), (803.0, 2), (1000.0, 2), (1600.0, 2),
                                            (1600.5, 3), (2400.0, 3)])
 def test_long_lines_split_into_equal_pieces_in_range(length, count):
-    assert emit.pieces(length) == count
+    assert model.pieces(length) == count
     assert length / count <= geometry.MAX_SECTION_UM
 
 
@@ -116,13 +118,13 @@ def subcircuit_totals(text):
 
 
 def test_lengths_past_the_long_set_are_flagged():
-    assert emit.elements("met5", 4000.0, 3.0, "tt")[4] == []
-    assert emit.elements("met5", 4000.005, 3.0, "tt")[4] == [
+    assert model.Model.read("met5", "tt").elements(4000.0, 3.0)[4] == []
+    assert model.Model.read("met5", "tt").elements(4000.005, 3.0)[4] == [
         "length 4000.005 um is past the longest line timed against its own dense net (4000 um)"]
 
 
 def test_chained_model_keeps_the_totals():
-    count, piece, values, end, flags = emit.elements("met5", 1000.0, 3.0, "tt")
+    count, piece, values, end, flags = model.Model.read("met5", "tt").elements(1000.0, 3.0)
     assert (count, piece, flags) == (2, 500.0, [])
     resistance, capacitance = subcircuit_totals(emit.model_text("met5", 1000.0, 3.0, "tt"))
 
@@ -130,7 +132,7 @@ def test_chained_model_keeps_the_totals():
     # one 1000 um evaluation, whose forms are linear in l
     assert resistance == pytest.approx(2 * 2 * values["Rs"], rel=1e-8, abs=0)
     assert capacitance == pytest.approx(2 * 4 * values["Cox"] + 3 * end, rel=1e-8, abs=0)
-    whole = scale.evaluate(table(), 1000.0, 3.0)
+    whole = model.Model(table()).evaluate(1000.0, 3.0)
     assert resistance == pytest.approx(2 * whole["Rs"], rel=0.01, abs=0)
     assert capacitance == pytest.approx(4 * whole["Cox"] + 2 * end, rel=0.01, abs=0)
 
@@ -163,7 +165,7 @@ def test_end_correction_against_the_tech_file():
     # met5 150 x 15 um at tt: the bare line less the de-embedded line is 4 W f, with f = 38.85 aF/um read
     # from the kit's technology file, so 2.331 fF in all, 1.166 fF at each end, added to the line
     fringe = kit.fringe_af_per_um("met5", kit.magic_style(kit.corner("tt"))) * 1e-18
-    _, _, values, end, _ = emit.elements("met5", 150.0, 15.0, "tt")
+    _, _, values, end, _ = model.Model.read("met5", "tt").elements(150.0, 15.0)
     assert 2 * end == pytest.approx(4 * 15.0 * fringe, rel=0.005, abs=0)
     assert 2 * end == pytest.approx(2.331e-15, rel=0.005, abs=0)
     blocks = element_lines(emit.model_text("met5", 150.0, 15.0, "tt"))
@@ -178,7 +180,7 @@ def test_end_correction_against_the_tech_file():
 
 def test_chain_of_three_has_the_end_correction_twice():
     text = emit.model_text("met5", 2400.0, 10.0, "tt")
-    _, _, values, end, _ = emit.elements("met5", 2400.0, 10.0, "tt")
+    _, _, values, end, _ = model.Model.read("met5", "tt").elements(2400.0, 10.0)
     blocks = element_lines(text)
     top, piece = blocks["met5_l2400_w10_tt"], blocks["met5_l2400_w10_tt_piece"]
     assert [words[:3] for words in top if words[0].startswith("Cend")] == [["Cend1", "p1", "sub"],
@@ -231,7 +233,7 @@ def test_halved_end_correction_is_caught(tmp_path, mutation):
 def test_width_in_mm_still_simulates():
     # the planted unit fault must fail on timing, not on a negative element
     for width in (0.002, 0.015):
-        values = scale.evaluate(table(), 700.0, width)
+        values = model.Model(table()).evaluate(700.0, width)
         twopi.active(values)
 
 
@@ -239,11 +241,11 @@ def test_width_in_mm_still_simulates():
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_width_in_mm_at_every_committed_model(layer, corner):
     # the query is refused below the width rule, so the forms are evaluated as the mm fault reaches them
-    committed = scale.read(runs.coefficients_path(layer, corner))
+    committed = coefficients.read(folders.coefficients_path(layer, corner))
     for width in (0.0005, 0.002, 0.015):
         for length in (150.0, 700.0):
-            values = scale.evaluate(committed, length, width)
-            assert any(flag.startswith("width") for flag in emit.range_flags(committed, length, width))
+            values = model.Model(committed).evaluate(length, width)
+            assert any(flag.startswith("width") for flag in model.Model(committed).range_flags(length, width))
             assert set(twopi.active(values)) >= {"Rs", "Cox"}
 
 
@@ -274,9 +276,9 @@ def test_compare_takes_element_values_not_coefficients(tmp_path, monkeypatch):
     (built / "models").mkdir(parents=True)
     shutil.copy(cases / "met4_tt_second_build.json", built / "models" / "met4_tt.json")
     monkeypatch.setenv("CIWIREFIT_BUILD", str(built))
-    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: cases / f"{layer}_{corner}_committed.json")
-    first = scale.read(cases / "met4_tt_committed.json")["forms"]["Rs"]["coefficients"]
-    second = scale.read(built / "models" / "met4_tt.json")["forms"]["Rs"]["coefficients"]
+    monkeypatch.setattr(folders, "coefficients_path", lambda layer, corner: cases / f"{layer}_{corner}_committed.json")
+    first = coefficients.read(cases / "met4_tt_committed.json")["forms"]["Rs"]["coefficients"]
+    second = coefficients.read(built / "models" / "met4_tt.json")["forms"]["Rs"]["coefficients"]
     assert abs(second["h"] / first["h"] - 1) > 0.2
     assert pipeline.compare_installed(["met4"], ["tt"]) == 0
     assert pipeline.compare_installed(["met4"], ["tt"], tolerance=1e-11) == 1
@@ -335,7 +337,7 @@ def one_line_error(result):
                                             ("met5_tt", "met5_ff")])
 def test_coefficient_file_of_another_class(tmp_path, monkeypatch, capsys, source, target):
     shutil.copy(kit.ROOT / "models" / f"{source}.json", tmp_path / f"{target}.json")
-    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: tmp_path / f"{layer}_{corner}.json")
+    monkeypatch.setattr(folders, "coefficients_path", lambda layer, corner: tmp_path / f"{layer}_{corner}.json")
     from ciwirefit.cli import main
 
     layer, corner = target.split("_")
@@ -347,8 +349,8 @@ def test_coefficient_file_of_another_class(tmp_path, monkeypatch, capsys, source
 
 
 def test_bench_table_of_another_class():
-    with pytest.raises(emit.EmitError, match="holds the met5 model at tt, not met4 at tt"):
-        emit.elements("met4", 700.0, 2.0, "tt", table=table())
+    with pytest.raises(model.EmitError, match="holds the met5 model at tt, not met4 at tt"):
+        model.check_class(table(), "met4", "tt")
 
 
 @pytest.mark.parametrize("layer, width, refused", [("met4", 0.30, False), ("met4", 0.29, True),
@@ -368,8 +370,8 @@ def test_width_rule(layer, width, refused):
 
 def test_width_rule_follows_the_kit(monkeypatch):
     monkeypatch.setattr(kit, "min_width_um", lambda layer, tech=None: 2.5)
-    with pytest.raises(emit.EmitError, match="below the met5 minimum of 2.5 um"):
-        emit.elements("met5", 400.0, 2.0, "tt")
+    with pytest.raises(model.EmitError, match="below the met5 minimum of 2.5 um"):
+        model.Model.read("met5", "tt").elements(400.0, 2.0)
 
 
 @pytest.mark.parametrize("length, width", [("nan", "2"), ("inf", "2"), ("-inf", "2"), ("0", "2"), ("-700", "2"),
@@ -390,9 +392,9 @@ def test_empty_training_box(tmp_path, monkeypatch, box):
     data["training_box"] = box
     path = tmp_path / "met5_tt.json"
     path.write_text(json.dumps(data))
-    monkeypatch.setattr(runs, "coefficients_path", lambda layer, corner: path)
-    with pytest.raises(scale.ScaleError, match="training_box"):
-        emit.elements("met5", 700.0, 2.0, "tt")
+    monkeypatch.setattr(folders, "coefficients_path", lambda layer, corner: path)
+    with pytest.raises(coefficients.ScaleError, match="training_box"):
+        model.Model.read("met5", "tt").elements(700.0, 2.0)
 
 
 def test_empty_training_box_from_the_command_line(tmp_path):
@@ -420,7 +422,7 @@ def test_long_lines_never_reach_fit_or_scale(tmp_path, monkeypatch):
     monkeypatch.setattr(pipeline, "densify_job", lambda corner, line: densified.append((line, "whole")))
     monkeypatch.setattr(pipeline, "densify_long_job", lambda corner, line: densified.append((line, "bare")))
     pipeline.run(list(pipeline.STAGES), ["met4", "met5"], ["tt"], heldout="all", count=1)
-    long = set(geometry.long_set("met4", "all") + geometry.long_set("met5", "all"))
+    long = set(linesets.long_set("met4", "all") + linesets.long_set("met5", "all"))
     assert seen and not long & set(seen)
 
     # the bare line alone is drawn, extracted and densified, once, and no open of a long length
@@ -429,7 +431,7 @@ def test_long_lines_never_reach_fit_or_scale(tmp_path, monkeypatch):
         assert not [line for line, structure in done if structure == "open" and line.length > 800]
     assert sorted(pair for pair in densified if pair[0] in long) == sorted((line, "bare") for line in long)
     with pytest.raises(fit.FitError):
-        fit.check_training([geometry.long_set("met4", "ci")[0]])
+        fit.check_training([linesets.long_set("met4", "ci")[0]])
 
 
 def test_listed_lines_are_drawn_and_densified_but_never_fitted(tmp_path, monkeypatch):
@@ -443,7 +445,7 @@ def test_listed_lines_are_drawn_and_densified_but_never_fitted(tmp_path, monkeyp
     monkeypatch.setattr(pipeline, "extract_job", lambda corner, line, structure: None)
     monkeypatch.setattr(pipeline, "densify_job", lambda corner, line: densified.append((line, "whole")))
     monkeypatch.setattr(pipeline, "densify_long_job", lambda corner, line: densified.append((line, "bare")))
-    chosen = geometry.read_lines(kit.ROOT / "tests" / "cases" / "lines" / "mixed.txt")
+    chosen = linesets.read_lines(kit.ROOT / "tests" / "cases" / "lines" / "mixed.txt")
     pipeline.run(list(pipeline.STAGES), ["met4", "met5"], ["tt"], heldout=chosen, count=1)
     training = set(geometry.training("met4") + geometry.training("met5"))
     listed = set(chosen.lines) - training

@@ -8,7 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import emit, kit, pathcells, runs
+from ciwirefit.cells import pathcell_library, pathcells
+from ciwirefit.kits import kit
+from ciwirefit.line import model
+from ciwirefit.run import folders
+from ciwirefit.sta import sides
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -21,7 +25,8 @@ SPEF = ["spef", "--layer", "met5", "--length", "700", "--width", "2", "--driver"
 STAND_IN_REPORT = """
 import sys
 import numpy as np
-from ciwirefit import cli, report, runs
+from ciwirefit import cli, report
+from ciwirefit.run import folders
 
 errors = {"y1": np.full(5, 1e-3), "y2": np.full(5, 1e-2)}
 if sys.argv[1] == "plot":
@@ -33,7 +38,7 @@ report.forms_section = lambda layer, corner: []
 report.capacitance_section = lambda layer, corner: []
 report.benchmark_section = lambda: []
 report.timing_section = lambda corners: ([], [], [])
-runs.begin_run("tests/test_errors.py", 1)
+folders.begin_run("tests/test_errors.py", 1)
 sys.exit(cli.main(["report", "--output", sys.argv[2]]))
 """
 
@@ -97,7 +102,7 @@ def test_truncated_netlist_names_the_session_and_its_log(tmp_path):
                            "ngspice failed on ")
     assert line.endswith(f"; log in {log}")
     assert log.is_file()
-    assert not pathcells.library_path(out, "tt").exists()
+    assert not pathcell_library.library_path(out, "tt").exists()
 
 
 def test_a_subset_of_cells_is_never_installed(tmp_path):
@@ -147,7 +152,7 @@ def test_sides_on_a_garbled_index_is_one_line(tmp_path):
 def test_garbled_side_tables_are_refused(tmp_path, old, new, message):
     path = garbled(tmp_path, old, new)
     with pytest.raises(pathcells.PathcellError, match=f"^{re.escape(str(path))}: .*{re.escape(message)}"):
-        pathcells.read_side_groups(path)
+        sides.read_side_groups(path)
 
 
 # outputs that cannot be written
@@ -211,28 +216,28 @@ class FailingOutput(io.StringIO):
 @pytest.mark.parametrize("failing, cause", [("write", "Broken pipe"), ("flush", "No space left on device")])
 def test_write_out_fails_on_the_write_or_the_flush(monkeypatch, failing, cause):
     monkeypatch.setattr(sys, "stdout", FailingOutput(failing))
-    with pytest.raises(runs.OutputError, match=f"^cannot write standard output: {cause}$"):
-        runs.write_out("text\n")
+    with pytest.raises(folders.OutputError, match=f"^cannot write standard output: {cause}$"):
+        folders.write_out("text\n")
 
 
 def test_write_out_to_a_file(tmp_path, blocked):
-    assert runs.write_out("text\n", tmp_path / "out.txt").read_text() == "text\n"
-    with pytest.raises(runs.OutputError, match=f"^cannot write {blocked['folder']}: Is a directory$"):
-        runs.write_out("text\n", blocked["folder"])
-    with pytest.raises(runs.OutputError, match=f"^cannot write {blocked['under a file']}: Not a directory$"):
-        runs.write_out("text\n", blocked["under a file"])
-    with pytest.raises(runs.OutputError, match="^cannot write /dev/full: No space left on device$"):
-        runs.write_out("text\n", blocked["full"])
+    assert folders.write_out("text\n", tmp_path / "out.txt").read_text() == "text\n"
+    with pytest.raises(folders.OutputError, match=f"^cannot write {blocked['folder']}: Is a directory$"):
+        folders.write_out("text\n", blocked["folder"])
+    with pytest.raises(folders.OutputError, match=f"^cannot write {blocked['under a file']}: Not a directory$"):
+        folders.write_out("text\n", blocked["under a file"])
+    with pytest.raises(folders.OutputError, match="^cannot write /dev/full: No space left on device$"):
+        folders.write_out("text\n", blocked["full"])
     assert blocked["file"].read_text() == "in the way\n"
 
 
 def test_make_folder(tmp_path, blocked):
-    assert runs.make_folder(tmp_path / "a" / "b").is_dir()
-    assert runs.make_folder(blocked["folder"]) == blocked["folder"]
-    with pytest.raises(runs.OutputError, match="it exists and is not a folder"):
-        runs.make_folder(blocked["file"])
-    with pytest.raises(runs.OutputError, match="Not a directory"):
-        runs.make_folder(blocked["under a file"] / "deeper")
+    assert folders.make_folder(tmp_path / "a" / "b").is_dir()
+    assert folders.make_folder(blocked["folder"]) == blocked["folder"]
+    with pytest.raises(folders.OutputError, match="it exists and is not a folder"):
+        folders.make_folder(blocked["file"])
+    with pytest.raises(folders.OutputError, match="Not a directory"):
+        folders.make_folder(blocked["under a file"] / "deeper")
 
 
 # lengths in messages
@@ -255,12 +260,12 @@ def test_a_huge_width_is_printed_with_an_exponent(tmp_path):
                                           "999999999999.995"), (1e12, "1e+12"), (1e308, "1e+308"), (42, "42"),
                                          (125000000000000002152008074592056853603885978126654872791111502, "1.25e+62")])
 def test_readable_keeps_the_exact_text_below_the_limit(value, text):
-    assert emit.readable(value) == text
+    assert model.readable(value) == text
 
 
 def test_an_ordinary_length_past_the_pieces_keeps_its_text():
-    with pytest.raises(emit.EmitError) as caught:
-        emit.pieces(33000.0)
+    with pytest.raises(model.EmitError) as caught:
+        model.pieces(33000.0)
     assert str(caught.value) == ("length 33000 um needs 42 pieces of 800 um, more than the 41 (32800 um) that a die "
                                  "can hold")
 
@@ -283,7 +288,7 @@ def test_mapping_leaves_home_alone(tmp_path):
     home.mkdir()
     libraries = tmp_path / "lib"
     (libraries / "tt").mkdir(parents=True)
-    shutil.copyfile(pathcells.sample_path(), libraries / "tt" / "pathcells_tt.lib")
+    shutil.copyfile(pathcell_library.sample_path(), libraries / "tt" / "pathcells_tt.lib")
     result = shell(tmp_path, "-m", "ciwirefit.mapping", "--corners", "tt", "--libraries", str(libraries),
                    "--out", str(tmp_path / "mapping"), home=home)
     assert result.returncode == 0, result.stderr

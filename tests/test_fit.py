@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwirefit import fit, geometry, runs, twopi
+from ciwirefit.line import fit, geometry, twopi
+from ciwirefit.run import folders
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.linspace(50e6, 25e9, 201)
@@ -208,7 +209,7 @@ def test_fit_lines_writes_results(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     lines = [line for line in geometry.training("met5") if line.length == 800.0][:2]
     for line in lines:
-        folder = runs.line_dir("tt", line)
+        folder = folders.line_dir("tt", line)
         folder.mkdir(parents=True)
         r_total = 0.03 * line.length / line.width
         c_total = 1e-16 * line.length * (line.width + 1.0)

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import geometry
-from ciwirefit.geometry import Line
+from ciwirefit.line import geometry, linesets, model
+from ciwirefit.line.geometry import Line
 
 LAYERS = ("met4", "met5")
 
@@ -42,16 +42,16 @@ def test_grid_overlap_caught(monkeypatch):
 
 @pytest.mark.parametrize("layer, widths", [("met5", (2.0, 15.0)), ("met4", (0.5, 15.0))])
 def test_ci_sample(layer, widths):
-    sample = geometry.heldout_set(layer, "ci")
+    sample = linesets.heldout_set(layer, "ci")
     expected = {(length, width) for length in (150.0, 700.0) for width in widths}
     assert {(line.length, line.width) for line in sample} == expected
     assert len(sample) == 4
-    assert set(sample) <= set(geometry.heldout_set(layer, "all"))
+    assert set(sample) <= set(linesets.heldout_set(layer, "all"))
 
 
 def test_heldout_set_unknown():
     with pytest.raises(ValueError, match="nope"):
-        geometry.heldout_set("met5", "nope")
+        linesets.heldout_set("met5", "nope")
 
 
 def test_line_names():
@@ -64,28 +64,28 @@ def test_line_names():
 
 def test_long_set():
     for layer, widths in (("met4", (0.5, 3.0)), ("met5", (3.0, 10.0))):
-        lines = geometry.long_set(layer, "all")
+        lines = linesets.long_set(layer, "all")
         assert {(line.length, line.width) for line in lines} == {
             (length, width) for length in (803.0, 1000.0, 1600.0, 2400.0, 3200.0, 4000.0) for width in widths}
         assert all(line.length > geometry.MAX_SECTION_UM for line in lines)
-        assert set(geometry.long_set(layer, "ci")) <= set(lines)
-    assert [(line.length, line.width) for line in geometry.long_set("met4", "ci")] == [
+        assert set(linesets.long_set(layer, "ci")) <= set(lines)
+    assert [(line.length, line.width) for line in linesets.long_set("met4", "ci")] == [
         (1600.0, 0.5), (2400.0, 0.5), (3200.0, 0.5), (4000.0, 0.5)]
-    assert [(line.length, line.width) for line in geometry.long_set("met5", "ci")] == [(2400.0, 10.0)]
+    assert [(line.length, line.width) for line in linesets.long_set("met5", "ci")] == [(2400.0, 10.0)]
     with pytest.raises(ValueError, match="nope"):
-        geometry.long_set("met5", "nope")
+        linesets.long_set("met5", "nope")
 
 
 # line sets and the training grid
 
-@pytest.mark.parametrize("which", geometry.BUILT_IN_SETS)
+@pytest.mark.parametrize("which", linesets.BUILT_IN_SETS)
 @pytest.mark.parametrize("layer", LAYERS)
 def test_every_built_in_set_is_off_the_grid(which, layer):
-    held = geometry.heldout_set(layer, which)
+    held = linesets.heldout_set(layer, which)
     assert geometry.check_disjoint(layer, held)
     assert {geometry.grid_check(line).place for line in held} == {"off"}
-    assert geometry.line_set(which).heldout(layer) == held
-    assert geometry.line_set(which).long(layer) == geometry.long_set(layer, which)
+    assert linesets.line_set(which).heldout(layer) == held
+    assert linesets.line_set(which).long(layer) == linesets.long_set(layer, which)
 
 
 @pytest.mark.parametrize("length, width, place", [
@@ -111,15 +111,15 @@ def test_a_chain_of_training_pieces_is_named_so():
 
 
 def test_the_ci_long_sample_holds_one_chain_of_training_lines():
-    fitted = [line.name for layer in LAYERS for line in geometry.long_set(layer, "ci")
+    fitted = [line.name for layer in LAYERS for line in linesets.long_set(layer, "ci")
               if geometry.grid_check(line).fitted]
     assert fitted == ["met5_l2400_w10"]
 
 
 def test_piece_count_at_the_section_limit():
     assert [geometry.piece_count(length) for length in (800.0, 800.005, 1600.0, 1600.005, 32800.0)] == [1, 2, 2, 3, 41]
-    from ciwirefit import emit
-    assert all(emit.pieces(length) == geometry.piece_count(length) for length in (100.0, 803.0, 2300.005, 32800.0))
+    from ciwirefit.line import emit
+    assert all(model.pieces(length) == geometry.piece_count(length) for length in (100.0, 803.0, 2300.005, 32800.0))
 
 
 # line lists
@@ -128,7 +128,7 @@ LISTS = Path(__file__).parent / "cases" / "lines"
 
 
 def test_a_line_list_is_read_and_split_by_kind():
-    chosen = geometry.read_lines(LISTS / "mixed.txt")
+    chosen = linesets.read_lines(LISTS / "mixed.txt")
     assert chosen.name == "mixed" and chosen.listed
     assert [line.name for line in chosen.heldout("met4")] == [
         "met4_l350_w1p2", "met4_l400_w1p2", "met4_l350_w3", "met4_l400_w3"]
@@ -137,8 +137,8 @@ def test_a_line_list_is_read_and_split_by_kind():
     assert chosen.heldout("met5") == [] and [line.name for line in chosen.long("met5")] == ["met5_l1600_w1p6"]
     assert chosen.layers() == ["met4", "met5"] and chosen.layers("heldout") == ["met4"]
     assert chosen.layers("long") == ["met5", "met4"]
-    assert geometry.heldout_set("met4", chosen) == chosen.heldout("met4")
-    assert geometry.long_set("met5", chosen) == chosen.long("met5")
+    assert linesets.heldout_set("met4", chosen) == chosen.heldout("met4")
+    assert linesets.long_set("met5", chosen) == chosen.long("met5")
 
 
 def write_list(folder, name, text):
@@ -150,7 +150,7 @@ def write_list(folder, name, text):
 def test_a_line_list_at_its_limits_is_read(tmp_path):
     path = write_list(tmp_path, "edges.txt", "met4 800 0.3\nmet4 800.005 0.3\nmet4 32800 0.5  # 41 pieces\n"
                                              "met5 0.003 1.6\n\n  # a comment row\nmet4 350.001 1.2\n")
-    chosen = geometry.read_lines(path)
+    chosen = linesets.read_lines(path)
     assert [line.name for line in chosen.lines] == [
         "met4_l800_w0p3", "met4_l800p005_w0p3", "met4_l32800_w0p5", "met5_l0p005_w1p6", "met4_l350_w1p2"]
     assert [line.name for line in chosen.heldout("met4")] == ["met4_l800_w0p3", "met4_l350_w1p2"]
@@ -171,28 +171,28 @@ def test_a_line_list_at_its_limits_is_read(tmp_path):
     ("empty", "empty.txt: the line list holds no line"),
 ])
 def test_a_bad_line_list_is_refused_with_its_row(name, message):
-    with pytest.raises(geometry.LineListError) as refused:
-        geometry.read_lines(LISTS / "refused" / f"{name}.txt")
+    with pytest.raises(linesets.LineListError) as refused:
+        linesets.read_lines(LISTS / "refused" / f"{name}.txt")
     assert message in str(refused.value) and "\n" not in str(refused.value)
 
 
 def test_a_missing_or_garbled_line_list_is_refused(tmp_path):
-    with pytest.raises(geometry.LineListError, match="missing.txt: no such line list"):
-        geometry.read_lines(tmp_path / "missing.txt")
+    with pytest.raises(linesets.LineListError, match="missing.txt: no such line list"):
+        linesets.read_lines(tmp_path / "missing.txt")
     path = tmp_path / "garbled.txt"
     path.write_bytes(b"met4 350 1.2\n\xff\xfe\x00\n")
-    with pytest.raises(geometry.LineListError, match="garbled.txt: cannot read the line list"):
-        geometry.read_lines(path)
+    with pytest.raises(linesets.LineListError, match="garbled.txt: cannot read the line list"):
+        linesets.read_lines(path)
 
 
 @pytest.mark.parametrize("name", ["ci.txt", "all.txt", "ALL.txt", "none.txt", "minimum.txt", "my.lines.txt",
                                   "my-lines.txt", "my lines.txt", "ünï.txt"])
 def test_a_set_name_that_is_taken_or_not_plain_is_refused(tmp_path, name):
     path = write_list(tmp_path, name, "met4 350 1.2\n")
-    with pytest.raises(geometry.LineListError, match="set name .* is taken|is not a plain name"):
-        geometry.read_lines(path)
+    with pytest.raises(linesets.LineListError, match="set name .* is taken|is not a plain name"):
+        linesets.read_lines(path)
 
 
 @pytest.mark.parametrize("name", ["lines.txt", "my_lines2.txt", "cim", "all_long.list"])
 def test_a_plain_set_name_is_taken_from_the_file(tmp_path, name):
-    assert geometry.read_lines(write_list(tmp_path, name, "met4 350 1.2\n")).name == name.split(".")[0]
+    assert linesets.read_lines(write_list(tmp_path, name, "met4 350 1.2\n")).name == name.split(".")[0]

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import gpiov2, kit
+from ciwirefit.cells import gpiov2, gpiov2_runs
+from ciwirefit.kits import kit
 
 CASES = Path(__file__).parent / "cases" / "gpiov2"
 TT = kit.corner("tt")
@@ -214,52 +215,52 @@ def test_tie_voltages_against_the_pad(paths):
 
 @pytest.mark.parametrize("pad, limit", [(1e-9, 5e-12), (50e-12, 0.25e-12), (30e-12, 0.2e-12)])
 def test_delay_limit_is_a_tenth_of_the_bound(pad, limit):
-    percent, picoseconds = gpiov2.limits()
+    percent, picoseconds = gpiov2_runs.limits()
     assert (percent, picoseconds) == (0.5, 0.2)
-    assert gpiov2.delay_limit(pad, percent, picoseconds) == pytest.approx(limit, rel=1e-9, abs=0)
-    assert gpiov2.row(TT, "b", "delay", "rise", pad, pad + 1.001 * limit, limit)["within"] is False
-    assert gpiov2.row(TT, "b", "delay", "rise", pad, pad - 1.001 * limit, limit)["within"] is False
-    assert gpiov2.row(TT, "b", "delay", "rise", pad, pad + 0.999 * limit, limit)["within"] is True
+    assert gpiov2_runs.delay_limit(pad, percent, picoseconds) == pytest.approx(limit, rel=1e-9, abs=0)
+    assert gpiov2_runs.row(TT, "b", "delay", "rise", pad, pad + 1.001 * limit, limit)["within"] is False
+    assert gpiov2_runs.row(TT, "b", "delay", "rise", pad, pad - 1.001 * limit, limit)["within"] is False
+    assert gpiov2_runs.row(TT, "b", "delay", "rise", pad, pad + 0.999 * limit, limit)["within"] is True
 
 
 def test_charge_limit():
-    limit = gpiov2.charge_limit(20e-15, 0.5)
+    limit = gpiov2_runs.charge_limit(20e-15, 0.5)
     assert limit == pytest.approx(0.1e-15, rel=1e-9, abs=0)
-    assert gpiov2.row(TT, "b", "charge", "fall", 20e-15, 20.101e-15, limit)["within"] is False
-    assert gpiov2.row(TT, "b", "charge", "fall", 20e-15, 20.099e-15, limit)["within"] is True
+    assert gpiov2_runs.row(TT, "b", "charge", "fall", 20e-15, 20.101e-15, limit)["within"] is False
+    assert gpiov2_runs.row(TT, "b", "charge", "fall", 20e-15, 20.099e-15, limit)["within"] is True
 
 
 def test_delays_need_a_settled_read_pin():
     values = {"read_before": 0.0, "read_high": 1.8, "read_after": 0.01, "stimulus_rise": 0.25e-9,
               "read_rise": 1.05e-9, "stimulus_fall": 3.45e-9, "read_fall": 4.4e-9}
-    found = gpiov2.delays("driver", TT, values, "case")
+    found = gpiov2_runs.delays("driver", TT, values, "case")
     assert found["rise"] == pytest.approx(0.8e-9, rel=1e-9, abs=0) and found["fall"] == pytest.approx(0.95e-9, rel=1e-9, abs=0)
     with pytest.raises(gpiov2.Gpiov2Error, match="IN did not settle"):
-        gpiov2.delays("driver", TT, dict(values, read_high=1.75), "case")
+        gpiov2_runs.delays("driver", TT, dict(values, read_high=1.75), "case")
     with pytest.raises(gpiov2.Gpiov2Error, match="IN did not settle"):
-        gpiov2.delays("driver", TT, dict(values, read_after=0.04), "case")
+        gpiov2_runs.delays("driver", TT, dict(values, read_after=0.04), "case")
     rise_only = {key: value for key, value in values.items() if "fall" not in key and key != "read_after"}
-    assert set(gpiov2.delays("driver", TT, rise_only, "case")) == {"rise"}
+    assert set(gpiov2_runs.delays("driver", TT, rise_only, "case")) == {"rise"}
 
 
 def test_charges_must_flow_into_the_pin():
-    assert gpiov2.charges({"charge_rise": -2e-14, "charge_fall": 2e-14}, "case") == {"rise": 2e-14, "fall": 2e-14}
+    assert gpiov2_runs.charges({"charge_rise": -2e-14, "charge_fall": 2e-14}, "case") == {"rise": 2e-14, "fall": 2e-14}
     with pytest.raises(gpiov2.Gpiov2Error, match="no fall charge"):
-        gpiov2.charges({"charge_rise": -2e-14, "charge_fall": -2e-14}, "case")
+        gpiov2_runs.charges({"charge_rise": -2e-14, "charge_fall": -2e-14}, "case")
 
 
 def test_parse_needs_every_measure():
     output = "read_rise           =  1.048157e-09\ncharge_rise =  -2.01e-14 from=  1.0e-10 to=  3.3e-09\n"
-    assert gpiov2.parse(output, ["read_rise", "charge_rise"]) == {"read_rise": 1.048157e-09, "charge_rise": -2.01e-14}
+    assert gpiov2_runs.parse(output, ["read_rise", "charge_rise"]) == {"read_rise": 1.048157e-09, "charge_rise": -2.01e-14}
     with pytest.raises(gpiov2.Gpiov2Error, match="no value for read_fall"):
-        gpiov2.parse(output + "meas tran read_fall when v(in)=0.9 fall=1 failed!\n", ["read_rise", "read_fall"])
+        gpiov2_runs.parse(output + "meas tran read_fall when v(in)=0.9 fall=1 failed!\n", ["read_rise", "read_fall"])
 
 
 def test_schedule_needs_a_rise_first():
-    starts, stop = gpiov2.schedule()
-    assert starts["fall"] == pytest.approx(gpiov2.START_S + gpiov2.RAMP_S + gpiov2.HALF_S)
+    starts, stop = gpiov2_runs.schedule()
+    assert starts["fall"] == pytest.approx(gpiov2_runs.START_S + gpiov2_runs.RAMP_S + gpiov2_runs.HALF_S)
     with pytest.raises(gpiov2.Gpiov2Error, match="edges"):
-        gpiov2.schedule(("fall",))
+        gpiov2_runs.schedule(("fall",))
 
 
 # simulations (about 5 s, 80 s, 80 s and 100 s)
@@ -267,13 +268,13 @@ def test_schedule_needs_a_rise_first():
 def test_kit_netlist_does_not_run_as_shipped(tmp_path):
     shipped = gpiov2.build(tmp_path, changes=())
     with pytest.raises(gpiov2.Gpiov2Error, match="could not find a valid modelname"):
-        gpiov2.run_block(gpiov2.BLOCKS["gpiov2_in_block"], TT, tmp_path, shipped, edges=("rise",))
+        gpiov2_runs.run_block(gpiov2.BLOCKS["gpiov2_in_block"], TT, tmp_path, shipped, edges=("rise",))
 
 
 def test_mode_table_holds_the_pad(paths, tmp_path):
-    driver = gpiov2.check_mode("driver", TT, tmp_path, paths=paths)
+    driver = gpiov2_runs.check_mode("driver", TT, tmp_path, paths=paths)
     assert driver["high"] > 0.98 * TT.vdd and driver["after"] < 0.02 * TT.vdd
-    load = gpiov2.check_mode("load", TT, tmp_path, paths=paths)
+    load = gpiov2_runs.check_mode("load", TT, tmp_path, paths=paths)
     assert load["high"] > 0.98 * TT.vddio and load["after"] < 0.02 * TT.vddio
 
 
@@ -281,8 +282,8 @@ def test_wrong_mode_tables_fail(paths, tmp_path):
     modes = copy.deepcopy(gpiov2.MODES)
     modes["load"]["OE_N"] = "vdd"
     with pytest.raises(gpiov2.Gpiov2Error, match="not in load mode at tt: PAD at .* with OUT high"):
-        gpiov2.check_mode("load", TT, tmp_path, modes, paths)
+        gpiov2_runs.check_mode("load", TT, tmp_path, modes, paths)
     modes = copy.deepcopy(gpiov2.MODES)
     modes["driver"]["INP_DIS"] = "vdd"
     with pytest.raises(gpiov2.Gpiov2Error, match="not in driver mode at tt: IN at .* with PAD high"):
-        gpiov2.check_mode("driver", TT, tmp_path, modes, paths)
+        gpiov2_runs.check_mode("driver", TT, tmp_path, modes, paths)

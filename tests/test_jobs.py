@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import jobs
-from ciwirefit.jobs import Job
+from ciwirefit.run import jobs
+from ciwirefit.run.jobs import Job
 
 
 def square(value):
@@ -132,7 +132,7 @@ def test_default_under_taskset():
     core = max(os.sched_getaffinity(0))
     environment = {key: value for key, value in os.environ.items() if key != "CIWIREFIT_JOBS"}
     result = subprocess.run(["taskset", "-c", str(core), sys.executable, "-c",
-                             "from ciwirefit import jobs; print(jobs.workers())"],
+                             "from ciwirefit.run import jobs; print(jobs.workers())"],
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "1"

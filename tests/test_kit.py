@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import kit
+from ciwirefit.kits import kit, liberty
 
 CASES = Path(__file__).parent / "cases"
 TECH = CASES / "tech"
@@ -113,9 +113,9 @@ def test_min_width_unknown_layer():
     ("ff", "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
 ])
 def test_thresholds_per_corner(name, library):
-    path = kit.liberty_path(kit.corner(name))
+    path = liberty.liberty_path(kit.corner(name))
     assert path == kit.pdk_path() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / library
-    values = kit.read_thresholds(path)
+    values = liberty.read_thresholds(path)
     for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
                 "output_threshold_pct_rise", "output_threshold_pct_fall"):
         assert values[key] == 50.0
@@ -125,7 +125,7 @@ def test_thresholds_per_corner(name, library):
 
 
 def test_thresholds_small_header():
-    values = kit.read_thresholds(LIBERTY / "good.lib")
+    values = liberty.read_thresholds(LIBERTY / "good.lib")
     assert values["output_threshold_pct_fall"] == 50.0
     assert values["slew_upper_threshold_pct_rise"] == 80.0
 
@@ -142,7 +142,7 @@ def test_thresholds_small_header():
 ])
 def test_thresholds_bad_header(case, message):
     with pytest.raises(kit.KitError, match=message):
-        kit.read_thresholds(LIBERTY / case)
+        liberty.read_thresholds(LIBERTY / case)
 
 
 # Liberty units
@@ -161,7 +161,7 @@ UNITS_HEADER = """library (units) {
 
 
 def test_units_of_the_kit_header():
-    units = kit.read_units(kit.liberty_path(kit.corner("tt")))
+    units = liberty.read_units(liberty.liberty_path(kit.corner("tt")))
     # read by hand from sky130_fd_sc_hd__tt_025C_1v80: 1ns, 1V, 1mA, 1nW, 1kohm and (1.0, "pf")
     assert {key: size for key, (_, size) in units.items()} == {
         "time_unit": 1e-9, "voltage_unit": 1.0, "current_unit": 1e-3, "leakage_power_unit": 1e-9,
@@ -175,7 +175,7 @@ def test_units_of_the_kit_header():
 def test_units_off_the_kit(tmp_path, time, cap, time_size, cap_size):
     path = tmp_path / "units.lib"
     path.write_text(UNITS_HEADER.replace("TIME", time).replace("CAP", cap))
-    units = kit.read_units(path)
+    units = liberty.read_units(path)
     assert units["time_unit"][1] == pytest.approx(time_size, rel=1e-12, abs=0)
     assert units["capacitive_load_unit"][1] == pytest.approx(cap_size, rel=1e-12, abs=0)
 
@@ -190,7 +190,7 @@ def test_units_garbled(tmp_path, time, cap, message):
     path = tmp_path / "units.lib"
     path.write_text(UNITS_HEADER.replace("TIME", time).replace("CAP", cap))
     with pytest.raises(kit.KitError, match=message):
-        kit.read_units(path)
+        liberty.read_units(path)
 
 
 @pytest.mark.parametrize("process, temp, vdd, name", [
@@ -199,7 +199,7 @@ def test_units_garbled(tmp_path, time, cap, message):
     ("ff", -40, 1.95, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
 ])
 def test_liberty_name(process, temp, vdd, name):
-    assert kit.liberty_name(kit.Corner(process, process, vdd, temp, "typ", "typ", 3.3)) == name
+    assert liberty.liberty_name(kit.Corner(process, process, vdd, temp, "typ", "typ", 3.3)) == name
 
 
 # corner table

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import kit, kitcorners, pathcells
+from ciwirefit import kitcorners as kitcorners_command
+from ciwirefit.cells import kitcorners, pathcells
+from ciwirefit.kits import cards, kit, liberty
 
 CASES = Path(__file__).parent / "cases" / "kitcorners"
 HEADER = CASES / "sky130_fd_sc_hd__ss_n40C_1v28.lib"
@@ -27,13 +29,13 @@ def garbled(tmp_path, *pairs):
 # Liberty headers
 
 def test_corner_from_a_liberty_header():
-    corner = kit.liberty_corner(HEADER)
+    corner = liberty.liberty_corner(HEADER)
     assert corner == kit.Corner("ss_n40C_1v28", "ss", 1.28, -40.0, "high", "high")
-    assert kit.liberty_name(corner) == HEADER.name
+    assert liberty.liberty_name(corner) == HEADER.name
 
 
 def test_the_kit_ss_file_gives_the_corner_table_ss():
-    found = kit.liberty_corner(kit.liberty_path(kit.corner("ss")))
+    found = liberty.liberty_corner(liberty.liberty_path(kit.corner("ss")))
     table = kit.corner("ss")
     assert (found.process, found.vdd, found.temp, found.res, found.cap) == (
         table.process, table.vdd, table.temp, table.res, table.cap)
@@ -53,7 +55,7 @@ def test_the_kit_ss_file_gives_the_corner_table_ss():
 ])
 def test_garbled_header_fails(tmp_path, old, new, message):
     with pytest.raises(kit.KitError, match=message):
-        kit.liberty_corner(garbled(tmp_path, old, new))
+        liberty.liberty_corner(garbled(tmp_path, old, new))
 
 
 def test_conditions_named_for_another_temperature_fail(tmp_path):
@@ -61,14 +63,14 @@ def test_conditions_named_for_another_temperature_fail(tmp_path):
                    'default_operating_conditions : "ss_n45C_1v28"',
                    'operating_conditions ("ss_n40C_1v28")', 'operating_conditions ("ss_n45C_1v28")')
     with pytest.raises(kit.KitError, match="ss_n45C_1v28 disagree with nom_temperature -40"):
-        kit.liberty_corner(path)
+        liberty.liberty_corner(path)
 
 
 def test_header_of_another_file_name_fails(tmp_path):
     path = tmp_path / "sky130_fd_sc_hd__ss_n40C_1v35.lib"
     shutil.copyfile(HEADER, path)
     with pytest.raises(kit.KitError, match="which the kit names sky130_fd_sc_hd__ss_n40C_1v28.lib"):
-        kit.liberty_corner(path)
+        liberty.liberty_corner(path)
 
 
 def test_a_ccsnoise_file_repeats_its_corner(tmp_path):
@@ -206,13 +208,13 @@ def test_on_current_deck_runs_on_the_combined_set(tmp_path):
 
 
 def test_older_set_includes_name_its_section():
-    lines = kit.model_includes(kit.corner("ff"), "ngspice")
+    lines = cards.model_includes(kit.corner("ff"), "ngspice")
     assert lines[1].startswith(".lib ") and lines[1].endswith("libs.tech/ngspice/sky130.lib.spice ff")
     assert lines[-1] == ".temp -40"
     with pytest.raises(kit.KitError, match="has no section nokit"):
-        kit.model_includes(kit.Corner("nokit", "nokit", 1.8, 25, "typ", "typ"), "ngspice")
+        cards.model_includes(kit.Corner("nokit", "nokit", 1.8, 25, "typ", "typ"), "ngspice")
     with pytest.raises(kit.KitError, match="unknown model set"):
-        kit.model_includes(kit.corner("tt"), "nokit")
+        cards.model_includes(kit.corner("tt"), "nokit")
 
 
 # characterisation at a kit corner
@@ -224,7 +226,7 @@ def test_characterise_takes_a_corner_read_from_a_kit_header(tmp_path):
                        "Efollow drive VGND A VGND 1\nRout drive X 1k\n.ends sky130_fd_sc_hd__buf_8\n")
     header = tmp_path / "header.spice"
     header.write_text("* no models: the stand-in cell is ideal elements\n")
-    corner = kit.liberty_corner(kit.kit_file("libs.ref", "sky130_fd_sc_hd", "lib",
+    corner = liberty.liberty_corner(kit.kit_file("libs.ref", "sky130_fd_sc_hd", "lib",
                                              "sky130_fd_sc_hd__ss_n40C_1v28.lib"))
     found = pathcells.characterise(BUF, corner, netlist, tmp_path / "work", [60 * PS], [10 * FF], header=header)
     assert found.corner == "ss_n40C_1v28"
@@ -235,7 +237,7 @@ def test_characterise_takes_a_corner_read_from_a_kit_header(tmp_path):
 # signoff's figures
 
 def test_config_names_each_corner_and_its_library(tmp_path):
-    corner = kit.liberty_corner(HEADER)
+    corner = liberty.liberty_corner(HEADER)
     text = kitcorners.signoff_config("kitcorners_buf_8", [BUF], [corner], {corner.name: tmp_path / "buf_8.lib"},
                                      root=tmp_path)
     data = tomllib.loads(text)
@@ -245,7 +247,7 @@ def test_config_names_each_corner_and_its_library(tmp_path):
 
 
 def test_signoff_reads_the_written_config(tmp_path):
-    corner = kit.liberty_corner(HEADER)
+    corner = liberty.liberty_corner(HEADER)
     config = tmp_path / "kitcorners_buf_8.toml"
     config.write_text(kitcorners.signoff_config("kitcorners_buf_8", [BUF], [corner],
                                                 {corner.name: tmp_path / "buf_8.lib"}))
@@ -306,6 +308,6 @@ def test_empty_or_missing_reference_pairs_fail(tmp_path):
 
 def test_command_errors_are_one_line(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(kitcorners, "kit_folder", lambda: tmp_path)
-    assert kitcorners.main(["libraries", "--out", str(tmp_path / "out")]) == 1
+    assert kitcorners_command.main(["libraries", "--out", str(tmp_path / "out")]) == 1
     error = capsys.readouterr().err.strip()
     assert error.startswith("kitcorners libraries: no sky130_fd_sc_hd Liberty in") and "\n" not in error

@@ -4,9 +4,10 @@ import shutil
 
 import pytest
 
-from ciwirefit import mapping, pathcells
+from ciwirefit.cells import pathcell_library
+from ciwirefit.sta import mapping
 
-SAMPLE = pathcells.sample_path()
+SAMPLE = pathcell_library.sample_path()
 MUX = "sky130_fd_sc_hd__mux2_1"
 
 

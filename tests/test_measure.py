@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwirefit import kit
-from ciwirefit.deembed import DeembedError, deembed, deembed_files
-from ciwirefit.measure import (POINTS, Z0, Measurement, MeasureError, frequencies, load, measure,
+from ciwirefit.kits import kit
+from ciwirefit.line.deembed import DeembedError, deembed, deembed_files
+from ciwirefit.line.measure import (POINTS, Z0, Measurement, MeasureError, frequencies, load, measure,
                                read_raw, run_ngspice)
 
 CASES = Path(__file__).parent / "cases"

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import kit, spice
+from ciwirefit.kits import cards, kit
+from ciwirefit.run import spice
 
 DOC = Path(__file__).resolve().parent.parent / "doc" / "model_sets.rst"
 CORNERS = ("tt", "ss", "ff")
@@ -39,7 +40,7 @@ def measure(tmp_path_factory):
     def run(model_set, corner_name):
         """DC resistance of the quoted met4 and met5 lines from one ngspice operating point."""
         corner = kit.corner(corner_name)
-        deck = [f"* quoted lines, {model_set} set at {corner_name}", *kit.resistor_includes(corner, model_set)]
+        deck = [f"* quoted lines, {model_set} set at {corner_name}", *cards.resistor_includes(corner, model_set)]
         for index, (name, (width, length)) in enumerate(QUOTED.items()):
             deck += [f"V{index} n{index} 0 1",
                      f"R{index} n{index} 0 {kit.layer(name).resistor} w={width:g} l={length:g}"]
@@ -66,8 +67,8 @@ def test_parameter_table_matches_kit():
     assert sorted((row[0], row[1]) for row in rows) == expected
     for name, corner_name, *numbers in rows:
         corner = kit.corner(corner_name)
-        combined = kit.resistor_card(name, corner, "combined")
-        older = kit.resistor_card(name, corner, "ngspice")
+        combined = cards.resistor_card(name, corner, "combined")
+        older = cards.resistor_card(name, corner, "ngspice")
         kit_numbers = (combined.rsh, combined.dw, older.rsh, older.dw)
         for text, value in zip(numbers, kit_numbers, strict=True):
             assert float(text) == pytest.approx(value, rel=1e-9, abs=0), (name, corner_name, text)
@@ -75,11 +76,11 @@ def test_parameter_table_matches_kit():
 
 def test_temperature_table_matches_kit():
     rows = doc_table("Temperature terms")
-    expected = sorted((model_set, name) for model_set in kit.MODEL_SETS for name in QUOTED)
+    expected = sorted((model_set, name) for model_set in cards.MODEL_SETS for name in QUOTED)
     assert sorted((row[0], row[1]) for row in rows) == expected
     for model_set, name, tc1, tc2, tnom in rows:
         for corner_name in CORNERS:
-            card = kit.resistor_card(name, kit.corner(corner_name), model_set)
+            card = cards.resistor_card(name, kit.corner(corner_name), model_set)
             kit_numbers = (card.tc1, card.tc2, card.tnom)
             assert (float(tc1), float(tc2), float(tnom)) == pytest.approx(kit_numbers, rel=1e-9, abs=0)
 
@@ -93,9 +94,9 @@ def test_measured_resistance(measure, corner_name):
     assert sorted(rows) == sorted(QUOTED)
     for name, (width, length) in QUOTED.items():
         results = {}
-        for model_set in kit.MODEL_SETS:
+        for model_set in cards.MODEL_SETS:
             results[model_set] = measure(model_set, corner_name)[name]
-            hand = kit.resistor_card(name, corner, model_set).resistance(width, length, corner.temp)
+            hand = cards.resistor_card(name, corner, model_set).resistance(width, length, corner.temp)
             assert results[model_set] == pytest.approx(hand, rel=1e-3, abs=0), (model_set, name)
         _, _, combined, older, difference = rows[name]
         assert float(combined) == pytest.approx(results["combined"], abs=0.0051)
@@ -107,9 +108,9 @@ def test_measured_resistance(measure, corner_name):
 # corner order
 
 def test_sheet_resistance_order():
-    for model_set in kit.MODEL_SETS:
+    for model_set in cards.MODEL_SETS:
         for name in QUOTED:
-            rsh = {corner: kit.resistor_card(name, kit.corner(corner), model_set).rsh for corner in CORNERS}
+            rsh = {corner: cards.resistor_card(name, kit.corner(corner), model_set).rsh for corner in CORNERS}
             assert rsh["ff"] < rsh["tt"] < rsh["ss"]
 
 
@@ -130,7 +131,7 @@ def fake_kit(root, rsh="{0.046+corner_factor*0.0}", card_extra=""):
 def test_fake_kit_reads(tmp_path, monkeypatch):
     fake_kit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    card = kit.resistor_card("met4", kit.corner("tt"))
+    card = cards.resistor_card("met4", kit.corner("tt"))
     assert (card.rsh, card.dw, card.tnom) == pytest.approx((0.046, 0.0125, 27.0))
 
 
@@ -146,29 +147,29 @@ def test_unreadable_card(tmp_path, monkeypatch, rsh, card_extra, message):
     fake_kit(tmp_path, rsh, card_extra)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match=message):
-        kit.resistor_card("met4", kit.corner("tt"))
+        cards.resistor_card("met4", kit.corner("tt"))
 
 
-@pytest.mark.parametrize("model_set", kit.MODEL_SETS)
+@pytest.mark.parametrize("model_set", cards.MODEL_SETS)
 def test_empty_pdk_root(tmp_path, monkeypatch, model_set):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="not found"):
-        kit.resistor_card("met5", kit.corner("ss"), model_set)
+        cards.resistor_card("met5", kit.corner("ss"), model_set)
 
 
-@pytest.mark.parametrize("model_set", kit.MODEL_SETS)
+@pytest.mark.parametrize("model_set", cards.MODEL_SETS)
 def test_kit_without_model_files(tmp_path, monkeypatch, model_set):
     (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match=f"kit file missing: .*{model_set}"):
-        kit.resistor_card("met4", kit.corner("ff"), model_set)
+        cards.resistor_card("met4", kit.corner("ff"), model_set)
 
 
 def test_unknown_model_set():
     with pytest.raises(kit.KitError, match="unknown model set 'legacy'"):
-        kit.resistor_card("met4", kit.corner("tt"), "legacy")
+        cards.resistor_card("met4", kit.corner("tt"), "legacy")
 
 
 def test_unknown_layer():
     with pytest.raises(kit.KitError, match="unknown layer 'met3'"):
-        kit.resistor_card("met3", kit.corner("tt"), "combined")
+        cards.resistor_card("met3", kit.corner("tt"), "combined")

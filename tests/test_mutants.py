@@ -4,7 +4,7 @@ import pytest
 
 import mutants
 
-TARGET = "ciwirefit/twopi.py"
+TARGET = "ciwirefit/line/twopi.py"
 OPENING = "Deliberate test bug: written by tests/test_mutants.py to try the mutant helper."
 CATCHING_TEST = "tests/test_twopi.py::test_end_correction_lines"
 OTHER_TEST = "tests/test_geometry.py::test_grid_overlap_caught"

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwirefit import gpiov2, kit, padlib, pathcells, spice
+from ciwirefit.cells import gpiov2, gpiov2_runs, padlib, pathcells
+from ciwirefit.kits import kit
 
 # pins of the pad's Liberty, driven or read by signoff; every other pin is bias
 LIBERTY_PINS = {"PAD", "IN", "OUT"}
@@ -122,8 +123,8 @@ def test_one_point_of_the_arc_in_both_edges(built, tmp_path):
     arcs, _ = padlib.characterise_arc(kit.corner("tt"), built, tmp_path, slews=(60e-12,), loads=(20e-15,))
     found = arcs[(60e-12, 20e-15)]
     # the comparison bench reads the same block behind the same 100 ps ramp into 20 fF (doc/gpiov2.rst)
-    values, _ = gpiov2.run_block(gpiov2.BLOCKS["gpiov2_in_block"], kit.corner("tt"), tmp_path / "bench", built)
-    bench = gpiov2.delays("driver", kit.corner("tt"), values, "bench")
+    values, _ = gpiov2_runs.run_block(gpiov2.BLOCKS["gpiov2_in_block"], kit.corner("tt"), tmp_path / "bench", built)
+    bench = gpiov2_runs.delays("driver", kit.corner("tt"), values, "bench")
     for edge in padlib.EDGES:
         assert found[edge].delay == pytest.approx(bench[edge], rel=2e-3, abs=0)
     assert abs(found["rise"].delay - found["fall"].delay) > 0.05 * found["rise"].delay
@@ -131,7 +132,7 @@ def test_one_point_of_the_arc_in_both_edges(built, tmp_path):
 
 def writing_current(monkeypatch, folder):
     """Every ngspice run of gpiov2 also writes its stimulus sources' currents, which the hand integral reads."""
-    run = gpiov2.run_ngspice
+    run = gpiov2_runs.run_ngspice
     written = {}
 
     def wrapped(path):
@@ -143,14 +144,14 @@ def writing_current(monkeypatch, folder):
         written[Path(path).stem] = data
         return run(path)
 
-    monkeypatch.setattr(gpiov2, "run_ngspice", wrapped)
+    monkeypatch.setattr(gpiov2_runs, "run_ngspice", wrapped)
     return written
 
 
 def hand_charge(data, half):
     """The charge into a pin over each edge, integrated here by the trapezoid rule from the current that ngspice
     wrote, over the windows that the deck's measures use."""
-    starts, stop = gpiov2.schedule(padlib.EDGES, half)
+    starts, stop = gpiov2_runs.schedule(padlib.EDGES, half)
     windows = {"rise": (starts["rise"] * 0.5, starts["fall"]), "fall": (starts["fall"], stop)}
     table = np.loadtxt(data)
     time, current = table[:, 0], table[:, 1]
@@ -168,7 +169,7 @@ def test_pad_and_out_capacitance_against_a_hand_charge_integral(built, tmp_path,
     caps, _ = padlib.capacitances(corner, built, tmp_path)
     assert "Voe_n oe_n 0 1.8" in (tmp_path / f"pad_driver_{corner.name}.sp").read_text().splitlines()
     pad = hand_charge(written[f"pad_driver_{corner.name}"], padlib.PAD_HALF_S)
-    out = hand_charge(written[f"gpiov2_out_block_{corner.name}"], gpiov2.HALF_S)
+    out = hand_charge(written[f"gpiov2_out_block_{corner.name}"], gpiov2_runs.HALF_S)
     for edge in padlib.EDGES:
         assert caps["PAD"][edge] == pytest.approx(pad[edge] / corner.vddio, rel=2e-3, abs=0)
         assert caps["OUT"][edge] == pytest.approx(out[edge] / corner.vdd, rel=2e-3, abs=0)

@@ -12,7 +12,10 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import cli, emit, geometry, kit, runs, scale
+from ciwirefit import cli
+from ciwirefit.kits import kit
+from ciwirefit.line import coefficients, emit, geometry, model as line_model
+from ciwirefit.run import folders
 
 TECH = Path(__file__).parent / "cases" / "tech"
 
@@ -142,9 +145,9 @@ def test_length_that_makes_a_form_negative_names_the_query_and_box(length):
 
 def test_piece_count_limit():
     longest = geometry.MAX_PIECES * geometry.MAX_SECTION_UM
-    assert emit.pieces(longest) == geometry.MAX_PIECES
-    with pytest.raises(emit.EmitError, match=f"needs {geometry.MAX_PIECES + 1} pieces"):
-        emit.pieces(longest + 0.005)
+    assert line_model.pieces(longest) == geometry.MAX_PIECES
+    with pytest.raises(line_model.EmitError, match=f"needs {geometry.MAX_PIECES + 1} pieces"):
+        line_model.pieces(longest + 0.005)
     result = model("--layer", "met5", "--length", "1e9", "--width", "2")
     assert result.returncode == 1
     assert result.stdout == ""
@@ -176,16 +179,16 @@ def test_lengths_past_the_timed_ones_are_flagged(length, warned):
 def committed(tmp_path, layer="met5", corner="tt"):
     target = tmp_path / "models" / f"{layer}_{corner}.json"
     target.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(runs.coefficients_path(layer, corner), target)
+    shutil.copy(folders.coefficients_path(layer, corner), target)
     return target
 
 
 @pytest.mark.parametrize("layer", ["met4", "met5"])
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_committed_models_carry_their_digest(layer, corner):
-    data = scale.read(runs.coefficients_path(layer, corner))
-    assert data[scale.DIGEST] == scale.digest(data)
-    assert re.fullmatch(r"sha256:[0-9a-f]{64}", data[scale.DIGEST])
+    data = coefficients.read(folders.coefficients_path(layer, corner))
+    assert data[coefficients.DIGEST] == coefficients.digest(data)
+    assert re.fullmatch(r"sha256:[0-9a-f]{64}", data[coefficients.DIGEST])
 
 
 def edit_rs(data):
@@ -209,10 +212,10 @@ def test_hand_edit_is_refused(tmp_path, monkeypatch, edit):
     data = json.loads(path.read_text())
     edit(data)
     path.write_text(json.dumps(data, indent=1) + "\n")
-    with pytest.raises(scale.ScaleError, match="content does not match its digest"):
-        scale.read(path)
-    monkeypatch.setattr(runs, "models_dir", lambda: tmp_path / "models")
-    with pytest.raises(scale.ScaleError, match="does not match its digest"):
+    with pytest.raises(coefficients.ScaleError, match="content does not match its digest"):
+        coefficients.read(path)
+    monkeypatch.setattr(folders, "models_dir", lambda: tmp_path / "models")
+    with pytest.raises(coefficients.ScaleError, match="does not match its digest"):
         emit.model_text("met5", 700.0, 2.0, "tt")
 
 
@@ -235,21 +238,21 @@ def test_hand_edit_from_the_command_line(tmp_path):
 def test_file_without_a_digest_is_refused(tmp_path):
     path = committed(tmp_path)
     data = json.loads(path.read_text())
-    del data[scale.DIGEST]
+    del data[coefficients.DIGEST]
     path.write_text(json.dumps(data, indent=1) + "\n")
-    with pytest.raises(scale.ScaleError, match="no digest"):
-        scale.read(path)
+    with pytest.raises(coefficients.ScaleError, match="no digest"):
+        coefficients.read(path)
 
 
 def test_digest_follows_content_not_layout(tmp_path):
     path = committed(tmp_path)
     data = json.loads(path.read_text())
     path.write_text(json.dumps(data, indent=4, sort_keys=True))
-    assert scale.read(path)[scale.DIGEST] == data[scale.DIGEST]
+    assert coefficients.read(path)[coefficients.DIGEST] == data[coefficients.DIGEST]
 
 
 def test_model_names_its_file_and_digest():
     result = model("--layer", "met5", "--length", "700", "--width", "2")
     assert result.returncode == 0, result.stderr
-    digest = scale.read(runs.coefficients_path("met5", "tt"))[scale.DIGEST]
+    digest = coefficients.read(folders.coefficients_path("met5", "tt"))[coefficients.DIGEST]
     assert result.stdout.splitlines()[1] == f"* coefficients models/met5_tt.json, {digest}"

@@ -4,7 +4,8 @@ import subprocess
 
 import pytest
 
-from ciwirefit import kit, spice
+from ciwirefit.kits import kit
+from ciwirefit.run import spice
 
 README = kit.ROOT / "README.md"
 

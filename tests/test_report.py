@@ -7,7 +7,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from ciwirefit import densify, fit, geometry, kit, pipeline, report, runs
+from ciwirefit import report, report_cells, report_tables, report_timing
+from ciwirefit.kits import kit
+from ciwirefit.line import densify, fit, geometry, pipeline
+from ciwirefit.run import folders
 
 
 def exact_rc_line(r_total, c_total, freq):
@@ -66,9 +69,9 @@ def test_report_goes_under_build_and_names_it(tmp_path, monkeypatch):
     build = tmp_path / "build"
     monkeypatch.setenv("CIWIREFIT_BUILD", str(build))
     stub_sections(monkeypatch)
-    runs.begin_run("tools/check", 2)
-    runs.log_step("stage", "draw", 1.25, "2 workers, layers met5")
-    runs.log_step("step", "build", 3.0, "python3 -m ciwirefit run --no-report")
+    folders.begin_run("tools/check", 2)
+    folders.log_step("stage", "draw", 1.25, "2 workers, layers met5")
+    folders.log_step("step", "build", 3.0, "python3 -m ciwirefit run --no-report")
     committed = kit.ROOT / "reports" / "report.md"
     before = committed.read_bytes()
 
@@ -85,7 +88,7 @@ def test_report_goes_under_build_and_names_it(tmp_path, monkeypatch):
 def test_report_to_a_named_file(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
     stub_sections(monkeypatch)
-    runs.begin_run("tools/main", 1)
+    folders.begin_run("tools/main", 1)
     path = report.write(["met5"], ["tt"], path=tmp_path / "out" / "report.md")
     assert path == tmp_path / "out" / "report.md" and path.is_file()
     assert "out/yfit_*.png" in path.read_text()
@@ -94,7 +97,7 @@ def test_report_to_a_named_file(tmp_path, monkeypatch):
 def test_report_without_a_run_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
     stub_sections(monkeypatch)
-    with pytest.raises(runs.RunLogError, match="no run log"):
+    with pytest.raises(folders.RunLogError, match="no run log"):
         report.write(["met5"], ["tt"])
     assert not (tmp_path / "build" / "report.md").exists()
 
@@ -112,8 +115,8 @@ def test_report_without_a_run_log_fails(tmp_path, monkeypatch):
 def test_garbled_run_log(tmp_path, text, message):
     path = tmp_path / "run.tsv"
     path.write_text(text)
-    with pytest.raises(runs.RunLogError, match=message):
-        runs.read_run_log(path)
+    with pytest.raises(folders.RunLogError, match=message):
+        folders.read_run_log(path)
 
 
 def stub_scale(monkeypatch):
@@ -128,7 +131,7 @@ def test_pipeline_starts_its_own_log_outside_the_tools(tmp_path, monkeypatch):
     (tmp_path / "run.tsv").write_text("run\tolder\t1\t1\nstep\tstale\t9.0\tx\n")
     stub_scale(monkeypatch)
     pipeline.run(["scale"], ["met5"], ["tt"], heldout="none", count=1)
-    run = runs.read_run_log()
+    run = folders.read_run_log()
     assert run["name"].startswith("pipeline.run(")
     assert [(step["kind"], step["name"]) for step in run["steps"]] == [("stage", "scale")]
 
@@ -136,10 +139,10 @@ def test_pipeline_starts_its_own_log_outside_the_tools(tmp_path, monkeypatch):
 def test_pipeline_appends_inside_a_tools_run(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     monkeypatch.setenv("CIWIREFIT_RUN", "tools/check")
-    runs.begin_run("tools/check", 2)
+    folders.begin_run("tools/check", 2)
     stub_scale(monkeypatch)
     pipeline.run(["scale"], ["met5"], ["tt"], heldout="none", count=1)
-    run = runs.read_run_log()
+    run = folders.read_run_log()
     assert run["name"] == "tools/check"
     assert run["steps"][-1]["name"] == "scale" and "1 workers" in run["steps"][-1]["detail"]
 
@@ -151,7 +154,7 @@ def test_step_times_from_the_setup_script(tmp_path):
     result = subprocess.run(["bash", "-c", script], cwd=kit.ROOT, env=environment, capture_output=True, text=True,
                             timeout=600)
     assert result.returncode == 0, result.stderr
-    run = runs.read_run_log(tmp_path / "run.tsv")
+    run = folders.read_run_log(tmp_path / "run.tsv")
     assert run["name"] == "probe" and run["cores"] == len(os.sched_getaffinity(0))
     names = [step["name"] for step in run["steps"]]
     assert names == ["setup", "nothing", "nap"]
@@ -166,11 +169,13 @@ def test_step_times_from_the_setup_script(tmp_path):
 
 STAND_IN = """
 import sys
-from ciwirefit import cli, pipeline, report, runs
+from ciwirefit import cli, report
+from ciwirefit.line import pipeline
+from ciwirefit.run import folders
 
 
 def build(stages, layers, corners, heldout="ci", install=False, count=None, command=None):
-    runs.log_step("stage", "scale", 0.5, f"layers {' '.join(layers)}, corners {' '.join(corners)}")
+    folders.log_step("stage", "scale", 0.5, f"layers {' '.join(layers)}, corners {' '.join(corners)}")
 
 
 pipeline.run = build
@@ -215,7 +220,7 @@ def run_main(clone, *arguments):
 def test_main_logs_the_build_before_its_report(stand_in_clone, arguments, selection):
     result = run_main(stand_in_clone, *arguments)
     assert result.returncode == 0, result.stderr
-    run = runs.read_run_log(stand_in_clone / "build" / "run.tsv")
+    run = folders.read_run_log(stand_in_clone / "build" / "run.tsv")
     assert [(step["kind"], step["name"]) for step in run["steps"]] == \
         [("step", "setup"), ("stage", "scale"), ("step", "build"), ("step", "report")]
     assert run["name"] == " ".join(["tools/main", *arguments])
@@ -243,7 +248,7 @@ def test_main_takes_the_layers_of_a_line_list(stand_in_clone):
     lines = str(kit.ROOT / "tests" / "cases" / "lines" / "mixed.txt")
     result = run_main(stand_in_clone, "--lines", lines, "--corners", "tt", "ss")
     assert result.returncode == 0, result.stderr
-    run = runs.read_run_log(stand_in_clone / "build" / "run.tsv")
+    run = folders.read_run_log(stand_in_clone / "build" / "run.tsv")
     assert run["steps"][1]["detail"] == "layers met4 met5, corners tt ss"
     assert run["steps"][-1]["detail"] == "python3 -m ciwirefit report --layers met4 met5 --corners tt ss"
 
@@ -260,7 +265,7 @@ def test_main_refuses_a_bad_line_list_in_one_line(stand_in_clone):
 def test_main_without_a_report(stand_in_clone):
     result = run_main(stand_in_clone, "--no-report")
     assert result.returncode == 0, result.stderr
-    run = runs.read_run_log(stand_in_clone / "build" / "run.tsv")
+    run = folders.read_run_log(stand_in_clone / "build" / "run.tsv")
     assert [step["name"] for step in run["steps"]] == ["setup", "scale", "build"]
     assert not (stand_in_clone / "build" / "report.md").exists()
 
@@ -292,16 +297,16 @@ def signoff_ran(build, command="--driver sky130_fd_sc_hd__buf_8 --layers met4 me
 def test_timing_table_reads_not_run_for_the_copies_ci_leaves_out(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     signoff_ran(tmp_path)
-    monkeypatch.setattr(report, "timing_rows", lambda corner: [timing_row("met5_l150_w2", "", ""),
+    monkeypatch.setattr(report_timing, "timing_rows", lambda corner: [timing_row("met5_l150_w2", "", ""),
                                                                 timing_row("met5_l700_w2", "", "")])
-    text = "\n".join(report.timing_section(["tt"])[0])
+    text = "\n".join(report_timing.timing_section(["tt"])[0])
     assert "| 0.100 | 0.040 | not run | not run | not run | not run |" in text
     assert "At tt no bench ran the no-wire copy." in text
 
-    monkeypatch.setattr(report, "timing_rows", lambda corner: [timing_row("met5_l150_w2", "", ""),
+    monkeypatch.setattr(report_timing, "timing_rows", lambda corner: [timing_row("met5_l150_w2", "", ""),
                                                                 timing_row("met5_l700_w2", "0.4", "3")])
-    with pytest.raises(report.ReportError, match="filled on some lines"):
-        report.timing_section(["tt"])
+    with pytest.raises(report_tables.ReportError, match="filled on some lines"):
+        report_timing.timing_section(["tt"])
 
 
 
@@ -328,8 +333,8 @@ def test_timing_table_gives_the_worst_delay_and_slew_share(tmp_path, monkeypatch
     signoff_ran(tmp_path)
     rows = [timing_row(name, "", "", delay, slew)
             for name, (delay, slew) in zip(("met5_l150_w2", "met5_l700_w2"), shares)]
-    monkeypatch.setattr(report, "timing_rows", lambda corner: rows)
-    section = report.timing_section(["tt"])
+    monkeypatch.setattr(report_timing, "timing_rows", lambda corner: rows)
+    section = report_timing.timing_section(["tt"])
     assert share_cells("\n".join(section[0])) == expected
     assert section[1] == []
 
@@ -340,12 +345,12 @@ def write_with_timing(build, monkeypatch, rows, long=None):
     """The whole report with the fit sections stubbed and the timing rows of each corner and set given."""
     monkeypatch.setenv("CIWIREFIT_BUILD", str(build))
     stub_fits(monkeypatch)
-    monkeypatch.setattr(report, "timing_rows", lambda corner: rows.get(corner, []))
+    monkeypatch.setattr(report_timing, "timing_rows", lambda corner: rows.get(corner, []))
     long = rows if long is None else long
-    monkeypatch.setattr(report, "long_rows", lambda corner: [long_row(row) for row in long.get(corner, [])])
+    monkeypatch.setattr(report_timing, "long_rows", lambda corner: [long_row(row) for row in long.get(corner, [])])
     # the OpenSTA section reads benches that these rows never ran; tests/test_sta.py holds its session
     monkeypatch.setattr(report, "sta_section", lambda corners: [])
-    runs.begin_run("tools/main", 1)
+    folders.begin_run("tools/main", 1)
     text = report.write(["met5"], list(rows)).read_text()
     return text.split("## Misses\n\n")[1].split("\n## Path-cell library")[0].strip()
 
@@ -394,8 +399,8 @@ def test_misses_name_the_corners_without_timing_rows(tmp_path, monkeypatch):
 def long_text(tmp_path, monkeypatch, rows):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     signoff_ran(tmp_path)
-    monkeypatch.setattr(report, "long_rows", lambda corner: rows)
-    return report.long_section(["tt"])
+    monkeypatch.setattr(report_timing, "long_rows", lambda corner: rows)
+    return report_timing.long_section(["tt"])
 
 
 def long_cells(text, line):
@@ -443,7 +448,7 @@ def test_long_section_reads_not_run_for_copies_left_out(tmp_path, monkeypatch):
 
 def test_long_section_without_signoff_or_rows(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
-    assert report.long_section(["tt"]) == (
+    assert report_timing.long_section(["tt"]) == (
         ["## Long lines", "", "signoff has not run on this build, so no long line was timed.", ""], [], ["tt"])
     out, misses, untimed = long_text(tmp_path, monkeypatch, [])
     assert "No long-line rows for tt." in out and untimed == ["tt"]
@@ -464,7 +469,7 @@ def magic_caps(line):
 
 
 def write_caps(line, caps):
-    folder = runs.line_dir("tt", line)
+    folder = folders.line_dir("tt", line)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / densify.CAPS_FILE).write_text(json.dumps(dict(
         caps, layer=line.layer, length=line.length, width=line.width, sections=64,
@@ -533,7 +538,7 @@ ARC_ITEMS = [
 @pytest.mark.parametrize("order", [1, -1])
 def test_pathcells_section_by_hand(tmp_path, monkeypatch, order):
     pathcells_build(tmp_path, monkeypatch, ARC_ITEMS[::order], MUX_ROWS)
-    text = "\n".join(report.pathcells_section(["tt", "ss"]))
+    text = "\n".join(report_cells.pathcells_section(["tt", "ss"]))
     assert "verdict OPEN" in text
     assert "| tt | 1.50 | passes | 10.00 |" in text
     assert "| ss | not built | left out | not compared |" in text
@@ -543,7 +548,7 @@ def test_pathcells_section_by_hand(tmp_path, monkeypatch, order):
 
 
 def test_worst_arc_takes_the_farthest_fresh_run():
-    worst = report.worst_arcs([{"name": "cell/tt/delay/A-X/rise", "table_ps": 103.0, "ngspice_ps": [100.0, 107.0]}])
+    worst = report_cells.worst_arcs([{"name": "cell/tt/delay/A-X/rise", "table_ps": 103.0, "ngspice_ps": [100.0, 107.0]}])
     # 4 ps from 107 ps, against 5.35 ps
     assert worst[("cell", "tt")]["share"] == pytest.approx(4.0 / 5.35, rel=1e-12, abs=0)
     assert worst[("cell", "tt")]["error_pct"] == pytest.approx(-400.0 / 107.0, rel=1e-12, abs=0)
@@ -551,62 +556,62 @@ def test_worst_arc_takes_the_farthest_fresh_run():
 
 def test_pathcells_section_without_signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "build"))
-    assert "signoff has not judged the path-cell library in this build." in report.pathcells_section(["tt"])
+    assert "signoff has not judged the path-cell library in this build." in report_cells.pathcells_section(["tt"])
 
 
 def test_pathcells_section_fails_on_a_garbled_report(tmp_path, monkeypatch):
     build = pathcells_build(tmp_path, monkeypatch, ARC_ITEMS, MUX_ROWS)
     (build / "signoff" / "pathcells" / "report.json").write_text('{"verdict": "PASS"')
-    with pytest.raises(report.ReportError, match="cannot read signoff's report"):
-        report.pathcells_section(["tt"])
+    with pytest.raises(report_tables.ReportError, match="cannot read signoff's report"):
+        report_cells.pathcells_section(["tt"])
 
 
 def test_pathcells_section_fails_on_a_missing_or_garbled_reference_table(tmp_path, monkeypatch):
     build = pathcells_build(tmp_path, monkeypatch, ARC_ITEMS, MUX_ROWS)
     path = build / "signoff" / "pathcells" / "models" / "reference.tt.csv"
     path.write_text(path.read_text().replace(",102,", ",1o2,"))
-    with pytest.raises(report.ReportError, match="cannot read the row"):
-        report.pathcells_section(["tt"])
+    with pytest.raises(report_tables.ReportError, match="cannot read the row"):
+        report_cells.pathcells_section(["tt"])
     path.unlink()
-    with pytest.raises(report.ReportError, match="reference.tt.csv is missing"):
-        report.pathcells_section(["tt"])
+    with pytest.raises(report_tables.ReportError, match="reference.tt.csv is missing"):
+        report_cells.pathcells_section(["tt"])
 
 
 def test_a_reference_table_that_does_not_give_signoffs_median_fails(tmp_path, monkeypatch):
     pathcells_build(tmp_path, monkeypatch, ARC_ITEMS, MUX_ROWS, {"kit_median_error_tt_extracted_pct": 10.02})
-    with pytest.raises(report.ReportError, match="does not give back signoff's median error of 10.02%"):
-        report.pathcells_section(["tt"])
+    with pytest.raises(report_tables.ReportError, match="does not give back signoff's median error of 10.02%"):
+        report_cells.pathcells_section(["tt"])
 
 
 def test_an_arcs_item_without_fresh_runs_fails():
-    with pytest.raises(report.ReportError, match="cannot read the arcs item"):
-        report.worst_arcs([{"name": "cell/tt/delay/A-X/rise", "table_ps": 103.0, "ngspice_ps": []}])
+    with pytest.raises(report_tables.ReportError, match="cannot read the arcs item"):
+        report_cells.worst_arcs([{"name": "cell/tt/delay/A-X/rise", "table_ps": 103.0, "ngspice_ps": []}])
 
 
 # the mapping section
 
 def test_mapping_section_reads_the_summary(tmp_path, monkeypatch):
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
-    assert report.mapping_section(["tt"])[2].startswith("The mapping step")
+    assert report_cells.mapping_section(["tt"])[2].startswith("The mapping step")
     summary = {"tt": {"cells": {"sky130_fd_sc_hd__inv_1": 15, "sky130_fd_sc_hd__mux2_1": 5}, "proved_outputs": 7,
                       "worst": {"from": "b[2]", "to": "y[3]", "arrival_ns": 1.2984}}}
     (tmp_path / "mapping").mkdir()
     (tmp_path / "mapping" / "summary.json").write_text(json.dumps(summary))
-    text = "\n".join(report.mapping_section(["tt", "ss"]))
+    text = "\n".join(report_cells.mapping_section(["tt", "ss"]))
     assert "| tt | 15 inv_1, 5 mux2_1 | 7 of 7 | b[2] to y[3] | 1.298 |" in text
     assert "| ss | not mapped |" in text
     (tmp_path / "mapping" / "summary.json").write_text('{"tt": {"cells": {}}}')
-    with pytest.raises(report.ReportError, match="cannot read the mapping summary"):
-        report.mapping_section(["tt"])
+    with pytest.raises(report_tables.ReportError, match="cannot read the mapping summary"):
+        report_cells.mapping_section(["tt"])
 
 
 def test_the_pad_library_section_reads_the_built_library(tmp_path, monkeypatch):
-    from ciwirefit import padlib
+    from ciwirefit.cells import padlib
 
     sample = kit.ROOT / "models" / "gpiov2_tt.lib"
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path))
     monkeypatch.setattr(padlib, "library_path", lambda out, corner: sample if corner == "tt" else tmp_path / "none.lib")
-    text = "\n".join(report.padlib_section(["tt", "ss"]))
+    text = "\n".join(report_cells.padlib_section(["tt", "ss"]))
     assert "gave the verdict not run on this build" in text
     # 60 ps and 40 fF are points of the tt library's index, so its rows give the table's own values
     block = sample.read_text().split("cell_rise (delay_gpiov2) {")[1].split("}")[0]
@@ -616,8 +621,8 @@ def test_the_pad_library_section_reads_the_built_library(tmp_path, monkeypatch):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(sample.read_text().replace("pin (OUT)", "pin (OUTPUT)"))
     monkeypatch.setattr(padlib, "library_path", lambda out, corner: garbled)
-    with pytest.raises(report.ReportError, match="cannot read the pad's library"):
-        report.padlib_section(["tt"])
+    with pytest.raises(report_tables.ReportError, match="cannot read the pad's library"):
+        report_cells.padlib_section(["tt"])
 
 
 # the set that signoff timed, from the command lines that it records
@@ -631,8 +636,8 @@ def set_sentence(tmp_path, monkeypatch, rows, command=HELDOUT_CI, benches=()):
     signoff_ran(tmp_path, command)
     for name, other in benches:
         bench_ran(tmp_path, name, other)
-    monkeypatch.setattr(report, "timing_rows", lambda corner: rows)
-    out = "\n".join(report.timing_section(["tt"])[0])
+    monkeypatch.setattr(report_timing, "timing_rows", lambda corner: rows)
+    out = "\n".join(report_timing.timing_section(["tt"])[0])
     return out, out.split(". It timed ")[1].split(". Each row")[0]
 
 
@@ -671,8 +676,8 @@ def test_the_long_section_names_the_set_and_its_chains_of_training_lines(tmp_pat
     signoff_ran(tmp_path, HELDOUT_CI.replace("--part mux2_1", "--long --part mux2_1"))
     rows = [dict(lumped_row(name, "0.01", "0.5", "0.5"), layer=name[:4])
             for name in ("met4_l1600_w0p5", "met4_l4000_w0p5", "met5_l2400_w10")]
-    monkeypatch.setattr(report, "long_rows", lambda corner: rows)
-    text = "\n".join(report.long_section(["tt"])[0])
+    monkeypatch.setattr(report_timing, "long_rows", lambda corner: rows)
+    text = "\n".join(report_timing.long_section(["tt"])[0])
     assert ("It timed 2 of the 12 long met4 lines, 1 of the 12 long met5 lines of the ci set. Of these, "
             "met5_l2400_w10 is chained from 3 pieces of 800 um. Those pieces are training lines, so such a line "
             "tests the chaining and not the forms.") in text
@@ -680,14 +685,14 @@ def test_the_long_section_names_the_set_and_its_chains_of_training_lines(tmp_pat
 
 def test_benches_of_two_sets_or_no_set_fail(tmp_path, monkeypatch):
     rows = [timing_row("met5_l150_w2", "", "")]
-    with pytest.raises(report.ReportError, match="timed different sets: all, ci"):
+    with pytest.raises(report_tables.ReportError, match="timed different sets: all, ci"):
         set_sentence(tmp_path / "two", monkeypatch, rows,
                      benches=[("heldout_buf_8_a21oi_2", HELDOUT_CI.replace("ci", "all"))])
     monkeypatch.setenv("CIWIREFIT_BUILD", str(tmp_path / "none"))
     (tmp_path / "none" / "signoff" / "ciwirefit").mkdir(parents=True)
     (tmp_path / "none" / "signoff" / "ciwirefit" / "report.json").write_text('{"verdict": "PASS"}')
-    with pytest.raises(report.ReportError, match="no bench .* names the set it timed"):
-        report.timing_section(["tt"])
+    with pytest.raises(report_tables.ReportError, match="no bench .* names the set it timed"):
+        report_timing.timing_section(["tt"])
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -701,12 +706,12 @@ def test_a_garbled_or_stale_command_line_fails(tmp_path, monkeypatch, garble, me
     signoff_ran(tmp_path)
     path = tmp_path / "signoff" / "ciwirefit" / "spec" / "heldout_buf_8_mux2_1" / "tt" / "command.log.cmd"
     path.write_text(garble(path.read_text()))
-    with pytest.raises(report.ReportError, match=message):
-        report.timed_set()
+    with pytest.raises(report_tables.ReportError, match=message):
+        report_timing.timed_set()
 
 
 def test_a_timed_line_that_the_set_no_longer_holds_fails(tmp_path, monkeypatch):
     rows = [dict(timing_row("met4_l350_w1p5", "0.1", "20"), layer="met4")]
     command = f"--driver sky130_fd_sc_hd__buf_8 --lines {MIXED} --part mux2_1"
-    with pytest.raises(report.ReportError, match="timed met4_l350_w1p5, which the mixed set does not hold now"):
+    with pytest.raises(report_tables.ReportError, match="timed met4_l350_w1p5, which the mixed set does not hold now"):
         set_sentence(tmp_path, monkeypatch, rows, command)

@@ -6,7 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from ciwirefit import cli, emit, geometry, kit, timing
+from ciwirefit import options
+from ciwirefit.bench import deck, session as bench_session, timing
+from ciwirefit.kits import kit, pins
+from ciwirefit.line import emit, geometry, linesets
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("signoff_tables", ROOT / "tools" / "signoff_tables.py")
@@ -21,45 +24,45 @@ def test_committed_files_are_as_the_tool_writes_them():
 def test_bench_time_limits_follow_the_size_of_the_line_set():
     assert tables.set_size("ci") == sum(len(geometry.ci_sample(layer)) for layer in tables.LAYERS) == 8
     assert tables.set_size("all") == sum(len(geometry.heldout(layer)) for layer in tables.LAYERS) == 36
-    runs = {which: tables.set_size(which) * len(timing.LOADS) * len(timing.copies_for(which)) for which in tables.SETS}
-    for driver in timing.DRIVERS:
+    runs = {which: tables.set_size(which) * len(pins.LOADS) * len(timing.copies_for(which)) for which in tables.SETS}
+    for driver in pins.DRIVERS:
         for which in tables.SETS:
             estimate = runs[which] * tables.RUN_MINUTES.get(driver, tables.RUN_MINUTES_CELL)
             assert tables.minutes(driver, which) == max(tables.LEAST_MINUTES,
                                                         math.ceil(tables.LIMIT_FACTOR * estimate))
     # the pad driver over the whole set: 36 lines, 7 load pins and 4 copies, against 8, 7 and 2
-    assert tables.minutes(timing.PAD, "all") >= 9 * tables.minutes(timing.PAD, "ci") - 9
+    assert tables.minutes(pins.PAD, "all") >= 9 * tables.minutes(pins.PAD, "ci") - 9
 
 
 def test_each_set_has_a_bench_per_driver_and_load_cell():
     for which in tables.SETS:
         data = set_file(which)
         held = {bench["name"]: bench for bench in data["bench"] if bench["name"].startswith("heldout_")}
-        assert len(data["bench"]) == (3 * len(timing.DRIVERS)
+        assert len(data["bench"]) == (3 * len(pins.DRIVERS)
                                       + len(timing.drivers_for("long", which)) * len(timing.parts_for("long", which)))
         assert all(f"--heldout {which}" in bench["command"] and "$heldout" not in bench["command"]
                    for bench in data["bench"])
-        for driver in timing.DRIVERS:
-            short = timing.short_name(driver)
+        for driver in pins.DRIVERS:
+            short = pins.short_name(driver)
             mux, aoi, pad = (held[f"heldout_{short}_{suffix}"] for suffix in ("mux2_1", "a21oi_2", "out"))
             assert mux["command"].endswith("--part mux2_1" + (" --dc" if driver == tables.DC_DRIVER else ""))
             assert aoi["command"].endswith("--part a21oi_2") and pad["command"].endswith("--part pad")
             assert mux["cell"] == [driver, "sky130_fd_sc_hd__mux2_1"]
             assert aoi["cell"] == [driver, "sky130_fd_sc_hd__a21oi_2"]
-            assert pad["cell"] == list(dict.fromkeys([driver, timing.PAD]))
+            assert pad["cell"] == list(dict.fromkeys([driver, pins.PAD]))
             # each part keeps the limit of the driver's whole bench
             assert mux["minutes"] == aoi["minutes"] == pad["minutes"] == tables.minutes(driver, which)
 
 
 def test_the_parts_split_every_load_pin_once():
-    assert timing.PARTS == ("mux2_1", "a21oi_2", "pad")
+    assert deck.PARTS == ("mux2_1", "a21oi_2", "pad")
     for kind, which in (("heldout", "ci"), ("long", "ci"), ("long", "all")):
         parts = [timing.pins_for(kind, which, part) for part in timing.parts_for(kind, which)]
         assert sorted(key for pins in parts for key in pins) == sorted(timing.pins_for(kind, which))
-    assert timing.pins_for("heldout", "ci", "pad") == ((timing.PAD, "OUT"),)
+    assert timing.pins_for("heldout", "ci", "pad") == ((pins.PAD, "OUT"),)
     assert timing.pins_for("long", "ci", "a21oi_2") == (("sky130_fd_sc_hd__a21oi_2", "A1"),)
     assert timing.parts_for("long", "ci") == ("mux2_1", "a21oi_2")
-    with pytest.raises(timing.TimingError, match="no part 'wires'"):
+    with pytest.raises(deck.TimingError, match="no part 'wires'"):
         timing.pins_for("heldout", "ci", "wires")
 
 
@@ -67,10 +70,10 @@ def test_every_driver_and_load_pin_keeps_its_four_rows():
     text = "\n".join(tables.heldout_rows())
     for driver, load, pin in tables.pairs():
         for what in ("delay", "slew"):
-            for edge in timing.EDGES:
-                name = f"heldout_{timing.short_name(driver)}_{timing.short_name(load)}_{pin}_{what}_{edge}"
-                bench = timing.bench_name(driver) + ("_out" if load == timing.PAD else f"_{timing.short_name(load)}")
-                figure = f"{bench}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"
+            for edge in pins.EDGES:
+                name = f"heldout_{pins.short_name(driver)}_{pins.short_name(load)}_{pin}_{what}_{edge}"
+                bench = deck.bench_name(driver) + ("_out" if load == pins.PAD else f"_{pins.short_name(load)}")
+                figure = f"{bench}.{deck.pin_name(load, pin)}_{what}_{edge}_of_bound"
                 assert f'name = "{name}"\nfigure = "{figure}"' in text
 
 
@@ -101,13 +104,13 @@ def test_the_timing_rows_stand_in_each_sets_own_file():
 
 # long lines
 
-def set_file(which, drivers=tuple(timing.DRIVERS), corners=None):
+def set_file(which, drivers=tuple(pins.DRIVERS), corners=None):
     return tomllib.loads(tables.whole(tables.set_file(which, drivers, corners)))
 
 
 def test_long_bench_limits_follow_the_size_of_the_long_set():
     assert tables.long_size("ci") == 5 and tables.long_size("all") == 24
-    for driver in timing.DRIVERS:
+    for driver in pins.DRIVERS:
         for which in tables.SETS:
             runs = tables.long_size(which) * len(timing.pins_for("long", which)) * len(timing.copies_for(which, "long"))
             estimate = runs * tables.LONG_RUN_MINUTES.get(driver, tables.LONG_RUN_MINUTES_CELL)
@@ -117,7 +120,7 @@ def test_long_bench_limits_follow_the_size_of_the_long_set():
     # with all four copies
     cell = "sky130_fd_sc_hd__buf_8"
     assert tables.minutes(cell, "all", "long") >= 16.8 * tables.minutes(cell, "ci", "long") - 16.8
-    assert tables.minutes(timing.PAD, "all", "long") > tables.minutes(cell, "all", "long")
+    assert tables.minutes(pins.PAD, "all", "long") > tables.minutes(cell, "all", "long")
 
 
 def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
@@ -135,17 +138,17 @@ def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
     assert rows["long_sta_last_cell"]["figure"] == "long_dlygate4sd3_1_a21oi_2.sta_last_cell_paths"
     assert rows["long_sta_last_cell"]["min"] == 1
     for driver in timing.drivers_for("long", "ci"):
-        for load, pin in timing.LONG_CI_PINS:
+        for load, pin in deck.LONG_CI_PINS:
             for what in ("delay", "slew"):
-                for edge in timing.EDGES:
-                    row = rows[f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_{what}_{edge}"]
-                    assert row["figure"] == (f"long_{timing.short_name(driver)}_{timing.short_name(load)}."
-                                             f"{timing.pin_name(load, pin)}_{what}_{edge}_of_bound")
+                for edge in pins.EDGES:
+                    row = rows[f"long_{pins.short_name(driver)}_{deck.pin_name(load, pin)}_{what}_{edge}"]
+                    assert row["figure"] == (f"long_{pins.short_name(driver)}_{pins.short_name(load)}."
+                                             f"{deck.pin_name(load, pin)}_{what}_{edge}_of_bound")
                     assert row["max"] == 1.0
-            for edge in timing.EDGES:
-                row = rows[f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_sta_{edge}"]
-                assert row["figure"] == (f"long_{timing.short_name(driver)}_{timing.short_name(load)}."
-                                         f"{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct")
+            for edge in pins.EDGES:
+                row = rows[f"long_{pins.short_name(driver)}_{deck.pin_name(load, pin)}_sta_{edge}"]
+                assert row["figure"] == (f"long_{pins.short_name(driver)}_{pins.short_name(load)}."
+                                         f"{deck.pin_name(load, pin)}_sta_{edge}_err_abs_pct")
                 assert row["max"] == 10 and row["unit"] == "%"
     for layer in tables.LAYERS:
         for what in ("resistance", "capacitance"):
@@ -156,8 +159,8 @@ def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
 def test_the_whole_long_set_times_every_driver_and_load_pin():
     data = set_file("all")
     long = [bench for bench in data["bench"] if bench["name"].startswith("long_")]
-    assert [bench["name"] for bench in long] == [timing.bench_name(driver, "long", part) for part in timing.PARTS
-                                                 for driver in timing.DRIVERS]
+    assert [bench["name"] for bench in long] == [deck.bench_name(driver, "long", part) for part in deck.PARTS
+                                                 for driver in pins.DRIVERS]
     assert long[3]["cell"] == ["sky130_fd_io__top_gpiov2", "sky130_fd_sc_hd__mux2_1"]
     assert long[-1]["cell"] == ["sky130_fd_io__top_gpiov2"] and long[-1]["name"] == "long_gpiov2_out"
     rows = {row["name"]: row for row in data["spec"]}
@@ -165,10 +168,10 @@ def test_the_whole_long_set_times_every_driver_and_load_pin():
     assert rows["long_buf_8_mux2_1_A0_slew_fall"]["figure"] == "long_buf_8_mux2_1.mux2_1_A0_slew_fall_of_bound"
     names = {row["name"] for row in data["spec"] if row["name"].startswith("long_")}
     # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
-    assert len(names) == len(timing.DRIVERS) * len(timing.LOADS) * (4 + 2) + 4 + 1
+    assert len(names) == len(pins.DRIVERS) * len(pins.LOADS) * (4 + 2) + 4 + 1
     assert f"long_gpiov2_gpiov2_OUT_sta_fall" in names and "long_buf_8_gpiov2_OUT_sta_rise" in names
     for driver, load, pin in tables.pairs():
-        assert f"long_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_slew_fall" in names
+        assert f"long_{pins.short_name(driver)}_{deck.pin_name(load, pin)}_slew_fall" in names
 
 
 def test_every_fault_points_at_a_row_of_both_sets():
@@ -194,14 +197,14 @@ BUF_8 = "sky130_fd_sc_hd__buf_8"
 
 
 def test_a_listed_set_runs_four_copies_of_every_driver_into_every_pin():
-    chosen = geometry.read_lines(MIXED)
+    chosen = linesets.read_lines(MIXED)
     data = set_file(chosen)
     rows = {row["name"]: row for row in data["spec"]}
     benches = {bench["name"]: bench for bench in data["bench"]}
     assert "long_sta_last_cell" not in rows and "include" not in data
-    assert timing.copies_for(chosen) == timing.copies_for(chosen, "long") == timing.COPIES
-    assert sorted(benches) == sorted(timing.bench_name(driver, kind, part) for kind in timing.KINDS
-                                     for part in timing.PARTS for driver in timing.DRIVERS)
+    assert timing.copies_for(chosen) == timing.copies_for(chosen, "long") == deck.COPIES
+    assert sorted(benches) == sorted(deck.bench_name(driver, kind, part) for kind in deck.KINDS
+                                     for part in deck.PARTS for driver in pins.DRIVERS)
     for bench in benches.values():
         words = bench["command"].split()
         assert words[words.index("--lines") + 1] == "tests/cases/lines/mixed.txt"
@@ -209,9 +212,9 @@ def test_a_listed_set_runs_four_copies_of_every_driver_into_every_pin():
         kind = "long" if "--long" in words else "heldout"
         assert bench["minutes"] == tables.minutes(words[words.index("--driver") + 1], chosen, kind)
     for driver, load, pin in tables.pairs():
-        for kind in timing.KINDS:
+        for kind in deck.KINDS:
             for what in ("delay_rise", "slew_fall", "sta_rise"):
-                assert f"{kind}_{timing.short_name(driver)}_{timing.pin_name(load, pin)}_{what}" in rows
+                assert f"{kind}_{pins.short_name(driver)}_{deck.pin_name(load, pin)}_{what}" in rows
     # the held-out lines are all met4, the long ones met4 and met5
     assert sorted(name for name in rows if name.startswith(("dc_", "long_dc_"))) == sorted(
         ["dc_met4_resistance", "dc_met4_capacitance"]
@@ -220,36 +223,36 @@ def test_a_listed_set_runs_four_copies_of_every_driver_into_every_pin():
 
 
 def test_the_copies_and_limits_of_a_listed_set():
-    chosen = geometry.read_lines(MIXED)
+    chosen = linesets.read_lines(MIXED)
     # four short lines into seven pins in four copies, and four long ones with 2, 3, 3 and 3 pieces
     assert tables.set_size(chosen) == 4 and tables.long_size(chosen) == 4
     assert tables.minutes(BUF_8, chosen) == math.ceil(4 * 4 * 7 * 4 * tables.RUN_MINUTES_CELL)
-    assert tables.minutes(timing.PAD, chosen, "long") == math.ceil(4 * 4 * 7 * 4 * 0.2)
+    assert tables.minutes(pins.PAD, chosen, "long") == math.ceil(4 * 4 * 7 * 4 * 0.2)
 
 
 def test_a_line_past_the_long_sets_pieces_counts_for_more_runs(tmp_path):
     path = tmp_path / "longest.txt"
     path.write_text("met4 4000 0.5\nmet4 4000.005 0.5\nmet4 8000 0.5\n")
-    chosen = geometry.read_lines(path)
-    weights = [timing.run_weight(line) for line in chosen.lines]
+    chosen = linesets.read_lines(path)
+    weights = [deck.run_weight(line) for line in chosen.lines]
     assert weights == [1.0, 6 / 5, 2.0]
     assert tables.minutes(BUF_8, chosen, "long") == math.ceil(4 * 4.2 * 7 * 4 * tables.LONG_RUN_MINUTES_CELL)
-    assert timing.session_limit(1, 1, 4, 2.0) - timing.SESSION_BASE_S == 2 * 4 * timing.SESSION_PER_RUN_S
+    assert deck.session_limit(1, 1, 4, 2.0) - deck.SESSION_BASE_S == 2 * 4 * deck.SESSION_PER_RUN_S
 
 
-@pytest.mark.parametrize("drivers", [(BUF_8,), ("sky130_fd_sc_hd__dlygate4sd3_1", timing.PAD),
-                                     (timing.PAD, "sky130_fd_sc_hd__dlygate4sd3_1")])
+@pytest.mark.parametrize("drivers", [(BUF_8,), ("sky130_fd_sc_hd__dlygate4sd3_1", pins.PAD),
+                                     (pins.PAD, "sky130_fd_sc_hd__dlygate4sd3_1")])
 def test_a_listed_set_for_some_drivers(drivers):
-    data = set_file(geometry.read_lines(MIXED), drivers)
-    shorts = {timing.short_name(driver) for driver in drivers}
+    data = set_file(linesets.read_lines(MIXED), drivers)
+    shorts = {pins.short_name(driver) for driver in drivers}
     assert {bench["command"].split()[5] for bench in data["bench"]} == set(drivers)
-    assert len(data["bench"]) == len(drivers) * 2 * len(timing.PARTS)
+    assert len(data["bench"]) == len(drivers) * 2 * len(deck.PARTS)
     dc_rows = [row for row in data["spec"] if row["name"].startswith(("dc_", "long_dc_"))]
     for row in data["spec"]:
         if row not in dc_rows:
             assert row["name"].split("_", 1)[1].startswith(tuple(f"{short}_" for short in shorts)), row["name"]
     # the DC rows come from the first chosen driver in the table's order, whatever the order asked
-    first = timing.short_name(next(driver for driver in timing.DRIVERS if driver in drivers))
+    first = pins.short_name(next(driver for driver in pins.DRIVERS if driver in drivers))
     dc = {row["figure"].split(".")[0] for row in dc_rows}
     assert dc == {f"heldout_{first}_mux2_1", f"long_{first}_mux2_1"}
     assert sum("--dc" in bench["command"] for bench in data["bench"]) == 2
@@ -260,8 +263,8 @@ def fake_inputs(setup, layers, which, kind="heldout"):
     if which == "minimum":
         chosen = [line for layer in layers for line in geometry.training(layer) if line.width == kit.min_width_um(layer)]
     else:
-        chosen = [line for layer in layers for line in (geometry.long_set(layer, which) if kind == "long"
-                                                         else geometry.heldout_set(layer, which))]
+        chosen = [line for layer in layers for line in (linesets.long_set(layer, which) if kind == "long"
+                                                         else linesets.heldout_set(layer, which))]
     dense = ROOT / "tests" / "cases" / "timing" / "met4_l700_w0p5_line.spice"
     return [{"line": line, "dense": dense, "withdrawn": False,
              "model_text": emit.model_text(line.layer, line.length, line.width, "tt", name="model_net")}
@@ -271,10 +274,10 @@ def fake_inputs(setup, layers, which, kind="heldout"):
 def fake_run(bench, session, group, group_dc):
     results = []
     for line in group:
-        for edge in timing.EDGES:
-            result = timing.Result(line["line"], edge, 4e-9, 1.5e-10, pin=bench.pins[0])
-            for copy, delay in zip(timing.COPIES, (100e-12, 101e-12, 100e-12, 50e-12)):
-                result.copies[copy] = timing.Copy(delay=delay, arrive=1.5e-10 + delay, slew=50e-12, first=1e-10,
+        for edge in pins.EDGES:
+            result = bench_session.Result(line["line"], edge, 4e-9, 1.5e-10, pin=bench.pins[0])
+            for copy, delay in zip(deck.COPIES, (100e-12, 101e-12, 100e-12, 50e-12)):
+                result.copies[copy] = bench_session.Copy(delay=delay, arrive=1.5e-10 + delay, slew=50e-12, first=1e-10,
                                                   last=1.5e-10)
             results.append(result)
     dc = [{"layer": line["line"].layer, "line": line["line"].name, "dense_ohm": 1.0, "model_ohm": 1.0,
@@ -284,28 +287,28 @@ def fake_run(bench, session, group, group_dc):
 
 
 def fake_sta(timed, setup, lines, results, withdrawn):
-    # the figure names of timing.sta_figures, which tests/test_sta.py holds
-    summary = {f"{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct": 1.0 for load, pin in timed.pins
-               for edge in timing.EDGES}
+    # the figure names of bench_paths.sta_figures, which tests/test_sta.py holds
+    summary = {f"{deck.pin_name(load, pin)}_sta_{edge}_err_abs_pct": 1.0 for load, pin in timed.pins
+               for edge in pins.EDGES}
     return [], dict(summary, sta_last_cell_paths=0), []
 
 
-@pytest.mark.parametrize("drivers", [tuple(timing.DRIVERS), (BUF_8,)])
+@pytest.mark.parametrize("drivers", [tuple(pins.DRIVERS), (BUF_8,)])
 def test_every_row_of_a_listed_set_is_printed_by_a_bench_of_its_file(tmp_path, monkeypatch, drivers):
     monkeypatch.setattr(timing, "line_inputs", fake_inputs)
     monkeypatch.setattr(timing, "run", fake_run)
     monkeypatch.setattr(timing, "sta_figures", fake_sta)
     corner = kit.corner("tt")
-    data = set_file(geometry.read_lines(MIXED), drivers)
+    data = set_file(linesets.read_lines(MIXED), drivers)
     printed = {}
     for number, bench in enumerate(data["bench"]):
         words = shlex.split(bench["command"])
         assert words[:4] == ["python3", "-m", "ciwirefit", "time"]
-        arguments = cli.parser().parse_args(words[3:])
+        arguments = options.parser().parse_args(words[3:])
         kind = "long" if arguments.long else "heldout"
-        layers, chosen = cli.chosen_set(arguments, kind)
+        layers, chosen = options.chosen_set(arguments, kind)
         (tmp_path / str(number)).mkdir()
-        setup = timing.Setup(corner, tmp_path / "header", tmp_path / "cells", tmp_path / str(number), {}, corner.vdd)
+        setup = deck.Setup(corner, tmp_path / "header", tmp_path / "cells", tmp_path / str(number), {}, corner.vdd)
         _, _, text = timing.bench(arguments.driver, layers, chosen, setup, dc=arguments.dc, kind=kind,
                                   part=arguments.part)
         printed[bench["name"]] = {line.split(" = ")[0] for line in text.splitlines() if " = " in line

@@ -5,7 +5,12 @@ import re
 import pytest
 from liberty.parser import parse_liberty
 
-from ciwirefit import cli, emit, kit, pathcells, spef, spice, timing
+from ciwirefit import cli
+from ciwirefit.cells import pathcell_library
+from ciwirefit.kits import cards, kit, liberty, pins
+from ciwirefit.line import model, nets
+from ciwirefit.run import spice
+from ciwirefit.sta import readback, spef
 
 CASES = kit.ROOT / "tests" / "cases" / "spef"
 DENSE = kit.ROOT / "tests" / "cases" / "timing" / "met5_l700_w2_line.spice"
@@ -18,8 +23,8 @@ LOAD = spef.load_pin(MUX, "A0")
 @pytest.fixture(scope="module")
 def pin_capacitance():
     """mux2_1 A0's rise and fall capacitance in F, from the tt path-cell Liberty."""
-    path = pathcells.sample_path()
-    unit = kit.read_units(path)["capacitive_load_unit"][1]
+    path = pathcell_library.sample_path()
+    unit = liberty.read_units(path)["capacitive_load_unit"][1]
     library = parse_liberty(path.read_text())
     cell = next(group for group in library.get_groups("cell") if group.args[0] == MUX)
     pin = next(group for group in cell.get_groups("pin") if group.args[0] == "A0")
@@ -40,7 +45,7 @@ def sections(text, start, stop):
 # one two-Pi read back
 
 def test_two_pi_total_capacitance_in_opensta(tmp_path):
-    _, _, values, end, _ = emit.elements("met5", 700, 2, "tt")
+    _, _, values, end, _ = model.Model.read("met5", "tt").elements(700, 2)
     expected = 4 * values["Cox"] + 2 * end
     path = spef_file(tmp_path, spef.from_model("met5", 700, 2, "tt"))
     text = path.read_text()
@@ -49,17 +54,17 @@ def test_two_pi_total_capacitance_in_opensta(tmp_path):
     for unit in ("*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY"):
         assert unit in text.splitlines()
 
-    found = spef.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
+    found = readback.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
     low, high = found.wire_capacitance
     assert low == pytest.approx(expected, rel=1e-3, abs=0) and high == pytest.approx(expected, rel=1e-3, abs=0)
 
 
 def test_two_pi_elmore_against_hand(tmp_path, pin_capacitance):
-    _, _, values, end, _ = emit.elements("met5", 700, 2, "tt")
+    _, _, values, end, _ = model.Model.read("met5", "tt").elements(700, 2)
     rs, cox = values["Rs"], values["Cox"]
     path = spef_file(tmp_path, spef.from_model("met5", 700, 2, "tt"))
-    found = spef.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
-    for edge in timing.EDGES:
+    found = readback.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
+    for edge in pins.EDGES:
         # each Rs times everything downstream of it, the load pin included
         far = cox + end + pin_capacitance[edge]
         hand = rs * (2 * cox + far) + rs * far
@@ -71,7 +76,7 @@ def test_two_pi_elmore_against_hand(tmp_path, pin_capacitance):
 
 @pytest.mark.parametrize("length, count", [(1600, 2), (2400, 3)])
 def test_chain_is_flattened(tmp_path, length, count):
-    pieces, _, values, end, _ = emit.elements("met5", length, 2, "tt")
+    pieces, _, values, end, _ = model.Model.read("met5", "tt").elements(length, 2)
     assert pieces == count
     built = spef.from_model("met5", length, 2, "tt")
     text = spef.net_text(built, DRIVER, LOAD)
@@ -89,7 +94,7 @@ def test_chain_is_flattened(tmp_path, length, count):
     assert total * 1e-15 == pytest.approx(expected, rel=1e-9, abs=0)
 
     path = spef_file(tmp_path, built)
-    low, high = spef.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta").wire_capacitance
+    low, high = readback.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta").wire_capacitance
     assert low == pytest.approx(expected, rel=1e-3, abs=0) and high == pytest.approx(expected, rel=1e-3, abs=0)
 
 
@@ -100,13 +105,13 @@ def test_dense_net_against_ngspice_and_opensta(tmp_path, pin_capacitance):
     built = spef.from_dense(DENSE, "tt")
     assert len(built.resistors) == 64 and len(built.capacitors) == 65
     resistance = sum(value for *_, value in built.resistors)
-    _, body = timing.read_line_net(DENSE)
-    capacitance = timing.lumped_capacitance(body)
+    _, body = nets.read_line_net(DENSE)
+    capacitance = nets.lumped_capacitance(body)
     assert built.capacitance == pytest.approx(capacitance, rel=1e-12, abs=0)
 
     # ngspice's DC resistance of the same net, 1 mA into p1 with p2 grounded
     deck = tmp_path / "dc.sp"
-    deck.write_text("\n".join(["* dense net DC resistance", *kit.resistor_includes(corner), f".include {DENSE}",
+    deck.write_text("\n".join(["* dense net DC resistance", *cards.resistor_includes(corner), f".include {DENSE}",
                                "Xline a 0 0 line", "Idc 0 a dc 1m", ".control", "op", "print v(a)", ".endc",
                                ".end", ""]))
     output, _ = spice.run(deck, limit_s=120)
@@ -114,9 +119,9 @@ def test_dense_net_against_ngspice_and_opensta(tmp_path, pin_capacitance):
     assert resistance == pytest.approx(measured, rel=1e-3, abs=0)
 
     path = spef_file(tmp_path, built)
-    found = spef.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
+    found = readback.read_back(path, DRIVER, LOAD, "line", tmp_path / "sta")
     assert found.wire_capacitance[0] == pytest.approx(capacitance, rel=1e-3, abs=0)
-    for edge in timing.EDGES:
+    for edge in pins.EDGES:
         # equal sections with half a share of capacitance at each end give exactly R C / 2
         hand = resistance * (capacitance / 2 + pin_capacitance[edge])
         assert found.elmore[edge] == pytest.approx(hand, rel=1e-3, abs=0), edge
@@ -151,7 +156,7 @@ def test_garbled_dense_net_fails(tmp_path, old, new, message):
 
 
 def test_resistor_just_wider_than_the_width_offset(tmp_path):
-    card = kit.resistor_card("met5", kit.corner("tt"))
+    card = cards.resistor_card("met5", kit.corner("tt"))
     path = tmp_path / "line.spice"
     path.write_text(DENSE.read_text().replace("w=2 l=10.9375\nR3 ", f"w={2 * card.dw + 0.005:g} l=10.9375\nR3 ", 1))
     narrow = spef.from_dense(path, "tt").resistors[1]
@@ -186,7 +191,7 @@ def stepped(text):
 
 def met4_by_hand(corner_file):
     """rsh (ohm/sq), dw (um per edge), tc1 and tc2 of the combined set's met4 card, read here apart from
-    kit.resistor_card."""
+    cards.resistor_card."""
     continuous = kit.pdk_path() / "libs.tech" / "combined" / "continuous"
     models = continuous / "models_resistors.spice"
     card = re.findall(r"^\.model sky130_fd_pr__res_generic_m4 r (.*)$", models.read_text(), re.M)
@@ -230,7 +235,7 @@ def test_dense_net_resistance_at_the_corner_temperature(tmp_path, name, temp, co
 
     # ngspice's DC resistance of the same net at the corner, 1 mA into p1 with p2 grounded
     deck = tmp_path / "dc.sp"
-    deck.write_text("\n".join([f"* met4 dense net DC resistance at {name}", *kit.resistor_includes(corner),
+    deck.write_text("\n".join([f"* met4 dense net DC resistance at {name}", *cards.resistor_includes(corner),
                                f".include {path}", "Xline a 0 0 line", "Idc 0 a dc 1m", ".control", "op",
                                "print v(a)", ".endc", ".end", ""]))
     output, _ = spice.run(deck, limit_s=120)
@@ -339,9 +344,9 @@ def test_pins_in_conn():
 
 @pytest.mark.parametrize("driver, load", [(spef.port("driver", "line"), LOAD), (DRIVER, spef.port("load", "line"))])
 def test_port_ends_read_back(tmp_path, driver, load):
-    _, _, values, end, _ = emit.elements("met5", 700, 2, "tt")
+    _, _, values, end, _ = model.Model.read("met5", "tt").elements(700, 2)
     path = spef_file(tmp_path, spef.from_model("met5", 700, 2, "tt"), driver=driver, load=load)
-    found = spef.read_back(path, driver, load, "line", tmp_path / "sta")
+    found = readback.read_back(path, driver, load, "line", tmp_path / "sta")
     assert found.wire_capacitance[1] == pytest.approx(4 * values["Cox"] + 2 * end, rel=1e-3, abs=0)
 
 
@@ -372,9 +377,9 @@ def twins():
     (lambda: shorts_text(design=BUF),
      f"design {BUF} has the name of the driver cell, so its Verilog module would hold an instance of itself"),
     (lambda: shorts_text(design=MUX), f"design {MUX} has the name of the load cell"),
-    (lambda: spef.path_verilog(*twins(), "line", "path", pathcells.sample_path()),
+    (lambda: readback.path_verilog(*twins(), "line", "path", pathcell_library.sample_path()),
      "driver and load instances are both named u1"),
-    (lambda: spef.path_verilog(DRIVER, LOAD, "line", MUX, pathcells.sample_path()),
+    (lambda: readback.path_verilog(DRIVER, LOAD, "line", MUX, pathcell_library.sample_path()),
      f"design {MUX} has the name of the load cell"),
     (lambda: spef.driver_pin(BUF, "X", "buf"),
      "instance 'buf' is a Verilog keyword, which the design's netlist could carry only escaped"),
@@ -413,8 +418,8 @@ def test_names_just_apart_are_written(driver, load, net, design):
 
 
 def test_read_back_ports_keep_clear_of_the_names():
-    text = spef.path_verilog(spef.driver_pin(BUF, "X", "in"), spef.load_pin(MUX, "A0", "out"), "in1", "path",
-                             pathcells.sample_path())
+    text = readback.path_verilog(spef.driver_pin(BUF, "X", "in"), spef.load_pin(MUX, "A0", "out"), "in1", "path",
+                             pathcell_library.sample_path())
     lines = text.splitlines()
     assert lines[0] == "module path (in2, out1);"
     assert f"  {BUF} in (.A(in2), .X(in1));" in lines
@@ -434,7 +439,7 @@ def test_names_of_our_own_read_back_in_full(tmp_path):
 
     path = tmp_path / "bus7.spef"
     path.write_text(text)
-    found = spef.read_back(path, driver, load, "bus7", tmp_path / "sta", design="top_level")
+    found = readback.read_back(path, driver, load, "bus7", tmp_path / "sta", design="top_level")
     assert not re.search(r"warning|error", found.log.read_text(), re.I)
     assert found.wire_capacitance == pytest.approx((built.capacitance, built.capacitance), rel=1e-6, abs=0)
 
@@ -445,7 +450,7 @@ def test_port_names_of_our_own_read_back_in_full(tmp_path, driver, load):
     built = spef.from_model("met5", 700, 2, "tt")
     path = tmp_path / "bus7.spef"
     path.write_text(spef.net_text(built, driver, load, "bus7", "top_level"))
-    found = spef.read_back(path, driver, load, "bus7", tmp_path / "sta", design="top_level")
+    found = readback.read_back(path, driver, load, "bus7", tmp_path / "sta", design="top_level")
     assert not re.search(r"warning|error", found.log.read_text(), re.I)
     assert found.wire_capacitance == pytest.approx((built.capacitance, built.capacitance), rel=1e-6, abs=0)
 
@@ -456,7 +461,7 @@ def test_names_just_apart_read_back_in_full(tmp_path, driver, load, net, design)
     driver, load = spef.driver_pin(BUF, "X", driver), spef.load_pin(MUX, "A0", load)
     path = tmp_path / "line.spef"
     path.write_text(spef.net_text(built, driver, load, net, design))
-    found = spef.read_back(path, driver, load, net, tmp_path / "sta", design=design)
+    found = readback.read_back(path, driver, load, net, tmp_path / "sta", design=design)
     assert not re.search(r"warning|error", found.log.read_text(), re.I)
     assert found.wire_capacitance == pytest.approx((built.capacitance, built.capacitance), rel=1e-6, abs=0)
 
@@ -472,7 +477,7 @@ def written(tmp_path):
 def test_node_outside_the_net_fails(tmp_path, written, old, new):
     written.write_text(written.read_text().replace(old, new))
     with pytest.raises(spef.SpefError, match="OpenSTA on .*Warning"):
-        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+        readback.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
 
 
 @pytest.mark.parametrize("drop", [("T", "C", "R", "L"), ("C",)])
@@ -481,13 +486,13 @@ def test_spef_without_units_fails(tmp_path, written, drop):
              if not any(line.startswith(f"*{unit}_UNIT") for unit in drop)]
     written.write_text("\n".join(lines) + "\n")
     with pytest.raises(spef.SpefError, match="OpenSTA on .*Error.*syntax error"):
-        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+        readback.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
 
 
 def test_spef_of_another_net_fails(tmp_path, written):
     written.write_text(written.read_text().replace("*D_NET line", "*D_NET other"))
     with pytest.raises(spef.SpefError, match="OpenSTA on .*Warning"):
-        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+        readback.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
 
 
 def test_spef_of_the_input_net_leaves_the_driver_unannotated(tmp_path, written):
@@ -497,25 +502,25 @@ def test_spef_of_the_input_net_leaves_the_driver_unannotated(tmp_path, written):
         ["*D_NET in 1", "*CONN", "*P in I", f"*I d:A I *D {BUF}", "*CAP", "1 in:1 1", "*RES", "1 in in:1 1",
          "2 in:1 d:A 1", "*END", ""]))
     with pytest.raises(spef.SpefError, match="left the net of driver d/X unannotated"):
-        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+        readback.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
 
 
 def test_missing_inputs_and_tools_fail(tmp_path, written, monkeypatch):
     with pytest.raises(spef.SpefError, match="SPEF missing"):
-        spef.read_back(tmp_path / "none.spef", DRIVER, LOAD, "line", tmp_path / "sta")
+        readback.read_back(tmp_path / "none.spef", DRIVER, LOAD, "line", tmp_path / "sta")
     with pytest.raises(spef.SpefError, match="Liberty missing"):
-        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta", liberty=tmp_path / "none.lib")
+        readback.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta", liberty=tmp_path / "none.lib")
     # the side-state case library holds mux2_1 alone
     with pytest.raises(spef.SpefError, match="no cell sky130_fd_sc_hd__a21oi_2"):
-        spef.read_back(written, DRIVER, spef.load_pin("sky130_fd_sc_hd__a21oi_2", "A1"), "line", tmp_path / "sta",
+        readback.read_back(written, DRIVER, spef.load_pin("sky130_fd_sc_hd__a21oi_2", "A1"), "line", tmp_path / "sta",
                        liberty=kit.ROOT / "tests" / "cases" / "pathcells" / "sides.lib")
-    monkeypatch.setattr(spef, "STA_LIMIT_S", 1e-3)
+    monkeypatch.setattr(readback, "STA_LIMIT_S", 1e-3)
     with pytest.raises(spef.SpefError, match="did not finish within"):
-        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+        readback.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
     (tmp_path / "empty").mkdir()
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(spef.SpefError, match="sta is not on PATH"):
-        spef.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
+        readback.read_back(written, DRIVER, LOAD, "line", tmp_path / "sta")
 
 
 # OpenSTA's output
@@ -543,18 +548,18 @@ READ_SPEF DONE
 
 
 def test_read_back_output_is_parsed():
-    found = spef.parse_read_back(GOOD, DRIVER, LOAD, "line", "log")
+    found = readback.parse_read_back(GOOD, DRIVER, LOAD, "line", "log")
     assert found.wire_capacitance == pytest.approx((63.393219e-15, 63.393219e-15), rel=1e-12, abs=0)
     assert found.elmore == {"rise": 3.35e-13, "fall": 3.36e-13}
     assert found.wire_delay["rise"] == pytest.approx(0.335159e-12, rel=1e-5, abs=0)
     assert found.wire_delay["fall"] == pytest.approx(0.335037e-12, rel=1e-5, abs=0)
-    assert spef.unannotated(GOOD) == ["in", "l/X", "x/Y"]
+    assert readback.unannotated(GOOD) == ["in", "l/X", "x/Y"]
 
 
 @pytest.mark.parametrize("text", ["63.39-63.41", "63.41-63.39"])
 def test_capacitance_range_in_either_order(text):
-    assert spef.capacitance_range(text) == (63.39, 63.41)
-    found = spef.parse_read_back(GOOD.replace("63.393219", text), DRIVER, LOAD, "line", "log")
+    assert readback.capacitance_range(text) == (63.39, 63.41)
+    found = readback.parse_read_back(GOOD.replace("63.393219", text), DRIVER, LOAD, "line", "log")
     assert found.wire_capacitance == pytest.approx((63.39e-15, 63.41e-15), rel=1e-12, abs=0)
 
 
@@ -576,7 +581,7 @@ def test_capacitance_range_in_either_order(text):
 def test_garbled_read_back_output_fails(old, new, message):
     assert old in GOOD
     with pytest.raises(spef.SpefError, match=message):
-        spef.parse_read_back(GOOD.replace(old, new), DRIVER, LOAD, "line", "log")
+        readback.parse_read_back(GOOD.replace(old, new), DRIVER, LOAD, "line", "log")
 
 
 # the command

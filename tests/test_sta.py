@@ -1,12 +1,16 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from ciwirefit import emit, geometry, kit, pathcells, spef, sta, timing
+from ciwirefit.bench import deck, figures as bench_figures, paths as bench_paths, session as bench_session
+from ciwirefit.cells import padlib, pathcell_library
+from ciwirefit.kits import kit, pins
+from ciwirefit.line import emit, geometry
+from ciwirefit.sta import paths as sta, session as sta_session, spef
 
 BUF = "sky130_fd_sc_hd__buf_8"
 MUX = "sky130_fd_sc_hd__mux2_1"
 AOI = "sky130_fd_sc_hd__a21oi_2"
-LIBERTY = pathcells.sample_path()
+LIBERTY = pathcell_library.sample_path()
 
 
 def lumped(capacitance, resistance=1.0):
@@ -129,14 +133,14 @@ def test_driver_arc_in_the_last_cell_against_a_hand_interpolation(tmp_path):
     assert sta.last_cell(arc, slews, loads)
     corners = (values[-2][-2], values[-2][-1], values[-1][-2], values[-1][-1])
     assert len(set(corners)) == 4 and arc.corners == [pytest.approx(corners, abs=1e-5)]
-    hand = pathcells.interpolate(slews, loads, values, 2.9, arc.load) * 1e-9
+    hand = pathcell_library.interpolate(slews, loads, values, 2.9, arc.load) * 1e-9
     # OpenSTA's arrival at the driver pin lies 0.02% from its table value through the one-ohm net
     assert timed.point("dp0/X").arrival == pytest.approx(hand, rel=1e-3, abs=0)
     # the fall table, or the lookup a point off in either axis, lies well outside that
     other = cell_table(BUF, "A", "fall")
-    assert abs(pathcells.interpolate(*other, 2.9, arc.load) * 1e-9 / hand - 1) > 0.01
-    assert abs(pathcells.interpolate(slews, loads, values, 2.75, arc.load) * 1e-9 / hand - 1) > 0.002
-    assert abs(pathcells.interpolate(slews, loads, values, 2.9, 0.32) * 1e-9 / hand - 1) > 0.01
+    assert abs(pathcell_library.interpolate(*other, 2.9, arc.load) * 1e-9 / hand - 1) > 0.01
+    assert abs(pathcell_library.interpolate(slews, loads, values, 2.75, arc.load) * 1e-9 / hand - 1) > 0.002
+    assert abs(pathcell_library.interpolate(slews, loads, values, 2.9, 0.32) * 1e-9 / hand - 1) > 0.01
     # the load arc reads its open output below the first load point
     assert sta.axis_place(timed.arcs["l"].load, cell_table(MUX, "A0", "rise")[1]) == ("below", 0)
 
@@ -149,7 +153,7 @@ def test_an_inverting_load_times_the_other_edge_at_its_output(tmp_path):
 
 
 def test_a_swapped_sense_finds_no_path_and_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "output_edge", lambda edge, positive: edge)
+    monkeypatch.setattr(sta, "output_edge", lambda edge, positive: edge)
     with pytest.raises(sta.StaError, match="found 0 paths, not one"):
         sta.time_paths([one_path(AOI, "A1")], tmp_path, LIBERTY)
 
@@ -157,13 +161,13 @@ def test_a_swapped_sense_finds_no_path_and_fails(tmp_path, monkeypatch):
 def test_an_output_load_slows_the_load_cell_as_its_table_says(tmp_path):
     bare = sta.time_paths([one_path(AOI, "A1")], tmp_path / "open", LIBERTY)
     loaded = sta.time_paths([one_path(AOI, "A1", output_load=0.45e-12)], tmp_path / "loaded", LIBERTY)
-    for edge in timing.EDGES:
+    for edge in pins.EDGES:
         key = ("model", sta.GATED_CALCULATOR, "p0", edge)
         open_arc, loaded_arc = bare[key].arcs["l"], loaded[key].arcs["l"]
         assert open_arc.load == 0.0 and loaded_arc.load == pytest.approx(0.45, abs=1e-6)
-        slews, loads, values = cell_table(AOI, "A1", timing.output_edge(edge, False))
+        slews, loads, values = cell_table(AOI, "A1", pins.output_edge(edge, False))
         delay = loaded[key].point("lp0/Y").arrival - loaded[key].point("lp0/A1").arrival
-        hand = pathcells.interpolate(slews, loads, values, loaded_arc.slew, 0.45) * 1e-9
+        hand = pathcell_library.interpolate(slews, loads, values, loaded_arc.slew, 0.45) * 1e-9
         # the first timing group of a21oi_2 A1 may not be the tied one, so hold it to a few percent
         assert delay == pytest.approx(hand, rel=0.05, abs=0)
 
@@ -172,7 +176,7 @@ def test_a_net_without_resistance_is_timed_as_its_capacitance(tmp_path):
     built = spef.from_model_text((kit.ROOT / "tests" / "cases" / "spef" / "shorted_ends.sp").read_text())
     paths = [sta.TimedPath("p0", BUF, MUX, "A0", "x", built), sta.TimedPath("p1", BUF, MUX, "A0", "y", lumped(4e-14, 1e-3))]
     found = sta.time_paths(paths, tmp_path, LIBERTY)
-    for edge in timing.EDGES:
+    for edge in pins.EDGES:
         shorted = found[("model", sta.GATED_CALCULATOR, "p0", edge)]
         assert shorted.point("lp0/A0").arrival == shorted.point("dp0/X").arrival
         plain = found[("model", sta.GATED_CALCULATOR, "p1", edge)]
@@ -228,7 +232,7 @@ def test_a_garbled_dcalc_fails():
 
 def good_output(path):
     out = ["ANNOTATION model", "Found 0 unannotated drivers.", "Found 0 partially unannotated drivers."]
-    for edge in timing.EDGES:
+    for edge in pins.EDGES:
         out += [f"PATH model dmp_ceff_elmore {path.key} {edge} 1",
                 f"POINT i{path.key} 0.000000 60.000000 60.000000",
                 f"POINT d{path.key}/X 100.000000 80.000000 70.000000",
@@ -257,12 +261,12 @@ def test_only_a_tolerated_warning_passes_in_full():
     warning = "Warning 1171: /kit/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib line 33, default_fanout_load is 0.0."
     text = warning + "\n" + good_output(path)
     found = sta.parse(text, [path], ("model",), ("dmp_ceff_elmore",), False, "here",
-                      {path.key: {"rise": "rise", "fall": "fall"}}, tolerated=sta.KIT_WARNINGS)
+                      {path.key: {"rise": "rise", "fall": "fall"}}, tolerated=sta_session.KIT_WARNINGS)
     assert found[("model", "dmp_ceff_elmore", "p0", "rise")].arrival == pytest.approx(250e-12)
     for other in (warning.replace("0.0.", "0.5."), warning.replace("gpiov2", "sc_hd"), warning + " more"):
         with pytest.raises(sta.StaError, match="Warning 1171"):
             sta.parse(other + "\n" + good_output(path), [path], ("model",), ("dmp_ceff_elmore",), False, "here",
-                      {path.key: {"rise": "rise", "fall": "fall"}}, tolerated=sta.KIT_WARNINGS)
+                      {path.key: {"rise": "rise", "fall": "fall"}}, tolerated=sta_session.KIT_WARNINGS)
     with pytest.raises(sta.StaError, match="Warning 1171"):
         parse(text, path)
 
@@ -289,29 +293,29 @@ def test_a_garbled_or_failing_report_fails(change, message):
 # the bench's figures
 
 def fake_result(line, pin, edge, dense_path):
-    result = timing.Result(line, edge, 4e-9, 1.5e-10, pin=pin)
-    result.copies["dense"] = timing.Copy(delay=100e-12, slew=60e-12, arrive=250e-12, path=dense_path)
-    result.copies["model"] = timing.Copy(delay=100e-12, slew=60e-12, arrive=250e-12, path=dense_path)
+    result = bench_session.Result(line, edge, 4e-9, 1.5e-10, pin=pin)
+    result.copies["dense"] = bench_session.Copy(delay=100e-12, slew=60e-12, arrive=250e-12, path=dense_path)
+    result.copies["model"] = bench_session.Copy(delay=100e-12, slew=60e-12, arrive=250e-12, path=dense_path)
     return result
 
 
 def test_bench_figures_take_each_pin_and_edge_worst_in_both_orders(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "sta_library", lambda corner: LIBERTY)
+    monkeypatch.setattr(padlib, "sta_library", lambda corner: LIBERTY)
     lines = [{"line": geometry.Line("met5", 700, 2), "withdrawn": False,
               "model_text": emit.model_text("met5", 700, 2, "tt", name="model_net")},
              {"line": geometry.Line("met5", 650, 2), "withdrawn": False,
               "model_text": emit.model_text("met5", 650, 2, "tt", name="model_net")}]
-    bench = timing.Bench(BUF, ((MUX, "A0"),), timing.GATED_COPIES)
-    setup = timing.Setup(kit.corner("tt"), None, None, tmp_path, {}, 1.8)
+    bench = deck.Bench(BUF, ((MUX, "A0"),), deck.GATED_COPIES)
+    setup = deck.Setup(kit.corner("tt"), None, None, tmp_path, {}, 1.8)
     # first the true arrivals, then ngspice set 4% early on one line and 6% late on the other
-    reference = [fake_result(line["line"], (MUX, "A0"), edge, 400e-12) for line in lines for edge in timing.EDGES]
-    rows, _, _ = timing.sta_figures(bench, setup, lines, reference, set())
+    reference = [fake_result(line["line"], (MUX, "A0"), edge, 400e-12) for line in lines for edge in pins.EDGES]
+    rows, _, _ = bench_paths.sta_figures(bench, setup, lines, reference, set())
     arrivals = {(row["line"], row["edge"]): row["sta_ps"] * 1e-12 for row in rows}
     for order in (lines, lines[::-1]):
         factors = {"met5_l700_w2": 1 / 1.04, "met5_l650_w2": 1 / 0.94}
         results = [fake_result(line["line"], (MUX, "A0"), edge, arrivals[(line["line"].name, edge)]
-                               * factors[line["line"].name]) for line in order for edge in timing.EDGES]
-        rows, summary, notes = timing.sta_figures(bench, setup, order, results, set())
+                               * factors[line["line"].name]) for line in order for edge in pins.EDGES]
+        rows, summary, notes = bench_paths.sta_figures(bench, setup, order, results, set())
         assert summary["mux2_1_A0_sta_rise_err_abs_pct"] == pytest.approx(6.0, abs=1e-6)
         assert summary["mux2_1_A0_sta_fall_err_abs_pct"] == pytest.approx(6.0, abs=1e-6)
         signed = {row["line"]: row["sta_err_pct"] for row in rows}
@@ -320,28 +324,28 @@ def test_bench_figures_take_each_pin_and_edge_worst_in_both_orders(tmp_path, mon
 
 
 def test_bench_figures_leave_out_withdrawn_lines(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "sta_library", lambda corner: LIBERTY)
+    monkeypatch.setattr(padlib, "sta_library", lambda corner: LIBERTY)
     line = {"line": geometry.Line("met5", 700, 2), "withdrawn": True,
             "model_text": emit.model_text("met5", 700, 2, "tt", name="model_net")}
-    setup = timing.Setup(kit.corner("tt"), None, None, tmp_path, {}, 1.8)
-    rows, summary, notes = timing.sta_figures(timing.Bench(BUF, ((MUX, "A0"),)), setup, [line], [], {"met5_l700_w2"})
+    setup = deck.Setup(kit.corner("tt"), None, None, tmp_path, {}, 1.8)
+    rows, summary, notes = bench_paths.sta_figures(deck.Bench(BUF, ((MUX, "A0"),)), setup, [line], [], {"met5_l700_w2"})
     assert (rows, summary) == ([], {}) and "every line of the bench is withdrawn" in notes[0]
 
 
 def test_bench_figures_of_a_path_into_out_hold_the_arrival_at_the_pin(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "sta_library", lambda corner: BOTH)
+    monkeypatch.setattr(padlib, "sta_library", lambda corner: BOTH)
     line = {"line": geometry.Line("met5", 700, 2), "withdrawn": False,
             "model_text": emit.model_text("met5", 700, 2, "tt", name="model_net")}
-    setup = timing.Setup(kit.corner("tt"), None, None, tmp_path, {}, 1.8)
-    pin = (timing.PAD, "OUT")
+    setup = deck.Setup(kit.corner("tt"), None, None, tmp_path, {}, 1.8)
+    pin = (pins.PAD, "OUT")
     results = []
-    for edge in timing.EDGES:
-        result = timing.Result(line["line"], edge, 4e-9, 1.5e-10, pin=pin)
+    for edge in pins.EDGES:
+        result = bench_session.Result(line["line"], edge, 4e-9, 1.5e-10, pin=pin)
         # no output past OUT, so ngspice's arrival is the pin's
-        result.copies["dense"] = timing.Copy(delay=200e-12, slew=60e-12, arrive=350e-12)
-        result.copies["model"] = timing.Copy(delay=201e-12, slew=60e-12, arrive=351e-12)
+        result.copies["dense"] = bench_session.Copy(delay=200e-12, slew=60e-12, arrive=350e-12)
+        result.copies["model"] = bench_session.Copy(delay=201e-12, slew=60e-12, arrive=351e-12)
         results.append(result)
-    rows, summary, _ = timing.sta_figures(timing.Bench(BUF, (pin,)), setup, [line], results, set())
+    rows, summary, _ = bench_paths.sta_figures(deck.Bench(BUF, (pin,)), setup, [line], results, set())
     for row in rows:
         assert row["ends_at_pin"] and row["ngspice_dense_ps"] == pytest.approx(200.0)
         assert row["sta_err_pct"] == pytest.approx(100 * (row["sta_ps"] - 200.0) / 200.0)
@@ -350,13 +354,13 @@ def test_bench_figures_of_a_path_into_out_hold_the_arrival_at_the_pin(tmp_path, 
 
 
 def test_a_missing_path_cell_library_fails_the_bench(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "sta_library", lambda corner: tmp_path / "pathcells_tt.lib")
+    monkeypatch.setattr(padlib, "sta_library", lambda corner: tmp_path / "pathcells_tt.lib")
     line = {"line": geometry.Line("met5", 700, 2), "withdrawn": False,
             "model_text": emit.model_text("met5", 700, 2, "tt", name="model_net")}
-    results = [fake_result(line["line"], (MUX, "A0"), edge, 400e-12) for edge in timing.EDGES]
-    setup = timing.Setup(kit.corner("tt"), None, None, tmp_path, {}, 1.8)
-    with pytest.raises(timing.TimingError, match="Liberty missing"):
-        timing.sta_figures(timing.Bench(BUF, ((MUX, "A0"),)), setup, [line], results, set())
+    results = [fake_result(line["line"], (MUX, "A0"), edge, 400e-12) for edge in pins.EDGES]
+    setup = deck.Setup(kit.corner("tt"), None, None, tmp_path, {}, 1.8)
+    with pytest.raises(deck.TimingError, match="Liberty missing"):
+        bench_paths.sta_figures(deck.Bench(BUF, ((MUX, "A0"),)), setup, [line], results, set())
 
 
 # the report's session per corner
@@ -364,28 +368,28 @@ def test_a_missing_path_cell_library_fails_the_bench(tmp_path, monkeypatch):
 def bench_folder(tmp_path, monkeypatch):
     """A bench folder as signoff leaves it, with the rows that sta_figures wrote for met5 700 x 2 um into mux2_1
     A0 and a21oi_2 B1, and the line's dense net where the build keeps it."""
-    from ciwirefit import runs
+    from ciwirefit.run import folders
 
-    monkeypatch.setattr(timing, "sta_library", lambda corner: LIBERTY)
+    monkeypatch.setattr(padlib, "sta_library", lambda corner: LIBERTY)
     dense = tmp_path / "line"
     dense.mkdir()
     (dense / "bare.spice").write_text((kit.ROOT / "tests" / "cases" / "timing" / "met5_l700_w2_line.spice").read_text())
-    monkeypatch.setattr(runs, "line_dir", lambda corner, line: dense)
+    monkeypatch.setattr(folders, "line_dir", lambda corner, line: dense)
     line = {"line": geometry.Line("met5", 700, 2), "withdrawn": False,
             "model_text": emit.model_text("met5", 700, 2, "tt", name="model_net")}
-    pins = ((MUX, "A0"), (AOI, "B1"))
-    results = [fake_result(line["line"], pin, edge, 400e-12) for pin in pins for edge in timing.EDGES]
-    setup = timing.Setup(kit.corner("tt"), None, None, tmp_path / "work", {}, 1.8)
-    rows, _, _ = timing.sta_figures(timing.Bench(BUF, pins), setup, [line], results, set())
+    keys = ((MUX, "A0"), (AOI, "B1"))
+    results = [fake_result(line["line"], pin, edge, 400e-12) for pin in keys for edge in pins.EDGES]
+    setup = deck.Setup(kit.corner("tt"), None, None, tmp_path / "work", {}, 1.8)
+    rows, _, _ = bench_paths.sta_figures(deck.Bench(BUF, keys), setup, [line], results, set())
     folder = tmp_path / "spec" / "heldout_buf_8" / "tt"
     folder.mkdir(parents=True)
-    timing.write_csv([dict(row, corner="tt", driver=BUF) for row in rows], folder / "heldout_buf_8.sta.txt")
+    bench_figures.write_csv([dict(row, corner="tt", driver=BUF) for row in rows], folder / "heldout_buf_8.sta.txt")
     return tmp_path / "spec", folder / "heldout_buf_8.sta.txt"
 
 
 def test_the_corner_session_gives_each_bench_arrival_back(tmp_path, monkeypatch):
     benches, _ = bench_folder(tmp_path, monkeypatch)
-    session = sta.corner_session("tt", benches, tmp_path / "session", our_liberty=LIBERTY)
+    session = sta_session.corner_session("tt", benches, tmp_path / "session", our_liberty=LIBERTY)
     assert len(session.rows) == 4 and {row["key"] for row in session.rows} == {"p0", "p1"}
     for row in session.rows:
         for spef_name in sta.SPEFS:
@@ -409,12 +413,12 @@ def test_a_bench_arrival_unlike_the_session_fails(tmp_path, monkeypatch):
     cells[column] = f"{float(cells[column]) + 0.01:.6f}"
     path.write_text("\n".join([text[0], ",".join(cells)] + text[2:]) + "\n")
     with pytest.raises(sta.StaError, match="the corner's session at"):
-        sta.corner_session("tt", benches, tmp_path / "session", our_liberty=LIBERTY)
+        sta_session.corner_session("tt", benches, tmp_path / "session", our_liberty=LIBERTY)
 
 
 def test_a_corner_without_bench_rows_fails(tmp_path):
     with pytest.raises(sta.StaError, match="no bench of corner ss timed a path"):
-        sta.corner_session("ss", tmp_path, tmp_path / "session")
+        sta_session.corner_session("ss", tmp_path, tmp_path / "session")
 
 
 # the pad's paths
@@ -424,16 +428,16 @@ BOTH = [LIBERTY, PAD_LIBERTY]
 
 
 def test_the_pad_drives_a_path_from_pad_to_the_load_output(tmp_path):
-    path = sta.TimedPath("p0", timing.PAD, MUX, "A0", "x", lumped(50e-15))
+    path = sta.TimedPath("p0", pins.PAD, MUX, "A0", "x", lumped(50e-15))
     text = sta.verilog_text([path], BOTH)
-    assert f"  {timing.PAD} dp0 (.PAD(ip0), .IN(wp0));" in text.splitlines()
+    assert f"  {pins.PAD} dp0 (.PAD(ip0), .IN(wp0));" in text.splitlines()
     found = sta.time_paths([path], tmp_path, BOTH)
-    for edge in timing.EDGES:
+    for edge in pins.EDGES:
         timed = found[("model", sta.GATED_CALCULATOR, "p0", edge)]
         assert [point.pin for point in timed.points] == ["ip0", "dp0/PAD", "dp0/IN", "lp0/A0", "lp0/X", "op0"]
         # the pad's own table at the bench ramp and about 52 fF on IN, read by hand
         slews, loads, values = pad_table(edge)
-        hand = pathcells.interpolate(slews, loads, values, 0.06, timed.arcs["d"].load) * 1e-9
+        hand = pathcell_library.interpolate(slews, loads, values, 0.06, timed.arcs["d"].load) * 1e-9
         assert timed.point("dp0/IN").arrival == pytest.approx(hand, rel=1e-3, abs=0)
 
 
@@ -448,15 +452,15 @@ def pad_table(edge):
 
 
 def test_a_path_into_the_pad_ends_at_out(tmp_path):
-    path = sta.TimedPath("p0", BUF, timing.PAD, "OUT", "x", lumped(50e-15))
+    path = sta.TimedPath("p0", BUF, pins.PAD, "OUT", "x", lumped(50e-15))
     assert path.ends_at_pin and path.end == "lp0/OUT"
     text = sta.verilog_text([path], BOTH)
-    assert f"  {timing.PAD} lp0 (.OUT(wp0));" in text.splitlines() and "op0" not in text
+    assert f"  {pins.PAD} lp0 (.OUT(wp0));" in text.splitlines() and "op0" not in text
     assert "op0" not in sta.sdc_text([path])
     with pytest.raises(sta.StaError, match="has no output to load"):
-        sta.sdc_text([sta.TimedPath("p0", BUF, timing.PAD, "OUT", "x", lumped(50e-15), output_load=1e-15)])
+        sta.sdc_text([sta.TimedPath("p0", BUF, pins.PAD, "OUT", "x", lumped(50e-15), output_load=1e-15)])
     found = sta.time_paths([path], tmp_path, BOTH)
-    for edge in timing.EDGES:
+    for edge in pins.EDGES:
         timed = found[("model", sta.GATED_CALCULATOR, "p0", edge)]
         assert timed.points[-1].pin == "lp0/OUT" and "l" not in timed.arcs
         # the wire adds its Elmore delay, one ohm times the 50 fF and OUT's own capacitance, to the driver's arrival
@@ -474,4 +478,4 @@ def pad_capacitance(edge):
 
 def test_a_library_that_holds_no_load_cell_fails(tmp_path):
     with pytest.raises(sta.StaError, match="holds sky130_fd_sc_hd__mux2_1"):
-        sta.time_paths([sta.TimedPath("p0", timing.PAD, MUX, "A0", "x", lumped(5e-14))], tmp_path, [PAD_LIBERTY])
+        sta.time_paths([sta.TimedPath("p0", pins.PAD, MUX, "A0", "x", lumped(5e-14))], tmp_path, [PAD_LIBERTY])

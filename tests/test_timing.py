@@ -8,14 +8,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ciwirefit import densify, draw, emit, extract, geometry, kit, timing, twopi
+from ciwirefit.bench import deck as bench_deck, figures as bench_figures, session as bench_session, timing
+from ciwirefit.cells import netlists
+from ciwirefit.kits import kit, liberty, pins
+from ciwirefit.line import densify, draw, emit, extract, geometry, linesets, model as line_model, nets, twopi
+from ciwirefit.run import figures
 from mutants import assert_caught
 
 CASES = Path(__file__).parent / "cases" / "timing"
 LINE = CASES / "met5_l700_w2_line.spice"
 DRIVER, LOAD, PIN = "sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2_1", "A0"
 OTHER = ("sky130_fd_sc_hd__a21oi_2", "A1")
-BENCH = timing.Bench(DRIVER, ((LOAD, PIN),))
+BENCH = bench_deck.Bench(DRIVER, ((LOAD, PIN),))
 
 # Read by hand from the kit's sky130_fd_sc_hd Liberty header at tt, 25 C and 1.80 V (sky130_fd_sc_hd__tt_025C_1v80):
 # input thresholds 50% on both edges, slew thresholds 20% and 80% on both edges, slew derate 1.0.
@@ -49,13 +53,13 @@ def setup(tmp_path_factory):
     header = folder / "header.spice"
     header.write_text("\n".join(kit.corner_includes(corner)) + "\n")
     cells = kit_cells({DRIVER, LOAD, OTHER[0]}, folder / "cells.spice")
-    thresholds = kit.read_thresholds(kit.liberty_path(corner))
-    return timing.Setup(corner, header, cells, folder / "bench", thresholds, corner.vdd)
+    thresholds = liberty.read_thresholds(liberty.liberty_path(corner))
+    return bench_deck.Setup(corner, header, cells, folder / "bench", thresholds, corner.vdd)
 
 
 def line_totals():
-    _, body = timing.read_line_net(LINE)
-    capacitance = timing.lumped_capacitance(body)
+    _, body = nets.read_line_net(LINE)
+    capacitance = nets.lumped_capacitance(body)
     return body, capacitance
 
 
@@ -73,48 +77,48 @@ def bench_lines(scale_rs=1.0):
 # picking and bounds
 
 def test_bound_is_the_larger_of_percent_and_picoseconds():
-    assert timing.bound(40e-12, 5, 2) == pytest.approx(2e-12, rel=1e-9, abs=0)
-    assert timing.bound(30e-12, 5, 2) == pytest.approx(2e-12, rel=1e-9, abs=0)
-    assert timing.bound(100e-12, 5, 2) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert figures.bound(40e-12, 5, 2) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert figures.bound(30e-12, 5, 2) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert figures.bound(100e-12, 5, 2) == pytest.approx(5e-12, rel=1e-9, abs=0)
 
 
 def test_worst_picks_the_largest_in_both_orders():
     rows = [{"name": "a", "value": 0.3}, {"name": "b", "value": 0.9}]
-    assert timing.worst(rows, lambda row: row["value"])["name"] == "b"
-    assert timing.worst(rows[::-1], lambda row: row["value"])["name"] == "b"
+    assert figures.worst(rows, lambda row: row["value"])["name"] == "b"
+    assert figures.worst(rows[::-1], lambda row: row["value"])["name"] == "b"
 
 
 def fake_results(model_delays, dense=100e-12):
     results = []
-    for (index, model), edge in ((item, edge) for item in enumerate(model_delays) for edge in timing.EDGES):
-        result = timing.Result(geometry.Line("met5", 150 + index, 2), edge, 4e-9, 1.5e-10)
+    for (index, model), edge in ((item, edge) for item in enumerate(model_delays) for edge in pins.EDGES):
+        result = bench_session.Result(geometry.Line("met5", 150 + index, 2), edge, 4e-9, 1.5e-10)
         base = dict(slew=50e-12, first=1e-10, last=1.5e-10)
-        result.copies["dense"] = timing.Copy(delay=dense, arrive=1.5e-10 + dense, **base)
-        result.copies["model"] = timing.Copy(delay=model, arrive=None if model is None else 1.5e-10 + model, **base)
-        result.copies["lumped"] = timing.Copy(delay=dense, arrive=1.5e-10 + dense, **base)
-        result.copies["nowire"] = timing.Copy(delay=dense / 2, arrive=1.5e-10 + dense / 2, **base)
+        result.copies["dense"] = bench_session.Copy(delay=dense, arrive=1.5e-10 + dense, **base)
+        result.copies["model"] = bench_session.Copy(delay=model, arrive=None if model is None else 1.5e-10 + model, **base)
+        result.copies["lumped"] = bench_session.Copy(delay=dense, arrive=1.5e-10 + dense, **base)
+        result.copies["nowire"] = bench_session.Copy(delay=dense / 2, arrive=1.5e-10 + dense / 2, **base)
         results.append(result)
     return results
 
 
 def test_figures_just_inside_and_past_the_bound():
-    _, summary = timing.figures(fake_results([104.99e-12]), 5, 2)
+    _, summary = bench_figures.figures(fake_results([104.99e-12]), 5, 2)
     assert summary["met5_delay_rise_of_bound"] < 1.0
-    _, summary = timing.figures(fake_results([105.01e-12]), 5, 2)
+    _, summary = bench_figures.figures(fake_results([105.01e-12]), 5, 2)
     assert summary["met5_delay_rise_of_bound"] > 1.0
-    _, summary = timing.figures(fake_results([94.99e-12]), 5, 2)
+    _, summary = bench_figures.figures(fake_results([94.99e-12]), 5, 2)
     assert summary["met5_delay_rise_of_bound"] > 1.0
 
 
 def test_figures_take_the_worst_line_in_both_orders():
     for order in ([101e-12, 108e-12], [108e-12, 101e-12]):
-        _, summary = timing.figures(fake_results(order), 5, 2)
+        _, summary = bench_figures.figures(fake_results(order), 5, 2)
         assert summary["met5_delay_rise_err_ps"] == pytest.approx(8.0)
         assert summary["met5_wire_share_rise_max_pct"] == pytest.approx(50.0)
 
 
 def test_a_copy_that_never_crosses_is_a_miss_of_at_least_stop_less_dense():
-    rows, summary = timing.figures(fake_results([None]), 5, 2)
+    rows, summary = bench_figures.figures(fake_results([None]), 5, 2)
     stop, dense_arrive = 4e-9, 1.5e-10 + 100e-12
     assert rows[0]["model_delay_miss"]
     assert rows[0]["model_delay_err_ps"] == pytest.approx((stop - dense_arrive) * 1e12)
@@ -125,45 +129,45 @@ def measured_set(arrive=200e-12, first=180e-12, last=240e-12, out=300e-12):
     """Every copy of line 0 and load pin 0 crossing the input level at arrive and its slew thresholds at first and
     last, in the order of each edge, and the gated copies' load output crossing at out."""
     measured = {}
-    for edge in timing.EDGES:
-        for copy in timing.COPIES:
+    for edge in pins.EDGES:
+        for copy in bench_deck.COPIES:
             earlier, later = CROSSING_ORDER[edge]
-            measured[timing.tag(0, edge, 0, copy, "arrive")] = arrive
-            measured[timing.tag(0, edge, 0, copy, earlier)] = first
-            measured[timing.tag(0, edge, 0, copy, later)] = last
-            if copy in timing.OUTPUT_COPIES:
-                measured[timing.tag(0, edge, 0, copy, "out")] = out
+            measured[bench_deck.tag(0, edge, 0, copy, "arrive")] = arrive
+            measured[bench_deck.tag(0, edge, 0, copy, earlier)] = first
+            measured[bench_deck.tag(0, edge, 0, copy, later)] = last
+            if copy in bench_deck.OUTPUT_COPIES:
+                measured[bench_deck.tag(0, edge, 0, copy, "out")] = out
     return measured
 
 
 def test_a_dense_copy_that_never_crosses_is_an_error(setup):
     lines = bench_lines()
     measured = measured_set()
-    measured[timing.tag(0, "fall", 0, "dense", "arrive")] = None
-    with pytest.raises(timing.TimingError, match="never crosses"):
-        timing.collect(lines, setup, [4e-9], measured)
+    measured[bench_deck.tag(0, "fall", 0, "dense", "arrive")] = None
+    with pytest.raises(bench_deck.TimingError, match="never crosses"):
+        bench_session.collect(lines, setup, [4e-9], measured)
 
 
-@pytest.mark.parametrize("edge", timing.EDGES)
+@pytest.mark.parametrize("edge", pins.EDGES)
 @pytest.mark.parametrize("copy", ["dense", "model"])
 def test_slew_thresholds_crossed_out_of_order_fail(setup, edge, copy):
     measured = measured_set()
-    lower, upper = (timing.tag(0, edge, 0, copy, what) for what in ("lower", "upper"))
+    lower, upper = (bench_deck.tag(0, edge, 0, copy, what) for what in ("lower", "upper"))
     measured[lower], measured[upper] = measured[upper], measured[lower]
-    with pytest.raises(timing.TimingError, match=f"^met5_l700_w2 {edge} into {LOAD} {PIN}, {copy} copy: "
+    with pytest.raises(bench_deck.TimingError, match=f"^met5_l700_w2 {edge} into {LOAD} {PIN}, {copy} copy: "
                                                  "slew -60 ps is not positive"):
-        timing.collect(bench_lines(), setup, [4e-9], measured, pins=((LOAD, PIN),))
+        bench_session.collect(bench_lines(), setup, [4e-9], measured, pins=((LOAD, PIN),))
 
 
-@pytest.mark.parametrize("edge", timing.EDGES)
+@pytest.mark.parametrize("edge", pins.EDGES)
 def test_a_zero_slew_fails_and_one_femtosecond_is_kept(setup, edge):
     measured = measured_set()
-    earlier, later = (timing.tag(0, edge, 0, "model", what) for what in CROSSING_ORDER[edge])
+    earlier, later = (bench_deck.tag(0, edge, 0, "model", what) for what in CROSSING_ORDER[edge])
     measured[later] = measured[earlier]
-    with pytest.raises(timing.TimingError, match=f"met5_l700_w2 {edge}, model copy: slew 0 ps is not positive"):
-        timing.collect(bench_lines(), setup, [4e-9], measured)
+    with pytest.raises(bench_deck.TimingError, match=f"met5_l700_w2 {edge}, model copy: slew 0 ps is not positive"):
+        bench_session.collect(bench_lines(), setup, [4e-9], measured)
     measured[later] = measured[earlier] + 1e-15
-    results = timing.collect(bench_lines(), setup, [4e-9], measured)
+    results = bench_session.collect(bench_lines(), setup, [4e-9], measured)
     slews = {result.edge: result.copies["model"].slew for result in results}
     assert slews[edge] * 1e15 == pytest.approx(1.0, rel=1e-3, abs=0)
     assert slews[{"rise": "fall", "fall": "rise"}[edge]] * 1e12 == pytest.approx(60.0)
@@ -174,15 +178,15 @@ def test_a_zero_slew_fails_and_one_femtosecond_is_kept(setup, edge):
 def test_trigger_times_follow_each_edge_input_threshold(tmp_path, rise_pct, fall_pct, rise_ps, fall_ps):
     # The input ramp holds from 0 to 100 ps and moves over 100 ps, so it passes p% of vdd at 100 + p ps on the
     # rise and, falling from vdd, at 100 + (100 - p) ps on the fall.
-    assert timing.ramp("rise", 1.8, 4e-9) == "[ 0 0 1e-10 0 2e-10 1.8 4e-09 1.8 ]"
-    assert timing.ramp("fall", 1.8, 4e-9) == "[ 0 1.8 1e-10 1.8 2e-10 0 4e-09 0 ]"
+    assert bench_deck.ramp("rise", 1.8, 4e-9) == "[ 0 0 1e-10 0 2e-10 1.8 4e-09 1.8 ]"
+    assert bench_deck.ramp("fall", 1.8, 4e-9) == "[ 0 1.8 1e-10 1.8 2e-10 0 4e-09 0 ]"
     thresholds = {"input_threshold_pct_rise": rise_pct, "input_threshold_pct_fall": fall_pct,
                   "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
                   "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
                   "slew_derate_from_library": 1.0}
-    setup = timing.Setup(kit.corner("tt"), None, None, tmp_path, thresholds, 1.8)
+    setup = bench_deck.Setup(kit.corner("tt"), None, None, tmp_path, thresholds, 1.8)
     line = {"line": geometry.Line("met5", 700, 2)}
-    results = timing.collect([line], setup, [4e-9], measured_set(arrive=250e-12))
+    results = bench_session.collect([line], setup, [4e-9], measured_set(arrive=250e-12))
     assert [result.edge for result in results] == ["rise", "fall"]
     assert [result.trigger * 1e12 for result in results] == pytest.approx([rise_ps, fall_ps], abs=1e-6)
     delays = [result.copies["dense"].delay * 1e12 for result in results]
@@ -199,19 +203,19 @@ def test_fall_trigger_taken_as_on_the_rise_is_caught(tmp_path):
 def test_parse_reads_values_and_failures():
     output = ("m0r_p1_dense_arrive      =  2.5e-10 at= 2.5e-10\n"
               " meas tran m0r_p1_model_arrive when v(x)=0.9 rise=1 failed!\n")
-    found = timing.parse(output, ["m0r_p1_dense_arrive", "m0r_p1_model_arrive"])
+    found = bench_session.parse(output, ["m0r_p1_dense_arrive", "m0r_p1_model_arrive"])
     assert found == {"m0r_p1_dense_arrive": 2.5e-10, "m0r_p1_model_arrive": None}
 
 
 def test_parse_fails_on_a_missing_measurement():
-    with pytest.raises(timing.TimingError, match="missing"):
-        timing.parse("m0r_p0_dense_arrive = 1e-10\n", ["m0r_p0_dense_arrive", "m0r_p0_dense_lower"])
+    with pytest.raises(bench_deck.TimingError, match="missing"):
+        bench_session.parse("m0r_p0_dense_arrive = 1e-10\n", ["m0r_p0_dense_arrive", "m0r_p0_dense_lower"])
 
 
 def test_parse_fails_on_a_measurement_both_printed_and_failed():
     output = "m0r_p0_dense_arrive = 1e-10\nmeas tran m0r_p0_dense_arrive when v(x)=0.9 rise=1 failed!\n"
-    with pytest.raises(timing.TimingError, match="both"):
-        timing.parse(output, ["m0r_p0_dense_arrive"])
+    with pytest.raises(bench_deck.TimingError, match="both"):
+        bench_session.parse(output, ["m0r_p0_dense_arrive"])
 
 
 @pytest.mark.parametrize("text", [
@@ -224,31 +228,31 @@ def test_parse_fails_on_a_measurement_both_printed_and_failed():
 def test_garbled_dense_net_fails(tmp_path, text):
     path = tmp_path / "line.spice"
     path.write_text(text)
-    with pytest.raises(timing.TimingError):
-        timing.read_line_net(path)
+    with pytest.raises(nets.NetError):
+        nets.read_line_net(path)
 
 
 def test_missing_dense_net_fails(tmp_path):
-    with pytest.raises(timing.TimingError, match="missing"):
-        timing.read_line_net(tmp_path / "line.spice")
+    with pytest.raises(nets.NetError, match="missing"):
+        nets.read_line_net(tmp_path / "line.spice")
 
 
 def test_a_missing_side_input_is_refused(setup, monkeypatch):
-    monkeypatch.setitem(timing.LOADS, (LOAD, PIN), timing.LoadPin((("A1", 0),)))
-    with pytest.raises(timing.TimingError, match="unknown token 'S'"):
-        timing.build_deck(BENCH, setup, bench_lines(), [4e-9])
+    monkeypatch.setitem(pins.LOADS, (LOAD, PIN), pins.LoadPin((("A1", 0),)))
+    with pytest.raises(pins.PinError, match="unknown token 'S'"):
+        bench_deck.build_deck(BENCH, setup, bench_lines(), [4e-9])
 
 
 def test_side_inputs_sensitise_every_load_pin(setup):
-    for (cell, pin), load in timing.LOADS.items():
+    for (cell, pin), load in pins.LOADS.items():
         if load.liberty:
-            timing.check_sensitised(cell, pin, dict(load.side), kit.liberty_path(setup.corner))
+            pins.check_sensitised(cell, pin, dict(load.side), liberty.liberty_path(setup.corner))
 
 
 def test_a_wrong_side_value_makes_the_pin_dead(setup, monkeypatch):
-    monkeypatch.setitem(timing.LOADS, (LOAD, PIN), timing.LoadPin((("A1", 0), ("S", 1))))
-    with pytest.raises(timing.TimingError, match="dead"):
-        timing.build_deck(BENCH, setup, bench_lines(), [4e-9])
+    monkeypatch.setitem(pins.LOADS, (LOAD, PIN), pins.LoadPin((("A1", 0), ("S", 1))))
+    with pytest.raises(pins.PinError, match="dead"):
+        bench_deck.build_deck(BENCH, setup, bench_lines(), [4e-9])
 
 
 # second simulation: each path alone, read back from a raw file
@@ -265,22 +269,22 @@ def crossing(time, value, level, edge):
 def alone(setup, copy, edge, folder):
     from spicelib import RawRead
 
-    driver_in, driver_out = timing.DRIVERS[DRIVER].input, timing.DRIVERS[DRIVER].output
-    ports = timing.read_ports(setup.netlist)
+    driver_in, driver_out = pins.DRIVERS[DRIVER].input, pins.DRIVERS[DRIVER].output
+    ports = netlists.read_ports(setup.netlist)
     vdd = setup.vdd
     low, high = (0, vdd) if edge == "rise" else (vdd, 0)
     wire = {"dense": "Xwire out ld 0 line", "model": "Xwire out ld 0 model_net",
             "lumped": f"Cwire out 0 {line_totals()[1]:.9e}\nVshort out ld 0", "nowire": "Vshort out ld 0"}[copy]
-    driver = dict(timing.SUPPLIES, **{driver_in: "in", driver_out: "out"})
-    load = dict(timing.SUPPLIES, A0="ld", A1="0", S="0", X="nc")
+    driver = dict(pins.SUPPLIES, **{driver_in: "in", driver_out: "out"})
+    load = dict(pins.SUPPLIES, A0="ld", A1="0", S="0", X="nc")
     deck = "\n".join([
         f"* {copy} {edge} alone",
         f".include {setup.header}", f".include {setup.netlist}", f".include {LINE}", hand_model("model_net"),
         f"Vsupply vpwr 0 {vdd}",
-        f"Vin in 0 PWL(0 {low} {timing.START_S} {low} {timing.START_S + timing.RAMP_S} {high})",
-        timing.instance("Xdrv", DRIVER, ports[DRIVER], driver), wire,
-        timing.instance("Xload", LOAD, ports[LOAD], load),
-        ".control", "set num_threads=1", f"tran 1p 1.5n 0 {timing.MAX_STEP_S}", "write alone.raw v(in) v(ld)", ".endc", ".end"])
+        f"Vin in 0 PWL(0 {low} {bench_deck.START_S} {low} {bench_deck.START_S + bench_deck.RAMP_S} {high})",
+        bench_deck.instance("Xdrv", DRIVER, ports[DRIVER], driver), wire,
+        bench_deck.instance("Xload", LOAD, ports[LOAD], load),
+        ".control", "set num_threads=1", f"tran 1p 1.5n 0 {bench_deck.MAX_STEP_S}", "write alone.raw v(in) v(ld)", ".endc", ".end"])
     workdir = folder / f"{copy}_{edge}"
     workdir.mkdir(parents=True)
     (workdir / "alone.sp").write_text(deck)
@@ -301,8 +305,8 @@ def alone(setup, copy, edge, folder):
 def test_levels_are_the_liberty_header_values(setup):
     assert setup.vdd == HEADER_VDD
     assert setup.thresholds["slew_derate_from_library"] == HEADER_SLEW_DERATE
-    for edge in timing.EDGES:
-        assert timing.levels(setup, edge) == pytest.approx(HEADER_LEVELS, abs=1e-9)
+    for edge in pins.EDGES:
+        assert bench_deck.levels(setup, edge) == pytest.approx(HEADER_LEVELS, abs=1e-9)
 
 
 def test_swapped_slew_thresholds_are_caught(tmp_path):
@@ -312,12 +316,12 @@ def test_swapped_slew_thresholds_are_caught(tmp_path):
 
 
 def test_bench_figures_match_each_path_alone(setup, tmp_path):
-    results, _ = timing.run(BENCH, setup, bench_lines())
-    rows, _ = timing.figures(results, 5, 2)
+    results, _ = bench_session.run(BENCH, setup, bench_lines())
+    rows, _ = bench_figures.figures(results, 5, 2)
     for row in rows:
         edge = row["edge"]
-        alone_values = {copy: alone(setup, copy, edge, tmp_path) for copy in timing.COPIES}
-        for copy in timing.COPIES:
+        alone_values = {copy: alone(setup, copy, edge, tmp_path) for copy in bench_deck.COPIES}
+        for copy in bench_deck.COPIES:
             delay, slew = alone_values[copy]
             assert row[f"{copy}_delay_ps"] == pytest.approx(delay * 1e12, abs=0.3)
             assert row[f"{copy}_slew_ps"] == pytest.approx(slew * 1e12, abs=0.3)
@@ -332,15 +336,15 @@ def test_bench_figures_match_each_path_alone(setup, tmp_path):
 
 
 def test_a_model_with_a_thousand_times_the_resistance_misses(setup):
-    results, _ = timing.run(BENCH, setup, bench_lines(scale_rs=1000.0))
-    rows, summary = timing.figures(results, 5, 2)
+    results, _ = bench_session.run(BENCH, setup, bench_lines(scale_rs=1000.0))
+    rows, summary = bench_figures.figures(results, 5, 2)
     assert summary["met5_delay_rise_of_bound"] > 1.0
     assert summary["met5_delay_fall_of_bound"] > 1.0
 
 
 def test_dc_figures_against_a_hand_calculation(setup):
     lines = bench_lines()
-    _, dc_rows = timing.run(BENCH, setup, lines, dc_lines=lines + bench_lines(scale_rs=0.5))
+    _, dc_rows = bench_session.run(BENCH, setup, lines, dc_lines=lines + bench_lines(scale_rs=0.5))
     body, capacitance = line_totals()
     # met5 at 25 C: rsh 0.0275 ohm/sq, dw 0.045 um, tc1 3.5e-3, tc2 -7.5e-7, ngspice's reference 27 C
     hand = 0.0275 * 700 / (2 - 2 * 0.045) * (1 + 3.5e-3 * (25 - 27) - 7.5e-7 * (25 - 27) ** 2)
@@ -348,7 +352,7 @@ def test_dc_figures_against_a_hand_calculation(setup):
     assert dc_rows[0]["dense_ff"] == pytest.approx(capacitance * 1e15, rel=1e-9, abs=0)
     assert dc_rows[0]["capacitance_err_pct"] == pytest.approx(0.0, abs=1e-6)
     assert dc_rows[1]["resistance_err_pct"] == pytest.approx(dc_rows[0]["resistance_err_pct"] / 2 - 50, abs=0.05)
-    summary = timing.dc_figures(dc_rows)
+    summary = bench_figures.dc_figures(dc_rows)
     assert summary["met5_dc_resistance_err_abs_pct"] == pytest.approx(abs(dc_rows[1]["resistance_err_pct"]))
 
 
@@ -356,17 +360,17 @@ def test_dc_figures_pick_the_worst_in_both_orders():
     rows = [{"layer": "met5", "line": "a", "resistance_err_pct": -7.0, "capacitance_err_pct": 1.0},
             {"layer": "met5", "line": "b", "resistance_err_pct": 3.0, "capacitance_err_pct": -2.0}]
     for order in (rows, rows[::-1]):
-        summary = timing.dc_figures(order)
+        summary = bench_figures.dc_figures(order)
         assert summary["met5_dc_resistance_err_abs_pct"] == 7.0
         assert summary["met5_dc_capacitance_err_abs_pct"] == 2.0
 
 
 def test_a_short_window_grows_until_the_dense_copy_settles(setup, monkeypatch):
-    monkeypatch.setitem(timing.DRIVERS, DRIVER, timing.DriverCell("A", "X", window=(("tt", 2e-10),)))
-    results, _ = timing.run(BENCH, setup, bench_lines())
+    monkeypatch.setitem(bench_deck.WINDOWS, pins.short_name(DRIVER), bench_deck.Windows((("tt", 2e-10),)))
+    results, _ = bench_session.run(BENCH, setup, bench_lines())
     assert [result.stop for result in results] == pytest.approx([8e-10, 8e-10], rel=1e-9, abs=0)
     monkeypatch.undo()
-    reference, _ = timing.run(BENCH, setup, bench_lines())
+    reference, _ = bench_session.run(BENCH, setup, bench_lines())
     for short, normal in zip(results, reference):
         assert short.copies["dense"].delay == pytest.approx(normal.copies["dense"].delay, abs=0.2e-12)
 
@@ -374,25 +378,25 @@ def test_a_short_window_grows_until_the_dense_copy_settles(setup, monkeypatch):
 def test_lines_of_two_layers_never_share_a_dense_net(setup):
     met4 = {"line": geometry.Line("met4", 700, 0.5), "dense": CASES / "met4_l700_w0p5_line.spice",
             "model_text": hand_model("model_net")}
-    with pytest.raises(timing.TimingError, match="resistor model"):
-        timing.build_deck(BENCH, setup, bench_lines() + [met4], [4e-9, 4e-9])
+    with pytest.raises(bench_deck.TimingError, match="resistor model"):
+        bench_deck.build_deck(BENCH, setup, bench_lines() + [met4], [4e-9, 4e-9])
     assert timing.topology(met4) != timing.topology(bench_lines()[0])
 
 
 def test_pad_paths_build_their_decks(setup, tmp_path):
-    from ciwirefit import gpiov2
+    from ciwirefit.cells import gpiov2
 
     paths = gpiov2.build(tmp_path / "gpiov2")
     cells = tmp_path / "cells.spice"
     cells.write_text(setup.netlist.read_text() + paths["bench"].read_text())
-    pad_setup = timing.Setup(setup.corner, setup.header, cells, tmp_path / "bench", setup.thresholds, setup.vdd)
-    driver = timing.Bench(timing.PAD, ((LOAD, PIN),))
-    deck = timing.build_deck(driver, pad_setup, bench_lines(), [2e-9])
+    pad_setup = bench_deck.Setup(setup.corner, setup.header, cells, tmp_path / "bench", setup.thresholds, setup.vdd)
+    driver = bench_deck.Bench(pins.PAD, ((LOAD, PIN),))
+    deck = bench_deck.build_deck(driver, pad_setup, bench_lines(), [2e-9])
     assert "Xdrv_p0_dense in out_p0_dense vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_in_block" in deck
-    assert f"alter @vin[pwl] = [ 0 0 {timing.START_S:.6g} 0" in deck and f" {setup.corner.vddio:g} " in deck
+    assert f"alter @vin[pwl] = [ 0 0 {bench_deck.START_S:.6g} 0" in deck and f" {setup.corner.vddio:g} " in deck
     assert "tran 1p 2e-09 0 5e-12" in deck
-    load = timing.Bench(DRIVER, ((timing.PAD, "OUT"),))
-    deck = timing.build_deck(load, pad_setup, bench_lines(), [2e-9])
+    load = bench_deck.Bench(DRIVER, ((pins.PAD, "OUT"),))
+    deck = bench_deck.build_deck(load, pad_setup, bench_lines(), [2e-9])
     assert "Xload_p0_model ld_p0_model vpwr vpwr vio vio vio 0 0 0 0 vio gpiov2_out_block" in deck
 
 
@@ -400,13 +404,13 @@ def test_pad_paths_build_their_decks(setup, tmp_path):
 
 def test_ci_sample_runs_the_gated_copies_and_the_whole_set_all_four():
     assert timing.copies_for("ci") == ("dense", "model")
-    assert timing.copies_for("all") == timing.COPIES
-    assert timing.copies_for("ci", "long") == timing.copies_for("all", "long") == timing.COPIES
+    assert timing.copies_for("all") == bench_deck.COPIES
+    assert timing.copies_for("ci", "long") == timing.copies_for("all", "long") == bench_deck.COPIES
 
 
 def test_deck_with_the_gated_copies_only(setup):
-    bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES)
-    deck = timing.build_deck(bench, setup, bench_lines(), [4e-9])
+    bench = bench_deck.Bench(DRIVER, ((LOAD, PIN),), bench_deck.GATED_COPIES)
+    deck = bench_deck.build_deck(bench, setup, bench_lines(), [4e-9])
     for copy in ("dense", "model"):
         assert f"Xdrv_p0_{copy} " in deck and f"Xload_p0_{copy} " in deck and f"_p0_{copy}_arrive when" in deck
     for copy in ("lumped", "nowire"):
@@ -419,8 +423,8 @@ def test_figures_without_lumped_and_nowire_keep_the_gated_ones():
     two = fake_results([101e-12, 108e-12])
     for result in two:
         del result.copies["lumped"], result.copies["nowire"]
-    rows_four, summary_four = timing.figures(four, 5, 2)
-    rows_two, summary_two = timing.figures(two, 5, 2)
+    rows_four, summary_four = bench_figures.figures(four, 5, 2)
+    rows_two, summary_two = bench_figures.figures(two, 5, 2)
     assert all(row["lumped_delay_err_pct"] is None and row["wire_share_pct"] is None for row in rows_two)
     assert not [name for name in summary_two if "lumped" in name or "wire_share" in name]
     assert summary_two == {name: value for name, value in summary_four.items()
@@ -433,9 +437,9 @@ def test_bare_net_is_read_and_renamed(tmp_path):
     text = LINE.read_text().replace(".subckt line", ".subckt bare").replace(".ends line", ".ends bare")
     bare = tmp_path / "bare.spice"
     bare.write_text(text)
-    read, body = timing.read_line_net(bare)
-    assert timing.net_shape(body) == timing.net_shape(timing.read_line_net(LINE)[1])
-    renamed = timing.rename_subckt(read, "dense_net")
+    read, body = nets.read_line_net(bare)
+    assert nets.net_shape(body) == nets.net_shape(nets.read_line_net(LINE)[1])
+    renamed = bench_deck.rename_subckt(read, "dense_net")
     assert ".subckt dense_net p1 p2 sub" in renamed and ".ends dense_net" in renamed
     assert "bare" not in renamed.split("*", 1)[0]
 
@@ -449,27 +453,27 @@ def test_line_inputs_take_the_bare_net(setup, tmp_path, monkeypatch):
 def test_model_capacitance_holds_the_end_correction():
     # 4 Cox in the two sections and one end correction at each end
     text = twopi.subckt("model_net", {"Rs": 1.0, "Cox": 5e-15}, end=0.7e-15)
-    assert timing.model_capacitance(text) == pytest.approx(4 * 5e-15 + 2 * 0.7e-15, rel=1e-12, abs=0)
-    assert timing.model_capacitance(twopi.subckt("model_net", {"Rs": 1.0, "Cox": 5e-15})) == \
+    assert nets.model_capacitance(text) == pytest.approx(4 * 5e-15 + 2 * 0.7e-15, rel=1e-12, abs=0)
+    assert nets.model_capacitance(twopi.subckt("model_net", {"Rs": 1.0, "Cox": 5e-15})) == \
         pytest.approx(20e-15, rel=1e-12, abs=0)
 
 
 # every load pin of a driver in one session
 
 def test_one_session_holds_two_load_pins_and_reports_each_apart(setup, tmp_path):
-    both = timing.Bench(DRIVER, ((LOAD, PIN), OTHER), timing.GATED_COPIES)
-    session = timing.Setup(setup.corner, setup.header, setup.netlist, tmp_path / "both", setup.thresholds, setup.vdd)
-    results, _ = timing.run(both, session, bench_lines())
+    both = bench_deck.Bench(DRIVER, ((LOAD, PIN), OTHER), bench_deck.GATED_COPIES)
+    session = bench_deck.Setup(setup.corner, setup.header, setup.netlist, tmp_path / "both", setup.thresholds, setup.vdd)
+    results, _ = bench_session.run(both, session, bench_lines())
     assert [deck.name for deck in (tmp_path / "both").glob("*.sp")] == ["heldout_buf_8_mux2_1_A0_a21oi_2_A1.0.sp"]
     delays = {}
     for number, pin in enumerate(both.pins):
-        single = timing.Setup(setup.corner, setup.header, setup.netlist, tmp_path / f"p{number}", setup.thresholds,
+        single = bench_deck.Setup(setup.corner, setup.header, setup.netlist, tmp_path / f"p{number}", setup.thresholds,
                               setup.vdd)
-        alone_results, _ = timing.run(timing.Bench(DRIVER, (pin,), timing.GATED_COPIES), single, bench_lines())
+        alone_results, _ = bench_session.run(bench_deck.Bench(DRIVER, (pin,), bench_deck.GATED_COPIES), single, bench_lines())
         mine = [result for result in results if result.pin == pin]
-        assert [result.edge for result in mine] == [result.edge for result in alone_results] == list(timing.EDGES)
+        assert [result.edge for result in mine] == [result.edge for result in alone_results] == list(pins.EDGES)
         for together, apart in zip(mine, alone_results):
-            for copy in timing.GATED_COPIES:
+            for copy in bench_deck.GATED_COPIES:
                 assert together.copies[copy].delay == pytest.approx(apart.copies[copy].delay, abs=0.1e-12)
                 assert together.copies[copy].slew == pytest.approx(apart.copies[copy].slew, abs=0.1e-12)
         delays[pin] = mine[0].copies["dense"].delay
@@ -489,7 +493,7 @@ def test_each_load_pin_takes_its_own_worst_in_both_orders():
     second = pin_results(OTHER, [103e-12, 102e-12])
     for pins in (((LOAD, PIN), OTHER), (OTHER, (LOAD, PIN))):
         for results in (first + second, second + first):
-            rows, summary = timing.pin_figures(results, pins, set(), 5, 2)
+            rows, summary = bench_figures.pin_figures(results, pins, set(), 5, 2)
             # the bound is 5% of the 100 ps dense delay: 8 ps is 1.6 of it, 3 ps is 0.6
             assert summary["mux2_1_A0_delay_rise_of_bound"] == pytest.approx(1.6)
             assert summary["mux2_1_A0_met5_delay_rise_err_ps"] == pytest.approx(8.0)
@@ -499,13 +503,13 @@ def test_each_load_pin_takes_its_own_worst_in_both_orders():
 
 
 def test_a_load_pin_without_results_fails():
-    with pytest.raises(timing.TimingError, match="no results for load sky130_fd_sc_hd__a21oi_2 pin A1"):
-        timing.pin_figures(pin_results((LOAD, PIN), [101e-12]), ((LOAD, PIN), OTHER), set(), 5, 2)
+    with pytest.raises(bench_deck.TimingError, match="no results for load sky130_fd_sc_hd__a21oi_2 pin A1"):
+        bench_figures.pin_figures(pin_results((LOAD, PIN), [101e-12]), ((LOAD, PIN), OTHER), set(), 5, 2)
 
 
 def test_a_withdrawn_line_stays_out_of_its_pins_gated_figures():
     results = pin_results((LOAD, PIN), [101e-12, 108e-12])
-    _, summary = timing.pin_figures(results, ((LOAD, PIN),), {"met5_l151_w2"}, 5, 2)
+    _, summary = bench_figures.pin_figures(results, ((LOAD, PIN),), {"met5_l151_w2"}, 5, 2)
     assert summary["mux2_1_A0_delay_rise_of_bound"] == pytest.approx(0.2)
     assert summary["mux2_1_A0_withdrawn_met5_delay_rise_of_bound"] == pytest.approx(1.6)
 
@@ -514,8 +518,8 @@ def test_copies_left_out_are_printed_as_not_run():
     results = pin_results((LOAD, PIN), [101e-12])
     for result in results:
         del result.copies["lumped"], result.copies["nowire"]
-    rows, summary = timing.pin_figures(results, ((LOAD, PIN),), set(), 5, 2)
-    text = timing.printout(rows, [], summary, timing.GATED_COPIES)
+    rows, summary = bench_figures.pin_figures(results, ((LOAD, PIN),), set(), 5, 2)
+    text = bench_figures.printout(rows, [], summary, bench_deck.GATED_COPIES)
     assert text.splitlines()[0] == "# copies not run: lumped, nowire (this set runs dense, model only)"
     for line in text.splitlines()[1:3]:
         assert line.endswith("lumped C not run, wire share not run")
@@ -524,16 +528,16 @@ def test_copies_left_out_are_printed_as_not_run():
 
 
 def test_all_four_copies_print_their_numbers():
-    rows, summary = timing.pin_figures(pin_results((LOAD, PIN), [101e-12]), ((LOAD, PIN),), set(), 5, 2)
-    text = timing.printout(rows, [], summary, timing.COPIES)
+    rows, summary = bench_figures.pin_figures(pin_results((LOAD, PIN), [101e-12]), ((LOAD, PIN),), set(), 5, 2)
+    text = bench_figures.printout(rows, [], summary, bench_deck.COPIES)
     assert "not run" not in text
     assert "mux2_1_A0_met5_lumped_delay_rise_err_pct = 0" in text
     assert "wire 50.00 ps (50.0% of the path)" in text
 
 
 def test_the_session_limit_follows_the_work_it_holds():
-    assert timing.session_limit(36, 7, 4) > timing.session_limit(8, 7, 2) > timing.session_limit(1, 1, 1)
-    assert timing.session_limit(2, 1, 1) - timing.session_limit(1, 1, 1) == timing.SESSION_PER_RUN_S
+    assert bench_deck.session_limit(36, 7, 4) > bench_deck.session_limit(8, 7, 2) > bench_deck.session_limit(1, 1, 1)
+    assert bench_deck.session_limit(2, 1, 1) - bench_deck.session_limit(1, 1, 1) == bench_deck.SESSION_PER_RUN_S
 
 
 def test_the_bench_runs_one_session_per_layer_and_load_pin(setup, tmp_path, monkeypatch):
@@ -559,14 +563,14 @@ def test_the_bench_runs_one_session_per_layer_and_load_pin(setup, tmp_path, monk
     monkeypatch.setattr(timing, "run", fake_run)
     # the OpenSTA part has tests of its own in tests/test_sta.py
     monkeypatch.setattr(timing, "sta_figures", lambda *arguments: ([], {}, []))
-    session = timing.Setup(setup.corner, setup.header, setup.netlist, tmp_path, setup.thresholds, setup.vdd)
+    session = bench_deck.Setup(setup.corner, setup.header, setup.netlist, tmp_path, setup.thresholds, setup.vdd)
     rows, summary, text = timing.bench(DRIVER, ["met4", "met5"], "ci", session, dc=True)
     # the DC copies run once per layer, in the first load pin's session
-    assert calls == [((key,), timing.GATED_COPIES, (layer,), 2 if key == next(iter(timing.LOADS)) else 0)
-                     for layer in ("met5", "met4") for key in timing.LOADS]
+    assert calls == [((key,), bench_deck.GATED_COPIES, (layer,), 2 if key == next(iter(pins.LOADS)) else 0)
+                     for layer in ("met5", "met4") for key in pins.LOADS]
     assert summary["met4_dc_resistance_err_abs_pct"] == 0.0 and summary["met5_dc_capacitance_err_abs_pct"] == 0.0
-    for load, pin in timing.LOADS:
-        assert f"{timing.pin_name(load, pin)}_delay_rise_of_bound" in summary
+    for load, pin in pins.LOADS:
+        assert f"{bench_deck.pin_name(load, pin)}_delay_rise_of_bound" in summary
     assert (tmp_path / "heldout_buf_8.csv").is_file()
 
 
@@ -574,15 +578,15 @@ def test_the_bench_runs_one_session_per_layer_and_load_pin(setup, tmp_path, monk
 
 def test_a_chain_is_read_through_its_pieces():
     text = emit.model_text("met5", 2400.0, 10.0, "tt", name="model_net")
-    count, _, values, end, _ = emit.elements("met5", 2400.0, 10.0, "tt")
-    found = {name: (kind, value) for kind, name, _, value in timing.model_elements(text)}
+    count, _, values, end, _ = line_model.Model.read("met5", "tt").elements(2400.0, 10.0)
+    found = {name: (kind, value) for kind, name, _, value in nets.model_elements(text)}
     assert count == 3
     assert found["x3.rs2"] == ("r", pytest.approx(values["Rs"], rel=1e-8))
     assert found["cjoint2"] == ("c", pytest.approx(end, rel=1e-8))
     assert not [name for name in found if name.startswith("x4.")]
-    assert timing.model_capacitance(text) == pytest.approx(emit.total_capacitance("met5", 2400.0, 10.0, "tt"),
+    assert nets.model_capacitance(text) == pytest.approx(line_model.Model.read("met5", "tt").total_capacitance(2400.0, 10.0),
                                                            rel=1e-8)
-    steps = timing.alter_lines("xwire_p0", None, text)
+    steps = bench_deck.alter_lines("xwire_p0", None, text)
     assert f"alter @r.xwire_p0_model.x3.rs2[resistance] = {values['Rs']:.9e}" in steps
     assert f"alter @c.xwire_p0_model.cjoint1[capacitance] = {end:.9e}" in steps
 
@@ -596,42 +600,43 @@ def test_a_chain_is_read_through_its_pieces():
 ])
 def test_a_garbled_chain_fails(change):
     text = emit.model_text("met4", 1600.0, 0.5, "tt", name="model_net")
-    timing.model_elements(text)
-    with pytest.raises(timing.TimingError, match="two-Pi model"):
-        timing.model_elements(change(text))
+    nets.model_elements(text)
+    with pytest.raises(nets.NetError, match="two-Pi model"):
+        nets.model_elements(change(text))
 
 
 def test_the_long_ci_sample_times_two_pins_behind_the_sc_hd_drivers():
-    assert timing.pins_for("long", "ci") == timing.LONG_CI_PINS == (("sky130_fd_sc_hd__mux2_1", "A0"),
+    assert timing.pins_for("long", "ci") == bench_deck.LONG_CI_PINS == (("sky130_fd_sc_hd__mux2_1", "A0"),
                                                                      ("sky130_fd_sc_hd__a21oi_2", "A1"))
-    assert timing.pins_for("long", "all") == timing.pins_for("heldout", "ci") == tuple(timing.LOADS)
-    assert timing.drivers_for("long", "ci") == tuple(driver for driver in timing.DRIVERS if driver != timing.PAD)
-    assert timing.drivers_for("long", "all") == timing.drivers_for("heldout", "ci") == tuple(timing.DRIVERS)
-    assert timing.Bench(DRIVER, kind="long").name == "long_buf_8"
+    assert timing.pins_for("long", "all") == timing.pins_for("heldout", "ci") == tuple(pins.LOADS)
+    assert timing.drivers_for("long", "ci") == tuple(driver for driver in pins.DRIVERS if driver != pins.PAD)
+    assert timing.drivers_for("long", "all") == timing.drivers_for("heldout", "ci") == tuple(pins.DRIVERS)
+    assert bench_deck.Bench(DRIVER, kind="long").name == "long_buf_8"
 
 
 def test_a_part_names_its_bench_and_an_empty_part_is_refused(setup):
-    assert timing.Bench(DRIVER, part="pad").name == "heldout_buf_8_out"
-    assert timing.Bench(DRIVER, kind="long", part="mux2_1").name == "long_buf_8_mux2_1"
-    assert timing.Bench(DRIVER).name == "heldout_buf_8"
-    assert timing.part_of((timing.PAD, "OUT")) == "pad" and timing.part_of((LOAD, PIN)) == "mux2_1"
-    with pytest.raises(timing.TimingError, match="ci set of long-line benches times no load pin of part pad"):
+    assert bench_deck.Bench(DRIVER, part="pad").name == "heldout_buf_8_out"
+    assert bench_deck.Bench(DRIVER, kind="long", part="mux2_1").name == "long_buf_8_mux2_1"
+    assert bench_deck.Bench(DRIVER).name == "heldout_buf_8"
+    assert bench_deck.part_of((pins.PAD, "OUT")) == "pad" and bench_deck.part_of((LOAD, PIN)) == "mux2_1"
+    with pytest.raises(bench_deck.TimingError, match="ci set of long-line benches times no load pin of part pad"):
         timing.bench(DRIVER, ["met5"], "ci", setup, kind="long", part="pad")
 
 
 def test_every_driver_has_a_longer_long_window_at_every_corner():
-    for name, driver in timing.DRIVERS.items():
-        long, short = dict(driver.long_window), dict(driver.window)
+    for name in pins.DRIVERS:
+        windows = bench_deck.WINDOWS[pins.short_name(name)]
+        long, short = dict(windows.long), dict(windows.first)
         assert set(long) == set(short) == set(kit.load_corners()), name
         for corner in long:
             assert long[corner] > short[corner], (name, corner)
-            assert timing.Bench(name, kind="long").first_window(kit.corner(corner)) == long[corner]
-            assert timing.Bench(name).first_window(kit.corner(corner)) == short[corner]
+            assert bench_deck.Bench(name, kind="long").first_window(kit.corner(corner)) == long[corner]
+            assert bench_deck.Bench(name).first_window(kit.corner(corner)) == short[corner]
 
 
 @pytest.mark.parametrize("share, grows", [(0.7499, False), (0.7501, True)])
 def test_a_window_grows_just_past_three_quarters_settled(setup, tmp_path, monkeypatch, share, grows):
-    bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES, "long")
+    bench = bench_deck.Bench(DRIVER, ((LOAD, PIN),), bench_deck.GATED_COPIES, "long")
     first = bench.first_window(setup.corner)
 
     # the last slew threshold is crossed at a share of the first window, and every earlier one 10 ps before
@@ -644,8 +649,8 @@ def test_a_window_grows_just_past_three_quarters_settled(setup, tmp_path, monkey
         names = re.findall(r"^meas tran (\S+) when", Path(deck).read_text(), re.M)
         return "\n".join(f"{name} = {crossing(name):.12g}" for name in names)
 
-    monkeypatch.setattr(timing, "run_ngspice", session)
-    results, _ = timing.run(bench, replace(setup, workdir=tmp_path), bench_lines())
+    monkeypatch.setattr(bench_session, "run_ngspice", session)
+    results, _ = bench_session.run(bench, replace(setup, workdir=tmp_path), bench_lines())
     assert [result.stop for result in results] == pytest.approx([first * (4 if grows else 1)] * 2)
     assert len(list(tmp_path.glob("*.sp"))) == (2 if grows else 1)
 
@@ -676,14 +681,14 @@ def test_the_long_bench_times_its_pins_and_compares_its_own_lines_at_dc(setup, t
     rows, summary, text = timing.bench(DRIVER, ["met5"], "ci", replace(setup, workdir=tmp_path), dc=True, kind="long")
     # no minimum-width training line joins the long DC rows
     assert chosen == [("ci", "long")]
-    assert calls == [("long_buf_8", (pin,), "long", 1 if pin == timing.LONG_CI_PINS[0] else 0)
-                     for pin in timing.LONG_CI_PINS]
+    assert calls == [("long_buf_8", (pin,), "long", 1 if pin == bench_deck.LONG_CI_PINS[0] else 0)
+                     for pin in bench_deck.LONG_CI_PINS]
     assert sorted(name for name in summary if name.endswith("_of_bound") and "met5" not in name) == sorted(
-        f"{timing.pin_name(load, pin)}_{what}_{edge}_of_bound" for load, pin in timing.LONG_CI_PINS
-        for what in ("delay", "slew") for edge in timing.EDGES)
+        f"{bench_deck.pin_name(load, pin)}_{what}_{edge}_of_bound" for load, pin in bench_deck.LONG_CI_PINS
+        for what in ("delay", "slew") for edge in pins.EDGES)
     assert "met5_dc_resistance_err_abs_pct" in summary
     assert (tmp_path / "long_buf_8.csv").is_file() and (tmp_path / "long_buf_8.dc.txt").is_file()
-    with pytest.raises(timing.TimingError, match="no line set"):
+    with pytest.raises(bench_deck.TimingError, match="no line set"):
         timing.bench(DRIVER, ["met5"], "ci", replace(setup, workdir=tmp_path), kind="longer")
 
 
@@ -720,11 +725,11 @@ def long_inputs(longest, layer, count):
 
 @pytest.mark.parametrize("layer", sorted(geometry.LONG_WIDTHS))
 def test_doubling_the_sections_of_the_longest_lines_moves_no_delay(setup, longest, tmp_path, layer):
-    bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES, "long")
+    bench = bench_deck.Bench(DRIVER, ((LOAD, PIN),), bench_deck.GATED_COPIES, "long")
     found = {}
     for count in (densify.sections(LONGEST), 2 * densify.sections(LONGEST)):
         # both widths in one session, so the second line's chain is set by alter alone
-        found[count], _ = timing.run(bench, replace(setup, workdir=tmp_path / str(count)),
+        found[count], _ = bench_session.run(bench, replace(setup, workdir=tmp_path / str(count)),
                                      long_inputs(longest, layer, count))
     coarse, fine = found.values()
     assert len(coarse) == len(fine) == 2 * len(geometry.LONG_WIDTHS[layer])
@@ -732,41 +737,42 @@ def test_doubling_the_sections_of_the_longest_lines_moves_no_delay(setup, longes
         assert (first.line, first.edge) == (second.line, second.edge)
         moved = abs(first.copies["dense"].delay - second.copies["dense"].delay)
         assert moved < 0.1e-12, f"{first.line.name} {first.edge}: {moved * 1e12:.4f} ps"
-    rows, _ = timing.figures(coarse, 5, 2)
+    rows, _ = bench_figures.figures(coarse, 5, 2)
     for row in rows:
         assert row["model_delay_of_bound"] < 1.0 and row["model_slew_of_bound"] < 1.0, row
 
 
 def test_a_long_line_whose_first_window_is_too_short_grows(setup, longest, tmp_path, monkeypatch):
     lines = [line for line in long_inputs(longest, "met4", densify.sections(LONGEST)) if line["line"].width == 0.5]
-    bench = timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES, "long")
-    normal, _ = timing.run(bench, replace(setup, workdir=tmp_path / "normal"), lines)
+    bench = bench_deck.Bench(DRIVER, ((LOAD, PIN),), bench_deck.GATED_COPIES, "long")
+    normal, _ = bench_session.run(bench, replace(setup, workdir=tmp_path / "normal"), lines)
     assert [result.stop for result in normal] == [bench.first_window(setup.corner)] * 2
 
     # half the settling of the dense copy: the first run is too short and the second, four times longer, settles
     short = max(result.copies["dense"].last for result in normal) / 2
-    monkeypatch.setitem(timing.DRIVERS, DRIVER, replace(timing.DRIVERS[DRIVER], long_window=(("tt", short),)))
-    grown, _ = timing.run(bench, replace(setup, workdir=tmp_path / "short"), lines)
+    windows = bench_deck.WINDOWS[pins.short_name(DRIVER)]
+    monkeypatch.setitem(bench_deck.WINDOWS, pins.short_name(DRIVER), replace(windows, long=(("tt", short),)))
+    grown, _ = bench_session.run(bench, replace(setup, workdir=tmp_path / "short"), lines)
     assert [result.stop for result in grown] == pytest.approx([4 * short] * 2)
     assert sorted(path.name for path in (tmp_path / "short").glob("*.sp")) == [
         "long_buf_8_mux2_1_A0.0.sp", "long_buf_8_mux2_1_A0.1.sp"]
     for first, second in zip(grown, normal):
-        for copy in timing.GATED_COPIES:
+        for copy in bench_deck.GATED_COPIES:
             assert first.copies[copy].delay == pytest.approx(second.copies[copy].delay, abs=0.2e-12)
             assert first.copies[copy].slew == pytest.approx(second.copies[copy].slew, abs=0.2e-12)
 
 
 def test_only_the_long_dlygate_bench_ends_a21oi_2_on_a_load(setup, monkeypatch):
     aoi = ("sky130_fd_sc_hd__a21oi_2", "A1")
-    assert timing.Bench("sky130_fd_sc_hd__dlygate4sd3_1", (aoi,), kind="long").output_load(aoi) == 0.45e-12
-    assert timing.Bench("sky130_fd_sc_hd__dlygate4sd3_1", (aoi,), kind="heldout").output_load(aoi) == 0.0
-    assert timing.Bench(DRIVER, (aoi,), kind="long").output_load(aoi) == 0.0
-    assert timing.Bench("sky130_fd_sc_hd__dlygate4sd3_1", ((LOAD, PIN),), kind="long").output_load((LOAD, PIN)) == 0.0
-    deck = timing.build_deck(timing.Bench(DRIVER, (aoi,), kind="long"), setup, bench_lines(), [4e-9])
+    assert bench_deck.Bench("sky130_fd_sc_hd__dlygate4sd3_1", (aoi,), kind="long").output_load(aoi) == 0.45e-12
+    assert bench_deck.Bench("sky130_fd_sc_hd__dlygate4sd3_1", (aoi,), kind="heldout").output_load(aoi) == 0.0
+    assert bench_deck.Bench(DRIVER, (aoi,), kind="long").output_load(aoi) == 0.0
+    assert bench_deck.Bench("sky130_fd_sc_hd__dlygate4sd3_1", ((LOAD, PIN),), kind="long").output_load((LOAD, PIN)) == 0.0
+    deck = bench_deck.build_deck(bench_deck.Bench(DRIVER, (aoi,), kind="long"), setup, bench_lines(), [4e-9])
     assert "Cout_" not in deck
-    monkeypatch.setitem(timing.LONG_OUTPUT_LOADS, (DRIVER, aoi), 0.45e-12)
-    deck = timing.build_deck(timing.Bench(DRIVER, (aoi,), kind="long"), setup, bench_lines(), [4e-9])
-    for copy in timing.COPIES:
+    monkeypatch.setitem(bench_deck.LONG_OUTPUT_LOADS, (DRIVER, aoi), 0.45e-12)
+    deck = bench_deck.build_deck(bench_deck.Bench(DRIVER, (aoi,), kind="long"), setup, bench_lines(), [4e-9])
+    for copy in bench_deck.COPIES:
         assert f"Cout_p0_{copy} nc_p0_{copy} 0 4.5e-13" in deck.splitlines()
     # a21oi_2 inverts, so its output is read falling on the rising input edge, at the output threshold
     assert "meas tran m0r_p0_dense_out when v(nc_p0_dense)=0.9 fall=1" in deck.splitlines()
@@ -776,7 +782,7 @@ def test_only_the_long_dlygate_bench_ends_a21oi_2_on_a_load(setup, monkeypatch):
 
 def test_a_session_saves_every_node_that_it_reads_and_no_other(setup):
     aoi = ("sky130_fd_sc_hd__a21oi_2", "A1")
-    deck = timing.build_deck(timing.Bench(DRIVER, (aoi, (LOAD, PIN)), timing.GATED_COPIES), setup, bench_lines(),
+    deck = bench_deck.build_deck(bench_deck.Bench(DRIVER, (aoi, (LOAD, PIN)), bench_deck.GATED_COPIES), setup, bench_lines(),
                              [4e-9], dc_lines=bench_lines())
     saves = [line for line in deck.splitlines() if line.startswith("save ")]
     assert len(saves) == 1
@@ -793,23 +799,23 @@ def test_one_session_of_two_chains_whose_pieces_differ_defines_each_subcircuit_o
     # the second line's piece values come in by alter
     lines = [{"line": geometry.Line("met4", length, 0.5), "dense": LINE,
               "model_text": emit.model_text("met4", length, 0.5, "tt", name="model_net")} for length in (2300.0, 2300.005)]
-    deck = timing.build_deck(timing.Bench(DRIVER, ((LOAD, PIN),), timing.GATED_COPIES), setup, lines, [4e-9, 4e-9])
+    deck = bench_deck.build_deck(bench_deck.Bench(DRIVER, ((LOAD, PIN),), bench_deck.GATED_COPIES), setup, lines, [4e-9, 4e-9])
     names = [line.split()[1].lower() for line in deck.splitlines() if line.lower().startswith(".subckt")]
     assert sorted(names) == ["dense_net", "model_net", "model_net_piece"]
     second = deck.split("echo @@line 1 ")[1]
     for length, text in ((2300.0, deck.split("echo @@line 1 ")[0].split("echo @@line 0 ")[1]), (2300.005, second)):
-        _, _, values, _, _ = emit.elements("met4", length, 0.5, "tt")
+        _, _, values, _, _ = line_model.Model.read("met4", "tt").elements(length, 0.5)
         assert f"alter @r.xwire_p0_model.x2.rs1[resistance] = {values['Rs']:.9e}" in text
-    assert emit.elements("met4", 2300.0, 0.5, "tt")[2]["Rs"] != emit.elements("met4", 2300.005, 0.5, "tt")[2]["Rs"]
+    assert line_model.Model.read("met4", "tt").elements(2300.0, 0.5)[2]["Rs"] != line_model.Model.read("met4", "tt").elements(2300.005, 0.5)[2]["Rs"]
 
 
 def test_a_listed_set_times_every_driver_and_pin_in_four_copies(setup, tmp_path):
     path = tmp_path / "short.txt"
     path.write_text("met4 350 1.2\n")
-    chosen = geometry.read_lines(path)
-    for kind in timing.KINDS:
-        assert timing.copies_for(chosen, kind) == timing.COPIES
-        assert timing.pins_for(kind, chosen) == tuple(timing.LOADS)
-        assert timing.drivers_for(kind, chosen) == tuple(timing.DRIVERS)
-    with pytest.raises(timing.TimingError, match="the short set has no line for the long-line benches on met4"):
+    chosen = linesets.read_lines(path)
+    for kind in bench_deck.KINDS:
+        assert timing.copies_for(chosen, kind) == bench_deck.COPIES
+        assert timing.pins_for(kind, chosen) == tuple(pins.LOADS)
+        assert timing.drivers_for(kind, chosen) == tuple(pins.DRIVERS)
+    with pytest.raises(bench_deck.TimingError, match="the short set has no line for the long-line benches on met4"):
         timing.bench(DRIVER, ["met4"], chosen, replace(setup, workdir=tmp_path), kind="long")

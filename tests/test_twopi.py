@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from ciwirefit import kit, twopi
-from ciwirefit.measure import measure
+from ciwirefit.kits import kit
+from ciwirefit.line import twopi
+from ciwirefit.line.measure import measure
 
 # log-uniform draws over a wide spread of plausible line values
 RANGES = {

@@ -2,7 +2,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from ciwirefit import emit, kit, pending, runs, scale, timing
+from ciwirefit import pending
+from ciwirefit.bench import deck, figures as bench_figures, timing
+from ciwirefit.kits import kit
+from ciwirefit.line import coefficients, emit, model as line_model, scale
+from ciwirefit.run import folders
 from ciwirefit.cli import main
 
 SIGNOFF = kit.ROOT / "signoff"
@@ -20,8 +24,8 @@ def write_list(tmp_path, rows):
 def use_list(monkeypatch, path):
     # emit reads signoff/pending under the repository root and takes no path from its callers,
     # so we point its reader at our own list instead
-    read = emit.withdrawn
-    monkeypatch.setattr(emit, "withdrawn", lambda pending=None: read(pending or path))
+    read = line_model.withdrawn
+    monkeypatch.setattr(line_model, "withdrawn", lambda pending=None: read(pending or path))
 
 
 @pytest.fixture
@@ -38,11 +42,11 @@ def model(layer, corner):
 # the list reader
 
 def test_reader(listed):
-    assert emit.withdrawn(listed) == {("met4", "ss"): REASON}
+    assert line_model.withdrawn(listed) == {("met4", "ss"): REASON}
 
 
 def test_reader_without_rows(tmp_path):
-    assert emit.withdrawn(write_list(tmp_path, [OTHER])) == {}
+    assert line_model.withdrawn(write_list(tmp_path, [OTHER])) == {}
 
 
 @pytest.mark.parametrize("row", [
@@ -54,8 +58,8 @@ def test_reader_without_rows(tmp_path):
 ])
 def test_garbled_row(tmp_path, monkeypatch, capsys, row):
     path = write_list(tmp_path, [OTHER, row])
-    with pytest.raises(emit.EmitError, match="cannot read the withdrawn row"):
-        emit.withdrawn(path)
+    with pytest.raises(line_model.EmitError, match="cannot read the withdrawn row"):
+        line_model.withdrawn(path)
 
     # a garbled row stops every query, not only the class it was meant for
     use_list(monkeypatch, path)
@@ -75,9 +79,9 @@ def test_model_refuses_the_class(listed, capsys):
 
 
 def test_coefficients_refuse_the_class(listed):
-    with pytest.raises(emit.EmitError, match=r"met4 at ss is withdrawn \(.*\+7\.1%"):
-        emit.coefficients("met4", "ss")
-    with pytest.raises(emit.EmitError, match="withdrawn"):
+    with pytest.raises(line_model.EmitError, match=r"met4 at ss is withdrawn \(.*\+7\.1%"):
+        line_model.Model.read("met4", "ss")
+    with pytest.raises(line_model.EmitError, match="withdrawn"):
         emit.model_text("met4", 150.0, 2.0, "ss")
 
 
@@ -92,16 +96,16 @@ def test_other_classes_emit(listed, capsys, layer, corner):
 def test_bench_reads_the_build_copy(listed, tmp_path, monkeypatch):
     build = tmp_path / "build"
     monkeypatch.setenv("CIWIREFIT_BUILD", str(build))
-    with pytest.raises(emit.EmitError, match="no model for met4 at ss"):
-        emit.coefficients("met4", "ss", allow_withdrawn=True)
+    with pytest.raises(line_model.EmitError, match="no model for met4 at ss"):
+        line_model.Model.read("met4", "ss", allow_withdrawn=True)
 
     # Cox is linear in its coefficients, so doubling them marks the build copy
-    data = scale.read(runs.coefficients_path("met4", "ss"))
+    data = coefficients.read(folders.coefficients_path("met4", "ss"))
     for name in data["forms"]["Cox"]["coefficients"]:
         data["forms"]["Cox"]["coefficients"][name] *= 2.0
     scale.write(data, build / "models" / "met4_ss.json")
-    committed = scale.evaluate(scale.read(runs.coefficients_path("met4", "ss")), 150.0, 2.0)
-    _, _, values, _, _ = emit.elements("met4", 150.0, 2.0, "ss", allow_withdrawn=True)
+    committed = line_model.Model(coefficients.read(folders.coefficients_path("met4", "ss"))).evaluate(150.0, 2.0)
+    _, _, values, _, _ = line_model.Model.read("met4", "ss", allow_withdrawn=True).elements(150.0, 2.0)
     assert values["Cox"] == pytest.approx(2.0 * committed["Cox"], rel=1e-12, abs=0)
     assert ".subckt model_net p1 p2 sub" in emit.model_text("met4", 150.0, 2.0, "ss", name="model_net",
                                                             allow_withdrawn=True)
@@ -120,7 +124,7 @@ def test_pending_accepts_the_row(listed, capsys):
 
 def test_bench_marks_withdrawn_lines(listed, tmp_path, monkeypatch):
     build = tmp_path / "build"
-    scale.write(scale.read(runs.coefficients_path("met4", "ss")), build / "models" / "met4_ss.json")
+    scale.write(coefficients.read(folders.coefficients_path("met4", "ss")), build / "models" / "met4_ss.json")
     monkeypatch.setenv("CIWIREFIT_BUILD", str(build))
     for layer, corner, flag in (("met4", "ss", True), ("met5", "ss", False), ("met4", "ff", False)):
         setup = SimpleNamespace(corner=kit.corner(corner))
@@ -142,20 +146,20 @@ GATED = {"delay_rise_of_bound": 0.99, "slew_rise_of_bound": 0.31,
 
 @pytest.mark.parametrize("rows", [WRITTEN + PULLED, PULLED + WRITTEN, PULLED[::-1] + WRITTEN[::-1]])
 def test_gate_skips_withdrawn_rows(rows):
-    assert timing.edge_figures(rows) == GATED
+    assert bench_figures.edge_figures(rows) == GATED
 
 
 def test_gate_without_withdrawn_rows():
-    assert timing.edge_figures(WRITTEN) == GATED
+    assert bench_figures.edge_figures(WRITTEN) == GATED
 
 
 def test_gate_with_every_row_withdrawn():
-    with pytest.raises(timing.TimingError, match="no rise results"):
-        timing.edge_figures(PULLED)
-    with pytest.raises(timing.TimingError, match="no rise results"):
-        timing.edge_figures([dict(entry, withdrawn=True) for entry in WRITTEN] + PULLED)
+    with pytest.raises(deck.TimingError, match="no rise results"):
+        bench_figures.edge_figures(PULLED)
+    with pytest.raises(deck.TimingError, match="no rise results"):
+        bench_figures.edge_figures([dict(entry, withdrawn=True) for entry in WRITTEN] + PULLED)
 
 
 def test_gate_with_one_edge_withdrawn():
-    with pytest.raises(timing.TimingError, match="no fall results"):
-        timing.edge_figures([entry for entry in WRITTEN if entry["edge"] == "rise"] + PULLED)
+    with pytest.raises(deck.TimingError, match="no fall results"):
+        bench_figures.edge_figures([entry for entry in WRITTEN if entry["edge"] == "rise"] + PULLED)

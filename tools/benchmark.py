@@ -19,8 +19,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ciwirefit import (deembed, densify, draw, emit, extract, fit, geometry, kit, measure,  # noqa: E402
-                       runs, timing)
+from ciwirefit.bench import deck as bench_deck  # noqa: E402
+from ciwirefit.cells import netlists  # noqa: E402
+from ciwirefit.kits import kit, liberty, pins  # noqa: E402
+from ciwirefit.line import deembed, densify, draw, emit, extract, fit, geometry, measure, nets  # noqa: E402
+from ciwirefit.run import folders  # noqa: E402
 
 LINE = geometry.Line("met5", 333.0, 7.0)
 CORNER = "tt"
@@ -135,16 +138,16 @@ def cut_cells(source, cells, target):
 
 
 def path_deck(title, wire_text, header, cells, corner, level):
-    ports = timing.read_ports(cells)
-    driver_in, driver_out = timing.DRIVERS[DRIVER].input, timing.DRIVERS[DRIVER].output
-    side = dict(timing.LOADS[(LOAD, PIN)].side)
+    ports = netlists.read_ports(cells)
+    driver_in, driver_out = pins.DRIVERS[DRIVER].input, pins.DRIVERS[DRIVER].output
+    side = dict(pins.LOADS[(LOAD, PIN)].side)
 
-    connections = dict(timing.SUPPLIES)
+    connections = dict(pins.SUPPLIES)
     connections[driver_in] = "in"
     connections[driver_out] = "out"
-    driver = timing.instance("Xdrv", DRIVER, ports[DRIVER], connections)
+    driver = bench_deck.instance("Xdrv", DRIVER, ports[DRIVER], connections)
 
-    connections = dict(timing.SUPPLIES)
+    connections = dict(pins.SUPPLIES)
     connections[PIN] = "ld"
     for name, value in side.items():
         connections[name] = "vpwr" if value else "0"
@@ -152,10 +155,10 @@ def path_deck(title, wire_text, header, cells, corner, level):
     if len(outputs) != 1:
         raise BenchmarkError(f"{LOAD}: expected one output pin left over, found {', '.join(outputs) or 'none'}")
     connections[outputs[0]] = "nc"
-    load = timing.instance("Xload", LOAD, ports[LOAD], connections)
+    load = bench_deck.instance("Xload", LOAD, ports[LOAD], connections)
 
-    stop = timing.WINDOW_S
-    ramp = (f"PWL(0 0 {timing.START_S:.6g} 0 {timing.START_S + timing.RAMP_S:.6g} {corner.vdd:g} "
+    stop = bench_deck.WINDOW_S
+    ramp = (f"PWL(0 0 {bench_deck.START_S:.6g} 0 {bench_deck.START_S + bench_deck.RAMP_S:.6g} {corner.vdd:g} "
             f"{stop:.6g} {corner.vdd:g})")
     return "\n".join([
         f"* ciwirefit benchmark: {DRIVER} into {LOAD} {PIN} at {corner.name}, {title}",
@@ -170,7 +173,7 @@ def path_deck(title, wire_text, header, cells, corner, level):
         ".control",
         "set noaskquit",
         "set num_threads=1",
-        f"tran 1p {stop:.6g} 0 {timing.MAX_STEP_S:.6g}",
+        f"tran 1p {stop:.6g} 0 {bench_deck.MAX_STEP_S:.6g}",
         f"meas tran arrive when v(ld)={level:.6g} {EDGE}=1",
         "rusage trantime",
         "rusage tranpoints",
@@ -191,11 +194,11 @@ def run_transient(deck):
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
                                     stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=timing.session_limit(1, 1, 1))
+                                    timeout=bench_deck.session_limit(1, 1, 1))
         except FileNotFoundError:
             raise BenchmarkError("ngspice is not on PATH") from None
         except subprocess.TimeoutExpired:
-            raise BenchmarkError(f"ngspice did not finish {deck} within {timing.session_limit(1, 1, 1)} s") from None
+            raise BenchmarkError(f"ngspice did not finish {deck} within {bench_deck.session_limit(1, 1, 1)} s") from None
     wall = time.perf_counter() - started
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -208,7 +211,7 @@ def run_transient(deck):
             raise BenchmarkError(f"ngspice reported '{problem}' on {deck}; see {log}")
     arrival = ARRIVAL.search(output)
     if not arrival:
-        raise BenchmarkError(f"no arrival at the load pin within {timing.WINDOW_S * 1e9:g} ns in {deck}; see {log}")
+        raise BenchmarkError(f"no arrival at the load pin within {bench_deck.WINDOW_S * 1e9:g} ns in {deck}; see {log}")
     analysis, timepoints = ANALYSIS.search(output), TIMEPOINTS.search(output)
     if not analysis or not timepoints:
         raise BenchmarkError(f"ngspice printed no transient analysis time or timepoints for {deck}; see {log}")
@@ -243,7 +246,7 @@ def benchmark(folder):
     corner = kit.corner(CORNER)
     pins_file = fit.pins_path(LINE.layer, CORNER)
     pins = step("pins", fit.read_pins, pins_file)["pinned"]
-    built = runs.layer_dir(CORNER, LINE.layer) / LINE.name
+    built = folders.layer_dir(CORNER, LINE.layer) / LINE.name
     if built.exists():
         raise BenchmarkError(f"{LINE.name} is already in the build ({built}), so it is not a new geometry")
 
@@ -265,12 +268,12 @@ def benchmark(folder):
     header.write_text("\n".join(step("header", kit.corner_includes, corner)) + "\n")
     cells = step("cells", cut_cells, kit.kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice"),
                  [DRIVER, LOAD], folder / "cells.spice")
-    thresholds = step("thresholds", kit.read_thresholds, kit.liberty_path(corner))
+    thresholds = step("thresholds", liberty.read_thresholds, liberty.liberty_path(corner))
     level = thresholds[f"input_threshold_pct_{EDGE}"] / 100.0 * corner.vdd
-    step("dense net", timing.read_line_net, dense_net)
+    step("dense net", nets.read_line_net, dense_net)
     wires = {
         "twopi": step("emit", emit.model_text, LINE.layer, LINE.length, LINE.width, CORNER, name="wire"),
-        "dense": timing.rename_subckt(dense_net.read_text(), "wire"),
+        "dense": bench_deck.rename_subckt(dense_net.read_text(), "wire"),
     }
     decks = {}
     for wire, text in wires.items():
@@ -290,7 +293,7 @@ def benchmark(folder):
             reports[wire].append(reported)
     print(f"transient: {TRANSIENT_COUNT} runs of each wire", file=sys.stderr)
 
-    trigger = timing.START_S + timing.RAMP_S * thresholds[f"input_threshold_pct_{EDGE}"] / 100.0
+    trigger = bench_deck.START_S + bench_deck.RAMP_S * thresholds[f"input_threshold_pct_{EDGE}"] / 100.0
     measurements = {
         "emit": summary(emit_seconds),
         "characterise": summary(characterise_seconds,
@@ -308,8 +311,8 @@ def benchmark(folder):
         "machine": {"node": platform.node(), "cpu_count": os.cpu_count()},
         "line": {"layer": LINE.layer, "length_um": LINE.length, "width_um": LINE.width, "corner": CORNER,
                  "pins": pins, "pins_file": str(pins_file)},
-        "path": {"driver": DRIVER, "load": LOAD, "pin": PIN, "edge": EDGE, "stop_s": timing.WINDOW_S,
-                 "max_step_s": timing.MAX_STEP_S},
+        "path": {"driver": DRIVER, "load": LOAD, "pin": PIN, "edge": EDGE, "stop_s": bench_deck.WINDOW_S,
+                 "max_step_s": bench_deck.MAX_STEP_S},
         "measurements": measurements,
         "ratios": {
             "characterise_over_emit": measurements["characterise"]["median_s"] / measurements["emit"]["median_s"],
@@ -326,11 +329,11 @@ def main():
     parser.add_argument("--keep", action="store_true", help="keep the temporary build folder and print its path")
     arguments = parser.parse_args()
 
-    output = runs.build_root() / "benchmark.json"
+    output = folders.build_root() / "benchmark.json"
     folder = Path(tempfile.mkdtemp(prefix="ciwirefit_benchmark_"))
     try:
         record = benchmark(folder)
-    except (BenchmarkError, kit.KitError, timing.TimingError) as error:
+    except (BenchmarkError, kit.KitError, bench_deck.TimingError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         if not arguments.keep:
             print("benchmark: run again with --keep to look at the decks and logs", file=sys.stderr)

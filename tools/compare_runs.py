@@ -16,7 +16,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ciwirefit.timing import short_name as short  # noqa: E402
+from ciwirefit.kits.pins import short_name as short  # noqa: E402
 
 FIELDS = ("driver", "load", "pin", "line", "edge", "dense_delay_ps", "dense_slew_ps",
           "model_delay_of_bound", "model_slew_of_bound")

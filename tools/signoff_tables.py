@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Writes the benches and rows of each line set of the wire-model sign-off from the tables in ciwirefit/timing.py.
+"""Writes the benches and rows of each line set of the wire-model sign-off from the bench's driver and load tables.
 
 Every set has one file, signoff/heldout.NAME.toml, which signoff/ciwirefit.toml includes by its heldout variable:
 the held-out and long-line benches, with time limits that follow the set's size, and every row whose figure
-those benches print. Every driver has one bench per load cell and kind (timing.PARTS: mux2_1's pins, a21oi_2's
+those benches print. Every driver has one bench per load cell and kind (ciwirefit.bench.deck.PARTS: mux2_1's pins, a21oi_2's
 and the pad's OUT), and every driver and load pin has its rows, read from the bench that times that pin. The
 built-in sets ci and all are committed, and --check compares them. With --lines, the file of a designer's line
 list is written beside them, for the drivers and corners asked for.
@@ -18,10 +18,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ciwirefit import geometry, kit, timing  # noqa: E402
+from ciwirefit.bench import deck, timing  # noqa: E402
+from ciwirefit.kits import kit, pins  # noqa: E402
+from ciwirefit.line import linesets  # noqa: E402
 
 LAYERS = ("met4", "met5")
-SETS = geometry.BUILT_IN_SETS
+SETS = linesets.BUILT_IN_SETS
 FAULTS = "signoff/ciwirefit.faults.toml"
 DC_DRIVER = "sky130_fd_sc_hd__buf_8"
 DC_PIN = ("sky130_fd_sc_hd__mux2_1", "A0")
@@ -36,7 +38,7 @@ LAST_CELL_PIN = ("sky130_fd_sc_hd__a21oi_2", "A1")
 # bench held a driver's six sc_hd load pins in one session per layer and the pad's OUT in another) with five benches running at once:
 # 200 s for 48 runs behind the pad, 35.5 s for 48 behind buf_8, rounded up. The limit allows
 # LIMIT_FACTOR times the estimate of a set, and never less than LEAST_MINUTES.
-RUN_MINUTES = {timing.PAD: 0.07}
+RUN_MINUTES = {pins.PAD: 0.07}
 RUN_MINUTES_CELL = 0.015
 LIMIT_FACTOR = 4
 LEAST_MINUTES = 5
@@ -44,7 +46,7 @@ LEAST_MINUTES = 5
 # The same for a long-line run, from the ngspice sessions of the whole long set at ss (560 runs a bench,
 # four benches at once on four cores, Flow, section Long lines): 5719.7 s behind the pad and 3893.4 s
 # behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run alone with today's first windows, rounded up.
-LONG_RUN_MINUTES = {timing.PAD: 0.2}
+LONG_RUN_MINUTES = {pins.PAD: 0.2}
 LONG_RUN_MINUTES_CELL = 0.125
 
 
@@ -52,13 +54,13 @@ class TableError(ValueError):
     pass
 
 
-def pairs(drivers=tuple(timing.DRIVERS)):
+def pairs(drivers=tuple(pins.DRIVERS)):
     for driver in drivers:
-        for load, pin in timing.LOADS:
+        for load, pin in pins.LOADS:
             yield driver, load, pin
 
 
-def cells_of(driver, pins=tuple(timing.LOADS)):
+def cells_of(driver, pins=tuple(pins.LOADS)):
     cells = [driver]
     for load, _ in pins:
         if load not in cells:
@@ -67,11 +69,11 @@ def cells_of(driver, pins=tuple(timing.LOADS)):
 
 
 def kind_lines(which, kind):
-    chosen = geometry.line_set(which)
+    chosen = linesets.line_set(which)
     layers = LAYERS if not chosen.listed else chosen.layers(kind)
     if kind == "long":
-        return [line for layer in layers for line in geometry.long_set(layer, which)]
-    return [line for layer in layers for line in geometry.heldout_set(layer, which)]
+        return [line for layer in layers for line in linesets.long_set(layer, which)]
+    return [line for layer in layers for line in linesets.heldout_set(layer, which)]
 
 
 def set_size(which):
@@ -83,7 +85,7 @@ def long_size(which):
 
 
 def kind_layers(which, kind):
-    chosen = geometry.line_set(which)
+    chosen = linesets.line_set(which)
     return LAYERS if not chosen.listed else tuple(chosen.layers(kind))
 
 
@@ -91,7 +93,7 @@ def minutes(driver, which, kind="heldout"):
     """The time limit of a driver's bench: the estimate for its set's lines, load pins and copies, times
     LIMIT_FACTOR. Each part of the driver's paths has a bench of its own with this limit, since each part
     does less than the whole."""
-    lines = sum(timing.run_weight(line) for line in kind_lines(which, kind))
+    lines = sum(deck.run_weight(line) for line in kind_lines(which, kind))
     runs = lines * len(timing.pins_for(kind, which)) * len(timing.copies_for(which, kind))
     if kind == "long":
         estimate = runs * LONG_RUN_MINUTES.get(driver, LONG_RUN_MINUTES_CELL)
@@ -114,22 +116,22 @@ def shown_path(path):
 
 
 def set_option(which):
-    chosen = geometry.line_set(which)
+    chosen = linesets.line_set(which)
     return f"--lines {shown_path(chosen.path)}" if chosen.listed else f"--heldout {which}"
 
 
 def kind_benches(which, kind, drivers):
     out = []
     flag = " --long" if kind == "long" else ""
-    layers = "" if geometry.line_set(which).listed else f" --layers {' '.join(LAYERS)}"
+    layers = "" if linesets.line_set(which).listed else f" --layers {' '.join(LAYERS)}"
     chosen = [driver for driver in (timing.drivers_for(kind, which)) if driver in drivers]
     for part in timing.parts_for(kind, which):
         for driver in chosen:
-            dc = " --dc" if driver == dc_driver(chosen) and part == timing.part_of(DC_PIN) else ""
+            dc = " --dc" if driver == dc_driver(chosen) and part == deck.part_of(DC_PIN) else ""
             command = (f"python3 -m ciwirefit time --driver {driver}{layers} {set_option(which)}{flag} "
                        f"--part {part}{dc}")
             out += ["[[bench]]",
-                    f'name = "{timing.bench_name(driver, kind, part)}"',
+                    f'name = "{deck.bench_name(driver, kind, part)}"',
                     f"command = {json.dumps(command)}",
                     "cell = [" + ", ".join(f'"{cell}"' for cell in cells_of(driver, timing.pins_for(kind, which, part)))
                     + "]",
@@ -139,7 +141,7 @@ def kind_benches(which, kind, drivers):
 
 
 def header(which, drivers, corners):
-    chosen = geometry.line_set(which)
+    chosen = linesets.line_set(which)
     sizes = f"{set_size(which)} held-out and {long_size(which)} long lines"
     if not chosen.listed:
         return [f"# Benches and rows of the {which} set ({sizes} over {' and '.join(LAYERS)}), written by "
@@ -148,14 +150,14 @@ def header(which, drivers, corners):
                 f"include = [{json.dumps(FAULTS)}]", ""]
     return [f"# Benches and rows of the line set {chosen.name} ({sizes}) listed in {shown_path(chosen.path)}, written "
             "by tools/signoff_tables.py",
-            f"# for {', '.join(timing.short_name(driver) for driver in drivers)} at {', '.join(corners)}; "
+            f"# for {', '.join(pins.short_name(driver) for driver in drivers)} at {', '.join(corners)}; "
             f"signoff/ciwirefit.toml includes it with -D heldout={chosen.name}. It is not committed.", ""]
 
 
-def set_file(which, drivers=tuple(timing.DRIVERS), corners=None):
+def set_file(which, drivers=tuple(pins.DRIVERS), corners=None):
     """The lines of a set's file: its benches of each kind it has lines for, then their rows."""
     corners = list(corners or kit.load_corners())
-    drivers = tuple(driver for driver in timing.DRIVERS if driver in drivers)
+    drivers = tuple(driver for driver in pins.DRIVERS if driver in drivers)
     if not drivers:
         raise TableError("no driver is chosen")
     out = header(which, drivers, corners)
@@ -168,8 +170,8 @@ def set_file(which, drivers=tuple(timing.DRIVERS), corners=None):
     if "long" in kinds:
         rows += long_rows(which, drivers)
     if not rows:
-        raise TableError(f"the {geometry.line_set(which).name} set gives no bench for "
-                         f"{', '.join(timing.short_name(driver) for driver in drivers)}")
+        raise TableError(f"the {linesets.line_set(which).name} set gives no bench for "
+                         f"{', '.join(pins.short_name(driver) for driver in drivers)}")
     return out + limited(rows, which, corners)
 
 
@@ -181,7 +183,7 @@ def limited(rows, which, corners):
     unknown = [corner for corner in corners if corner not in every]
     if unknown:
         raise TableError(f"no corner {', '.join(unknown)} in the corner table; known: {', '.join(every)}")
-    reason = json.dumps(f"the line set {geometry.line_set(which).name} was built and is timed at "
+    reason = json.dumps(f"the line set {linesets.line_set(which).name} was built and is timed at "
                         f"{', '.join(corners)} only")
     out = []
     for line in rows:
@@ -192,21 +194,21 @@ def limited(rows, which, corners):
 
 
 def row_name(driver, load, pin, kind="heldout"):
-    return f"{timing.bench_name(driver, kind)}_{timing.pin_name(load, pin)}"
+    return f"{deck.bench_name(driver, kind)}_{deck.pin_name(load, pin)}"
 
 
 def figure_bench(driver, load, pin, kind="heldout"):
     """The bench that prints a driver and load pin's figures: the one of that pin's part."""
-    return timing.bench_name(driver, kind, timing.part_of((load, pin)))
+    return deck.bench_name(driver, kind, deck.part_of((load, pin)))
 
 
 def timing_rows(driver, load, pin, kind, model, layers=LAYERS):
     out = []
     for what in ("delay", "slew"):
-        for edge in timing.EDGES:
+        for edge in pins.EDGES:
             out += ["[[spec]]",
                     f'name = "{row_name(driver, load, pin, kind)}_{what}_{edge}"',
-                    f'figure = "{figure_bench(driver, load, pin, kind)}.{timing.pin_name(load, pin)}_{what}_{edge}_of_bound"',
+                    f'figure = "{figure_bench(driver, load, pin, kind)}.{deck.pin_name(load, pin)}_{what}_{edge}_of_bound"',
                     "max = 1.0",
                     f'about = "worst {edge} {what} error of the {model} against the bare line\'s dense net, '
                     f'{" and ".join(layers)}, as a share of 5% or 2 ps"',
@@ -218,11 +220,11 @@ def sta_rows(driver, load, pin, kind):
     """The whole-path rows: OpenSTA on the model's SPEF against ngspice on the dense net, per input edge. A path
     into the pad's OUT ends at that pin, because the pad's Liberty has no arc from OUT."""
     out = []
-    end = "the OUT pin" if not timing.LOADS[(load, pin)].liberty else "the load output"
-    for edge in timing.EDGES:
+    end = "the OUT pin" if not pins.LOADS[(load, pin)].liberty else "the load output"
+    for edge in pins.EDGES:
         out += ["[[spec]]",
                 f'name = "{row_name(driver, load, pin, kind)}_sta_{edge}"',
-                f'figure = "{figure_bench(driver, load, pin, kind)}.{timing.pin_name(load, pin)}_sta_{edge}_err_abs_pct"',
+                f'figure = "{figure_bench(driver, load, pin, kind)}.{deck.pin_name(load, pin)}_sta_{edge}_err_abs_pct"',
                 f"max = {STA_BOUND_PCT}",
                 'unit = "%"',
                 f'about = "worst whole-path arrival error, driver input {edge} to {end}, of OpenSTA '
@@ -246,8 +248,8 @@ def dc_rows(kind, prefix, model, lines, driver=DC_DRIVER, layers=LAYERS):
     return out
 
 
-def heldout_rows(which="ci", drivers=tuple(timing.DRIVERS)):
-    chosen = geometry.line_set(which)
+def heldout_rows(which="ci", drivers=tuple(pins.DRIVERS)):
+    chosen = linesets.line_set(which)
     layers = kind_layers(which, "heldout")
     out = []
     for driver, load, pin in pairs(drivers):
@@ -260,8 +262,8 @@ def heldout_rows(which="ci", drivers=tuple(timing.DRIVERS)):
                          layers)
 
 
-def long_rows(which, drivers=tuple(timing.DRIVERS)):
-    chosen = geometry.line_set(which)
+def long_rows(which, drivers=tuple(pins.DRIVERS)):
+    chosen = linesets.line_set(which)
     layers = kind_layers(which, "long")
     timed = [driver for driver in timing.drivers_for("long", which) if driver in drivers]
     out = []
@@ -310,9 +312,9 @@ def main(check=False):
 
 def write_listed(lines, drivers=None, corners=None):
     """The file of a listed set, written beside the built-in ones; its path."""
-    chosen = geometry.read_lines(lines)
+    chosen = linesets.read_lines(lines)
     path = set_path(chosen.name)
-    path.write_text(whole(set_file(chosen, tuple(drivers or timing.DRIVERS), corners)))
+    path.write_text(whole(set_file(chosen, tuple(drivers or pins.DRIVERS), corners)))
     return path
 
 
@@ -320,7 +322,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="tools/signoff_tables.py", description=__doc__.split("\n")[0])
     parser.add_argument("--check", action="store_true", help="compare the committed ci and all files")
     parser.add_argument("--lines", help="a line list, written as signoff/heldout.NAME.toml for its file's name")
-    parser.add_argument("--drivers", nargs="+", choices=list(timing.DRIVERS), help="with --lines: only these drivers")
+    parser.add_argument("--drivers", nargs="+", choices=list(pins.DRIVERS), help="with --lines: only these drivers")
     parser.add_argument("--corners", nargs="+", help="with --lines: only these corners of the corner table")
     chosen = parser.parse_args(argv)
     if (chosen.drivers or chosen.corners) and not chosen.lines:
@@ -336,7 +338,7 @@ def run(argv):
         return main(chosen.check)
     try:
         path = write_listed(chosen.lines, chosen.drivers, chosen.corners)
-    except (geometry.LineListError, TableError) as error:
+    except (linesets.LineListError, TableError) as error:
         print(f"tools/signoff_tables.py: {error}", file=sys.stderr)
         return 1
     print(path.relative_to(ROOT))

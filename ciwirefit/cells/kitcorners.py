@@ -1,20 +1,21 @@
-"""Why our path-cell libraries meet or miss the kit's sky130_fd_sc_hd tables, corner by corner."""
+"""Why our path-cell libraries meet or miss the kit's standard-cell tables, corner by corner."""
 
-import argparse
 import csv
 import json
+import posixpath
 import statistics
 import string
-import subprocess
-import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import jobs, kit, pathcells, spice
+from ..kits import cards, kit, liberty
+from ..run import jobs, spice
+from ..run.tools import ToolError, run_tool
+from . import pathcell_library, pathcells
 
-INV = "sky130_fd_sc_hd__inv_1"
-BUF = "sky130_fd_sc_hd__buf_8"
+CELLS = kit.KIT.library("sc_hd")
+INV = kit.KIT.cell("inv_1")
+BUF = kit.KIT.cell("buf_8")
 STUDY_CELLS = (INV, BUF)
 SPREAD_CORNERS = ("tt", "ss", "ff")
 DELAYS = ("cell_rise", "cell_fall")
@@ -26,7 +27,7 @@ SIGNOFF_LIMIT_S = 1800
 # signoff's reference check compares an entry of ours that lies within 1% of the ends of the kit's index
 INDEX_MARGIN = 0.01
 
-# The sizes that the kit's cells use most (CDL of sky130_fd_sc_hd), and the ones in inv_1 and buf_8.
+# The sizes that the kit's standard cells use most (their CDL), and the ones in inv_1 and buf_8.
 NFET = {"w": 0.65, "l": 0.15}
 PFET = {"w": 1.0, "l": 0.15}
 
@@ -45,20 +46,20 @@ class KitCorner:
 
 
 def kit_folder():
-    return kit.kit_file("libs.ref", "sky130_fd_sc_hd", "lib")
+    return kit.described_file(posixpath.dirname(CELLS["liberty"]))
 
 
 def kit_corners(folder=None):
-    """Every corner that the kit ships a sky130_fd_sc_hd Liberty for, with its file and the _ccsnoise files
+    """Every corner that the kit ships a standard-cell Liberty for, with its file and the _ccsnoise files
     that repeat it. Returns the corners and the count of files read. The header reader holds each file's corner
     to its name, so two files of one corner differ only by the _ccsnoise suffix."""
     folder = Path(folder) if folder else kit_folder()
-    paths = sorted(folder.glob("sky130_fd_sc_hd__*.lib"))
+    paths = sorted(folder.glob(f"{CELLS['prefix']}*.lib"))
     if not paths:
-        raise StudyError(f"no sky130_fd_sc_hd Liberty in {folder}")
+        raise StudyError(f"no {CELLS['name']} Liberty in {folder}")
     plain, repeats = {}, {}
     for path in paths:
-        corner = kit.liberty_corner(path)
+        corner = liberty.liberty_corner(path)
         if path.name.endswith("_ccsnoise.lib"):
             repeats.setdefault(corner.name, []).append(path)
         else:
@@ -82,10 +83,10 @@ def kit_tables(path, cell):
     and farads."""
     from liberty.parser import parse_liberty
 
-    header = kit.read_header(path)
-    units = kit.read_units(path)
+    header = liberty.read_header(path)
+    units = liberty.read_units(path)
     time_unit, cap_unit = units["time_unit"][1], units["capacitive_load_unit"][1]
-    text = kit.cell_group_text(path, cell)
+    text = liberty.cell_group_text(path, cell)
     try:
         group = parse_liberty("library (cell) {\n" + text + "\n}\n").get_groups("cell")[0]
     except Exception as error:
@@ -172,7 +173,7 @@ def header_path(corner, model_set, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"header_{model_set}_{corner.name}.spice"
-    path.write_text("\n".join(kit.model_includes(corner, model_set)) + "\n")
+    path.write_text("\n".join(cards.model_includes(corner, model_set)) + "\n")
     return path
 
 
@@ -180,14 +181,14 @@ def delay_grid(characterised, kind):
     """Our delays at the characterised points, rows over slews, in the kit's table order."""
     state = pathcells.states(characterised.cell)[0].name
     edge = kind.removeprefix("cell_")
-    return pathcells.grid(characterised.results[state], characterised.slews, characterised.loads, edge, "delay")
+    return pathcell_library.grid(characterised.results[state], characterised.slews, characterised.loads, edge, "delay")
 
 
 def spread(netlists, out, count=None):
     """buf_8's ss/tt and ff/tt delay ratios at the kit's own table points: the kit's, and ngspice's in each model
     set. Returns the rows, the points left out and the core-seconds."""
     corners = {name: kit.corner(name) for name in SPREAD_CORNERS}
-    tables = {name: kit_tables(kit.liberty_path(corner), BUF) for name, corner in corners.items()}
+    tables = {name: kit_tables(liberty.liberty_path(corner), BUF) for name, corner in corners.items()}
     first = tables["tt"][("X", "A", "cell_rise")]
     for name in SPREAD_CORNERS:
         for kind in DELAYS:
@@ -196,7 +197,7 @@ def spread(netlists, out, count=None):
                 raise StudyError(f"the kit's {kind} of buf_8 at {name} is not on the index of its tt cell_rise")
 
     work = []
-    for model_set in kit.MODEL_SETS:
+    for model_set in cards.MODEL_SETS:
         for name, corner in corners.items():
             folder = Path(out) / "spread" / model_set / name
             work.append(jobs.Job(f"buf_8 at {name}, {model_set} set", pathcells.characterise,
@@ -204,7 +205,7 @@ def spread(netlists, out, count=None):
                                  {"header": header_path(corner, model_set, folder)}))
     done = jobs.run(work, "spread sessions", count)
     delays = {"kit": {name: {kind: tables[name][("X", "A", kind)].values for kind in DELAYS} for name in corners}}
-    for model_set in kit.MODEL_SETS:
+    for model_set in cards.MODEL_SETS:
         delays[model_set] = {name: {kind: delay_grid(done[f"buf_8 at {name}, {model_set} set"], kind)
                                     for kind in DELAYS} for name in corners}
     seconds = sum(sum(entry.seconds) for entry in done.values())
@@ -263,7 +264,7 @@ CURRENTS = ("nfet_id", "pfet_id")
 
 def current_deck(corner, model_set):
     return string.Template(DECK.read_text()).substitute(
-        corner=corner.name, model_set=model_set, includes="\n".join(kit.model_includes(corner, model_set)),
+        corner=corner.name, model_set=model_set, includes="\n".join(cards.model_includes(corner, model_set)),
         vdd=f"{corner.vdd:g}", nfet_w=f"{NFET['w']:g}", nfet_l=f"{NFET['l']:g}", pfet_w=f"{PFET['w']:g}",
         pfet_l=f"{PFET['l']:g}")
 
@@ -303,10 +304,10 @@ def on_current(corner_name, model_set, folder):
 
 def currents(out, count=None):
     work = [jobs.Job(f"{model_set} {name}", on_current, (name, model_set, Path(out) / "current"))
-            for model_set in kit.MODEL_SETS for name in SPREAD_CORNERS]
+            for model_set in cards.MODEL_SETS for name in SPREAD_CORNERS]
     done = jobs.run(work, "on-current sessions", count)
     rows = []
-    for model_set in kit.MODEL_SETS:
+    for model_set in cards.MODEL_SETS:
         typical = done[f"{model_set} tt"][0]
         for name in SPREAD_CORNERS:
             corner, found = kit.corner(name), done[f"{model_set} {name}"][0]
@@ -335,8 +336,8 @@ def signoff_config(name, cells, corners, libraries, root=None):
     """A models configuration of signoff for some cells at the given kit corners, each with its library."""
     root = Path(root) if root else kit.ROOT
     lines = [f"# written by python3 -m ciwirefit.kitcorners libraries", f'name = "{name}"', 'kind = "models"',
-             'kit = "sky130"', "", "[library]", 'parasitics = "c"',
-             'lef = ["$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"]',
+             f'kit = "{kit.KIT["signoff"]}"', "", "[library]", 'parasitics = "c"',
+             f'lef = ["$PDK_ROOT/{kit.KIT["pdk"]}/{CELLS["lef"]}"]',
              "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"]
     for corner in corners:
         path = Path(libraries[corner.name]).resolve()
@@ -397,16 +398,13 @@ def signed_errors(path):
 def run_signoff(config, name, corners, log):
     command = ["signoff", "run", str(config), "--only", "reference"]
     try:
-        result = subprocess.run(command, cwd=kit.ROOT, capture_output=True, text=True, timeout=SIGNOFF_LIMIT_S)
-    except FileNotFoundError:
-        raise StudyError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"signoff run {config} did not finish within {SIGNOFF_LIMIT_S} s") from None
-    Path(log).write_text(result.stdout + result.stderr)
+        code, output = run_tool(command, kit.ROOT, SIGNOFF_LIMIT_S, f"signoff run {config}", log=log)
+    except ToolError as error:
+        raise StudyError(str(error)) from None
     # a failed reference item makes the verdict FAIL (exit 1), which is a result here; exit 2 is a bad configuration
-    if result.returncode not in (0, 1):
-        lines = (result.stdout + result.stderr).strip().splitlines() or ["no output"]
-        raise StudyError(f"signoff run {config} exited {result.returncode}: {lines[-1]}")
+    if code not in (0, 1):
+        lines = output.strip().splitlines() or ["no output"]
+        raise StudyError(f"signoff run {config} exited {code}: {lines[-1]}")
     return read_medians(signoff_folder(name) / "report.json", corners)
 
 
@@ -439,19 +437,19 @@ def libraries(netlists, out, count=None, command="python3 -m ciwirefit.kitcorner
         for entry in corners:
             path = out / entry.corner.name / f"{group}.lib"
             characterised = [done[f"{cell} at {entry.corner.name}"] for cell in cells]
-            path.write_text(pathcells.library_text(entry.corner, characterised, command))
+            path.write_text(pathcell_library.library_text(entry.corner, characterised, command))
             paths[entry.corner.name] = path
         name = f"kitcorners_{group}"
         config = out / f"{name}.toml"
         config.write_text(signoff_config(name, cells, [entry.corner for entry in corners], paths))
         medians[group] = run_signoff(config, name, [entry.corner.name for entry in corners], out / f"{name}.log")
-        pathcells.same_netlists(netlists, signoff_folder(name) / "netlists", cells)
+        pathcell_library.same_netlists(netlists, signoff_folder(name) / "netlists", cells)
     rows = []
     for entry in corners:
         name = entry.corner.name
         signed = {}
         for cell in STUDY_CELLS:
-            group = cell.removeprefix("sky130_fd_sc_hd__")
+            group = kit.KIT.short_name(cell)
             found = signed_errors(signoff_folder(f"kitcorners_{group}") / "models" / f"reference.{name}.csv")
             signed.update({f"{group} {table}": value for (_, table), value in found.items()})
         rows.append({"file": entry.path.name, "repeats": [path.name for path in entry.repeats],
@@ -470,48 +468,6 @@ def libraries_text(rows):
     lines += ["", "| corner | " + " | ".join(f"{key} (%)" for key in SIGNED_COLUMNS) + " |",
               "|---|" + "---|" * len(SIGNED_COLUMNS)]
     for row in rows:
-        lines.append(f"| {row['file'].removeprefix('sky130_fd_sc_hd__').removesuffix('.lib')} | "
+        lines.append(f"| {row['file'].removeprefix(CELLS['prefix']).removesuffix('.lib')} | "
                      + " | ".join(f"{100 * row['signed'][key]:+.1f}" for key in SIGNED_COLUMNS) + " |")
     return "\n".join(lines)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ciwirefit.kitcorners", description=__doc__.splitlines()[0])
-    commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("spread", "buf_8's corner ratios at the kit's table points, the kit's and ngspice's"),
-                       ("current", "on-current of nfet_01v8 and pfet_01v8_hvt at tt, ss and ff in both model sets"),
-                       ("libraries", "inv_1 and buf_8 at every kit corner, and signoff's median against its tables")):
-        command = commands.add_parser(name, help=text)
-        command.add_argument("--netlists", help=f"folder of the extracted cells (default {pathcells.NETLISTS})")
-        command.add_argument("--out", help=f"folder of the decks and libraries (default {OUT})")
-        command.add_argument("--jobs", type=int, default=None)
-    arguments = parser.parse_args(argv)
-    netlists = Path(arguments.netlists) if arguments.netlists else kit.ROOT / pathcells.NETLISTS
-    out = Path(arguments.out) if arguments.out else kit.ROOT / OUT
-    started = time.monotonic()
-    try:
-        if arguments.command == "spread":
-            rows, dropped, seconds = spread(netlists, out, arguments.jobs)
-            text = spread_text(rows) + "".join(f"\n{kind} at {slew / pathcells.PS:.4g} ps and {load / pathcells.FF:.4g} fF "
-                                               "is left out, since a delay there is zero or less"
-                                               for kind, slew, load in dropped)
-        elif arguments.command == "current":
-            rows, seconds = currents(out, arguments.jobs)
-            text = currents_text(rows)
-        else:
-            rows, files, seconds = libraries(netlists, out, arguments.jobs)
-            repeated = sum(len(row["repeats"]) for row in rows)
-            text = (libraries_text(rows) + f"\n\n{files} files, {len(rows)} corners ({repeated} _ccsnoise files "
-                    "repeat a corner)")
-    except (StudyError, pathcells.PathcellError, kit.KitError, jobs.JobError) as error:
-        print(f"kitcorners {arguments.command}: {error}", file=sys.stderr)
-        return 1
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{arguments.command}.json").write_text(json.dumps(rows, indent=1) + "\n")
-    print(text)
-    print(f"\n{seconds / 60:.2f} ngspice core-minutes, {time.monotonic() - started:.0f} s wall")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,4 +1,4 @@
-"""Path-cell Liberty: the extracted sky130_fd_sc_hd path cells characterised in ngspice, one library per corner.
+"""The path cells characterised in ngspice: one session per cell and corner.
 
 Each cell and corner is one ngspice session. Every table point takes two transients, one for each edge of the
 related pin, which ramps straight from the DC state before it while the side inputs hold one allowed state and
@@ -6,24 +6,19 @@ one capacitor loads the output; pins, states, slews and loads are stepped with a
 its last threshold late in its window is run again with a longer one.
 """
 
-import argparse
-import csv
 import itertools
-import json
 import re
-import shutil
 import string
-import subprocess
-import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import jobs, kit, pending, runs, spice, timing
-from .timing import SUPPLIES
+from ..kits import kit, liberty
+from ..kits.kit import KIT
+from ..kits.pins import SUPPLIES
+from ..run import spice
+from . import netlists
 
 DECK = kit.ROOT / "decks" / "pathcells.sp"
-LIBRARY = "ciwirefit_pathcells"
 EDGES = ("rise", "fall")
 START_S = 50e-12
 SETTLE_BASE_S = 0.5e-9
@@ -81,32 +76,32 @@ class CellSpec:
 # stand where the grid command found a midpoint that missed by more than GRID_SHARE of the bound (doc/pathcells.rst).
 # settle_ohms sizes the first window: about twice the time to the last threshold per farad of load at ss.
 CELLS = {
-    "sky130_fd_sc_hd__buf_8": CellSpec(
+    KIT.cell("buf_8"): CellSpec(
         "A", "X", 5e3,
         picoseconds(10, 60, 120, 180, 250, 375, 500, 750, 1000, 1500, 2000, 2500, 2750, 3000),
         femtofarads(1, 10, 20, 30, 60, 110, 160, 320, 650)),
-    "sky130_fd_sc_hd__clkbuf_4": CellSpec(
+    KIT.cell("clkbuf_4"): CellSpec(
         "A", "X", 9e3,
         picoseconds(10, 60, 120, 250, 375, 750, 1500, 2500, 3000),
         femtofarads(1, 10, 30, 60, 120, 240, 650)),
-    "sky130_fd_sc_hd__dlygate4sd3_1": CellSpec(
+    KIT.cell("dlygate4sd3_1"): CellSpec(
         "A", "X", 36e3,
         picoseconds(10, 60, 375, 750, 1500, 2500, 3000),
         femtofarads(1, 3, 7.5, 80, 650)),
-    "sky130_fd_sc_hd__mux2_1": CellSpec(
+    KIT.cell("mux2_1"): CellSpec(
         "(A0&!S) | (A1&S)", "X", 36e3,
         picoseconds(10, 60, 180, 375, 500, 750, 1250, 2000, 2500, 2750, 3000),
         femtofarads(1, 3, 5, 10, 20, 80, 160, 650)),
-    "sky130_fd_sc_hd__a21oi_2": CellSpec(
+    KIT.cell("a21oi_2"): CellSpec(
         "!((A1&A2) | B1)", "Y", 36e3,
         picoseconds(10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 3000),
         femtofarads(1, 3, 5, 7.5, 10, 15, 20, 25, 30, 40, 60, 80, 120, 240, 320, 650)),
     # the inverter and two-input gate without which ABC cannot map a design on this library
-    "sky130_fd_sc_hd__inv_1": CellSpec(
+    KIT.cell("inv_1"): CellSpec(
         "!A", "Y", 36e3,
         picoseconds(10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 2750, 3000),
         femtofarads(1, 2, 3, 4, 5, 7.5, 10, 12.5, 15, 20, 30, 40, 80, 160)),
-    "sky130_fd_sc_hd__nand2_1": CellSpec(
+    KIT.cell("nand2_1"): CellSpec(
         "!(A&B)", "Y", 36e3,
         picoseconds(10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 2750, 3000),
         femtofarads(1, 2, 3, 5, 7.5, 10, 15, 20, 40, 80, 160)),
@@ -143,8 +138,8 @@ def states(cell):
         others = [name for name in cell_spec.inputs if name != pin]
         for levels in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, levels))
-            low = kit.evaluate_function(cell_spec.function, dict(side, **{pin: 0}))
-            high = kit.evaluate_function(cell_spec.function, dict(side, **{pin: 1}))
+            low = liberty.evaluate_function(cell_spec.function, dict(side, **{pin: 0}))
+            high = liberty.evaluate_function(cell_spec.function, dict(side, **{pin: 1}))
             if low != high:
                 found.append(State(pin, tuple(side.items()), "positive_unate" if high else "negative_unate"))
     for pin in cell_spec.inputs:
@@ -157,7 +152,7 @@ def states(cell):
 
 def lef_areas(path=None):
     """Area of every macro in um2, from SIZE in the kit's LEF."""
-    path = Path(path) if path else kit.kit_file("libs.ref", "sky130_fd_sc_hd", "lef", "sky130_fd_sc_hd.lef")
+    path = Path(path) if path else kit.described_file(KIT.library("sc_hd")["lef"])
     if not path.is_file():
         raise PathcellError(f"LEF missing: {path}")
     areas = {}
@@ -238,8 +233,8 @@ def read_ports(netlist, cell):
     if not path.is_file():
         raise PathcellError(f"netlist of {cell} missing: {path} (signoff extract writes it)")
     try:
-        ports = timing.read_ports(path)
-    except timing.TimingError as error:
+        ports = netlists.read_ports(path)
+    except netlists.NetlistError as error:
         raise PathcellError(str(error)) from None
     if cell not in ports:
         raise PathcellError(f"{path} has no subcircuit {cell}")
@@ -428,7 +423,7 @@ def characterise(cell, corner, netlist, workdir, slews=None, loads=None, only=No
     cell_spec = spec(cell)
     slews = tuple(slews or cell_spec.slews)
     loads = tuple(loads or cell_spec.loads)
-    thresholds = kit.read_thresholds(kit.liberty_path(corner))
+    thresholds = liberty.read_thresholds(liberty.liberty_path(corner))
     vdd = corner.vdd
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -472,641 +467,3 @@ def characterise(cell, corner, netlist, workdir, slews=None, loads=None, only=No
             transients[index].settle *= WINDOW_GROWTH
         remaining = short
     return Characterised(cell, corner.name, slews, loads, results, leakage, seconds)
-
-
-# tables
-
-# signoff's arc bound (arc_error_pct and arc_error_ps)
-BOUND_PCT = 5.0
-BOUND_PS = 2.0
-# Side states whose delays lie within this share of the bound of each other at every point share one group,
-# which holds the slowest of them; the others get a group each, with its full when.
-SAME_SHARE = 0.25
-
-
-def bound(value):
-    return timing.bound(value, BOUND_PCT, BOUND_PS)
-
-
-@dataclass
-class Group:
-    """A timing group: its pin, sense, when (None for all allowed states) and the states its tables hold."""
-    pin: str
-    sense: str
-    when: str
-    states: tuple
-
-
-def same_delays(tables):
-    """Whether several states' delay tables agree within SAME_SHARE of the bound at every point and edge."""
-    for point in tables[0]:
-        for edge in EDGES:
-            delays = [table[point][edge].delay for table in tables]
-            if max(delays) - min(delays) > SAME_SHARE * bound(max(delays)):
-                return False
-    return True
-
-
-def slowest(tables):
-    """Per point and edge, the figures of the state with the longest delay; the first of equals wins."""
-    return {point: {edge: timing.worst([table[point][edge] for table in tables], lambda entry: entry.delay)
-                    for edge in EDGES} for point in tables[0]}
-
-
-def timing_groups(cell, results):
-    """The timing groups of a cell and the figures each holds, per point and input edge."""
-    found = []
-    every = states(cell)
-    for pin in spec(cell).inputs:
-        mine = [state for state in every if state.pin == pin]
-        tables = [results[state.name] for state in mine]
-        if len(mine) == 1:
-            found.append((Group(pin, mine[0].sense, None, tuple(mine)), tables[0]))
-        elif len({state.sense for state in mine}) == 1 and same_delays(tables):
-            found.append((Group(pin, mine[0].sense, None, tuple(mine)), slowest(tables)))
-        else:
-            found += [(Group(pin, state.sense, state.when, (state,)), table) for state, table in zip(mine, tables)]
-    return found
-
-
-def pin_capacitance(cell, results, slews, loads):
-    """Rise and fall capacitance of every input, charge over swing at the lightest load and the grid slew nearest
-    the bench ramp, averaged over the pin's states."""
-    slew = min(slews, key=lambda value: abs(value - CAPACITANCE_SLEW_S))
-    found = {}
-    for pin in spec(cell).inputs:
-        mine = [state for state in states(cell) if state.pin == pin]
-        found[pin] = {edge: sum(results[state.name][(slew, loads[0])][edge].charge for state in mine) / len(mine)
-                      for edge in EDGES}
-    return found
-
-
-# Liberty
-
-def when_text(vector, inputs):
-    return "&".join(pin if level else f"!{pin}" for pin, level in zip(inputs, vector))
-
-
-def number_text(value):
-    return f"{value:.6g}"
-
-
-def index_text(values, scale):
-    return '"' + ", ".join(number_text(value / scale) for value in values) + '"'
-
-
-def table_text(kind, template, rows, scale, indent):
-    body = (",\n" + indent + "       ").join('"' + ", ".join(number_text(value / scale) for value in row) + '"'
-                                           for row in rows)
-    return [f"{indent}{kind} ({template}) {{", f"{indent}    values ({body});", f"{indent}}}"]
-
-
-def grid(table, slews, loads, edge, what):
-    """A table's values by output edge: rows over the slew index, columns over the load index."""
-    rows = []
-    for slew in slews:
-        row = []
-        for load in loads:
-            found = [entry for entry in table[(slew, load)].values() if entry.output == edge]
-            if len(found) != 1:
-                raise PathcellError(f"point {slew / PS:.4g} ps, {load / FF:.4g} fF has {len(found)} {edge} outputs")
-            row.append(getattr(found[0], what))
-        rows.append(row)
-    return rows
-
-
-def cell_text(characterised, area, units, vdd):
-    cell = characterised.cell
-    cell_spec = spec(cell)
-    slews, loads, results = characterised.slews, characterised.loads, characterised.results
-    time_unit = units["time_unit"][1]
-    cap_unit = units["capacitive_load_unit"][1]
-    energy_unit = cap_unit * units["voltage_unit"][1] ** 2
-    leak_unit = units["leakage_power_unit"][1]
-    short = cell.removeprefix("sky130_fd_sc_hd__")
-    delay_template, power_template = f"delay_{short}", f"energy_{short}"
-
-    lines = [f"    cell ({cell}) {{", f"        area : {area:.6g};"]
-    leakage = characterised.leakage
-    lines.append(f"        cell_leakage_power : {number_text(sum(leakage) / len(leakage) / leak_unit)};")
-    for vector, watts in zip(vectors(cell), leakage):
-        lines += ["        leakage_power () {", f'            when : "{when_text(vector, cell_spec.inputs)}";',
-                  f"            value : {number_text(watts / leak_unit)};", "        }"]
-    for name, kind in PG_PINS:
-        lines += [f"        pg_pin ({name}) {{", f"            pg_type : {kind};", f"            voltage_name : {name};"]
-        if kind in ("nwell", "pwell"):
-            lines.append("            physical_connection : device_layer;")
-        lines.append("        }")
-    for pin, charge in pin_capacitance(cell, results, slews, loads).items():
-        rise, fall = (charge[edge] / vdd / cap_unit for edge in EDGES)
-        lines += [f"        pin ({pin}) {{", "            direction : input;",
-                  f"            capacitance : {number_text((rise + fall) / 2)};",
-                  f"            rise_capacitance : {number_text(rise)};",
-                  f"            fall_capacitance : {number_text(fall)};",
-                  "            related_ground_pin : VGND;", "            related_power_pin : VPWR;", "        }"]
-
-    lines += [f"        pin ({cell_spec.output}) {{", "            direction : output;",
-              f'            function : "{cell_spec.function}";',
-              f"            max_capacitance : {number_text(loads[-1] / cap_unit)};",
-              "            related_ground_pin : VGND;", "            related_power_pin : VPWR;"]
-    for group, table in timing_groups(cell, results):
-        lines += ["            timing () {", f'                related_pin : "{group.pin}";',
-                  f"                timing_sense : {group.sense};", "                timing_type : combinational;"]
-        if group.when:
-            lines += [f'                when : "{group.when}";', f'                sdf_cond : "{group.when}";']
-        for edge in EDGES:
-            lines += table_text(f"cell_{edge}", delay_template, grid(table, slews, loads, edge, "delay"), time_unit,
-                                "                ")
-            lines += table_text(f"{edge}_transition", delay_template, grid(table, slews, loads, edge, "transition"),
-                                time_unit, "                ")
-        lines.append("            }")
-    for state in states(cell):
-        lines += ["            internal_power () {", f'                related_pin : "{state.pin}";']
-        if len([other for other in states(cell) if other.pin == state.pin]) > 1:
-            lines.append(f'                when : "{state.when}";')
-        for edge in EDGES:
-            lines += table_text(f"{edge}_power", power_template,
-                                grid(results[state.name], slews, loads, edge, "energy"), energy_unit,
-                                "                ")
-        lines.append("            }")
-    lines += ["        }", "    }"]
-    return lines
-
-
-def templates(characterised, units):
-    short = characterised.cell.removeprefix("sky130_fd_sc_hd__")
-    slews = index_text(characterised.slews, units["time_unit"][1])
-    loads = index_text(characterised.loads, units["capacitive_load_unit"][1])
-    return [f"    lu_table_template (delay_{short}) {{", "        variable_1 : input_net_transition;",
-            "        variable_2 : total_output_net_capacitance;", f"        index_1 ({slews});",
-            f"        index_2 ({loads});", "    }",
-            f"    power_lut_template (energy_{short}) {{", "        variable_1 : input_transition_time;",
-            "        variable_2 : total_output_net_capacitance;", f"        index_1 ({slews});",
-            f"        index_2 ({loads});", "    }"]
-
-
-def operating_name(corner):
-    return f"{corner.process}_{kit.temperature_label(corner)}_{corner.vdd:.2f}".replace(".", "v")
-
-
-def library_text(corner, characterised, command, areas=None):
-    """Liberty of every characterised cell at one corner, with the kit header's thresholds and units."""
-    kit_liberty = kit.liberty_path(corner)
-    thresholds = kit.read_thresholds(kit_liberty)
-    units = kit.read_units(kit_liberty)
-    areas = areas if areas is not None else lef_areas()
-    scale, name = units["capacitive_load_unit"][0].split(",")
-    conditions = operating_name(corner)
-    lines = [f"/* Generated by {command} */", f"library ({LIBRARY}_{corner.name}) {{",
-             "    delay_model : table_lookup;"]
-    for key in ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit"):
-        lines.append(f'    {key} : "{units[key][0]}";')
-    lines.append(f"    capacitive_load_unit ({scale}, {name});")
-    for key, value in thresholds.items():
-        lines.append(f"    {key} : {value:g};")
-    lines += ["    nom_process : 1;", f"    nom_temperature : {corner.temp:g};", f"    nom_voltage : {corner.vdd:g};",
-              f"    operating_conditions ({conditions}) {{", "        process : 1;",
-              f"        temperature : {corner.temp:g};", f"        voltage : {corner.vdd:g};", "    }",
-              f"    default_operating_conditions : {conditions};"]
-    for pin, kind in PG_PINS:
-        lines.append(f"    voltage_map ({pin}, {0 if 'ground' in kind or kind == 'pwell' else corner.vdd:g});")
-    for entry in characterised:
-        lines += templates(entry, units)
-    for entry in characterised:
-        if entry.cell not in areas:
-            raise PathcellError(f"the LEF has no macro {entry.cell}")
-        lines += cell_text(entry, areas[entry.cell], units, corner.vdd)
-    lines.append("}")
-    return "\n".join(lines) + "\n"
-
-
-# grid
-
-# A midpoint whose interpolation misses by more than this share of the bound asks for a grid point there.
-GRID_SHARE = 0.75
-
-
-def interpolate(xs, ys, values, x, y):
-    """Bilinear in the table's own axes, as OpenSTA reads a table, and carried on past the ends."""
-    def interval(axis, value):
-        low = 0
-        while low < len(axis) - 2 and value > axis[low + 1]:
-            low += 1
-        return low, (value - axis[low]) / (axis[low + 1] - axis[low])
-
-    if len(xs) < 2 or len(ys) < 2:
-        raise PathcellError("a table needs two points along each axis")
-    row, across = interval(xs, x)
-    column, down = interval(ys, y)
-    corner = [[values[row + i][column + j] for j in (0, 1)] for i in (0, 1)]
-    near = corner[0][0] + (corner[0][1] - corner[0][0]) * down
-    far = corner[1][0] + (corner[1][1] - corner[1][0]) * down
-    return near + (far - near) * across
-
-
-def midpoints(axis):
-    return [(low + high) / 2 for low, high in zip(axis, axis[1:])]
-
-
-def grid_misses(characterised, slews, loads):
-    """Every midpoint of the grid whose interpolated delay or transition misses its simulated value, as
-    (share of the bound, state, input edge, figure, slew, load), largest first. characterised holds the grid
-    and its midpoints."""
-    found = []
-    for state, table in characterised.results.items():
-        for edge in EDGES:
-            for what in ("delay", "transition"):
-                values = [[getattr(table[(slew, load)][edge], what) for load in loads] for slew in slews]
-                for slew in sorted(set(slews) | set(midpoints(slews))):
-                    for load in sorted(set(loads) | set(midpoints(loads))):
-                        if slew in slews and load in loads:
-                            continue
-                        simulated = getattr(table[(slew, load)][edge], what)
-                        share = abs(interpolate(slews, loads, values, slew, load) - simulated) / bound(simulated)
-                        found.append((share, state, edge, what, slew, load))
-    return sorted(found, key=lambda entry: -entry[0])
-
-
-def grid_check(cell, corner, netlist, workdir):
-    """Characterise a cell on its grid and every midpoint, and return the midpoints that miss, worst first."""
-    cell_spec = spec(cell)
-    slews = sorted(set(cell_spec.slews) | set(midpoints(cell_spec.slews)))
-    loads = sorted(set(cell_spec.loads) | set(midpoints(cell_spec.loads)))
-    characterised = characterise(cell, corner, netlist, workdir, slews, loads)
-    return grid_misses(characterised, cell_spec.slews, cell_spec.loads), characterised
-
-
-# side states in OpenSTA
-
-STA_LIMIT_S = 120
-ARC_LINE = re.compile(r"^ARC (\d+) (rise|fall) (rise|fall) (\S+)$")
-
-
-@dataclass
-class SideGroup:
-    """A timing group with a when, read back from a written Liberty, its tables in the library's time unit."""
-    cell: str
-    pin: str
-    output: str
-    sense: str
-    when: str
-    inputs: tuple
-    tables: dict
-    time_unit: float
-
-
-def table_numbers(path, group, name):
-    """The rows of a table attribute as lists of floats; a garbled or ragged one is an error."""
-    try:
-        rows = [[float(value) for value in row] for row in group.get_array(name)]
-    except (ValueError, TypeError, KeyError):
-        rows = []
-    if not rows or not rows[0]:
-        raise PathcellError(f"{path}: {name} of {group.group_name} ({', '.join(map(str, group.args))}) is not "
-                            "a list of numbers")
-    return rows
-
-
-def read_side_groups(path):
-    """Every timing group that has a when, with its cell_rise and cell_fall, and the delay index of its cell."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    if not path.is_file():
-        raise PathcellError(f"Liberty missing: {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise PathcellError(f"{path}: cannot parse ({error})") from None
-    try:
-        time_unit = kit.unit_size("time_unit", library.get("time_unit"))
-    except kit.KitError as error:
-        raise PathcellError(f"{path}: {error}") from None
-    indexes = {group.args[0]: (table_numbers(path, group, "index_1")[0], table_numbers(path, group, "index_2")[0])
-               for group in library.get_groups("lu_table_template")}
-    found = []
-    for cell in library.get_groups("cell"):
-        pins = cell.get_groups("pin")
-        inputs = tuple(pin.args[0] for pin in pins if str(pin["direction"]) == "input")
-        for pin in pins:
-            for timing in pin.get_groups("timing"):
-                when = timing.get("when")
-                if when is None:
-                    continue
-                when = str(when).strip('"')
-                tables = {}
-                for edge in EDGES:
-                    found_tables = timing.get_groups(f"cell_{edge}")
-                    if len(found_tables) != 1 or not found_tables[0].args or found_tables[0].args[0] not in indexes:
-                        raise PathcellError(f"{path}: the timing group of {cell.args[0]} pin {pin.args[0]} with "
-                                            f"when {when} has no cell_{edge} table on a known template")
-                    table = found_tables[0]
-                    slews, loads = indexes[table.args[0]]
-                    tables[edge] = (slews, loads, table_numbers(path, table, "values"))
-                found.append(SideGroup(cell.args[0], str(timing["related_pin"]).strip('"'), pin.args[0],
-                                       str(timing["timing_sense"]), when, inputs, tables, time_unit))
-    return found
-
-
-def side_levels(group):
-    """The side inputs' levels that the group's when names; every other input must be named exactly once."""
-    levels = {}
-    for term in group.when.split("&"):
-        name = term.strip().lstrip("!")
-        if name not in group.inputs or name == group.pin or name in levels:
-            raise PathcellError(f"{group.cell}: when {group.when!r} of pin {group.pin} is not a full side state")
-        levels[name] = 0 if term.strip().startswith("!") else 1
-    if set(levels) != set(group.inputs) - {group.pin}:
-        raise PathcellError(f"{group.cell}: when {group.when!r} of pin {group.pin} leaves out a side input")
-    return levels
-
-
-def side_design(side_groups):
-    """One instance per group, its side inputs tied to the when's constants, its pin and output on ports."""
-    ports, lines = [], []
-    for number, group in enumerate(side_groups):
-        ports += [f"p{number}", f"o{number}"]
-        connections = [f".{name}(1'b{level})" for name, level in side_levels(group).items()]
-        connections += [f".{group.pin}(p{number})", f".{group.output}(o{number})"]
-        lines.append(f"  {group.cell} u{number} ({', '.join(connections)});")
-    inputs = [port for port in ports if port.startswith("p")]
-    outputs = [port for port in ports if port.startswith("o")]
-    return "\n".join([f"module sides ({', '.join(ports)});", f"  input {', '.join(inputs)};",
-                      f"  output {', '.join(outputs)};", *lines, "endmodule", ""])
-
-
-def side_check(path, workdir, slew=CAPACITANCE_SLEW_S):
-    """OpenSTA on a design whose side inputs are tied to constants must time each instance by its own group:
-    the arcs of the group's sense alone, each with the group's table value. Returns the arrivals, or raises."""
-    side_groups = read_side_groups(path)
-    if not side_groups:
-        raise PathcellError(f"{path}: no timing group has a when")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "sides.v").write_text(side_design(side_groups))
-    expected, lines = {}, []
-    for number, group in enumerate(side_groups):
-        # a grid point, so OpenSTA reads the table's own entry
-        slews, loads, _ = group.tables["rise"]
-        row = min(range(len(slews)), key=lambda index: abs(slews[index] * group.time_unit - slew))
-        lines += [f"set_input_transition {slews[row]:g} [get_ports p{number}]",
-                  f"set_load {loads[1]:g} [get_ports o{number}]"]
-        for edge in EDGES:
-            out = edge if group.sense == "positive_unate" else flip(edge)
-            for to in EDGES:
-                if to == out:
-                    table_slews, table_loads, values = group.tables[to]
-                    expected[(number, edge, to)] = values[table_slews.index(slews[row])][table_loads.index(loads[1])]
-                else:
-                    expected[(number, edge, to)] = None
-    script = [f"read_liberty {Path(path).resolve()}", "read_verilog sides.v", "link_design sides",
-              "create_clock -name virtual -period 100", "set_input_delay 0 -clock virtual [all_inputs]",
-              "set_output_delay 0 -clock virtual [all_outputs]", *lines]
-    for number in range(len(side_groups)):
-        for edge in EDGES:
-            for to in EDGES:
-                script += [f"set paths [find_timing_paths -{edge}_from [get_ports p{number}] -{to}_to "
-                           f"[get_ports o{number}] -path_delay max]",
-                           f'if {{[llength $paths] == 0}} {{ puts "ARC {number} {edge} {to} none" }} else {{ '
-                           f'puts "ARC {number} {edge} {to} [get_property [lindex [get_property [lindex $paths 0] '
-                           f'points] end] arrival]" }}']
-    (workdir / "sides.tcl").write_text("\n".join(script + ["exit", ""]))
-    try:
-        result = subprocess.run(["sta", "-no_init", "-exit", "sides.tcl"], cwd=workdir, capture_output=True,
-                                text=True, timeout=STA_LIMIT_S)
-    except FileNotFoundError:
-        raise PathcellError("sta (OpenSTA) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PathcellError(f"OpenSTA did not finish within {STA_LIMIT_S} s") from None
-    output = result.stdout + result.stderr
-    (workdir / "sides.log").write_text(output)
-    trouble = [line for line in output.splitlines() if re.match(r"\s*(Error|Warning)", line)]
-    if result.returncode != 0 or trouble:
-        raise PathcellError(f"OpenSTA failed on {path}: {'; '.join(trouble[:3]) or 'exit ' + str(result.returncode)}")
-    found = {}
-    for line in output.splitlines():
-        match = ARC_LINE.match(line.strip())
-        if match:
-            key = (int(match.group(1)), match.group(2), match.group(3))
-            found[key] = None if match.group(4) == "none" else float(match.group(4))
-    report = []
-    for key, value in expected.items():
-        group = side_groups[key[0]]
-        name = f"{group.cell} {group.pin} {key[1]} to {group.output} {key[2]} with {group.when}"
-        if key not in found:
-            raise PathcellError(f"OpenSTA printed nothing for {name}")
-        if (value is None) != (found[key] is None):
-            raise PathcellError(f"{name}: OpenSTA has {'no arc' if found[key] is None else 'an arc'}, the group "
-                                f"{'has one' if value is not None else 'none'}")
-        if value is not None and abs(found[key] - value) > 1e-6 + 1e-5 * abs(value):
-            raise PathcellError(f"{name}: OpenSTA arrives at {found[key]:g}, the group's table gives {value:g}")
-        if value is not None:
-            report.append((group, key[1], key[2], found[key]))
-    return report
-
-
-# build
-
-NETLISTS = Path("build") / "lib" / "extracted"
-OUT = Path("build") / "lib"
-SIGNED = Path("build") / "signoff" / "pathcells" / "netlists"
-SAMPLE_CORNER = "tt"
-
-
-def library_path(out, corner):
-    return Path(out) / corner / f"pathcells_{corner}.lib"
-
-
-def build(corners, netlists=None, out=None, count=None, cells=None, command="python3 -m ciwirefit.pathcells build"):
-    """Characterise every cell at every corner, one job per cell and corner, and write one Liberty per corner."""
-    netlists = Path(netlists) if netlists else kit.ROOT / NETLISTS
-    out = Path(out) if out else kit.ROOT / OUT
-    cells = list(cells or CELLS)
-    for corner in corners:
-        kit.corner(corner)
-    for cell in cells:
-        spec(cell)
-    for corner in corners:
-        runs.make_folder(out / corner)
-    work = [jobs.Job(f"{cell} at {corner}", characterise,
-                     (cell, corner, netlists / f"{cell}.spice", out / corner / cell))
-            for cell in job_order(cells) for corner in corners]
-    started = time.monotonic()
-    done = jobs.run(work, "path-cell sessions", count, first=True)
-    paths = []
-    for corner in corners:
-        found = [done[f"{cell} at {corner}"] for cell in cells]
-        path = library_path(out, corner)
-        runs.write_out(library_text(kit.corner(corner), found, command), path)
-        summary = {"corner": corner, "core_s": sum(sum(entry.seconds) for entry in found),
-                   "cells": {entry.cell: {"sessions_s": entry.seconds,
-                                          "runs": len(entry.slews) * len(entry.loads) * len(EDGES)
-                                          * len(entry.results)} for entry in found}}
-        runs.write_out(json.dumps(summary, indent=1) + "\n", path.with_suffix(".json"))
-        paths.append(path)
-        print(f"{path}: {summary['core_s'] / 60:.2f} ngspice core-minutes", file=sys.stderr)
-    if runs.run_log().is_file():
-        runs.log_step("stage", "pathcells", time.monotonic() - started, " ".join(corners))
-    return paths
-
-
-def sample_path():
-    return runs.models_dir() / f"pathcells_{SAMPLE_CORNER}.lib"
-
-
-def same_netlists(characterised=None, signed=None, cells=None):
-    """The netlists the libraries were characterised on must be byte for byte those that signoff simulated."""
-    characterised = Path(characterised) if characterised else kit.ROOT / NETLISTS
-    signed = Path(signed) if signed else kit.ROOT / SIGNED
-    for cell in cells or CELLS:
-        ours, theirs = characterised / f"{cell}.spice", signed / f"{cell}.spice"
-        for path in (ours, theirs):
-            if not path.is_file():
-                raise PathcellError(f"netlist missing: {path}")
-        if ours.read_bytes() != theirs.read_bytes():
-            raise PathcellError(f"{ours} differs from {theirs}, which signoff simulated")
-    return True
-
-
-def sides_report(corners, out=None):
-    out = Path(out) if out else kit.ROOT / OUT
-    for corner in corners:
-        found = side_check(library_path(out, corner), out / corner / "sides")
-        for group, edge, to, value in found:
-            print(f"{corner} {group.cell} {group.pin} {edge} to {group.output} {to} with {group.when}: "
-                  f"{value * group.time_unit / PS:.2f} ps from its own group")
-    return 0
-
-
-# slews at the load pins
-
-BENCHES = Path("build") / "signoff" / "ciwirefit" / "spec"
-SLEW_INDEX_ROW = "plan:pathcells:slew_index"
-
-
-def bench_slews(folder=None):
-    """The dense copy's slew at every path-cell load pin, from the CSV of each held-out and long-line bench."""
-    folder = Path(folder) if folder else kit.ROOT / BENCHES
-    paths = sorted(folder.glob("*/*/*.csv"))
-    if not paths:
-        raise PathcellError(f"no bench results under {folder}; run signoff/ciwirefit.toml first")
-    slews = []
-    for path in paths:
-        with open(path, newline="") as handle:
-            for number, row in enumerate(csv.DictReader(handle), 2):
-                if row.get("load") not in CELLS:
-                    continue
-                try:
-                    slew = float(row["dense_slew_ps"]) * PS
-                except (KeyError, TypeError, ValueError):
-                    raise PathcellError(f"{path} line {number}: no dense slew in {row.get('dense_slew_ps')!r}")
-                slews.append((slew, row["load"], row["pin"], row["line"], row["edge"], path.parent.name))
-    if not slews:
-        raise PathcellError(f"no bench under {folder} times a path-cell load pin")
-    return slews
-
-
-def covered(slews, listed=False):
-    """Each load pin's slew must lie inside its cell's slew index, so OpenSTA never extrapolates there. While
-    signoff/pending holds SLEW_INDEX_ROW, the slews outside are a listed miss, and the row must go once none is."""
-    outside = [entry for entry in slews if not min(spec(entry[1]).slews) <= entry[0] <= max(spec(entry[1]).slews)]
-    for cell in sorted({entry[1] for entry in slews}):
-        top = max((entry for entry in slews if entry[1] == cell), key=lambda entry: entry[0])
-        print(f"{cell}: {sum(entry[1] == cell for entry in slews)} slews, the largest {top[0] / PS:.1f} ps "
-              f"({top[3]} {top[4]} into {top[2]} at {top[5]}), index {min(spec(cell).slews) / PS:g} to "
-              f"{max(spec(cell).slews) / PS:g} ps")
-    if not outside:
-        if listed:
-            raise PathcellError(f"every load-pin slew lies inside its cell's slew index, so {SLEW_INDEX_ROW} "
-                                "must come off signoff/pending")
-        return
-    slew, cell, pin, line, edge, corner = max(outside, key=lambda entry: entry[0])
-    text = (f"{len(outside)} load-pin slews lie outside their cell's slew index, the largest {slew / PS:.1f} ps "
-            f"at {cell} {pin} ({line} {edge} at {corner}), index {min(spec(cell).slews) / PS:g} to "
-            f"{max(spec(cell).slews) / PS:g} ps")
-    if not listed:
-        raise PathcellError(text)
-    print(f"listed miss ({SLEW_INDEX_ROW} on signoff/pending): {text}")
-
-
-def grid_report(cells, corners, netlists=None, out=None, count=None):
-    netlists = Path(netlists) if netlists else kit.ROOT / NETLISTS
-    out = Path(out)
-    for cell in cells:
-        spec(cell)
-    for corner in corners:
-        kit.corner(corner)
-        runs.make_folder(out / corner)
-    work = [jobs.Job(f"{cell} at {corner}", grid_check, (cell, corner, netlists / f"{cell}.spice", out / corner / cell))
-            for corner in corners for cell in cells]
-    done = jobs.run(work, "grid sessions", count, first=True)
-    worst = 0.0
-    for name, (misses, characterised) in done.items():
-        over = [entry for entry in misses if entry[0] > GRID_SHARE]
-        print(f"{name}: {len(misses)} midpoints, worst {misses[0][0]:.3f} of the bound, {len(over)} over "
-              f"{GRID_SHARE}, {sum(characterised.seconds):.1f} s")
-        for share, state, edge, what, slew, load in misses[:3] + over[3:]:
-            print(f"  {share:.3f}  {state} {edge} {what} at {slew / PS:.4g} ps, {load / FF:.4g} fF")
-        worst = max(worst, misses[0][0])
-    return 0 if worst <= GRID_SHARE else 1
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ciwirefit.pathcells", description=__doc__.splitlines()[0])
-    commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("build", help="characterise the path cells and write one Liberty per corner")
-    command.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    command.add_argument("--netlists", help=f"folder of the extracted cells (default {NETLISTS})")
-    command.add_argument("--out", help=f"folder of the libraries (default {OUT})")
-    command.add_argument("--cells", nargs="+", default=list(CELLS))
-    command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--install", action="store_true",
-                         help=f"also copy the {SAMPLE_CORNER} library to models/ as the committed sample")
-    command = commands.add_parser("sides", help="OpenSTA on each side state's group with its side inputs tied")
-    command.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    command.add_argument("--out", help=f"folder of the libraries (default {OUT})")
-    command = commands.add_parser("netlists", help="the characterised netlists against those signoff simulated")
-    command.add_argument("--netlists", help=f"folder of the extracted cells (default {NETLISTS})")
-    command.add_argument("--signed", help=f"folder of signoff's netlists (default {SIGNED})")
-    command = commands.add_parser("covers", help="every slew the benches give at a path-cell load pin lies inside "
-                                                 "the cell's slew index")
-    command.add_argument("--benches", help=f"folder of the benches' results (default {BENCHES})")
-    command = commands.add_parser("grid", help="simulate every midpoint of the grids and print the worst "
-                                               "interpolation misses")
-    command.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    command.add_argument("--cells", nargs="+", default=list(CELLS))
-    command.add_argument("--netlists", help=f"folder of the extracted cells (default {NETLISTS})")
-    command.add_argument("--out", default=str(Path("build") / "lib" / "grid"))
-    command.add_argument("--jobs", type=int, default=None)
-    arguments = parser.parse_args(argv)
-    if arguments.command == "build" and arguments.install and sorted(arguments.cells) != sorted(CELLS):
-        parser.error("--install takes the library of every path cell, so --cells must be left out")
-    try:
-        if arguments.command == "build":
-            command = " ".join(["python3 -m ciwirefit.pathcells", *(sys.argv[1:] if argv is None else argv)])
-            for path in build(arguments.corners, arguments.netlists, arguments.out, arguments.jobs, arguments.cells,
-                              command):
-                print(path)
-                if arguments.install and path.name == sample_path().name:
-                    shutil.copyfile(path, sample_path())
-                    print(sample_path())
-        elif arguments.command == "sides":
-            return sides_report(arguments.corners, arguments.out)
-        elif arguments.command == "netlists":
-            same_netlists(arguments.netlists, arguments.signed)
-            print("pathcells netlists: the characterised cells are the ones signoff simulated")
-        elif arguments.command == "covers":
-            covered(bench_slews(arguments.benches), any(row[0] == SLEW_INDEX_ROW for row in pending.read()))
-        elif arguments.command == "grid":
-            return grid_report(arguments.cells, arguments.corners, arguments.netlists, arguments.out, arguments.jobs)
-        return 0
-    except (PathcellError, kit.KitError, jobs.JobError, pending.PendingError, runs.OutputError) as error:
-        print(f"pathcells {arguments.command}: {error}", file=sys.stderr)
-        return 1
-
-
-if __name__ == "__main__":
-    # Run the package's own copy of this module. The copy that runs as __main__ has error classes of its own,
-    # which neither main nor the workers would take for the package's.
-    from ciwirefit import pathcells
-    sys.exit(pathcells.main())

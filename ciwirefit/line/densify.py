@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from . import kit
+from ..kits import kit
 from .geometry import MAX_SECTION_UM
 
 SECTIONS = 64

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import geometry, kit
+from ..kits import kit
+from . import geometry
 from .geometry import PAD_UM
 
 DBU_UM = 0.001

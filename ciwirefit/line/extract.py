@@ -4,10 +4,10 @@ import json
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
-from . import kit
+from ..kits import kit
+from ..run.tools import ToolError, run_tool
 
 ATTOFARADS_PER_FARAD = 1e18
 PORTS = ("p1", "p2")
@@ -63,17 +63,14 @@ def run_magic(gds_path, cell, style, workdir):
     )
     log = workdir / f"extract_{cell}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(kit.pdk_path().parent))
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(magic_command(script.name), cwd=workdir, env=env,
-                                    stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise ExtractError(f"cannot start magic: {error}") from None
+    try:
+        code, text = run_tool(magic_command(script.name), workdir, None, env=env, log=log, merged=True, replace=True)
+    except ToolError as error:
+        raise ExtractError(str(error)) from None
 
     # Magic exits 0 after most errors, so the log and the .ext decide
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ExtractError(f"magic exited with {result.returncode} on {cell}; log {log}:\n{tail(log)}")
+    if code != 0:
+        raise ExtractError(f"magic exited with {code} on {cell}; log {log}:\n{tail(log)}")
     if "is not one of the extraction styles" in text:
         raise ExtractError(f"magic does not know extraction style {style}; log {log}:\n{tail(log)}")
     if f"Reading \"{cell}\"" not in text:

@@ -6,7 +6,8 @@ import math
 import numpy as np
 from scipy.optimize import differential_evolution, minimize
 
-from . import geometry, runs, twopi
+from ..run import folders
+from . import geometry, twopi
 
 SEED = 20240
 GENERATIONS = 50
@@ -315,11 +316,11 @@ def fit_grid(data, seed=SEED, floor=RESOLUTION_FLOOR):
 # run folders
 
 def result_path(corner, line):
-    return runs.line_dir(corner, line) / RESULT_NAME
+    return folders.line_dir(corner, line) / RESULT_NAME
 
 
 def pins_path(layer, corner):
-    return runs.layer_dir(corner, layer) / PINS_NAME
+    return folders.layer_dir(corner, layer) / PINS_NAME
 
 
 def check_training(lines):
@@ -371,7 +372,7 @@ def read_pins(path):
 def fit_lines(lines, corner, seed=SEED, y_name=Y_NAME):
     """Fit the training lines of one layer and corner from their run folders, and write the results."""
     layer, lines = check_training(lines)
-    data = {line.name: read_y(runs.line_dir(corner, line) / y_name) for line in lines}
+    data = {line.name: read_y(folders.line_dir(corner, line) / y_name) for line in lines}
     results, decision = fit_grid(data, seed=seed)
     decision = {"layer": layer, "corner": corner, **decision}
 

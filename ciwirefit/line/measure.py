@@ -7,8 +7,9 @@ from string import Template
 
 import numpy as np
 
-from . import kit, spice
-from .kit import ROOT
+from ..kits import kit
+from ..run import spice
+from ..run.folders import ROOT
 
 DECK = ROOT / "decks" / "ac.sp"
 Z0 = 50.0

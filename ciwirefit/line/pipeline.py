@@ -7,7 +7,9 @@ import time
 
 import numpy as np
 
-from . import (deembed, densify, draw, extract, fit, geometry, jobs, kit, measure, runs, scale)
+from ..kits import kit
+from ..run import folders, jobs
+from . import coefficients, deembed, densify, draw, extract, fit, geometry, linesets, measure, scale
 
 STAGES = ("draw", "extract", "densify", "measure", "deembed", "fit", "scale")
 TRAINING_ONLY = ("measure", "deembed", "fit", "scale")
@@ -23,7 +25,7 @@ class PipelineError(RuntimeError):
 def selection(layers, corners, heldout="ci"):
     """Per corner and layer: the training lines, the held-out lines and the long lines of the chosen set, a
     built-in one by name or a listed one."""
-    chosen = None if heldout == "none" else geometry.line_set(heldout)
+    chosen = None if heldout == "none" else linesets.line_set(heldout)
     plan = []
     for corner in corners:
         kit.corner(corner)
@@ -57,7 +59,7 @@ DRAW = {"open": draw.draw_open, "test": draw.draw_test, "bare": draw.draw_bare}
 
 
 def structure_dir(corner, line, structure):
-    return runs.open_dir(corner, line) if structure == "open" else runs.line_dir(corner, line)
+    return folders.open_dir(corner, line) if structure == "open" else folders.line_dir(corner, line)
 
 
 def draw_job(corner, line, structure):
@@ -70,21 +72,21 @@ def extract_job(corner, line, structure):
 
 
 def densify_long_job(corner, line):
-    folder = runs.line_dir(corner, line)
+    folder = folders.line_dir(corner, line)
     bare_extraction = extract.read_extraction(folder / "extract" / "bare.json")
     return densify.densify_bare(line, bare_extraction, kit.magic_style(kit.corner(corner)), folder)
 
 
 def densify_job(corner, line):
-    open_extraction = extract.read_extraction(runs.open_dir(corner, line) / "extract" / "open.json")
-    folder = runs.line_dir(corner, line)
+    open_extraction = extract.read_extraction(folders.open_dir(corner, line) / "extract" / "open.json")
+    folder = folders.line_dir(corner, line)
     test_extraction = extract.read_extraction(folder / "extract" / "test.json")
     bare_extraction = extract.read_extraction(folder / "extract" / "bare.json")
     return densify.densify(line, open_extraction, test_extraction, bare_extraction, folder)
 
 
 def measure_job(corner, line):
-    folder = runs.line_dir(corner, line)
+    folder = folders.line_dir(corner, line)
     corner_entry = kit.corner(corner)
     seconds = {}
     for structure in ("open", "test"):
@@ -94,7 +96,7 @@ def measure_job(corner, line):
 
 
 def deembed_job(corner, line):
-    folder = runs.line_dir(corner, line)
+    folder = folders.line_dir(corner, line)
     return deembed.deembed_files(folder / "ac" / "test.npz", folder / "ac" / "open.npz", folder, name=Y_NAME)
 
 
@@ -107,10 +109,10 @@ def fit_layer(corner, layer, lines):
 
 def scale_layer(corner, layer, lines, install):
     command = f"ciwirefit scale --layers {layer} --corners {corner}"
-    built = runs.build_root() / "models" / f"{layer}_{corner}.json"
+    built = folders.build_root() / "models" / f"{layer}_{corner}.json"
     scale.scale_lines(lines, corner, command, built)
     if install:
-        target = runs.coefficients_path(layer, corner)
+        target = folders.coefficients_path(layer, corner)
         shutil.copyfile(built, target)
     return str(built)
 
@@ -126,22 +128,22 @@ def stage_inputs(stage, corner, layer, training, held, long=()):
         return ([structure_dir(corner, line, "open") / "open.gds" for line in opens(lines)]
                 + [structure_dir(corner, line, structure) / f"{structure}.gds"
                    for line in lines for structure in STRUCTURES]
-                + [runs.line_dir(corner, line) / "bare.gds" for line in long])
+                + [folders.line_dir(corner, line) / "bare.gds" for line in long])
     if stage == "densify":
-        return ([runs.open_dir(corner, line) / "extract" / "open.json" for line in opens(lines)]
-                + [runs.line_dir(corner, line) / "extract" / f"{structure}.json"
+        return ([folders.open_dir(corner, line) / "extract" / "open.json" for line in opens(lines)]
+                + [folders.line_dir(corner, line) / "extract" / f"{structure}.json"
                    for line in lines for structure in STRUCTURES]
-                + [runs.line_dir(corner, line) / "extract" / "bare.json" for line in long])
+                + [folders.line_dir(corner, line) / "extract" / "bare.json" for line in long])
     if stage == "measure":
-        return [runs.line_dir(corner, line) / f"{structure}.spice" for line in lines for structure in ("open", "test")]
+        return [folders.line_dir(corner, line) / f"{structure}.spice" for line in lines for structure in ("open", "test")]
     if stage == "deembed":
-        return [runs.line_dir(corner, line) / "ac" / f"{structure}.npz" for line in lines
+        return [folders.line_dir(corner, line) / "ac" / f"{structure}.npz" for line in lines
                 for structure in ("test", "open")]
     if stage == "fit":
-        return [runs.line_dir(corner, line) / fit.Y_NAME for line in lines]
+        return [folders.line_dir(corner, line) / fit.Y_NAME for line in lines]
     if stage == "scale":
         return ([fit.result_path(corner, line) for line in lines]
-                + [runs.line_dir(corner, line) / densify.CAPS_FILE for line in lines])
+                + [folders.line_dir(corner, line) / densify.CAPS_FILE for line in lines])
     raise PipelineError(f"unknown stage {stage!r}; stages are {', '.join(STAGES)}")
 
 
@@ -152,7 +154,7 @@ def check_inputs(stage, plan):
     missing = [path for path in needed if not path.is_file()]
     if missing:
         before = STAGES[STAGES.index(stage) - 1]
-        raise PipelineError(f"{stage}: {len(missing)} of {len(needed)} inputs are missing under {runs.build_root()}, "
+        raise PipelineError(f"{stage}: {len(missing)} of {len(needed)} inputs are missing under {folders.build_root()}, "
                             f"the first {missing[0]}; run the stages up to {before} first "
                             f"(ciwirefit run --from draw)")
 
@@ -165,7 +167,7 @@ def run(stages, layers, corners, heldout="ci", install=False, count=None, comman
         count = jobs.workers()
     # tools/main and tools/check keep one log for their whole run, and a stage run by hand starts its own
     if "CIWIREFIT_RUN" not in os.environ:
-        runs.begin_run(command or f"pipeline.run({', '.join(stages)})", jobs.usable_cores())
+        folders.begin_run(command or f"pipeline.run({', '.join(stages)})", jobs.usable_cores())
     selected = (f"{count} workers, layers {' '.join(layers)}, corners {' '.join(corners)}, "
                 f"held-out {set_label(heldout)}")
     if stages:
@@ -200,7 +202,7 @@ def run(stages, layers, corners, heldout="ci", install=False, count=None, comman
                 work.append(jobs.Job(f"scale {corner} {layer}", scale_layer, (corner, layer, training, install)))
         jobs.run(work, label=stage, count=count)
         times[stage] = time.monotonic() - started
-        runs.log_step("stage", stage, times[stage], selected)
+        folders.log_step("stage", stage, times[stage], selected)
         print(f"{stage}: {times[stage]:.1f} s", file=sys.stderr)
     return times
 
@@ -216,11 +218,11 @@ def compare_installed(layers, corners, tolerance=1e-6):
     failures = []
     for corner in corners:
         for layer in layers:
-            built = runs.build_root() / "models" / f"{layer}_{corner}.json"
-            committed = runs.coefficients_path(layer, corner)
+            built = folders.build_root() / "models" / f"{layer}_{corner}.json"
+            committed = folders.coefficients_path(layer, corner)
             try:
-                new, old = scale.read(built), scale.read(committed)
-            except scale.ScaleError as error:
+                new, old = coefficients.read(built), coefficients.read(committed)
+            except coefficients.ScaleError as error:
                 failures.append(str(error))
                 continue
             if set(new["forms"]) != set(old["forms"]) or new["pins"]["pinned"] != old["pins"]["pinned"]:
@@ -231,9 +233,9 @@ def compare_installed(layers, corners, tolerance=1e-6):
                                 f"{old['training_box']} committed")
                 continue
             length, width = scale.dense_grid(new["training_box"], geometry.training(layer))
-            values = {element: [scale.form_value(element, table["forms"][element]["coefficients"], length, width)
+            values = {element: [coefficients.form_value(element, table["forms"][element]["coefficients"], length, width)
                                 for table in (new, old)] for element in new["forms"]}
-            values["end correction"] = [scale.end_value(table["end_correction"]["coefficients"], width)
+            values["end correction"] = [coefficients.end_value(table["end_correction"]["coefficients"], width)
                                         for table in (new, old)]
             for element, (built_value, committed_value) in values.items():
                 difference = np.abs(built_value / committed_value - 1.0)

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from .kit import ROOT
+ROOT = Path(__file__).resolve().parents[2]
 
 
 class RunLogError(RuntimeError):

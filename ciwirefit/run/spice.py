@@ -2,9 +2,10 @@
 
 import os
 import re
-import subprocess
 import time
 from pathlib import Path
+
+from .tools import ToolError, run_tool
 
 # messages that void a run even when ngspice exits 0
 FAULTS = ("Timestep too small", "simulation(s) aborted", "could not find a valid modelname", "Unknown parameter",
@@ -37,20 +38,16 @@ def run(deck_path, log_path=None, raw_path=None, limit_s=1800, error_lines=False
 
     started = time.perf_counter()
     try:
-        result = subprocess.run(command, cwd=deck_path.parent, env=environment,
-                                capture_output=True, text=True, errors="replace", timeout=limit_s)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish {deck_path} within {limit_s} s") from None
+        code, output = run_tool(command, deck_path.parent, limit_s, env=environment, log=log_path, replace=True,
+                                late=f"ngspice did not finish {deck_path} within {limit_s} s")
+    except ToolError as error:
+        raise SpiceError(str(error)) from None
     seconds = time.perf_counter() - started
 
-    output = result.stdout + result.stderr
-    log_path.write_text(output)
     found = [pattern for pattern in FAULTS if pattern.lower() in output.lower()]
     if error_lines:
         found += [line.strip() for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
-    if result.returncode != 0 or found:
+    if code != 0 or found:
         detail = "; ".join(found[:3]) or (output.strip().splitlines() or ["no output"])[-1]
-        raise SpiceError(f"ngspice failed on {deck_path} (exit {result.returncode}): {detail}; log in {log_path}")
+        raise SpiceError(f"ngspice failed on {deck_path} (exit {code}): {detail}; log in {log_path}")
     return output, seconds

@@ -1,17 +1,17 @@
 """Yosys maps a small design on each corner's path-cell library, the mapping is proved equal to its source,
 and OpenSTA times it with the same library."""
 
-import argparse
 import itertools
 import json
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 from string import Template
 
-from . import kit, pathcells, runs
+from ..cells import pathcell_library
+from ..kits import kit, liberty
+from ..run import folders
+from ..run.tools import ToolError, run_tool
 
 SCRIPTS = kit.ROOT / "scripts"
 DESIGN = kit.ROOT / "tests" / "cases" / "mapping" / "cmp4.v"
@@ -54,7 +54,7 @@ def library_cells(path):
 
 
 def truth(inputs, function):
-    return tuple(kit.evaluate_function(function, dict(zip(inputs, levels)))
+    return tuple(liberty.evaluate_function(function, dict(zip(inputs, levels)))
                  for levels in itertools.product((0, 1), repeat=len(inputs)))
 
 
@@ -75,22 +75,18 @@ def needs(path):
 
 # the three tools
 
-def run_tool(command, cwd, limit, what, env=None):
+def run(command, cwd, limit, what, env=None):
+    """A tool's exit code and output, its log named after the tool (yosys.log, opensta.log) in cwd."""
     try:
-        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=limit, env=env)
-    except FileNotFoundError:
-        raise MappingError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MappingError(f"{what} did not finish within {limit} s") from None
-    output = result.stdout + result.stderr
-    (Path(cwd) / f"{what.split()[0].lower()}.log").write_text(output)
-    return result.returncode, output
+        return run_tool(command, cwd, limit, what, env, log=Path(cwd) / f"{what.split()[0].lower()}.log")
+    except ToolError as error:
+        raise MappingError(str(error)) from None
 
 
 def yosys(script, values, folder, what):
     text = Template((SCRIPTS / script).read_text()).substitute({key: str(value) for key, value in values.items()})
     (folder / script).write_text(text)
-    code, output = run_tool(["yosys", "-q", "-s", script], folder, YOSYS_LIMIT_S, what,
+    code, output = run(["yosys", "-q", "-s", script], folder, YOSYS_LIMIT_S, what,
                             dict(os.environ, XDG_STATE_HOME=str(STATE)))
     errors = [line.strip() for line in output.splitlines() if "ERROR" in line or "Assertion" in line]
     if code != 0 or errors:
@@ -141,7 +137,7 @@ def time_mapped(liberty, mapped, folder, top=TOP, sdc=SDC):
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, MAPPING_LIBERTY=str(Path(liberty).resolve()),
                MAPPING_NETLIST=str(Path(mapped).resolve()), MAPPING_TOP=top, MAPPING_SDC=str(Path(sdc).resolve()))
-    code, output = run_tool(["sta", "-no_init", "-exit", str(SCRIPTS / "time_mapped.tcl")], folder, STA_LIMIT_S,
+    code, output = run(["sta", "-no_init", "-exit", str(SCRIPTS / "time_mapped.tcl")], folder, STA_LIMIT_S,
                             "OpenSTA timing", env)
     trouble = [line.strip() for line in output.splitlines() if re.match(r"\s*(Error|Warning)", line)]
     if code != 0 or trouble:
@@ -177,13 +173,13 @@ def worst(found):
 
 
 def check(corners, libraries=None, out=None):
-    libraries = Path(libraries) if libraries else kit.ROOT / pathcells.OUT
-    out = Path(out) if out else runs.build_root() / "mapping"
+    libraries = Path(libraries) if libraries else kit.ROOT / pathcell_library.OUT
+    out = Path(out) if out else folders.build_root() / "mapping"
     summary = {}
     for corner in corners:
         kit.corner(corner)
-        liberty = pathcells.library_path(libraries, corner)
-        folder = runs.make_folder(out / corner)
+        liberty = pathcell_library.library_path(libraries, corner)
+        folder = folders.make_folder(out / corner)
         mapped, used = map_design(liberty, folder)
         proved = prove(liberty, mapped, folder)
         found = time_mapped(liberty, mapped, folder)
@@ -192,23 +188,5 @@ def check(corners, libraries=None, out=None):
                            "worst": {"from": start, "to": port, "arrival_ns": arrival}}
         print(f"{corner}: {sum(used.values())} cells ({', '.join(f'{count} {name}' for name, count in used.items())}), "
               f"{proved} outputs proved equal, worst path {start} to {port} {arrival:.3f} ns")
-    runs.write_out(json.dumps(summary, indent=1) + "\n", runs.make_folder(out) / "summary.json")
+    folders.write_out(json.dumps(summary, indent=1) + "\n", folders.make_folder(out) / "summary.json")
     return summary
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ciwirefit.mapping", description=__doc__.splitlines()[0])
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
-    parser.add_argument("--libraries", help=f"folder of the path-cell libraries (default {pathcells.OUT})")
-    parser.add_argument("--out", help=f"folder of the mapping runs (default {OUT})")
-    arguments = parser.parse_args(argv)
-    try:
-        check(arguments.corners, arguments.libraries, arguments.out)
-    except (MappingError, kit.KitError, runs.OutputError) as error:
-        print(f"mapping: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -14,7 +14,11 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, mapping, spef, timing
+from ..kits import kit
+from ..kits.liberty import read_units
+from ..kits.pins import DRIVERS, EDGES, LOADS, PinError, load_sense, output_edge
+from ..run.tools import ToolError, run_tool
+from . import readback, spef
 
 SCRIPT = kit.ROOT / "scripts" / "time_paths.tcl"
 GATED_CALCULATOR = "dmp_ceff_elmore"
@@ -47,12 +51,12 @@ class TimedPath:
 
     @property
     def side(self):
-        return dict(timing.LOADS[(self.load, self.pin)].side)
+        return dict(LOADS[(self.load, self.pin)].side)
 
     @property
     def ends_at_pin(self):
         """A path into the pad's OUT ends at that pin: the pad's Liberty has no arc from OUT."""
-        return not timing.LOADS[(self.load, self.pin)].liberty
+        return not LOADS[(self.load, self.pin)].liberty
 
     @property
     def end(self):
@@ -66,7 +70,7 @@ def path_key(number):
 
 def pins_of(path):
     """The driver and load pins of a path as the SPEF writer takes them."""
-    driver = spef.driver_pin(path.driver, timing.DRIVERS[path.driver].output, f"d{path.key}")
+    driver = spef.driver_pin(path.driver, DRIVERS[path.driver].output, f"d{path.key}")
     load = spef.load_pin(path.load, path.pin, f"l{path.key}")
     return driver, load
 
@@ -79,9 +83,9 @@ def check_paths(paths):
         raise StaError(f"two paths share a key: {', '.join(sorted({key for key in keys if keys.count(key) > 1}))}")
     for path in paths:
         spef.identifier(path.key, "path key")
-        if path.driver not in timing.DRIVERS:
+        if path.driver not in DRIVERS:
             raise StaError(f"{path.key}: {path.driver} is no bench driver")
-        if (path.load, path.pin) not in timing.LOADS:
+        if (path.load, path.pin) not in LOADS:
             raise StaError(f"{path.key}: {path.load} {path.pin} is no bench load pin")
 
 
@@ -119,8 +123,8 @@ def output_of(path, libraries):
     key = (str(liberty), path.load, path.pin)
     if key not in SENSES:
         try:
-            SENSES[key] = timing.load_sense(path.load, path.pin, path.side, liberty)
-        except timing.TimingError as error:
+            SENSES[key] = load_sense(path.load, path.pin, path.side, liberty)
+        except PinError as error:
             raise StaError(f"{liberty}: {error}") from None
     return SENSES[key]
 
@@ -135,7 +139,7 @@ def verilog_text(paths, liberty, design="paths"):
     spef.identifier(design, "design")
     ports, body = [], []
     for path in paths:
-        driver = timing.DRIVERS[path.driver]
+        driver = DRIVERS[path.driver]
         output, _ = output_of(path, liberty)
         ports += [f"i{path.key}"] + ([] if path.ends_at_pin else [f"o{path.key}"])
         body.append(f"  wire w{path.key};")
@@ -187,10 +191,10 @@ def sdc_text(paths, slew_ps=spef.SLEW_PS, time_unit=1e-9, capacitance_unit=1e-12
 def paths_text(paths, liberty):
     rows = []
     for path in paths:
-        driver = timing.DRIVERS[path.driver]
+        driver = DRIVERS[path.driver]
         output, positive = output_of(path, liberty)
-        for edge in timing.EDGES:
-            rows.append(f"{path.key} {edge} {timing.output_edge(edge, positive)} {driver.input} {driver.output} "
+        for edge in EDGES:
+            rows.append(f"{path.key} {edge} {output_edge(edge, positive)} {driver.input} {driver.output} "
                         f"{path.pin} {output or '-'} {path.end}")
     return "\n".join(rows) + "\n"
 
@@ -341,16 +345,16 @@ def parse(output, paths, spefs, calculators, dcalc, where, out_edges, time_unit=
         if annotation is None:
             raise StaError(f"{where}: no annotation report for the {name} SPEF")
         try:
-            listed = spef.unannotated("\n".join(annotation))
+            listed = readback.unannotated("\n".join(annotation))
         except spef.SpefError as error:
             raise StaError(f"{where}: {error}") from None
         for path in paths:
-            pin = f"d{path.key}/{timing.DRIVERS[path.driver].output}"
+            pin = f"d{path.key}/{DRIVERS[path.driver].output}"
             if pin in listed:
                 raise StaError(f"{where}: the {name} SPEF leaves driver pin {pin} unannotated")
         for calculator in calculators:
             for path in paths:
-                for edge in timing.EDGES:
+                for edge in EDGES:
                     label = f"{name} {calculator} {path.key} {edge}"
                     marker = ("PATH", name, calculator, path.key, edge)
                     if marker not in sections:
@@ -361,7 +365,7 @@ def parse(output, paths, spefs, calculators, dcalc, where, out_edges, time_unit=
                     if points[-1].pin != path.end:
                         raise StaError(f"{where}, {label}: the path ends at {points[-1].pin}, not {path.end}")
                     if dcalc:
-                        arcs = [("d", timing.DRIVERS[path.driver].input)]
+                        arcs = [("d", DRIVERS[path.driver].input)]
                         if not path.ends_at_pin:
                             arcs.append(("l", path.pin))
                         for arc, pin in arcs:
@@ -384,7 +388,7 @@ def time_paths(paths, folder, liberty, spefs=("model",), calculators=(GATED_CALC
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        units = kit.read_units(liberty[0])
+        units = read_units(liberty[0])
     except kit.KitError as error:
         raise StaError(str(error)) from None
     files = {"STA_NETLIST": folder / f"{design}.v", "STA_SDC": folder / f"{design}.sdc",
@@ -403,16 +407,16 @@ def time_paths(paths, folder, liberty, spefs=("model",), calculators=(GATED_CALC
                **{name: str(path.resolve()) for name, path in files.items()})
     limit = STA_BASE_S + STA_PER_PATH_S * len(paths) * len(spefs) * len(calculators)
     try:
-        code, output = mapping.run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], folder, limit,
-                                        "OpenSTA", env)
-    except mapping.MappingError as error:
+        code, output = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], folder, limit, "OpenSTA", env,
+                                log=folder / "opensta.log")
+    except ToolError as error:
         raise StaError(str(error)) from None
     if code != 0:
         raise StaError(f"OpenSTA on {folder / design}.v exited {code}")
     out_edges = {}
     for path in paths:
         _, positive = output_of(path, liberty)
-        out_edges[path.key] = {edge: timing.output_edge(edge, positive) for edge in timing.EDGES}
+        out_edges[path.key] = {edge: output_edge(edge, positive) for edge in EDGES}
     return parse(output, paths, spefs, calculators, dcalc, f"OpenSTA in {folder}", out_edges, units["time_unit"][1],
                  tolerated)
 
@@ -478,7 +482,7 @@ def library_indexes(liberty):
             for pin in cell.get_groups("pin"):
                 for group in pin.get_groups("timing"):
                     related = str(group["related_pin"]).strip('"')
-                    for edge in timing.EDGES:
+                    for edge in EDGES:
                         table = group.get_group(f"cell_{edge}")
                         slews, loads = templates[table.args[0]]
                         if table.get("index_1") is not None:
@@ -493,103 +497,3 @@ def library_indexes(liberty):
     except Exception as error:
         raise StaError(f"{liberty}: cannot read the delay indexes ({error})") from None
     return found
-
-
-# the report's session per corner
-
-KIT = "kit"
-OURS = "ours"
-
-
-@dataclass
-class Session:
-    """Every path of a corner timed on both SPEF files with both calculators, with the path-cell Liberty (with
-    its table lookups) and with the kit's, and the first path timed alone."""
-    corner: str
-    rows: list
-    ours: dict
-    kit: dict
-    alone: dict
-    indexes: dict
-
-
-def bench_rows(folder, corner):
-    """The OpenSTA rows that every bench of a corner wrote (BENCH/CORNER/BENCH.sta.txt under folder)."""
-    import csv
-
-    rows = []
-    for path in sorted(Path(folder).glob(f"*/{corner}/*.sta.txt")):
-        with open(path, newline="") as handle:
-            for row in csv.DictReader(handle):
-                rows.append(dict(row, bench=path.parent.parent.name))
-    return rows
-
-
-def session_paths(rows, corner):
-    """One TimedPath per bench, line and load pin of the rows, with the model's and the dense net's networks."""
-    from . import emit, geometry, runs
-
-    paths, keys = [], {}
-    for row in rows:
-        name = (row["bench"], row["line"], row["load"], row["pin"])
-        if name in keys:
-            continue
-        try:
-            line = geometry.Line(row["layer"], float(row["length_um"]), float(row["width_um"]))
-            if line.name != row["line"]:
-                raise ValueError
-            output_load = float(row["output_load_ff"]) * 1e-15
-        except (KeyError, ValueError):
-            raise StaError(f"bench {row.get('bench')}: cannot read the line of row {row}") from None
-        try:
-            model = spef.from_model_text(emit.model_text(line.layer, line.length, line.width, corner,
-                                                         name="model_net", allow_withdrawn=True))
-            dense = spef.from_dense(runs.line_dir(corner, line) / "bare.spice", corner)
-        except spef.SpefError as error:
-            raise StaError(str(error)) from None
-        keys[name] = path_key(len(paths))
-        paths.append(TimedPath(keys[name], row["driver"], row["load"], row["pin"], line.name, model, dense,
-                               output_load))
-    return paths, keys
-
-
-# OpenSTA warns once on reading the kit's gpiov2 Liberty, whose header sets default_fanout_load to 0; no fanout
-# load enters a delay here, so the report's session with the kit's libraries lets that one warning pass
-KIT_WARNINGS = (r"Warning 1171: \S*sky130_fd_io__top_gpiov2_\S+\.lib line \d+, default_fanout_load is 0\.0\.",)
-
-
-def kit_libraries(corner):
-    """The kit's Liberty of the corner for the sc_hd cells and for the pad, read by OpenSTA, never copied."""
-    from . import gpiov2
-
-    corner = kit.corner(corner) if isinstance(corner, str) else corner
-    return [kit.liberty_path(corner), kit.kit_file("libs.ref", "sky130_fd_io", "lib", gpiov2.liberty_name(corner))]
-
-
-def corner_session(corner, bench_folder, folder, kit_liberty=None, our_liberty=None):
-    """Time every path that the corner's benches timed, in one OpenSTA session per Liberty."""
-    rows = bench_rows(bench_folder, corner)
-    if not rows:
-        raise StaError(f"no bench of corner {corner} timed a path in OpenSTA (no */{corner}/*.sta.txt in "
-                       f"{bench_folder})")
-    paths, keys = session_paths(rows, corner)
-    ours = libraries_of(our_liberty if our_liberty else timing.sta_library(kit.corner(corner)))
-    theirs = libraries_of(kit_liberty if kit_liberty else kit_libraries(corner))
-    folder = Path(folder)
-    found = time_paths(paths, folder / "ours", ours, spefs=SPEFS, calculators=CALCULATORS, dcalc=True)
-    kit_found = time_paths(paths, folder / "kit", theirs, spefs=SPEFS, calculators=CALCULATORS, dcalc=False,
-                           tolerated=KIT_WARNINGS)
-    alone = time_paths(paths[:1], folder / "alone", ours, dcalc=False)
-    for edge in timing.EDGES:
-        together = found[("model", GATED_CALCULATOR, paths[0].key, edge)].arrival
-        single = alone[("model", GATED_CALCULATOR, paths[0].key, edge)].arrival
-        if abs(together - single) > 1e-15:
-            raise StaError(f"{corner}: path {paths[0].line} into {paths[0].load} {paths[0].pin} ({edge}) arrives at "
-                           f"{single * 1e12:.6f} ps timed alone but {together * 1e12:.6f} ps in the corner's session")
-    for row in rows:
-        row["key"] = keys[(row["bench"], row["line"], row["load"], row["pin"])]
-        session = found[("model", GATED_CALCULATOR, row["key"], row["edge"])].arrival * 1e12
-        if abs(session - float(row["sta_ps"])) > 1e-3:
-            raise StaError(f"{corner}: bench {row['bench']} timed {row['line']} into {row['load']} {row['pin']} "
-                           f"({row['edge']}) at {float(row['sta_ps']):.6f} ps, the corner's session at {session:.6f} ps")
-    return Session(corner, rows, found, kit_found, alone, table_indexes(ours))

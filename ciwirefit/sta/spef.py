@@ -5,15 +5,14 @@ because OpenSTA drops the wire on a node named otherwise.
 """
 
 import math
-import os
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from . import emit, kit, mapping, pathcells, timing
+from ..kits import kit
+from ..kits.cards import resistor_card
+from ..kits.pins import DRIVERS, LOADS
+from ..line import emit, nets
 
-SCRIPT = kit.ROOT / "scripts" / "read_spef.tcl"
-STA_LIMIT_S = 120
 ENDS = ("p1", "p2")
 GROUND = "sub"
 DIRECTIONS = {"driver": "I", "load": "O"}
@@ -102,20 +101,20 @@ def check_names(driver, load, net, design=None):
 
 
 def driver_pin(cell, pin, instance="d"):
-    """A bench driver's output pin; the cells and pins are those of timing.DRIVERS."""
-    if cell not in timing.DRIVERS:
-        raise SpefError(f"no driver cell {cell!r}; known: {', '.join(timing.DRIVERS)}")
-    output = timing.DRIVERS[cell].output
+    """A bench driver's output pin; the cells and pins are those of DRIVERS."""
+    if cell not in DRIVERS:
+        raise SpefError(f"no driver cell {cell!r}; known: {', '.join(DRIVERS)}")
+    output = DRIVERS[cell].output
     if pin != output:
         raise SpefError(f"{cell} has no driver pin {pin!r}; its output is {output}")
     return Pin("driver", pin, cell, identifier(instance, "instance"))
 
 
 def load_pin(cell, pin, instance="l"):
-    """A bench load pin; the cells and pins are those of timing.LOADS."""
-    known = [name for load, name in timing.LOADS if load == cell]
+    """A bench load pin; the cells and pins are those of LOADS."""
+    known = [name for load, name in LOADS if load == cell]
     if not known:
-        cells = sorted({load for load, _ in timing.LOADS})
+        cells = sorted({load for load, _ in LOADS})
         raise SpefError(f"no load cell {cell!r}; known: {', '.join(cells)}")
     if pin not in known:
         raise SpefError(f"{cell} has no load pin {pin!r}; its load pins are {', '.join(known)}")
@@ -256,7 +255,7 @@ def network(elements, where, notes=()):
 
 
 def model_nodes(text):
-    """The two nodes of every model element, named as timing.model_elements names the element (x2.rs1)."""
+    """The two nodes of every model element, named as nets.model_elements names the element (x2.rs1)."""
     bodies, ports, order, current = {}, {}, [], None
     for line in text.splitlines():
         words = line.lower().split()
@@ -303,8 +302,8 @@ def comment_notes(text):
 def from_model_text(text):
     """The RC network of a two-Pi subcircuit as emit.model_text writes it, chains flattened."""
     try:
-        elements = timing.model_elements(text)
-    except timing.TimingError as error:
+        elements = nets.model_elements(text)
+    except nets.NetError as error:
         raise SpefError(str(error)) from None
     nodes = model_nodes(text)
     joined = []
@@ -336,14 +335,14 @@ def layer_of(model, path):
 def from_dense(path, corner):
     """The dense net of bare.spice or line.spice, with each kit resistor in ohms at the corner.
 
-    The bench lets ngspice evaluate the kit resistor, and kit.ResistorCard gives the same value by the
+    The bench lets ngspice evaluate the kit resistor, and kits.cards.ResistorCard gives the same value by the
     card's own formula. The corner must be the one the net was extracted at, which the title's style names.
     """
     try:
-        text, body = timing.read_line_net(path)
+        text, body = nets.read_line_net(path)
         corner = kit.corner(corner) if isinstance(corner, str) else corner
         style = kit.magic_style(corner)
-    except (timing.TimingError, kit.KitError) as error:
+    except (nets.NetError, kit.KitError) as error:
         raise SpefError(str(error)) from None
     found = dense_style(text, path)
     if found != style:
@@ -368,7 +367,7 @@ def from_dense(path, corner):
         layer = layer_of(section.model, path)
         if layer not in cards:
             try:
-                cards[layer] = kit.resistor_card(layer, corner)
+                cards[layer] = resistor_card(layer, corner)
             except kit.KitError as error:
                 raise SpefError(str(error)) from None
         if not width - 2 * cards[layer].dw > 0.0:
@@ -430,151 +429,6 @@ def net_text(built, driver, load, net="line", design="path"):
     check_names(driver, load, net, design)
     return "\n".join([f"// {note}" for note in built.notes] + header_lines(design) + body)
 
-
-# read-back in OpenSTA
-
-@dataclass
-class ReadBack:
-    """What OpenSTA made of the net: wire capacitance (least and greatest, F), and per edge the Elmore delay
-    from its reduction and the wire delay from its arrivals (s)."""
-    wire_capacitance: tuple
-    elmore: dict
-    wire_delay: dict
-    log: Path
-
-
-def path_verilog(driver, load, net, design, liberty):
-    """A design of the driver, the net and the load, with the load's side inputs at the bench's levels."""
-    if driver.port and load.port:
-        raise SpefError("a net between two ports has no cell for OpenSTA to time")
-    check_names(driver, load, net, design)
-    taken = {net} | {pin.instance for pin in (driver, load) if not pin.port}
-    inputs = [net if driver.port else unused("in", taken)]
-    outputs = [net if load.port else unused("out", taken)]
-    body = []
-    if not driver.port:
-        cell = timing.DRIVERS[driver.cell]
-        body.append(f"  {driver.cell} {driver.instance} (.{cell.input}({inputs[0]}), .{cell.output}({net}));")
-    if not load.port:
-        side = dict(timing.LOADS[(load.cell, load.name)].side)
-        try:
-            output = timing.check_sensitised(load.cell, load.name, side, liberty)
-        except timing.TimingError as error:
-            raise SpefError(f"{liberty}: {error}") from None
-        connections = [f".{load.name}({net})"] + [f".{name}(1'b{value})" for name, value in side.items()]
-        body.append(f"  {load.cell} {load.instance} ({', '.join(connections + [f'.{output}({outputs[0]})'])});")
-    wires = [] if driver.port or load.port else [f"  wire {net};"]
-    return "\n".join([f"module {design} ({', '.join(inputs + outputs)});",
-                      *[f"  input {name};" for name in inputs], *[f"  output {name};" for name in outputs],
-                      *wires, *body, "endmodule", ""])
-
-
-def unused(name, taken):
-    """name, or name followed by the least count that makes it free."""
-    found, count = name, 0
-    while found in taken:
-        count += 1
-        found = f"{name}{count}"
-    return found
-
-
-def read_back(spef, driver, load, net, folder, liberty=None, design="path", slew_ps=SLEW_PS):
-    """Read a SPEF into OpenSTA on a path of driver, net and load, and give what it made of the net.
-
-    Any Error or Warning line fails, and so does a driver pin whose net OpenSTA lists as unannotated or
-    partly annotated.
-    """
-    spef = Path(spef)
-    if not spef.is_file():
-        raise SpefError(f"SPEF missing: {spef}")
-    liberty = Path(liberty) if liberty else pathcells.sample_path()
-    if not liberty.is_file():
-        raise SpefError(f"Liberty missing: {liberty}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{design}.v"
-    netlist.write_text(path_verilog(driver, load, net, design, liberty))
-    env = dict(os.environ, SPEF_LIBERTY=str(liberty.resolve()), SPEF_NETLIST=str(netlist.resolve()),
-               SPEF_TOP=design, SPEF_FILE=str(spef.resolve()), SPEF_NET=net, SPEF_DRIVER=driver.path,
-               SPEF_LOAD=load.path, SPEF_LOAD_PORT="1" if load.port else "0", SPEF_SLEW_PS=f"{slew_ps:g}")
-    try:
-        code, output = mapping.run_tool(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], folder,
-                                        STA_LIMIT_S, "OpenSTA read-back", env)
-    except mapping.MappingError as error:
-        raise SpefError(str(error)) from None
-    trouble = [line.strip() for line in output.splitlines() if re.match(r"\s*(Error|Warning)", line)]
-    if code != 0 or trouble:
-        raise SpefError(f"OpenSTA on {spef}: {'; '.join(trouble[:3]) or 'exit ' + str(code)}")
-    return parse_read_back(output, driver, load, net, folder / "opensta.log")
-
-
-def unannotated(output):
-    """Driver pins that report_parasitic_annotation lists as unannotated or partly annotated."""
-    counts = re.findall(r"^Found \d+ (unannotated|partially unannotated) drivers\.$", output, re.M)
-    if counts != ["unannotated", "partially unannotated"]:
-        raise SpefError("OpenSTA printed no parasitic annotation report")
-    listed, inside = [], False
-    for line in output.splitlines():
-        if re.match(r"^Found \d+ (unannotated|partially unannotated) drivers\.$", line):
-            inside = True
-        elif inside and line.startswith("  "):
-            # a load pin under a partly annotated driver
-            continue
-        elif inside and line.startswith(" "):
-            listed.append(line.strip())
-        else:
-            inside = False
-    return listed
-
-
-def capacitance_range(text):
-    """A capacitance as report_net prints it, one value or least-greatest, in fF."""
-    match = re.fullmatch(r"([0-9.eE+]+)(?:-([0-9.eE+]+))?", text.strip())
-    if not match:
-        raise SpefError(f"cannot read the capacitance {text.strip()!r}")
-    values = [float(value) for value in match.groups() if value is not None]
-    return min(values), max(values)
-
-
-def parse_read_back(output, driver, load, net, log):
-    if "READ_SPEF DONE" not in output.splitlines():
-        raise SpefError(f"OpenSTA stopped before the end of its read-back ({log})")
-    listed = unannotated(output)
-    if driver.path in listed:
-        raise SpefError(f"OpenSTA left the net of driver {driver.path} unannotated or partly annotated")
-    match = re.search(rf"^Net {re.escape(net)}$.*?^ Wire capacitance: (\S+)$", output, re.M | re.S)
-    if not match:
-        raise SpefError(f"OpenSTA printed no wire capacitance for net {net}")
-    low, high = capacitance_range(match.group(1))
-    if not low > 0.0:
-        raise SpefError(f"OpenSTA gives net {net} no wire capacitance")
-
-    elmore, arrivals = {}, {}
-    for line in output.splitlines():
-        words = line.split()
-        if not words or words[0] not in ("ELMORE", "ARRIVAL"):
-            continue
-        try:
-            if words[0] == "ELMORE" and len(words) == 3:
-                elmore[words[1]] = float(words[2])
-            elif words[0] == "ARRIVAL" and len(words) == 4:
-                arrivals.setdefault(words[1], {})[words[2]] = float(words[3]) * 1e-12
-            else:
-                raise ValueError
-        except ValueError:
-            raise SpefError(f"cannot read OpenSTA's line: {line.strip()}") from None
-    delays = {}
-    for edge in timing.EDGES:
-        if not elmore.get(edge, 0.0) > 0.0:
-            raise SpefError(f"OpenSTA found no Elmore delay from {driver.path} to {load.path} ({edge})")
-        points = arrivals.get(edge, {})
-        if driver.path not in points or load.path not in points:
-            raise SpefError(f"OpenSTA timed no {edge} path from {driver.path} to {load.path}")
-        delays[edge] = points[load.path] - points[driver.path]
-        if not delays[edge] > 0.0:
-            raise SpefError(f"OpenSTA gives the {edge} wire delay from {driver.path} to {load.path} as "
-                            f"{delays[edge] * 1e12:.6g} ps")
-    return ReadBack((low * 1e-15, high * 1e-15), elmore, delays, log)
 
 
 # command
