@@ -256,3 +256,29 @@ def test_model_names_its_file_and_digest():
     assert result.returncode == 0, result.stderr
     digest = coefficients.read(folders.coefficients_path("met5", "tt"))[coefficients.DIGEST]
     assert result.stdout.splitlines()[1] == f"* coefficients models/met5_tt.json, {digest}"
+
+
+# the model read once per process
+
+def test_a_thousand_queries_read_the_coefficient_file_once(monkeypatch):
+    parsed = []
+    parse = coefficients.parse
+    monkeypatch.setattr(coefficients, "parse", lambda text, path: parsed.append(path) or parse(text, path))
+    monkeypatch.setattr(line_model, "MODELS", {})
+    texts = {emit.model_text("met5", 100.0 + 0.7 * number, 2.0 + number % 7, "tt") for number in range(1000)}
+    assert len(texts) == 1000
+    assert parsed == [folders.coefficients_path("met5", "tt")]
+
+
+def test_a_query_after_a_hand_edit_is_refused(tmp_path, monkeypatch):
+    path = committed(tmp_path)
+    monkeypatch.setattr(folders, "models_dir", lambda: tmp_path / "models")
+    before = emit.model_text("met5", 700.0, 2.0, "tt")
+    data = json.loads(path.read_text())
+    edit_digit(data)
+    text = json.dumps(data, indent=1) + "\n"
+    assert len(text) == path.stat().st_size
+    path.write_text(text)
+    with pytest.raises(coefficients.ScaleError, match="does not match its digest"):
+        emit.model_text("met5", 700.0, 2.0, "tt")
+    assert before.splitlines()[1].endswith(json.loads(text)["digest"])

@@ -18,29 +18,41 @@ CORNERS = ROOT / KIT["corner_table"]
 
 
 def pdk_path():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    kit = os.environ.get("PDK", KIT["pdk"])
-    path = root / kit
+    return kit_folder(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", KIT["pdk"]))
+
+
+# Each kit folder and file that is found is looked up once per process, because a query reads a dozen of them and
+# the kit does not change under a run. One that is missing is looked for again at every call.
+@functools.lru_cache(maxsize=None)
+def kit_folder(root, name):
+    path = Path(root) / name
     if not path.is_dir():
-        raise KitError(f"kit {kit} not found under {root}")
+        raise KitError(f"kit {name} not found under {Path(root)}")
     return path
 
 
-def kit_file(*parts):
-    path = pdk_path().joinpath(*parts)
+@functools.lru_cache(maxsize=None)
+def found_file(folder, parts):
+    path = folder.joinpath(*parts)
     if not path.exists():
         raise KitError(f"kit file missing: {path}")
     return path
 
 
+def kit_file(*parts):
+    return found_file(pdk_path(), parts)
+
+
 def kit_path(text, **fields):
     """A path that the kit description names, with its fields filled in, whether or not the file is there."""
-    return pdk_path().joinpath(*text.format(pdk=pdk_path().name, **fields).split("/"))
+    folder = pdk_path()
+    return folder.joinpath(*text.format(pdk=folder.name, **fields).split("/"))
 
 
 def described_file(text, **fields):
     """A file that the kit description names, which must be in the kit."""
-    return kit_file(*kit_path(text, **fields).relative_to(pdk_path()).parts)
+    folder = pdk_path()
+    return found_file(folder, tuple(text.format(pdk=folder.name, **fields).split("/")))
 
 
 # layers
@@ -77,7 +89,17 @@ def magic_startup():
 def min_width_um(name, tech=None):
     """Minimum width of a layer in um, from its width rule in the Magic technology file (nm there)."""
     rule = layer(name).rule
-    path = Path(tech) if tech else magic_tech()
+    if tech is None:
+        return kit_width(rule, magic_tech())
+    return file_width(rule, Path(tech))
+
+
+@functools.lru_cache(maxsize=None)
+def kit_width(rule, path):
+    return file_width(rule, path)
+
+
+def file_width(rule, path):
     if not path.is_file():
         raise KitError(f"technology file missing: {path}")
     return read_width(rule, path, path.stat().st_mtime_ns)
@@ -108,10 +130,20 @@ def tech_lef():
 
 def manufacturing_grid_um(path=None):
     """The kit's manufacturing grid in um, from MANUFACTURINGGRID in the technology LEF, as an exact decimal."""
-    path = Path(path) if path else tech_lef()
+    if path is None:
+        return kit_grid(tech_lef())
+    return file_grid(Path(path))
+
+
+@functools.lru_cache(maxsize=None)
+def kit_grid(path):
+    return file_grid(path)
+
+
+def file_grid(path):
     if not path.is_file():
         raise KitError(f"technology LEF missing: {path}")
-    return read_grid(path.resolve(), path.stat().st_mtime_ns)
+    return read_grid(path, path.stat().st_mtime_ns)
 
 
 @functools.lru_cache(maxsize=8)

@@ -125,7 +125,6 @@ def check_class(table, layer, corner, source="the coefficient table"):
 # Each coefficient file's text is read at every query, which costs microseconds, and the table is parsed and its
 # digest checked once per text, so an edit between two queries is always seen.
 MODELS = {}
-MODELS_KEPT = 64
 
 
 class Model:
@@ -153,8 +152,6 @@ class Model:
         text = coefficients.read_text(path)
         key = (str(path), text)
         if key not in MODELS:
-            if len(MODELS) >= MODELS_KEPT:
-                MODELS.clear()
             MODELS[key] = cls(coefficients.parse(text, path), path)
         return MODELS[key]
 
