@@ -148,10 +148,13 @@ def capacitance_section(layer, corner):
 
 
 BENCHMARK_ROWS = (
-    ("emit", "model emission"),
+    ("emit_in_process", "model emission, a query among a thousand in one process"),
+    ("emit_command", "model emission, one query from the command line"),
     ("characterise", "re-characterisation from Draw to Fit"),
     ("transient_twopi", "path transient with the two-Pi model"),
     ("transient_dense", "path transient with the dense net"),
+    ("ngspice_path", "whole path in ngspice, per path"),
+    ("sta_path", "whole path in OpenSTA, per path"),
 )
 
 
@@ -165,16 +168,27 @@ def benchmark_section():
         line = data["line"]
         machine = data["machine"]
         ratios = data["ratios"]
+        sessions = data["sessions"]
         rows = [[what, f"{data['measurements'][key]['median_s']:.4g}", data["measurements"][key]["count"]]
                 for key, what in BENCHMARK_ROWS]
         text = (f"From `tools/benchmark.py`, run on {data['date']} on {machine['node']} ({machine['cpu_count']} cores). "
                 f"The line is {line['layer']} {line['length_um']:g} x {line['width_um']:g} um at {line['corner']}, "
-                "which no stage had seen. The path is "
+                "which no stage had seen. A query in one process is the time of a thousand queries of other lengths "
+                "and widths in a fresh process, the first of which reads the kit and the coefficient file, divided "
+                "by a thousand. The path is "
                 f"{data['path']['driver']} into {data['path']['load']} {data['path']['pin']}, one {data['path']['edge']} "
-                "edge, and each transient is timed as the whole ngspice process on one thread.")
-        summary = (f"Re-characterising the line takes {ratios['characterise_over_emit']:.4g} times as long as "
-                   f"emitting its model. The path with the dense net takes {ratios['dense_over_twopi_wall']:.3g} "
-                   "times as long as with the two-Pi model.")
+                "edge, and each transient is timed as the whole ngspice process on one thread. The whole paths are "
+                f"the {sessions['paths']} paths of the {sessions['set']} sample's {sessions['layer']} held-out lines "
+                f"behind {sessions['driver']} into {sessions['load']} {', '.join(sessions['pins'])} at "
+                f"{sessions['corner']}, both edges of each: ngspice runs them as that bench does, one session per load "
+                f"pin with the {' and '.join(sessions['copies'])} copies, and OpenSTA in one session on the model's "
+                "SPEF, each divided by the count of paths.")
+        summary = (f"Re-characterising the line takes {ratios['characterise_over_emit_in_process']:.4g} times as "
+                   "long as emitting its model in a loaded process, and "
+                   f"{ratios['characterise_over_emit_command']:.4g} times as long as one query from the command "
+                   f"line. The path with the dense net takes {ratios['dense_over_twopi_wall']:.3g} times as long as "
+                   f"with the two-Pi model, and ngspice takes {ratios['ngspice_over_sta_path']:.4g} times as long "
+                   "as OpenSTA for a whole path.")
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise ReportError(f"{path}: cannot read the benchmark ({type(error).__name__}: {error})") from None
     return out + [text, "", table(["what", "median wall time (s)", "count"], rows), "", summary, ""]

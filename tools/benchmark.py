@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Emission against re-characterisation, and a two-Pi path transient against the dense net's."""
+"""Emission against re-characterisation, a two-Pi path transient against the dense net's, and OpenSTA against
+ngspice per whole path."""
 
 import argparse
 import datetime
@@ -20,19 +21,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ciwirefit.bench import deck as bench_deck  # noqa: E402
-from ciwirefit.cells import netlists  # noqa: E402
+from ciwirefit.bench import session, timing  # noqa: E402
+from ciwirefit.cells import netlists, padlib, pathcell_library  # noqa: E402
 from ciwirefit.kits import kit, liberty, pins  # noqa: E402
 from ciwirefit.line import deembed, densify, draw, emit, extract, fit, geometry, measure, nets  # noqa: E402
 from ciwirefit.run import folders  # noqa: E402
+from ciwirefit.sta import paths as sta  # noqa: E402
+from ciwirefit.sta import spef  # noqa: E402
 
 LINE = geometry.Line("met5", 333.0, 7.0)
 CORNER = "tt"
 DRIVER = "sky130_fd_sc_hd__buf_8"
 LOAD, PIN = "sky130_fd_sc_hd__mux2_1", "A0"
 EDGE = "rise"
-EMIT_COUNT = 20
+QUERY_COUNT = 1000
+QUERY_REPEATS = 3
+COMMAND_COUNT = 5
 CHARACTERISE_COUNT = 3
 TRANSIENT_COUNT = 5
+SESSION_COUNT = 3
+# the paths that OpenSTA and ngspice each time: the CI sample's held-out lines of one layer, behind the driver
+# into every pin of the load cell, as that bench times them at the corner
+SESSION_LAYER = "met5"
 STAGES = ("draw", "extract", "densify", "measure", "deembed", "fit")
 NGSPICE_PROBLEMS = ("Timestep too small", "simulation(s) aborted", "could not find a valid modelname",
                     "Unknown parameter", "no such device", "Error on line", "unknown subckt")
@@ -56,12 +66,41 @@ def step(what, function, *arguments, **keywords):
 
 # emission
 
-def emit_once():
-    started = time.perf_counter()
-    text = emit.model_text(LINE.layer, LINE.length, LINE.width, CORNER)
-    seconds = time.perf_counter() - started
+QUERIES = f"""
+import sys
+import time
+from ciwirefit.line import emit
+started = time.perf_counter()
+for number in range({QUERY_COUNT}):
+    text = emit.model_text("{LINE.layer}", 100.0 + 0.7 * number, 2.0 + number % 13, "{CORNER}")
     if ".subckt" not in text:
-        raise BenchmarkError(f"emit: no subcircuit in the model of {LINE.name}")
+        sys.exit(f"no subcircuit in query {{number}}")
+print(time.perf_counter() - started)
+"""
+
+
+def queries_in_process():
+    """Seconds per query of a thousand queries of other lengths and widths in one fresh process, the first of which
+    reads the kit and the coefficient file."""
+    result = subprocess.run([sys.executable, "-c", QUERIES], cwd=ROOT, capture_output=True, text=True,
+                            timeout=bench_deck.SESSION_BASE_S)
+    try:
+        if result.returncode != 0:
+            raise ValueError
+        return float(result.stdout.strip()) / QUERY_COUNT
+    except ValueError:
+        raise BenchmarkError(f"the {QUERY_COUNT} queries failed: {(result.stderr.strip().splitlines() or ['no output'])[-1]}") from None
+
+
+def query_from_the_command_line():
+    """Wall seconds of one ciwirefit model command, as a designer runs it."""
+    command = [sys.executable, "-m", "ciwirefit", "model", "--layer", LINE.layer, "--length", f"{LINE.length:g}",
+               "--width", f"{LINE.width:g}", "--corner", CORNER]
+    started = time.perf_counter()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=bench_deck.SESSION_BASE_S)
+    seconds = time.perf_counter() - started
+    if result.returncode != 0 or ".subckt" not in result.stdout:
+        raise BenchmarkError(f"{' '.join(command[1:])}: {(result.stderr.strip().splitlines() or ['no model'])[-1]}")
     return seconds
 
 
@@ -220,6 +259,63 @@ def run_transient(deck):
     return wall, cpu, reported
 
 
+# whole paths in ngspice and OpenSTA
+
+def session_setup(folder):
+    """The bench's setup at the corner, on the path cells that signoff extracts and the corner's model includes."""
+    corner = kit.corner(CORNER)
+    netlists_folder = ROOT / pathcell_library.NETLISTS
+    cells = [netlists_folder / f"{cell}.spice" for cell in (DRIVER, LOAD)]
+    missing = [str(path) for path in cells if not path.is_file()]
+    if missing:
+        raise BenchmarkError(f"no extracted cell {', '.join(missing)}; run 'signoff extract signoff/pathcells.toml "
+                             f"--to {pathcell_library.NETLISTS}' first")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in cells))
+    header = folder / "header.spice"
+    header.write_text("\n".join(kit.corner_includes(corner)) + "\n")
+    thresholds = liberty.read_thresholds(liberty.liberty_path(corner))
+    return bench_deck.Setup(corner, header, netlist, folder, thresholds, corner.vdd)
+
+
+def session_pins():
+    return [key for key in pins.LOADS if key[0] == LOAD]
+
+
+def time_sessions(folder):
+    """ngspice and OpenSTA each over the same whole paths, as the bench runs them: one ngspice session per load pin
+    with the dense and model copies of every line and both edges, then one OpenSTA session of every path on the
+    model's SPEF with the corner's libraries. Returns the count of paths and the seconds of each tool."""
+    setup = session_setup(folder)
+    lines = timing.line_inputs(setup, [SESSION_LAYER], "ci")
+    keys = session_pins()
+    started = time.perf_counter()
+    for number, key in enumerate(keys):
+        bench = bench_deck.Bench(DRIVER, (key,), bench_deck.GATED_COPIES)
+        session.run(bench, bench_deck.Setup(setup.corner, setup.header, setup.netlist, folder / f"pin{number}",
+                                            setup.thresholds, setup.vdd), lines)
+    ngspice_seconds = time.perf_counter() - started
+
+    paths = []
+    for line in lines:
+        network = spef.from_model_text(line["model_text"])
+        for load, pin in keys:
+            paths.append(sta.TimedPath(sta.path_key(len(paths)), DRIVER, load, pin, line["line"].name, network))
+    started = time.perf_counter()
+    sta.time_paths(paths, folder / "sta", session_libraries())
+    return len(paths), ngspice_seconds, time.perf_counter() - started
+
+
+def session_libraries():
+    """The committed libraries of the corner, which the build writes again in build/lib/."""
+    found = [pathcell_library.sample_path(), padlib.sample_path()]
+    missing = [str(path) for path in found if not path.is_file()]
+    if missing:
+        raise BenchmarkError(f"no Liberty {', '.join(missing)}")
+    return found
+
+
 # summary
 
 def summary(samples, **extra):
@@ -237,7 +333,9 @@ def print_table(record):
         print(f"{what:<16} {entry['count']:>5} {entry['median_s']:>16.4g} {cell(entry.get('median_cpu_s')):>15} "
               f"{cell(entry.get('ngspice_analysis_median_s')):>17}")
     ratios = record["ratios"]
-    print(f"characterise / emit: {ratios['characterise_over_emit']:.4g}")
+    print(f"characterise / emit, a query in a loaded process: {ratios['characterise_over_emit_in_process']:.4g}")
+    print(f"characterise / emit, one query from the command line: {ratios['characterise_over_emit_command']:.4g}")
+    print(f"ngspice / OpenSTA per whole path: {ratios['ngspice_over_sta_path']:.4g}")
     print(f"dense / two-Pi transient: {ratios['dense_over_twopi_wall']:.4g} wall, "
           f"{ratios['dense_over_twopi_cpu']:.4g} CPU")
 
@@ -250,9 +348,13 @@ def benchmark(folder):
     if built.exists():
         raise BenchmarkError(f"{LINE.name} is already in the build ({built}), so it is not a new geometry")
 
-    # emission
-    emit_seconds = [step("emit", emit_once) for _ in range(EMIT_COUNT)]
-    print(f"emit: {EMIT_COUNT} runs, median {statistics.median(emit_seconds) * 1e3:.3g} ms", file=sys.stderr)
+    # emission, a thousand queries in one process and one from the command line
+    query_seconds = [step("queries", queries_in_process) for _ in range(QUERY_REPEATS)]
+    print(f"emit: {QUERY_COUNT} queries in one process, median {statistics.median(query_seconds) * 1e3:.3g} ms a "
+          "query", file=sys.stderr)
+    command_seconds = [step("command", query_from_the_command_line) for _ in range(COMMAND_COUNT)]
+    print(f"emit: one query from the command line, median {statistics.median(command_seconds):.3g} s",
+          file=sys.stderr)
 
     # re-characterisation, each in its own build folder
     characterise_seconds, stage_seconds = [], {stage: [] for stage in STAGES}
@@ -266,8 +368,8 @@ def benchmark(folder):
     # path decks
     header = folder / "header.spice"
     header.write_text("\n".join(step("header", kit.corner_includes, corner)) + "\n")
-    cells = step("cells", cut_cells, kit.kit_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice"),
-                 [DRIVER, LOAD], folder / "cells.spice")
+    cells = step("cells", cut_cells, kit.described_file(kit.KIT.library("sc_hd")["spice"]), [DRIVER, LOAD],
+                 folder / "cells.spice")
     thresholds = step("thresholds", liberty.read_thresholds, liberty.liberty_path(corner))
     level = thresholds[f"input_threshold_pct_{EDGE}"] / 100.0 * corner.vdd
     step("dense net", nets.read_line_net, dense_net)
@@ -293,9 +395,19 @@ def benchmark(folder):
             reports[wire].append(reported)
     print(f"transient: {TRANSIENT_COUNT} runs of each wire", file=sys.stderr)
 
+    # whole paths: ngspice per path against OpenSTA per path on the same paths
+    ngspice_seconds, sta_seconds = [], []
+    for repeat in range(SESSION_COUNT):
+        count, ngspice_total, sta_total = step("sessions", time_sessions, folder / f"sessions{repeat}")
+        ngspice_seconds.append(ngspice_total / count)
+        sta_seconds.append(sta_total / count)
+        print(f"sessions {repeat + 1}/{SESSION_COUNT}: {count} paths, ngspice {ngspice_total:.1f} s, OpenSTA "
+              f"{sta_total:.2f} s", file=sys.stderr)
+
     trigger = bench_deck.START_S + bench_deck.RAMP_S * thresholds[f"input_threshold_pct_{EDGE}"] / 100.0
     measurements = {
-        "emit": summary(emit_seconds),
+        "emit_in_process": summary(query_seconds, queries=QUERY_COUNT),
+        "emit_command": summary(command_seconds),
         "characterise": summary(characterise_seconds,
                                 stages_median_s={stage: statistics.median(values)
                                                  for stage, values in stage_seconds.items()}),
@@ -306,6 +418,8 @@ def benchmark(folder):
             ngspice_analysis_median_s=statistics.median([report["analysis_s"] for report in reports[wire]]),
             timepoints=reports[wire][-1]["timepoints"],
             delay_ps=(reports[wire][-1]["arrival_s"] - trigger) * 1e12)
+    measurements["ngspice_path"] = summary(ngspice_seconds, paths=count)
+    measurements["sta_path"] = summary(sta_seconds, paths=count)
     return {
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "machine": {"node": platform.node(), "cpu_count": os.cpu_count()},
@@ -313,9 +427,16 @@ def benchmark(folder):
                  "pins": pins, "pins_file": str(pins_file)},
         "path": {"driver": DRIVER, "load": LOAD, "pin": PIN, "edge": EDGE, "stop_s": bench_deck.WINDOW_S,
                  "max_step_s": bench_deck.MAX_STEP_S},
+        "sessions": {"driver": DRIVER, "load": LOAD, "pins": [pin for _, pin in session_pins()], "layer": SESSION_LAYER,
+                     "set": "ci", "corner": CORNER, "copies": list(bench_deck.GATED_COPIES), "paths": count,
+                     "liberty": [str(path.relative_to(ROOT)) for path in session_libraries()]},
         "measurements": measurements,
         "ratios": {
-            "characterise_over_emit": measurements["characterise"]["median_s"] / measurements["emit"]["median_s"],
+            "characterise_over_emit_in_process": measurements["characterise"]["median_s"]
+            / measurements["emit_in_process"]["median_s"],
+            "characterise_over_emit_command": measurements["characterise"]["median_s"]
+            / measurements["emit_command"]["median_s"],
+            "ngspice_over_sta_path": measurements["ngspice_path"]["median_s"] / measurements["sta_path"]["median_s"],
             "dense_over_twopi_wall": measurements["transient_dense"]["median_s"]
             / measurements["transient_twopi"]["median_s"],
             "dense_over_twopi_cpu": measurements["transient_dense"]["median_cpu_s"]
@@ -333,7 +454,7 @@ def main():
     folder = Path(tempfile.mkdtemp(prefix="ciwirefit_benchmark_"))
     try:
         record = benchmark(folder)
-    except (BenchmarkError, kit.KitError, bench_deck.TimingError) as error:
+    except (BenchmarkError, kit.KitError, bench_deck.TimingError, sta.StaError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         if not arguments.keep:
             print("benchmark: run again with --keep to look at the decks and logs", file=sys.stderr)
