@@ -286,7 +286,11 @@ Every read checks the digest, so a file edited after the build (Rs times 1000, o
 changed, the end correction halved) is refused with its path, while a file only reindented
 still reads. A file with no digest is refused too, because it cannot be told from a hand edit.
 
-``scale.evaluate`` gives the free elements at one length and width. A value that comes out
+A process keeps each coefficient file it has read as a model object, keyed by the file's path and text. Every
+query reads the text again, which costs microseconds, so an edit between two queries is seen, and the text is
+parsed and its digest checked only when it is new. tests/test_query.py holds a thousand queries to one parse.
+
+``Model.evaluate`` (``ciwirefit.line.model``) gives the free elements at one length and width. A value that comes out
 zero or negative is an error naming the element and the query. It is never clipped. Range
 flags for queries outside the training box are raised when the model is emitted.
 

@@ -185,11 +185,11 @@ Two planted faults guard the chains, each caught on a long-line timing value, ne
 Whole paths in OpenSTA
 ----------------------
 
-Each bench ends by timing its own paths in OpenSTA, so that the ngspice and OpenSTA sides of a row are the same corner, run and lines (design review row 55). The ngspice session measures, beside the delay and slew at the load pin, the time at which the load's output crosses its output threshold (50%, from the corner's kit Liberty header) on the edge that the cell's function gives with the side inputs tied: mux2_1 passes the edge on, a21oi_2 inverts it. A line whose dense copy's load output has not crossed by the end of its window runs again with a longer one, as for the pin. ``ciwirefit.sta`` then writes one design of all the bench's paths, each with its own input port ``i<key>``, driver ``d<key>``, net ``w<key>``, load ``l<key>`` with its side inputs tied to the bench's constants, and output port ``o<key>``; one SPEF with a net for each path, written from the model that the bench simulated (``ciwirefit spef``'s writer); and one SDC with the input transition of the bench ramp in the library's slew terms (60 ps between 20 and 80%) and each output's load as the deck has it. ``scripts/time_paths.tcl`` reads them with our Liberty of the corner (``build/lib/<corner>/pathcells_<corner>.lib`` and the pad's ``gpiov2_<corner>.lib``), times every path and input edge with dmp_ceff_elmore, and prints each point's arrival and slew with full precision (OpenSTA 3.1.0's JSON path report gives four digits, 1 ps at 3 ns), and report_dcalc of the driver's and the load's arc. A warning or error, a driver pin that report_parasitic_annotation lists, a path that OpenSTA does not find with the expected output edge, or a missing library fails the bench.
+Each bench ends by timing its own paths in OpenSTA, so that the ngspice and OpenSTA sides of a row are the same corner, run and lines (design review row 55). The ngspice session measures, beside the delay and slew at the load pin, the time at which the load's output crosses its output threshold (50%, from the corner's kit Liberty header) on the edge that the cell's function gives with the side inputs tied: mux2_1 passes the edge on, a21oi_2 inverts it. A line whose dense copy's load output has not crossed by the end of its window runs again with a longer one, as for the pin. ``ciwirefit.sta.paths`` then writes one design of all the bench's paths, each with its own input port ``i<key>``, driver ``d<key>``, net ``w<key>``, load ``l<key>`` with its side inputs tied to the bench's constants, and output port ``o<key>``; one SPEF with a net for each path, written from the model that the bench simulated (``ciwirefit spef``'s writer); and one SDC with the input transition of the bench ramp in the library's slew terms (60 ps between 20 and 80%) and each output's load as the deck has it. ``scripts/time_paths.tcl`` reads them with our Liberty of the corner (``build/lib/<corner>/pathcells_<corner>.lib`` and the pad's ``gpiov2_<corner>.lib``), times every path and input edge with dmp_ceff_elmore, and prints each point's arrival and slew with full precision (OpenSTA 3.1.0's JSON path report gives four digits, 1 ps at 3 ns), and report_dcalc of the driver's and the load's arc. A warning or error, a driver pin that report_parasitic_annotation lists, a path that OpenSTA does not find with the expected output edge, or a missing library fails the bench.
 
 The row figure is the whole-path arrival, driver input to load output, of OpenSTA on the model's SPEF against ngspice on the bare line's dense net, as a share of the latter; each driver, load pin and input edge has a row (``heldout_buf_8_mux2_1_A0_sta_rise``) that holds its worst line within 10%. The pad's paths are timed with its own Liberty (doc/gpiov2.rst, section The pad's own Liberty): the pad-driver bench's paths start at the pad's PAD port with the bench's PAD ramp in the same slew terms, and a path into gpiov2 OUT ends at the OUT pin, in OpenSTA and in ngspice alike, because that Liberty has no arc from OUT (design review row 60). The ss and ff path-cell libraries time these paths though they stand on signoff/pending against the kit's tables, because the figure holds our library to our own ngspice runs, which signoff's arcs check passes at every corner.
 
-The bench's load outputs are open, and the bench ramp of 60 ps is a point of every slew index, so the driver's arc is read on the grid in slew and the load's arc below the first load point, and no lookup of the CI sample fell inside a table's last cell. The long bench behind dlygate4sd3_1 therefore ends a21oi_2's output on 0.45 pF (``timing.LONG_OUTPUT_LOADS``), inside the last interval of its load index (0.32 to 0.65 pF), in the deck and in the SDC alike (behind buf_8 and clkbuf_4 that load put the output's crossing past the first window on every line and ran each session twice, in a trial run), and the long CI sample gained met4 0.5 × 3200 µm, which gives a21oi_2 A1 a slew in the last interval of its slew index (2.5 to 3 ns) behind dlygate4sd3_1 at tt (design review row 57). Each bench prints how many of its paths OpenSTA read in a table's last cell, off the grid in both axes, inside the last interval of each, on a cell whose four corners differ in every timing group of the arc, and the row ``long_sta_last_cell`` asks for at least one from long_dlygate4sd3_1_a21oi_2 at each corner.
+The bench's load outputs are open, and the bench ramp of 60 ps is a point of every slew index, so the driver's arc is read on the grid in slew and the load's arc below the first load point, and no lookup of the CI sample fell inside a table's last cell. The long bench behind dlygate4sd3_1 therefore ends a21oi_2's output on 0.45 pF (``ciwirefit.bench.deck.LONG_OUTPUT_LOADS``), inside the last interval of its load index (0.32 to 0.65 pF), in the deck and in the SDC alike (behind buf_8 and clkbuf_4 that load put the output's crossing past the first window on every line and ran each session twice, in a trial run), and the long CI sample gained met4 0.5 × 3200 µm, which gives a21oi_2 A1 a slew in the last interval of its slew index (2.5 to 3 ns) behind dlygate4sd3_1 at tt (design review row 57). Each bench prints how many of its paths OpenSTA read in a table's last cell, off the grid in both axes, inside the last interval of each, on a cell whose four corners differ in every timing group of the arc, and the row ``long_sta_last_cell`` asks for at least one from long_dlygate4sd3_1_a21oi_2 at each corner.
 
 In the CI run of 680d4a0 (2 cores, ``signoff run signoff/ciwirefit.toml`` SIGNOFF PASS, spec 217 of 217 in 1292 s, faults 6 of 6 in 611 s), 508 paths and edges were timed at each corner, 160 of them the pad's (the pad driving every sc_hd load pin, and every driver into OUT). The worst whole-path error was −4.17% at tt (dlygate4sd3_1, met4 0.5 × 1600 µm into a21oi_2 A1 with its 0.45 pF, rise), −5.78% at ss (buf_8, met4 0.5 × 4000 µm into mux2_1 A0, fall) and −3.45% at ff (as at tt); OpenSTA is early on the long narrow lines, and not at the load pin: on the ss path above it reaches mux2_1 A0 7.5 ps early with a slew 20 ps larger than ngspice's, but gives the load cell 539 ps against ngspice's 592 ps, because the cell's table was made with straight ramps and the line's edge at the pin has a long rounded tail. The pad's paths stayed within 1.64%. The last-cell row counted one path at tt (met4 0.5 × 3200 µm, rise), one at ss (met5 10 × 2400 µm, fall) and two at ff, all into a21oi_2 A1 behind dlygate4sd3_1.
 
@@ -270,11 +270,11 @@ The long-line benches follow the same rule with their own minutes of a run, 0.2 
 Listed lines
 ------------
 
-A designer can time lines of their own against their own dense nets with the same benches. The list is a text file with one line a row (``met4 350 1.2``, layer, length and width in µm) and ``#`` comments, and the set takes the file's stem as its name. ``geometry.read_lines`` puts each length and width on the kit's grid as ``ciwirefit model`` does and refuses, with the file and row number, a row of the wrong field count, an unknown layer, a number that is not positive or that the grid makes 0, a width below the layer's minimum, a length past 41 pieces and a line that another row gives on the grid. An empty list, a name that is not plain (letters, digits and ``_``) and the names ci, all, none and minimum are refused too.
+A designer can time lines of their own against their own dense nets with the same benches. The list is a text file with one line a row (``met4 350 1.2``, layer, length and width in µm) and ``#`` comments, and the set takes the file's stem as its name. ``linesets.read_lines`` puts each length and width on the kit's grid as ``ciwirefit model`` does and refuses, with the file and row number, a row of the wrong field count, an unknown layer, a number that is not positive or that the grid makes 0, a width below the layer's minimum, a length past 41 pieces and a line that another row gives on the grid. An empty list, a name that is not plain (letters, digits and ``_``) and the names ci, all, none and minimum are refused too.
 
 ``ciwirefit run --lines FILE`` builds the training grid of the list's layers (or of ``--layers``, which must hold them) and draws, extracts and densifies the listed lines as the built-in sets' are built. A line up to 800 µm gets its test, open and bare structures and a line past it only its bare line. A listed line that is a training line is built once, on the grid. ``tools/signoff_tables.py --lines FILE`` writes signoff/heldout.NAME.toml with the benches of the kinds that the list has. Their commands read the same file (``ciwirefit time --driver ... --lines FILE --part mux2_1``), so the benches time exactly the lines that the rows were written for. ``--drivers`` keeps some drivers, so a question about buf_8 does not pay for the pad's benches, and ``--corners`` limits every row to the corners that were built, with that reason written in the row. Every listed line runs all four copies into every load pin. The DC rows come from the first chosen driver's mux2_1 benches, buf_8 where it is chosen.
 
-The time limits follow the rule of section Bench time limits over the listed lines. A line of more than five pieces (past 4000 µm, the long set's longest) counts as its pieces over five runs, because its dense net grows with it, and its sessions' hang guards grow in the same proportion (``timing.run_weight``). For example, an 8000 µm line of ten pieces counts as two runs.
+The time limits follow the rule of section Bench time limits over the listed lines. A line of more than five pieces (past 4000 µm, the long set's longest) counts as its pieces over five runs, because its dense net grows with it, and its sessions' hang guards grow in the same proportion (``ciwirefit.bench.deck.run_weight``). For example, an 8000 µm line of ten pieces counts as two runs.
 
 A listed set carries no ``long_sta_last_cell`` row, because only the built-in sets are chosen to reach a table's last cell, and no planted fault, because the faults (signoff/ciwirefit.faults.toml, which the built-in sets' files include) name rows and builds of the built-in sets. The report learns the set from the bench command lines that signoff keeps beside each run's log (``command.log.cmd``), fails if two benches name different sets, and for a listed set gives each line's place on the training grid. A training line was fitted, so it is timed but not held out. A chain's pieces are checked too: met5 1600 × 1.6 µm is two 800 µm training lines at the met5 minimum width, so it tests the chaining and not the forms.
 

@@ -17,7 +17,7 @@ Both sets draw the metal resistor as an ngspice ``r`` card, and its DC resistanc
 
 with :math:`\Delta T` the temperature less the card's reference temperature. w and l are
 in µm because the kit sets ``.option scale=1.0u``. Note that the scale is not applied to
-dw, which the cards give in metres. ``kit.resistor_card`` reads rsh, dw, tc1, tc2 and the
+dw, which the cards give in metres. ``kits.cards.resistor_card`` reads rsh, dw, tc1, tc2 and the
 reference temperature of a layer at a corner from either set and gives dw in µm.
 
 Where the numbers come from

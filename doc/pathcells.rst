@@ -7,8 +7,8 @@ from ngspice runs of the very netlists that the held-out benches simulate. The k
 from another simulator, and the second review's probe found OpenSTA with them 17 to 44% late on
 buf_8 into mux2_1 paths against ngspice (design review row 50), so no table, value or attribute is
 taken from the kit's Liberty. Only its header's thresholds, slew derate and units are read, and the areas come
-from the kit's LEF. ``ciwirefit/pathcells.py`` characterises the cells and writes one library per
-corner, and ``signoff run signoff/pathcells.toml`` judges them.
+from the kit's LEF. ``ciwirefit.cells.pathcells`` characterises the cells, ``ciwirefit.cells.pathcell_library``
+writes one library per corner, and ``signoff run signoff/pathcells.toml`` judges them.
 
 .. list-table::
    :header-rows: 1
@@ -472,7 +472,7 @@ the bound, and signoff simulates with the combined set in any case.
 
 The libraries step looks at every corner that the kit ships. Its sky130_fd_sc_hd folder holds 18
 Liberty files for 16 corners, since ff_n40C_1v95 and ss_n40C_1v60 come a second time as
-``_ccsnoise`` files. nom_process is 1 in every file, so ``kit.liberty_corner`` takes the process
+``_ccsnoise`` files. nom_process is 1 in every file, so ``kits.liberty.liberty_corner`` takes the process
 from the name of the default operating conditions and holds it to nom_voltage, nom_temperature,
 the operating conditions group and the file's name. The wire corner does not matter to the
 cells, and it is paired with the process as in our corner table. inv_1 and buf_8 are

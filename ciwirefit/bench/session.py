@@ -1,5 +1,4 @@
-"""The timing bench's sessions: ngspice run on a deck, its measures read, and a line run again with a longer
-window until its dense copy settles."""
+"""The timing bench's sessions: ngspice on a deck, its measures read, and a short window run again longer."""
 
 import re
 from dataclasses import dataclass, field

@@ -1,4 +1,4 @@
-"""SPEF of one line's RC network between a driver pin and a load pin, and its read-back in OpenSTA.
+"""SPEF of one line's RC network between a driver pin and a load pin.
 
 The line's p1 is written as the driver pin, p2 as the load pin and every other node as NET:k,
 because OpenSTA drops the wire on a node named otherwise.

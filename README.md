@@ -25,7 +25,7 @@ The committed reports are written only by `ciwirefit report` with `--output`, af
 | reports/report.md | `tools/check`, then `.venv/bin/ciwirefit report --layers met4 met5 --corners tt ss ff --output reports/report.md` |
 | reports/heldout_all.md | the build with `--heldout all` and `signoff run signoff/ciwirefit.toml -D heldout=all`, then the same report command with `--output reports/heldout_all.md` |
 
-`.venv/bin/python tools/benchmark.py` measures model emission against re-characterisation and the two-Π path against the dense one, and the report shows the ratios.
+`.venv/bin/python tools/benchmark.py` times model emission against re-characterisation, both as a query among a thousand in one process and as one query from the command line, the two-Π path transient against the dense one, and OpenSTA against ngspice per whole path on the 12 paths of the CI sample's met5 held-out lines behind buf_8 into mux2_1 at tt, and the report shows the ratios. It needs the met5 build at tt of `tools/main` and the cells of `signoff extract signoff/pathcells.toml --to build/lib/extracted`. On the tree of c7b4f37, on two cores of a shared machine, a query in a loaded process took 0.35 ms and one from the command line 0.62 s, most of which is Python loading numpy, SciPy and KLayout, against 1.05 s to re-characterise the line (3040 and 1.7 times as long). ngspice took 0.43 s a whole path, with the dense and model copies as that bench runs them, and OpenSTA 7.2 ms (60 times less).
 
 `python3 -m ciwirefit.kitcorners spread`, `current` and `libraries` measure why the path-cell libraries meet the kit's tables at tt and miss them at ss and ff, on the netlists of `signoff extract signoff/pathcells.toml --to build/lib/extracted` (Path-cell library, section The kit's ss and ff tables).
 
@@ -98,7 +98,13 @@ The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /o
 
 | Folder | Contents |
 |---|---|
-| ciwirefit/ | the stages (draw, extract, densify, measure, deembed, fit, scale, emit), the timing bench and its OpenSTA runs, the path-cell and pad characterisers, the SPEF writer and the report |
+| ciwirefit/run/ | the jobs on a process pool, the run folders and run log, and the one runner of the external tools with its time-outs and one-line errors |
+| ciwirefit/kits/ | the kit description (sky130.toml) and its reader, and the kit's rules, corners, model includes, Liberty headers, resistor cards and bench pins |
+| ciwirefit/line/ | the stages from draw to scale, the model of a layer and corner that emission evaluates, the line sets and the stage pipeline |
+| ciwirefit/cells/ | the cell netlists, the gpiov2 build copy and its blocks, and the path-cell and pad characterisers with their Liberty |
+| ciwirefit/sta/ | the SPEF writer and its read-back, the OpenSTA sessions of whole paths and of side states, and the Yosys mapping |
+| ciwirefit/bench/ | the timing benches: their decks, sessions, figures and whole paths in OpenSTA |
+| ciwirefit/ | the command line, the report, the pending list, and the commands run as `python3 -m ciwirefit.NAME` |
 | decks/ | SPICE deck templates for the AC sweep, the timing bench, the path-cell characterisation, the pad's, and the FET on-current of the kit-corner study |
 | models/ | generated coefficient files, one per layer and corner, made by `tools/main --install`, the path-cell Liberty at tt, made by `python3 -m ciwirefit.pathcells build --install`, and the pad's Liberty at tt, made by `python3 -m ciwirefit.padlib build --install` |
 | signoff/ | the sign-off configurations of the wire models (ciwirefit.toml, with its limits file) of the path-cell Liberty (pathcells.toml) and of the pad's Liberty (gpiov2.toml), the corner table that all three include (corners.toml), the benches and timing rows of each line set (heldout.ci.toml and heldout.all.toml, written by tools/signoff_tables.py, which bring the planted faults of ciwirefit.faults.toml) and the pending list |
@@ -107,3 +113,5 @@ The flow needs ngspice 45, Magic 8.3, the sky130A kit in `$PDK_ROOT` (default /o
 | tools/ | the two commands, their set-up and pinned package versions, the sign-off table writer, the benchmark and the comparison of two held-out runs (compare_runs.py) |
 | doc/ | the design notes and the design review table |
 | reports/ | the committed reports of the last full runs |
+
+A package imports only those above it in the table, and line and cells do not import each other. tests/test_layout.py fails on any other import, on modules that import each other in a circle and on a module of more than 600 lines. The code takes every cell, layer and resistor name, and the place of every fact it reads in the kit, from the kit description, so a second kit comes as a file of its own beside sky130.toml (for example, `[layers.met4]` gives the GDS layer 71/20, the Magic type `allm4`, the width rule met4.1 and the card `sky130_fd_pr__res_generic_m4`).
