@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, rows 65 and 66 from the CI budget of this release, and rows 67 to 73 from the fourth review of main at 385484b, which used every command as a new user would, planted small changes in copies and timed a designer's own lines. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, rows 65 and 66 from the CI budget of this release, rows 67 to 73 from the fourth review of main at 385484b, which used every command as a new user would, planted small changes in copies and timed a designer's own lines, and rows 74 and 75 from rebuilding the code around packages and a kit description. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -378,3 +378,13 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - low
      - Every line of every set is checked against the grid, the built-in held-out sets must lie off it, and the report names a chain whose pieces are training lines. The sets are unchanged, because met4 0.5 µm and the 803 and 1000 µm lines still test the forms through a chain.
      - tests/test_geometry.py (every built-in set off the grid, the CI sample's one chain of training lines, the grid place in each axis)
+   * - 74
+     - Six modules (timing, sta, spef, mapping, pathcells, padlib) imported each other in a circle, because what they shared lived in whichever came first, and every kit fact (cell names, the driver and load tables, the resistor cards, the Liberty and model file names, the corner includes) was typed for sky130 in the code, so a second kit would have to be threaded through all of them. A model query read the kit and coefficient files on every call, 10.4 ms each.
+     - medium
+     - The code is rebuilt in packages that import only downward (run, kits, line, cells, sta, bench and the top), with no module over 600 lines and the commands under their old names. The kit description (ciwirefit/kits/sky130.toml) holds the names and where each fact is read in the kit, and its reader refuses an unknown key, a missing file, a path outside the kit and an unknown kit. A model of a layer and corner is read once per process with its digest check, so a query in a loaded process takes 0.35 ms (tools/benchmark.py on the tree of c7b4f37).
+     - tests/test_layout.py; tests/test_kit_description.py; the CI runs of 95f136a (before) and 18f9cde (after) on clean clones, whose three sign-off reports (ciwirefit, pathcells, gpiov2) agree in every figure and item text, faults included
+   * - 75
+     - The plan put the one runner of external tools in the sta package, which the line and cells packages may not import, though both run Magic and ngspice, so the import test would fail or the runner would be copied (finding 27 of the fourth review of the plan).
+     - medium
+     - The bottom package, run, holds the jobs, the run folders and the tool runner with its time-outs and one-line errors, which every package above may import.
+     - tests/test_layout.py (every module's imports against the package table)
