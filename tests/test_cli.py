@@ -37,7 +37,7 @@ def last_line(result):
 
 @pytest.mark.parametrize("arguments, named", [
     (["time", "--driver", "sky130_fd_sc_hd__inv_1"], "'sky130_fd_sc_hd__inv_1'; known: sky130_fd_sc_hd__buf_8"),
-    (["time", "--driver", "sky130_fd_sc_hd__buf_8", "--layers", "met3"], "invalid choice: 'met3'"),
+    (["time", "--driver", "sky130_fd_sc_hd__buf_8", "--layers", "met2"], "invalid choice: 'met2'"),
     (["time", "--driver", "sky130_fd_sc_hd__buf_8", "--corner", "TT"], "corner 'TT' is not in the corner table (tt, ss, ff)"),
     (["model", "--layer", "met5", "--length", "700", "--width", "2", "--corner", "../x"],
      "corner '../x' is not in the corner table (tt, ss, ff)"),
@@ -45,7 +45,7 @@ def last_line(result):
     (["model", "--layer", "met5", "--length", "700", "--width", "2", "--corner", "xx"], "corner 'xx'"),
     (["report", "--corners", "tt", "xx"], "corner 'xx' is not in the corner table (tt, ss, ff)"),
     (["compare", "--corners", "xx"], "corner 'xx' is not in the corner table (tt, ss, ff)"),
-    (["compare", "--layers", "met3"], "invalid choice: 'met3'"),
+    (["compare", "--layers", "met2"], "invalid choice: 'met2'"),
     (["run", "--corners", "xx"], "corner 'xx'"),
 ])
 def test_unknown_name_is_one_line(arguments, named):
@@ -72,8 +72,8 @@ def test_missing_build_from_the_shell(tmp_path):
 def test_bench_refuses_unknown_driver_and_layer():
     with pytest.raises(deck.TimingError, match="no driver 'sky130_fd_sc_hd__inv_1'"):
         timing.bench("sky130_fd_sc_hd__inv_1", ["met5"], "ci", setup=None)
-    with pytest.raises(deck.TimingError, match="unknown layer met3"):
-        timing.bench("sky130_fd_sc_hd__buf_8", ["met5", "met3"], "ci", setup=None)
+    with pytest.raises(deck.TimingError, match="unknown layer met2"):
+        timing.bench("sky130_fd_sc_hd__buf_8", ["met5", "met2"], "ci", setup=None)
 
 
 def test_corner_from_the_table_reaches_no_file(tmp_path, monkeypatch):
@@ -179,7 +179,7 @@ def test_a_line_list_brings_its_own_layers():
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["run", "--lines", str(LISTS / "refused" / "layer.txt")], "layer.txt:1: unknown layer 'met3'"),
+    (["run", "--lines", str(LISTS / "refused" / "layer.txt")], "layer.txt:1: unknown layer 'met2'"),
     (["run", "--lines", MIXED, "--layers", "met4"], "mixed.txt: it lists met5 lines, which --layers met4 leaves out"),
     (["draw", "--lines", str(LISTS / "absent.txt")], "absent.txt: no such line list"),
     (["time", "--driver", BUF_8, "--lines", MIXED, "--layers", "met5"], "it lists met4 lines, which --layers met5"),

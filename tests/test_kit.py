@@ -20,15 +20,15 @@ MET4_LOW = {"rsh": 0.039, "dw": -0.02}
 RES_HIGH = kit.Corner("hi", "tt", 1.8, 30, "high", "high", 3.3)
 
 
-def met4_resistance(corner, tmp_path, temp=30):
-    """DC resistance of a met4 0.30 x 100 um kit resistor from one ngspice operating point."""
+def metal_resistance(corner, tmp_path, temp=30, layer="met4", length=100):
+    """DC resistance of a 0.30 um wide kit resistor, met4 x 100 um unless told, from one ngspice operating point."""
     includes = [line for line in kit.corner_includes(corner, wires_only=True) if not line.startswith(".temp")]
     deck = [
-        "* met4 0.30 x 100 um kit resistor",
+        f"* {layer} 0.30 x {length:g} um kit resistor",
         *includes,
         f".temp {temp}",
         "V1 a 0 1",
-        "R1 a 0 sky130_fd_pr__res_generic_m4 w=0.3 l=100",
+        f"R1 a 0 {kit.layer(layer).resistor} w=0.3 l={length:g}",
         ".control",
         "op",
         "let rdc = -1/i(v1)",
@@ -36,7 +36,7 @@ def met4_resistance(corner, tmp_path, temp=30):
         ".endc",
         ".end",
     ]
-    path = tmp_path / f"{corner.name}_met4.spice"
+    path = tmp_path / f"{corner.name}_{layer}.spice"
     path.write_text("\n".join(deck) + "\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
@@ -56,15 +56,21 @@ def hand_resistance(rsh, dw, length=100.0, width=0.3, temp=30.0):
 # metal resistor through ngspice
 
 def test_met4_resistor_tt(tmp_path):
-    measured = met4_resistance(kit.corner("tt"), tmp_path)
+    measured = metal_resistance(kit.corner("tt"), tmp_path)
     assert measured == pytest.approx(hand_resistance(**MET4_TT), rel=1e-3, abs=0)
     assert measured == pytest.approx(16.9, abs=0.1)
 
 
 def test_met4_resistor_res_high(tmp_path):
-    measured = met4_resistance(RES_HIGH, tmp_path)
+    measured = metal_resistance(RES_HIGH, tmp_path)
     assert measured == pytest.approx(hand_resistance(**MET4_HIGH), rel=1e-3, abs=0)
     assert measured == pytest.approx(25.5, abs=0.1)
+
+
+def test_met3_resistor_tt(tmp_path):
+    measured = metal_resistance(kit.corner("tt"), tmp_path, temp=25, layer="met3", length=400)
+    assert measured == pytest.approx(hand_resistance(**MET4_TT, length=400.0, temp=25.0), rel=1e-3, abs=0)
+    assert measured == pytest.approx(66.5, abs=0.1)
 
 
 # ss is 31.442 ohm at 100 C and ff is 8.7993 ohm at -40 C; the ff line comes out wider than drawn
@@ -72,7 +78,7 @@ def test_met4_resistor_res_high(tmp_path):
 def test_met4_resistor_at_corner(tmp_path, name, rule):
     corner = kit.corner(name)
     assert kit.corner_includes(corner, wires_only=True)[-1] == f".temp {corner.temp:g}"
-    measured = met4_resistance(corner, tmp_path, temp=corner.temp)
+    measured = metal_resistance(corner, tmp_path, temp=corner.temp)
     assert measured == pytest.approx(hand_resistance(**rule, temp=corner.temp), rel=1e-3, abs=0)
 
 
@@ -81,17 +87,21 @@ def test_met4_resistor_at_corner(tmp_path, name, rule):
 def test_min_width_from_kit():
     assert kit.min_width_um("met5") == 1.6
     assert kit.min_width_um("met4") == 0.3
+    assert kit.min_width_um("met3") == 0.3
 
 
 def test_min_width_from_case():
     assert kit.min_width_um("met4", TECH / "good.tech") == 0.3
     assert kit.min_width_um("met5", TECH / "good.tech") == 1.6
+    assert kit.min_width_um("met3", TECH / "good.tech") == 0.3
     assert kit.min_width_um("met4", TECH / "same_width_twice.tech") == 0.3
 
 
 @pytest.mark.parametrize("case, layer_name, message", [
     ("no_rule.tech", "met5", "no width rule met5.1"),
     ("garbled.tech", "met4", "cannot read rule met4.1"),
+    ("no_rule.tech", "met3", "no width rule met3.1"),
+    ("garbled.tech", "met3", "cannot read rule met3.1"),
     ("two_widths.tech", "met5", "several widths"),
     ("missing.tech", "met4", "missing"),
 ])

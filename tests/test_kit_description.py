@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from ciwirefit.kits import description, kit, liberty, pins
+from ciwirefit.kits import cards, description, kit, liberty, pins
 
 SKY130 = description.FOLDER / "sky130.toml"
 
@@ -26,6 +26,45 @@ def test_the_kit_description_names_what_the_flow_used_to_type():
     assert pins.LOADS[("sky130_fd_sc_hd__mux2_1", "S")] == pins.LoadPin((("A0", 0), ("A1", 1)))
     assert pins.short_name("sky130_fd_sc_hd__dlygate4sd3_1") == "dlygate4sd3_1" and pins.short_name(pins.PAD) == "gpiov2"
     assert described.cell("nand2_1") == "sky130_fd_sc_hd__nand2_1"
+
+
+def test_met3_is_read_from_the_kit():
+    assert kit.LAYERS["met3"] == kit.Layer("met3", (70, 20), (70, 5), "met3.1", "sky130_fd_pr__res_generic_m3",
+                                           "allm3", "met3.2")
+    assert kit.min_width_um("met3") == 0.3
+    assert 'width allm3,m3fill 300 "Metal3 width < %d (met3.1)"' in kit.magic_tech().read_text()
+    # the combined set gives met3 the sheet resistance, width loss and temperature terms of met4
+    for name, rsh, dw in (("tt", 0.046, 0.0125), ("ss", 0.053, 0.045), ("ff", 0.039, -0.02)):
+        card = cards.resistor_card("met3", kit.corner(name))
+        assert (card.rsh, card.dw, card.tc1, card.tc2, card.tnom) == pytest.approx((rsh, dw, 3.424e-3, -7.739e-7, 27))
+        assert card == cards.resistor_card("met4", kit.corner(name))
+    assert cards.resistor_card("met3", kit.corner("tt")).resistance(0.3, 400.0, 25.0) == pytest.approx(66.45, abs=0.01)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('width_rule = "met3.1"\n', "", "layers.met3 has no width_rule"),
+    ('drawing = [70, 20]', 'drawing = [70]', "layers.met3.drawing must be a GDS layer and datatype, not \\[70\\]"),
+    ('label = [70, 5]', 'label = [70, -5]', "layers.met3.label must be a GDS layer and datatype"),
+    ('magic = "allm3"', 'magic = ""', "layers.met3.magic must be a name, not ''"),
+    ('resistor = "sky130_fd_pr__res_generic_m3"', "resistor = 3", "layers.met3.resistor must be a name, not 3"),
+])
+def test_a_missing_or_garbled_met3_entry_is_refused_in_one_line(tmp_path, old, new, message):
+    with pytest.raises(kit.KitError, match=message) as error:
+        description.read(edited(tmp_path, old, new))
+    assert "\n" not in str(error.value) and str(error.value).startswith(str(tmp_path))
+
+
+def test_a_met3_rule_or_card_that_the_kit_lacks_is_refused(monkeypatch):
+    met3 = kit.LAYERS["met3"]
+    monkeypatch.setitem(kit.LAYERS, "met3", kit.Layer("met3", met3.gds, met3.label, "met3.9", met3.resistor,
+                                                       met3.magic_types, met3.spacing_rule))
+    with pytest.raises(kit.KitError, match=r"sky130A.tech: no width rule met3\.9$"):
+        kit.min_width_um("met3")
+    monkeypatch.setitem(kit.LAYERS, "met3", kit.Layer("met3", met3.gds, met3.label, met3.rule,
+                                                       "sky130_fd_pr__res_generic_m9", met3.magic_types,
+                                                       met3.spacing_rule))
+    with pytest.raises(kit.KitError, match="^combined set, corner tt: 0 model cards for sky130_fd_pr__res_generic_m9$"):
+        cards.resistor_card("met3", kit.corner("tt"))
 
 
 def test_every_path_of_the_description_is_in_the_kit():

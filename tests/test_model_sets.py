@@ -171,5 +171,5 @@ def test_unknown_model_set():
 
 
 def test_unknown_layer():
-    with pytest.raises(kit.KitError, match="unknown layer 'met3'"):
-        cards.resistor_card("met3", kit.corner("tt"), "combined")
+    with pytest.raises(kit.KitError, match="unknown layer 'met2'"):
+        cards.resistor_card("met2", kit.corner("tt"), "combined")

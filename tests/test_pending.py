@@ -20,7 +20,7 @@ def test_committed_list():
 
 
 def test_plan_rows_pass(tmp_path):
-    path = write_list(tmp_path, [f"plan:corner:ss    {REASON}", f"plan:next:met3 {REASON}"])
+    path = write_list(tmp_path, [f"plan:corner:ss    {REASON}", f"plan:next:coupled_pairs {REASON}"])
     assert pending.main(path, SIGNOFF) == 0
 
 
@@ -50,7 +50,7 @@ def test_accuracy_gate_fails(tmp_path, key):
     "plan corner ss not built yet",
 ])
 def test_garbled_row_fails(tmp_path, row):
-    path = write_list(tmp_path, [f"plan:next:met3 {REASON}", row])
+    path = write_list(tmp_path, [f"plan:next:coupled_pairs {REASON}", row])
     assert pending.main(path, SIGNOFF) == 1
 
 
