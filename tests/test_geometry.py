@@ -2,10 +2,11 @@ from pathlib import Path
 
 import pytest
 
+from ciwirefit.kits import kit
 from ciwirefit.line import geometry, linesets, model
 from ciwirefit.line.geometry import Line
 
-LAYERS = ("met4", "met5")
+LAYERS = ("met3", "met4", "met5")
 
 
 @pytest.mark.parametrize("layer", LAYERS)
@@ -49,6 +50,23 @@ def test_ci_sample(layer, widths):
     assert set(sample) <= set(linesets.heldout_set(layer, "all"))
 
 
+def test_met3_takes_two_corners_of_the_sample_into_ci():
+    sample = linesets.heldout_set("met3", "ci")
+    assert [line.name for line in sample] == ["met3_l700_w0p5", "met3_l150_w15"]
+    assert set(sample) <= set(linesets.heldout_set("met3", "all"))
+    assert [line.name for line in linesets.long_set("met3", "ci")] == ["met3_l2400_w0p5"]
+
+
+def test_met3_sets_are_met4_sets_on_the_met3_minimum():
+    assert kit.min_width_um("met3") == kit.min_width_um("met4") == 0.3
+    for which in ("training", "heldout", "long_lines"):
+        found = getattr(geometry, which)
+        assert [(line.length, line.width) for line in found("met3")] == [
+            (line.length, line.width) for line in found("met4")]
+    assert len(geometry.training("met3")) == 20 and len(geometry.heldout("met3")) == 20
+    assert len(geometry.long_lines("met3")) == 12
+
+
 def test_heldout_set_unknown():
     with pytest.raises(ValueError, match="nope"):
         linesets.heldout_set("met5", "nope")
@@ -63,7 +81,7 @@ def test_line_names():
 # long lines
 
 def test_long_set():
-    for layer, widths in (("met4", (0.5, 3.0)), ("met5", (3.0, 10.0))):
+    for layer, widths in (("met3", (0.5, 3.0)), ("met4", (0.5, 3.0)), ("met5", (3.0, 10.0))):
         lines = linesets.long_set(layer, "all")
         assert {(line.length, line.width) for line in lines} == {
             (length, width) for length in (803.0, 1000.0, 1600.0, 2400.0, 3200.0, 4000.0) for width in widths}
@@ -159,7 +177,7 @@ def test_a_line_list_at_its_limits_is_read(tmp_path):
 @pytest.mark.parametrize("name, message", [
     ("fields", "fields.txt:2: expected 'layer length width', found 2 fields"),
     ("extra_field", "extra_field.txt:2: expected 'layer length width', found 4 fields"),
-    ("layer", "layer.txt:1: unknown layer 'met3'; known: met4, met5"),
+    ("layer", "layer.txt:1: unknown layer 'met2'; known: met3, met4, met5"),
     ("negative", "negative.txt:1: length -350 um is not a positive number"),
     ("zero", "zero.txt:1: width 0 um is not a positive number"),
     ("not_number", "not_number.txt:1: width 'wide' is not a number"),

@@ -23,7 +23,7 @@ Y_NAME = "y_line.npz"
 RESULT_NAME = "fit.json"
 PINS_NAME = "pins.json"
 
-# Search bounds in ohm, H and F, for met4 and met5 lines of 100 to 2400 um by 0.3 to 20 um
+# Search bounds in ohm, H and F, for met3, met4 and met5 lines of 100 to 2400 um by 0.3 to 20 um
 # at every corner. The inductance floor sits this low so that an L left on it stays below
 # the resolution floor even on the wide short met5 lines, which have the smallest Rs.
 BOUNDS = {

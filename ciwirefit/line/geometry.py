@@ -11,17 +11,21 @@ TRAINING_LENGTHS = (100.0, 200.0, 400.0, 800.0)
 TRAINING_WIDTHS = (3.0, 5.0, 10.0, 20.0)
 HELDOUT_LENGTHS = (150.0, 300.0, 600.0, 700.0)
 HELDOUT_WIDTHS = (2.0, 4.0, 7.0, 15.0)
-HELDOUT_EXTRA_WIDTHS = {"met4": (0.5,)}
+HELDOUT_EXTRA_WIDTHS = {"met3": (0.5,), "met4": (0.5,)}
 CI_LENGTHS = (150.0, 700.0)
 CI_WIDTHS = {"met4": (0.5, 15.0), "met5": (2.0, 15.0)}
-LONG_WIDTHS = {"met4": (0.5, 3.0), "met5": (3.0, 10.0)}
+# met3 times two of those four in CI, the narrow long line and the wide short one, to keep its share of CI small
+CI_LINES = {"met3": ((700.0, 0.5), (150.0, 15.0))}
+LONG_WIDTHS = {"met3": (0.5, 3.0), "met4": (0.5, 3.0), "met5": (3.0, 10.0)}
 LONG_LENGTHS = (803.0, 1000.0, 1600.0, 2400.0, 3200.0, 4000.0)
 # The narrow met4 lines are where the series resistance shows, so CI times four of their lengths. The met5
 # line is the one on which a first probe found the largest chained-model error. The 3200 um line gives
 # a21oi_2 A1 a slew inside the last interval of its slew index at tt behind dlygate4sd3_1, as met4 0.5 x 4000 um
 # and met5 10 x 2400 um do at ff and met5 10 x 2400 um at ss, so that OpenSTA reads a table's last cell at
-# every corner (ciwirefit.bench.deck, LONG_OUTPUT_LOADS).
-LONG_CI = {"met4": ((1600.0, 0.5), (2400.0, 0.5), (3200.0, 0.5), (4000.0, 0.5)), "met5": ((2400.0, 10.0),)}
+# every corner (ciwirefit.bench.deck, LONG_OUTPUT_LOADS). met3 times only its narrow 2400 um line, beside met4's
+# of the same size.
+LONG_CI = {"met3": ((2400.0, 0.5),), "met4": ((1600.0, 0.5), (2400.0, 0.5), (3200.0, 0.5), (4000.0, 0.5)),
+           "met5": ((2400.0, 10.0),)}
 MAX_SECTION_UM = 800.0
 
 
@@ -91,6 +95,8 @@ def heldout(layer):
 
 
 def ci_sample(layer):
+    if layer in CI_LINES:
+        return [Line(layer, length, width) for length, width in CI_LINES[layer]]
     return [Line(layer, length, width) for length in CI_LENGTHS for width in CI_WIDTHS[layer]]
 
 
