@@ -22,16 +22,16 @@ def test_committed_files_are_as_the_tool_writes_them():
 
 
 def test_bench_time_limits_follow_the_size_of_the_line_set():
-    assert tables.set_size("ci") == sum(len(geometry.ci_sample(layer)) for layer in tables.LAYERS) == 8
-    assert tables.set_size("all") == sum(len(geometry.heldout(layer)) for layer in tables.LAYERS) == 36
+    assert tables.set_size("ci") == sum(len(geometry.ci_sample(layer)) for layer in tables.LAYERS) == 10
+    assert tables.set_size("all") == sum(len(geometry.heldout(layer)) for layer in tables.LAYERS) == 56
     runs = {which: tables.set_size(which) * len(pins.LOADS) * len(timing.copies_for(which)) for which in tables.SETS}
     for driver in pins.DRIVERS:
         for which in tables.SETS:
             estimate = runs[which] * tables.RUN_MINUTES.get(driver, tables.RUN_MINUTES_CELL)
             assert tables.minutes(driver, which) == max(tables.LEAST_MINUTES,
                                                         math.ceil(tables.LIMIT_FACTOR * estimate))
-    # the pad driver over the whole set: 36 lines, 7 load pins and 4 copies, against 8, 7 and 2
-    assert tables.minutes(pins.PAD, "all") >= 9 * tables.minutes(pins.PAD, "ci") - 9
+    # the pad driver over the whole set: 56 lines, 7 load pins and 4 copies, against 10, 7 and 2
+    assert tables.minutes(pins.PAD, "all") >= 11.2 * tables.minutes(pins.PAD, "ci") - 11.2
 
 
 def test_each_set_has_a_bench_per_driver_and_load_cell():
@@ -77,6 +77,23 @@ def test_every_driver_and_load_pin_keeps_its_four_rows():
                 assert f'name = "{name}"\nfigure = "{figure}"' in text
 
 
+def test_the_rows_of_both_sets_name_every_layer_they_cover():
+    assert tables.LAYERS == ("met3", "met4", "met5")
+    assert [tables.named(layers) for layers in (["met4"], ["met4", "met5"], tables.LAYERS)] == [
+        "met4", "met4 and met5", "met3, met4 and met5"]
+    for which in tables.SETS:
+        data = set_file(which)
+        assert data["bench"][0]["command"].split("--layers ")[1].startswith("met3 met4 met5 --heldout")
+        rows = {row["name"]: row for row in data["spec"]}
+        for name in ("heldout_buf_8_mux2_1_A0_delay_rise", "long_buf_8_mux2_1_A0_slew_fall"):
+            assert rows[name]["about"].endswith(", met3, met4 and met5, as a share of 5% or 2 ps")
+        for prefix, bench in (("", "heldout_buf_8_mux2_1"), ("long_", "long_buf_8_mux2_1")):
+            for what in ("resistance", "capacitance"):
+                row = rows[f"{prefix}dc_met3_{what}"]
+                assert row["figure"] == f"{bench}.met3_dc_{what}_err_abs_pct" and row["max"] == 5
+                assert "met3 lines" in row["about"]
+
+
 def test_a_stale_bench_file_is_found(tmp_path, monkeypatch):
     for name in ("heldout.ci.toml", "heldout.all.toml"):
         (tmp_path / "signoff").mkdir(exist_ok=True)
@@ -109,17 +126,17 @@ def set_file(which, drivers=tuple(pins.DRIVERS), corners=None):
 
 
 def test_long_bench_limits_follow_the_size_of_the_long_set():
-    assert tables.long_size("ci") == 5 and tables.long_size("all") == 24
+    assert tables.long_size("ci") == 6 and tables.long_size("all") == 36
     for driver in pins.DRIVERS:
         for which in tables.SETS:
             runs = tables.long_size(which) * len(timing.pins_for("long", which)) * len(timing.copies_for(which, "long"))
             estimate = runs * tables.LONG_RUN_MINUTES.get(driver, tables.LONG_RUN_MINUTES_CELL)
             assert tables.minutes(driver, which, "long") == max(tables.LEAST_MINUTES,
                                                                 math.ceil(tables.LIMIT_FACTOR * estimate))
-    # the whole set runs 16.8 times the work of the CI sample: 24 lines and 7 load pins against 5 and 2, both
+    # the whole set runs 21 times the work of the CI sample: 36 lines and 7 load pins against 6 and 2, both
     # with all four copies
     cell = "sky130_fd_sc_hd__buf_8"
-    assert tables.minutes(cell, "all", "long") >= 16.8 * tables.minutes(cell, "ci", "long") - 16.8
+    assert tables.minutes(cell, "all", "long") >= 21 * tables.minutes(cell, "ci", "long") - 21
     assert tables.minutes(pins.PAD, "all", "long") > tables.minutes(cell, "all", "long")
 
 
@@ -133,8 +150,8 @@ def test_the_long_ci_sample_times_two_pins_behind_each_sc_hd_driver():
         assert ("--dc" in bench["command"]) == (name == "long_buf_8_mux2_1")
         assert bench["cell"][1:] == ["sky130_fd_sc_hd__" + name.rsplit("_", 2)[-2] + "_" + name.rsplit("_", 1)[-1]]
     rows = {row["name"]: row for row in data["spec"] if row["name"].startswith("long_")}
-    # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
-    assert len(rows) == 3 * 2 * (4 + 2) + 4 + 1
+    # four model rows and two whole-path rows a driver and pin, two DC rows a layer and the last-cell row
+    assert len(rows) == 3 * 2 * (4 + 2) + 2 * 3 + 1
     assert rows["long_sta_last_cell"]["figure"] == "long_dlygate4sd3_1_a21oi_2.sta_last_cell_paths"
     assert rows["long_sta_last_cell"]["min"] == 1
     for driver in timing.drivers_for("long", "ci"):
@@ -167,8 +184,8 @@ def test_the_whole_long_set_times_every_driver_and_load_pin():
     assert rows["long_buf_8_gpiov2_OUT_sta_rise"]["figure"] == "long_buf_8_out.gpiov2_OUT_sta_rise_err_abs_pct"
     assert rows["long_buf_8_mux2_1_A0_slew_fall"]["figure"] == "long_buf_8_mux2_1.mux2_1_A0_slew_fall_of_bound"
     names = {row["name"] for row in data["spec"] if row["name"].startswith("long_")}
-    # four model rows and two whole-path rows a driver and pin, four DC rows and the last-cell row
-    assert len(names) == len(pins.DRIVERS) * len(pins.LOADS) * (4 + 2) + 4 + 1
+    # four model rows and two whole-path rows a driver and pin, two DC rows a layer and the last-cell row
+    assert len(names) == len(pins.DRIVERS) * len(pins.LOADS) * (4 + 2) + 2 * len(tables.LAYERS) + 1
     assert f"long_gpiov2_gpiov2_OUT_sta_fall" in names and "long_buf_8_gpiov2_OUT_sta_rise" in names
     for driver, load, pin in tables.pairs():
         assert f"long_{pins.short_name(driver)}_{deck.pin_name(load, pin)}_slew_fall" in names
@@ -331,7 +348,7 @@ def test_the_writer_puts_a_listed_set_beside_the_built_in_ones(tmp_path, monkeyp
 
 
 @pytest.mark.parametrize("argv, message", [
-    (["--lines", str(LISTS / "refused" / "layer.txt")], "layer.txt:1: unknown layer 'met3'"),
+    (["--lines", str(LISTS / "refused" / "layer.txt")], "layer.txt:1: unknown layer 'met2'"),
     (["--lines", str(MIXED), "--corners", "tt", "hot"], "no corner hot in the corner table"),
 ])
 def test_the_writer_refuses_a_bad_list_in_one_line(tmp_path, monkeypatch, capsys, argv, message):

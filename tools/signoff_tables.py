@@ -22,7 +22,7 @@ from ciwirefit.bench import deck, timing  # noqa: E402
 from ciwirefit.kits import kit, pins  # noqa: E402
 from ciwirefit.line import linesets  # noqa: E402
 
-LAYERS = ("met4", "met5")
+LAYERS = ("met3", "met4", "met5")
 SETS = linesets.BUILT_IN_SETS
 FAULTS = "signoff/ciwirefit.faults.toml"
 DC_DRIVER = "sky130_fd_sc_hd__buf_8"
@@ -102,6 +102,12 @@ def minutes(driver, which, kind="heldout"):
     return max(LEAST_MINUTES, math.ceil(LIMIT_FACTOR * estimate))
 
 
+def named(layers):
+    """Layers as a row's words name them: met4 and met5, or met3, met4 and met5."""
+    layers = list(layers)
+    return layers[0] if len(layers) == 1 else f"{', '.join(layers[:-1])} and {layers[-1]}"
+
+
 def dc_driver(drivers):
     """The driver whose mux2_1 benches also print the DC rows: buf_8 where it is timed, else the first."""
     return DC_DRIVER if DC_DRIVER in drivers else drivers[0]
@@ -144,7 +150,7 @@ def header(which, drivers, corners):
     chosen = linesets.line_set(which)
     sizes = f"{set_size(which)} held-out and {long_size(which)} long lines"
     if not chosen.listed:
-        return [f"# Benches and rows of the {which} set ({sizes} over {' and '.join(LAYERS)}), written by "
+        return [f"# Benches and rows of the {which} set ({sizes} over {named(LAYERS)}), written by "
                 "tools/signoff_tables.py;",
                 f'# signoff/ciwirefit.toml includes this file when heldout is "{which}".',
                 f"include = [{json.dumps(FAULTS)}]", ""]
@@ -211,7 +217,7 @@ def timing_rows(driver, load, pin, kind, model, layers=LAYERS):
                     f'figure = "{figure_bench(driver, load, pin, kind)}.{deck.pin_name(load, pin)}_{what}_{edge}_of_bound"',
                     "max = 1.0",
                     f'about = "worst {edge} {what} error of the {model} against the bare line\'s dense net, '
-                    f'{" and ".join(layers)}, as a share of 5% or 2 ps"',
+                    f'{named(layers)}, as a share of 5% or 2 ps"',
                     ""]
     return out
 
