@@ -130,6 +130,18 @@ def sta_errors(session, liberty, spef_name, calculator):
     return errors
 
 
+def layer_rows(corner, errors):
+    """Per layer, the paths of one configuration and the worst of their errors."""
+    found = {}
+    for error, row in errors:
+        found.setdefault(row["layer"], []).append((error, row))
+    out = []
+    for layer, group in sorted(found.items()):
+        top, top_row = max(group, key=lambda item: abs(item[0]))
+        out.append([corner, layer, len(group), f"{top:+.2f}", path_text(top_row)])
+    return out
+
+
 def path_text(row):
     return f"{short(row['driver'])} {row['line']} {short(row['load'])} {row['pin']} {row['edge']}"
 
@@ -182,7 +194,7 @@ def sta_section(corners, folder=None):
                "cells whose arcs differ. Errors are against ngspice on the dense net, in %. dmp_ceff_two_pole is not "
                "used, because OpenSTA 3.1.0 gives these nets no wire delay with it.")
     out.append("")
-    rows, lookups, checks = [], [], []
+    rows, layers, lookups, checks = [], [], [], []
     for corner in corners:
         try:
             session = sta_session.corner_session(corner, bench_folder, folder / corner)
@@ -195,6 +207,8 @@ def sta_section(corners, folder=None):
             gated = " (gated)" if (liberty, spef_name, calculator) == (sta_session.OURS, "model", sta.GATED_CALCULATOR) else ""
             rows.append([corner, liberty + gated, spef_name, calculator, len(errors),
                          f"{float(np.median(sizes)):.2f}", f"{top:+.2f}", path_text(top_row)])
+            if gated:
+                layers += layer_rows(corner, errors)
         lookups += [[corner] + row for row in lookup_rows(session)]
         first = session.rows[0]
         alone = session.alone[("model", sta.GATED_CALCULATOR, first["key"], first["edge"])].arrival * 1e12
@@ -205,6 +219,8 @@ def sta_section(corners, folder=None):
                       f"{'; '.join(last_cell) if last_cell else 'none'}.")
     out.append(table(["corner", "Liberty", "SPEF", "calculator", "paths", "median size (%)", "worst (%)",
                       "worst path"], rows))
+    out += ["", "The gated figure by layer (our Liberty, the model's SPEF, dmp_ceff_elmore):", "",
+            table(["corner", "layer", "paths", "worst (%)", "worst path"], layers)]
     out += ["", "The kit's tables were made from the same layouts with another simulator and flow, and at ss and ff "
             "ngspice with the kit's combined models runs these cells faster than those tables (the path-cell "
             "section above gives the medians); its gpiov2 Liberty times PAD to IN over every mode that its when "

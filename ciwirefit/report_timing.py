@@ -251,7 +251,7 @@ def long_section(corners):
             "driver's output with no resistance), against the line's own dense net, from the same signoff run. "
             "Errors are given as a share of the bound (5% or 2 ps), so 1.0 is the limit, and the wire share is "
             "the dense path's delay less the no-wire path's, as a share of the dense path's." + counts, ""]
-    misses, untimed, lumped_misses, paths, worst_model = [], [], [], 0, None
+    misses, untimed, lumped, paths, worst_model = [], [], {}, 0, None
     for corner in corners:
         rows = long_rows(corner)
         if not rows:
@@ -270,18 +270,35 @@ def long_section(corners):
                     misses.append(f"{corner} {path} {row['line']} {row['edge']} {what}: "
                                   f"{float(row[f'model_{what}_err_pct']):+.2f}% "
                                   f"({float(row[f'model_{what}_of_bound']):.2f} of the bound)")
-            lumped = [row[f"lumped_{what}_of_bound"] for what in ("delay", "slew")]
-            if "" not in lumped and None not in lumped and max(map(float, lumped)) > 1.0:
-                lumped_misses.append((max(map(float, lumped)), corner, row["line"], path, row["edge"]))
+            shares = [row[f"lumped_{what}_of_bound"] for what in ("delay", "slew")]
+            if "" not in shares and None not in shares:
+                lumped.setdefault(row["layer"], []).append(
+                    (max(map(float, shares)), corner, row["line"], path, row["edge"]))
             wire = row["wire_share_pct"]
             body.append([corner, row["line"], path, row["edge"], share(row["model_delay_of_bound"]),
-                         share(row["model_slew_of_bound"]), share(lumped[0]), share(lumped[1]),
+                         share(row["model_slew_of_bound"]), share(shares[0]), share(shares[1]),
                          "not run" if wire in ("", None) else f"{float(wire):.1f}"])
         out += [table(["corner", "line", "path", "edge", "model delay", "model slew", "lumped C delay",
                        "lumped C slew", "wire share (%)"], body), ""]
     if paths:
+        lumped_misses = [miss for found in lumped.values() for miss in found if miss[0] > 1.0]
         out += [long_reading(paths, worst_model, lumped_misses), ""]
+        if lumped_misses:
+            out += [" ".join(layer_reading(layer, found) for layer, found in sorted(lumped.items())), ""]
     return out, misses, untimed
+
+
+def layer_reading(layer, found):
+    """Where a lumped capacitance fails on one layer: the lines and the worst of its paths past the bound."""
+    missed = [entry for entry in found if entry[0] > 1.0]
+    top = max(found)
+    if not missed:
+        return (f"On {layer} a lumped capacitance stayed inside the bound on all {len(found)} paths and edges "
+                f"where it ran (at most {top[0]:.2f} of it, {top[2]}).")
+    lines = sorted({entry[2] for entry in missed})
+    return (f"On {layer} a lumped capacitance missed on {len(missed)} of the {len(found)} paths and edges where it "
+            f"ran, on {', '.join(lines)}, and reached {top[0]:.2f} of the bound ({top[2]}, {top[3]} {top[4]} at "
+            f"{top[1]}).")
 
 
 def long_reading(paths, worst_model, lumped_misses):

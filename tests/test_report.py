@@ -433,6 +433,18 @@ def test_long_section_names_the_worst_lumped_miss_and_model(tmp_path, monkeypatc
             "(met4_l4000_w0p5, buf_8 → mux2_1 A0 rise at tt)") in text
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_long_section_says_per_layer_where_a_lumped_capacitance_fails(tmp_path, monkeypatch, order):
+    rows = [dict(lumped_row("met3_l2400_w0p5", "0.0061", "1.32", "1.0001"), layer="met3", edge="fall"),
+            dict(lumped_row("met3_l2400_w0p5", "0.0040", "0.71", "0.62"), layer="met3"),
+            dict(lumped_row("met5_l2400_w10", "0.0015", "0.10", "0.35", "3.2"), layer="met5"),
+            dict(lumped_row("met5_l2400_w10", "0.0012", "0.08", "0.12", "3.0"), layer="met5", edge="fall")][::order]
+    text = "\n".join(long_text(tmp_path, monkeypatch, rows)[0])
+    assert ("On met3 a lumped capacitance missed on 1 of the 2 paths and edges where it ran, on met3_l2400_w0p5, and reached 1.32 "
+            "of the bound (met3_l2400_w0p5, buf_8 → mux2_1 A0 fall at tt). On met5 a lumped capacitance stayed "
+            "inside the bound on all 2 paths and edges where it ran (at most 0.35 of it, met5_l2400_w10).") in text
+
+
 def test_long_section_just_past_the_bound(tmp_path, monkeypatch):
     rows = [lumped_row("met4_l2400_w0p5", "1.0001", "1.0", "1.0")]
     out, misses, _ = long_text(tmp_path, monkeypatch, rows)
@@ -603,6 +615,19 @@ def test_mapping_section_reads_the_summary(tmp_path, monkeypatch):
     (tmp_path / "mapping" / "summary.json").write_text('{"tt": {"cells": {}}}')
     with pytest.raises(report_tables.ReportError, match="cannot read the mapping summary"):
         report_cells.mapping_section(["tt"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_whole_path_section_gives_each_layer_its_worst(order):
+    def path(layer, line, edge="rise"):
+        return {"layer": layer, "line": line, "driver": "sky130_fd_sc_hd__buf_8", "load": "sky130_fd_sc_hd__mux2_1",
+                "pin": "A0", "edge": edge}
+
+    errors = [(-5.78, path("met3", "met3_l2400_w0p5", "fall")), (5.77, path("met3", "met3_l700_w0p5")),
+              (1.2, path("met5", "met5_l150_w2")), (-1.3, path("met5", "met5_l700_w15"))][::order]
+    assert report_cells.layer_rows("ss", errors) == [
+        ["ss", "met3", 2, "-5.78", "buf_8 met3_l2400_w0p5 mux2_1 A0 fall"],
+        ["ss", "met5", 2, "-1.30", "buf_8 met5_l700_w15 mux2_1 A0 rise"]]
 
 
 def test_the_pad_library_section_reads_the_built_library(tmp_path, monkeypatch):
