@@ -139,7 +139,7 @@ def test_dense_net_of_another_corner_fails(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("C5 n5 sub ", "C5 n5 sub -", "capacitor c5 = -.* F is negative"),
     ("w=2 l=10.9375\nR3 ", "w=-2 l=10.9375\nR3 ", "resistor r2 has w = -2"),
-    ("R7 n6 n7 sky130_fd_pr__res_generic_m5", "R7 n6 n7 sky130_fd_pr__res_generic_m3", "res_generic_m3 is not a metal"),
+    ("R7 n6 n7 sky130_fd_pr__res_generic_m5", "R7 n6 n7 sky130_fd_pr__res_generic_m2", "res_generic_m2 is not a metal"),
     ("R7 n6 n7 sky130_fd_pr__res_generic_m5 w=2 l=10.9375", "R7 n6 n7 sky130_fd_pr__res_generic_m5 w=2 l=ten",
      "cannot read resistor"),
     ("R9 n8 n9", "R9 n8 n99", "p2, n9, n10, n11 and 52 more not joined to p1"),
