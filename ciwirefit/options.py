@@ -81,7 +81,7 @@ def run_arguments(argv):
 
 
 def parser():
-    top = argparse.ArgumentParser(prog="ciwirefit", description="Scalable two-Pi models of sky130 top-metal lines")
+    top = argparse.ArgumentParser(prog="ciwirefit", description="Scalable two-Pi models of sky130 met3, met4 and met5 lines")
     commands = top.add_subparsers(dest="command", required=True)
 
     for stage in STAGES:

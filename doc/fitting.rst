@@ -48,7 +48,7 @@ Csub    1e-17 F    1e-11 F
 Rsub    1e-3 ohm   1e5 ohm
 ======= ========== ==========
 
-The bounds are wide enough for met4 and met5 lines from 100 to 2400 µm long and 0.3 to
+The bounds are wide enough for met3, met4 and met5 lines from 100 to 2400 µm long and 0.3 to
 20 µm wide at every corner. The inductance floor is set so low on purpose. An inductance
 that ends on its lower bound must stay below the resolution threshold, even on the wide
 short met5 lines that have the smallest Rs. If Rs or Cox ends on a bound, the line lies
@@ -241,9 +241,11 @@ on relative error, where :math:`C_\mathrm{bare}` comes from a third extraction o
 the committed model gives :math:`a + 15b` = 1.166 fF at each end (models/met5_tt.json,
 :math:`b` = 77.70 aF/µm, twice :math:`f`). In the CI build of 9b2ec9c (the run behind reports/report.md) the form's worst error
 over the 20 training lines is 0.46% on met4 at tt (0.3 µm wide, where the end correction is
-22 aF and Magic prints its totals to about 0.1 aF) and at most 0.13% elsewhere, so no length
-term is needed: at one width the difference moves with length only in Magic's last printed
-digit. The report gives, per line, the de-embedded, bare-line and modelled capacitance
+22 aF and Magic prints its totals to about 0.1 aF) and at most 0.13% elsewhere. The met3 build
+that wrote models/met3_*.json (``ciwirefit run --layers met3 --corners tt ss ff --install``) gave
+0.87% at tt and 0.63% at ff, on 0.3 µm lines whose end correction is about 25 aF, and 0.04% at ss.
+So no length term is needed: at one width the difference moves with length only in Magic's last
+printed digit. The report gives, per line, the de-embedded, bare-line and modelled capacitance
 and :math:`4Wf` beside them, and ``tests/test_emit.py`` holds the correction at met5
 150 × 15 µm against :math:`4Wf` read from the kit's technology file.
 

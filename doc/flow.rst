@@ -1,7 +1,7 @@
 Flow
 ====
 
-A line is a straight strip of met4 or met5 between two 60 µm landing pads on the same layer. Its open is the same two pads with nothing between them, and its bare line is the strip drawn alone, with both ends free, as a designer's wire between two cells is drawn. Every stage reads what the one before wrote in the line's run folder, ``build/<corner>/<layer>/<line>/``, so a stage can be rerun alone. The opens live beside the lines in ``<layer>_l<length>_open/``, shared by every width of that length.
+A line is a straight strip of met3, met4 or met5 between two 60 µm landing pads on the same layer. Its open is the same two pads with nothing between them, and its bare line is the strip drawn alone, with both ends free, as a designer's wire between two cells is drawn. Every stage reads what the one before wrote in the line's run folder, ``build/<corner>/<layer>/<line>/``, so a stage can be rerun alone. The opens live beside the lines in ``<layer>_l<length>_open/``, shared by every width of that length.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ A line is a straight strip of met4 or met5 between two 60 µm landing pads on th
 
 The AC decks include only the corner's resistor parameters and models, with the kit's ``.option scale`` copied from its global model file, because the resistor models need nothing else. w and l are written in µm without a unit for that reason.
 
-Lines longer than 800 µm are modelled as ``ceil(l / 800)`` equal pieces in series, so a 803 µm line is two pieces of 401.5 µm and every piece lies inside the training range. A query outside the training box is flagged on standard error and in a comment at the top of the subcircuit but never refused for range alone. A width below the layer's minimum (rules met4.1 and met5.1, read from the kit's Magic technology file) is refused, because no such line can be drawn, and so is a length or width that is not a positive finite number. The coefficient file must name the layer and corner that were asked for. A negative element is an error naming the element and the query.
+Lines longer than 800 µm are modelled as ``ceil(l / 800)`` equal pieces in series, so a 803 µm line is two pieces of 401.5 µm and every piece lies inside the training range. A query outside the training box is flagged on standard error and in a comment at the top of the subcircuit but never refused for range alone. A width below the layer's minimum (rules met3.1, met4.1 and met5.1, read from the kit's Magic technology file) is refused, because no such line can be drawn, and so is a length or width that is not a positive finite number. The coefficient file must name the layer and corner that were asked for. A negative element is an error naming the element and the query.
 
 Held-out timing
 ---------------
@@ -71,13 +71,13 @@ A line longer than 800 µm is emitted as a chain of ``ceil(l / 800)`` equal piec
    * - Set
      - Lines
    * - long set
-     - 803, 1000, 1600, 2400, 3200 and 4000 µm, met4 0.5 and 3 µm, met5 3 and 10 µm (24 lines; 3200 µm joined with the OpenSTA rows, section Whole paths in OpenSTA)
+     - 803, 1000, 1600, 2400, 3200 and 4000 µm, met3 and met4 0.5 and 3 µm, met5 3 and 10 µm (36 lines; 3200 µm joined with the OpenSTA rows, section Whole paths in OpenSTA, and met3 later)
    * - CI sample
-     - met4 0.5 × 1600, 2400, 3200 and 4000 µm, met5 10 × 2400 µm
+     - met3 0.5 × 2400 µm, met4 0.5 × 1600, 2400, 3200 and 4000 µm, met5 10 × 2400 µm
 
-Many long lines are chains of training lines, because 1600 µm and longer is a whole number of 800 µm pieces. That holds for 14 of the 24 (every met5 line from 1600 µm up and every met4 3 µm line from 1600 µm up) and for met5 10 × 2400 µm in the CI sample, so those lines test the chaining and not the forms. The forms are tested through a chain by the met4 0.5 µm lines, whose width is off the grid, and by the 803 and 1000 µm lines, whose pieces are off it in length. The report names such chains in its long-line section.
+Many long lines are chains of training lines, because 1600 µm and longer is a whole number of 800 µm pieces. That holds for 18 of the 36 (every met5 line from 1600 µm up and every met3 and met4 3 µm line from 1600 µm up) and for met5 10 × 2400 µm in the CI sample, so those lines test the chaining and not the forms. The forms are tested through a chain by the met3 and met4 0.5 µm lines, whose width is off the grid, and by the 803 and 1000 µm lines, whose pieces are off it in length. The report names such chains in its long-line section.
 
-A long line is drawn alone, as the bare line of a held-out line is, and extracted whole by Magic at the corner's style. Densify cuts it into 64 kit-resistor sections for every 800 µm or part of it (128 up to 1600 µm, 192 at 2400 µm and 320 at 4000 µm), so each section is no longer than a training line's. It has no test or open structure and no AC run, and it never reaches measure, de-embed, fit or scale. That section count is enough: tests/test_timing.py doubles the sections of the four 4000 µm lines to 640 behind buf_8 into mux2_1 A0 at tt, on the kit's schematic cells, and holds every dense delay to 0.1 ps. In a run of that test's sessions on the tree of 525b73d, printing each move, the largest was 0.0001 ps on either layer, the last digit that ngspice prints, and the slews moved no more.
+A long line is drawn alone, as the bare line of a held-out line is, and extracted whole by Magic at the corner's style. Densify cuts it into 64 kit-resistor sections for every 800 µm or part of it (128 up to 1600 µm, 192 at 2400 µm and 320 at 4000 µm), so each section is no longer than a training line's. It has no test or open structure and no AC run, and it never reaches measure, de-embed, fit or scale. That section count is enough: tests/test_timing.py doubles the sections of the six 4000 µm lines to 640 behind buf_8 into mux2_1 A0 at tt, on the kit's schematic cells, and holds every dense delay to 0.1 ps. In a run of that test's sessions on the tree of 525b73d, printing each move, the largest was 0.0001 ps on met4 and met5, the last digit that ngspice prints, and the slews moved no more. The met3 lines joined the test later.
 
 The long-line benches (``ciwirefit time --long``, one per driver and load cell, named ``long_buf_8_mux2_1``, ``long_buf_8_a21oi_2`` and, on the whole long set only, ``long_buf_8_out``, section Sessions) are the held-out benches run over the long set, with the same copies, bound, DC copies and printout. The CI sample is timed behind buf_8, clkbuf_4 and dlygate4sd3_1 into mux2_1 A0 and a21oi_2 A1 with all four copies, unlike the held-out CI sample, so that the report sets the lumped capacitance and the wire share beside the gate on the lines where they part (section Long lines of build/report.md). That costs little: in the signoff run below, counted from each bench folder's creation to its log's last write, the nine long benches (three drivers at three corners) took 6.8 minutes and the 12 held-out ones 33.9. The whole long set (``-D heldout=all``) is timed behind every driver, the pad too, into every load pin with all four copies. The two sets time different drivers and pins, so ``tools/signoff_tables.py`` writes every timing row into each set's own file beside its benches. The long-line rows are four a driver and load pin (``long_buf_8_mux2_1_A0_delay_fall`` and so on), and the DC rows ``long_dc_met4_resistance`` and the like, which hold each long line's chain (2 Rs a piece, and 4 Cox a piece with Cend and Cjoint) to its dense net within 5%.
 
@@ -195,6 +195,67 @@ In the CI run of 680d4a0 (2 cores, ``signoff run signoff/ciwirefit.toml`` SIGNOF
 
 The report (section Whole paths in OpenSTA of build/report.md) times every path of every bench of a corner again in one OpenSTA session per Liberty: on the model's SPEF and the dense net's, each with dmp_ceff_elmore and arnoldi, once with our libraries and once with the kit's sky130_fd_sc_hd and gpiov2 Liberty of the corner, read from the kit. OpenSTA warns once on the kit's gpiov2 file (default_fanout_load is 0.0), and that session lets that one warning pass, matched in full. The two libraries cannot share one session: their mux2_1 and a21oi_2 hold different timing groups, and OpenSTA warns when a session's corners link cells whose arcs differ (design review row 58). The report's step fails unless each bench's own arrival equals the session's and the first path timed alone equals it too. dmp_ceff_two_pole is refused, because OpenSTA 3.1.0 gives these nets no wire delay with it (design review row 56). For each arc it counts the lookups by the interval of the slew and load index that they fell in.
 
+met3
+----
+
+met3 is built as met4 is, on the same training grid, held-out set and long set, with widths from its own minimum (rule met3.1, 0.30 µm). The combined model set gives its resistor the card of met4, but met3 lies nearer the substrate and carries more capacitance: in the tt build, the bare met3 400 × 0.3 µm line extracts to 34.3 fF against 30.4 fF on met4, with 66.5 Ω on both. The CI sample adds met3 0.5 × 700 µm and 15 × 150 µm to the held-out lines and met3 0.5 × 2400 µm to the long ones, at every corner.
+
+The figures below come from ``signoff run signoff/ciwirefit.toml --only spec`` of the CI sample on the tree of 16254f8, on 2 cores (spec 221 of 221 in 689 s). On the met3 held-out lines the two-Π's worst error was 0.0164, 0.0266 and 0.0109 of the bound at tt, ss and ff, each on 0.5 × 700 µm behind the pad (rise slew), against 0.0162, 0.0223 and 0.0114 on met4. On the long line the chained model stayed within 0.0129 of the bound (clkbuf_4 into mux2_1 A0, rise slew at ss). The DC rows read at most 0.49% in resistance (0.5 µm wide at ss, 0.48% on met4) and 0.07% in capacitance. Every met4 and met5 figure of the benches, whole paths and DC rows equalled the one of the same run on the tree of 51e2c5a to the last digit.
+
+A lumped capacitance fails on met3 before met4. Behind buf_8 on the fall edge, the lumped copy of met3 0.5 × 2400 µm misses the bound where met4's line of the same size keeps its delay inside it at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - corner
+     - lumped C, delay (of bound)
+     - lumped C, slew (of bound)
+     - wire share (%)
+     - two-Π, worst (of bound)
+   * - met3 0.5 × 2400 µm
+     - tt
+     - 1.02
+     - 1.24
+     - 51.2
+     - 0.0068
+   * - met4 0.5 × 2400 µm
+     - tt
+     - 0.96
+     - 1.21
+     - 48.5
+     - 0.0064
+   * - met3 0.5 × 2400 µm
+     - ss
+     - 1.26
+     - 1.55
+     - 56.6
+     - 0.0100
+   * - met4 0.5 × 2400 µm
+     - ss
+     - 1.19
+     - 1.53
+     - 53.8
+     - 0.0107
+   * - met3 0.5 × 2400 µm
+     - ff
+     - 0.73
+     - 0.82
+     - 45.6
+     - 0.0047
+   * - met4 0.5 × 2400 µm
+     - ff
+     - 0.69
+     - 0.80
+     - 43.3
+     - 0.0044
+
+The rows are the paths into a21oi_2 A1. Into mux2_1 A0 every lumped figure is 0.02 to 0.04 lower, so there the met3 delay at tt passes at 0.999. The rise edges pass with a lumped capacitance on both layers (at most 0.99, at ss).
+
+In OpenSTA the worst whole-path error on met3 was −3.65%, −4.41% and −2.74% at tt, ss and ff, each on met3 0.5 × 2400 µm behind dlygate4sd3_1 into a21oi_2 A1 (rise, with its 0.45 pF), inside the run's worst of −4.17%, −5.78% and −3.45%, which stayed on the met4 paths of the CI run of 680d4a0. The same line gives met3's largest load-pin slews, 2.29, 3.67 and 1.80 ns at tt, ss and ff. At ss its slews at mux2_1 A0 and a21oi_2 A1 (3.64 and 3.67 ns) lie past the 3 ns top of those cells' slew index, so ``python3 -m ciwirefit.pathcells covers`` lists 14 of 1656 slews outside it, under the row that already stands for the long lines on signoff/pending.
+
+On two cores of a shared 8-core host, met3 added about 3 minutes to the steps that were run. Its build at three corners took 37 s, the spec step above 689 s against 561 s on the tree of 51e2c5a with the same builds (met3's sessions took 231 of its 1133 ngspice core-seconds), the unit tests gained about 6 s and the report 4 s. The faults were not run. The benches they run again hold 51 core-seconds of met3 sessions, and the ``open_added`` build spends 8 s more on met3's fits, so they should add under a minute.
+
 Cell netlists
 -------------
 
@@ -263,9 +324,9 @@ Each session also names in a ``save`` line the nodes that its measures and DC li
 Bench time limits
 -----------------
 
-signoff/ciwirefit.toml includes the benches and rows of the set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: in that same signoff run, at ss with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 32 minutes on the CI sample and 283 on the whole set, which runs 9 times the work (4.5 times the lines and twice the copies); for an sc_hd driver 7 and 61. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), the longest bench, the pad driver at ss, took 48.5 minutes of its 283, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6 of its 61; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
+signoff/ciwirefit.toml includes the benches and rows of the set that its ``heldout`` variable names, signoff/heldout.ci.toml or signoff/heldout.all.toml, so ``-D heldout=all`` brings limits made for that set. ``tools/signoff_tables.py`` writes both files from the driver and load tables: a bench's limit is LIMIT_FACTOR (4) times the set's lines, load pins and copies times the minutes of one such run at the slowest corner (0.07 for the pad driver and 0.015 for the sc_hd drivers: in that same signoff run, at ss with five benches running at once, a session of six load pins behind the pad took 200 s for 48 runs and one behind buf_8 35.5 s), and at least 5 minutes. For the pad driver that is 40 minutes on the CI sample and 440 on the whole set, which runs 11.2 times the work (5.6 times the lines and twice the copies), and for an sc_hd driver 9 and 95. Each ngspice session also has a hang guard of 600 s plus 50 s a line, load pin and copy. In the whole held-out run behind reports/heldout_all.md (``signoff run signoff/ciwirefit.toml -D heldout=all`` on the build of 335432c, 8 cores, SIGNOFF PASS, spec 3908 s and faults 1231 s), which held the 36 met4 and met5 lines and limits of 283 and 61 minutes, the longest bench, the pad driver at ss, took 48.5 minutes, and the longest sc_hd one, dlygate4sd3_1 at ss, 22.6; the worst model error over the 36 lines was 0.0159, 0.0222 and 0.0113 of the bound at tt, ss and ff.
 
-The long-line benches follow the same rule with their own minutes of a run, 0.2 for the pad driver and 0.125 for the sc_hd drivers, from the whole-set run of section Long lines at ss (560 runs a bench: 5719.7 s behind the pad and 3893.4 s behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run again with today's first windows), rounded up. That gives 8 minutes to an sc_hd driver on the CI sample and 280 on the whole long set, and 448 to the pad driver, which only the whole set runs. Their sessions have the same hang guard. Where a driver's paths are split into one bench per load cell (section Sessions), each keeps the whole bench's limit, since each part does less than the whole. The longest long-line session measured, six lines into gpiov2 OUT behind dlygate4sd3_1 at ss with today's first windows, took 808 s of its 1800.
+The long-line benches follow the same rule with their own minutes of a run, 0.2 for the pad driver and 0.125 for the sc_hd drivers, from the whole-set run of section Long lines at ss (560 runs a bench: 5719.7 s behind the pad and 3893.4 s behind clkbuf_4, and 4052.9 s behind dlygate4sd3_1 run again with today's first windows), rounded up. That gives 24 minutes to an sc_hd driver on the CI sample and 504 on the whole long set, and 807 to the pad driver, which only the whole set runs. Their sessions have the same hang guard. Where a driver's paths are split into one bench per load cell (section Sessions), each keeps the whole bench's limit, since each part does less than the whole. The longest long-line session measured, six lines into gpiov2 OUT behind dlygate4sd3_1 at ss with today's first windows, took 808 s of its 1800.
 
 Listed lines
 ------------

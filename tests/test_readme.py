@@ -54,7 +54,7 @@ def test_model_command_and_deck_as_written(plain_shell):
 
 def test_readme_names_what_a_user_needs():
     text = README.read_text()
-    for needed in ("p1 p2 sub", "tied to ground", "µm", "Training box, met4", "Training box, met5", "tt (", "ss (",
+    for needed in ("p1 p2 sub", "tied to ground", "µm", "Training box, met3", "Training box, met4", "Training box, met5", "tt (", "ss (",
                    "ff (", "range:", "RC only", "ceil(l / 800)", "ciwirefit spef",
                    "--output reports/report.md"):
         assert needed in text, needed

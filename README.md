@@ -1,6 +1,6 @@
 # ciwirefit
 
-ciwirefit builds a scalable two-section (two-Π) model of straight top-metal lines on sky130, by the method of "Equivalent Circuit Model of On-Wafer CMOS Interconnects for RFICs" (Shi, Ma, Yeo, Do and Li, IEEE Transactions on VLSI Systems, 2005). Where the paper probed fabricated lines with a network analyser, we draw each line and its open with KLayout, extract them with Magic, and let ngspice measure S and Y from 50 MHz to 25 GHz. The line's Y-parameters are de-embedded, fitted element by element to the two-Π, and the elements are fitted again to the paper's forms in length and width. A designer asks for a line by layer, length, width and corner and gets a SPICE subcircuit.
+ciwirefit builds a scalable two-section (two-Π) model of straight met3, met4 and met5 lines on sky130, by the method of "Equivalent Circuit Model of On-Wafer CMOS Interconnects for RFICs" (Shi, Ma, Yeo, Do and Li, IEEE Transactions on VLSI Systems, 2005). Where the paper probed fabricated lines with a network analyser, we draw each line and its open with KLayout, extract them with Magic, and let ngspice measure S and Y from 50 MHz to 25 GHz. The line's Y-parameters are de-embedded, fitted element by element to the two-Π, and the elements are fitted again to the paper's forms in length and width. A designer asks for a line by layer, length, width and corner and gets a SPICE subcircuit.
 
 The models are proved in transient runs with the kit's transistor netlists at both ends, against the dense extracted net of the line drawn alone (the bare line, with both its ends, as a wire between two cells is drawn), on lines that no fit has seen. The drivers and loads are sky130_fd_sc_hd cells and the sky130_fd_io__top_gpiov2 pad, which the flow takes from the kit's netlist through a build copy (doc/gpiov2.rst). The sc_hd path cells get a Liberty of our own, characterised in ngspice on the same extracted netlists that the benches simulate (doc/pathcells.rst). The design is in doc/, starting with doc/flow.rst.
 
@@ -11,18 +11,18 @@ Both commands work from the root of a fresh clone. They make a Python virtual en
 | Command | What it does |
 |---|---|
 | `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes build/report.md |
-| `tools/check` | prints signoff/pending, runs the unit tests (the pad's whole-netlist tests beside the rest), builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty and the pad's own Liberty at tt, ss and ff, checks the path cells' side states in OpenSTA, maps a small design on each corner's library with Yosys, proves it and times it in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` and `signoff run signoff/gpiov2.toml` whole and writes build/report.md |
+| `tools/check` | prints signoff/pending, runs the unit tests (the pad's whole-netlist tests beside the rest), builds met3, met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty and the pad's own Liberty at tt, ss and ff, checks the path cells' side states in OpenSTA, maps a small design on each corner's library with Yosys, proves it and times it in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` and `signoff run signoff/gpiov2.toml` whole and writes build/report.md |
 | `tools/main --lines FILE` | builds the training grid and the lines of a list of one's own (section Timing your own lines) at the layers that the list names |
 | `python3 tools/signoff_tables.py --lines FILE` | writes signoff/heldout.NAME.toml, the benches and rows of that list, named after the file; `--drivers` and `--corners` narrow it |
 | `signoff run signoff/ciwirefit.toml -D heldout=NAME` | times the list's lines against their own dense nets with all four copies, and `ciwirefit report` then names the set |
 
-Every step's wall time goes to build/run.tsv, and the report's stage table gives the whole run that made the build. `tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times.
+Every step's wall time goes to build/run.tsv, and the report's stage table gives the whole run that made the build. `tools/main --install` also copies the new coefficients into models/, which is how the committed models are made. `tools/main --layers met3 met4 met5 --corners tt ss ff` builds every layer and corner, as CI does, and `--heldout all` adds the whole held-out set, which `signoff run signoff/ciwirefit.toml -D heldout=all` then times.
 
 The committed reports are written only by `ciwirefit report` with `--output`, after the run they describe:
 
 | Report | Command, after the run |
 |---|---|
-| reports/report.md | `tools/check`, then `.venv/bin/ciwirefit report --layers met4 met5 --corners tt ss ff --output reports/report.md` |
+| reports/report.md | `tools/check`, then `.venv/bin/ciwirefit report --layers met3 met4 met5 --corners tt ss ff --output reports/report.md` |
 | reports/heldout_all.md | the build with `--heldout all` and `signoff run signoff/ciwirefit.toml -D heldout=all`, then the same report command with `--output reports/heldout_all.md` |
 
 `.venv/bin/python tools/benchmark.py` times model emission against re-characterisation, both as a query among a thousand in one process and as one query from the command line, the two-Π path transient against the dense one, and OpenSTA against ngspice per whole path on the 12 paths of the CI sample's met5 held-out lines behind buf_8 into mux2_1 at tt, and the report shows the ratios. It needs the met5 build at tt of `tools/main` and the cells of `signoff extract signoff/pathcells.toml --to build/lib/extracted`. On the tree of c7b4f37, on two cores of a shared machine, a query in a loaded process took 0.35 ms and one from the command line 0.62 s, most of which is Python loading numpy, SciPy and KLayout, against 1.05 s to re-characterise the line (3040 and 1.7 times as long). ngspice took 0.43 s a whole path, with the dense and model copies as that bench runs them, and OpenSTA 7.2 ms (60 times less).
@@ -60,11 +60,12 @@ For OpenSTA the same line goes into SPEF as one net from a driver pin to a load 
 
 | Item | Value |
 |---|---|
-| Layers | met4 and met5 |
+| Layers | met3, met4 and met5 |
 | Corners | tt (tt FETs, 1.80 V, 25 °C, typical R and C), ss (ss FETs, 1.60 V, 100 °C, high R and C), ff (ff FETs, 1.95 V, −40 °C, low R and C), from the kit's combined model set (doc/model_sets.rst) |
+| Training box, met3 | length 100 to 800 µm, width 0.30 to 20 µm |
 | Training box, met4 | length 100 to 800 µm, width 0.30 to 20 µm |
 | Training box, met5 | length 100 to 800 µm, width 1.60 to 20 µm |
-| Narrowest width | the layer's minimum from rule met4.1 or met5.1 in the kit's Magic technology file; a narrower line is refused |
+| Narrowest width | the layer's minimum from rule met3.1, met4.1 or met5.1 in the kit's Magic technology file; a narrower line is refused |
 
 A query outside the training box still gets a model. The subcircuit then starts with a `* range:` comment and the command warns on standard error, because the forms are extrapolated there and no run has checked them. A line longer than 4000 µm, the longest one timed against its own dense net (the long set), is flagged the same way. A width below the layer's minimum, a length or width that is not a positive number or is 0 on the grid, a length past 41 pieces of 800 µm (32.8 mm, the longest straight line that fits a scanner's 33 mm exposure field), a query at which a form is not positive, a corner that is not in the corner table and a coefficient file of another layer or corner are refused with a one-line error.
 
