@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 from . import pending
-from .cells.pathcell_library import (BENCHES, NETLISTS, OUT, SAMPLE_CORNER, SIGNED, SLEW_INDEX_ROW, bench_slews, build,
-                                     covered, grid_report, same_netlists, sample_path)
+from .cells.covers import BENCHES, SLEW_INDEX_ROW, bench_lookups, bench_slews, covered
+from .cells.pathcell_library import NETLISTS, OUT, SAMPLE_CORNER, SIGNED, build, grid_report, same_netlists, sample_path
 from .cells.pathcells import CELLS, PathcellError
 from .kits import kit
 from .run import folders, jobs
@@ -34,8 +34,9 @@ def main(argv=None):
     command = commands.add_parser("netlists", help="the characterised netlists against those signoff simulated")
     command.add_argument("--netlists", help=f"folder of the extracted cells (default {NETLISTS})")
     command.add_argument("--signed", help=f"folder of signoff's netlists (default {SIGNED})")
-    command = commands.add_parser("covers", help="every slew the benches give at a path-cell load pin lies inside "
-                                                 "the cell's slew index")
+    command = commands.add_parser("covers", help="every slew the benches give at a path-cell load pin, and every "
+                                                 "lookup of OpenSTA on a path-cell or pad table, lies inside the "
+                                                 "index of its corner")
     command.add_argument("--benches", help=f"folder of the benches' results (default {BENCHES})")
     command = commands.add_parser("grid", help="simulate every midpoint of the grids and print the worst "
                                                "interpolation misses")
@@ -62,7 +63,9 @@ def main(argv=None):
             same_netlists(arguments.netlists, arguments.signed)
             print("pathcells netlists: the characterised cells are the ones signoff simulated")
         elif arguments.command == "covers":
-            covered(bench_slews(arguments.benches), any(row[0] == SLEW_INDEX_ROW for row in pending.read()))
+            lookups, ends = bench_lookups(arguments.benches)
+            covered(bench_slews(arguments.benches), lookups, ends,
+                    any(row[0] == SLEW_INDEX_ROW for row in pending.read()))
         elif arguments.command == "grid":
             return grid_report(arguments.cells, arguments.corners, arguments.netlists, arguments.out, arguments.jobs)
         return 0

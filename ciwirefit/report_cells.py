@@ -201,8 +201,8 @@ def sta_section(corners, folder=None):
         last_cell = sorted({path_text(row) for row in session.rows if in_last_cell(session, row)})
         checks.append(f"At {corner}, {path_text(first)} timed alone arrived at {alone:.6f} ps, as in the corner's "
                       f"session, and every bench's own arrival equals the session's. Paths read in a table's last "
-                      f"cell (off the grid in both axes, inside the last interval of each, four different corners): "
-                      f"{'; '.join(last_cell) if last_cell else 'none'}.")
+                      f"cell (off the grid in both axes, inside the last interval of the load index, four different "
+                      f"corners): {'; '.join(last_cell) if last_cell else 'none'}.")
     out.append(table(["corner", "Liberty", "SPEF", "calculator", "paths", "median size (%)", "worst (%)",
                       "worst path"], rows))
     out += ["", "The kit's tables were made from the same layouts with another simulator and flow, and at ss and ff "

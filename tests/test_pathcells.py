@@ -13,6 +13,7 @@ from ciwirefit.sta import sides
 CASES = Path(__file__).parent / "cases" / "pathcells"
 FIXTURES = Path(__file__).parent / "fixtures"
 MUX = "sky130_fd_sc_hd__mux2_1"
+AOI = "sky130_fd_sc_hd__a21oi_2"
 BUF = "sky130_fd_sc_hd__buf_8"
 PS, FF = 1e-12, 1e-15
 
@@ -244,6 +245,27 @@ def test_rc_buffer_against_the_closed_form(tmp_path):
         assert point[edge].output == edge
         assert point[edge].delay == pytest.approx(delay, rel=0.01, abs=0)
         assert point[edge].transition == pytest.approx(slew, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("slew, load", [(60 * PS, 0.0), (10500 * PS, 0.0), (10500 * PS, 650 * FF)])
+def test_an_open_output_and_a_slow_ramp_against_the_closed_form(tmp_path, slew, load):
+    # the open output of a bench load is a 0 fF point, and the long lines' slews reach 10.5 ns
+    netlist = tmp_path / "rc.spice"
+    netlist.write_text(RC_BUFFER)
+    found = pathcells.characterise(BUF, "tt", netlist, tmp_path / "work", [slew], [load],
+                                   header=empty_header(tmp_path))
+    point = found.results["A"][(slew, load)]
+    length = slew / 0.6
+    if load:
+        tau = 1e3 * load
+        delay = rc_crossing(0.5, length, tau) - length / 2
+        transition = rc_crossing(0.8, length, tau) - rc_crossing(0.2, length, tau)
+    else:
+        delay, transition = 0.0, slew
+    for edge in ("rise", "fall"):
+        assert point[edge].delay == pytest.approx(delay, rel=0.01, abs=0.1 * PS)
+        assert point[edge].transition == pytest.approx(transition, rel=0.01, abs=0)
+    assert len(found.seconds) == 1
 
 
 def hand_deck(tmp_path):
@@ -504,72 +526,55 @@ def test_the_characterised_netlists_must_be_signoffs(tmp_path):
     assert pathcell_library.same_netlists(ours, theirs, [MUX])
 
 
-# slews at the load pins against the index
-
-MUX = "sky130_fd_sc_hd__mux2_1"
-
-
-def bench_csv(folder, rows, name="long_buf_8", corner="ss"):
-    target = folder / name / corner / f"{name}.csv"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["line,edge,load,pin,dense_slew_ps"] + [",".join(row) for row in rows]
-    target.write_text("\n".join(lines) + "\n")
-
-
-def test_a_slew_just_past_the_index_fails(tmp_path):
-    top = max(pathcells.spec(MUX).slews) / PS
-    bench_csv(tmp_path, [("met4_l4000_w0p5", "rise", MUX, "A0", f"{top - 0.1}"),
-                         ("met5_l4000_w10", "rise", "sky130_fd_io__top_gpiov2", "OUT", f"{2 * top}")])
-    slews = pathcell_library.bench_slews(tmp_path)
-    assert len(slews) == 1
-    pathcell_library.covered(slews)
-    # with nothing outside, a row on the pending list is stale
-    with pytest.raises(pathcells.PathcellError, match="must come off signoff/pending"):
-        pathcell_library.covered(slews, listed=True)
-
-    # the largest outside slew is named, whichever order the rows come in
-    for rows in ([("met4_l2400_w0p5", "rise", MUX, "A0", f"{top + 0.1}"), ("met4_l4000_w0p5", "rise", MUX, "S", f"{top + 5}")],
-                 [("met4_l4000_w0p5", "rise", MUX, "S", f"{top + 5}"), ("met4_l2400_w0p5", "rise", MUX, "A0", f"{top + 0.1}")]):
-        bench_csv(tmp_path, rows)
-        with pytest.raises(pathcells.PathcellError, match=f"2 load-pin slews .* the largest {top + 5:.1f} ps at "
-                                                          f"{MUX} S \\(met4_l4000_w0p5 rise at ss\\)"):
-            pathcell_library.covered(pathcell_library.bench_slews(tmp_path))
+def test_the_jobs_with_most_runs_start_first(monkeypatch):
+    corners = ["tt", "ss", "ff"]
+    counts = {(cell, corner): pathcells.run_count(cell, corner) for cell in pathcells.CELLS for corner in corners}
+    inv = pathcells.spec("sky130_fd_sc_hd__inv_1")
+    assert counts[("sky130_fd_sc_hd__inv_1", "tt")] == len(inv.slews) * len(inv.loads) * 2
+    # a21oi_2 has five side states and its index is longest at ss
+    assert counts[(AOI, "ss")] == 5 * 28 * 36 * 2 and counts[(AOI, "tt")] == 5 * 24 * 36 * 2
+    order = pathcells.job_order(list(pathcells.CELLS), corners)
+    assert [counts[job] for job in order] == sorted(counts.values(), reverse=True)
+    assert order[:3] == [(AOI, "ss"), (AOI, "tt"), (AOI, "ff")]
+    assert order[-1] == ("sky130_fd_sc_hd__dlygate4sd3_1", "ff")
+    # unequal counts in both orders, of cells and of corners
+    two = [BUF, MUX]
+    assert pathcells.job_order(two, ["tt"]) == pathcells.job_order(two[::-1], ["tt"]) == [(MUX, "tt"), (BUF, "tt")]
+    assert pathcells.job_order([MUX], ["tt", "ss"]) == pathcells.job_order([MUX], ["ss", "tt"]) == [(MUX, "ss"), (MUX, "tt")]
+    # equal counts keep the order of cells, then corners
+    monkeypatch.setattr(pathcells, "run_count", lambda cell, corner: 1)
+    assert pathcells.job_order(two, ["ss", "tt"]) == [(BUF, "ss"), (BUF, "tt"), (MUX, "ss"), (MUX, "tt")]
 
 
-def test_slews_outside_are_a_listed_miss_while_the_row_stands(tmp_path, capsys):
-    top = max(pathcells.spec(MUX).slews) / PS
-    bench_csv(tmp_path, [("met4_l4000_w0p5", "rise", MUX, "A0", f"{top + 0.1}")])
-    pathcell_library.covered(pathcell_library.bench_slews(tmp_path), listed=True)
-    assert f"listed miss ({pathcell_library.SLEW_INDEX_ROW} on signoff/pending): 1 load-pin slews" in capsys.readouterr().out
+# slew indexes per corner
+
+def test_each_corner_takes_the_index_up_to_its_first_point_past_the_top():
+    index = pathcells.picoseconds(10, 1000, 3000, 6000)
+    cell_spec = pathcells.CellSpec("A", "X", 1e3, index, pathcells.femtofarads(1, 10),
+                                   {"tt": 2999 * PS, "ss": 3000 * PS, "ff": 3001 * PS, "hot": 6000.5 * PS})
+    # just below a point, on it and just past it
+    assert cell_spec.slews_at("tt") == index[:3]
+    assert cell_spec.slews_at("ss") == index[:3]
+    assert cell_spec.slews_at("ff") == index
+    with pytest.raises(pathcells.PathcellError, match="ends at 6000 ps, below the 6000.5 ps top at hot"):
+        cell_spec.slews_at("hot")
+    with pytest.raises(pathcells.PathcellError, match="no slew top at corner 'nocorner'"):
+        cell_spec.slews_at("nocorner")
+    # without tops every corner takes the whole index
+    assert pathcells.CellSpec("A", "X", 1e3, index, pathcells.femtofarads(1, 10)).slews_at("nocorner") == index
 
 
-def test_a_slew_below_the_index_fails(tmp_path):
-    bench_csv(tmp_path, [("met5_l150_w2", "fall", MUX, "A1", f"{min(pathcells.spec(MUX).slews) / PS - 0.1}")])
-    with pytest.raises(pathcells.PathcellError, match="1 load-pin slews lie outside"):
-        pathcell_library.covered(pathcell_library.bench_slews(tmp_path))
+def test_the_line_loads_stop_past_each_corners_top():
+    tops = {"tt": 7000, "ss": 10500, "ff": 6000}
+    for cell in (MUX, AOI):
+        for corner, top in tops.items():
+            slews = pathcells.spec(cell).slews_at(corner)
+            assert slews[-1] == pytest.approx(top * PS, rel=1e-12) and slews[-2] < pathcells.LINE_LOAD_TOPS[corner]
+            assert slews == pathcells.spec(cell).slews[:len(slews)]
+    for cell in set(pathcells.CELLS) - {MUX, AOI}:
+        assert all(pathcells.spec(cell).slews_at(corner) == pathcells.spec(cell).slews for corner in tops)
 
 
-def test_bench_slews_missing_or_garbled(tmp_path):
-    with pytest.raises(pathcells.PathcellError, match="no bench results"):
-        pathcell_library.bench_slews(tmp_path)
-    bench_csv(tmp_path, [("met5_l4000_w10", "rise", "sky130_fd_io__top_gpiov2", "OUT", "100")])
-    with pytest.raises(pathcells.PathcellError, match="times a path-cell load pin"):
-        pathcell_library.bench_slews(tmp_path)
-    bench_csv(tmp_path, [("met4_l2400_w0p5", "rise", MUX, "A0", "")])
-    with pytest.raises(pathcells.PathcellError, match="line 2: no dense slew"):
-        pathcell_library.bench_slews(tmp_path)
-
-
-def test_the_cells_with_most_runs_start_first(monkeypatch):
-    counts = {cell: pathcells.run_count(cell) for cell in pathcells.CELLS}
-    spec = pathcells.spec("sky130_fd_sc_hd__inv_1")
-    assert counts["sky130_fd_sc_hd__inv_1"] == len(pathcells.states("sky130_fd_sc_hd__inv_1")) * len(spec.slews) * len(spec.loads) * 2
-    order = pathcells.job_order(list(pathcells.CELLS))
-    assert [counts[cell] for cell in order] == sorted(counts.values(), reverse=True)
-    assert order[0] == "sky130_fd_sc_hd__a21oi_2" and order[-1] == "sky130_fd_sc_hd__dlygate4sd3_1"
-    # unequal counts in both orders
-    two = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2_1"]
-    assert pathcells.job_order(two) == pathcells.job_order(two[::-1]) == two[::-1]
-    # equal counts keep their order
-    monkeypatch.setattr(pathcells, "run_count", lambda cell: 1)
-    assert pathcells.job_order(two) == two and pathcells.job_order(two[::-1]) == two[::-1]
+def test_a_corner_without_a_top_is_refused_when_the_jobs_are_ordered():
+    with pytest.raises(pathcells.PathcellError, match="no slew top at corner"):
+        pathcells.job_order([MUX], ["tt", "nocorner"])

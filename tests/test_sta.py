@@ -65,9 +65,11 @@ def test_place_text_names_the_last_interval():
     (2.0, 0.4, [(1, 2, 3, 4)], True),
     (3.0, 0.4, [(1, 2, 3, 4)], False),          # on the last slew point
     (2.0, 0.6, [(1, 2, 3, 4)], False),          # on the last load point
-    (0.4, 0.4, [(1, 2, 3, 4)], False),          # slew in the interval before the last
+    (0.4, 0.4, [(1, 2, 3, 4)], True),           # slew in the interval before the last
+    (0.06, 0.4, [(1, 2, 3, 4)], False),         # on a slew point
     (2.0, 0.05, [(1, 2, 3, 4)], False),         # load in the first interval
     (3.1, 0.4, [(1, 2, 3, 4)], False),          # slew past the last point
+    (0.005, 0.4, [(1, 2, 3, 4)], False),        # slew below the first point
     (2.0, 0.4, [(1, 2, 3, 3)], False),          # two corners equal
     (2.0, 0.4, [(1, 2, 3, 4), (1, 1, 3, 4)], False),  # one group of the arc with two corners equal
     (2.0, 0.4, [], False),
@@ -121,15 +123,15 @@ def test_each_path_is_a_net_of_its_own_in_the_spef():
 # OpenSTA on small nets
 
 def test_driver_arc_in_the_last_cell_against_a_hand_interpolation(tmp_path):
-    # buf_8 read at 2.9 ns and about 0.5 pF: inside the last interval of both its slew index (2.75 to 3 ns) and its
-    # load index (0.32 to 0.65 pF), whose four corners all differ
-    path = one_path(capacitance=0.5e-12)
+    # buf_8 read at 2.9 ns and about 0.7 pF: inside the last interval of both its slew index (2.75 to 3 ns) and its
+    # load index (0.65 to 0.75 pF), whose four corners all differ
+    path = one_path(capacitance=0.7e-12)
     found = sta.time_paths([path], tmp_path, LIBERTY, slew_ps=2900.0)
     slews, loads, values = cell_table(BUF, "A", "rise")
     timed = found[("model", sta.GATED_CALCULATOR, "p0", "rise")]
     arc = timed.arcs["d"]
     assert arc.slew == pytest.approx(2.9, abs=1e-6)
-    assert 0.32 < arc.load < 0.65 and slews[-2:] == [2.75, 3.0] and loads[-2:] == [0.32, 0.65]
+    assert 0.65 < arc.load < 0.75 and slews[-2:] == [2.75, 3.0] and loads[-2:] == [0.65, 0.75]
     assert sta.last_cell(arc, slews, loads)
     corners = (values[-2][-2], values[-2][-1], values[-1][-2], values[-1][-1])
     assert len(set(corners)) == 4 and arc.corners == [pytest.approx(corners, abs=1e-5)]
@@ -140,9 +142,9 @@ def test_driver_arc_in_the_last_cell_against_a_hand_interpolation(tmp_path):
     other = cell_table(BUF, "A", "fall")
     assert abs(pathcell_library.interpolate(*other, 2.9, arc.load) * 1e-9 / hand - 1) > 0.01
     assert abs(pathcell_library.interpolate(slews, loads, values, 2.75, arc.load) * 1e-9 / hand - 1) > 0.002
-    assert abs(pathcell_library.interpolate(slews, loads, values, 2.9, 0.32) * 1e-9 / hand - 1) > 0.01
-    # the load arc reads its open output below the first load point
-    assert sta.axis_place(timed.arcs["l"].load, cell_table(MUX, "A0", "rise")[1]) == ("below", 0)
+    assert abs(pathcell_library.interpolate(slews, loads, values, 2.9, 0.65) * 1e-9 / hand - 1) > 0.01
+    # the load arc reads its open output on the first load point, 0 fF
+    assert sta.axis_place(timed.arcs["l"].load, cell_table(MUX, "A0", "rise")[1]) == ("at", 0)
 
 
 def test_an_inverting_load_times_the_other_edge_at_its_output(tmp_path):
@@ -170,6 +172,23 @@ def test_an_output_load_slows_the_load_cell_as_its_table_says(tmp_path):
         hand = pathcell_library.interpolate(slews, loads, values, loaded_arc.slew, 0.45) * 1e-9
         # the first timing group of a21oi_2 A1 may not be the tied one, so hold it to a few percent
         assert delay == pytest.approx(hand, rel=0.05, abs=0)
+
+
+def test_load_arc_in_the_last_cell_of_its_slew_index_against_a_hand_interpolation(tmp_path):
+    # behind 22 kOhm and 0.2 pF the slew at a21oi_2 A1 lies inside the last interval of tt's slew index (6 to 7 ns)
+    # on both edges, 6.42 and 6.32 ns, and its output ends on 0.45 pF, inside the last load interval
+    net = spef.Network([("r1", "p1", "p2", 22e3)], [("c1", "p2", 0.2e-12)])
+    path = sta.TimedPath("p0", BUF, AOI, "A1", "x", net, net, 0.45e-12)
+    found = sta.time_paths([path], tmp_path, LIBERTY)
+    for edge in pins.EDGES:
+        timed = found[("model", sta.GATED_CALCULATOR, "p0", edge)]
+        arc = timed.arcs["l"]
+        slews, loads, values = cell_table(AOI, "A1", pins.output_edge(edge, False))
+        assert 6.0 < arc.slew < 7.0 and slews[-2:] == [6.0, 7.0] and loads[-2:] == [0.32, 0.65]
+        assert sta.last_cell(arc, slews, loads)
+        delay = timed.point("lp0/Y").arrival - timed.point("lp0/A1").arrival
+        hand = pathcell_library.interpolate(slews, loads, values, arc.slew, 0.45) * 1e-9
+        assert delay == pytest.approx(hand, rel=1e-4, abs=0)
 
 
 def test_a_net_without_resistance_is_timed_as_its_capacitance(tmp_path):

@@ -29,7 +29,7 @@ DC_DRIVER = "sky130_fd_sc_hd__buf_8"
 DC_PIN = ("sky130_fd_sc_hd__mux2_1", "A0")
 # the whole-path bound of the specification, OpenSTA against ngspice
 STA_BOUND_PCT = 10
-# the driver whose long paths give a21oi_2 A1 slews in the last interval of its slew index at every corner
+# the driver whose long paths end a21oi_2 A1's output on a load inside the last interval of its load index
 LAST_CELL_DRIVER = "sky130_fd_sc_hd__dlygate4sd3_1"
 LAST_CELL_PIN = ("sky130_fd_sc_hd__a21oi_2", "A1")
 
@@ -280,7 +280,7 @@ def long_rows(which, drivers=tuple(pins.DRIVERS)):
                 f'figure = "{figure_bench(LAST_CELL_DRIVER, *LAST_CELL_PIN, "long")}.sta_last_cell_paths"',
                 "min = 1",
                 'about = "gated paths that OpenSTA looks up in a delay table\'s last cell, off the grid in both axes, '
-                'inside the last interval of each, on a cell whose four corners differ"',
+                'inside the last interval of the load index, on a cell whose four corners differ"',
                 ""]
     return out + dc_rows("long", "long_", ("chain (2 Rs a piece)", "chain (4 Cox a piece, Cend and Cjoint)"),
                          f"long {{layer}} lines of the {chosen.name} set", dc_driver(timed), layers)

@@ -69,11 +69,10 @@ LONG_CI_PINS = ((KIT.cell("mux2_1"), "A0"), (KIT.cell("a21oi_2"), "A1"))
 
 # A capacitance on the load's output, in the deck and in OpenSTA's SDC alike, by driver and load pin. The long
 # bench behind dlygate4sd3_1 ends a21oi_2's output on one inside the last load interval of its delay tables
-# (0.32 to 0.65 pF), so that its long paths whose slew at the pin lies in the last slew interval (2.5 to 3 ns)
-# are looked up in the table's last cell, off the grid in both axes. Only that driver's slow edges reach the
-# last slew interval, and its first windows already hold a21oi_2's output crossing into 0.45 pF (at most
-# 9.5 ns at ss against 19 ns); behind buf_8 and clkbuf_4 that crossing came after the first window on every
-# line and ran each session twice. Every other load output is open.
+# (0.32 to 0.65 pF), so that OpenSTA looks its long paths up off the grid in both axes there. Its first windows
+# already hold a21oi_2's output crossing into 0.45 pF (at most 9.5 ns at ss against 19 ns); behind buf_8 and
+# clkbuf_4 that crossing came after the first window on every line and ran each session twice. Every other load
+# output is open.
 LONG_OUTPUT_LOADS = {(KIT.cell("dlygate4sd3_1"), (KIT.cell("a21oi_2"), "A1")): 0.45e-12}
 
 

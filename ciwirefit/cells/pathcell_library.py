@@ -1,6 +1,5 @@
 """The path-cell Liberty: timing groups, the library text of a corner, its grid and its build."""
 
-import csv
 import json
 import sys
 import time
@@ -269,10 +268,11 @@ def grid_misses(characterised, slews, loads):
 def grid_check(cell, corner, netlist, workdir):
     """Characterise a cell on its grid and every midpoint, and return the midpoints that miss, worst first."""
     cell_spec = spec(cell)
-    slews = sorted(set(cell_spec.slews) | set(midpoints(cell_spec.slews)))
+    index = cell_spec.slews_at(corner)
+    slews = sorted(set(index) | set(midpoints(index)))
     loads = sorted(set(cell_spec.loads) | set(midpoints(cell_spec.loads)))
     characterised = characterise(cell, corner, netlist, workdir, slews, loads)
-    return grid_misses(characterised, cell_spec.slews, cell_spec.loads), characterised
+    return grid_misses(characterised, index, cell_spec.loads), characterised
 
 
 # build
@@ -300,7 +300,7 @@ def build(corners, netlists=None, out=None, count=None, cells=None, command="pyt
         folders.make_folder(out / corner)
     work = [jobs.Job(f"{cell} at {corner}", characterise,
                      (cell, corner, netlists / f"{cell}.spice", out / corner / cell))
-            for cell in job_order(cells) for corner in corners]
+            for cell, corner in job_order(cells, corners)]
     started = time.monotonic()
     done = jobs.run(work, "path-cell sessions", count, first=True)
     paths = []
@@ -338,64 +338,15 @@ def same_netlists(characterised=None, signed=None, cells=None):
     return True
 
 
-# slews at the load pins
-
-BENCHES = Path("build") / "signoff" / "ciwirefit" / "spec"
-SLEW_INDEX_ROW = "plan:pathcells:slew_index"
-
-
-def bench_slews(folder=None):
-    """The dense copy's slew at every path-cell load pin, from the CSV of each held-out and long-line bench."""
-    folder = Path(folder) if folder else kit.ROOT / BENCHES
-    paths = sorted(folder.glob("*/*/*.csv"))
-    if not paths:
-        raise PathcellError(f"no bench results under {folder}; run signoff/ciwirefit.toml first")
-    slews = []
-    for path in paths:
-        with open(path, newline="") as handle:
-            for number, row in enumerate(csv.DictReader(handle), 2):
-                if row.get("load") not in CELLS:
-                    continue
-                try:
-                    slew = float(row["dense_slew_ps"]) * PS
-                except (KeyError, TypeError, ValueError):
-                    raise PathcellError(f"{path} line {number}: no dense slew in {row.get('dense_slew_ps')!r}")
-                slews.append((slew, row["load"], row["pin"], row["line"], row["edge"], path.parent.name))
-    if not slews:
-        raise PathcellError(f"no bench under {folder} times a path-cell load pin")
-    return slews
-
-
-def covered(slews, listed=False):
-    """Each load pin's slew must lie inside its cell's slew index, so OpenSTA never extrapolates there. While
-    signoff/pending holds SLEW_INDEX_ROW, the slews outside are a listed miss, and the row must go once none is."""
-    outside = [entry for entry in slews if not min(spec(entry[1]).slews) <= entry[0] <= max(spec(entry[1]).slews)]
-    for cell in sorted({entry[1] for entry in slews}):
-        top = max((entry for entry in slews if entry[1] == cell), key=lambda entry: entry[0])
-        print(f"{cell}: {sum(entry[1] == cell for entry in slews)} slews, the largest {top[0] / PS:.1f} ps "
-              f"({top[3]} {top[4]} into {top[2]} at {top[5]}), index {min(spec(cell).slews) / PS:g} to "
-              f"{max(spec(cell).slews) / PS:g} ps")
-    if not outside:
-        if listed:
-            raise PathcellError(f"every load-pin slew lies inside its cell's slew index, so {SLEW_INDEX_ROW} "
-                                "must come off signoff/pending")
-        return
-    slew, cell, pin, line, edge, corner = max(outside, key=lambda entry: entry[0])
-    text = (f"{len(outside)} load-pin slews lie outside their cell's slew index, the largest {slew / PS:.1f} ps "
-            f"at {cell} {pin} ({line} {edge} at {corner}), index {min(spec(cell).slews) / PS:g} to "
-            f"{max(spec(cell).slews) / PS:g} ps")
-    if not listed:
-        raise PathcellError(text)
-    print(f"listed miss ({SLEW_INDEX_ROW} on signoff/pending): {text}")
-
-
 def grid_report(cells, corners, netlists=None, out=None, count=None):
     netlists = Path(netlists) if netlists else kit.ROOT / NETLISTS
     out = Path(out)
-    for cell in cells:
-        spec(cell)
     for corner in corners:
         kit.corner(corner)
+    for cell in cells:
+        for corner in corners:
+            spec(cell).slews_at(corner)
+    for corner in corners:
         folders.make_folder(out / corner)
     work = [jobs.Job(f"{cell} at {corner}", grid_check, (cell, corner, netlists / f"{cell}.spice", out / corner / cell))
             for corner in corners for cell in cells]

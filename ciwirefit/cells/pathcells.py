@@ -46,6 +46,8 @@ class PathcellError(RuntimeError):
 
 PS = 1e-12
 FF = 1e-15
+# a top within this share of an index point stands on it
+SAME_SLEW = 1e-9
 
 
 def picoseconds(*values):
@@ -63,39 +65,63 @@ class CellSpec:
     settle_ohms: float
     slews: tuple
     loads: tuple
+    tops: dict = None
 
     @property
     def inputs(self):
         return tuple(sorted(set(re.findall(r"[A-Za-z_]\w*", self.function))))
 
+    def slews_at(self, corner):
+        """The slew index of one corner's library: the whole index, or with tops, the index up to its first point
+        at or past the corner's top."""
+        if self.tops is None:
+            return self.slews
+        if corner not in self.tops:
+            raise PathcellError(f"no slew top at corner {corner!r}; the tops are at {', '.join(self.tops)}")
+        top = self.tops[corner]
+        for number, slew in enumerate(self.slews):
+            if slew >= top * (1 - SAME_SLEW):
+                return self.slews[:number + 1]
+        raise PathcellError(f"the slew index ends at {self.slews[-1] / PS:g} ps, below the {top / PS:g} ps top "
+                            f"at {corner}")
 
-# The slews run from 10 ps, past the bench ramp (60 ps), to 3 ns, above every held-out line's slew at its load
-# pin. The long lines give more (signoff/pending, SLEW_INDEX_ROW), which the covers step of tools/check counts on
-# each sign-off run. The loads run from 1 fF, below the smallest input pin, to 650 fF, above met5 10 x 4000 um
-# with its load. Points
-# stand where the grid command found a midpoint that missed by more than GRID_SHARE of the bound (doc/pathcells.rst).
+
+# The largest slew that the whole long set gives at a mux2_1 or a21oi_2 pin, in ngspice and in OpenSTA alike:
+# 5.98 ns at tt, 9.78 ns at ss and 4.78 ns at ff, all behind dlygate4sd3_1 through met5 10 x 4000 um. Each
+# corner's top lies 7% past it.
+LINE_LOAD_TOPS = {"tt": 6.4e-9, "ss": 10.47e-9, "ff": 5.12e-9}
+
+# The slews run from 10 ps, past the bench ramp (60 ps), to 3 ns, above every held-out line's slew at its load pin.
+# mux2_1 and a21oi_2, the cells that a line drives, go on to 10.5 ns for the long lines, and each corner's library
+# stops at the first point at or past LINE_LOAD_TOPS. Their loads start at 0 fF, because the benches leave their
+# outputs open, and the others' at 1 fF, below the smallest input pin. The drivers' loads run to 750 fF, above the
+# 675 fF that met5 10 x 4000 um with its load gives them at ss, and the others' to 650 fF or less. Points stand
+# where the grid command found a midpoint that missed by more than GRID_SHARE of the bound (doc/pathcells.rst).
 # settle_ohms sizes the first window: about twice the time to the last threshold per farad of load at ss.
 CELLS = {
     KIT.cell("buf_8"): CellSpec(
         "A", "X", 5e3,
         picoseconds(10, 60, 120, 180, 250, 375, 500, 750, 1000, 1500, 2000, 2500, 2750, 3000),
-        femtofarads(1, 10, 20, 30, 60, 110, 160, 320, 650)),
+        femtofarads(1, 10, 20, 30, 60, 110, 160, 320, 650, 750)),
     KIT.cell("clkbuf_4"): CellSpec(
         "A", "X", 9e3,
         picoseconds(10, 60, 120, 250, 375, 750, 1500, 2500, 3000),
-        femtofarads(1, 10, 30, 60, 120, 240, 650)),
+        femtofarads(1, 10, 30, 60, 120, 240, 650, 750)),
     KIT.cell("dlygate4sd3_1"): CellSpec(
         "A", "X", 36e3,
         picoseconds(10, 60, 375, 750, 1500, 2500, 3000),
-        femtofarads(1, 3, 7.5, 80, 650)),
+        femtofarads(1, 3, 7.5, 80, 650, 750)),
     KIT.cell("mux2_1"): CellSpec(
         "(A0&!S) | (A1&S)", "X", 36e3,
-        picoseconds(10, 60, 180, 375, 500, 750, 1250, 2000, 2500, 2750, 3000),
-        femtofarads(1, 3, 5, 10, 20, 80, 160, 650)),
+        picoseconds(10, 60, 180, 375, 500, 750, 1000, 1250, 2000, 2500, 2750, 3000, 3500, 4000, 4500, 5000, 6000,
+                    7000, 8000, 9000, 10000, 10500),
+        femtofarads(0, 0.5, 1, 2, 3, 4, 5, 7.5, 10, 12.5, 15, 20, 25, 30, 45, 60, 160, 650), LINE_LOAD_TOPS),
     KIT.cell("a21oi_2"): CellSpec(
         "!((A1&A2) | B1)", "Y", 36e3,
-        picoseconds(10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 3000),
-        femtofarads(1, 3, 5, 7.5, 10, 15, 20, 25, 30, 40, 60, 80, 120, 240, 320, 650)),
+        picoseconds(10, 30, 60, 90, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 3000, 3500,
+                    4000, 4500, 5000, 6000, 7000, 8000, 9000, 10000, 10500),
+        femtofarads(0, 0.5, 1, 1.5, 2, 3, 4, 5, 6.25, 7.5, 10, 12.5, 15, 17.5, 20, 22.5, 25, 27.5, 30, 35, 40, 45, 50,
+                    55, 60, 70, 80, 90, 100, 110, 120, 150, 180, 240, 320, 650), LINE_LOAD_TOPS),
     # the inverter and two-input gate without which ABC cannot map a design on this library
     KIT.cell("inv_1"): CellSpec(
         "!A", "Y", 36e3,
@@ -403,16 +429,17 @@ class Characterised:
     seconds: list
 
 
-def run_count(cell):
+def run_count(cell, corner):
     """The transients of one cell at one corner: every side state, slew, load and edge."""
     cell_spec = spec(cell)
-    return len(states(cell)) * len(cell_spec.slews) * len(cell_spec.loads) * len(EDGES)
+    return len(states(cell)) * len(cell_spec.slews_at(corner)) * len(cell_spec.loads) * len(EDGES)
 
 
-def job_order(cells):
-    """The cells with the most runs start first, so that no long job is left alone on a core at the end; cells
-    with as many runs keep their order."""
-    return sorted(cells, key=run_count, reverse=True)
+def job_order(cells, corners):
+    """Every cell and corner, those with the most runs first, so that no long job is left alone on a core at the
+    end; jobs with as many runs keep the order of cells, then corners."""
+    jobs = [(cell, corner) for cell in cells for corner in corners]
+    return sorted(jobs, key=lambda job: run_count(*job), reverse=True)
 
 
 def characterise(cell, corner, netlist, workdir, slews=None, loads=None, only=None, header=None):
@@ -421,7 +448,7 @@ def characterise(cell, corner, netlist, workdir, slews=None, loads=None, only=No
     replaces the corner's model includes, for another model set or for decks whose cells need no kit models."""
     corner = corner if isinstance(corner, kit.Corner) else kit.corner(corner)
     cell_spec = spec(cell)
-    slews = tuple(slews or cell_spec.slews)
+    slews = tuple(slews or cell_spec.slews_at(corner.name))
     loads = tuple(loads or cell_spec.loads)
     thresholds = liberty.read_thresholds(liberty.liberty_path(corner))
     vdd = corner.vdd

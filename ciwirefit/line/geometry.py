@@ -17,10 +17,7 @@ CI_WIDTHS = {"met4": (0.5, 15.0), "met5": (2.0, 15.0)}
 LONG_WIDTHS = {"met4": (0.5, 3.0), "met5": (3.0, 10.0)}
 LONG_LENGTHS = (803.0, 1000.0, 1600.0, 2400.0, 3200.0, 4000.0)
 # The narrow met4 lines are where the series resistance shows, so CI times four of their lengths. The met5
-# line is the one on which a first probe found the largest chained-model error. The 3200 um line gives
-# a21oi_2 A1 a slew inside the last interval of its slew index at tt behind dlygate4sd3_1, as met4 0.5 x 4000 um
-# and met5 10 x 2400 um do at ff and met5 10 x 2400 um at ss, so that OpenSTA reads a table's last cell at
-# every corner (ciwirefit.bench.deck, LONG_OUTPUT_LOADS).
+# line is the one on which a first probe found the largest chained-model error.
 LONG_CI = {"met4": ((1600.0, 0.5), (2400.0, 0.5), (3200.0, 0.5), (4000.0, 0.5)), "met5": ((2400.0, 10.0),)}
 MAX_SECTION_UM = 800.0
 

@@ -453,10 +453,11 @@ def place_text(place, index):
 
 
 def last_cell(arc, slews, loads):
-    """Whether a lookup lies off the grid in both axes, inside the last interval of each, on a table cell whose
-    four corners differ in every timing group of the arc."""
+    """Whether a lookup lies off the grid in both axes, inside the last interval of the load index, on a table
+    cell whose four corners differ in every timing group of the arc. The slew may lie in any interval, because
+    the slew index of the cells that a line loads runs past every slew of the long set."""
     slew_place, load_place = axis_place(arc.slew, slews), axis_place(arc.load, loads)
-    inside = slew_place == ("in", len(slews) - 2) and load_place == ("in", len(loads) - 2)
+    inside = slew_place[0] == "in" and load_place == ("in", len(loads) - 2)
     differ = bool(arc.corners) and all(len(set(corners)) == 4 for corners in arc.corners)
     return inside and differ
 
