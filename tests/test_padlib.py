@@ -69,7 +69,7 @@ def written_library(loads, slews=padlib.SLEWS):
                                area=16000)
 
 
-@pytest.mark.parametrize("loads, largest", [(padlib.LOADS, "0.65"), (pathcells.femtofarads(2, 25, 300), "0.3")],
+@pytest.mark.parametrize("loads, largest", [(padlib.LOADS, "0.75"), (pathcells.femtofarads(2, 25, 300), "0.3")],
                          ids=["build_index", "short_index"])
 def test_max_capacitance_on_in_is_the_last_load(loads, largest):
     text = written_library(loads)
@@ -183,3 +183,47 @@ def test_a_fall_table_written_from_the_rise_runs_is_caught(tmp_path):
 
     assert_caught("pad_fall_from_rise", ["tests/test_padlib.py::test_the_library_holds_three_pins_and_one_arc"],
                   tmp_path)
+
+
+# the grid
+
+def bent_arcs(bump):
+    """fake_arcs, straight in slew and load, with a bump on IN's delay at the midpoint of the last load interval."""
+    middle = (padlib.LOADS[-2] + padlib.LOADS[-1]) / 2
+
+    def characterise(corner, paths, workdir, slews, loads):
+        arcs = fake_arcs(slews, loads)
+        for (slew, load), edges in arcs.items():
+            if abs(load - middle) < 1e-18:
+                edges["rise"] = padlib.Arc(edges["rise"].delay + bump, edges["rise"].transition)
+        return arcs, [2.0]
+    return characterise
+
+
+@pytest.mark.parametrize("bump", [10e-12, 0.0])
+def test_the_grid_finds_a_bend_between_load_points(tmp_path, monkeypatch, bump):
+    monkeypatch.setattr(padlib, "characterise_arc", bent_arcs(bump))
+    misses, seconds = padlib.grid_check("tt", tmp_path, {})
+    share, _, edge, what, slew, load = misses[0]
+    # one session for each of the 7 slews
+    assert seconds == [2.0] * 7
+    # every midpoint in either axis and in both: 7 slews by 11 loads less the 24 grid points, two edges and figures
+    assert len(misses) == (7 * 11 - 4 * 6) * 2 * 2
+    if bump:
+        delay = fake_arcs([slew], [load])[(slew, load)]["rise"].delay
+        assert (edge, what) == ("rise", "delay") and load == pytest.approx(700e-15, rel=1e-9)
+        assert share == pytest.approx(bump / (0.05 * (delay + bump)), rel=1e-6)
+    assert all(entry[0] < 1e-6 for entry in misses if entry[5] != pytest.approx(700e-15, rel=1e-9) or not bump)
+
+
+@pytest.mark.parametrize("bump, code", [(80e-12, 1), (20e-12, 0)])
+def test_the_grid_command_fails_past_the_grid_share(tmp_path, monkeypatch, capsys, bump, code):
+    # 80 ps against 5% of IN's delay there (1.81 ns at 30 ps) is 0.88 of the bound, 20 ps 0.23
+    monkeypatch.setattr(padlib, "characterise_arc", bent_arcs(bump))
+    monkeypatch.setattr(padlib, "built_paths", lambda: {})
+    from ciwirefit import padlib as command
+    assert command.main(["grid", "--corners", "tt", "--out", str(tmp_path), "--jobs", "1"]) == code
+    out = capsys.readouterr().out
+    assert f"gpiov2 at tt: 212 midpoints, worst {'0.884' if code else '0.229'} of the bound, {5 if code else 0} over 0.75, 14.0 s" in out
+    with pytest.raises(SystemExit):
+        command.main(["grid", "--install"])

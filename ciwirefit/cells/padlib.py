@@ -8,6 +8,7 @@ the whole pad's leakage comes from the same build. The mode pins stay at the ope
 no pins of this library: signoff holds them as bias.
 
     python3 -m ciwirefit.padlib build --corners tt ss ff
+    python3 -m ciwirefit.padlib grid --corners tt ss ff
 """
 
 import json
@@ -27,13 +28,14 @@ DECK = kit.ROOT / "decks" / "padlib.sp"
 EDGES = ("rise", "fall")
 PS, FF = pathcells.PS, pathcells.FF
 # PAD's slews (20 to 80% of VDDIO) bracket the bench's PAD ramp, 100 ps from 0 to VDDIO, which is 60 ps in
-# these terms; IN's loads run from below an sc_hd input pin to 650 fF, above met5 10 x 4000 um with its load.
-# The delay and transition of IN run nearly straight in both, so few points keep the midpoints well inside the
-# bound (a first library at tt on 5 slews and 7 loads, on the way to this grid, read them so). A PAD slew of
-# 10 ps stopped ngspice at ss and ff (timestep too small on VDDIO_Q at the ramp's start), so the index starts
-# at 30 ps.
+# these terms; IN's loads run from below an sc_hd input pin to 750 fF, above the 672 fF that OpenSTA hands IN on
+# met5 10 x 4000 um with its load at ss. The delay and transition of IN run nearly straight in both, so few
+# points keep the midpoints inside the grid share of the bound that the path cells keep (the grid command). A
+# PAD slew of 10 ps stopped ngspice at ss and ff (timestep too small on VDDIO_Q at the ramp's start), so the
+# index starts at 30 ps. The same stops PAD's rise into the 700 fF midpoint at 30 and 45 ps at ff, so the grid
+# command fails there.
 SLEWS = pathcells.picoseconds(30, 60, 250, 1000)
-LOADS = pathcells.femtofarads(1, 10, 40, 160, 650)
+LOADS = pathcells.femtofarads(1, 10, 40, 160, 650, 750)
 START_S = 0.2e-9
 # the first window after the ramp: the slowest PAD to IN delay seen (1.27 ns at ss into 20 fF) and a part for
 # each farad on IN; a run that has not settled within SETTLE_SHARE of its window runs again four times longer
@@ -371,6 +373,54 @@ def build(corners, out=None, count=None, command="python3 -m ciwirefit.padlib bu
 
 def sample_path():
     return folders.models_dir() / f"gpiov2_{pathcell_library.SAMPLE_CORNER}.lib"
+
+
+# grid
+
+@dataclass
+class Grid:
+    """The PAD to IN runs on the grid and its midpoints, as pathcell_library.grid_misses reads a cell's."""
+    results: dict
+
+
+def grid_check(corner_name, out, paths, slews=SLEWS, loads=LOADS):
+    """PAD to IN on every point and midpoint of the grid: the midpoints that miss, worst first, and the
+    sessions' seconds."""
+    corner = kit.corner(corner_name)
+    gpiov2.check_supplies(corner)
+    fine_slews = sorted(set(slews) | set(pathcell_library.midpoints(slews)))
+    fine_loads = sorted(set(loads) | set(pathcell_library.midpoints(loads)))
+    # One session per slew. In one session of the whole fine grid at ff, ngspice stopped on a timestep too
+    # small at the start of its last ramp (1000 ps into 750 fF), which passes in a session of its own slew.
+    arcs, seconds = {}, []
+    for number, slew in enumerate(fine_slews):
+        found, spent = characterise_arc(corner, paths, Path(out) / corner_name / "gpiov2" / "grid" / f"slew{number}",
+                                        [slew], fine_loads)
+        arcs.update(found)
+        seconds += spent
+    return pathcell_library.grid_misses(Grid({"PAD": arcs}), list(slews), list(loads)), seconds
+
+
+def grid_report(corners, out=None, count=None):
+    """One job per corner; fails when a midpoint misses by more than the path cells' GRID_SHARE."""
+    out = Path(out) if out else kit.ROOT / OUT
+    for corner in corners:
+        kit.corner(corner)
+    header_folder = folders.make_folder(out / "gpiov2_headers")
+    built = built_paths()
+    work = [jobs.Job(f"gpiov2 at {corner}", grid_check,
+                     (corner, out, dict(built, header=pathcells.header_file(kit.corner(corner), header_folder))))
+            for corner in corners]
+    done = jobs.run(work, "pad grid sessions", count, first=True)
+    worst = 0.0
+    for name, (misses, seconds) in done.items():
+        over = [entry for entry in misses if entry[0] > pathcell_library.GRID_SHARE]
+        print(f"{name}: {len(misses)} midpoints, worst {misses[0][0]:.3f} of the bound, {len(over)} over "
+              f"{pathcell_library.GRID_SHARE}, {sum(seconds):.1f} s")
+        for share, _, edge, what, slew, load in misses[:3] + over[3:]:
+            print(f"  {share:.3f}  PAD {edge} {what} at {slew / PS:.4g} ps, {load / FF:.4g} fF")
+        worst = max(worst, misses[0][0])
+    return 0 if worst <= pathcell_library.GRID_SHARE else 1
 
 
 def sta_library(corner):
