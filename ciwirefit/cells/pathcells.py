@@ -86,10 +86,10 @@ class CellSpec:
                             f"at {corner}")
 
 
-# The largest slew that the whole long set gives at a mux2_1 or a21oi_2 pin, in ngspice and in OpenSTA alike:
-# 5.98 ns at tt, 9.78 ns at ss and 4.78 ns at ff, all behind dlygate4sd3_1 through met5 10 x 4000 um. Each
-# corner's top lies 7% past it.
-LINE_LOAD_TOPS = {"tt": 6.4e-9, "ss": 10.47e-9, "ff": 5.12e-9}
+# The slowest edge that the long lines give a mux2_1 or a21oi_2 pin comes behind dlygate4sd3_1 through met5
+# 10 x 4000 um into a21oi_2 A2: 6.00, 9.78 and 4.78 ns at tt, ss and ff in ngspice, and 5.98, 9.78 and 4.78 ns
+# in OpenSTA. Each corner's top lies 7% past it.
+LINE_LOAD_TOPS = {"tt": 6.42e-9, "ss": 10.47e-9, "ff": 5.12e-9}
 
 # The slews run from 10 ps, past the bench ramp (60 ps), to 3 ns, above every held-out line's slew at its load pin.
 # mux2_1 and a21oi_2, the cells that a line drives, go on to 10.5 ns for the long lines, and each corner's library
