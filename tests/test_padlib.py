@@ -227,3 +227,16 @@ def test_the_grid_command_fails_past_the_grid_share(tmp_path, monkeypatch, capsy
     assert f"gpiov2 at tt: 212 midpoints, worst {'0.884' if code else '0.229'} of the bound, {5 if code else 0} over 0.75, 14.0 s" in out
     with pytest.raises(SystemExit):
         command.main(["grid", "--install"])
+
+
+GRID_FF_MISS = ("signoff/pending plan:padlib:grid_ff: at ff ngspice stops with a timestep too small at the start "
+                "of PAD's rise into 700 fF at 30 and 45 ps, so the grid command fails there")
+
+
+@pytest.mark.xfail(strict=True, raises=padlib.PadlibError, reason=GRID_FF_MISS)
+def test_the_pads_rise_into_the_last_load_midpoint_at_ff(built, tmp_path):
+    # the midpoint of the last load interval at the first slew, a point of the grid command's sessions at ff
+    slew, load = 30e-12, 700e-15
+    paths = dict(built, header=pathcells.header_file(kit.corner("ff"), tmp_path))
+    arcs, _ = padlib.characterise_arc(kit.corner("ff"), paths, tmp_path / "ff", [slew], [load])
+    assert set(arcs[(slew, load)]) == set(padlib.EDGES)
