@@ -189,9 +189,71 @@ Each bench ends by timing its own paths in OpenSTA, so that the ngspice and Open
 
 The row figure is the whole-path arrival, driver input to load output, of OpenSTA on the model's SPEF against ngspice on the bare line's dense net, as a share of the latter; each driver, load pin and input edge has a row (``heldout_buf_8_mux2_1_A0_sta_rise``) that holds its worst line within 10%. The pad's paths are timed with its own Liberty (doc/gpiov2.rst, section The pad's own Liberty): the pad-driver bench's paths start at the pad's PAD port with the bench's PAD ramp in the same slew terms, and a path into gpiov2 OUT ends at the OUT pin, in OpenSTA and in ngspice alike, because that Liberty has no arc from OUT (design review row 60). The ss and ff path-cell libraries time these paths though they stand on signoff/pending against the kit's tables, because the figure holds our library to our own ngspice runs, which signoff's arcs check passes at every corner.
 
-The bench's load outputs are open, and the bench ramp of 60 ps is a point of every slew index, so the driver's arc is read on the grid in slew and the load's arc below the first load point, and no lookup of the CI sample fell inside a table's last cell. The long bench behind dlygate4sd3_1 therefore ends a21oi_2's output on 0.45 pF (``ciwirefit.bench.deck.LONG_OUTPUT_LOADS``), inside the last interval of its load index (0.32 to 0.65 pF), in the deck and in the SDC alike (behind buf_8 and clkbuf_4 that load put the output's crossing past the first window on every line and ran each session twice, in a trial run), and the long CI sample gained met4 0.5 × 3200 µm, which gives a21oi_2 A1 a slew in the last interval of its slew index (2.5 to 3 ns) behind dlygate4sd3_1 at tt (design review row 57). Each bench prints how many of its paths OpenSTA read in a table's last cell, off the grid in both axes, inside the last interval of each, on a cell whose four corners differ in every timing group of the arc, and the row ``long_sta_last_cell`` asks for at least one from long_dlygate4sd3_1_a21oi_2 at each corner.
+The bench's load outputs are open, and the bench ramp of 60 ps is a point of every slew index, so the driver's arc is read on the grid in slew and the load's arc on its first load point, 0 fF (doc/pathcells.rst, section Tables). The long bench behind dlygate4sd3_1 therefore ends a21oi_2's output on 0.45 pF (``ciwirefit.bench.deck.LONG_OUTPUT_LOADS``), inside the last interval of its load index (0.32 to 0.65 pF), in the deck and in the SDC alike (behind buf_8 and clkbuf_4 that load put the output's crossing past the first window on every line and ran each session twice, in a trial run), so that OpenSTA reads those paths off the grid in both axes (design review row 57). Each bench prints how many of its paths OpenSTA read in a table's last cell, off the grid in both axes, inside the last interval of the load index, on a cell whose four corners differ in every timing group of the arc, and the row ``long_sta_last_cell`` asks for at least one from long_dlygate4sd3_1_a21oi_2 at each corner. The slew may lie in any interval, because the slew index of mux2_1 and a21oi_2 runs past every slew of the whole long set at each corner, and no bench reaches its last interval. tests/test_sta.py holds a lookup there, inside the last slew and load interval of a21oi_2 A1 at tt, to a hand interpolation.
 
-In the CI run of 680d4a0 (2 cores, ``signoff run signoff/ciwirefit.toml`` SIGNOFF PASS, spec 217 of 217 in 1292 s, faults 6 of 6 in 611 s), 508 paths and edges were timed at each corner, 160 of them the pad's (the pad driving every sc_hd load pin, and every driver into OUT). The worst whole-path error was −4.17% at tt (dlygate4sd3_1, met4 0.5 × 1600 µm into a21oi_2 A1 with its 0.45 pF, rise), −5.78% at ss (buf_8, met4 0.5 × 4000 µm into mux2_1 A0, fall) and −3.45% at ff (as at tt); OpenSTA is early on the long narrow lines, and not at the load pin: on the ss path above it reaches mux2_1 A0 7.5 ps early with a slew 20 ps larger than ngspice's, but gives the load cell 539 ps against ngspice's 592 ps, because the cell's table was made with straight ramps and the line's edge at the pin has a long rounded tail. The pad's paths stayed within 1.64%. The last-cell row counted one path at tt (met4 0.5 × 3200 µm, rise), one at ss (met5 10 × 2400 µm, fall) and two at ff, all into a21oi_2 A1 behind dlygate4sd3_1.
+In the CI run of 680d4a0 (2 cores, ``signoff run signoff/ciwirefit.toml`` SIGNOFF PASS, spec 217 of 217 in 1292 s, faults 6 of 6 in 611 s), 508 paths and edges were timed at each corner, 160 of them the pad's (the pad driving every sc_hd load pin, and every driver into OUT). The figures below come from ``signoff run signoff/ciwirefit.toml --only spec`` (217 of 217 rows passed, 293 s on 4 cores) on the working tree that gave each corner's library its own slew index and the 0 fF load point of doc/pathcells.rst (section Tables), and the pad its 750 fF point. Its 1524 OpenSTA rows give the same arrivals, to the last digit, as a run of the same benches on libraries that carried the ss slew index at every corner, because the tt and ff tables only lost the slews past their tops and no bench reads there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst held-out path (%)
+     - Worst long path (%)
+   * - tt
+     - −3.39 (buf_8, met4 0.5 × 700 µm into mux2_1 A0, rise)
+     - −4.47 (buf_8, met4 0.5 × 4000 µm into mux2_1 A0, fall)
+   * - ss
+     - −4.10 (as at tt)
+     - −6.31 (as at tt)
+   * - ff
+     - −2.57 (buf_8, met5 2 × 700 µm into mux2_1 A0, rise)
+     - −3.45 (dlygate4sd3_1, met4 0.5 × 1600 µm into a21oi_2 A1 with its 0.45 pF, rise)
+
+The pad's paths stayed within 1.64%. The last-cell row counted 10 paths at each corner. Before the 0 fF point OpenSTA read mux2_1's open output by extrapolating its table below 1 fF, which at ss put the load cell 5.5 ps later than the table's own 0 fF value (539.2 against 533.7 ps on the path above) and the worst long path at −5.78%.
+
+OpenSTA is early on every long narrow line, and the load cell carries it. We split the worst paths at the driver's output pin and at the load pin. OpenSTA's arrivals there come from the bench's own path report, and ngspice's from copies of the bench decks that measure the driver's output as well, run with signoff's start-up lines so that they give the bench's arrivals to the last digit. All rows below come from the benches of the run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Corner, edge
+     - Driver (ps), ngspice / OpenSTA
+     - Wire (ps)
+     - Load (ps)
+     - Whole path
+   * - buf_8, met4 0.5 × 4000 µm, mux2_1 A0
+     - ss, fall
+     - 331.9 / 334.1
+     - 120.0 / 110.3
+     - 592.1 / 533.7
+     - −65.9 ps (−6.31%)
+   * - buf_8, met4 0.5 × 4000 µm, mux2_1 A0
+     - tt, fall
+     - 220.9 / 221.6
+     - 61.2 / 56.6
+     - 312.8 / 290.0
+     - −26.6 ps (−4.47%)
+   * - buf_8, met4 0.5 × 4000 µm, mux2_1 A0
+     - ff, fall
+     - 170.6 / 170.7
+     - 30.9 / 28.9
+     - 192.1 / 182.3
+     - −11.8 ps (−2.99%)
+   * - dlygate4sd3_1, met4 0.5 × 1600 µm, a21oi_2 A1
+     - ss, rise
+     - 2055.1 / 2057.9
+     - 19.7 / 19.8
+     - 3161.6 / 2903.2
+     - −255.4 ps (−4.88%)
+   * - dlygate4sd3_1, met4 0.5 × 1600 µm, a21oi_2 A1
+     - ff, rise
+     - 1138.4 / 1140.2
+     - 5.3 / 5.3
+     - 1237.4 / 1153.4
+     - −82.1 ps (−3.45%)
+
+The driver's delay lies within 2.8 ps of ngspice's on every one of these paths, so dmp_ceff_elmore's effective capacitance serves the resistive line, and OpenSTA's wire delay is at most 9.7 ps short. The load's delay is 5 to 10% short, and OpenSTA reads its table right: mux2_1 alone, its A0 driven by a straight ramp of OpenSTA's slew at the pin (380.5 ps at ss), gives 534.0 ps against the table's 533.7 ps. The table was made with straight ramps, though, and the edge at the end of a line is not one. Replayed into mux2_1 alone, the edge that ngspice gives at the pin reproduces the bench's 592.2 ps, while a straight ramp with the same 20 to 80% slew (360.7 ps) gives 524.9 ps. The line's edge has a long tail, reaching 10% of the supply 350 ps after its 50% point against the ramp's 240 ps, and mux2_1 is still switching 590 ps after that point, so it sees mostly the tail. OpenSTA's larger slew at the pin gives back 9.1 ps of the 67 ps. dlygate4sd3_1's own rounded edge does the same to a21oi_2 with its 0.45 pF: at ff the replayed edge gives 1237.4 ps and a ramp of the same slew 1153.4 ps, and that edge reaches 90% of the supply 953 ps after its 50% point against the ramp's 724 ps. At tt the same pairs read 312.8 against 284.2 ps (mux2_1) and 1862.9 against 1719.4 ps (a21oi_2).
 
 The report (section Whole paths in OpenSTA of build/report.md) times every path of every bench of a corner again in one OpenSTA session per Liberty: on the model's SPEF and the dense net's, each with dmp_ceff_elmore and arnoldi, once with our libraries and once with the kit's sky130_fd_sc_hd and gpiov2 Liberty of the corner, read from the kit. OpenSTA warns once on the kit's gpiov2 file (default_fanout_load is 0.0), and that session lets that one warning pass, matched in full. The two libraries cannot share one session: their mux2_1 and a21oi_2 hold different timing groups, and OpenSTA warns when a session's corners link cells whose arcs differ (design review row 58). The report's step fails unless each bench's own arrival equals the session's and the first path timed alone equals it too. dmp_ceff_two_pole is refused, because OpenSTA 3.1.0 gives these nets no wire delay with it (design review row 56). For each arc it counts the lookups by the interval of the slew and load index that they fell in.
 

@@ -251,10 +251,10 @@ column above and is signoff's bias.
 
 * PAD to IN, positive unate, on the input block: one ngspice session per corner steps PAD's
   slew (30, 60, 250 and 1000 ps between 20 and 80% of VDDIO; the bench's PAD ramp is 60 ps in
-  those terms) and IN's load (1, 10, 40, 160 and 650 fF) with ``alter``, with the thresholds and
-  units of the path cells' library. A PAD slew of 10 ps stopped ngspice at ss and ff (timestep
+  those terms) and IN's load (1, 10, 40, 160, 650 and 750 fF) with ``alter``, with the thresholds
+  and units of the path cells' library. A PAD slew of 10 ps stopped ngspice at ss and ff (timestep
   too small on VDDIO_Q at the ramp's start), so the index starts at 30 ps. IN's
-  max_capacitance is the last and largest load (650 fF), and the writer refuses a slew or load
+  max_capacitance is the last and largest load (750 fF), and the writer refuses a slew or load
   index whose written values do not increase.
 * OUT's capacitance is the charge into the OUT block over a 100 ps swing to VCCD, divided by
   the swing, per edge.
@@ -263,10 +263,33 @@ column above and is signoff's bias.
   bidirectional pin's capacitance is given; PAD is an inout pin. The same run checks that IN
   follows PAD low, high and low, so a mode that leaves IN undriven fails the build by name.
 
-In the CI run of 680d4a0 on 2 cores the three libraries took 1.59, 1.65 and 1.90 ngspice
-core-minutes at tt, ss and ff, 214 s of wall time with one job per corner; each corner now
-runs its arc and its capacitances as two jobs, which took 133 s on the same two cores beside
-a test run. The figures, from that CI run:
+IN's loads run past the largest load that OpenSTA hands IN on any path of the whole long set,
+672 fF on met5 10 × 4000 µm into a21oi_2 A2 at ss (567 and 504 fF at tt and ff), in a run of
+OpenSTA alone with these libraries over every path of that set. The least is 12.1 fF, on
+met4 0.5 × 150 µm at ff in the same kind of run over the whole held-out set. The covers step of
+tools/check reads where each bench's OpenSTA rows looked the pad's arc up, as it does for the path
+cells' drivers (Path-cell library, section Tables), and fails on a lookup outside either index.
+A path into OUT looks nothing up, because OUT has no arc, so the step only counts those paths
+and fails if their rows name a lookup.
+
+``python3 -m ciwirefit.padlib grid`` simulates every midpoint of the pad's grid, in either axis
+and in both, in one session per slew, and holds it to the path cells' rule of at most three
+quarters of the bound (Path-cell library, section Tables). It found at most 0.600 of the bound
+at tt and 0.723 at ss, both on PAD's fall transition at 25 fF, in 97 s of ngspice per corner. At
+ff ngspice stops with a timestep too small at the start of PAD's rise into 700 fF, the midpoint
+of the last load interval, at 30 and at 45 ps, so the command fails there. signoff/pending lists
+it as ``plan:padlib:grid_ff``, and tests/test_padlib.py holds the 30 ps point as a strict xfail. A
+run of the same sessions without those two points found every other midpoint at ff within 0.599
+of the bound, 700 fF at 60 ps and slower among them. In one session of the whole fine grid at ff
+ngspice also stopped at 1000 ps into 750 fF, a point of the library that passes in the build and
+in a session of its own slew, which is why the command runs one session per slew.
+
+Each corner runs its arc and its capacitances as two jobs. On 2 cores of the shared host
+(``taskset -c 2,3``, with other work on the machine's other cores), the three libraries took
+0.69, 0.69 and 0.78 ngspice core-minutes at tt, ss and ff and 76 s of wall time, against 83.3
+and 65.4 s for the pad's step in the CI runs of 95f136a and 18f9cde. That build gave the same
+figures as the CI run of 680d4a0, because each transient starts from its own DC state and the
+new load point changes no other point:
 
 ====== ================= ================= ================== ==================
 Corner PAD (fF, rise)    OUT (fF, rise)    PAD to IN, rise    PAD to IN, fall
@@ -293,7 +316,8 @@ reason: signoff prints it as not compared. PAD and OUT are held instead by
 run, and OUT by the gpiov2_blocks rows below. In the CI run of 680d4a0 on 2 cores, signoff
 gave SIGNOFF PASS in 71 s: liberty 24 of 24, logic 3 of 3, arcs 36 of 36
 (delays and slews at a grid point and between points at every corner); the kit ships no
-gpiov2 Liberty that signoff's reference check knows, so that check is not applicable.
+gpiov2 Liberty that signoff's reference check knows, so that check is not applicable. On the
+libraries with the 750 fF point it passed the same items in 25 s on 4 cores.
 
 Sign-off
 --------
@@ -325,5 +349,6 @@ tables (a missing point fails, and a planted bug that writes cell_fall from the 
 caught), one point of the arc against the comparison bench's run of the same block, a mode
 with the input buffer disabled that fails the characterisation by name ("IN never crosses"),
 and OUT's and PAD's capacitance against a hand trapezoid integral of the source's current
-written by the same deck (PAD on the whole pad, about a minute). tools/check runs it beside
-tests/test_gpiov2.py.
+written by the same deck (PAD on the whole pad, about a minute). It also holds the grid
+command to made-up runs with a bump at the last load midpoint, which it must find, and fail on
+once the bump passes three quarters of the bound. tools/check runs it beside tests/test_gpiov2.py.

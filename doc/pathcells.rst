@@ -75,8 +75,13 @@ Pins, states, slews and loads are stepped with ``alter``. The ramp runs from 0 t
 table slew times the slew derate over the span of the slew thresholds (100 ps for 60 ps with the
 kit's 20 and 80%), which is also how signoff drives its fresh runs. The session takes signoff's
 transient options (``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``) and signoff's start-up
-lines for the kit (``ngbehavior=hsa``), so both read the same figure from the same edge. At a
-grid point signoff's runs agree with the tables to about 0.01 ps.
+lines for the kit (``ngbehavior=hsa``), so both read the same figure from the same edge. In
+signoff's run on the tt library of section Tables, its runs agreed with the tables within 0.2%
+at every grid point it checked but one of the 68, read to the four digits that its report prints.
+At a21oi_2's Y rising into 650 fF under a 750 ps B1 edge (with A2 = 1) signoff gave a delay 0.2%
+(11 ps) and a slew 0.4% (29 ps) above the table's, about a twelfth of the bound. Our own run of
+that point with ten times as many steps per window moves the table 3 and 9 ps the other way, so
+the step limit is not the cause.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +145,7 @@ The ``sides`` step ties the side inputs of one instance per group to the constan
 ``when`` in a Verilog netlist and runs OpenSTA 3.1.0 on it. Each instance must show the arcs of
 its group's sense and no other, each with its group's table value at the grid slew nearest 60 ps
 and the second grid load. It fails on a library whose groups OpenSTA does not pick, for example
-one whose two S groups carry each other's ``when``. At tt (60 ps, 3 fF) it read:
+one whose two S groups carry each other's ``when``. At tt (60 ps, 0.5 fF) it read:
 
 .. list-table::
    :header-rows: 1
@@ -150,59 +155,112 @@ one whose two S groups carry each other's ``when``. At tt (60 ps, 3 fF) it read:
      - Delay (ps)
    * - mux2_1 S rising to X rising
      - A0 = 0, A1 = 1
-     - 142.5
+     - 119.0
    * - mux2_1 S falling to X rising
      - A0 = 1, A1 = 0
-     - 218.8
+     - 195.3
    * - mux2_1 S falling to X falling
      - A0 = 0, A1 = 1
-     - 327.1
+     - 300.2
    * - mux2_1 S rising to X falling
      - A0 = 1, A1 = 0
-     - 324.3
+     - 297.2
    * - a21oi_2 B1 falling to Y rising
      - A1 = 0, A2 = 0
-     - 66.1
+     - 52.0
    * - a21oi_2 B1 falling to Y rising
      - A1 = 0, A2 = 1
-     - 76.9
+     - 57.5
    * - a21oi_2 B1 falling to Y rising
      - A1 = 1, A2 = 0
-     - 98.5
+     - 78.4
    * - a21oi_2 B1 rising to Y falling
      - each of the three
-     - 32.4, 32.7 and 33.0
+     - 24.4, 24.8 and 25.2
 
 Tables
 ------
 
-The slews run from 10 ps, past the bench ramp, to 3 ns, above the slew that every held-out line
-gives at its load pin (at most 2.60 ns, dlygate4sd3_1 through met4 15 × 700 µm into a21oi_2 A2 at
-ss, in the CI run of efc69fa). The loads run from 1 fF, below the smallest input pin, to 650 fF,
-above met5 10 × 4000 µm with its load.
+Every slew index starts at 10 ps, below the bench ramp. The drivers, inv_1 and nand2_1 only ever
+see the bench ramp or a gate's edge, so their slews stop at 3 ns, above the slew that every
+held-out line gives at its load pin (at most 2.60 ns, dlygate4sd3_1 through met4 15 × 700 µm into
+a21oi_2 A2 at ss, in the CI run of efc69fa). mux2_1 and a21oi_2 are the loads of the lines, and a
+long line gives them much slower edges, so their index runs on to 10.5 ns. Each corner's library
+takes that index only up to its first point at or past the corner's top (``LINE_LOAD_TOPS`` in
+``ciwirefit.cells.pathcells``), which lies 7% past the slowest edge that the whole long set gives
+at a mux2_1 or a21oi_2 pin at that corner. That edge comes behind dlygate4sd3_1 through met5
+10 × 4000 µm into a21oi_2 A2, rising.
 
-The long lines give more. In the whole long-set run of doc/flow.rst (section Long lines) the
-slowest edge at a path-cell load pin was 9.78 ns (dlygate4sd3_1 through met5 10 × 4000 µm into
-a21oi_2 A2 at ss), and in the CI sample 12 of the 1332 slews at mux2_1 and a21oi_2 pins lie
-past 3 ns, up to 5.90 ns (the covers step on the signoff run of the working tree that added
-met4 0.5 × 3200 µm to the sample; before it, 10 of 1296, up to 5.91 ns). We carried the index of those two cells to 10 ns with points at 4,
-5.5, 7.5 and 10 ns, and the grid command found midpoints there that missed by up to 3.93
-(mux2_1) and 5.30 (a21oi_2) times the bound at ff, all of them rise delays under slow inputs, so
-the index needs more points than the characterisation budget holds today. It stays at 3 ns and
-the gap stands on signoff/pending as ``plan:pathcells:slew_index``. The covers step of
-tools/check (``python3 -m ciwirefit.pathcells covers``) reads the dense slew at every path-cell
-load pin from the benches of the sign-off run. It fails on a slew outside its cell's index
-unless that row stands, when it prints the slews outside as a listed miss, and it fails if the
-row stands with nothing outside.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slowest edge, ngspice (ns)
+     - Slowest edge, OpenSTA (ns)
+     - Top (ns)
+     - Last slew point (ns)
+     - Slews of mux2_1 and a21oi_2
+   * - tt
+     - 6.00
+     - 5.98
+     - 6.42
+     - 7
+     - 18 and 24
+   * - ss
+     - 9.78
+     - 9.78
+     - 10.47
+     - 10.5
+     - 22 and 28
+   * - ff
+     - 4.78
+     - 4.78
+     - 5.12
+     - 6
+     - 17 and 23
+
+OpenSTA's figures come from a run of OpenSTA alone, with these libraries on the model's SPEF, over
+every path of the whole long set behind every driver into every sc_hd load pin, and it found the
+slowest edge on that path at every corner. ngspice found it there at ss in the whole long-set run
+of doc/flow.rst (section Long lines). At tt and ff we timed the long set's four 4000 µm lines
+(met4 0.5 and 3 µm, met5 3 and 10 µm wide) behind dlygate4sd3_1 as a listed set named
+``long_4000`` (section Listed lines of doc/flow.rst, ``signoff run
+signoff/ciwirefit.toml -D heldout=long_4000 --only spec``, 50 of 50 rows passed in 208 s on 4
+cores), and their dense copies gave the figures above, with 9.78 ns at ss as in the whole run.
+
+The loads of mux2_1 and a21oi_2 start at 0 fF, because the benches leave their outputs open. The
+output's node then holds only the cell's own extracted capacitance in ngspice, and in OpenSTA it
+is an output port with no pin capacitance, no parasitics and a ``set_load`` of 0, so OpenSTA
+looks the load arc up at exactly 0 fF. The one exception is the long bench behind dlygate4sd3_1,
+which puts 0.45 pF on a21oi_2's output (doc/flow.rst, section Whole paths in OpenSTA). The other
+cells' loads start at 1 fF. A driver always sees a line, and the least effective capacitance that
+OpenSTA hands one is 12.1 fF (buf_8 and the pad on met4 0.5 × 150 µm at ff, in the same kind of
+run over the whole held-out set), while inv_1 and nand2_1 drive an input pin or the 2.5 fF on the
+mapped design's outputs. The drivers' loads run to 750 fF, above the 675 fF that OpenSTA hands
+them on met5 10 × 4000 µm at ss (567 and 505 fF at tt and ff), and the other cells' to 650 fF or
+less. OpenSTA, Yosys and signoff all read the 0 fF point without a warning, and signoff's fresh
+runs at it pass.
+
+The covers step of tools/check (``python3 -m ciwirefit.pathcells covers``) holds every bench of
+the sign-off run to the indexes of its corner's libraries. It reads the dense slew at each
+path-cell load pin from the bench's CSV, and from the bench's OpenSTA rows where OpenSTA looked up
+each arc of a path, the driver's and the load's, in slew and in load. The pad's PAD to IN arc is
+read as a driver there too. A path into the pad's OUT ends at that pin and looks nothing up, so
+its row must say so. Each lookup must name points of the corner's own index, so a bench that read
+another corner's library fails. A slew outside a path cell's slew index, from either source, fails
+the step unless ``plan:pathcells:slew_index`` stands on signoff/pending, when it is printed as a
+listed miss, and the step fails if that row stands with nothing outside. A lookup outside a load
+index, or outside the pad's slew index, always fails. On the benches of the sign-off run in
+doc/flow.rst (section Whole paths in OpenSTA), the largest of the 222 slews at a21oi_2 A1 were
+3.62, 5.90 and 2.89 ns at tt, ss and ff (met5 10 × 2400 µm, rising), and none of the 5712 lookups
+lay outside its index.
 
 OpenSTA reads a table bilinearly between its points, and signoff checks one point halfway
 between grid points of each arc and edge. ``python3 -m ciwirefit.pathcells grid`` simulates every
-midpoint of every cell's grid, in either axis and in both, and prints the worst interpolation
-misses as a share of the bound (5% or 2 ps). A midpoint that misses by more than three quarters
-of the bound asks for a point there. The points below were grown that way, and in the grid runs
-of this grid at tt, ss and ff the worst midpoint missed by 0.742 of the bound (clkbuf_4's rise
-delay at ff, 1125 ps and 5.5 fF). For inv_1 and nand2_1 the grid runs of their final indexes found
-at most 0.548 (inv_1) and 0.690 (nand2_1) of the bound, both at ff.
+midpoint of every cell's grid at each corner, on that corner's own index, in either axis and in
+both, and prints the worst interpolation misses as a share of the bound (5% or 2 ps). A midpoint
+that misses by more than three quarters of the bound asks for a point there, and the points below
+were grown that way. The table gives each index whole, as the ss library holds it.
 
 .. list-table::
    :header-rows: 1
@@ -212,19 +270,22 @@ at most 0.548 (inv_1) and 0.690 (nand2_1) of the bound, both at ff.
      - Loads (fF)
    * - buf_8
      - 10, 60, 120, 180, 250, 375, 500, 750, 1000, 1500, 2000, 2500, 2750, 3000
-     - 1, 10, 20, 30, 60, 110, 160, 320, 650
+     - 1, 10, 20, 30, 60, 110, 160, 320, 650, 750
    * - clkbuf_4
      - 10, 60, 120, 250, 375, 750, 1500, 2500, 3000
-     - 1, 10, 30, 60, 120, 240, 650
+     - 1, 10, 30, 60, 120, 240, 650, 750
    * - dlygate4sd3_1
      - 10, 60, 375, 750, 1500, 2500, 3000
-     - 1, 3, 7.5, 80, 650
+     - 1, 3, 7.5, 80, 650, 750
    * - mux2_1
-     - 10, 60, 180, 375, 500, 750, 1250, 2000, 2500, 2750, 3000
-     - 1, 3, 5, 10, 20, 80, 160, 650
+     - 10, 60, 180, 375, 500, 750, 1000, 1250, 2000, 2500, 2750, 3000, 3500, 4000, 4500, 5000, 6000,
+       7000, 8000, 9000, 10000, 10500
+     - 0, 0.5, 1, 2, 3, 4, 5, 7.5, 10, 12.5, 15, 20, 25, 30, 45, 60, 160, 650
    * - a21oi_2
-     - 10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 3000
-     - 1, 3, 5, 7.5, 10, 15, 20, 25, 30, 40, 60, 80, 120, 240, 320, 650
+     - 10, 30, 60, 90, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 3000,
+       3500, 4000, 4500, 5000, 6000, 7000, 8000, 9000, 10000, 10500
+     - 0, 0.5, 1, 1.5, 2, 3, 4, 5, 6.25, 7.5, 10, 12.5, 15, 17.5, 20, 22.5, 25, 27.5, 30, 35, 40, 45,
+       50, 55, 60, 70, 80, 90, 100, 110, 120, 150, 180, 240, 320, 650
    * - inv_1
      - 10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 2750, 3000
      - 1, 2, 3, 4, 5, 7.5, 10, 12.5, 15, 20, 30, 40, 80, 160
@@ -232,8 +293,71 @@ at most 0.548 (inv_1) and 0.690 (nand2_1) of the bound, both at ff.
      - 10, 30, 60, 120, 180, 250, 375, 500, 750, 1000, 1250, 1500, 1750, 2000, 2250, 2500, 2750, 3000
      - 1, 2, 3, 5, 7.5, 10, 15, 20, 40, 80, 160
 
+The grid runs of these indexes at tt, ss and ff, each corner on its own index, found the worst
+midpoints below as shares of the bound (``python3 -m ciwirefit.pathcells grid`` of all seven
+cells, 12.9 minutes wall on 4 cores). No midpoint missed by more than three quarters of the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt
+     - ss
+     - ff
+     - Worst midpoint
+   * - buf_8
+     - 0.309
+     - 0.280
+     - 0.716
+     - A rising, delay at 2625 ps and 45 fF, ff
+   * - clkbuf_4
+     - 0.682
+     - 0.465
+     - 0.742
+     - A rising, delay at 1125 ps and 5.5 fF, ff
+   * - dlygate4sd3_1
+     - 0.396
+     - 0.365
+     - 0.484
+     - A falling, delay at 217.5 ps and 43.75 fF, ff
+   * - mux2_1
+     - 0.383
+     - 0.478
+     - 0.746
+     - S rising with A0 = 1 and A1 = 0, delay at 6 ns and 110 fF, ff
+   * - a21oi_2
+     - 0.728
+     - 0.674
+     - 0.741
+     - B1 rising with A1 = 0 and A2 = 1, delay at 5.5 ns and 65 fF, ff
+   * - inv_1
+     - 0.515
+     - 0.497
+     - 0.548
+     - A rising, delay at 3 ns and 60 fF, ff
+   * - nand2_1
+     - 0.526
+     - 0.519
+     - 0.690
+     - A rising with B = 1, delay at 2875 ps and 12.5 fF, ff
+
 Under a slow input the delay of a fast cell shrinks towards zero, where the bound is 2 ps, so the
-slow end of a fast cell's index needs points closer together than its fast end.
+slow end of a fast cell's index needs points closer together than its fast end. For mux2_1 and
+a21oi_2 it goes further. Under a slow input their output can cross its threshold before the input
+does, so the delay is negative with a light load and positive with a heavy one (mux2_1's A0 rising
+to X with A1 = 1 at ff, under a 6 ns input, runs from −339 ps at 0 fF to +175 ps at 60 fF in the
+ff library). Along the curve in slew and load where the delay passes zero the bound is its 2 ps
+floor, and that curve moves to heavier loads as the input slows (there from about 2 fF at 3 ns to
+about 34 fF at 6 ns), so these two cells need points close together in both axes over much of
+their slow half. An earlier index with points at 4, 5.5, 7.5 and 10 ns and the loads of a 3 ns
+index missed such midpoints by up to 3.93 (mux2_1) and 5.30 (a21oi_2) times the bound at ff.
+
+The characteriser's windows and step limits hold for the slow ramps. In the build of section
+Budget no transient at a slew past 3 ns needed a second window (mux2_1 at ss ran 120
+transients again and dlygate4sd3_1 4 to 12 at each corner, all at 10 and 60 ps into 20 fF or
+less), and with ten times as many steps per window the delays and transitions of mux2_1
+and a21oi_2 at 3 ns, at 7 ns (tt) or 6 ns (ff) and at 6 and 10.5 ns (ss), into 0, 4, 45 and
+650 fF, moved by at most 0.094 (mux2_1) and 0.123 (a21oi_2) of the bound.
 
 Mapping
 -------
@@ -276,23 +400,24 @@ with its median. The next section gives the cause.
      - Furthest cell
      - Library
    * - tt
-     - 6.9
+     - 6.5
      - dlygate4sd3_1, 9.45%
      - signed off
    * - ss
-     - 13.5
+     - 13.0
      - dlygate4sd3_1, 33.2%
      - left out
    * - ff
-     - 14.4
+     - 13.7
      - inv_1, 25.2%
      - left out
 
-All three rows come from one signoff run of a configuration that named the three libraries of
-the seven cells (the path cells, inv_1 and nand2_1, section Mapping), built together on 4 cores;
-its arcs all passed at every corner (536 items). With the five path cells alone the medians were
-6.2, 13.3 and 11.8%. build/report.md gives each cell's median and its worst arc
-against signoff's fresh runs, read from signoff's report.
+All three rows come from one signoff run (``--only reference,arcs``) of a configuration that
+named the three libraries of the seven cells (the path cells, inv_1 and nand2_1, section
+Mapping), built with the indexes of section Tables; its arcs all passed at every corner (536
+items). With the five path cells alone the medians were 6.1, 12.9 and 12.7%. build/report.md
+gives each cell's median and its worst arc against signoff's fresh runs, read from signoff's
+report.
 
 The kit's ss and ff tables
 --------------------------
@@ -641,11 +766,15 @@ kit.
 Budget
 ------
 
-In the CI run of 85d8dc0 on a clean clone (2 cores, other runs on the machine's other cores) the
-five path cells took 8.84 ngspice core-minutes for the three corners (2.93, 2.90 and 3.01 at tt,
-ss and ff), within the 10 that the specification allows, and the characterisation step 318 s
-wall. inv_1 and nand2_1 add about 0.9 core-minutes over the three corners (0.31, 0.27 and 0.31
-in a build of all seven cells on 4 cores, which took 9.58 in all). Each library's summary prints
-its own figure. The library's sign-off, ``signoff run signoff/pathcells.toml``, took 17.4 s wall
-on 2 cores for the five cells, far inside its 17 core-minutes, because signoff simulates one
-point of each arc and edge rather than the whole table.
+The long lines' indexes of mux2_1 and a21oi_2 give the library about three times the transients
+it had with indexes that stopped at 3 ns: 14332, 16636 and 13756 at tt, ss and ff against 5520 a
+corner. a21oi_2 and mux2_1 hold 88% of them and take 92% of the ngspice time. We built all seven
+cells at the three corners with ``taskset -c 2,3`` on a shared 8-core host whose other cores ran
+other work. The build took 303 s of wall time and 10.00 ngspice core-minutes (3.22, 3.60 and 3.18 at
+tt, ss and ff), and the five path cells alone 9.69 (3.11, 3.50 and 3.08), within the 10 that the
+specification allows for the path-cell characterisation at three corners. The whole path-cell
+step took 123.5 and 103.1 s in the CI runs of 95f136a and 18f9cde, with the 3 ns indexes. The ss
+index at every corner would add the 5184 transients that the tops save at tt and ff. Each
+library's summary prints its own figure. The library's sign-off, ``signoff run
+signoff/pathcells.toml``, took 5.5 s wall on 4 cores, because signoff simulates one point of each
+arc and edge rather than the whole table.

@@ -11,7 +11,7 @@ Both commands work from the root of a fresh clone. They make a Python virtual en
 | Command | What it does |
 |---|---|
 | `tools/main` | builds the default sample (met5 at tt: the 20 training lines, the CI held-out lines, fits, forms) and writes build/report.md |
-| `tools/check` | prints signoff/pending, runs the unit tests (the pad's whole-netlist tests beside the rest), builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty and the pad's own Liberty at tt, ss and ff, checks the path cells' side states in OpenSTA, maps a small design on each corner's library with Yosys, proves it and times it in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins lie inside their slew index, runs `signoff run signoff/pathcells.toml` and `signoff run signoff/gpiov2.toml` whole and writes build/report.md |
+| `tools/check` | prints signoff/pending, runs the unit tests (the pad's whole-netlist tests beside the rest), builds met4 and met5 at tt, ss and ff, compares the built models with models/, builds the gpiov2 pad netlist, builds the path-cell Liberty and the pad's own Liberty at tt, ss and ff, checks the path cells' side states in OpenSTA, maps a small design on each corner's library with Yosys, proves it and times it in OpenSTA, runs `signoff run signoff/ciwirefit.toml` whole, checks that the slews it gives at the path cells' load pins, and every lookup of OpenSTA on a path cell's or the pad's tables, lie inside the indexes of their corner, runs `signoff run signoff/pathcells.toml` and `signoff run signoff/gpiov2.toml` whole and writes build/report.md |
 | `tools/main --lines FILE` | builds the training grid and the lines of a list of one's own (section Timing your own lines) at the layers that the list names |
 | `python3 tools/signoff_tables.py --lines FILE` | writes signoff/heldout.NAME.toml, the benches and rows of that list, named after the file; `--drivers` and `--corners` narrow it |
 | `signoff run signoff/ciwirefit.toml -D heldout=NAME` | times the list's lines against their own dense nets with all four copies, and `ciwirefit report` then names the set |
