@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, rows 65 and 66 from the CI budget of this release, rows 67 to 73 from the fourth review of main at 385484b, which used every command as a new user would, planted small changes in copies and timed a designer's own lines, and rows 74 and 75 from rebuilding the code around packages and a kit description. "Not built yet" means the part has a row in signoff/pending.
+Each row is a case in which the plan, as first written, gave a wrong or unusable answer, with the fix and the test or run that now covers it. Rows 1 to 11 came from the first review of the plan, rows 12 to 15 from a second reading of the plan and its specification, rows 20 to 29 from using the project as a new user would, with bad inputs and independent hand values, and from a clean-clone CI run on 2 cores, rows 30 and 31 from comparing the models with an independent extraction of the line as drawn, rows 32 to 34 from the second review of the plan's later parts (extracted cells, the CI budget and the whole held-out run), row 35 from the benchmark of the bench's sessions, rows 36 to 44 from using the release at 0db3ed5 as a new user would, with bad inputs, and from planting one small bug at a time in a copy and running the unit tests, row 45 from comparing the capacitance with a second extractor, row 46 from the second review's finding on the series-resistance fault, rows 47 and 48 from timing the long set, rows 49 and 50 from the second review's findings on the path cells (side states, and the extracted cells through signoff's reference check), rows 51 and 52 from building the path-cell library and its clean-clone CI run, row 53 from mapping a design on it, row 54 from the clean-clone CI runs of this release, rows 55 and 56 from the second review's findings on the OpenSTA benches (where its arrivals are compared, and the delay calculator), rows 57 to 59 and 61 from timing the benches' paths in OpenSTA, row 60 from the second review's finding on the paths into the pad's OUT, rows 62 to 64 from characterising and judging the pad's own Liberty, rows 65 and 66 from the CI budget of this release, rows 67 to 73 from the fourth review of main at 385484b, which used every command as a new user would, planted small changes in copies and timed a designer's own lines, rows 74 and 75 from rebuilding the code around packages and a kit description, rows 76 to 82 from the repairs of the path-cell and pad indexes and from measuring why the ss and ff libraries miss the kit's tables, and rows 83 to 86 from building met3. "Not built yet" means the part has a row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -388,3 +388,58 @@ Each row is a case in which the plan, as first written, gave a wrong or unusable
      - medium
      - The bottom package, run, holds the jobs, the run folders and the tool runner with its time-outs and one-line errors, which every package above may import.
      - tests/test_layout.py (every module's imports against the package table)
+   * - 76
+     - The long lines gave mux2_1 and a21oi_2 pins slews up to 5.90 ns in the CI sample and 9.78 ns in the whole long set, past the 3 ns top of those cells' slew index, so OpenSTA read their delays off the table's edge, and the benches' open load outputs were read below the 1 fF first load point (mux2_1 on met4 0.5 × 4000 µm at ss 539.2 ps against 533.7 ps at 0 fF).
+     - medium
+     - The slew index of those two cells runs to 10.5 ns with the points that the grid command asked for, their loads start at 0 fF, and ``plan:pathcells:slew_index`` came off signoff/pending. The covers step also reads where OpenSTA looked up every path-cell and pad arc of every bench path and fails on a lookup outside its corner's index.
+     - tests/test_covers.py; tests/test_pathcells.py (an open output and a 10.5 ns ramp against the closed form); the grid runs at tt, ss and ff (Path-cell library, section Tables); the covers step of every CI run
+   * - 77
+     - OpenSTA handed the drivers up to 675 fF and the pad's IN 672 fF on met5 10 × 4000 µm at ss, past the 650 fF top of their load indexes (whole long set only).
+     - low
+     - buf_8, clkbuf_4, dlygate4sd3_1 and the pad's IN get a 750 fF point, and ``python3 -m ciwirefit.padlib grid`` holds the pad's midpoints to the path cells' three quarters of the bound.
+     - tests/test_sta.py (buf_8 in its last cell at 2.9 ns and 0.7 pF against a hand interpolation); tests/test_padlib.py; tests/test_covers.py
+   * - 78
+     - Once the slew index runs past every slew of the whole long set, no path of the CI sample reaches the last slew interval (the sample tops at 5.90 ns), so ``long_sta_last_cell``, which counted paths looked up inside the last interval of both axes, would read 0 at every corner and fail.
+     - low
+     - The row counts the gated paths that OpenSTA looks up off the grid in both axes inside the last load interval (10 at each corner). The last slew interval, which no gated path reaches, is held by a unit test that reads a21oi_2 A1 in the tt library's last cell against a hand interpolation. This narrows what the row counts, because the index that the long set needs leaves the sample below its last slew interval.
+     - tests/test_sta.py (``last_cell`` cases; a21oi_2 A1 at 6.42 and 6.32 ns and 0.45 pF against a hand interpolation to 1e-4); the row in every CI run
+   * - 79
+     - A 10.5 ns slew index at every corner made 16636 transients a corner and 11.1 ngspice core-minutes for the five path cells, past the 10 that the specification allows, though the slowest edges of the long set at tt and ff are 6.00 and 4.78 ns.
+     - medium
+     - Each corner's library takes those cells' slew index up to its first point at or past a top of its own, 7% past the corner's slowest edge in ngspice and OpenSTA (6.42, 10.47 and 5.12 ns at tt, ss and ff, so the index ends at 7, 10.5 and 6 ns), and every midpoint of each corner's own grid stays within three quarters of the bound (worst 0.746, mux2_1 at ff).
+     - tests/test_pathcells.py (a top just below, on and past a point); tests/test_covers.py (a slew inside tt's index fails at ff); the build of the tree of 27dac61 on 2 cores (303 s, 10.00 core-minutes for seven cells, 9.69 for the five path cells)
+   * - 80
+     - OpenSTA is early on every long narrow line, up to −6.31% at ss (buf_8, met4 0.5 × 4000 µm into mux2_1 A0, fall), and no one knew which part of the path carries it.
+     - low
+     - None needed, since it stays within the 10% bound. Split at the same nodes, the driver is 331.9 ps in ngspice against 334.1 ps in OpenSTA, the wire 120.0 against 110.3 ps and the load 592.1 against 533.7 ps. The load cell carries it because its tables come from straight ramps, while the line's edge has a long tail: the line's own edge gives 592.2 ps through mux2_1, a straight ramp of the same 20 to 80% slew 524.9 ps, and OpenSTA reads its table right (534.0 against 533.7 ps).
+     - the split of five long paths on the benches of the spec run of the tree of 27dac61 (Flow, section Whole paths in OpenSTA)
+   * - 81
+     - At ff ngspice stops with a timestep too small at the start of PAD's rise into 700 fF, the midpoint of the pad's last load interval, at 30 and 45 ps, so ``python3 -m ciwirefit.padlib grid`` fails at ff.
+     - low
+     - None yet. The build's own points pass at every corner, the other 204 midpoints at ff lie within 0.599 of the bound, and the miss stands on signoff/pending as ``plan:padlib:grid_ff``.
+     - tests/test_padlib.py (a strict xfail of that point)
+   * - 82
+     - The ss and ff path-cell libraries miss signoff's median against the kit's tables (13.0% and 13.7% with the new indexes, at most 10) with no cause given.
+     - medium
+     - None within the project. The kit's ss and ff tables follow the spread of the kit's older ngspice model set, wider than the combined set's that signoff and we simulate with: buf_8 slows from tt to ss by 1.67 and 1.62 (rise, fall) at the median of the kit's points, 1.75 and 1.66 with the older set and 1.42 and 1.37 with the combined one, whose ss nfet_01v8 and pfet_01v8_hvt keep 58% and 64% of their tt on-current against 48% and 53%. Both cells miss at all eight of the kit's ss corners, so neither temperature nor supply is the cause. The libraries stay left out, no bound moves, and tt_100C_1v80 (8.0%) is the next corner to characterise.
+     - ``python3 -m ciwirefit.kitcorners spread``, ``current`` and ``libraries`` (Path-cell library, section The kit's ss and ff tables); tests/test_kitcorners.py
+   * - 83
+     - met3, the most capacitive layer we model and the one on which a lumped capacitance fails first (0.5 × 2400 µm behind buf_8, fall delay at tt: 1.02 of the bound, against met4's 0.96), had no kit entry, sets, models, benches or rows.
+     - medium
+     - met3 stands in the kit description with every fact read from the kit (70/20, label 70/5, allm3, rule met3.1, sky130_fd_pr__res_generic_m3), takes met4's sets on its own minimum width, gets its coefficient files from ``ciwirefit run --layers met3 --corners tt ss ff --install``, and the CI sample times 0.5 × 700, 15 × 150 and 0.5 × 2400 µm at every corner with DC and whole-path rows.
+     - tests/test_kit_description.py; tests/test_kit.py; tests/test_geometry.py; tests/test_signoff_tables.py; tests/test_report.py; the CI run of cd1e35a (spec 221 of 221, met3's worst whole-path error −4.80% at ss)
+   * - 84
+     - doc/flow.rst gave the long-line benches 8 minutes on the CI sample, 280 on the whole long set and 448 behind the pad, while the committed set files held 20, 336 and 538.
+     - low
+     - The section Bench time limits gives the limits that tools/signoff_tables.py writes for today's sets.
+     - tests/test_signoff_tables.py (the limits follow each set's size); no test reads the doc
+   * - 85
+     - With met3 in the sets, the ``open_added`` fault's build still remade only met4 and met5, so its copy would have timed met3 on unpatched models.
+     - low
+     - The fault's build names met3, met4 and met5.
+     - the faults step of the CI run of cd1e35a (6 of 6 caught)
+   * - 86
+     - The report's long-line section named only the set's single worst lumped miss, and its whole-path section gave no layer, so neither could show where a lumped capacitance fails on met3 beside met4.
+     - low
+     - One sentence per layer on where a lumped capacitance misses, and a table of the gated whole-path error per layer and corner.
+     - tests/test_report.py (the per-layer sentence just past the bound, and the per-layer worst with rows in both orders)

@@ -314,7 +314,7 @@ A lumped capacitance fails on met3 before met4. Behind buf_8 on the fall edge, t
 
 The rows are the paths into a21oi_2 A1. Into mux2_1 A0 every lumped figure is 0.02 to 0.04 lower, so there the met3 delay at tt passes at 0.999. The rise edges pass with a lumped capacitance on both layers (at most 0.99, at ss).
 
-In OpenSTA the worst whole-path error on met3 was −3.65%, −4.41% and −2.74% at tt, ss and ff, each on met3 0.5 × 2400 µm behind dlygate4sd3_1 into a21oi_2 A1 (rise, with its 0.45 pF), inside the run's worst of −4.17%, −5.78% and −3.45%, which stayed on the met4 paths of the CI run of 680d4a0. The same line gives met3's largest load-pin slews, 2.29, 3.67 and 1.80 ns at tt, ss and ff. At ss its slews at mux2_1 A0 and a21oi_2 A1 (3.64 and 3.67 ns) lie past the 3 ns top of those cells' slew index, so ``python3 -m ciwirefit.pathcells covers`` lists 14 of 1656 slews outside it, under the row that already stands for the long lines on signoff/pending.
+In OpenSTA, on the libraries with the per-corner slew indexes of section Whole paths in OpenSTA, the CI run of cd1e35a gave met3's worst whole-path errors as −3.66%, −4.80% and −2.74% at tt, ss and ff: behind dlygate4sd3_1 into a21oi_2 A1 (rise, with its 0.45 pF) at tt and ff, and behind buf_8 into mux2_1 A0 (fall) at ss, all on met3 0.5 × 2400 µm, inside the run's worst of −4.47%, −6.31% and −3.45%, which stay on met4 0.5 × 4000 and 1600 µm. The same met3 line gives the largest met3 load-pin slews, 2.29, 3.67 and 1.80 ns at tt, ss and ff in the spec run of 16254f8, inside each corner's slew index, and the covers step of the CI run of cd1e35a found no slew or OpenSTA lookup outside its corner's index.
 
 On two cores of a shared 8-core host, met3 added about 3 minutes to the steps that were run. Its build at three corners took 37 s, the spec step above 689 s against 561 s on the tree of 51e2c5a with the same builds (met3's sessions took 231 of its 1133 ngspice core-seconds), the unit tests gained about 6 s and the report 4 s. The faults were not run. The benches they run again hold 51 core-seconds of met3 sessions, and the ``open_added`` build spends 8 s more on met3's fits, so they should add under a minute.
 
