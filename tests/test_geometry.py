@@ -214,3 +214,9 @@ def test_a_set_name_that_is_taken_or_not_plain_is_refused(tmp_path, name):
 @pytest.mark.parametrize("name", ["lines.txt", "my_lines2.txt", "cim", "all_long.list"])
 def test_a_plain_set_name_is_taken_from_the_file(tmp_path, name):
     assert linesets.read_lines(write_list(tmp_path, name, "met4 350 1.2\n")).name == name.split(".")[0]
+
+
+def test_the_met3_list_of_the_committed_report_is_met3s_whole_sets():
+    listed = linesets.read_lines(Path(__file__).parent / "cases" / "lines" / "met3_all.txt")
+    assert listed.name == "met3_all"
+    assert list(listed.lines) == geometry.heldout("met3") + geometry.long_lines("met3")

@@ -24,6 +24,7 @@ The committed reports are written only by `ciwirefit report` with `--output`, af
 |---|---|
 | reports/report.md | `tools/check`, then `.venv/bin/ciwirefit report --layers met3 met4 met5 --corners tt ss ff --output reports/report.md` |
 | reports/heldout_all.md | the build with `--heldout all` and `signoff run signoff/ciwirefit.toml -D heldout=all`, then the same report command with `--output reports/heldout_all.md` |
+| reports/heldout_met3_all.md | met3's whole held-out and long sets as the listed set tests/cases/lines/met3_all.txt: `tools/main --lines tests/cases/lines/met3_all.txt --corners tt ss ff`, the gpiov2, extract, path-cell and pad steps of `tools/check`, `python3 tools/signoff_tables.py --lines tests/cases/lines/met3_all.txt` and `signoff run signoff/ciwirefit.toml -D heldout=met3_all`, then `.venv/bin/ciwirefit report --layers met3 --corners tt ss ff --output reports/heldout_met3_all.md` |
 
 `.venv/bin/python tools/benchmark.py` times model emission against re-characterisation, both as a query among a thousand in one process and as one query from the command line, the two-Π path transient against the dense one, and OpenSTA against ngspice per whole path on the 12 paths of the CI sample's met5 held-out lines behind buf_8 into mux2_1 at tt, and the report shows the ratios. It needs the met5 build at tt of `tools/main` and the cells of `signoff extract signoff/pathcells.toml --to build/lib/extracted`. On the tree of c7b4f37, on two cores of a shared machine, a query in a loaded process took 0.35 ms and one from the command line 0.62 s, most of which is Python loading numpy, SciPy and KLayout, against 1.05 s to re-characterise the line (3040 and 1.7 times as long). ngspice took 0.43 s a whole path, with the dense and model copies as that bench runs them, and OpenSTA 7.2 ms (60 times less).
 
