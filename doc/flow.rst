@@ -316,7 +316,7 @@ The rows are the paths into a21oi_2 A1. Into mux2_1 A0 every lumped figure is 0.
 
 In OpenSTA, on the libraries with the per-corner slew indexes of section Whole paths in OpenSTA, the CI run of cd1e35a gave met3's worst whole-path errors as −3.66%, −4.80% and −2.74% at tt, ss and ff: behind dlygate4sd3_1 into a21oi_2 A1 (rise, with its 0.45 pF) at tt and ff, and behind buf_8 into mux2_1 A0 (fall) at ss, all on met3 0.5 × 2400 µm, inside the run's worst of −4.47%, −6.31% and −3.45%, which stay on met4 0.5 × 4000 and 1600 µm. The same met3 line gives the largest met3 load-pin slews, 2.29, 3.67 and 1.80 ns at tt, ss and ff in the spec run of 16254f8, inside each corner's slew index, and the covers step of the CI run of cd1e35a found no slew or OpenSTA lookup outside its corner's index.
 
-met3's whole held-out and long sets (20 and 12 lines) were timed once at tt, ss and ff as the listed set tests/cases/lines/met3_all.txt, which holds exactly those lines, on the tree of cd1e35a (``signoff run signoff/ciwirefit.toml -D heldout=met3_all``, every driver and load pin, all four copies, spec 344 of 344 in 2307 s on 4 cores, SIGNOFF PASS). A listed set runs the benches that ``-D heldout=all`` runs for those lines, without the planted faults and the last-cell row, and the run cost a third of what the whole set of three layers would. The two-Π's worst error was 0.016, 0.027 and 0.011 of the bound on the held-out lines at tt, ss and ff, and 0.011, 0.018 and 0.007 on the long lines, all behind the pad (met3 0.5 × 1600 µm into a21oi_2 on the long ones). A lumped capacitance missed on 187 of the 2016 long paths and edges, on the 0.5 µm lines from 2400 µm up, by up to 2.98 times the bound (met3 0.5 × 4000 µm, buf_8 into gpiov2 OUT, fall, at ss). OpenSTA's worst whole-path error was −4.54%, −6.34% and −3.47% at tt, ss and ff (buf_8 on met3 0.5 × 4000 µm into mux2_1 A0, fall, at tt and ss, and dlygate4sd3_1 on met3 3 × 1000 µm into a21oi_2 A1, rise, at ff). The largest met3 load-pin slews were 5.08, 8.41 and 3.94 ns (met3 3 × 4000 µm into a21oi_2 A2), inside each corner's slew index, and the covers step found no slew or lookup outside one. reports/heldout_met3_all.md is that run's report.
+met3's whole held-out and long sets (20 and 12 lines) were timed once at tt, ss and ff as the listed set tests/cases/lines/met3_all.txt, which holds exactly those lines, on the tree of cd1e35a (``signoff run signoff/ciwirefit.toml -D heldout=met3_all``, every driver and load pin, all four copies, spec 344 of 344 in 2307 s on 4 cores, SIGNOFF PASS). A listed set runs the benches that ``-D heldout=all`` runs for those lines, without the planted faults and the last-cell row, and it holds a third of the lines of the whole set of three layers. The two-Π's worst error was 0.016, 0.027 and 0.011 of the bound on the held-out lines at tt, ss and ff, and 0.011, 0.018 and 0.007 on the long lines, all behind the pad (met3 0.5 × 1600 µm into a21oi_2 on the long ones). A lumped capacitance missed on 187 of the 2016 long paths and edges, on the 0.5 µm lines from 2400 µm up, by up to 2.98 times the bound (met3 0.5 × 4000 µm, buf_8 into gpiov2 OUT, fall, at ss). OpenSTA's worst whole-path error was −4.54%, −6.34% and −3.47% at tt, ss and ff (buf_8 on met3 0.5 × 4000 µm into mux2_1 A0, fall, at tt and ss, and dlygate4sd3_1 on met3 3 × 1000 µm into a21oi_2 A1, rise, at ff). The largest met3 load-pin slews were 5.08, 8.41 and 3.94 ns (met3 3 × 4000 µm into a21oi_2 A2), inside each corner's slew index, and the covers step found no slew or lookup outside one. reports/heldout_met3_all.md is that run's report.
 
 On two cores of a shared 8-core host, met3 added about 3 minutes to the steps that were run. Its build at three corners took 37 s, the spec step above 689 s against 561 s on the tree of 51e2c5a with the same builds (met3's sessions took 231 of its 1133 ngspice core-seconds), the unit tests gained about 6 s and the report 4 s. The faults were not run. The benches they run again hold 51 core-seconds of met3 sessions, and the ``open_added`` build spends 8 s more on met3's fits, so they should add under a minute.
 
