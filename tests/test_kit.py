@@ -367,3 +367,20 @@ def test_fringe_of_the_kit():
 def test_fringe_bad_tech_or_style(case, style, message):
     with pytest.raises(kit.KitError, match=message):
         kit.fringe_af_per_um("met5", style, TECH / case)
+
+
+class LibraryError(RuntimeError):
+    pass
+
+
+def test_a_whole_liberty_is_read_or_fails_in_the_callers_error(tmp_path):
+    good = Path(__file__).parent / "cases" / "liberty" / "good.lib"
+    assert liberty.read_library(good).get_groups("cell") is not None
+    with pytest.raises(LibraryError, match="Liberty missing: .*none.lib"):
+        liberty.read_library(tmp_path / "none.lib", LibraryError)
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text("library (x) {\n  cell (a) {\n")
+    with pytest.raises(LibraryError, match="garbled.lib: cannot parse"):
+        liberty.read_library(garbled, LibraryError)
+    with pytest.raises(kit.KitError, match="Liberty missing"):
+        liberty.read_library(tmp_path / "none.lib")

@@ -38,6 +38,19 @@ def liberty_path(corner, library="sc_hd"):
     return described_file(KIT.library(library)["liberty"], **liberty_fields(corner))
 
 
+def read_library(path, error=KitError):
+    """A whole Liberty file, parsed; a missing or unreadable file is one error of the caller's class."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"Liberty missing: {path}")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as failure:
+        raise error(f"{path}: cannot parse ({failure})") from None
+
+
 def read_header(path):
     """The library group of a Liberty file's header (the text before its first cell), parsed."""
     from liberty.parser import parse_liberty

@@ -33,15 +33,7 @@ class MappingError(RuntimeError):
 
 def library_cells(path):
     """Each cell's inputs and output function, from the Liberty."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    if not path.is_file():
-        raise MappingError(f"Liberty missing: {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise MappingError(f"{path}: cannot parse ({error})") from None
+    library = liberty.read_library(path, MappingError)
     cells = {}
     for cell in library.get_groups("cell"):
         pins = cell.get_groups("pin")

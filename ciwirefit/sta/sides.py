@@ -40,15 +40,7 @@ def table_numbers(path, group, name):
 
 def read_side_groups(path):
     """Every timing group that has a when, with its cell_rise and cell_fall, and the delay index of its cell."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    if not path.is_file():
-        raise PathcellError(f"Liberty missing: {path}")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:
-        raise PathcellError(f"{path}: cannot parse ({error})") from None
+    library = liberty.read_library(path, PathcellError)
     try:
         time_unit = liberty.unit_size("time_unit", library.get("time_unit"))
     except kit.KitError as error:
